@@ -1,0 +1,254 @@
+#include "cell.hpp"
+
+#include <algorithm>
+#include <map>
+#include <set>
+
+#include "router.hpp"
+
+namespace swarl {
+
+namespace {
+
+struct Nets {
+  std::vector<std::string> names;
+  std::map<std::string, int> id;
+  int get(const std::string& n) {
+    auto it = id.find(n);
+    if (it != id.end()) return it->second;
+    names.push_back(n);
+    return id[n] = int(names.size()) - 1;
+  }
+};
+
+long round_up(long v, long q) { return (v + q - 1) / q * q; }
+
+void frame(CellGeom& c, const Tech& t, bool wells) {
+  const long H = t.v("row.height"), W = c.width, r = t.v("row.rail_width") / 2;
+  int vss = -1, vdd = -1;
+  for (size_t i = 0; i < c.nets.size(); ++i) {
+    if (c.nets[i] == "VSS") vss = int(i);
+    if (c.nets[i] == "VDD") vdd = int(i);
+  }
+  if (vss < 0) { c.nets.push_back("VSS"); vss = int(c.nets.size()) - 1; }
+  if (vdd < 0) { c.nets.push_back("VDD"); vdd = int(c.nets.size()) - 1; }
+  c.shapes.push_back({L::Metal1, {0, -r, W, r}, vss});
+  c.shapes.push_back({L::Metal1, {0, H - r, W, H + r}, vdd});
+  c.shapes.push_back({L::Metal1_pin, {0, -r, W, r}, vss});
+  c.shapes.push_back({L::Metal1_pin, {0, H - r, W, H + r}, vdd});
+  c.labels.push_back({"VSS", W / 2, 0});
+  c.labels.push_back({"VDD", W / 2, H});
+  c.shapes.push_back({L::NWell, {0, t.v("row.nwell_y0"), W, t.v("row.nwell_y1")}, -1});
+  const long px = t.v("row.psd_x_ext");
+  if (wells) c.shapes.push_back({L::pSD, {-px, t.v("row.psd_y0"), W + px, t.v("row.psd_y1")}, -1});
+  c.shapes.push_back({L::prBoundary, {0, 0, W, H}, -1});
+}
+
+// Tap cell: a substrate tie under VSS and an NWell tie under VDD, nothing else.
+CellGeom build_tap(const Stick& st, const Tech& t) {
+  CellGeom c;
+  c.name = st.name;
+  c.width = t.v("tap.width");
+  c.height = t.v("row.height");
+  frame(c, t, false);
+  const long W = c.width, H = c.height, cnt = t.v("rule.Cnt_a") / 2, ec = t.v("rule.M1_c1");
+  const long ax0 = t.v("rule.NW_e"), ax1 = W - t.v("rule.NW_e");  // NWell edge at the row end is the cell edge
+  const long sy0 = t.v("row.nact_y0") - t.v("rule.Gat_c") + t.v("rule.Gat_b") / 2 + 30;  // tie Activ bottom
+  const long sy1 = sy0 + 2 * cnt + 2 * t.v("rule.Cnt_c") + 40;
+  int vss = 0, vdd = 0;
+  for (size_t i = 0; i < c.nets.size(); ++i) (c.nets[i] == "VSS" ? vss : vdd) = int(i);
+  for (int top = 0; top < 2; ++top) {
+    auto fy = [&](long y) { return top ? H - y : y; };
+    Box act{ax0, std::min(fy(sy0), fy(sy1)), ax1, std::max(fy(sy0), fy(sy1))};
+    long cy = (act.y0 + act.y1) / 2, cx = W / 2;
+    int net = top ? vdd : vss;
+    c.shapes.push_back({L::Activ, act, net});
+    c.shapes.push_back({L::Cont, box_c(cx, cy, cnt, cnt), net});
+    Box m{cx - cnt - ec, std::min(fy(0), cy - cnt - ec), cx + cnt + ec, std::max(fy(0), cy + cnt + ec)};
+    if (top) m = {cx - cnt - ec, cy - cnt - ec, cx + cnt + ec, H};
+    else m = {cx - cnt - ec, 0, cx + cnt + ec, cy + cnt + ec};
+    c.shapes.push_back({L::Metal1, m, net});
+    if (!top) {
+      long e = t.v("rule.pSD_c1");
+      // pSD around the substrate tie; wide enough for pSD.a and its area (pSD.k, 0.25 um2)
+      // from the row's edge (merges with a mirrored tap) to past the tie by pSD.c1
+      c.shapes.push_back({L::pSD, {W / 2 - t.v("tap.psd_half"), 0, W / 2 + t.v("tap.psd_half"), act.y1 + e}, -1});
+    }
+  }
+  return c;
+}
+
+}  // namespace
+
+CellGeom build_cell(const Stick& st, const Tech& t) {
+  if (st.special == "tap") return build_tap(st, t);
+  if (st.special == "fill") {
+    CellGeom c;
+    c.name = st.name;
+    c.width = st.fill_sites * t.v("row.site_width");
+    c.height = t.v("row.height");
+    frame(c, t, false);
+    return c;
+  }
+  const size_t NC = st.cols.size();
+  Nets nets;
+  nets.get("VSS");
+  nets.get("VDD");
+  for (auto& p : st.inputs) nets.get(p);
+  for (auto& p : st.outputs) nets.get(p);
+  // Count the terminals of every net: a diffusion slot (joined slots count once) or a gate column.
+  std::map<std::string, int> nterm;
+  for (size_t i = 0; i < NC; ++i) {
+    const Column& c = st.cols[i];
+    if (c.gate) {
+      nterm[c.p.text]++;
+      if (c.n.text != c.p.text) nterm[c.n.text]++;
+      continue;
+    }
+    if (!(i > 0 && st.cols[i - 1].sep_p == '=')) nterm[c.p.text]++;
+    if (!(i > 0 && st.cols[i - 1].sep_n == '=')) nterm[c.n.text]++;
+  }
+  auto routed = [&](const std::string& n) { return st.is_rail(n) || st.is_pin(n) || nterm[n] >= 2; };
+  // Column x.
+  std::vector<long> x(NC);
+  x[0] = t.v("row.edge_margin");
+  for (size_t i = 1; i < NC; ++i) {
+    const Column &a = st.cols[i - 1], &b = st.cols[i];
+    long step;
+    if (!a.gate && !b.gate) step = t.v("row.break_pitch");
+    else {
+      const Column& d = a.gate ? b : a;
+      step = (routed(d.p.text) || routed(d.n.text)) ? t.v("row.half_pitch_contacted") : t.v("row.half_pitch_uncontacted");
+    }
+    x[i] = x[i - 1] + step;
+  }
+  CellGeom c;
+  c.name = st.name;
+  c.height = t.v("row.height");
+  c.width = round_up(x[NC - 1] + t.v("row.edge_margin"), t.v("row.site_width"));
+  c.inputs = st.inputs;
+  c.outputs = st.outputs;
+  const long cnt = t.v("rule.Cnt_a") / 2, cc = t.v("rule.Cnt_c");
+  // Activ islands per row.
+  const long ny0 = t.v("row.nact_y0"), ny1 = t.v("row.nact_y1"), py0 = t.v("row.pact_y0"), py1 = t.v("row.pact_y1");
+  for (int r = 0; r < 2; ++r) {
+    size_t s = 0;
+    for (size_t i = 0; i < NC; ++i) {
+      char sep = r ? st.cols[i].sep_n : st.cols[i].sep_p;
+      if (i + 1 == NC || sep == '|') {
+        c.shapes.push_back({L::Activ, {x[s] - cnt - cc, r ? ny0 : py0, x[i] + cnt + cc, r ? ny1 : py1}, -1});
+        s = i + 1;
+      }
+    }
+  }
+  // Gate lines.
+  const long gl = t.v("rule.Gat_a") / 2, gc = t.v("rule.Gat_c"), pad = cnt + t.v("rule.Cnt_d");
+  const long g1 = t.v("row.lvl_g1"), g2 = t.v("row.lvl_g2");
+  std::vector<Shape> gates;
+  for (size_t i = 0; i < NC; ++i) {
+    const Column& col = st.cols[i];
+    if (!col.gate) continue;
+    if (col.p.text == col.n.text) {
+      gates.push_back({L::GatPoly, {x[i] - gl, ny0 - gc, x[i] + gl, py1 + gc}, nets.get(col.p.text)});
+      c.transistors += 2;
+    } else {
+      gates.push_back({L::GatPoly, {x[i] - gl, ny0 - gc, x[i] + gl, g1 + pad}, nets.get(col.n.text)});
+      gates.push_back({L::GatPoly, {x[i] - gl, g2 - pad, x[i] + gl, py1 + gc}, nets.get(col.p.text)});
+      c.transistors += 2;
+    }
+  }
+  // Routing grid.
+  GridSpec gs;
+  gs.col_x = x;
+  gs.lvl_y = {t.v("row.lvl_n1"), t.v("row.lvl_n2"), g1, g2, t.v("row.lvl_p1"), t.v("row.lvl_p2")};
+  gs.vss_y = 0;
+  gs.vdd_y = c.height;
+  gs.rail_half = t.v("row.rail_width") / 2;
+  gs.m1_half = t.v("rule.M1_a") / 2;
+  gs.cont_half = cnt;
+  gs.m1_endcap = t.v("rule.M1_c1");
+  gs.pad_half = pad;
+  gs.m1_space = t.v("rule.M1_b");
+  gs.poly_space = t.v("rule.Gat_b");
+  gs.poly_levels = {2, 3};
+  Router R(gs);
+  for (auto& g : gates) R.add_fixed(g);
+  R.add_fixed({L::Metal1, {0, -gs.rail_half, c.width, gs.rail_half}, nets.get("VSS")});
+  R.add_fixed({L::Metal1, {0, c.height - gs.rail_half, c.width, c.height + gs.rail_half}, nets.get("VDD")});
+  // Terminals.
+  std::map<int, RouteNet> rn;
+  auto term = [&](const std::string& net, Terminal tm) {
+    int id = nets.get(net);
+    rn[id].name = net;
+    rn[id].id = id;
+    rn[id].terms.push_back(tm);
+  };
+  term("VSS", {{R.rail(false)}, "the VSS rail"});
+  term("VDD", {{R.rail(true)}, "the VDD rail"});
+  for (size_t i = 0; i < NC; ++i) {
+    const Column& col = st.cols[i];
+    const std::string where = " at column " + std::to_string(i + 1);
+    if (col.gate) {
+      if (col.p.text == col.n.text) term(col.p.text, {{R.poly(i, 2), R.poly(i, 3)}, "gate " + col.p.text + where});
+      else {
+        term(col.n.text, {{R.poly(i, 2)}, "N gate " + col.n.text + where});
+        term(col.p.text, {{R.poly(i, 3)}, "P gate " + col.p.text + where});
+      }
+      continue;
+    }
+    for (int r = 0; r < 2; ++r) {
+      const std::string& net = r ? col.n.text : col.p.text;
+      if (!routed(net)) continue;
+      int id = nets.get(net);
+      std::vector<int> acc = r ? std::vector<int>{R.m1(i, 0), R.m1(i, 1)} : std::vector<int>{R.m1(i, 4), R.m1(i, 5)};
+      for (int v : acc) R.set_diff_access(v, id);
+      bool joined_prev = i > 0 && (r ? st.cols[i - 1].sep_n : st.cols[i - 1].sep_p) == '=';
+      if (joined_prev) {  // same diffusion as the previous slot: extend its terminal
+        auto& last = rn[id].terms.back();
+        last.vertices.insert(last.vertices.end(), acc.begin(), acc.end());
+      } else {
+        term(net, {acc, std::string(r ? "N" : "P") + " diffusion " + net + where});
+      }
+    }
+  }
+  std::vector<RouteNet> order;
+  for (auto& [id, n] : rn) {
+    // A pin on a single diffusion still needs Metal1 for its pin: strap both access points.
+    if (n.terms.size() == 1 && st.is_pin(n.name) && n.terms[0].vertices.size() >= 2) {
+      Terminal a = n.terms[0], b = a;
+      a.vertices.resize(1);
+      b.vertices.erase(b.vertices.begin());
+      n.terms = {a, b};
+    }
+    if (n.terms.size() > 1) order.push_back(n);
+  }
+  std::stable_sort(order.begin(), order.end(), [](const RouteNet& a, const RouteNet& b) { return a.terms.size() > b.terms.size(); });
+  std::string detail;
+  auto failed = R.route(order, 400, &detail);
+  if (!failed.empty()) {
+    std::string msg = st.file + ": cannot route cell " + st.name + ": unroutable net(s):";
+    for (auto& f : failed) msg += " " + f;
+    throw RouteError(msg + "\n" + detail + "  hint: reorder the columns so that nets which must cross meet at a shared gate, or add a break");
+  }
+  c.nets = nets.names;
+  for (auto& g : gates) c.shapes.push_back(g);
+  for (auto& s : R.shapes()) c.shapes.push_back(s);
+  frame(c, t, true);
+  // Pins: every Metal1 shape of a pin net is pin shape; the label sits on the first node shape.
+  std::vector<Shape> pins;
+  for (const std::string& pn : [&] { auto v = st.inputs; v.insert(v.end(), st.outputs.begin(), st.outputs.end()); return v; }()) {
+    int id = nets.get(pn);
+    const Shape* lab = nullptr;
+    for (auto& s : c.shapes)
+      if (s.layer == L::Metal1 && s.net == id) {
+        pins.push_back({L::Metal1_pin, s.b, id});
+        if (!lab || (s.b.w() * s.b.h() > lab->b.w() * lab->b.h())) lab = &s;
+      }
+    if (!lab) throw RouteError(st.file + ": pin " + pn + " has no Metal1 (it has a single terminal?)");
+    c.labels.push_back({pn, (lab->b.x0 + lab->b.x1) / 2, (lab->b.y0 + lab->b.y1) / 2});
+  }
+  for (auto& p : pins) c.shapes.push_back(p);
+  return c;
+}
+
+}  // namespace swarl

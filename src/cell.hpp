@@ -1,0 +1,18 @@
+// Cell: places a stick's columns on the row, routes it and emits its geometry.
+#pragma once
+#include <stdexcept>
+#include <string>
+
+#include "geom.hpp"
+#include "stick.hpp"
+#include "tech.hpp"
+
+namespace swarl {
+
+struct RouteError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+CellGeom build_cell(const Stick& st, const Tech& t);
+
+}  // namespace swarl

@@ -1,0 +1,151 @@
+#include "geom.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <numeric>
+#include <set>
+#include <stdexcept>
+
+namespace swarl {
+
+const char* layer_name(L l) {
+  switch (l) {
+    case L::Activ: return "Activ";
+    case L::GatPoly: return "GatPoly";
+    case L::Cont: return "Cont";
+    case L::Metal1: return "Metal1";
+    case L::Metal1_pin: return "Metal1_pin";
+    case L::NWell: return "NWell";
+    case L::pSD: return "pSD";
+    case L::prBoundary: return "prBoundary";
+    default: return "?";
+  }
+}
+
+Box box_c(long cx, long cy, long hw, long hh) { return {cx - hw, cy - hh, cx + hw, cy + hh}; }
+long sep_x(const Box& a, const Box& b) { return std::max(0L, std::max(a.x0, b.x0) - std::min(a.x1, b.x1)); }
+long sep_y(const Box& a, const Box& b) { return std::max(0L, std::max(a.y0, b.y0) - std::min(a.y1, b.y1)); }
+bool touch(const Box& a, const Box& b) { return sep_x(a, b) == 0 && sep_y(a, b) == 0; }
+double gap(const Box& a, const Box& b) { return std::hypot(double(sep_x(a, b)), double(sep_y(a, b))); }
+bool overlap(const Box& a, const Box& b) {
+  return std::min(a.x1, b.x1) > std::max(a.x0, b.x0) && std::min(a.y1, b.y1) > std::max(a.y0, b.y0);
+}
+
+bool covered(const Box& r, const std::vector<Box>& cover) {
+  if (r.w() <= 0 || r.h() <= 0) return true;
+  std::vector<long> xs{r.x0, r.x1}, ys{r.y0, r.y1};
+  for (const auto& c : cover) {
+    if (c.x0 > r.x0 && c.x0 < r.x1) xs.push_back(c.x0);
+    if (c.x1 > r.x0 && c.x1 < r.x1) xs.push_back(c.x1);
+    if (c.y0 > r.y0 && c.y0 < r.y1) ys.push_back(c.y0);
+    if (c.y1 > r.y0 && c.y1 < r.y1) ys.push_back(c.y1);
+  }
+  std::sort(xs.begin(), xs.end());
+  std::sort(ys.begin(), ys.end());
+  for (size_t i = 0; i + 1 < xs.size(); ++i)
+    for (size_t j = 0; j + 1 < ys.size(); ++j) {
+      if (xs[i] == xs[i + 1] || ys[j] == ys[j + 1]) continue;
+      long mx = (xs[i] + xs[i + 1]), my = (ys[j] + ys[j + 1]);  // doubled centre
+      bool in = std::any_of(cover.begin(), cover.end(), [&](const Box& c) {
+        return 2 * c.x0 <= mx && mx <= 2 * c.x1 && 2 * c.y0 <= my && my <= 2 * c.y1;
+      });
+      if (!in) return false;
+    }
+  return true;
+}
+
+bool bad_pair(const Box& a, const Box& b, bool same_net, long space, const std::vector<Box>& fill) {
+  if (!same_net) return touch(a, b) || gap(a, b) < space;
+  if (touch(a, b) || gap(a, b) >= space) return false;
+  // The region between the two facing sides (or corners): a notch unless metal fills it.
+  Box g{std::min(a.x1, b.x1), std::min(a.y1, b.y1), std::max(a.x0, b.x0), std::max(a.y0, b.y0)};
+  if (sep_x(a, b) == 0) { g.x0 = std::max(a.x0, b.x0); g.x1 = std::min(a.x1, b.x1); }
+  if (sep_y(a, b) == 0) { g.y0 = std::max(a.y0, b.y0); g.y1 = std::min(a.y1, b.y1); }
+  if (g.x0 > g.x1) std::swap(g.x0, g.x1);
+  if (g.y0 > g.y1) std::swap(g.y0, g.y1);
+  return !covered(g, fill);
+}
+
+namespace {
+double union_area(const std::vector<Box>& bs) {
+  std::vector<long> xs, ys;
+  for (auto& b : bs) { xs.push_back(b.x0); xs.push_back(b.x1); ys.push_back(b.y0); ys.push_back(b.y1); }
+  std::sort(xs.begin(), xs.end()); xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
+  std::sort(ys.begin(), ys.end()); ys.erase(std::unique(ys.begin(), ys.end()), ys.end());
+  double a = 0;
+  for (size_t i = 0; i + 1 < xs.size(); ++i)
+    for (size_t j = 0; j + 1 < ys.size(); ++j) {
+      long mx = xs[i] + xs[i + 1], my = ys[j] + ys[j + 1];
+      for (auto& b : bs)
+        if (2 * b.x0 <= mx && mx <= 2 * b.x1 && 2 * b.y0 <= my && my <= 2 * b.y1) {
+          a += double(xs[i + 1] - xs[i]) * double(ys[j + 1] - ys[j]);
+          break;
+        }
+    }
+  return a;
+}
+}  // namespace
+
+std::vector<Violation> check_layer(const CellGeom& c, L layer, long space, double min_area,
+                                   const std::string& rule_space, const std::string& rule_area) {
+  std::vector<const Shape*> s;
+  for (auto& x : c.shapes) if (x.layer == layer) s.push_back(&x);
+  std::vector<Violation> out;
+  auto netname = [&](int n) { return n < 0 ? std::string("-") : c.nets[n]; };
+  for (size_t i = 0; i < s.size(); ++i)
+    for (size_t j = i + 1; j < s.size(); ++j) {
+      const Shape &a = *s[i], &b = *s[j];
+      bool same = a.net == b.net;
+      if (gap(a.b, b.b) >= space) continue;
+      std::vector<Box> fill;
+      for (auto* x : s) if (x->net == a.net) fill.push_back(x->b);
+      if (!bad_pair(a.b, b.b, same, space, fill)) continue;
+      Box w{std::min(a.b.x0, b.b.x0), std::min(a.b.y0, b.b.y0), std::max(a.b.x1, b.b.x1), std::max(a.b.y1, b.b.y1)};
+      out.push_back({same ? rule_space : (touch(a.b, b.b) ? "short" : rule_space),
+                     std::string(layer_name(layer)) + " " + netname(a.net) + " / " + netname(b.net), w});
+    }
+  // Min area of each connected piece.
+  std::vector<int> parent(s.size());
+  std::iota(parent.begin(), parent.end(), 0);
+  std::function<int(int)> find = [&](int x) { return parent[x] == x ? x : parent[x] = find(parent[x]); };
+  for (size_t i = 0; i < s.size(); ++i)
+    for (size_t j = i + 1; j < s.size(); ++j)
+      if (overlap(s[i]->b, s[j]->b) || (touch(s[i]->b, s[j]->b) && (sep_x(s[i]->b, s[j]->b) == 0 && sep_y(s[i]->b, s[j]->b) == 0) &&
+                                        (std::min(s[i]->b.x1, s[j]->b.x1) > std::max(s[i]->b.x0, s[j]->b.x0) ||
+                                         std::min(s[i]->b.y1, s[j]->b.y1) > std::max(s[i]->b.y0, s[j]->b.y0))))
+        parent[find(int(i))] = find(int(j));
+  std::map<int, std::vector<Box>> groups;
+  for (size_t i = 0; i < s.size(); ++i) groups[find(int(i))].push_back(s[i]->b);
+  for (auto& [root, bs] : groups) {
+    double a = union_area(bs);
+    if (a < min_area) {
+      Box w = bs[0];
+      for (auto& b : bs) w = {std::min(w.x0, b.x0), std::min(w.y0, b.y0), std::max(w.x1, b.x1), std::max(w.y1, b.y1)};
+      out.push_back({rule_area, std::string(layer_name(layer)) + " piece of net " + netname(s[root]->net) + " has area " +
+                                    std::to_string(a / 1e6) + " um2", w});
+    }
+  }
+  return out;
+}
+
+void write_geom(const CellGeom& c, const Tech& t, const std::string& path) {
+  std::ofstream o(path);
+  if (!o) throw std::runtime_error(path + ": cannot write");
+  o << "# swarl geometry, nm; written by build/swarl from a stick\n";
+  o << "cell " << c.name << " " << c.width << " " << c.height << "\n";
+  o << "transistors " << c.transistors << "\n";
+  for (auto& i : c.inputs) o << "pin input " << i << "\n";
+  for (auto& i : c.outputs) o << "pin output " << i << "\n";
+  for (auto& s : c.shapes) {
+    Layer l = t.layer(layer_name(s.layer));
+    o << "rect " << l.layer << " " << l.datatype << " " << s.b.x0 << " " << s.b.y0 << " " << s.b.x1 << " " << s.b.y1 << " "
+      << (s.net < 0 ? std::string("-") : c.nets[s.net]) << "\n";
+  }
+  Layer lt = t.layer("Metal1_txt");
+  for (auto& l : c.labels) o << "text " << lt.layer << " " << lt.datatype << " " << l.x << " " << l.y << " " << l.text << "\n";
+}
+
+}  // namespace swarl

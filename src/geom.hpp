@@ -1,0 +1,63 @@
+// Geometry: rectangles on named layers, owned by nets; the cell that the engine emits.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "tech.hpp"
+
+namespace swarl {
+
+enum class L { Activ, GatPoly, Cont, Metal1, Metal1_pin, NWell, pSD, prBoundary, Count };
+const char* layer_name(L l);
+
+struct Box {
+  long x0 = 0, y0 = 0, x1 = 0, y1 = 0;
+  long w() const { return x1 - x0; }
+  long h() const { return y1 - y0; }
+};
+Box box_c(long cx, long cy, long hw, long hh);  // centre and half sizes
+// Separation along x and y (0 where the projections overlap or touch).
+long sep_x(const Box& a, const Box& b);
+long sep_y(const Box& a, const Box& b);
+bool touch(const Box& a, const Box& b);        // overlap or share an edge/corner
+double gap(const Box& a, const Box& b);        // Euclidean distance, 0 when touching
+bool overlap(const Box& a, const Box& b);      // positive-area overlap
+
+struct Shape {
+  L layer;
+  Box b;
+  int net = -1;  // -1: no net (implants, wells, boundary)
+};
+
+struct Label {
+  std::string text;
+  long x = 0, y = 0;
+};
+
+struct CellGeom {
+  std::string name;
+  long width = 0, height = 0;
+  std::vector<std::string> nets;   // net names by id
+  std::vector<Shape> shapes;
+  std::vector<Label> labels;       // Metal1 text labels (pins and rails)
+  std::vector<std::string> inputs, outputs;
+  int transistors = 0;
+};
+
+// Writes the plain-text geometry that flow/write_gds.py turns into GDS.
+void write_geom(const CellGeom& c, const Tech& t, const std::string& path);
+
+// Spacing problem between shapes of one layer (the engine's own quick check).
+struct Violation {
+  std::string rule, what;
+  Box where;
+};
+// Space/short/notch (rule_space) and min-area (rule_area) on one layer.
+std::vector<Violation> check_layer(const CellGeom& c, L layer, long space, double min_area_nm2,
+                                   const std::string& rule_space, const std::string& rule_area);
+// True when the union of `cover` contains `r` completely.
+bool covered(const Box& r, const std::vector<Box>& cover);
+// Same-net pair a, b closer than `space` whose gap is not filled by `fill`.
+bool bad_pair(const Box& a, const Box& b, bool same_net, long space, const std::vector<Box>& fill);
+
+}  // namespace swarl

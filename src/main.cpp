@@ -1,0 +1,50 @@
+// swarl: stick -> layout geometry.  Usage: swarl --tech T.tech STICK -o OUT.geo [--check]
+#include <cstring>
+#include <iostream>
+
+#include "cell.hpp"
+
+using namespace swarl;
+
+static int usage() {
+  std::cerr << "usage: swarl --tech FILE.tech STICK.stick -o OUT.geo\n"
+               "       swarl --tech FILE.tech --check-tech\n";
+  return 2;
+}
+
+int main(int argc, char** argv) {
+  std::string tech, stick, out;
+  bool check_tech = false;
+  for (int i = 1; i < argc; ++i) {
+    std::string a = argv[i];
+    if (a == "--tech" && i + 1 < argc) tech = argv[++i];
+    else if (a == "-o" && i + 1 < argc) out = argv[++i];
+    else if (a == "--check-tech") check_tech = true;
+    else if (!a.empty() && a[0] != '-' && stick.empty()) stick = a;
+    else return usage();
+  }
+  if (tech.empty() || (!check_tech && (stick.empty() || out.empty()))) return usage();
+  try {
+    Tech t = Tech::load(tech);
+    if (check_tech) { std::cout << tech << ": the row obeys every rule the engine checks\n"; return 0; }
+    Stick st = parse_stick(stick);
+    CellGeom c = build_cell(st, t);
+    // The engine's own quick checks, before anything goes to the kit's decks.
+    auto v = check_layer(c, L::Metal1, t.v("rule.M1_b"), double(t.v("rule.M1_d")), "M1.b", "M1.d");
+    auto vp = check_layer(c, L::GatPoly, t.v("rule.Gat_b"), double(t.v("rule.Gat_e")), "Gat.b", "Gat.e");
+    v.insert(v.end(), vp.begin(), vp.end());
+    if (!v.empty()) {
+      for (auto& x : v)
+        std::cerr << stick << ": quick check " << x.rule << ": " << x.what << " at (" << x.where.x0 / 1000.0 << ","
+                  << x.where.y0 / 1000.0 << ")-(" << x.where.x1 / 1000.0 << "," << x.where.y1 / 1000.0 << ") um\n";
+      return 1;
+    }
+    write_geom(c, t, out);
+    std::cout << c.name << ": " << c.width / 1000.0 << " x " << c.height / 1000.0 << " um, " << c.transistors
+              << " transistors\n";
+  } catch (const std::exception& e) {
+    std::cerr << e.what() << "\n";
+    return 1;
+  }
+  return 0;
+}

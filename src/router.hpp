@@ -1,0 +1,64 @@
+// Router: a grid graph (Boost Graph) of Metal1 and GatPoly-contact nodes over the
+// placed columns; nets are routed one by one as Steiner trees by Dijkstra, with
+// spacing to other nets enforced as blocked nodes and edges.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "geom.hpp"
+
+namespace swarl {
+
+struct Element;  // a node or an edge of the grid; see router.cpp
+
+// Terminal: a set of grid vertices that are already joined (a diffusion column's
+// access points, the contact points of one gate line, a rail).
+struct Terminal {
+  std::vector<int> vertices;
+  std::string what;  // for messages, e.g. "P diffusion at column 3"
+};
+
+struct RouteNet {
+  std::string name;
+  int id = 0;
+  std::vector<Terminal> terms;
+};
+
+struct GridSpec {
+  std::vector<long> col_x;          // x of each column
+  std::vector<long> lvl_y;          // y of each Metal1 level (bottom to top)
+  long vss_y = 0, vdd_y = 0;        // rail centre lines
+  long rail_half = 150;
+  long m1_half = 80, cont_half = 80, m1_endcap = 50, pad_half = 150;
+  long m1_space = 180, poly_space = 180;
+  std::vector<int> poly_levels;     // level indices where GatPoly contacts may sit
+};
+
+class Router {
+ public:
+  explicit Router(const GridSpec& g);
+  ~Router();
+  Router(const Router&) = delete;
+  Router& operator=(const Router&) = delete;
+
+  int m1(int col, int lvl) const;     // vertex id of a Metal1 node
+  int poly(int col, int lvl) const;   // vertex id of a GatPoly node in the gap (-1 if none)
+  int rail(bool vdd) const;
+  // Marks vertex v as a diffusion access point of net `net` (a Cont goes there when used).
+  void set_diff_access(int v, int net);
+  // Fixed geometry that every route must respect (rails, gate lines).
+  void add_fixed(const Shape& s);
+  // Keep a vertex or an edge out of use (tests: a wall across the grid).
+  void block_vertex(int v);
+  // Routes all nets; returns the names of nets that could not be routed (empty: success).
+  std::vector<std::string> route(const std::vector<RouteNet>& nets, int tries, std::string* detail);
+  // The routed shapes (Metal1, Cont, GatPoly pads) of every net.
+  std::vector<Shape> shapes() const;
+  int vertex_count() const;
+
+ private:
+  struct Impl;
+  Impl* d_;
+};
+
+}  // namespace swarl
