@@ -80,7 +80,7 @@ CellGeom build_tap(const Stick& st, const Tech& t) {
 
 }  // namespace
 
-CellGeom build_cell(const Stick& st, const Tech& t) {
+CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo) {
   if (st.special == "tap") return build_tap(st, t);
   if (st.special == "fill") {
     CellGeom c;
@@ -158,8 +158,16 @@ CellGeom build_cell(const Stick& st, const Tech& t) {
     }
   }
   // Routing grid.
+  // Routing columns: every stick column, plus a column pad_offset either side of each gate
+  // where its contact may sit beside the line.
   GridSpec gs;
-  gs.col_x = x;
+  std::vector<int> gcol(NC);  // stick column -> routing column
+  for (size_t i = 0; i < NC; ++i) {
+    if (st.cols[i].gate) gs.col_x.push_back(x[i] - t.v("row.pad_offset"));
+    gcol[i] = int(gs.col_x.size());
+    gs.col_x.push_back(x[i]);
+    if (st.cols[i].gate) gs.col_x.push_back(x[i] + t.v("row.pad_offset"));
+  }
   gs.lvl_y = {t.v("row.lvl_n1"), t.v("row.lvl_n2"), g1, g2, t.v("row.lvl_p1"), t.v("row.lvl_p2")};
   gs.vss_y = 0;
   gs.vdd_y = c.height;
@@ -189,10 +197,11 @@ CellGeom build_cell(const Stick& st, const Tech& t) {
     const Column& col = st.cols[i];
     const std::string where = " at column " + std::to_string(i + 1);
     if (col.gate) {
-      if (col.p.text == col.n.text) term(col.p.text, {{R.poly(i, 2), R.poly(i, 3)}, "gate " + col.p.text + where});
+      const int gc = gcol[i];
+      if (col.p.text == col.n.text) term(col.p.text, {{R.poly(gc, 2), R.poly(gc, 3)}, "gate " + col.p.text + where});
       else {
-        term(col.n.text, {{R.poly(i, 2)}, "N gate " + col.n.text + where});
-        term(col.p.text, {{R.poly(i, 3)}, "P gate " + col.p.text + where});
+        term(col.n.text, {{R.poly(gc, 2)}, "N gate " + col.n.text + where});
+        term(col.p.text, {{R.poly(gc, 3)}, "P gate " + col.p.text + where});
       }
       continue;
     }
@@ -200,7 +209,8 @@ CellGeom build_cell(const Stick& st, const Tech& t) {
       const std::string& net = r ? col.n.text : col.p.text;
       if (!routed(net)) continue;
       int id = nets.get(net);
-      std::vector<int> acc = r ? std::vector<int>{R.m1(i, 0), R.m1(i, 1)} : std::vector<int>{R.m1(i, 4), R.m1(i, 5)};
+      const int gc = gcol[i];
+      std::vector<int> acc = r ? std::vector<int>{R.m1(gc, 0), R.m1(gc, 1)} : std::vector<int>{R.m1(gc, 4), R.m1(gc, 5)};
       for (int v : acc) R.set_diff_access(v, id);
       bool joined_prev = i > 0 && (r ? st.cols[i - 1].sep_n : st.cols[i - 1].sep_p) == '=';
       if (joined_prev) {  // same diffusion as the previous slot: extend its terminal
@@ -220,12 +230,32 @@ CellGeom build_cell(const Stick& st, const Tech& t) {
       b.vertices.erase(b.vertices.begin());
       n.terms = {a, b};
     }
+    // An input that only drives gates still needs Metal1 for its pin: any Metal1 node in the gap.
+    bool on_diff = false;
+    for (auto& tm : n.terms) on_diff |= tm.what.find("diffusion") != std::string::npos;
+    if (st.is_pin(n.name) && !on_diff) {
+      Terminal pin{{}, "a Metal1 pin for " + n.name, false};
+      for (size_t gc = 0; gc < gs.col_x.size(); ++gc)
+        for (int l : gs.poly_levels) pin.vertices.push_back(R.m1(int(gc), l));
+      n.terms.push_back(pin);
+    }
     if (n.terms.size() > 1) order.push_back(n);
   }
   std::stable_sort(order.begin(), order.end(), [](const RouteNet& a, const RouteNet& b) { return a.terms.size() > b.terms.size(); });
+  R.set_min_area(double(t.v("rule.M1_d")));
   std::string detail;
-  auto failed = R.route(order, 400, &detail);
+  auto failed = R.route(order, 300, &detail);
+  auto dump = [&] {  // the best partial result, for a picture of what went wrong
+    if (debug_geo.empty()) return;
+    CellGeom d = c;
+    d.nets = nets.names;
+    for (auto& g : gates) d.shapes.push_back(g);
+    for (auto& s : R.shapes()) d.shapes.push_back(s);
+    frame(d, t, true);
+    write_geom(d, t, debug_geo);
+  };
   if (!failed.empty()) {
+    dump();
     std::string msg = st.file + ": cannot route cell " + st.name + ": unroutable net(s):";
     for (auto& f : failed) msg += " " + f;
     throw RouteError(msg + "\n" + detail + "  hint: reorder the columns so that nets which must cross meet at a shared gate, or add a break");

@@ -13,6 +13,7 @@ struct RouteError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
-CellGeom build_cell(const Stick& st, const Tech& t);
+// debug_geo: where to write the best partial routing when the cell does not route ("" = nowhere).
+CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo = "");
 
 }  // namespace swarl

@@ -69,7 +69,23 @@ bool bad_pair(const Box& a, const Box& b, bool same_net, long space, const std::
   return !covered(g, fill);
 }
 
-namespace {
+std::vector<std::vector<int>> components(const std::vector<Box>& b) {
+  std::vector<int> parent(b.size());
+  std::iota(parent.begin(), parent.end(), 0);
+  std::function<int(int)> find = [&](int x) { return parent[x] == x ? x : parent[x] = find(parent[x]); };
+  for (size_t i = 0; i < b.size(); ++i)
+    for (size_t j = i + 1; j < b.size(); ++j) {
+      bool joined = touch(b[i], b[j]) && (std::min(b[i].x1, b[j].x1) > std::max(b[i].x0, b[j].x0) ||
+                                          std::min(b[i].y1, b[j].y1) > std::max(b[i].y0, b[j].y0));
+      if (joined) parent[find(int(i))] = find(int(j));
+    }
+  std::map<int, std::vector<int>> g;
+  for (size_t i = 0; i < b.size(); ++i) g[find(int(i))].push_back(int(i));
+  std::vector<std::vector<int>> out;
+  for (auto& [r, v] : g) out.push_back(v);
+  return out;
+}
+
 double union_area(const std::vector<Box>& bs) {
   std::vector<long> xs, ys;
   for (auto& b : bs) { xs.push_back(b.x0); xs.push_back(b.x1); ys.push_back(b.y0); ys.push_back(b.y1); }
@@ -87,7 +103,6 @@ double union_area(const std::vector<Box>& bs) {
     }
   return a;
 }
-}  // namespace
 
 std::vector<Violation> check_layer(const CellGeom& c, L layer, long space, double min_area,
                                    const std::string& rule_space, const std::string& rule_area) {
@@ -108,17 +123,11 @@ std::vector<Violation> check_layer(const CellGeom& c, L layer, long space, doubl
                      std::string(layer_name(layer)) + " " + netname(a.net) + " / " + netname(b.net), w});
     }
   // Min area of each connected piece.
-  std::vector<int> parent(s.size());
-  std::iota(parent.begin(), parent.end(), 0);
-  std::function<int(int)> find = [&](int x) { return parent[x] == x ? x : parent[x] = find(parent[x]); };
-  for (size_t i = 0; i < s.size(); ++i)
-    for (size_t j = i + 1; j < s.size(); ++j)
-      if (overlap(s[i]->b, s[j]->b) || (touch(s[i]->b, s[j]->b) && (sep_x(s[i]->b, s[j]->b) == 0 && sep_y(s[i]->b, s[j]->b) == 0) &&
-                                        (std::min(s[i]->b.x1, s[j]->b.x1) > std::max(s[i]->b.x0, s[j]->b.x0) ||
-                                         std::min(s[i]->b.y1, s[j]->b.y1) > std::max(s[i]->b.y0, s[j]->b.y0))))
-        parent[find(int(i))] = find(int(j));
+  std::vector<Box> all;
+  for (auto* x : s) all.push_back(x->b);
   std::map<int, std::vector<Box>> groups;
-  for (size_t i = 0; i < s.size(); ++i) groups[find(int(i))].push_back(s[i]->b);
+  for (auto& comp : components(all))
+    for (int i : comp) groups[comp[0]].push_back(all[i]);
   for (auto& [root, bs] : groups) {
     double a = union_area(bs);
     if (a < min_area) {

@@ -55,6 +55,9 @@ struct Violation {
 // Space/short/notch (rule_space) and min-area (rule_area) on one layer.
 std::vector<Violation> check_layer(const CellGeom& c, L layer, long space, double min_area_nm2,
                                    const std::string& rule_space, const std::string& rule_area);
+double union_area(const std::vector<Box>& boxes);  // nm^2
+// Groups of boxes joined by overlap or a shared edge (a corner alone does not join).
+std::vector<std::vector<int>> components(const std::vector<Box>& boxes);
 // True when the union of `cover` contains `r` completely.
 bool covered(const Box& r, const std::vector<Box>& cover);
 // Same-net pair a, b closer than `space` whose gap is not filled by `fill`.

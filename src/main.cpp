@@ -14,12 +14,13 @@ static int usage() {
 
 int main(int argc, char** argv) {
   std::string tech, stick, out;
-  bool check_tech = false;
+  bool check_tech = false, debug = false;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
     if (a == "--tech" && i + 1 < argc) tech = argv[++i];
     else if (a == "-o" && i + 1 < argc) out = argv[++i];
     else if (a == "--check-tech") check_tech = true;
+    else if (a == "--debug" ) debug = true;
     else if (!a.empty() && a[0] != '-' && stick.empty()) stick = a;
     else return usage();
   }
@@ -28,7 +29,7 @@ int main(int argc, char** argv) {
     Tech t = Tech::load(tech);
     if (check_tech) { std::cout << tech << ": the row obeys every rule the engine checks\n"; return 0; }
     Stick st = parse_stick(stick);
-    CellGeom c = build_cell(st, t);
+    CellGeom c = build_cell(st, t, debug ? out : std::string());
     // The engine's own quick checks, before anything goes to the kit's decks.
     auto v = check_layer(c, L::Metal1, t.v("rule.M1_b"), double(t.v("rule.M1_d")), "M1.b", "M1.d");
     auto vp = check_layer(c, L::GatPoly, t.v("rule.Gat_b"), double(t.v("rule.Gat_e")), "Gat.b", "Gat.e");

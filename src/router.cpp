@@ -38,6 +38,7 @@ struct Router::Impl {
   std::vector<EInfo> einfo;
   std::vector<Shape> fixed;
   std::vector<bool> hard_block;
+  double min_area = 0;  // Metal1 minimum area (nm^2), 0: not enforced
   // state of one routing attempt
   std::vector<Shape> placed;
   std::vector<int> v_owner, e_owner;    // net using a vertex / edge (-1 free)
@@ -66,7 +67,7 @@ struct Router::Impl {
       int v = std::max(i.a, i.b);  // the GatPoly end
       s.push_back({L::GatPoly, box_c(vx[v], vy[v], g.pad_half, g.pad_half), net});
       s.push_back({L::Cont, box_c(vx[v], vy[v], g.cont_half, g.cont_half), net});
-      s.push_back({L::Metal1, box_c(vx[v], vy[v], g.cont_half + g.m1_endcap, g.m1_half), net});
+      s.push_back({L::Metal1, box_c(vx[v], vy[v], g.m1_half, g.cont_half + g.m1_endcap), net});  // end caps up and down
     } else if (i.kind == EK::Rail) {
       int m = i.a == vss || i.a == vdd ? i.b : i.a;
       long ry = (i.a == vss || i.b == vss) ? g.vss_y : g.vdd_y;
@@ -160,58 +161,97 @@ struct VertOk {
 };
 }  // namespace
 
-std::vector<std::string> Router::route(const std::vector<RouteNet>& nets_in, int tries, std::string* detail) {
+// Negotiated congestion (PathFinder): every net is routed as a Steiner tree by
+// Dijkstra; an element that would clash with another net's shapes costs more each
+// round (present and history costs) until no two nets clash. Clashes with fixed
+// geometry of other nets (gate lines, rails) are never allowed.
+std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int rounds, std::string* detail) {
   Impl& I = *d_;
   const int NV = int(boost::num_vertices(I.G)), NE = int(I.einfo.size());
-  std::vector<std::string> best_failed;
-  std::string best_detail;
-  std::vector<RouteNet> nets = nets_in;
-  std::mt19937 rng(12345);
-  for (int attempt = 0; attempt < tries; ++attempt) {
-    if (attempt > 0) std::shuffle(nets.begin(), nets.end(), rng);
-    I.placed.clear();
-    I.v_owner.assign(NV, -1);
-    I.e_owner.assign(NE, -1);
-    std::vector<std::string> failed;
-    std::string why;
-    for (const RouteNet& net : nets) {
+  const long BIN = 1000;
+  std::vector<double> vhist(NV, 0), ehist(NE, 0);
+  std::vector<std::vector<Shape>> mine(nets.size());
+  std::vector<std::vector<int>> vused(nets.size()), eused(nets.size());
+  std::vector<bool> routed(nets.size(), false);
+  std::vector<std::string> why(nets.size());
+  // fixed clashes never change: compute once per net
+  std::map<int, std::pair<std::vector<char>, std::vector<char>>> hard;
+  for (size_t k = 0; k < nets.size(); ++k) {
+    const int N = nets[k].id;
+    std::vector<char> v_ok(NV, 1), e_ok(NE, 0);
+    for (int v = 0; v < I.S; ++v) {
+      if (I.hard_block[v]) { v_ok[v] = 0; continue; }
+      for (auto& sh : I.vshapes(v, N))
+        for (auto& f : I.fixed)
+          if (sh.layer != L::Cont && f.layer == sh.layer && f.net != N && bad_pair(sh.b, f.b, false, I.space(sh.layer), {})) v_ok[v] = 0;
+    }
+    for (int e = 0; e < NE; ++e) {
+      const EInfo& ei = I.einfo[e];
+      if (ei.kind == EK::Source) continue;
+      if (ei.kind == EK::Rail && !((ei.owner == -2 && nets[k].name == "VSS") || (ei.owner == -3 && nets[k].name == "VDD"))) continue;
+      bool ok = v_ok[ei.a] || ei.a >= I.first_poly;
+      for (auto& sh : I.eshapes(e, N))
+        for (auto& f : I.fixed)
+          if (sh.layer != L::Cont && f.layer == sh.layer && f.net != N && bad_pair(sh.b, f.b, false, I.space(sh.layer), {})) ok = false;
+      e_ok[e] = ok;
+    }
+    hard[N] = {v_ok, e_ok};
+  }
+  double pres = 0.5;
+  for (int round = 0; round < rounds; ++round) {
+    for (size_t k = 0; k < nets.size(); ++k) {
+      const RouteNet& net = nets[k];
       const int N = net.id;
-      // Elements that would clash with other nets: computed once per net.
-      std::vector<char> v_ok(NV, 1), e_ok(NE, 1);
-      for (int v = 0; v < I.S; ++v) {
-        if (I.hard_block[v] || (I.v_owner[v] >= 0 && I.v_owner[v] != N)) { v_ok[v] = 0; continue; }
-        if (I.v_owner[v] == N) continue;
-        if (I.clashes_other(I.vshapes(v, N), N)) v_ok[v] = 0;
-      }
+      // Rip up this net; index the other nets' shapes by x bins.
+      mine[k].clear();
+      vused[k].clear();
+      eused[k].clear();
+      std::map<long, std::vector<const Shape*>> bins;
+      for (size_t o = 0; o < nets.size(); ++o)
+        if (o != k)
+          for (auto& sh : mine[o])
+            for (long b = (sh.b.x0 - 200) / BIN - 1; b <= (sh.b.x1 + 200) / BIN + 1; ++b) bins[b].push_back(&sh);
+      auto clashes = [&](const std::vector<Shape>& cand) {
+        int n = 0;
+        for (auto& c : cand) {
+          if (c.layer == L::Cont) continue;
+          auto it = bins.find((c.b.x0 + c.b.x1) / 2 / BIN);
+          if (it == bins.end()) continue;
+          for (auto* p : it->second)
+            if (p->layer == c.layer && bad_pair(c.b, p->b, false, I.space(c.layer), {})) ++n;
+        }
+        return n;
+      };
+      const auto& [v_ok, e_ok] = hard[N];
+      std::vector<double> vcost(NV, 0);
+      for (int v = 0; v < I.S; ++v)
+        if (v_ok[v]) vcost[v] = (100.0 + vhist[v] * 200.0) * (1.0 + pres * clashes(I.vshapes(v, N))) - 100.0;
       for (int e = 0; e < NE; ++e) {
         const EInfo& ei = I.einfo[e];
-        if (ei.kind == EK::Source) { e_ok[e] = 0; continue; }
-        if (ei.kind == EK::Rail) {
-          bool mine = (ei.owner == -2 && net.name == "VSS") || (ei.owner == -3 && net.name == "VDD");
-          if (!mine) { e_ok[e] = 0; continue; }
-        }
-        if (I.e_owner[e] >= 0 && I.e_owner[e] != N) { e_ok[e] = 0; continue; }
-        if (I.e_owner[e] == N) continue;
-        if (I.clashes_other(I.eshapes(e, N), N)) e_ok[e] = 0;
+        if (ei.kind == EK::Source) { I.G[boost::edge(ei.a, ei.b, I.G).first].w = 0; continue; }
+        double base = I.einfo[e].kind == EK::Via ? 400.0 : std::abs(double(I.vx[ei.a] - I.vx[ei.b])) + 1.2 * std::abs(double(I.vy[ei.a] - I.vy[ei.b]));
+        if (ei.kind == EK::Poly) base *= 3;
+        double c = (base + ehist[e] * 200.0) * (1.0 + pres * clashes(I.eshapes(e, N)));
+        c += 0.5 * (vcost[ei.a] + vcost[ei.b]);
+        I.G[boost::edge(ei.a, ei.b, I.G).first].w = c;
       }
       std::vector<char> in_tree(NV, 0);
       std::vector<bool> joined(net.terms.size(), false);
       for (int v : net.terms[0].vertices) in_tree[v] = 1;
       joined[0] = true;
-      std::vector<Shape> mine;  // shapes of this net so far
+      std::vector<char> vmine(NV, 0), emine(NE, 0);
       size_t left = net.terms.size() - 1;
       bool ok = true;
       while (left > 0 && ok) {
         std::vector<char> v_ban(NV, 0), e_ban(NE, 0);
         bool done = false;
         for (int iter = 0; iter < 60 && !done; ++iter) {
-          std::vector<char> eok(e_ok), vok(v_ok);
+          std::vector<char> eok(NE), vok(NV);
+          for (int v = 0; v < NV; ++v) vok[v] = (v >= I.S || v_ok[v] || v == I.vss || v == I.vdd) && !v_ban[v];
           for (int e = 0; e < NE; ++e) {
-            if (e_ban[e]) eok[e] = 0;
             const EInfo& ei = I.einfo[e];
-            if (ei.kind == EK::Source) eok[e] = in_tree[ei.b] && v_ok[ei.b];
+            eok[e] = ei.kind == EK::Source ? (in_tree[ei.b] && vok[ei.b]) : (e_ok[e] && !e_ban[e]);
           }
-          for (int v = 0; v < NV; ++v) if (v_ban[v]) vok[v] = 0;
           vok[I.S] = 1;
           EdgeOk ep{&eok, &I.G};
           VertOk vp{&vok};
@@ -223,7 +263,6 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets_in, int
               boost::predecessor_map(boost::make_iterator_property_map(pred.begin(), boost::get(boost::vertex_index, fg)))
                   .distance_map(boost::make_iterator_property_map(dist.begin(), boost::get(boost::vertex_index, fg)))
                   .weight_map(boost::get(&EProp::w, fg)));
-          // Nearest unjoined terminal.
           int best_t = -1, best_v = -1;
           double bd = 1e300;  // Dijkstra leaves unreached vertices at the largest double
           for (size_t t = 0; t < net.terms.size(); ++t) {
@@ -232,64 +271,151 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets_in, int
               if (vok[v] && dist[v] < bd) { bd = dist[v]; best_t = int(t); best_v = v; }
           }
           if (best_t < 0) break;
-          // Path back to the tree.
           std::vector<int> pv, pe;
           for (int v = best_v; v != I.S; v = int(pred[v])) {
             pv.push_back(v);
             int u = int(pred[v]);
-            if (u != I.S) {
-              auto er = boost::edge(u, v, I.G);
-              pe.push_back(I.G[er.first].id);
-            }
+            if (u != I.S) pe.push_back(I.G[boost::edge(u, v, I.G).first].id);
           }
-          // Shapes of the path; check it against itself and the net's shapes.
-          std::vector<std::pair<int, Shape>> ps;  // element key (v: >=0, e: -1-e) and shape
+          std::vector<std::pair<int, Shape>> ps;  // element key (vertex >= 0, edge -1-e) and its shape
           for (int v : pv)
-            if (I.v_owner[v] != N) for (auto& s : I.vshapes(v, N)) ps.push_back({v, s});
+            if (!vmine[v]) for (auto& sh : I.vshapes(v, N)) ps.push_back({v, sh});
           for (int e : pe)
-            if (I.e_owner[e] != N) for (auto& s : I.eshapes(e, N)) ps.push_back({-1 - e, s});
+            if (!emine[e]) for (auto& sh : I.eshapes(e, N)) ps.push_back({-1 - e, sh});
+          // Same-net notches: a gap narrower than the spacing rule that metal does not fill.
           std::vector<Box> fill_m1, fill_po;
-          for (auto* src : {&mine})
-            for (auto& s : *src) (s.layer == L::GatPoly ? fill_po : fill_m1).push_back(s.b);
-          for (auto& [k, s] : ps) (s.layer == L::GatPoly ? fill_po : fill_m1).push_back(s.b);
-          for (auto& s : I.fixed) if (s.net == N && s.layer == L::Metal1) fill_m1.push_back(s.b);
-          for (auto& s : I.fixed) if (s.net == N && s.layer == L::GatPoly) fill_po.push_back(s.b);
+          for (auto& sh : mine[k]) (sh.layer == L::GatPoly ? fill_po : fill_m1).push_back(sh.b);
+          for (auto& [key, sh] : ps) (sh.layer == L::GatPoly ? fill_po : fill_m1).push_back(sh.b);
+          for (auto& sh : I.fixed)
+            if (sh.net == N) (sh.layer == L::GatPoly ? fill_po : fill_m1).push_back(sh.b);
           int bad = 0;
           bool found = false;
           for (size_t i = 0; i < ps.size() && !found; ++i) {
             const Shape& a = ps[i].second;
             if (a.layer == L::Cont) continue;
             auto& fill = a.layer == L::GatPoly ? fill_po : fill_m1;
-            for (const Box& b : fill) {
+            for (const Box& b : fill)
               if (bad_pair(a.b, b, true, I.space(a.layer), fill)) { bad = ps[i].first; found = true; break; }
-            }
           }
           if (found) {
             if (bad >= 0) v_ban[bad] = 1; else e_ban[-1 - bad] = 1;
             continue;
           }
-          for (int v : pv) { I.v_owner[v] = N; }
-          for (int e : pe) I.e_owner[e] = N;
-          for (auto& [k, s] : ps) { mine.push_back(s); I.placed.push_back(s); }
+          for (int v : pv) if (!vmine[v]) { vmine[v] = 1; vused[k].push_back(v); }
+          for (int e : pe) if (!emine[e]) { emine[e] = 1; eused[k].push_back(e); }
+          for (auto& [key, sh] : ps) mine[k].push_back(sh);
           for (int v : pv) in_tree[v] = 1;
-          for (int v : net.terms[best_t].vertices) in_tree[v] = 1;
+          if (net.terms[best_t].joined)
+            for (int v : net.terms[best_t].vertices) in_tree[v] = 1;
           joined[best_t] = true;
           --left;
           done = true;
         }
         if (!done) {
           ok = false;
-          failed.push_back(net.name);
           for (size_t t = 0; t < net.terms.size(); ++t)
-            if (!joined[t]) { why += "net " + net.name + ": cannot reach " + net.terms[t].what + "\n"; break; }
+            if (!joined[t]) { why[k] = "net " + net.name + ": cannot reach " + net.terms[t].what + "\n"; break; }
         }
       }
+      // Pieces of Metal1 below the minimum area grow along the cheapest free neighbour edges.
+      for (int step = 0; ok && I.min_area > 0 && step < 24; ++step) {
+        std::vector<Box> m1;
+        for (auto& sh : mine[k]) if (sh.layer == L::Metal1) m1.push_back(sh.b);
+        for (auto& sh : I.fixed) if (sh.net == N && sh.layer == L::Metal1) m1.push_back(sh.b);
+        std::vector<Box> piece;
+        for (auto& comp : components(m1)) {
+          std::vector<Box> b;
+          for (int i : comp) b.push_back(m1[i]);
+          if (union_area(b) < I.min_area) { piece = b; break; }
+        }
+        if (piece.empty()) break;
+        int best_e = -1, best_u = -1;
+        double best_w = 1e300;
+        for (int v : vused[k]) {
+          if (v >= I.first_poly) continue;
+          Box vb = box_c(I.vx[v], I.vy[v], I.g.m1_half, I.g.m1_half);
+          if (!std::any_of(piece.begin(), piece.end(), [&](const Box& b) { return overlap(b, vb); })) continue;
+          for (auto ep = boost::out_edges(v, I.G); ep.first != ep.second; ++ep.first) {
+            int e = I.G[*ep.first].id;
+            const EInfo& ei = I.einfo[e];
+            int u = ei.a == v ? ei.b : ei.a;
+            if (ei.kind != EK::M1 || emine[e] || !e_ok[e] || !v_ok[u] || vmine[u]) continue;
+            std::vector<Shape> add = I.eshapes(e, N);
+            for (auto& sh : I.vshapes(u, N)) add.push_back(sh);
+            std::vector<Box> fill = m1;
+            for (auto& a : add) fill.push_back(a.b);
+            bool notch = false;
+            for (auto& a : add)
+              for (auto& b : fill)
+                if (!notch && a.layer == L::Metal1 && bad_pair(a.b, b, true, I.g.m1_space, fill)) notch = true;
+            double w = I.G[*ep.first].w;
+            if (!notch && w < best_w) { best_w = w; best_e = e; best_u = u; }
+          }
+        }
+        if (best_e < 0) { ok = false; why[k] = "net " + net.name + ": no room to grow a piece of Metal1 to the minimum area\n"; break; }
+        emine[best_e] = vmine[best_u] = 1;
+        eused[k].push_back(best_e);
+        vused[k].push_back(best_u);
+        for (auto& sh : I.eshapes(best_e, N)) mine[k].push_back(sh);
+        for (auto& sh : I.vshapes(best_u, N)) mine[k].push_back(sh);
+      }
+      routed[k] = ok;
     }
-    if (failed.empty()) return {};
-    if (best_failed.empty() || failed.size() < best_failed.size()) { best_failed = failed; best_detail = why; }
+    // Which elements clash with another net?
+    bool any = false;
+    for (size_t k = 0; k < nets.size(); ++k)
+      for (size_t o = k + 1; o < nets.size(); ++o)
+        for (auto& a : mine[k])
+          for (auto& b : mine[o])
+            if (a.layer == b.layer && a.layer != L::Cont && bad_pair(a.b, b.b, false, I.space(a.layer), {})) { any = true; goto counted; }
+  counted:
+    bool all = std::all_of(routed.begin(), routed.end(), [](bool b) { return b; });
+    if (!any && all) {
+      I.placed.clear();
+      for (auto& m : mine) I.placed.insert(I.placed.end(), m.begin(), m.end());
+      return {};
+    }
+    // History: every element of a net that clashes with another net gets dearer.
+    for (size_t k = 0; k < nets.size(); ++k) {
+      std::vector<Shape> others;
+      for (size_t o = 0; o < nets.size(); ++o) if (o != k) others.insert(others.end(), mine[o].begin(), mine[o].end());
+      auto hit = [&](const std::vector<Shape>& sh) {
+        for (auto& a : sh)
+          for (auto& b : others)
+            if (a.layer == b.layer && a.layer != L::Cont && bad_pair(a.b, b.b, false, I.space(a.layer), {})) return true;
+        return false;
+      };
+      for (int v : vused[k]) if (hit(I.vshapes(v, nets[k].id))) vhist[v] += 1;
+      for (int e : eused[k]) if (hit(I.eshapes(e, nets[k].id))) ehist[e] += 1;
+    }
+    pres *= 1.6;
   }
-  if (detail) *detail = best_detail;
-  return best_failed;
+  // Failed: report the nets that are unrouted or still clash.
+  std::vector<std::string> failed;
+  std::string d;
+  for (size_t k = 0; k < nets.size(); ++k) {
+    bool clash = false;
+    for (size_t o = 0; o < nets.size() && !clash; ++o)
+      if (o != k)
+        for (auto& a : mine[k]) {
+          for (auto& b : mine[o])
+            if (a.layer == b.layer && a.layer != L::Cont && bad_pair(a.b, b.b, false, I.space(a.layer), {})) {
+              clash = true;
+              d += "net " + nets[k].name + ": too close to net " + nets[o].name + " near (" + std::to_string(a.b.x0 / 1000.0) + ", " +
+                   std::to_string(a.b.y0 / 1000.0) + ") um\n";
+              break;
+            }
+          if (clash) break;
+        }
+    if (!routed[k]) d += why[k];
+    if (clash || !routed[k]) failed.push_back(nets[k].name);
+  }
+  if (detail) *detail = d;
+  I.placed.clear();
+  for (auto& m : mine) I.placed.insert(I.placed.end(), m.begin(), m.end());
+  return failed;
 }
+
+void Router::set_min_area(double nm2) { d_->min_area = nm2; }
 
 }  // namespace swarl

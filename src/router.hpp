@@ -16,6 +16,7 @@ struct Element;  // a node or an edge of the grid; see router.cpp
 struct Terminal {
   std::vector<int> vertices;
   std::string what;  // for messages, e.g. "P diffusion at column 3"
+  bool joined = true;  // false: any one of the vertices will do, but they are not connected to each other
 };
 
 struct RouteNet {
@@ -51,7 +52,9 @@ class Router {
   // Keep a vertex or an edge out of use (tests: a wall across the grid).
   void block_vertex(int v);
   // Routes all nets; returns the names of nets that could not be routed (empty: success).
-  std::vector<std::string> route(const std::vector<RouteNet>& nets, int tries, std::string* detail);
+  std::vector<std::string> route(const std::vector<RouteNet>& nets, int rounds, std::string* detail);
+  // Every piece of Metal1 a net gets must cover this area (nm^2); short pieces grow while routing.
+  void set_min_area(double nm2);
   // The routed shapes (Metal1, Cont, GatPoly pads) of every net.
   std::vector<Shape> shapes() const;
   int vertex_count() const;

@@ -70,15 +70,19 @@ std::vector<std::string> Tech::validate() const {
   const long p1 = v("row.lvl_p1"), p2 = v("row.lvl_p2");
   const long ny0 = v("row.nact_y0"), ny1 = v("row.nact_y1"), py0 = v("row.pact_y0"), py1 = v("row.pact_y1");
   const long pad = cnt + 2 * v("rule.Cnt_d");
+  const long gl = v("rule.Gat_a");
   need(H == v("row.tracks") * v("row.track_pitch"), "row.height != tracks x track_pitch");
   need(v("row.rail_width") <= v("rule.M1_e_w"), "rail wider than M1.e width: M1.e would apply");
   need(v("row.rail_width") >= m1w, "rail narrower than M1.a");
   // Metal1 levels: each pair of neighbours at M1.a + M1.b, rails at M1.b
   need(n1 - m1w / 2 - rail2 >= m1s, "lvl_n1 too close to the VSS rail (M1.b)");
   need(n2 - n1 >= m1w + m1s, "lvl_n2 - lvl_n1 < M1.a + M1.b");
-  need(g1 - n2 >= m1w + m1s, "lvl_g1 - lvl_n2 < M1.a + M1.b");
+  const long vpad = cnt / 2 + v("rule.M1_c1");  // half height of a gate contact's Metal1 (end caps up and down)
+  need(g1 - vpad - (n2 + m1w / 2) >= m1s, "gate contact Metal1 at lvl_g1 too close to lvl_n2 (M1.b)");
+  need(p1 - m1w / 2 - (g2 + vpad) >= m1s, "gate contact Metal1 at lvl_g2 too close to lvl_p1 (M1.b)");
+  need(2 * v("row.half_pitch_contacted") - gl / 2 - v("rule.Gat_b") - pad / 2 >= v("row.pad_offset"),
+       "pad_offset puts a gate pad closer than Gat.b to the next gate line");
   need(g2 - g1 >= pad + v("rule.Gat_b"), "GatPoly pads at g1 and g2 closer than Gat.b");
-  need(p1 - g2 >= m1w + m1s, "lvl_p1 - lvl_g2 < M1.a + M1.b");
   need(p2 - p1 >= m1w + m1s, "lvl_p2 - lvl_p1 < M1.a + M1.b");
   need(H - rail2 - (p2 + m1w / 2) >= m1s, "lvl_p2 too close to the VDD rail (M1.b)");
   // Contacts inside Activ (Cnt.c), gate contacts away from Activ (Cnt.e), pads from Activ (Gat.d)
@@ -102,7 +106,6 @@ std::vector<std::string> Tech::validate() const {
   need(v("row.psd_y1") - py1 >= v("rule.pSD_i"), "pSD top does not enclose PFET gates (pSD.i)");
   need(v("row.psd_y0") - ny1 >= v("rule.pSD_j"), "pSD too close to NFET gates (pSD.j)");
   // Column pitches
-  const long gl = v("rule.Gat_a");
   need(v("row.half_pitch_contacted") >= gl / 2 + v("rule.Cnt_f") + cnt / 2, "half_pitch_contacted < Gat.a/2 + Cnt.f + Cnt.a/2");
   need(v("row.half_pitch_uncontacted") * 2 >= gl + v("rule.Gat_b"), "uncontacted gate pitch < Gat.a + Gat.b");
   need(v("row.half_pitch_uncontacted") * 2 >= gl / 2 + v("rule.Gat_b") + pad / 2, "uncontacted pitch leaves no room for a gate pad");
@@ -114,7 +117,7 @@ std::vector<std::string> Tech::validate() const {
   need(ny1 - ny0 >= v("rule.Act_a") && py1 - py0 >= v("rule.Act_a"), "Activ narrower than Act.a");
   for (const char* k : {"row.lvl_n1", "row.lvl_n2", "row.lvl_g1", "row.lvl_g2", "row.lvl_p1", "row.lvl_p2",
                         "row.nact_y0", "row.nact_y1", "row.pact_y0", "row.pact_y1", "row.site_width",
-                        "row.half_pitch_contacted", "row.half_pitch_uncontacted", "row.break_pitch", "row.edge_margin"})
+                        "row.half_pitch_contacted", "row.half_pitch_uncontacted", "row.break_pitch", "row.edge_margin", "row.pad_offset"})
     need(v(k) % grid == 0, std::string(k) + " is off the manufacturing grid");
   return bad;
 }

@@ -1,7 +1,7 @@
 * swarl_inv_x1: Y = !A. Hand-written reference schematic.
-* Wn = 0.64u, Wp = 0.84u: the full N and P Activ of the 7-track row, L = 0.13u.
+* Wn = 0.64u, Wp = 0.82u: the full N and P Activ of the 7-track row, L = 0.13u.
 .SUBCKT swarl_inv_x1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP0 Y A VDD VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 .ENDS

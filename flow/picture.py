@@ -1,0 +1,42 @@
+"""picture.py IN.gds OUT.png [CELL]: a PNG of a cell with the kit's layer colours (KLayout in batch mode)."""
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+SHOW = {(1, 0), (5, 0), (6, 0), (8, 0), (8, 25), (14, 0), (31, 0), (189, 4)}
+
+
+def main(argv):
+    if len(argv) < 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-font", "2")
+    view.set_config("default-text-size", "0.25")
+    idx = view.load_layout(argv[1], False)
+    if os.path.exists(LYP):
+        view.load_layer_props(LYP)
+    ly = view.cellview(idx).layout()
+    if len(argv) > 3:
+        view.select_cell(ly.cell(argv[3]).cell_index(), idx)
+    it = view.begin_layers()
+    while not it.at_end():
+        p = it.current()
+        p.visible = (p.source_layer, p.source_datatype) in SHOW
+        view.set_layer_properties(it, p)
+        it.next()
+    view.max_hier()
+    view.zoom_fit()
+    bb = view.box()
+    scale = 220  # pixels per um
+    view.save_image(argv[2], max(200, int(bb.width() * scale)), max(200, int(bb.height() * scale)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
