@@ -282,3 +282,53 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
 }
 
 }  // namespace swarl
+
+namespace swarl {
+
+CellGeom stick_view(const Stick& st, const Tech& t) {
+  // A symbolic drawing: one grid step per stick column, the rows as Activ bands,
+  // gates as GatPoly lines (split where P and N differ), names as text.
+  CellGeom c;
+  c.name = st.name + "_stick";
+  const long step = 600, H = t.v("row.height");
+  const long ny0 = 600, ny1 = 1000, py0 = 1940, py1 = 2340;
+  size_t n = st.cols.size();
+  c.height = H;
+  long x = step;
+  std::vector<long> xs;
+  for (size_t i = 0; i < n; ++i) {
+    xs.push_back(x);
+    x += step;
+  }
+  c.width = xs.back() + step;
+  for (int r = 0; r < 2; ++r) {
+    size_t s = 0;
+    for (size_t i = 0; i < n; ++i) {
+      char sep = r ? st.cols[i].sep_n : st.cols[i].sep_p;
+      if (i + 1 == n || sep == '|') {
+        c.shapes.push_back({L::Activ, {xs[s] - step / 3, r ? ny0 : py0, xs[i] + step / 3, r ? ny1 : py1}, -1});
+        if (!r) c.shapes.push_back({L::pSD, {xs[s] - step / 2, py0 - 150, xs[i] + step / 2, py1 + 150}, -1});
+        s = i + 1;
+      }
+    }
+  }
+  for (size_t i = 0; i < n; ++i) {
+    const Column& col = st.cols[i];
+    if (col.gate) {
+      if (col.p.text == col.n.text) c.shapes.push_back({L::GatPoly, {xs[i] - 40, ny0 - 250, xs[i] + 40, py1 + 250}, -1});
+      else {
+        c.shapes.push_back({L::GatPoly, {xs[i] - 40, ny0 - 250, xs[i] + 40, 1350}, -1});
+        c.shapes.push_back({L::GatPoly, {xs[i] - 40, 1590, xs[i] + 40, py1 + 250}, -1});
+      }
+      c.labels.push_back({col.p.text, xs[i], py1 + 420});
+      c.labels.push_back({col.n.text, xs[i], ny0 - 420});
+    } else {
+      c.labels.push_back({col.p.text, xs[i], (py0 + py1) / 2});
+      c.labels.push_back({col.n.text, xs[i], (ny0 + ny1) / 2});
+    }
+  }
+  c.shapes.push_back({L::prBoundary, {0, 0, c.width, H}, -1});
+  return c;
+}
+
+}  // namespace swarl

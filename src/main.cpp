@@ -7,20 +7,22 @@
 using namespace swarl;
 
 static int usage() {
-  std::cerr << "usage: swarl --tech FILE.tech STICK.stick -o OUT.geo\n"
+  std::cerr << "usage: swarl --tech FILE.tech STICK.stick -o OUT.geo [--stick-view VIEW.geo] [--debug]\n"
+               "       --debug: when the cell does not route, OUT.geo gets the best partial routing\n"
                "       swarl --tech FILE.tech --check-tech\n";
   return 2;
 }
 
 int main(int argc, char** argv) {
-  std::string tech, stick, out;
+  std::string tech, stick, out, view;
   bool check_tech = false, debug = false;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
     if (a == "--tech" && i + 1 < argc) tech = argv[++i];
     else if (a == "-o" && i + 1 < argc) out = argv[++i];
     else if (a == "--check-tech") check_tech = true;
-    else if (a == "--debug" ) debug = true;
+    else if (a == "--debug") debug = true;
+    else if (a == "--stick-view" && i + 1 < argc) view = argv[++i];
     else if (!a.empty() && a[0] != '-' && stick.empty()) stick = a;
     else return usage();
   }
@@ -29,6 +31,7 @@ int main(int argc, char** argv) {
     Tech t = Tech::load(tech);
     if (check_tech) { std::cout << tech << ": the row obeys every rule the engine checks\n"; return 0; }
     Stick st = parse_stick(stick);
+    if (!view.empty() && st.special.empty()) write_geom(stick_view(st, t), t, view);
     CellGeom c = build_cell(st, t, debug ? out : std::string());
     // The engine's own quick checks, before anything goes to the kit's decks.
     auto v = check_layer(c, L::Metal1, t.v("rule.M1_b"), double(t.v("rule.M1_d")), "M1.b", "M1.d");

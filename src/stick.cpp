@@ -136,7 +136,8 @@ Stick parse_stick_text(const std::string& text, const std::string& file) {
       s.push_back({t, want_gate, 0});
       want_gate = !want_gate;
     }
-    if (s.back().gate) throw err(s.back().t, "the row ends with gate " + s.back().t.text, "a row ends with a diffusion net");
+    if (s.back().gate) throw err(s.back().t, "the row ends with gate " + s.back().t.text,
+                                      "a row ends with a diffusion net; where the other row breaks with '|', this row needs '|' or '=' too");
     return s;
   };
   auto sp = slots_of(rowp), sn = slots_of(rown);
@@ -148,12 +149,15 @@ Stick parse_stick_text(const std::string& text, const std::string& file) {
               "every gate column is shared by P and N; pad a row with a break '|' or a joined '=' where the other breaks");
   }
   for (size_t i = 0; i < sp.size(); ++i) {
-    if (sp[i].gate != sn[i].gate)
+    if (sp[i].gate != sn[i].gate || (sp[i].sep != 0) != (sn[i].sep != 0)) {
+      size_t k = i + 1;  // a separator in one row only shows up at or before the first misaligned column
+      while (k > 0 && !sp[k - 1].sep && !sn[k - 1].sep) --k;
+      if (k > 0 && (sp[k - 1].sep != 0) != (sn[k - 1].sep != 0))
+        throw err(sp[k - 1].sep ? sn[k - 1].t : sp[k - 1].t, "a break in one row only, after column " + std::to_string(k),
+                  "write '=' in the other row to keep its diffusion joined: Y = Y");
       throw err(sp[i].t, "column " + std::to_string(i + 1) + " is a gate in one row and a diffusion in the other (p: " + sp[i].t.text + ", n: " + sn[i].t.text + ")",
                 "align the rows: both have a gate in every gate column");
-    if ((sp[i].sep != 0) != (sn[i].sep != 0))
-      throw err(sp[i].sep ? sn[i].t : sp[i].t, "a break in one row only, after column " + std::to_string(i + 1),
-                "write '=' in the other row to keep its diffusion joined: Y = Y");
+    }
     for (const Slot* x : {&sp[i], &sn[i]})
       if (x->sep == '=') {
         const auto& next = (x == &sp[i] ? sp : sn)[i + 1];
