@@ -158,16 +158,27 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
     }
   }
   // Routing grid.
-  // Routing columns: every stick column, plus a column pad_offset either side of each gate
-  // where its contact may sit beside the line.
+  // Routing columns: every stick column, a column pad_offset either side of each gate (where its
+  // contact may sit beside the line), and every Metal2 track over the cell (where a Via1 may land).
   GridSpec gs;
-  std::vector<int> gcol(NC);  // stick column -> routing column
+  const long site = t.v("row.site_width");
+  std::map<long, int> kind;  // x -> 0 plain, 1 track
   for (size_t i = 0; i < NC; ++i) {
-    if (st.cols[i].gate) gs.col_x.push_back(x[i] - t.v("row.pad_offset"));
-    gcol[i] = int(gs.col_x.size());
-    gs.col_x.push_back(x[i]);
-    if (st.cols[i].gate) gs.col_x.push_back(x[i] + t.v("row.pad_offset"));
+    kind[x[i]] |= 0;
+    if (st.cols[i].gate) {
+      kind[x[i] - t.v("row.pad_offset")] |= 0;
+      kind[x[i] + t.v("row.pad_offset")] |= 0;
+    }
   }
+  for (long tx = site; tx < c.width; tx += site) kind[tx] |= 1;
+  std::map<long, int> colof;
+  for (auto& [cx, k] : kind) {
+    colof[cx] = int(gs.col_x.size());
+    gs.col_x.push_back(cx);
+    gs.col_is_track.push_back(k == 1);
+  }
+  std::vector<int> gcol(NC);  // stick column -> routing column
+  for (size_t i = 0; i < NC; ++i) gcol[i] = colof[x[i]];
   gs.lvl_y = {t.v("row.lvl_n1"), t.v("row.lvl_n2"), g1, g2, t.v("row.lvl_p1"), t.v("row.lvl_p2")};
   gs.vss_y = 0;
   gs.vdd_y = c.height;
@@ -223,28 +234,39 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
   }
   std::vector<RouteNet> order;
   for (auto& [id, n] : rn) {
-    // A pin on a single diffusion still needs Metal1 for its pin: strap both access points.
-    if (n.terms.size() == 1 && st.is_pin(n.name) && n.terms[0].vertices.size() >= 2) {
-      Terminal a = n.terms[0], b = a;
-      a.vertices.resize(1);
-      b.vertices.erase(b.vertices.begin());
-      n.terms = {a, b};
-    }
-    // An input that only drives gates still needs Metal1 for its pin: any Metal1 node in the gap.
-    bool on_diff = false;
-    for (auto& tm : n.terms) on_diff |= tm.what.find("diffusion") != std::string::npos;
-    if (st.is_pin(n.name) && !on_diff) {
-      Terminal pin{{}, "a Metal1 pin for " + n.name, false};
-      for (size_t gc = 0; gc < gs.col_x.size(); ++gc)
-        for (int l : gs.poly_levels) pin.vertices.push_back(R.m1(int(gc), l));
-      n.terms.push_back(pin);
+    // Every pin needs Via1 landings on two different Metal2 tracks (even and odd, so never the same one).
+    if (st.is_pin(n.name)) {
+      Terminal even{{}, "a Via1 landing on an even Metal2 track for pin " + n.name, false};
+      Terminal odd{{}, "a Via1 landing on an odd Metal2 track for pin " + n.name, false};
+      int k = 0;
+      for (size_t gc = 0; gc < gs.col_x.size(); ++gc) {
+        if (!gs.col_is_track[gc]) continue;
+        for (int l = 0; l < int(gs.lvl_y.size()); ++l) (k % 2 ? odd : even).vertices.push_back(R.landing(int(gc), l));
+        ++k;
+      }
+      if (!even.vertices.empty()) n.terms.push_back(even);
+      if (!odd.vertices.empty()) n.terms.push_back(odd);
     }
     if (n.terms.size() > 1) order.push_back(n);
   }
   std::stable_sort(order.begin(), order.end(), [](const RouteNet& a, const RouteNet& b) { return a.terms.size() > b.terms.size(); });
   R.set_min_area(double(t.v("rule.M1_d")));
   std::string detail;
-  auto failed = R.route(order, 300, &detail);
+  auto failed = R.route(order, 150, &detail);
+  if (!failed.empty()) {
+    // Too tight for two Metal2 tracks per pin: settle for one landing per pin (any track).
+    for (auto& n : order) {
+      auto& tm = n.terms;
+      size_t k = tm.size();
+      while (k > 0 && !tm[k - 1].joined) --k;
+      if (tm.size() - k == 2) {
+        tm[k].vertices.insert(tm[k].vertices.end(), tm[k + 1].vertices.begin(), tm[k + 1].vertices.end());
+        tm[k].what = "a Via1 landing on a Metal2 track for pin " + n.name;
+        tm.pop_back();
+      }
+    }
+    failed = R.route(order, 300, &detail);
+  }
   auto dump = [&] {  // the best partial result, for a picture of what went wrong
     if (debug_geo.empty()) return;
     CellGeom d = c;

@@ -19,7 +19,7 @@ struct EProp {
 using Graph = boost::adjacency_list<boost::vecS, boost::vecS, boost::undirectedS, boost::no_property, EProp>;
 using Edge = boost::graph_traits<Graph>::edge_descriptor;
 
-enum class EK { M1, Poly, Rail, Via, Source };
+enum class EK { M1, Poly, Rail, Via, Land, Source };
 struct EInfo {
   EK kind;
   int a, b;       // vertices
@@ -32,6 +32,7 @@ struct Router::Impl {
   Graph G;
   int NC = 0, NL = 0, first_poly = 0, vss = 0, vdd = 0, S = 0;
   std::vector<int> poly_id;             // (col*NL+lvl) -> vertex or -1
+  std::vector<int> land_id;             // (col*NL+lvl) -> Via1 landing vertex or -1
   std::vector<int> diff_net;            // vertex -> net whose Cont may sit there
   std::vector<long> vx, vy;             // vertex positions
   std::vector<bool> is_poly;
@@ -68,6 +69,9 @@ struct Router::Impl {
       s.push_back({L::GatPoly, box_c(vx[v], vy[v], g.pad_half, g.pad_half), net});
       s.push_back({L::Cont, box_c(vx[v], vy[v], g.cont_half, g.cont_half), net});
       s.push_back({L::Metal1, box_c(vx[v], vy[v], g.m1_half, g.cont_half + g.m1_endcap), net});  // end caps up and down
+    } else if (i.kind == EK::Land) {
+      int v = std::max(i.a, i.b);  // the landing end
+      s.push_back({L::Metal1, box_c(vx[v], vy[v], g.via_hx, g.via_hy), net});
     } else if (i.kind == EK::Rail) {
       int m = i.a == vss || i.a == vdd ? i.b : i.a;
       long ry = (i.a == vss || i.b == vss) ? g.vss_y : g.vdd_y;
@@ -97,6 +101,10 @@ Router::Router(const GridSpec& gs) : d_(new Impl) {
   I.first_poly = nv;
   for (int c = 0; c < I.NC; ++c)
     for (int l : gs.poly_levels) I.poly_id[c * I.NL + l] = nv++;
+  I.land_id.assign(I.NC * I.NL, -1);
+  for (int c = 0; c < I.NC; ++c)
+    if (c < int(gs.col_is_track.size()) && gs.col_is_track[c])
+      for (int l = 0; l < I.NL; ++l) I.land_id[c * I.NL + l] = nv++;
   I.vss = nv++;
   I.vdd = nv++;
   I.S = nv++;
@@ -111,6 +119,10 @@ Router::Router(const GridSpec& gs) : d_(new Impl) {
       int v = c * I.NL + l;
       I.vx[v] = gs.col_x[c];
       I.vy[v] = gs.lvl_y[l];
+      if (I.land_id[v] >= 0) {
+        I.vx[I.land_id[v]] = gs.col_x[c];
+        I.vy[I.land_id[v]] = gs.lvl_y[l];
+      }
       if (I.poly_id[v] >= 0) {
         I.vx[I.poly_id[v]] = gs.col_x[c];
         I.vy[I.poly_id[v]] = gs.lvl_y[l];
@@ -127,6 +139,7 @@ Router::Router(const GridSpec& gs) : d_(new Impl) {
       int v = c * I.NL + l;
       if (c + 1 < I.NC) add(v, v + I.NL, EK::M1, double(gs.col_x[c + 1] - gs.col_x[c]));
       if (l + 1 < I.NL) add(v, v + 1, EK::M1, 1.2 * double(gs.lvl_y[l + 1] - gs.lvl_y[l]));
+      if (I.land_id[v] >= 0) add(v, I.land_id[v], EK::Land, 100.0);
       if (I.poly_id[v] >= 0) {
         add(v, I.poly_id[v], EK::Via, 400.0);
         if (c + 1 < I.NC) add(I.poly_id[v], I.poly_id[v + I.NL], EK::Poly, 3.0 * double(gs.col_x[c + 1] - gs.col_x[c]));
@@ -143,6 +156,7 @@ Router::~Router() { delete d_; }
 int Router::m1(int col, int lvl) const { return col * d_->NL + lvl; }
 int Router::poly(int col, int lvl) const { return d_->poly_id[col * d_->NL + lvl]; }
 int Router::rail(bool vdd) const { return vdd ? d_->vdd : d_->vss; }
+int Router::landing(int col, int lvl) const { return d_->land_id[col * d_->NL + lvl]; }
 void Router::set_diff_access(int v, int net) { d_->diff_net[v] = net; }
 void Router::add_fixed(const Shape& s) { d_->fixed.push_back(s); }
 void Router::block_vertex(int v) { d_->hard_block[v] = true; }
@@ -229,7 +243,7 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
       for (int e = 0; e < NE; ++e) {
         const EInfo& ei = I.einfo[e];
         if (ei.kind == EK::Source) { I.G[boost::edge(ei.a, ei.b, I.G).first].w = 0; continue; }
-        double base = I.einfo[e].kind == EK::Via ? 400.0 : std::abs(double(I.vx[ei.a] - I.vx[ei.b])) + 1.2 * std::abs(double(I.vy[ei.a] - I.vy[ei.b]));
+        double base = ei.kind == EK::Via ? 400.0 : ei.kind == EK::Land ? 100.0 : std::abs(double(I.vx[ei.a] - I.vx[ei.b])) + 1.2 * std::abs(double(I.vy[ei.a] - I.vy[ei.b]));
         if (ei.kind == EK::Poly) base *= 3;
         double c = (base + ehist[e] * 200.0) * (1.0 + pres * clashes(I.eshapes(e, N)));
         c += 0.5 * (vcost[ei.a] + vcost[ei.b]);

@@ -33,6 +33,8 @@ struct GridSpec {
   long m1_half = 80, cont_half = 80, m1_endcap = 50, pad_half = 150;
   long m1_space = 180, poly_space = 180;
   std::vector<int> poly_levels;     // level indices where GatPoly contacts may sit
+  std::vector<bool> col_is_track;   // a Metal2 track runs over this column: a Via1 may land here
+  long via_hx = 145, via_hy = 105;  // half sizes of the Metal1 of a Via1 (the kit's Via1_XX)
 };
 
 class Router {
@@ -45,6 +47,7 @@ class Router {
   int m1(int col, int lvl) const;     // vertex id of a Metal1 node
   int poly(int col, int lvl) const;   // vertex id of a GatPoly node in the gap (-1 if none)
   int rail(bool vdd) const;
+  int landing(int col, int lvl) const;  // a Via1 landing on a Metal2 track (-1 if none)
   // Marks vertex v as a diffusion access point of net `net` (a Cont goes there when used).
   void set_diff_access(int v, int net);
   // Fixed geometry that every route must respect (rails, gate lines).

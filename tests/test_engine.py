@@ -44,3 +44,22 @@ def test_unroutable_cell_names_its_nets(work):
 def test_geo_of_every_lab_exists():
     for lab in ("inv_x1", "xor2_x1", "tap"):
         assert geo(lab).exists()
+
+
+def test_every_pin_reachable_from_metal2():
+    """Every signal pin has a Via1 landing on a Metal2 track (flow/pinaccess.py says how it is counted)."""
+    from conftest import LABS
+    geos = [geo(l) for l in LABS]
+    p = py("pinaccess.py", *geos, "--min", "1")
+    assert p.returncode == 0, p.stdout
+
+
+def test_pin_access_check_can_fail(work):
+    """A pin whose Metal1 is boxed in by another net: pinaccess.py must say TOO FEW."""
+    g = work / "boxed.geo"
+    g.write_text("cell boxed 1440 2940\npin input A\n"
+                 "rect 8 0 400 1000 560 1300 A\n"          # a small pad of A at x = 0.48
+                 "rect 8 0 100 700 1340 900 B\n"           # B above and below it, 0.1 um away
+                 "rect 8 0 100 1400 1340 1600 B\n")
+    p = py("pinaccess.py", g, "--min", "1")
+    assert p.returncode == 1 and "TOO FEW" in p.stdout
