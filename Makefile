@@ -20,7 +20,7 @@ LOGIC      := $(sort $(patsubst labs/%/cell.cdl,%,$(wildcard labs/*/cell.cdl)))
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: cells pictures
+all: cells pictures $(B)/png/array.png reports/area.md
 
 venv: $(VENV)/.ok
 $(VENV)/.ok: requirements.txt
@@ -49,6 +49,16 @@ $(B)/png/%.png: $(B)/gds/%.gds flow/picture.py | $(VENV)/.ok
 	$(PY) flow/picture.py $< $@
 	@if [ -s $(B)/geo/$*.stick.geo ]; then $(PY) flow/geo2gds.py $(B)/gds/$*.stick.gds $(B)/geo/$*.stick.geo && \
 	  $(PY) flow/picture.py $(B)/gds/$*.stick.gds $(B)/png/$*.stick.png; fi
+
+# Every cell beside every other in two mirrored rows, taps and fill included.
+ARRAY_CELLS := $(filter-out tap fill_%,$(LABS))
+FILLS       := $(filter fill_%,$(LABS))
+$(B)/gds/array.gds: $(GEO) flow/assemble.py | $(VENV)/.ok
+	$(PY) flow/assemble.py array $@ $(ARRAY_CELLS:%=$(B)/geo/%.geo) --tap $(B)/geo/tap.geo \
+	  --fill $(FILLS:%=$(B)/geo/%.geo) --top swarl_array --cdl $(B)/gds/array.cdl --lib-cdl $(LOGIC:%=labs/%/cell.cdl)
+
+reports/area.md: $(GEO) flow/area_report.py flow/pinaccess.py $(wildcard labs/*/check.spec) | $(VENV)/.ok
+	$(PY) flow/area_report.py $@
 
 # ---------------------------------------------------------------- checks
 unit: $(ENGINE)

@@ -40,7 +40,9 @@ def add_cell(layout, g):
     for l, d, x0, y0, x1, y1, _net in g["rects"]:
         cell.shapes(layout.layer(l, d)).insert(db.Box(x0, y0, x1, y1))
     for l, d, x, y, s in g["texts"]:
-        cell.shapes(layout.layer(l, d)).insert(db.Text(s, db.Trans(x, y)))
+        t = db.Text(s, db.Trans(x, y))
+        t.halign, t.valign = db.HAlign.HAlignCenter, db.VAlign.VAlignCenter
+        cell.shapes(layout.layer(l, d)).insert(t)
     # merge each layer so the GDS holds polygons, not overlapping boxes
     for li in layout.layer_indexes():
         info = layout.get_info(li)

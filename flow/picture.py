@@ -31,10 +31,13 @@ def main(argv):
         view.set_layer_properties(it, p)
         it.next()
     view.max_hier()
-    view.zoom_fit()
-    bb = view.box()
-    scale = 220  # pixels per um
-    view.save_image(argv[2], max(200, int(bb.width() * scale)), max(200, int(bb.height() * scale)))
+    cell = ly.cell(argv[3]) if len(argv) > 3 else ly.top_cell()
+    bb = cell.dbbox().enlarged(0.3, 0.3)
+    scale = max(40, min(220, int(4000 / max(bb.width(), bb.height()))))  # pixels per um
+    w, h = int(bb.width() * scale), int(bb.height() * scale)
+    view.resize(w, h)
+    view.zoom_box(bb)
+    view.save_image(argv[2], w, h)
     return 0
 
 

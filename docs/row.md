@@ -1,0 +1,50 @@
+# The Swarl 7-track row
+
+All numbers live in `tech/swarl7t.tech`; the engine re-checks them against the kit's
+rules each time it loads the file (`build/engine/swarl --tech tech/swarl7t.tech --check-tech`).
+Lengths in µm.
+
+```
+ y (µm)                                                        cell edge x = 0 ... W (multiple of 0.48)
+ 3.25  - - - - - - - - - - - - NWell top (shared with the mirrored row above)
+ 2.97  - - - - - - - - - - - - pSD top
+ 2.94  ===========================  VDD rail, Metal1 0.30 wide (2.79 .. 3.09), SITE top
+ 2.67  +-------------------------+  P Activ top      (Gat.c end cap ends 0.09 below the edge)
+ 2.52  |  Metal1 level p2        |
+ 2.02  |  Metal1 level p1        |  Wp = 0.82
+ 1.85  +-------------------------+  P Activ bottom
+ 1.63     gate-contact level g2     (GatPoly pad 0.30, Cont, Metal1 0.16 x 0.26)
+ 1.55  - - - - - - - - - - - - pSD bottom (pSD.i 0.30 below the PFET gates)
+ 1.38  - - - - - - - - - - - - NWell bottom (NW.d 0.31 from N Activ, NW.c 0.31 to P Activ)
+ 1.15     gate-contact level g1
+ 0.91  +-------------------------+  N Activ top
+ 0.76  |  Metal1 level n2        |  Wn = 0.64
+ 0.42  |  Metal1 level n1        |
+ 0.27  +-------------------------+  N Activ bottom
+ 0.00  ===========================  VSS rail, Metal1 0.30 wide (-0.15 .. 0.15), SITE bottom
+```
+
+- **SITE** `Swarl7tSite`: 0.48 x 2.94, SYMMETRY X Y. 0.48 is the kit's Metal2 pitch (tech LEF:
+  Metal2 PITCH 0.48 OFFSET 0), so every cell edge and every 0.48 inside a cell is a Metal2 track.
+- **Tracks**: 7 x 0.42 = 2.94. Inside a cell the engine uses six Metal1 levels (above); a rail of
+  0.30 is not wider than 0.30, so M1.e never applies to it, and level n1 keeps M1.b (0.18) from it.
+- **Rows** alternate R0 / MX, so each rail, NWell and pSD is shared by two rows.
+- **Columns**: a gate column and a contacted diffusion column are 0.255 apart (Gat.a/2 + Cnt.f +
+  Cnt.a/2); an uncontacted series node 0.20; a diffusion break puts two diffusion columns 0.51 apart.
+  The first and last diffusion columns sit 0.255 from the cell edge, so Activ stays Act.b/2 from it.
+- **pSD** runs 0.075 past the left and right cell edges (P Activ is 0.105 inside, pSD.c wants 0.18).
+- **Pins** are Metal1 (8/0 with 8/2 pin shapes and 8/25 text); each signal pin has a Via1 landing
+  (the kit's Via1_XX, Metal1 0.29 x 0.21) on at least one Metal2 track, on two where the cell's width
+  allows (flow/pinaccess.py counts them).
+
+## Tap policy
+
+Logic cells carry no taps. The tap cell `swarl_tap` (0.96 wide) has a P+ substrate tie under VSS and
+an N+ NWell tie under VDD. Every row starts and ends with a tap cell, and taps repeat every
+`tap.pitch` = 36 µm or closer (centre to centre): no Activ is then farther than 18 µm + 0.96 µm from a
+tie, inside LU.a / LU.b (20 µm). The kit's DRC checks LU.a/LU.b itself: a lone tapless cell fails
+them, a cell between two taps passes.
+
+![the abutment array](../build/png/array.png)
+
+(`make` draws `build/png/array.png`: two mirrored rows in which every cell stands beside every other.)
