@@ -16,16 +16,25 @@ GDS        := $(LABS:%=$(B)/gds/%.gds)
 PNG        := $(LABS:%=$(B)/png/%.png)
 LOGIC      := $(sort $(patsubst labs/%/cell.cdl,%,$(wildcard labs/*/cell.cdl)))
 
-.PHONY: all engine cells pictures test unit signoff clean venv
+.PHONY: all engine cells pictures views char test unit signoff clean venv
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: cells pictures $(B)/png/array.png reports/area.md
+all: cells pictures $(B)/png/array.png reports/area.md views char
 
 venv: $(VENV)/.ok
 $(VENV)/.ok: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# klayout-pex needs Python 3.12 (pyenv has it on this kind of machine; PYTHON312 overrides).
+PYTHON312 ?= $(firstword $(wildcard $(HOME)/.pyenv/versions/3.12*/bin/python3) $(shell command -v python3.12))
+VENV_PEX := .venv-pex
+$(VENV_PEX)/.ok: requirements-pex.txt
+	@test -n "$(PYTHON312)" || { echo "klayout-pex needs Python 3.12: set PYTHON312=/path/to/python3.12"; exit 1; }
+	$(PYTHON312) -m venv $(VENV_PEX)
+	$(VENV_PEX)/bin/pip install -q -r requirements-pex.txt
 	touch $@
 
 engine: $(ENGINE)
@@ -59,6 +68,40 @@ $(B)/gds/array.gds: $(GEO) flow/assemble.py | $(VENV)/.ok
 
 reports/area.md: $(GEO) flow/area_report.py flow/pinaccess.py $(wildcard labs/*/check.spec) | $(VENV)/.ok
 	$(PY) flow/area_report.py $@
+
+# ---------------------------------------------------------------- views (committed under lib/)
+views: lib/swarl.lef lib/swarl.v
+lib/swarl.lef: $(GEO) flow/lef.py | $(VENV)/.ok
+	$(PY) flow/lef.py $@ $(GEO)
+lib/swarl.v: $(wildcard labs/*/cell.v)
+	@mkdir -p lib
+	( echo "// Swarl behavioural models, one module per cell; concatenated from labs/*/cell.v by make"; \
+	  for f in $(sort $(wildcard labs/*/cell.v)); do echo; echo "// $$f"; cat $$f; done ) > $@
+
+# ---------------------------------------------------------------- post-layout truth
+# Extraction (klayout-pex 2.5D RC), functional check at typ and slow, NLDM characterization at
+# three corners; Liberty under lib/ (committed; `make test` checks it equals the regenerated one).
+CHAR      := $(filter-out tap fill_%,$(LOGIC))
+CORNERS   := typ slow fast
+PEX       := $(CHAR:%=$(B)/pex/%.spice)
+FUNC      := $(CHAR:%=$(B)/char/%/func.json)
+TIMING    := $(foreach c,$(CORNERS),$(CHAR:%=$(B)/char/%/$(c).json))
+LIBERTY   := $(CORNERS:%=lib/swarl_%.lib)
+char: $(LIBERTY) reports/swing.md
+$(B)/pex/%.spice: $(B)/geo/%.geo $(B)/geo/tap.geo labs/%/cell.cdl flow/char.py | $(VENV)/.ok $(VENV_PEX)/.ok
+	@mkdir -p $(B)/pex
+	$(PY) flow/char.py pex $*
+$(B)/char/%/func.json: $(B)/pex/%.spice labs/%/cell.v flow/char.py flow/spice.py
+	$(PY) flow/char.py func $*
+define corner_rule
+$(B)/char/%/$(1).json: $(B)/pex/%.spice labs/%/cell.v flow/char.py flow/spice.py
+	$(PY) flow/char.py timing $$* $(1)
+lib/swarl_$(1).lib: $(CHAR:%=$(B)/char/%/$(1).json) flow/liberty.py
+	$(PY) flow/liberty.py $(1) $$@ $(LABS)
+endef
+$(foreach c,$(CORNERS),$(eval $(call corner_rule,$(c))))
+reports/swing.md: $(FUNC) flow/swing_report.py
+	$(PY) flow/swing_report.py $@ $(CHAR)
 
 # ---------------------------------------------------------------- checks
 unit: $(ENGINE)

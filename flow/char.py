@@ -1,0 +1,263 @@
+"""Post-layout truth: extraction, functional simulation and NLDM characterization of a cell.
+
+    char.py pex LAB        extract build/gds flat cell (between taps) with klayout-pex 2.5D RC
+    char.py func LAB       every input vector and every single-input transition at typ and slow
+    char.py timing LAB C   delay, transition, internal energy, input capacitance, leakage at corner C
+Results are JSON under build/char/LAB/. The expected outputs come from the cell's Verilog model
+(labs/LAB/cell.v) evaluated by Icarus, never from the SPICE netlist. Many instances share each
+ngspice deck; `make -j` runs cells and corners in parallel.
+"""
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from geo import read_geo
+from spice import CORNERS, SimError, header, hypercube_tour, run_deck, subckt_ports, truth_table
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+# The kit's NLDM index values (ns, pF), shared by every table of its Liberty.
+SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+LOAD_GROUPS = [LOADS[:4], LOADS[4:]]  # simulated in separate decks: small loads settle sooner
+
+
+def spec(lab):
+    out = {}
+    p = ROOT / "labs" / lab / "check.spec"
+    for line in p.read_text().splitlines() if p.exists() else []:
+        line = line.split("#")[0]
+        if ":" in line:
+            k, v = line.split(":", 1)
+            out.setdefault(k.strip(), v.strip())
+    return out
+
+
+def cell_info(lab):
+    g = read_geo(BUILD / "geo" / f"{lab}.geo")
+    ins = [n for d, n in g["pins"] if d == "input"]
+    outs = [n for d, n in g["pins"] if d == "output"]
+    return g, ins, outs
+
+
+def pex_netlist(lab):
+    return BUILD / "pex" / f"{lab}.spice"
+
+
+def do_pex(lab):
+    """Flat cell between two taps (bulks reach the rails) -> kpex 2.5D RC netlist."""
+    g, _, _ = cell_info(lab)
+    work = BUILD / "pex" / lab
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    gds = work / f"{lab}.gds"
+    py = sys.executable
+    subprocess.run([py, ROOT / "flow/assemble.py", "flat", gds, BUILD / "geo" / f"{lab}.geo",
+                    "--tap", BUILD / "geo/tap.geo"], check=True)
+    kpex = ROOT / ".venv-pex/bin/kpex"
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    p = subprocess.run([kpex, "--pdk", "ihp-sg13g2", "--gds", gds, "--schematic", ROOT / "labs" / lab / "cell.cdl",
+                        "--cell", g["name"], "--2.5D", "--mode", "RC", "--out-dir", work / "out"],
+                       env=env, capture_output=True, text=True)
+    found = list((work / "out").glob(f"**/{g['name']}_k25d_pex_netlist.spice"))
+    if p.returncode or not found:
+        raise SimError(f"kpex failed on {lab}: {(p.stdout + p.stderr)[-600:]}")
+    text = found[0].read_text().splitlines()
+    # drop the header lines with a date so the netlist is the same on every run
+    pex_netlist(lab).write_text("\n".join(l for l in text if not l.startswith("***")) + "\n")
+
+
+def instance(k, g, ports, values, vdd_node):
+    """One instance line: map each subckt port to a node of instance k."""
+    nodes = []
+    for p in ports:
+        if p == "VDD":
+            nodes.append(vdd_node)
+        elif p == "VSS":
+            nodes.append("0")
+        else:
+            nodes.append(values.get(p, f"{p.lower()}{k}"))
+    return f"X{k} {' '.join(nodes)} {g['name']}"
+
+
+def do_func(lab):
+    """Exhaustive functional check on the extracted netlist at typ and slow."""
+    g, ins, outs = cell_info(lab)
+    s = spec(lab)
+    kind = s.get("kind", "static")
+    rows = truth_table(ROOT / "labs" / lab / "cell.v", g["name"], ins, outs)
+    expect = dict(rows)
+    ports = subckt_ports(pex_netlist(lab), g["name"])
+    tour = hypercube_tour(len(ins))
+    step = 2.0  # ns per vector
+    result = {"cell": g["name"], "kind": kind, "corners": {}}
+    for corner in ("typ", "slow"):
+        lines, vdd = header(corner, pex_netlist(lab))
+        lines.append(f"VDD vdd 0 {vdd}")
+        for j, p in enumerate(ins):
+            pts = []
+            for t, vec in enumerate(tour):
+                t0 = t * step
+                pts += [f"{t0 + 0.02:.3f}n {vdd * vec[j]}", f"{t0 + step:.3f}n {vdd * vec[j]}"]
+            lines.append(f"V{p} {p.lower()}0 0 PWL(0 {vdd * tour[0][j]} {' '.join(pts)})")
+        lines.append(instance(0, g, ports, {}, "vdd"))
+        for o in outs:
+            lines.append(f"C{o} {o.lower()}0 0 2f")
+        for t in range(len(tour)):
+            for o in outs:
+                lines.append(f".meas tran v_{o.lower()}_{t} find v({o.lower()}0) at={(t + 1) * step - 0.01:.3f}n")
+        lines.append(f".tran 10p {len(tour) * step:.3f}n")
+        m = run_deck(lines, BUILD / "char" / lab / "func", corner)
+        checks, worst = [], {o: {"high": vdd, "low": 0.0} for o in outs}
+        for t, vec in enumerate(tour):
+            for oi, o in enumerate(outs):
+                v = m.get(f"v_{o.lower()}_{t}")
+                want = expect[vec][oi]
+                if v is None:
+                    raise SimError(f"{lab} {corner}: no value for {o} at step {t}")
+                if want:
+                    worst[o]["high"] = min(worst[o]["high"], v)
+                else:
+                    worst[o]["low"] = max(worst[o]["low"], v)
+                checks.append({"inputs": "".join(map(str, vec)), "output": o, "expect": want, "volts": round(v, 4)})
+        ok_logic = all((c["volts"] > vdd / 2) == bool(c["expect"]) for c in checks)
+        ok_swing = all(w["high"] >= 0.9 * vdd and w["low"] <= 0.1 * vdd for w in worst.values())
+        result["corners"][corner] = {"vdd": vdd, "logic_ok": ok_logic, "swing_ok": ok_swing,
+                                     "worst": {o: {k: round(v, 4) for k, v in w.items()} for o, w in worst.items()},
+                                     "vectors": len(tour), "checks": checks}
+    out = BUILD / "char" / lab / "func.json"
+    out.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+
+
+def arcs(rows, ins, outs):
+    """(input, output, side-state dict, sense) for every input that toggles an output."""
+    table = dict(rows)
+    out = []
+    for i, p in enumerate(ins):
+        for oi, o in enumerate(outs):
+            for vec, res in rows:
+                if vec[i]:
+                    continue
+                hi = list(vec)
+                hi[i] = 1
+                a, b = res[oi], table[tuple(hi)][oi]
+                if a != b:
+                    side = {q: vec[j] for j, q in enumerate(ins) if j != i}
+                    out.append((p, o, side, "positive_unate" if b else "negative_unate"))
+    return out
+
+
+def do_timing(lab, corner):
+    g, ins, outs = cell_info(lab)
+    ports = subckt_ports(pex_netlist(lab), g["name"])
+    rows = truth_table(ROOT / "labs" / lab / "cell.v", g["name"], ins, outs)
+    model, vdd, temp = CORNERS[corner]
+    lo, hi = 0.2 * vdd, 0.8 * vdd
+    result = {"cell": g["name"], "corner": corner, "area": g["width"] * g["height"] / 1e6,
+              "inputs": ins, "outputs": outs, "truth": [["".join(map(str, a)), "".join(map(str, b))] for a, b in rows],
+              "arcs": [], "leakage": {}, "cap": {}, "runs": 0}
+    arc_list = arcs(rows, ins, outs)
+    tables = {k: {} for k in range(len(arc_list))}
+    slow = 1.6 if corner == "slow" else 1.0
+    start = time.time()
+    for si, slew in enumerate(SLEWS):
+        ramp = slew / 0.6
+        for gi, loads in enumerate(LOAD_GROUPS):
+            if not arc_list:
+                break
+            settle = slow * (0.6 + 14 * max(loads))
+            t1 = 0.05
+            t2 = t1 + ramp + settle
+            tend = t2 + ramp + settle
+            lines, _ = header(corner, pex_netlist(lab))
+            k = 0
+            for a, (p, o, side, sense) in enumerate(arc_list):
+                for c in loads:
+                    vals = {q: ("vdd%d" % k if v else "0") for q, v in side.items()}
+                    lines.append(f"VDD{k} vdd{k} 0 {vdd}")
+                    lines.append(f"VA{k} {p.lower()}{k} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2:.5f}n {vdd} {t2 + ramp:.5f}n 0)")
+                    lines.append(instance(k, g, ports, vals, f"vdd{k}"))
+                    on, inn = f"{o.lower()}{k}", f"{p.lower()}{k}"
+                    lines.append(f"CL{k} {on} 0 {c}p")
+                    e1, e2 = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+                    half = vdd / 2
+                    lines += [f".meas tran d1_{k} trig v({inn}) val={half} rise=1 targ v({on}) val={half} {e1}=1",
+                              f".meas tran d2_{k} trig v({inn}) val={half} fall=1 targ v({on}) val={half} {e2}=1",
+                              f".meas tran s1_{k} trig v({on}) val={lo if e1 == 'rise' else hi} {e1}=1 targ v({on}) val={hi if e1 == 'rise' else lo} {e1}=1",
+                              f".meas tran s2_{k} trig v({on}) val={lo if e2 == 'rise' else hi} {e2}=1 targ v({on}) val={hi if e2 == 'rise' else lo} {e2}=1",
+                              f".meas tran q1_{k} integ i(VDD{k}) from={t1}n to={t2:.5f}n",
+                              f".meas tran q2_{k} integ i(VDD{k}) from={t2:.5f}n to={tend:.5f}n",
+                              f".meas tran c1_{k} integ i(VA{k}) from={t1}n to={t2:.5f}n"]
+                    k += 1
+            lines.append(f".tran 10p {tend:.5f}n")
+            m = run_deck(lines, BUILD / "char" / lab / corner, f"s{si}g{gi}")
+            result["runs"] += 1
+            k = 0
+            for a, (p, o, side, sense) in enumerate(arc_list):
+                for c in loads:
+                    vals = {n: m.get(f"{n}_{k}") for n in ("d1", "d2", "s1", "s2", "q1", "q2", "c1")}
+                    bad = [n for n, v in vals.items() if v is None]
+                    if bad:
+                        raise SimError(f"{lab} {corner}: measurement {bad} failed for {p}->{o} slew {slew} load {c}")
+                    e1 = -vals["q1"] * vdd * 1e12  # pJ drawn from VDD over the input's first edge
+                    e2 = -vals["q2"] * vdd * 1e12
+                    load_e = c * vdd * vdd  # pF * V^2 = pJ: what charging the load takes from VDD
+                    rise_first = sense == "positive_unate"
+                    tables[a][(slew, c)] = {
+                        "d1": vals["d1"] * 1e9, "d2": vals["d2"] * 1e9,
+                        "s1": vals["s1"] * 1e9, "s2": vals["s2"] * 1e9,
+                        "e1": e1 - (load_e if rise_first else 0), "e2": e2 - (0 if rise_first else load_e),
+                        "cin": abs(vals["c1"]) / vdd * 1e12}
+                    k += 1
+    # Leakage: every input state, DC, one instance each.
+    lines, _ = header(corner, pex_netlist(lab))
+    for k, (vec, _res) in enumerate(rows):
+        vals = {q: ("vdd%d" % k if vec[j] else "0") for j, q in enumerate(ins)}
+        lines += [f"VDD{k} vdd{k} 0 {vdd}", instance(k, g, ports, vals, f"vdd{k}"),
+                  f".meas tran l_{k} avg i(VDD{k}) from=2n to=3n"]
+    lines.append(".tran 50p 3n")
+    m = run_deck(lines, BUILD / "char" / lab / corner, "leak")
+    result["runs"] += 1
+    for k, (vec, _res) in enumerate(rows):
+        state = "".join(map(str, vec))
+        result["leakage"][state] = abs(m[f"l_{k}"]) * vdd * 1e12  # pW
+    # Input capacitance: charge into the pin on its rising edge at the second slew, smallest load.
+    for a, (p, o, side, sense) in enumerate(arc_list):
+        cin = tables[a][(SLEWS[1], LOADS[0])]["cin"]
+        result["cap"][p] = max(result["cap"].get(p, 0.0), cin)
+    for a, (p, o, side, sense) in enumerate(arc_list):
+        t = tables[a]
+        grid = lambda key: [[round(t[(s, c)][key], 6) for c in LOADS] for s in SLEWS]
+        pos = sense == "positive_unate"
+        result["arcs"].append({
+            "from": p, "to": o, "when": side, "sense": sense,
+            "cell_rise": grid("d1" if pos else "d2"), "cell_fall": grid("d2" if pos else "d1"),
+            "rise_transition": grid("s1" if pos else "s2"), "fall_transition": grid("s2" if pos else "s1"),
+            "rise_power": grid("e1" if pos else "e2"), "fall_power": grid("e2" if pos else "e1")})
+    result["seconds"] = round(time.time() - start, 1)
+    (BUILD / "char" / lab / f"{corner}.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+
+
+def main(argv):
+    try:
+        if len(argv) >= 3 and argv[1] == "pex":
+            do_pex(argv[2])
+        elif len(argv) >= 3 and argv[1] == "func":
+            do_func(argv[2])
+        elif len(argv) >= 4 and argv[1] == "timing":
+            do_timing(argv[2], argv[3])
+        else:
+            print(__doc__, file=sys.stderr)
+            return 2
+    except (SimError, OSError, subprocess.CalledProcessError) as e:
+        print(f"char: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
