@@ -3,6 +3,7 @@
     char.py pex LAB        extract build/gds flat cell (between taps) with klayout-pex 2.5D RC
     char.py func LAB       every input vector and every single-input transition at typ and slow
     char.py timing LAB C   delay, transition, internal energy, input capacitance, leakage at corner C
+    char.py verify LAB C LIB   one arc re-simulated between grid points against the Liberty's tables
 Results are JSON under build/char/LAB/. The expected outputs come from the cell's Verilog model
 (labs/LAB/cell.v) evaluated by Icarus, never from the SPICE netlist. Many instances share each
 ngspice deck; `make -j` runs cells and corners in parallel.
@@ -242,9 +243,53 @@ def do_timing(lab, corner):
     (BUILD / "char" / lab / f"{corner}.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
 
 
+def do_verify(lab, corner, lib_path, slew=0.25, load=0.05):
+    """Re-simulate one arc of the cell at a slew and load between grid points and compare the delays
+    with the Liberty's interpolated tables. Returns a list of (what, simulated, table, ratio)."""
+    import libparse as L
+
+    g, ins, outs = cell_info(lab)
+    lib = L.cells(L.parse(Path(lib_path).read_text()))
+    if g["name"] not in lib:
+        raise SimError(f"{lib_path}: no cell {g['name']}")
+    pin = next(p for p in L.sub(lib[g["name"]], "pin") if L.sub(p, "timing"))
+    tg = L.sub(pin, "timing")[0]
+    p, o, sense = tg["attrs"]["related_pin"], pin["name"], tg["attrs"]["timing_sense"]
+    rows = truth_table(ROOT / "labs" / lab / "cell.v", g["name"], ins, outs)
+    want = tg["attrs"].get("when")
+    side = next(sd for (a, b, sd, se) in arcs(rows, ins, outs)
+                if a == p and b == o and se == sense and (not want or "&".join(q if v else "!" + q for q, v in sorted(sd.items())) == want))
+    model, vdd, temp = CORNERS[corner]
+    ports = subckt_ports(pex_netlist(lab), g["name"])
+    ramp, t1 = slew / 0.6, 0.05
+    t2 = t1 + ramp + 3.0
+    lines, _ = header(corner, pex_netlist(lab))
+    vals = {q: ("vdd" if v else "0") for q, v in side.items()}
+    e1, e2 = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+    lines += [f"VDD vdd 0 {vdd}", f"VA {p.lower()}0 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2:.5f}n {vdd} {t2 + ramp:.5f}n 0)",
+              instance(0, g, ports, vals, "vdd"), f"CL {o.lower()}0 0 {load}p",
+              f".meas tran d1 trig v({p.lower()}0) val={vdd / 2} rise=1 targ v({o.lower()}0) val={vdd / 2} {e1}=1",
+              f".meas tran d2 trig v({p.lower()}0) val={vdd / 2} fall=1 targ v({o.lower()}0) val={vdd / 2} {e2}=1",
+              f".tran 10p {t2 + ramp + 3.0:.5f}n"]
+    m = run_deck(lines, BUILD / "char" / lab / "verify", corner)
+    out = []
+    for meas, edge in (("d1", e1), ("d2", e2)):
+        tab = L.table(L.sub(tg, f"cell_{edge}")[0])
+        sim, lib_v = m[meas] * 1e9, L.interp(tab, slew, load)
+        out.append((f"{p}->{o} output {edge} ({want or 'any'}) at slew {slew} ns, load {load} pF", sim, lib_v, sim / lib_v))
+    return out
+
+
 def main(argv):
     try:
-        if len(argv) >= 3 and argv[1] == "pex":
+        if len(argv) >= 5 and argv[1] == "verify":
+            bad = 0
+            for what, sim, tab, r in do_verify(argv[2], argv[3], argv[4]):
+                ok = abs(r - 1) <= 0.10
+                bad += not ok
+                print(f"{argv[2]} {argv[3]}: {what}: simulated {sim:.4f} ns, table {tab:.4f} ns, ratio {r:.3f} {'ok' if ok else 'OFF BY MORE THAN 10 %'}")
+            return 1 if bad else 0
+        elif len(argv) >= 3 and argv[1] == "pex":
             do_pex(argv[2])
         elif len(argv) >= 3 and argv[1] == "func":
             do_func(argv[2])

@@ -1,0 +1,74 @@
+"""lefcheck.py LIB.lef GDS...: every LEF pin port must equal the GDS pin shapes (Metal1 pin 8/2) of
+the net whose label (8/25) sits on them, and every MACRO SIZE the cell's prBoundary (189/4)."""
+import re
+import sys
+
+import klayout.db as db
+
+
+def lef_macros(path):
+    macros, cur, pin = {}, None, None
+    for line in open(path):
+        w = line.replace(";", " ").split()
+        if not w:
+            continue
+        if w[0] == "MACRO":
+            cur = macros.setdefault(w[1], {"size": None, "pins": {}})
+        elif w[0] == "SIZE" and cur is not None:
+            cur["size"] = (round(float(w[1]) * 1000), round(float(w[3]) * 1000))
+        elif w[0] == "PIN" and cur is not None:
+            pin = cur["pins"].setdefault(w[1], db.Region())
+        elif w[0] == "END" and len(w) > 1 and cur is not None and pin is not None and w[1] not in macros:
+            pin = None
+        elif w[0] == "OBS":
+            pin = None
+        elif w[0] == "RECT" and pin is not None:
+            x0, y0, x1, y1 = (round(float(v) * 1000) for v in w[1:5])
+            pin.insert(db.Box(x0, y0, x1, y1))
+    return macros
+
+
+def gds_pins(cell, ly):
+    shapes = db.Region(cell.shapes(ly.layer(8, 2))).merged()
+    out = {}
+    for t in cell.shapes(ly.layer(8, 25)).each():
+        if not t.is_text():
+            continue
+        p = t.text.trans.disp
+        hit = shapes.interacting(db.Region(db.Box(p.x, p.y, p.x + 1, p.y + 1)))
+        out.setdefault(t.text.string, db.Region()).insert(hit)
+    return {k: v.merged() for k, v in out.items()}
+
+
+def main(argv):
+    if len(argv) < 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    macros = lef_macros(argv[1])
+    bad = 0
+    for path in argv[2:]:
+        ly = db.Layout()
+        ly.read(path)
+        for cell in ly.top_cells():
+            m = macros.get(cell.name)
+            if m is None:
+                print(f"{cell.name}: no MACRO in {argv[1]}")
+                bad += 1
+                continue
+            bbox = db.Region(cell.shapes(ly.layer(189, 4))).bbox()
+            if m["size"] != (bbox.width(), bbox.height()):
+                print(f"{cell.name}: LEF SIZE {m['size']} but prBoundary {bbox.width()} x {bbox.height()}")
+                bad += 1
+            gp = gds_pins(cell, ly)
+            for name in sorted(set(gp) | set(m["pins"])):
+                a, b = m["pins"].get(name, db.Region()).merged(), gp.get(name, db.Region())
+                if not (a ^ b).is_empty():
+                    print(f"{cell.name}: pin {name}: LEF port differs from the GDS pin shapes by {(a ^ b).area() / 1e6:.4f} um2"
+                          f" at {(a ^ b).bbox()}")
+                    bad += 1
+    print(f"lefcheck: {len(macros)} macros, {bad} problem(s)")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,77 @@
+"""Issue 4: the post-layout views. Extraction, functional simulation at typ and slow, the Liberty
+(checked against a fresh simulation between grid points and by OpenSTA), the LEF against the GDS."""
+import json
+import re
+import subprocess
+
+import pytest
+from conftest import BUILD, LABS, LOGIC, ROOT, py, run
+from char import spec
+
+CHAR = [l for l in LOGIC if l != "tap" and not l.startswith("fill")]
+CORNERS = ("typ", "slow", "fast")
+
+
+@pytest.mark.parametrize("lab", CHAR)
+def test_function_after_extraction(lab):
+    d = json.loads((BUILD / "char" / lab / "func.json").read_text())
+    kind, promise = spec(lab).get("kind", "static"), spec(lab).get("swing", "rail")
+    for corner, c in d["corners"].items():
+        wrong = [x for x in c["checks"] if (x["volts"] > c["vdd"] / 2) != bool(x["expect"])]
+        assert c["logic_ok"] and not wrong, f"{corner}: {wrong[:4]}"
+        if kind == "static" or promise == "rail":
+            assert c["swing_ok"], f"{corner}: outputs do not reach 10 % of the rails: {c['worst']}"
+
+
+@pytest.mark.parametrize("lab", CHAR)
+def test_one_arc_matches_its_table(lab):
+    p = py("char.py", "verify", lab, "typ", ROOT / "lib/swarl_typ.lib")
+    assert p.returncode == 0, p.stdout + p.stderr
+
+
+def test_halved_delay_is_caught(work):
+    lib = (ROOT / "lib/swarl_typ.lib").read_text()
+    lab = CHAR[0]
+    name = f"swarl_{lab}"
+    start = lib.index(f"cell ({name})")
+    i = lib.index("cell_rise", start)
+    j = lib.index("values", i)
+    k = lib.index(");", j)
+    halved = re.sub(r"[-0-9.e]+", lambda m: f"{float(m.group(0)) / 2:.6g}", lib[j + 6:k])
+    bad = work / "halved.lib"
+    bad.write_text(lib[:j + 6] + halved + lib[k:])
+    p = py("char.py", "verify", lab, "typ", bad)
+    assert p.returncode == 1 and "OFF BY MORE THAN 10 %" in p.stdout, p.stdout
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_reads_liberty_cleanly(corner, work):
+    tcl = work / "read.tcl"
+    tcl.write_text(f"read_liberty {ROOT / f'lib/swarl_{corner}.lib'}\nputs \"cells: [llength [get_lib_cells */*]]\"\n")
+    p = run(["sta", "-no_init", "-exit", tcl])
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and "cells:" in out
+    assert not re.search(r"warning|error", out, re.I), out
+
+
+def test_lef_matches_gds():
+    gds = [BUILD / "gds" / f"{l}.gds" for l in LABS]
+    p = py("lefcheck.py", ROOT / "lib/swarl.lef", *gds)
+    assert p.returncode == 0, p.stdout
+
+
+def test_lef_check_catches_a_moved_pin(work):
+    lef = (ROOT / "lib/swarl.lef").read_text()
+    i = lef.index("PIN A")
+    m = re.compile(r"RECT ([-0-9.]+) ").search(lef, i)
+    moved = lef[:m.start(1)] + f"{float(m.group(1)) + 0.05:.3f}" + lef[m.end(1):]
+    bad = work / "moved.lef"
+    bad.write_text(moved)
+    p = py("lefcheck.py", bad, *[BUILD / "gds" / f"{l}.gds" for l in LABS])
+    assert p.returncode == 1 and "pin A" in p.stdout
+
+
+def test_committed_views_equal_regenerated():
+    """`make` rewrote lib/ from the cells and simulations; it must equal what is committed."""
+    p = subprocess.run(["git", "status", "--porcelain", "--", "lib", "reports"], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0 and p.stdout.strip() == "", "regenerated views differ from the committed ones:\n" + p.stdout
