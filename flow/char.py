@@ -49,6 +49,20 @@ def pex_netlist(lab):
     return BUILD / "pex" / f"{lab}.spice"
 
 
+def extract(flat_gds, cdl, cell_name, work):
+    """klayout-pex 2.5D RC on a flat cell (standing between taps); returns the netlist text
+    without kpex's dated header lines, so the same layout gives the same file."""
+    kpex = ROOT / ".venv-pex/bin/kpex"
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    p = subprocess.run([kpex, "--pdk", "ihp-sg13g2", "--gds", flat_gds, "--schematic", cdl,
+                        "--cell", cell_name, "--2.5D", "--mode", "RC", "--out-dir", Path(work) / "out"],
+                       env=env, capture_output=True, text=True)
+    found = list((Path(work) / "out").glob(f"**/{cell_name}_k25d_pex_netlist.spice"))
+    if p.returncode or not found:
+        raise SimError(f"kpex failed on {cell_name}: {(p.stdout + p.stderr)[-600:]}")
+    return "\n".join(l for l in found[0].read_text().splitlines() if not l.startswith("***")) + "\n"
+
+
 def do_pex(lab):
     """Flat cell between two taps (bulks reach the rails) -> kpex 2.5D RC netlist."""
     g, _, _ = cell_info(lab)
@@ -56,20 +70,9 @@ def do_pex(lab):
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     gds = work / f"{lab}.gds"
-    py = sys.executable
-    subprocess.run([py, ROOT / "flow/assemble.py", "flat", gds, BUILD / "geo" / f"{lab}.geo",
+    subprocess.run([sys.executable, ROOT / "flow/assemble.py", "flat", gds, BUILD / "geo" / f"{lab}.geo",
                     "--tap", BUILD / "geo/tap.geo"], check=True)
-    kpex = ROOT / ".venv-pex/bin/kpex"
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    p = subprocess.run([kpex, "--pdk", "ihp-sg13g2", "--gds", gds, "--schematic", ROOT / "labs" / lab / "cell.cdl",
-                        "--cell", g["name"], "--2.5D", "--mode", "RC", "--out-dir", work / "out"],
-                       env=env, capture_output=True, text=True)
-    found = list((work / "out").glob(f"**/{g['name']}_k25d_pex_netlist.spice"))
-    if p.returncode or not found:
-        raise SimError(f"kpex failed on {lab}: {(p.stdout + p.stderr)[-600:]}")
-    text = found[0].read_text().splitlines()
-    # drop the header lines with a date so the netlist is the same on every run
-    pex_netlist(lab).write_text("\n".join(l for l in text if not l.startswith("***")) + "\n")
+    pex_netlist(lab).write_text(extract(gds, ROOT / "labs" / lab / "cell.cdl", g["name"], work))
 
 
 def instance(k, g, ports, values, vdd_node):
@@ -243,6 +246,39 @@ def do_timing(lab, corner):
     (BUILD / "char" / lab / f"{corner}.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
 
 
+def arc_delays(netlist, cell_name, side, p, o, sense, corner, slew, load, workdir):
+    """Delays (ns) of one arc on one instance: input p rises then falls, other inputs held at `side`.
+    Returns {output edge ('rise'/'fall'): delay}."""
+    g = {"name": cell_name}
+    model, vdd, temp = CORNERS[corner]
+    ports = subckt_ports(netlist, cell_name)
+    ramp, t1 = slew / 0.6, 0.05
+    t2 = t1 + ramp + 3.0
+    lines, _ = header(corner, netlist)
+    vals = {q: ("vdd" if v else "0") for q, v in side.items()}
+    e1, e2 = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+    lines += [f"VDD vdd 0 {vdd}", f"VA {p.lower()}0 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2:.5f}n {vdd} {t2 + ramp:.5f}n 0)",
+              instance(0, g, ports, vals, "vdd"), f"CL {o.lower()}0 0 {load}p",
+              f".meas tran d1 trig v({p.lower()}0) val={vdd / 2} rise=1 targ v({o.lower()}0) val={vdd / 2} {e1}=1",
+              f".meas tran d2 trig v({p.lower()}0) val={vdd / 2} fall=1 targ v({o.lower()}0) val={vdd / 2} {e2}=1",
+              f".tran 10p {t2 + ramp + 3.0:.5f}n"]
+    m = run_deck(lines, workdir, f"arc_{corner}")
+    if m.get("d1") is None or m.get("d2") is None:
+        raise SimError(f"{cell_name}: output {o} does not switch when {p} toggles ({side})")
+    return {e1: m["d1"] * 1e9, e2: m["d2"] * 1e9}
+
+
+def find_arc(lab, p, o, when=None, sense=None):
+    """(side state, sense) of an arc p -> o of the lab's cell, optionally with a given `when`."""
+    g, ins, outs = cell_info(lab)
+    rows = truth_table(ROOT / "labs" / lab / "cell.v", g["name"], ins, outs)
+    for a, b, sd, se in arcs(rows, ins, outs):
+        w = "&".join(q if v else "!" + q for q, v in sorted(sd.items()))
+        if a == p and b == o and (sense is None or se == sense) and (not when or w == when):
+            return sd, se
+    raise SimError(f"{lab}: no arc {p} -> {o}" + (f" when {when}" if when else ""))
+
+
 def do_verify(lab, corner, lib_path, slew=0.25, load=0.05):
     """Re-simulate one arc of the cell at a slew and load between grid points and compare the delays
     with the Liberty's interpolated tables. Returns a list of (what, simulated, table, ratio)."""
@@ -254,28 +290,12 @@ def do_verify(lab, corner, lib_path, slew=0.25, load=0.05):
         raise SimError(f"{lib_path}: no cell {g['name']}")
     pin = next(p for p in L.sub(lib[g["name"]], "pin") if L.sub(p, "timing"))
     tg = L.sub(pin, "timing")[0]
-    p, o, sense = tg["attrs"]["related_pin"], pin["name"], tg["attrs"]["timing_sense"]
-    rows = truth_table(ROOT / "labs" / lab / "cell.v", g["name"], ins, outs)
-    want = tg["attrs"].get("when")
-    side = next(sd for (a, b, sd, se) in arcs(rows, ins, outs)
-                if a == p and b == o and se == sense and (not want or "&".join(q if v else "!" + q for q, v in sorted(sd.items())) == want))
-    model, vdd, temp = CORNERS[corner]
-    ports = subckt_ports(pex_netlist(lab), g["name"])
-    ramp, t1 = slew / 0.6, 0.05
-    t2 = t1 + ramp + 3.0
-    lines, _ = header(corner, pex_netlist(lab))
-    vals = {q: ("vdd" if v else "0") for q, v in side.items()}
-    e1, e2 = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
-    lines += [f"VDD vdd 0 {vdd}", f"VA {p.lower()}0 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2:.5f}n {vdd} {t2 + ramp:.5f}n 0)",
-              instance(0, g, ports, vals, "vdd"), f"CL {o.lower()}0 0 {load}p",
-              f".meas tran d1 trig v({p.lower()}0) val={vdd / 2} rise=1 targ v({o.lower()}0) val={vdd / 2} {e1}=1",
-              f".meas tran d2 trig v({p.lower()}0) val={vdd / 2} fall=1 targ v({o.lower()}0) val={vdd / 2} {e2}=1",
-              f".tran 10p {t2 + ramp + 3.0:.5f}n"]
-    m = run_deck(lines, BUILD / "char" / lab / "verify", corner)
+    p, o, sense, want = tg["attrs"]["related_pin"], pin["name"], tg["attrs"]["timing_sense"], tg["attrs"].get("when")
+    side, _ = find_arc(lab, p, o, want, sense)
+    d = arc_delays(pex_netlist(lab), g["name"], side, p, o, sense, corner, slew, load, BUILD / "char" / lab / "verify")
     out = []
-    for meas, edge in (("d1", e1), ("d2", e2)):
-        tab = L.table(L.sub(tg, f"cell_{edge}")[0])
-        sim, lib_v = m[meas] * 1e9, L.interp(tab, slew, load)
+    for edge, sim in sorted(d.items()):
+        lib_v = L.interp(L.table(L.sub(tg, f"cell_{edge}")[0]), slew, load)
         out.append((f"{p}->{o} output {edge} ({want or 'any'}) at slew {slew} ns, load {load} pF", sim, lib_v, sim / lib_v))
     return out
 

@@ -1,0 +1,274 @@
+"""grade.py LAB STUDENT.gds [--json OUT] [--work DIR]     grade one submission
+   grade.py LAB FOLDER --class OUT.csv [--jobs N]          grade every *.gds in FOLDER in parallel
+
+Four checks, each against the lab's labs/LAB/check.spec:
+  1. the kit's DRC (run_drc.py --no_density, main and extra rules) on the cell standing between two taps
+  2. the kit's LVS against the lab's hand-written schematic, with pin names bound
+  3. the cell's area (its prBoundary) against area_max_um2
+  4. one post-layout delay arc (klayout-pex 2.5D RC, ngspice at the stated corner, slew and load)
+     against delay_max_ns
+Prints a short report, writes the same as JSON (beside the GDS as NAME.grade.json unless --json),
+and exits 0 on a pass, 1 on a fail, 2 when the input cannot be graded. It never writes into the
+student's folder except that report.
+"""
+import argparse
+import concurrent.futures as cf
+import csv
+import json
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from char import SimError, arc_delays, extract, find_arc, spec  # noqa: E402
+from drc import ToolError as DrcError  # noqa: E402
+from drc import run_drc  # noqa: E402
+from lvs import ToolError as LvsError  # noqa: E402
+from lvs import run_lvs  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TAP = ROOT / "build/geo/tap.geo"
+PIN_TEXT, PIN_LAYERS = (8, 25), {(8, 0), (8, 2)}
+
+
+class Reject(Exception):
+    """The submission cannot be graded; the message is the one-line reason."""
+
+
+def pins_of(cdl, name):
+    for line in Path(cdl).read_text().splitlines():
+        w = line.split()
+        if len(w) > 1 and w[0].upper() == ".SUBCKT" and w[1] == name:
+            return w[2:]
+    raise Reject(f"{cdl}: no .SUBCKT {name}")
+
+
+def load(lab, path, s):
+    """Read the GDS and check what can be checked without the kit's tools."""
+    p = Path(path)
+    if not p.exists():
+        raise Reject(f"{path}: no such file")
+    if p.is_dir():
+        raise Reject(f"{path}: is a folder, not a GDS file")
+    if p.stat().st_size == 0:
+        raise Reject(f"{path}: the file is empty")
+    ly = db.Layout()
+    try:
+        ly.read(str(p))
+    except Exception as e:  # klayout raises RuntimeError with its own text
+        raise Reject(f"{path}: not a readable GDS file ({str(e).splitlines()[0][:120]})")
+    if abs(ly.dbu - 0.001) > 1e-12:
+        raise Reject(f"{path}: database unit is {ly.dbu} um; the kit's is 0.001 um (1 nm)")
+    tops = [c for c in ly.top_cells() if not c.is_empty()]
+    if not tops:
+        raise Reject(f"{path}: the GDS holds no shapes")
+    want = s["cell"]
+    if len(tops) > 1:
+        raise Reject(f"{path}: {len(tops)} top cells ({', '.join(sorted(c.name for c in tops))}); submit exactly one, named {want}")
+    top = tops[0]
+    if top.name != want:
+        raise Reject(f"{path}: the top cell is {top.name}, expected {want}")
+    bbox = top.dbbox()
+    limit = float(s["area_max_um2"])
+    if bbox.width() * bbox.height() > 4 * limit:
+        raise Reject(f"{path}: the cell is far too large ({bbox.width():.2f} x {bbox.height():.2f} um, limit {limit} um2)")
+    # Pin labels: each schematic pin by name on Metal1 text (8/25), sitting on Metal1.
+    m1 = db.Region()
+    for l in PIN_LAYERS:
+        m1.insert(top.begin_shapes_rec(ly.layer(*l)))
+    found, elsewhere = {}, {}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        it = top.begin_shapes_rec(li)
+        while not it.at_end():
+            sh = it.shape()
+            if sh.is_text():
+                pt = it.trans() * sh.text.trans.disp
+                key = (info.layer, info.datatype)
+                (found if key == PIN_TEXT else elsewhere).setdefault(sh.text.string, []).append(pt)
+            it.next()
+    required = pins_of(ROOT / "labs" / lab / "cell.cdl", want)
+    for pin in required:
+        if pin not in found:
+            if pin in elsewhere:
+                raise Reject(f"{path}: label {pin} is on the wrong layer: pin labels go on Metal1 text (8/25)")
+            raise Reject(f"{path}: no pin label {pin} (Metal1 text, layer 8/25)")
+        for pt in found[pin]:
+            if m1.interacting(db.Region(db.Box(pt.x, pt.y, pt.x + 1, pt.y + 1))).is_empty():
+                raise Reject(f"{path}: label {pin} at ({pt.x / 1000:.3f}, {pt.y / 1000:.3f}) um is not on Metal1")
+    extra = sorted(set(found) - set(required))
+    if extra:
+        raise Reject(f"{path}: labels {', '.join(extra)} are not pins of {want} (pins: {', '.join(required)})")
+    return ly, top
+
+
+def boundary(ly, cell):
+    """The cell's prBoundary (189/4), or its bounding box when it has none."""
+    r = db.Region(cell.begin_shapes_rec(ly.layer(189, 4)))
+    return r.bbox() if not r.is_empty() else cell.bbox()
+
+
+def with_taps(ly, top, out, flat_name=None):
+    """The student's cell between two of our taps (tapless cells need them for LU.a/b and their bulks)."""
+    sys.path.insert(0, str(ROOT / "flow"))
+    from geo import add_cell, read_geo
+
+    tg = read_geo(TAP)
+    tap = add_cell(ly, tg)
+    holder = ly.create_cell(flat_name or "swarl_grade")
+    box = boundary(ly, top)
+    w, x0 = box.right, box.left
+    holder.insert(db.CellInstArray(tap.cell_index(), db.Trans(x0 - tg["width"], 0)))
+    holder.insert(db.CellInstArray(top.cell_index(), db.Trans(0, 0)))
+    holder.insert(db.CellInstArray(tap.cell_index(), db.Trans(w, 0)))
+    if flat_name:
+        top.name = top.name + "_student"
+        holder.name = flat_name
+        holder.flatten(True)
+    opt = db.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False
+    opt.clear_cells()
+    opt.add_cell(holder.cell_index())
+    ly.write(str(out), opt)
+    return holder
+
+
+def grade(lab, path, work):
+    s = spec(lab)
+    for k in ("cell", "area_max_um2", "delay_arc", "delay_max_ns", "delay_slew_ns", "delay_load_pf"):
+        if k not in s:
+            raise Reject(f"labs/{lab}/check.spec has no {k}")
+    ly, top = load(lab, path, s)
+    report = {"lab": lab, "file": str(path), "cell": s["cell"], "checks": {}}
+    work = Path(work)
+    # DRC on the cell between taps (hierarchical), LVS and extraction on the flat copy.
+    ly2 = db.Layout()
+    ly2.read(str(path))
+    drc_gds, flat_gds = work / "drc.gds", work / "flat.gds"
+    with_taps(ly2, ly2.cell(s["cell"]), drc_gds)
+    ly3 = db.Layout()
+    ly3.read(str(path))
+    with_taps(ly3, ly3.cell(s["cell"]), flat_gds, flat_name=s["cell"])
+    cdl = ROOT / "labs" / lab / "cell.cdl"
+    with cf.ThreadPoolExecutor(2) as ex:
+        drc_f = ex.submit(run_drc, str(drc_gds), "swarl_grade", str(work / "drc"))
+        lvs_r = run_lvs(str(flat_gds), str(cdl), s["cell"], str(work / "lvs"))
+        drc_r = drc_f.result()
+    # the student's cell sits at its own origin in drc.gds, so marker coordinates are the student's
+    report["checks"]["drc"] = {
+        "pass": drc_r["clean"],
+        "violations": [{"rule": v["rule"], "description": v["description"], "count": v["count"],
+                        "where_um": [[round(b[0], 3), round(b[1], 3)] for b in v["where"][:5]]} for v in drc_r["violations"]]}
+    report["checks"]["lvs"] = {"pass": lvs_r["match"] and lvs_r["pin_binding_ok"], "problems": lvs_r["problems"]}
+    bb = boundary(ly, top)
+    area = bb.width() * bb.height() * ly.dbu * ly.dbu
+    limit = float(s["area_max_um2"])
+    report["checks"]["area"] = {"pass": area <= limit + 1e-9, "um2": round(area, 4), "limit_um2": limit}
+    # Delay: only meaningful when the layout is the circuit.
+    if report["checks"]["lvs"]["pass"]:
+        p, o = [x.strip() for x in s["delay_arc"].split("->")]
+        when = s.get("delay_when", "").replace(",", "&").replace(" ", "") or None
+        when = "&".join(q if v == "1" else "!" + q for q, v in (c.split("=") for c in when.split("&"))) if when else None
+        side, sense = find_arc(lab, p, o, when)
+        net = work / "pex.spice"
+        net.write_text(extract(flat_gds, cdl, s["cell"], work / "pex"))
+        corner = s.get("delay_corner", "typ")
+        d = arc_delays(net, s["cell"], side, p, o, sense, corner, float(s["delay_slew_ns"]), float(s["delay_load_pf"]), work / "sim")
+        worst = max(d.values())
+        lim = float(s["delay_max_ns"])
+        report["checks"]["delay"] = {"pass": worst <= lim, "arc": f"{p} -> {o}", "when": when or "", "corner": corner,
+                                     "slew_ns": float(s["delay_slew_ns"]), "load_pf": float(s["delay_load_pf"]),
+                                     "rise_ns": round(d.get("rise", 0), 4), "fall_ns": round(d.get("fall", 0), 4),
+                                     "limit_ns": lim}
+    else:
+        report["checks"]["delay"] = {"pass": False, "skipped": "LVS must match before the delay means anything"}
+    report["pass"] = all(c["pass"] for c in report["checks"].values())
+    return report
+
+
+def text_report(r):
+    L = [f"{r['cell']} from {r['file']}: {'PASS' if r['pass'] else 'FAIL'}"]
+    c = r["checks"]
+    d = c["drc"]
+    L.append(f"  DRC   {'pass' if d['pass'] else 'FAIL'}" + ("" if d["pass"] else ":"))
+    for v in d["violations"]:
+        where = ", ".join(f"({x}, {y})" for x, y in v["where_um"])
+        L.append(f"        {v['rule']} x{v['count']}: {v['description']} at {where} um")
+    l = c["lvs"]
+    L.append(f"  LVS   {'pass' if l['pass'] else 'FAIL'}" + ("" if l["pass"] else ":"))
+    L += [f"        {p}" for p in l["problems"]]
+    a = c["area"]
+    L.append(f"  area  {'pass' if a['pass'] else 'FAIL'}: {a['um2']} um2 (limit {a['limit_um2']})")
+    t = c["delay"]
+    if "skipped" in t:
+        L.append(f"  delay not measured: {t['skipped']}")
+    else:
+        L.append(f"  delay {'pass' if t['pass'] else 'FAIL'}: {t['arc']} ({t['when'] or 'any'}) at {t['corner']}, slew {t['slew_ns']} ns, "
+                 f"load {t['load_pf']} pF: rise {t['rise_ns']} ns, fall {t['fall_ns']} ns (limit {t['limit_ns']} ns)")
+    return "\n".join(L)
+
+
+def grade_one(lab, path, json_out=None, keep=None):
+    work = Path(keep) if keep else Path(tempfile.mkdtemp(prefix="swarl_grade_"))
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        r = grade(lab, path, work)
+        code = 0 if r["pass"] else 1
+    except Reject as e:
+        r, code = {"lab": lab, "file": str(path), "pass": False, "rejected": str(e)}, 2
+    except (DrcError, LvsError, SimError, OSError, subprocess.CalledProcessError) as e:
+        r, code = {"lab": lab, "file": str(path), "pass": False, "rejected": f"tool error: {e}"}, 2
+    finally:
+        if not keep:
+            shutil.rmtree(work, ignore_errors=True)
+    out = Path(json_out) if json_out else Path(str(path) + ".grade.json")
+    if Path(path).is_file() or json_out:
+        out.write_text(json.dumps(r, indent=1, sort_keys=True) + "\n")
+    return r, code
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("lab")
+    ap.add_argument("gds")
+    ap.add_argument("--json")
+    ap.add_argument("--work", help="keep the work files here")
+    ap.add_argument("--class", dest="klass", help="grade every *.gds in the folder; write this CSV")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    a = ap.parse_args(argv[1:])
+    if not (ROOT / "labs" / a.lab / "check.spec").exists():
+        print(f"grade: no lab {a.lab} (labs/{a.lab}/check.spec)", file=sys.stderr)
+        return 2
+    if a.klass:
+        files = sorted(Path(a.gds).glob("*.gds"))
+        if not files:
+            print(f"grade: no .gds files in {a.gds}", file=sys.stderr)
+            return 2
+        rows = []
+        with cf.ProcessPoolExecutor(max(1, a.jobs // 2)) as ex:
+            futs = {ex.submit(grade_one, a.lab, f): f for f in files}
+            for n, fu in enumerate(cf.as_completed(futs), 1):
+                r, code = fu.result()
+                print(f"[{n}/{len(files)}] {futs[fu].name}: {'PASS' if r['pass'] else r.get('rejected') or 'FAIL'}", flush=True)
+                c = r.get("checks", {})
+                rows.append([futs[fu].name, "pass" if r["pass"] else "fail",
+                             c.get("drc", {}).get("pass", ""), c.get("lvs", {}).get("pass", ""),
+                             c.get("area", {}).get("um2", ""), c.get("delay", {}).get("rise_ns", ""),
+                             c.get("delay", {}).get("fall_ns", ""), r.get("rejected", "")])
+        with open(a.klass, "w", newline="") as f:
+            w = csv.writer(f)
+            w.writerow(["file", "grade", "drc", "lvs", "area_um2", "delay_rise_ns", "delay_fall_ns", "rejected"])
+            w.writerows(sorted(rows))
+        return 0 if all(r[1] == "pass" for r in rows) else 1
+    r, code = grade_one(a.lab, a.gds, a.json, a.work)
+    print(f"{a.gds}: cannot grade: {r['rejected']}" if "rejected" in r else text_report(r))
+    return code
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

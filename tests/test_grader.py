@@ -1,0 +1,240 @@
+"""Issue 5: the grader passes every reference cell, rejects every damaged copy with the right
+reason and survives bad input. Damaged copies are made here from the reference cells."""
+import json
+import re
+import shutil
+
+import klayout.db as db
+import pytest
+from conftest import BUILD, LOGIC, ROOT, py, run
+from char import spec
+
+GRADED = [l for l in LOGIC if "delay_arc" in spec(l) and "delay_max_ns" in spec(l)]
+
+
+def grade(lab, gds, work):
+    out = work / "report.json"
+    p = py("grade.py", lab, gds, "--json", out)
+    assert "Traceback" not in p.stdout + p.stderr, p.stdout + p.stderr
+    return p, (json.loads(out.read_text()) if out.exists() else None)
+
+
+def copy_of(lab, work):
+    dst = work / "student" / f"{lab}.gds"
+    dst.parent.mkdir()
+    shutil.copy(BUILD / "gds" / f"{lab}.gds", dst)
+    return dst
+
+
+def edit(gds, fn):
+    ly = db.Layout()
+    ly.read(str(gds))
+    fn(ly, ly.top_cell())
+    ly.write(str(gds))
+
+
+@pytest.mark.parametrize("lab", GRADED)
+def test_reference_passes(lab, work):
+    gds = copy_of(lab, work)
+    p, r = grade(lab, gds, work)
+    assert p.returncode == 0 and r["pass"], p.stdout
+    assert sorted(f.name for f in gds.parent.iterdir()) == [gds.name], "the grader wrote into the student's folder"
+
+
+@pytest.mark.parametrize("lab", GRADED)
+def test_spacing_cut_fails_drc(lab, work):
+    gds = copy_of(lab, work)
+
+    def damage(ly, top):
+        m1 = ly.layer(8, 0)
+        region = db.Region(top.shapes(m1)).merged()
+        for ep in region.space_check(300, False, db.Metrics.Projection).each():
+            a, b = ep.first, ep.second
+            if a.dx() == 0 and b.dx() == 0 and a.length() >= 160:
+                step = b.p1.x - a.p1.x
+                grow = (abs(step) - 100) * (1 if step > 0 else -1)
+                lo, hi = sorted([a.p1.y, a.p2.y])
+                top.shapes(m1).insert(db.Box(min(a.p1.x, a.p1.x + grow), lo, max(a.p1.x, a.p1.x + grow), hi))
+                return
+        raise AssertionError("no Metal1 pair to bring together")
+
+    edit(gds, damage)
+    p, r = grade(lab, gds, work)
+    assert p.returncode == 1 and not r["checks"]["drc"]["pass"]
+    assert "M1.b" in [v["rule"] for v in r["checks"]["drc"]["violations"]], p.stdout
+    assert re.search(r"M1\.b x\d+: .* at \([-0-9.]+, [-0-9.]+\)", p.stdout), p.stdout
+
+
+def inner_nets(lab):
+    """Internal nets (not pins, not rails) of the reference cell with Metal1, from its .geo."""
+    pins = {n for _d, n in (l.split()[1:3] for l in (BUILD / "geo" / f"{lab}.geo").read_text().splitlines() if l.startswith("pin "))}
+    nets = {}
+    for l in (BUILD / "geo" / f"{lab}.geo").read_text().splitlines():
+        w = l.split()
+        if w[:1] == ["rect"] and w[1:3] == ["8", "0"] and w[7] not in pins | {"VDD", "VSS", "-"}:
+            nets.setdefault(w[7], []).append(tuple(int(v) for v in w[3:7]))
+    return nets
+
+
+def geo_damage(lab, work, keep):
+    """A student GDS built from the reference .geo without the rects for which keep(fields) is false."""
+    lines = (BUILD / "geo" / f"{lab}.geo").read_text().splitlines()
+    out = [l for l in lines if not l.startswith("rect ") or keep(l.split())]
+    assert len(out) < len(lines), "the damage removed nothing"
+    g = work / "d.geo"
+    g.write_text("\n".join(out) + "\n")
+    dst = work / "student" / f"{lab}.gds"
+    dst.parent.mkdir(exist_ok=True)
+    assert py("geo2gds.py", dst, g).returncode == 0
+    return dst
+
+
+@pytest.mark.parametrize("lab", [l for l in GRADED if inner_nets(l)])
+def test_removed_contact_fails_lvs(lab, work):
+    net = sorted(inner_nets(lab), key=lambda n: -len(inner_nets(lab)[n]))[0]
+    geo = (BUILD / "geo" / f"{lab}.geo").read_text().splitlines()
+    poly = [tuple(int(v) for v in l.split()[3:7]) for l in geo if l.startswith("rect 5 0 ") and l.split()[7] == net]
+    # the contacts of this net that sit on GatPoly (its gate contacts); remove all of them
+    on_poly = lambda f: any(int(f[3]) >= p[0] and int(f[5]) <= p[2] and int(f[4]) >= p[1] and int(f[6]) <= p[3] for p in poly)
+    cont = lambda f: f[1:3] == ["6", "0"] and f[7] == net
+    if not any(on_poly(l.split()) for l in geo if l.startswith("rect ") and cont(l.split())):
+        pytest.skip(f"inner net {net} of {lab} drives no gate through a contact")
+    gds = geo_damage(lab, work, lambda f: not (cont(f) and on_poly(f)))
+    p, r = grade(lab, gds, work)
+    assert p.returncode == 1 and not r["checks"]["lvs"]["pass"], p.stdout
+
+
+@pytest.mark.parametrize("lab", [l for l in GRADED if inner_nets(l)])
+def test_cut_inner_node_fails_lvs_and_names_it(lab, work):
+    s = spec(lab)
+    nets = inner_nets(lab)
+    net = s.get("inner_net") or sorted(nets, key=lambda n: -len(nets[n]))[0]
+    # remove the net's Metal1 wires (0.16 um wide), keep its contact pads: the net falls apart
+    wire = lambda f: f[1:3] == ["8", "0"] and f[7] == net and 160 in (int(f[5]) - int(f[3]), int(f[6]) - int(f[4])) \
+        and max(int(f[5]) - int(f[3]), int(f[6]) - int(f[4])) > 260
+    gds = geo_damage(lab, work, lambda f: not wire(f))
+    p, r = grade(lab, gds, work)
+    assert p.returncode == 1 and not r["checks"]["lvs"]["pass"], p.stdout
+    assert re.search(rf"\b{re.escape(net)}\b", " ".join(r["checks"]["lvs"]["problems"]), re.I), r["checks"]["lvs"]["problems"]
+
+
+def inputs(lab):
+    return [l.split()[2] for l in (BUILD / "geo" / f"{lab}.geo").read_text().splitlines() if l.startswith("pin input ")]
+
+
+@pytest.mark.parametrize("lab", [l for l in GRADED if len(inputs(l)) >= 2 and spec(l).get("symmetric", "no") != "yes"])
+def test_swapped_inputs_fail_lvs(lab, work):
+    a, b = inputs(lab)[:2]
+    gds = copy_of(lab, work)
+
+    def swap(ly, top):
+        for sh in top.shapes(ly.layer(8, 25)).each():
+            if sh.text_string in (a, b):
+                sh.text_string = b if sh.text_string == a else a
+
+    edit(gds, swap)
+    p, r = grade(lab, gds, work)
+    assert p.returncode == 1 and not r["checks"]["lvs"]["pass"], p.stdout
+
+
+def bad(work, lab, make):
+    path = make(work)
+    p = py("grade.py", lab, path, "--json", work / "r.json")
+    out = p.stdout + p.stderr
+    assert p.returncode == 2, out
+    assert "Traceback" not in out and len(out.strip().splitlines()) == 1, out
+    return out
+
+
+LAB = "inv_x1"
+
+
+def two_tops(w):
+    g = copy_of(LAB, w)
+    edit(g, lambda ly, top: ly.create_cell("other").shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 500, 500)))
+    return g
+
+
+def relabel(old, layer, new=None):
+    def make(w):
+        g = copy_of(LAB, w)
+
+        def fn(ly, top):
+            for sh in list(top.shapes(ly.layer(8, 25)).each()):
+                if sh.text_string == old:
+                    if layer:
+                        top.shapes(ly.layer(*layer)).insert(sh.text)
+                    sh.delete()
+        edit(g, fn)
+        return g
+    return make
+
+
+def far_too_large(w):
+    g = copy_of(LAB, w)
+    edit(g, lambda ly, top: top.shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 40000, 40000)))
+    return g
+
+
+def empty_gds(w):
+    ly = db.Layout()
+    ly.create_cell("swarl_inv_x1")
+    p = w / "empty.gds"
+    ly.write(str(p))
+    return p
+
+
+def renamed(w):
+    g = copy_of(LAB, w)
+    edit(g, lambda ly, top: setattr(top, "name", "my_xor"))
+    return g
+
+
+@pytest.mark.parametrize("make,reason", [
+    (lambda w: w / "nope.gds", "no such file"),
+    (lambda w: ROOT / "tests/cases/grader/not_gds.txt", "not a readable GDS file"),
+    (empty_gds, "no shapes"),
+    (renamed, "the top cell is my_xor, expected swarl_inv_x1"),
+    (two_tops, "2 top cells"),
+    (relabel("Y", None), "no pin label Y"),
+    (relabel("A", (10, 25)), "label A is on the wrong layer"),
+    (far_too_large, "far too large"),
+])
+def test_bad_input_gets_one_clear_line(make, reason, work):
+    out = bad(work, LAB, make)
+    assert reason in out, out
+
+
+def test_unknown_lab(work):
+    p = py("grade.py", "no_such_lab", BUILD / "gds/inv_x1.gds")
+    assert p.returncode == 2 and "no lab no_such_lab" in p.stderr
+
+
+def test_class_folder_csv(work):
+    folder = work / "class"
+    folder.mkdir()
+    shutil.copy(BUILD / "gds" / f"{LAB}.gds", folder / "alice.gds")
+    (folder / "bob.gds").write_text("garbage")
+    p = py("grade.py", LAB, folder, "--class", work / "class.csv", "--jobs", "4")
+    rows = (work / "class.csv").read_text().splitlines()
+    assert rows[0].startswith("file,grade") and len(rows) == 3, rows
+    assert rows[1].startswith("alice.gds,pass") and rows[2].startswith("bob.gds,fail"), rows
+    assert p.returncode == 1
+
+
+def test_no_kit_cell_copied(work):
+    gds = [BUILD / "gds" / f"{l}.gds" for l in sorted(p.stem for p in (BUILD / "gds").glob("*.gds") if "." not in p.stem and p.stem != "array")]
+    p = py("nocopy.py", *gds)
+    assert p.returncode == 0, p.stdout
+
+
+def test_nocopy_catches_a_copy(work):
+    kit = db.Layout()
+    kit.read(__import__("nocopy").KIT)
+    ly = db.Layout()
+    src = kit.cell("sg13g2_inv_1")
+    dst = ly.create_cell("swarl_stolen")
+    dst.copy_tree(src)
+    ly.write(str(work / "stolen.gds"))
+    p = py("nocopy.py", work / "stolen.gds")
+    assert p.returncode == 1 and "COPY: swarl_stolen equals sg13g2_inv_1" in p.stdout
