@@ -1,0 +1,56 @@
+# Lab inv_x4: inverter, drive x4 (`swarl_inv_x4`)
+
+Y = !A, the textbook static CMOS inverter: 4 PMOS and 4 NMOS fingers in parallel. No reference paper is
+needed (any VLSI textbook, e.g. Weste & Harris, ch. 1); none of
+docs/references covers it.
+
+```
+        VDD
+         |
+   A ---o| P  (x4)
+         |
+         +---- Y
+         |
+   A ----| N  (x4)
+         |
+        VSS
+```
+
+| A | Y |
+|---|---|
+| 0 | 1 |
+| 1 | 0 |
+
+## Sizing
+
+The row: 7 tracks, 2.94 µm high, VDD rail on top, VSS at the bottom. Every
+transistor uses the full Activ of the row: Wn = 0.64 µm, Wp = 0.82 µm,
+L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos), PMOS bulk on VDD, NMOS bulk on VSS.
+A stronger drive is more columns (fingers), never a wider device.
+
+x4 has 4 columns per row, so 4x the current of x1 and 4x its input capacitance. The fingers alternate rail and output diffusion (`VDD A Y A VDD ...`) so each Y and each rail diffusion is shared by two fingers: the output capacitance grows less than the drive. Wp/Wn = 0.82/0.64 is the row's fixed ratio; the PMOS is still weaker
+than the NMOS (lower hole mobility), so the rise is the slower edge.
+Transistors: 8.
+
+## Your task
+
+Write `cell.stick` (P row, N row, gate nets) for `swarl_inv_x4` so that it routes,
+is DRC clean and matches `cell.cdl`. Reference solution (hide it from yourself):
+`p: VDD A Y A VDD A Y A VDD` / `n: VSS A Y A VSS A Y A VSS`, 2.88 µm wide. Nearest kit cell: `sg13g2_inv_4`, 2.88 x 3.78 = 10.89 µm²; this cell is 2.88 x 2.94 = 8.47 µm² (0.78x).
+
+## Grading
+
+- DRC: the kit's DRC is clean on your cell alone and abutted between taps (`DRC clean: strips`).
+- LVS: your layout matches `cell.cdl`, with the pins bound by name (`LVS match: swarl_inv_x4`).
+- Area: at most 8.4672 µm² (`area_max_um2` in `check.spec`, the reference cell's 2.88 µm x 2.94 µm).
+- Function: `check.spec` / `cell.v` state the function your schematic must implement.
+
+## Commands (from the repository root, after `make`)
+
+    L=inv_x4; mkdir -p /tmp/$L
+    build/engine/swarl --tech tech/swarl7t.tech labs/$L/cell.stick -o /tmp/$L/c.geo --stick-view /tmp/$L/s.geo
+    .venv/bin/python flow/geo2gds.py /tmp/$L/c.gds /tmp/$L/c.geo && .venv/bin/python flow/picture.py /tmp/$L/c.gds /tmp/$L/c.png
+    .venv/bin/python flow/assemble.py strips /tmp/$L/s.gds /tmp/$L/c.geo --tap build/geo/tap.geo --top strips
+    .venv/bin/python flow/drc.py --gds /tmp/$L/s.gds --top strips --run-dir /tmp/$L/drc
+    .venv/bin/python flow/assemble.py flat /tmp/$L/f.gds /tmp/$L/c.geo --tap build/geo/tap.geo
+    .venv/bin/python flow/lvs.py --gds /tmp/$L/f.gds --cdl labs/$L/cell.cdl --top swarl_inv_x4 --run-dir /tmp/$L/lvs
