@@ -89,7 +89,8 @@ def instance(k, g, ports, values, vdd_node):
 
 
 def do_func(lab):
-    """Exhaustive functional check on the extracted netlist at typ and slow."""
+    """Exhaustive functional check on the extracted netlist at typ and slow: 2 fF on every output
+    (tie cells also 1 MOhm to the opposite rail, a stated DC load)."""
     g, ins, outs = cell_info(lab)
     s = spec(lab)
     kind = s.get("kind", "static")
@@ -109,8 +110,10 @@ def do_func(lab):
                 pts += [f"{t0 + 0.02:.3f}n {vdd * vec[j]}", f"{t0 + step:.3f}n {vdd * vec[j]}"]
             lines.append(f"V{p} {p.lower()}0 0 PWL(0 {vdd * tour[0][j]} {' '.join(pts)})")
         lines.append(instance(0, g, ports, {}, "vdd"))
-        for o in outs:
+        for oi, o in enumerate(outs):
             lines.append(f"C{o} {o.lower()}0 0 2f")
+            if not ins:  # tie cells: a stated DC load, 1 MOhm to the opposite rail
+                lines.append(f"RL{o} {o.lower()}0 {'0' if rows[0][1][oi] else 'vdd'} 1Meg")
         for t in range(len(tour)):
             for o in outs:
                 lines.append(f".meas tran v_{o.lower()}_{t} find v({o.lower()}0) at={(t + 1) * step - 0.01:.3f}n")

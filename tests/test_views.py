@@ -75,3 +75,16 @@ def test_committed_views_equal_regenerated():
     """`make` rewrote lib/ from the cells and simulations; it must equal what is committed."""
     p = subprocess.run(["git", "status", "--porcelain", "--", "lib", "reports"], cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 0 and p.stdout.strip() == "", "regenerated views differ from the committed ones:\n" + p.stdout
+
+
+def test_tap_and_fill_keep_the_rails_apart(work):
+    import klayout.db as db
+    cells = [BUILD / "gds" / f"{l}.gds" for l in LABS if l == "tap" or l.startswith("fill")]
+    p = py("railcheck.py", *cells)
+    assert p.returncode == 0 and p.stdout.count("VDD and VSS apart") == len(cells), p.stdout
+    ly = db.Layout()
+    ly.read(str(cells[0]))
+    ly.top_cell().shapes(ly.layer(8, 0)).insert(db.Box(300, 0, 460, 2940))  # a strap rail to rail
+    ly.write(str(work / "short.gds"))
+    p = py("railcheck.py", work / "short.gds")
+    assert p.returncode == 1 and "SHORTED" in p.stdout
