@@ -87,7 +87,7 @@ PEX       := $(CHAR:%=$(B)/pex/%.spice)
 FUNC      := $(CHAR:%=$(B)/char/%/func.json)
 TIMING    := $(foreach c,$(CORNERS),$(CHAR:%=$(B)/char/%/$(c).json))
 LIBERTY   := $(CORNERS:%=lib/swarl_%.lib)
-char: $(LIBERTY) reports/swing.md
+char: $(LIBERTY) reports/swing.md reports/char.md reports/compare.md
 $(B)/pex/%.spice: $(B)/geo/%.geo $(B)/geo/tap.geo labs/%/cell.cdl flow/char.py | $(VENV)/.ok $(VENV_PEX)/.ok
 	@mkdir -p $(B)/pex
 	$(PY) flow/char.py pex $*
@@ -102,6 +102,10 @@ endef
 $(foreach c,$(CORNERS),$(eval $(call corner_rule,$(c))))
 reports/swing.md: $(FUNC) flow/swing_report.py
 	$(PY) flow/swing_report.py $@ $(CHAR)
+reports/char.md: $(TIMING) flow/char_report.py
+	$(PY) flow/char_report.py $@ $(CHAR)
+reports/compare.md: $(PEX) flow/compare.py flow/compare_notes.md $(CHAR:%=labs/%/check.spec)
+	$(PY) flow/compare.py $@ $(CHAR)
 
 # ---------------------------------------------------------------- checks
 unit: $(ENGINE)

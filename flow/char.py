@@ -251,7 +251,8 @@ def do_timing(lab, corner):
 
 def arc_delays(netlist, cell_name, side, p, o, sense, corner, slew, load, workdir):
     """Delays (ns) of one arc on one instance: input p rises then falls, other inputs held at `side`.
-    Returns {output edge ('rise'/'fall'): delay}."""
+    Returns {output edge ('rise'/'fall'): delay, "energy_pj": energy drawn from VDD over the full
+    input cycle (rise and fall, load included)}."""
     g = {"name": cell_name}
     model, vdd, temp = CORNERS[corner]
     ports = subckt_ports(netlist, cell_name)
@@ -264,11 +265,12 @@ def arc_delays(netlist, cell_name, side, p, o, sense, corner, slew, load, workdi
               instance(0, g, ports, vals, "vdd"), f"CL {o.lower()}0 0 {load}p",
               f".meas tran d1 trig v({p.lower()}0) val={vdd / 2} rise=1 targ v({o.lower()}0) val={vdd / 2} {e1}=1",
               f".meas tran d2 trig v({p.lower()}0) val={vdd / 2} fall=1 targ v({o.lower()}0) val={vdd / 2} {e2}=1",
+              f".meas tran q integ i(VDD) from={t1}n to={t2 + ramp + 3.0:.5f}n",
               f".tran 10p {t2 + ramp + 3.0:.5f}n"]
     m = run_deck(lines, workdir, f"arc_{corner}")
     if m.get("d1") is None or m.get("d2") is None:
         raise SimError(f"{cell_name}: output {o} does not switch when {p} toggles ({side})")
-    return {e1: m["d1"] * 1e9, e2: m["d2"] * 1e9}
+    return {e1: m["d1"] * 1e9, e2: m["d2"] * 1e9, "energy_pj": -m["q"] * vdd * 1e12}
 
 
 def find_arc(lab, p, o, when=None, sense=None):
@@ -297,7 +299,7 @@ def do_verify(lab, corner, lib_path, slew=0.25, load=0.05):
     side, _ = find_arc(lab, p, o, want, sense)
     d = arc_delays(pex_netlist(lab), g["name"], side, p, o, sense, corner, slew, load, BUILD / "char" / lab / "verify")
     out = []
-    for edge, sim in sorted(d.items()):
+    for edge, sim in sorted((k, v) for k, v in d.items() if k in ("rise", "fall")):
         lib_v = L.interp(L.table(L.sub(tg, f"cell_{edge}")[0]), slew, load)
         out.append((f"{p}->{o} output {edge} ({want or 'any'}) at slew {slew} ns, load {load} pF", sim, lib_v, sim / lib_v))
     return out

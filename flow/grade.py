@@ -179,7 +179,7 @@ def grade(lab, path, work):
         net.write_text(extract(flat_gds, cdl, s["cell"], work / "pex"))
         corner = s.get("delay_corner", "typ")
         d = arc_delays(net, s["cell"], side, p, o, sense, corner, float(s["delay_slew_ns"]), float(s["delay_load_pf"]), work / "sim")
-        worst = max(d.values())
+        worst = max(d["rise"], d["fall"])
         lim = float(s["delay_max_ns"])
         report["checks"]["delay"] = {"pass": worst <= lim, "arc": f"{p} -> {o}", "when": when or "", "corner": corner,
                                      "slew_ns": float(s["delay_slew_ns"]), "load_pf": float(s["delay_load_pf"]),

@@ -40,7 +40,7 @@ def main(argv):
             side, sense = find_arc(lab, p, o, when)
             d = arc_delays(pex_netlist(lab), g["name"], side, p, o, sense, "typ", SLEW, LOAD, BUILD / "char" / lab / "limits")
             values.update({"delay_corner": "typ", "delay_slew_ns": SLEW, "delay_load_pf": LOAD,
-                           "delay_max_ns": math.ceil(max(d.values()) * MARGIN * 1000) / 1000})
+                           "delay_max_ns": math.ceil(max(d["rise"], d["fall"]) * MARGIN * 1000) / 1000})
             print(f"{lab}: {p}->{o} rise {d.get('rise', 0):.4f} ns fall {d.get('fall', 0):.4f} ns -> limit {values['delay_max_ns']} ns")
         set_keys(ROOT / "labs" / lab / "check.spec", values)
     return 0

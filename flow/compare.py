@@ -1,0 +1,116 @@
+"""compare.py OUT.md LAB...: every Swarl cell beside the nearest kit cell or combination, on one bench.
+
+Area; the graded arc's delay (check.spec delay_arc / delay_when) at typ, slew 0.1 ns, load 0.01 pF;
+energy drawn from VDD over one full input cycle (rise and fall) on the same arc. Ours from the
+klayout-pex netlist; the kit's from its own schematic netlists (sg13g2_stdcell.spice), wired as the
+lab's `kit_wiring` says, and for single kit cells checked against the kit's Liberty at the same point.
+Family paragraphs come from flow/compare_notes.md.
+"""
+import os
+import sys
+from pathlib import Path
+
+import libparse as L
+from area_report import kit_cells
+from char import BUILD, ROOT, arc_delays, cell_info, find_arc, pex_netlist, spec
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+SLEW, LOAD = 0.1, 0.01
+
+
+def kit_wrapper(lab, ins, outs, work):
+    """A subckt kit_LAB with our pin names, built from the lab's kit_wiring:
+    'cellA pin=net pin=net; cellB ...' (kit pin = our net; other nets are internal)."""
+    wiring = spec(lab)["kit_wiring"]
+    name = f"kit_{lab}"
+    lines = [f".include {KIT / 'spice/sg13g2_stdcell.spice'}", f".subckt {name} {' '.join(ins + outs)} VDD VSS"]
+    kit_ports = {}
+    text = (KIT / "spice/sg13g2_stdcell.spice").read_text().splitlines()
+    for l in text:
+        w = l.split()
+        if w and w[0].lower() == ".subckt":
+            kit_ports[w[1]] = w[2:]
+    for k, part in enumerate(x.strip() for x in wiring.split(";") if x.strip()):
+        w = part.split()
+        cell, conn = w[0], dict(c.split("=") for c in w[1:])
+        conn.update({"VDD": "VDD", "VSS": "VSS"})
+        missing = [p for p in kit_ports[cell] if p not in conn]
+        if missing:
+            raise ValueError(f"labs/{lab}/check.spec kit_wiring: {cell} pins {missing} not connected")
+        lines.append(f"X{k} {' '.join(conn[p] for p in kit_ports[cell])} {cell}")
+    lines.append(".ends")
+    work.mkdir(parents=True, exist_ok=True)
+    path = work / f"{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path, name
+
+
+def kit_liberty_delay(lab, p, o, side):
+    """For a single-cell kit counterpart: the kit Liberty's delay (rise, fall) at the bench point."""
+    parts = [x.strip() for x in spec(lab)["kit_wiring"].split(";") if x.strip()]
+    if len(parts) != 1:
+        return None
+    w = parts[0].split()
+    cell, conn = w[0], dict(c.split("=") for c in w[1:])
+    rev = {v: k for k, v in conn.items()}
+    lib = L.cells(L.parse((KIT / "lib/sg13g2_stdcell_typ_1p20V_25C.lib").read_text()))[cell]
+    want = {(rev[q] if v else "!" + rev[q]) for q, v in side.items() if q in rev}
+    for pin in L.sub(lib, "pin"):
+        if pin["name"] != rev[o]:
+            continue
+        for t in L.sub(pin, "timing"):
+            if t["attrs"].get("related_pin") != rev[p]:
+                continue
+            when = set(t["attrs"].get("when", "").replace(" ", "").split("&")) - {""}
+            if when and when != want:
+                continue
+            return {e: L.interp(L.table(L.sub(t, f"cell_{e}")[0]), SLEW, LOAD) for e in ("rise", "fall")}
+    return None
+
+
+def main(argv):
+    out, labs = Path(argv[1]), argv[2:]
+    size, _count = kit_cells()
+    rows = []
+    for lab in sorted(labs):
+        s = spec(lab)
+        if "delay_arc" not in s or "kit_wiring" not in s:
+            continue
+        g, ins, outs = cell_info(lab)
+        p, o = [x.strip() for x in s["delay_arc"].split("->")]
+        when = s.get("delay_when", "").replace(" ", "") or None
+        if when:
+            when = "&".join(q if v == "1" else "!" + q for q, v in (c.split("=") for c in when.replace(",", "&").split("&")))
+        side, sense = find_arc(lab, p, o, when)
+        work = BUILD / "compare" / lab
+        ours = arc_delays(pex_netlist(lab), g["name"], side, p, o, sense, "typ", SLEW, LOAD, work / "ours")
+        kpath, kname = kit_wrapper(lab, ins, outs, work)
+        kit = arc_delays(kpath, kname, side, p, o, sense, "typ", SLEW, LOAD, work / "kit")
+        klib = kit_liberty_delay(lab, p, o, side)
+        kit_area = sum(size[c][0] * size[c][1] for c in (x.split()[0] for x in s["kit_wiring"].split(";") if x.strip()))
+        area = g["width"] * g["height"] / 1e6
+        dm, dk = max(ours["rise"], ours["fall"]), max(kit["rise"], kit["fall"])
+        check = "-" if not klib else f"{kit['rise'] / klib['rise']:.2f} / {kit['fall'] / klib['fall']:.2f}"
+        kit_names = " + ".join(x.split()[0] for x in s["kit_wiring"].split(";") if x.strip())
+        rows.append(f"| {g['name']} | {p}→{o} {when or ''} | {area:.2f} | {kit_names} | {kit_area:.2f} | {area / kit_area:.2f} | "
+                    f"{ours['rise'] * 1000:.0f} / {ours['fall'] * 1000:.0f} | {kit['rise'] * 1000:.0f} / {kit['fall'] * 1000:.0f} | "
+                    f"{dm / dk:.2f} | {ours['energy_pj'] * 1000:.1f} | {kit['energy_pj'] * 1000:.1f} | "
+                    f"{ours['energy_pj'] / kit['energy_pj']:.2f} | {check} |")
+        print(rows[-1], flush=True)
+    notes = (ROOT / "flow/compare_notes.md").read_text() if (ROOT / "flow/compare_notes.md").exists() else ""
+    text = ["# Swarl beside the kit", "",
+            "Generated by `flow/compare.py`. Typical corner (mos_tt, 1.2 V, 25 C); the graded arc of each lab",
+            f"(check.spec) with a {SLEW} ns input slew (20-80 %) and {LOAD * 1000:.0f} fF load; delays 50 %-50 % in ps",
+            "(output rise / fall); energy in fJ drawn from VDD over one full input cycle (rise then fall), load",
+            "included. Ours: klayout-pex 2.5D RC netlists. Kit: its schematic netlists on the same bench, wired",
+            "as each lab's `kit_wiring`; *kit sim / Liberty* checks that bench against the kit's own Liberty",
+            "(single kit cells only; rise / fall). Ratios are ours / kit's.", "",
+            "| cell | arc | area µm² | kit | kit area µm² | area ratio | delay ps | kit delay ps | delay ratio | "
+            "energy fJ | kit energy fJ | energy ratio | kit sim / Liberty |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"] + rows + ["", notes]
+    out.write_text("\n".join(text) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
