@@ -16,7 +16,7 @@ GDS        := $(LABS:%=$(B)/gds/%.gds)
 PNG        := $(LABS:%=$(B)/png/%.png)
 LOGIC      := $(sort $(patsubst labs/%/cell.cdl,%,$(wildcard labs/*/cell.cdl)))
 
-.PHONY: all engine cells pictures views char test unit signoff clean venv
+.PHONY: all engine cells pictures views char test unit grade clean venv
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -113,6 +113,11 @@ unit: $(ENGINE)
 
 test: all unit | $(VENV)/.ok
 	LABS="$(LABS)" LOGIC="$(LOGIC)" $(PY) -m pytest -q tests -n $(JOBS) -p no:cacheprovider
+
+# Grade one student file: make grade LAB=xor2_x1 GDS=path/to/cell.gds
+grade: | $(VENV)/.ok $(VENV_PEX)/.ok
+	@test -n "$(LAB)" -a -n "$(GDS)" || { echo "usage: make grade LAB=<lab> GDS=<file.gds>"; exit 2; }
+	$(PY) flow/grade.py $(LAB) $(GDS)
 
 clean:
 	rm -rf $(B)

@@ -1,46 +1,61 @@
 # Swarl — cell-layout labs on IHP SG13G2
 
-Swarl is a graded set of standard-cell layout labs for a VLSI course on the
-IHP SG13G2 open PDK. Each lab is a reference cell, a symbolic *stick* (transistor
-columns, diffusion breaks and net names on a grid) and an automatic check. A C++17
-engine turns the stick into GatPoly, Cont and Metal1 geometry on a 7-track row
-(2.94 µm) that the kit's own DRC and LVS decks accept.
+Swarl is a graded set of standard-cell layout labs for a VLSI course on the IHP SG13G2 open PDK.
+Each lab is a reference cell, a symbolic *stick* (transistor columns, diffusion breaks and net names
+on a grid), a hand-written reference schematic, a Verilog model, a handout and an automatic grader.
+A C++17 engine (Boost Graph) turns each stick into GatPoly, Cont and Metal1 on our own 7-track row
+(2.94 µm, 22 % lower than the kit's 9 tracks) that the kit's DRC and LVS decks accept; the cells are
+then extracted, simulated and characterized, compared with the kit's cells, and placed and routed
+in a real OpenROAD block.
 
 ## Two commands on a fresh machine
 
-    make        # builds the engine, every cell (GDS) and a picture of each cell and stick
-    make test   # unit tests, then the kit's DRC and LVS on every cell, alone and abutted
+    make        # engine, every cell (GDS + pictures), LEF, Liberty (3 corners), Verilog, reports
+    make test   # unit tests, the kit's DRC and LVS on every cell alone and abutted, extraction and
+                # simulation checks, the grader against damaged copies, the block
 
-`make` installs what the Python side imports (klayout, pytest, docopt; see
-requirements.txt) into `.venv` by itself. It uses the tools already on the
-machine where they lie: `$PDK_ROOT/ihp-sg13g2` (the kit, its DRC and LVS decks, run
-with `$PYTHON_EXE`), cmake, g++ and Boost.
+`make` installs what the Python side imports into `.venv` (klayout, pytest, docopt:
+requirements.txt) and `.venv-pex` (klayout-pex, which needs Python 3.12: requirements-pex.txt).
+It uses the tools already on the machine where they lie: the kit under `$PDK_ROOT/ihp-sg13g2` (its
+DRC/LVS decks run with `$PYTHON_EXE`), ngspice, Icarus Verilog, OpenROAD/OpenSTA, cmake, g++, Boost.
+`make -j` runs cells and corners in parallel (JOBS defaults to the core count).
 
 ## Where things are
 
 | path | what |
 |---|---|
-| `tech/swarl7t.tech` | the row and every rule value the engine uses, each with its kit rule name (the one source of truth); `docs/row.md` explains it |
-| `src/` | the engine: stick parser (`stick.cpp`), Boost Graph router (`router.cpp`), placement and geometry (`cell.cpp`, `geom.cpp`), its own quick checks; unit tests in `src/tests` |
-| `labs/<cell>/` | `cell.stick` (the stick), `cell.cdl` (hand-written reference schematic) |
-| `flow/` | glue: `geo2gds.py` (GDS through klayout.db), `assemble.py` (cells between taps, mirrored-row arrays), `drc.py` / `lvs.py` (the kit's decks, with pin-name binding), `picture.py` |
-| `tests/` | the checks run by `make test`; `tests/cases/` holds inputs the project wrote |
-| `docs/stick.md` | the stick language: grammar, worked example, errors |
-| `docs/references/` | the reference papers, copied unchanged by command |
-| `build/` | everything `make` makes: `build/gds/*.gds`, `build/png/<cell>.png` and `<cell>.stick.png` |
+| `tech/swarl7t.tech` | the row and every rule value the engine uses, with its kit rule name — the one source of truth; `docs/row.md` draws it |
+| `src/` | the engine: stick parser (`stick.cpp`), Boost Graph router (`router.cpp`, negotiated congestion), placement and geometry (`cell.cpp`, `geom.cpp`) with its own quick checks; unit tests in `src/tests` (ctest) |
+| `labs/<lab>/` | one folder per lab: `cell.stick`, `cell.cdl` (hand-written schematic), `cell.v`, `check.spec`, `README.md` (the student handout). `docs/labs.md` says what each file holds |
+| `flow/` | the glue: `geo2gds.py` (GDS through klayout.db), `assemble.py` (cells between taps, mirrored arrays), `drc.py`/`lvs.py` (the kit's decks, with pin names bound), `char.py` (extraction, functional check, NLDM), `liberty.py`, `lef.py`, `grade.py`, reports |
+| `lib/` | committed views: `swarl.lef`, `swarl_{typ,slow,fast}.lib`, `swarl.v` |
+| `block/` | the OpenROAD block that uses every cell |
+| `reports/` | generated: `area.md`, `swing.md`, `compare.md`, `char.md`, `ci_time.md` |
+| `tests/` | what `make test` runs; `tests/cases/` holds the inputs the project wrote |
+| `docs/` | `stick.md` (the stick language), `row.md`, `labs.md`, `references/` (the papers, copied unchanged) |
+| `build/` | everything made: `build/gds/<lab>.gds`, pictures `build/png/<lab>.png` and `<lab>.stick.png`, the abutment array `build/png/array.png`, extraction `build/pex/`, simulation `build/char/` |
+
+## Grading a student's cell
+
+    .venv/bin/python flow/grade.py xor2_x1 alice.gds            # one file: report on screen, alice.gds.grade.json beside it
+    .venv/bin/python flow/grade.py xor2_x1 submissions/ --class class.csv   # a folder, in parallel, one CSV
+    make grade LAB=xor2_x1 GDS=alice.gds                         # the same through make
+
+The grader runs the kit's DRC (main and extra rules) on the cell standing between two of our tap
+cells, the kit's LVS against the lab's schematic (and checks that every pin label sits on the net
+of its name), the area against `check.spec`, and one post-layout delay arc (klayout-pex, ngspice)
+against its limit. Exit 0 pass, 1 fail, 2 cannot grade (with a one-line reason). It writes nothing
+into the student's folder but its report.
 
 ## Running the engine by hand
 
-    build/engine/swarl --tech tech/swarl7t.tech labs/xor2_x1/cell.stick -o /tmp/xor2.geo
+    build/engine/swarl --tech tech/swarl7t.tech labs/xor2_x1/cell.stick -o /tmp/xor2.geo --stick-view /tmp/s.geo
     .venv/bin/python flow/geo2gds.py /tmp/xor2.gds /tmp/xor2.geo
-    .venv/bin/python flow/drc.py --gds /tmp/xor2.gds --top swarl_xor2_x1 --run-dir /tmp/drc
-    .venv/bin/python flow/assemble.py flat /tmp/x.gds /tmp/xor2.geo --tap build/geo/tap.geo
-    .venv/bin/python flow/lvs.py --gds /tmp/x.gds --cdl labs/xor2_x1/cell.cdl --top swarl_xor2_x1 --run-dir /tmp/lvs
+    .venv/bin/python flow/picture.py /tmp/xor2.gds /tmp/xor2.png
 
-A stick that does not route gets the names of the nets that failed; `--debug`
-writes the best partial routing to the output so you can look at it.
+A stick that does not route gets the names of the nets that failed; `--debug` writes the best
+partial routing so you can look at it.
 
-## Status
+## Status and what is left
 
-See the issues. Done: the row, the engine, the inverter, static XOR2, tap and fill,
-DRC/LVS alone and abutted.
+See `reports/` for the measured figures and the notes on each issue.
