@@ -24,7 +24,16 @@ BUILD = ROOT / "build"
 # The kit's NLDM index values (ns, pF), shared by every table of its Liberty.
 SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
-LOAD_GROUPS = [LOADS[:4], LOADS[4:]]  # simulated in separate decks: small loads settle sooner
+LOAD_GROUPS = [LOADS[:3], LOADS[3:5], LOADS[5:]]  # separate decks: small loads settle sooner
+
+
+def tstep_ns(load_pf, ramp_ns):
+    """ngspice's maximum time step: a tenth of a rough output transition (2..50 ps), which grows with
+    the load and, since the output follows a slow input, with 1/40 of the input ramp (a slow input
+    still gives a sharp output at a small load: at 1/10 the 20-80 % transitions came out 16 % long).
+    Measured on maj_x1: 10 ps steps put the fastest 20-80 % transitions 6 % off a 2 ps reference,
+    and 50 ps steps at large loads cost 0.1 % against 10 ps while running 4x faster."""
+    return min(0.05, max(0.002, 0.1 * max(0.02 + 5 * load_pf, ramp_ns / 40)))
 
 
 def spec(lab):
@@ -117,7 +126,7 @@ def do_func(lab):
         for t in range(len(tour)):
             for o in outs:
                 lines.append(f".meas tran v_{o.lower()}_{t} find v({o.lower()}0) at={(t + 1) * step - 0.01:.3f}n")
-        lines.append(f".tran 10p {len(tour) * step:.3f}n")
+        lines.append(f".tran 20p {len(tour) * step:.3f}n")
         m = run_deck(lines, BUILD / "char" / lab / "func", corner)
         checks, worst = [], {o: {"high": vdd, "low": 0.0} for o in outs}
         for t, vec in enumerate(tour):
@@ -158,12 +167,37 @@ def arcs(rows, ins, outs):
     return out
 
 
+def timing_deck(lab, g, ports, corner, arc_list, loads, t1, t2, ramp, tend):
+    """One deck: every arc of the cell at every load of the group, as separate instances. The related
+    input rises at t1 and falls at t2 over `ramp` (the full ramp: the 20-80 % slew / 0.6)."""
+    lines, vdd = header(corner, pex_netlist(lab))
+    lo, hi, half = 0.2 * vdd, 0.8 * vdd, vdd / 2
+    k = 0
+    for a, (p, o, side, sense) in enumerate(arc_list):
+        for c in loads:
+            vals = {q: ("vdd%d" % k if v else "0") for q, v in side.items()}
+            on, inn = f"{o.lower()}{k}", f"{p.lower()}{k}"
+            e1, e2 = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+            lines += [f"VDD{k} vdd{k} 0 {vdd}",
+                      f"VA{k} {inn} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2:.5f}n {vdd} {t2 + ramp:.5f}n 0)",
+                      instance(k, g, ports, vals, f"vdd{k}"), f"CL{k} {on} 0 {c}p",
+                      f".meas tran d1_{k} trig v({inn}) val={half} rise=1 targ v({on}) val={half} {e1}=1",
+                      f".meas tran d2_{k} trig v({inn}) val={half} fall=1 targ v({on}) val={half} {e2}=1",
+                      f".meas tran s1_{k} trig v({on}) val={lo if e1 == 'rise' else hi} {e1}=1 targ v({on}) val={hi if e1 == 'rise' else lo} {e1}=1",
+                      f".meas tran s2_{k} trig v({on}) val={lo if e2 == 'rise' else hi} {e2}=1 targ v({on}) val={hi if e2 == 'rise' else lo} {e2}=1",
+                      f".meas tran q1_{k} integ i(VDD{k}) from={t1}n to={t2:.5f}n",
+                      f".meas tran q2_{k} integ i(VDD{k}) from={t2:.5f}n to={tend:.5f}n",
+                      f".meas tran c1_{k} integ i(VA{k}) from={t1}n to={t2:.5f}n"]
+            k += 1
+    lines.append(f".tran {tstep_ns(min(loads), ramp) * 1000:.1f}p {tend:.5f}n")
+    return lines
+
+
 def do_timing(lab, corner):
     g, ins, outs = cell_info(lab)
     ports = subckt_ports(pex_netlist(lab), g["name"])
     rows = truth_table(ROOT / "labs" / lab / "cell.v", g["name"], ins, outs)
     model, vdd, temp = CORNERS[corner]
-    lo, hi = 0.2 * vdd, 0.8 * vdd
     result = {"cell": g["name"], "corner": corner, "area": g["width"] * g["height"] / 1e6,
               "inputs": ins, "outputs": outs, "truth": [["".join(map(str, a)), "".join(map(str, b))] for a, b in rows],
               "arcs": [], "leakage": {}, "cap": {}, "runs": 0}
@@ -176,33 +210,16 @@ def do_timing(lab, corner):
         for gi, loads in enumerate(LOAD_GROUPS):
             if not arc_list:
                 break
-            settle = slow * (0.6 + 14 * max(loads))
-            t1 = 0.05
-            t2 = t1 + ramp + settle
-            tend = t2 + ramp + settle
-            lines, _ = header(corner, pex_netlist(lab))
-            k = 0
-            for a, (p, o, side, sense) in enumerate(arc_list):
-                for c in loads:
-                    vals = {q: ("vdd%d" % k if v else "0") for q, v in side.items()}
-                    lines.append(f"VDD{k} vdd{k} 0 {vdd}")
-                    lines.append(f"VA{k} {p.lower()}{k} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2:.5f}n {vdd} {t2 + ramp:.5f}n 0)")
-                    lines.append(instance(k, g, ports, vals, f"vdd{k}"))
-                    on, inn = f"{o.lower()}{k}", f"{p.lower()}{k}"
-                    lines.append(f"CL{k} {on} 0 {c}p")
-                    e1, e2 = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
-                    half = vdd / 2
-                    lines += [f".meas tran d1_{k} trig v({inn}) val={half} rise=1 targ v({on}) val={half} {e1}=1",
-                              f".meas tran d2_{k} trig v({inn}) val={half} fall=1 targ v({on}) val={half} {e2}=1",
-                              f".meas tran s1_{k} trig v({on}) val={lo if e1 == 'rise' else hi} {e1}=1 targ v({on}) val={hi if e1 == 'rise' else lo} {e1}=1",
-                              f".meas tran s2_{k} trig v({on}) val={lo if e2 == 'rise' else hi} {e2}=1 targ v({on}) val={hi if e2 == 'rise' else lo} {e2}=1",
-                              f".meas tran q1_{k} integ i(VDD{k}) from={t1}n to={t2:.5f}n",
-                              f".meas tran q2_{k} integ i(VDD{k}) from={t2:.5f}n to={tend:.5f}n",
-                              f".meas tran c1_{k} integ i(VA{k}) from={t1}n to={t2:.5f}n"]
-                    k += 1
-            lines.append(f".tran 10p {tend:.5f}n")
-            m = run_deck(lines, BUILD / "char" / lab / corner, f"s{si}g{gi}")
-            result["runs"] += 1
+            for stretch in (1.0, 2.5, 6.0):  # a window too short shows up as a failed measurement
+                settle = slow * stretch * (0.3 + 8 * max(loads))
+                t1 = 0.05
+                t2 = t1 + ramp + settle
+                tend = t2 + ramp + settle
+                lines = timing_deck(lab, g, ports, corner, arc_list, loads, t1, t2, ramp, tend)
+                m = run_deck(lines, BUILD / "char" / lab / corner, f"s{si}g{gi}")
+                result["runs"] += 1
+                if all(v is not None for v in m.values()):
+                    break
             k = 0
             for a, (p, o, side, sense) in enumerate(arc_list):
                 for c in loads:
@@ -266,7 +283,7 @@ def arc_delays(netlist, cell_name, side, p, o, sense, corner, slew, load, workdi
               f".meas tran d1 trig v({p.lower()}0) val={vdd / 2} rise=1 targ v({o.lower()}0) val={vdd / 2} {e1}=1",
               f".meas tran d2 trig v({p.lower()}0) val={vdd / 2} fall=1 targ v({o.lower()}0) val={vdd / 2} {e2}=1",
               f".meas tran q integ i(VDD) from={t1}n to={t2 + ramp + 3.0:.5f}n",
-              f".tran 10p {t2 + ramp + 3.0:.5f}n"]
+              f".tran {tstep_ns(load, ramp) * 1000:.1f}p {t2 + ramp + 3.0:.5f}n"]
     m = run_deck(lines, workdir, f"arc_{corner}")
     if m.get("d1") is None or m.get("d2") is None:
         raise SimError(f"{cell_name}: output {o} does not switch when {p} toggles ({side})")
