@@ -107,6 +107,9 @@ reports/char.md: $(TIMING) flow/char_report.py
 reports/compare.md: $(PEX) flow/compare.py flow/compare_notes.md $(CHAR:%=labs/%/check.spec)
 	$(PY) flow/compare.py $@ $(CHAR)
 
+# ---------------------------------------------------------------- the block (issue 6)
+include block/Makefile.inc
+
 # ---------------------------------------------------------------- checks
 unit: $(ENGINE)
 	cd $(B)/engine && ctest --output-on-failure -j$(JOBS)

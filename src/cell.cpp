@@ -87,7 +87,9 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
     c.name = st.name;
     c.width = st.fill_sites * t.v("row.site_width");
     c.height = t.v("row.height");
-    frame(c, t, false);
+    // Fill carries the row's pSD band: two logic cells meeting corner to corner across a rail
+    // with fill beside them would otherwise leave a pSD pinch narrower than pSD.a.
+    frame(c, t, true);
     return c;
   }
   const size_t NC = st.cols.size();
