@@ -10,6 +10,7 @@ ngspice deck; `make -j` runs cells and corners in parallel.
 """
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -288,6 +289,17 @@ def arc_delays(netlist, cell_name, side, p, o, sense, corner, slew, load, workdi
     if m.get("d1") is None or m.get("d2") is None:
         raise SimError(f"{cell_name}: output {o} does not switch when {p} toggles ({side})")
     return {e1: m["d1"] * 1e9, e2: m["d2"] * 1e9, "energy_pj": -m["q"] * vdd * 1e12}
+
+
+def parse_when(text):
+    """check.spec's delay_when ('B=1 CI=0', 'B=1, CI=0' or 'B=1&CI=0') as a Liberty-style 'B&!CI'."""
+    parts = [x for x in re.split(r"[\s,&]+", text or "") if x]
+    if not parts:
+        return None
+    try:
+        return "&".join(q if v == "1" else "!" + q for q, v in sorted(x.split("=") for x in parts))
+    except ValueError:
+        raise SimError(f"cannot read delay_when '{text}': write it as B=1 CI=0")
 
 
 def find_arc(lab, p, o, when=None, sense=None):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import libparse as L
 from area_report import kit_cells
-from char import BUILD, ROOT, arc_delays, cell_info, find_arc, pex_netlist, spec
+from char import BUILD, ROOT, arc_delays, cell_info, find_arc, parse_when, pex_netlist, spec
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 SLEW, LOAD = 0.1, 0.01
@@ -78,9 +78,7 @@ def main(argv):
             continue
         g, ins, outs = cell_info(lab)
         p, o = [x.strip() for x in s["delay_arc"].split("->")]
-        when = s.get("delay_when", "").replace(" ", "") or None
-        if when:
-            when = "&".join(q if v == "1" else "!" + q for q, v in (c.split("=") for c in when.replace(",", "&").split("&")))
+        when = parse_when(s.get("delay_when"))
         side, sense = find_arc(lab, p, o, when)
         work = BUILD / "compare" / lab
         ours = arc_delays(pex_netlist(lab), g["name"], side, p, o, sense, "typ", SLEW, LOAD, work / "ours")

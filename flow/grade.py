@@ -25,7 +25,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from char import SimError, arc_delays, extract, find_arc, spec  # noqa: E402
+from char import SimError, arc_delays, extract, find_arc, parse_when, spec  # noqa: E402
 from drc import ToolError as DrcError  # noqa: E402
 from drc import run_drc  # noqa: E402
 from lvs import ToolError as LvsError  # noqa: E402
@@ -172,8 +172,7 @@ def grade(lab, path, work):
     # Delay: only meaningful when the layout is the circuit.
     if report["checks"]["lvs"]["pass"]:
         p, o = [x.strip() for x in s["delay_arc"].split("->")]
-        when = s.get("delay_when", "").replace(",", "&").replace(" ", "") or None
-        when = "&".join(q if v == "1" else "!" + q for q, v in (c.split("=") for c in when.split("&"))) if when else None
+        when = parse_when(s.get("delay_when"))
         side, sense = find_arc(lab, p, o, when)
         net = work / "pex.spice"
         net.write_text(extract(flat_gds, cdl, s["cell"], work / "pex"))

@@ -10,7 +10,7 @@ import math
 import sys
 from pathlib import Path
 
-from char import BUILD, ROOT, arc_delays, cell_info, find_arc, pex_netlist, spec
+from char import BUILD, ROOT, arc_delays, cell_info, find_arc, parse_when, pex_netlist, spec
 
 SLEW, LOAD, MARGIN = 0.1, 0.01, 1.15
 
@@ -34,9 +34,7 @@ def main(argv):
         values = {"area_max_um2": round(g["width"] * g["height"] / 1e6, 4)}
         if "delay_arc" in s:
             p, o = [x.strip() for x in s["delay_arc"].split("->")]
-            when = s.get("delay_when", "").replace(" ", "") or None
-            if when:
-                when = "&".join(q if v == "1" else "!" + q for q, v in (c.split("=") for c in when.replace(",", "&").split("&")))
+            when = parse_when(s.get("delay_when"))
             side, sense = find_arc(lab, p, o, when)
             d = arc_delays(pex_netlist(lab), g["name"], side, p, o, sense, "typ", SLEW, LOAD, BUILD / "char" / lab / "limits")
             values.update({"delay_corner": "typ", "delay_slew_ns": SLEW, "delay_load_pf": LOAD,

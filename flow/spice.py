@@ -56,8 +56,10 @@ def run_deck(lines, workdir, name):
     out = {}
     for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", p.stdout, re.M):
         out[m.group(1).lower()] = float(m.group(2))
-    for m in re.finditer(r"^(\w+)\s+=\s+failed", p.stdout, re.M):
-        out[m.group(1).lower()] = None
+    for line in lines:  # a measurement ngspice could not make is absent from its output: None
+        w = line.split()
+        if len(w) > 2 and w[0].lower() == ".meas":
+            out.setdefault(w[2].lower(), None)
     return out
 
 
