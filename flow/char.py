@@ -25,16 +25,18 @@ BUILD = ROOT / "build"
 # The kit's NLDM index values (ns, pF), shared by every table of its Liberty.
 SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
-LOAD_GROUPS = [LOADS[:3], LOADS[3:5], LOADS[5:]]  # separate decks: small loads settle sooner
+# Separate decks per load group: small loads settle sooner and need finer steps, so the smallest
+# load (the finest step) gets a deck of its own.
+LOAD_GROUPS = [LOADS[:1], LOADS[1:3], LOADS[3:5], LOADS[5:]]
 
 
 def tstep_ns(load_pf, ramp_ns):
-    """ngspice's maximum time step: a tenth of a rough output transition (2..50 ps), which grows with
+    """ngspice's maximum time step: a tenth of a rough output transition (4..50 ps), which grows with
     the load and, since the output follows a slow input, with 1/40 of the input ramp (a slow input
     still gives a sharp output at a small load: at 1/10 the 20-80 % transitions came out 16 % long).
-    Measured on maj_x1: 10 ps steps put the fastest 20-80 % transitions 6 % off a 2 ps reference,
+    Measured on maj_x1: 10 ps steps put the fastest 20-80 % transitions 6 % off a 2 ps reference, 5 ps 1.6 %,
     and 50 ps steps at large loads cost 0.1 % against 10 ps while running 4x faster."""
-    return min(0.05, max(0.002, 0.1 * max(0.02 + 5 * load_pf, ramp_ns / 40)))
+    return min(0.05, max(0.004, 0.1 * max(0.02 + 5 * load_pf, ramp_ns / 40)))
 
 
 def spec(lab):

@@ -21,6 +21,10 @@ def test_function_after_extraction(lab):
         assert c["logic_ok"] and not wrong, f"{corner}: {wrong[:4]}"
         if kind == "static" or promise == "rail":
             assert c["swing_ok"], f"{corner}: outputs do not reach 10 % of the rails: {c['worst']}"
+        else:  # "NN %": every high at least NN % of VDD, every low at most (100 - NN) %
+            frac = float(promise.split("%")[0]) / 100
+            for o, w in c["worst"].items():
+                assert w["high"] >= frac * c["vdd"] and w["low"] <= (1 - frac) * c["vdd"], f"{corner} {o}: {w} misses {promise}"
 
 
 @pytest.mark.parametrize("lab", CHAR)

@@ -19,11 +19,18 @@ Plain `key: value` lines, `#` comments.
 ```
 cell: swarl_xor2_x1
 function: Y = A ^ B            # one line per output, Verilog expression syntax
-kind: static                   # static | passgate | row  (passgate: outputs may not swing rail to rail)
-area_max_um2: 11.3             # the reference cell's area; a student's cell may not be larger
+kind: static                   # static | passgate | row
+swing: rail                    # rail: within 10 % of each rail; "60 %": highs >= 60 % of VDD, lows <= 40 %
+area_max_um2: 11.2896          # the grader's area limit (flow/set_limits.py: the reference cell's area)
 delay_arc: A -> Y              # the graded post-layout arc (input -> output)
 delay_when: B=0                # the other inputs during that arc
-swing: rail                    # passgate cells: the swing the lab promises, e.g. "rail" or "vdd-vtn"
+delay_corner: typ              # delay_*: written by flow/set_limits.py from the reference cell
+delay_slew_ns: 0.1             #   (slew 20-80 %, load, and the limit = 1.15 x the reference's
+delay_load_pf: 0.01            #   slower edge); run it after changing the reference, commit the diff
+delay_max_ns: 0.123
+kit: sg13g2_xor2_1             # nearest kit cell, or the smallest combination (names joined by +)
+kit_wiring: sg13g2_xor2_1 A=A B=B X=Y   # how that combination computes our pins (kit pin=our net; ';' between cells)
+inner_net: n1                  # the inner node the grader's tests cut (default: the inner net with most Metal1)
 ```
 
 ## The handout (README.md)
