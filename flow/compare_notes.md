@@ -1,3 +1,20 @@
 ## Why the numbers are what they are
 
-(Family notes are written once every cell is characterized.)
+**Inverters and buffers.** Same circuits as the kit's, on a 7-track row: every transistor has the
+row's full Activ, Wn = 0.64 µm and Wp = 0.82 µm against the kit's 0.74 / 1.12 µm, so our x1 cells
+drive less current into the same load and are somewhat slower at 10 fF, while their smaller gates
+draw less energy per cycle. Area follows the row height: the same width in sites times
+2.94 / 3.78 = 0.78.
+
+**XOR2 / XNOR2 / half adder.** The static XOR2 is the NOR2 + AOI21 form (10 transistors), the XNOR2
+its NAND2 + OAI21 mirror; the kit's xor2_1/xnor2_1 use the same topology with wider devices, so the
+ratios look like the inverter's. The half adder shares one NAND2 between sum and carry, which is
+where most of its area advantage over xor2_1 + and2_1 comes from.
+
+**Majority and XOR3.** Built as single static cells, they avoid the inter-cell wiring and output
+stages of the kit combinations (nand2 + o21ai + nand2; two xor2), so area and energy drop most here;
+delay depends on how many series stacks the graded arc passes.
+
+**How far to trust it.** The kit's own netlists on our bench land within about 5 % of the kit's
+Liberty (the *kit sim / Liberty* column), so the bench is sound; our figures come from 2.5D RC
+extraction, the kit's from schematics without wiring, which flatters the kit slightly.
