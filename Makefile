@@ -115,6 +115,7 @@ unit: $(ENGINE)
 	cd $(B)/engine && ctest --output-on-failure -j$(JOBS)
 
 test: all unit | $(VENV)/.ok
+	-$(MAKE) --no-print-directory block    # its summary is checked by tests/test_block.py
 	LABS="$(LABS)" LOGIC="$(LOGIC)" $(PY) -m pytest -q tests -n $(JOBS) -p no:cacheprovider
 
 # Grade one student file: make grade LAB=xor2_x1 GDS=path/to/cell.gds

@@ -1,0 +1,25 @@
+// swarl_block_golden: behavioural model of the block (hand-written; the reference for
+// block/tb.v). The netlist block/swarl_block.v must compute the same function.
+module swarl_block_golden (a, b, c, ci, s, co, inc, inc_co, par, parn, m, mn, eqn, bx, bxn, zero, one);
+  input  [7:0] a, b, c;
+  input        ci;
+  output [7:0] s;
+  output       co;
+  output [3:0] inc;
+  output       inc_co;
+  output       par, parn;
+  output [3:0] m, mn, eqn, bx, bxn;
+  output       zero, one;
+  wire   [7:0] maj = (a & b) | (b & c) | (a & c);
+  assign {co, s}       = a + b + ci;
+  assign {inc_co, inc} = c[3:0] + 4'd1;
+  assign par  = ^(a ^ b ^ c);
+  assign parn = ~par;
+  assign m    = maj[3:0];
+  assign mn   = ~maj[3:0];
+  assign eqn  = ~(a[3:0] ^ b[3:0]);
+  assign bx   = b[7:4] ^ c[7:4];
+  assign bxn  = ~(b[7:4] ^ c[7:4]);
+  assign zero = 1'b0;
+  assign one  = 1'b1;
+endmodule

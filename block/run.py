@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""run.py [--build DIR] [--netlist V] [--nvec N] [--partial]: the whole block flow, stage by stage,
+with wall times. Writes DIR/summary.md (and .json); exit 1 if any check fails.
+
+Stages: prep (views, placeholder Liberty) -> netlist (fresh?) -> sim (Icarus, netlist vs golden)
+-> pnr (OpenROAD: floorplan, taps, PDN, placement, fill, routing, RCX) -> rows (tap policy)
+-> gds (DEF + cell GDS) -> drc (kit deck) -> lvs (kit deck vs cells' schematics) -> sta typ/slow.
+
+Environment overrides: CORE_W, CORE_H (um; default from the cells' area at UTIL=0.5),
+PLACE_DENSITY, TAP_DIST (36), STRAP_PITCH, LIB_TYP, LIB_SLOW (default lib/swarl_{typ,slow}.lib
+when they exist and hold every cell of the netlist, else the placeholders), PYTHON (a Python with
+klayout and docopt: .venv), SWARL_LEF + SWARL_MODELS (+ SWARL_CDL, SWARL_GDS: a cell GDS folder):
+a library other than lib/ and build/gds, e.g. a scratch build of cells not yet in lib/."""
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+from cells import ROOT, default_views, read_lef  # noqa: E402
+
+FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--build", default=str(ROOT / "build/block"))
+    ap.add_argument("--netlist", default=str(HERE / "swarl_block.v"))
+    ap.add_argument("--nvec", type=int, default=20000)
+    ap.add_argument("--partial", action="store_true",
+                    help="development only: generate a partial netlist into BUILD and run on it")
+    a = ap.parse_args()
+    B = Path(a.build)
+    B.mkdir(parents=True, exist_ok=True)
+    py = os.environ.get("PYTHON") or str(ROOT / ".venv/bin/python")
+    results, t_total = [], time.time()
+
+    def stage(name, cmd, log, env=None, ok=None, critical=True, retry_rc=None):
+        t = time.time()
+        for attempt in (1, 2):
+            with open(B / log, "w") as f:
+                p = subprocess.run([str(c) for c in cmd], stdout=f, stderr=subprocess.STDOUT, cwd=ROOT,
+                                   env={**os.environ, **(env or {})})
+            if p.returncode != retry_rc or attempt == 2:
+                break
+            print(f"     {name}: tool error (exit {p.returncode}), once more: "
+                  + " ".join((B / log).read_text().split())[-160:], flush=True)
+        out = (B / log).read_text()
+        good = p.returncode == 0 and (ok(out) if ok else True)
+        dt = time.time() - t
+        lines = [l for l in out.splitlines() if l.strip()]
+        note = next((l for l in reversed(lines) if re.match(
+            r"(prep|gen_netlist|PASS|FAIL|check_def|def2gds|netlist2cdl|DRC|LVS|WORST|STAGE total|\[ERROR|Error|error)", l)), "")
+        if not good and not note and lines:
+            note = lines[-1][:200]
+        results.append({"stage": name, "ok": good, "seconds": round(dt, 2), "log": str(B / log),
+                        "note": note})
+        print(f"{'ok  ' if good else 'FAIL'} {name:14s} {dt:7.2f} s  {note}", flush=True)
+        if not good and critical:
+            finish(B, results, t_total)
+            sys.exit(1)
+        return out
+
+    stage("prep", [sys.executable, HERE / "prep.py", B], "prep.log")
+    lef, models, cdls = default_views(B)
+    gds_dir = Path(os.environ.get("SWARL_GDS", ROOT / "build/gds"))
+    netlist = Path(a.netlist)
+    if a.partial:
+        netlist = B / "partial.v"
+        stage("netlist", [sys.executable, HERE / "gen_netlist.py", netlist, B, "--partial"], "netlist.log",
+              critical=False)
+    else:
+        gen = B / "swarl_block.gen.v"
+        stage("netlist", [sys.executable, HERE / "gen_netlist.py", gen, B], "netlist.log", critical=False,
+              ok=lambda out: gen.exists() and netlist.exists() and gen.read_text() == netlist.read_text())
+        if not results[-1]["ok"]:
+            results[-1]["note"] += " (block/swarl_block.v differs from the generator's output: make block-netlist)"
+        stage("sim", ["sh", "-c", f"iverilog -g2012 -o {B}/tb.vvp {HERE}/tb.v {HERE}/golden.v {netlist} {models}"
+                      f" && vvp -n {B}/tb.vvp +NVEC={a.nvec}"], "sim.log", ok=lambda o: "PASS:" in o,
+              critical=False)
+
+    # core size from the cells' area
+    macros, _ = read_lef(lef)
+    cells = re.findall(r"^\s*(swarl_\w+)\s+\S+\s*\(", netlist.read_text(), re.M)
+    # Liberty: the characterized lib/swarl_<corner>.lib when it has every cell of the netlist
+    libs = {}
+    for c in ("typ", "slow"):
+        real = Path(os.environ.get(f"LIB_{c.upper()}") or ROOT / f"lib/swarl_{c}.lib")
+        have = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", real.read_text(), re.M)) if real.exists() else set()
+        lack = sorted(set(cells) - have)
+        libs[c] = str(real) if real.exists() and not lack else str(B / f"lib/swarl_placeholder_{c}.lib")
+        print(f"     Liberty {c}: {libs[c]}" + (f" ({real} lacks {', '.join(lack)})" if lack and real.exists() else ""))
+    area = sum(macros[c]["size"][0] * macros[c]["size"][1] for c in cells if c in macros)
+    side = max(20.0, math.sqrt(area / float(os.environ.get("UTIL", 0.5))))
+    env = {"BLOCK_BUILD": str(B), "TECH_LEF": str(B / "tech.lef"), "CELL_LEF": str(lef), "LIB": libs["typ"],
+           "NETLIST": str(netlist), "SDC": str(HERE / "block.sdc"),
+           "CORE_W": os.environ.get("CORE_W", f"{side:.2f}"), "CORE_H": os.environ.get("CORE_H", f"{side:.2f}"),
+           "RCX_RULES": f"{FLOW_HOME}/platforms/ihp-sg13g2/IHP_rcx_patterns.rules"}
+    print(f"     {len(cells)} cells, {area:.1f} um2, core about {env['CORE_W']} x {env['CORE_H']} um")
+    stage("pnr", ["openroad", "-no_init", "-exit", HERE / "pnr.tcl"], "pnr.log", env=env,
+          ok=lambda o: "Complete detail routing" in o and (B / "swarl_block.def").exists()
+          and re.findall(r"Number of violations = (\d+)", o)[-1:] == ["0"])
+    stage("rows", [sys.executable, HERE / "check_def.py", B / "swarl_block.def", lef,
+                   "--pitch", os.environ.get("TAP_DIST", "36")], "rows.log", critical=False)
+    stage("gds", [py, HERE / "def2gds.py", B / "swarl_block.gds", B / "swarl_block.def", B / "tech.lef", lef,
+                  gds_dir, "--lvs-copy", B / "swarl_block_lvs.gds"]
+                 + ([] if os.environ.get("FILL_PSD", "1") == "0" else ["--fill-psd"]), "gds.log")
+    stage("drc", [py, ROOT / "flow/drc.py", "--gds", B / "swarl_block.gds", "--top", "swarl_block",
+                  "--run-dir", B / "drc", "--json", B / "drc.json"], "drc.log", critical=False,
+          retry_rc=2)  # the deck's KLayout has been seen to die (signal 11) once; the rerun was fine
+    stage("cdl", [sys.executable, HERE / "netlist2cdl.py", B / "swarl_block.cdl", netlist,
+                  *cdls], "cdl.log", critical=False)
+    stage("lvs", [py, ROOT / "flow/lvs.py", "--gds", B / "swarl_block_lvs.gds", "--cdl", B / "swarl_block.cdl",
+                  "--top", "swarl_block", "--run-dir", B / "lvs", "--json", B / "lvs.json"], "lvs.log",
+          critical=False, retry_rc=2)
+    for c in ("typ", "slow"):
+        stage(f"sta_{c}", ["sta", "-no_init", "-exit", HERE / "sta.tcl"], f"sta_{c}.log", critical=False,
+              env={"LIB": libs[c], "NETLIST": str(netlist), "SDC": str(HERE / "block.sdc"),
+                   "SPEF": str(B / "swarl_block.spef"), "CORNER": c},
+              ok=lambda o: "WORST" in o and "NO constrained" not in o and "Error" not in o)
+    finish(B, results, t_total, libs, env)
+    sys.exit(0 if all(r["ok"] for r in results) else 1)
+
+
+def finish(B, results, t0, libs=None, env=None):
+    total = time.time() - t0
+    pnr = {}
+    if (B / "pnr_times.txt").exists():
+        for line in (B / "pnr_times.txt").read_text().splitlines():
+            k, v = line.split()
+            pnr[k] = float(v)
+    data = {"results": results, "total_seconds": round(total, 2), "pnr_stages": pnr,
+            "liberty": libs, "core": env and {"w": env["CORE_W"], "h": env["CORE_H"]}}
+    (B / "summary.json").write_text(json.dumps(data, indent=1))
+    md = ["# swarl_block flow summary", "", "| stage | ok | wall s | note |", "|---|---|---|---|"]
+    md += [f"| {r['stage']} | {'yes' if r['ok'] else 'NO'} | {r['seconds']:.2f} | {r['note']} |" for r in results]
+    md += ["", f"total {total:.1f} s", "", "OpenROAD stages (s): " + ", ".join(f"{k} {v:.2f}" for k, v in pnr.items())]
+    if libs:
+        md.append(f"Liberty: typ {libs['typ']}, slow {libs['slow']}")
+    (B / "summary.md").write_text("\n".join(md) + "\n")
+    print(f"total {total:.1f} s; summary in {B / 'summary.md'}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,150 @@
+// Swarl behavioural models, one module per cell; concatenated from labs/*/cell.v by make
+
+// labs/buf_x1/cell.v
+// swarl_buf_x1: non-inverting buffer, drive x1
+module swarl_buf_x1 (A, Y);
+  input A;
+  output Y;
+  assign Y = A;
+endmodule
+
+// labs/buf_x2/cell.v
+// swarl_buf_x2: non-inverting buffer, drive x2
+module swarl_buf_x2 (A, Y);
+  input A;
+  output Y;
+  assign Y = A;
+endmodule
+
+// labs/buf_x4/cell.v
+// swarl_buf_x4: non-inverting buffer, drive x4
+module swarl_buf_x4 (A, Y);
+  input A;
+  output Y;
+  assign Y = A;
+endmodule
+
+// labs/fill_x1/cell.v
+// swarl_fill_x1: filler, no logic and no signal ports
+module swarl_fill_x1 ();
+endmodule
+
+// labs/fill_x2/cell.v
+// swarl_fill_x2: filler, no logic and no signal ports
+module swarl_fill_x2 ();
+endmodule
+
+// labs/fill_x4/cell.v
+// swarl_fill_x4: filler, no logic and no signal ports
+module swarl_fill_x4 ();
+endmodule
+
+// labs/fill_x8/cell.v
+// swarl_fill_x8: filler, no logic and no signal ports
+module swarl_fill_x8 ();
+endmodule
+
+// labs/ha_x1/cell.v
+// swarl_ha_x1: half adder
+module swarl_ha_x1 (A, B, S, CO);
+  input A, B;
+  output S, CO;
+  assign S = A ^ B;
+  assign CO = A & B;
+endmodule
+
+// labs/inv_x1/cell.v
+// swarl_inv_x1: inverter, drive x1
+module swarl_inv_x1 (A, Y);
+  input A;
+  output Y;
+  assign Y = ~A;
+endmodule
+
+// labs/inv_x2/cell.v
+// swarl_inv_x2: inverter, drive x2
+module swarl_inv_x2 (A, Y);
+  input A;
+  output Y;
+  assign Y = ~A;
+endmodule
+
+// labs/inv_x4/cell.v
+// swarl_inv_x4: inverter, drive x4
+module swarl_inv_x4 (A, Y);
+  input A;
+  output Y;
+  assign Y = ~A;
+endmodule
+
+// labs/maj_x1/cell.v
+// swarl_maj_x1: majority (full-adder carry), CO = AB + B.CI + CI.A
+module swarl_maj_x1 (A, B, CI, CO);
+  input A, B, CI;
+  output CO;
+  assign CO = (A & B) | (B & CI) | (CI & A);
+endmodule
+
+// labs/tap/cell.v
+// swarl_tap: well and substrate tap, no logic and no signal ports
+module swarl_tap ();
+endmodule
+
+// labs/tiehi/cell.v
+// swarl_tiehi: constant 1, driven through a transistor
+module swarl_tiehi (Y);
+  output Y;
+  assign Y = 1'b1;
+endmodule
+
+// labs/tielo/cell.v
+// swarl_tielo: constant 0, driven through a transistor
+module swarl_tielo (Y);
+  output Y;
+  assign Y = 1'b0;
+endmodule
+
+// labs/xnor2_x1/cell.v
+// swarl_xnor2_x1: two-input exclusive NOR
+module swarl_xnor2_x1 (A, B, Y);
+  input A, B;
+  output Y;
+  assign Y = !(A ^ B);
+endmodule
+
+// labs/xnorxor7t_x1/cell.v
+// swarl_xnorxor7t_x1: exclusive NOR and OR of A, B (7-transistor pass-gate circuit)
+module swarl_xnorxor7t_x1 (A, B, X, XN);
+  input A, B;
+  output X, XN;
+  assign X = A ^ B;
+  assign XN = !(A ^ B);
+endmodule
+
+// labs/xor2_x1/cell.v
+// swarl_xor2_x1: two-input exclusive OR
+module swarl_xor2_x1 (A, B, Y);
+  input A, B;
+  output Y;
+  assign Y = A ^ B;
+endmodule
+
+// labs/xor3_x1/cell.v
+// swarl_xor3_x1: three-input XOR, two-level static CMOS (x1 = A ^ B, Y = x1 ^ C)
+module swarl_xor3_x1 (A, B, C, Y);
+  input  A, B, C;
+  output Y;
+  wire   x1;
+  assign x1 = A ^ B;
+  assign Y  = x1 ^ C;
+endmodule
+
+// labs/xor3pg_x1/cell.v
+// swarl_xor3pg_x1: three-input XOR, 8-transistor pass-gate form (x1 = A xnor B, Y = x1 xnor C)
+module swarl_xor3pg_x1 (A, B, C, Y);
+  input  A, B, C;
+  output Y;
+  wire   x1;
+  assign x1 = ~(A ^ B);
+  assign Y  = ~(x1 ^ C);
+endmodule

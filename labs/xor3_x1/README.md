@@ -57,8 +57,8 @@ use another series order only if you change the schematic to match). Every net
 is routed in one Metal1 layer, so the column order decides whether the cell
 routes: put a gate next to the diffusion it is driven from, keep `x1` and `C`
 gates close, and use breaks `|` (with `=` in the other row) to separate blocks.
-The reference layout is 7.20 µm wide (21.17 µm², 0.61x the kit's
-`sg13g2_xor3_1`).
+The reference layout is 7.20 µm wide (21.17 µm²; the kit has no XOR3, and
+two `sg13g2_xor2_1` take 29.03 µm², so 0.73x).
 
 ## Grading (`check.spec`)
 
