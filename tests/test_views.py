@@ -77,7 +77,9 @@ def test_lef_check_catches_a_moved_pin(work):
 
 def test_committed_views_equal_regenerated():
     """`make` rewrote lib/ from the cells and simulations; it must equal what is committed."""
-    p = subprocess.run(["git", "status", "--porcelain", "--", "lib", "reports"], cwd=ROOT, capture_output=True, text=True)
+    # reports/char.md holds wall times and reports/ci_time.md a measurement: neither can repeat exactly
+    paths = ["lib", "reports/area.md", "reports/swing.md", "reports/compare.md", "block/swarl_block.v"]
+    p = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 0 and p.stdout.strip() == "", "regenerated views differ from the committed ones:\n" + p.stdout
 
 
