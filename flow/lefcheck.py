@@ -60,11 +60,24 @@ def main(argv):
                 print(f"{cell.name}: LEF SIZE {m['size']} but prBoundary {bbox.width()} x {bbox.height()}")
                 bad += 1
             gp = gds_pins(cell, ly)
+            every = db.Region(cell.shapes(ly.layer(8, 2))).merged()
+            lef_all = db.Region()
+            for r in m["pins"].values():
+                lef_all += r
+            lef_all.merge()
+            if not (lef_all ^ every).is_empty():
+                d = lef_all ^ every
+                print(f"{cell.name}: LEF ports differ from the GDS pin shapes by {d.area() / 1e6:.4f} um2 at {d.bbox()}")
+                bad += 1
             for name in sorted(set(gp) | set(m["pins"])):
-                a, b = m["pins"].get(name, db.Region()).merged(), gp.get(name, db.Region())
-                if not (a ^ b).is_empty():
-                    print(f"{cell.name}: pin {name}: LEF port differs from the GDS pin shapes by {(a ^ b).area() / 1e6:.4f} um2"
-                          f" at {(a ^ b).bbox()}")
+                lef_pin = m["pins"].get(name, db.Region()).merged()
+                # the labelled GDS shapes lie in the LEF pin of their name, and that pin is made of whole GDS pin shapes
+                # (a pin in several pieces joined through the devices carries its label on one of them)
+                whole = every.interacting(lef_pin)
+                if name not in gp or not (gp[name] - lef_pin).is_empty() or not (whole ^ lef_pin).is_empty():
+                    d = (gp.get(name, db.Region()) - lef_pin) + (whole ^ lef_pin)
+                    print(f"{cell.name}: pin {name}: LEF port differs from the GDS pin shapes"
+                          f"{' (no GDS label)' if name not in gp else ''} at {d.bbox()}")
                     bad += 1
     print(f"lefcheck: {len(macros)} macros, {bad} problem(s)")
     return 1 if bad else 0

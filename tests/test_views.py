@@ -27,7 +27,7 @@ def test_function_after_extraction(lab):
                 assert w["high"] >= frac * c["vdd"] and w["low"] <= (1 - frac) * c["vdd"], f"{corner} {o}: {w} misses {promise}"
 
 
-@pytest.mark.parametrize("lab", CHAR)
+@pytest.mark.parametrize("lab", [l for l in CHAR if "delay_arc" in spec(l)])
 def test_one_arc_matches_its_table(lab):
     p = py("char.py", "verify", lab, "typ", ROOT / "lib/swarl_typ.lib")
     assert p.returncode == 0, p.stdout + p.stderr
