@@ -45,6 +45,12 @@ an N+ NWell tie under VDD. Every row starts and ends with a tap cell, and taps r
 tie, inside LU.a / LU.b (20 µm). The kit's DRC checks LU.a/LU.b itself: a lone tapless cell fails
 them, a cell between two taps passes.
 
+Taps stand in **columns aligned across all rows**: a tap always faces a tap across a shared rail. A
+tap facing a logic cell across the VSS rail breaks pSD.j (its substrate-tie pSD comes within 0.30 µm
+of the neighbour's NFET gates); OpenROAD's `tapcell` checkerboard would do exactly that, so
+`block/pnr.tcl` places interior taps itself (`block/abut_cases.py` reproduces the case). Fill cells
+carry the row's pSD band, so two logic cells meeting corner to corner across a rail leave no pSD pinch.
+
 ![the abutment array](../build/png/array.png)
 
 (`make` draws `build/png/array.png`: two mirrored rows in which every cell stands beside every other.)
