@@ -140,7 +140,8 @@ def with_taps(ly, top, out, flat_name=None):
 
 def grade(lab, path, work):
     s = spec(lab)
-    for k in ("cell", "area_max_um2", "delay_arc", "delay_max_ns", "delay_slew_ns", "delay_load_pf"):
+    need = ["cell", "area_max_um2"] + (["delay_max_ns", "delay_slew_ns", "delay_load_pf"] if "delay_arc" in s else [])
+    for k in need:
         if k not in s:
             raise Reject(f"labs/{lab}/check.spec has no {k}")
     ly, top = load(lab, path, s)
@@ -170,7 +171,9 @@ def grade(lab, path, work):
     limit = float(s["area_max_um2"])
     report["checks"]["area"] = {"pass": area <= limit + 1e-9, "um2": round(area, 4), "limit_um2": limit}
     # Delay: only meaningful when the layout is the circuit.
-    if report["checks"]["lvs"]["pass"]:
+    if "delay_arc" not in s:
+        report["checks"]["delay"] = {"pass": True, "skipped": "this lab grades no delay arc (no inputs)"}
+    elif report["checks"]["lvs"]["pass"]:
         p, o = [x.strip() for x in s["delay_arc"].split("->")]
         when = parse_when(s.get("delay_when"))
         side, sense = find_arc(lab, p, o, when)
@@ -205,7 +208,7 @@ def text_report(r):
     L.append(f"  area  {'pass' if a['pass'] else 'FAIL'}: {a['um2']} um2 (limit {a['limit_um2']})")
     t = c["delay"]
     if "skipped" in t:
-        L.append(f"  delay not measured: {t['skipped']}")
+        L.append(f"  delay {'-   ' if t['pass'] else 'FAIL'}: not measured: {t['skipped']}")
     else:
         L.append(f"  delay {'pass' if t['pass'] else 'FAIL'}: {t['arc']} ({t['when'] or 'any'}) at {t['corner']}, slew {t['slew_ns']} ns, "
                  f"load {t['load_pf']} pF: rise {t['rise_ns']} ns, fall {t['fall_ns']} ns (limit {t['limit_ns']} ns)")

@@ -9,7 +9,7 @@ import pytest
 from conftest import BUILD, LOGIC, ROOT, py, run
 from char import spec
 
-GRADED = [l for l in LOGIC if "delay_arc" in spec(l) and "delay_max_ns" in spec(l)]
+GRADED = list(LOGIC)  # every lab with a schematic; tie cells grade no delay (no inputs)
 
 
 def grade(lab, gds, work):
@@ -56,7 +56,16 @@ def test_spacing_cut_fails_drc(lab, work):
                 lo, hi = sorted([a.p1.y, a.p2.y])
                 top.shapes(m1).insert(db.Box(min(a.p1.x, a.p1.x + grow), lo, max(a.p1.x, a.p1.x + grow), hi))
                 return
-        raise AssertionError("no Metal1 pair to bring together")
+            if a.dy() == 0 and b.dy() == 0 and a.length() >= 160:  # a horizontal gap: grow in y
+                step = b.p1.y - a.p1.y
+                grow = (abs(step) - 100) * (1 if step > 0 else -1)
+                lo, hi = sorted([a.p1.x, a.p2.x])
+                top.shapes(m1).insert(db.Box(lo, min(a.p1.y, a.p1.y + grow), hi, max(a.p1.y, a.p1.y + grow)))
+                return
+        # a sparse cell (tie cells): a stray Metal1 bar 0.10 um beside the widest shape
+        poly = max(region.each(), key=lambda q: q.bbox().height())
+        bb = poly.bbox()
+        top.shapes(m1).insert(db.Box(bb.right + 100, bb.bottom, bb.right + 260, bb.bottom + 600))
 
     edit(gds, damage)
     p, r = grade(lab, gds, work)
