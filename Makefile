@@ -67,16 +67,17 @@ $(B)/gds/array.gds: $(GEO) flow/assemble.py | $(VENV)/.ok
 	  --fill $(FILLS:%=$(B)/geo/%.geo) --top swarl_array --cdl $(B)/gds/array.cdl --lib-cdl $(LOGIC:%=labs/%/cell.cdl)
 
 reports/area.md: $(GEO) flow/area_report.py flow/pinaccess.py $(wildcard labs/*/check.spec) | $(VENV)/.ok
-	$(PY) flow/area_report.py $@
+	$(PY) flow/area_report.py $@ $(LABS)
 
 # ---------------------------------------------------------------- views (committed under lib/)
 views: lib/swarl.lef lib/swarl.v
 lib/swarl.lef: $(GEO) flow/lef.py | $(VENV)/.ok
 	$(PY) flow/lef.py $@ $(GEO)
-lib/swarl.v: $(wildcard labs/*/cell.v)
+MODELS := $(wildcard $(LABS:%=labs/%/cell.v))
+lib/swarl.v: $(MODELS)
 	@mkdir -p lib
 	( echo "// Swarl behavioural models, one module per cell; concatenated from labs/*/cell.v by make"; \
-	  for f in $(sort $(wildcard labs/*/cell.v)); do echo; echo "// $$f"; cat $$f; done ) > $@
+	  for f in $(sort $(MODELS)); do echo; echo "// $$f"; cat $$f; done ) > $@
 
 # ---------------------------------------------------------------- post-layout truth
 # Extraction (klayout-pex 2.5D RC), functional check at typ and slow, NLDM characterization at

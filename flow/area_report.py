@@ -1,4 +1,4 @@
-"""area_report.py OUT.md: every Swarl cell's size and transistor count beside the nearest kit cell
+"""area_report.py OUT.md [LAB...]: every Swarl cell's size and transistor count beside the nearest kit cell
 (or the smallest combination of kit cells that computes the same function), from labs/*/check.spec
 `kit:` (names joined by '+'), the kit's LEF (SIZE) and CDL (device count)."""
 import os
@@ -50,10 +50,9 @@ def main(argv):
     site, space = int(t["row.site_width"]), int(t["rule.M1_b"])
     size, count = kit_cells()
     rows = []
-    for geo in sorted((ROOT / "build/geo").glob("*.geo")):
-        if geo.name.endswith(".stick.geo"):
-            continue
-        lab = geo.stem
+    labs = argv[2:] or sorted(g.stem for g in (ROOT / "build/geo").glob("*.geo") if not g.name.endswith(".stick.geo"))
+    for lab in sorted(labs):
+        geo = ROOT / "build/geo" / f"{lab}.geo"
         g = read_geo(geo)
         w, h = g["width"] / 1000, g["height"] / 1000
         s = spec(lab)

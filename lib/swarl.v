@@ -112,15 +112,6 @@ module swarl_xnor2_x1 (A, B, Y);
   assign Y = !(A ^ B);
 endmodule
 
-// labs/xnorxor7t_x1/cell.v
-// swarl_xnorxor7t_x1: exclusive NOR and OR of A, B (7-transistor pass-gate circuit)
-module swarl_xnorxor7t_x1 (A, B, X, XN);
-  input A, B;
-  output X, XN;
-  assign X = A ^ B;
-  assign XN = !(A ^ B);
-endmodule
-
 // labs/xor2_x1/cell.v
 // swarl_xor2_x1: two-input exclusive OR
 module swarl_xor2_x1 (A, B, Y);
@@ -137,14 +128,4 @@ module swarl_xor3_x1 (A, B, C, Y);
   wire   x1;
   assign x1 = A ^ B;
   assign Y  = x1 ^ C;
-endmodule
-
-// labs/xor3pg_x1/cell.v
-// swarl_xor3pg_x1: three-input XOR, 8-transistor pass-gate form (x1 = A xnor B, Y = x1 xnor C)
-module swarl_xor3pg_x1 (A, B, C, Y);
-  input  A, B, C;
-  output Y;
-  wire   x1;
-  assign x1 = ~(A ^ B);
-  assign Y  = ~(x1 ^ C);
 endmodule

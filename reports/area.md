@@ -24,7 +24,5 @@ smallest combination of kit cells computing the same function (named in each lab
 | swarl_tiehi | 1.44 | 2.94 | 4.23 | 2 | Y:2 | sg13g2_tiehi | 7.26 | 4 | 0.58 |
 | swarl_tielo | 1.44 | 2.94 | 4.23 | 2 | Y:2 | sg13g2_tielo | 7.26 | 4 | 0.58 |
 | swarl_xnor2_x1 | 3.84 | 2.94 | 11.29 | 10 | A:5 B:1 Y:3 | sg13g2_xnor2_1 | 14.52 | 10 | 0.78 |
-| swarl_xnorxor7t_x1 | 4.32 | 2.94 | 12.70 | 8 | A:3 B:4 X:2 XN:5 | sg13g2_xnor2_1 + sg13g2_inv_1 | 19.96 | 12 | 0.64 |
 | swarl_xor2_x1 | 3.84 | 2.94 | 11.29 | 10 | A:4 B:1 Y:1 | sg13g2_xor2_1 | 14.52 | 10 | 0.78 |
 | swarl_xor3_x1 | 7.20 | 2.94 | 21.17 | 20 | A:3 B:4 C:2 Y:2 | sg13g2_xor2_1 + sg13g2_xor2_1 | 29.03 | 20 | 0.73 |
-| swarl_xor3pg_x1 | 3.84 | 2.94 | 11.29 | 8 | A:2 B:2 C:2 Y:1 | sg13g2_xor2_1 + sg13g2_xor2_1 | 29.03 | 20 | 0.39 |
