@@ -10,21 +10,8 @@ import re
 import sys
 from pathlib import Path
 
-
-def subckts(paths):
-    out = {}
-    for p in paths:
-        cur = None
-        for line in Path(p).read_text().splitlines():
-            w = line.split()
-            if w and w[0].upper() == ".SUBCKT":
-                cur, pins, body = w[1], w[2:], []
-            if cur:
-                body.append(line)
-            if w and w[0].upper() == ".ENDS" and cur:
-                out[cur] = (pins, "\n".join(body))
-                cur = None
-    return out
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
+from assemble import subckts  # noqa: E402  (name -> (pins, text) of every .SUBCKT)
 
 
 def read_verilog(path, top):
