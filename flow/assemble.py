@@ -56,28 +56,43 @@ def fill_to(lib, fills, gap):
     return out
 
 
-def array_rows(names, tap, tap_pitch, widths):
+def array_rows(names, tap, tap_pitch, widths, pad=None):
     """Two rows that put every cell beside every other cell's left and right edge.
 
     Row 0 holds the cells in order, row 1 (mirrored) in reverse, then both rows again shifted by one,
-    so that each ordered pair (a, b) with a != b meets somewhere. Taps start and end each row and are
-    inserted before the distance since the last tap would exceed tap_pitch.
+    so that each ordered pair (a, b) with a != b meets somewhere. Each row is cut into segments of at
+    most tap_pitch; taps stand between segments in columns aligned across the two rows (the row's tap
+    policy, docs/row.md: a tap must not face a logic cell across a shared rail, or pSD is notched), so
+    every segment is closed to the widest of its column by pad(gap) (fill cells).
     """
     seq = []
     for i, a in enumerate(names):
         for b in names[i + 1:]:
             seq += [a, b, a]
-    rows = [seq[: len(seq) // 2 + 1], seq[len(seq) // 2 :]]
+    halves = [seq[: len(seq) // 2 + 1], seq[len(seq) // 2 :]]
+    segs = []
+    for h in halves:
+        cur, rs = [], []
+        for n in h:
+            if cur and sum(widths[c] for c in cur) + widths[n] > tap_pitch:
+                rs.append(cur)
+                cur = []
+            cur.append(n)
+        rs.append(cur)
+        segs.append(rs)
+    nseg = max(len(rs) for rs in segs)
+    for rs in segs:
+        rs += [[] for _ in range(nseg - len(rs))]
+    col = [max(sum(widths[c] for c in rs[j]) for rs in segs) for j in range(nseg)]
     out = []
-    for r in rows:
-        row, since = [tap], 0
-        for n in r:
-            if since + widths[n] > tap_pitch:
-                row.append(tap)
-                since = 0
-            row.append(n)
-            since += widths[n]
-        out.append(row + [tap])
+    for rs in segs:
+        row = [tap]
+        for j, s in enumerate(rs):
+            gap = col[j] - sum(widths[c] for c in s)
+            if gap and pad is None:
+                raise GeoError("array: rows of different lengths need --fill to align the tap columns")
+            row += s + (pad(gap) if gap else []) + [tap]
+        out.append(row)
     return out
 
 
@@ -147,11 +162,10 @@ def main(argv):
             top.flatten(True)
         else:
             top = lib.ly.create_cell(a.top or "swarl_array")
-            rows = array_rows(names, tap, a.tap_pitch, lib.width)
-            ends = [sum(lib.width[n] for n in r) for r in rows]
+            pad = (lambda gap: fill_to(lib, fills, gap)) if fills else None
+            rows = array_rows(names, tap, a.tap_pitch, lib.width, pad)
             for i, r in enumerate(rows):
-                pad = fill_to(lib, fills, max(ends) - ends[i]) if fills else []
-                lib.place_row(top, r[:-1] + pad + r[-1:], 0, i * lib.height, i % 2 == 1)
+                lib.place_row(top, r, 0, i * lib.height, i % 2 == 1)
             if a.cdl:
                 with open(a.cdl, "w") as f:
                     f.write(array_cdl(rows, a.lib_cdl, top.name))
