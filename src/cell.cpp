@@ -23,6 +23,46 @@ struct Nets {
 
 long round_up(long v, long q) { return (v + q - 1) / q * q; }
 
+// Column placement shared by build_cell and check_connectivity.
+struct Placement {
+  std::map<std::string, int> nterm;  // terminals per net: a diffusion node (joined slots count once) or a gate piece
+  std::vector<long> x;               // x of every stick column
+  bool routed(const Stick& st, const std::string& n) const {
+    auto it = nterm.find(n);
+    return st.is_rail(n) || st.is_pin(n) || (it != nterm.end() && it->second >= 2);
+  }
+};
+
+Placement place(const Stick& st, const Tech& t) {
+  Placement pl;
+  const size_t NC = st.cols.size();
+  for (size_t i = 0; i < NC; ++i) {
+    const Column& c = st.cols[i];
+    if (c.gate) {
+      pl.nterm[c.p.text]++;
+      if (c.n.text != c.p.text) pl.nterm[c.n.text]++;
+      continue;
+    }
+    if (!(i > 0 && st.cols[i - 1].sep_p == '=')) pl.nterm[c.p.text]++;
+    if (!(i > 0 && st.cols[i - 1].sep_n == '=')) pl.nterm[c.n.text]++;
+  }
+  pl.x.assign(NC, 0);
+  if (NC == 0) return pl;
+  pl.x[0] = t.v("row.edge_margin");
+  for (size_t i = 1; i < NC; ++i) {
+    const Column &a = st.cols[i - 1], &b = st.cols[i];
+    long step;
+    if (!a.gate && !b.gate) step = t.v("row.break_pitch");
+    else {
+      const Column& d = a.gate ? b : a;
+      step = (pl.routed(st, d.p.text) || pl.routed(st, d.n.text)) ? t.v("row.half_pitch_contacted")
+                                                                   : t.v("row.half_pitch_uncontacted");
+    }
+    pl.x[i] = pl.x[i - 1] + step;
+  }
+  return pl;
+}
+
 void frame(CellGeom& c, const Tech& t, bool wells) {
   const long H = t.v("row.height"), W = c.width, r = t.v("row.rail_width") / 2;
   int vss = -1, vdd = -1;
@@ -98,32 +138,9 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
   nets.get("VDD");
   for (auto& p : st.inputs) nets.get(p);
   for (auto& p : st.outputs) nets.get(p);
-  // Count the terminals of every net: a diffusion slot (joined slots count once) or a gate column.
-  std::map<std::string, int> nterm;
-  for (size_t i = 0; i < NC; ++i) {
-    const Column& c = st.cols[i];
-    if (c.gate) {
-      nterm[c.p.text]++;
-      if (c.n.text != c.p.text) nterm[c.n.text]++;
-      continue;
-    }
-    if (!(i > 0 && st.cols[i - 1].sep_p == '=')) nterm[c.p.text]++;
-    if (!(i > 0 && st.cols[i - 1].sep_n == '=')) nterm[c.n.text]++;
-  }
-  auto routed = [&](const std::string& n) { return st.is_rail(n) || st.is_pin(n) || nterm[n] >= 2; };
-  // Column x.
-  std::vector<long> x(NC);
-  x[0] = t.v("row.edge_margin");
-  for (size_t i = 1; i < NC; ++i) {
-    const Column &a = st.cols[i - 1], &b = st.cols[i];
-    long step;
-    if (!a.gate && !b.gate) step = t.v("row.break_pitch");
-    else {
-      const Column& d = a.gate ? b : a;
-      step = (routed(d.p.text) || routed(d.n.text)) ? t.v("row.half_pitch_contacted") : t.v("row.half_pitch_uncontacted");
-    }
-    x[i] = x[i - 1] + step;
-  }
+  const Placement pl = place(st, t);
+  auto routed = [&](const std::string& n) { return pl.routed(st, n); };
+  const std::vector<long>& x = pl.x;
   CellGeom c;
   c.name = st.name;
   c.height = t.v("row.height");
@@ -206,6 +223,10 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
   };
   term("VSS", {{R.rail(false)}, "the VSS rail"});
   term("VDD", {{R.rail(true)}, "the VDD rail"});
+  // The terminal of each diffusion slot (row r, column i) -> its index in rn[net].terms, so that a
+  // slot joined to the previous one by '=' extends that slot's terminal, not the net's last one
+  // (which may be the other row's diffusion in the same column: P and N are not joined there).
+  std::map<std::pair<int, size_t>, size_t> slot_term;
   for (size_t i = 0; i < NC; ++i) {
     const Column& col = st.cols[i];
     const std::string where = " at column " + std::to_string(i + 1);
@@ -226,11 +247,14 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
       std::vector<int> acc = r ? std::vector<int>{R.m1(gc, 0), R.m1(gc, 1)} : std::vector<int>{R.m1(gc, 4), R.m1(gc, 5)};
       for (int v : acc) R.set_diff_access(v, id);
       bool joined_prev = i > 0 && (r ? st.cols[i - 1].sep_n : st.cols[i - 1].sep_p) == '=';
-      if (joined_prev) {  // same diffusion as the previous slot: extend its terminal
-        auto& last = rn[id].terms.back();
-        last.vertices.insert(last.vertices.end(), acc.begin(), acc.end());
+      if (joined_prev) {  // same diffusion as the previous slot of this row: extend its terminal
+        const size_t k = slot_term.at({r, i - 1});
+        auto& prev = rn[id].terms[k];
+        prev.vertices.insert(prev.vertices.end(), acc.begin(), acc.end());
+        slot_term[{r, i}] = k;
       } else {
         term(net, {acc, std::string(r ? "N" : "P") + " diffusion " + net + where});
+        slot_term[{r, i}] = rn[id].terms.size() - 1;
       }
     }
   }
@@ -302,7 +326,107 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
     c.labels.push_back({pn, (lab->b.x0 + lab->b.x1) / 2, (lab->b.y0 + lab->b.y1) / 2});
   }
   for (auto& p : pins) c.shapes.push_back(p);
+  // Self-check: the geometry must connect every net exactly as the stick does.
+  auto problems = check_connectivity(st, t, c);
+  if (!problems.empty()) {
+    dump();
+    std::string msg = st.file + ": engine error in cell " + st.name + ": the routed geometry does not connect the stick's nets:";
+    for (auto& p : problems) msg += "\n  " + p;
+    throw ConnectivityError(msg);
+  }
   return c;
+}
+
+std::vector<std::string> check_connectivity(const Stick& st, const Tech& t, const CellGeom& c) {
+  std::vector<std::string> out;
+  if (!st.special.empty() || st.cols.empty()) return out;
+  const Placement pl = place(st, t);
+  const size_t NC = st.cols.size();
+  const long cnt = t.v("rule.Cnt_a") / 2, cc = t.v("rule.Cnt_c"), gl = t.v("rule.Gat_a") / 2;
+  const long ny0 = t.v("row.nact_y0"), ny1 = t.v("row.nact_y1"), py0 = t.v("row.pact_y0"), py1 = t.v("row.pact_y1");
+  // Nodes that must be connected: diffusion nodes (slots joined by '=' are one node, bounded by
+  // the gates or the Activ ends beside them), gate lines (at the channel) and the rails.
+  enum Kind { Diff, Gate, M1 };
+  struct Probe { Box b; Kind k; std::string net, what; };
+  std::vector<Probe> probes;
+  for (int r = 0; r < 2; ++r) {
+    const long y0 = r ? ny0 : py0, y1 = r ? ny1 : py1;
+    for (size_t i = 0; i < NC; ++i) {
+      if (st.cols[i].gate) continue;
+      if (i > 0 && (r ? st.cols[i - 1].sep_n : st.cols[i - 1].sep_p) == '=') continue;  // part of the node before
+      size_t j = i;
+      while ((r ? st.cols[j].sep_n : st.cols[j].sep_p) == '=') ++j;
+      const std::string& net = r ? st.cols[i].n.text : st.cols[i].p.text;
+      if (!pl.routed(st, net)) continue;  // an uncontacted series node
+      long x0 = (i > 0 && st.cols[i - 1].gate) ? pl.x[i - 1] + gl : pl.x[i] - cnt - cc;
+      long x1 = (j + 1 < NC && st.cols[j + 1].gate) ? pl.x[j + 1] - gl : pl.x[j] + cnt + cc;
+      probes.push_back({{x0, y0, x1, y1}, Diff, net, std::string(r ? "N" : "P") + " diffusion at column " + std::to_string(i + 1)});
+    }
+  }
+  for (size_t i = 0; i < NC; ++i) {
+    const Column& col = st.cols[i];
+    if (!col.gate) continue;
+    const std::string where = " at column " + std::to_string(i + 1);
+    if (col.p.text == col.n.text) {
+      probes.push_back({{pl.x[i] - gl, ny0, pl.x[i] + gl, py1}, Gate, col.p.text, "gate" + where});
+    } else {
+      probes.push_back({{pl.x[i] - gl, ny0, pl.x[i] + gl, ny1}, Gate, col.n.text, "N gate" + where});
+      probes.push_back({{pl.x[i] - gl, py0, pl.x[i] + gl, py1}, Gate, col.p.text, "P gate" + where});
+    }
+  }
+  const long rh = t.v("row.rail_width") / 2;
+  probes.push_back({{0, -rh, c.width, rh}, M1, "VSS", "the VSS rail"});
+  probes.push_back({{0, c.height - rh, c.width, c.height + rh}, M1, "VDD", "the VDD rail"});
+  // Union-find over the conducting shapes (nets written on them are not trusted) and the probes.
+  std::vector<const Shape*> sh;
+  for (auto& s : c.shapes)
+    if (s.layer == L::Metal1 || s.layer == L::GatPoly || s.layer == L::Cont) sh.push_back(&s);
+  const size_t NS = sh.size(), N = NS + probes.size();
+  std::vector<size_t> parent(N);
+  for (size_t i = 0; i < N; ++i) parent[i] = i;
+  auto find = [&](size_t a) {
+    while (parent[a] != a) a = parent[a] = parent[parent[a]];
+    return a;
+  };
+  auto unite = [&](size_t a, size_t b) { parent[find(a)] = find(b); };
+  auto joins = [](const Box& a, const Box& b) {  // overlap, or an edge shared over a positive length
+    return touch(a, b) && (std::min(a.x1, b.x1) > std::max(a.x0, b.x0) || std::min(a.y1, b.y1) > std::max(a.y0, b.y0));
+  };
+  for (size_t i = 0; i < NS; ++i)
+    for (size_t j = i + 1; j < NS; ++j) {
+      const L a = sh[i]->layer, b = sh[j]->layer;
+      if (a == L::Cont && b == L::Cont) continue;
+      if (a != b && a != L::Cont && b != L::Cont) continue;  // Metal1 and GatPoly meet only through a Cont
+      bool ok = (a == b) ? joins(sh[i]->b, sh[j]->b) : overlap(sh[i]->b, sh[j]->b);  // a Cont joins what it lies in
+      if (ok) unite(i, j);
+    }
+  for (size_t p = 0; p < probes.size(); ++p)
+    for (size_t i = 0; i < NS; ++i) {
+      const L l = sh[i]->layer;
+      bool ok = probes[p].k == Diff ? (l == L::Cont && overlap(sh[i]->b, probes[p].b))
+              : probes[p].k == Gate ? (l == L::GatPoly && overlap(sh[i]->b, probes[p].b))
+                                    : (l == L::Metal1 && overlap(sh[i]->b, probes[p].b));
+      if (ok) unite(NS + p, i);
+    }
+  std::map<std::string, std::vector<size_t>> by_net;
+  for (size_t p = 0; p < probes.size(); ++p) by_net[probes[p].net].push_back(p);
+  for (auto& [net, ps] : by_net) {
+    for (size_t q : ps)
+      if (find(NS + q) != find(NS + ps[0]))
+        out.push_back("open net " + net + ": " + probes[q].what + " is not connected to " + probes[ps[0]].what);
+    bool has_m1 = false;
+    for (size_t i = 0; i < NS && !has_m1; ++i)
+      if (sh[i]->layer == L::Metal1)
+        for (size_t q : ps) has_m1 = has_m1 || find(i) == find(NS + q);
+    if (st.is_pin(net) && !has_m1) out.push_back("pin " + net + " has no Metal1");
+  }
+  std::map<size_t, std::string> comp_net;
+  for (size_t p = 0; p < probes.size(); ++p) {
+    auto [it, fresh] = comp_net.emplace(find(NS + p), probes[p].net);
+    if (!fresh && it->second != probes[p].net)
+      out.push_back("short between nets " + it->second + " and " + probes[p].net + " (at " + probes[p].what + ")");
+  }
+  return out;
 }
 
 }  // namespace swarl
