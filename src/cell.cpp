@@ -120,7 +120,7 @@ CellGeom build_tap(const Stick& st, const Tech& t) {
 
 }  // namespace
 
-CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo) {
+CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo, int rounds) {
   if (st.special == "tap") return build_tap(st, t);
   if (st.special == "fill") {
     CellGeom c;
@@ -208,6 +208,7 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
   gs.pad_half = pad;
   gs.m1_space = t.v("rule.M1_b");
   gs.poly_space = t.v("rule.Gat_b");
+  gs.cont_space = t.v("rule.Cnt_b");
   gs.poly_levels = {2, 3};
   Router R(gs);
   for (auto& g : gates) R.add_fixed(g);
@@ -278,7 +279,7 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
   std::stable_sort(order.begin(), order.end(), [](const RouteNet& a, const RouteNet& b) { return a.terms.size() > b.terms.size(); });
   R.set_min_area(double(t.v("rule.M1_d")));
   std::string detail;
-  auto failed = R.route(order, 150, &detail);
+  auto failed = R.route(order, rounds, &detail);
   if (!failed.empty()) {
     // Too tight for two Metal2 tracks per pin: settle for one landing per pin (any track).
     for (auto& n : order) {
@@ -291,7 +292,7 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
         tm.pop_back();
       }
     }
-    failed = R.route(order, 300, &detail);
+    failed = R.route(order, 2 * rounds, &detail);
   }
   auto dump = [&] {  // the best partial result, for a picture of what went wrong
     if (debug_geo.empty()) return;

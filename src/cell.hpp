@@ -19,7 +19,9 @@ struct ConnectivityError : RouteError {
 };
 
 // debug_geo: where to write the best partial routing when the cell does not route ("" = nowhere).
-CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo = "");
+// rounds: negotiated-congestion rounds of the first pass (two Metal2 tracks per pin); the fallback
+// pass (one track per pin) gets twice as many.
+CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo = "", int rounds = 150);
 
 // Self-check: every net's diffusion nodes, gate lines (and the rails) must form one piece through
 // Metal1, Cont and GatPoly, and no two nets may share a piece.  Returns the problems (empty: ok).

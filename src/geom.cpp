@@ -140,6 +140,27 @@ std::vector<Violation> check_layer(const CellGeom& c, L layer, long space, doubl
   return out;
 }
 
+std::vector<Violation> check_cont(const CellGeom& c, long size, long space, const std::string& rule_size,
+                                  const std::string& rule_space) {
+  std::vector<const Shape*> s;
+  for (auto& x : c.shapes) if (x.layer == L::Cont) s.push_back(&x);
+  std::vector<Violation> out;
+  auto netname = [&](int n) { return n < 0 ? std::string("-") : c.nets[n]; };
+  for (size_t i = 0; i < s.size(); ++i) {
+    const Box& a = s[i]->b;
+    if (a.w() != size || a.h() != size) out.push_back({rule_size, "Cont of net " + netname(s[i]->net) + " is not a square of the Cont size", a});
+    for (size_t j = i + 1; j < s.size(); ++j) {
+      const Box& b = s[j]->b;
+      if (a.x0 == b.x0 && a.y0 == b.y0 && a.x1 == b.x1 && a.y1 == b.y1) continue;  // the same contact twice
+      if (touch(a, b) || gap(a, b) < space) {
+        Box w{std::min(a.x0, b.x0), std::min(a.y0, b.y0), std::max(a.x1, b.x1), std::max(a.y1, b.y1)};
+        out.push_back({rule_space, "Cont " + netname(s[i]->net) + " / " + netname(s[j]->net), w});
+      }
+    }
+  }
+  return out;
+}
+
 void write_geom(const CellGeom& c, const Tech& t, const std::string& path) {
   std::ofstream o(path);
   if (!o) throw std::runtime_error(path + ": cannot write");

@@ -55,6 +55,10 @@ struct Violation {
 // Space/short/notch (rule_space) and min-area (rule_area) on one layer.
 std::vector<Violation> check_layer(const CellGeom& c, L layer, long space, double min_area_nm2,
                                    const std::string& rule_space, const std::string& rule_area);
+// Cont: every contact exactly size x size, and two different contacts at least `space` apart
+// (overlapping ones would merge into a bar).
+std::vector<Violation> check_cont(const CellGeom& c, long size, long space, const std::string& rule_size,
+                                  const std::string& rule_space);
 double union_area(const std::vector<Box>& boxes);  // nm^2
 // Groups of boxes joined by overlap or a shared edge (a corner alone does not join).
 std::vector<std::vector<int>> components(const std::vector<Box>& boxes);

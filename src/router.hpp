@@ -31,7 +31,7 @@ struct GridSpec {
   long vss_y = 0, vdd_y = 0;        // rail centre lines
   long rail_half = 150;
   long m1_half = 80, cont_half = 80, m1_endcap = 50, pad_half = 150;
-  long m1_space = 180, poly_space = 180;
+  long m1_space = 180, poly_space = 180, cont_space = 180;
   std::vector<int> poly_levels;     // level indices where GatPoly contacts may sit
   std::vector<bool> col_is_track;   // a Metal2 track runs over this column: a Via1 may land here
   long via_hx = 145, via_hy = 105;  // half sizes of the Metal1 of a Via1 (the kit's Via1_XX)

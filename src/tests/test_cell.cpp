@@ -57,6 +57,18 @@ int main(int argc, char** argv) {
     bool shorted = false;
     for (auto& x : p) shorted = shorted || x.find("short between nets") != std::string::npos;
     expect(shorted, "a Metal1 sheet over the cell is reported as a short");
+    // Damage 3: a second contact 0.115 um beside a gate contact (the pad-offset column) merges into
+    // a bar; the quick check must flag it, and the built cell itself must have none.
+    const long ca = t.v("rule.Cnt_a"), cb = t.v("rule.Cnt_b");
+    expect(check_cont(c, ca, cb, "Cnt.a", "Cnt.b").empty(), "the built cell's contacts are squares Cnt.b apart");
+    d = c;
+    for (auto& s : c.shapes)
+      if (s.layer == L::Cont) {
+        d.shapes.push_back({L::Cont, {s.b.x0 + 115, s.b.y0, s.b.x1 + 115, s.b.y1}, s.net});
+        break;
+      }
+    auto v = check_cont(d, ca, cb, "Cnt.a", "Cnt.b");
+    expect(!v.empty() && v[0].rule == "Cnt.b", "two overlapping contacts are reported (Cnt.b)");
   }
   std::cout << (fails ? "cell tests FAILED\n" : "cell tests passed\n");
   return fails ? 1 : 0;
