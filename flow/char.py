@@ -50,6 +50,23 @@ def spec(lab):
     return out
 
 
+def swing_promise(lab, output):
+    """What the lab promises for an output's swing (check.spec `swing:`): None for rail to rail, else the
+    fraction of VDD that every high reaches (lows stay under 1 - fraction). Forms: `rail`, `60 %`, or per
+    output `XN 55 %, X rail`."""
+    text = spec(lab).get("swing", "rail").strip()
+    parts = [x.strip() for x in text.split(",") if x.strip()]
+    if len(parts) == 1 and not re.match(r"^[A-Za-z_]\w*\s", parts[0]):
+        parts = [f"{output} {parts[0]}"]
+    for part in parts:
+        m = re.match(r"^([A-Za-z_]\w*)\s+(rail|(\d+(?:\.\d+)?)\s*%)$", part)
+        if not m:
+            raise ValueError(f"labs/{lab}/check.spec: swing '{part}' is neither 'rail', 'NN %' nor 'OUT rail|NN %'")
+        if m.group(1) == output:
+            return None if m.group(2) == "rail" else float(m.group(3)) / 100
+    return None
+
+
 def cell_info(lab):
     g = read_geo(BUILD / "geo" / f"{lab}.geo")
     ins = [n for d, n in g["pins"] if d == "input"]
@@ -170,13 +187,45 @@ def arcs(rows, ins, outs):
     return out
 
 
-def timing_deck(lab, g, ports, corner, arc_list, loads, t1, t2, ramp, tend):
-    """One deck: every arc of the cell at every load of the group, as separate instances. The related
-    input rises at t1 and falls at t2 over `ramp` (the full ramp: the 20-80 % slew / 0.6)."""
+def output_levels(lab, g, ports, corner, arc_list):
+    """Settled output levels (low, high) of every arc, for outputs that do not swing rail to rail.
+
+    One instance per arc at the middle load: the related input rises, the output settles for 10 ns,
+    the input falls, 10 ns again; the levels are read at the end of each half."""
     lines, vdd = header(corner, pex_netlist(lab))
-    lo, hi, half = 0.2 * vdd, 0.8 * vdd, vdd / 2
+    t1, ramp, settle = 0.05, 0.1, 10.0
+    t2 = t1 + ramp + settle
+    tend = t2 + ramp + settle
+    for k, (p, o, side, sense) in enumerate(arc_list):
+        vals = {q: ("vdd%d" % k if v else "0") for q, v in side.items()}
+        on, inn = f"{o.lower()}{k}", f"{p.lower()}{k}"
+        lines += [f"VDD{k} vdd{k} 0 {vdd}",
+                  f"VA{k} {inn} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2:.5f}n {vdd} {t2 + ramp:.5f}n 0)",
+                  instance(k, g, ports, vals, f"vdd{k}"), f"CL{k} {on} 0 {LOADS[3]}p",
+                  f".meas tran u_{k} find v({on}) at={t2 - 0.01:.5f}n",
+                  f".meas tran w_{k} find v({on}) at={tend - 0.01:.5f}n"]
+    lines.append(f".tran 20p {tend:.5f}n")
+    m = run_deck(lines, BUILD / "char" / lab / corner, "levels")
+    out = []
+    for k in range(len(arc_list)):
+        u, w = m.get(f"u_{k}"), m.get(f"w_{k}")
+        if u is None or w is None:
+            raise SimError(f"{lab} {corner}: no settled level for arc {arc_list[k][:2]}")
+        out.append((min(u, w), max(u, w)))
+    return out
+
+
+def timing_deck(lab, g, ports, corner, arc_list, loads, t1, t2, ramp, tend, levels=None):
+    """One deck: every arc of the cell at every load of the group, as separate instances. The related
+    input rises at t1 and falls at t2 over `ramp` (the full ramp: the 20-80 % slew / 0.6).
+    Transitions are measured between 20 % and 80 % of VDD, or, for an arc whose output settles short of
+    a rail (levels[a] = (low, high): pass-gate outputs), between 20 % and 80 % of its own swing."""
+    lines, vdd = header(corner, pex_netlist(lab))
+    half = vdd / 2
     k = 0
     for a, (p, o, side, sense) in enumerate(arc_list):
+        v0, v1 = levels[a] if levels and levels[a] else (0.0, vdd)
+        lo, hi = v0 + 0.2 * (v1 - v0), v0 + 0.8 * (v1 - v0)
         for c in loads:
             vals = {q: ("vdd%d" % k if v else "0") for q, v in side.items()}
             on, inn = f"{o.lower()}{k}", f"{p.lower()}{k}"
@@ -206,6 +255,12 @@ def do_timing(lab, corner):
               "arcs": [], "leakage": {}, "cap": {}, "runs": 0}
     arc_list = arcs(rows, ins, outs)
     tables = {k: {} for k in range(len(arc_list))}
+    levels = None
+    if any(swing_promise(lab, o) is not None for o in outs):
+        levels = [lv if swing_promise(lab, o) is not None else None
+                  for lv, (p, o, side, sense) in zip(output_levels(lab, g, ports, corner, arc_list), arc_list)]
+        result["runs"] += 1
+        result["levels"] = [None if lv is None else [round(lv[0], 4), round(lv[1], 4)] for lv in levels]
     slow = 1.6 if corner == "slow" else 1.0
     start = time.time()
     for si, slew in enumerate(SLEWS):
@@ -218,7 +273,7 @@ def do_timing(lab, corner):
                 t1 = 0.05
                 t2 = t1 + ramp + settle
                 tend = t2 + ramp + settle
-                lines = timing_deck(lab, g, ports, corner, arc_list, loads, t1, t2, ramp, tend)
+                lines = timing_deck(lab, g, ports, corner, arc_list, loads, t1, t2, ramp, tend, levels)
                 m = run_deck(lines, BUILD / "char" / lab / corner, f"s{si}g{gi}")
                 result["runs"] += 1
                 if all(v is not None for v in m.values()):
@@ -271,8 +326,8 @@ def do_timing(lab, corner):
 
 def arc_delays(netlist, cell_name, side, p, o, sense, corner, slew, load, workdir):
     """Delays (ns) of one arc on one instance: input p rises then falls, other inputs held at `side`.
-    Returns {output edge ('rise'/'fall'): delay, "energy_pj": energy drawn from VDD over the full
-    input cycle (rise and fall, load included)}."""
+    Returns {output edge ('rise'/'fall'): delay, "energy_pj": energy delivered by VDD and by the
+    switching input's source over the full input cycle (rise and fall, load included)}."""
     g = {"name": cell_name}
     model, vdd, temp = CORNERS[corner]
     ports = subckt_ports(netlist, cell_name)
@@ -286,11 +341,14 @@ def arc_delays(netlist, cell_name, side, p, o, sense, corner, slew, load, workdi
               f".meas tran d1 trig v({p.lower()}0) val={vdd / 2} rise=1 targ v({o.lower()}0) val={vdd / 2} {e1}=1",
               f".meas tran d2 trig v({p.lower()}0) val={vdd / 2} fall=1 targ v({o.lower()}0) val={vdd / 2} {e2}=1",
               f".meas tran q integ i(VDD) from={t1}n to={t2 + ramp + 3.0:.5f}n",
+              f".meas tran qa integ par('v({p.lower()}0)*i(VA)') from={t1}n to={t2 + ramp + 3.0:.5f}n",
               f".tran {tstep_ns(load, ramp) * 1000:.1f}p {t2 + ramp + 3.0:.5f}n"]
     m = run_deck(lines, workdir, f"arc_{corner}")
     if m.get("d1") is None or m.get("d2") is None:
         raise SimError(f"{cell_name}: output {o} does not switch when {p} toggles ({side})")
-    return {e1: m["d1"] * 1e9, e2: m["d2"] * 1e9, "energy_pj": -m["q"] * vdd * 1e12}
+    # Energy of the cycle: what VDD delivers plus what the input's source delivers (pass-gate cells
+    # charge their output from an input's diffusion; for gate-only inputs this is the gate charge).
+    return {e1: m["d1"] * 1e9, e2: m["d2"] * 1e9, "energy_pj": (-m["q"] * vdd - m["qa"]) * 1e12}
 
 
 def parse_when(text):

@@ -65,6 +65,10 @@ def cell(lab, corner):
         L += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{function(ins, d["truth"], oi)}";',
               "      max_capacitance : 0.3;"]
         mine = [a for a in d["arcs"] if a["to"] == o]
+        lv = [d["levels"][i] for i, a in enumerate(d["arcs"]) if a["to"] == o and d.get("levels") and d["levels"][i]]
+        if lv:
+            L.append(f"      /* pass-gate output: settles between {fmt(max(x[0] for x in lv))} V and {fmt(min(x[1] for x in lv))} V "
+                     f"at worst; its transitions are 20-80 % of its own swing per arc (flow/char.py) */")
         for a in mine:
             many = sum(1 for b in mine if b["from"] == a["from"]) > 1
             w = cond(a["when"])

@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 from conftest import BUILD, LABS, LOGIC, ROOT, py, run
-from char import spec
+from char import spec, swing_promise
 
 CHAR = [l for l in LOGIC if l != "tap" and not l.startswith("fill")]
 CORNERS = ("typ", "slow", "fast")
@@ -15,16 +15,16 @@ CORNERS = ("typ", "slow", "fast")
 @pytest.mark.parametrize("lab", CHAR)
 def test_function_after_extraction(lab):
     d = json.loads((BUILD / "char" / lab / "func.json").read_text())
-    kind, promise = spec(lab).get("kind", "static"), spec(lab).get("swing", "rail")
+    kind = spec(lab).get("kind", "static")
     for corner, c in d["corners"].items():
         wrong = [x for x in c["checks"] if (x["volts"] > c["vdd"] / 2) != bool(x["expect"])]
         assert c["logic_ok"] and not wrong, f"{corner}: {wrong[:4]}"
-        if kind == "static" or promise == "rail":
-            assert c["swing_ok"], f"{corner}: outputs do not reach 10 % of the rails: {c['worst']}"
-        else:  # "NN %": every high at least NN % of VDD, every low at most (100 - NN) %
-            frac = float(promise.split("%")[0]) / 100
-            for o, w in c["worst"].items():
-                assert w["high"] >= frac * c["vdd"] and w["low"] <= (1 - frac) * c["vdd"], f"{corner} {o}: {w} misses {promise}"
+        for o, w in c["worst"].items():
+            # static cells: within 10 % of each rail; pass-gate outputs: what their spec promises
+            frac = None if kind == "static" else swing_promise(lab, o)
+            frac = 0.9 if frac is None else frac
+            assert w["high"] >= frac * c["vdd"] and w["low"] <= (1 - frac) * c["vdd"], \
+                f"{corner} {o}: {w} misses {frac:.0%} of the rails"
 
 
 @pytest.mark.parametrize("lab", [l for l in CHAR if "delay_arc" in spec(l)])

@@ -63,12 +63,13 @@ extraction and one ngspice run); a folder is graded with half the cores as paral
 
 Built and signed off (DRC, LVS, abutment, extraction, three-corner Liberty, grader, block):
 inverters and buffers x1/x2/x4, tie-high/low, tap, fill 1/2/4/8, XOR2, XNOR2, half adder,
-majority, two-level static XOR3. Measured figures are in `reports/`.
+majority, two-level static XOR3, and two pass-gate cells: the 7-transistor XNOR-XOR and the
+8-transistor XOR3. Their pass outputs stop near VDD - Vtn (`reports/swing.md`); each lab states the
+swing it promises (`swing:` in check.spec), and their Liberty transitions are 20-80 % of each
+output's own settled swing (stated on the pin). Measured figures are in `reports/`.
 
-Not yet in the library: the 16-transistor XNOR-XOR pair (no column order found that routes in one
-Metal1 layer), the 7-transistor XNOR-XOR and the 8-transistor pass-gate XOR3 (layouts clean, but their
-weak outputs never reach 80 % of VDD at the slow corner, so the 20-80 % slews the characterizer
-measures are undefined), the 12-transistor TG XOR3 and both full adders (no routable stick yet), the
-4:2 compressor and the routed ripple-carry adder. Pin access reaches two Metal2 tracks only where a
-cell is wide enough (`reports/area.md` lists the count per pin). The CI time on a 2-core machine
-has not been measured yet.
+Not yet in the library: the 16-transistor XNOR-XOR pair, the 12-transistor TG XOR3 and both full
+adders (no stick found yet that the engine routes in one Metal1 layer), the 4:2 compressor and the
+routed ripple-carry adder. Pin access reaches two Metal2 tracks only where a cell is wide enough
+(`reports/area.md` lists the count per pin). `reports/ci_time.md` is written by
+`flow/ci_time.sh` (a clean clone, `make test` pinned to 2 cores).

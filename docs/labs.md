@@ -20,7 +20,8 @@ Plain `key: value` lines, `#` comments.
 cell: swarl_xor2_x1
 function: Y = A ^ B            # one line per output, Verilog expression syntax
 kind: static                   # static | passgate | row
-swing: rail                    # rail: within 10 % of each rail; "60 %": highs >= 60 % of VDD, lows <= 40 %
+swing: rail                    # rail: within 10 % of each rail; "60 %": highs >= 60 % of VDD, lows <= 40 %;
+                               # per output: "XN 55 %, X rail" (kind static always means rail)
 area_max_um2: 11.2896          # the grader's area limit (flow/set_limits.py: the reference cell's area)
 delay_arc: A -> Y              # the graded post-layout arc (input -> output)
 delay_when: B=0                # the other inputs during that arc

@@ -18,3 +18,11 @@ delay depends on how many series stacks the graded arc passes.
 **How far to trust it.** The kit's own netlists on our bench land within about 5 % of the kit's
 Liberty (the *kit sim / Liberty* column), so the bench is sound; our figures come from 2.5D RC
 extraction, the kit's from schematics without wiring, which flatters the kit slightly.
+
+**Pass-gate cells (7-transistor XNOR-XOR, 8-transistor XOR3).** Fewer, full-width transistors and no
+output stage on the pass outputs give the smallest areas of the library (0.64 and 0.39 of the kit
+combinations). The price is swing and drive: a high passed by an NMOS stops near VDD - Vtn
+(reports/swing.md), so the next gate sees a weak level, and an output driven through a pass device
+from an input loads that input's driver; the energy column therefore counts what the switching
+input delivers as well as VDD. Their Liberty transitions are 20-80 % of each output's own settled
+swing, stated in a comment on the pin, because 80 % of VDD is never reached.
