@@ -24,6 +24,17 @@ module swarl_buf_x4 (A, Y);
   assign Y = A;
 endmodule
 
+// labs/fatg_x1/cell.v
+// swarl_fatg_x1: full adder, transmission-gate form (x = A ^ B; S = x ^ C; CO = x ? C : A)
+module swarl_fatg_x1 (A, B, C, S, CO);
+  input  A, B, C;
+  output S, CO;
+  wire   x;
+  assign x  = A ^ B;
+  assign S  = x ^ C;
+  assign CO = x ? C : A;
+endmodule
+
 // labs/fill_x1/cell.v
 // swarl_fill_x1: filler, no logic and no signal ports
 module swarl_fill_x1 ();
@@ -112,6 +123,24 @@ module swarl_xnor2_x1 (A, B, Y);
   assign Y = !(A ^ B);
 endmodule
 
+// labs/xnorxor7t_x1/cell.v
+// swarl_xnorxor7t_x1: exclusive NOR and OR of A, B (7-transistor pass-gate circuit)
+module swarl_xnorxor7t_x1 (A, B, X, XN);
+  input A, B;
+  output X, XN;
+  assign X = A ^ B;
+  assign XN = !(A ^ B);
+endmodule
+
+// labs/xnorxor_x1/cell.v
+// swarl_xnorxor_x1: XNOR/XOR pair, complementary static CMOS (16 transistors)
+module swarl_xnorxor_x1 (A, B, X, XN);
+  input  A, B;
+  output X, XN;
+  assign X  = A ^ B;
+  assign XN = ~(A ^ B);
+endmodule
+
 // labs/xor2_x1/cell.v
 // swarl_xor2_x1: two-input exclusive OR
 module swarl_xor2_x1 (A, B, Y);
@@ -128,4 +157,24 @@ module swarl_xor3_x1 (A, B, C, Y);
   wire   x1;
   assign x1 = A ^ B;
   assign Y  = x1 ^ C;
+endmodule
+
+// labs/xor3pg_x1/cell.v
+// swarl_xor3pg_x1: three-input XOR, 8-transistor pass-gate form (x1 = A xnor B, Y = x1 xnor C)
+module swarl_xor3pg_x1 (A, B, C, Y);
+  input  A, B, C;
+  output Y;
+  wire   x1;
+  assign x1 = ~(A ^ B);
+  assign Y  = ~(x1 ^ C);
+endmodule
+
+// labs/xor3tg_x1/cell.v
+// swarl_xor3tg_x1: three-input XOR, two transmission-gate XNOR stages (x1 = A xnor B, Y = x1 xnor C)
+module swarl_xor3tg_x1 (A, B, C, Y);
+  input  A, B, C;
+  output Y;
+  wire   x1;
+  assign x1 = ~(A ^ B);
+  assign Y  = ~(x1 ^ C);
 endmodule

@@ -1,0 +1,29 @@
+* swarl_xnorxor_x1: X = A xor B, XN = !(A xor B). Hand-written reference schematic.
+* The complementary static XNOR-XOR pair of docs/references/001 (16 transistors, 8 PMOS + 8 NMOS;
+* the paper's Figure 2 is missing from the text, so this is the static form used here):
+*   n1 = NOR2(A, B)                        4T
+*   X  = AOI21(A, B, n1) = !(A.B + n1)     6T   = A xor B
+*   XN = OAI21(A, B, X)  = !((A + B).X)    6T   = !(A xor B)
+* Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
+.SUBCKT swarl_xnorxor_x1 A B X XN VDD VSS
+*.PININFO A:I B:I X:O XN:O VDD:B VSS:B
+* NOR2 (P series VDD - A - xp - B - n1)
+MP0 xp A   VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1 n1 B  xp  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 n1 A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 n1 B  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+* AOI21 -> X (P: A || B from VDD to u, then n1; N: B - t - A in series, n1 parallel)
+MP2 u  A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP3 u  B  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP4 X  n1 u   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN2 X  B  t   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN3 t  A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN4 X  n1 VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+* OAI21 -> XN (P: A - s - B in series, X parallel; N: A || B from VSS to m, then X)
+MP5 s  A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP6 XN B  s   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP7 XN X  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN5 m  A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN6 m  B  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN7 XN X  m   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+.ENDS

@@ -62,14 +62,18 @@ extraction and one ngspice run); a folder is graded with half the cores as paral
 ## Status and what is left
 
 Built and signed off (DRC, LVS, abutment, extraction, three-corner Liberty, grader, block):
-inverters and buffers x1/x2/x4, tie-high/low, tap, fill 1/2/4/8, XOR2, XNOR2, half adder,
-majority, two-level static XOR3, and two pass-gate cells: the 7-transistor XNOR-XOR and the
-8-transistor XOR3. Their pass outputs stop near VDD - Vtn (`reports/swing.md`); each lab states the
-swing it promises (`swing:` in check.spec), and their Liberty transitions are 20-80 % of each
-output's own settled swing (stated on the pin). Measured figures are in `reports/`.
+inverters and buffers x1/x2/x4, tie-high/low, tap, fill 1/2/4/8, XOR2, XNOR2, the 16-transistor
+XNOR-XOR pair, half adder, majority, two-level static XOR3; the pass-gate cells: 7-transistor
+XNOR-XOR and 8-transistor XOR3, whose pass outputs stop near VDD - Vtn (`reports/swing.md`; each lab
+states the swing it promises, `swing:` in check.spec, and their Liberty transitions are 20-80 % of
+each output's own settled swing, stated on the pin); the transmission-gate cells: 12-transistor
+XOR3 and 16-transistor full adder (rail to rail). Measured figures are in `reports/`.
 
-Not yet in the library: the 16-transistor XNOR-XOR pair, the 12-transistor TG XOR3 and both full
-adders (no stick found yet that the engine routes in one Metal1 layer), the 4:2 compressor and the
-routed ripple-carry adder. Pin access reaches two Metal2 tracks only where a cell is wide enough
+Not yet in the library: the 28-transistor mirror full adder. Two searches over thousands of
+column orders found no stick that routes in one Metal1 layer on this row: only two Metal1 tracks fit
+between the N and P rows, the carry node and the sum node cut that gap from row to row, and A, B and
+C each drive three or four gates on both sides of those cuts. It needs a Metal2 strap inside the cell
+(a stick-language extension) or a taller row. Also still to come: the 4:2 compressor and the routed
+ripple-carry adder. Pin access reaches two Metal2 tracks only where a cell is wide enough
 (`reports/area.md` lists the count per pin). `reports/ci_time.md` is written by
 `flow/ci_time.sh` (a clean clone, `make test` pinned to 2 cores).

@@ -26,3 +26,10 @@ combinations). The price is swing and drive: a high passed by an NMOS stops near
 from an input loads that input's driver; the energy column therefore counts what the switching
 input delivers as well as VDD. Their Liberty transitions are 20-80 % of each output's own settled
 swing, stated in a comment on the pin, because 80 % of VDD is never reached.
+
+**Transmission-gate cells (12-transistor XOR3, 16-transistor full adder) and the static XNOR-XOR
+pair.** On the graded carry-in path (C -> Y, C -> S) the output is the input itself passed through one
+transmission gate, so the delay is short and much of the energy comes from the input's driver (ideal
+on this bench; in a block it is the previous stage, which then sees the output load). Both outputs
+swing rail to rail. The static XNOR-XOR pair computes XN from X (OAI21 after the NOR2 + AOI21), so its
+graded A -> XN arc crosses three stages while the kit's xnor2_1 computes XN directly.

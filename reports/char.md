@@ -6,18 +6,23 @@ cell as separate instances (plus one leakage deck). Seconds are wall time of tha
 
 | cell | arcs | typ runs / s | slow runs / s | fast runs / s |
 |---|---|---|---|---|
-| swarl_buf_x1 | 1 | 29 / 391 | 29 / 187 | 29 / 91 |
-| swarl_buf_x2 | 1 | 29 / 449 | 29 / 229 | 29 / 107 |
-| swarl_buf_x4 | 1 | 29 / 585 | 29 / 350 | 29 / 112 |
-| swarl_ha_x1 | 6 | 29 / 912 | 29 / 869 | 29 / 126 |
-| swarl_inv_x1 | 1 | 29 / 257 | 29 / 208 | 29 / 149 |
-| swarl_inv_x2 | 1 | 29 / 433 | 29 / 165 | 29 / 134 |
-| swarl_inv_x4 | 1 | 29 / 497 | 29 / 330 | 29 / 118 |
-| swarl_maj_x1 | 6 | 29 / 1025 | 29 / 1063 | 29 / 131 |
-| swarl_tiehi | 0 | 1 / 12 | 1 / 1 | 1 / 1 |
-| swarl_tielo | 0 | 1 / 2 | 1 / 1 | 1 / 0 |
-| swarl_xnor2_x1 | 4 | 41 / 886 | 42 / 813 | 29 / 99 |
-| swarl_xor2_x1 | 4 | 41 / 1114 | 41 / 934 | 29 / 140 |
-| swarl_xor3_x1 | 12 | 44 / 1151 | 46 / 629 | 32 / 202 |
+| swarl_buf_x1 | 1 | 29 / 35 | 29 / 8 | 29 / 29 |
+| swarl_buf_x2 | 1 | 29 / 67 | 29 / 35 | 29 / 33 |
+| swarl_buf_x4 | 1 | 29 / 51 | 29 / 52 | 29 / 69 |
+| swarl_fatg_x1 | 18 | 44 / 1279 | 45 / 1376 | 32 / 954 |
+| swarl_ha_x1 | 6 | 29 / 247 | 29 / 314 | 29 / 320 |
+| swarl_inv_x1 | 1 | 29 / 36 | 29 / 31 | 29 / 33 |
+| swarl_inv_x2 | 1 | 29 / 38 | 29 / 34 | 29 / 36 |
+| swarl_inv_x4 | 1 | 29 / 48 | 29 / 42 | 29 / 51 |
+| swarl_maj_x1 | 6 | 29 / 231 | 29 / 294 | 29 / 287 |
+| swarl_tiehi | 0 | 1 / 0 | 1 / 2 | 1 / 0 |
+| swarl_tielo | 0 | 1 / 0 | 1 / 1 | 1 / 1 |
+| swarl_xnor2_x1 | 4 | 41 / 199 | 42 / 310 | 29 / 210 |
+| swarl_xnorxor7t_x1 | 8 | 52 / 329 | 66 / 947 | 38 / 333 |
+| swarl_xnorxor_x1 | 8 | 43 / 548 | 44 / 492 | 30 / 296 |
+| swarl_xor2_x1 | 4 | 41 / 198 | 41 / 316 | 29 / 203 |
+| swarl_xor3_x1 | 12 | 44 / 465 | 46 / 1278 | 32 / 662 |
+| swarl_xor3pg_x1 | 12 | 60 / 341 | 70 / 1182 | 41 / 407 |
+| swarl_xor3tg_x1 | 12 | 43 / 807 | 44 / 988 | 31 / 534 |
 
-Library: 1047 ngspice runs, 14903 s summed over jobs.
+Library: 1730 ngspice runs, 17076 s summed over jobs.

@@ -10,7 +10,12 @@ every sample fell on the right side of VDD/2.
 
 | cell | output | worst high V | worst low V | logic | verdict | lab promises |
 |---|---|---|---|---|---|---|
-| (none built) | | | | | | |
+| swarl_fatg_x1 | CO | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) | rail: kept |
+| swarl_fatg_x1 | S | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) | rail: kept |
+| swarl_xnorxor7t_x1 | X | 1.080 | 0.009 | yes | rail to rail (within 10 % of each rail) | rail: kept |
+| swarl_xnorxor7t_x1 | XN | 0.664 | 0.000 | yes | NOT rail to rail: high level 416 mV below VDD | 55% of VDD (0.594 V): kept |
+| swarl_xor3pg_x1 | Y | 0.630 | 0.005 | yes | NOT rail to rail: high level 450 mV below VDD | 55% of VDD (0.594 V): kept |
+| swarl_xor3tg_x1 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) | rail: kept |
 
 ## Static cells (for comparison)
 
@@ -28,5 +33,7 @@ every sample fell on the right side of VDD/2.
 | swarl_tiehi | Y | 1.076 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_tielo | Y | 1.080 | 0.002 | yes | rail to rail (within 10 % of each rail) |
 | swarl_xnor2_x1 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
+| swarl_xnorxor_x1 | X | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
+| swarl_xnorxor_x1 | XN | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_xor2_x1 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_xor3_x1 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
