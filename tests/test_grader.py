@@ -100,14 +100,16 @@ def geo_damage(lab, work, keep):
 
 @pytest.mark.parametrize("lab", [l for l in GRADED if inner_nets(l)])
 def test_removed_contact_fails_lvs(lab, work):
-    net = sorted(inner_nets(lab), key=lambda n: -len(inner_nets(lab)[n]))[0]
     geo = (BUILD / "geo" / f"{lab}.geo").read_text().splitlines()
-    poly = [tuple(int(v) for v in l.split()[3:7]) for l in geo if l.startswith("rect 5 0 ") and l.split()[7] == net]
-    # the contacts of this net that sit on GatPoly (its gate contacts); remove all of them
-    on_poly = lambda f: any(int(f[3]) >= p[0] and int(f[5]) <= p[2] and int(f[4]) >= p[1] and int(f[6]) <= p[3] for p in poly)
     cont = lambda f: f[1:3] == ["6", "0"] and f[7] == net
-    if not any(on_poly(l.split()) for l in geo if l.startswith("rect ") and cont(l.split())):
-        pytest.skip(f"inner net {net} of {lab} drives no gate through a contact")
+    # the inner net with the most shapes among those that drive a gate through a contact on GatPoly
+    for net in sorted(inner_nets(lab), key=lambda n: (-len(inner_nets(lab)[n]), n)):
+        poly = [tuple(int(v) for v in l.split()[3:7]) for l in geo if l.startswith("rect 5 0 ") and l.split()[7] == net]
+        on_poly = lambda f: any(int(f[3]) >= p[0] and int(f[5]) <= p[2] and int(f[4]) >= p[1] and int(f[6]) <= p[3] for p in poly)
+        if any(on_poly(l.split()) for l in geo if l.startswith("rect ") and cont(l.split())):
+            break
+    else:
+        pytest.skip(f"no inner net of {lab} drives a gate through a contact")
     gds = geo_damage(lab, work, lambda f: not (cont(f) and on_poly(f)))
     p, r = grade(lab, gds, work)
     assert p.returncode == 1 and not r["checks"]["lvs"]["pass"], p.stdout
