@@ -12,19 +12,37 @@ CHAR = [l for l in LOGIC if l != "tap" and not l.startswith("fill")]
 CORNERS = ("typ", "slow", "fast")
 
 
+def swing_misses(lab, c):
+    """Outputs of one corner's functional result that miss their swing: static cells within 10 % of
+    each rail, pass-gate outputs what their spec promises."""
+    kind = spec(lab).get("kind", "static")
+    out = []
+    for o, w in c["worst"].items():
+        frac = None if kind == "static" else swing_promise(lab, o)
+        frac = 0.9 if frac is None else frac
+        if not (w["high"] >= frac * c["vdd"] and w["low"] <= (1 - frac) * c["vdd"]):
+            out.append(f"{o}: {w} misses {frac:.0%} of the rails")
+    return out
+
+
 @pytest.mark.parametrize("lab", CHAR)
 def test_function_after_extraction(lab):
     d = json.loads((BUILD / "char" / lab / "func.json").read_text())
-    kind = spec(lab).get("kind", "static")
     for corner, c in d["corners"].items():
         wrong = [x for x in c["checks"] if (x["volts"] > c["vdd"] / 2) != bool(x["expect"])]
         assert c["logic_ok"] and not wrong, f"{corner}: {wrong[:4]}"
-        for o, w in c["worst"].items():
-            # static cells: within 10 % of each rail; pass-gate outputs: what their spec promises
-            frac = None if kind == "static" else swing_promise(lab, o)
-            frac = 0.9 if frac is None else frac
-            assert w["high"] >= frac * c["vdd"] and w["low"] <= (1 - frac) * c["vdd"], \
-                f"{corner} {o}: {w} misses {frac:.0%} of the rails"
+        assert not swing_misses(lab, c), f"{corner}: {swing_misses(lab, c)}"
+
+
+@pytest.mark.parametrize("lab", [l for l in CHAR if spec(l).get("kind") == "passgate"] or ["inv_x1"])
+def test_swing_check_catches_a_weak_output(lab):
+    """A copy of the slow-corner result with one output's worst high pulled 15 % of VDD below its
+    promise (or below 90 % for rail outputs) must be caught."""
+    c = json.loads((BUILD / "char" / lab / "func.json").read_text())["corners"]["slow"]
+    o = sorted(c["worst"])[0]
+    frac = swing_promise(lab, o) if spec(lab).get("kind") == "passgate" else None
+    c["worst"][o]["high"] = ((0.9 if frac is None else frac) - 0.15) * c["vdd"]
+    assert swing_misses(lab, c)
 
 
 @pytest.mark.parametrize("lab", [l for l in CHAR if "delay_arc" in spec(l)])
