@@ -88,6 +88,9 @@ PEX       := $(CHAR:%=$(B)/pex/%.spice)
 FUNC      := $(CHAR:%=$(B)/char/%/func.json)
 TIMING    := $(foreach c,$(CORNERS),$(CHAR:%=$(B)/char/%/$(c).json))
 LIBERTY   := $(CORNERS:%=lib/swarl_%.lib)
+# The cells by stick size, largest first: `make -j` then starts the long characterizations first and
+# ends on short ones (only the order of the jobs; every Liberty lists the cells by name).
+HEAVY     := $(patsubst labs/%/cell.stick,%,$(shell ls -S $(CHAR:%=labs/%/cell.stick)))
 char: $(LIBERTY) reports/swing.md reports/char.md reports/compare.md
 $(B)/pex/%.spice: $(B)/geo/%.geo $(B)/geo/tap.geo labs/%/cell.cdl flow/char.py | $(VENV)/.ok $(VENV_PEX)/.ok
 	@mkdir -p $(B)/pex
@@ -97,7 +100,7 @@ $(B)/char/%/func.json: $(B)/pex/%.spice labs/%/cell.v flow/char.py flow/spice.py
 define corner_rule
 $(B)/char/%/$(1).json: $(B)/pex/%.spice labs/%/cell.v flow/char.py flow/spice.py
 	$(PY) flow/char.py timing $$* $(1)
-lib/swarl_$(1).lib: $(CHAR:%=$(B)/char/%/$(1).json) flow/liberty.py
+lib/swarl_$(1).lib: $(HEAVY:%=$(B)/char/%/$(1).json) flow/liberty.py
 	$(PY) flow/liberty.py $(1) $$@ $(LABS)
 endef
 $(foreach c,$(CORNERS),$(eval $(call corner_rule,$(c))))
