@@ -67,6 +67,28 @@ def swing_promise(lab, output):
     return None
 
 
+def swing_floor(lab, output):
+    """The fraction of VDD an output's highs must reach (its lows stay under 1 - it): 0.9 for static
+    cells and rail outputs (within 10 % of each rail), else what the lab's spec promises."""
+    frac = None if spec(lab).get("kind", "static") == "static" else swing_promise(lab, output)
+    return 0.9 if frac is None else frac
+
+
+def swing_kept(lab, output, worst, vdd):
+    """Whether an output's worst high and low levels ({"high", "low"} in V) keep its swing."""
+    f = swing_floor(lab, output)
+    return worst["high"] >= f * vdd and worst["low"] <= (1 - f) * vdd
+
+
+def drive(k, g, ports, p, o, side, vdd, t1, t2, ramp, load):
+    """Instance k of the cell with its own supply, input p rising at t1 and falling at t2 over `ramp`,
+    the other inputs held as `side` says, output o loaded with `load` pF."""
+    vals = {q: ("vdd%d" % k if v else "0") for q, v in side.items()}
+    return [f"VDD{k} vdd{k} 0 {vdd}",
+            f"VA{k} {p.lower()}{k} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2:.5f}n {vdd} {t2 + ramp:.5f}n 0)",
+            instance(k, g, ports, vals, f"vdd{k}"), f"CL{k} {o.lower()}{k} 0 {load}p"]
+
+
 def cell_info(lab):
     g = read_geo(BUILD / "geo" / f"{lab}.geo")
     ins = [n for d, n in g["pins"] if d == "input"]
@@ -197,11 +219,8 @@ def output_levels(lab, g, ports, corner, arc_list):
     t2 = t1 + ramp + settle
     tend = t2 + ramp + settle
     for k, (p, o, side, sense) in enumerate(arc_list):
-        vals = {q: ("vdd%d" % k if v else "0") for q, v in side.items()}
-        on, inn = f"{o.lower()}{k}", f"{p.lower()}{k}"
-        lines += [f"VDD{k} vdd{k} 0 {vdd}",
-                  f"VA{k} {inn} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2:.5f}n {vdd} {t2 + ramp:.5f}n 0)",
-                  instance(k, g, ports, vals, f"vdd{k}"), f"CL{k} {on} 0 {LOADS[3]}p",
+        on = f"{o.lower()}{k}"
+        lines += drive(k, g, ports, p, o, side, vdd, t1, t2, ramp, LOADS[3]) + [
                   f".meas tran u_{k} find v({on}) at={t2 - 0.01:.5f}n",
                   f".meas tran w_{k} find v({on}) at={tend - 0.01:.5f}n"]
     lines.append(f".tran 20p {tend:.5f}n")
@@ -227,12 +246,9 @@ def timing_deck(lab, g, ports, corner, arc_list, loads, t1, t2, ramp, tend, leve
         v0, v1 = levels[a] if levels and levels[a] else (0.0, vdd)
         lo, hi = v0 + 0.2 * (v1 - v0), v0 + 0.8 * (v1 - v0)
         for c in loads:
-            vals = {q: ("vdd%d" % k if v else "0") for q, v in side.items()}
             on, inn = f"{o.lower()}{k}", f"{p.lower()}{k}"
             e1, e2 = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
-            lines += [f"VDD{k} vdd{k} 0 {vdd}",
-                      f"VA{k} {inn} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2:.5f}n {vdd} {t2 + ramp:.5f}n 0)",
-                      instance(k, g, ports, vals, f"vdd{k}"), f"CL{k} {on} 0 {c}p",
+            lines += drive(k, g, ports, p, o, side, vdd, t1, t2, ramp, c) + [
                       f".meas tran d1_{k} trig v({inn}) val={half} rise=1 targ v({on}) val={half} {e1}=1",
                       f".meas tran d2_{k} trig v({inn}) val={half} fall=1 targ v({on}) val={half} {e2}=1",
                       f".meas tran s1_{k} trig v({on}) val={lo if e1 == 'rise' else hi} {e1}=1 targ v({on}) val={hi if e1 == 'rise' else lo} {e1}=1",
@@ -256,8 +272,9 @@ def do_timing(lab, corner):
     arc_list = arcs(rows, ins, outs)
     tables = {k: {} for k in range(len(arc_list))}
     levels = None
-    if any(swing_promise(lab, o) is not None for o in outs):
-        levels = [lv if swing_promise(lab, o) is not None else None
+    weak = {o for o in outs if swing_promise(lab, o) is not None}
+    if weak:
+        levels = [lv if o in weak else None
                   for lv, (p, o, side, sense) in zip(output_levels(lab, g, ports, corner, arc_list), arc_list)]
         result["runs"] += 1
         result["levels"] = [None if lv is None else [round(lv[0], 4), round(lv[1], 4)] for lv in levels]

@@ -6,23 +6,16 @@ import subprocess
 
 import pytest
 from conftest import BUILD, LABS, LOGIC, ROOT, py, run
-from char import spec, swing_promise
+from char import spec, swing_floor, swing_kept
 
 CHAR = [l for l in LOGIC if l != "tap" and not l.startswith("fill")]
 CORNERS = ("typ", "slow", "fast")
 
 
 def swing_misses(lab, c):
-    """Outputs of one corner's functional result that miss their swing: static cells within 10 % of
-    each rail, pass-gate outputs what their spec promises."""
-    kind = spec(lab).get("kind", "static")
-    out = []
-    for o, w in c["worst"].items():
-        frac = None if kind == "static" else swing_promise(lab, o)
-        frac = 0.9 if frac is None else frac
-        if not (w["high"] >= frac * c["vdd"] and w["low"] <= (1 - frac) * c["vdd"]):
-            out.append(f"{o}: {w} misses {frac:.0%} of the rails")
-    return out
+    """Outputs of one corner's functional result that miss their swing (char.swing_kept)."""
+    return [f"{o}: {w} misses {swing_floor(lab, o):.0%} of the rails"
+            for o, w in c["worst"].items() if not swing_kept(lab, o, w, c["vdd"])]
 
 
 @pytest.mark.parametrize("lab", CHAR)
@@ -40,8 +33,7 @@ def test_swing_check_catches_a_weak_output(lab):
     promise (or below 90 % for rail outputs) must be caught."""
     c = json.loads((BUILD / "char" / lab / "func.json").read_text())["corners"]["slow"]
     o = sorted(c["worst"])[0]
-    frac = swing_promise(lab, o) if spec(lab).get("kind") == "passgate" else None
-    c["worst"][o]["high"] = ((0.9 if frac is None else frac) - 0.15) * c["vdd"]
+    c["worst"][o]["high"] = (swing_floor(lab, o) - 0.15) * c["vdd"]
     assert swing_misses(lab, c)
 
 
