@@ -92,9 +92,9 @@ LIBERTY   := $(CORNERS:%=lib/swarl_%.lib)
 # ends on short ones (only the order of the jobs; every Liberty lists the cells by name).
 HEAVY     := $(patsubst labs/%/cell.stick,%,$(shell ls -S $(CHAR:%=labs/%/cell.stick)))
 char: $(LIBERTY) reports/swing.md reports/char.md reports/compare.md
-$(B)/pex/%.spice: $(B)/geo/%.geo $(B)/geo/tap.geo labs/%/cell.cdl flow/char.py | $(VENV)/.ok $(VENV_PEX)/.ok
+$(B)/pex/%.spice: $(B)/geo/%.geo $(B)/geo/tap.geo labs/%/cell.cdl flow/pex.py flow/assemble.py | $(VENV)/.ok $(VENV_PEX)/.ok
 	@mkdir -p $(B)/pex
-	$(PY) flow/char.py pex $*
+	$(PY) flow/pex.py $*
 $(B)/char/%/func.json: $(B)/pex/%.spice labs/%/cell.v flow/char.py flow/spice.py
 	$(PY) flow/char.py func $*
 define corner_rule
@@ -108,7 +108,7 @@ reports/swing.md: $(FUNC) flow/swing_report.py
 	$(PY) flow/swing_report.py $@ $(CHAR)
 reports/char.md: $(TIMING) flow/char_report.py
 	$(PY) flow/char_report.py $@ $(CHAR)
-reports/compare.md: $(PEX) flow/compare.py flow/compare_notes.md $(CHAR:%=labs/%/check.spec)
+reports/compare.md: $(PEX) flow/compare.py flow/char.py flow/spice.py flow/compare_notes.md $(CHAR:%=labs/%/check.spec)
 	$(PY) flow/compare.py $@ $(CHAR)
 
 # ---------------------------------------------------------------- the block (issue 6)

@@ -9,16 +9,15 @@ Results are JSON under build/char/LAB/. The expected outputs come from the cell'
 ngspice deck; `make -j` runs cells and corners in parallel.
 """
 import json
-import os
 import re
-import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 from geo import read_geo
-from spice import CORNERS, SimError, header, hypercube_tour, run_deck, subckt_ports, truth_table
+from pex import do_pex, extract  # noqa: F401  (char.py pex LAB; the grader imports extract from here)
+from spice import CORNERS, SimError, header, hypercube_tour, run_deck, run_sweep, subckt_ports, truth_table
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -98,32 +97,6 @@ def cell_info(lab):
 
 def pex_netlist(lab):
     return BUILD / "pex" / f"{lab}.spice"
-
-
-def extract(flat_gds, cdl, cell_name, work):
-    """klayout-pex 2.5D RC on a flat cell (standing between taps); returns the netlist text
-    without kpex's dated header lines, so the same layout gives the same file."""
-    kpex = ROOT / ".venv-pex/bin/kpex"
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    p = subprocess.run([kpex, "--pdk", "ihp-sg13g2", "--gds", flat_gds, "--schematic", cdl,
-                        "--cell", cell_name, "--2.5D", "--mode", "RC", "--out-dir", Path(work) / "out"],
-                       env=env, capture_output=True, text=True)
-    found = list((Path(work) / "out").glob(f"**/{cell_name}_k25d_pex_netlist.spice"))
-    if p.returncode or not found:
-        raise SimError(f"kpex failed on {cell_name}: {(p.stdout + p.stderr)[-600:]}")
-    return "\n".join(l for l in found[0].read_text().splitlines() if not l.startswith("***")) + "\n"
-
-
-def do_pex(lab):
-    """Flat cell between two taps (bulks reach the rails) -> kpex 2.5D RC netlist."""
-    g, _, _ = cell_info(lab)
-    work = BUILD / "pex" / lab
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
-    gds = work / f"{lab}.gds"
-    subprocess.run([sys.executable, ROOT / "flow/assemble.py", "flat", gds, BUILD / "geo" / f"{lab}.geo",
-                    "--tap", BUILD / "geo/tap.geo"], check=True)
-    pex_netlist(lab).write_text(extract(gds, ROOT / "labs" / lab / "cell.cdl", g["name"], work))
 
 
 def instance(k, g, ports, values, vdd_node):
@@ -234,31 +207,150 @@ def output_levels(lab, g, ports, corner, arc_list):
     return out
 
 
-def timing_deck(lab, g, ports, corner, arc_list, loads, t1, t2, ramp, tend, levels=None):
-    """One deck: every arc of the cell at every load of the group, as separate instances. The related
-    input rises at t1 and falls at t2 over `ramp` (the full ramp: the 20-80 % slew / 0.6).
-    Transitions are measured between 20 % and 80 % of VDD, or, for an arc whose output settles short of
-    a rail (levels[a] = (low, high): pass-gate outputs), between 20 % and 80 % of its own swing."""
+def pwl(vdd, t1, t2, ramp):
+    """The related input: rises at t1 and falls at t2 over `ramp` (ns)."""
+    return f"0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2:.5f}n {vdd} {t2 + ramp:.5f}n 0"
+
+
+def timing_circuit(lab, g, ports, corner, arc_list, points):
+    """The points [(arc index, load pF)] as separate instances of the cell, each with its own supply
+    and related input source VA<k> (its waveform is set by each run, timing_run)."""
     lines, vdd = header(corner, pex_netlist(lab))
+    for k, (a, c) in enumerate(points):
+        p, o, side, sense = arc_list[a]
+        lines += drive(k, g, ports, p, o, side, vdd, 0.05, 1.0, 0.1, c)
+    return lines
+
+
+def timing_run(arc_list, points, vdd, t1, t2, ramp, tend, tstep, levels=None):
+    """One transient run over the instances of timing_circuit: the related input rises at t1 and falls at
+    t2 over `ramp` (the full ramp: the 20-80 % slew / 0.6). Delays at 50 % of VDD; transitions between
+    20 % and 80 % of VDD, or, for an arc whose output settles short of a rail (levels[a] = (low, high):
+    pass-gate outputs), between 20 % and 80 % of its own swing. Returns (alter lines, tran, meas lines)."""
     half = vdd / 2
-    k = 0
-    for a, (p, o, side, sense) in enumerate(arc_list):
+    wave = "[ " + pwl(vdd, t1, t2, ramp).replace("n", "e-9") + " ]"
+    alters, meas = [], []
+    for k, (a, c) in enumerate(points):
+        p, o, side, sense = arc_list[a]
         v0, v1 = levels[a] if levels and levels[a] else (0.0, vdd)
         lo, hi = v0 + 0.2 * (v1 - v0), v0 + 0.8 * (v1 - v0)
-        for c in loads:
-            on, inn = f"{o.lower()}{k}", f"{p.lower()}{k}"
-            e1, e2 = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
-            lines += drive(k, g, ports, p, o, side, vdd, t1, t2, ramp, c) + [
-                      f".meas tran d1_{k} trig v({inn}) val={half} rise=1 targ v({on}) val={half} {e1}=1",
-                      f".meas tran d2_{k} trig v({inn}) val={half} fall=1 targ v({on}) val={half} {e2}=1",
-                      f".meas tran s1_{k} trig v({on}) val={lo if e1 == 'rise' else hi} {e1}=1 targ v({on}) val={hi if e1 == 'rise' else lo} {e1}=1",
-                      f".meas tran s2_{k} trig v({on}) val={lo if e2 == 'rise' else hi} {e2}=1 targ v({on}) val={hi if e2 == 'rise' else lo} {e2}=1",
-                      f".meas tran q1_{k} integ i(VDD{k}) from={t1}n to={t2:.5f}n",
-                      f".meas tran q2_{k} integ i(VDD{k}) from={t2:.5f}n to={tend:.5f}n",
-                      f".meas tran c1_{k} integ i(VA{k}) from={t1}n to={t2:.5f}n"]
-            k += 1
-    lines.append(f".tran {tstep_ns(min(loads), ramp) * 1000:.1f}p {tend:.5f}n")
-    return lines
+        on, inn = f"{o.lower()}{k}", f"{p.lower()}{k}"
+        e1, e2 = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+        alters.append(f"alter @va{k}[pwl] = {wave}")
+        # the second edge's crossings are counted from its start (td): an output that glitches
+        # across a threshold during the first edge (fatg_x1's CO mux) must not be taken for it
+        td = f"td={t2:.5f}n"
+        meas += [f".meas tran d1_{k} trig v({inn}) val={half} rise=1 targ v({on}) val={half} {e1}=1",
+                 f".meas tran d2_{k} trig v({inn}) val={half} {td} fall=1 targ v({on}) val={half} {td} {e2}=1",
+                 f".meas tran s1_{k} trig v({on}) val={lo if e1 == 'rise' else hi} {e1}=1 targ v({on}) val={hi if e1 == 'rise' else lo} {e1}=1",
+                 f".meas tran s2_{k} trig v({on}) val={lo if e2 == 'rise' else hi} {td} {e2}=1 targ v({on}) val={hi if e2 == 'rise' else lo} {td} {e2}=1",
+                 f".meas tran q1_{k} integ i(VDD{k}) from={t1}n to={t2:.5f}n",
+                 f".meas tran q2_{k} integ i(VDD{k}) from={t2:.5f}n to={tend:.5f}n",
+                 f".meas tran c1_{k} integ i(VA{k}) from={t1}n to={t2:.5f}n"]
+    return alters, f".tran {tstep * 1000:.1f}p {tend:.5f}n", meas
+
+
+MEASURES = ("d1", "d2", "s1", "s2", "q1", "q2", "c1")
+# A window lets the output settle for SETTLE x (delay + 20-80 % transition) after the input's ramp,
+# as the probe measured that sum at the point's load: for an RC-like edge, delay + transition is
+# about 2.1 time constants, so 2 x that is 4 time constants (98 % settled) before the next edge.
+# Shorter windows were measured to bias the second edge (fatg_x1, 0.3 pF: a 2.7 ns window put the
+# second delay 74 % off a 20 ns window's, 6.75 ns still 6 %; 12 ns, 2 x the probe's figure, 0.2 %).
+SETTLE = 2.0
+
+
+def window(ramp, settle):
+    """(t1, t2, tend): the input rises at t1, falls at t2; each edge gets its ramp and `settle` ns."""
+    t1 = 0.05
+    t2 = t1 + ramp + settle
+    return t1, t2, t2 + ramp + settle
+
+
+def probe(lab, g, ports, corner, arc_list, levels):
+    """Every arc at the fastest slew and the largest load, in a long window: per arc, delay + 20-80 %
+    transition (of the slower edge) and the faster edge's transition. Both grow about linearly with
+    the load; scaled to a deck's loads they size its window and its time step."""
+    vdd = CORNERS[corner][1]
+    ramp = SLEWS[0] / 0.6
+    points = [(a, LOADS[-1]) for a in range(len(arc_list))]
+    circuit = timing_circuit(lab, g, ports, corner, arc_list, points)
+    for settle in ((20.0 if corner == "slow" else 12.0), 60.0):
+        t1, t2, tend = window(ramp, settle)
+        m = run_sweep(circuit, [timing_run(arc_list, points, vdd, t1, t2, ramp, tend, 0.05, levels)],
+                      BUILD / "char" / lab / corner, "probe")[0]
+        vals = [{n: m.get(f"{n}_{k}") for n in ("d1", "d2", "s1", "s2")} for k in range(len(points))]
+        if all(x is not None for v in vals for x in v.values()):
+            return [(max(v["d1"] + v["s1"], v["d2"] + v["s2"]) * 1e9, min(v["s1"], v["s2"]) * 1e9) for v in vals]
+    bad = [arc_list[k][:2] for k, v in enumerate(vals) if any(x is None for x in v.values())]
+    raise SimError(f"{lab} {corner}: {bad[0][0]}->{bad[0][1]} does not settle within {settle:.0f} ns at "
+                   f"{LOADS[-1]} pF (build/char/{lab}/{corner}/probe.sp)")
+
+
+def speed_classes(sizing):
+    """Arcs in decks of like speed: a deck's window is set by its slowest arc, so when the probe's
+    spans differ by more than 1.6x the arcs slower than their geometric middle get decks of their own."""
+    if not sizing:
+        return []
+    spans = [s for s, f in sizing]
+    if max(spans) <= 1.6 * min(spans):
+        return [list(range(len(spans)))]
+    mid = (max(spans) * min(spans)) ** 0.5
+    return [[a for a, s in enumerate(spans) if s <= mid], [a for a, s in enumerate(spans) if s > mid]]
+
+
+def run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, loads, name, tables, result):
+    """The arcs `cls` at the loads of one group, every slew: one ngspice process, one run per slew.
+    Points whose output had not settled in their window (a failed measurement) again, alone, in 2.5x
+    and 6x the window."""
+    vdd = CORNERS[corner][1]
+    # The probe's figures scaled by load: the slowest arc at the group's largest load sets the
+    # window (plus 0.15 ns for what does not scale with load), the fastest transition at its
+    # smallest load the step: a fifth of it, or of 1/40 of a slow input ramp (a slow input still
+    # gives a sharp output at a small load), 4..100 ps; a tenth at the smallest load.
+    # Measured on xor2_x1 against 1 ps steps: delays and transitions within 0.8 % (1 fF: 0.7 %).
+    span = max(sizing[a][0] for a in cls) * max(loads) / LOADS[-1] + 0.15
+    fast = min(sizing[a][1] for a in cls) * min(loads) / LOADS[-1]
+    share = 0.1 if min(loads) == LOADS[0] else 0.2
+    todo = {slew: [(a, c) for a in cls for c in loads] for slew in SLEWS}
+    for stretch in (1.0, 2.5, 6.0):
+        points = sorted({pt for pts in todo.values() for pt in pts})
+        slews = [s for s in SLEWS if todo[s]]
+        runs = []
+        for slew in slews:
+            ramp = slew / 0.6
+            t1, t2, tend = window(ramp, stretch * (SETTLE * span + 0.05))
+            tstep = min(0.1, max(0.004, share * max(fast, ramp / 40)))
+            runs.append(timing_run(arc_list, points, vdd, t1, t2, ramp, tend, tstep, levels))
+        deck = name + ("" if stretch == 1.0 else f"x{stretch:g}")
+        ms = run_sweep(timing_circuit(lab, g, ports, corner, arc_list, points), runs,
+                       BUILD / "char" / lab / corner, deck)
+        result["runs"] += 1
+        for slew, m in zip(slews, ms):
+            failed = []
+            for k, (a, c) in enumerate(points):
+                if (a, c) not in todo[slew]:
+                    continue
+                vals = {n: m.get(f"{n}_{k}") for n in MEASURES}
+                if any(v is None for v in vals.values()):
+                    failed.append((a, c))
+                    continue
+                e1 = -vals["q1"] * vdd * 1e12  # pJ drawn from VDD over the input's first edge
+                e2 = -vals["q2"] * vdd * 1e12
+                load_e = c * vdd * vdd  # pF * V^2 = pJ: what charging the load takes from VDD
+                rise_first = arc_list[a][3] == "positive_unate"
+                tables[a][(slew, c)] = {
+                    "d1": vals["d1"] * 1e9, "d2": vals["d2"] * 1e9,
+                    "s1": vals["s1"] * 1e9, "s2": vals["s2"] * 1e9,
+                    "e1": e1 - (load_e if rise_first else 0), "e2": e2 - (0 if rise_first else load_e),
+                    "cin": abs(vals["c1"]) / vdd * 1e12}
+            result["retried_points"] += len(failed)
+            todo[slew] = failed
+        if not any(todo.values()):
+            return
+    slew = next(s for s in SLEWS if todo[s])
+    p, o = arc_list[todo[slew][0][0]][:2]
+    raise SimError(f"{lab} {corner}: measurement failed for {p}->{o} slew {slew} load {todo[slew][0][1]} "
+                   f"even in a 6x window (build/char/{lab}/{corner}/{deck}.sp)")
 
 
 def do_timing(lab, corner):
@@ -268,50 +360,23 @@ def do_timing(lab, corner):
     model, vdd, temp = CORNERS[corner]
     result = {"cell": g["name"], "corner": corner, "area": g["width"] * g["height"] / 1e6,
               "inputs": ins, "outputs": outs, "truth": [["".join(map(str, a)), "".join(map(str, b))] for a, b in rows],
-              "arcs": [], "leakage": {}, "cap": {}, "runs": 0}
+              "arcs": [], "leakage": {}, "cap": {}, "runs": 0, "retried_points": 0}
     arc_list = arcs(rows, ins, outs)
     tables = {k: {} for k in range(len(arc_list))}
     levels = None
     weak = {o for o in outs if swing_promise(lab, o) is not None}
+    start = time.time()
     if weak:
         levels = [lv if o in weak else None
                   for lv, (p, o, side, sense) in zip(output_levels(lab, g, ports, corner, arc_list), arc_list)]
         result["runs"] += 1
         result["levels"] = [None if lv is None else [round(lv[0], 4), round(lv[1], 4)] for lv in levels]
-    slow = 1.6 if corner == "slow" else 1.0
-    start = time.time()
-    for si, slew in enumerate(SLEWS):
-        ramp = slew / 0.6
-        for gi, loads in enumerate(LOAD_GROUPS):
-            if not arc_list:
-                break
-            for stretch in (1.0, 2.5, 6.0):  # a window too short shows up as a failed measurement
-                settle = slow * stretch * (0.3 + 8 * max(loads))
-                t1 = 0.05
-                t2 = t1 + ramp + settle
-                tend = t2 + ramp + settle
-                lines = timing_deck(lab, g, ports, corner, arc_list, loads, t1, t2, ramp, tend, levels)
-                m = run_deck(lines, BUILD / "char" / lab / corner, f"s{si}g{gi}")
-                result["runs"] += 1
-                if all(v is not None for v in m.values()):
-                    break
-            k = 0
-            for a, (p, o, side, sense) in enumerate(arc_list):
-                for c in loads:
-                    vals = {n: m.get(f"{n}_{k}") for n in ("d1", "d2", "s1", "s2", "q1", "q2", "c1")}
-                    bad = [n for n, v in vals.items() if v is None]
-                    if bad:
-                        raise SimError(f"{lab} {corner}: measurement {bad} failed for {p}->{o} slew {slew} load {c}")
-                    e1 = -vals["q1"] * vdd * 1e12  # pJ drawn from VDD over the input's first edge
-                    e2 = -vals["q2"] * vdd * 1e12
-                    load_e = c * vdd * vdd  # pF * V^2 = pJ: what charging the load takes from VDD
-                    rise_first = sense == "positive_unate"
-                    tables[a][(slew, c)] = {
-                        "d1": vals["d1"] * 1e9, "d2": vals["d2"] * 1e9,
-                        "s1": vals["s1"] * 1e9, "s2": vals["s2"] * 1e9,
-                        "e1": e1 - (load_e if rise_first else 0), "e2": e2 - (0 if rise_first else load_e),
-                        "cin": abs(vals["c1"]) / vdd * 1e12}
-                    k += 1
+    sizing = probe(lab, g, ports, corner, arc_list, levels) if arc_list else []
+    result["runs"] += bool(arc_list)
+    for gi, loads in enumerate(LOAD_GROUPS):
+        for ci, cls in enumerate(speed_classes(sizing)):
+            run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, loads,
+                      f"g{gi}" + (f"c{ci}" if ci else ""), tables, result)
     # Leakage: every input state, DC, one instance each.
     lines, _ = header(corner, pex_netlist(lab))
     for k, (vec, _res) in enumerate(rows):
@@ -356,7 +421,7 @@ def arc_delays(netlist, cell_name, side, p, o, sense, corner, slew, load, workdi
     lines += [f"VDD vdd 0 {vdd}", f"VA {p.lower()}0 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2:.5f}n {vdd} {t2 + ramp:.5f}n 0)",
               instance(0, g, ports, vals, "vdd"), f"CL {o.lower()}0 0 {load}p",
               f".meas tran d1 trig v({p.lower()}0) val={vdd / 2} rise=1 targ v({o.lower()}0) val={vdd / 2} {e1}=1",
-              f".meas tran d2 trig v({p.lower()}0) val={vdd / 2} fall=1 targ v({o.lower()}0) val={vdd / 2} {e2}=1",
+              f".meas tran d2 trig v({p.lower()}0) val={vdd / 2} td={t2:.5f}n fall=1 targ v({o.lower()}0) val={vdd / 2} td={t2:.5f}n {e2}=1",
               f".meas tran q integ i(VDD) from={t1}n to={t2 + ramp + 3.0:.5f}n",
               f".meas tran qa integ par('v({p.lower()}0)*i(VA)') from={t1}n to={t2 + ramp + 3.0:.5f}n",
               f".tran {tstep_ns(load, ramp) * 1000:.1f}p {t2 + ramp + 3.0:.5f}n"]

@@ -1,7 +1,6 @@
 """ngspice with the kit's models: corners, deck running, measurement parsing, truth tables."""
 import os
 import re
-import shutil
 import subprocess
 import tempfile
 from pathlib import Path
@@ -37,14 +36,17 @@ def header(corner, netlist):
             f".lib cornerMOSlv.lib {model}",
             f".include {netlist}",
             f".temp {temp}",
-            ".option reltol=1e-3 noinit"], vdd
+            # KLU: the same values as ngspice's default sparse solver on our decks (checked to the last
+            # printed digit on fatg_x1), factors 3-4x faster on decks of many instances
+            ".option reltol=1e-3 noinit klu"], vdd
 
 
-def run_deck(lines, workdir, name):
-    """Run one ngspice deck in batch mode; return {measure name: value} (None where it failed)."""
-    workdir = Path(workdir)
+def _ngspice(lines, workdir, name):
+    """Write lines as workdir/name.sp, run ngspice in batch mode there, keep its log; return stdout."""
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, workdir / ".spiceinit")
+    # The kit's .spiceinit (model paths, OSDI modules) plus one OpenMP thread: ngspice starts two by
+    # default, which only oversubscribes the cores when `make -j` already runs one deck per core.
+    (workdir / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
     deck = workdir / f"{name}.sp"
     deck.write_text("\n".join(lines + [".end"]) + "\n")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", PDK_ROOT=str(PDK_ROOT))
@@ -53,13 +55,49 @@ def run_deck(lines, workdir, name):
     if p.returncode != 0 or "Simulation interrupted" in p.stdout:
         tail = [l for l in (p.stdout + p.stderr).splitlines() if "rror" in l][:3]
         raise SimError(f"ngspice failed on {deck}: {' | '.join(tail)}")
+    # ngspice drops a line it cannot read with a warning and simulates the rest: a wrong circuit
+    dropped = [l.strip() for l in (p.stdout + p.stderr).splitlines() if "ignored" in l and "Warning" in l]
+    if dropped:
+        raise SimError(f"ngspice dropped lines of {deck}: {' | '.join(dropped[:3])}")
+    return p.stdout
+
+
+def run_deck(lines, workdir, name):
+    """Run one ngspice deck in batch mode; return {measure name: value} (None where it failed)."""
+    stdout = _ngspice(lines, Path(workdir), name)
     out = {}
-    for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", p.stdout, re.M):
+    for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", stdout, re.M):
         out[m.group(1).lower()] = float(m.group(2))
     for line in lines:  # a measurement ngspice could not make is absent from its output: None
         w = line.split()
         if len(w) > 2 and w[0].lower() == ".meas":
             out.setdefault(w[2].lower(), None)
+    return out
+
+
+def run_sweep(circuit, runs, workdir, name):
+    """One ngspice process, one circuit, several transient runs: runs = [(alter lines, tran line,
+    meas lines)], written as a .control block (each run alters the sources, simulates, measures).
+    The circuit is read and expanded once instead of once per run. Returns one {measure: value}
+    per run (None where a measurement failed)."""
+    lines = list(circuit) + [".control"]
+    for i, (alters, tran, meas) in enumerate(runs):
+        lines += alters + [tran.lstrip("."), f"echo SWARL_RUN {i}"] + [m.lstrip(".") for m in meas]
+    lines += ["echo SWARL_RUN end", "quit", ".endc"]
+    workdir = Path(workdir)
+    text = _ngspice(lines, workdir, name)
+    parts = re.split(r"^SWARL_RUN (\d+|end)\s*$", text, flags=re.M)
+    found = {parts[i]: parts[i + 1] for i in range(1, len(parts) - 1, 2)}
+    if "end" not in found or any(str(i) not in found for i in range(len(runs))):
+        tail = [l for l in text.splitlines() if "rror" in l][:3]
+        raise SimError(f"ngspice stopped early on {workdir / name}.sp: {' | '.join(tail)}")
+    out = []
+    for i, (alters, tran, meas) in enumerate(runs):
+        vals = {m.split()[2].lower(): None for m in meas}
+        for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", found[str(i)], re.M):
+            if m.group(1).lower() in vals:
+                vals[m.group(1).lower()] = float(m.group(2))
+        out.append(vals)
     return out
 
 

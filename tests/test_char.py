@@ -1,0 +1,44 @@
+"""The characterizer's own machinery: one ngspice process running several transient runs (run_sweep)
+gives what separate decks give, reports a measurement it could not make as missing (the retry
+trigger), and the window and speed-class rules do what flow/char.py says."""
+import pytest
+from char import SETTLE, speed_classes, window
+from spice import SimError, run_deck, run_sweep
+
+RC = ["* RC", "R1 in out 1k", "C1 out 0 1p", "VA0 in 0 PWL(0 0 0.1n 0 0.2n 1 1 1)"]
+
+
+def run_of(t_rise_end, stop):
+    wave = f"[ 0 0 0.1e-9 0 {t_rise_end}e-9 1 1 1 ]"
+    meas = [".meas tran t50 trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1",
+            ".meas tran t99 when v(out)=0.99 rise=1"]
+    return [f"alter @va0[pwl] = {wave}"], f".tran 10p {stop}n", meas
+
+
+def test_sweep_equals_separate_decks(work):
+    """Two runs in one process give the separate decks' values; a 3 ns run cannot see the output
+    reach 99 % (RC = 1 ns needs 4.6 ns), so that measurement comes back None."""
+    ms = run_sweep(RC, [run_of(0.2, 10), run_of(1.1, 3)], work, "sweep")
+    for (alters, tran, meas), m in zip([run_of(0.2, 10), run_of(1.1, 3)], ms):
+        wave = alters[0].split("= ")[1].strip("[] ").replace("e-9", "n")
+        alone = run_deck(RC[:3] + [f"VA0 in 0 PWL({wave})"] + meas + [tran], work, f"alone{tran.split()[2]}")
+        assert set(m) == {"t50", "t99"} and all(
+            (alone[k] is None and v is None) or v == pytest.approx(alone[k], rel=1e-5) for k, v in m.items())
+    assert ms[0]["t50"] == pytest.approx(0.693e-9, rel=0.02)  # RC ln 2 for a ramp much shorter than RC
+    assert ms[0]["t99"] is not None and ms[1]["t99"] is None
+    assert ms[1]["t50"] > ms[0]["t50"]  # a slower input ramp
+
+
+def test_sweep_refuses_a_broken_circuit(work):
+    """ngspice drops a line it cannot read (a resistor without a value) and simulates the rest."""
+    with pytest.raises(SimError, match="dropped"):
+        run_sweep(["* broken", "R1 in out", "VA0 in 0 PWL(0 0 1n 1)"], [run_of(0.2, 2)], work, "broken")
+
+
+def test_window_and_classes():
+    t1, t2, tend = window(0.5, 3.0)
+    assert t2 - t1 == pytest.approx(3.5) and tend - t2 == pytest.approx(3.5)
+    assert SETTLE >= 2.0  # 4 time constants of an RC-like edge: see flow/char.py
+    assert speed_classes([(1.0, 0.1), (1.5, 0.1)]) == [[0, 1]]
+    assert speed_classes([(1.0, 0.1), (6.0, 0.1), (1.2, 0.1)]) == [[0, 2], [1]]
+    assert speed_classes([]) == []
