@@ -88,10 +88,11 @@ PEX       := $(CHAR:%=$(B)/pex/%.spice)
 FUNC      := $(CHAR:%=$(B)/char/%/func.json)
 TIMING    := $(foreach c,$(CORNERS),$(CHAR:%=$(B)/char/%/$(c).json))
 LIBERTY   := $(CORNERS:%=lib/swarl_%.lib)
-# The cells by stick size, largest first: `make -j` then starts the long characterizations first and
-# ends on short ones (only the order of the jobs; every Liberty lists the cells by name).
-HEAVY     := $(patsubst labs/%/cell.stick,%,$(shell ls -S $(CHAR:%=labs/%/cell.stick)))
-char: $(LIBERTY) reports/swing.md reports/char.md reports/compare.md
+# The cells by characterization work, largest first, every corner of a cell together: `make -j` then
+# starts the long jobs first and ends on short ones (only the order of the jobs; every Liberty lists
+# the cells by name).
+HEAVY     := $(shell python3 flow/char_order.py $(CHAR))
+char: $(foreach l,$(HEAVY),$(CORNERS:%=$(B)/char/$(l)/%.json)) $(LIBERTY) reports/swing.md reports/char.md reports/compare.md
 $(B)/pex/%.spice: $(B)/geo/%.geo $(B)/geo/tap.geo labs/%/cell.cdl flow/pex.py flow/assemble.py | $(VENV)/.ok $(VENV_PEX)/.ok
 	@mkdir -p $(B)/pex
 	$(PY) flow/pex.py $*

@@ -42,3 +42,35 @@ def test_window_and_classes():
     assert speed_classes([(1.0, 0.1), (1.5, 0.1)]) == [[0, 1]]
     assert speed_classes([(1.0, 0.1), (6.0, 0.1), (1.2, 0.1)]) == [[0, 2], [1]]
     assert speed_classes([]) == []
+
+
+def test_extracted_netlist_is_canonical():
+    """klayout-pex numbers devices and unnamed nets and orders ports its own way from run to run;
+    pex.canonical must give one text for all such renumberings, and a different one for a changed
+    parasitic."""
+    import random
+    import re
+    from conftest import BUILD, ROOT
+    from pex import canonical, schematic_ports
+
+    lab = "xor2_x1"
+    raw = (BUILD / "pex" / f"{lab}.spice").read_text()
+    ports = schematic_ports(ROOT / "labs" / lab / "cell.cdl", f"swarl_{lab}")
+    ref = canonical(raw, f"swarl_{lab}", ports)
+    rng = random.Random(1)
+    for _ in range(3):
+        lines = ref.splitlines()
+        head = [l for l in lines if l.startswith(".SUBCKT")][0].split()
+        body = [l for l in lines if l[0] in "XCR"]
+        anon = sorted(set(re.findall(r"_i\d+", ref)))
+        new = dict(zip(anon, rng.sample(range(100, 100 + len(anon)), len(anon))))
+        body = [re.sub(r"_i\d+", lambda m: "\\$%d" % new[m.group(0)], l) for l in body]
+        body = [" ".join([w[0], w[2], w[1]] + w[3:]) if w[0][0] in "CR" else " ".join(w)
+                for w in (l.split() for l in body)]
+        rng.shuffle(body)
+        ports_shuffled = head[2:]
+        rng.shuffle(ports_shuffled)
+        text = "\n".join([f".SUBCKT {head[1]} {' '.join(ports_shuffled)}"] + body + [f".ENDS {head[1]}"]) + "\n"
+        assert text != ref and canonical(text, f"swarl_{lab}", ports) == ref
+    damaged = ref.replace(re.search(r"^Cext_1 .* (\S+)$", ref, re.M).group(1), "0.5f", 1)
+    assert canonical(damaged, f"swarl_{lab}", ports) != ref

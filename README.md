@@ -27,7 +27,7 @@ DRC/LVS decks run with `$PYTHON_EXE`), ngspice, Icarus Verilog, OpenROAD/OpenSTA
 | `tech/swarl7t.tech` | the row and every rule value the engine uses, with its kit rule name — the one source of truth; `docs/row.md` draws it |
 | `src/` | the engine: stick parser (`stick.cpp`), Boost Graph router (`router.cpp`, negotiated congestion), placement and geometry (`cell.cpp`, `geom.cpp`) with its own quick checks; unit tests in `src/tests` (ctest) |
 | `labs/<lab>/` | one folder per lab: `cell.stick`, `cell.cdl` (hand-written schematic), `cell.v`, `check.spec`, `README.md` (the student handout). `docs/labs.md` says what each file holds |
-| `flow/` | the glue: `geo2gds.py` (GDS through klayout.db), `assemble.py` (cells between taps, mirrored arrays), `drc.py`/`lvs.py` (the kit's decks, with pin names bound), `char.py` (extraction, functional check, NLDM), `liberty.py`, `lef.py`, `grade.py`, reports |
+| `flow/` | the glue: `geo2gds.py` (GDS through klayout.db), `assemble.py` (cells between taps, mirrored arrays), `drc.py`/`lvs.py` (the kit's decks, with pin names bound), `pex.py` (klayout-pex extraction), `char.py` (functional check, NLDM characterization), `spice.py` (ngspice decks), `liberty.py`, `lef.py`, `grade.py`, reports |
 | `lib/` | committed views: `swarl.lef`, `swarl_{typ,slow,fast}.lib`, `swarl.v` |
 | `block/` | the OpenROAD block that uses every cell |
 | `reports/` | generated: `area.md`, `swing.md`, `compare.md`, `char.md`, `ci_time.md` |
@@ -46,6 +46,18 @@ cells, the kit's LVS against the lab's schematic (and checks that every pin labe
 of its name), the area against `check.spec`, and one post-layout delay arc (klayout-pex, ngspice)
 against its limit. Exit 0 pass, 1 fail, 2 cannot grade (with a one-line reason). It writes nothing
 into the student's folder but its report.
+
+## How the cells are characterized
+
+`flow/char.py timing LAB CORNER` simulates every arc (input, output, side-input state) of the
+extracted cell on the kit's 7x7 slew and load grid. A probe run first measures each arc at the
+fastest slew and the largest load; from it every run gets a window in which the output settles
+(2 x delay + transition, scaled to the run's load, after each input edge) and a time step (a fifth
+of the fastest transition, a tenth at 1 fF). One ngspice process per load group holds every arc and
+load as separate instances and runs all seven slews (`.control` with `alter`), so the circuit is read
+once. A point whose output did not settle is re-simulated alone in a longer window. Delays and
+transitions are within 0.8 % of 1 ps-step reference runs (xor2_x1). `reports/char.md` lists the runs
+and times per cell.
 
 ## Running the engine by hand
 
