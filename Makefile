@@ -121,7 +121,7 @@ unit: $(ENGINE)
 
 test: all unit | $(VENV)/.ok
 	-$(MAKE) --no-print-directory block    # its summary is checked by tests/test_block.py
-	LABS="$(LABS)" LOGIC="$(LOGIC)" $(PY) -m pytest -q tests -n $(JOBS) -p no:cacheprovider --durations=12
+	LABS="$(LABS)" LOGIC="$(LOGIC)" $(PY) -m pytest -q tests -n $(JOBS) --dist loadgroup -p no:cacheprovider --durations=12
 
 # Grade one student file: make grade LAB=xor2_x1 GDS=path/to/cell.gds
 grade: | $(VENV)/.ok $(VENV_PEX)/.ok

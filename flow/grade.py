@@ -1,5 +1,6 @@
 """grade.py LAB STUDENT.gds [--json OUT] [--work DIR]     grade one submission
-   grade.py LAB FOLDER --class OUT.csv [--jobs N]          grade every *.gds in FOLDER in parallel
+   grade.py LAB FOLDER --class OUT.csv [--jobs N]          grade every *.gds in FOLDER: one DRC run for
+                                                           all of them, LVS and delay N in parallel
 
 Four checks, each against the lab's labs/LAB/check.spec:
   1. the kit's DRC (run_drc.py --no_density, main and extra rules) on the cell standing between two taps
@@ -138,38 +139,42 @@ def with_taps(ly, top, out, flat_name=None):
     return holder
 
 
-def grade(lab, path, work):
+def prepare(lab, path, work):
+    """Everything before the kit's tools: read and check the file, write the cell between taps
+    (work/drc.gds, hierarchical, for DRC) and flat (work/flat.gds, for LVS and extraction)."""
     s = spec(lab)
     need = ["cell", "area_max_um2"] + (["delay_max_ns", "delay_slew_ns", "delay_load_pf"] if "delay_arc" in s else [])
     for k in need:
         if k not in s:
             raise Reject(f"labs/{lab}/check.spec has no {k}")
     ly, top = load(lab, path, s)
-    report = {"lab": lab, "file": str(path), "cell": s["cell"], "checks": {}}
     work = Path(work)
-    # DRC on the cell between taps (hierarchical), LVS and extraction on the flat copy.
+    work.mkdir(parents=True, exist_ok=True)
     ly2 = db.Layout()
     ly2.read(str(path))
-    drc_gds, flat_gds = work / "drc.gds", work / "flat.gds"
-    with_taps(ly2, ly2.cell(s["cell"]), drc_gds)
+    with_taps(ly2, ly2.cell(s["cell"]), work / "drc.gds")
     ly3 = db.Layout()
     ly3.read(str(path))
-    with_taps(ly3, ly3.cell(s["cell"]), flat_gds, flat_name=s["cell"])
-    cdl = ROOT / "labs" / lab / "cell.cdl"
-    with cf.ThreadPoolExecutor(2) as ex:
-        drc_f = ex.submit(run_drc, str(drc_gds), "swarl_grade", str(work / "drc"))
+    with_taps(ly3, ly3.cell(s["cell"]), work / "flat.gds", flat_name=s["cell"])
+    bb = boundary(ly, top)
+    return {"lab": lab, "path": path, "work": work, "spec": s, "area": bb.width() * bb.height() * ly.dbu * ly.dbu}
+
+
+def finish(job, drc_r, lvs_r=None):
+    """The report from the DRC result, LVS (run here unless given), area and the delay arc."""
+    lab, s, work = job["lab"], job["spec"], job["work"]
+    flat_gds, cdl = work / "flat.gds", ROOT / "labs" / lab / "cell.cdl"
+    if lvs_r is None:
         lvs_r = run_lvs(str(flat_gds), str(cdl), s["cell"], str(work / "lvs"))
-        drc_r = drc_f.result()
+    report = {"lab": lab, "file": str(job["path"]), "cell": s["cell"], "checks": {}}
     # the student's cell sits at its own origin in drc.gds, so marker coordinates are the student's
     report["checks"]["drc"] = {
         "pass": drc_r["clean"],
         "violations": [{"rule": v["rule"], "description": v["description"], "count": v["count"],
                         "where_um": [[round(b[0], 3), round(b[1], 3)] for b in v["where"][:5]]} for v in drc_r["violations"]]}
     report["checks"]["lvs"] = {"pass": lvs_r["match"] and lvs_r["pin_binding_ok"], "problems": lvs_r["problems"]}
-    bb = boundary(ly, top)
-    area = bb.width() * bb.height() * ly.dbu * ly.dbu
     limit = float(s["area_max_um2"])
-    report["checks"]["area"] = {"pass": area <= limit + 1e-9, "um2": round(area, 4), "limit_um2": limit}
+    report["checks"]["area"] = {"pass": job["area"] <= limit + 1e-9, "um2": round(job["area"], 4), "limit_um2": limit}
     # Delay: only meaningful when the layout is the circuit.
     if "delay_arc" not in s:
         report["checks"]["delay"] = {"pass": True, "skipped": "this lab grades no delay arc (no inputs)"}
@@ -191,6 +196,95 @@ def grade(lab, path, work):
         report["checks"]["delay"] = {"pass": False, "skipped": "LVS must match before the delay means anything"}
     report["pass"] = all(c["pass"] for c in report["checks"].values())
     return report
+
+
+def grade(lab, path, work):
+    """One submission: DRC and LVS side by side, then area and the delay arc."""
+    job = prepare(lab, path, work)
+    s = job["spec"]
+    with cf.ThreadPoolExecutor(2) as ex:
+        drc_f = ex.submit(run_drc, str(job["work"] / "drc.gds"), "swarl_grade", str(job["work"] / "drc"))
+        lvs_r = run_lvs(str(job["work"] / "flat.gds"), str(ROOT / "labs" / lab / "cell.cdl"), s["cell"],
+                        str(job["work"] / "lvs"))
+        drc_r = drc_f.result()
+    return finish(job, drc_r, lvs_r)
+
+
+GAP = 10000  # nm between two submissions in a batch layout: farther than any rule of the deck reaches
+
+
+def batch_drc(jobs, work):
+    """The kit's DRC once for many submissions: each one's drc.gds (cell between taps) placed side by
+    side, GAP apart, in one layout; every marker goes back to the submission it lies in, in that
+    submission's own coordinates. The deck costs about 26 s however small the layout, so a class
+    of N cells takes one run instead of N. Returns one DRC result per job."""
+    ly = db.Layout()
+    top = ly.create_cell("swarl_batch")
+    spans, x = [], 0
+    for k, job in enumerate(jobs):
+        src = db.Layout()
+        src.read(str(job["work"] / "drc.gds"))
+        holder = ly.create_cell(f"swarl_batch_{k}")
+        holder.copy_tree(src.cell("swarl_grade"))
+        bb = holder.bbox()
+        dx = x - bb.left
+        top.insert(db.CellInstArray(holder.cell_index(), db.Trans(dx, 0)))
+        spans.append((x, x + bb.width(), dx))
+        x += bb.width() + GAP
+    gds = Path(work) / "batch.gds"
+    opt = db.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False
+    ly.write(str(gds), opt)
+    res = run_drc(str(gds), "swarl_batch", str(Path(work) / "drc"))
+    out = [{"cell": "swarl_grade", "clean": True, "violations": []} for _ in jobs]
+    for v in res["violations"]:
+        mine = {}
+        for w in v["where"]:
+            cx = (w[0] + w[2]) / 2 * 1000
+            k = min(range(len(spans)), key=lambda i: 0 if spans[i][0] <= cx <= spans[i][1] else
+                    min(abs(cx - spans[i][0]), abs(cx - spans[i][1])))
+            dx = spans[k][2] / 1000
+            mine.setdefault(k, []).append([round(w[0] - dx, 3), w[1], round(w[2] - dx, 3), w[3]])
+        for k, where in mine.items():
+            out[k]["clean"] = False
+            out[k]["violations"].append({"rule": v["rule"], "description": v["description"],
+                                         "count": len(where), "where": where})
+    return out
+
+
+def _finish_one(job, drc_r):
+    try:
+        return finish(job, drc_r), None
+    except (DrcError, LvsError, SimError, OSError, subprocess.CalledProcessError) as e:
+        return None, f"tool error: {e}"
+
+
+def grade_batch(items, jobs=None, work=None):
+    """Many submissions [(lab, path)]: checks without tools for each, one DRC run for all (batch_drc),
+    then LVS, area and delay for each in `jobs` parallel processes. Returns [(report, exit code)]
+    in the order given, as grade_one would (code 2 with a one-line reason when a file is rejected)."""
+    base = Path(work) if work else Path(tempfile.mkdtemp(prefix="swarl_batch_"))
+    out = [None] * len(items)
+    ready = []
+    try:
+        for k, (lab, path) in enumerate(items):
+            try:
+                ready.append((k, prepare(lab, path, base / str(k))))
+            except Reject as e:
+                out[k] = ({"lab": lab, "file": str(path), "pass": False, "rejected": str(e)}, 2)
+        if ready:
+            drc = batch_drc([j for _, j in ready], base)
+            with cf.ProcessPoolExecutor(max(1, jobs or os.cpu_count())) as ex:
+                futs = {ex.submit(_finish_one, j, d): (k, j) for (k, j), d in zip(ready, drc)}
+                for fu in cf.as_completed(futs):
+                    k, j = futs[fu]
+                    r, err = fu.result()
+                    out[k] = (r, 0 if r["pass"] else 1) if r else \
+                        ({"lab": j["lab"], "file": str(j["path"]), "pass": False, "rejected": err}, 2)
+    finally:
+        if not work:
+            shutil.rmtree(base, ignore_errors=True)
+    return out
 
 
 def text_report(r):
@@ -252,16 +346,14 @@ def main(argv):
             print(f"grade: no .gds files in {a.gds}", file=sys.stderr)
             return 2
         rows = []
-        with cf.ProcessPoolExecutor(max(1, a.jobs // 2)) as ex:
-            futs = {ex.submit(grade_one, a.lab, f): f for f in files}
-            for n, fu in enumerate(cf.as_completed(futs), 1):
-                r, code = fu.result()
-                print(f"[{n}/{len(files)}] {futs[fu].name}: {'PASS' if r['pass'] else r.get('rejected') or 'FAIL'}", flush=True)
-                c = r.get("checks", {})
-                rows.append([futs[fu].name, "pass" if r["pass"] else "fail",
-                             c.get("drc", {}).get("pass", ""), c.get("lvs", {}).get("pass", ""),
-                             c.get("area", {}).get("um2", ""), c.get("delay", {}).get("rise_ns", ""),
-                             c.get("delay", {}).get("fall_ns", ""), r.get("rejected", "")])
+        print(f"grading {len(files)} files: one DRC run for all, then LVS and delay on {a.jobs} cores", flush=True)
+        for f, (r, code) in zip(files, grade_batch([(a.lab, f) for f in files], a.jobs)):
+            print(f"{f.name}: {'PASS' if r['pass'] else r.get('rejected') or 'FAIL'}", flush=True)
+            c = r.get("checks", {})
+            rows.append([f.name, "pass" if r["pass"] else "fail",
+                         c.get("drc", {}).get("pass", ""), c.get("lvs", {}).get("pass", ""),
+                         c.get("area", {}).get("um2", ""), c.get("delay", {}).get("rise_ns", ""),
+                         c.get("delay", {}).get("fall_ns", ""), r.get("rejected", "")])
         with open(a.klass, "w", newline="") as f:
             w = csv.writer(f)
             w.writerow(["file", "grade", "drc", "lvs", "area_um2", "delay_rise_ns", "delay_fall_ns", "rejected"])

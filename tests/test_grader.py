@@ -1,6 +1,7 @@
 """Issue 5: the grader passes every reference cell, rejects every damaged copy with the right
 reason and survives bad input. Damaged copies are made here from the reference cells."""
 import json
+import os
 import re
 import shutil
 
@@ -8,6 +9,7 @@ import klayout.db as db
 import pytest
 from conftest import BUILD, LOGIC, ROOT, py, run
 from char import spec
+from grade import grade_batch, text_report
 
 GRADED = list(LOGIC)  # every lab with a schematic; tie cells grade no delay (no inputs)
 
@@ -33,45 +35,33 @@ def edit(gds, fn):
     ly.write(str(gds))
 
 
-@pytest.mark.parametrize("lab", GRADED)
-def test_reference_passes(lab, work):
-    gds = copy_of(lab, work)
-    p, r = grade(lab, gds, work)
-    assert p.returncode == 0 and r["pass"], p.stdout
-    assert sorted(f.name for f in gds.parent.iterdir()) == [gds.name], "the grader wrote into the student's folder"
+# ---------------------------------------------------------------- the damaged copies, graded in one batch
+# Every reference cell and every damaged copy of every lab is graded in one grade_batch call (one DRC
+# run for all of them, LVS and delay in parallel); the tests below read their verdicts. One test
+# (test_single_file_grade_equals_batch) grades a copy alone through the command line and compares.
 
-
-@pytest.mark.parametrize("lab", GRADED)
-def test_spacing_cut_fails_drc(lab, work):
-    gds = copy_of(lab, work)
-
-    def damage(ly, top):
-        m1 = ly.layer(8, 0)
-        region = db.Region(top.shapes(m1)).merged()
-        for ep in region.space_check(300, False, db.Metrics.Projection).each():
-            a, b = ep.first, ep.second
-            if a.dx() == 0 and b.dx() == 0 and a.length() >= 160:
-                step = b.p1.x - a.p1.x
-                grow = (abs(step) - 100) * (1 if step > 0 else -1)
-                lo, hi = sorted([a.p1.y, a.p2.y])
-                top.shapes(m1).insert(db.Box(min(a.p1.x, a.p1.x + grow), lo, max(a.p1.x, a.p1.x + grow), hi))
-                return
-            if a.dy() == 0 and b.dy() == 0 and a.length() >= 160:  # a horizontal gap: grow in y
-                step = b.p1.y - a.p1.y
-                grow = (abs(step) - 100) * (1 if step > 0 else -1)
-                lo, hi = sorted([a.p1.x, a.p2.x])
-                top.shapes(m1).insert(db.Box(lo, min(a.p1.y, a.p1.y + grow), hi, max(a.p1.y, a.p1.y + grow)))
-                return
-        # a sparse cell (tie cells): a stray Metal1 bar 0.10 um beside the widest shape
-        poly = max(region.each(), key=lambda q: q.bbox().height())
-        bb = poly.bbox()
-        top.shapes(m1).insert(db.Box(bb.right + 100, bb.bottom, bb.right + 260, bb.bottom + 600))
-
-    edit(gds, damage)
-    p, r = grade(lab, gds, work)
-    assert p.returncode == 1 and not r["checks"]["drc"]["pass"]
-    assert "M1.b" in [v["rule"] for v in r["checks"]["drc"]["violations"]], p.stdout
-    assert re.search(r"M1\.b x\d+: .* at \([-0-9.]+, [-0-9.]+\)", p.stdout), p.stdout
+def damage_spacing(ly, top):
+    """Metal1 grown to 0.10 um from its neighbour somewhere (M1.b is 0.18 um)."""
+    m1 = ly.layer(8, 0)
+    region = db.Region(top.shapes(m1)).merged()
+    for ep in region.space_check(300, False, db.Metrics.Projection).each():
+        a, b = ep.first, ep.second
+        if a.dx() == 0 and b.dx() == 0 and a.length() >= 160:
+            step = b.p1.x - a.p1.x
+            grow = (abs(step) - 100) * (1 if step > 0 else -1)
+            lo, hi = sorted([a.p1.y, a.p2.y])
+            top.shapes(m1).insert(db.Box(min(a.p1.x, a.p1.x + grow), lo, max(a.p1.x, a.p1.x + grow), hi))
+            return
+        if a.dy() == 0 and b.dy() == 0 and a.length() >= 160:  # a horizontal gap: grow in y
+            step = b.p1.y - a.p1.y
+            grow = (abs(step) - 100) * (1 if step > 0 else -1)
+            lo, hi = sorted([a.p1.x, a.p2.x])
+            top.shapes(m1).insert(db.Box(lo, min(a.p1.y, a.p1.y + grow), hi, max(a.p1.y, a.p1.y + grow)))
+            return
+    # a sparse cell (tie cells): a stray Metal1 bar 0.10 um beside the widest shape
+    poly = max(region.each(), key=lambda q: q.bbox().height())
+    bb = poly.bbox()
+    top.shapes(m1).insert(db.Box(bb.right + 100, bb.bottom, bb.right + 260, bb.bottom + 600))
 
 
 def inner_nets(lab):
@@ -98,43 +88,38 @@ def geo_damage(lab, work, keep):
     return dst
 
 
-@pytest.mark.parametrize("lab", [l for l in GRADED if inner_nets(l)])
-def test_removed_contact_fails_lvs(lab, work):
+def removed_contact(lab, work):
+    """The contact on GatPoly of the inner net with most shapes among those that drive a gate
+    through one; None when no inner net does."""
     geo = (BUILD / "geo" / f"{lab}.geo").read_text().splitlines()
-    cont = lambda f: f[1:3] == ["6", "0"] and f[7] == net
-    # the inner net with the most shapes among those that drive a gate through a contact on GatPoly
     for net in sorted(inner_nets(lab), key=lambda n: (-len(inner_nets(lab)[n]), n)):
+        cont = lambda f, net=net: f[1:3] == ["6", "0"] and f[7] == net
         poly = [tuple(int(v) for v in l.split()[3:7]) for l in geo if l.startswith("rect 5 0 ") and l.split()[7] == net]
-        on_poly = lambda f: any(int(f[3]) >= p[0] and int(f[5]) <= p[2] and int(f[4]) >= p[1] and int(f[6]) <= p[3] for p in poly)
+        on_poly = lambda f, poly=poly: any(int(f[3]) >= p[0] and int(f[5]) <= p[2] and int(f[4]) >= p[1] and int(f[6]) <= p[3] for p in poly)
         if any(on_poly(l.split()) for l in geo if l.startswith("rect ") and cont(l.split())):
-            break
-    else:
-        pytest.skip(f"no inner net of {lab} drives a gate through a contact")
-    gds = geo_damage(lab, work, lambda f: not (cont(f) and on_poly(f)))
-    p, r = grade(lab, gds, work)
-    assert p.returncode == 1 and not r["checks"]["lvs"]["pass"], p.stdout
+            return geo_damage(lab, work, lambda f: not (cont(f) and on_poly(f)))
+    return None
 
 
-@pytest.mark.parametrize("lab", [l for l in GRADED if inner_nets(l)])
-def test_cut_inner_node_fails_lvs_and_names_it(lab, work):
+def cut_net(lab):
     s = spec(lab)
     nets = inner_nets(lab)
-    net = s.get("inner_net") or sorted(nets, key=lambda n: -len(nets[n]))[0]
-    # remove the net's Metal1 wires (0.16 um wide), keep its contact pads: the net falls apart
+    return s.get("inner_net") or sorted(nets, key=lambda n: -len(nets[n]))[0]
+
+
+def cut_inner_node(lab, work):
+    """The inner net's Metal1 wires (0.16 um wide) removed, its contact pads kept: the net falls apart."""
+    net = cut_net(lab)
     wire = lambda f: f[1:3] == ["8", "0"] and f[7] == net and 160 in (int(f[5]) - int(f[3]), int(f[6]) - int(f[4])) \
         and max(int(f[5]) - int(f[3]), int(f[6]) - int(f[4])) > 260
-    gds = geo_damage(lab, work, lambda f: not wire(f))
-    p, r = grade(lab, gds, work)
-    assert p.returncode == 1 and not r["checks"]["lvs"]["pass"], p.stdout
-    assert re.search(rf"\b{re.escape(net)}\b", " ".join(r["checks"]["lvs"]["problems"]), re.I), r["checks"]["lvs"]["problems"]
+    return geo_damage(lab, work, lambda f: not wire(f))
 
 
 def inputs(lab):
     return [l.split()[2] for l in (BUILD / "geo" / f"{lab}.geo").read_text().splitlines() if l.startswith("pin input ")]
 
 
-@pytest.mark.parametrize("lab", [l for l in GRADED if len(inputs(l)) >= 2 and spec(l).get("symmetric", "no") != "yes"])
-def test_swapped_inputs_fail_lvs(lab, work):
+def swapped_inputs(lab, work):
     a, b = inputs(lab)[:2]
     gds = copy_of(lab, work)
 
@@ -144,8 +129,103 @@ def test_swapped_inputs_fail_lvs(lab, work):
                 sh.text_string = b if sh.text_string == a else a
 
     edit(gds, swap)
-    p, r = grade(lab, gds, work)
-    assert p.returncode == 1 and not r["checks"]["lvs"]["pass"], p.stdout
+    return gds
+
+
+def spacing_cut(lab, work):
+    gds = copy_of(lab, work)
+    edit(gds, damage_spacing)
+    return gds
+
+
+DAMAGES = {
+    "reference": (GRADED, copy_of),
+    "spacing": (GRADED, spacing_cut),
+    "contact": ([l for l in GRADED if inner_nets(l)], removed_contact),
+    "cut": ([l for l in GRADED if inner_nets(l)], cut_inner_node),
+    "swap": ([l for l in GRADED if len(inputs(l)) >= 2 and spec(l).get("symmetric", "no") != "yes"], swapped_inputs),
+}
+
+
+@pytest.fixture(scope="session")
+def graded(tmp_path_factory):
+    """{(damage, lab): (report, exit code, student folder)}, or None where the damage does not apply."""
+    items, keys, out = [], [], {}
+    for kind, (labs, make) in DAMAGES.items():
+        for lab in labs:
+            work = tmp_path_factory.mktemp(f"{kind}_{lab}")
+            path = make(lab, work)
+            if path is None:
+                out[(kind, lab)] = None
+                continue
+            items.append((lab, path))
+            keys.append((kind, lab, path))
+    for (kind, lab, path), (r, code) in zip(keys, grade_batch(items, int(os.environ.get("JOBS", os.cpu_count())))):
+        assert "rejected" not in r or code == 2
+        out[(kind, lab)] = (r, code, path.parent)
+    return out
+
+
+def verdict(graded, kind, lab):
+    got = graded[(kind, lab)]
+    if got is None:
+        pytest.skip(f"the damage '{kind}' does not apply to {lab}")
+    r, code, folder = got
+    assert "rejected" not in r, r["rejected"]
+    return r, code, folder
+
+
+@pytest.mark.xdist_group("grader")
+@pytest.mark.parametrize("lab", GRADED)
+def test_reference_passes(lab, graded):
+    r, code, folder = verdict(graded, "reference", lab)
+    assert code == 0 and r["pass"], text_report(r)
+    assert sorted(f.name for f in folder.iterdir()) == [f"{lab}.gds"], "the grader wrote into the student's folder"
+
+
+@pytest.mark.xdist_group("grader")
+@pytest.mark.parametrize("lab", GRADED)
+def test_spacing_cut_fails_drc(lab, graded):
+    r, code, _ = verdict(graded, "spacing", lab)
+    out = text_report(r)
+    assert code == 1 and not r["checks"]["drc"]["pass"], out
+    assert "M1.b" in [v["rule"] for v in r["checks"]["drc"]["violations"]], out
+    assert re.search(r"M1\.b x\d+: .* at \([-0-9.]+, [-0-9.]+\)", out), out
+
+
+@pytest.mark.xdist_group("grader")
+@pytest.mark.parametrize("lab", DAMAGES["contact"][0])
+def test_removed_contact_fails_lvs(lab, graded):
+    r, code, _ = verdict(graded, "contact", lab)
+    assert code == 1 and not r["checks"]["lvs"]["pass"], text_report(r)
+
+
+@pytest.mark.xdist_group("grader")
+@pytest.mark.parametrize("lab", DAMAGES["cut"][0])
+def test_cut_inner_node_fails_lvs_and_names_it(lab, graded):
+    r, code, _ = verdict(graded, "cut", lab)
+    net = cut_net(lab)
+    assert code == 1 and not r["checks"]["lvs"]["pass"], text_report(r)
+    assert re.search(rf"\b{re.escape(net)}\b", " ".join(r["checks"]["lvs"]["problems"]), re.I), r["checks"]["lvs"]["problems"]
+
+
+@pytest.mark.xdist_group("grader")
+@pytest.mark.parametrize("lab", DAMAGES["swap"][0])
+def test_swapped_inputs_fail_lvs(lab, graded):
+    r, code, _ = verdict(graded, "swap", lab)
+    assert code == 1 and not r["checks"]["lvs"]["pass"], text_report(r)
+
+
+@pytest.mark.xdist_group("grader")
+def test_single_file_grade_equals_batch(graded, work):
+    """One damaged copy graded alone through the command line: exit 1, the rule named with where it
+    is, and the same verdicts and DRC markers as in the batch."""
+    lab = "xor2_x1"
+    r_batch, _, folder = verdict(graded, "spacing", lab)
+    p, r = grade(lab, folder / f"{lab}.gds", work)
+    assert p.returncode == 1 and re.search(r"M1\.b x\d+: .* at \([-0-9.]+, [-0-9.]+\)", p.stdout), p.stdout
+    assert {k: c["pass"] for k, c in r["checks"].items()} == {k: c["pass"] for k, c in r_batch["checks"].items()}
+    assert r["checks"]["drc"]["violations"] == r_batch["checks"]["drc"]["violations"]
 
 
 def bad(work, lab, make):

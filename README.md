@@ -68,8 +68,12 @@ and times per cell.
 A stick that does not route gets the names of the nets that failed; `--debug` writes the best
 partial routing so you can look at it.
 
-Grading one XOR2-sized submission took about 20 s here (DRC and LVS run side by side; then
-extraction and one ngspice run); a folder is graded with half the cores as parallel workers.
+Grading one XOR2-sized submission took about 20 s here on an idle 8-core machine and 58 s pinned
+to one core (DRC and LVS side by side; then extraction and one ngspice run). The kit's DRC deck
+costs about 26 s however small the layout, so a folder (`--class`) is graded with one DRC run for
+all its files (each cell between taps, 10 um apart in one layout; every marker goes back to its
+file in the file's own coordinates), then LVS and the delay arc of the files in parallel: the
+test suite grades 89 reference and damaged copies that way in 9 minutes on 6 cores.
 
 ## Status and what is left
 
