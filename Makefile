@@ -16,7 +16,7 @@ GDS        := $(LABS:%=$(B)/gds/%.gds)
 PNG        := $(LABS:%=$(B)/png/%.png)
 LOGIC      := $(sort $(patsubst labs/%/cell.cdl,%,$(wildcard labs/*/cell.cdl)))
 
-.PHONY: all engine cells pictures views char test unit grade clean venv
+.PHONY: all engine cells pictures views char char-ordered test unit grade clean venv
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -92,7 +92,11 @@ LIBERTY   := $(CORNERS:%=lib/swarl_%.lib)
 # starts the long jobs first and ends on short ones (only the order of the jobs; every Liberty lists
 # the cells by name).
 HEAVY     := $(shell python3 flow/char_order.py $(CHAR))
-char: $(foreach l,$(HEAVY),$(CORNERS:%=$(B)/char/$(l)/%.json)) $(LIBERTY) reports/swing.md reports/char.md reports/compare.md
+# Extraction first, in a make of its own: a target whose prerequisite is still being built is
+# revisited only after all the others, so the order below held only once every netlist was there.
+char: $(PEX)
+	@$(MAKE) --no-print-directory char-ordered
+char-ordered: $(foreach l,$(HEAVY),$(CORNERS:%=$(B)/char/$(l)/%.json)) $(LIBERTY) reports/swing.md reports/char.md reports/compare.md
 $(B)/pex/%.spice: $(B)/geo/%.geo $(B)/geo/tap.geo labs/%/cell.cdl flow/pex.py flow/assemble.py | $(VENV)/.ok $(VENV_PEX)/.ok
 	@mkdir -p $(B)/pex
 	$(PY) flow/pex.py $*
