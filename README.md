@@ -88,8 +88,14 @@ XOR3 and 16-transistor full adder (rail to rail). Measured figures are in `repor
 Not yet in the library: the 28-transistor mirror full adder. Two searches over thousands of
 column orders found no stick that routes in one Metal1 layer on this row: only two Metal1 tracks fit
 between the N and P rows, the carry node and the sum node cut that gap from row to row, and A, B and
-C each drive three or four gates on both sides of those cuts. It needs a Metal2 strap inside the cell
-(a stick-language extension) or a taller row. Also still to come: the 4:2 compressor and the routed
-ripple-carry adder. Pin access reaches two Metal2 tracks only where a cell is wide enough
-(`reports/area.md` lists the count per pin). `reports/ci_time.md` is written by
-`flow/ci_time.sh` (a clean clone, `make test` pinned to 2 cores).
+C each drive three or four gates on both sides of those cuts. Vertical Metal2 straps inside the cell
+were built and tried (`docs/pending/metal2/`, parked as patches: every other cell unchanged, but
+several hundred sticks of the adder still left five or more pairs of nets too close: straps add no
+horizontal track). It needs a double-height cell, a taller row, or a router that plans the Metal1
+levels column by column. Also still to come: the 4:2 compressor and the routed ripple-carry adder.
+Pin access reaches two Metal2 tracks only where a cell is wide enough (`reports/area.md` lists the
+count per pin).
+
+Time: `make` then `make test` on a clean clone pinned to two cores took 53 min 46 s, all tests
+passing (`reports/ci_time.md`, written by `flow/ci_time.sh`); characterization is 27-36 min of it
+(three corners, 358 ngspice runs; `reports/char.md`), short of the 10 minutes issue 4 aims at.
