@@ -84,7 +84,7 @@ def drive(k, g, ports, p, o, side, vdd, t1, t2, ramp, load):
     the other inputs held as `side` says, output o loaded with `load` pF."""
     vals = {q: ("vdd%d" % k if v else "0") for q, v in side.items()}
     return [f"VDD{k} vdd{k} 0 {vdd}",
-            f"VA{k} {p.lower()}{k} 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2:.5f}n {vdd} {t2 + ramp:.5f}n 0)",
+            f"VA{k} {p.lower()}{k} 0 PWL({pwl(vdd, t1, t2, ramp)})",
             instance(k, g, ports, vals, f"vdd{k}"), f"CL{k} {o.lower()}{k} 0 {load}p"]
 
 
@@ -188,9 +188,8 @@ def output_levels(lab, g, ports, corner, arc_list):
     One instance per arc at the middle load: the related input rises, the output settles for 10 ns,
     the input falls, 10 ns again; the levels are read at the end of each half."""
     lines, vdd = header(corner, pex_netlist(lab))
-    t1, ramp, settle = 0.05, 0.1, 10.0
-    t2 = t1 + ramp + settle
-    tend = t2 + ramp + settle
+    ramp = 0.1
+    t1, t2, tend = window(ramp, 10.0)
     for k, (p, o, side, sense) in enumerate(arc_list):
         on = f"{o.lower()}{k}"
         lines += drive(k, g, ports, p, o, side, vdd, t1, t2, ramp, LOADS[3]) + [
@@ -413,18 +412,18 @@ def arc_delays(netlist, cell_name, side, p, o, sense, corner, slew, load, workdi
     g = {"name": cell_name}
     model, vdd, temp = CORNERS[corner]
     ports = subckt_ports(netlist, cell_name)
-    ramp, t1 = slew / 0.6, 0.05
-    t2 = t1 + ramp + 3.0
+    ramp = slew / 0.6
+    t1, t2, tend = window(ramp, 3.0)
     lines, _ = header(corner, netlist)
     vals = {q: ("vdd" if v else "0") for q, v in side.items()}
     e1, e2 = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
-    lines += [f"VDD vdd 0 {vdd}", f"VA {p.lower()}0 0 PWL(0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2:.5f}n {vdd} {t2 + ramp:.5f}n 0)",
+    lines += [f"VDD vdd 0 {vdd}", f"VA {p.lower()}0 0 PWL({pwl(vdd, t1, t2, ramp)})",
               instance(0, g, ports, vals, "vdd"), f"CL {o.lower()}0 0 {load}p",
               f".meas tran d1 trig v({p.lower()}0) val={vdd / 2} rise=1 targ v({o.lower()}0) val={vdd / 2} {e1}=1",
               f".meas tran d2 trig v({p.lower()}0) val={vdd / 2} td={t2:.5f}n fall=1 targ v({o.lower()}0) val={vdd / 2} td={t2:.5f}n {e2}=1",
-              f".meas tran q integ i(VDD) from={t1}n to={t2 + ramp + 3.0:.5f}n",
-              f".meas tran qa integ par('v({p.lower()}0)*i(VA)') from={t1}n to={t2 + ramp + 3.0:.5f}n",
-              f".tran {tstep_ns(load, ramp) * 1000:.1f}p {t2 + ramp + 3.0:.5f}n"]
+              f".meas tran q integ i(VDD) from={t1}n to={tend:.5f}n",
+              f".meas tran qa integ par('v({p.lower()}0)*i(VA)') from={t1}n to={tend:.5f}n",
+              f".tran {tstep_ns(load, ramp) * 1000:.1f}p {tend:.5f}n"]
     m = run_deck(lines, workdir, f"arc_{corner}")
     if m.get("d1") is None or m.get("d2") is None:
         raise SimError(f"{cell_name}: output {o} does not switch when {p} toggles ({side})")

@@ -64,15 +64,17 @@ def _ngspice(lines, workdir, name):
 
 def run_deck(lines, workdir, name):
     """Run one ngspice deck in batch mode; return {measure name: value} (None where it failed)."""
-    stdout = _ngspice(lines, Path(workdir), name)
-    out = {}
-    for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", stdout, re.M):
-        out[m.group(1).lower()] = float(m.group(2))
-    for line in lines:  # a measurement ngspice could not make is absent from its output: None
-        w = line.split()
-        if len(w) > 2 and w[0].lower() == ".meas":
-            out.setdefault(w[2].lower(), None)
-    return out
+    return measures(_ngspice(lines, Path(workdir), name), lines)
+
+
+def measures(text, lines):
+    """{name: value} of every .meas line among `lines`, read from ngspice's output `text`; None where
+    ngspice could not make the measurement (it is then absent from the output)."""
+    vals = {w[2].lower(): None for w in (l.split() for l in lines) if len(w) > 2 and w[0].lower() in (".meas", "meas")}
+    for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", text, re.M):
+        if m.group(1).lower() in vals:
+            vals[m.group(1).lower()] = float(m.group(2))
+    return vals
 
 
 def run_sweep(circuit, runs, workdir, name):
@@ -91,14 +93,7 @@ def run_sweep(circuit, runs, workdir, name):
     if "end" not in found or any(str(i) not in found for i in range(len(runs))):
         tail = [l for l in text.splitlines() if "rror" in l][:3]
         raise SimError(f"ngspice stopped early on {workdir / name}.sp: {' | '.join(tail)}")
-    out = []
-    for i, (alters, tran, meas) in enumerate(runs):
-        vals = {m.split()[2].lower(): None for m in meas}
-        for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", found[str(i)], re.M):
-            if m.group(1).lower() in vals:
-                vals[m.group(1).lower()] = float(m.group(2))
-        out.append(vals)
-    return out
+    return [measures(found[str(i)], meas) for i, (alters, tran, meas) in enumerate(runs)]
 
 
 def truth_table(verilog, module, inputs, outputs):

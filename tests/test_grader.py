@@ -92,7 +92,8 @@ def removed_contact(lab, work):
     """The contact on GatPoly of the inner net with most shapes among those that drive a gate
     through one; None when no inner net does."""
     geo = (BUILD / "geo" / f"{lab}.geo").read_text().splitlines()
-    for net in sorted(inner_nets(lab), key=lambda n: (-len(inner_nets(lab)[n]), n)):
+    nets = inner_nets(lab)
+    for net in sorted(nets, key=lambda n: (-len(nets[n]), n)):
         cont = lambda f, net=net: f[1:3] == ["6", "0"] and f[7] == net
         poly = [tuple(int(v) for v in l.split()[3:7]) for l in geo if l.startswith("rect 5 0 ") and l.split()[7] == net]
         on_poly = lambda f, poly=poly: any(int(f[3]) >= p[0] and int(f[5]) <= p[2] and int(f[4]) >= p[1] and int(f[6]) <= p[3] for p in poly)
@@ -193,27 +194,23 @@ def test_spacing_cut_fails_drc(lab, graded):
     assert re.search(r"M1\.b x\d+: .* at \([-0-9.]+, [-0-9.]+\)", out), out
 
 
-@pytest.mark.xdist_group("grader")
-@pytest.mark.parametrize("lab", DAMAGES["contact"][0])
-def test_removed_contact_fails_lvs(lab, graded):
-    r, code, _ = verdict(graded, "contact", lab)
+def fails_lvs(graded, kind, lab):
+    r, code, _ = verdict(graded, kind, lab)
     assert code == 1 and not r["checks"]["lvs"]["pass"], text_report(r)
+    return r
+
+
+@pytest.mark.xdist_group("grader")
+@pytest.mark.parametrize("kind,lab", [(k, l) for k in ("contact", "swap") for l in DAMAGES[k][0]])
+def test_removed_contact_or_swapped_inputs_fail_lvs(kind, lab, graded):
+    fails_lvs(graded, kind, lab)
 
 
 @pytest.mark.xdist_group("grader")
 @pytest.mark.parametrize("lab", DAMAGES["cut"][0])
 def test_cut_inner_node_fails_lvs_and_names_it(lab, graded):
-    r, code, _ = verdict(graded, "cut", lab)
-    net = cut_net(lab)
-    assert code == 1 and not r["checks"]["lvs"]["pass"], text_report(r)
-    assert re.search(rf"\b{re.escape(net)}\b", " ".join(r["checks"]["lvs"]["problems"]), re.I), r["checks"]["lvs"]["problems"]
-
-
-@pytest.mark.xdist_group("grader")
-@pytest.mark.parametrize("lab", DAMAGES["swap"][0])
-def test_swapped_inputs_fail_lvs(lab, graded):
-    r, code, _ = verdict(graded, "swap", lab)
-    assert code == 1 and not r["checks"]["lvs"]["pass"], text_report(r)
+    problems = fails_lvs(graded, "cut", lab)["checks"]["lvs"]["problems"]
+    assert re.search(rf"\b{re.escape(cut_net(lab))}\b", " ".join(problems), re.I), problems
 
 
 @pytest.mark.xdist_group("grader")
