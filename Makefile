@@ -5,6 +5,11 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 JOBS       ?= $(shell nproc)
+# Parallel by default: `make` and `make test` (as CI calls them, without -j) run JOBS jobs at once;
+# an explicit -jN on the command line wins.
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS  += -j$(JOBS)
+endif
 VENV       := .venv
 PY         := $(VENV)/bin/python
 TECH       := tech/swarl7t.tech
@@ -16,7 +21,7 @@ GDS        := $(LABS:%=$(B)/gds/%.gds)
 PNG        := $(LABS:%=$(B)/png/%.png)
 LOGIC      := $(sort $(patsubst labs/%/cell.cdl,%,$(wildcard labs/*/cell.cdl)))
 
-.PHONY: all engine cells pictures views char char-ordered test unit grade clean venv
+.PHONY: all engine cells pictures views char char-ordered spot spot-ordered checks test unit grade clean venv
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -81,7 +86,9 @@ lib/swarl.v: $(MODELS)
 
 # ---------------------------------------------------------------- post-layout truth
 # Extraction (klayout-pex 2.5D RC), functional check at typ and slow, NLDM characterization at
-# three corners; Liberty under lib/ (committed; `make test` checks it equals the regenerated one).
+# three corners; Liberty under lib/ (committed). `make` rewrites it; `make test` does not (the full
+# characterization takes about half an hour on 2 cores): it re-runs the same decks at two points of
+# every table (`spot`, about 7 % of the work) and checks that the committed Liberty repeats them.
 CHAR      := $(filter-out tap fill_%,$(LOGIC))
 CORNERS   := typ slow fast
 PEX       := $(CHAR:%=$(B)/pex/%.spice)
@@ -107,8 +114,14 @@ $(B)/char/%/$(1).json: $(B)/pex/%.spice labs/%/cell.v flow/char.py flow/spice.py
 	$(PY) flow/char.py timing $$* $(1)
 lib/swarl_$(1).lib: $(HEAVY:%=$(B)/char/%/$(1).json) flow/liberty.py
 	$(PY) flow/liberty.py $(1) $$@ $(LABS)
+$(B)/char/%/spot_$(1).json: $(B)/pex/%.spice labs/%/cell.v flow/char.py flow/spice.py
+	$(PY) flow/char.py spot $$* $(1)
 endef
 $(foreach c,$(CORNERS),$(eval $(call corner_rule,$(c))))
+SPOT := $(foreach l,$(HEAVY),$(CORNERS:%=$(B)/char/$(l)/spot_%.json))
+spot: $(PEX)
+	@$(MAKE) --no-print-directory spot-ordered
+spot-ordered: $(SPOT)
 reports/swing.md: $(FUNC) flow/swing_report.py
 	$(PY) flow/swing_report.py $@ $(CHAR)
 reports/char.md: $(TIMING) flow/char_report.py
@@ -123,8 +136,18 @@ include block/Makefile.inc
 unit: $(ENGINE)
 	cd $(B)/engine && ctest --output-on-failure -j$(JOBS)
 
-test: all unit | $(VENV)/.ok
+# What `make test` needs: everything of `all` but the full characterization (the committed Liberty
+# stands; `spot` re-simulates part of it). Each stage prints the clock when it ends.
+checks: | $(VENV)/.ok
+	@echo "== make test began at $$(date +%T)"
+	@$(MAKE) --no-print-directory engine && echo "== engine at $$(date +%T)"
+	@$(MAKE) --no-print-directory cells pictures $(B)/png/array.png reports/area.md views && echo "== cells, pictures, views at $$(date +%T)"
+	@$(MAKE) --no-print-directory spot reports/swing.md reports/compare.md && echo "== extraction, spot runs, swing and compare at $$(date +%T)"
+
+test: checks | $(VENV)/.ok
+	@$(MAKE) --no-print-directory unit && echo "== unit tests at $$(date +%T)"
 	-$(MAKE) --no-print-directory block    # its summary is checked by tests/test_block.py
+	@echo "== block at $$(date +%T)"
 	LABS="$(LABS)" LOGIC="$(LOGIC)" $(PY) -m pytest -q tests -n $(JOBS) --dist loadgroup -p no:cacheprovider --durations=12
 
 # Grade one student file: make grade LAB=xor2_x1 GDS=path/to/cell.gds

@@ -3,6 +3,7 @@
     char.py pex LAB        extract build/gds flat cell (between taps) with klayout-pex 2.5D RC
     char.py func LAB       every input vector and every single-input transition at typ and slow
     char.py timing LAB C   delay, transition, internal energy, input capacitance, leakage at corner C
+    char.py spot LAB C     the same at two points of each table (SPOT), for the test of the Liberty
     char.py verify LAB C LIB   one arc re-simulated between grid points against the Liberty's tables
 Results are JSON under build/char/LAB/. The expected outputs come from the cell's Verilog model
 (labs/LAB/cell.v) evaluated by Icarus, never from the SPICE netlist. Many instances share each
@@ -297,8 +298,9 @@ def speed_classes(sizing):
     return [[a for a, s in enumerate(spans) if s <= mid], [a for a, s in enumerate(spans) if s > mid]]
 
 
-def run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, loads, name, tables, result):
-    """The arcs `cls` at the loads of one group, every slew: one ngspice process, one run per slew.
+def run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, loads, name, tables, result, slews=SLEWS):
+    """The arcs `cls` at the loads of one group, at `slews` (every slew for the Liberty): one ngspice
+    process, one run per slew.
     Points whose output had not settled in their window (a failed measurement) again, alone, in 2.5x
     and 6x the window."""
     vdd = CORNERS[corner][1]
@@ -310,12 +312,12 @@ def run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, loads, name,
     span = max(sizing[a][0] for a in cls) * max(loads) / LOADS[-1] + 0.15
     fast = min(sizing[a][1] for a in cls) * min(loads) / LOADS[-1]
     share = 0.1 if min(loads) == LOADS[0] else 0.2
-    todo = {slew: [(a, c) for a in cls for c in loads] for slew in SLEWS}
+    todo = {slew: [(a, c) for a in cls for c in loads] for slew in slews}
     for stretch in (1.0, 2.5, 6.0):
         points = sorted({pt for pts in todo.values() for pt in pts})
-        slews = [s for s in SLEWS if todo[s]]
+        active = [s for s in slews if todo[s]]
         runs = []
-        for slew in slews:
+        for slew in active:
             ramp = slew / 0.6
             t1, t2, tend = window(ramp, stretch * (SETTLE * span + 0.05))
             tstep = min(0.1, max(0.004, share * max(fast, ramp / 40)))
@@ -324,7 +326,7 @@ def run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, loads, name,
         ms = run_sweep(timing_circuit(lab, g, ports, corner, arc_list, points), runs,
                        BUILD / "char" / lab / corner, deck)
         result["runs"] += 1
-        for slew, m in zip(slews, ms):
+        for slew, m in zip(active, ms):
             failed = []
             for k, (a, c) in enumerate(points):
                 if (a, c) not in todo[slew]:
@@ -346,13 +348,31 @@ def run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, loads, name,
             todo[slew] = failed
         if not any(todo.values()):
             return
-    slew = next(s for s in SLEWS if todo[s])
+    slew = next(s for s in slews if todo[s])
     p, o = arc_list[todo[slew][0][0]][:2]
     raise SimError(f"{lab} {corner}: measurement failed for {p}->{o} slew {slew} load {todo[slew][0][1]} "
                    f"even in a 6x window (build/char/{lab}/{corner}/{deck}.sp)")
 
 
-def do_timing(lab, corner):
+# The spot check (`char.py spot`, run by `make test`): the same decks as the Liberty's, restricted to
+# two (load group, slew) cells of the grid: the smallest load at the second slew (it also gives the
+# input capacitance) and the middle load group at the middle slew. Each deck holds the same instances
+# and gets the same window and step as in the full run, so it repeats the Liberty's figures up to the
+# solver's rounding.
+SPOT = [(0, [SLEWS[1]]), (2, [SLEWS[3]])]
+FULL = [(gi, SLEWS) for gi in range(len(LOAD_GROUPS))]
+
+
+def lib_point(t, pos):
+    """One grid point's values {Liberty table name: value} from a point's measures (d1..e2)."""
+    return {"cell_rise": t["d1" if pos else "d2"], "cell_fall": t["d2" if pos else "d1"],
+            "rise_transition": t["s1" if pos else "s2"], "fall_transition": t["s2" if pos else "s1"],
+            "rise_power": t["e1" if pos else "e2"], "fall_power": t["e2" if pos else "e1"]}
+
+
+def characterize(lab, corner, plan):
+    """Leakage, input capacitance and every arc at the (load group, slews) of `plan`.
+    Returns (result dict, arc list, {arc index: {(slew, load): measures}})."""
     g, ins, outs = cell_info(lab)
     ports = subckt_ports(pex_netlist(lab), g["name"])
     rows = truth_table(ROOT / "labs" / lab / "cell.v", g["name"], ins, outs)
@@ -372,10 +392,10 @@ def do_timing(lab, corner):
         result["levels"] = [None if lv is None else [round(lv[0], 4), round(lv[1], 4)] for lv in levels]
     sizing = probe(lab, g, ports, corner, arc_list, levels) if arc_list else []
     result["runs"] += bool(arc_list)
-    for gi, loads in enumerate(LOAD_GROUPS):
+    for gi, slews in plan:
         for ci, cls in enumerate(speed_classes(sizing)):
-            run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, loads,
-                      f"g{gi}" + (f"c{ci}" if ci else ""), tables, result)
+            run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, LOAD_GROUPS[gi],
+                      f"g{gi}" + (f"c{ci}" if ci else ""), tables, result, slews)
     # Leakage: every input state, DC, one instance each.
     lines, _ = header(corner, pex_netlist(lab))
     for k, (vec, _res) in enumerate(rows):
@@ -392,17 +412,28 @@ def do_timing(lab, corner):
     for a, (p, o, side, sense) in enumerate(arc_list):
         cin = tables[a][(SLEWS[1], LOADS[0])]["cin"]
         result["cap"][p] = max(result["cap"].get(p, 0.0), cin)
+    result["seconds"] = round(time.time() - start, 1)
+    return result, arc_list, tables
+
+
+def do_timing(lab, corner):
+    result, arc_list, tables = characterize(lab, corner, FULL)
     for a, (p, o, side, sense) in enumerate(arc_list):
         t = tables[a]
-        grid = lambda key: [[round(t[(s, c)][key], 6) for c in LOADS] for s in SLEWS]
-        pos = sense == "positive_unate"
-        result["arcs"].append({
-            "from": p, "to": o, "when": side, "sense": sense,
-            "cell_rise": grid("d1" if pos else "d2"), "cell_fall": grid("d2" if pos else "d1"),
-            "rise_transition": grid("s1" if pos else "s2"), "fall_transition": grid("s2" if pos else "s1"),
-            "rise_power": grid("e1" if pos else "e2"), "fall_power": grid("e2" if pos else "e1")})
-    result["seconds"] = round(time.time() - start, 1)
+        arc = {"from": p, "to": o, "when": side, "sense": sense}
+        for key in lib_point(t[(SLEWS[0], LOADS[0])], True):
+            arc[key] = [[round(lib_point(t[(s, c)], sense == "positive_unate")[key], 6) for c in LOADS] for s in SLEWS]
+        result["arcs"].append(arc)
     (BUILD / "char" / lab / f"{corner}.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+
+
+def do_spot(lab, corner):
+    """The spot check's figures: build/char/LAB/spot_CORNER.json, every arc at the SPOT points."""
+    result, arc_list, tables = characterize(lab, corner, SPOT)
+    for a, (p, o, side, sense) in enumerate(arc_list):
+        pts = [{"slew": s, "load": c, **lib_point(v, sense == "positive_unate")} for (s, c), v in sorted(tables[a].items())]
+        result["arcs"].append({"from": p, "to": o, "when": side, "sense": sense, "points": pts})
+    (BUILD / "char" / lab / f"spot_{corner}.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
 
 
 def arc_delays(netlist, cell_name, side, p, o, sense, corner, slew, load, workdir):
@@ -490,6 +521,8 @@ def main(argv):
             do_func(argv[2])
         elif len(argv) >= 4 and argv[1] == "timing":
             do_timing(argv[2], argv[3])
+        elif len(argv) >= 4 and argv[1] == "spot":
+            do_spot(argv[2], argv[3])
         else:
             print(__doc__, file=sys.stderr)
             return 2

@@ -86,11 +86,50 @@ def test_lef_check_catches_a_moved_pin(work):
 
 
 def test_committed_views_equal_regenerated():
-    """`make` rewrote lib/ from the cells and simulations; it must equal what is committed."""
+    """`make test` rewrote the LEF, the Verilog, the reports and the block netlist from the cells and
+    simulations; they must equal what is committed. (The Liberty is rewritten only by `make`: the
+    next two tests check it against fresh simulations.)"""
     # reports/char.md holds wall times and reports/ci_time.md a measurement: neither can repeat exactly
-    paths = ["lib", "reports/area.md", "reports/swing.md", "reports/compare.md", "block/swarl_block.v"]
+    paths = ["lib/swarl.lef", "lib/swarl.v", "reports/area.md", "reports/swing.md", "reports/compare.md", "block/swarl_block.v"]
     p = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 0 and p.stdout.strip() == "", "regenerated views differ from the committed ones:\n" + p.stdout
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_repeats_the_spot_runs(corner):
+    """Every cell's arcs re-simulated at two points of each table (`make spot`), its leakage and pin
+    capacitances: the committed Liberty must hold the same figures (libspot.TOL)."""
+    p = py("libspot.py", corner, ROOT / f"lib/swarl_{corner}.lib", *CHAR)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert p.stdout.count(": ok") == len(CHAR), p.stdout
+
+
+def _damaged(text, name, key, fn):
+    """The Liberty text with every number of the first `key` group or attribute of cell `name` passed through fn."""
+    start = text.index(f"cell ({name})")
+    i = text.index(key, start)
+    if key.endswith(":"):  # an attribute: value up to ';'
+        j, k = i + len(key), text.index(";", i)
+    else:
+        j = text.index("values", i) + 6
+        k = text.index(");", j)
+    return text[:j] + re.sub(r"-?[0-9.]+(e-?[0-9]+)?", lambda m: f"{fn(float(m.group(0))):.6g}", text[j:k]) + text[k:]
+
+
+@pytest.mark.parametrize("key,fn,what", [
+    ("cell_rise", lambda v: v * 1.03, "cell_rise"),
+    ("fall_transition", lambda v: v * 0.97, "fall_transition"),
+    ("rise_power", lambda v: v + 0.002, "rise_power"),           # 2 fJ more internal energy
+    ("value :", lambda v: v * 1.10, "leakage"),                  # the first leakage state 10 % up
+    ("capacitance :", lambda v: v * 1.05, "capacitance")])       # the first pin 5 % up
+def test_spot_check_catches_a_damaged_liberty(key, fn, what):
+    from libspot import compare
+    lib = (ROOT / "lib/swarl_typ.lib").read_text()
+    lab = next(l for l in CHAR if "xor2" in l)
+    name = f"swarl_{lab}"
+    assert compare(lab, "typ", lib_text=lib) == []
+    bad = compare(lab, "typ", lib_text=_damaged(lib, name, key, fn))
+    assert bad and all(what in b for b in bad), bad
 
 
 def test_tap_and_fill_keep_the_rails_apart(work):

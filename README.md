@@ -12,13 +12,22 @@ in a real OpenROAD block.
 
     make        # engine, every cell (GDS + pictures), LEF, Liberty (3 corners), Verilog, reports
     make test   # unit tests, the kit's DRC and LVS on every cell alone and abutted, extraction and
-                # simulation checks, the grader against damaged copies, the block
+                # simulation checks, the Liberty against fresh spot simulations, the grader against
+                # damaged copies, the block
 
 `make` installs what the Python side imports into `.venv` (klayout, pytest, docopt:
 requirements.txt) and `.venv-pex` (klayout-pex, which needs Python 3.12: requirements-pex.txt).
 It uses the tools already on the machine where they lie: the kit under `$PDK_ROOT/ihp-sg13g2` (its
 DRC/LVS decks run with `$PYTHON_EXE`), ngspice, Icarus Verilog, OpenROAD/OpenSTA, cmake, g++, Boost.
-`make -j` runs cells and corners in parallel (JOBS defaults to the core count).
+Both run JOBS jobs at once without being asked (`-j$(nproc)` is the Makefile's default; `make -j1`
+or `JOBS=2` overrides). `make test` builds everything `make` does except the full characterization:
+the committed Liberty stands, and `make spot` re-runs the same ngspice decks at two points of every
+table (about 7 % of the work) for `tests/test_views.py` to check that the Liberty repeats them
+(`flow/libspot.py`: 1 % on delays and transitions, a floor of 0.2 % of C V² on internal energies,
+2 % on leakage; the tables themselves are accurate to about 1 %). Re-simulating the same deck on
+another machine is not bit-identical (the CPU and its maths library round differently), so the
+Liberty is compared by value, not by text; the LEF, Verilog, reports and block netlist still must
+come out byte-identical.
 
 ## Where things are
 
@@ -96,6 +105,7 @@ levels column by column. Also still to come: the 4:2 compressor and the routed r
 Pin access reaches two Metal2 tracks only where a cell is wide enough (`reports/area.md` lists the
 count per pin).
 
-Time: `make` then `make test` on a clean clone pinned to two cores took 53 min 46 s, all tests
-passing (`reports/ci_time.md`, written by `flow/ci_time.sh`); characterization is 27-36 min of it
-(three corners, 358 ngspice runs; `reports/char.md`), short of the 10 minutes issue 4 aims at.
+Time: `make test` (what CI runs) on a clean clone pinned to two cores: see `reports/ci_time.md`,
+written by `flow/ci_time.sh`, which runs exactly `.ci/run`. The full characterization that `make`
+adds takes 27-36 min on two cores (three corners, 358 ngspice runs; `reports/char.md`), short of the
+10 minutes issue 4 aims at.
