@@ -1,5 +1,6 @@
 """lef.py OUT.lef CELL.geo...: the library LEF (our SITE and one MACRO per cell) from the engine's
-geometry. Pin ports are exactly the GDS pin shapes (Metal1 8/2); every other Metal1 is OBS."""
+geometry. Pin ports are exactly the GDS pin shapes (Metal1 8/2); every other Metal1 is OBS, and so is
+every Metal2 inside a cell (10/0, whatever net it carries: a cell's pins are reached on Metal1 only)."""
 import sys
 from pathlib import Path
 
@@ -25,12 +26,14 @@ def rects(region):
 
 
 def macro(g, site):
-    pin_shapes, m1 = {}, db.Region()
+    pin_shapes, m1, m2 = {}, db.Region(), db.Region()
     for l, d, x0, y0, x1, y1, net in g["rects"]:
         if (l, d) == (8, 2):
             pin_shapes.setdefault(net, db.Region()).insert(db.Box(x0, y0, x1, y1))
         elif (l, d) == (8, 0):
             m1.insert(db.Box(x0, y0, x1, y1))
+        elif (l, d) == (10, 0):
+            m2.insert(db.Box(x0, y0, x1, y1))
     pins = [(n, "INPUT" if d == "input" else "OUTPUT", "SIGNAL") for d, n in g["pins"]]
     pins += [("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")]
     special = g["transistors"] == 0
@@ -48,9 +51,14 @@ def macro(g, site):
         lines += [f"        RECT {um(a)} {um(b)} {um(c)} {um(d)} ;" for a, b, c, d in rects(region)]
         lines += ["    END", f"  END {name}"]
         obs -= region
-    if not obs.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {um(a)} {um(b)} {um(c)} {um(d)} ;" for a, b, c, d in rects(obs)]
+    if not obs.is_empty() or not m2.is_empty():
+        lines.append("  OBS")
+        if not obs.is_empty():
+            lines.append("    LAYER Metal1 ;")
+            lines += [f"      RECT {um(a)} {um(b)} {um(c)} {um(d)} ;" for a, b, c, d in rects(obs)]
+        if not m2.is_empty():
+            lines.append("    LAYER Metal2 ;")
+            lines += [f"      RECT {um(a)} {um(b)} {um(c)} {um(d)} ;" for a, b, c, d in rects(m2)]
         lines.append("  END")
     lines.append(f"END {g['name']}")
     return "\n".join(lines)

@@ -1,5 +1,7 @@
 """lefcheck.py LIB.lef GDS...: every LEF pin port must equal the GDS pin shapes (Metal1 pin 8/2) of
-the net whose label (8/25) sits on them, and every MACRO SIZE the cell's prBoundary (189/4)."""
+the net whose label (8/25) sits on them, every MACRO SIZE the cell's prBoundary (189/4), and the
+MACRO's Metal2 obstruction (OBS LAYER Metal2) exactly the cell's Metal2 (10/0): a cell's own Metal2
+blocks the block's router, so none of it may be missing from the LEF."""
 import re
 import sys
 
@@ -7,24 +9,32 @@ import klayout.db as db
 
 
 def lef_macros(path):
-    macros, cur, pin = {}, None, None
+    macros, cur, pin, obs = {}, None, None, None
     for line in open(path):
         w = line.replace(";", " ").split()
         if not w:
             continue
         if w[0] == "MACRO":
-            cur = macros.setdefault(w[1], {"size": None, "pins": {}})
+            cur = macros.setdefault(w[1], {"size": None, "pins": {}, "obs": {}})
+            obs = None
         elif w[0] == "SIZE" and cur is not None:
             cur["size"] = (round(float(w[1]) * 1000), round(float(w[3]) * 1000))
         elif w[0] == "PIN" and cur is not None:
             pin = cur["pins"].setdefault(w[1], db.Region())
         elif w[0] == "END" and len(w) > 1 and cur is not None and pin is not None and w[1] not in macros:
             pin = None
-        elif w[0] == "OBS":
-            pin = None
+        elif w[0] == "OBS" and cur is not None:
+            pin, obs = None, "?"
+        elif w[0] == "LAYER" and obs is not None:
+            obs = w[1]
+        elif w[0] == "END" and len(w) == 1 and obs is not None:
+            obs = None
         elif w[0] == "RECT" and pin is not None:
             x0, y0, x1, y1 = (round(float(v) * 1000) for v in w[1:5])
             pin.insert(db.Box(x0, y0, x1, y1))
+        elif w[0] == "RECT" and obs is not None:
+            x0, y0, x1, y1 = (round(float(v) * 1000) for v in w[1:5])
+            cur["obs"].setdefault(obs, db.Region()).insert(db.Box(x0, y0, x1, y1))
     return macros
 
 
@@ -58,6 +68,12 @@ def main(argv):
             bbox = db.Region(cell.shapes(ly.layer(189, 4))).bbox()
             if m["size"] != (bbox.width(), bbox.height()):
                 print(f"{cell.name}: LEF SIZE {m['size']} but prBoundary {bbox.width()} x {bbox.height()}")
+                bad += 1
+            m2 = db.Region(cell.begin_shapes_rec(ly.layer(10, 0))).merged()
+            lef_m2 = m["obs"].get("Metal2", db.Region()).merged()
+            if not (m2 ^ lef_m2).is_empty():
+                d = m2 ^ lef_m2
+                print(f"{cell.name}: LEF OBS Metal2 differs from the GDS Metal2 by {d.area() / 1e6:.4f} um2 at {d.bbox()}")
                 bad += 1
             gp = gds_pins(cell, ly)
             every = db.Region(cell.shapes(ly.layer(8, 2))).merged()

@@ -1,6 +1,7 @@
 #include "cell.hpp"
 
 #include <algorithm>
+#include <iostream>
 #include <map>
 #include <set>
 
@@ -210,6 +211,29 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
   gs.poly_space = t.v("rule.Gat_b");
   gs.cont_space = t.v("rule.Cnt_b");
   gs.poly_levels = {2, 3};
+  // A Via1's Metal1 landing: the kit's Via1_XX (end caps V1.c1 left and right, V1.c above and below).
+  gs.via_hx = t.v("rule.V1_a") / 2 + t.v("rule.V1_c1");
+  gs.via_hy = t.v("rule.V1_a") / 2 + t.v("rule.V1_c");
+  if (!st.metal2.empty()) {
+    // Metal2 inside the cell: vertical straps on the site's Metal2 tracks (the cell's inner tracks:
+    // a strap on the cell edge would meet the neighbour's). A strap is M2.a wide (and encloses its
+    // Via1 by M2.c), ends M2.c1 past its last Via1, and stays M2.b clear of a rail-wide Metal2 pad
+    // on either rail (where the block's power vias come down), so a Via1 sits only on the levels
+    // between (n2 .. p1 on this row).
+    gs.metal2 = true;
+    gs.via1_half = t.v("rule.V1_a") / 2;
+    gs.m2_half = std::max(t.v("rule.M2_a") / 2, gs.via1_half + t.v("rule.M2_c"));
+    gs.m2_endcap = gs.via1_half + t.v("rule.M2_c1");
+    gs.m2_space = t.v("rule.M2_b");
+    gs.via1_space = t.v("rule.V1_b");
+    gs.m2_min_area = double(t.v("rule.M2_d"));
+    const long lo = gs.rail_half + gs.m2_space, hi = c.height - gs.rail_half - gs.m2_space;
+    for (int l = 0; l < int(gs.lvl_y.size()); ++l)
+      if (gs.lvl_y[l] - gs.m2_endcap >= lo && gs.lvl_y[l] + gs.m2_endcap <= hi) gs.m2_levels.push_back(l);
+    // A pin's landing track is kept free of the cell's Metal2 over the whole row height.
+    gs.m2_keep_y0 = -gs.rail_half;
+    gs.m2_keep_y1 = c.height + gs.rail_half;
+  }
   Router R(gs);
   for (auto& g : gates) R.add_fixed(g);
   R.add_fixed({L::Metal1, {0, -gs.rail_half, c.width, gs.rail_half}, nets.get("VSS")});
@@ -274,6 +298,7 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
       if (!even.vertices.empty()) n.terms.push_back(even);
       if (!odd.vertices.empty()) n.terms.push_back(odd);
     }
+    n.metal2 = st.uses_metal2(n.name);
     if (n.terms.size() > 1) order.push_back(n);
   }
   std::stable_sort(order.begin(), order.end(), [](const RouteNet& a, const RouteNet& b) { return a.terms.size() > b.terms.size(); });
@@ -327,6 +352,10 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
     c.labels.push_back({pn, (lab->b.x0 + lab->b.x1) / 2, (lab->b.y0 + lab->b.y1) / 2});
   }
   for (auto& p : pins) c.shapes.push_back(p);
+  for (auto& m : st.metal2) {
+    bool used = std::any_of(c.shapes.begin(), c.shapes.end(), [&](const Shape& s) { return s.layer == L::Via1 && c.nets[s.net] == m.text; });
+    if (!used) std::cerr << st.file << ":" << m.line << ":" << m.col << ": note: net " << m.text << " may use Metal2 but routes without it\n";
+  }
   // Self-check: the geometry must connect every net exactly as the stick does.
   auto problems = check_connectivity(st, t, c);
   if (!problems.empty()) {
@@ -381,7 +410,7 @@ std::vector<std::string> check_connectivity(const Stick& st, const Tech& t, cons
   // Union-find over the conducting shapes (nets written on them are not trusted) and the probes.
   std::vector<const Shape*> sh;
   for (auto& s : c.shapes)
-    if (s.layer == L::Metal1 || s.layer == L::GatPoly || s.layer == L::Cont) sh.push_back(&s);
+    if (s.layer == L::Metal1 || s.layer == L::GatPoly || s.layer == L::Cont || s.layer == L::Metal2 || s.layer == L::Via1) sh.push_back(&s);
   const size_t NS = sh.size(), N = NS + probes.size();
   std::vector<size_t> parent(N);
   for (size_t i = 0; i < N; ++i) parent[i] = i;
@@ -396,9 +425,20 @@ std::vector<std::string> check_connectivity(const Stick& st, const Tech& t, cons
   for (size_t i = 0; i < NS; ++i)
     for (size_t j = i + 1; j < NS; ++j) {
       const L a = sh[i]->layer, b = sh[j]->layer;
-      if (a == L::Cont && b == L::Cont) continue;
-      if (a != b && a != L::Cont && b != L::Cont) continue;  // Metal1 and GatPoly meet only through a Cont
-      bool ok = (a == b) ? joins(sh[i]->b, sh[j]->b) : overlap(sh[i]->b, sh[j]->b);  // a Cont joins what it lies in
+      // a cut joins the two layers it lies in (Cont: Metal1 and GatPoly; Via1: Metal1 and Metal2); metal
+      // layers meet only through a cut; two cuts never join
+      auto cut_joins = [](L cut, L m) {
+        return (cut == L::Cont && (m == L::Metal1 || m == L::GatPoly)) || (cut == L::Via1 && (m == L::Metal1 || m == L::Metal2));
+      };
+      bool ok;
+      if (a == b) {
+        if (a == L::Cont || a == L::Via1) continue;
+        ok = joins(sh[i]->b, sh[j]->b);
+      } else if (cut_joins(a, b) || cut_joins(b, a)) {
+        ok = overlap(sh[i]->b, sh[j]->b);
+      } else {
+        continue;
+      }
       if (ok) unite(i, j);
     }
   for (size_t p = 0; p < probes.size(); ++p)

@@ -21,6 +21,9 @@ const char* layer_name(L l) {
     case L::NWell: return "NWell";
     case L::pSD: return "pSD";
     case L::prBoundary: return "prBoundary";
+    case L::Metal2: return "Metal2";
+    case L::Via1: return "Via1";
+    case L::M2Keep: return "M2Keep";
     default: return "?";
   }
 }
@@ -142,21 +145,45 @@ std::vector<Violation> check_layer(const CellGeom& c, L layer, long space, doubl
 
 std::vector<Violation> check_cont(const CellGeom& c, long size, long space, const std::string& rule_size,
                                   const std::string& rule_space) {
+  return check_cut(c, L::Cont, size, space, rule_size, rule_space);
+}
+
+std::vector<Violation> check_cut(const CellGeom& c, L cut, long size, long space, const std::string& rule_size,
+                                 const std::string& rule_space) {
   std::vector<const Shape*> s;
-  for (auto& x : c.shapes) if (x.layer == L::Cont) s.push_back(&x);
+  for (auto& x : c.shapes) if (x.layer == cut) s.push_back(&x);
   std::vector<Violation> out;
+  const std::string ln = layer_name(cut);
   auto netname = [&](int n) { return n < 0 ? std::string("-") : c.nets[n]; };
   for (size_t i = 0; i < s.size(); ++i) {
     const Box& a = s[i]->b;
-    if (a.w() != size || a.h() != size) out.push_back({rule_size, "Cont of net " + netname(s[i]->net) + " is not a square of the Cont size", a});
+    if (a.w() != size || a.h() != size) out.push_back({rule_size, ln + " of net " + netname(s[i]->net) + " is not a square of the " + ln + " size", a});
     for (size_t j = i + 1; j < s.size(); ++j) {
       const Box& b = s[j]->b;
-      if (a.x0 == b.x0 && a.y0 == b.y0 && a.x1 == b.x1 && a.y1 == b.y1) continue;  // the same contact twice
+      if (a.x0 == b.x0 && a.y0 == b.y0 && a.x1 == b.x1 && a.y1 == b.y1) continue;  // the same cut twice
       if (touch(a, b) || gap(a, b) < space) {
         Box w{std::min(a.x0, b.x0), std::min(a.y0, b.y0), std::max(a.x1, b.x1), std::max(a.y1, b.y1)};
-        out.push_back({rule_space, "Cont " + netname(s[i]->net) + " / " + netname(s[j]->net), w});
+        out.push_back({rule_space, ln + " " + netname(s[i]->net) + " / " + netname(s[j]->net), w});
       }
     }
+  }
+  return out;
+}
+
+std::vector<Violation> check_enclosure(const CellGeom& c, L cut, L metal, long side, long endcap,
+                                       const std::string& rule) {
+  std::vector<Violation> out;
+  for (auto& x : c.shapes) {
+    if (x.layer != cut) continue;
+    std::vector<Box> m;
+    for (auto& y : c.shapes)
+      if (y.layer == metal && y.net == x.net) m.push_back(y.b);
+    const Box& b = x.b;
+    Box h{b.x0 - endcap, b.y0 - side, b.x1 + endcap, b.y1 + side};  // end caps left and right
+    Box v{b.x0 - side, b.y0 - endcap, b.x1 + side, b.y1 + endcap};  // end caps up and down
+    if (!covered(h, m) && !covered(v, m))
+      out.push_back({rule, std::string(layer_name(cut)) + " of net " + (x.net < 0 ? std::string("-") : c.nets[x.net]) +
+                               " not enclosed by " + layer_name(metal), b});
   }
   return out;
 }

@@ -7,7 +7,9 @@
 
 namespace swarl {
 
-enum class L { Activ, GatPoly, Cont, Metal1, Metal1_pin, NWell, pSD, prBoundary, Count };
+// Metal2 and Via1 appear only in cells whose stick asks for Metal2. M2Keep is the router's own
+// keep-out (a pin's Metal2 track must stay free); it is never written.
+enum class L { Activ, GatPoly, Cont, Metal1, Metal1_pin, NWell, pSD, prBoundary, Metal2, Via1, M2Keep, Count };
 const char* layer_name(L l);
 
 struct Box {
@@ -59,6 +61,13 @@ std::vector<Violation> check_layer(const CellGeom& c, L layer, long space, doubl
 // (overlapping ones would merge into a bar).
 std::vector<Violation> check_cont(const CellGeom& c, long size, long space, const std::string& rule_size,
                                   const std::string& rule_space);
+// The same for any cut layer (Cont, Via1).
+std::vector<Violation> check_cut(const CellGeom& c, L cut, long size, long space, const std::string& rule_size,
+                                 const std::string& rule_space);
+// Every `cut` shape enclosed by `metal` of its own net: by `side` on two opposite sides and by
+// `endcap` on the other two (either way round), as the kit's V1.c/V1.c1 and M2.c/M2.c1 say.
+std::vector<Violation> check_enclosure(const CellGeom& c, L cut, L metal, long side, long endcap,
+                                       const std::string& rule);
 double union_area(const std::vector<Box>& boxes);  // nm^2
 // Groups of boxes joined by overlap or a shared edge (a corner alone does not join).
 std::vector<std::vector<int>> components(const std::vector<Box>& boxes);

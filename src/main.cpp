@@ -1,4 +1,5 @@
 // swarl: stick -> layout geometry.  Usage: swarl --tech T.tech STICK -o OUT.geo [--check]
+#include <algorithm>
 #include <cstdlib>
 #include <cstring>
 #include <iostream>
@@ -46,6 +47,15 @@ int main(int argc, char** argv) {
     v.insert(v.end(), vp.begin(), vp.end());
     auto vc = check_cont(c, t.v("rule.Cnt_a"), t.v("rule.Cnt_b"), "Cnt.a", "Cnt.b");
     v.insert(v.end(), vc.begin(), vc.end());
+    if (!st.metal2.empty()) {  // Via1 and Metal2 (a cell without them has nothing to check here)
+      for (auto& x : check_layer(c, L::Metal2, t.v("rule.M2_b"), double(t.v("rule.M2_d")), "M2.b", "M2.d")) v.push_back(x);
+      for (auto& x : check_cut(c, L::Via1, t.v("rule.V1_a"), t.v("rule.V1_b"), "V1.a", "V1.b")) v.push_back(x);
+      for (auto& x : check_enclosure(c, L::Via1, L::Metal1, t.v("rule.V1_c"), t.v("rule.V1_c1"), "V1.c/V1.c1")) v.push_back(x);
+      for (auto& x : check_enclosure(c, L::Via1, L::Metal2, t.v("rule.M2_c"), t.v("rule.M2_c1"), "M2.c/M2.c1")) v.push_back(x);
+      for (auto& s : c.shapes)
+        if (s.layer == L::Metal2 && std::min(s.b.w(), s.b.h()) < t.v("rule.M2_a"))
+          v.push_back({"M2.a", "Metal2 of net " + c.nets[s.net] + " narrower than M2.a", s.b});
+    }
     if (!v.empty()) {
       for (auto& x : v)
         std::cerr << stick << ": quick check " << x.rule << ": " << x.what << " at (" << x.where.x0 / 1000.0 << ","

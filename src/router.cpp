@@ -12,6 +12,8 @@
 namespace swarl {
 
 namespace {
+// A Via1 costs as much as this much Metal1 (nm): Metal2 is taken only where Metal1 does not do.
+constexpr double kVia1Cost = 1500.0;
 struct EProp {
   int id = 0;
   double w = 0;
@@ -19,7 +21,7 @@ struct EProp {
 using Graph = boost::adjacency_list<boost::vecS, boost::vecS, boost::undirectedS, boost::no_property, EProp>;
 using Edge = boost::graph_traits<Graph>::edge_descriptor;
 
-enum class EK { M1, Poly, Rail, Via, Land, Source };
+enum class EK { M1, Poly, Rail, Via, Land, Source, V1, M2 };
 struct EInfo {
   EK kind;
   int a, b;       // vertices
@@ -33,6 +35,8 @@ struct Router::Impl {
   int NC = 0, NL = 0, first_poly = 0, vss = 0, vdd = 0, S = 0;
   std::vector<int> poly_id;             // (col*NL+lvl) -> vertex or -1
   std::vector<int> land_id;             // (col*NL+lvl) -> Via1 landing vertex or -1
+  std::vector<int> m2_id;               // (col*NL+lvl) -> Metal2 node or -1 (only with g.metal2)
+  std::vector<bool> is_m2;              // vertex -> a Metal2 node
   std::vector<int> diff_net;            // vertex -> net whose Cont may sit there
   std::vector<long> vx, vy;             // vertex positions
   std::vector<bool> is_poly;
@@ -72,6 +76,17 @@ struct Router::Impl {
     } else if (i.kind == EK::Land) {
       int v = std::max(i.a, i.b);  // the landing end
       s.push_back({L::Metal1, box_c(vx[v], vy[v], g.via_hx, g.via_hy), net});
+      // the block's router drops its Via1 here and runs Metal2 along the track: keep the cell's own
+      // Metal2 off that track (only in a cell that has Metal2 at all)
+      if (g.metal2) s.push_back({L::M2Keep, {vx[v] - g.m2_half, g.m2_keep_y0, vx[v] + g.m2_half, g.m2_keep_y1}, net});
+    } else if (i.kind == EK::V1) {
+      int v = std::max(i.a, i.b);  // the Metal2 end
+      s.push_back({L::Metal1, box_c(vx[v], vy[v], g.via_hx, g.via_hy), net});
+      s.push_back({L::Via1, box_c(vx[v], vy[v], g.via1_half, g.via1_half), net});
+      s.push_back({L::Metal2, box_c(vx[v], vy[v], g.m2_half, g.m2_endcap), net});
+    } else if (i.kind == EK::M2) {
+      s.push_back({L::Metal2, {vx[i.a] - g.m2_half, std::min(vy[i.a], vy[i.b]) - g.m2_endcap, vx[i.a] + g.m2_half,
+                               std::max(vy[i.a], vy[i.b]) + g.m2_endcap}, net});
     } else if (i.kind == EK::Rail) {
       int m = i.a == vss || i.a == vdd ? i.b : i.a;
       long ry = (i.a == vss || i.b == vss) ? g.vss_y : g.vdd_y;
@@ -79,7 +94,19 @@ struct Router::Impl {
     }
     return s;
   }
-  long space(L l) const { return l == L::GatPoly ? g.poly_space : g.m1_space; }
+  long space(L l) const {
+    if (l == L::Metal2 || l == L::M2Keep) return g.m2_space;
+    if (l == L::Via1) return g.via1_space;
+    return l == L::GatPoly ? g.poly_space : g.m1_space;
+  }
+  // Two shapes of different nets too close: same layer (Cont never: it lies inside its Metal1 or
+  // GatPoly), or a pin's Metal2 keep-out against Metal2.
+  bool conflict(const Shape& a, const Shape& b) const {
+    if (a.layer == L::Cont || b.layer == L::Cont) return false;
+    if (a.layer == L::M2Keep && b.layer == L::M2Keep) return false;
+    const L la = a.layer == L::M2Keep ? L::Metal2 : a.layer, lb = b.layer == L::M2Keep ? L::Metal2 : b.layer;
+    return la == lb && bad_pair(a.b, b.b, false, space(la), {});
+  }
   bool clashes_other(const std::vector<Shape>& cand, int net) const {
     for (const auto& c : cand) {
       if (c.layer == L::Cont) continue;  // always inside its Metal1 and GatPoly
@@ -105,6 +132,11 @@ Router::Router(const GridSpec& gs) : d_(new Impl) {
   for (int c = 0; c < I.NC; ++c)
     if (c < int(gs.col_is_track.size()) && gs.col_is_track[c])
       for (int l = 0; l < I.NL; ++l) I.land_id[c * I.NL + l] = nv++;
+  I.m2_id.assign(I.NC * I.NL, -1);
+  if (gs.metal2)
+    for (int c = 0; c < I.NC; ++c)
+      if (c < int(gs.col_is_track.size()) && gs.col_is_track[c])
+        for (int l : gs.m2_levels) I.m2_id[c * I.NL + l] = nv++;
   I.vss = nv++;
   I.vdd = nv++;
   I.S = nv++;
@@ -112,6 +144,7 @@ Router::Router(const GridSpec& gs) : d_(new Impl) {
   I.vx.assign(nv, 0);
   I.vy.assign(nv, 0);
   I.is_poly.assign(nv, false);
+  I.is_m2.assign(nv, false);
   I.diff_net.assign(nv, -1);
   I.hard_block.assign(nv, false);
   for (int c = 0; c < I.NC; ++c)
@@ -122,6 +155,11 @@ Router::Router(const GridSpec& gs) : d_(new Impl) {
       if (I.land_id[v] >= 0) {
         I.vx[I.land_id[v]] = gs.col_x[c];
         I.vy[I.land_id[v]] = gs.lvl_y[l];
+      }
+      if (I.m2_id[v] >= 0) {
+        I.vx[I.m2_id[v]] = gs.col_x[c];
+        I.vy[I.m2_id[v]] = gs.lvl_y[l];
+        I.is_m2[I.m2_id[v]] = true;
       }
       if (I.poly_id[v] >= 0) {
         I.vx[I.poly_id[v]] = gs.col_x[c];
@@ -140,6 +178,7 @@ Router::Router(const GridSpec& gs) : d_(new Impl) {
       if (c + 1 < I.NC) add(v, v + I.NL, EK::M1, double(gs.col_x[c + 1] - gs.col_x[c]));
       if (l + 1 < I.NL) add(v, v + 1, EK::M1, 1.2 * double(gs.lvl_y[l + 1] - gs.lvl_y[l]));
       if (I.land_id[v] >= 0) add(v, I.land_id[v], EK::Land, 100.0);
+      if (I.m2_id[v] >= 0) add(v, I.m2_id[v], EK::V1, kVia1Cost);
       if (I.poly_id[v] >= 0) {
         add(v, I.poly_id[v], EK::Via, 400.0);
         if (c + 1 < I.NC) add(I.poly_id[v], I.poly_id[v + I.NL], EK::Poly, 3.0 * double(gs.col_x[c + 1] - gs.col_x[c]));
@@ -149,6 +188,12 @@ Router::Router(const GridSpec& gs) : d_(new Impl) {
     add(c * I.NL, I.vss, EK::Rail, double(gs.lvl_y[0] - gs.vss_y), -2);
     add(c * I.NL + I.NL - 1, I.vdd, EK::Rail, double(gs.vdd_y - gs.lvl_y[I.NL - 1]), -3);
   }
+  // Metal2 straps: vertical, between neighbouring Via1 levels of one track
+  for (int c = 0; c < I.NC; ++c)
+    for (size_t k = 0; k + 1 < gs.m2_levels.size(); ++k) {
+      int a = I.m2_id[c * I.NL + gs.m2_levels[k]], b = I.m2_id[c * I.NL + gs.m2_levels[k + 1]];
+      if (a >= 0 && b >= 0) add(a, b, EK::M2, double(I.vy[b] - I.vy[a]));
+    }
   for (int v = 0; v < I.S; ++v) add(I.S, v, EK::Source, 0.0);
 }
 
@@ -157,11 +202,17 @@ int Router::m1(int col, int lvl) const { return col * d_->NL + lvl; }
 int Router::poly(int col, int lvl) const { return d_->poly_id[col * d_->NL + lvl]; }
 int Router::rail(bool vdd) const { return vdd ? d_->vdd : d_->vss; }
 int Router::landing(int col, int lvl) const { return d_->land_id[col * d_->NL + lvl]; }
+int Router::metal2(int col, int lvl) const { return d_->m2_id[col * d_->NL + lvl]; }
 void Router::set_diff_access(int v, int net) { d_->diff_net[v] = net; }
 void Router::add_fixed(const Shape& s) { d_->fixed.push_back(s); }
 void Router::block_vertex(int v) { d_->hard_block[v] = true; }
 int Router::vertex_count() const { return d_->S; }
-std::vector<Shape> Router::shapes() const { return d_->placed; }
+std::vector<Shape> Router::shapes() const {
+  std::vector<Shape> out;
+  for (auto& s : d_->placed)
+    if (s.layer != L::M2Keep) out.push_back(s);  // the router's own keep-out is never drawn
+  return out;
+}
 
 namespace {
 struct EdgeOk {
@@ -204,6 +255,7 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
       if (ei.kind == EK::Source) continue;
       if (ei.kind == EK::Rail && !((ei.owner == -2 && nets[k].name == "VSS") || (ei.owner == -3 && nets[k].name == "VDD"))) continue;
       bool ok = v_ok[ei.a] || ei.a >= I.first_poly;
+      if ((ei.kind == EK::V1 || ei.kind == EK::M2) && !nets[k].metal2) ok = false;
       for (auto& sh : I.eshapes(e, N))
         for (auto& f : I.fixed)
           if (sh.layer != L::Cont && f.layer == sh.layer && f.net != N && bad_pair(sh.b, f.b, false, I.space(sh.layer), {})) ok = false;
@@ -232,7 +284,7 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
           auto it = bins.find((c.b.x0 + c.b.x1) / 2 / BIN);
           if (it == bins.end()) continue;
           for (auto* p : it->second)
-            if (p->layer == c.layer && bad_pair(c.b, p->b, false, I.space(c.layer), {})) ++n;
+            if (I.conflict(c, *p)) ++n;
         }
         return n;
       };
@@ -243,7 +295,9 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
       for (int e = 0; e < NE; ++e) {
         const EInfo& ei = I.einfo[e];
         if (ei.kind == EK::Source) { I.G[boost::edge(ei.a, ei.b, I.G).first].w = 0; continue; }
-        double base = ei.kind == EK::Via ? 400.0 : ei.kind == EK::Land ? 100.0 : std::abs(double(I.vx[ei.a] - I.vx[ei.b])) + 1.2 * std::abs(double(I.vy[ei.a] - I.vy[ei.b]));
+        double base = ei.kind == EK::Via ? 400.0 : ei.kind == EK::Land ? 100.0 : ei.kind == EK::V1 ? kVia1Cost
+                    : ei.kind == EK::M2 ? std::abs(double(I.vy[ei.a] - I.vy[ei.b]))
+                    : std::abs(double(I.vx[ei.a] - I.vx[ei.b])) + 1.2 * std::abs(double(I.vy[ei.a] - I.vy[ei.b]));
         if (ei.kind == EK::Poly) base *= 3;
         double c = (base + ehist[e] * 200.0) * (1.0 + pres * clashes(I.eshapes(e, N)));
         c += 0.5 * (vcost[ei.a] + vcost[ei.b]);
@@ -297,17 +351,22 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
           for (int e : pe)
             if (!emine[e]) for (auto& sh : I.eshapes(e, N)) ps.push_back({-1 - e, sh});
           // Same-net notches: a gap narrower than the spacing rule that metal does not fill.
-          std::vector<Box> fill_m1, fill_po;
-          for (auto& sh : mine[k]) (sh.layer == L::GatPoly ? fill_po : fill_m1).push_back(sh.b);
-          for (auto& [key, sh] : ps) (sh.layer == L::GatPoly ? fill_po : fill_m1).push_back(sh.b);
+          // (Cont goes with Metal1, where it always lies; Via1 and the keep-out are no metal.)
+          std::vector<Box> fill_m1, fill_po, fill_m2;
+          auto fill_of = [&](L l) -> std::vector<Box>* {
+            if (l == L::Via1 || l == L::M2Keep) return nullptr;
+            return l == L::GatPoly ? &fill_po : l == L::Metal2 ? &fill_m2 : &fill_m1;
+          };
+          for (auto& sh : mine[k]) if (auto* f = fill_of(sh.layer)) f->push_back(sh.b);
+          for (auto& [key, sh] : ps) if (auto* f = fill_of(sh.layer)) f->push_back(sh.b);
           for (auto& sh : I.fixed)
-            if (sh.net == N) (sh.layer == L::GatPoly ? fill_po : fill_m1).push_back(sh.b);
+            if (sh.net == N) if (auto* f = fill_of(sh.layer)) f->push_back(sh.b);
           int bad = 0;
           bool found = false;
           for (size_t i = 0; i < ps.size() && !found; ++i) {
             const Shape& a = ps[i].second;
-            if (a.layer == L::Cont) continue;
-            auto& fill = a.layer == L::GatPoly ? fill_po : fill_m1;
+            if (a.layer == L::Cont || a.layer == L::Via1 || a.layer == L::M2Keep) continue;
+            auto& fill = *fill_of(a.layer);
             for (const Box& b : fill)
               if (bad_pair(a.b, b, true, I.space(a.layer), fill)) { bad = ps[i].first; found = true; break; }
           }
@@ -322,6 +381,34 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
             for (const Box& b : conts) {
               bool same = a.b.x0 == b.x0 && a.b.y0 == b.y0 && a.b.x1 == b.x1 && a.b.y1 == b.y1;
               if (!same && (touch(a.b, b) || gap(a.b, b) < I.g.cont_space)) { bad = ps[i].first; found = true; break; }
+            }
+          }
+          // A pin's landing track stays free of the cell's Metal2, its own included (all of it is an
+          // obstruction to the block's router).
+          if (!found && I.g.metal2) {
+            for (auto& [key, sh] : ps) {
+              if (found) break;
+              if (sh.layer != L::M2Keep && sh.layer != L::Metal2) continue;
+              const L want = sh.layer == L::M2Keep ? L::Metal2 : L::M2Keep;
+              for (auto& sh2 : mine[k])
+                if (sh2.layer == want && bad_pair(sh.b, sh2.b, false, I.g.m2_space, {})) { bad = key; found = true; break; }
+              for (auto& [key2, sh2] : ps)
+                if (!found && sh2.layer == want && bad_pair(sh.b, sh2.b, false, I.g.m2_space, {})) {
+                  bad = sh.layer == L::M2Keep ? key : key2;
+                  found = true;
+                }
+            }
+          }
+          // Same-net Via1s: identical or V1.b apart.
+          std::vector<Box> vias;
+          for (auto& sh : mine[k]) if (sh.layer == L::Via1) vias.push_back(sh.b);
+          for (auto& [key, sh] : ps) if (sh.layer == L::Via1) vias.push_back(sh.b);
+          for (size_t i = 0; i < ps.size() && !found; ++i) {
+            const Shape& a = ps[i].second;
+            if (a.layer != L::Via1) continue;
+            for (const Box& b : vias) {
+              bool same = a.b.x0 == b.x0 && a.b.y0 == b.y0 && a.b.x1 == b.x1 && a.b.y1 == b.y1;
+              if (!same && (touch(a.b, b) || gap(a.b, b) < I.g.via1_space)) { bad = ps[i].first; found = true; break; }
             }
           }
           if (found) {
@@ -386,6 +473,48 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
         for (auto& sh : I.eshapes(best_e, N)) mine[k].push_back(sh);
         for (auto& sh : I.vshapes(best_u, N)) mine[k].push_back(sh);
       }
+      // Pieces of Metal2 below M2.d grow the same way, along the free Metal2 straps of their track.
+      for (int step = 0; ok && net.metal2 && I.g.m2_min_area > 0 && step < 24; ++step) {
+        std::vector<Box> m2;
+        for (auto& sh : mine[k]) if (sh.layer == L::Metal2) m2.push_back(sh.b);
+        std::vector<Box> piece;
+        for (auto& comp : components(m2)) {
+          std::vector<Box> b;
+          for (int i : comp) b.push_back(m2[i]);
+          if (union_area(b) < I.g.m2_min_area) { piece = b; break; }
+        }
+        if (piece.empty()) break;
+        int best_e = -1, best_u = -1;
+        double best_w = 1e300;
+        for (int v : vused[k]) {
+          if (!I.is_m2[v]) continue;
+          Box vb = box_c(I.vx[v], I.vy[v], 1, 1);
+          if (!std::any_of(piece.begin(), piece.end(), [&](const Box& b) { return overlap(b, vb); })) continue;
+          for (auto ep = boost::out_edges(v, I.G); ep.first != ep.second; ++ep.first) {
+            int e = I.G[*ep.first].id;
+            const EInfo& ei = I.einfo[e];
+            int u = ei.a == v ? ei.b : ei.a;
+            if (ei.kind != EK::M2 || emine[e] || !e_ok[e] || vmine[u]) continue;
+            std::vector<Shape> add = I.eshapes(e, N);
+            std::vector<Box> fill = m2;
+            for (auto& a : add) fill.push_back(a.b);
+            bool notch = false;
+            for (auto& a : add)
+              for (auto& b : fill)
+                if (!notch && bad_pair(a.b, b, true, I.g.m2_space, fill)) notch = true;
+            for (auto& a : add)  // nor onto the net's own pin landing track
+              for (auto& sh : mine[k])
+                if (sh.layer == L::M2Keep && bad_pair(a.b, sh.b, false, I.g.m2_space, {})) notch = true;
+            double w = I.G[*ep.first].w;
+            if (!notch && w < best_w) { best_w = w; best_e = e; best_u = u; }
+          }
+        }
+        if (best_e < 0) { ok = false; why[k] = "net " + net.name + ": no room to grow a piece of Metal2 to the minimum area\n"; break; }
+        emine[best_e] = vmine[best_u] = 1;
+        eused[k].push_back(best_e);
+        vused[k].push_back(best_u);
+        for (auto& sh : I.eshapes(best_e, N)) mine[k].push_back(sh);
+      }
       routed[k] = ok;
     }
     // Which elements clash with another net?
@@ -394,7 +523,7 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
       for (size_t o = k + 1; o < nets.size(); ++o)
         for (auto& a : mine[k])
           for (auto& b : mine[o])
-            if (a.layer == b.layer && a.layer != L::Cont && bad_pair(a.b, b.b, false, I.space(a.layer), {})) { any = true; goto counted; }
+            if (I.conflict(a, b)) { any = true; goto counted; }
   counted:
     bool all = std::all_of(routed.begin(), routed.end(), [](bool b) { return b; });
     if (!any && all) {
@@ -409,7 +538,7 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
       auto hit = [&](const std::vector<Shape>& sh) {
         for (auto& a : sh)
           for (auto& b : others)
-            if (a.layer == b.layer && a.layer != L::Cont && bad_pair(a.b, b.b, false, I.space(a.layer), {})) return true;
+            if (I.conflict(a, b)) return true;
         return false;
       };
       for (int v : vused[k]) if (hit(I.vshapes(v, nets[k].id))) vhist[v] += 1;
@@ -426,7 +555,7 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
       if (o != k)
         for (auto& a : mine[k]) {
           for (auto& b : mine[o])
-            if (a.layer == b.layer && a.layer != L::Cont && bad_pair(a.b, b.b, false, I.space(a.layer), {})) {
+            if (I.conflict(a, b)) {
               clash = true;
               d += "net " + nets[k].name + ": too close to net " + nets[o].name + " near (" + std::to_string(a.b.x0 / 1000.0) + ", " +
                    std::to_string(a.b.y0 / 1000.0) + ") um\n";

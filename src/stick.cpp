@@ -17,6 +17,10 @@ bool Stick::is_pin(const std::string& net) const {
   return std::count(inputs.begin(), inputs.end(), net) || std::count(outputs.begin(), outputs.end(), net);
 }
 
+bool Stick::uses_metal2(const std::string& net) const {
+  return std::any_of(metal2.begin(), metal2.end(), [&](const Token& t) { return t.text == net; });
+}
+
 namespace {
 
 bool is_name(const std::string& s) {
@@ -89,6 +93,16 @@ Stick parse_stick_text(const std::string& text, const std::string& file) {
       }
       r.items.assign(toks.begin() + start, toks.end());
       if (r.items.empty()) throw err(kw, "empty row", "a row is  diffusion gate diffusion ...");
+    } else if (kw.text == "metal2") {
+      if (toks.size() < 2) throw err(kw, "'metal2' with no net name", "name the internal nets that may use Metal2, e.g.  metal2 n1 n2");
+      for (size_t i = 1; i < toks.size(); ++i) {
+        const auto& t = toks[i];
+        if (!is_name(t.text)) throw err(t, "'" + t.text + "' is not a net name", "names are letters, digits and _, starting with a letter");
+        if (st.is_rail(t.text)) throw err(t, "the rail " + t.text + " cannot use Metal2 inside a cell", "the rails stay Metal1; name internal nets only");
+        for (const auto& m : st.metal2)
+          if (m.text == t.text) throw err(t, "net " + t.text + " given to 'metal2' twice", "first given at line " + std::to_string(m.line));
+        st.metal2.push_back(t);
+      }
     } else if (kw.text == "tap" || kw.text == "fill") {
       if (!st.special.empty()) throw err(kw, "a second '" + kw.text + "' line", "a cell is one tap or one fill");
       st.special = kw.text;
@@ -100,12 +114,14 @@ Stick parse_stick_text(const std::string& text, const std::string& file) {
         throw err(toks[1], "'tap' takes no arguments", "write just  tap");
       }
     } else {
-      throw err(kw, "unknown statement '" + kw.text + "'", "a line starts with cell, input, output, p:, n:, tap or fill");
+      throw err(kw, "unknown statement '" + kw.text + "'", "a line starts with cell, input, output, metal2, p:, n:, tap or fill");
     }
   }
   Token eof{"", lineno + 1, 1};
   if (st.name.empty()) throw err(eof, "no 'cell' line", "add  cell <name>");
   if (!st.special.empty()) {
+    if (!st.metal2.empty())
+      throw err(st.metal2[0], "a " + st.special + " cell has no wires: 'metal2' does not apply", "remove the 'metal2' line");
     if (rowp.seen || rown.seen || !declared.empty())
       throw err(rowp.seen ? rowp.head : rown.seen ? rown.head : declared.begin()->second,
                 "a " + st.special + " cell has no rows and no pins", "remove the rows, or remove the '" + st.special + "' line");
@@ -215,6 +231,12 @@ Stick parse_stick_text(const std::string& text, const std::string& file) {
     if (single && u.edge_diffs == 1)
       throw err(u.first, "net " + net + " has one terminal: it touches one transistor only",
                 "a net must connect at least two things; check the spelling of " + net);
+  }
+  for (const auto& m : st.metal2) {
+    auto it = use.find(m.text);
+    if (it == use.end()) throw err(m, "net " + m.text + " given to 'metal2' is in no row", "check the spelling, or remove it from the 'metal2' line");
+    if (it->second.diffs + it->second.gates == 1)
+      throw err(m, "net " + m.text + " is an uncontacted series node: it has no wire to put on Metal2", "remove it from the 'metal2' line");
   }
   return st;
 }

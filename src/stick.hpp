@@ -28,10 +28,12 @@ struct Stick {
   std::string file, name;
   std::vector<std::string> inputs, outputs;
   std::vector<Column> cols;
+  std::vector<Token> metal2;  // nets that may use Metal2 inside the cell ('metal2' lines)
   std::string special;  // "" for a logic cell, "tap" or "fill"
   int fill_sites = 0;
   bool is_pin(const std::string& net) const;
   bool is_rail(const std::string& net) const { return net == "VDD" || net == "VSS"; }
+  bool uses_metal2(const std::string& net) const;
 };
 
 Stick parse_stick(const std::string& path);                             // reads the file

@@ -1,5 +1,6 @@
 #include "tech.hpp"
 
+#include <algorithm>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -115,6 +116,15 @@ std::vector<std::string> Tech::validate() const {
   need(v("rule.NW_e") - v("row.psd_x_ext") >= v("rule.pSD_d1"), "a neighbour's pSD reaches the tap's NWell tie (pSD.d1)");
   need(v("tap.width") - 2 * v("tap.psd_half") >= v("rule.pSD_b"), "substrate-tie pSD of abutted taps closer than pSD.b");
   need(ny1 - ny0 >= v("rule.Act_a") && py1 - py0 >= v("rule.Act_a"), "Activ narrower than Act.a");
+  // Via1 and Metal2 inside a cell (only for sticks that ask for Metal2): straps on the site's Metal2
+  // tracks, a Via1 landing of the kit's Via1 size on a Metal1 level.
+  const long v1 = v("rule.V1_a");
+  const long m2w = std::max(v("rule.M2_a"), v1 + 2 * v("rule.M2_c"));  // strap width
+  need(v("row.site_width") - m2w >= v("rule.M2_b"), "Metal2 straps on neighbouring tracks closer than M2.b");
+  need(m2w <= v("rule.M2_e_w"), "Metal2 strap wider than the M2.e width: M2.e would apply");
+  need(v1 + 2 * v("rule.V1_c") >= m1w, "Via1 landing narrower than M1.a");
+  need(v1 % (2 * grid) == 0, "Via1 half width is off the manufacturing grid");
+  for (const char* k : {"rule.V1_c", "rule.V1_c1", "rule.M2_c", "rule.M2_c1"}) need(v(k) % grid == 0, std::string(k) + " is off the grid");
   for (const char* k : {"row.lvl_n1", "row.lvl_n2", "row.lvl_g1", "row.lvl_g2", "row.lvl_p1", "row.lvl_p2",
                         "row.nact_y0", "row.nact_y1", "row.pact_y0", "row.pact_y1", "row.site_width",
                         "row.half_pitch_contacted", "row.half_pitch_uncontacted", "row.break_pitch", "row.edge_margin", "row.pad_offset"})

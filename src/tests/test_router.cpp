@@ -53,6 +53,49 @@ int main(int argc, char** argv) {
     expect(failed.size() == 1 && failed[0] == "WALLED", "blocked net reported as unroutable by name");
     expect(why.find("east side") != std::string::npos, "the message names the terminal it could not reach: " + why);
   }
+  {  // Metal2: H must run along level 2 and V must cross it at column 2. In Metal1 alone they cannot
+     // both route; when V may use Metal2 it hops over H through two Via1 and a strap on the track.
+    GridSpec m = g;
+    m.col_x = {0, 480, 960, 1440, 1920};
+    m.col_is_track = {false, true, true, true, false};
+    m.metal2 = true;
+    m.m2_levels = {1, 2, 3, 4};
+    m.m2_min_area = double(t.v("rule.M2_d"));
+    m.m2_keep_y0 = 0;
+    m.m2_keep_y1 = 2940;
+    auto walls = [&](Router& r) {
+      for (int c = 0; c < 5; ++c)
+        for (int l = 0; l < 6; ++l)
+          if (l == 0 || l == 3 || l == 5 || ((l == 1 || l == 4) && c != 2)) r.block_vertex(r.m1(c, l));
+      for (int c = 0; c < 5; ++c)
+        for (int l : m.poly_levels) r.block_vertex(r.poly(c, l));
+    };
+    for (bool may : {false, true}) {
+      Router r(m);
+      walls(r);
+      RouteNet h{"H", 0, {{{r.m1(0, 2)}, "west"}, {{r.m1(4, 2)}, "east"}}};
+      RouteNet v{"V", 1, {{{r.m1(2, 1)}, "below"}, {{r.m1(2, 4)}, "above"}}, may};
+      std::string why;
+      auto failed = r.route({h, v}, 30, &why);
+      int vias = 0, m2 = 0;
+      double m2area = 0;
+      for (auto& s : r.shapes()) {
+        if (s.layer == L::Via1) ++vias;
+        if (s.layer == L::Metal2) { ++m2; m2area += double(s.b.w()) * s.b.h(); }
+        if (s.layer == L::M2Keep) ++m2;  // never drawn
+      }
+      if (!may) expect(!failed.empty(), "crossing nets without Metal2 are unroutable");
+      else {
+        expect(failed.empty(), "V hops over H on Metal2: " + why);
+        expect(vias == 2 && m2 > 0, "two Via1 and a Metal2 strap (" + std::to_string(vias) + " Via1)");
+        bool on_track = true;
+        for (auto& s : r.shapes())
+          if (s.layer == L::Metal2 || s.layer == L::Via1) on_track = on_track && (s.b.x0 + s.b.x1) / 2 == 960;
+        expect(on_track, "Via1 and Metal2 sit on the Metal2 track x = 0.96");
+        expect(m2area >= m.m2_min_area, "the strap covers M2.d");
+      }
+    }
+  }
   {  // the same stick gives the same geometry twice (determinism)
     Stick st = parse_stick(argv[2]);
     CellGeom a = build_cell(st, t), b = build_cell(st, t);
