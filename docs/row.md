@@ -37,6 +37,23 @@ Lengths in µm.
   (the kit's Via1_XX, Metal1 0.29 x 0.21) on at least one Metal2 track, on two where the cell's width
   allows (flow/pinaccess.py counts them).
 
+## Metal2 inside a cell
+
+Only a stick with a `metal2` line (docs/stick.md) gets Metal2 and Via1, and only for the nets it
+names: vertical straps on the cell's inner Metal2 tracks (x = 0.48, 0.96, ...; never on the cell
+edge, which a neighbour shares), M2.a = 0.20 wide, ending M2.c1 past their end Via1 (the kit's
+Via1: 0.19 square, Metal1 landing 0.29 x 0.21 as Via1_XX). A Via1 sits only on the Metal1 levels
+n2, g1, g2, p1: a strap then ends at least 0.36 (rail half width + M2.b) from either rail's centre
+line, clear of the Metal2 pad of a power via stack that the block drops onto the rails under its
+Metal4 straps. Straps on neighbouring tracks are 0.28 apart (>= M2.b), so one strap takes exactly
+one track. All Metal2 of a cell is `OBS LAYER Metal2` in lib/swarl.lef (flow/lef.py); pins stay
+Metal1 ports, and a track that carries a strap of the cell is not counted as an access track for a
+pin (flow/pinaccess.py; the engine keeps every pin landing off such tracks).
+
+A Via1 landing on n2 or p1 is costly in this row: its 0.21-high Metal1 comes within 0.155 of a
+contact or wire on n1 and of a gate contact on g1 (n2), or of a gate contact on g2 (p1), so each
+Via1 blocks more of its neighbourhood than a contact does.
+
 ## Tap policy
 
 Logic cells carry no taps. The tap cell `swarl_tap` (0.96 wide) has a P+ substrate tie under VSS and
