@@ -66,3 +66,35 @@ def test_pin_access_loses_tracks_blocked_by_cell_metal2(work):
         g.write_text(head + strap)
         p = py("pinaccess.py", g, "--min", "1")
         assert p.returncode == 0 and f"x = {want} um" in p.stdout, (strap, p.stdout)
+
+
+def test_metal2_cell_in_abutment_array(work):
+    """The cell with Metal2 beside other cells (both sides, mirrored rows, taps, fill): the kit's
+    DRC is clean and the array matches its schematic."""
+    g = build(work)
+    cdl = work / "m2.cdl"
+    cdl.write_text((ROOT / "labs/xor3_x1/cell.cdl").read_text().replace("swarl_xor3_x1", TOP))
+    others = ["xor2_x1", "inv_x1", "fatg_x1"]
+    fills = [geo(f) for f in ("fill_x1", "fill_x2", "fill_x4", "fill_x8")]
+    gds, acdl = work / "array.gds", work / "array.cdl"
+    p = py("assemble.py", "array", gds, g, *[geo(o) for o in others], "--tap", geo("tap"), "--fill", *fills,
+           "--top", "m2_array", "--cdl", acdl, "--lib-cdl", cdl, *[ROOT / "labs" / o / "cell.cdl" for o in others])
+    assert p.returncode == 0, p.stderr
+    r = run_drc(str(gds), "m2_array", str(work / "drc"))
+    assert r["clean"], r["violations"]
+    r = run_lvs(str(gds), str(acdl), "m2_array", str(work / "lvs"))
+    assert r["match"], r["problems"]
+
+
+def test_grader_passes_a_student_cell_with_metal2(work):
+    """A student's XOR3 that uses Metal2 (the test case built under the lab's cell name) passes the
+    XOR3 lab's grader: DRC, LVS, area and the extracted delay (klayout-pex sees the Metal2)."""
+    s = work / "x.stick"
+    s.write_text(CASE.read_text().replace(TOP, "swarl_xor3_x1"))
+    g = work / "x.geo"
+    assert run([ENGINE, "--tech", TECH, s, "-o", g]).returncode == 0
+    student = work / "student"
+    student.mkdir()
+    assert py("geo2gds.py", student / "xor3.gds", g).returncode == 0
+    p = py("grade.py", "xor3_x1", student / "xor3.gds", "--json", work / "r.json")
+    assert p.returncode == 0 and "PASS" in p.stdout, p.stdout + p.stderr
