@@ -1,6 +1,7 @@
 #include "cell.hpp"
 
 #include <algorithm>
+#include <cstdlib>
 #include <iostream>
 #include <map>
 #include <set>
@@ -228,9 +229,30 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
     gs.via1_space = t.v("rule.V1_b");
     gs.m2_min_area = double(t.v("rule.M2_d"));
     const long lo = gs.rail_half + gs.m2_space, hi = c.height - gs.rail_half - gs.m2_space;
+    // The Via1 that serves a level sits on the level's Metal1 line, moved up or down (its Metal1 pad
+    // still overlaps the line) until the pad keeps M1.b from the gate contacts (Metal1 with end caps)
+    // of the GatPoly contact levels above and below it; the Metal2 lines of neighbouring levels then
+    // keep M2.b from each other.
+    const long gate_hy = gs.cont_half + gs.m1_endcap, step = t.v("rule.grid");
+    gs.m2_y = gs.lvl_y;
     for (int l = 0; l < int(gs.lvl_y.size()); ++l)
-      if (gs.lvl_y[l] - gs.m2_endcap >= lo && gs.lvl_y[l] + gs.m2_endcap <= hi) gs.m2_levels.push_back(l);
-    // A pin's landing track is kept free of the cell's Metal2 over the whole row height.
+      for (int p : gs.poly_levels) {
+        const long d = gate_hy + gs.m1_space + gs.via_hy;
+        if (gs.lvl_y[p] < gs.lvl_y[l]) gs.m2_y[l] = std::max(gs.m2_y[l], round_up(gs.lvl_y[p] + d, step));
+        if (gs.lvl_y[p] > gs.lvl_y[l]) gs.m2_y[l] = std::min(gs.m2_y[l], (gs.lvl_y[p] - d) / step * step);
+      }
+    for (int l = 0; l < int(gs.lvl_y.size()); ++l) {
+      if (std::abs(gs.m2_y[l] - gs.lvl_y[l]) >= gs.m1_half + gs.via_hy) continue;  // the pad would not reach the line
+      if (gs.m2_y[l] - gs.m2_endcap < lo || gs.m2_y[l] + gs.m2_endcap > hi) continue;
+      if (!gs.m2_levels.empty() && gs.m2_y[l] - gs.m2_y[gs.m2_levels.back()] < 2 * gs.m2_half + gs.m2_space) continue;
+      gs.m2_levels.push_back(l);
+    }
+    // Metal2 nodes on every routing column whose Metal2 (M2.a wide, or a Via1 pad M2.c1 past the via)
+    // keeps half of M2.b from the cell's left and right edges (a neighbour's Metal2 keeps the other half).
+    const long m2_edge = gs.m2_endcap + (gs.m2_space + 1) / 2;
+    for (long cx : gs.col_x) gs.col_m2.push_back(cx >= m2_edge && cx <= c.width - m2_edge);
+    // A pin's landing track is kept free of the cell's Metal2 from the landing up to the cell's top,
+    // or down to its bottom (the router picks).
     gs.m2_keep_y0 = -gs.rail_half;
     gs.m2_keep_y1 = c.height + gs.rail_half;
   }
@@ -304,7 +326,8 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
   std::stable_sort(order.begin(), order.end(), [](const RouteNet& a, const RouteNet& b) { return a.terms.size() > b.terms.size(); });
   R.set_min_area(double(t.v("rule.M1_d")));
   std::string detail;
-  auto failed = R.route(order, rounds, &detail);
+  const bool one_track = std::getenv("SWARL_ONETRACK") != nullptr;  // screening: straight to one landing per pin
+  auto failed = one_track ? std::vector<std::string>{"-"} : R.route(order, rounds, &detail);
   if (!failed.empty()) {
     // Too tight for two Metal2 tracks per pin: settle for one landing per pin (any track).
     for (auto& n : order) {
@@ -317,7 +340,7 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
         tm.pop_back();
       }
     }
-    failed = R.route(order, 2 * rounds, &detail);
+    failed = R.route(order, one_track ? rounds : 2 * rounds, &detail);
   }
   auto dump = [&] {  // the best partial result, for a picture of what went wrong
     if (debug_geo.empty()) return;

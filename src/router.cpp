@@ -1,6 +1,8 @@
 #include "router.hpp"
 
 #include <algorithm>
+#include <cstdio>
+#include <cstdlib>
 #include <boost/graph/adjacency_list.hpp>
 #include <boost/graph/dijkstra_shortest_paths.hpp>
 #include <boost/graph/filtered_graph.hpp>
@@ -13,7 +15,7 @@ namespace swarl {
 
 namespace {
 // A Via1 costs as much as this much Metal1 (nm): Metal2 is taken only where Metal1 does not do.
-constexpr double kVia1Cost = 1500.0;
+static const double kVia1Cost = std::getenv("SWARL_V1COST") ? std::atof(std::getenv("SWARL_V1COST")) : 1500.0;
 struct EProp {
   int id = 0;
   double w = 0;
@@ -26,6 +28,7 @@ struct EInfo {
   EK kind;
   int a, b;       // vertices
   int owner = -1; // rail edges: the only net allowed
+  int var = 0;    // V1: 0 Metal2 pad along y, 1 along x; Land: 0 the track kept free upwards, 1 downwards
 };
 }  // namespace
 
@@ -41,6 +44,7 @@ struct Router::Impl {
   std::vector<long> vx, vy;             // vertex positions
   std::vector<bool> is_poly;
   std::vector<EInfo> einfo;
+  std::vector<Edge> edesc;              // edge id -> descriptor (parallel edges: Land and V1 variants)
   std::vector<Shape> fixed;
   std::vector<bool> hard_block;
   double min_area = 0;  // Metal1 minimum area (nm^2), 0: not enforced
@@ -78,15 +82,24 @@ struct Router::Impl {
       s.push_back({L::Metal1, box_c(vx[v], vy[v], g.via_hx, g.via_hy), net});
       // the block's router drops its Via1 here and runs Metal2 along the track: keep the cell's own
       // Metal2 off that track (only in a cell that has Metal2 at all)
-      if (g.metal2) s.push_back({L::M2Keep, {vx[v] - g.m2_half, g.m2_keep_y0, vx[v] + g.m2_half, g.m2_keep_y1}, net});
+      // (towards the top or the bottom of the cell: the block's router comes in from one side)
+      if (g.metal2) {
+        // (the block's Via1_XX: its Metal2 pad, and the track's wire from it to the edge)
+        s.push_back({L::M2Keep, box_c(vx[v], vy[v], g.m2_endcap, g.m2_half), net});
+        if (i.var == 0) s.push_back({L::M2Keep, {vx[v] - g.m2_half, vy[v], vx[v] + g.m2_half, g.m2_keep_y1}, net});
+        else s.push_back({L::M2Keep, {vx[v] - g.m2_half, g.m2_keep_y0, vx[v] + g.m2_half, vy[v]}, net});
+      }
     } else if (i.kind == EK::V1) {
       int v = std::max(i.a, i.b);  // the Metal2 end
       s.push_back({L::Metal1, box_c(vx[v], vy[v], g.via_hx, g.via_hy), net});
       s.push_back({L::Via1, box_c(vx[v], vy[v], g.via1_half, g.via1_half), net});
-      s.push_back({L::Metal2, box_c(vx[v], vy[v], g.m2_half, g.m2_endcap), net});
+      if (i.var == 0) s.push_back({L::Metal2, box_c(vx[v], vy[v], g.m2_half, g.m2_endcap), net});
+      else s.push_back({L::Metal2, box_c(vx[v], vy[v], g.m2_endcap, g.m2_half), net});
     } else if (i.kind == EK::M2) {
-      s.push_back({L::Metal2, {vx[i.a] - g.m2_half, std::min(vy[i.a], vy[i.b]) - g.m2_endcap, vx[i.a] + g.m2_half,
-                               std::max(vy[i.a], vy[i.b]) + g.m2_endcap}, net});
+      // a wire between two Metal2 nodes (vertical on a column, horizontal on a level); its ends go
+      // M2.a/2 past the nodes, so bends are filled; the Via1's own Metal2 pad gives the end cap
+      s.push_back({L::Metal2, {std::min(vx[i.a], vx[i.b]) - g.m2_half, std::min(vy[i.a], vy[i.b]) - g.m2_half,
+                               std::max(vx[i.a], vx[i.b]) + g.m2_half, std::max(vy[i.a], vy[i.b]) + g.m2_half}, net});
     } else if (i.kind == EK::Rail) {
       int m = i.a == vss || i.a == vdd ? i.b : i.a;
       long ry = (i.a == vss || i.b == vss) ? g.vss_y : g.vdd_y;
@@ -135,7 +148,7 @@ Router::Router(const GridSpec& gs) : d_(new Impl) {
   I.m2_id.assign(I.NC * I.NL, -1);
   if (gs.metal2)
     for (int c = 0; c < I.NC; ++c)
-      if (c < int(gs.col_is_track.size()) && gs.col_is_track[c])
+      if (c < int(gs.col_m2.size()) && gs.col_m2[c])
         for (int l : gs.m2_levels) I.m2_id[c * I.NL + l] = nv++;
   I.vss = nv++;
   I.vdd = nv++;
@@ -158,7 +171,7 @@ Router::Router(const GridSpec& gs) : d_(new Impl) {
       }
       if (I.m2_id[v] >= 0) {
         I.vx[I.m2_id[v]] = gs.col_x[c];
-        I.vy[I.m2_id[v]] = gs.lvl_y[l];
+        I.vy[I.m2_id[v]] = l < int(gs.m2_y.size()) ? gs.m2_y[l] : gs.lvl_y[l];
         I.is_m2[I.m2_id[v]] = true;
       }
       if (I.poly_id[v] >= 0) {
@@ -167,18 +180,24 @@ Router::Router(const GridSpec& gs) : d_(new Impl) {
         I.is_poly[I.poly_id[v]] = true;
       }
     }
-  auto add = [&](int a, int b, EK k, double w, int owner = -1) {
+  auto add = [&](int a, int b, EK k, double w, int owner = -1, int var = 0) {
     int id = int(I.einfo.size());
-    I.einfo.push_back({k, a, b, owner});
-    boost::add_edge(a, b, EProp{id, w}, I.G);
+    I.einfo.push_back({k, a, b, owner, var});
+    I.edesc.push_back(boost::add_edge(a, b, EProp{id, w}, I.G).first);
   };
   for (int c = 0; c < I.NC; ++c)
     for (int l = 0; l < I.NL; ++l) {
       int v = c * I.NL + l;
       if (c + 1 < I.NC) add(v, v + I.NL, EK::M1, double(gs.col_x[c + 1] - gs.col_x[c]));
       if (l + 1 < I.NL) add(v, v + 1, EK::M1, 1.2 * double(gs.lvl_y[l + 1] - gs.lvl_y[l]));
-      if (I.land_id[v] >= 0) add(v, I.land_id[v], EK::Land, 100.0);
-      if (I.m2_id[v] >= 0) add(v, I.m2_id[v], EK::V1, kVia1Cost);
+      if (I.land_id[v] >= 0) {
+        add(v, I.land_id[v], EK::Land, 100.0);
+        if (gs.metal2) add(v, I.land_id[v], EK::Land, 100.0, -1, 1);
+      }
+      if (I.m2_id[v] >= 0) {
+        add(v, I.m2_id[v], EK::V1, kVia1Cost);
+        add(v, I.m2_id[v], EK::V1, kVia1Cost, -1, 1);
+      }
       if (I.poly_id[v] >= 0) {
         add(v, I.poly_id[v], EK::Via, 400.0);
         if (c + 1 < I.NC) add(I.poly_id[v], I.poly_id[v + I.NL], EK::Poly, 3.0 * double(gs.col_x[c + 1] - gs.col_x[c]));
@@ -188,12 +207,22 @@ Router::Router(const GridSpec& gs) : d_(new Impl) {
     add(c * I.NL, I.vss, EK::Rail, double(gs.lvl_y[0] - gs.vss_y), -2);
     add(c * I.NL + I.NL - 1, I.vdd, EK::Rail, double(gs.vdd_y - gs.lvl_y[I.NL - 1]), -3);
   }
-  // Metal2 straps: vertical, between neighbouring Via1 levels of one track
+  // Metal2: vertical between neighbouring Via1 levels of one column, horizontal between
+  // neighbouring Metal2 columns on one level
   for (int c = 0; c < I.NC; ++c)
     for (size_t k = 0; k + 1 < gs.m2_levels.size(); ++k) {
       int a = I.m2_id[c * I.NL + gs.m2_levels[k]], b = I.m2_id[c * I.NL + gs.m2_levels[k + 1]];
       if (a >= 0 && b >= 0) add(a, b, EK::M2, double(I.vy[b] - I.vy[a]));
     }
+  for (int l : gs.m2_levels) {
+    int prev = -1;
+    for (int c = 0; c < I.NC; ++c) {
+      int a = I.m2_id[c * I.NL + l];
+      if (a < 0) continue;
+      if (prev >= 0) add(prev, a, EK::M2, double(I.vx[a] - I.vx[prev]));
+      prev = a;
+    }
+  }
   for (int v = 0; v < I.S; ++v) add(I.S, v, EK::Source, 0.0);
 }
 
@@ -294,14 +323,14 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
         if (v_ok[v]) vcost[v] = (100.0 + vhist[v] * 200.0) * (1.0 + pres * clashes(I.vshapes(v, N))) - 100.0;
       for (int e = 0; e < NE; ++e) {
         const EInfo& ei = I.einfo[e];
-        if (ei.kind == EK::Source) { I.G[boost::edge(ei.a, ei.b, I.G).first].w = 0; continue; }
+        if (ei.kind == EK::Source) { I.G[I.edesc[e]].w = 0; continue; }
         double base = ei.kind == EK::Via ? 400.0 : ei.kind == EK::Land ? 100.0 : ei.kind == EK::V1 ? kVia1Cost
-                    : ei.kind == EK::M2 ? std::abs(double(I.vy[ei.a] - I.vy[ei.b]))
+                    : ei.kind == EK::M2 ? std::abs(double(I.vy[ei.a] - I.vy[ei.b])) + std::abs(double(I.vx[ei.a] - I.vx[ei.b]))
                     : std::abs(double(I.vx[ei.a] - I.vx[ei.b])) + 1.2 * std::abs(double(I.vy[ei.a] - I.vy[ei.b]));
         if (ei.kind == EK::Poly) base *= 3;
         double c = (base + ehist[e] * 200.0) * (1.0 + pres * clashes(I.eshapes(e, N)));
         c += 0.5 * (vcost[ei.a] + vcost[ei.b]);
-        I.G[boost::edge(ei.a, ei.b, I.G).first].w = c;
+        I.G[I.edesc[e]].w = c;
       }
       std::vector<char> in_tree(NV, 0);
       std::vector<bool> joined(net.terms.size(), false);
@@ -343,7 +372,16 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
           for (int v = best_v; v != I.S; v = int(pred[v])) {
             pv.push_back(v);
             int u = int(pred[v]);
-            if (u != I.S) pe.push_back(I.G[boost::edge(u, v, I.G).first].id);
+            if (u != I.S) {  // the cheapest allowed edge u-v (Land and V1 come as parallel variants)
+              int be = -1;
+              double bw = 0;
+              for (auto ep = boost::out_edges(u, I.G); ep.first != ep.second; ++ep.first)
+                if (int(boost::target(*ep.first, I.G)) == v && eok[I.G[*ep.first].id] && (be < 0 || I.G[*ep.first].w < bw)) {
+                  be = I.G[*ep.first].id;
+                  bw = I.G[*ep.first].w;
+                }
+              pe.push_back(be);
+            }
           }
           std::vector<std::pair<int, Shape>> ps;  // element key (vertex >= 0, edge -1-e) and its shape
           for (int v : pv)
@@ -368,7 +406,12 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
             if (a.layer == L::Cont || a.layer == L::Via1 || a.layer == L::M2Keep) continue;
             auto& fill = *fill_of(a.layer);
             for (const Box& b : fill)
-              if (bad_pair(a.b, b, true, I.space(a.layer), fill)) { bad = ps[i].first; found = true; break; }
+              if (bad_pair(a.b, b, true, I.space(a.layer), fill)) {
+                bad = ps[i].first; found = true;
+                if (std::getenv("SWARL_DBG") && net.name == std::getenv("SWARL_DBG") && round == rounds - 1)
+                  fprintf(stderr, "notch L%d (%ld,%ld,%ld,%ld) vs (%ld,%ld,%ld,%ld)\n", int(a.layer), a.b.x0, a.b.y0, a.b.x1, a.b.y1, b.x0, b.y0, b.x1, b.y1);
+                break;
+              }
           }
           // Same-net Conts: two contacts at neighbouring routing columns (a gate and its pad offset)
           // would merge into one bar (the kit's CntB rules); only identical or Cnt.b apart.
@@ -412,6 +455,10 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
             }
           }
           if (found) {
+            if (std::getenv("SWARL_DBG") && net.name == std::getenv("SWARL_DBG") && round == rounds - 1) {
+              if (bad >= 0) fprintf(stderr, "ban v%d (%ld,%ld)\n", bad, I.vx[bad], I.vy[bad]);
+              else { auto& ei = I.einfo[-1 - bad]; fprintf(stderr, "ban e kind %d var %d (%ld,%ld)-(%ld,%ld)\n", int(ei.kind), ei.var, I.vx[ei.a], I.vy[ei.a], I.vx[ei.b], I.vy[ei.b]); }
+            }
             if (bad >= 0) v_ban[bad] = 1; else e_ban[-1 - bad] = 1;
             continue;
           }
@@ -565,6 +612,19 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
         }
     if (!routed[k]) d += why[k];
     if (clash || !routed[k]) failed.push_back(nets[k].name);
+  }
+  {
+    std::set<std::pair<int, int>> pairs;
+    for (size_t k = 0; k < nets.size(); ++k)
+      for (size_t o = k + 1; o < nets.size(); ++o)
+        for (auto& a : mine[k]) {
+          bool hit = false;
+          for (auto& b : mine[o])
+            if (I.conflict(a, b)) { hit = true; break; }
+          if (hit) { pairs.insert({int(k), int(o)}); break; }
+        }
+    int unrouted = int(std::count(routed.begin(), routed.end(), false));
+    d += "(" + std::to_string(pairs.size()) + " pairs of nets too close, " + std::to_string(unrouted) + " nets not joined)\n";
   }
   if (detail) *detail = d;
   I.placed.clear();

@@ -40,7 +40,9 @@ struct GridSpec {
   // alone). Vertical straps on the Metal2 tracks (col_is_track), joined to Metal1 by a Via1 at the
   // levels in m2_levels.
   bool metal2 = false;
-  std::vector<int> m2_levels;       // level indices where a Via1 may sit
+  std::vector<int> m2_levels;       // level indices where a Via1 may sit (and Metal2 may run along)
+  std::vector<long> m2_y;           // by level index: y of the Metal2 line (and its Via1) that serves that level
+  std::vector<bool> col_m2;         // columns where a Via1 may sit (and Metal2 may run along)
   long via1_half = 95, m2_half = 100, m2_endcap = 145;  // Via1 and Metal2 half sizes (V1.a, M2.c, M2.c1)
   long m2_space = 210, via1_space = 220;                 // M2.b, V1.b
   double m2_min_area = 0;                                // M2.d (nm^2)
