@@ -1,7 +1,6 @@
 #include "cell.hpp"
 
 #include <algorithm>
-#include <cstdlib>
 #include <iostream>
 #include <map>
 #include <set>
@@ -326,8 +325,7 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
   std::stable_sort(order.begin(), order.end(), [](const RouteNet& a, const RouteNet& b) { return a.terms.size() > b.terms.size(); });
   R.set_min_area(double(t.v("rule.M1_d")));
   std::string detail;
-  const bool one_track = std::getenv("SWARL_ONETRACK") != nullptr;  // screening: straight to one landing per pin
-  auto failed = one_track ? std::vector<std::string>{"-"} : R.route(order, rounds, &detail);
+  auto failed = R.route(order, rounds, &detail);
   if (!failed.empty()) {
     // Too tight for two Metal2 tracks per pin: settle for one landing per pin (any track).
     for (auto& n : order) {
@@ -340,7 +338,7 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
         tm.pop_back();
       }
     }
-    failed = R.route(order, one_track ? rounds : 2 * rounds, &detail);
+    failed = R.route(order, 2 * rounds, &detail);
   }
   auto dump = [&] {  // the best partial result, for a picture of what went wrong
     if (debug_geo.empty()) return;

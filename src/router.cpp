@@ -1,8 +1,6 @@
 #include "router.hpp"
 
 #include <algorithm>
-#include <cstdio>
-#include <cstdlib>
 #include <boost/graph/adjacency_list.hpp>
 #include <boost/graph/dijkstra_shortest_paths.hpp>
 #include <boost/graph/filtered_graph.hpp>
@@ -15,7 +13,7 @@ namespace swarl {
 
 namespace {
 // A Via1 costs as much as this much Metal1 (nm): Metal2 is taken only where Metal1 does not do.
-static const double kVia1Cost = std::getenv("SWARL_V1COST") ? std::atof(std::getenv("SWARL_V1COST")) : 1500.0;
+constexpr double kVia1Cost = 1500.0;
 struct EProp {
   int id = 0;
   double w = 0;
@@ -406,12 +404,7 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
             if (a.layer == L::Cont || a.layer == L::Via1 || a.layer == L::M2Keep) continue;
             auto& fill = *fill_of(a.layer);
             for (const Box& b : fill)
-              if (bad_pair(a.b, b, true, I.space(a.layer), fill)) {
-                bad = ps[i].first; found = true;
-                if (std::getenv("SWARL_DBG") && net.name == std::getenv("SWARL_DBG") && round == rounds - 1)
-                  fprintf(stderr, "notch L%d (%ld,%ld,%ld,%ld) vs (%ld,%ld,%ld,%ld)\n", int(a.layer), a.b.x0, a.b.y0, a.b.x1, a.b.y1, b.x0, b.y0, b.x1, b.y1);
-                break;
-              }
+              if (bad_pair(a.b, b, true, I.space(a.layer), fill)) { bad = ps[i].first; found = true; break; }
           }
           // Same-net Conts: two contacts at neighbouring routing columns (a gate and its pad offset)
           // would merge into one bar (the kit's CntB rules); only identical or Cnt.b apart.
@@ -455,10 +448,6 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
             }
           }
           if (found) {
-            if (std::getenv("SWARL_DBG") && net.name == std::getenv("SWARL_DBG") && round == rounds - 1) {
-              if (bad >= 0) fprintf(stderr, "ban v%d (%ld,%ld)\n", bad, I.vx[bad], I.vy[bad]);
-              else { auto& ei = I.einfo[-1 - bad]; fprintf(stderr, "ban e kind %d var %d (%ld,%ld)-(%ld,%ld)\n", int(ei.kind), ei.var, I.vx[ei.a], I.vy[ei.a], I.vx[ei.b], I.vy[ei.b]); }
-            }
             if (bad >= 0) v_ban[bad] = 1; else e_ban[-1 - bad] = 1;
             continue;
           }

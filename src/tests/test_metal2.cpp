@@ -1,5 +1,5 @@
 // test_metal2 TECH STICK: a stick with a 'metal2' line builds with Via1 and Metal2 that obey the
-// kit's rules (the engine's quick checks), on the cell's inner Metal2 tracks and clear of the rails;
+// kit's rules (the engine's quick checks), half of M2.b inside the cell's left and right edges and clear of the rails;
 // the geometry connects every net; then damaged copies must be caught: the Via1 removed (an open
 // net), a strap cut short at its Via1 (M2.c/M2.c1), a Via1 landing shrunk (V1.c/V1.c1), a second
 // Via1 too close (V1.b), a strap narrower than M2.a and a piece below M2.d.
@@ -26,20 +26,19 @@ int main(int argc, char** argv) {
   Tech t = Tech::load(argv[1]);
   Stick st = parse_stick(argv[2]);
   CellGeom c = build_cell(st, t);
-  const long site = t.v("row.site_width"), H = t.v("row.height"), rail2 = t.v("row.rail_width") / 2;
+  const long H = t.v("row.height"), rail2 = t.v("row.rail_width") / 2;
   const long v1 = t.v("rule.V1_a"), m2b = t.v("rule.M2_b");
   int vias = 0, m2 = 0;
-  bool on_track = true, clear_of_rails = true, inside = true;
+  bool clear_of_rails = true, inside = true;
   for (auto& s : c.shapes) {
     if (s.layer != L::Via1 && s.layer != L::Metal2) continue;
     (s.layer == L::Via1 ? vias : m2)++;
-    const long cx = (s.b.x0 + s.b.x1) / 2;
-    if (s.b.w() < s.b.h() || s.layer == L::Via1) on_track = on_track && cx % site == 0;
-    inside = inside && cx > 0 && cx < c.width;
+    // Metal2 runs along x and y on any routing column; a neighbour's Metal2 keeps the other half of M2.b
+    if (s.layer == L::Metal2) inside = inside && s.b.x0 >= (m2b + 1) / 2 && s.b.x1 <= c.width - (m2b + 1) / 2;
     if (s.layer == L::Metal2) clear_of_rails = clear_of_rails && s.b.y0 >= rail2 + m2b && s.b.y1 <= H - rail2 - m2b;
   }
   expect(vias >= 2 && m2 >= 1, "the cell uses Via1 (" + std::to_string(vias) + ") and Metal2 (" + std::to_string(m2) + " shapes)");
-  expect(on_track && inside, "every Via1 and Metal2 strap sits on an inner Metal2 track (x = k x site width)");
+  expect(inside, "every Metal2 shape keeps half of M2.b inside the cell's left and right edges");
   expect(clear_of_rails, "Metal2 keeps M2.b from a rail-wide pad on either rail");
   auto quick = [&](const CellGeom& g) {
     auto v = check_layer(g, L::Metal2, m2b, double(t.v("rule.M2_d")), "M2.b", "M2.d");
@@ -70,13 +69,15 @@ int main(int argc, char** argv) {
   for (auto& x : p) open = open || x.find("open net " + m2net) != std::string::npos;
   expect(open, "without its Via1s net " + m2net + " is reported open");
 
-  // Damage 2: the Metal2 at the first Via1 cut back to 0.02 past the via above and below (the
-  // strap is 0.20 wide, 0.005 past the via left and right: no side pair keeps its 0.05 end cap).
+  // Damage 2: the Metal2 at the first Via1 cut back to 0.02 past the via on every side (no side
+  // pair keeps its 0.05 end cap).
   const Shape* via = nullptr;
   for (auto& s : c.shapes) if (s.layer == L::Via1) { via = &s; break; }
   d = c;
   for (auto& s : d.shapes)
     if (s.layer == L::Metal2 && s.net == via->net && overlap(s.b, via->b)) {
+      s.b.x0 = std::max(s.b.x0, via->b.x0 - 20);
+      s.b.x1 = std::min(s.b.x1, via->b.x1 + 20);
       s.b.y0 = std::max(s.b.y0, via->b.y0 - 20);
       s.b.y1 = std::min(s.b.y1, via->b.y1 + 20);
     }

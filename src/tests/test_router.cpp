@@ -58,6 +58,7 @@ int main(int argc, char** argv) {
     GridSpec m = g;
     m.col_x = {0, 480, 960, 1440, 1920};
     m.col_is_track = {false, true, true, true, false};
+    m.col_m2 = m.col_is_track;
     m.metal2 = true;
     m.m2_levels = {1, 2, 3, 4};
     m.m2_min_area = double(t.v("rule.M2_d"));
@@ -94,6 +95,33 @@ int main(int argc, char** argv) {
         expect(on_track, "Via1 and Metal2 sit on the Metal2 track x = 0.96");
         expect(m2area >= m.m2_min_area, "the strap covers M2.d");
       }
+    }
+  }
+  {  // Metal2 along x: a wall of Metal1 (every level) and GatPoly across column 2; net X crosses it
+     // only on a horizontal Metal2 line between two Via1 on the columns beside the wall.
+    GridSpec m = g;
+    m.col_x = {0, 480, 960, 1440, 1920};
+    m.col_is_track = {false, false, false, false, false};
+    m.col_m2 = {true, true, true, true, true};
+    m.metal2 = true;
+    m.m2_levels = {2};
+    m.m2_min_area = double(t.v("rule.M2_d"));
+    for (bool may : {false, true}) {
+      Router r(m);
+      for (int l = 0; l < 6; ++l) r.block_vertex(r.m1(2, l));
+      for (int l : m.poly_levels) r.block_vertex(r.poly(2, l));
+      RouteNet x{"X", 0, {{{r.m1(0, 2)}, "west"}, {{r.m1(4, 2)}, "east"}}, may};
+      std::string why;
+      auto failed = r.route({x}, 10, &why);
+      int vias = 0;
+      bool across = false;
+      for (auto& s : r.shapes()) {
+        if (s.layer == L::Via1) ++vias;
+        if (s.layer == L::Metal2 && s.b.x0 < 960 && s.b.x1 > 960 && s.b.w() > s.b.h()) across = true;
+      }
+      if (!may) expect(!failed.empty(), "a wall of Metal1 and GatPoly stops a net without Metal2");
+      else expect(failed.empty() && vias == 2 && across, "the net crosses the wall on a horizontal Metal2 line (" +
+                                                          std::to_string(vias) + " Via1)" + why);
     }
   }
   {  // the same stick gives the same geometry twice (determinism)
