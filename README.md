@@ -3,7 +3,7 @@
 Swarl is a graded set of standard-cell layout labs for a VLSI course on the IHP SG13G2 open PDK.
 Each lab is a reference cell, a symbolic *stick* (transistor columns, diffusion breaks and net names
 on a grid), a hand-written reference schematic, a Verilog model, a handout and an automatic grader.
-A C++17 engine (Boost Graph) turns each stick into GatPoly, Cont and Metal1 on our own 7-track row
+A C++17 engine (Boost Graph) turns each stick into GatPoly, Cont and Metal1 (and Metal2 where a stick asks for it) on our own 7-track row
 (2.94 µm, 22 % lower than the kit's 9 tracks) that the kit's DRC and LVS decks accept; the cells are
 then extracted, simulated and characterized, compared with the kit's cells, and placed and routed
 in a real OpenROAD block.
@@ -92,16 +92,15 @@ XNOR-XOR pair, half adder, majority, two-level static XOR3; the pass-gate cells:
 XNOR-XOR and 8-transistor XOR3, whose pass outputs stop near VDD - Vtn (`reports/swing.md`; each lab
 states the swing it promises, `swing:` in check.spec, and their Liberty transitions are 20-80 % of
 each output's own settled swing, stated on the pin); the transmission-gate cells: 12-transistor
-XOR3 and 16-transistor full adder (rail to rail). Measured figures are in `reports/`.
+XOR3 and 16-transistor full adder (rail to rail); the static 28-transistor mirror full adder. Measured figures are in `reports/`.
 
-Not yet in the library: the 28-transistor mirror full adder. Two searches over thousands of
-column orders found no stick that routes in one Metal1 layer on this row: only two Metal1 tracks fit
-between the N and P rows, the carry node and the sum node cut that gap from row to row, and A, B and
-C each drive three or four gates on both sides of those cuts. Vertical Metal2 straps inside the cell
-were built and tried (`docs/pending/metal2/`, parked as patches: every other cell unchanged, but
-several hundred sticks of the adder still left five or more pairs of nets too close: straps add no
-horizontal track). It needs a double-height cell, a taller row, or a router that plans the Metal1
-levels column by column. Also still to come: the 4:2 compressor and the routed ripple-carry adder.
+The 28-transistor mirror full adder (`labs/mfa_x1`, 8.16 x 2.94 um = 23.99 um2, 0.51 of the kit's
+two XOR2 and a MUX2) is the first cell with Metal2 inside: it does not route in one Metal1 layer on
+this row (past a column of contacts only four Metal1 levels are free, and A, B, CI, cn and sn must
+pass the sum stage side by side), so a stick may name nets on a `metal2` line, and for them the
+router uses Metal2 as a second layer of its grid, along x and y, with the kit's Via1 (docs/stick.md,
+docs/row.md). Every cell without a `metal2` line is built exactly as before (md5 of every .geo and
+.gds). Still to come: the 4:2 compressor and the routed ripple-carry adder.
 Pin access reaches two Metal2 tracks only where a cell is wide enough (`reports/area.md` lists the
 count per pin).
 

@@ -40,19 +40,21 @@ Lengths in µm.
 ## Metal2 inside a cell
 
 Only a stick with a `metal2` line (docs/stick.md) gets Metal2 and Via1, and only for the nets it
-names: vertical straps on the cell's inner Metal2 tracks (x = 0.48, 0.96, ...; never on the cell
-edge, which a neighbour shares), M2.a = 0.20 wide, ending M2.c1 past their end Via1 (the kit's
-Via1: 0.19 square, Metal1 landing 0.29 x 0.21 as Via1_XX). A Via1 sits only on the Metal1 levels
-n2, g1, g2, p1: a strap then ends at least 0.36 (rail half width + M2.b) from either rail's centre
-line, clear of the Metal2 pad of a power via stack that the block drops onto the rails under its
-Metal4 straps. Straps on neighbouring tracks are 0.28 apart (>= M2.b), so one strap takes exactly
-one track. All Metal2 of a cell is `OBS LAYER Metal2` in lib/swarl.lef (flow/lef.py); pins stay
-Metal1 ports, and a track that carries a strap of the cell is not counted as an access track for a
-pin (flow/pinaccess.py; the engine keeps every pin landing off such tracks).
+names. Metal2 is then a second routing layer of the cell's grid: horizontal lines at y = 0.735,
+1.15, 1.565, 2.045 (one per inner Metal1 level n2, g1, g2, p1), vertical pieces on any routing
+column whose Metal2 keeps half of M2.b inside the cell edge, M2.a = 0.20 wide, the kit's Via1 (0.19
+square; Metal1 landing 0.29 x 0.21 as Via1_XX; a Metal2 pad 0.29 x 0.20 along x or y). Why these
+four lines: a Via1 landing is 0.21 high, so a Via1 on g2 or p1 exactly would come within 0.155 of a
+gate contact on g1 or g2 (Metal1 0.26 high); each line is moved off its level just far enough
+(n2 -0.025, g2 -0.065, p1 +0.025) to keep M1.b, and the lines are then 0.415, 0.415 and 0.48
+apart, each at least M2.a + M2.b = 0.41. The outer lines keep M2.b from a rail-wide Metal2 pad on
+either rail (the block's power via stacks under its Metal4 straps). A Via1 on n2 still comes within
+0.13 of n1, so the router pays for it in congestion like any other clash.
 
-A Via1 landing on n2 or p1 is costly in this row: its 0.21-high Metal1 comes within 0.155 of a
-contact or wire on n1 and of a gate contact on g1 (n2), or of a gate contact on g2 (p1), so each
-Via1 blocks more of its neighbourhood than a contact does.
+All Metal2 of a cell is `OBS LAYER Metal2` in lib/swarl.lef (flow/lef.py); pins stay Metal1 ports.
+A pin's access track (a Via1 landing and the track's Metal2 from it up to the cell's top edge or
+down to its bottom edge) keeps M2.b from the cell's Metal2 (flow/pinaccess.py; the engine keeps
+every pin landing that way).
 
 ## Tap policy
 

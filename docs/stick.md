@@ -51,54 +51,44 @@ output is internal.
 
 ## Metal2 inside a cell: `metal2`
 
-    metal2 cn sn
+    metal2 A B CI cn sn
 
-lets the named nets use Metal2 inside the cell; no other net does, and a stick
-without a `metal2` line is built in GatPoly, Cont and Metal1 alone (exactly as
-before the line existed). A net given to `metal2` may run a **vertical Metal2
-strap on one of the cell's Metal2 tracks** (x = 0.48, 0.96, ... inside the
-cell: the site width is the kit's Metal2 pitch, tech LEF `PITCH 0.48 OFFSET 0`,
-`DIRECTION VERTICAL`), joined to its Metal1 by a Via1 at the ends. The router
-takes a Via1 only where Metal1 does not do (a Via1 costs as much as 1.5 µm of
-Metal1), so Metal2 is where a net must hop over a Metal1 wire, typically a
-node that joins the P and the N diffusion across the gate lines in the gap.
+lets the named nets (internal nets or pins, never a rail) use Metal2 inside the cell; no other net
+does, and a stick without a `metal2` line is built in GatPoly, Cont and Metal1 alone (exactly as
+before the line existed). For a net given to `metal2`, Metal2 is a **routing layer of the grid**:
+it runs **along x and along y**, on every routing column that keeps half of M2.b inside the cell's
+left and right edges (not only on the site's 0.48 tracks: all of it is an obstruction to the block
+anyway), on four horizontal Metal2 lines, one per inner Metal1 level, joined to Metal1 by a Via1.
+The router takes a Via1 only where Metal1 does not do (a Via1 costs as much as 1.5 µm of Metal1);
+negotiated congestion treats Metal2 like Metal1 (spacing to other nets, same-net notches).
 Its shapes follow the kit (values in tech/swarl7t.tech):
 
 - Via1 0.19 x 0.19 (V1.a), two Via1 V1.b apart or the same one;
 - Metal1 landing 0.29 x 0.21 (the kit's Via1_XX: V1.c1 end caps left and right, V1.c above and below);
-- strap M2.a = 0.20 wide (encloses the Via1 by M2.c), ending M2.c1 = 0.05 past its end Via1s,
-  M2.b apart from any other net's Metal2, at least M2.d = 0.144 µm² (a short strap grows along its track);
-- a Via1 sits only on the Metal1 levels n2, g1, g2 and p1: the strap then keeps M2.b from a rail-wide
-  Metal2 pad on either rail, where the block's power vias (Metal1 rails to Metal4 straps) come down.
+- Metal2 M2.a = 0.20 wide; each Via1 has a Metal2 pad 0.29 x 0.20 along x or along y (M2.c on two
+  sides, M2.c1 = 0.05 on the other two), so a wire ending at a via keeps its end cap whichever way
+  it runs; M2.b apart from any other net's Metal2; every piece at least M2.d = 0.144 µm² (a short
+  one grows along its line or column);
+- the Metal2 lines sit at y = 0.735, 1.15, 1.565 and 2.045 µm (for the levels n2, g1, g2, p1): each
+  Via1 sits on its level's Metal1 line, moved just far enough (at most 0.025) that its 0.21-high
+  landing keeps M1.b from the gate contacts (Metal1 0.26 high) on g1 and g2; neighbouring lines are
+  then 0.415 to 0.48 apart, at least M2.a + M2.b (src/cell.cpp derives them from the rules), and
+  the outer ones keep M2.b from a rail-wide Metal2 pad on either rail, where the block's power vias
+  (Metal1 rails to Metal4 straps) come down.
 
-**Pin access.** All of a cell's Metal2 is an obstruction in the LEF (`OBS LAYER
-Metal2`, whatever net it carries); pins stay Metal1 ports. A Metal2 track that
-carries a strap of the cell cannot also bring the block's router down to a pin,
-so the engine only counts a pin landing (docs/row.md: a Via1 landing on one or
-two Metal2 tracks per pin) on a track with no Metal2 of the cell at all, and
-`flow/pinaccess.py` counts a track for a pin only when the Via1's Metal2 and the
-track's Metal2 from the via to the cell's top or bottom edge keep M2.b from the
-cell's Metal2. Straps on neighbouring tracks (0.48 apart) leave 0.28 between
-them, so a strap takes away exactly its own track.
+**Pin access.** All of a cell's Metal2 is an obstruction in the LEF (`OBS LAYER Metal2`, whatever
+net it carries); pins stay Metal1 ports. The block's router reaches a pin through a Via1 on one of
+the site's Metal2 tracks and leaves along the track, up or down: the engine keeps that Via1's
+Metal2 pad and the track from it to the cell's top edge, or to its bottom edge (the router picks
+which), M2.b clear of every Metal2 of the cell, the pin's own included; `flow/pinaccess.py` counts a
+track for a pin by the same test. A horizontal Metal2 wire therefore crosses no pin's access track
+on the side the pin is reached from.
 
-Example (tests/cases/stick/good_metal2_xor3.stick: the XOR3 lab's stick with Metal2 allowed
-for its internal nets; the router takes one Via1 pair, for x1, and builds the others in Metal1):
-
-```
-cell   t_metal2_xor3
-input  A B C
-output Y
-p:  VDD A x  B n1  | u   A VDD B u  n1 x1  | VDD x1 v  C VDD x1 w C n2       | v n2 Y
-n:  VSS A n1 B VSS = VSS A t   B x1 n1 VSS = VSS x1 n2 C VSS x1 s C Y        = Y n2 VSS
-metal2 n1 n2 u v x1
-```
-
-What Metal2 can and cannot do on this row: a strap lets a net cross Metal1 wires *vertically*; it
-adds no horizontal track. A cell whose problem is the number of nets that must run side by side
-through one x (on this row at most four past a column of contacts: the free one of p1/p2, g1, g2
-and the free one of n1/n2) is not helped by it. The 28-transistor mirror full adder is such a cell
-(docs/pending/mfa_x1/README.md). A Via1 landing on n2 or p1 also blocks more around it than a
-contact does (docs/row.md).
+Example: `labs/mfa_x1/cell.stick`, the 28-transistor mirror full adder, which does not route in
+Metal1 alone on this row (five nets, A, B, CI, cn and sn, must pass the sum stage side by side,
+where only four Metal1 levels are free past a contact column). In the reference, A runs the length
+of the cell on the lowest Metal2 line, B on the two lines in the gap, sn from the sum stage to the S
+inverter on the top line, cn over a short hop; CI routes without Metal2 (the engine notes that).
 
 Errors for a `metal2` line: no net name; a name that is not a NAME; a rail
 (`VDD`, `VSS`: the rails stay Metal1); a net given twice; a net that is in no
