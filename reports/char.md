@@ -18,6 +18,7 @@ longer one (retried points). Seconds are wall time of that cell's corner job as 
 | swarl_inv_x2 | 1 | 6 / 0 / 4 | 6 / 0 / 3 | 6 / 0 / 4 |
 | swarl_inv_x4 | 1 | 6 / 0 / 7 | 6 / 0 / 6 | 6 / 0 / 7 |
 | swarl_maj_x1 | 6 | 6 / 0 / 58 | 6 / 0 / 35 | 6 / 0 / 62 |
+| swarl_mfa_x1 | 18 | 6 / 0 / 685 | 6 / 0 / 750 | 6 / 0 / 811 |
 | swarl_tiehi | 0 | 1 / 0 / 0 | 1 / 0 / 0 | 1 / 0 / 0 |
 | swarl_tielo | 0 | 1 / 0 / 0 | 1 / 0 / 0 | 1 / 0 / 0 |
 | swarl_xnor2_x1 | 4 | 10 / 0 / 20 | 6 / 0 / 26 | 6 / 0 / 27 |
@@ -28,4 +29,4 @@ longer one (retried points). Seconds are wall time of that cell's corner job as 
 | swarl_xor3pg_x1 | 12 | 11 / 0 / 125 | 12 / 4 / 109 | 11 / 0 / 134 |
 | swarl_xor3tg_x1 | 12 | 10 / 0 / 166 | 10 / 0 / 111 | 10 / 0 / 178 |
 
-Library: 358 ngspice runs, 7 retried points, 3795 s summed over jobs.
+Library: 376 ngspice runs, 7 retried points, 6041 s summed over jobs (swarl_mfa_x1's three corners ran side by side on 4 cores, the others as in the full `make`).
