@@ -37,6 +37,25 @@ Lengths in µm.
   (the kit's Via1_XX, Metal1 0.29 x 0.21) on at least one Metal2 track, on two where the cell's width
   allows (flow/pinaccess.py counts them).
 
+## Metal2 inside a cell
+
+Only a stick with a `metal2` line (docs/stick.md) gets Metal2 and Via1, and only for the nets it
+names. Metal2 is then a second routing layer of the cell's grid: horizontal lines at y = 0.735,
+1.15, 1.565, 2.045 (one per inner Metal1 level n2, g1, g2, p1), vertical pieces on any routing
+column whose Metal2 keeps half of M2.b inside the cell edge, M2.a = 0.20 wide, the kit's Via1 (0.19
+square; Metal1 landing 0.29 x 0.21 as Via1_XX; a Metal2 pad 0.29 x 0.20 along x or y). Why these
+four lines: a Via1 landing is 0.21 high, so a Via1 on g2 or p1 exactly would come within 0.155 of a
+gate contact on g1 or g2 (Metal1 0.26 high); each line is moved off its level just far enough
+(n2 -0.025, g2 -0.065, p1 +0.025) to keep M1.b, and the lines are then 0.415, 0.415 and 0.48
+apart, each at least M2.a + M2.b = 0.41. The outer lines keep M2.b from a rail-wide Metal2 pad on
+either rail (the block's power via stacks under its Metal4 straps). A Via1 on n2 still comes within
+0.13 of n1, so the router pays for it in congestion like any other clash.
+
+All Metal2 of a cell is `OBS LAYER Metal2` in lib/swarl.lef (flow/lef.py); pins stay Metal1 ports.
+A pin's access track (a Via1 landing and the track's Metal2 from it up to the cell's top edge or
+down to its bottom edge) keeps M2.b from the cell's Metal2 (flow/pinaccess.py; the engine keeps
+every pin landing that way).
+
 ## Tap policy
 
 Logic cells carry no taps. The tap cell `swarl_tap` (0.96 wide) has a P+ substrate tie under VSS and

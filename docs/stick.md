@@ -4,7 +4,8 @@ A stick is a plain-text picture of a CMOS cell: the P row and the N row of
 transistors as columns on a grid, the gate of each column named by the net
 that drives it, and the diffusion between gates named by its net. The engine
 (`build/swarl`) turns a stick into GatPoly, Cont and Metal1 geometry on the
-7-track row (tech/swarl7t.tech); it decides where each wire runs.
+7-track row (tech/swarl7t.tech); it decides where each wire runs. A stick may
+also let named nets use Metal2 inside the cell (`metal2`, below).
 
 ## Worked example: the static XOR2
 
@@ -36,6 +37,7 @@ line      := [ statement ] [ "#" comment ] NEWLINE
 statement := "cell" NAME
            | "input" NAME { NAME }
            | "output" NAME { NAME }
+           | "metal2" NAME { NAME }
            | "p:" row | "n:" row
 row       := diff { ( gate diff ) | ( sep diff ) }
 sep       := "|" | "="
@@ -46,6 +48,53 @@ NAME      := [A-Za-z_][A-Za-z0-9_]*
 `VDD` and `VSS` are the rails: `VDD` may only be a P diffusion, `VSS` only
 an N diffusion. Every net that is neither a rail nor an input nor an
 output is internal.
+
+## Metal2 inside a cell: `metal2`
+
+    metal2 A B CI cn sn
+
+lets the named nets (internal nets or pins, never a rail) use Metal2 inside the cell; no other net
+does, and a stick without a `metal2` line is built in GatPoly, Cont and Metal1 alone (exactly as
+before the line existed). For a net given to `metal2`, Metal2 is a **routing layer of the grid**:
+it runs **along x and along y**, on every routing column that keeps half of M2.b inside the cell's
+left and right edges (not only on the site's 0.48 tracks: all of it is an obstruction to the block
+anyway), on four horizontal Metal2 lines, one per inner Metal1 level, joined to Metal1 by a Via1.
+The router takes a Via1 only where Metal1 does not do (a Via1 costs as much as 1.5 µm of Metal1);
+negotiated congestion treats Metal2 like Metal1 (spacing to other nets, same-net notches).
+Its shapes follow the kit (values in tech/swarl7t.tech):
+
+- Via1 0.19 x 0.19 (V1.a), two Via1 V1.b apart or the same one;
+- Metal1 landing 0.29 x 0.21 (the kit's Via1_XX: V1.c1 end caps left and right, V1.c above and below);
+- Metal2 M2.a = 0.20 wide; each Via1 has a Metal2 pad 0.29 x 0.20 along x or along y (M2.c on two
+  sides, M2.c1 = 0.05 on the other two), so a wire ending at a via keeps its end cap whichever way
+  it runs; M2.b apart from any other net's Metal2; every piece at least M2.d = 0.144 µm² (a short
+  one grows along its line or column);
+- the Metal2 lines sit at y = 0.735, 1.15, 1.565 and 2.045 µm (for the levels n2, g1, g2, p1): each
+  Via1 sits on its level's Metal1 line, moved just far enough (at most 0.025) that its 0.21-high
+  landing keeps M1.b from the gate contacts (Metal1 0.26 high) on g1 and g2; neighbouring lines are
+  then 0.415 to 0.48 apart, at least M2.a + M2.b (src/cell.cpp derives them from the rules), and
+  the outer ones keep M2.b from a rail-wide Metal2 pad on either rail, where the block's power vias
+  (Metal1 rails to Metal4 straps) come down.
+
+**Pin access.** All of a cell's Metal2 is an obstruction in the LEF (`OBS LAYER Metal2`, whatever
+net it carries); pins stay Metal1 ports. The block's router reaches a pin through a Via1 on one of
+the site's Metal2 tracks and leaves along the track, up or down: the engine keeps that Via1's
+Metal2 pad and the track from it to the cell's top edge, or to its bottom edge (the router picks
+which), M2.b clear of every Metal2 of the cell, the pin's own included; `flow/pinaccess.py` counts a
+track for a pin by the same test. A horizontal Metal2 wire therefore crosses no pin's access track
+on the side the pin is reached from.
+
+Example: `labs/mfa_x1/cell.stick`, the 28-transistor mirror full adder, which does not route in
+Metal1 alone on this row (five nets, A, B, CI, cn and sn, must pass the sum stage side by side,
+where only four Metal1 levels are free past a contact column). In the reference, A runs the length
+of the cell on the lowest Metal2 line, B on the two lines in the gap, sn from the sum stage to the S
+inverter on the top line, cn over a short hop; CI routes without Metal2 (the engine notes that).
+
+Errors for a `metal2` line: no net name; a name that is not a NAME; a rail
+(`VDD`, `VSS`: the rails stay Metal1); a net given twice; a net that is in no
+row; an uncontacted series node (it has no wire); `metal2` in a tap or fill
+cell. A net given to `metal2` that routes without it is built anyway, with a
+note on standard error.
 
 ## What the engine refuses (error at file:line:column, with a hint)
 - a missing `cell`, `p:` or `n:` line, or two of one;
