@@ -4,6 +4,7 @@
 #include <map>
 #include <set>
 
+#include "pinstub.hpp"
 #include "router.hpp"
 
 namespace swarl {
@@ -120,6 +121,15 @@ CellGeom build_tap(const Stick& st, const Tech& t) {
 
 }  // namespace
 
+namespace {
+
+// A logic cell from its stick, `extra_sites` sites wider than its columns need; `short_pins` gets
+// the pins that reach fewer than two Metal2 tracks.
+CellGeom build_logic(const Stick& st, const Tech& t, const std::string& debug_geo, int rounds, int extra_sites,
+                     std::vector<std::string>& short_pins);
+
+}  // namespace
+
 CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo, int rounds) {
   if (st.special == "tap") return build_tap(st, t);
   if (st.special == "fill") {
@@ -132,6 +142,38 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
     frame(c, t, true);
     return c;
   }
+  // Pin access (issue 3): when a pin cannot reach two Metal2 tracks in the width its columns need,
+  // the cell gets one more site if that lets every pin reach two (the last resort: reports/area.md).
+  std::vector<std::string> short_pins;
+  CellGeom c;
+  bool routed = true;
+  std::string first_error;
+  try {
+    c = build_logic(st, t, debug_geo, rounds, 0, short_pins);
+  } catch (const ConnectivityError&) {
+    throw;
+  } catch (const RouteError& e) {
+    routed = false;
+    first_error = e.what();
+  }
+  if (!routed || !short_pins.empty()) {
+    std::vector<std::string> wide_short;
+    try {
+      CellGeom w = build_logic(st, t, "", rounds, 1, wide_short);
+      if (wide_short.empty()) return w;
+    } catch (const ConnectivityError&) {
+      throw;
+    } catch (const RouteError&) {
+    }
+  }
+  if (!routed) throw RouteError(first_error);
+  return c;
+}
+
+namespace {
+
+CellGeom build_logic(const Stick& st, const Tech& t, const std::string& debug_geo, int rounds, int extra_sites,
+                     std::vector<std::string>& short_pins) {
   const size_t NC = st.cols.size();
   Nets nets;
   nets.get("VSS");
@@ -144,7 +186,7 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
   CellGeom c;
   c.name = st.name;
   c.height = t.v("row.height");
-  c.width = round_up(x[NC - 1] + t.v("row.edge_margin"), t.v("row.site_width"));
+  c.width = round_up(x[NC - 1] + t.v("row.edge_margin"), t.v("row.site_width")) + extra_sites * t.v("row.site_width");
   c.inputs = st.inputs;
   c.outputs = st.outputs;
   const long cnt = t.v("rule.Cnt_a") / 2, cc = t.v("rule.Cnt_c");
@@ -210,6 +252,8 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
   gs.poly_space = t.v("rule.Gat_b");
   gs.cont_space = t.v("rule.Cnt_b");
   gs.poly_levels = {2, 3};
+  gs.via_hx = (t.v("rule.V1_a") + 2 * t.v("rule.V1_c1")) / 2;  // the Via1's Metal1: end caps along x
+  gs.via_hy = (t.v("rule.V1_a") + 2 * t.v("rule.V1_c")) / 2;
   Router R(gs);
   for (auto& g : gates) R.add_fixed(g);
   R.add_fixed({L::Metal1, {0, -gs.rail_half, c.width, gs.rail_half}, nets.get("VSS")});
@@ -277,21 +321,32 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
     if (n.terms.size() > 1) order.push_back(n);
   }
   std::stable_sort(order.begin(), order.end(), [](const RouteNet& a, const RouteNet& b) { return a.terms.size() > b.terms.size(); });
+  const std::vector<RouteNet> order0 = order;  // every pin with two landings
   R.set_min_area(double(t.v("rule.M1_d")));
   std::string detail;
   auto failed = R.route(order, rounds, &detail);
+  // Too tight for two Metal2 tracks per pin: settle for one landing (any track) on the pins that
+  // failed, keeping two on the others; then, if that fails too, on every pin.  add_pin_stubs
+  // below looks for the second track of a relaxed pin after routing.
+  auto relax = [](RouteNet& n) {
+    auto& tm = n.terms;
+    size_t k = tm.size();
+    while (k > 0 && !tm[k - 1].joined) --k;
+    if (tm.size() - k != 2) return false;
+    tm[k].vertices.insert(tm[k].vertices.end(), tm[k + 1].vertices.begin(), tm[k + 1].vertices.end());
+    tm[k].what = "a Via1 landing on a Metal2 track for pin " + n.name;
+    tm.pop_back();
+    return true;
+  };
+  const bool relaxed = !failed.empty();
   if (!failed.empty()) {
-    // Too tight for two Metal2 tracks per pin: settle for one landing per pin (any track).
-    for (auto& n : order) {
-      auto& tm = n.terms;
-      size_t k = tm.size();
-      while (k > 0 && !tm[k - 1].joined) --k;
-      if (tm.size() - k == 2) {
-        tm[k].vertices.insert(tm[k].vertices.end(), tm[k + 1].vertices.begin(), tm[k + 1].vertices.end());
-        tm[k].what = "a Via1 landing on a Metal2 track for pin " + n.name;
-        tm.pop_back();
-      }
-    }
+    bool some = false;
+    for (auto& n : order)
+      if (std::find(failed.begin(), failed.end(), n.name) != failed.end()) some = relax(n) || some;
+    if (some) failed = R.route(order, rounds, &detail);
+  }
+  if (!failed.empty()) {
+    for (auto& n : order) relax(n);
     failed = R.route(order, 2 * rounds, &detail);
   }
   auto dump = [&] {  // the best partial result, for a picture of what went wrong
@@ -309,34 +364,57 @@ CellGeom build_cell(const Stick& st, const Tech& t, const std::string& debug_geo
     for (auto& f : failed) msg += " " + f;
     throw RouteError(msg + "\n" + detail + "  hint: reorder the columns so that nets which must cross meet at a shared gate, or add a break");
   }
-  c.nets = nets.names;
-  for (auto& g : gates) c.shapes.push_back(g);
-  for (auto& s : R.shapes()) c.shapes.push_back(s);
-  frame(c, t, true);
-  // Pins: every Metal1 shape of a pin net is pin shape; the label sits on the first node shape.
-  std::vector<Shape> pins;
-  for (const std::string& pn : [&] { auto v = st.inputs; v.insert(v.end(), st.outputs.begin(), st.outputs.end()); return v; }()) {
-    int id = nets.get(pn);
-    const Shape* lab = nullptr;
-    for (auto& s : c.shapes)
-      if (s.layer == L::Metal1 && s.net == id) {
-        pins.push_back({L::Metal1_pin, s.b, id});
-        if (!lab || (s.b.w() * s.b.h() > lab->b.w() * lab->b.h())) lab = &s;
-      }
-    if (!lab) throw RouteError(st.file + ": pin " + pn + " has no Metal1 (it has a single terminal?)");
-    c.labels.push_back({pn, (lab->b.x0 + lab->b.x1) / 2, (lab->b.y0 + lab->b.y1) / 2});
+  // The cell from the router's present result, with its pins and their stubs.
+  const CellGeom base = c;  // Activ and the cell's size: everything but the routing
+  auto assemble = [&](std::vector<std::string>& shorts) {
+    CellGeom g = base;
+    g.nets = nets.names;
+    for (auto& s : gates) g.shapes.push_back(s);
+    for (auto& s : R.shapes()) g.shapes.push_back(s);
+    frame(g, t, true);
+    // Pins: every Metal1 shape of a pin net is pin shape; the label sits on the first node shape.
+    std::vector<Shape> pins;
+    for (const std::string& pn : [&] { auto v = st.inputs; v.insert(v.end(), st.outputs.begin(), st.outputs.end()); return v; }()) {
+      int id = nets.get(pn);
+      const Shape* lab = nullptr;
+      for (auto& s : g.shapes)
+        if (s.layer == L::Metal1 && s.net == id) {
+          pins.push_back({L::Metal1_pin, s.b, id});
+          if (!lab || (s.b.w() * s.b.h() > lab->b.w() * lab->b.h())) lab = &s;
+        }
+      if (!lab) throw RouteError(st.file + ": pin " + pn + " has no Metal1 (it has a single terminal?)");
+      g.labels.push_back({pn, (lab->b.x0 + lab->b.x1) / 2, (lab->b.y0 + lab->b.y1) / 2});
+    }
+    for (auto& p : pins) g.shapes.push_back(p);
+    // Pin access: Metal1 stubs towards a second Metal2 track where the routing left a pin one.
+    shorts = add_pin_stubs(g, t, 2);
+    return g;
+  };
+  c = assemble(short_pins);
+  if (!short_pins.empty() && relaxed) {
+    // Some pin is still short after relaxing: route again keeping two landings on exactly those
+    // pins (every other pin relaxed) and keep that result if fewer pins end up short.
+    std::vector<RouteNet> again = order0;
+    for (auto& n : again)
+      if (std::find(short_pins.begin(), short_pins.end(), n.name) == short_pins.end()) relax(n);
+    if (R.route(again, 2 * rounds, &detail).empty()) {
+      std::vector<std::string> s2;
+      CellGeom c2 = assemble(s2);
+      if (s2.size() < short_pins.size()) { c = c2; short_pins = s2; }
+    }
   }
-  for (auto& p : pins) c.shapes.push_back(p);
   // Self-check: the geometry must connect every net exactly as the stick does.
   auto problems = check_connectivity(st, t, c);
   if (!problems.empty()) {
-    dump();
+    if (!debug_geo.empty()) write_geom(c, t, debug_geo);
     std::string msg = st.file + ": engine error in cell " + st.name + ": the routed geometry does not connect the stick's nets:";
     for (auto& p : problems) msg += "\n  " + p;
     throw ConnectivityError(msg);
   }
   return c;
 }
+
+}  // namespace
 
 std::vector<std::string> check_connectivity(const Stick& st, const Tech& t, const CellGeom& c) {
   std::vector<std::string> out;
