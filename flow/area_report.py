@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from geo import read_geo
-from pinaccess import pin_tracks, tech_values
+from pinaccess import pin_tracks, tech_values, via_half
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
@@ -63,7 +63,7 @@ def main(argv):
             return 1
         ka = sum(size[k][0] * size[k][1] for k in kit)
         kt = sum(count.get(k, 0) for k in kit)
-        tracks = pin_tracks(g, site, space)
+        tracks = pin_tracks(g, site, space, via_half(t))
         access = " ".join(f"{p}:{len(v)}" for p, v in tracks.items()) or "-"
         ratio = f"{w * h / ka:.2f}" if ka else "-"
         rows.append(f"| {g['name']} | {w:.2f} | {h:.2f} | {w * h:.2f} | {g['transistors']} | {access} | "

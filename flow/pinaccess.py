@@ -1,7 +1,8 @@
 """pinaccess.py CELL.geo...: how many Metal2 tracks can reach each signal pin.
 
 A Metal2 track (vertical, pitch = the site width, offset 0 in the kit's tech LEF) reaches a pin
-when a Via1 (the kit's Via1_XX or Via1_YY: Metal1 0.29 x 0.21) centred on the track, with its
+when a Via1 (the kit's Via1_XX or Via1_YY: Metal1 V1.a + 2 V1.c1 by V1.a + 2 V1.c = 0.29 x 0.21,
+from the tech file) centred on the track, with its
 centre on the pin's Metal1 (its Metal1 patch then merges with the pin), keeps M1.b from every other net's Metal1 in the cell and stays inside
 the cell's width. Prints one line per pin; exits 1 if a pin has fewer than --min tracks.
 """
@@ -23,7 +24,13 @@ def tech_values(path):
     return v
 
 
-def pin_tracks(g, site, space, via_half=(145, 105)):
+def via_half(t):
+    """Half sizes of the Via1's Metal1 patch from tech values: (V1.a + 2 V1.c1, V1.a + 2 V1.c) / 2."""
+    v1, c, c1 = int(t["rule.V1_a"]), int(t["rule.V1_c"]), int(t["rule.V1_c1"])
+    return (v1 + 2 * c1) // 2, (v1 + 2 * c) // 2
+
+
+def pin_tracks(g, site, space, via_half):
     """{pin: [track x, ...]} for every input/output pin of a read_geo() dict."""
     by_net = {}
     for l, d, x0, y0, x1, y1, net in g["rects"]:
@@ -70,10 +77,11 @@ def main(argv):
     a = ap.parse_args(argv[1:])
     t = tech_values(a.tech)
     site, space = int(t["row.site_width"]), int(t["rule.M1_b"])
+    vh = via_half(t)
     bad = 0
     for p in a.geos:
         g = read_geo(p)
-        for pin, tr in pin_tracks(g, site, space).items():
+        for pin, tr in pin_tracks(g, site, space, vh).items():
             flag = "ok" if len(tr) >= a.min else "TOO FEW"
             bad += len(tr) < a.min
             print(f"{g['name']} {pin}: {len(tr)} Metal2 track(s) at x = {[x / 1000 for x in tr]} um  {flag}")

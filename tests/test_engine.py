@@ -47,10 +47,10 @@ def test_geo_of_every_lab_exists():
 
 
 def test_every_pin_reachable_from_metal2():
-    """Every signal pin has a Via1 landing on a Metal2 track (flow/pinaccess.py says how it is counted)."""
+    """Every signal pin has Via1 landings on two Metal2 tracks (issue 3; flow/pinaccess.py says how it is counted)."""
     from conftest import LABS
     geos = [geo(l) for l in LABS]
-    p = py("pinaccess.py", *geos, "--min", "1")
+    p = py("pinaccess.py", *geos, "--min", "2")
     assert p.returncode == 0, p.stdout
 
 
@@ -63,3 +63,11 @@ def test_pin_access_check_can_fail(work):
                  "rect 8 0 100 1400 1340 1600 B\n")
     p = py("pinaccess.py", g, "--min", "1")
     assert p.returncode == 1 and "TOO FEW" in p.stdout
+    # a pin with exactly one track passes --min 1 and fails --min 2
+    g1 = work / "one.geo"
+    g1.write_text("cell one 1440 2940\npin input A\n"
+                  "rect 8 0 400 1000 560 1300 A\n"          # a pad of A at x = 0.48
+                  "rect 8 0 780 700 1340 1600 B\n")         # B over the track at x = 0.96
+    assert py("pinaccess.py", g1, "--min", "1").returncode == 0
+    p = py("pinaccess.py", g1, "--min", "2")
+    assert p.returncode == 1 and "A: 1 Metal2 track(s)" in p.stdout and "TOO FEW" in p.stdout

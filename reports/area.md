@@ -8,26 +8,26 @@ smallest combination of kit cells computing the same function (named in each lab
 
 | cell | W µm | H µm | area µm² | T | M2 tracks per pin | kit | kit area µm² | kit T | ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| swarl_buf_x1 | 1.92 | 2.94 | 5.64 | 4 | A:1 Y:1 | sg13g2_buf_1 | 7.26 | 4 | 0.78 |
+| swarl_buf_x1 | 2.40 | 2.94 | 7.06 | 4 | A:2 Y:2 | sg13g2_buf_1 | 7.26 | 4 | 0.97 |
 | swarl_buf_x2 | 2.40 | 2.94 | 7.06 | 6 | A:2 Y:2 | sg13g2_buf_2 | 9.07 | 4 | 0.78 |
 | swarl_buf_x4 | 3.84 | 2.94 | 11.29 | 12 | A:2 Y:4 | sg13g2_buf_4 | 14.52 | 4 | 0.78 |
-| swarl_fatg_x1 | 10.08 | 2.94 | 29.64 | 16 | A:8 B:2 C:2 S:1 CO:1 | sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_mux2_1 | 47.17 | 32 | 0.63 |
+| swarl_fatg_x1 | 10.08 | 2.94 | 29.64 | 16 | A:8 B:2 C:2 S:2 CO:5 | sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_mux2_1 | 47.17 | 32 | 0.63 |
 | swarl_fill_x1 | 0.48 | 2.94 | 1.41 | 0 | - | sg13g2_fill_1 | 1.81 | - | 0.78 |
 | swarl_fill_x2 | 0.96 | 2.94 | 2.82 | 0 | - | sg13g2_fill_2 | 3.63 | - | 0.78 |
 | swarl_fill_x4 | 1.92 | 2.94 | 5.64 | 0 | - | sg13g2_fill_4 | 7.26 | - | 0.78 |
 | swarl_fill_x8 | 3.84 | 2.94 | 11.29 | 0 | - | sg13g2_fill_8 | 14.52 | - | 0.78 |
-| swarl_ha_x1 | 5.28 | 2.94 | 15.52 | 14 | A:5 B:2 S:1 CO:1 | sg13g2_xor2_1 + sg13g2_and2_1 | 23.59 | 16 | 0.66 |
-| swarl_inv_x1 | 1.44 | 2.94 | 4.23 | 2 | A:1 Y:1 | sg13g2_inv_1 | 5.44 | 2 | 0.78 |
+| swarl_ha_x1 | 5.28 | 2.94 | 15.52 | 14 | A:4 B:2 S:2 CO:2 | sg13g2_xor2_1 + sg13g2_and2_1 | 23.59 | 16 | 0.66 |
+| swarl_inv_x1 | 1.92 | 2.94 | 5.64 | 2 | A:2 Y:2 | sg13g2_inv_1 | 5.44 | 2 | 1.04 |
 | swarl_inv_x2 | 1.92 | 2.94 | 5.64 | 4 | A:2 Y:3 | sg13g2_inv_2 | 7.26 | 2 | 0.78 |
 | swarl_inv_x4 | 2.88 | 2.94 | 8.47 | 8 | A:4 Y:5 | sg13g2_inv_4 | 10.89 | 2 | 0.78 |
 | swarl_maj_x1 | 4.32 | 2.94 | 12.70 | 12 | A:3 B:4 CI:2 CO:2 | sg13g2_nand2_1 + sg13g2_nand2_1 + sg13g2_o21ai_1 | 23.59 | 14 | 0.54 |
 | swarl_tap | 0.96 | 2.94 | 2.82 | 0 | - | - | 0.00 | - | - |
 | swarl_tiehi | 1.44 | 2.94 | 4.23 | 2 | Y:2 | sg13g2_tiehi | 7.26 | 4 | 0.58 |
 | swarl_tielo | 1.44 | 2.94 | 4.23 | 2 | Y:2 | sg13g2_tielo | 7.26 | 4 | 0.58 |
-| swarl_xnor2_x1 | 3.84 | 2.94 | 11.29 | 10 | A:5 B:1 Y:3 | sg13g2_xnor2_1 | 14.52 | 10 | 0.78 |
+| swarl_xnor2_x1 | 3.84 | 2.94 | 11.29 | 10 | A:3 B:2 Y:4 | sg13g2_xnor2_1 | 14.52 | 10 | 0.78 |
 | swarl_xnorxor7t_x1 | 4.32 | 2.94 | 12.70 | 8 | A:3 B:4 X:2 XN:5 | sg13g2_xnor2_1 + sg13g2_inv_1 | 19.96 | 12 | 0.64 |
 | swarl_xnorxor_x1 | 6.72 | 2.94 | 19.76 | 16 | A:5 B:5 X:9 XN:5 | sg13g2_xor2_1 + sg13g2_xnor2_1 | 29.03 | 20 | 0.68 |
-| swarl_xor2_x1 | 3.84 | 2.94 | 11.29 | 10 | A:4 B:1 Y:1 | sg13g2_xor2_1 | 14.52 | 10 | 0.78 |
+| swarl_xor2_x1 | 4.32 | 2.94 | 12.70 | 10 | A:3 B:2 Y:5 | sg13g2_xor2_1 | 14.52 | 10 | 0.88 |
 | swarl_xor3_x1 | 7.20 | 2.94 | 21.17 | 20 | A:3 B:4 C:2 Y:2 | sg13g2_xor2_1 + sg13g2_xor2_1 | 29.03 | 20 | 0.73 |
-| swarl_xor3pg_x1 | 3.84 | 2.94 | 11.29 | 8 | A:2 B:2 C:2 Y:1 | sg13g2_xor2_1 + sg13g2_xor2_1 | 29.03 | 20 | 0.39 |
+| swarl_xor3pg_x1 | 3.84 | 2.94 | 11.29 | 8 | A:3 B:2 C:2 Y:2 | sg13g2_xor2_1 + sg13g2_xor2_1 | 29.03 | 20 | 0.39 |
 | swarl_xor3tg_x1 | 6.72 | 2.94 | 19.76 | 12 | A:2 B:7 C:2 Y:2 | sg13g2_xor2_1 + sg13g2_xor2_1 | 29.03 | 20 | 0.68 |
