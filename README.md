@@ -102,8 +102,15 @@ were built and tried (`docs/pending/metal2/`, parked as patches: every other cel
 several hundred sticks of the adder still left five or more pairs of nets too close: straps add no
 horizontal track). It needs a double-height cell, a taller row, or a router that plans the Metal1
 levels column by column. Also still to come: the 4:2 compressor and the routed ripple-carry adder.
-Pin access reaches two Metal2 tracks only where a cell is wide enough (`reports/area.md` lists the
-count per pin).
+Pin access (issue 3): every signal pin is on Metal1 and reaches at least two Metal2 tracks of the
+site pitch, counted by `flow/pinaccess.py` (a Via1 Metal1 patch, V1.a + 2 V1.c1 by V1.a + 2 V1.c,
+centred on a track x = k * 0.48 um strictly inside the cell and on the pin's Metal1, keeping M1.b from
+every other net and inside the cell) and required by `tests/test_engine.py` (`--min 2`). The router
+asks for two tracks per pin; where it cannot, `src/pinstub.cpp` adds Metal1 stubs after routing
+(shortest path on the 5 nm grid keeping M1.a, M1.b and M1.d), and as a last resort the engine adds
+one site. Cost: inv_x1 (1.44 -> 1.92 um), buf_x1 (1.92 -> 2.40) and xor2_x1 (3.84 -> 4.32, with a
+new column order) are one site wider; ha_x1 (mirrored) and xnor2_x1 (reordered) changed their
+sticks only (`reports/area.md` lists the tracks per pin and the area ratios).
 
 Time: `make test` (what CI runs) on a clean clone pinned to two cores: see `reports/ci_time.md`,
 written by `flow/ci_time.sh`, which runs exactly `.ci/run`. The full characterization that `make`

@@ -67,3 +67,12 @@ Uncontacted series nodes use the narrower pitch (row.half_pitch_uncontacted).
 All transistors are sg13_lv_nmos / sg13_lv_pmos, L = 0.13 um, with the row's
 widths (tech/swarl7t.tech: N Activ `row.nact_y0..y1`, P `row.pact_y0..y1`).
 A wider drive uses more columns (fingers), e.g. `p: Y A VDD A Y`.
+
+## Cell width and pin access
+The cell is as wide as its columns need, rounded up to the site (0.48 um). Every input and output
+must be reachable from two Metal2 tracks (x = k * 0.48 um inside the cell; `flow/pinaccess.py`).
+The router asks for a Via1 landing on two tracks per pin; where the routing leaves a pin one, the
+engine adds Metal1 stubs off the pin (src/pinstub.cpp) where M1.a, M1.b and M1.d allow, and if a pin
+is still short it builds the cell one site wider and keeps that when every pin then reaches two.
+Column order matters: the edge columns of a cell have one track each, so an output on an edge
+diffusion must find its second track past the next gate (compare `labs/ha_x1/cell.stick`).

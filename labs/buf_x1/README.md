@@ -38,14 +38,15 @@ break is needed.
 
 Write `cell.stick` for `swarl_buf_x1`: place the two stages so that An (a diffusion
 of stage 1 and the gate of stage 2) reaches its gates without crossing A or Y
-in Metal1. Reference solution: `p: An A VDD An Y` / `n: An A VSS An Y`, 1.92 µm wide.
-Nearest kit cell: `sg13g2_buf_1`, 1.92 x 3.78 = 7.26 µm²; this cell is 1.92 x 2.94 = 5.64 µm² (0.78x).
+in Metal1. Reference solution: `p: An A VDD An Y` / `n: An A VSS An Y`, 2.40 µm wide: the columns fit in
+1.92 µm, but there An walls A and Y off their second Metal2 track (issue 3), so the engine adds a
+site. Nearest kit cell: `sg13g2_buf_1`, 1.92 x 3.78 = 7.26 µm²; this cell is 2.40 x 2.94 = 7.06 µm² (0.97x).
 
 ## Grading
 
 - DRC: the kit's DRC is clean on your cell alone and abutted between taps (`DRC clean: strips`).
 - LVS: your layout matches `cell.cdl`, with the pins bound by name (`LVS match: swarl_buf_x1`).
-- Area: at most 5.6448 µm² (`area_max_um2` in `check.spec`, the reference cell's 1.92 µm x 2.94 µm).
+- Area: at most 7.056 µm² (`area_max_um2` in `check.spec`, the reference cell's 2.40 µm x 2.94 µm).
 - Function: `check.spec` / `cell.v` state the function your schematic must implement.
 
 ## Commands (from the repository root, after `make`)

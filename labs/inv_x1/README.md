@@ -36,13 +36,16 @@ Transistors: 2.
 
 Write `cell.stick` (P row, N row, gate nets) for `swarl_inv_x1` so that it routes,
 is DRC clean and matches `cell.cdl`. Reference solution (hide it from yourself):
-`p: VDD A Y` / `n: VSS A Y`, 1.44 µm wide. Nearest kit cell: `sg13g2_inv_1`, 1.44 x 3.78 = 5.44 µm²; this cell is 1.44 x 2.94 = 4.23 µm² (0.78x).
+`p: VDD A Y` / `n: VSS A Y`, 1.92 µm wide: the columns fit in 1.44 µm, but there A and Y cannot
+both reach two Metal2 tracks (issue 3: Y's Metal1 from the N to the P diffusion walls A off the
+second track), so the engine adds a site. Nearest kit cell: `sg13g2_inv_1`, 1.44 x 3.78 = 5.44 µm²;
+this cell is 1.92 x 2.94 = 5.64 µm² (1.04x).
 
 ## Grading
 
 - DRC: the kit's DRC is clean on your cell alone and abutted between taps (`DRC clean: strips`).
 - LVS: your layout matches `cell.cdl`, with the pins bound by name (`LVS match: swarl_inv_x1`).
-- Area: at most 4.2336 µm² (`area_max_um2` in `check.spec`, the reference cell's 1.44 µm x 2.94 µm).
+- Area: at most 5.6448 µm² (`area_max_um2` in `check.spec`, the reference cell's 1.92 µm x 2.94 µm).
 - Function: `check.spec` / `cell.v` state the function your schematic must implement.
 
 ## Commands (from the repository root, after `make`)
