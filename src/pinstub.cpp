@@ -73,7 +73,6 @@ namespace {
 struct Maze {
   long W, H, g, nx, ny;
   std::vector<unsigned char> blocked;  // wire centre forbidden
-  long ix(long x) const { return x / g; }
   size_t id(long i, long j) const { return size_t(j) * size_t(nx) + size_t(i); }
 };
 

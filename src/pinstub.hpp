@@ -13,11 +13,12 @@ namespace swarl {
 // net's Metal1 (flow/pinaccess.py counts the same way).
 std::vector<long> pin_tracks(const CellGeom& c, const Tech& t, int net);
 
-// For every signal pin that reaches fewer than `want` tracks, adds the smallest straight Metal1
-// stub (M1.a wide, horizontal or vertical, off one of the pin's Metal1 boxes) that makes one more
-// track reachable while the cell's Metal1 keeps M1.b (space and notch) and M1.d, and stays
-// M1.b / 2 inside the cell's left and right edges; repeats until the pin has `want` tracks or no
-// stub fits.  Stubs go on Metal1 and Metal1_pin.  Returns the pins still short of `want`.
+// For every signal pin that reaches fewer than `want` tracks, adds the shortest Metal1 path
+// (M1.a wide, straight runs, few bends; Dijkstra on the manufacturing grid) from the pin's Metal1 to
+// a track point where a Via1 lands, keeping M1.b (square measure) from every other net and M1.b / 2
+// inside the cell's left and right edges; a path that adds an M1.b notch or M1.d piece is refused.
+// Repeats until the pin has `want` tracks or no path is left.  Stubs go on Metal1 and Metal1_pin.
+// Returns the pins still short of `want`.
 std::vector<std::string> add_pin_stubs(CellGeom& c, const Tech& t, int want);
 
 }  // namespace swarl
