@@ -76,8 +76,11 @@ def run_drc(gds, top, run_dir):
     os.makedirs(run_dir, exist_ok=True)
     start = time.time()
     # The deck exits 1 both on violations and on errors, so the verdict comes from the lyrdb.
+    # One thread: run_drc.py passes --density_thr to the whole deck as its tiling thread count, and
+    # KLayout 0.30.8 crashed (signal 11 in a deep-mode local processor) in one of five 8-thread runs
+    # of the grader's batch layout; one thread took the same 2 min on it. It selects no rules.
     proc = subprocess.run([os.environ.get("PYTHON_EXE", sys.executable), deck, f"--path={gds}", f"--topcell={top}",
-                           f"--run_dir={run_dir}", "--no_density"],
+                           f"--run_dir={run_dir}", "--no_density", "--density_thr=1"],
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     fresh = [f for f in glob.glob(os.path.join(run_dir, "*_full.lyrdb"))
              if os.path.getmtime(f) >= start - 1]
