@@ -21,7 +21,7 @@ GDS        := $(LABS:%=$(B)/gds/%.gds)
 PNG        := $(LABS:%=$(B)/png/%.png)
 LOGIC      := $(sort $(patsubst labs/%/cell.cdl,%,$(wildcard labs/*/cell.cdl)))
 
-.PHONY: all engine cells pictures views char char-ordered spot spot-ordered checks test unit grade clean venv
+.PHONY: FORCE all engine cells pictures views char char-ordered spot spot-ordered checks test unit grade clean venv
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -79,10 +79,15 @@ views: lib/swarl.lef lib/swarl.v
 lib/swarl.lef: $(GEO) flow/lef.py | $(VENV)/.ok
 	$(PY) flow/lef.py $@ $(GEO)
 MODELS := $(wildcard $(LABS:%=labs/%/cell.v))
-lib/swarl.v: $(MODELS)
+# Rewritten on every make (a cat of small files), but touched only when its text changes: a lab
+# removed, or a committed copy that does not match the models, shows up (tests/test_views.py),
+# where a plain timestamp rule would keep a fresh clone's committed file as it is.
+lib/swarl.v: $(MODELS) FORCE
 	@mkdir -p lib
-	( echo "// Swarl behavioural models, one module per cell; concatenated from labs/*/cell.v by make"; \
-	  for f in $(sort $(MODELS)); do echo; echo "// $$f"; cat $$f; done ) > $@
+	@( echo "// Swarl behavioural models, one module per cell; concatenated from labs/*/cell.v by make"; \
+	  for f in $(sort $(MODELS)); do echo; echo "// $$f"; cat $$f; done ) > $@.tmp
+	@if cmp -s $@.tmp $@; then rm $@.tmp; else mv $@.tmp $@; echo "lib/swarl.v rewritten from labs/*/cell.v"; fi
+FORCE:
 
 # ---------------------------------------------------------------- post-layout truth
 # Extraction (klayout-pex 2.5D RC), functional check at typ and slow, NLDM characterization at

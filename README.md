@@ -77,8 +77,10 @@ and times per cell.
 A stick that does not route gets the names of the nets that failed; `--debug` writes the best
 partial routing so you can look at it.
 
-Grading one XOR2-sized submission took about 20 s here on an idle 8-core machine and 58 s pinned
-to one core (DRC and LVS side by side; then extraction and one ngspice run). The kit's DRC deck
+Grading one XOR2-sized submission took 36 s pinned to one core (`taskset -c 7`, while other jobs
+ran on the other cores; DRC and LVS side by side, then extraction and one ngspice run). The kit's
+DRC deck runs with one thread (`--density_thr=1`, its tiling thread count; no rule is deselected):
+with eight, KLayout 0.30.8 crashed in one of five runs of a large batch (flow/drc.py). The kit's DRC deck
 costs about 26 s however small the layout, so a folder (`--class`) is graded with one DRC run for
 all its files (each cell between taps, 10 um apart in one layout; every marker goes back to its
 file in the file's own coordinates), then LVS and the delay arc of the files in parallel: the
@@ -92,15 +94,15 @@ XNOR-XOR pair, half adder, majority, two-level static XOR3; the pass-gate cells:
 XNOR-XOR and 8-transistor XOR3, whose pass outputs stop near VDD - Vtn (`reports/swing.md`; each lab
 states the swing it promises, `swing:` in check.spec, and their Liberty transitions are 20-80 % of
 each output's own settled swing, stated on the pin); the transmission-gate cells: 12-transistor
-XOR3 and 16-transistor full adder (rail to rail); the static 28-transistor mirror full adder. Measured figures are in `reports/`.
+XOR3 and 16-transistor full adder (rail to rail). Measured figures are in `reports/`.
 
-The 28-transistor mirror full adder (`labs/mfa_x1`, 8.16 x 2.94 um = 23.99 um2, 0.51 of the kit's
-two XOR2 and a MUX2) is the first cell with Metal2 inside: it does not route in one Metal1 layer on
-this row (past a column of contacts only four Metal1 levels are free, and A, B, CI, cn and sn must
-pass the sum stage side by side), so a stick may name nets on a `metal2` line, and for them the
-router uses Metal2 as a second layer of its grid, along x and y, with the kit's Via1 (docs/stick.md,
-docs/row.md). Every cell without a `metal2` line is built exactly as before (md5 of every .geo and
-.gds). Still to come: the 4:2 compressor and the routed ripple-carry adder.
+The 28-transistor mirror full adder is not a lab yet: its stick, hand-written schematic, model,
+spec and handout wait in `docs/pending/mfa_x1/` (docs/pending/README.md says why). It routes with
+Metal2 inside the cell (8.16 x 2.94 um; a stick may name nets on a `metal2` line, and for them the
+router uses Metal2 as a second layer of its grid, along x and y, with the kit's Via1: docs/stick.md,
+docs/row.md), passes the kit's DRC and LVS between taps and its grader, but four of its five pins
+reach only one Metal2 track, short of the two that every cell must give. Still to come as well: the
+4:2 compressor and the routed ripple-carry adder.
 Pin access (issue 3): every signal pin is on Metal1 and reaches at least two Metal2 tracks of the
 site pitch, counted by `flow/pinaccess.py` (a Via1 Metal1 patch, V1.a + 2 V1.c1 by V1.a + 2 V1.c,
 centred on a track x = k * 0.48 um strictly inside the cell and on the pin's Metal1, keeping M1.b from

@@ -84,7 +84,8 @@ which), M2.b clear of every Metal2 of the cell, the pin's own included; `flow/pi
 track for a pin by the same test. A horizontal Metal2 wire therefore crosses no pin's access track
 on the side the pin is reached from.
 
-Example: `labs/mfa_x1/cell.stick`, the 28-transistor mirror full adder, which does not route in
+Example: `docs/pending/mfa_x1/cell.stick`, the 28-transistor mirror full adder (not yet a lab:
+docs/pending/README.md), which does not route in
 Metal1 alone on this row (five nets, A, B, CI, cn and sn, must pass the sum stage side by side,
 where only four Metal1 levels are free past a contact column). In the reference, A runs the length
 of the cell on the lowest Metal2 line, B on the two lines in the gap, sn from the sum stage to the S

@@ -9,24 +9,23 @@ longer one (retried points). Seconds are wall time of that cell's corner job as 
 
 | cell | arcs | typ runs / retried / s | slow runs / retried / s | fast runs / retried / s |
 |---|---|---|---|---|
-| swarl_buf_x1 | 1 | 6 / 0 / 3 | 6 / 0 / 3 | 6 / 0 / 3 |
-| swarl_buf_x2 | 1 | 6 / 0 / 4 | 6 / 0 / 4 | 6 / 0 / 5 |
-| swarl_buf_x4 | 1 | 6 / 0 / 9 | 6 / 0 / 8 | 6 / 0 / 10 |
-| swarl_fatg_x1 | 18 | 10 / 0 / 364 | 10 / 0 / 272 | 10 / 0 / 367 |
-| swarl_ha_x1 | 6 | 6 / 0 / 68 | 6 / 0 / 32 | 6 / 0 / 68 |
-| swarl_inv_x1 | 1 | 6 / 0 / 2 | 6 / 0 / 2 | 6 / 0 / 2 |
-| swarl_inv_x2 | 1 | 6 / 0 / 4 | 6 / 0 / 3 | 6 / 0 / 4 |
-| swarl_inv_x4 | 1 | 6 / 0 / 7 | 6 / 0 / 6 | 6 / 0 / 7 |
-| swarl_maj_x1 | 6 | 6 / 0 / 58 | 6 / 0 / 35 | 6 / 0 / 62 |
-| swarl_mfa_x1 | 18 | 6 / 0 / 685 | 6 / 0 / 750 | 6 / 0 / 811 |
+| swarl_buf_x1 | 1 | 6 / 0 / 2 | 6 / 0 / 2 | 6 / 0 / 3 |
+| swarl_buf_x2 | 1 | 6 / 0 / 3 | 6 / 0 / 3 | 6 / 0 / 5 |
+| swarl_buf_x4 | 1 | 6 / 0 / 6 | 6 / 0 / 7 | 6 / 0 / 10 |
+| swarl_fatg_x1 | 18 | 10 / 0 / 185 | 10 / 0 / 186 | 10 / 0 / 246 |
+| swarl_ha_x1 | 6 | 6 / 0 / 35 | 6 / 0 / 45 | 6 / 0 / 50 |
+| swarl_inv_x1 | 1 | 6 / 0 / 2 | 6 / 0 / 2 | 6 / 0 / 3 |
+| swarl_inv_x2 | 1 | 6 / 0 / 2 | 6 / 0 / 3 | 6 / 0 / 4 |
+| swarl_inv_x4 | 1 | 6 / 0 / 4 | 6 / 0 / 5 | 6 / 0 / 7 |
+| swarl_maj_x1 | 6 | 6 / 0 / 32 | 6 / 0 / 30 | 6 / 0 / 34 |
 | swarl_tiehi | 0 | 1 / 0 / 0 | 1 / 0 / 0 | 1 / 0 / 0 |
 | swarl_tielo | 0 | 1 / 0 / 0 | 1 / 0 / 0 | 1 / 0 / 0 |
-| swarl_xnor2_x1 | 4 | 10 / 0 / 20 | 6 / 0 / 26 | 6 / 0 / 27 |
-| swarl_xnorxor7t_x1 | 8 | 11 / 0 / 62 | 12 / 3 / 44 | 11 / 0 / 64 |
-| swarl_xnorxor_x1 | 8 | 10 / 0 / 112 | 6 / 0 / 89 | 6 / 0 / 172 |
-| swarl_xor2_x1 | 4 | 6 / 0 / 28 | 6 / 0 / 31 | 6 / 0 / 32 |
-| swarl_xor3_x1 | 12 | 6 / 0 / 306 | 6 / 0 / 242 | 6 / 0 / 304 |
-| swarl_xor3pg_x1 | 12 | 11 / 0 / 125 | 12 / 4 / 109 | 11 / 0 / 134 |
-| swarl_xor3tg_x1 | 12 | 10 / 0 / 166 | 10 / 0 / 111 | 10 / 0 / 178 |
+| swarl_xnor2_x1 | 4 | 10 / 0 / 15 | 6 / 0 / 21 | 6 / 0 / 24 |
+| swarl_xnorxor7t_x1 | 8 | 11 / 0 / 39 | 12 / 3 / 52 | 11 / 0 / 50 |
+| swarl_xnorxor_x1 | 8 | 10 / 0 / 71 | 6 / 0 / 88 | 6 / 0 / 129 |
+| swarl_xor2_x1 | 4 | 6 / 0 / 20 | 6 / 0 / 26 | 6 / 0 / 31 |
+| swarl_xor3_x1 | 12 | 6 / 0 / 175 | 6 / 0 / 177 | 6 / 0 / 214 |
+| swarl_xor3pg_x1 | 12 | 11 / 0 / 69 | 12 / 4 / 107 | 11 / 0 / 90 |
+| swarl_xor3tg_x1 | 12 | 10 / 0 / 104 | 10 / 0 / 111 | 10 / 0 / 132 |
 
-Library: 376 ngspice runs, 7 retried points, 6041 s summed over jobs (swarl_mfa_x1's three corners ran side by side on 4 cores, the others as in the full `make`).
+Library: 358 ngspice runs, 7 retried points, 2663 s summed over jobs.
