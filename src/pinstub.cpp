@@ -25,21 +25,64 @@ std::vector<Via> via_patches(const Tech& t) {
 // a Euclidean or octagonal check.
 bool clear(const Box& a, const Box& b, long space) { return sep_x(a, b) >= space || sep_y(a, b) >= space; }
 
+// The cell's own Metal2 (a stick's 'metal2' line; all of it is OBS in the LEF, whatever net it
+// carries). A Via1 on a track also needs its Metal2 pad (the kit's Via1_XX / Via1_YY, turned with
+// the Metal1 patch) M2.b clear of it, and the track's Metal2 wire (M2.a wide) from the via to the
+// cell's top or bottom edge, where the block's router comes in, M2.b clear too; as in
+// flow/pinaccess.py. A cell without Metal2 passes at once.
+struct M2Env {
+  std::vector<Box> m2;
+  long pad_lng = 0, pad_sht = 0, wire_half = 0, space = 0, height = 0;
+};
+
+M2Env m2_env(const CellGeom& c, const Tech& t) {
+  M2Env e;
+  for (const Shape& s : c.shapes)
+    if (s.layer == L::Metal2) e.m2.push_back(s.b);
+  if (e.m2.empty()) return e;
+  const long v = t.v("rule.V1_a") / 2;
+  e.pad_lng = v + t.v("rule.M2_c1");
+  e.pad_sht = v + t.v("rule.M2_c");
+  e.wire_half = std::max(t.v("rule.M2_a") / 2, e.pad_sht);
+  e.space = t.v("rule.M2_b");
+  e.height = c.height;
+  return e;
+}
+
+// Via k of via_patches (0: long along x, 1: long along y) centred at (x, y).
+bool m2_clear(const M2Env& e, long x, long y, int k) {
+  if (e.m2.empty()) return true;
+  const Box pad = k == 0 ? box_c(x, y, e.pad_lng, e.pad_sht) : box_c(x, y, e.pad_sht, e.pad_lng);
+  const Box up{x - e.wire_half, y, x + e.wire_half, e.height}, down{x - e.wire_half, 0, x + e.wire_half, y};
+  bool u = true, d = true;
+  for (const Box& o : e.m2) {
+    if (!clear(pad, o, e.space)) return false;
+    u = u && clear(up, o, e.space);
+    d = d && clear(down, o, e.space);
+  }
+  return u || d;
+}
+
+// A Via1 of patch k centred at (x, y): inside the cell, M1.b from every other net's Metal1, and
+// clear of the cell's Metal2 (m2_clear).
+bool via_fits(long x, long y, int k, const std::vector<Via>& vias, const std::vector<Box>& others,
+              const CellGeom& c, const M2Env& e, long space) {
+  const Via& v = vias[size_t(k)];
+  if (x - v.hx < 0 || x + v.hx > c.width) return false;
+  const Box p = box_c(x, y, v.hx, v.hy);
+  for (const Box& o : others)
+    if (!clear(p, o, space)) return false;
+  return m2_clear(e, x, y, k);
+}
+
 bool lands(long x, const std::vector<Box>& mine, const std::vector<Box>& others, const CellGeom& c,
-           const std::vector<Via>& vias, long space, long grid) {
-  for (const Via& v : vias) {
-    if (x - v.hx < 0 || x + v.hx > c.width) continue;
+           const std::vector<Via>& vias, const M2Env& e, long space, long grid) {
+  for (int k = 0; k < int(vias.size()); ++k)
     for (const Box& b : mine) {
       if (b.x0 > x || b.x1 < x) continue;
-      for (long y = b.y0; y <= b.y1; y += grid) {
-        Box p = box_c(x, y, v.hx, v.hy);
-        bool ok = true;
-        for (const Box& o : others)
-          if (!clear(p, o, space)) { ok = false; break; }
-        if (ok) return true;
-      }
+      for (long y = b.y0; y <= b.y1; y += grid)
+        if (via_fits(x, y, k, vias, others, c, e, space)) return true;
     }
-  }
   return false;
 }
 
@@ -58,10 +101,11 @@ std::vector<long> pin_tracks(const CellGeom& c, const Tech& t, int net) {
   std::vector<Box> mine, others;
   split(c, net, mine, others);
   const auto vias = via_patches(t);
+  const M2Env e = m2_env(c, t);
   const long site = t.v("row.site_width"), space = t.v("rule.M1_b"), grid = t.v("rule.grid");
   std::vector<long> out;
   for (long x = site; x < c.width; x += site)
-    if (lands(x, mine, others, c, vias, space, grid)) out.push_back(x);
+    if (lands(x, mine, others, c, vias, e, space, grid)) out.push_back(x);
   return out;
 }
 
@@ -125,6 +169,7 @@ std::vector<std::string> add_pin_stubs(CellGeom& c, const Tech& t, int want) {
   const long hw = t.v("rule.M1_a") / 2, edge = space / 2;
   const long bend = 40;  // grid steps a bend costs: prefer straight stubs
   const auto vias = via_patches(t);
+  const M2Env m2e = m2_env(c, t);  // stubs are Metal1: the cell's Metal2 stays as it is
   const double m1d = double(t.v("rule.M1_d"));
   const size_t base_viol = check_layer(c, L::Metal1, space, m1d, "M1.b", "M1.d").size();
   std::vector<std::string> pins = c.inputs, short_pins;
@@ -182,14 +227,7 @@ std::vector<std::string> add_pin_stubs(CellGeom& c, const Tech& t, int want) {
           }
           if (bs < 0 || refused.count({x, j * g})) continue;
           bool ok = false;
-          for (const Via& v : vias) {
-            if (x - v.hx < 0 || x + v.hx > c.width) continue;
-            Box p = box_c(x, j * g, v.hx, v.hy);
-            bool clr = true;
-            for (const Box& o : others)
-              if (!clear(p, o, space)) { clr = false; break; }
-            ok = ok || clr;
-          }
+          for (int k = 0; k < int(vias.size()) && !ok; ++k) ok = via_fits(x, j * g, k, vias, others, c, m2e, space);
           if (ok) targets.push_back({best, x, j * g, bs});
         }
       }

@@ -10,7 +10,9 @@ namespace swarl {
 // The Metal2 tracks (x = k * site width, strictly inside the cell) from which a Via1 can land on
 // pin net `net`: a Via1 Metal1 patch (V1.a + 2 V1.c1 by V1.a + 2 V1.c, either orientation) centred
 // on the track with its centre on the net's Metal1, inside the cell, at least M1.b from every other
-// net's Metal1 (flow/pinaccess.py counts the same way).
+// net's Metal1, and, in a cell with Metal2 of its own, the Via1's Metal2 pad and the track's Metal2
+// from it to the cell's top or bottom edge M2.b clear of the cell's Metal2 (flow/pinaccess.py counts
+// the same way).
 std::vector<long> pin_tracks(const CellGeom& c, const Tech& t, int net);
 
 // For every signal pin that reaches fewer than `want` tracks, adds the shortest Metal1 path
