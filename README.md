@@ -94,15 +94,17 @@ XNOR-XOR pair, half adder, majority, two-level static XOR3; the pass-gate cells:
 XNOR-XOR and 8-transistor XOR3, whose pass outputs stop near VDD - Vtn (`reports/swing.md`; each lab
 states the swing it promises, `swing:` in check.spec, and their Liberty transitions are 20-80 % of
 each output's own settled swing, stated on the pin); the transmission-gate cells: 12-transistor
-XOR3 and 16-transistor full adder (rail to rail). Measured figures are in `reports/`.
+XOR3 and 16-transistor full adder (rail to rail); the static 28-transistor mirror full adder. Measured figures are in `reports/`.
 
-The 28-transistor mirror full adder is not a lab yet: its stick, hand-written schematic, model,
-spec and handout wait in `docs/pending/mfa_x1/` (docs/pending/README.md says why). It routes with
-Metal2 inside the cell (8.16 x 2.94 um; a stick may name nets on a `metal2` line, and for them the
-router uses Metal2 as a second layer of its grid, along x and y, with the kit's Via1: docs/stick.md,
-docs/row.md), passes the kit's DRC and LVS between taps and its grader, but four of its five pins
-reach only one Metal2 track, short of the two that every cell must give. Still to come as well: the
-4:2 compressor and the routed ripple-carry adder.
+The 28-transistor mirror full adder (`labs/mfa_x1`, 8.16 x 2.94 um = 23.99 um2, 0.51 of the kit's
+two XOR2 and a MUX2) is the first cell with Metal2 inside: it does not route in one Metal1 layer on
+this row (where its two stages meet, more nets must pass side by side than the four Metal1 levels
+free past a column of contacts), so a stick may name nets on a `metal2` line, and for them the
+router uses Metal2 as a second layer of its grid, along x and y, with the kit's Via1 (docs/stick.md,
+docs/row.md). Every Metal2 wire closes the Metal2 tracks it crosses to the pins, so the adder gives
+Metal2 to two nets only (CI and cn); its column order came out of a search of about 2,300 orders and
+`metal2` sets, and routes only just (the handout says how). Still to come: the 4:2 compressor and
+the routed ripple-carry adder.
 Pin access (issue 3): every signal pin is on Metal1 and reaches at least two Metal2 tracks of the
 site pitch, counted by `flow/pinaccess.py` (a Via1 Metal1 patch, V1.a + 2 V1.c1 by V1.a + 2 V1.c,
 centred on a track x = k * 0.48 um strictly inside the cell and on the pin's Metal1, keeping M1.b from

@@ -84,12 +84,12 @@ which), M2.b clear of every Metal2 of the cell, the pin's own included; `flow/pi
 track for a pin by the same test. A horizontal Metal2 wire therefore crosses no pin's access track
 on the side the pin is reached from.
 
-Example: `docs/pending/mfa_x1/cell.stick`, the 28-transistor mirror full adder (not yet a lab:
-docs/pending/README.md), which does not route in
-Metal1 alone on this row (five nets, A, B, CI, cn and sn, must pass the sum stage side by side,
-where only four Metal1 levels are free past a contact column). In the reference, A runs the length
-of the cell on the lowest Metal2 line, B on the two lines in the gap, sn from the sum stage to the S
-inverter on the top line, cn over a short hop; CI routes without Metal2 (the engine notes that).
+Example: `labs/mfa_x1/cell.stick`, the 28-transistor mirror full adder, which does not route in
+Metal1 alone on this row (where its carry and sum stages meet, more nets must pass side by side than
+the four Metal1 levels free past a contact column). It gives Metal2 to CI and cn only: CI runs on
+the line at y = 1.565 µm, cn on the one at 2.045 µm and then in the gap. Every Metal2 wire closes
+the tracks it crosses to the pins' Via1s, so with all five of A, B, CI, cn and sn on the `metal2`
+line no column order routed with two tracks per pin.
 
 Errors for a `metal2` line: no net name; a name that is not a NAME; a rail
 (`VDD`, `VSS`: the rails stay Metal1); a net given twice; a net that is in no

@@ -58,25 +58,31 @@ columns, not wider devices.
    nets cn, sn, x1..x5, y1..y5). Each stage is one diffusion strip if you find an
    Euler path through its P network (the N path is the same with VSS and y*):
    x1 and x3 then appear twice in their row and get a Metal1 wire.
-2. Wherever the two stages meet, A, B, CI, cn and sn must pass side by side;
-   past a column of contacts this row has four Metal1 levels free, so the stick
-   must let some of them use Metal2: `metal2 A B CI cn sn`. Metal2 runs along x and
-   y inside the cell and costs a Via1 at each end (docs/stick.md, docs/row.md).
+2. Wherever the two stages meet, several of A, B, CI, cn and sn must pass side by
+   side; past a column of contacts this row has four Metal1 levels free, so the
+   stick must let some of them use Metal2 (a `metal2` line). Metal2 runs along x
+   and y inside the cell and costs a Via1 at each end (docs/stick.md, docs/row.md).
+   All of it is an obstruction for the block's router, and every pin needs two
+   Metal2 tracks that leave its Via1 up or down clear of the cell's Metal2: give
+   Metal2 to as few nets as will route.
 3. Keep `cell.cdl` consistent with your layout's devices (never write it from
    your layout). Build, look at the picture, run DRC and LVS, then grade.
 
-The reference (`cell.stick`): CO inverter, a break, the carry stage
-`x1 A VDD A x2 B cn CI x1 B VDD`, the sum stage `CI x3 cn sn CI x5 B x4 A VDD B x3 A VDD`
-sharing that VDD, and the S inverter sharing the last VDD; the same order in the N
-row. Of 20 column orders we screened with Metal2 (the best by a count of nets
-that must cross each column), this one routed; the others left 5 to 18 pairs of
-nets too close. In it A runs the length of the cell on Metal2, B uses the Metal2
-lines in the gap between the rows, sn runs to the S inverter on Metal2, and CI
-does not need it. Every pin is reached by the block's router on one Metal2 track
-(`reports/area.md`).
+The reference (`cell.stick`): the carry stage as one Euler path from x1 to VDD
+(`x1 CI cn B x2 A VDD A x1 B VDD`), the sum stage as an Euler circuit from that VDD
+back to VDD (`B x3 A VDD A x4 B x5 CI sn cn x3 CI VDD`), the S inverter on its last
+VDD, a break, and the CO inverter turned so that CO is the last column; the same
+order in the N row; `metal2 CI cn`. It came out of a search of about 2,300 column
+orders and `metal2` sets (orders ranked by how many nets must cross each column):
+with all five nets allowed on Metal2 none routed with two Metal2 tracks per pin;
+with only CI and cn this one does, and only just (the router's first pass settles
+in round 134 of 150; swapping the order of the inputs on the `input` line loses
+it). CI runs on the Metal2 line at y = 1.565 µm, cn on the one at 2.045 µm and
+then in the gap; A, B and sn stay in Metal1 and GatPoly. The pins reach A 2, B 3,
+CI 3, S 2 and CO 2 Metal2 tracks (`reports/area.md`).
 
 Reference: 8.16 µm × 2.94 µm = 23.99 µm² (the engine prints the size; building it
-takes about 45 s). The kit has no full adder; the counterpart (`kit:` in
+takes about 35 s). The kit has no full adder; the counterpart (`kit:` in
 `check.spec`) is two `sg13g2_xor2_1` and one `sg13g2_mux2_1`, (3.84 + 3.84 + 4.80) ×
 3.78 = 47.17 µm² (0.51×). The 16-transistor transmission-gate adder of
 `labs/fatg_x1` is 29.64 µm² but passes the carry through transmission gates;
