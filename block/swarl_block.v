@@ -44,13 +44,13 @@ module swarl_block (a, b, c, ci, s, co, inc, inc_co, par, parn, m, mn, eqn, bx, 
   wire xor3_37;
   wire xor3_39;
   swarl_fatg_x1 u0 (.A(a[0]), .B(b[0]), .C(ci), .S(s[0]), .CO(fa_2));
-  swarl_fatg_x1 u1 (.A(a[1]), .B(b[1]), .C(fa_2), .S(s[1]), .CO(fa_4));
+  swarl_mfa_x1 u1 (.A(a[1]), .B(b[1]), .CI(fa_2), .S(s[1]), .CO(fa_4));
   swarl_fatg_x1 u2 (.A(a[2]), .B(b[2]), .C(fa_4), .S(s[2]), .CO(fa_6));
-  swarl_fatg_x1 u3 (.A(a[3]), .B(b[3]), .C(fa_6), .S(s[3]), .CO(fa_8));
+  swarl_mfa_x1 u3 (.A(a[3]), .B(b[3]), .CI(fa_6), .S(s[3]), .CO(fa_8));
   swarl_fatg_x1 u4 (.A(a[4]), .B(b[4]), .C(fa_8), .S(s[4]), .CO(fa_10));
-  swarl_fatg_x1 u5 (.A(a[5]), .B(b[5]), .C(fa_10), .S(s[5]), .CO(fa_12));
+  swarl_mfa_x1 u5 (.A(a[5]), .B(b[5]), .CI(fa_10), .S(s[5]), .CO(fa_12));
   swarl_fatg_x1 u6 (.A(a[6]), .B(b[6]), .C(fa_12), .S(s[6]), .CO(fa_14));
-  swarl_fatg_x1 u7 (.A(a[7]), .B(b[7]), .C(fa_14), .S(s[7]), .CO(fa_16));
+  swarl_mfa_x1 u7 (.A(a[7]), .B(b[7]), .CI(fa_14), .S(s[7]), .CO(fa_16));
   swarl_buf_x1 u8 (.A(fa_16), .Y(co));
   swarl_tiehi u9 (.Y(tiehi_18));
   swarl_ha_x1 u10 (.A(c[0]), .B(tiehi_18), .S(inc[0]), .CO(ha_20));

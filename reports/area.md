@@ -21,6 +21,7 @@ smallest combination of kit cells computing the same function (named in each lab
 | swarl_inv_x2 | 1.92 | 2.94 | 5.64 | 4 | A:2 Y:3 | sg13g2_inv_2 | 7.26 | 2 | 0.78 |
 | swarl_inv_x4 | 2.88 | 2.94 | 8.47 | 8 | A:4 Y:5 | sg13g2_inv_4 | 10.89 | 2 | 0.78 |
 | swarl_maj_x1 | 4.32 | 2.94 | 12.70 | 12 | A:3 B:4 CI:2 CO:2 | sg13g2_nand2_1 + sg13g2_nand2_1 + sg13g2_o21ai_1 | 23.59 | 14 | 0.54 |
+| swarl_mfa_x1 | 8.16 | 2.94 | 23.99 | 28 | A:2 B:3 CI:3 S:2 CO:2 | sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_mux2_1 | 47.17 | 32 | 0.51 |
 | swarl_tap | 0.96 | 2.94 | 2.82 | 0 | - | - | 0.00 | - | - |
 | swarl_tiehi | 1.44 | 2.94 | 4.23 | 2 | Y:2 | sg13g2_tiehi | 7.26 | 4 | 0.58 |
 | swarl_tielo | 1.44 | 2.94 | 4.23 | 2 | Y:2 | sg13g2_tielo | 7.26 | 4 | 0.58 |

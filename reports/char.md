@@ -9,23 +9,24 @@ longer one (retried points). Seconds are wall time of that cell's corner job as 
 
 | cell | arcs | typ runs / retried / s | slow runs / retried / s | fast runs / retried / s |
 |---|---|---|---|---|
-| swarl_buf_x1 | 1 | 6 / 0 / 2 | 6 / 0 / 2 | 6 / 0 / 3 |
-| swarl_buf_x2 | 1 | 6 / 0 / 3 | 6 / 0 / 3 | 6 / 0 / 5 |
-| swarl_buf_x4 | 1 | 6 / 0 / 6 | 6 / 0 / 7 | 6 / 0 / 10 |
-| swarl_fatg_x1 | 18 | 10 / 0 / 185 | 10 / 0 / 186 | 10 / 0 / 246 |
-| swarl_ha_x1 | 6 | 6 / 0 / 35 | 6 / 0 / 45 | 6 / 0 / 50 |
-| swarl_inv_x1 | 1 | 6 / 0 / 2 | 6 / 0 / 2 | 6 / 0 / 3 |
-| swarl_inv_x2 | 1 | 6 / 0 / 2 | 6 / 0 / 3 | 6 / 0 / 4 |
-| swarl_inv_x4 | 1 | 6 / 0 / 4 | 6 / 0 / 5 | 6 / 0 / 7 |
-| swarl_maj_x1 | 6 | 6 / 0 / 32 | 6 / 0 / 30 | 6 / 0 / 34 |
+| swarl_buf_x1 | 1 | 6 / 0 / 5 | 6 / 0 / 4 | 6 / 0 / 5 |
+| swarl_buf_x2 | 1 | 6 / 0 / 5 | 6 / 0 / 7 | 6 / 0 / 7 |
+| swarl_buf_x4 | 1 | 6 / 0 / 12 | 6 / 0 / 10 | 6 / 0 / 11 |
+| swarl_fatg_x1 | 18 | 10 / 0 / 382 | 10 / 0 / 402 | 10 / 0 / 293 |
+| swarl_ha_x1 | 6 | 6 / 0 / 75 | 6 / 0 / 74 | 6 / 0 / 82 |
+| swarl_inv_x1 | 1 | 6 / 0 / 3 | 6 / 0 / 3 | 6 / 0 / 3 |
+| swarl_inv_x2 | 1 | 6 / 0 / 4 | 6 / 0 / 4 | 6 / 0 / 5 |
+| swarl_inv_x4 | 1 | 6 / 0 / 7 | 6 / 0 / 8 | 6 / 0 / 9 |
+| swarl_maj_x1 | 6 | 6 / 0 / 60 | 6 / 0 / 57 | 6 / 0 / 69 |
+| swarl_mfa_x1 | 18 | 6 / 0 / 401 | 6 / 0 / 395 | 6 / 0 / 419 |
 | swarl_tiehi | 0 | 1 / 0 / 0 | 1 / 0 / 0 | 1 / 0 / 0 |
 | swarl_tielo | 0 | 1 / 0 / 0 | 1 / 0 / 0 | 1 / 0 / 0 |
-| swarl_xnor2_x1 | 4 | 10 / 0 / 15 | 6 / 0 / 21 | 6 / 0 / 24 |
-| swarl_xnorxor7t_x1 | 8 | 11 / 0 / 39 | 12 / 3 / 52 | 11 / 0 / 50 |
-| swarl_xnorxor_x1 | 8 | 10 / 0 / 71 | 6 / 0 / 88 | 6 / 0 / 129 |
-| swarl_xor2_x1 | 4 | 6 / 0 / 20 | 6 / 0 / 26 | 6 / 0 / 31 |
-| swarl_xor3_x1 | 12 | 6 / 0 / 175 | 6 / 0 / 177 | 6 / 0 / 214 |
-| swarl_xor3pg_x1 | 12 | 11 / 0 / 69 | 12 / 4 / 107 | 11 / 0 / 90 |
-| swarl_xor3tg_x1 | 12 | 10 / 0 / 104 | 10 / 0 / 111 | 10 / 0 / 132 |
+| swarl_xnor2_x1 | 4 | 10 / 0 / 30 | 6 / 0 / 38 | 6 / 0 / 32 |
+| swarl_xnorxor7t_x1 | 8 | 11 / 0 / 74 | 12 / 3 / 88 | 11 / 0 / 72 |
+| swarl_xnorxor_x1 | 8 | 10 / 0 / 126 | 6 / 0 / 173 | 6 / 0 / 185 |
+| swarl_xor2_x1 | 4 | 6 / 0 / 39 | 6 / 0 / 44 | 6 / 0 / 43 |
+| swarl_xor3_x1 | 12 | 6 / 0 / 357 | 6 / 0 / 357 | 6 / 0 / 271 |
+| swarl_xor3pg_x1 | 12 | 11 / 0 / 139 | 12 / 4 / 184 | 11 / 0 / 132 |
+| swarl_xor3tg_x1 | 12 | 10 / 0 / 178 | 10 / 0 / 214 | 10 / 0 / 190 |
 
-Library: 358 ngspice runs, 7 retried points, 2663 s summed over jobs.
+Library: 376 ngspice runs, 7 retried points, 5789 s summed over jobs.

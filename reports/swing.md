@@ -30,6 +30,8 @@ every sample fell on the right side of VDD/2.
 | swarl_inv_x2 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_inv_x4 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_maj_x1 | CO | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
+| swarl_mfa_x1 | CO | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
+| swarl_mfa_x1 | S | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_tiehi | Y | 1.076 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_tielo | Y | 1.080 | 0.002 | yes | rail to rail (within 10 % of each rail) |
 | swarl_xnor2_x1 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
