@@ -406,19 +406,23 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
             for (const Box& b : fill)
               if (bad_pair(a.b, b, true, I.space(a.layer), fill)) { bad = ps[i].first; found = true; break; }
           }
+          // Same-net cuts of one layer (Cont, Via1): identical or `space` apart.
+          auto same_net_cuts = [&](L layer, long space) {
+            std::vector<Box> cuts;
+            for (auto& sh : mine[k]) if (sh.layer == layer) cuts.push_back(sh.b);
+            for (auto& [key, sh] : ps) if (sh.layer == layer) cuts.push_back(sh.b);
+            for (size_t i = 0; i < ps.size() && !found; ++i) {
+              const Shape& a = ps[i].second;
+              if (a.layer != layer) continue;
+              for (const Box& b : cuts) {
+                bool same = a.b.x0 == b.x0 && a.b.y0 == b.y0 && a.b.x1 == b.x1 && a.b.y1 == b.y1;
+                if (!same && (touch(a.b, b) || gap(a.b, b) < space)) { bad = ps[i].first; found = true; break; }
+              }
+            }
+          };
           // Same-net Conts: two contacts at neighbouring routing columns (a gate and its pad offset)
           // would merge into one bar (the kit's CntB rules); only identical or Cnt.b apart.
-          std::vector<Box> conts;
-          for (auto& sh : mine[k]) if (sh.layer == L::Cont) conts.push_back(sh.b);
-          for (auto& [key, sh] : ps) if (sh.layer == L::Cont) conts.push_back(sh.b);
-          for (size_t i = 0; i < ps.size() && !found; ++i) {
-            const Shape& a = ps[i].second;
-            if (a.layer != L::Cont) continue;
-            for (const Box& b : conts) {
-              bool same = a.b.x0 == b.x0 && a.b.y0 == b.y0 && a.b.x1 == b.x1 && a.b.y1 == b.y1;
-              if (!same && (touch(a.b, b) || gap(a.b, b) < I.g.cont_space)) { bad = ps[i].first; found = true; break; }
-            }
-          }
+          same_net_cuts(L::Cont, I.g.cont_space);
           // A pin's landing track stays free of the cell's Metal2, its own included (all of it is an
           // obstruction to the block's router).
           if (!found && I.g.metal2) {
@@ -436,17 +440,7 @@ std::vector<std::string> Router::route(const std::vector<RouteNet>& nets, int ro
             }
           }
           // Same-net Via1s: identical or V1.b apart.
-          std::vector<Box> vias;
-          for (auto& sh : mine[k]) if (sh.layer == L::Via1) vias.push_back(sh.b);
-          for (auto& [key, sh] : ps) if (sh.layer == L::Via1) vias.push_back(sh.b);
-          for (size_t i = 0; i < ps.size() && !found; ++i) {
-            const Shape& a = ps[i].second;
-            if (a.layer != L::Via1) continue;
-            for (const Box& b : vias) {
-              bool same = a.b.x0 == b.x0 && a.b.y0 == b.y0 && a.b.x1 == b.x1 && a.b.y1 == b.y1;
-              if (!same && (touch(a.b, b) || gap(a.b, b) < I.g.via1_space)) { bad = ps[i].first; found = true; break; }
-            }
-          }
+          same_net_cuts(L::Via1, I.g.via1_space);
           if (found) {
             if (bad >= 0) v_ban[bad] = 1; else e_ban[-1 - bad] = 1;
             continue;
