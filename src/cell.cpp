@@ -254,8 +254,9 @@ CellGeom build_logic(const Stick& st, const Tech& t, const std::string& debug_ge
   gs.cont_space = t.v("rule.Cnt_b");
   gs.poly_levels = {2, 3};
   // A Via1's Metal1 landing: the kit's Via1_XX (end caps V1.c1 left and right, V1.c above and below).
-  gs.via_hx = t.v("rule.V1_a") / 2 + t.v("rule.V1_c1");
-  gs.via_hy = t.v("rule.V1_a") / 2 + t.v("rule.V1_c");
+  const Via1Sizes v1 = via1_sizes(t);
+  gs.via_hx = v1.m1_long;
+  gs.via_hy = v1.m1_short;
   if (!st.metal2.empty()) {
     // Metal2 inside the cell: vertical straps on the site's Metal2 tracks (the cell's inner tracks:
     // a strap on the cell edge would meet the neighbour's). A strap is M2.a wide (and encloses its
@@ -263,9 +264,9 @@ CellGeom build_logic(const Stick& st, const Tech& t, const std::string& debug_ge
     // on either rail (where the block's power vias come down), so a Via1 sits only on the levels
     // between (n2 .. p1 on this row).
     gs.metal2 = true;
-    gs.via1_half = t.v("rule.V1_a") / 2;
-    gs.m2_half = std::max(t.v("rule.M2_a") / 2, gs.via1_half + t.v("rule.M2_c"));
-    gs.m2_endcap = gs.via1_half + t.v("rule.M2_c1");
+    gs.via1_half = v1.cut;
+    gs.m2_half = v1.wire_half;
+    gs.m2_endcap = v1.m2_long;
     gs.m2_space = t.v("rule.M2_b");
     gs.via1_space = t.v("rule.V1_b");
     gs.m2_min_area = double(t.v("rule.M2_d"));

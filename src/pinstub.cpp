@@ -16,9 +16,8 @@ struct Via {
 };
 
 std::vector<Via> via_patches(const Tech& t) {
-  const long a = t.v("rule.V1_a"), c = t.v("rule.V1_c"), c1 = t.v("rule.V1_c1");
-  const long lng = (a + 2 * c1) / 2, sht = (a + 2 * c) / 2;
-  return {{lng, sht}, {sht, lng}};
+  const Via1Sizes v = via1_sizes(t);
+  return {{v.m1_long, v.m1_short}, {v.m1_short, v.m1_long}};
 }
 
 // Square (not Euclidean) clearance: stricter than M1.b, so every landing found here also passes
@@ -40,10 +39,10 @@ M2Env m2_env(const CellGeom& c, const Tech& t) {
   for (const Shape& s : c.shapes)
     if (s.layer == L::Metal2) e.m2.push_back(s.b);
   if (e.m2.empty()) return e;
-  const long v = t.v("rule.V1_a") / 2;
-  e.pad_lng = v + t.v("rule.M2_c1");
-  e.pad_sht = v + t.v("rule.M2_c");
-  e.wire_half = std::max(t.v("rule.M2_a") / 2, e.pad_sht);
+  const Via1Sizes v = via1_sizes(t);
+  e.pad_lng = v.m2_long;
+  e.pad_sht = v.m2_short;
+  e.wire_half = v.wire_half;
   e.space = t.v("rule.M2_b");
   e.height = c.height;
   return e;

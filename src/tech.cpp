@@ -132,4 +132,15 @@ std::vector<std::string> Tech::validate() const {
   return bad;
 }
 
+Via1Sizes via1_sizes(const Tech& t) {
+  Via1Sizes v;
+  v.cut = t.v("rule.V1_a") / 2;
+  v.m1_long = v.cut + t.v("rule.V1_c1");
+  v.m1_short = v.cut + t.v("rule.V1_c");
+  v.m2_long = v.cut + t.v("rule.M2_c1");
+  v.m2_short = v.cut + t.v("rule.M2_c");
+  v.wire_half = std::max(t.v("rule.M2_a") / 2, v.m2_short);
+  return v;
+}
+
 }  // namespace swarl
