@@ -21,24 +21,26 @@ GDS        := $(LABS:%=$(B)/gds/%.gds)
 PNG        := $(LABS:%=$(B)/png/%.png)
 LOGIC      := $(sort $(patsubst labs/%/cell.cdl,%,$(wildcard labs/*/cell.cdl)))
 
-.PHONY: FORCE all engine cells pictures views char char-ordered spot spot-ordered checks test unit grade clean venv
+.PHONY: FORCE all engine cells pictures views char char-ordered spot spot-ordered checks test unit grade clean venv tools benches release
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: cells pictures $(B)/png/array.png reports/area.md views char
 
+# Both venvs come from Debian's Python (3.13, with venv: apt python3-venv); nothing depends on a home
+# folder. klayout-pex declares Requires-Python >= 3.12.
+SYSPY      ?= /usr/bin/python3
 venv: $(VENV)/.ok
-$(VENV)/.ok: requirements.txt
-	python3 -m venv $(VENV)
+$(VENV)/.ok: requirements.txt | tools
+	@$(SYSPY) -c 'import sys, venv; sys.exit(sys.version_info < (3, 12))' || { echo "$(SYSPY) is not a Python >= 3.12 with venv (apt-get install python3-venv)"; exit 1; }
+	$(SYSPY) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-# klayout-pex needs Python 3.12 (pyenv has it on this kind of machine; PYTHON312 overrides).
-PYTHON312 ?= $(firstword $(wildcard $(HOME)/.pyenv/versions/3.12*/bin/python3) $(shell command -v python3.12))
 VENV_PEX := .venv-pex
 $(VENV_PEX)/.ok: requirements-pex.txt
-	@test -n "$(PYTHON312)" || { echo "klayout-pex needs Python 3.12: set PYTHON312=/path/to/python3.12"; exit 1; }
-	$(PYTHON312) -m venv $(VENV_PEX)
+	@$(SYSPY) -c 'import sys, venv; sys.exit(sys.version_info < (3, 12))' || { echo "klayout-pex needs Python >= 3.12: $(SYSPY) is older"; exit 1; }
+	$(SYSPY) -m venv $(VENV_PEX)
 	$(VENV_PEX)/bin/pip install -q -r requirements-pex.txt
 	touch $@
 
@@ -75,7 +77,7 @@ reports/area.md: $(GEO) flow/area_report.py flow/pinaccess.py $(wildcard labs/*/
 	$(PY) flow/area_report.py $@ $(LABS)
 
 # ---------------------------------------------------------------- views (committed under lib/)
-views: lib/swarl.lef lib/swarl.v
+views: lib/swarl.lef lib/swarl.v lib/swarl.cdl
 lib/swarl.lef: $(GEO) flow/lef.py | $(VENV)/.ok
 	$(PY) flow/lef.py $@ $(GEO)
 MODELS := $(wildcard $(LABS:%=labs/%/cell.v))
@@ -87,6 +89,13 @@ lib/swarl.v: $(MODELS) FORCE
 	@( echo "// Swarl behavioural models, one module per cell; concatenated from labs/*/cell.v by make"; \
 	  for f in $(sort $(MODELS)); do echo; echo "// $$f"; cat $$f; done ) > $@.tmp
 	@if cmp -s $@.tmp $@; then rm $@.tmp; else mv $@.tmp $@; echo "lib/swarl.v rewritten from labs/*/cell.v"; fi
+# The CDL view: every hand-written schematic (labs/*/cell.cdl), rewritten the same way.
+CDLS := $(sort $(wildcard labs/*/cell.cdl))
+lib/swarl.cdl: $(CDLS) FORCE
+	@mkdir -p lib
+	@( echo "* Swarl CDL view: the hand-written schematic of every cell, concatenated from labs/*/cell.cdl by make"; \
+	  for f in $(CDLS); do echo "*"; echo "* $$f"; cat $$f; done ) > $@.tmp
+	@if cmp -s $@.tmp $@; then rm $@.tmp; else mv $@.tmp $@; echo "lib/swarl.cdl rewritten from labs/*/cell.cdl"; fi
 FORCE:
 
 # ---------------------------------------------------------------- post-layout truth
@@ -103,7 +112,7 @@ LIBERTY   := $(CORNERS:%=lib/swarl_%.lib)
 # The cells by characterization work, largest first, every corner of a cell together: `make -j` then
 # starts the long jobs first and ends on short ones (only the order of the jobs; every Liberty lists
 # the cells by name).
-HEAVY     := $(shell python3 flow/char_order.py $(CHAR))
+HEAVY     := $(shell $(SYSPY) flow/char_order.py $(CHAR))
 # Extraction first, in a make of its own: a target whose prerequisite is still being built is
 # revisited only after all the others, so the order below held only once every netlist was there.
 char: $(PEX)
@@ -131,8 +140,8 @@ reports/swing.md: $(FUNC) flow/swing_report.py
 	$(PY) flow/swing_report.py $@ $(CHAR)
 reports/char.md: $(TIMING) flow/char_report.py
 	$(PY) flow/char_report.py $@ $(CHAR)
-reports/compare.md: $(PEX) flow/compare.py flow/char.py flow/spice.py flow/compare_notes.md $(CHAR:%=labs/%/check.spec)
-	$(PY) flow/compare.py $@ $(CHAR)
+reports/compare.md $(B)/compare/figures.json &: $(PEX) flow/compare.py flow/char.py flow/spice.py flow/compare_notes.md $(CHAR:%=labs/%/check.spec)
+	$(PY) flow/compare.py reports/compare.md $(CHAR) --json $(B)/compare/figures.json
 
 # ---------------------------------------------------------------- the block (issue 6)
 include block/Makefile.inc
@@ -141,19 +150,39 @@ include block/Makefile.inc
 unit: $(ENGINE)
 	cd $(B)/engine && ctest --output-on-failure -j$(JOBS)
 
+# The tools that lie on the machine (KLayout, ngspice, OpenROAD/OpenSTA, Yosys, Icarus, the kit,
+# ORFS's platform, Debian's Python): the first one missing stops the run with one line naming it.
+tools:
+	@bash flow/deps.sh check
+
+# Independent benches (tests/benches: hand-written decks, nothing from the characterizer) whose
+# figures feed the unmet list (targets.toml) and tests/test_benches.py.
+benches: $(B)/benches/figures.json
+$(B)/benches/figures.json: $(PEX) $(wildcard tests/benches/*) lib/swarl_typ.lib lib/swarl_slow.lib | $(VENV)/.ok
+	$(PY) tests/benches/figures.py $@ --jobs 2
+
 # What `make test` needs: everything of `all` but the full characterization (the committed Liberty
 # stands; `spot` re-simulates part of it). Each stage prints the clock when it ends.
-checks: | $(VENV)/.ok
+checks: tools | $(VENV)/.ok
+	@mkdir -p $(B)/test && date +%s > $(B)/test/started && rm -f $(B)/test/junit.xml
 	@echo "== make test began at $$(date +%T)"
 	@$(MAKE) --no-print-directory engine && echo "== engine at $$(date +%T)"
 	@$(MAKE) --no-print-directory cells pictures $(B)/png/array.png reports/area.md views && echo "== cells, pictures, views at $$(date +%T)"
-	@$(MAKE) --no-print-directory spot reports/swing.md reports/compare.md && echo "== extraction, spot runs, swing and compare at $$(date +%T)"
+	@$(MAKE) --no-print-directory spot reports/swing.md reports/compare.md benches && echo "== extraction, spot runs, benches, swing and compare at $$(date +%T)"
 
+# Every step counts: a failing stage fails `make test`. It ends with the one list of what is not met
+# (flow/unmet.py on targets.toml), printed whether or not the tests passed.
 test: checks | $(VENV)/.ok
 	@$(MAKE) --no-print-directory unit && echo "== unit tests at $$(date +%T)"
-	-$(MAKE) --no-print-directory block    # its summary is checked by tests/test_block.py
-	@echo "== block at $$(date +%T)"
-	LABS="$(LABS)" LOGIC="$(LOGIC)" $(PY) -m pytest -q tests -n $(JOBS) --dist loadgroup -p no:cacheprovider --durations=12
+	@$(MAKE) --no-print-directory block && echo "== block at $$(date +%T)"
+	@rc=0; $(PY) -m pytest -q tests -n $(JOBS) --dist loadgroup -p no:cacheprovider --durations=12 \
+	  --junitxml=$(B)/test/junit.xml || rc=$$?; echo "== pytest at $$(date +%T)"; \
+	  $(PY) flow/unmet.py --json $(B)/test/unmet.json || rc=$$?; exit $$rc
+
+# A release only with nothing left in the list: the whole of `make test`, then the list, refused
+# (exit 1) while it holds a row.
+release: test
+	@$(PY) flow/unmet.py --release
 
 # Grade one student file: make grade LAB=xor2_x1 GDS=path/to/cell.gds
 grade: | $(VENV)/.ok $(VENV_PEX)/.ok

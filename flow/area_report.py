@@ -1,16 +1,16 @@
 """area_report.py OUT.md [LAB...]: every Swarl cell's size and transistor count beside the nearest kit cell
 (or the smallest combination of kit cells that computes the same function), from labs/*/check.spec
 `kit:` (names joined by '+'), the kit's LEF (SIZE) and CDL (device count)."""
-import os
 import re
 import sys
 from pathlib import Path
 
+import kit
 from geo import read_geo
 from pinaccess import pin_tracks, tech_values
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+KIT = kit.pdk_root() / kit.NAME / "libs.ref/sg13g2_stdcell"
 
 
 def spec(lab):

@@ -4,7 +4,8 @@
     char.py func LAB       every input vector and every single-input transition at typ and slow
     char.py timing LAB C   delay, transition, internal energy, input capacitance, leakage at corner C
     char.py spot LAB C     the same at two points of each table (SPOT), for the test of the Liberty
-    char.py verify LAB C LIB   one arc re-simulated between grid points against the Liberty's tables
+    char.py verify LAB C LIB [WORK]   one arc re-simulated between grid points against the Liberty's
+                           tables, its decks in WORK (default build/char/LAB/verify; tests give each their own)
 Results are JSON under build/char/LAB/. The expected outputs come from the cell's Verilog model
 (labs/LAB/cell.v) evaluated by Icarus, never from the SPICE netlist. Many instances share each
 ngspice deck; `make -j` runs cells and corners in parallel.
@@ -485,7 +486,7 @@ def find_arc(lab, p, o, when=None, sense=None):
     raise SimError(f"{lab}: no arc {p} -> {o}" + (f" when {when}" if when else ""))
 
 
-def do_verify(lab, corner, lib_path, slew=0.25, load=0.05):
+def do_verify(lab, corner, lib_path, slew=0.25, load=0.05, work=None):
     """Re-simulate one arc of the cell at a slew and load between grid points and compare the delays
     with the Liberty's interpolated tables. Returns a list of (what, simulated, table, ratio)."""
     import libparse as L
@@ -498,7 +499,8 @@ def do_verify(lab, corner, lib_path, slew=0.25, load=0.05):
     tg = L.sub(pin, "timing")[0]
     p, o, sense, want = tg["attrs"]["related_pin"], pin["name"], tg["attrs"]["timing_sense"], tg["attrs"].get("when")
     side, _ = find_arc(lab, p, o, want, sense)
-    d = arc_delays(pex_netlist(lab), g["name"], side, p, o, sense, corner, slew, load, BUILD / "char" / lab / "verify")
+    d = arc_delays(pex_netlist(lab), g["name"], side, p, o, sense, corner, slew, load,
+                   Path(work) if work else BUILD / "char" / lab / "verify")
     out = []
     for edge, sim in sorted((k, v) for k, v in d.items() if k in ("rise", "fall")):
         lib_v = L.interp(L.table(L.sub(tg, f"cell_{edge}")[0]), slew, load)
@@ -510,7 +512,7 @@ def main(argv):
     try:
         if len(argv) >= 5 and argv[1] == "verify":
             bad = 0
-            for what, sim, tab, r in do_verify(argv[2], argv[3], argv[4]):
+            for what, sim, tab, r in do_verify(argv[2], argv[3], argv[4], work=argv[5] if len(argv) > 5 else None):
                 ok = abs(r - 1) <= 0.10
                 bad += not ok
                 print(f"{argv[2]} {argv[3]}: {what}: simulated {sim:.4f} ns, table {tab:.4f} ns, ratio {r:.3f} {'ok' if ok else 'OFF BY MORE THAN 10 %'}")

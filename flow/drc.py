@@ -2,13 +2,14 @@
 """Run the IHP SG13G2 KLayout DRC deck (main + extra rules, no density) on one cell.
 
 Usage:
-  drc.py --gds F --top CELL --run-dir DIR [--json OUT.json]
+  drc.py --gds F --top CELL --run-dir DIR [--json OUT.json] [--kit NAME]
 
 Options:
   --gds F         layout (GDS/OASIS) to check
   --top CELL      top cell
   --run-dir DIR   directory for the deck's output
   --json OUT      also write the result as JSON
+  --kit NAME      the process kit [default: ihp-sg13g2] (the only one Swarl is built for)
 
 Exit status: 0 clean, 1 violations, 2 tool error.
 """
@@ -21,6 +22,7 @@ import time
 from collections import OrderedDict
 
 import klayout.db as kdb
+import kit
 import klayout.rdb as rdb
 from docopt import docopt
 
@@ -29,9 +31,11 @@ class ToolError(Exception):
     """Expected failure of the tool run (reported in one line, exit 2)."""
 
 
-def _deck():
-    deck = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2",
-                        "libs.tech/klayout/tech/drc/run_drc.py")
+def _deck(kit_name=kit.NAME):
+    try:
+        deck = str(kit.path("libs.tech/klayout/tech/drc/run_drc.py", kit_name))
+    except kit.KitError as exc:
+        raise ToolError(str(exc))
     if not os.path.isfile(deck):
         raise ToolError(f"DRC deck not found: {deck} (is PDK_ROOT set?)")
     return deck
@@ -69,9 +73,9 @@ def _locations(db, item, top):
     return where
 
 
-def run_drc(gds, top, run_dir):
+def run_drc(gds, top, run_dir, kit_name=kit.NAME):
     """Run the full DRC deck and return {"cell","clean","violations":[...]}. Raises ToolError."""
-    deck = _deck()
+    deck = _deck(kit_name)
     _check_gds(gds, top)
     os.makedirs(run_dir, exist_ok=True)
     start = time.time()
@@ -114,7 +118,7 @@ def summary(result):
 def main():
     args = docopt(__doc__)
     try:
-        result = run_drc(args["--gds"], args["--top"], args["--run-dir"])
+        result = run_drc(args["--gds"], args["--top"], args["--run-dir"], args["--kit"])
     except ToolError as exc:
         print(f"DRC ERROR: {exc}")
         return 2

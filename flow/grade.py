@@ -14,6 +14,7 @@ student's folder except that report.
 """
 import argparse
 import concurrent.futures as cf
+import multiprocessing as mp
 import csv
 import json
 import os
@@ -274,7 +275,8 @@ def grade_batch(items, jobs=None, work=None):
                 out[k] = ({"lab": lab, "file": str(path), "pass": False, "rejected": str(e)}, 2)
         if ready:
             drc = batch_drc([j for _, j in ready], base)
-            with cf.ProcessPoolExecutor(max(1, jobs or os.cpu_count())) as ex:
+            # spawned workers: forking a process that runs threads (KLayout's) can deadlock the child
+            with cf.ProcessPoolExecutor(max(1, jobs or os.cpu_count()), mp_context=mp.get_context("spawn")) as ex:
                 futs = {ex.submit(_finish_one, j, d): (k, j) for (k, j), d in zip(ready, drc)}
                 for fu in cf.as_completed(futs):
                     k, j = futs[fu]

@@ -2,7 +2,7 @@
 """Run the IHP SG13G2 KLayout LVS deck on one cell and check that pin labels bind.
 
 Usage:
-  lvs.py --gds F --cdl S --top CELL --run-dir DIR [--json OUT.json]
+  lvs.py --gds F --cdl S --top CELL --run-dir DIR [--json OUT.json] [--mode MODE] [--kit NAME]
 
 Options:
   --gds F         layout (GDS/OASIS)
@@ -10,6 +10,8 @@ Options:
   --top CELL      top cell
   --run-dir DIR   directory for the deck's output
   --json OUT      also write the result as JSON
+  --mode MODE     the deck's run mode: flat or deep (hierarchical, as for large blocks) [default: flat]
+  --kit NAME      the process kit [default: ihp-sg13g2] (the only one Swarl is built for)
 
 Exit status: 0 match with pins bound, 1 mismatch, 2 tool error.
 """
@@ -22,6 +24,7 @@ import sys
 import time
 
 import klayout.db as kdb
+import kit
 from docopt import docopt
 
 MATCH = kdb.NetlistCrossReference.Match
@@ -31,9 +34,11 @@ class ToolError(Exception):
     """Expected failure of the tool run (reported in one line, exit 2)."""
 
 
-def _check_inputs(gds, cdl, top):
-    deck = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2",
-                        "libs.tech/klayout/tech/lvs/run_lvs.py")
+def _check_inputs(gds, cdl, top, kit_name=kit.NAME):
+    try:
+        deck = str(kit.path("libs.tech/klayout/tech/lvs/run_lvs.py", kit_name))
+    except kit.KitError as exc:
+        raise ToolError(str(exc))
     if not os.path.isfile(deck):
         raise ToolError(f"LVS deck not found: {deck} (is PDK_ROOT set?)")
     try:
@@ -171,13 +176,16 @@ def _circuit_problems(xref, cp, circuit, pre):
     return problems
 
 
-def run_lvs(gds, cdl, top, run_dir):
-    """Run the LVS deck; return {"cell","match","pin_binding_ok","problems"}. Raises ToolError."""
-    deck = _check_inputs(gds, cdl, top)
+def run_lvs(gds, cdl, top, run_dir, mode="flat", kit_name=kit.NAME):
+    """Run the LVS deck (run mode flat or deep); return {"cell","match","pin_binding_ok","problems"}.
+    Raises ToolError."""
+    if mode not in ("flat", "deep"):
+        raise ToolError(f"run mode '{mode}': flat or deep")
+    deck = _check_inputs(gds, cdl, top, kit_name)
     os.makedirs(run_dir, exist_ok=True)
     start = time.time()
     proc = subprocess.run([os.environ.get("PYTHON_EXE", sys.executable), deck, f"--layout={gds}",
-                           f"--netlist={cdl}", f"--topcell={top}", f"--run_dir={run_dir}"],
+                           f"--netlist={cdl}", f"--topcell={top}", f"--run_dir={run_dir}", f"--run_mode={mode}"],
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     fresh = [f for f in glob.glob(os.path.join(run_dir, "*.lvsdb")) if os.path.getmtime(f) >= start - 1]
     if not fresh:
@@ -211,7 +219,7 @@ def run_lvs(gds, cdl, top, run_dir):
                 problems += [f"{pre}pin label {label} sits on schematic net {sch}"
                              for label in _labels(lay) if sch and label.upper() != sch.upper()]
         pins_ok = not problems
-    return {"cell": top, "match": match, "pin_binding_ok": pins_ok, "problems": problems}
+    return {"cell": top, "mode": mode, "match": match, "pin_binding_ok": pins_ok, "problems": problems}
 
 
 def summary(result):
@@ -224,7 +232,7 @@ def summary(result):
 def main():
     args = docopt(__doc__)
     try:
-        result = run_lvs(args["--gds"], args["--cdl"], args["--top"], args["--run-dir"])
+        result = run_lvs(args["--gds"], args["--cdl"], args["--top"], args["--run-dir"], args["--mode"], args["--kit"])
     except ToolError as exc:
         print(f"LVS ERROR: {exc}")
         return 2

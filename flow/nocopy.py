@@ -1,12 +1,12 @@
 """nocopy.py CELL.gds...: no Swarl cell equals a kit cell. For every Swarl cell and every sg13g2_stdcell
 cell, the XOR of Activ, GatPoly and Metal1 with both at the origin (and the kit cell mirrored in x and
 in y) must be non-empty. Prints the closest pair; exits 1 if any pair is identical."""
-import os
 import sys
 
 import klayout.db as db
+import kit
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+KIT = str(kit.pdk_root() / kit.NAME / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 LAYERS = [(1, 0), (5, 0), (8, 0)]
 
 

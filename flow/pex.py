@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import kit
 from geo import read_geo
 from spice import SimError
 
@@ -18,8 +19,8 @@ def extract(flat_gds, cdl, cell_name, work):
     """klayout-pex 2.5D RC on a flat cell (standing between taps); returns the netlist text
     without kpex's dated header lines, so the same layout gives the same file."""
     kpex = ROOT / ".venv-pex/bin/kpex"
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    p = subprocess.run([kpex, "--pdk", "ihp-sg13g2", "--gds", flat_gds, "--schematic", cdl,
+    env = dict(os.environ, PDK=kit.NAME)
+    p = subprocess.run([kpex, "--pdk", kit.NAME, "--gds", flat_gds, "--schematic", cdl,
                         "--cell", cell_name, "--2.5D", "--mode", "RC", "--out-dir", Path(work) / "out"],
                        env=env, capture_output=True, text=True)
     found = list((Path(work) / "out").glob(f"**/{cell_name}_k25d_pex_netlist.spice"))

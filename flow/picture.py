@@ -3,9 +3,10 @@ import os
 import sys
 
 import klayout.db as db
+import kit
 import klayout.lay as lay
 
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+LYP = str(kit.pdk_root() / kit.NAME / "libs.tech/klayout/tech/sg13g2.lyp")
 SHOW = {(1, 0), (5, 0), (6, 0), (8, 0), (8, 25), (10, 0), (14, 0), (19, 0), (31, 0), (189, 4)}
 
 

@@ -5,8 +5,10 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+import kit
+
+PDK_ROOT = kit.pdk_root()
+SPICEINIT = PDK_ROOT / kit.NAME / "libs.tech/ngspice/.spiceinit"
 
 # The kit's Liberty corners (name, model section, supply V, temperature C).
 CORNERS = {
@@ -49,7 +51,7 @@ def _ngspice(lines, workdir, name):
     (workdir / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
     deck = workdir / f"{name}.sp"
     deck.write_text("\n".join(lines + [".end"]) + "\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", PDK_ROOT=str(PDK_ROOT))
+    env = dict(os.environ, PDK=kit.NAME, OMP_NUM_THREADS="1", PDK_ROOT=str(PDK_ROOT))
     p = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env, capture_output=True, text=True)
     (workdir / f"{name}.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or "Simulation interrupted" in p.stdout:

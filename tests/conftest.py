@@ -1,5 +1,4 @@
 """Shared paths and helpers for the Swarl checks (run by `make test` after `make`)."""
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -11,8 +10,9 @@ sys.path.insert(0, str(ROOT / "flow"))
 BUILD = ROOT / "build"
 ENGINE = BUILD / "engine" / "swarl"
 TECH = ROOT / "tech" / "swarl7t.tech"
-LABS = os.environ.get("LABS", "").split() or sorted(p.parent.name for p in (ROOT / "labs").glob("*/cell.stick"))
-LOGIC = os.environ.get("LOGIC", "").split() or sorted(p.parent.name for p in (ROOT / "labs").glob("*/cell.cdl"))
+# Every lab, always: no switch narrows what the tests cover.
+LABS = sorted(p.parent.name for p in (ROOT / "labs").glob("*/cell.stick"))
+LOGIC = sorted(p.parent.name for p in (ROOT / "labs").glob("*/cell.cdl"))
 
 
 def geo(lab):

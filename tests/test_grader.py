@@ -88,9 +88,9 @@ def geo_damage(lab, work, keep):
     return dst
 
 
-def removed_contact(lab, work):
-    """The contact on GatPoly of the inner net with most shapes among those that drive a gate
-    through one; None when no inner net does."""
+def gate_contact(lab):
+    """(keep-predicate) that drops the contacts on GatPoly of the inner net with most shapes among
+    those that drive a gate through one; None when no inner net does (the damage does not apply)."""
     geo = (BUILD / "geo" / f"{lab}.geo").read_text().splitlines()
     nets = inner_nets(lab)
     for net in sorted(nets, key=lambda n: (-len(nets[n]), n)):
@@ -98,8 +98,12 @@ def removed_contact(lab, work):
         poly = [tuple(int(v) for v in l.split()[3:7]) for l in geo if l.startswith("rect 5 0 ") and l.split()[7] == net]
         on_poly = lambda f, poly=poly: any(int(f[3]) >= p[0] and int(f[5]) <= p[2] and int(f[4]) >= p[1] and int(f[6]) <= p[3] for p in poly)
         if any(on_poly(l.split()) for l in geo if l.startswith("rect ") and cont(l.split())):
-            return geo_damage(lab, work, lambda f: not (cont(f) and on_poly(f)))
+            return lambda f, cont=cont, on_poly=on_poly: not (cont(f) and on_poly(f))
     return None
+
+
+def removed_contact(lab, work):
+    return geo_damage(lab, work, gate_contact(lab))
 
 
 def cut_net(lab):
@@ -142,7 +146,9 @@ def spacing_cut(lab, work):
 DAMAGES = {
     "reference": (GRADED, copy_of),
     "spacing": (GRADED, spacing_cut),
-    "contact": ([l for l in GRADED if inner_nets(l)], removed_contact),
+    # only the labs where an inner net has a contact on GatPoly (xnorxor7t_x1's have none):
+    # parametrized where the damage applies, never skipped
+    "contact": ([l for l in GRADED if inner_nets(l) and gate_contact(l)], removed_contact),
     "cut": ([l for l in GRADED if inner_nets(l)], cut_inner_node),
     "swap": ([l for l in GRADED if len(inputs(l)) >= 2 and spec(l).get("symmetric", "no") != "yes"], swapped_inputs),
 }
@@ -150,15 +156,12 @@ DAMAGES = {
 
 @pytest.fixture(scope="session")
 def graded(tmp_path_factory):
-    """{(damage, lab): (report, exit code, student folder)}, or None where the damage does not apply."""
+    """{(damage, lab): (report, exit code, student folder)} for every damage that applies to a lab."""
     items, keys, out = [], [], {}
     for kind, (labs, make) in DAMAGES.items():
         for lab in labs:
             work = tmp_path_factory.mktemp(f"{kind}_{lab}")
             path = make(lab, work)
-            if path is None:
-                out[(kind, lab)] = None
-                continue
             items.append((lab, path))
             keys.append((kind, lab, path))
     for (kind, lab, path), (r, code) in zip(keys, grade_batch(items, int(os.environ.get("JOBS", os.cpu_count())))):
@@ -168,10 +171,7 @@ def graded(tmp_path_factory):
 
 
 def verdict(graded, kind, lab):
-    got = graded[(kind, lab)]
-    if got is None:
-        pytest.skip(f"the damage '{kind}' does not apply to {lab}")
-    r, code, folder = got
+    r, code, folder = graded[(kind, lab)]
     assert "rejected" not in r, r["rejected"]
     return r, code, folder
 

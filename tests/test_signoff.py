@@ -100,3 +100,17 @@ def test_lvs_catches_missing_contact(work):
     r = run_lvs(str(gds), str(ROOT / "labs/xor2_x1/cell.cdl"), cell_name("xor2_x1"), str(work / "lvs"))
     assert not r["match"]
     assert any(re.search(r"\bN1\b", p, re.I) for p in r["problems"]), r["problems"]
+
+
+@pytest.mark.parametrize("tool", ["drc", "lvs", "kit"])
+def test_wrong_kit_name_is_one_line(tool, work):
+    """Swarl is built for one kit: any other name (the made-up `nokit`) stops with one line naming it."""
+    gds = BUILD / "gds" / "inv_x1.gds"
+    args = {"drc": ["drc.py", "--gds", gds, "--top", "swarl_inv_x1", "--run-dir", work, "--kit", "nokit"],
+            "lvs": ["lvs.py", "--gds", gds, "--cdl", ROOT / "labs/inv_x1/cell.cdl", "--top", "swarl_inv_x1",
+                    "--run-dir", work, "--kit", "nokit"],
+            "kit": ["kit.py", "nokit"]}[tool]
+    p = py(*args)
+    out = (p.stdout + p.stderr).strip().splitlines()
+    assert p.returncode == 2 and len(out) == 1 and "nokit" in out[0] and "Traceback" not in out[0], out
+    assert not list(work.glob("*.ly*db")), "the deck ran for a kit it refused"

@@ -38,8 +38,8 @@ def test_swing_check_catches_a_weak_output(lab):
 
 
 @pytest.mark.parametrize("lab", [l for l in CHAR if "delay_arc" in spec(l)])
-def test_one_arc_matches_its_table(lab):
-    p = py("char.py", "verify", lab, "typ", ROOT / "lib/swarl_typ.lib")
+def test_one_arc_matches_its_table(lab, work):
+    p = py("char.py", "verify", lab, "typ", ROOT / "lib/swarl_typ.lib", work / "verify")
     assert p.returncode == 0, p.stdout + p.stderr
 
 
@@ -54,7 +54,7 @@ def test_halved_delay_is_caught(work):
     halved = re.sub(r"[-0-9.e]+", lambda m: f"{float(m.group(0)) / 2:.6g}", lib[j + 6:k])
     bad = work / "halved.lib"
     bad.write_text(lib[:j + 6] + halved + lib[k:])
-    p = py("char.py", "verify", lab, "typ", bad)
+    p = py("char.py", "verify", lab, "typ", bad, work / "verify")
     assert p.returncode == 1 and "OFF BY MORE THAN 10 %" in p.stdout, p.stdout
 
 
@@ -90,7 +90,7 @@ def test_committed_views_equal_regenerated():
     simulations; they must equal what is committed. (The Liberty is rewritten only by `make`: the
     next two tests check it against fresh simulations.)"""
     # reports/char.md holds wall times and reports/ci_time.md a measurement: neither can repeat exactly
-    paths = ["lib/swarl.lef", "lib/swarl.v", "reports/area.md", "reports/swing.md", "reports/compare.md", "block/swarl_block.v"]
+    paths = ["lib/swarl.lef", "lib/swarl.v", "lib/swarl.cdl", "reports/area.md", "reports/swing.md", "reports/compare.md", "block/swarl_block.v"]
     p = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 0 and p.stdout.strip() == "", "regenerated views differ from the committed ones:\n" + p.stdout
 

@@ -1,0 +1,465 @@
+#!/usr/bin/env python3
+"""unmet.py [--root DIR] [--targets FILE] [--json OUT] [--release]: the one list of what is not met.
+
+Reads targets.toml (every aim, with what is measured and where its figure comes from), measures each
+target on the build under DIR (default: this checkout) and prints one row for every figure that
+misses its aim, every part that is not built and every figure that cannot be found; then the count.
+`make test` ends with it; `make release` runs it with --release, which exits 1 while a row is left.
+
+How each kind of target (`measure` in targets.toml) is measured:
+  compare         build/compare/figures.json (flow/compare.py): one field per cell of a class
+  char_time       reports/char.md: seconds of every corner job of the last full characterization,
+                  summed, over two cores
+  test_time       reports/ci_time.md (pinned to two cores) and, with two cores or fewer, this run's
+                  own clock since build/test/started
+  block_slack     build/block/summary.json and the sta_<corner>.log WORST line, per corner
+  probe           build/block/probes.json: a probe's `met` and figure
+  lef_antenna     lib/swarl.lef: antenna data on every signal pin
+  abc             Yosys's plain script on tests/cases/synth/*.v with lib/swarl_typ.lib
+  swing           build/char/<lab>/func.json: worst high and low at the slow corner
+  bench_ratio     build/benches/figures.json (tests/benches): Liberty / bench ratios
+  liberty_maxcap  lib/swarl_<corner>.lib: the transition at each output's max_capacitance
+  lab_built       labs/<glob>, the Liberty, and the tests of this run that name the lab
+  cdl_view        lib/swarl.cdl against labs/*/cell.cdl
+  tests           build/test/junit.xml: the named test files ran and passed
+Exit: 0 (list printed), 1 with --release while a row is left, 2 on a bad targets file.
+"""
+import argparse
+import fnmatch
+import json
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import time
+import tomllib
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import libparse as L  # noqa: E402
+
+ROOT = HERE.parent
+
+
+class Ctx:
+    def __init__(self, root):
+        self.root = Path(root)
+        self.build = self.root / "build"
+        self._junit = None
+
+    def p(self, rel):
+        return self.root / rel
+
+    def json(self, rel):
+        f = self.p(rel)
+        return json.loads(f.read_text()) if f.exists() else None
+
+    def labs(self):
+        return sorted(d.name for d in (self.root / "labs").iterdir() if (d / "check.spec").exists())
+
+    def junit(self):
+        """{(file, name): outcome} of this run's pytest (build/test/junit.xml), or None."""
+        if self._junit is None:
+            f = self.build / "test" / "junit.xml"
+            if not f.exists():
+                return None
+            res = {}
+            for tc in ET.parse(f).getroot().iter("testcase"):
+                cls = tc.get("classname", "")
+                mod = cls.split(".")
+                # classname "tests.test_x" or "tests.test_x.TestClass": the file is the test_ module
+                k = next((i for i, m in enumerate(mod) if m.startswith("test_")), len(mod) - 1)
+                path = "/".join(mod[:k + 1]) + ".py"
+                kids = {c.tag for c in tc}
+                outcome = ("failed" if kids & {"failure", "error"} else "skipped" if "skipped" in kids else "passed")
+                res[(path, tc.get("name", ""))] = outcome
+            self._junit = res
+        return self._junit
+
+
+def row(subject, figure, met, detail=""):
+    return {"subject": subject, "figure": figure, "met": bool(met), "detail": detail}
+
+
+def missing(subject, why):
+    return row(subject, f"no figure ({why})", False)
+
+
+def cell_class(t, ctx, classes, cells_in):
+    sel = t.get("cells")
+    if isinstance(sel, list):
+        return [c for c in sel]
+    row_globs = classes.get("row", [])
+    is_row = lambda lab: any(fnmatch.fnmatch(lab, g) for g in row_globs)
+    if sel == "row":
+        return [c for c in cells_in if is_row(c)]
+    if sel == "arithmetic":
+        return [c for c in cells_in if not is_row(c)]
+    raise ValueError(f"target {t['id']}: cells '{sel}' is neither a class nor a list")
+
+
+# ---------------------------------------------------------------- one function per kind of measure
+def m_compare(t, ctx, classes):
+    fig = ctx.json("build/compare/figures.json")
+    if fig is None:
+        return [missing("compare", "build/compare/figures.json not written: make reports/compare.md")]
+    cells = fig["cells"]
+    labs = cell_class(t, ctx, classes, sorted(cells))
+    if not labs:
+        return [missing(t.get("cells"), "no compared cell in this class")]
+    out, f = [], t["field"]
+    for lab in labs:
+        if lab not in cells:
+            out.append(missing(f"swarl_{lab}", "not in build/compare/figures.json"))
+            continue
+        v = cells[lab][f]
+        out.append(row(cells[lab]["cell"], f"{f} {v:.2f} (beside {cells[lab]['kit']})", v <= t["max"]))
+    return out
+
+
+def m_char_time(t, ctx, classes):
+    f = ctx.p("reports/char.md")
+    if not f.exists():
+        return [missing("characterization", "reports/char.md missing")]
+    m = re.search(r"Library: .*?(\d+) s summed over jobs", f.read_text())
+    if not m:
+        return [missing("characterization", "reports/char.md has no 'Library: ... s summed over jobs' line")]
+    minutes = int(m.group(1)) / 2 / 60
+    return [row("characterization", f"{minutes:.1f} min on two cores ({m.group(1)} s of corner jobs / 2)",
+                minutes <= t["max"])]
+
+
+def m_test_time(t, ctx, classes):
+    out = []
+    f = ctx.p("reports/ci_time.md")
+    if not f.exists():
+        out.append(missing("make test", "reports/ci_time.md missing: bash flow/ci_time.sh reports/ci_time.md"))
+    else:
+        s = f.read_text()
+        cores = re.search(r"pinned to (\d+) cores", s)
+        tot = re.search(r"Total: (\d+) min (\d+) s, exit code (\d+)", s)
+        rev = re.search(r"clean clone of commit (\w+)", s)
+        if not (cores and tot):
+            out.append(missing("make test", "reports/ci_time.md has no core count or total"))
+        elif cores.group(1) != "2":
+            out.append(row("make test", f"measured on {cores.group(1)} cores, not two (reports/ci_time.md)", False))
+        else:
+            minutes = int(tot.group(1)) + int(tot.group(2)) / 60
+            ok = minutes <= t["max"] and tot.group(3) == "0"
+            out.append(row("make test (reports/ci_time.md)",
+                           f"{minutes:.1f} min on two cores, exit {tot.group(3)}, commit {rev.group(1) if rev else '?'}", ok))
+    start = ctx.build / "test" / "started"
+    ncores = len(os.sched_getaffinity(0))
+    if ncores <= 2 and start.exists():
+        minutes = (time.time() - float(start.read_text().split()[0])) / 60
+        out.append(row("make test (this run)", f"{minutes:.1f} min so far on {ncores} cores", minutes <= t["max"]))
+    return out
+
+
+def m_block_slack(t, ctx, classes):
+    summ = ctx.json("build/block/summary.json")
+    if summ is None:
+        return [missing("block", "build/block/summary.json missing: make block")]
+    out = []
+    stages = {r["stage"]: r for r in summ["results"]}
+    for c in t["corners"]:
+        r = stages.get(f"sta_{c}")
+        if r is None:
+            out.append(row(f"block {c}", "not timed (no sta_" + c + " stage)", False))
+            continue
+        log = Path(r["log"])
+        if not log.is_absolute():
+            log = ctx.root / log
+        if not log.exists() and (ctx.build / "block" / log.name).exists():
+            log = ctx.build / "block" / log.name
+        m = re.search(r"WORST \w+: longest path ([-0-9.]+) ns \(slack ([-0-9.]+) ns", log.read_text()) if log.exists() else None
+        if not m:
+            out.append(missing(f"block {c}", f"no WORST line in {log.name}"))
+            continue
+        slack = float(m.group(2))
+        out.append(row(f"block {c}", f"slack {slack:+.3f} ns (longest path {float(m.group(1)):.3f} ns)", slack >= t["min"]))
+    return out
+
+
+def m_probe(t, ctx, classes):
+    pr = ctx.json("build/block/probes.json")
+    if pr is None:
+        return [missing(t["probe"], "build/block/probes.json missing: make block")]
+    p = pr.get(t["probe"])
+    if p is None:
+        return [missing(t["probe"], "probe did not run")]
+    return [row(t["probe"], f"{p.get('figure')} ({p.get('note', '')})".replace(" ()", ""), p.get("met") is True)]
+
+
+def lef_pins(text):
+    """{(macro, pin): {'dir', 'use', 'gate', 'diff'}} from a LEF."""
+    pins, macro, pin = {}, None, None
+    for line in text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "MACRO":
+            macro = w[1]
+        elif w[0] == "PIN" and macro:
+            pin = pins.setdefault((macro, w[1]), {"dir": "", "use": "SIGNAL", "gate": False, "diff": False})
+        elif w[0] == "END" and pin is not None and len(w) > 1 and (macro, w[1]) in pins:
+            pin = None
+        elif pin is not None:
+            if w[0] == "DIRECTION":
+                pin["dir"] = w[1]
+            elif w[0] == "USE":
+                pin["use"] = w[1]
+            elif w[0] == "ANTENNAGATEAREA":
+                pin["gate"] = True
+            elif w[0] == "ANTENNADIFFAREA":
+                pin["diff"] = True
+    return pins
+
+
+def m_lef_antenna(t, ctx, classes):
+    f = ctx.p("lib/swarl.lef")
+    if not f.exists():
+        return [missing("lib/swarl.lef", "missing")]
+    pins = lef_pins(f.read_text())
+    sig = {k: v for k, v in pins.items() if v["use"] not in ("POWER", "GROUND")}
+    ins = [k for k, v in sig.items() if v["dir"] == "INPUT"]
+    outs = [k for k, v in sig.items() if v["dir"] == "OUTPUT"]
+    no_g = [k for k in ins if not sig[k]["gate"]]
+    no_d = [k for k in outs if not sig[k]["diff"]]
+    fig = (f"{len(no_g)} of {len(ins)} input pins without ANTENNAGATEAREA, "
+           f"{len(no_d)} of {len(outs)} output pins without ANTENNADIFFAREA")
+    return [row("lib/swarl.lef", fig, not no_g and not no_d and (ins or outs))]
+
+
+def m_abc(t, ctx, classes):
+    cases = sorted(ctx.p("tests/cases/synth").glob("*.v"))
+    lib = ctx.p("lib/swarl_typ.lib")
+    if not cases:
+        return [missing("abc", "no RTL in tests/cases/synth")]
+    out = []
+    for v in cases:
+        top = v.stem
+        with tempfile.TemporaryDirectory(dir="/tmp") as tmp:
+            net = Path(tmp) / "mapped.v"
+            # Yosys's abc is known to hang where TERM is unset and TMPDIR is long: a short TMPDIR here.
+            p = subprocess.run(["yosys", "-q", "-p", f"read_verilog {v}; synth -top {top}; "
+                                f"abc -liberty {lib}; opt_clean; write_verilog -noattr {net}"],
+                               capture_output=True, text=True, cwd=tmp,
+                               env={**os.environ, "TMPDIR": tmp, "TERM": os.environ.get("TERM") or "xterm"})
+            if p.returncode != 0:
+                msg = next((l.strip() for l in (p.stdout + p.stderr).splitlines()
+                            if re.search(r"Assertion|ERROR|cannot|Could not", l)), f"exit {p.returncode}")
+                out.append(row(f"abc {top}", f"yosys exit {p.returncode}: {msg[:140]}", False))
+                continue
+            text = net.read_text()
+            cells = re.findall(r"^\s*(\\?\S+)\s+\S+\s*\(", text, re.M)
+            cells = [c for c in cells if c not in ("module", "input", "output", "wire", "assign")]
+            other = sorted({c for c in cells if not c.startswith("swarl_")})
+            used = sorted({c for c in cells if c.startswith("swarl_")})
+            out.append(row(f"abc {top}", (f"mapped onto {len(used)} Swarl cell types" if not other else
+                                         f"left unmapped: {', '.join(other[:5])}"), not other and used))
+    return out
+
+
+def m_swing(t, ctx, classes):
+    out = []
+    for lab in t["cells"]:
+        d = ctx.json(f"build/char/{lab}/func.json")
+        if d is None:
+            out.append(missing(f"swarl_{lab}", f"build/char/{lab}/func.json missing"))
+            continue
+        c = d["corners"]["slow"]
+        vdd, band = c["vdd"], t["band"]
+        for o, w in sorted(c["worst"].items()):
+            ok = w["high"] >= (1 - band) * vdd and w["low"] <= band * vdd
+            out.append(row(f"{d['cell']} {o}", f"high {w['high']:.3f} V ({w['high'] / vdd:.0%} of VDD), "
+                           f"low {w['low']:.3f} V at slow", ok))
+    return out
+
+
+def m_bench_ratio(t, ctx, classes):
+    fig = ctx.json("build/benches/figures.json")
+    if fig is None:
+        return [missing(t["bench"], "build/benches/figures.json missing: make benches")]
+    b = fig.get(t["bench"])
+    if b is None:
+        return [missing(t["bench"], "bench not in build/benches/figures.json")]
+    out = []
+    for name, r in sorted(b["ratios"].items()):
+        if r is None:
+            out.append(missing(f"{t['bench']} {name}", "bench measured nothing"))
+            continue
+        out.append(row(f"{t['bench']} {name}", f"ratio {r:.2f} ({b.get('what', '')})".replace(" ()", ""),
+                       t["lo"] <= r <= t["hi"]))
+    return out
+
+
+def m_liberty_maxcap(t, ctx, classes):
+    out = []
+    for c in t["corners"]:
+        f = ctx.p(f"lib/swarl_{c}.lib")
+        if not f.exists():
+            out.append(missing(f"lib/swarl_{c}.lib", "missing"))
+            continue
+        lib = L.parse(f.read_text())
+        limit_lib = lib["attrs"].get("default_max_transition")
+        bad, n, worst = [], 0, None
+        for name, cell in sorted(L.cells(lib).items()):
+            for pin in L.sub(cell, "pin"):
+                if pin["attrs"].get("direction") != "output":
+                    continue
+                timings = L.sub(pin, "timing")
+                if not timings:
+                    continue
+                n += 1
+                cmax = pin["attrs"].get("max_capacitance")
+                limit = pin["attrs"].get("max_transition", limit_lib)
+                if cmax is None or limit is None:
+                    bad.append(f"{name}/{pin['name']} (no max_capacitance or max_transition)")
+                    continue
+                cmax, limit = float(cmax), float(limit)
+                tr = 0.0
+                for tg in timings:
+                    for kind in ("rise_transition", "fall_transition"):
+                        for g in L.sub(tg, kind):
+                            tab = L.table(g)
+                            tr = max(tr, L.interp(tab, tab[0][-1], cmax))
+                if tr > limit:
+                    bad.append(f"{name}/{pin['name']}")
+                    if worst is None or tr / limit > worst[0]:
+                        worst = (tr / limit, f"{name}/{pin['name']} {tr:.2f} ns at {cmax * 1000:.0f} fF")
+        fig = f"{len(bad)} of {n} outputs exceed max_transition at their max_capacitance"
+        if worst:
+            fig += f" (worst {worst[1]} against {limit:.4g} ns)"
+        out.append(row(f"lib/swarl_{c}.lib", fig, not bad and n > 0))
+    return out
+
+
+def tests_naming(ctx, lab):
+    j = ctx.junit()
+    if j is None:
+        return None
+    pat = re.compile(r"[\[\-]" + re.escape(lab) + r"[\]\-]")
+    return {k: v for k, v in j.items() if pat.search(k[1])}
+
+
+def m_lab_built(t, ctx, classes):
+    labs = [l for l in ctx.labs() if fnmatch.fnmatch(l, t["glob"])]
+    if not labs:
+        return [row(t["glob"], f"not built (no labs/{t['glob']}/check.spec)", False)]
+    out = []
+    lib = ctx.p("lib/swarl_typ.lib").read_text() if ctx.p("lib/swarl_typ.lib").exists() else ""
+    for lab in labs:
+        name = f"swarl_{lab}"
+        if (ctx.p(f"labs/{lab}/cell.stick").exists() and not re.search(rf"cell\s*\(\s*\"?{name}\b", lib)):
+            out.append(row(name, "not in lib/swarl_typ.lib", False))
+            continue
+        tn = tests_naming(ctx, lab)
+        if tn is None:
+            out.append(missing(name, "no test results: build/test/junit.xml"))
+        elif not tn:
+            out.append(row(name, "no test of this run names it", False))
+        else:
+            bad = sorted(k[1] for k, v in tn.items() if v != "passed")
+            out.append(row(name, f"{len(tn) - len(bad)} of {len(tn)} tests passed" + (f" (not: {', '.join(bad[:3])})" if bad else ""),
+                           not bad))
+    return out
+
+
+def m_cdl_view(t, ctx, classes):
+    f = ctx.p("lib/swarl.cdl")
+    want = set()
+    for c in sorted(ctx.p("labs").glob("*/cell.cdl")):
+        want |= set(re.findall(r"^\.subckt\s+(\S+)", c.read_text(), re.M | re.I))
+    if not f.exists():
+        return [row("lib/swarl.cdl", "missing", False)]
+    have = set(re.findall(r"^\.subckt\s+(\S+)", f.read_text(), re.M | re.I))
+    lack = sorted(want - have)
+    return [row("lib/swarl.cdl", f"{len(want) - len(lack)} of {len(want)} subcircuits" + (f" (lacks {', '.join(lack[:4])})" if lack else ""),
+                not lack and want)]
+
+
+def m_tests(t, ctx, classes):
+    j = ctx.junit()
+    out = []
+    for path in t["tests"]:
+        if j is None:
+            out.append(missing(path, "no test results: build/test/junit.xml"))
+            continue
+        mine = {k: v for k, v in j.items() if k[0] == path}
+        if not mine:
+            out.append(row(path, "not built (no test of this run from it)", False))
+            continue
+        bad = sorted(k[1] for k, v in mine.items() if v != "passed")
+        out.append(row(path, f"{len(mine) - len(bad)} of {len(mine)} passed", not bad))
+    return out
+
+
+MEASURES = {k[2:]: v for k, v in globals().items() if k.startswith("m_")}
+
+
+def measure(targets, ctx):
+    """[(target, row)] for every row of every target, met or not."""
+    classes = targets.get("classes", {})
+    res = []
+    for t in targets["target"]:
+        fn = MEASURES.get(t.get("measure"))
+        if fn is None:
+            raise ValueError(f"target {t.get('id')}: unknown measure '{t.get('measure')}'")
+        try:
+            rows = fn(t, ctx, classes)
+        except Exception as e:  # a figure that cannot be read is a row, not a crash of the list
+            rows = [missing(t["id"], f"{type(e).__name__}: {e}")]
+        res += [(t, r) for r in rows]
+    return res
+
+
+def load_targets(path):
+    data = tomllib.loads(Path(path).read_text())
+    ids = [t.get("id") for t in data.get("target", [])]
+    dup = sorted({i for i in ids if ids.count(i) > 1})
+    if dup or None in ids:
+        raise ValueError(f"{path}: target ids must be present and unique ({dup})")
+    for t in data["target"]:
+        for k in ("what", "measure", "aim", "source"):
+            if k not in t:
+                raise ValueError(f"{path}: target {t['id']} has no '{k}'")
+    return data
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--root", default=str(ROOT))
+    ap.add_argument("--targets", default=None)
+    ap.add_argument("--json", default=None)
+    ap.add_argument("--release", action="store_true")
+    a = ap.parse_args(argv)
+    ctx = Ctx(a.root)
+    try:
+        targets = load_targets(a.targets or ctx.p("targets.toml"))
+    except (OSError, ValueError, tomllib.TOMLDecodeError) as e:
+        print(f"unmet.py: {e}", file=sys.stderr)
+        return 2
+    res = measure(targets, ctx)
+    unmet = [(t, r) for t, r in res if not r["met"]]
+    if a.json:
+        Path(a.json).write_text(json.dumps([{"id": t["id"], "issue": t.get("issue"), "aim": t["aim"], **r}
+                                            for t, r in res], indent=1) + "\n")
+    ntarget = len(targets["target"])
+    tmet = sum(1 for t in targets["target"] if all(r["met"] for tt, r in res if tt is t))
+    print(f"== Unmet figures and parts not built ({len(unmet)} rows; aims in targets.toml, measured by flow/unmet.py)")
+    width = max([len(t["id"]) for t, _ in unmet] + [4])
+    for t, r in unmet:
+        print(f"  {t['id']:<{width}}  {r['subject']}: {r['figure']}  [aim: {t['aim']}; issue {t.get('issue', '-')}]")
+    print(f"== Unmet: {len(unmet)} rows; {tmet} of {ntarget} targets met ({len(res) - len(unmet)} of {len(res)} figures)")
+    if a.release and unmet:
+        print(f"release refused: {len(unmet)} unmet rows")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,209 @@
+"""Issue 10: one list of what is not met, computed from the build (flow/unmet.py on targets.toml).
+
+The list must move with the figures: a figure faked met takes its row off, a figure faked unmet or
+removed from the build puts a row on, both ways, for each kind of source. The real build must give
+every target a figure (nothing is met by being absent), and --release must refuse while a row is left.
+"""
+import json
+import re
+import shutil
+import sys
+
+import pytest
+from conftest import BUILD, ROOT, run
+
+import unmet
+
+TARGETS = unmet.load_targets(ROOT / "targets.toml")
+JUNIT_KINDS = {"tests", "lab_built"}  # measured from this run's pytest results, written after pytest
+
+
+def target(tid):
+    return next(t for t in TARGETS["target"] if t["id"] == tid)
+
+
+def rows(root, *ids):
+    """{(id, subject): row} of the named targets measured on a root."""
+    sub = {"classes": TARGETS["classes"], "target": [target(i) for i in ids]}
+    return {(t["id"], r["subject"]): r for t, r in unmet.measure(sub, unmet.Ctx(root))}
+
+
+def unmet_keys(root, *ids):
+    return {k for k, r in rows(root, *ids).items() if not r["met"]}
+
+
+@pytest.fixture
+def fake(tmp_path):
+    """A root that holds copies of the build's figures (labs/ and tests/cases linked): edit freely."""
+    root = tmp_path / "root"
+    for d in ("labs", "tests"):
+        (root / d).parent.mkdir(parents=True, exist_ok=True)
+    (root / "labs").symlink_to(ROOT / "labs")
+    (root / "tests").mkdir(exist_ok=True)
+    (root / "tests/cases").symlink_to(ROOT / "tests/cases")
+    shutil.copytree(ROOT / "lib", root / "lib")
+    shutil.copytree(ROOT / "reports", root / "reports")
+    for rel in ("build/compare/figures.json", "build/char/xor3pg_x1/func.json", "build/block/summary.json",
+                "build/block/probes.json", "build/benches/figures.json"):
+        (root / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / rel, root / rel)
+    for log in (BUILD / "block").glob("sta_*.log"):
+        shutil.copy(log, root / "build/block" / log.name)
+    s = json.loads((root / "build/block/summary.json").read_text())
+    for r in s["results"]:
+        r["log"] = str(root / "build/block" / (r["log"].split("/")[-1]))
+    (root / "build/block/summary.json").write_text(json.dumps(s))
+    shutil.copy(ROOT / "targets.toml", root / "targets.toml")
+    return root
+
+
+def edit_json(path, fn):
+    d = json.loads(path.read_text())
+    fn(d)
+    path.write_text(json.dumps(d))
+
+
+def test_targets_file_names_every_field_and_a_known_measure():
+    for t in TARGETS["target"]:
+        assert t["measure"] in unmet.MEASURES, t
+        assert t.get("issue"), f"target {t['id']} names no issue"
+    assert len({t["id"] for t in TARGETS["target"]}) == len(TARGETS["target"])
+
+
+def test_every_target_has_a_figure_from_this_build():
+    """Every source the list reads was made by this `make test` (the junit-based ones are read after
+    pytest and are tried on a fake root below); a measure that crashed would show as 'no figure'."""
+    ids = [t["id"] for t in TARGETS["target"] if t["measure"] not in JUNIT_KINDS]
+    bad = {k: r["figure"] for k, r in rows(ROOT, *ids).items() if r["figure"].startswith("no figure")}
+    assert not bad, bad
+
+
+def test_compare_rows_move_both_ways(fake):
+    f = fake / "build/compare/figures.json"
+    cells = json.loads(f.read_text())["cells"]
+    arith = next(l for l in sorted(cells) if cells[l]["area_ratio"] > 0.80 and not l.startswith(("inv", "buf")))
+    good = next(l for l in sorted(cells) if l.startswith("buf") and cells[l]["area_ratio"] <= 1.0)
+    key_a, key_g = ("area-arith", cells[arith]["cell"]), ("area-row", cells[good]["cell"])
+    before = unmet_keys(fake, "area-arith", "area-row")
+    assert key_a in before and key_g not in before
+
+    def fake_it(d):
+        d["cells"][arith]["area_ratio"] = 0.80      # at the aim: met
+        d["cells"][good]["area_ratio"] = 1.01       # one step past the row aim: unmet
+    edit_json(f, fake_it)
+    after = unmet_keys(fake, "area-arith", "area-row")
+    assert key_a not in after and key_g in after
+    assert after - {key_g} == before - {key_a}
+
+    f.unlink()  # the figure removed from the build: a row, never met by absence
+    gone = rows(fake, "area-arith")
+    assert len(gone) == 1 and not list(gone.values())[0]["met"]
+
+
+def test_swing_row_moves_both_ways(fake):
+    f = fake / "build/char/xor3pg_x1/func.json"
+    d = json.loads(f.read_text())["corners"]["slow"]
+    vdd = d["vdd"]
+    key = ("swing-restored", "swarl_xor3pg_x1 Y")
+
+    def level(high, low):
+        def fn(x):
+            x["corners"]["slow"]["worst"]["Y"].update(high=high, low=low)
+        edit_json(f, fn)
+        return unmet_keys(fake, "swing-restored")
+    assert key in level(0.89 * vdd, 0.0)
+    assert key not in level(0.90 * vdd, 0.10 * vdd)
+    assert key in level(0.95 * vdd, 0.11 * vdd)
+
+
+def test_block_slack_row_moves_both_ways(fake):
+    log = fake / "build/block/sta_typ.log"
+    text = log.read_text()
+    m = re.search(r"WORST typ: longest path ([-0-9.]+) ns \(slack ([-0-9.]+) ns", text)
+    assert m, "sta_typ.log has no WORST line"
+    key = ("block-slack", "block typ")
+    log.write_text(text.replace(m.group(0), "WORST typ: longest path 2.001 ns (slack -0.001 ns"))
+    assert key in unmet_keys(fake, "block-slack")
+    log.write_text(text.replace(m.group(0), "WORST typ: longest path 2.000 ns (slack 0.000 ns"))
+    assert key not in unmet_keys(fake, "block-slack")
+
+
+def test_probe_and_bench_rows_follow_their_verdicts(fake):
+    p = fake / "build/block/probes.json"
+    probe = target("lvs-deep")["probe"]
+    edit_json(p, lambda d: d[probe].update(met=True))
+    assert not unmet_keys(fake, "lvs-deep")
+    edit_json(p, lambda d: d[probe].update(met=False))
+    assert unmet_keys(fake, "lvs-deep")
+    edit_json(p, lambda d: d.pop(probe))
+    assert unmet_keys(fake, "lvs-deep")
+
+    b = fake / "build/benches/figures.json"
+    t = target("lib-pincap")
+    name = sorted(json.loads(b.read_text())[t["bench"]]["ratios"])[0]
+    key = ("lib-pincap", f"{t['bench']} {name}")
+    for r, met in ((t["lo"], True), (t["hi"], True), (t["hi"] + 0.01, False), (t["lo"] - 0.01, False)):
+        edit_json(b, lambda d: d[t["bench"]]["ratios"].update({name: r}))
+        assert (key in unmet_keys(fake, "lib-pincap")) != met, r
+
+
+def test_view_and_lef_rows_move_both_ways(fake):
+    cdl = fake / "lib/swarl.cdl"
+    text = cdl.read_text()
+    assert not unmet_keys(fake, "view-cdl")
+    cdl.write_text(text.replace(".SUBCKT swarl_inv_x1 ", ".SUBCKT swarl_gone ", 1))
+    assert unmet_keys(fake, "view-cdl")
+
+    lef = fake / "lib/swarl.lef"
+    plain = [l for l in lef.read_text().splitlines() if not l.split()[:1] or not l.split()[0].startswith("ANTENNA")]
+    lef.write_text("\n".join(plain) + "\n")
+    assert unmet_keys(fake, "antenna")  # no antenna data: a row
+    out, pin_dir = [], None  # every signal pin given its antenna figure: the row goes
+    for line in plain:
+        out.append(line)
+        w = line.split()
+        if w[:1] == ["DIRECTION"]:
+            pin_dir = w[1]
+        if w[:1] == ["USE"] and w[1] == "SIGNAL" and pin_dir in ("INPUT", "OUTPUT"):
+            out.append("    ANTENNAGATEAREA 0.1 ;" if pin_dir == "INPUT" else "    ANTENNADIFFAREA 0.1 ;")
+    lef.write_text("\n".join(out) + "\n")
+    assert not unmet_keys(fake, "antenna")
+
+
+def test_junit_rows_move_both_ways(fake):
+    j = fake / "build/test/junit.xml"
+    j.parent.mkdir(parents=True, exist_ok=True)
+
+    def junit(cases):
+        body = "".join(f'<testcase classname="{c}" name="{n}">{"<failure/>" if bad else ""}</testcase>'
+                       for c, n, bad in cases)
+        j.write_text(f'<testsuites><testsuite name="pytest">{body}</testsuite></testsuites>')
+    key = ("check-constraints", "tests/test_constraints.py")
+    junit([("tests.test_block", "test_every_stage_passed", False)])
+    assert key in unmet_keys(fake, "check-constraints")
+    junit([("tests.test_constraints", "test_sdc_matches_spec", False)])
+    assert key not in unmet_keys(fake, "check-constraints")
+    junit([("tests.test_constraints", "test_sdc_matches_spec", False), ("tests.test_constraints", "test_b", True)])
+    assert key in unmet_keys(fake, "check-constraints")
+    j.unlink()
+    assert key in unmet_keys(fake, "check-constraints")
+
+
+def test_release_refuses_while_a_row_is_left(fake, tmp_path):
+    p = run([sys.executable, ROOT / "flow/unmet.py", "--root", fake,
+             "--release"])
+    assert p.returncode == 1 and "release refused" in p.stdout, p.stdout + p.stderr
+    assert "== Unmet:" in p.stdout
+    # a list of met targets only: release goes ahead
+    only = tmp_path / "met.toml"
+    only.write_text('[classes]\nrow = []\n\n[[target]]\nid = "view-cdl"\nwhat = "w"\nmeasure = "cdl_view"\n'
+                    'aim = "a"\nsource = "s"\nissue = 10\n')
+    p = run([sys.executable, ROOT / "flow/unmet.py", "--root", fake, "--targets", only, "--release"])
+    assert p.returncode == 0 and "== Unmet: 0 rows" in p.stdout, p.stdout + p.stderr
+
+
+def test_bad_targets_file_is_one_line(tmp_path):
+    bad = tmp_path / "bad.toml"
+    bad.write_text('[[target]]\nid = "x"\nmeasure = "compare"\n')
+    p = run([sys.executable, ROOT / "flow/unmet.py", "--targets", bad])
+    assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1 and "Traceback" not in p.stderr, p.stderr
