@@ -14,6 +14,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# ---------------------------------------------------------------- tech
+def tap_pitch(tech=ROOT / "tech/swarl7t.tech"):
+    """tap.pitch of the tech file in um: the largest centre-to-centre distance of two taps in a row
+    (half of it plus the tap width stays below LU.a/LU.b = 20 um)."""
+    for line in Path(tech).read_text().splitlines():
+        w = line.split("#")[0].split()
+        if len(w) >= 2 and w[0] == "tap.pitch":
+            return int(w[1]) / 1000.0
+    raise SystemExit(f"{tech}: no tap.pitch")
+
+
 # ---------------------------------------------------------------- LEF
 def read_lef(path):
     """{macro: {"class": str, "size": (w, h), "pins": {name: (direction, use)}}} and the site name."""

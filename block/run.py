@@ -2,15 +2,20 @@
 """run.py [--build DIR] [--netlist V] [--nvec N] [--partial]: the whole block flow, stage by stage,
 with wall times. Writes DIR/summary.md (and .json); exit 1 if any check fails.
 
-Stages: prep (views, placeholder Liberty) -> netlist (fresh?) -> sim (Icarus, netlist vs golden)
--> pnr (OpenROAD: floorplan, taps, PDN, placement, fill, routing, RCX) -> rows (tap policy)
--> gds (DEF + cell GDS) -> drc (kit deck) -> lvs (kit deck vs cells' schematics) -> sta typ/slow.
+Stages: prep (views) -> netlist (fresh?) -> sim (Icarus, netlist vs golden) -> liberty (the
+committed lib/swarl_{typ,slow}.lib hold every cell of the netlist) -> pnr (OpenROAD: floorplan,
+taps, PDN, placement, fill, routing, RCX) -> rows (tap policy) -> gds (DEF + cell GDS) -> drc (kit
+deck) -> lvs (kit deck vs cells' schematics) -> sta typ/slow.
 
-Environment overrides: CORE_W, CORE_H (um; default from the cells' area at UTIL=0.5),
-PLACE_DENSITY, TAP_DIST (36), STRAP_PITCH, LIB_TYP, LIB_SLOW (default lib/swarl_{typ,slow}.lib
-when they exist and hold every cell of the netlist, else the placeholders), PYTHON (a Python with
+The tap pitch is tap.pitch of tech/swarl7t.tech; the block GDS always has def2gds.py --fill-psd
+(a known stopgap, README.md). A tool run that dies (exit 2: DRC, LVS) is run once more; such
+re-runs are listed in summary.json ("reruns") and printed.
+
+Environment overrides (the block's size and shape, not what is checked): CORE_W, CORE_H (um;
+default from the cells' area at UTIL=0.5), PLACE_DENSITY, STRAP_PITCH, PYTHON (a Python with
 klayout and docopt: .venv), SWARL_LEF + SWARL_MODELS (+ SWARL_CDL, SWARL_GDS: a cell GDS folder):
-a library other than lib/ and build/gds, e.g. a scratch build of cells not yet in lib/."""
+a library other than lib/ and build/gds, e.g. a scratch build of cells (the Liberty is still
+lib/swarl_{typ,slow}.lib and must hold every cell of the netlist)."""
 import argparse
 import json
 import math
@@ -23,7 +28,9 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
-from cells import ROOT, default_views, read_lef  # noqa: E402
+from cells import ROOT, default_views, read_lef, tap_pitch  # noqa: E402
+sys.path.insert(0, str(HERE.parent / "flow"))
+import kit  # noqa: E402  (flow/kit.py)
 
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 
@@ -39,7 +46,7 @@ def main():
     B = Path(a.build)
     B.mkdir(parents=True, exist_ok=True)
     py = os.environ.get("PYTHON") or str(ROOT / ".venv/bin/python")
-    results, t_total = [], time.time()
+    results, reruns, t_total = [], [], time.time()
 
     def stage(name, cmd, log, env=None, ok=None, critical=True, retry_rc=None):
         t = time.time()
@@ -49,6 +56,7 @@ def main():
                                    env={**os.environ, **(env or {})})
             if p.returncode != retry_rc or attempt == 2:
                 break
+            reruns.append(name)
             print(f"     {name}: tool error (exit {p.returncode}), once more: "
                   + " ".join((B / log).read_text().split())[-160:], flush=True)
         out = (B / log).read_text()
@@ -63,7 +71,7 @@ def main():
                         "note": note})
         print(f"{'ok  ' if good else 'FAIL'} {name:14s} {dt:7.2f} s  {note}", flush=True)
         if not good and critical:
-            finish(B, results, t_total)
+            finish(B, results, reruns, t_total)
             sys.exit(1)
         return out
 
@@ -88,29 +96,40 @@ def main():
     # core size from the cells' area
     macros, _ = read_lef(lef)
     cells = re.findall(r"^\s*(swarl_\w+)\s+\S+\s*\(", netlist.read_text(), re.M)
-    # Liberty: the characterized lib/swarl_<corner>.lib when it has every cell of the netlist
-    libs = {}
+    # Liberty: the committed lib/swarl_<corner>.lib, which must hold every cell of the netlist
+    t, libs, lacks = time.time(), {}, []
     for c in ("typ", "slow"):
-        real = Path(os.environ.get(f"LIB_{c.upper()}") or ROOT / f"lib/swarl_{c}.lib")
-        have = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", real.read_text(), re.M)) if real.exists() else set()
+        lib = ROOT / f"lib/swarl_{c}.lib"
+        have = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", lib.read_text(), re.M)) if lib.exists() else set()
         lack = sorted(set(cells) - have)
-        libs[c] = str(real) if real.exists() and not lack else str(B / f"lib/swarl_placeholder_{c}.lib")
-        print(f"     Liberty {c}: {libs[c]}" + (f" ({real} lacks {', '.join(lack)})" if lack and real.exists() else ""))
+        libs[c] = str(lib)
+        if not lib.exists():
+            lacks.append(f"{lib.relative_to(ROOT)} missing")
+        elif lack:
+            lacks.append(f"{lib.relative_to(ROOT)} lacks {', '.join(lack)}")
+    note = "ERROR " + "; ".join(lacks) if lacks else \
+        f"liberty: {', '.join(libs.values())} hold all {len(set(cells))} cells of the netlist"
+    results.append({"stage": "liberty", "ok": not lacks, "seconds": round(time.time() - t, 2), "log": "",
+                    "note": note})
+    print(f"{'ok  ' if not lacks else 'FAIL'} {'liberty':14s} {time.time() - t:7.2f} s  {note}", flush=True)
+    if lacks:
+        finish(B, results, reruns, t_total, libs)
+        sys.exit(1)
     area = sum(macros[c]["size"][0] * macros[c]["size"][1] for c in cells if c in macros)
     side = max(20.0, math.sqrt(area / float(os.environ.get("UTIL", 0.5))))
     env = {"BLOCK_BUILD": str(B), "TECH_LEF": str(B / "tech.lef"), "CELL_LEF": str(lef), "LIB": libs["typ"],
            "NETLIST": str(netlist), "SDC": str(HERE / "block.sdc"),
            "CORE_W": os.environ.get("CORE_W", f"{side:.2f}"), "CORE_H": os.environ.get("CORE_H", f"{side:.2f}"),
-           "RCX_RULES": f"{FLOW_HOME}/platforms/ihp-sg13g2/IHP_rcx_patterns.rules"}
+           "TAP_PITCH": f"{tap_pitch():g}",
+           "RCX_RULES": f"{FLOW_HOME}/platforms/{kit.NAME}/IHP_rcx_patterns.rules"}
     print(f"     {len(cells)} cells, {area:.1f} um2, core about {env['CORE_W']} x {env['CORE_H']} um")
     stage("pnr", ["openroad", "-no_init", "-exit", HERE / "pnr.tcl"], "pnr.log", env=env,
           ok=lambda o: "Complete detail routing" in o and (B / "swarl_block.def").exists()
           and re.findall(r"Number of violations = (\d+)", o)[-1:] == ["0"])
     stage("rows", [sys.executable, HERE / "check_def.py", B / "swarl_block.def", lef,
-                   "--pitch", os.environ.get("TAP_DIST", "36")], "rows.log", critical=False)
+                   "--pitch", env["TAP_PITCH"]], "rows.log", critical=False)
     stage("gds", [py, HERE / "def2gds.py", B / "swarl_block.gds", B / "swarl_block.def", B / "tech.lef", lef,
-                  gds_dir, "--lvs-copy", B / "swarl_block_lvs.gds"]
-                 + ([] if os.environ.get("FILL_PSD", "1") == "0" else ["--fill-psd"]), "gds.log")
+                  gds_dir, "--lvs-copy", B / "swarl_block_lvs.gds", "--fill-psd"], "gds.log")
     stage("drc", [py, ROOT / "flow/drc.py", "--gds", B / "swarl_block.gds", "--top", "swarl_block",
                   "--run-dir", B / "drc", "--json", B / "drc.json"], "drc.log", critical=False,
           retry_rc=2)  # the deck's KLayout has been seen to die (signal 11) once; the rerun was fine
@@ -124,26 +143,29 @@ def main():
               env={"LIB": libs[c], "NETLIST": str(netlist), "SDC": str(HERE / "block.sdc"),
                    "SPEF": str(B / "swarl_block.spef"), "CORNER": c},
               ok=lambda o: "WORST" in o and "NO constrained" not in o and "Error" not in o)
-    finish(B, results, t_total, libs, env)
+    finish(B, results, reruns, t_total, libs, env)
     sys.exit(0 if all(r["ok"] for r in results) else 1)
 
 
-def finish(B, results, t0, libs=None, env=None):
+def finish(B, results, reruns, t0, libs=None, env=None):
     total = time.time() - t0
     pnr = {}
     if (B / "pnr_times.txt").exists():
         for line in (B / "pnr_times.txt").read_text().splitlines():
             k, v = line.split()
             pnr[k] = float(v)
-    data = {"results": results, "total_seconds": round(total, 2), "pnr_stages": pnr,
-            "liberty": libs, "core": env and {"w": env["CORE_W"], "h": env["CORE_H"]}}
+    data = {"results": results, "total_seconds": round(total, 2), "pnr_stages": pnr, "reruns": reruns,
+            "liberty": libs, "core": env and {"w": env["CORE_W"], "h": env["CORE_H"]},
+            "openroad_env": env}
     (B / "summary.json").write_text(json.dumps(data, indent=1))
     md = ["# swarl_block flow summary", "", "| stage | ok | wall s | note |", "|---|---|---|---|"]
     md += [f"| {r['stage']} | {'yes' if r['ok'] else 'NO'} | {r['seconds']:.2f} | {r['note']} |" for r in results]
     md += ["", f"total {total:.1f} s", "", "OpenROAD stages (s): " + ", ".join(f"{k} {v:.2f}" for k, v in pnr.items())]
     if libs:
         md.append(f"Liberty: typ {libs['typ']}, slow {libs['slow']}")
+    md.append("Tool re-runs (a run that died, run once more): " + (", ".join(reruns) or "none"))
     (B / "summary.md").write_text("\n".join(md) + "\n")
+    print("re-runs: " + (", ".join(reruns) or "none"))
     print(f"total {total:.1f} s; summary in {B / 'summary.md'}")
 
 

@@ -191,7 +191,7 @@ def m_probe(t, ctx, classes):
     p = pr.get(t["probe"])
     if p is None:
         return [missing(t["probe"], "probe did not run")]
-    return [row(t["probe"], f"{p.get('figure')} ({p.get('note', '')})".replace(" ()", ""), p.get("met") is True)]
+    return [row(t["probe"], p.get("note") or str(p.get("figure")), p.get("met") is True)]
 
 
 def lef_pins(text):
@@ -281,19 +281,23 @@ def m_swing(t, ctx, classes):
 
 
 def m_bench_ratio(t, ctx, classes):
+    """Each of `ratios` of each figure in `benches` (build/benches/figures.json: figures.NAME.ratio,
+    the ratio that figure states in ratio_of) within lo..hi."""
     fig = ctx.json("build/benches/figures.json")
     if fig is None:
-        return [missing(t["bench"], "build/benches/figures.json missing: make benches")]
-    b = fig.get(t["bench"])
-    if b is None:
-        return [missing(t["bench"], "bench not in build/benches/figures.json")]
+        return [missing(t["id"], "build/benches/figures.json missing: make benches")]
     out = []
-    for name, r in sorted(b["ratios"].items()):
-        if r is None:
-            out.append(missing(f"{t['bench']} {name}", "bench measured nothing"))
+    for bench in t["benches"]:
+        b = fig.get("figures", {}).get(bench)
+        if b is None:
+            out.append(missing(bench, "bench not in build/benches/figures.json"))
             continue
-        out.append(row(f"{t['bench']} {name}", f"ratio {r:.2f} ({b.get('what', '')})".replace(" ()", ""),
-                       t["lo"] <= r <= t["hi"]))
+        for name in t["ratios"]:
+            r = b.get("ratio", {}).get(name)
+            if r is None:
+                out.append(missing(f"{bench} {name}", "the bench measured nothing"))
+                continue
+            out.append(row(f"{bench} {name}", f"{b.get('ratio_of', 'ratio')} {r:.3f}", t["lo"] <= r <= t["hi"]))
     return out
 
 
@@ -330,10 +334,10 @@ def m_liberty_maxcap(t, ctx, classes):
                 if tr > limit:
                     bad.append(f"{name}/{pin['name']}")
                     if worst is None or tr / limit > worst[0]:
-                        worst = (tr / limit, f"{name}/{pin['name']} {tr:.2f} ns at {cmax * 1000:.0f} fF")
+                        worst = (tr / limit, f"{name}/{pin['name']} {tr:.2f} ns at {cmax * 1000:.0f} fF against {limit:.4g} ns")
         fig = f"{len(bad)} of {n} outputs exceed max_transition at their max_capacitance"
         if worst:
-            fig += f" (worst {worst[1]} against {limit:.4g} ns)"
+            fig += f" (worst {worst[1]})"
         out.append(row(f"lib/swarl_{c}.lib", fig, not bad and n > 0))
     return out
 

@@ -140,11 +140,13 @@ def test_probe_and_bench_rows_follow_their_verdicts(fake):
 
     b = fake / "build/benches/figures.json"
     t = target("lib-pincap")
-    name = sorted(json.loads(b.read_text())[t["bench"]]["ratios"])[0]
-    key = ("lib-pincap", f"{t['bench']} {name}")
-    for r, met in ((t["lo"], True), (t["hi"], True), (t["hi"] + 0.01, False), (t["lo"] - 0.01, False)):
-        edit_json(b, lambda d: d[t["bench"]]["ratios"].update({name: r}))
+    bench, name = t["benches"][0], t["ratios"][0]
+    key = ("lib-pincap", f"{bench} {name}")
+    for r, met in ((t["lo"], True), (t["hi"], True), (t["hi"] + 0.001, False), (t["lo"] - 0.001, False)):
+        edit_json(b, lambda d: d["figures"][bench]["ratio"].update({name: r}))
         assert (key in unmet_keys(fake, "lib-pincap")) != met, r
+    edit_json(b, lambda d: d["figures"].pop(bench))
+    assert key not in rows(fake, "lib-pincap") and unmet_keys(fake, "lib-pincap")
 
 
 def test_view_and_lef_rows_move_both_ways(fake):

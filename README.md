@@ -10,24 +10,41 @@ in a real OpenROAD block.
 
 ## Two commands on a fresh machine
 
-    make        # engine, every cell (GDS + pictures), LEF, Liberty (3 corners), Verilog, reports
+    make        # engine, every cell (GDS + pictures), LEF, Liberty (3 corners), Verilog, CDL, reports
     make test   # unit tests, the kit's DRC and LVS on every cell alone and abutted, extraction and
-                # simulation checks, the Liberty against fresh spot simulations, the grader against
-                # damaged copies, the block
+                # simulation checks, the Liberty against fresh spot simulations, independent benches,
+                # the grader against damaged copies, the block; then the list of what is not met
 
-`make` installs what the Python side imports into `.venv` (klayout, pytest, docopt:
-requirements.txt) and `.venv-pex` (klayout-pex, which needs Python 3.12: requirements-pex.txt).
-It uses the tools already on the machine where they lie: the kit under `$PDK_ROOT/ihp-sg13g2` (its
-DRC/LVS decks run with `$PYTHON_EXE`), ngspice, Icarus Verilog, OpenROAD/OpenSTA, cmake, g++, Boost.
-Both run JOBS jobs at once without being asked (`-j$(nproc)` is the Makefile's default; `make -j1`
-or `JOBS=2` overrides). `make test` builds everything `make` does except the full characterization:
-the committed Liberty stands, and `make spot` re-runs the same ngspice decks at two points of every
-table (about 7 % of the work) for `tests/test_views.py` to check that the Liberty repeats them
-(`flow/libspot.py`: 1 % on delays and transitions, a floor of 0.2 % of C V² on internal energies,
-2 % on leakage; the tables themselves are accurate to about 1 %). Re-simulating the same deck on
-another machine is not bit-identical (the CPU and its maths library round differently), so the
-Liberty is compared by value, not by text; the LEF, Verilog, reports and block netlist still must
-come out byte-identical.
+What a fresh machine needs first (CI does it in `.ci/run`, as root, before `make test`):
+`bash flow/deps.sh install` runs `apt-get update` and installs the Debian packages in
+`flow/debian-packages.txt` (g++, make, cmake, libboost-graph-dev, python3-venv, git ...). The tools
+that no registry serves are used where they lie: KLayout, ngspice, OpenROAD/OpenSTA, Yosys, Icarus
+Verilog, the kit under `$PDK_ROOT/ihp-sg13g2` (its DRC/LVS decks run with `$PYTHON_EXE`) and ORFS's
+ihp-sg13g2 platform under `$FLOW_HOME`; `flow/deps.sh check` (which `make` runs first) stops with one
+line naming the first one missing. `make` puts what the Python side imports into `.venv`
+(requirements.txt) and `.venv-pex` (klayout-pex: requirements-pex.txt), both made from Debian's
+`/usr/bin/python3` (3.13; klayout-pex needs 3.12 or newer): nothing depends on a home folder.
+Both commands run JOBS jobs at once without being asked (`-j$(nproc)` is the Makefile's default;
+`make -j1` or `JOBS=2` overrides). `make test` builds everything `make` does except the full
+characterization: the committed Liberty stands, and `make spot` re-runs the same ngspice decks at two
+points of every table (about 7 % of the work) for `tests/test_views.py` to check that the Liberty
+repeats them (`flow/libspot.py`: 1 % on delays and transitions, a floor of 0.2 % of C V² on internal
+energies, 2 % on leakage). Re-simulating the same deck on another machine is not bit-identical (the
+CPU and its maths library round differently), so the Liberty is compared by value, not by text; the
+LEF, Verilog, CDL, reports and block netlist still must come out byte-identical.
+
+## What is not met yet: one list
+
+`targets.toml` holds every aim of the brief and its issues: what is measured, the aim, and where the
+figure comes from (never the figure itself). `flow/unmet.py` measures each target on the build and
+prints a row for every figure that misses its aim, every part of the brief not built and every
+figure it cannot find; `make test` ends with that list and its count (`== Unmet: N rows`), and
+`make release` (all of `make test`, then the list) refuses with exit 1 while it holds a row. A row
+leaves only when a check of `make test` shows the figure met: cell areas, delays and energies beside
+the kit (reports/compare.md), characterization and CI time, the block's slack per corner, deep LVS
+and tapcell probes on the block, LEF antenna data, Yosys/ABC on `tests/cases/synth/`, the restored
+XOR3's swing, independent benches of the Liberty, the phase-2 labs and the checks still to be built.
+`tests/test_unmet.py` fakes figures met and unmet, and removes them, and watches the list follow.
 
 ## Where things are
 
@@ -37,10 +54,11 @@ come out byte-identical.
 | `src/` | the engine: stick parser (`stick.cpp`), Boost Graph router (`router.cpp`, negotiated congestion), placement and geometry (`cell.cpp`, `geom.cpp`) with its own quick checks; unit tests in `src/tests` (ctest) |
 | `labs/<lab>/` | one folder per lab: `cell.stick`, `cell.cdl` (hand-written schematic), `cell.v`, `check.spec`, `README.md` (the student handout). `docs/labs.md` says what each file holds |
 | `flow/` | the glue: `geo2gds.py` (GDS through klayout.db), `assemble.py` (cells between taps, mirrored arrays), `drc.py`/`lvs.py` (the kit's decks, with pin names bound), `pex.py` (klayout-pex extraction), `char.py` (functional check, NLDM characterization), `spice.py` (ngspice decks), `liberty.py`, `lef.py`, `grade.py`, reports |
-| `lib/` | committed views: `swarl.lef`, `swarl_{typ,slow,fast}.lib`, `swarl.v` |
+| `lib/` | committed views: `swarl.lef`, `swarl_{typ,slow,fast}.lib`, `swarl.v`, `swarl.cdl` |
 | `block/` | the OpenROAD block that uses every cell |
 | `reports/` | generated: `area.md`, `swing.md`, `compare.md`, `char.md`, `ci_time.md` |
-| `tests/` | what `make test` runs; `tests/cases/` holds the inputs the project wrote |
+| `tests/` | what `make test` runs; `tests/cases/` holds the inputs the project wrote; `tests/benches/` the independent SPICE benches |
+| `targets.toml` | every aim, measured by `flow/unmet.py` into the list of what is not met |
 | `docs/` | `stick.md` (the stick language), `row.md`, `labs.md`, `references/` (the papers, copied unchanged) |
 | `build/` | everything made: `build/gds/<lab>.gds`, pictures `build/png/<lab>.png` and `<lab>.stick.png`, the abutment array `build/png/array.png`, extraction `build/pex/`, simulation `build/char/` |
 
