@@ -156,9 +156,11 @@ tools:
 	@bash flow/deps.sh check
 
 # Independent benches (tests/benches: hand-written decks, nothing from the characterizer) whose
-# figures feed the unmet list (targets.toml) and tests/test_benches.py.
+# figures feed the unmet list (targets.toml) and tests/test_benches.py. They read the committed
+# Liberty, which is no prerequisite here (its rule is the full characterization): the benches run
+# again on every make test (about 10 s).
 benches: $(B)/benches/figures.json
-$(B)/benches/figures.json: $(PEX) $(wildcard tests/benches/*) lib/swarl_typ.lib lib/swarl_slow.lib | $(VENV)/.ok
+$(B)/benches/figures.json: $(PEX) $(wildcard tests/benches/*) FORCE | $(VENV)/.ok
 	$(PY) tests/benches/figures.py $@ --jobs 2
 
 # What `make test` needs: everything of `all` but the full characterization (the committed Liberty

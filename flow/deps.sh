@@ -37,8 +37,10 @@ case "${1:-check}" in
         fi
         export DEBIAN_FRONTEND=noninteractive
         apt-get update -qq
-        apt-get install -y -qq --no-install-recommends $(grep -v '^#' "$here/debian-packages.txt" | xargs) >/dev/null
-        echo "deps: Debian packages installed: $(grep -v '^#' "$here/debian-packages.txt" | xargs)"
+        # --no-upgrade: what is installed stays as it is (a compiler or Python upgraded under the build
+        # would change what is measured); only what is missing comes in.
+        apt-get install -y -qq --no-install-recommends --no-upgrade $(grep -v '^#' "$here/debian-packages.txt" | xargs) >/dev/null
+        echo "deps: Debian packages present: $(grep -v '^#' "$here/debian-packages.txt" | xargs)"
         check ;;
     check) check ;;
     *) echo "usage: deps.sh install|check" >&2; exit 2 ;;

@@ -17,7 +17,7 @@ in a real OpenROAD block.
 
 What a fresh machine needs first (CI does it in `.ci/run`, as root, before `make test`):
 `bash flow/deps.sh install` runs `apt-get update` and installs the Debian packages in
-`flow/debian-packages.txt` (g++, make, cmake, libboost-graph-dev, python3-venv, git ...). The tools
+`flow/debian-packages.txt` (g++, make, cmake, libboost-graph-dev, python3-venv, git, util-linux). The tools
 that no registry serves are used where they lie: KLayout, ngspice, OpenROAD/OpenSTA, Yosys, Icarus
 Verilog, the kit under `$PDK_ROOT/ihp-sg13g2` (its DRC/LVS decks run with `$PYTHON_EXE`) and ORFS's
 ihp-sg13g2 platform under `$FLOW_HOME`; `flow/deps.sh check` (which `make` runs first) stops with one
