@@ -177,7 +177,6 @@ checks: tools | $(VENV)/.ok
 test: checks | $(VENV)/.ok
 	@$(MAKE) --no-print-directory unit && echo "== unit tests at $$(date +%T)"
 	@$(MAKE) --no-print-directory block && echo "== block at $$(date +%T)"
-	@$(MAKE) --no-print-directory block-probes && echo "== block probes (deep LVS, tapcell) at $$(date +%T)"
 	@rc=0; $(PY) -m pytest -q tests -n $(JOBS) --dist loadgroup -p no:cacheprovider --durations=12 \
 	  --junitxml=$(B)/test/junit.xml || rc=$$?; echo "== pytest at $$(date +%T)"; \
 	  $(PY) flow/unmet.py --json $(B)/test/unmet.json || rc=$$?; exit $$rc

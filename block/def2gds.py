@@ -29,42 +29,6 @@ def layer_map():
     return "\n".join(lines) + "\n"
 
 
-def fill_psd(ly, names):
-    """Draw in every fill cell the pSD band the logic cells carry (its extent taken from the
-    logic cells themselves: the band common to all of them, in cell coordinates)."""
-    li = ly.layer(14, 0)
-    band = None
-    for n in names:
-        c = ly.cell(n)
-        if n.startswith(("swarl_fill", "swarl_tap")) or not n.startswith("swarl_"):
-            continue
-        b = db.Region(c.begin_shapes_rec(li)).merged().bbox()
-        if b.empty():
-            continue
-        ext = (b.left, b.bottom, b.right - cell_width(c), b.top)
-        band = ext if band is None else (max(band[0], ext[0]), max(band[1], ext[1]),
-                                         min(band[2], ext[2]), min(band[3], ext[3]))
-    if band is None:
-        return
-    for n in names:
-        if n.startswith("swarl_fill"):
-            c = ly.cell(n)
-            box = db.Box(band[0], band[1], cell_width(c) + band[2], band[3])
-            c.shapes(li).insert(box)
-            print(f"def2gds: fill-psd: {n} gets pSD {box}")
-
-
-def cell_width(c):
-    """The cell's width: its prBoundary (189/4), else the Metal1 rails' extent."""
-    ly = c.layout()
-    for l, d in ((189, 4), (8, 0)):
-        if ly.find_layer(l, d) is not None:
-            b = db.Region(c.begin_shapes_rec(ly.find_layer(l, d))).bbox()
-            if not b.empty():
-                return b.right
-    return c.bbox().right
-
-
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("out")
@@ -73,10 +37,6 @@ def main():
     ap.add_argument("cell_lef")
     ap.add_argument("gds_dir")
     ap.add_argument("--top", default="swarl_block")
-    ap.add_argument("--fill-psd", action="store_true",
-                    help="give the fill cells the logic cells' pSD band (a stopgap: without it two "
-                    "logic cells that touch only corner to corner across a shared VDD rail, fill on "
-                    "the other two sides, leave a pSD pinch that fails pSD.a; block/abut_cases.py)")
     ap.add_argument("--lvs-copy", help="also write a copy without the cells' own pin texts (8/25): the "
                     "kit's LVS deck flattens, so those would name the block's nets after cell pins "
                     "(A, Y, ...) and flow/lvs.py's pin-binding check would read them as block pins")
@@ -100,14 +60,15 @@ def main():
     top = ly.top_cell()
     top.name = a.top
 
-    # every cell GDS: its cells by name
+    # every cell GDS: each cell from the file whose top cell it is (a composite layout in the same
+    # folder, such as array.gds, holds copies of cells that may be older than the cells' own files)
     lib = {}
     for g in sorted(Path(a.gds_dir).glob("*.gds")):
         if g.name.endswith(".stick.gds"):
             continue
         src = db.Layout()
         src.read(str(g))
-        for c in src.each_cell():
+        for c in src.top_cells():
             lib.setdefault(c.name, (src, c.cell_index()))
     missing = []
     placed = {inst.cell.name for inst in top.each_inst()}
@@ -121,8 +82,6 @@ def main():
         cell = ly.cell(name)
         cell.clear()
         cell.copy_tree(src.cell(ci))
-    if a.fill_psd:
-        fill_psd(ly, sorted(placed))
     ly.write(a.out)
     if a.lvs_copy:
         texts = [li for li in ly.layer_indexes() if ly.get_info(li).datatype == 25]

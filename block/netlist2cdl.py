@@ -4,7 +4,9 @@
 The block's schematic for LVS: the structural Verilog netlist (flat, one module, named port
 connections) as a CDL top subcircuit over the cells' hand-written schematics (labs/*/cell.cdl).
 Instances of cells without a schematic (taps, fill: no devices) are left out; VDD and VSS are the
-top's supply ports. Exit 1 when an instance's cell has no schematic but has signal pins."""
+top's supply ports, and every instance's body pins (VPB: its NWell, VNB: its substrate) are tied to
+them, as the block's taps tie them. Exit 1 when an instance's cell has no schematic but has signal
+pins."""
 import argparse
 import re
 import sys
@@ -12,6 +14,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
 from assemble import subckts  # noqa: E402  (name -> (pins, text) of every .SUBCKT)
+
+RAILS = {"VDD": "VDD", "VSS": "VSS", "VPB": "VDD", "VNB": "VSS"}  # cell pin -> the block's supply net
 
 
 def read_verilog(path, top):
@@ -68,8 +72,8 @@ def main():
             continue
         nets = []
         for p in sub[c][0]:
-            if p in ("VDD", "VSS"):
-                nets.append(p)
+            if p in RAILS:
+                nets.append(RAILS[p])
             else:
                 nets.append(conn.get(p) or f"nc_{name}_{p}")
         lines.append(f"X{name} {' '.join(nets)} {c}")

@@ -9,39 +9,15 @@
 set times_file $::env(BLOCK_BUILD)/pnr_times.txt
 source [file join [file dirname [info script]] floorplan.tcl]
 
-# ---------------------------------------------------------------- taps: start and end of every row, <= TAP_PITCH
-# tapcell puts swarl_tap at both ends of every row (endcaps). Its interior taps form a checkerboard
-# (a tap in one row faces a logic cell across the shared rail, and the tap's P+ tie then breaks
-# pSD.j against that cell's NFET gates), so the interior taps are placed here instead, in columns
-# aligned over all rows (a tap always faces a tap), at most TAP_PITCH (tech/swarl7t.tech tap.pitch:
-# half of it plus the tap width stays below LU.a/LU.b = 20 um) apart centre to centre.
+# ---------------------------------------------------------------- taps: OpenROAD's tapcell, as it comes
+# swarl_tap as tap and endcap, tapcell's own checkerboard. Its -distance is the checkerboard's step:
+# in a row its taps stand 2 x distance apart (rounded down to the tap width), the next row's are
+# shifted by distance. Half of TAP_PITCH (tech/swarl7t.tech tap.pitch: half of it plus the tap width
+# stays below LU.a/LU.b = 20 um) keeps every row's taps within tap.pitch of each other. The tap cell
+# stands beside, above or below any cell at any offset (docs/row.md; tests/test_abutment.py).
 set tap_pitch $::env(TAP_PITCH)
-tapcell -tapcell_master swarl_tap -endcap_master swarl_tap -distance 100000 \
+tapcell -tapcell_master swarl_tap -endcap_master swarl_tap -distance [expr {$tap_pitch / 2.0}] \
   -tap_prefix TAP_ -endcap_prefix TAPEND_
-set block  [ord::get_db_block]
-set dbu    [$block getDefUnits]
-set tapm   [[ord::get_db] findMaster swarl_tap]
-set tapw   [$tapm getWidth]
-set site   [expr {round($SW * $dbu)}]
-set cl [expr {round($x0 * $dbu) + $tapw / 2}]
-set cr [expr {round($x1 * $dbu) - $tapw / 2}]
-set n  [expr {int(ceil(double($cr - $cl) / (($tap_pitch - $SW) * $dbu))) - 1}]
-set cols {}
-for {set k 1} {$k <= $n} {incr k} {
-  set c [expr {$cl + ($cr - $cl) * $k / ($n + 1)}]
-  lappend cols [expr {round(double($c - $tapw / 2 - round($x0 * $dbu)) / $site) * $site + round($x0 * $dbu)}]
-}
-set ntap 0
-foreach row [$block getRows] {
-  set y [lindex [$row getOrigin] 1]
-  foreach x $cols {
-    set inst [odb::dbInst_create $block $tapm "TAP_COL_[incr ntap]"]
-    $inst setOrient [$row getOrient]
-    $inst setLocation $x $y
-    $inst setPlacementStatus FIRM
-  }
-}
-puts "interior taps: [llength $cols] columns at x = [lmap x $cols {format %.2f [expr {double($x) / $dbu}]}], $ntap cells"
 stage tapcell
 
 # ---------------------------------------------------------------- power: Metal1 rails (followpins) + Metal4 straps

@@ -5,10 +5,11 @@ with wall times. Writes DIR/summary.md (and .json); exit 1 if any check fails.
 Stages: prep (views) -> netlist (fresh?) -> sim (Icarus, netlist vs golden) -> liberty (the
 committed lib/swarl_{typ,slow}.lib hold every cell of the netlist) -> pnr (OpenROAD: floorplan,
 taps, PDN, placement, fill, routing, RCX) -> rows (tap policy) -> gds (DEF + cell GDS) -> drc (kit
-deck) -> lvs (kit deck vs cells' schematics) -> sta typ/slow.
+deck) -> lvs (kit deck in deep mode vs cells' schematics, body pins tied to the rails) -> lvs_flat
+(the same in flat mode) -> sta typ/slow.
 
-The tap pitch is tap.pitch of tech/swarl7t.tech; the block GDS always has def2gds.py --fill-psd
-(a known stopgap, README.md). A tool run that dies (exit 2: DRC, LVS) is run once more; such
+The tap pitch is tap.pitch of tech/swarl7t.tech; OpenROAD's tapcell places the taps in its
+checkerboard (pnr.tcl), and the block GDS holds the cells as they are. A tool run that dies (exit 2: DRC, LVS) is run once more; such
 re-runs are listed in summary.json ("reruns") and printed.
 
 Environment overrides (the block's size and shape, not what is checked): CORE_W, CORE_H (um;
@@ -126,18 +127,33 @@ def main():
     stage("pnr", ["openroad", "-no_init", "-exit", HERE / "pnr.tcl"], "pnr.log", env=env,
           ok=lambda o: "Complete detail routing" in o and (B / "swarl_block.def").exists()
           and re.findall(r"Number of violations = (\d+)", o)[-1:] == ["0"])
+    # OpenROAD's check_antennas on the routed .odb; ok only when it checked every input (a LEF without
+    # antenna data gives "0 violations" having checked nothing) and found no violation (block/antenna.tcl)
+    stage("antenna", ["openroad", "-no_init", "-exit", HERE / "antenna.tcl"], "antenna.log", critical=False,
+          env={"BLOCK_BUILD": str(B), "CELL_LEF": str(lef)},
+          ok=lambda o: re.search(r"^PASS antenna: ", o, re.M) is not None
+          and re.findall(r"Found (\d+) (?:net|pin) violations", o) == ["0", "0"])
     stage("rows", [sys.executable, HERE / "check_def.py", B / "swarl_block.def", lef,
                    "--pitch", env["TAP_PITCH"]], "rows.log", critical=False)
     stage("gds", [py, HERE / "def2gds.py", B / "swarl_block.gds", B / "swarl_block.def", B / "tech.lef", lef,
-                  gds_dir, "--lvs-copy", B / "swarl_block_lvs.gds", "--fill-psd"], "gds.log")
+                  gds_dir, "--lvs-copy", B / "swarl_block_lvs.gds"], "gds.log")
     stage("drc", [py, ROOT / "flow/drc.py", "--gds", B / "swarl_block.gds", "--top", "swarl_block",
                   "--run-dir", B / "drc", "--json", B / "drc.json"], "drc.log", critical=False,
           retry_rc=2)  # the deck's KLayout has been seen to die (signal 11) once; the rerun was fine
     stage("cdl", [sys.executable, HERE / "netlist2cdl.py", B / "swarl_block.cdl", netlist,
                   *cdls], "cdl.log", critical=False)
-    stage("lvs", [py, ROOT / "flow/lvs.py", "--gds", B / "swarl_block_lvs.gds", "--cdl", B / "swarl_block.cdl",
-                  "--top", "swarl_block", "--run-dir", B / "lvs", "--json", B / "lvs.json"], "lvs.log",
-          critical=False, retry_rc=2)
+    # LVS in the deck's deep (hierarchical) mode, as for large blocks: every cell a circuit of its own,
+    # its NWell and substrate its body pins (VPB, VNB), which swarl_block.cdl ties to VDD and VSS at
+    # every instance. On the GDS that DRC read: in deep mode the cells' own pin labels name the nets
+    # of each cell's circuit only, and flow/lvs.py binds them there.
+    stage("lvs", [py, ROOT / "flow/lvs.py", "--gds", B / "swarl_block.gds", "--cdl", B / "swarl_block.cdl",
+                  "--top", "swarl_block", "--run-dir", B / "lvs", "--json", B / "lvs.json", "--mode", "deep"],
+          "lvs.log", critical=False, retry_rc=2)
+    # and flat (the deck flattens: on the copy without the cells' pin labels, which would name the
+    # block's nets after cell pins)
+    stage("lvs_flat", [py, ROOT / "flow/lvs.py", "--gds", B / "swarl_block_lvs.gds", "--cdl", B / "swarl_block.cdl",
+                       "--top", "swarl_block", "--run-dir", B / "lvs_flat", "--json", B / "lvs_flat.json"],
+          "lvs_flat.log", critical=False, retry_rc=2)
     for c in ("typ", "slow"):
         stage(f"sta_{c}", ["sta", "-no_init", "-exit", HERE / "sta.tcl"], f"sta_{c}.log", critical=False,
               env={"LIB": libs[c], "NETLIST": str(netlist), "SDC": str(HERE / "block.sdc"),

@@ -4,7 +4,8 @@
 
 Four checks, each against the lab's labs/LAB/check.spec:
   1. the kit's DRC (run_drc.py --no_density, main and extra rules) on the cell standing between two taps
-  2. the kit's LVS against the lab's hand-written schematic, with pin names bound
+  2. the kit's LVS against the lab's hand-written schematic (its tied view: the body pins VPB, VNB
+     on VDD, VSS, as the taps tie them), with pin names bound
   3. the cell's area (its prBoundary) against area_max_um2
   4. one post-layout delay arc (klayout-pex 2.5D RC, ngspice at the stated corner, slew and load)
      against delay_max_ns
@@ -31,7 +32,7 @@ from char import SimError, arc_delays, extract, find_arc, parse_when, spec  # no
 from drc import ToolError as DrcError  # noqa: E402
 from drc import run_drc  # noqa: E402
 from lvs import ToolError as LvsError  # noqa: E402
-from lvs import run_lvs  # noqa: E402
+from lvs import BODY, run_lvs, tied_cdl  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TAP = ROOT / "build/geo/tap.geo"
@@ -43,10 +44,12 @@ class Reject(Exception):
 
 
 def pins_of(cdl, name):
+    """The pins a student labels: the schematic's ports but the body pins (VPB, VNB: the NWell and
+    the substrate, which the taps tie to VDD and VSS)."""
     for line in Path(cdl).read_text().splitlines():
         w = line.split()
         if len(w) > 1 and w[0].upper() == ".SUBCKT" and w[1] == name:
-            return w[2:]
+            return [p for p in w[2:] if p not in BODY]
     raise Reject(f"{cdl}: no .SUBCKT {name}")
 
 
@@ -157,14 +160,17 @@ def prepare(lab, path, work):
     ly3 = db.Layout()
     ly3.read(str(path))
     with_taps(ly3, ly3.cell(s["cell"]), work / "flat.gds", flat_name=s["cell"])
+    # the lab's schematic as a single cell between taps is compared: VPB, VNB tied to VDD, VSS
+    cdl = tied_cdl(ROOT / "labs" / lab / "cell.cdl", s["cell"], work / "cell.tied.cdl")
     bb = boundary(ly, top)
-    return {"lab": lab, "path": path, "work": work, "spec": s, "area": bb.width() * bb.height() * ly.dbu * ly.dbu}
+    return {"lab": lab, "path": path, "work": work, "spec": s, "cdl": cdl,
+            "area": bb.width() * bb.height() * ly.dbu * ly.dbu}
 
 
 def finish(job, drc_r, lvs_r=None):
     """The report from the DRC result, LVS (run here unless given), area and the delay arc."""
     lab, s, work = job["lab"], job["spec"], job["work"]
-    flat_gds, cdl = work / "flat.gds", ROOT / "labs" / lab / "cell.cdl"
+    flat_gds, cdl = work / "flat.gds", job["cdl"]
     if lvs_r is None:
         lvs_r = run_lvs(str(flat_gds), str(cdl), s["cell"], str(work / "lvs"))
     report = {"lab": lab, "file": str(job["path"]), "cell": s["cell"], "checks": {}}
@@ -205,7 +211,7 @@ def grade(lab, path, work):
     s = job["spec"]
     with cf.ThreadPoolExecutor(2) as ex:
         drc_f = ex.submit(run_drc, str(job["work"] / "drc.gds"), "swarl_grade", str(job["work"] / "drc"))
-        lvs_r = run_lvs(str(job["work"] / "flat.gds"), str(ROOT / "labs" / lab / "cell.cdl"), s["cell"],
+        lvs_r = run_lvs(str(job["work"] / "flat.gds"), str(job["cdl"]), s["cell"],
                         str(job["work"] / "lvs"))
         drc_r = drc_f.result()
     return finish(job, drc_r, lvs_r)

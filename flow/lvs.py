@@ -11,6 +11,9 @@ Options:
   --run-dir DIR   directory for the deck's output
   --json OUT      also write the result as JSON
   --mode MODE     the deck's run mode: flat or deep (hierarchical, as for large blocks) [default: flat]
+                  In flat mode a top subcircuit with body pins (VPB, VNB: one cell's schematic) is
+                  compared in its tied view (VPB, VNB on VDD, VSS: see tied_cdl); deep mode compares
+                  the schematic as given (each cell's NWell and substrate are pins of its circuit).
   --kit NAME      the process kit [default: ihp-sg13g2] (the only one Swarl is built for)
 
 Exit status: 0 match with pins bound, 1 mismatch, 2 tool error.
@@ -22,6 +25,7 @@ import re
 import subprocess
 import sys
 import time
+from pathlib import Path
 
 import klayout.db as kdb
 import kit
@@ -56,6 +60,56 @@ def _check_inputs(gds, cdl, top, kit_name=kit.NAME):
     if not re.search(rf"^\s*\.subckt\s+{re.escape(top)}\s", text, re.I | re.M):
         raise ToolError(f"no .subckt {top} in {cdl}")
     return deck
+
+
+# Body pins of the hand-written schematics (labs/*/cell.cdl), named as sky130 names them: VPB holds
+# the PMOS bulks (NWell), VNB the NMOS bulks (substrate). A cell has no taps: swarl_tap ties them to
+# these rails, and a block connects them there at every instance (block/netlist2cdl.py).
+BODY = {"VPB": "VDD", "VNB": "VSS"}
+
+
+def _subckt_span(lines, cell):
+    """(first, last) line index of .SUBCKT cell ... .ENDS in CDL lines (continuations joined), or None."""
+    for i, line in enumerate(lines):
+        w = line.split()
+        if len(w) > 1 and w[0].upper() == ".SUBCKT" and w[1] == cell:
+            for j in range(i + 1, len(lines)):
+                if lines[j].split()[:1] and lines[j].split()[0].upper() == ".ENDS":
+                    return i, j
+    return None
+
+
+def body_pins(cdl_path, cell):
+    """The body pins (VPB, VNB) among the ports of .SUBCKT cell."""
+    lines = Path(cdl_path).read_text().replace("\n+", " ").splitlines()
+    span = _subckt_span(lines, cell)
+    return [p for p in lines[span[0]].split()[2:] if p in BODY] if span else []
+
+
+def tied_cdl(cdl_path, cell, out_path):
+    """The "tied" view of a cell's hand-written schematic, for checks of the cell in flat mode
+    (standing between taps, which tie NWell and substrate to the rails): a copy in which .SUBCKT
+    cell has no body pins, VPB and VNB renamed VDD and VSS inside it. Other subcircuits are copied
+    unchanged. Returns out_path."""
+    lines = Path(cdl_path).read_text().replace("\n+", " ").splitlines()
+    span = _subckt_span(lines, cell)
+    if span is None:
+        raise ToolError(f"no .SUBCKT {cell} in {cdl_path}")
+    a, b = span
+    out = [f"* tied view of {cell} (flow/lvs.py tied_cdl): body pins " +
+           ", ".join(f"{k} -> {v}" for k, v in BODY.items())]
+    for i, line in enumerate(lines):
+        w = line.split()
+        if a <= i < b and w:
+            if i == a:
+                line = " ".join([w[0], w[1]] + [p for p in w[2:] if p not in BODY])
+            elif w[0].upper() == "*.PININFO":
+                line = " ".join(x for x in w if x.split(":")[0] not in BODY)
+            elif not w[0].startswith("*"):
+                line = re.sub(r"(?<!\S)(" + "|".join(BODY) + r")(?!\S)", lambda m: BODY[m.group(1)], line)
+        out.append(line)
+    Path(out_path).write_text("\n".join(out) + "\n")
+    return out_path
 
 
 def _name(obj):
@@ -177,12 +231,19 @@ def _circuit_problems(xref, cp, circuit, pre):
 
 
 def run_lvs(gds, cdl, top, run_dir, mode="flat", kit_name=kit.NAME):
-    """Run the LVS deck (run mode flat or deep); return {"cell","match","pin_binding_ok","problems"}.
+    """Run the LVS deck (run mode flat or deep); return {"cell","match","pin_binding_ok","problems",
+    "tied"}. In flat mode a top subcircuit with body pins (VPB, VNB: a single cell's schematic) is
+    compared in its tied view (tied_cdl, written into run_dir): the deck flattens, and the cell
+    stands between taps that tie NWell and substrate to VDD and VSS. In deep mode the schematic is
+    compared as given: each cell is a circuit of its own whose NWell and substrate are pins.
     Raises ToolError."""
     if mode not in ("flat", "deep"):
         raise ToolError(f"run mode '{mode}': flat or deep")
     deck = _check_inputs(gds, cdl, top, kit_name)
     os.makedirs(run_dir, exist_ok=True)
+    tied = mode == "flat" and bool(body_pins(cdl, top))
+    if tied:
+        cdl = tied_cdl(cdl, top, os.path.join(run_dir, f"{top}.tied.cdl"))
     start = time.time()
     proc = subprocess.run([os.environ.get("PYTHON_EXE", sys.executable), deck, f"--layout={gds}",
                            f"--netlist={cdl}", f"--topcell={top}", f"--run_dir={run_dir}", f"--run_mode={mode}"],
@@ -219,14 +280,16 @@ def run_lvs(gds, cdl, top, run_dir, mode="flat", kit_name=kit.NAME):
                 problems += [f"{pre}pin label {label} sits on schematic net {sch}"
                              for label in _labels(lay) if sch and label.upper() != sch.upper()]
         pins_ok = not problems
-    return {"cell": top, "mode": mode, "match": match, "pin_binding_ok": pins_ok, "problems": problems}
+    return {"cell": top, "mode": mode, "match": match, "pin_binding_ok": pins_ok, "problems": problems,
+            "tied": tied}
 
 
 def summary(result):
+    mode = " (deep mode)" if result.get("mode") == "deep" else ""
     if result["match"] and result["pin_binding_ok"]:
-        return f"LVS match: {result['cell']}"
+        return f"LVS match{mode}: {result['cell']}"
     what = "pin labels do not bind" if result["match"] else "netlists do not match"
-    return f"LVS FAIL: {result['cell']}: {what}\n" + "\n".join("  - " + p for p in result["problems"])
+    return f"LVS FAIL{mode}: {result['cell']}: {what}\n" + "\n".join("  - " + p for p in result["problems"])
 
 
 def main():

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import kit
 from geo import read_geo
+from lvs import BODY, ToolError, tied_cdl
 from spice import SimError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -68,15 +69,18 @@ def canonical(text, cell_name, ports):
 
 
 def schematic_ports(cdl, cell_name):
+    """The ports of the cell's tied view (lvs.tied_cdl: body pins VPB, VNB left out, as a flat
+    extraction of the cell between taps has them), in the schematic's order."""
     text = Path(cdl).read_text().replace("\n+", " ")
     m = re.search(r"^\.SUBCKT\s+" + re.escape(cell_name) + r"\s+(.*)$", text, re.M | re.I)
     if not m:
         raise SimError(f"{cdl}: no .SUBCKT {cell_name}")
-    return m.group(1).split()
+    return [p for p in m.group(1).split() if p not in BODY]
 
 
 def do_pex(lab):
-    """Flat cell between two taps (bulks reach the rails) -> kpex 2.5D RC netlist."""
+    """Flat cell between two taps (bulks reach the rails) -> kpex 2.5D RC netlist, against the
+    tied view of the cell's schematic."""
     g = read_geo(BUILD / "geo" / f"{lab}.geo")
     work = BUILD / "pex" / lab
     shutil.rmtree(work, ignore_errors=True)
@@ -84,7 +88,8 @@ def do_pex(lab):
     gds = work / f"{lab}.gds"
     subprocess.run([sys.executable, ROOT / "flow/assemble.py", "flat", gds, BUILD / "geo" / f"{lab}.geo",
                     "--tap", BUILD / "geo/tap.geo"], check=True)
-    cdl = ROOT / "labs" / lab / "cell.cdl"
+    # the tied view of the hand-written schematic: between taps the bulks are on the rails
+    cdl = tied_cdl(ROOT / "labs" / lab / "cell.cdl", g["name"], work / "cell.tied.cdl")
     net = canonical(extract(gds, cdl, g["name"], work), g["name"], schematic_ports(cdl, g["name"]))
     (BUILD / "pex" / f"{lab}.spice").write_text(net)
 
@@ -95,6 +100,6 @@ if __name__ == "__main__":
         sys.exit(2)
     try:
         do_pex(sys.argv[1])
-    except (SimError, OSError, subprocess.CalledProcessError) as e:
+    except (SimError, ToolError, OSError, subprocess.CalledProcessError) as e:
         print(f"pex: {e}", file=sys.stderr)
         sys.exit(1)

@@ -13,7 +13,8 @@ How each kind of target (`measure` in targets.toml) is measured:
   test_time       reports/ci_time.md (pinned to two cores) and, with two cores or fewer, this run's
                   own clock since build/test/started
   block_slack     build/block/summary.json and the sta_<corner>.log WORST line, per corner
-  probe           build/block/probes.json: a probe's `met` and figure
+  block_lvs_deep  build/block/lvs.json: the block's LVS ran in deep mode and matched, pins bound
+  block_tapcell   build/block/pnr.log and drc.json: tapcell placed the taps, the kit's DRC is clean
   lef_antenna     lib/swarl.lef: antenna data on every signal pin
   abc             Yosys's plain script on tests/cases/synth/*.v with lib/swarl_typ.lib
   swing           build/char/<lab>/func.json: worst high and low at the slow corner
@@ -184,14 +185,28 @@ def m_block_slack(t, ctx, classes):
     return out
 
 
-def m_probe(t, ctx, classes):
-    pr = ctx.json("build/block/probes.json")
-    if pr is None:
-        return [missing(t["probe"], "build/block/probes.json missing: make block")]
-    p = pr.get(t["probe"])
-    if p is None:
-        return [missing(t["probe"], "probe did not run")]
-    return [row(t["probe"], p.get("note") or str(p.get("figure")), p.get("met") is True)]
+def m_block_lvs_deep(t, ctx, classes):
+    r = ctx.json("build/block/lvs.json")
+    if r is None:
+        return [missing("block LVS", "build/block/lvs.json missing: make block")]
+    mode = r.get("mode", "flat")
+    ok = mode == "deep" and r.get("match") and r.get("pin_binding_ok")
+    fig = (f"{mode} mode: " + ("match, pins bound" if r.get("match") and r.get("pin_binding_ok") else
+                               f"{'pins do not bind' if r.get('match') else 'NoMatch'}: "
+                               + "; ".join(r.get("problems", [])[:2])))
+    return [row("block LVS", fig, ok)]
+
+
+def m_block_tapcell(t, ctx, classes):
+    log, drc = ctx.p("build/block/pnr.log"), ctx.json("build/block/drc.json")
+    if not log.exists() or drc is None:
+        return [missing("block taps", "build/block/pnr.log or drc.json missing: make block")]
+    m = re.search(r"Inserted (\d+) tapcells", log.read_text())
+    taps = int(m.group(1)) if m else 0
+    markers = {v["rule"]: v["count"] for v in drc.get("violations", [])}
+    fig = (f"{taps} taps from tapcell's checkerboard, kit DRC "
+           + (", ".join(f"{k} x{v}" for k, v in markers.items()) if markers else "clean"))
+    return [row("block taps", fig, taps > 0 and drc.get("clean") is True)]
 
 
 def lef_pins(text):

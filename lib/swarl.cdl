@@ -3,50 +3,56 @@
 * labs/buf_x1/cell.cdl
 * swarl_buf_x1: Y = A, inverter (1 finger) driving inverter (1 finger). Hand-written reference schematic.
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_buf_x1 A Y VDD VSS
-*.PININFO A:I Y:O VDD:B VSS:B
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_buf_x1 A Y VDD VSS VPB VNB
+*.PININFO A:I Y:O VDD:B VSS:B VPB:B VNB:B
 * stage 1: An = !A
-MN0 An A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP0 An A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 An A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 An A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 * stage 2: Y = !An
-MN1 Y An VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP1 Y An VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN1 Y An VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP1 Y An VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 .ENDS
 *
 * labs/buf_x2/cell.cdl
 * swarl_buf_x2: Y = A, inverter (1 finger) driving inverter (2 fingers). Hand-written reference schematic.
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_buf_x2 A Y VDD VSS
-*.PININFO A:I Y:O VDD:B VSS:B
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_buf_x2 A Y VDD VSS VPB VNB
+*.PININFO A:I Y:O VDD:B VSS:B VPB:B VNB:B
 * stage 1: An = !A
-MN0 An A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP0 An A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 An A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 An A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 * stage 2: Y = !An
-MN1 Y An VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP1 Y An VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN2 Y An VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP2 Y An VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN1 Y An VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP1 Y An VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN2 Y An VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP2 Y An VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 .ENDS
 *
 * labs/buf_x4/cell.cdl
 * swarl_buf_x4: Y = A, inverter (2 fingers) driving inverter (4 fingers). Hand-written reference schematic.
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_buf_x4 A Y VDD VSS
-*.PININFO A:I Y:O VDD:B VSS:B
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_buf_x4 A Y VDD VSS VPB VNB
+*.PININFO A:I Y:O VDD:B VSS:B VPB:B VNB:B
 * stage 1: An = !A
-MN0 An A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP0 An A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN1 An A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP1 An A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 An A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 An A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN1 An A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP1 An A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 * stage 2: Y = !An
-MN2 Y An VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP2 Y An VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN3 Y An VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP3 Y An VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN4 Y An VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP4 Y An VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN5 Y An VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP5 Y An VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN2 Y An VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP2 Y An VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN3 Y An VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP3 Y An VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN4 Y An VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP4 Y An VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN5 Y An VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP5 Y An VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 .ENDS
 *
 * labs/fatg_x1/cell.cdl
@@ -61,28 +67,30 @@ MP5 Y An VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 *                                                    by x / xn)
 *   CO = x ? C : A                              4T (two transmission gates: a 2:1 multiplexer)
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_fatg_x1 A B C S CO VDD VSS
-*.PININFO A:I B:I C:I S:O CO:O VDD:B VSS:B
-MP0 An A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN0 An A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_fatg_x1 A B C S CO VDD VSS VPB VNB
+*.PININFO A:I B:I C:I S:O CO:O VDD:B VSS:B VPB:B VNB:B
+MP0 An A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 An A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * x = B for A = 0 (transmission gate)
-MN1 x  An B   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP1 x  A  B   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN1 x  An B   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP1 x  A  B   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 * x = !B for A = 1 (inverter on B powered by A and An)
-MP2 x  B  A   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN2 x  B  An  VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP3 xn x  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN3 xn x  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP2 x  B  A   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN2 x  B  An  VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP3 xn x  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN3 xn x  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * S = C for x = 0 (transmission gate), S = !C for x = 1 (inverter on C powered by x and xn)
-MN4 S  xn C   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP4 S  x  C   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP5 S  C  x   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN5 S  C  xn  VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN4 S  xn C   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP4 S  x  C   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP5 S  C  x   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN5 S  C  xn  VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * CO = C for x = 1, CO = A for x = 0 (two transmission gates)
-MN6 CO x  C   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP6 CO xn C   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN7 CO xn A   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP7 CO x  A   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN6 CO x  C   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP6 CO xn C   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN7 CO xn A   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP7 CO x  A   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 .ENDS
 *
 * labs/ha_x1/cell.cdl
@@ -90,84 +98,94 @@ MP7 CO x  A   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 * Static CMOS, 14 transistors: n2 = NAND(A,B); CO = INV(n2);
 * XN = OAI21(A,B,n2) = !((A+B).n2) = !(A xor B); S = INV(XN).
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_ha_x1 A B S CO VDD VSS
-*.PININFO A:I B:I S:O CO:O VDD:B VSS:B
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_ha_x1 A B S CO VDD VSS VPB VNB
+*.PININFO A:I B:I S:O CO:O VDD:B VSS:B VPB:B VNB:B
 * NAND2 (pull-down stack: n2 - B - x - A - VSS)
-MP0 n2 B VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP1 n2 A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN0 n2 B x   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN1 x  A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 n2 B VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1 n2 A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 n2 B x   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 x  A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * carry inverter
-MP2 CO n2 VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN2 CO n2 VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP2 CO n2 VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN2 CO n2 VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * OAI21 -> XN (pull-up stack: XN - A - t - B - VDD)
-MP3 XN n2 VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP4 XN A  t   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP5 t  B  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN3 XN n2 u   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN4 u  A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN5 u  B  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP3 XN n2 VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP4 XN A  t   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP5 t  B  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN3 XN n2 u   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN4 u  A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN5 u  B  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * sum inverter
-MP6 S  XN VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN6 S  XN VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP6 S  XN VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN6 S  XN VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 .ENDS
 *
 * labs/inv_x1/cell.cdl
 * swarl_inv_x1: Y = !A. Hand-written reference schematic.
 * Wn = 0.64u, Wp = 0.82u: the full N and P Activ of the 7-track row, L = 0.13u.
-.SUBCKT swarl_inv_x1 A Y VDD VSS
-*.PININFO A:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP0 Y A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_inv_x1 A Y VDD VSS VPB VNB
+*.PININFO A:I Y:O VDD:B VSS:B VPB:B VNB:B
+MN0 Y A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 Y A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 .ENDS
 *
 * labs/inv_x2/cell.cdl
 * swarl_inv_x2: Y = !A, 2 fingers. Hand-written reference schematic.
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_inv_x2 A Y VDD VSS
-*.PININFO A:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP0 Y A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN1 Y A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP1 Y A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_inv_x2 A Y VDD VSS VPB VNB
+*.PININFO A:I Y:O VDD:B VSS:B VPB:B VNB:B
+MN0 Y A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 Y A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN1 Y A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP1 Y A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 .ENDS
 *
 * labs/inv_x4/cell.cdl
 * swarl_inv_x4: Y = !A, 4 fingers. Hand-written reference schematic.
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_inv_x4 A Y VDD VSS
-*.PININFO A:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP0 Y A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN1 Y A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP1 Y A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN2 Y A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP2 Y A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN3 Y A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP3 Y A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_inv_x4 A Y VDD VSS VPB VNB
+*.PININFO A:I Y:O VDD:B VSS:B VPB:B VNB:B
+MN0 Y A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 Y A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN1 Y A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP1 Y A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN2 Y A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP2 Y A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN3 Y A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP3 Y A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 .ENDS
 *
 * labs/maj_x1/cell.cdl
 * swarl_maj_x1: CO = A.B + B.CI + CI.A (majority). Hand-written reference schematic.
 * Mirror carry stage (10T) gives CON = !CO, an inverter restores CO: 12 transistors.
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_maj_x1 A B CI CO VDD VSS
-*.PININFO A:I B:I CI:I CO:O VDD:B VSS:B
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_maj_x1 A B CI CO VDD VSS VPB VNB
+*.PININFO A:I B:I CI:I CO:O VDD:B VSS:B VPB:B VNB:B
 * pull-up: (A || B) in series with CI, parallel to the stack VDD - A - yp - B - CON
-MP0 xp  A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP1 xp  B  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP2 CON CI xp  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP3 yp  A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP4 CON B  yp  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP0 xp  A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1 xp  B  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP2 CON CI xp  VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP3 yp  A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP4 CON B  yp  VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 * pull-down: the mirror of the pull-up
-MN0 xn  A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN1 xn  B  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN2 CON CI xn  VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN3 yn  A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN4 CON B  yn  VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN0 xn  A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 xn  B  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN2 CON CI xn  VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN3 yn  A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN4 CON B  yn  VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * output inverter
-MP5 CO CON VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN5 CO CON VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP5 CO CON VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN5 CO CON VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 .ENDS
 *
 * labs/mfa_x1/cell.cdl
@@ -182,81 +200,89 @@ MN5 CO CON VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 *     N: the mirror, VSS and y3, y4, y5
 *   output inverters, 4T:  CO = !cn,  S = !sn
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_mfa_x1 A B CI S CO VDD VSS
-*.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_mfa_x1 A B CI S CO VDD VSS VPB VNB
+*.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B VPB:B VNB:B
 * carry stage, P network
-MP0 x1 A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP1 x1 B  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP2 cn CI  x1  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP3 x2 A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP4 cn B  x2  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP0 x1 A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1 x1 B  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP2 cn CI  x1  VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP3 x2 A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP4 cn B  x2  VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 * carry stage, N network (the mirror of the P network)
-MN0 y1 A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN1 y1 B  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN2 cn CI  y1  VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN3 y2 A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN4 cn B  y2  VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN0 y1 A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 y1 B  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN2 cn CI  y1  VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN3 y2 A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN4 cn B  y2  VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * sum stage, P network
-MP5 x3 A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP6 x3 B  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP7 x3 CI  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP8 sn cn x3  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP9 x4 A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP10 x5 B x4  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP11 sn CI x5  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP5 x3 A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP6 x3 B  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP7 x3 CI  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP8 sn cn x3  VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP9 x4 A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP10 x5 B x4  VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP11 sn CI x5  VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 * sum stage, N network (the mirror of the P network)
-MN5 y3 A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN6 y3 B  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN7 y3 CI  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN8 sn cn y3  VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN9 y4 A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN10 y5 B y4  VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN11 sn CI y5  VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN5 y3 A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN6 y3 B  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN7 y3 CI  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN8 sn cn y3  VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN9 y4 A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN10 y5 B y4  VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN11 sn CI y5  VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * output inverters
-MP12 CO cn VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN12 CO cn VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP13 S  sn VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN13 S  sn VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP12 CO cn VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN12 CO cn VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP13 S  sn VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN13 S  sn VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 .ENDS
 *
 * labs/tiehi/cell.cdl
 * swarl_tiehi: Y = 1. Hand-written reference schematic.
 * MN0 is diode-connected (gate = drain = n) to VSS and holds n low; MP0 (gate n) drives Y to VDD.
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_tiehi Y VDD VSS
-*.PININFO Y:O VDD:B VSS:B
-MN0 n n VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP0 Y n VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_tiehi Y VDD VSS VPB VNB
+*.PININFO Y:O VDD:B VSS:B VPB:B VNB:B
+MN0 n n VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 Y n VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 .ENDS
 *
 * labs/tielo/cell.cdl
 * swarl_tielo: Y = 0. Hand-written reference schematic.
 * MP0 is diode-connected (gate = drain = h) to VDD and holds h high; MN0 (gate h) drives Y to VSS.
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_tielo Y VDD VSS
-*.PININFO Y:O VDD:B VSS:B
-MP0 h h VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN0 Y h VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_tielo Y VDD VSS VPB VNB
+*.PININFO Y:O VDD:B VSS:B VPB:B VNB:B
+MP0 h h VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 Y h VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 .ENDS
 *
 * labs/xnor2_x1/cell.cdl
 * swarl_xnor2_x1: Y = !(A xor B). Hand-written reference schematic.
 * Static CMOS, 10 transistors: n2 = NAND(A,B); Y = OAI21(A,B,n2) = !((A+B).n2).
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_xnor2_x1 A B Y VDD VSS
-*.PININFO A:I B:I Y:O VDD:B VSS:B
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_xnor2_x1 A B Y VDD VSS VPB VNB
+*.PININFO A:I B:I Y:O VDD:B VSS:B VPB:B VNB:B
 * NAND2 (pull-down stack: n2 - B - x - A - VSS)
-MP0 n2 B VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP1 n2 A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN0 n2 B x   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN1 x  A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 n2 B VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1 n2 A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 n2 B x   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 x  A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * OAI21 (pull-up stack: VDD - A - t - B - Y)
-MP2 Y  n2 VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP3 t  A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP4 Y  B  t   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN2 u  A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN3 u  B  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN4 Y  n2 u   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP2 Y  n2 VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP3 t  A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP4 Y  B  t   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN2 u  A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN3 u  B  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN4 Y  n2 u   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 .ENDS
 *
 * labs/xnorxor7t_x1/cell.cdl
@@ -265,19 +291,21 @@ MN4 Y  n2 u   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * helped by MN1 (gate A, passes B); X = INV(XN). XN is only VDD - Vtn high for A = B = 1.
 * MP1 is two fingers in parallel (MP1A, MP1B): 8 devices for the 7 circuit transistors.
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_xnorxor7t_x1 A B X XN VDD VSS
-*.PININFO A:I B:I X:O XN:O VDD:B VSS:B
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_xnorxor7t_x1 A B X XN VDD VSS VPB VNB
+*.PININFO A:I B:I X:O XN:O VDD:B VSS:B VPB:B VNB:B
 * input inverter
-MP0  An A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN0  An A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0  An A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0  An A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * pass network
-MP1A XN B  An  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP1B XN B  An  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN1  XN A  B   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN2  XN B  A   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP1A XN B  An  VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1B XN B  An  VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN1  XN A  B   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN2  XN B  A   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * output inverter
-MP2  X  XN VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN3  X  XN VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP2  X  XN VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN3  X  XN VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 .ENDS
 *
 * labs/xnorxor_x1/cell.cdl
@@ -288,47 +316,51 @@ MN3  X  XN VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 *   X  = AOI21(A, B, n1) = !(A.B + n1)     6T   = A xor B
 *   XN = OAI21(A, B, X)  = !((A + B).X)    6T   = !(A xor B)
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_xnorxor_x1 A B X XN VDD VSS
-*.PININFO A:I B:I X:O XN:O VDD:B VSS:B
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_xnorxor_x1 A B X XN VDD VSS VPB VNB
+*.PININFO A:I B:I X:O XN:O VDD:B VSS:B VPB:B VNB:B
 * NOR2 (P series VDD - A - xp - B - n1)
-MP0 xp A   VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP1 n1 B  xp  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN0 n1 A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN1 n1 B  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 xp A   VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1 n1 B  xp  VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 n1 A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 n1 B  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * AOI21 -> X (P: A || B from VDD to u, then n1; N: B - t - A in series, n1 parallel)
-MP2 u  A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP3 u  B  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP4 X  n1 u   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN2 X  B  t   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN3 t  A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN4 X  n1 VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP2 u  A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP3 u  B  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP4 X  n1 u   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN2 X  B  t   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN3 t  A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN4 X  n1 VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * OAI21 -> XN (P: A - s - B in series, X parallel; N: A || B from VSS to m, then X)
-MP5 s  A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP6 XN B  s   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP7 XN X  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN5 m  A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN6 m  B  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN7 XN X  m   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP5 s  A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP6 XN B  s   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP7 XN X  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN5 m  A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN6 m  B  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN7 XN X  m   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 .ENDS
 *
 * labs/xor2_x1/cell.cdl
 * swarl_xor2_x1: Y = A xor B. Hand-written reference schematic.
 * Static CMOS, 10 transistors: n1 = NOR(A,B); Y = AOI21(A,B,n1) = !(A.B + n1).
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_xor2_x1 A B Y VDD VSS
-*.PININFO A:I B:I Y:O VDD:B VSS:B
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_xor2_x1 A B Y VDD VSS VPB VNB
+*.PININFO A:I B:I Y:O VDD:B VSS:B VPB:B VNB:B
 * NOR2
-MP0 x  A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP1 n1 B x   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN0 n1 A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN1 n1 B VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 x  A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1 n1 B x   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 n1 A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 n1 B VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * AOI21 (pull-down stack: Y - B - t - A - VSS)
-MP2 u  A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP3 u  B  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP4 Y  n1 u   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN2 Y  B  t   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN3 t  A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN4 Y  n1 VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP2 u  A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP3 u  B  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP4 Y  n1 u   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN2 Y  B  t   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN3 t  A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN4 Y  n1 VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 .ENDS
 *
 * labs/xor3_x1/cell.cdl
@@ -337,32 +369,34 @@ MN4 Y  n1 VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 *   level 1: n1 = NOR(A,B);  x1 = AOI21(A,B,n1) = !(A.B + n1) = A xor B
 *   level 2: n2 = NOR(x1,C); Y  = AOI21(x1,C,n2) = x1 xor C
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_xor3_x1 A B C Y VDD VSS
-*.PININFO A:I B:I C:I Y:O VDD:B VSS:B
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_xor3_x1 A B C Y VDD VSS VPB VNB
+*.PININFO A:I B:I C:I Y:O VDD:B VSS:B VPB:B VNB:B
 * level 1 NOR2 (P series VDD - A - x - B - n1)
-MP0 x  A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP1 n1 B  x   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN0 n1 A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN1 n1 B  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 x  A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1 n1 B  x   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 n1 A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 n1 B  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * level 1 AOI21 (N series x1 - B - t - A - VSS)
-MP2 u  A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP3 u  B  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP4 x1 n1 u   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN2 x1 B  t   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN3 t  A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN4 x1 n1 VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP2 u  A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP3 u  B  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP4 x1 n1 u   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN2 x1 B  t   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN3 t  A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN4 x1 n1 VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * level 2 NOR2 (P series VDD - x1 - w - C - n2)
-MP5 w  x1 VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP6 n2 C  w   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN5 n2 x1 VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN6 n2 C  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP5 w  x1 VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP6 n2 C  w   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN5 n2 x1 VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN6 n2 C  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * level 2 AOI21 (N series Y - C - s - x1 - VSS)
-MP7 v  x1 VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP8 v  C  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP9 Y  n2 v   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN7 Y  C  s   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN8 s  x1 VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN9 Y  n2 VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP7 v  x1 VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP8 v  C  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP9 Y  n2 v   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN7 Y  C  s   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN8 s  x1 VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN9 Y  n2 VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 .ENDS
 *
 * labs/xor3pg_x1/cell.cdl
@@ -370,18 +404,20 @@ MN9 Y  n2 VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * Pass-gate form, 8 transistors (paper 000, method 1): two 4T XNORs.
 *   x1 = A xnor B ; Y = x1 xnor C = A xor B xor C.
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_xor3pg_x1 A B C Y VDD VSS
-*.PININFO A:I B:I C:I Y:O VDD:B VSS:B
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_xor3pg_x1 A B C Y VDD VSS VPB VNB
+*.PININFO A:I B:I C:I Y:O VDD:B VSS:B VPB:B VNB:B
 * level 1: x1 = A xnor B (P series VDD - A - p1 - B - x1)
-MP0 p1 A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP1 x1 B  p1  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN0 x1 B  A   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN1 x1 A  B   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 p1 A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1 x1 B  p1  VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 x1 B  A   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 x1 A  B   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * level 2: Y = x1 xnor C (P series VDD - x1 - p2 - C - Y)
-MP2 p2 x1 VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MP3 Y  C  p2  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN2 Y  C  x1  VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MN3 Y  x1 C   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP2 p2 x1 VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP3 Y  C  p2  VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN2 Y  C  x1  VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN3 Y  x1 C   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 .ENDS
 *
 * labs/xor3tg_x1/cell.cdl
@@ -394,24 +430,26 @@ MN3 Y  x1 C   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 *   stage 1: control A, propagate B  ->  x1 = A ? B : !B = A xnor B
 *   stage 2: control x1, propagate C ->  Y  = x1 ? C : !C = x1 xnor C
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_xor3tg_x1 A B C Y VDD VSS
-*.PININFO A:I B:I C:I Y:O VDD:B VSS:B
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_xor3tg_x1 A B C Y VDD VSS VPB VNB
+*.PININFO A:I B:I C:I Y:O VDD:B VSS:B VPB:B VNB:B
 * stage 1: An = !A
-MP0 An A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN0 An A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 An A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 An A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * transmission gate B -> x1 (on for A = 1)
-MN1 x1 A  B   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP1 x1 An B   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN1 x1 A  B   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP1 x1 An B   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 * inverter on B powered by An (high side) and A (low side): x1 = !B for A = 0
-MP2 x1 B  An  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN2 x1 B  A   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP2 x1 B  An  VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN2 x1 B  A   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * stage 2: xn = !x1
-MP3 xn x1 VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN3 xn x1 VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP3 xn x1 VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN3 xn x1 VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * transmission gate C -> Y (on for x1 = 1)
-MN4 Y  x1 C   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP4 Y  xn C   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN4 Y  x1 C   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP4 Y  xn C   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 * inverter on C powered by xn and x1: Y = !C for x1 = 0
-MP5 Y  C  xn  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN5 Y  C  x1  VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP5 Y  C  xn  VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN5 Y  C  x1  VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 .ENDS

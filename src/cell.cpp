@@ -86,7 +86,12 @@ void frame(CellGeom& c, const Tech& t, bool wells) {
   c.shapes.push_back({L::prBoundary, {0, 0, W, H}, -1});
 }
 
-// Tap cell: a substrate tie under VSS and an NWell tie under VDD, nothing else.
+// Tap cell: a substrate tie above VSS and an NWell tie below VDD, nothing else. It must stand beside,
+// above or below any cell at any offset (OpenROAD's tapcell checkerboard), so its implants keep to
+// what a logic cell presents across a shared rail: the substrate tie's pSD starts tap.sub_psd_y0 above
+// the VSS rail (pSD.b to a facing tap, pSD.j to a mirrored row's NFET gates), and the row's pSD band
+// under VDD runs on across the tap from tap.band_y0 (so no pSD neck forms beside it), with the NWell
+// tie below it.
 CellGeom build_tap(const Stick& st, const Tech& t) {
   CellGeom c;
   c.name = st.name;
@@ -95,28 +100,27 @@ CellGeom build_tap(const Stick& st, const Tech& t) {
   frame(c, t, false);
   const long W = c.width, H = c.height, cnt = t.v("rule.Cnt_a") / 2, ec = t.v("rule.M1_c1");
   const long ax0 = t.v("rule.NW_e"), ax1 = W - t.v("rule.NW_e");  // NWell edge at the row end is the cell edge
-  const long sy0 = t.v("row.nact_y0") - t.v("rule.Gat_c") + t.v("rule.Gat_b") / 2 + 30;  // tie Activ bottom
-  const long sy1 = sy0 + 2 * cnt + 2 * t.v("rule.Cnt_c") + 40;
   int vss = 0, vdd = 0;
   for (size_t i = 0; i < c.nets.size(); ++i) (c.nets[i] == "VSS" ? vss : vdd) = int(i);
+  const long cx = W / 2;
+  // substrate tie (P+ in the substrate): its pSD from tap.sub_psd_y0, Activ pSD.c1 inside it
+  const long s0 = t.v("tap.sub_psd_y0") + t.v("rule.pSD_c1"), s1 = s0 + t.v("tap.sub_act_h");
+  const long band = t.v("tap.band_y0");
+  // NWell tie (N+ in the NWell): its top pSD.d1 below the band
+  const long n1 = band - t.v("rule.pSD_d1"), n0 = n1 - t.v("tap.nw_act_h");
   for (int top = 0; top < 2; ++top) {
-    auto fy = [&](long y) { return top ? H - y : y; };
-    Box act{ax0, std::min(fy(sy0), fy(sy1)), ax1, std::max(fy(sy0), fy(sy1))};
-    long cy = (act.y0 + act.y1) / 2, cx = W / 2;
-    int net = top ? vdd : vss;
+    const Box act = top ? Box{ax0, n0, ax1, n1} : Box{ax0, s0, ax1, s1};
+    const long cy = (act.y0 + act.y1) / 2;
+    const int net = top ? vdd : vss;
     c.shapes.push_back({L::Activ, act, net});
     c.shapes.push_back({L::Cont, box_c(cx, cy, cnt, cnt), net});
-    Box m{cx - cnt - ec, std::min(fy(0), cy - cnt - ec), cx + cnt + ec, std::max(fy(0), cy + cnt + ec)};
-    if (top) m = {cx - cnt - ec, cy - cnt - ec, cx + cnt + ec, H};
-    else m = {cx - cnt - ec, 0, cx + cnt + ec, cy + cnt + ec};
-    c.shapes.push_back({L::Metal1, m, net});
-    if (!top) {
-      long e = t.v("rule.pSD_c1");
-      // pSD around the substrate tie; wide enough for pSD.a and its area (pSD.k, 0.25 um2)
-      // from the row's edge (merges with a mirrored tap) to past the tie by pSD.c1
-      c.shapes.push_back({L::pSD, {W / 2 - t.v("tap.psd_half"), 0, W / 2 + t.v("tap.psd_half"), act.y1 + e}, -1});
-    }
+    // Metal1 from the Cont to its rail
+    c.shapes.push_back({L::Metal1, top ? Box{cx - cnt - ec, cy - cnt - ec, cx + cnt + ec, H}
+                                       : Box{cx - cnt - ec, 0, cx + cnt + ec, cy + cnt + ec}, net});
   }
+  const long e = t.v("rule.pSD_c1"), hx = t.v("tap.psd_half"), px = t.v("row.psd_x_ext");
+  c.shapes.push_back({L::pSD, {cx - hx, s0 - e, cx + hx, s1 + e}, -1});
+  c.shapes.push_back({L::pSD, {-px, band, W + px, t.v("row.psd_y1")}, -1});
   return c;
 }
 

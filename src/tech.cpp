@@ -115,6 +115,16 @@ std::vector<std::string> Tech::validate() const {
   need(v("row.edge_margin") - cnt / 2 - v("rule.Cnt_c") + v("row.psd_x_ext") >= v("rule.pSD_c"), "pSD does not enclose P Activ at the cell edge (pSD.c)");
   need(v("rule.NW_e") - v("row.psd_x_ext") >= v("rule.pSD_d1"), "a neighbour's pSD reaches the tap's NWell tie (pSD.d1)");
   need(v("tap.width") - 2 * v("tap.psd_half") >= v("rule.pSD_b"), "substrate-tie pSD of abutted taps closer than pSD.b");
+  // The tap against any neighbour across a shared rail (docs/row.md, tap policy)
+  const long sp0 = v("tap.sub_psd_y0"), sah = v("tap.sub_act_h"), band = v("tap.band_y0"), nah = v("tap.nw_act_h");
+  need(2 * sp0 >= v("rule.pSD_b"), "substrate-tie pSD of taps facing across VSS closer than pSD.b");
+  need(sp0 + ny0 >= v("rule.pSD_j"), "substrate-tie pSD too close to a mirrored row's NFET gates (pSD.j)");
+  need(sp0 + ny0 >= v("rule.pSD_d"), "substrate-tie pSD too close to a mirrored row's N Activ (pSD.d)");
+  need(sah >= cnt + 2 * v("rule.Cnt_c"), "substrate-tie Activ cannot hold a Cont (Cnt.c)");
+  need(2 * v("tap.psd_half") * (sah + 2 * v("rule.pSD_c1")) >= v("rule.pSD_k"), "substrate-tie pSD smaller than pSD.k");
+  need(v("row.psd_y1") - band >= v("rule.pSD_a"), "the tap's pSD band under VDD narrower than pSD.a");
+  need(nah >= cnt + 2 * v("rule.Cnt_c"), "NWell-tie Activ cannot hold a Cont (Cnt.c)");
+  need(band - v("rule.pSD_d1") - nah - v("row.nwell_y0") >= v("rule.NW_e"), "NWell does not enclose the NWell tie (NW.e)");
   need(ny1 - ny0 >= v("rule.Act_a") && py1 - py0 >= v("rule.Act_a"), "Activ narrower than Act.a");
   // Via1 and Metal2 inside a cell (only for sticks that ask for Metal2): straps on the site's Metal2
   // tracks, a Via1 landing of the kit's Via1 size on a Metal1 level.

@@ -19,9 +19,26 @@ def test_every_stage_passed():
 
 def test_signoff_stages_ran():
     stages = {r["stage"] for r in summary()["results"]}
-    for s in ("sim", "pnr", "rows", "gds", "drc", "lvs"):
+    for s in ("sim", "pnr", "rows", "gds", "drc", "lvs", "lvs_flat"):
         assert s in stages, f"stage {s} missing from {sorted(stages)}"
     assert any(s.startswith("sta") for s in stages)
+
+
+def test_lvs_stages_ran_deep_and_flat():
+    """The lvs stage runs the kit's deck in deep (hierarchical) mode, lvs_flat in flat mode; each
+    compares the top and (deep) every cell used, with the body pins tied to the rails at every
+    instance of the block's schematic."""
+    block = BUILD / "block"
+    deep, flat = (json.loads((block / f).read_text()) for f in ("lvs.json", "lvs_flat.json"))
+    assert deep["mode"] == "deep" and flat["mode"] == "flat"
+    logs = {m: [p.read_text() for p in (block / d).glob("*.log")] for m, d in (("deep", "lvs"), ("flat", "lvs_flat"))}
+    assert any("deep  mode is enabled" in t for t in logs["deep"]) and any("flat  mode is enabled" in t for t in logs["flat"])
+    cdl = (block / "swarl_block.cdl").read_text()
+    insts = [l.split() for l in cdl.splitlines() if l.startswith("X")]
+    subs = {l.split()[1]: l.split()[2:] for l in cdl.splitlines() if l.startswith(".SUBCKT")}
+    for w in insts:
+        pins = dict(zip(subs[w[-1]], w[1:-1]))
+        assert pins.get("VPB") == "VDD" and pins.get("VNB") == "VSS", w
 
 
 def test_block_uses_our_liberty_not_the_placeholder():

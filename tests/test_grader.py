@@ -326,3 +326,19 @@ def test_nocopy_catches_a_copy(work):
     ly.write(str(work / "stolen.gds"))
     p = py("nocopy.py", work / "stolen.gds")
     assert p.returncode == 1 and "COPY: swarl_stolen equals sg13g2_inv_1" in p.stdout
+
+
+def test_required_labels_are_signal_pins_and_rails():
+    """The schematics carry body pins (VPB: NWell, VNB: substrate) that no student labels: the grader
+    asks for the signal pins, VDD and VSS (the reference cells' labels) and compares the tied view."""
+    from grade import pins_of
+    for lab in GRADED:
+        cell = spec(lab)["cell"]
+        cdl = ROOT / "labs" / lab / "cell.cdl"
+        ports = re.search(rf"^\.SUBCKT {cell} (.*)$", cdl.read_text(), re.M).group(1).split()
+        assert ports[-2:] == ["VPB", "VNB"], ports
+        want = pins_of(cdl, cell)
+        assert want == ports[:-2], want
+        labels = {l.split()[5] for l in (BUILD / "geo" / f"{lab}.geo").read_text().splitlines()
+                  if l.split()[:3] == ["text", "8", "25"]}
+        assert labels == set(want), (lab, labels, want)

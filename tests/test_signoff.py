@@ -1,11 +1,16 @@
 """Issue 2/3 sign-off: the kit's DRC (main + extra rules, --no_density) and LVS on every cell,
-standing between taps and in a mirrored-row abutment array; and proof that both checks can fail."""
+standing between taps and in a mirrored-row abutment array; and proof that both checks can fail.
+Issue 11: the hand-written schematics carry body pins (VPB: PMOS bulks, NWell; VNB: NMOS bulks,
+substrate); flat checks of a cell compare its tied view (VPB, VNB on VDD, VSS), the deck's deep
+(hierarchical) mode the schematic as written, each cell standing alone between taps."""
 import re
+import shutil
 
 import pytest
 from conftest import BUILD, LABS, LOGIC, ROOT, cell_name, geo, py
 from drc import run_drc
-from lvs import run_lvs
+from lvs import BODY, run_lvs, tied_cdl
+from lvs_deep import check as deep_check
 
 TAP = geo("tap")
 FILLS = [geo(l) for l in LABS if l.startswith("fill")]
@@ -44,7 +49,114 @@ def test_lvs_cell(lab, work):
     # the tapless cell between two taps, flattened (its bulks reach the rails through the taps)
     assert py("assemble.py", "flat", gds, geo(lab), "--tap", TAP).returncode == 0
     r = run_lvs(str(gds), str(cdl), top, str(work / "lvs"))
+    assert r["tied"], "flat mode compares the cell's tied view"
     assert r["match"] and r["pin_binding_ok"], r["problems"]
+
+
+def test_schematics_have_body_pins_and_tied_views(work):
+    """Every logic cell's schematic has the body pins VPB and VNB as ports, every PMOS bulk on VPB and
+    every NMOS bulk on VNB (no bulk on a rail); its tied view has the ports but VPB, VNB, and the
+    same devices with the bulks on VDD and VSS."""
+    for lab in LOGIC:
+        cdl, top = ROOT / "labs" / lab / "cell.cdl", cell_name(lab)
+        text = cdl.read_text()
+        ports = re.search(rf"^\.SUBCKT {top} (.*)$", text, re.M).group(1).split()
+        assert ports[-2:] == ["VPB", "VNB"], (lab, ports)
+        devs = [l.split() for l in text.splitlines() if l[:1] in "Mm"]
+        assert devs and all(d[4] == ("VPB" if d[5] == "sg13_lv_pmos" else "VNB") for d in devs), lab
+        tied = tied_cdl(cdl, top, work / f"{lab}.tied.cdl").read_text()
+        tports = re.search(rf"^\.SUBCKT {top} (.*)$", tied, re.M).group(1).split()
+        assert tports == [p for p in ports if p not in BODY], (lab, tports)
+        tdevs = [l.split() for l in tied.splitlines() if l[:1] in "Mm"]
+        assert [d[:4] + d[5:] for d in tdevs] == [d[:4] + d[5:] for d in devs], lab
+        assert all(d[4] == ("VDD" if d[5] == "sg13_lv_pmos" else "VSS") for d in tdevs), lab
+        assert not re.search(r"\bVPB\b|\bVNB\b", "\n".join(l for l in tied.splitlines() if l[:1] != "*")), lab
+
+
+def test_deep_lvs_cells_between_taps(work):
+    """The kit's deck in deep mode, every cell standing alone between two taps (one run for all,
+    flow/lvs_deep.py): each cell a circuit of its own whose NWell and substrate are pins, against
+    the schematic with its body pins; every circuit matches and every pin label binds."""
+    r = deep_check(LOGIC, work)
+    bad = {lab: c["problems"] for lab, c in r["cells"].items() if not c["match"]}
+    assert r["match"] and not bad and not r["top_problems"], (bad, r["top_problems"])
+    assert r["lvs"]["mode"] == "deep" and not r["lvs"]["tied"]
+    logs = [p.read_text() for p in (work / "lvs").glob("*.log")]
+    assert any("deep  mode is enabled" in t for t in logs), "the deck's log does not say deep mode"
+
+
+def damaged_cdl(lab, work, change):
+    """A copy of the lab's schematic with change(device words) applied to its MOS lines; change
+    returns the new words, or None to drop the device, or the words unchanged."""
+    out, changed = [], 0
+    for line in (ROOT / "labs" / lab / "cell.cdl").read_text().splitlines():
+        if line[:1] in "Mm":
+            w = change(line.split())
+            changed += w != line.split()
+            if w is None:
+                continue
+            line = " ".join(w)
+        out.append(line)
+    assert changed, "the damage changed nothing"
+    p = work / f"{lab}_damaged.cdl"
+    p.write_text("\n".join(out) + "\n")
+    return p
+
+
+def test_deep_lvs_catches_damaged_schematics(work):
+    """One deep run, three damaged schematics and two sound ones: inv_x1 with VPB and VNB swapped
+    on its devices, xor2_x1 with one PMOS bulk on VDD instead of VPB (which flat mode cannot see:
+    its tied view is the sound one), ha_x1 missing a device. Exactly the three fail, each named."""
+    swap = {"VPB": "VNB", "VNB": "VPB"}
+    first = []
+
+    def one_pmos_on_vdd(w):
+        if w[5] == "sg13_lv_pmos" and not first:
+            first.append(w[0])
+            return w[:4] + ["VDD"] + w[5:]
+        return w
+
+    dropped = []
+
+    def drop_one_nmos(w):
+        if w[5] == "sg13_lv_nmos" and not dropped:
+            dropped.append(w[0])
+            return None
+        return w
+
+    cdls = {"inv_x1": damaged_cdl("inv_x1", work, lambda w: w[:4] + [swap[w[4]]] + w[5:]),
+            "xor2_x1": damaged_cdl("xor2_x1", work, one_pmos_on_vdd),
+            "ha_x1": damaged_cdl("ha_x1", work, drop_one_nmos)}
+    r = deep_check(["inv_x1", "xor2_x1", "ha_x1", "buf_x1", "mfa_x1"], work / "deep", cdls)
+    assert not r["match"]
+    failing = sorted(lab for lab, c in r["cells"].items() if not c["match"])
+    assert failing == ["ha_x1", "inv_x1", "xor2_x1"], r["cells"]
+    assert any(f"swarl_ha_x1]" in p and "has no schematic partner" in p for p in r["cells"]["ha_x1"]["problems"])
+    # flat mode compares the tied view, in which the PMOS bulk on VDD is what VPB becomes anyway
+    gds = work / "xor2_flat.gds"
+    assert py("assemble.py", "flat", gds, geo("xor2_x1"), "--tap", TAP).returncode == 0
+    flat = run_lvs(str(gds), str(cdls["xor2_x1"]), cell_name("xor2_x1"), str(work / "flat"))
+    assert flat["tied"] and flat["match"] and flat["pin_binding_ok"], flat["problems"]
+
+
+def test_deep_lvs_binds_pin_labels_inside_cells(work):
+    """Pin labels A and Y of inv_x1 swapped in its layout: the deck pairs nets by topology and
+    matches; flow/lvs.py's binding names the labels, in the cell's own circuit too."""
+    d = work / "geo"
+    d.mkdir()
+    shutil.copy(TAP, d / "tap.geo")
+    names = {"A": "Y", "Y": "A"}
+    lines = []
+    for line in geo("inv_x1").read_text().splitlines():
+        w = line.split()
+        if w[:3] == ["text", "8", "25"] and w[5] in names:
+            line = " ".join(w[:5] + [names[w[5]]])
+        lines.append(line)
+    (d / "inv_x1.geo").write_text("\n".join(lines) + "\n")
+    r = deep_check(["inv_x1"], work / "deep", geo_dir=d, tap=d / "tap.geo")
+    assert r["lvs"]["match"] and not r["lvs"]["pin_binding_ok"]
+    assert not r["cells"]["inv_x1"]["match"]
+    assert "[swarl_inv_x1] pin label A sits on schematic net Y" in r["cells"]["inv_x1"]["problems"], r["cells"]
 
 
 def damaged_geo(lab, work, drop):

@@ -44,7 +44,7 @@ def fake(tmp_path):
     shutil.copytree(ROOT / "lib", root / "lib")
     shutil.copytree(ROOT / "reports", root / "reports")
     for rel in ("build/compare/figures.json", "build/char/xor3pg_x1/func.json", "build/block/summary.json",
-                "build/block/probes.json", "build/benches/figures.json"):
+                "build/block/lvs.json", "build/block/drc.json", "build/block/pnr.log", "build/benches/figures.json"):
         (root / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / rel, root / rel)
     for log in (BUILD / "block").glob("sta_*.log"):
@@ -128,15 +128,27 @@ def test_block_slack_row_moves_both_ways(fake):
     assert key not in unmet_keys(fake, "block-slack")
 
 
-def test_probe_and_bench_rows_follow_their_verdicts(fake):
-    p = fake / "build/block/probes.json"
-    probe = target("lvs-deep")["probe"]
-    edit_json(p, lambda d: d[probe].update(met=True))
+def test_block_and_bench_rows_follow_their_verdicts(fake):
+    lvs = fake / "build/block/lvs.json"
+    edit_json(lvs, lambda d: d.update(mode="deep", match=True, pin_binding_ok=True))
     assert not unmet_keys(fake, "lvs-deep")
-    edit_json(p, lambda d: d[probe].update(met=False))
+    edit_json(lvs, lambda d: d.update(mode="flat"))          # a match in flat mode does not count
     assert unmet_keys(fake, "lvs-deep")
-    edit_json(p, lambda d: d.pop(probe))
+    edit_json(lvs, lambda d: d.update(mode="deep", pin_binding_ok=False))
     assert unmet_keys(fake, "lvs-deep")
+    lvs.unlink()
+    assert unmet_keys(fake, "lvs-deep")
+
+    drc, log = fake / "build/block/drc.json", fake / "build/block/pnr.log"
+    text = log.read_text()
+    edit_json(drc, lambda d: d.update(clean=True, violations=[]))
+    log.write_text(text + "\n[INFO TAP-0005] Inserted 15 tapcells.\n")
+    assert not unmet_keys(fake, "tapcell")
+    edit_json(drc, lambda d: d.update(clean=False, violations=[{"rule": "pSD.j", "count": 1}]))
+    assert unmet_keys(fake, "tapcell")
+    edit_json(drc, lambda d: d.update(clean=True, violations=[]))
+    log.write_text(re.sub(r"Inserted \d+ tapcells", "Inserted 0 tapcells", log.read_text()))
+    assert unmet_keys(fake, "tapcell")                         # taps not from tapcell: unmet
 
     b = fake / "build/benches/figures.json"
     t = target("lib-pincap")

@@ -1,13 +1,15 @@
 * swarl_inv_x4: Y = !A, 4 fingers. Hand-written reference schematic.
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_inv_x4 A Y VDD VSS
-*.PININFO A:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP0 Y A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN1 Y A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP1 Y A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN2 Y A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP2 Y A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN3 Y A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP3 Y A VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_inv_x4 A Y VDD VSS VPB VNB
+*.PININFO A:I Y:O VDD:B VSS:B VPB:B VNB:B
+MN0 Y A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 Y A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN1 Y A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP1 Y A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN2 Y A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP2 Y A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN3 Y A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP3 Y A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 .ENDS

@@ -7,24 +7,26 @@
 *   stage 1: control A, propagate B  ->  x1 = A ? B : !B = A xnor B
 *   stage 2: control x1, propagate C ->  Y  = x1 ? C : !C = x1 xnor C
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
-.SUBCKT swarl_xor3tg_x1 A B C Y VDD VSS
-*.PININFO A:I B:I C:I Y:O VDD:B VSS:B
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_xor3tg_x1 A B C Y VDD VSS VPB VNB
+*.PININFO A:I B:I C:I Y:O VDD:B VSS:B VPB:B VNB:B
 * stage 1: An = !A
-MP0 An A  VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN0 An A  VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP0 An A  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 An A  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * transmission gate B -> x1 (on for A = 1)
-MN1 x1 A  B   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP1 x1 An B   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN1 x1 A  B   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP1 x1 An B   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 * inverter on B powered by An (high side) and A (low side): x1 = !B for A = 0
-MP2 x1 B  An  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN2 x1 B  A   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP2 x1 B  An  VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN2 x1 B  A   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * stage 2: xn = !x1
-MP3 xn x1 VDD VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN3 xn x1 VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP3 xn x1 VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN3 xn x1 VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 * transmission gate C -> Y (on for x1 = 1)
-MN4 Y  x1 C   VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MP4 Y  xn C   VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN4 Y  x1 C   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP4 Y  xn C   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 * inverter on C powered by xn and x1: Y = !C for x1 = 0
-MP5 Y  C  xn  VDD sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
-MN5 Y  C  x1  VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP5 Y  C  xn  VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN5 Y  C  x1  VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 .ENDS

@@ -41,8 +41,8 @@ prints a row for every figure that misses its aim, every part of the brief not b
 figure it cannot find; `make test` ends with that list and its count (`== Unmet: N rows`), and
 `make release` (all of `make test`, then the list) refuses with exit 1 while it holds a row. A row
 leaves only when a check of `make test` shows the figure met: cell areas, delays and energies beside
-the kit (reports/compare.md), characterization and CI time, the block's slack per corner, deep LVS
-and tapcell probes on the block, LEF antenna data, Yosys/ABC on `tests/cases/synth/`, the restored
+the kit (reports/compare.md), characterization and CI time, the block's slack per corner, the
+block's deep LVS and its tapcell-placed taps under the kit's DRC, LEF antenna data, Yosys/ABC on `tests/cases/synth/`, the restored
 XOR3's swing, independent benches of the Liberty, the phase-2 labs and the checks still to be built.
 `tests/test_unmet.py` fakes figures met and unmet, and removes them, and watches the list follow.
 
@@ -57,6 +57,7 @@ XOR3's swing, independent benches of the Liberty, the phase-2 labs and the check
 | `lib/` | committed views: `swarl.lef`, `swarl_{typ,slow,fast}.lib`, `swarl.v`, `swarl.cdl` |
 | `block/` | the OpenROAD block that uses every cell |
 | `reports/` | generated: `area.md`, `swing.md`, `compare.md`, `char.md`, `ci_time.md` |
+| `flow/lvs_deep.py`, `flow/abut.py` | every cell between taps in the kit's deep LVS; the batched all-pairs abutment layouts |
 | `tests/` | what `make test` runs; `tests/cases/` holds the inputs the project wrote; `tests/benches/` the independent SPICE benches |
 | `targets.toml` | every aim, measured by `flow/unmet.py` into the list of what is not met |
 | `docs/` | `stick.md` (the stick language), `row.md`, `labs.md`, `references/` (the papers, copied unchanged) |
@@ -105,6 +106,18 @@ file in the file's own coordinates), then LVS and the delay arc of the files in 
 test suite grades 89 reference and damaged copies that way in 9 minutes on 6 cores.
 
 ## Status and what is left
+
+What a standard back end needs of the library (issue 11): the kit's LVS in deep (hierarchical)
+mode matches every cell standing alone between taps (`flow/lvs_deep.py`) and the routed block
+(`block/run.py`'s `lvs` stage; flat mode as a second stage): the cells have no taps, so each
+schematic names its bulks as body pins, VPB (NWell) and VNB (substrate), which a block ties to VDD
+and VSS (docs/labs.md); checks of one cell in flat mode compare the schematic's tied view. The block's
+taps come from OpenROAD's `tapcell` as it comes (its checkerboard), which the tap cell is drawn for
+(docs/row.md, tap policy); `tests/test_abutment.py` puts every cell beside every other in both
+orientations and across each shared rail from every other at every site offset (two batched layouts,
+about 66,000 facing combinations), under the kit's full DRC. The LEF carries ANTENNAGATEAREA,
+ANTENNADIFFAREA and Metal1/Metal2 partial areas computed from each cell's layout (recomputed from the
+GDS by `tests/test_antenna.py`), and OpenROAD's `check_antennas` runs on the block.
 
 Built and signed off (DRC, LVS, abutment, extraction, three-corner Liberty, grader, block):
 inverters and buffers x1/x2/x4, tie-high/low, tap, fill 1/2/4/8, XOR2, XNOR2, the 16-transistor

@@ -7,7 +7,7 @@ Adding a cell means adding a folder `labs/<lab>/` — no code changes. `make` fi
 | file | what |
 |---|---|
 | `cell.stick` | the stick (docs/stick.md). Its `cell` line names the cell: `swarl_<lab>` |
-| `cell.cdl` | the reference schematic, written by hand from the circuit (never from the layout). Pins in the order inputs, outputs, VDD, VSS; bulks on VDD (PMOS) and VSS (NMOS); devices `sg13_lv_nmos` / `sg13_lv_pmos` with `w=640.00n` (N) and `w=820.00n` (P) per column, `l=130.00n`, `m=1 ng=1` |
+| `cell.cdl` | the reference schematic, written by hand from the circuit (never from the layout). Pins in the order inputs, outputs, VDD, VSS, VPB, VNB: the body pins as sky130 names them, VPB the PMOS bulks (NWell), VNB the NMOS bulks (substrate); every PMOS bulk on VPB, every NMOS bulk on VNB (`*.PININFO ... VDD:B VSS:B VPB:B VNB:B`); devices `sg13_lv_nmos` / `sg13_lv_pmos` with `w=640.00n` (N) and `w=820.00n` (P) per column, `l=130.00n`, `m=1 ng=1`. The cell has no taps: `swarl_tap` ties NWell and substrate to VDD and VSS, so checks of the cell in flat mode (LVS between taps, the grader, extraction) compare its *tied view* (`flow/lvs.py` `tied_cdl`: VPB, VNB dropped from the ports and renamed VDD, VSS inside), a block ties VPB to VDD and VNB to VSS at every instance, and the kit's deep (hierarchical) LVS compares the schematic as written (`flow/lvs_deep.py`: each cell alone between taps) |
 | `cell.v` | a behavioural Verilog model: `module swarl_<lab> (inputs..., outputs...);` with `assign` statements only (no supplies) |
 | `check.spec` | what the grader checks (format below) |
 | `README.md` | the student handout |

@@ -58,17 +58,32 @@ every pin landing that way).
 
 ## Tap policy
 
-Logic cells carry no taps. The tap cell `swarl_tap` (0.96 wide) has a P+ substrate tie under VSS and
-an N+ NWell tie under VDD. Every row starts and ends with a tap cell, and taps repeat every
+Logic cells carry no taps. The tap cell `swarl_tap` (0.96 wide) has a P+ substrate tie just above VSS
+and an N+ NWell tie below VDD. Every row starts and ends with a tap cell, and taps repeat every
 `tap.pitch` = 36 µm or closer (centre to centre): no Activ is then farther than 18 µm + 0.96 µm from a
 tie, inside LU.a / LU.b (20 µm). The kit's DRC checks LU.a/LU.b itself: a lone tapless cell fails
 them, a cell between two taps passes.
 
-Taps stand in **columns aligned across all rows**: a tap always faces a tap across a shared rail. A
-tap facing a logic cell across the VSS rail breaks pSD.j (its substrate-tie pSD comes within 0.30 µm
-of the neighbour's NFET gates); OpenROAD's `tapcell` checkerboard would do exactly that, so
-`block/pnr.tcl` places interior taps itself (`block/abut_cases.py` reproduces the case). Fill cells
-carry the row's pSD band, so two logic cells meeting corner to corner across a rail leave no pSD pinch.
+A tap may stand anywhere a placer puts it: beside, above or below any cell, at any site offset
+(OpenROAD's `tapcell` checkerboard, which `block/pnr.tcl` uses as it comes). So the tap presents no
+more implant at a shared rail than a logic cell does:
+
+- its substrate tie's pSD starts `tap.sub_psd_y0` = 0.155 above the VSS rail's centre: a tap facing
+  a tap across VSS keeps pSD.b (0.31), and a logic cell's NFET gates in the mirrored row (N Activ
+  from 0.27 on its side) are 0.425 away, past pSD.j (0.30);
+- it carries the row's pSD band under VDD (from `tap.band_y0` = 2.66, pSD.a tall, 0.075 past both
+  edges as every cell's band): the band runs on across the tap, so no pSD neck forms where a tap in
+  one row meets the band of the mirrored row; its NWell tie sits pSD.d1 below that band.
+
+`src/tech.cpp` checks these against the rules when the tech file loads; `tests/test_abutment.py`
+puts every cell beside and across a rail from every other, the tap included, under the kit's DRC.
+
+Body pins. A logic cell's NWell and substrate reach the rails only through the taps, so in the kit's
+deep (hierarchical) LVS, where every cell is a circuit of its own, they are two pins of the cell.
+The hand-written schematics name them VPB (PMOS bulks) and VNB (NMOS bulks); a block's schematic
+ties them to VDD and VSS at every instance (`block/netlist2cdl.py`), and a cell checked alone in
+flat mode, standing between taps, is compared in its tied view (`flow/lvs.py` `tied_cdl`).
+`flow/lvs_deep.py` checks every cell standing alone between two taps in deep mode, in one run.
 
 ![the abutment array](../build/png/array.png)
 

@@ -9,24 +9,24 @@ longer one (retried points). Seconds are wall time of that cell's corner job as 
 
 | cell | arcs | typ runs / retried / s | slow runs / retried / s | fast runs / retried / s |
 |---|---|---|---|---|
-| swarl_buf_x1 | 1 | 6 / 0 / 5 | 6 / 0 / 4 | 6 / 0 / 5 |
-| swarl_buf_x2 | 1 | 6 / 0 / 5 | 6 / 0 / 7 | 6 / 0 / 7 |
-| swarl_buf_x4 | 1 | 6 / 0 / 12 | 6 / 0 / 10 | 6 / 0 / 11 |
-| swarl_fatg_x1 | 18 | 10 / 0 / 382 | 10 / 0 / 402 | 10 / 0 / 293 |
-| swarl_ha_x1 | 6 | 6 / 0 / 75 | 6 / 0 / 74 | 6 / 0 / 82 |
-| swarl_inv_x1 | 1 | 6 / 0 / 3 | 6 / 0 / 3 | 6 / 0 / 3 |
-| swarl_inv_x2 | 1 | 6 / 0 / 4 | 6 / 0 / 4 | 6 / 0 / 5 |
-| swarl_inv_x4 | 1 | 6 / 0 / 7 | 6 / 0 / 8 | 6 / 0 / 9 |
-| swarl_maj_x1 | 6 | 6 / 0 / 60 | 6 / 0 / 57 | 6 / 0 / 69 |
-| swarl_mfa_x1 | 18 | 6 / 0 / 401 | 6 / 0 / 395 | 6 / 0 / 419 |
+| swarl_buf_x1 | 1 | 6 / 0 / 2 | 6 / 0 / 2 | 6 / 0 / 2 |
+| swarl_buf_x2 | 1 | 6 / 0 / 2 | 6 / 0 / 2 | 6 / 0 / 2 |
+| swarl_buf_x4 | 1 | 6 / 0 / 4 | 6 / 0 / 3 | 6 / 0 / 4 |
+| swarl_fatg_x1 | 18 | 10 / 0 / 94 | 10 / 0 / 95 | 10 / 0 / 100 |
+| swarl_ha_x1 | 6 | 6 / 0 / 20 | 6 / 0 / 20 | 6 / 0 / 21 |
+| swarl_inv_x1 | 1 | 6 / 0 / 1 | 6 / 0 / 1 | 6 / 0 / 1 |
+| swarl_inv_x2 | 1 | 6 / 0 / 2 | 6 / 0 / 1 | 6 / 0 / 2 |
+| swarl_inv_x4 | 1 | 6 / 0 / 3 | 6 / 0 / 2 | 6 / 0 / 3 |
+| swarl_maj_x1 | 6 | 6 / 0 / 18 | 6 / 0 / 18 | 6 / 0 / 17 |
+| swarl_mfa_x1 | 18 | 6 / 0 / 215 | 6 / 0 / 207 | 6 / 0 / 217 |
 | swarl_tiehi | 0 | 1 / 0 / 0 | 1 / 0 / 0 | 1 / 0 / 0 |
 | swarl_tielo | 0 | 1 / 0 / 0 | 1 / 0 / 0 | 1 / 0 / 0 |
-| swarl_xnor2_x1 | 4 | 10 / 0 / 30 | 6 / 0 / 38 | 6 / 0 / 32 |
-| swarl_xnorxor7t_x1 | 8 | 11 / 0 / 74 | 12 / 3 / 88 | 11 / 0 / 72 |
-| swarl_xnorxor_x1 | 8 | 10 / 0 / 126 | 6 / 0 / 173 | 6 / 0 / 185 |
-| swarl_xor2_x1 | 4 | 6 / 0 / 39 | 6 / 0 / 44 | 6 / 0 / 43 |
-| swarl_xor3_x1 | 12 | 6 / 0 / 357 | 6 / 0 / 357 | 6 / 0 / 271 |
-| swarl_xor3pg_x1 | 12 | 11 / 0 / 139 | 12 / 4 / 184 | 11 / 0 / 132 |
-| swarl_xor3tg_x1 | 12 | 10 / 0 / 178 | 10 / 0 / 214 | 10 / 0 / 190 |
+| swarl_xnor2_x1 | 4 | 10 / 0 / 9 | 6 / 0 / 11 | 6 / 0 / 10 |
+| swarl_xnorxor7t_x1 | 8 | 11 / 0 / 23 | 12 / 3 / 26 | 11 / 0 / 22 |
+| swarl_xnorxor_x1 | 8 | 10 / 0 / 36 | 6 / 0 / 42 | 6 / 0 / 45 |
+| swarl_xor2_x1 | 4 | 6 / 0 / 12 | 6 / 0 / 12 | 6 / 0 / 12 |
+| swarl_xor3_x1 | 12 | 6 / 0 / 91 | 6 / 0 / 92 | 6 / 0 / 88 |
+| swarl_xor3pg_x1 | 12 | 11 / 0 / 40 | 12 / 4 / 50 | 11 / 0 / 37 |
+| swarl_xor3tg_x1 | 12 | 10 / 0 / 47 | 10 / 0 / 54 | 10 / 0 / 47 |
 
-Library: 376 ngspice runs, 7 retried points, 5789 s summed over jobs.
+Library: 376 ngspice runs, 7 retried points, 1886 s summed over jobs.

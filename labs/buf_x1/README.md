@@ -27,7 +27,8 @@ P1, N1: 1 finger each; P2, N2: 1 finger each.
 
 The row: 7 tracks, 2.94 µm high, VDD rail on top, VSS at the bottom. Every
 transistor uses the full Activ of the row: Wn = 0.64 µm, Wp = 0.82 µm,
-L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos), PMOS bulk on VDD, NMOS bulk on VSS.
+L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos), PMOS bulks on the body pin VPB, NMOS bulks on VNB
+(the taps tie them to VDD and VSS).
 A stronger drive is more columns (fingers), never a wider device.
 
 x1 is 1 + 1 finger: the smallest buffer; its output drive equals inv_x1, its input load equals inv_x1. Transistors: 4.

@@ -27,7 +27,8 @@ P1, N1: 2 fingers each; P2, N2: 4 fingers each.
 
 The row: 7 tracks, 2.94 µm high, VDD rail on top, VSS at the bottom. Every
 transistor uses the full Activ of the row: Wn = 0.64 µm, Wp = 0.82 µm,
-L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos), PMOS bulk on VDD, NMOS bulk on VSS.
+L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos), PMOS bulks on the body pin VPB, NMOS bulks on VNB
+(the taps tie them to VDD and VSS).
 A stronger drive is more columns (fingers), never a wider device.
 
 x4 is 2 + 4 fingers: with a 1-finger first stage the internal node would carry a fan-out of 4 and be slow; 2 fingers keep the stage ratio at 2 (input load 2, internal fan-out 2, output drive 4), close to the textbook optimum of a stage effort of about 4 once the output load is counted. Transistors: 12.

@@ -88,8 +88,8 @@ a threshold short of a rail (unlike the paper's 2T XOR). The lab promises
 ## Sizing
 
 Every transistor uses the full Activ of the 7-track row: Wn = 0.64 µm,
-Wp = 0.82 µm, L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos at 1.2 V, bulks on VDD /
-VSS), one finger each. Neither output has a buffer: S and CO are driven
+Wp = 0.82 µm, L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos at 1.2 V, bulks on the body pins VPB /
+VNB, which the taps tie to VDD / VSS), one finger each. Neither output has a buffer: S and CO are driven
 through one transmission gate (from C or A) or by an inverter powered by x and
 xn, so their strength depends on the stages before them, and a chain of these
 cells passes the carry through one transmission gate per bit. A stronger cell

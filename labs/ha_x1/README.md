@@ -40,7 +40,7 @@ outputs isolated from the inner stacks).
 ## Sizing
 
 Every transistor has the full Activ of the row: Wn = 0.64 µm, Wp = 0.82 µm,
-L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos, bulks on VDD / VSS); one finger each
+L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos, bulks on the body pins VPB / VNB, which the taps tie to VDD / VSS); one finger each
 (x1). The longest path A → S goes through three stages (NAND2, OAI21, INV); the
 two-high stacks are the NAND2 pull-down and the OAI21 A–B pull-up.
 

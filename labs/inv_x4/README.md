@@ -25,7 +25,8 @@ docs/references covers it.
 
 The row: 7 tracks, 2.94 µm high, VDD rail on top, VSS at the bottom. Every
 transistor uses the full Activ of the row: Wn = 0.64 µm, Wp = 0.82 µm,
-L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos), PMOS bulk on VDD, NMOS bulk on VSS.
+L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos), PMOS bulks on the body pin VPB, NMOS bulks on VNB
+(the taps tie them to VDD and VSS).
 A stronger drive is more columns (fingers), never a wider device.
 
 x4 has 4 columns per row, so 4x the current of x1 and 4x its input capacitance. The fingers alternate rail and output diffusion (`VDD A Y A VDD ...`) so each Y and each rail diffusion is shared by two fingers: the output capacitance grows less than the drive. Wp/Wn = 0.82/0.64 is the row's fixed ratio; the PMOS is still weaker

@@ -47,8 +47,8 @@ keep it in your stick or change both.
 ## Sizing
 
 Every transistor uses the full Activ of the 7-track row: Wn = 0.64 µm,
-Wp = 0.82 µm, L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos at 1.2 V, bulks on VDD /
-VSS), one finger each. The series stacks (two in the carry stage, three in the
+Wp = 0.82 µm, L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos at 1.2 V, bulks on the body pins VPB /
+VNB, which the taps tie to VDD / VSS), one finger each. The series stacks (two in the carry stage, three in the
 sum stage) make the P side slow; a faster cell would widen them with more
 columns, not wider devices.
 

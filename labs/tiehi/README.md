@@ -30,7 +30,8 @@ MN0 is diode-connected (gate and drain on n, source on VSS): it holds n at or ne
 
 The row: 7 tracks, 2.94 µm high, VDD rail on top, VSS at the bottom. Every
 transistor uses the full Activ of the row: Wn = 0.64 µm, Wp = 0.82 µm,
-L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos), PMOS bulk on VDD, NMOS bulk on VSS.
+L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos), PMOS bulks on the body pin VPB, NMOS bulks on VNB
+(the taps tie them to VDD and VSS).
 A stronger drive is more columns (fingers), never a wider device.
 
 One column: one PMOS and one NMOS, 2 transistors; speed does not matter,

@@ -32,7 +32,7 @@ transistors rather than the textbook 12 (AOI22 plus two inverters): n2 is both t
 ## Sizing
 
 Every transistor has the full Activ of the row: Wn = 0.64 µm, Wp = 0.82 µm,
-L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos, bulks on VDD / VSS). The row has no room
+L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos, bulks on the body pins VPB / VNB, which the taps tie to VDD / VSS). The row has no room
 for wider devices; a stronger drive would be more columns. One finger per device
 is an x1 cell: the worst paths are the two-high stacks (PMOS A–B in the OAI21,
 NMOS B–A in the NAND2), which the graded delay limit allows for.

@@ -41,7 +41,7 @@ in that state: the price of the saved transistors.
 ## Sizing
 
 Every transistor uses the full Activ of the row: Wn = 0.64 µm, Wp = 0.82 µm,
-L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos, bulks on VDD / VSS). The circuit has 3
+L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos, bulks on the body pins VPB / VNB, which the taps tie to VDD / VSS). The circuit has 3
 PMOS and 4 NMOS, but every column holds one PMOS and one NMOS, so one PMOS gets a
 second finger: the reference doubles MP1 (MP1A, MP1B, in parallel), which makes
 the strong An → XN path (A = 0, B = 0) as fast as the NMOS ones. 8 devices.

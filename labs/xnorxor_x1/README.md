@@ -53,8 +53,8 @@ XN is produced from X, so the A → XN path goes through all three stages
 ## Sizing
 
 Every transistor uses the full Activ of the 7-track row: Wn = 0.64 µm,
-Wp = 0.82 µm, L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos at 1.2 V, bulks on VDD /
-VSS), one finger each (x1). The row has no room for wider devices, so the
+Wp = 0.82 µm, L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos at 1.2 V, bulks on the body pins VPB /
+VNB, which the taps tie to VDD / VSS), one finger each (x1). The row has no room for wider devices, so the
 two-high stacks (the NOR2 and OAI21 A–B pull-ups, the AOI21 B–A pull-down, the
 AOI21 pull-up through u, the OAI21 pull-down through m) are weaker than a
 single device; a stronger cell would add columns (fingers), not width.

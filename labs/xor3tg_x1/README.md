@@ -83,8 +83,8 @@ The lab promises `swing: rail` (`check.spec`). The measured levels are in
 ## Sizing
 
 Every transistor uses the full Activ of the 7-track row: Wn = 0.64 µm,
-Wp = 0.82 µm, L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos at 1.2 V, bulks on VDD /
-VSS), one finger each. There is no output buffer: Y is driven through one
+Wp = 0.82 µm, L = 0.13 µm (sg13_lv_nmos / sg13_lv_pmos at 1.2 V, bulks on the body pins VPB /
+VNB, which the taps tie to VDD / VSS), one finger each. There is no output buffer: Y is driven through one
 transmission gate from C, or by the inverter whose rails are xn and x1, so its
 strength depends on the stage before (the C driver, the x1 node). A stronger
 cell would add columns (fingers), not width.
