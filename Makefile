@@ -163,6 +163,11 @@ benches: $(B)/benches/figures.json
 $(B)/benches/figures.json: $(PEX) $(wildcard tests/benches/*) FORCE | $(VENV)/.ok
 	$(PY) tests/benches/figures.py $@ --jobs 2
 
+# The independent Liberty benches (issue 12): every entry type of every logic cell against the
+# committed Liberty, calibrated on the kit's cells; build/benches/liberty.json and reports/benches.md.
+include tests/benches/liberty.mk
+$(B)/benches/liberty.json: $(PEX) $(GDS)
+
 # What `make test` needs: everything of `all` but the full characterization (the committed Liberty
 # stands; `spot` re-simulates part of it). Each stage prints the clock when it ends.
 checks: tools | $(VENV)/.ok
@@ -170,7 +175,7 @@ checks: tools | $(VENV)/.ok
 	@echo "== make test began at $$(date +%T)"
 	@$(MAKE) --no-print-directory engine && echo "== engine at $$(date +%T)"
 	@$(MAKE) --no-print-directory cells pictures $(B)/png/array.png reports/area.md views && echo "== cells, pictures, views at $$(date +%T)"
-	@$(MAKE) --no-print-directory spot reports/swing.md reports/compare.md benches && echo "== extraction, spot runs, benches, swing and compare at $$(date +%T)"
+	@$(MAKE) --no-print-directory spot reports/swing.md reports/compare.md benches liberty-benches && echo "== extraction, spot runs, benches, Liberty benches, swing and compare at $$(date +%T)"
 
 # Every step counts: a failing stage fails `make test`. It ends with the one list of what is not met
 # (flow/unmet.py on targets.toml), printed whether or not the tests passed.

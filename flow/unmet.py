@@ -20,6 +20,9 @@ How each kind of target (`measure` in targets.toml) is measured:
   swing           build/char/<lab>/func.json: worst high and low at the slow corner
   bench_ratio     build/benches/figures.json (tests/benches): Liberty / bench ratios
   liberty_maxcap  lib/swarl_<corner>.lib: the transition at each output's max_capacitance
+  liberty_bench   build/benches/liberty.json judged against lib/swarl_<corner>.lib by the
+                  independent benches (tests/benches/judge.py): failing comparisons per entry type
+  report_bench    the same figures against reports/compare.md, swing.md, area.md
   lab_built       labs/<glob>, the Liberty, and the tests of this run that name the lab
   cdl_view        lib/swarl.cdl against labs/*/cell.cdl
   tests           build/test/junit.xml: the named test files ran and passed
@@ -354,6 +357,61 @@ def m_liberty_maxcap(t, ctx, classes):
         if worst:
             fig += f" (worst {worst[1]})"
         out.append(row(f"lib/swarl_{c}.lib", fig, not bad and n > 0))
+    return out
+
+
+def _judge(ctx):
+    sys.path.insert(0, str(ctx.p("tests/benches")))
+    import judge  # the independent benches' comparisons (tests/benches/judge.py)
+    return judge
+
+
+def m_liberty_bench(t, ctx, classes):
+    doc = ctx.json("build/benches/liberty.json")
+    if doc is None:
+        return [missing("Liberty benches", "build/benches/liberty.json missing: make liberty-benches")]
+    J = _judge(ctx)
+    out = []
+    for c in t["corners"]:
+        f = ctx.p(f"lib/swarl_{c}.lib")
+        if not f.exists():
+            out.append(missing(f"lib/swarl_{c}.lib", "missing"))
+            continue
+        rows = J.judge_liberty(doc, c, f.read_text(), J.swarl_cells(doc, c))
+        if not rows:
+            out.append(missing(f"lib/swarl_{c}.lib", "no comparison made"))
+            continue
+        by = {}
+        for r in rows:
+            by.setdefault(r["entry"], []).append(r)
+        for entry, rs in sorted(by.items()):
+            bad = [r for r in rs if not r["ok"]]
+            cells = sorted({r["cell"] for r in bad})
+            worst = max(bad, key=lambda r: abs((r["ratio"] or 0) - 1) if r["ratio"] is not None else 9, default=None)
+            fig = (f"{len(bad)} of {len(rs)} comparisons off" + (f" in {len(cells)} cells ({', '.join(cells[:4])}"
+                   + (", ..." if len(cells) > 4 else "") + ")" if cells else "")
+                   + (f"; worst {worst['cell']} Liberty/bench {1 / worst['ratio']:.2f}" if worst and worst["ratio"] else ""))
+            out.append(row(f"{c} {entry}", fig, not bad))
+    return out
+
+
+def m_report_bench(t, ctx, classes):
+    doc = ctx.json("build/benches/liberty.json")
+    if doc is None:
+        return [missing("report benches", "build/benches/liberty.json missing: make liberty-benches")]
+    J = _judge(ctx)
+    out = []
+    for name in t["reports"]:
+        f = ctx.p(f"reports/{name}")
+        if not f.exists():
+            out.append(missing(f"reports/{name}", "missing"))
+            continue
+        judge = {"compare.md": J.judge_compare, "swing.md": J.judge_swing, "area.md": J.judge_area}[name]
+        rows = judge(doc, f.read_text())
+        bad = [r for r in rows if not r["ok"]]
+        out.append(row(f"reports/{name}", f"{len(bad)} of {len(rows)} figures differ from the bench"
+                       + (": " + "; ".join(f"{r['cell']} {r['column']}" for r in bad[:3]) if bad else ""),
+                       rows and not bad))
     return out
 
 

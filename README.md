@@ -43,7 +43,9 @@ figure it cannot find; `make test` ends with that list and its count (`== Unmet:
 leaves only when a check of `make test` shows the figure met: cell areas, delays and energies beside
 the kit (reports/compare.md), characterization and CI time, the block's slack per corner, the
 block's deep LVS and its tapcell-placed taps under the kit's DRC, LEF antenna data, Yosys/ABC on `tests/cases/synth/`, the restored
-XOR3's swing, independent benches of the Liberty, the phase-2 labs and the checks still to be built.
+XOR3's swing, the independent benches (every Liberty entry type of every logic cell, and every figure
+of reports/compare.md, swing.md and area.md: `tests/benches/`, `reports/benches.md`), the phase-2
+labs and the checks still to be built.
 `tests/test_unmet.py` fakes figures met and unmet, and removes them, and watches the list follow.
 
 ## Where things are

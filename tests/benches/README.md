@@ -35,3 +35,57 @@ Conventions (the kit's, fitted on its inv_1; `calib` checks them every run):
 
 `tests/test_benches.py` checks the calibration (tolerances stated there) and that every figure has finite numbers;
 it never asserts Swarl's figures are good: they feed the list of unmet figures.
+
+## Liberty benches (issue 12): every entry type, every reported figure
+
+    .venv/bin/python tests/benches/liberty.py [build/benches/liberty.json] [--report reports/benches.md] [--jobs N]
+    .venv/bin/python tests/benches/liberty.py --judge-only          # no simulation: judge the JSON again
+    make -f tests/benches/liberty.mk liberty-benches                 # the same through make (or include liberty.mk)
+
+`liberty.py` (driver) measures, `judge.py` compares, `tests/test_liberty_benches.py` asserts; `libbench.py`
+builds the decks (`arcs.sp` with `arc_inst.sp`, `arc_meas.sp`, `cycle_meas.sp`; `leak.sp` with `static_inst.sp`,
+`static_meas.sp`), `reports_bench.py` re-measures the reports (`walk.sp`, the GDS). The JSON holds measured
+figures only; the Liberty is read when judging (a damaged copy is judged on the same figures, no
+re-simulation). What is simulated follows from the Verilog model (Icarus walks every input vector of
+`labs/<lab>/cell.v` and of the kit's models, specify blocks taken out), never from the Liberty but its grid.
+
+- Cells: every lab with `cell.cdl` at typ; at slow and fast `SLOW_FAST` in liberty.py (inv_x1, inv_x4,
+  buf_x4, the pass-gate xor3pg_x1 and xnorxor7t_x1 (multi-output), the transmission-gate xor3tg_x1, the
+  tie cells); the kit's inv_1, buf_1, xor2_1 (schematic) at all three (calibration).
+- Arcs: every (output, related pin, side-input state) the model sensitizes, with its sense. A Liberty
+  `timing` group covers the side states its `when` allows; all of them must be sensitized and of its
+  `timing_sense`; every sensitized arc must be covered (`arcs`); each output's `function` must equal the
+  model (`function`). A `when`-less group beside `when` groups of the same pin (the kit's default arc)
+  is compared with the state it copies best.
+- Points, each arc: *interior* (index 2, 2), *corner* (largest slew and load), *between* (half-way
+  between indices 3 and 4 on both axes; the Liberty interpolated bilinearly, `libparse.interp`). Each with
+  the driver edge (the comparison) and a linear ramp of slew / 0.6 (recorded beside it).
+- Delays 50 %-50 % of VDD; transitions 20-80 % of the swing the output settled to (the rail; VDD - Vtn
+  for a pass-gate high, which creeps up by some mV per decade of time, so its swing and transition depend
+  on how long it was held: the windows are in libbench.py).
+- Energies per edge: kit convention (above), the loaded output's own edge; held inputs sit on the
+  instance's own VDD/VSS behind its ammeters, the switching input's charge is not counted.
+- Pin capacitance: the input's charge over its own 20-80 % / 0.6 VDD, every side-input state, all
+  outputs loaded with the interior load, worst state, per edge, with a 0.03 ns edge (`CAP_SLEW`): the
+  interior-point edge (0.174 ns) does not reproduce the kit (buf_1 1.19-1.43), the 0.03 ns edge gives
+  0.91-1.08 over the three kit cells and corners. The interior-point figure is kept beside it.
+- Leakage: one DC point per input state, VDD x the current drawn from VDD (held-high inputs included),
+  against each `leakage_power` group (mean over the states its `when` covers) and `cell_leakage_power`.
+- max_capacitance: at the largest slew the output transition is measured at the largest table load (all
+  arcs), and on each output's slowest arcs at the smallest load and at 4 x the largest; at the pin's
+  max_capacitance (piecewise linear between them) it must not exceed `default_max_transition` (+5 %),
+  nor fall below a quarter of it unless max_capacitance is 4 x the largest table load.
+- Reports: `compare.md` (typ, 0.1 ns, 10 fF, graded arc, energy from VDD and the switching input over the
+  cycle; a linear ramp and the other outputs open reproduce it, the driver shape does not), `swing.md`
+  (an Euler circuit over the input cube at mos_ss, 2 fF, 2 ns per vector, levels at each vector's end),
+  `area.md` (prBoundary 189/4 of build/gds/<lab>.gds and of the kit's GDS; transistors counted in
+  cell.cdl and the kit's netlist).
+- Decks: one per slew group of a cell and corner, at most 40 transistors' worth of instances each (a
+  deck costs the union of its instances' time steps), every input crossing 50 % at the same instants;
+  reltol 1e-4, abstol 1e-12, chgtol 1e-15, steps of at most 1 ns (delays within 0.2 %, transitions
+  0.6 %, energies 0.1 fJ of 1 ps-step runs); a window the output did not settle in is run again 3x
+  longer, at most twice.
+
+Tolerances and why (from the calibration, in judge.py): delays and transitions 5 %, energies 15 % +
+0.2 % of C V^2, leakage 15 % + 0.5 pW, capacitances 10 %, max_capacitance as above, sense/arcs/function
+exact; report columns: areas 0.006, delays 3 % or 2 ps, energies 4 % or 0.3 fJ, levels 15 mV.
