@@ -14,6 +14,9 @@ $(B)/benches/liberty.json: $(addprefix tests/benches/,liberty.py libbench.py rep
     $(wildcard tests/benches/*.sp) $(wildcard $(B)/pex/*.spice) \
     $(wildcard labs/*/cell.v labs/*/check.spec) $(wildcard $(B)/gds/*.gds)
 	$(PY) tests/benches/liberty.py $@ --jobs $(LIBERTY_BENCH_JOBS) --no-report
-reports/benches.md: $(B)/benches/liberty.json $(wildcard lib/swarl_*.lib) reports/compare.md reports/swing.md \
-    reports/area.md tests/benches/judge.py
+# Judged again on every run (3 s): the committed Liberty is no prerequisite here, since its own rule
+# is the full characterization, which make would start to bring it up to date.
+.PHONY: liberty-benches-judge
+reports/benches.md: $(B)/benches/liberty.json reports/compare.md reports/swing.md reports/area.md \
+    tests/benches/judge.py liberty-benches-judge
 	$(PY) tests/benches/liberty.py $< --judge-only --report $@
