@@ -1,6 +1,6 @@
 """Independent benches for every Liberty entry type and every reported figure (issue 12).
 
-One driver run (tests/benches/liberty.py, hand-written decks, nothing from the characterizer or the
+One driver run (tests/benches/libdriver.py, hand-written decks, nothing from the characterizer or the
 report scripts) measures the figures into build/benches/liberty.json; the tests here only compare
 (tests/benches/judge.py): the kit's own cells against the kit's Liberty (the calibration), the
 committed Swarl Liberty at typ, slow and fast, damaged copies of it (each must fail, on the same
@@ -31,7 +31,7 @@ pytestmark = pytest.mark.xdist_group("liberty_benches")
 
 def inputs():
     """What the measured figures depend on (the Liberty is not: only its grid, kept in the figures)."""
-    files = [BENCHES / n for n in ("liberty.py", "libbench.py", "reports_bench.py", "figures.py")]
+    files = [BENCHES / n for n in ("libdriver.py", "libbench.py", "reports_bench.py", "figures.py")]
     files += list(BENCHES.glob("*.sp"))
     files += list((ROOT / "build" / "pex").glob("*.spice")) + list((ROOT / "build" / "gds").glob("*.gds"))
     files += list((ROOT / "labs").glob("*/cell.v")) + list((ROOT / "labs").glob("*/check.spec"))
@@ -43,9 +43,9 @@ def doc():
     fresh = FIGURES.exists() and all(f.stat().st_mtime <= FIGURES.stat().st_mtime for f in inputs())
     if not fresh:
         jobs = os.environ.get("BENCH_JOBS", "2")
-        p = subprocess.run([sys.executable, str(BENCHES / "liberty.py"), str(FIGURES), "--jobs", jobs,
+        p = subprocess.run([sys.executable, str(BENCHES / "libdriver.py"), str(FIGURES), "--jobs", jobs,
                             "--no-report"], capture_output=True, text=True)
-        assert p.returncode == 0, f"liberty.py failed:\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}"
+        assert p.returncode == 0, f"libdriver.py failed:\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}"
     return json.loads(FIGURES.read_text())
 
 

@@ -10,13 +10,13 @@ B  ?= build
 LIBERTY_BENCH_JOBS ?= 2
 .PHONY: liberty-benches
 liberty-benches: reports/benches.md
-$(B)/benches/liberty.json: $(addprefix tests/benches/,liberty.py libbench.py reports_bench.py figures.py) \
+$(B)/benches/liberty.json: $(addprefix tests/benches/,libdriver.py libbench.py reports_bench.py figures.py) \
     $(wildcard tests/benches/*.sp) $(wildcard $(B)/pex/*.spice) \
     $(wildcard labs/*/cell.v labs/*/check.spec) $(wildcard $(B)/gds/*.gds)
-	$(PY) tests/benches/liberty.py $@ --jobs $(LIBERTY_BENCH_JOBS) --no-report
+	$(PY) tests/benches/libdriver.py $@ --jobs $(LIBERTY_BENCH_JOBS) --no-report
 # Judged again on every run (3 s): the committed Liberty is no prerequisite here, since its own rule
 # is the full characterization, which make would start to bring it up to date.
 .PHONY: liberty-benches-judge
 reports/benches.md: $(B)/benches/liberty.json reports/compare.md reports/swing.md reports/area.md \
     tests/benches/judge.py liberty-benches-judge
-	$(PY) tests/benches/liberty.py $< --judge-only --report $@
+	$(PY) tests/benches/libdriver.py $< --judge-only --report $@

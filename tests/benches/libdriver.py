@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Independent benches for every Liberty entry type and every reported figure (issue 12).
 
-    liberty.py [OUT.json] [--report reports/benches.md] [--work DIR] [--jobs N]
+    libdriver.py [OUT.json] [--report reports/benches.md] [--work DIR] [--jobs N]
 
 Measures (never reads a Swarl Liberty value to decide what to simulate; only its table grid):
   - every logic cell (labs with cell.cdl) at typ, and SLOW_FAST of them at slow and fast: every arc
@@ -70,7 +70,7 @@ def main(argv=None):
                 if not (ROOT / "build" / "gds" / f"{lab}.gds").exists()]
     missing += [str(B.SWARL_LIBS[c]) for c in B.CORNERS if not B.SWARL_LIBS[c].exists()]
     if missing:
-        print(f"liberty.py: missing (build them first): {' '.join(missing)}", file=sys.stderr)
+        print(f"libdriver.py: missing (build them first): {' '.join(missing)}", file=sys.stderr)
         return 2
     start = time.time()
     shapes = F.run_shape(work)
@@ -100,7 +100,7 @@ def main(argv=None):
     for cell in CALIB:
         for corner in B.CORNERS:
             jobs.append((cell, None, corner, B.KIT_SPICE, B.KIT_LIBS[corner]))
-    doc = {"about": "Independent Liberty benches (tests/benches/liberty.py): measured figures only; "
+    doc = {"about": "Independent Liberty benches (tests/benches/libdriver.py): measured figures only; "
                     "tests/benches/judge.py compares them with the Liberty files and the reports",
            "kit": str(F.KIT), "slow_fast": SLOW_FAST, "calibration": CALIB, "cells": {}, "leakage": {},
            "compare": {}, "swing": {}, "area": {}}
@@ -197,5 +197,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except F.BenchError as e:
-        print(f"liberty.py: {e}", file=sys.stderr)
+        print(f"libdriver.py: {e}", file=sys.stderr)
         sys.exit(1)

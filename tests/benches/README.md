@@ -38,18 +38,18 @@ it never asserts Swarl's figures are good: they feed the list of unmet figures.
 
 ## Liberty benches (issue 12): every entry type, every reported figure
 
-    .venv/bin/python tests/benches/liberty.py [build/benches/liberty.json] [--report reports/benches.md] [--jobs N]
-    .venv/bin/python tests/benches/liberty.py --judge-only          # no simulation: judge the JSON again
+    .venv/bin/python tests/benches/libdriver.py [build/benches/liberty.json] [--report reports/benches.md] [--jobs N]
+    .venv/bin/python tests/benches/libdriver.py --judge-only          # no simulation: judge the JSON again
     make -f tests/benches/liberty.mk liberty-benches                 # the same through make (or include liberty.mk)
 
-`liberty.py` (driver) measures, `judge.py` compares, `tests/test_liberty_benches.py` asserts; `libbench.py`
+`libdriver.py` (driver) measures, `judge.py` compares, `tests/test_liberty_benches.py` asserts; `libbench.py`
 builds the decks (`arcs.sp` with `arc_inst.sp`, `arc_meas.sp`, `cycle_meas.sp`; `leak.sp` with `static_inst.sp`,
 `static_meas.sp`), `reports_bench.py` re-measures the reports (`walk.sp`, the GDS). The JSON holds measured
 figures only; the Liberty is read when judging (a damaged copy is judged on the same figures, no
 re-simulation). What is simulated follows from the Verilog model (Icarus walks every input vector of
 `labs/<lab>/cell.v` and of the kit's models, specify blocks taken out), never from the Liberty but its grid.
 
-- Cells: every lab with `cell.cdl` at typ; at slow and fast `SLOW_FAST` in liberty.py (inv_x1, inv_x4,
+- Cells: every lab with `cell.cdl` at typ; at slow and fast `SLOW_FAST` in libdriver.py (inv_x1, inv_x4,
   buf_x4, the pass-gate xor3pg_x1 and xnorxor7t_x1 (multi-output), the transmission-gate xor3tg_x1, the
   tie cells); the kit's inv_1, buf_1, xor2_1 (schematic) at all three (calibration).
 - Arcs: every (output, related pin, side-input state) the model sensitizes, with its sense. A Liberty
