@@ -1,0 +1,99 @@
+# The Liberty: what each entry holds and how it is measured
+
+`lib/swarl_{typ,slow,fast}.lib` are written by `flow/liberty.py` from `flow/char.py timing`, which
+simulates each cell's klayout-pex netlist (`build/pex/<lab>.spice`, the cell between taps) with
+ngspice and the kit's models. The conventions are the kit's own (its `sg13g2_stdcell` Liberty,
+fitted on inv_1, buf_1 and xor2_1: `../shared/TOOLCHAIN.md`, `tests/benches/README.md`); each
+file's header states them too. `make test` re-runs part of the same decks (`char.py spot`) and
+`flow/libspot.py` checks that the committed Liberty repeats them; `tests/benches` measures them
+again with decks of its own.
+
+## Grid, waveforms, thresholds
+
+| what | value |
+|---|---|
+| corners | typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C), fast (mos_ff, 1.32 V, -40 C) |
+| tables | 7 x 7 on the kit's indices: slew 0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074 ns, load 0.001 0.0234 0.039 0.0648 0.108 0.18 0.3 pF |
+| input | a linear ramp of slew / 0.6 (its 20-80 % lasts the slew); the other inputs held at the instance's rails |
+| load | a capacitor from the output to ground |
+| delay | 50 % of the input to 50 % of the output |
+| transition | 20-80 % of VDD; for an output that settles short of a rail (pass-gate outputs, `swing:` in check.spec) 20-80 % of its own settled swing, stated on the pin |
+
+Each instance of a deck has its own VDD source and its own 0 V source in series with its VSS, so
+that the charge it draws from VDD and the charge it delivers into VSS are both seen. Charges are
+read from a meter on each source (`char.charge_meter`: the source's current mirrored into 1 pF, so
+the simulator integrates it as it integrates the circuit), not from an `.meas integ` of the current.
+
+## Entries
+
+| entry | how it is measured | where |
+|---|---|---|
+| `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | the input rises, the output settles (2 x delay + transition of the arc at that load, from a probe run), the input falls, the output settles again | every table point |
+| `internal_power` `rise_power` / `fall_power` (pJ) | per output edge: the mean of the energy drawn from VDD and the energy delivered into VSS (charge x VDD), from the start of the input's edge to the start of the next (or the end of the run), less C_load VDD^2 / 2 | every table point |
+| `capacitance`, `rise_capacitance`, `fall_capacitance` (pF) | the charge the input draws during its own 20-80 % ramp, the output loaded, over the swing in that window (0.6 VDD); `rise_` on the input's rising edge, `fall_` on its falling edge, each the largest over the pin's arcs (every output and side-input state); `capacitance` the mean of the two | slew 0.174 ns, load 0.039 pF, a deck of its own (every arc once) |
+| `max_capacitance` (pF, per output) | the largest load at which every transition table of the output stays within `default_max_transition` (2.5074 ns, the kit's) at every slew: the first crossing along the load axis, linear between the two loads; past the last load, linear from the last two, never beyond 4 x 0.3 pF; a slew at which the output is already over the limit at 1 fF (a transmission-gate output following a 2.5074 ns input: 2.51 ns) sets no bound; rounded down to 0.1 fF | from the tables |
+| `leakage_power` per input state, `cell_leakage_power` (pW) | the DC current drawn from VDD x VDD, each input state; the cell's figure their mean | DC |
+
+Internal energy is the same on both edges of a symmetric cell (each edge's short-circuit and
+internal charge counted half through each rail); summed over a cycle it equals what VDD and VSS
+take beyond C V^2. Only the rails count: a side input tied high is fed from the instance's VDD, one
+tied low returns into its VSS. In a pass-gate cell (check.spec `kind: passgate`) the switching input
+also charges and discharges the output through the pass devices; that charge is in no table (the
+pin capacitance holds only what the input draws during its own 20-80 % ramp), so an edge's internal
+energy can be negative where the input, not VDD, charges the load (swarl_xor3pg_x1 C -> Y with
+A = B = 1 at 0.174 ns, 0.18 pF: about -71 fJ). Each such cell says so in the Liberty; issue 17
+deals with the input's energy.
+
+The pin-capacitance point is where `tests/benches` calibrated the kit's conventions on its own
+inv_1. The characterizer's decks (a linear ramp) on the kit's inv_1 netlist at that point give
+1.010 x its Liberty's rise_capacitance (2.95 / 2.92 fF), 1.021 x fall_capacitance (2.88 / 2.82 fF),
+1.016 x capacitance, and 1.069 x rise_power, 1.003 x fall_power. (Their delays come out 9-12 % short
+of the kit's there: the kit's tables were made with a driver-shaped input, not a linear ramp;
+tests/benches/README.md.)
+
+## Time step and accuracy
+
+ngspice's maximum step in each table run is a tenth of the sharpest point the run holds (its
+shortest output transition, or delay, a delay counted as at least the arc's transition at 1 fF):
+first as a probe predicts it (every arc at the fastest slew, at 0.3 pF and at 1 fF; interpolated to
+the deck's smallest load, or 1/40 of the input ramp where that is longer); a run that then measures
+a point sharper than 8 times its step is run again at a tenth of that point (once). The solver's
+charge tolerance is lowered to 1e-16 C (pass-gate cells 1e-17 C with trtol 1; cells with an output
+short of a rail 1e-18 C with trtol 0.2), so that the error on small internal nodes is controlled.
+
+Checked against the same cells run with every step 4 times finer (typ unless stated; delays and
+transitions at every table point):
+
+| cell | delays | transitions | internal energy | pin capacitance |
+|---|---|---|---|---|
+| inv_x4 | 0.38 % | 0.41 % | 0.013 fJ; 0.21 % | 0.01 % |
+| inv_x4, fast | 0.42 % | 0.28 % | 0.022 fJ; 0.30 % | 0.01 % |
+| xor2_x1 | 0.17 % | 0.35 % | 0.056 fJ; 0.79 % | 0.06 % |
+| xor2_x1, slow | 0.17 % | 0.34 % | 0.024 fJ; 0.40 % | 0.34 % |
+| xor3pg_x1 | 0.35 % | 0.75 % | 0.072 fJ; 0.14 % | 0.03 % |
+| xor3tg_x1 | 0.84 % (0.10 ps of an 11.5 ps delay) | 0.45 % | 0.073 fJ; 0.54 % | 0.12 % |
+| xnorxor7t_x1 | 0.72 % (0.06 ps of 8.5 ps) | 0.37 % | 0.014 fJ; 0.15 % | 0.05 % |
+| fatg_x1 | 0.25 % | 0.41 % | 0.076 fJ; 0.57 % | 0.05 % |
+
+(Internal energy: the worst difference, and the worst relative one where the figure is over 5 fJ;
+an internal energy is a few % of C V^2 / 2, 216 fJ at 0.3 pF, so a figure near zero moves by a
+larger share of itself.) The 4x-finer runs agree with runs 16 times finer than the former step
+rule within 0.17 % on delays and transitions (inv_x4, xor2_x1, xor3pg_x1). Against runs at a fixed
+1 ps step, xor2_x1's delays are within 0.18 %, its transitions within 0.38 %, its energies within
+0.83 % (all 784 points).
+
+The former rule (a fifth of a transition scaled in proportion to the load, never under 4 ps, the
+default solver tolerances) was 9.4 % off at inv_x4's fastest point (fall transition 7.15 ps against
+6.54 ps), 6.1 % on xor3pg_x1, 3.6 % on fatg_x1, 2.5 % on xor3tg_x1 and 1.3 % on xor2_x1, and its
+internal energies (an `.meas integ` of the VDD current) moved by up to 16 % with the step.
+
+## What make test checks
+
+`char.py spot` re-runs, for every cell and corner, the probes, the leakage deck, the pin
+capacitance deck and two (load group, slew) cells of the grid (1 fF at 0.0966 ns; 0.0648 and 0.108
+pF at 0.3294 ns) with the same instances, windows and steps as the full run, and `flow/libspot.py`
+compares them with the Liberty: delays and transitions within 1 % and 0.5 ps, internal energies within
+1 %, 0.02 fJ and 0.2 % of C V^2 at the point, leakage within 2 % and 0.01 pW, and each input's
+capacitance, rise_capacitance and fall_capacitance within 1 % and 0.01 fF. `tests/test_views.py`
+damages each of these in a copy of the Liberty and requires the check to name it, and recomputes
+every output's max_capacitance from the Liberty's own tables.
