@@ -2,13 +2,15 @@
 
     char.py pex LAB        extract build/gds flat cell (between taps) with klayout-pex 2.5D RC
     char.py func LAB       every input vector and every single-input transition at typ and slow
-    char.py timing LAB C   delay, transition, internal energy, input capacitance, leakage at corner C
-    char.py spot LAB C     the same at two points of each table (SPOT), for the test of the Liberty
+    char.py timing LAB C   delay, transition, internal energy, pin capacitance, leakage at corner C
+    char.py spot LAB C     the same at two points of each table (SPOT) and the pin capacitance's own
+                           deck, for the test of the Liberty
     char.py verify LAB C LIB [WORK]   one arc re-simulated between grid points against the Liberty's
                            tables, its decks in WORK (default build/char/LAB/verify; tests give each their own)
 Results are JSON under build/char/LAB/. The expected outputs come from the cell's Verilog model
 (labs/LAB/cell.v) evaluated by Icarus, never from the SPICE netlist. Many instances share each
-ngspice deck; `make -j` runs cells and corners in parallel.
+ngspice deck; `make -j` runs cells and corners in parallel. The conventions (the kit's) are stated
+in docs/liberty.md and in the Liberty's header (flow/liberty.py).
 """
 import json
 import re
@@ -82,12 +84,16 @@ def swing_kept(lab, output, worst, vdd):
 
 
 def drive(k, g, ports, p, o, side, vdd, t1, t2, ramp, load):
-    """Instance k of the cell with its own supply, input p rising at t1 and falling at t2 over `ramp`,
-    the other inputs held as `side` says, output o loaded with `load` pF."""
-    vals = {q: ("vdd%d" % k if v else "0") for q, v in side.items()}
-    return [f"VDD{k} vdd{k} 0 {vdd}",
+    """Instance k of the cell with its own supply VDD<k> and its own 0 V source VSS<k> in series with
+    its VSS (what the cell delivers into VSS is then seen), input p rising at t1 and falling at t2 over
+    `ramp`, the other inputs held at the instance's rails as `side` says (a side input held high is
+    fed by VDD<k>, one held low returns into VSS<k>: charge that a pass-gate cell moves through a held
+    input counts as the rail's), output o loaded with `load` pF to ground (node 0, not VSS<k>: the
+    load's own charge passes VSS<k> only through the cell, when the output falls)."""
+    vals = {q: (f"vdd{k}" if v else f"vss{k}") for q, v in side.items()}
+    return [f"VDD{k} vdd{k} 0 {vdd}", f"VSS{k} vss{k} 0 0",
             f"VA{k} {p.lower()}{k} 0 PWL({pwl(vdd, t1, t2, ramp)})",
-            instance(k, g, ports, vals, f"vdd{k}"), f"CL{k} {o.lower()}{k} 0 {load}p"]
+            instance(k, g, ports, vals, f"vdd{k}", f"vss{k}"), f"CL{k} {o.lower()}{k} 0 {load}p"]
 
 
 def cell_info(lab):
@@ -101,14 +107,14 @@ def pex_netlist(lab):
     return BUILD / "pex" / f"{lab}.spice"
 
 
-def instance(k, g, ports, values, vdd_node):
+def instance(k, g, ports, values, vdd_node, vss_node="0"):
     """One instance line: map each subckt port to a node of instance k."""
     nodes = []
     for p in ports:
         if p == "VDD":
             nodes.append(vdd_node)
         elif p == "VSS":
-            nodes.append("0")
+            nodes.append(vss_node)
         else:
             nodes.append(values.get(p, f"{p.lower()}{k}"))
     return f"X{k} {' '.join(nodes)} {g['name']}"
@@ -215,12 +221,26 @@ def pwl(vdd, t1, t2, ramp):
 
 def timing_circuit(lab, g, ports, corner, arc_list, points):
     """The points [(arc index, load pF)] as separate instances of the cell, each with its own supply
-    and related input source VA<k> (its waveform is set by each run, timing_run)."""
+    and related input source VA<k> (its waveform is set by each run, timing_run), and a charge meter
+    on each of its three sources (charge_meter)."""
     lines, vdd = header(corner, pex_netlist(lab))
     for k, (a, c) in enumerate(points):
         p, o, side, sense = arc_list[a]
         lines += drive(k, g, ports, p, o, side, vdd, 0.05, 1.0, 0.1, c)
+        lines += charge_meter(f"qd{k}", f"VDD{k}") + charge_meter(f"qs{k}", f"VSS{k}") + charge_meter(f"qa{k}", f"VA{k}")
     return lines
+
+
+def charge_meter(node, source):
+    """The charge through a voltage source as the voltage of a node (1 V = 1 pC): its current mirrored
+    (F) into 1 pF. The simulator integrates it as it integrates every other charge of the circuit, step
+    by step, so a difference of two readings is the charge the circuit moved in between; an .meas
+    integ of the current (the trapezoid rule on the saved points) is not, where the solver took a
+    backward-Euler step (after each breakpoint of the input): on inv_x4 at 0.0186 ns, 0.18 pF its
+    internal energy moved by 3 % from one maximum step to another (6.31 / 6.52 fJ at 7.75 / 17.4 ps),
+    this meter's by 0.1 %. 10 GOhm give the node a DC level (the DC current x 10 GOhm, read to 7
+    digits: 1e-6 pC at 1 nA) and lose 1e-5 of the charge per 100 ns."""
+    return [f"F{node} 0 {node} {source} 1", f"C{node} {node} 0 1p", f"R{node} {node} 0 10G"]
 
 
 def timing_run(arc_list, points, vdd, t1, t2, ramp, tend, tstep, levels=None):
@@ -244,14 +264,17 @@ def timing_run(arc_list, points, vdd, t1, t2, ramp, tend, tstep, levels=None):
         meas += [f".meas tran d1_{k} trig v({inn}) val={half} rise=1 targ v({on}) val={half} {e1}=1",
                  f".meas tran d2_{k} trig v({inn}) val={half} {td} fall=1 targ v({on}) val={half} {td} {e2}=1",
                  f".meas tran s1_{k} trig v({on}) val={lo if e1 == 'rise' else hi} {e1}=1 targ v({on}) val={hi if e1 == 'rise' else lo} {e1}=1",
-                 f".meas tran s2_{k} trig v({on}) val={lo if e2 == 'rise' else hi} {td} {e2}=1 targ v({on}) val={hi if e2 == 'rise' else lo} {td} {e2}=1",
-                 f".meas tran q1_{k} integ i(VDD{k}) from={t1}n to={t2:.5f}n",
-                 f".meas tran q2_{k} integ i(VDD{k}) from={t2:.5f}n to={tend:.5f}n",
-                 f".meas tran c1_{k} integ i(VA{k}) from={t1}n to={t2:.5f}n"]
-    return alters, f".tran {tstep * 1000:.1f}p {tend:.5f}n", meas
+                 f".meas tran s2_{k} trig v({on}) val={lo if e2 == 'rise' else hi} {td} {e2}=1 targ v({on}) val={hi if e2 == 'rise' else lo} {td} {e2}=1"]
+        # the charge meters (charge_meter, pC) of VDD<k> and VSS<k> at the start of each input edge
+        # and at the end of the run, and of VA<k> at 20 % and 80 % of each of its ramps
+        for q, times in (("qd", (t1, t2, tend)), ("qs", (t1, t2, tend)),
+                         ("qa", (t1 + 0.2 * ramp, t1 + 0.8 * ramp, t2 + 0.2 * ramp, t2 + 0.8 * ramp))):
+            meas += [f".meas tran {q}{i}_{k} find v({q}{k}) at={t:.5f}n" for i, t in enumerate(times, 1)]
+    # the run goes 1 ps past tend, so that the meters' last reading falls inside it
+    return alters, f".tran {tstep * 1000:.2f}p {tend + 0.001:.5f}n", meas
 
 
-MEASURES = ("d1", "d2", "s1", "s2", "q1", "q2", "c1")
+MEASURES = ("d1", "d2", "s1", "s2", "qd1", "qd2", "qd3", "qs1", "qs2", "qs3", "qa1", "qa2", "qa3", "qa4")
 # A window lets the output settle for SETTLE x (delay + 20-80 % transition) after the input's ramp,
 # as the probe measured that sum at the point's load: for an RC-like edge, delay + transition is
 # about 2.1 time constants, so 2 x that is 4 time constants (98 % settled) before the next edge.
@@ -267,24 +290,91 @@ def window(ramp, settle):
     return t1, t2, t2 + ramp + settle
 
 
+def sharpness(v, floor):
+    """The shortest time (ns) a point's waveforms must be followed in: its output transitions and its
+    delays, a delay counted as at least `floor` (a pass-gate output can start to move before its
+    input's midpoint: its delay is then about zero or negative, which sets no time scale)."""
+    return min(v["s1"], v["s2"], max(v["d1"], floor), max(v["d2"], floor))
+
+
+PROBE_STEP = 0.003  # ns: the time step of the probe at the smallest load (its figure for a 6.4 ps edge: 4 % long)
+
+
 def probe(lab, g, ports, corner, arc_list, levels):
-    """Every arc at the fastest slew and the largest load, in a long window: per arc, delay + 20-80 %
-    transition (of the slower edge) and the faster edge's transition. Both grow about linearly with
-    the load; scaled to a deck's loads they size its window and its time step."""
+    """Every arc at the fastest slew and the largest load, in a long window at a coarse step: per arc,
+    delay + 20-80 % transition (of the slower edge) and the faster edge's transition. Then every arc at
+    the fastest slew and the smallest load, in a window sized from the first run (as a table deck's:
+    SETTLE x the span scaled to the load) at PROBE_STEP, for the faster edge's transition there. Scaled
+    to a deck's loads (the span in proportion to the load, the transition interpolated between the two
+    loads) they size its window and its first time step. Returns per arc (span, faster transition at
+    the largest load, at the smallest load), ns."""
     vdd = CORNERS[corner][1]
     ramp = SLEWS[0] / 0.6
-    points = [(a, LOADS[-1]) for a in range(len(arc_list))]
+    n = len(arc_list)
+    folder = BUILD / "char" / lab / corner
+    points = [(a, LOADS[-1]) for a in range(n)]
     circuit = timing_circuit(lab, g, ports, corner, arc_list, points)
     for settle in ((20.0 if corner == "slow" else 12.0), 60.0):
         t1, t2, tend = window(ramp, settle)
-        m = run_sweep(circuit, [timing_run(arc_list, points, vdd, t1, t2, ramp, tend, 0.05, levels)],
-                      BUILD / "char" / lab / corner, "probe")[0]
-        vals = [{n: m.get(f"{n}_{k}") for n in ("d1", "d2", "s1", "s2")} for k in range(len(points))]
+        m = run_sweep(circuit, [timing_run(arc_list, points, vdd, t1, t2, ramp, tend, 0.05, levels)], folder, "probe")[0]
+        vals = [{q: m.get(f"{q}_{k}") for q in ("d1", "d2", "s1", "s2")} for k in range(n)]
         if all(x is not None for v in vals for x in v.values()):
-            return [(max(v["d1"] + v["s1"], v["d2"] + v["s2"]) * 1e9, min(v["s1"], v["s2"]) * 1e9) for v in vals]
-    bad = [arc_list[k][:2] for k, v in enumerate(vals) if any(x is None for x in v.values())]
-    raise SimError(f"{lab} {corner}: {bad[0][0]}->{bad[0][1]} does not settle within {settle:.0f} ns at "
-                   f"{LOADS[-1]} pF (build/char/{lab}/{corner}/probe.sp)")
+            break
+    else:
+        bad = [arc_list[k][:2] for k, v in enumerate(vals) if any(x is None for x in v.values())]
+        raise SimError(f"{lab} {corner}: {bad[0][0]}->{bad[0][1]} does not settle within {settle:.0f} ns at "
+                       f"{LOADS[-1]} pF (build/char/{lab}/{corner}/probe.sp)")
+    spans = [max(v["d1"] + v["s1"], v["d2"] + v["s2"]) * 1e9 for v in vals]
+    big = [min(v["s1"], v["s2"]) * 1e9 for v in vals]
+    points = [(a, LOADS[0]) for a in range(n)]
+    span = max(spans) * LOADS[0] / LOADS[-1] + 0.15
+    for stretch in (1.0, 6.0):
+        t1, t2, tend = window(ramp, stretch * (SETTLE * span + 0.05))
+        m = run_sweep(timing_circuit(lab, g, ports, corner, arc_list, points),
+                      [timing_run(arc_list, points, vdd, t1, t2, ramp, tend, PROBE_STEP, levels)], folder, "probe_small")[0]
+        small = [min(m.get(f"s1_{k}") or 0, m.get(f"s2_{k}") or 0) * 1e9 for k in range(n)]
+        if all(small):
+            return list(zip(spans, big, small))
+    raise SimError(f"{lab} {corner}: an arc does not settle at {LOADS[0]} pF (build/char/{lab}/{corner}/probe_small.sp)")
+
+
+def sharp_at(sz, load):
+    """An arc's faster 20-80 % transition at the fastest slew and `load` pF, interpolated between the
+    probe's figures at the smallest and the largest load (sz: the probe's)."""
+    return sz[2] + (sz[1] - sz[2]) * (load - LOADS[0]) / (LOADS[-1] - LOADS[0])
+
+
+# ngspice's maximum time step in the table decks (table_step, run_group), ns: STEP_SHARE of the
+# sharpest point a run holds (sharpness: its shortest output transition or delay); a run whose step
+# came out over STEP_CHECK of the sharpest point it measured is run again; never under STEP_FLOOR
+# nor over STEP_CEIL.
+STEP_SHARE, STEP_CHECK, STEP_FLOOR, STEP_CEIL = 0.1, 0.125, 0.0002, 0.1
+# The solver's own step control in the table decks (table_options): its charge tolerance (chgtol,
+# 1e-14 C by default) lowered so that the charge of a small internal node (a few fC) counts, and for
+# pass-gate cells (check.spec kind: passgate) a tighter truncation-error bound (trtol, 7 by default):
+# an output driven through pass devices follows its input's edge, and one that stops short of a rail
+# creeps toward its level through a device in subthreshold (its next edge starts from where it has
+# crept to), tighter still. Measured against runs at a 4x finer step (docs/liberty.md): with the
+# default bounds xor3tg_x1 A->Y (B=C=1) at 0.6408 ns, 0.18 pF came out 1.2 % late; with chgtol 1e-17
+# and trtol 1, xor3pg_x1 C->Y (A=B=1) at 0.174 ns, 0.0234 pF fell in a transition 1.1 % too long.
+TABLE_OPTIONS = ".option chgtol=1e-16"
+PASSGATE_OPTIONS = ".option chgtol=1e-17 trtol=1"
+WEAK_OPTIONS = ".option chgtol=1e-18 trtol=0.2"
+
+
+def table_options(lab, levels):
+    """The .option line of a cell's table decks (TABLE_OPTIONS and after)."""
+    if levels and any(levels):
+        return WEAK_OPTIONS
+    return PASSGATE_OPTIONS if spec(lab).get("kind") == "passgate" else TABLE_OPTIONS
+
+
+def table_step(sharp, ramp):
+    """The first time step (ns) of a table run: STEP_SHARE of the fastest transition the probe
+    predicts at the deck's smallest load (`sharp`), or of 1/40 of the input ramp where that is longer
+    (a slow input gives a slower output, unless the cell has more than one stage). Where the run then
+    measures a sharper point (a shorter transition or delay: sharpness), run_group runs it again."""
+    return min(STEP_CEIL, max(STEP_FLOOR, STEP_SHARE * max(sharp, ramp / 40)))
 
 
 def speed_classes(sizing):
@@ -292,7 +382,7 @@ def speed_classes(sizing):
     spans differ by more than 1.6x the arcs slower than their geometric middle get decks of their own."""
     if not sizing:
         return []
-    spans = [s for s, f in sizing]
+    spans = [s[0] for s in sizing]
     if max(spans) <= 1.6 * min(spans):
         return [list(range(len(spans)))]
     mid = (max(spans) * min(spans)) ** 0.5
@@ -301,58 +391,89 @@ def speed_classes(sizing):
 
 def run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, loads, name, tables, result, slews=SLEWS):
     """The arcs `cls` at the loads of one group, at `slews` (every slew for the Liberty): one ngspice
-    process, one run per slew.
-    Points whose output had not settled in their window (a failed measurement) again, alone, in 2.5x
-    and 6x the window."""
+    process, one run per slew; later passes (decks NAME_1, NAME_2, ...) for what the first left:
+    - a run whose time step exceeds STEP_CHECK x the sharpest point it measured (sharpness) again, all
+      its points, at STEP_SHARE x that (once per slew);
+    - points whose output had not settled in their window (a failed measurement) again in 2.5x and then
+      6x the window.
+    At most MAX_PASSES decks."""
     vdd = CORNERS[corner][1]
     # The probe's figures scaled by load: the slowest arc at the group's largest load sets the
     # window (plus 0.15 ns for what does not scale with load), the fastest transition at its
-    # smallest load the step: a fifth of it, or of 1/40 of a slow input ramp (a slow input still
-    # gives a sharp output at a small load), 4..100 ps; a tenth at the smallest load.
-    # Measured on xor2_x1 against 1 ps steps: delays and transitions within 0.8 % (1 fF: 0.7 %).
+    # smallest load the first step (table_step).
     span = max(sizing[a][0] for a in cls) * max(loads) / LOADS[-1] + 0.15
-    fast = min(sizing[a][1] for a in cls) * min(loads) / LOADS[-1]
-    share = 0.1 if min(loads) == LOADS[0] else 0.2
+    sharp = min(sharp_at(sizing[a], min(loads)) for a in cls)
+    floor = min(sizing[a][2] for a in cls)  # the least a delay counts for (sharpness)
     todo = {slew: [(a, c) for a in cls for c in loads] for slew in slews}
-    for stretch in (1.0, 2.5, 6.0):
-        points = sorted({pt for pts in todo.values() for pt in pts})
+    step = {slew: table_step(sharp, slew / 0.6) for slew in slews}
+    stretch = {slew: 0 for slew in slews}  # index into STRETCHES
+    refined = set()
+    for n in range(MAX_PASSES):
         active = [s for s in slews if todo[s]]
+        if not active:
+            return
+        points = sorted({pt for s in active for pt in todo[s]})
         runs = []
         for slew in active:
             ramp = slew / 0.6
-            t1, t2, tend = window(ramp, stretch * (SETTLE * span + 0.05))
-            tstep = min(0.1, max(0.004, share * max(fast, ramp / 40)))
-            runs.append(timing_run(arc_list, points, vdd, t1, t2, ramp, tend, tstep, levels))
-        deck = name + ("" if stretch == 1.0 else f"x{stretch:g}")
-        ms = run_sweep(timing_circuit(lab, g, ports, corner, arc_list, points), runs,
+            t1, t2, tend = window(ramp, STRETCHES[stretch[slew]] * (SETTLE * span + 0.05))
+            runs.append(timing_run(arc_list, points, vdd, t1, t2, ramp, tend, step[slew], levels))
+        deck = name if n == 0 else f"{name}_{n}"
+        ms = run_sweep(timing_circuit(lab, g, ports, corner, arc_list, points) + [table_options(lab, levels)], runs,
                        BUILD / "char" / lab / corner, deck)
         result["runs"] += 1
         for slew, m in zip(active, ms):
-            failed = []
+            done, failed = {}, []
             for k, (a, c) in enumerate(points):
                 if (a, c) not in todo[slew]:
                     continue
-                vals = {n: m.get(f"{n}_{k}") for n in MEASURES}
+                vals = {q: m.get(f"{q}_{k}") for q in MEASURES}
                 if any(v is None for v in vals.values()):
                     failed.append((a, c))
-                    continue
-                e1 = -vals["q1"] * vdd * 1e12  # pJ drawn from VDD over the input's first edge
-                e2 = -vals["q2"] * vdd * 1e12
-                load_e = c * vdd * vdd  # pF * V^2 = pJ: what charging the load takes from VDD
-                rise_first = arc_list[a][3] == "positive_unate"
-                tables[a][(slew, c)] = {
-                    "d1": vals["d1"] * 1e9, "d2": vals["d2"] * 1e9,
-                    "s1": vals["s1"] * 1e9, "s2": vals["s2"] * 1e9,
-                    "e1": e1 - (load_e if rise_first else 0), "e2": e2 - (0 if rise_first else load_e),
-                    "cin": abs(vals["c1"]) / vdd * 1e12}
+                else:
+                    done[(a, c)] = vals
+            sharpest = min((sharpness({q: v[q] * 1e9 for q in ("d1", "d2", "s1", "s2")}, floor)
+                            for v in done.values()), default=None)
+            if sharpest and slew not in refined and step[slew] > STEP_CHECK * sharpest:
+                refined.add(slew)  # the same points again at a step fit for the sharpest edge
+                step[slew] = max(STEP_FLOOR, STEP_SHARE * sharpest)
+                result["refined_runs"] += 1
+                continue
+            for (a, c), vals in done.items():
+                tables[a][(slew, c)] = point_figures(vals, c, vdd)
             result["retried_points"] += len(failed)
             todo[slew] = failed
-        if not any(todo.values()):
-            return
+            if failed:
+                stretch[slew] += 1
+                if stretch[slew] == len(STRETCHES):
+                    p, o = arc_list[failed[0][0]][:2]
+                    raise SimError(f"{lab} {corner}: measurement failed for {p}->{o} slew {slew} load {failed[0][1]} "
+                                   f"even in a {STRETCHES[-1]:g}x window (build/char/{lab}/{corner}/{deck}.sp)")
     slew = next(s for s in slews if todo[s])
-    p, o = arc_list[todo[slew][0][0]][:2]
-    raise SimError(f"{lab} {corner}: measurement failed for {p}->{o} slew {slew} load {todo[slew][0][1]} "
-                   f"even in a 6x window (build/char/{lab}/{corner}/{deck}.sp)")
+    raise SimError(f"{lab} {corner}: slew {slew} still not measured after {MAX_PASSES} decks "
+                   f"(build/char/{lab}/{corner}/{name}_*.sp)")
+
+
+STRETCHES = (1.0, 2.5, 6.0)
+MAX_PASSES = 4  # the first, one with a finer step, two with longer windows
+
+
+def point_figures(vals, c, vdd):
+    """One point's figures from its measures (s, V, pC): delays d1, d2 and transitions s1, s2 (ns) of
+    the output's first and second edge, internal energies e1, e2 (pJ), pin capacitance on the input's
+    rising and falling edge crise, cfall (pF)."""
+    # internal energy of each edge, the kit's convention: the mean of the energy drawn from VDD and
+    # the energy delivered into VSS (each charge x VDD) over the edge, less C V^2 / 2 (what the load
+    # takes on a rise and gives back on a fall). The meters read pC: a charge drawn from VDD lowers
+    # qd, one delivered into VSS raises qs, one drawn by the input lowers qa.
+    half_load = c * vdd * vdd / 2  # pF * V^2 = pJ
+    e1 = ((vals["qd1"] - vals["qd2"]) + (vals["qs2"] - vals["qs1"])) * vdd / 2 - half_load
+    e2 = ((vals["qd2"] - vals["qd3"]) + (vals["qs3"] - vals["qs2"])) * vdd / 2 - half_load
+    return {"d1": vals["d1"] * 1e9, "d2": vals["d2"] * 1e9, "s1": vals["s1"] * 1e9, "s2": vals["s2"] * 1e9,
+            "e1": e1, "e2": e2,
+            # pin capacitance, the kit's convention: the charge drawn by the input over its own
+            # 20-80 % ramp / the swing in that window (0.6 VDD of a linear ramp)
+            "crise": (vals["qa1"] - vals["qa2"]) / (0.6 * vdd), "cfall": (vals["qa4"] - vals["qa3"]) / (0.6 * vdd)}
 
 
 # The spot check (`char.py spot`, run by `make test`): the same decks as the Liberty's, restricted to
@@ -361,6 +482,10 @@ def run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, loads, name,
 # and gets the same window and step as in the full run, so it repeats the Liberty's figures up to the
 # solver's rounding.
 SPOT = [(0, [SLEWS[1]]), (2, [SLEWS[3]])]
+# The pin capacitance's table point, where tests/benches calibrated the kit's conventions on its inv_1
+# (slew 0.174 ns, load 0.039 pF): these decks on the kit's own inv_1 netlist give 1.010 x its Liberty's
+# rise_capacitance, 1.021 x its fall_capacitance and 1.016 x its capacitance (docs/liberty.md).
+CAP_SLEW, CAP_LOAD = SLEWS[2], LOADS[2]
 FULL = [(gi, SLEWS) for gi in range(len(LOAD_GROUPS))]
 
 
@@ -380,7 +505,7 @@ def characterize(lab, corner, plan):
     model, vdd, temp = CORNERS[corner]
     result = {"cell": g["name"], "corner": corner, "area": g["width"] * g["height"] / 1e6,
               "inputs": ins, "outputs": outs, "truth": [["".join(map(str, a)), "".join(map(str, b))] for a, b in rows],
-              "arcs": [], "leakage": {}, "cap": {}, "runs": 0, "retried_points": 0}
+              "arcs": [], "leakage": {}, "cap": {}, "runs": 0, "retried_points": 0, "refined_runs": 0}
     arc_list = arcs(rows, ins, outs)
     tables = {k: {} for k in range(len(arc_list))}
     levels = None
@@ -392,7 +517,7 @@ def characterize(lab, corner, plan):
         result["runs"] += 1
         result["levels"] = [None if lv is None else [round(lv[0], 4), round(lv[1], 4)] for lv in levels]
     sizing = probe(lab, g, ports, corner, arc_list, levels) if arc_list else []
-    result["runs"] += bool(arc_list)
+    result["runs"] += 2 * bool(arc_list)  # the probe: two decks
     for gi, slews in plan:
         for ci, cls in enumerate(speed_classes(sizing)):
             run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, LOAD_GROUPS[gi],
@@ -409,10 +534,17 @@ def characterize(lab, corner, plan):
     for k, (vec, _res) in enumerate(rows):
         state = "".join(map(str, vec))
         result["leakage"][state] = abs(m[f"l_{k}"]) * vdd * 1e12  # pW
-    # Input capacitance: charge into the pin on its rising edge at the second slew, smallest load.
-    for a, (p, o, side, sense) in enumerate(arc_list):
-        cin = tables[a][(SLEWS[1], LOADS[0])]["cin"]
-        result["cap"][p] = max(result["cap"].get(p, 0.0), cin)
+    # Pin capacitance, the kit's convention, at one table point (CAP_SLEW, CAP_LOAD) in a deck of its
+    # own (every arc once, so that the spot run repeats it): on the pin's rising and on its falling
+    # edge, each the largest over the arcs of the pin (every output and side-input state).
+    if arc_list:
+        captab = {a: {} for a in range(len(arc_list))}
+        run_group(lab, g, ports, corner, arc_list, levels, sizing, list(range(len(arc_list))), [CAP_LOAD],
+                  "cap", captab, result, [CAP_SLEW])
+        for a, (p, o, side, sense) in enumerate(arc_list):
+            t = captab[a][(CAP_SLEW, CAP_LOAD)]
+            cap = result["cap"].setdefault(p, {"rise": t["crise"], "fall": t["cfall"]})
+            cap["rise"], cap["fall"] = max(cap["rise"], t["crise"]), max(cap["fall"], t["cfall"])
     result["seconds"] = round(time.time() - start, 1)
     return result, arc_list, tables
 

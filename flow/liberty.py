@@ -1,21 +1,73 @@
 """liberty.py CORNER OUT.lib LAB...: the library's Liberty at one corner from build/char/LAB/CORNER.json.
 
-Thresholds as the kit's: delay at 50 %, transitions 20-80 %, 7x7 NLDM tables on the kit's slew and
-load indices. Internal energy per edge: the energy drawn from VDD minus what the load takes (C V^2 on
-an output rise). Cells without devices (tap, fill) are listed with their area only.
+The conventions are the kit's (its sg13g2_stdcell Liberty, fitted on its inv_1, buf_1 and xor2_1; the
+header of each written file and docs/liberty.md state them):
+- delays 50 % input to 50 % output; transitions 20-80 % (of an output's own settled swing where it stops
+  short of a rail: pass-gate outputs); 7x7 NLDM tables on the kit's slew and load indices, a linear
+  input ramp of slew / 0.6 at each point;
+- internal_power per output edge: the mean of the energy drawn from VDD and the energy delivered into
+  VSS over that edge (charge x VDD, from the start of the input's edge to the start of the next), less
+  C_load V^2 / 2. Only the rails count (a held side input counts as the rail it is tied to); what the
+  switching input's own source delivers does not (issue 17);
+- pin capacitance: the charge drawn by the input during its own 20-80 % ramp, the output loaded, over
+  the swing in that window, at slew CAP_SLEW and load CAP_LOAD (flow/char.py); rise_capacitance on the
+  input's rising edge, fall_capacitance on its falling one, each the largest over the pin's arcs
+  (outputs and side-input states); capacitance the mean of the two;
+- max_capacitance per output: the largest load at which each of its transition tables stays within
+  default_max_transition at every slew, interpolated on the load axis, extrapolated past the last load
+  from the last two but never beyond 4x the last load; a slew at which the output is over the limit
+  at the smallest load already (it follows its input) sets no bound (max_capacitance below);
+- leakage per input state: the DC current from VDD x VDD; cell_leakage_power their mean.
+Cells without devices (tap, fill) are listed with their area only.
 """
 import json
 import sys
 from pathlib import Path
 
-from char import LOADS, SLEWS, cell_info
+from char import CAP_LOAD, CAP_SLEW, LOADS, SLEWS, cell_info, spec
 from spice import CORNERS, LIB_NAMES
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
+MAX_TRANSITION = 2.5074  # ns: the library's default_max_transition, the kit's (its largest slew index)
+MAX_LOAD_FACTOR = 4       # max_capacitance never beyond 4x the largest table load (the kit: inv_4 1.2 pF)
+
+
 def fmt(v):
     return f"{v:.6g}"
+
+
+def max_capacitance(tables, loads=LOADS, limit=MAX_TRANSITION):
+    """The largest load (pF) at which every transition table of an output (`tables`: values[slew][load])
+    stays within `limit` at every slew: per row, the first crossing of the limit along the load axis,
+    interpolated linearly between its two loads; a row still under the limit at its last load is
+    extrapolated linearly from its last two loads (a row that does not rise there sets no bound); the
+    least over rows and tables, never beyond MAX_LOAD_FACTOR x the last load. A row already over the
+    limit at the smallest load sets no bound either: its output follows an input that is itself at the
+    limit (a transmission gate's output at the slowest slew, 2.51 ns against 2.5074), and no load
+    keeps it within. Rounded down to 0.1 fF, so that the tables interpolated at the written figure stay
+    within the limit."""
+    best = MAX_LOAD_FACTOR * loads[-1]
+    for vals in tables:
+        for row in vals:
+            if row[0] > limit:
+                continue
+            for j in range(1, len(loads)):
+                if row[j] > limit:
+                    best = min(best, loads[j - 1] + (limit - row[j - 1]) * (loads[j] - loads[j - 1]) / (row[j] - row[j - 1]))
+                    break
+            else:
+                rise = row[-1] - row[-2]
+                if rise > 0:
+                    best = min(best, loads[-1] + (limit - row[-1]) * (loads[-1] - loads[-2]) / rise)
+    return int(best * 1e4 + 1e-9) / 1e4
+
+
+def pin_caps(cap):
+    """(capacitance, rise_capacitance, fall_capacitance) of an input pin from its {"rise", "fall"}
+    figures (pF): capacitance is the mean of the two edges, as in the kit's Liberty."""
+    return (cap["rise"] + cap["fall"]) / 2, cap["rise"], cap["fall"]
 
 
 def table(kind, template, values, ind):
@@ -57,14 +109,22 @@ def cell(lab, corner):
     for state, pw in sorted(leak.items()):
         w = "&".join(p if b == "1" else "!" + p for p, b in zip(ins, state))
         L += ["    leakage_power () {", f"      value : {fmt(pw)};"] + ([f'      when : "{w}";'] if w else []) + ["    }"]
+    if spec(lab).get("kind") == "passgate":
+        L.append("    /* pass-gate cell: an output is partly charged and discharged from an input through pass devices. "
+                 "internal_power counts the rails only (VDD, VSS, and the side inputs held at them): the charge the "
+                 "switching input's source moves into or out of the output is in no table (its pin capacitance holds "
+                 "only what the input draws during its own 20-80 % ramp), so an edge's figure can be negative where "
+                 "the input, not VDD, charges the load (issue 17) */")
     for p in ins:
-        c = d["cap"].get(p, 0.0)
+        c, cr, cf = pin_caps(d["cap"].get(p, {"rise": 0.0, "fall": 0.0}))
         L += [f"    pin ({p}) {{", "      direction : input;", f"      capacitance : {fmt(c)};",
-              f"      rise_capacitance : {fmt(c)};", f"      fall_capacitance : {fmt(c)};", "    }"]
+              f"      rise_capacitance : {fmt(cr)};", f"      fall_capacitance : {fmt(cf)};", "    }"]
     for oi, o in enumerate(outs):
-        L += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{function(ins, d["truth"], oi)}";',
-              "      max_capacitance : 0.3;"]
         mine = [a for a in d["arcs"] if a["to"] == o]
+        L += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{function(ins, d["truth"], oi)}";']
+        if mine:  # from the output's own tables (a tie cell has none, and, as the kit's, no figure)
+            cmax = max_capacitance([a[k] for a in mine for k in ("rise_transition", "fall_transition")])
+            L.append(f"      max_capacitance : {fmt(cmax)};")
         lv = [d["levels"][i] for i, a in enumerate(d["arcs"]) if a["to"] == o and d.get("levels") and d["levels"][i]]
         if lv:
             L.append(f"      /* pass-gate output: settles between {fmt(max(x[0] for x in lv))} V and {fmt(min(x[1] for x in lv))} V "
@@ -101,7 +161,23 @@ def main(argv):
     name = f"swarl_{LIB_NAMES[corner]}"
     idx1, idx2 = ", ".join(fmt(s) for s in SLEWS), ", ".join(fmt(c) for c in LOADS)
     L = [f"/* Swarl 7-track library, corner {corner} ({model}, {vdd} V, {temp} C).",
-         "   Generated by flow/liberty.py from ngspice runs on klayout-pex extracted netlists; do not edit. */",
+         "   Generated by flow/liberty.py from ngspice runs on klayout-pex extracted netlists; do not edit.",
+         "   Conventions (the kit's sg13g2_stdcell Liberty; docs/liberty.md):",
+         "   - cell_rise/cell_fall: 50 % of the input to 50 % of the output; rise/fall_transition: 20-80 % of VDD, or of",
+         "     a pass-gate output's own settled swing (stated on the pin). Tables on the kit's 7x7 slew x load indices;",
+         "     the input is a linear ramp of slew / 0.6, the load a capacitor to ground.",
+         "   - internal_power, per output edge (pJ): the mean of the energy drawn from VDD and the energy delivered into",
+         "     VSS over the edge (charge x VDD, from the start of the input's edge to the start of the next), less",
+         "     C_load VDD^2 / 2. Only the rails count (a side input held at a rail counts as that rail).",
+         f"   - capacitance (pF): the charge drawn by the input during its own 20-80 % ramp, output loaded, over the swing",
+         f"     in that window, at slew {fmt(CAP_SLEW)} ns and load {fmt(CAP_LOAD)} pF; rise_capacitance on the input's rising edge,",
+         "     fall_capacitance on its falling edge, each the largest over the pin's arcs (outputs, side-input states);",
+         "     capacitance the mean of the two.",
+         f"   - max_capacitance per output: the largest load at which its transitions stay within {fmt(MAX_TRANSITION)} ns",
+         "     (default_max_transition) at every slew, interpolated on the load axis (past the last load, linearly from",
+         f"     the last two), at most {MAX_LOAD_FACTOR} x the last table load; a slew at which the output is over the limit",
+         "     at the smallest load (a pass-gate output following its input) sets no bound.",
+         "   - leakage_power per input state: the DC current drawn from VDD x VDD; cell_leakage_power their mean. */",
          f"library ({name}) {{", "  delay_model : table_lookup;", "  capacitive_load_unit (1,pf);",
          '  current_unit : "1uA";', '  leakage_power_unit : "1pW";', '  time_unit : "1ns";', '  voltage_unit : "1V";',
          '  pulling_resistance_unit : "1kohm";',
@@ -109,7 +185,7 @@ def main(argv):
          "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
          "  slew_lower_threshold_pct_rise : 20;", "  slew_lower_threshold_pct_fall : 20;",
          "  slew_upper_threshold_pct_rise : 80;", "  slew_upper_threshold_pct_fall : 80;",
-         "  slew_derate_from_library : 1;", "  default_max_transition : 2.5074;",
+         "  slew_derate_from_library : 1;", f"  default_max_transition : {fmt(MAX_TRANSITION)};",
          f"  nom_process : 1;", f"  nom_temperature : {temp};", f"  nom_voltage : {vdd};",
          f"  operating_conditions ({name}) {{", "    process : 1;", f"    temperature : {temp};", f"    voltage : {vdd};", "  }",
          f"  default_operating_conditions : {name};",

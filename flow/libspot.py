@@ -2,10 +2,11 @@
 
 `char.py spot LAB CORNER` re-runs the characterization decks of a cell at two points of every table
 (char.SPOT) and writes build/char/LAB/spot_CORNER.json. This compares those figures with the
-Liberty's table entries at the same grid points, and its leakage and pin capacitances. The Liberty
-must repeat them within TOL: the tables are accurate to about 1 % against 1 ps-step references
-(flow/char.py), and a re-run on another machine differs in the solver's rounding only (different
-CPUs and libm give different last bits; the figures are not bit-identical across machines).
+Liberty's table entries at the same grid points, its leakage, and each input's capacitance,
+rise_capacitance and fall_capacitance (char.CAP_SLEW, char.CAP_LOAD). The Liberty must repeat them
+within TOL: the tables are within 1 % of runs at a 4x finer time step (flow/char.py), and a re-run
+on another machine differs in the solver's rounding only (different CPUs and libm give different
+last bits; the figures are not bit-identical across machines).
 Prints one line per figure out of tolerance; exit 1 when there is one, 2 on missing input.
 """
 import json
@@ -14,11 +15,13 @@ from pathlib import Path
 
 import libparse as L
 from char import BUILD, CORNERS, LOADS, SLEWS, cell_info
-from liberty import cond
+from liberty import cond, pin_caps
 
-# (relative, absolute) tolerance per figure. An internal energy is the energy drawn from VDD minus
-# what the load takes (C V^2): a small difference of two large figures, so its absolute floor is a
-# share of C V^2 at that point (load_share), not of the difference.
+# (relative, absolute) tolerance per figure. An internal energy is the mean of the energies drawn from
+# VDD and delivered into VSS less what the load takes (C V^2 / 2): a small difference of two large
+# figures, so its absolute floor is a share of C V^2 at that point (load_share), not of the difference.
+# Pin capacitances (capacitance, rise_capacitance, fall_capacitance) come from a deck of their own at
+# char.CAP_SLEW, char.CAP_LOAD, which the spot run repeats.
 TOL = {"delay": (0.01, 0.0005),      # ns: 1 %, and 0.5 ps
        "power": (0.01, 0.00002),     # pJ: 1 %, and 0.02 fJ
        "load_share": 0.002,          # 0.2 % of C V^2 at the point
@@ -78,11 +81,16 @@ def compare(lab, corner, lib_text=None, lib_path=None, spot=None):
             bad.append(f"{name}: no leakage_power when {w or '(always)'}")
         elif off(pw, leak[w], *TOL["leakage"]):
             bad.append(f"{name}: leakage when {w}: simulated {pw:.5g} pW, Liberty {leak[w]:.5g} pW")
-    caps = {p["name"]: float(p["attrs"].get("capacitance", "nan")) for p in L.sub(cell, "pin")}
+    pins = {p["name"]: p["attrs"] for p in L.sub(cell, "pin")}
     for p, c in spot["cap"].items():
-        seen += 1
-        if off(c, caps.get(p, float("nan")), *TOL["cap"]) or p not in caps:
-            bad.append(f"{name}: pin {p} capacitance: simulated {c:.5g} pF, Liberty {caps.get(p)} pF")
+        # the kit's three figures: each edge's, and their mean (liberty.pin_caps)
+        for key, sim in zip(("capacitance", "rise_capacitance", "fall_capacitance"), pin_caps(c)):
+            seen += 1
+            lib_v = float(pins.get(p, {}).get(key, "nan"))
+            if lib_v == lib_v and not off(sim, lib_v, *TOL["cap"]):  # NaN: no such pin or attribute
+                continue
+            bad.append(f"{name}: pin {p} {key}: simulated {sim:.5g} pF, Liberty "
+                       + (f"{lib_v:.5g} pF" if lib_v == lib_v else "none"))
     for a in spot["arcs"]:
         w = cond(a["when"])
         what = f"{name} {a['from']}->{a['to']} when {w or '-'}"

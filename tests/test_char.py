@@ -1,6 +1,8 @@
 """The characterizer's own machinery: one ngspice process running several transient runs (run_sweep)
 gives what separate decks give, reports a measurement it could not make as missing (the retry
-trigger), and the window and speed-class rules do what flow/char.py says."""
+trigger), the window and speed-class rules do what flow/char.py says, the charge meter reads the
+charge a source moved, internal energy follows the kit's convention, and max_capacitance comes out
+of an output's tables as flow/liberty.py says."""
 import pytest
 from char import SETTLE, speed_classes, window
 from spice import SimError, run_deck, run_sweep
@@ -74,3 +76,49 @@ def test_extracted_netlist_is_canonical():
         assert text != ref and canonical(text, f"swarl_{lab}", ports) == ref
     damaged = ref.replace(re.search(r"^Cext_1 .* (\S+)$", ref, re.M).group(1), "0.5f", 1)
     assert canonical(damaged, f"swarl_{lab}", ports) != ref
+
+
+def test_charge_meter_reads_the_charge(work):
+    """char.charge_meter: a 1 V step through 1 kOhm into 2 pF draws 2 pC from the source; the meter
+    (1 V per pC) falls by that, and does not move while the circuit rests."""
+    from char import charge_meter
+    deck = ["* meter", "VS in 0 PWL(0 0 1n 0 1.01n 1)", "R1 in out 1k", "C1 out 0 2p"] + charge_meter("q", "VS") + [
+        ".meas tran qa find v(q) at=0.5n", ".meas tran qb find v(q) at=1n", ".meas tran qc find v(q) at=30n",
+        ".tran 10p 30n"]
+    m = run_deck(deck, work, "meter")
+    assert m["qb"] - m["qa"] == pytest.approx(0, abs=1e-6)
+    assert m["qb"] - m["qc"] == pytest.approx(2.0, rel=1e-4)
+
+
+def test_internal_energy_convention():
+    """An output falling then rising on 0.1 pF at 1.2 V, with 1 fC of short-circuit charge on each edge
+    through both rails: each edge's internal energy is the mean of the VDD and VSS energies less
+    C V^2 / 2, 1.2 fJ on both edges; the input's charge over its 20-80 % ramp, over 0.6 VDD, is its
+    capacitance on each edge."""
+    from char import point_figures
+    c, vdd, sc, load_q = 0.1, 1.2, 0.001, 0.12  # pF, V, pC, pC
+    vals = {"d1": 1e-10, "d2": 1e-10, "s1": 1e-10, "s2": 1e-10,
+            # meters (pC): VDD gives sc on the fall, sc + C V on the rise; VSS takes sc + C V, then sc
+            "qd1": 0.0, "qd2": -sc, "qd3": -sc - (sc + load_q),
+            "qs1": 0.0, "qs2": sc + load_q, "qs3": sc + load_q + sc,
+            "qa1": 0.0, "qa2": -0.0018, "qa3": -0.003, "qa4": -0.0012}
+    f = point_figures(vals, c, vdd)
+    assert f["e1"] == pytest.approx(sc * vdd) and f["e2"] == pytest.approx(sc * vdd)
+    assert f["crise"] == pytest.approx(0.0018 / (0.6 * vdd)) and f["cfall"] == pytest.approx(0.0018 / (0.6 * vdd))
+
+
+def test_max_capacitance_rule():
+    from liberty import max_capacitance
+    loads = [0.1, 0.2, 0.3]
+    # the first crossing of the limit, linear between its loads: 1 -> 3 ns crosses 2 ns at 0.15 pF
+    assert max_capacitance([[[1.0, 3.0, 5.0]]], loads, 2.0) == pytest.approx(0.15)
+    # the least over the rows (slews) and the tables (edges, arcs)
+    assert max_capacitance([[[0.5, 1.0, 1.5], [1.0, 3.0, 5.0]], [[1.5, 2.5, 3.5]]], loads, 2.0) == pytest.approx(0.15)
+    # within the limit at the last load: extrapolated from the last two (5 ns/pF from 1.5 ns at 0.3 pF)
+    assert max_capacitance([[[0.5, 1.0, 1.5]]], loads, 2.0) == pytest.approx(0.4)
+    # never beyond 4x the last load; a row that does not rise sets no bound
+    assert max_capacitance([[[0.10, 0.11, 0.12]], [[0.2, 0.2, 0.2]]], loads, 2.0) == pytest.approx(1.2)
+    # a row over the limit at the smallest load (the output follows its input) sets no bound
+    assert max_capacitance([[[2.1, 2.2, 2.3], [1.0, 3.0, 5.0]]], loads, 2.0) == pytest.approx(0.15)
+    # rounded down to 0.1 fF: the table at the figure stays within the limit
+    assert max_capacitance([[[1.0, 3.0003, 5.0]]], loads, 2.0) == pytest.approx(0.1499)

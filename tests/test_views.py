@@ -120,16 +120,45 @@ def _damaged(text, name, key, fn):
     ("cell_rise", lambda v: v * 1.03, "cell_rise"),
     ("fall_transition", lambda v: v * 0.97, "fall_transition"),
     ("rise_power", lambda v: v + 0.002, "rise_power"),           # 2 fJ more internal energy
+    ("fall_power", lambda v: v - 0.002, "fall_power"),           # 2 fJ less
     ("value :", lambda v: v * 1.10, "leakage"),                  # the first leakage state 10 % up
-    ("capacitance :", lambda v: v * 1.05, "capacitance")])       # the first pin 5 % up
+    ("capacitance :", lambda v: v * 1.05, "capacitance"),        # the first pin's mean 5 % up
+    ("rise_capacitance :", lambda v: v * 1.03, "rise_capacitance"),   # its rising edge's 3 % up
+    ("fall_capacitance :", lambda v: v * 0.97, "fall_capacitance")])  # its falling edge's 3 % down
 def test_spot_check_catches_a_damaged_liberty(key, fn, what):
+    """Each figure damaged alone is caught, and only that figure: ` capacitance` (the mean) is not
+    ` rise_capacitance`, so a damaged mean with intact edges, or one damaged edge, is told apart."""
     from libspot import compare
     lib = (ROOT / "lib/swarl_typ.lib").read_text()
     lab = next(l for l in CHAR if "xor2" in l)
     name = f"swarl_{lab}"
     assert compare(lab, "typ", lib_text=lib) == []
     bad = compare(lab, "typ", lib_text=_damaged(lib, name, key, fn))
-    assert bad and all(what in b for b in bad), bad
+    assert bad and all(f" {what}" in b for b in bad), bad
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_max_capacitance_from_own_tables(corner):
+    """Every output's max_capacitance is the one liberty.max_capacitance finds in that output's own
+    transition tables, and at it every table interpolates to within the library's max transition at
+    every slew (as STA reads them) but those where it is over the limit at the smallest load already."""
+    import libparse as L
+    from liberty import max_capacitance
+    lib = L.parse((ROOT / f"lib/swarl_{corner}.lib").read_text())
+    limit = float(lib["attrs"]["default_max_transition"])
+    seen = 0
+    for name, cell in L.cells(lib).items():
+        for pin in L.sub(cell, "pin"):
+            tabs = [L.table(g) for tg in L.sub(pin, "timing") for k in ("rise_transition", "fall_transition")
+                    for g in L.sub(tg, k)]
+            if not tabs:
+                continue
+            seen += 1
+            cmax = float(pin["attrs"]["max_capacitance"])
+            assert cmax == pytest.approx(max_capacitance([t[2] for t in tabs], tabs[0][1], limit), abs=1e-6), (name, pin["name"])
+            worst = max((L.interp(t, s, cmax) for t in tabs for i, s in enumerate(t[0]) if t[2][i][0] <= limit), default=0)
+            assert worst <= limit * (1 + 1e-6), f"{name}/{pin['name']}: {worst} ns at {cmax} pF"
+    assert seen > 0
 
 
 def test_tap_and_fill_keep_the_rails_apart(work):

@@ -27,7 +27,7 @@ line naming the first one missing. `make` puts what the Python side imports into
 Both commands run JOBS jobs at once without being asked (`-j$(nproc)` is the Makefile's default;
 `make -j1` or `JOBS=2` overrides). `make test` builds everything `make` does except the full
 characterization: the committed Liberty stands, and `make spot` re-runs the same ngspice decks at two
-points of every table (about 7 % of the work) for `tests/test_views.py` to check that the Liberty
+points of every table (about a tenth of the work) for `tests/test_views.py` to check that the Liberty
 repeats them (`flow/libspot.py`: 1 % on delays and transitions, a floor of 0.2 % of C V² on internal
 energies, 2 % on leakage). Re-simulating the same deck on another machine is not bit-identical (the
 CPU and its maths library round differently), so the Liberty is compared by value, not by text; the
@@ -81,13 +81,18 @@ into the student's folder but its report.
 
 `flow/char.py timing LAB CORNER` simulates every arc (input, output, side-input state) of the
 extracted cell on the kit's 7x7 slew and load grid. A probe run first measures each arc at the
-fastest slew and the largest load; from it every run gets a window in which the output settles
-(2 x delay + transition, scaled to the run's load, after each input edge) and a time step (a fifth
-of the fastest transition, a tenth at 1 fF). One ngspice process per load group holds every arc and
-load as separate instances and runs all seven slews (`.control` with `alter`), so the circuit is read
-once. A point whose output did not settle is re-simulated alone in a longer window. Delays and
-transitions are within 0.8 % of 1 ps-step reference runs (xor2_x1). `reports/char.md` lists the runs
-and times per cell.
+fastest slew, at 0.3 pF and at 1 fF; from it every run gets a window in which the output settles
+(2 x delay + transition, scaled to the run's load, after each input edge) and a maximum time step (a
+tenth of the sharpest edge the run holds; a run that then meets a sharper point is run again at a
+tenth of that). One ngspice process per load group holds every arc and load as separate instances
+and runs all seven slews (`.control` with `alter`), so the circuit is read once. Energies are per
+output edge in the kit's convention (the mean of VDD's and VSS's energy, less C V^2/2), pin
+capacitances per input edge, max_capacitance per output from its own tables: `docs/liberty.md`
+states every entry and its conditions. Against runs at 4x finer steps every delay and transition is
+within 1 % (inv_x4, xor2_x1, xor3pg_x1, xor3tg_x1, xnorxor7t_x1, fatg_x1); xor2_x1 against a fixed
+1 ps step: delays 0.18 %, transitions 0.38 %, energies 0.83 %. The inputs are linear ramps, where
+the kit's tables imply a driver-shaped edge (tests/benches): that difference is a row of the unmet
+list. `reports/char.md` lists the runs and times per cell.
 
 ## Running the engine by hand
 
@@ -150,5 +155,5 @@ sticks only (`reports/area.md` lists the tracks per pin and the area ratios).
 
 Time: `make test` (what CI runs) on a clean clone pinned to two cores: see `reports/ci_time.md`,
 written by `flow/ci_time.sh`, which runs exactly `.ci/run`. The full characterization that `make`
-adds takes 27-36 min on two cores (three corners, 358 ngspice runs; `reports/char.md`), short of the
-10 minutes issue 4 aims at.
+adds took 12 min on six cores (`reports/char.md` sums its jobs' seconds); on two cores that is about
+three times the 10 minutes issue 4 aims at (a row of the unmet list).

@@ -31,17 +31,18 @@ the simulator integrates it as it integrates the circuit), not from an `.meas in
 | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | the input rises, the output settles (2 x delay + transition of the arc at that load, from a probe run), the input falls, the output settles again | every table point |
 | `internal_power` `rise_power` / `fall_power` (pJ) | per output edge: the mean of the energy drawn from VDD and the energy delivered into VSS (charge x VDD), from the start of the input's edge to the start of the next (or the end of the run), less C_load VDD^2 / 2 | every table point |
 | `capacitance`, `rise_capacitance`, `fall_capacitance` (pF) | the charge the input draws during its own 20-80 % ramp, the output loaded, over the swing in that window (0.6 VDD); `rise_` on the input's rising edge, `fall_` on its falling edge, each the largest over the pin's arcs (every output and side-input state); `capacitance` the mean of the two | slew 0.174 ns, load 0.039 pF, a deck of its own (every arc once) |
-| `max_capacitance` (pF, per output) | the largest load at which every transition table of the output stays within `default_max_transition` (2.5074 ns, the kit's) at every slew: the first crossing along the load axis, linear between the two loads; past the last load, linear from the last two, never beyond 4 x 0.3 pF; a slew at which the output is already over the limit at 1 fF (a transmission-gate output following a 2.5074 ns input: 2.51 ns) sets no bound; rounded down to 0.1 fF | from the tables |
+| `max_capacitance` (pF, per output) | the largest load at which every transition table of the output stays within `default_max_transition` (2.5074 ns, the kit's) at every slew: the first crossing along the load axis, linear between the two loads; past the last load, linear from the last two, never beyond 4 x 0.3 pF; a slew at which the output is already over the limit at 1 fF (a transmission-gate output following a 2.5074 ns input: 2.51 ns) sets no bound (at their max_capacitance, fatg_x1 S and CO and xor3tg_x1 Y reach 2.66-2.99 ns at that slew); rounded down to 0.1 fF; a tie cell's output (no tables) has none, as the kit's | from the tables |
 | `leakage_power` per input state, `cell_leakage_power` (pW) | the DC current drawn from VDD x VDD, each input state; the cell's figure their mean | DC |
 
-Internal energy is the same on both edges of a symmetric cell (each edge's short-circuit and
-internal charge counted half through each rail); summed over a cycle it equals what VDD and VSS
-take beyond C V^2. Only the rails count: a side input tied high is fed from the instance's VDD, one
+Each edge's short-circuit and internal charge counts half through each rail, so an inverter's two
+edges come out alike (swarl_inv_x1 at 0.174 ns, 0.039 pF: 1.684 and 1.703 fJ; the former
+convention, E(VDD) - C V^2 on the rise and E(VDD) on the fall, gave 4.063 and -0.708 fJ); summed
+over a cycle it is, as before, the energy VDD delivers beyond C V^2. Only the rails count: a side input tied high is fed from the instance's VDD, one
 tied low returns into its VSS. In a pass-gate cell (check.spec `kind: passgate`) the switching input
 also charges and discharges the output through the pass devices; that charge is in no table (the
 pin capacitance holds only what the input draws during its own 20-80 % ramp), so an edge's internal
 energy can be negative where the input, not VDD, charges the load (swarl_xor3pg_x1 C -> Y with
-A = B = 1 at 0.174 ns, 0.18 pF: about -71 fJ). Each such cell says so in the Liberty; issue 17
+A = B = 1 at 0.174 ns, 0.18 pF: -71 fJ rising, -121 fJ falling). Each such cell says so in the Liberty; issue 17
 deals with the input's energy.
 
 The pin-capacitance point is where `tests/benches` calibrated the kit's conventions on its own
@@ -61,18 +62,18 @@ a point sharper than 8 times its step is run again at a tenth of that point (onc
 charge tolerance is lowered to 1e-16 C (pass-gate cells 1e-17 C with trtol 1; cells with an output
 short of a rail 1e-18 C with trtol 0.2), so that the error on small internal nodes is controlled.
 
-Checked against the same cells run with every step 4 times finer (typ unless stated; delays and
-transitions at every table point):
+The committed tables checked against the same cells run with every step 4 times finer (typ unless
+stated; every table point):
 
 | cell | delays | transitions | internal energy | pin capacitance |
 |---|---|---|---|---|
-| inv_x4 | 0.38 % | 0.41 % | 0.013 fJ; 0.21 % | 0.01 % |
+| inv_x4 | 0.38 % | 0.41 % | 0.012 fJ; 0.20 % | 0.01 % |
 | inv_x4, fast | 0.42 % | 0.28 % | 0.022 fJ; 0.30 % | 0.01 % |
-| xor2_x1 | 0.17 % | 0.35 % | 0.056 fJ; 0.79 % | 0.06 % |
-| xor2_x1, slow | 0.17 % | 0.34 % | 0.024 fJ; 0.40 % | 0.34 % |
+| xor2_x1 | 0.17 % | 0.35 % | 0.057 fJ; 0.78 % | 0.06 % |
+| xor2_x1, slow | 0.17 % | 0.34 % | 0.024 fJ; 0.39 % | 0.34 % |
 | xor3pg_x1 | 0.35 % | 0.75 % | 0.072 fJ; 0.14 % | 0.03 % |
 | xor3tg_x1 | 0.84 % (0.10 ps of an 11.5 ps delay) | 0.45 % | 0.073 fJ; 0.54 % | 0.12 % |
-| xnorxor7t_x1 | 0.72 % (0.06 ps of 8.5 ps) | 0.37 % | 0.014 fJ; 0.15 % | 0.05 % |
+| xnorxor7t_x1 | 0.72 % (0.06 ps of 8.5 ps) | 0.37 % | 0.015 fJ; 0.14 % | 0.05 % |
 | fatg_x1 | 0.25 % | 0.41 % | 0.076 fJ; 0.57 % | 0.05 % |
 
 (Internal energy: the worst difference, and the worst relative one where the figure is over 5 fJ;
@@ -86,6 +87,11 @@ The former rule (a fifth of a transition scaled in proportion to the load, never
 default solver tolerances) was 9.4 % off at inv_x4's fastest point (fall transition 7.15 ps against
 6.54 ps), 6.1 % on xor3pg_x1, 3.6 % on fatg_x1, 2.5 % on xor3tg_x1 and 1.3 % on xor2_x1, and its
 internal energies (an `.meas integ` of the VDD current) moved by up to 16 % with the step.
+
+What it costs, on the machine of this change: `taskset -c 2-7 make char JOBS=6` took 12 min 0 s
+wall, 4235 s summed over the 57 cell-corner jobs, 70 min CPU; the former rule's 57 jobs, run six at
+a time on the same cores, took 5 min 34 s, 1990 s and 32 min CPU (reports/char.md had said 1886 s).
+`make spot` takes 410-470 s CPU against 207 s, about a tenth of the full run either way.
 
 ## What make test checks
 
