@@ -360,17 +360,20 @@ def m_liberty_maxcap(t, ctx, classes):
     return out
 
 
-def _judge(ctx):
+def _bench(ctx, what):
+    """(the Liberty benches' figures, tests/benches/judge.py), or (None, a missing-figure row)."""
+    doc = ctx.json("build/benches/liberty.json")
+    if doc is None:
+        return None, missing(what, "build/benches/liberty.json missing: make liberty-benches")
     sys.path.insert(0, str(ctx.p("tests/benches")))
-    import judge  # the independent benches' comparisons (tests/benches/judge.py)
-    return judge
+    import judge  # the independent benches' comparisons
+    return doc, judge
 
 
 def m_liberty_bench(t, ctx, classes):
-    doc = ctx.json("build/benches/liberty.json")
+    doc, J = _bench(ctx, "Liberty benches")
     if doc is None:
-        return [missing("Liberty benches", "build/benches/liberty.json missing: make liberty-benches")]
-    J = _judge(ctx)
+        return [J]
     out = []
     for c in t["corners"]:
         f = ctx.p(f"lib/swarl_{c}.lib")
@@ -396,10 +399,9 @@ def m_liberty_bench(t, ctx, classes):
 
 
 def m_report_bench(t, ctx, classes):
-    doc = ctx.json("build/benches/liberty.json")
+    doc, J = _bench(ctx, "report benches")
     if doc is None:
-        return [missing("report benches", "build/benches/liberty.json missing: make liberty-benches")]
-    J = _judge(ctx)
+        return [J]
     out = []
     for name in t["reports"]:
         f = ctx.p(f"reports/{name}")

@@ -789,22 +789,10 @@ def report(doc, lib_texts=None, report_texts=None):
         kit_rows = judge_liberty(doc, corner, kit_text(doc, corner), kit_cells(doc, corner))
         sw_rows = judge_liberty(doc, corner, lib_texts[corner], swarl_cells(doc, corner))
         verdict_rows[corner] = sw_rows
-        L += [f"## {corner}", "", f"### Calibration: the kit's cells against `{KIT_LIBS[corner].name}`", "",
-              "| cell | entry | rows | ratio range (driver) | ratio range (linear ramp) | worst | tol | pass |",
-              "|---|---|---|---|---|---|---|---|"]
-        for cell in kit_cells(doc, corner):
-            for e in ENTRY_TYPES:
-                rs = [r for r in kit_rows if r["cell"] == cell and r["entry"] == e]
-                if rs:
-                    L.append(entry_line(cell, e, rs))
-        L += ["", f"### Swarl against `lib/swarl_{corner}.lib`", "",
-              "| cell | entry | rows | ratio range (driver) | ratio range (linear ramp) | worst | tol | pass |",
-              "|---|---|---|---|---|---|---|---|"]
-        for cell in swarl_cells(doc, corner):
-            for e in ENTRY_TYPES:
-                rs = [r for r in sw_rows if r["cell"] == cell and r["entry"] == e]
-                if rs:
-                    L.append(entry_line(cell, e, rs))
+        L += [f"## {corner}", ""]
+        L += entry_table(f"### Calibration: the kit's cells against `{KIT_LIBS[corner].name}`",
+                         kit_cells(doc, corner), kit_rows)
+        L += [""] + entry_table(f"### Swarl against `lib/swarl_{corner}.lib`", swarl_cells(doc, corner), sw_rows)
         L.append("")
     # linear ramp vs driver: which convention the Swarl tables follow
     L += ["## Swarl delays and transitions: driver-shaped input against a linear ramp", "",
@@ -858,6 +846,18 @@ def report(doc, lib_texts=None, report_texts=None):
 
 def id_row(r):
     return (r["corner"], r["cell"], r["entry"], r["what"])
+
+
+def entry_table(title, cells, rows):
+    """A report section: one line per cell and entry type judged."""
+    L = [title, "", "| cell | entry | rows | ratio range (driver) | ratio range (linear ramp) | worst | tol | pass |",
+         "|---|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        for e in ENTRY_TYPES:
+            rs = [r for r in rows if r["cell"] == cell and r["entry"] == e]
+            if rs:
+                L.append(entry_line(cell, e, rs))
+    return L
 
 
 def entry_line(cell, e, rs):
