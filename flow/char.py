@@ -19,6 +19,7 @@ import sys
 import time
 from pathlib import Path
 
+import kit
 from geo import read_geo
 from pex import do_pex, extract  # noqa: F401  (char.py pex LAB; the grader imports extract from here)
 from spice import CORNERS, SimError, header, hypercube_tour, run_deck, run_sweep, subckt_ports, truth_table
@@ -83,17 +84,62 @@ def swing_kept(lab, output, worst, vdd):
     return worst["high"] >= f * vdd and worst["low"] <= (1 - f) * vdd
 
 
-def drive(k, g, ports, p, o, side, vdd, t1, t2, ramp, load):
+def drive(k, cell, p, o, side, vdd, wave, load, all_outputs=False):
     """Instance k of the cell with its own supply VDD<k> and its own 0 V source VSS<k> in series with
-    its VSS (what the cell delivers into VSS is then seen), input p rising at t1 and falling at t2 over
-    `ramp`, the other inputs held at the instance's rails as `side` says (a side input held high is
-    fed by VDD<k>, one held low returns into VSS<k>: charge that a pass-gate cell moves through a held
-    input counts as the rail's), output o loaded with `load` pF to ground (node 0, not VSS<k>: the
-    load's own charge passes VSS<k> only through the cell, when the output falls)."""
+    its VSS (what the cell delivers into VSS is then seen), input p driven by the PWL `wave` (its
+    waveform is set again by each run, timing_run), the other inputs held at the instance's rails as
+    `side` says (a side input held high is fed by VDD<k>, one held low returns into VSS<k>: charge that a
+    pass-gate cell moves through a held input counts as the rail's), output o loaded with `load` pF to
+    ground (node 0, not VSS<k>: the load's own charge passes VSS<k> only through the cell, when the
+    output falls); with all_outputs, every output of the cell carries that load."""
     vals = {q: (f"vdd{k}" if v else f"vss{k}") for q, v in side.items()}
-    return [f"VDD{k} vdd{k} 0 {vdd}", f"VSS{k} vss{k} 0 0",
-            f"VA{k} {p.lower()}{k} 0 PWL({pwl(vdd, t1, t2, ramp)})",
-            instance(k, g, ports, vals, f"vdd{k}", f"vss{k}"), f"CL{k} {o.lower()}{k} 0 {load}p"]
+    loaded = cell.outs if all_outputs else [o]
+    return [f"VDD{k} vdd{k} 0 {vdd}", f"VSS{k} vss{k} 0 0", f"VA{k} {p.lower()}{k} 0 PWL({wave})",
+            instance(k, cell, vals, f"vdd{k}", f"vss{k}")] + [f"CL{k}{q} {q.lower()}{k} 0 {load}p" for q in loaded]
+
+
+class Cell:
+    """What the characterizer needs of a cell: its subcircuit name and netlist, its input and output
+    pins, its Verilog model, the folder of its decks, its kind (check.spec `kind`), the outputs that
+    settle short of a rail (check.spec `swing`) and its area (um2)."""
+
+    def __init__(self, name, netlist, ins, outs, verilog, folder, kind="static", weak=(), area=0.0, label=None):
+        self.name, self.netlist, self.ins, self.outs = name, Path(netlist), list(ins), list(outs)
+        self.verilog = Path(verilog) if verilog else None
+        self.folder, self.kind, self.weak, self.area = Path(folder), kind, set(weak), area
+        self.label = label or name
+        self.ports = subckt_ports(self.netlist, name)
+
+
+def lab_cell(lab):
+    """A lab's cell: its extracted netlist (build/pex) and its model (labs/LAB/cell.v)."""
+    g, ins, outs = cell_info(lab)
+    return Cell(g["name"], pex_netlist(lab), ins, outs, ROOT / "labs" / lab / "cell.v", BUILD / "char" / lab,
+                spec(lab).get("kind", "static"), {o for o in outs if swing_promise(lab, o) is not None},
+                g["width"] * g["height"] / 1e6, label=lab)
+
+
+KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_VERILOG = "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
+
+
+def kit_cell(name, folder):
+    """One of the kit's sg13g2_stdcell cells (its schematic netlist and its Verilog model, written to
+    FOLDER/NAME.v without its specify block, which Icarus cannot read), for the characterizer's
+    calibration on the kit's own Liberty (flow/charcal.py)."""
+    verilog = kit.path(KIT_VERILOG)
+    m = re.search(r"^module\s+" + re.escape(name) + r"\s*\(.*?^endmodule", verilog.read_text(), re.M | re.S)
+    if not m:
+        raise SimError(f"{verilog}: no module {name}")
+    text = re.sub(r"^\s*specify\b.*?^\s*endspecify\b", "", m.group(0), flags=re.M | re.S)
+    pins = {d: [q.strip() for line in re.findall(r"^\s*" + d + r"\s+([^;]+);", text, re.M) for q in line.split(",")]
+            for d in ("input", "output")}
+    if re.search(r"\bsg13g2_\w*udp|\budp_", text):
+        text += "\n" + kit.path(KIT_VERILOG).with_name("sg13g2_udp.v").read_text()
+    model = Path(folder) / f"{name}.v"
+    model.parent.mkdir(parents=True, exist_ok=True)
+    model.write_text(text + "\n")
+    return Cell(name, kit.path(KIT_SPICE), pins["input"], pins["output"], model, folder)
 
 
 def cell_info(lab):
@@ -107,31 +153,29 @@ def pex_netlist(lab):
     return BUILD / "pex" / f"{lab}.spice"
 
 
-def instance(k, g, ports, values, vdd_node, vss_node="0"):
+def instance(k, cell, values, vdd_node, vss_node="0"):
     """One instance line: map each subckt port to a node of instance k."""
     nodes = []
-    for p in ports:
+    for p in cell.ports:
         if p == "VDD":
             nodes.append(vdd_node)
         elif p == "VSS":
             nodes.append(vss_node)
         else:
             nodes.append(values.get(p, f"{p.lower()}{k}"))
-    return f"X{k} {' '.join(nodes)} {g['name']}"
+    return f"X{k} {' '.join(nodes)} {cell.name}"
 
 
 def do_func(lab):
     """Exhaustive functional check on the extracted netlist at typ and slow: 2 fF on every output
     (tie cells also 1 MOhm to the opposite rail, a stated DC load)."""
-    g, ins, outs = cell_info(lab)
-    s = spec(lab)
-    kind = s.get("kind", "static")
-    rows = truth_table(ROOT / "labs" / lab / "cell.v", g["name"], ins, outs)
+    cell = lab_cell(lab)
+    ins, outs, kind = cell.ins, cell.outs, cell.kind
+    rows = truth_table(cell.verilog, cell.name, ins, outs)
     expect = dict(rows)
-    ports = subckt_ports(pex_netlist(lab), g["name"])
     tour = hypercube_tour(len(ins))
     step = 2.0  # ns per vector
-    result = {"cell": g["name"], "kind": kind, "corners": {}}
+    result = {"cell": cell.name, "kind": kind, "corners": {}}
     for corner in ("typ", "slow"):
         lines, vdd = header(corner, pex_netlist(lab))
         lines.append(f"VDD vdd 0 {vdd}")
@@ -141,7 +185,7 @@ def do_func(lab):
                 t0 = t * step
                 pts += [f"{t0 + 0.02:.3f}n {vdd * vec[j]}", f"{t0 + step:.3f}n {vdd * vec[j]}"]
             lines.append(f"V{p} {p.lower()}0 0 PWL(0 {vdd * tour[0][j]} {' '.join(pts)})")
-        lines.append(instance(0, g, ports, {}, "vdd"))
+        lines.append(instance(0, cell, {}, "vdd"))
         for oi, o in enumerate(outs):
             lines.append(f"C{o} {o.lower()}0 0 2f")
             if not ins:  # tie cells: a stated DC load, 1 MOhm to the opposite rail
@@ -190,43 +234,133 @@ def arcs(rows, ins, outs):
     return out
 
 
-def output_levels(lab, g, ports, corner, arc_list):
+def output_levels(job):
     """Settled output levels (low, high) of every arc, for outputs that do not swing rail to rail.
 
     One instance per arc at the middle load: the related input rises, the output settles for 10 ns,
     the input falls, 10 ns again; the levels are read at the end of each half."""
-    lines, vdd = header(corner, pex_netlist(lab))
-    ramp = 0.1
-    t1, t2, tend = window(ramp, 10.0)
-    for k, (p, o, side, sense) in enumerate(arc_list):
+    lines, vdd = header(job.corner, job.cell.netlist)
+    wave = Wave(None, 0.06, vdd)  # a 0.1 ns linear ramp: only the settled levels are read
+    t1, t2, tend = wave.window(10.0)
+    for k, (p, o, side, sense) in enumerate(job.arc_list):
         on = f"{o.lower()}{k}"
-        lines += drive(k, g, ports, p, o, side, vdd, t1, t2, ramp, LOADS[3]) + [
+        lines += drive(k, job.cell, p, o, side, vdd, wave.pwl(t1, t2), LOADS[3]) + [
                   f".meas tran u_{k} find v({on}) at={t2 - 0.01:.5f}n",
                   f".meas tran w_{k} find v({on}) at={tend - 0.01:.5f}n"]
     lines.append(f".tran 20p {tend:.5f}n")
-    m = run_deck(lines, BUILD / "char" / lab / corner, "levels")
+    m = run_deck(lines, job.folder, "levels")
     out = []
-    for k in range(len(arc_list)):
+    for k in range(len(job.arc_list)):
         u, w = m.get(f"u_{k}"), m.get(f"w_{k}")
         if u is None or w is None:
-            raise SimError(f"{lab} {corner}: no settled level for arc {arc_list[k][:2]}")
+            raise SimError(f"{job.cell.label} {job.corner}: no settled level for arc {job.arc_list[k][:2]}")
         out.append((min(u, w), max(u, w)))
     return out
 
 
-def pwl(vdd, t1, t2, ramp):
-    """The related input: rises at t1 and falls at t2 over `ramp` (ns)."""
-    return f"0 0 {t1}n 0 {t1 + ramp:.5f}n {vdd} {t2:.5f}n {vdd} {t2 + ramp:.5f}n 0"
+# The related input's waveform, the kit's convention (tests/benches/README.md: a linear ramp puts the
+# kit's own inv_1 9-12 % short of its Liberty's delays): not a linear ramp but the edge of a driving
+# gate. The predriver is the kit's sg13g2_inv_1 (its schematic netlist) at the corner being
+# characterized, its input switched in 1 ps, its output into PREDRIVER_LOAD; each of its output edges,
+# as a fraction of the swing, is taken from where it last leaves its old rail (the output first kicks
+# the wrong way through the gate-drain capacitance) to where it reaches 99.9 %, at the SHAPE_LEVELS,
+# with the time counted in units of its own 20-80 % time; a table's input edge is that shape scaled
+# so that its 20-80 % lasts the table's slew (a rising input takes the rising edge). The normalized
+# edge hardly depends on the load (0.03 and 0.3 pF: within 0.1 %, tests/benches/shape.sp).
+PREDRIVER, PREDRIVER_LOAD = "sg13g2_inv_1", 0.05
+SHAPE_LEVELS = (0.0, 0.005, 0.01, 0.02, 0.035, 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45,
+                0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.875, 0.9, 0.925, 0.95, 0.965, 0.975, 0.985, 0.99,
+                0.995, 0.999)
 
 
-def timing_circuit(lab, g, ports, corner, arc_list, points):
+def predriver_shape(corner, folder):
+    """{'rise': [(u, fraction)], 'fall': [...]}: the predriver's normalized edges at `corner` (u: time
+    from the edge's 20 % point in units of its 20-80 % time; fraction 0 -> 1 on both edges)."""
+    lines, vdd = header(corner, kit.path(KIT_SPICE))
+    lines += [f"VDD vdd 0 {vdd}", f"VIN in 0 PWL(0 0 0.2n 0 0.201n {vdd} 6n {vdd} 6.001n 0)",
+              f"X0 out in vdd 0 {PREDRIVER}", f"CL out 0 {PREDRIVER_LOAD}p", ".option reltol=1e-4",
+              ".tran 0.2p 12n 0 0.2p", ".control", "run", "wrdata predriver.txt v(out)", ".endc"]
+    run_deck(lines, folder, "predriver")
+    rows = [tuple(map(float, l.split()[:2])) for l in (folder / "predriver.txt").read_text().splitlines() if l.strip()]
+    shape = {}
+    # the input rises at 0.2 ns (the output falls), falls at 6 ns (the output rises)
+    for name, lo, hi, frac in (("fall", 0.1e-9, 6e-9, lambda v: 1 - v / vdd), ("rise", 5.9e-9, 12e-9, lambda v: v / vdd)):
+        pts = [(t * 1e9, frac(v)) for t, v in rows if lo <= t < hi]
+        top = next((i for i, (t, f) in enumerate(pts) if f >= SHAPE_LEVELS[-1]), None)
+        if top is None:
+            raise SimError(f"predriver {PREDRIVER} at {corner}: its {name} edge does not settle (build: {folder})")
+        start = max(i for i in range(top) if pts[i][1] <= 0.0)
+        edge = pts[start:top + 1]
+
+        def at(x):
+            for (ta, fa), (tb, fb) in zip(edge, edge[1:]):
+                if fa <= x <= fb and fb > fa:
+                    return ta + (x - fa) * (tb - ta) / (fb - fa)
+            raise SimError(f"predriver {PREDRIVER} at {corner}: its {name} edge is not monotonic at {x}")
+        t20, t80 = at(0.2), at(0.8)
+        shape[name] = [((at(x) - t20) / (t80 - t20), x) for x in SHAPE_LEVELS] + [((edge[-1][0] - t20) / (t80 - t20), 1.0)]
+    return shape
+
+
+class Wave:
+    """The related input at one slew (ns, 20-80 %): its rising edge starts at t1, its falling one at t2.
+    shape None: a linear ramp of slew / 0.6; else the predriver's shape (predriver_shape)."""
+
+    def __init__(self, shape, slew, vdd):
+        self.slew, self.vdd = slew, vdd
+        if shape is None:
+            lin = [(0.0, 0.0), (slew / 0.6, 1.0)]
+            self.edges = {"rise": lin, "fall": lin}
+        else:
+            self.edges = {e: [(round((u - pts[0][0]) * slew, 7), f) for u, f in pts] for e, pts in shape.items()}
+
+    def length(self, e):
+        return self.edges[e][-1][0]
+
+    def at(self, e, x):
+        """Time from the edge's start at which it reaches fraction x of the swing."""
+        pts = self.edges[e]
+        for (ta, fa), (tb, fb) in zip(pts, pts[1:]):
+            if fa <= x <= fb and fb > fa:
+                return ta + (x - fa) * (tb - ta) / (fb - fa)
+        raise ValueError(x)
+
+    def window(self, settle):
+        """(t1, t2, tend): each edge gets its own length and `settle` ns."""
+        return window(self.length("rise"), settle, self.length("fall"))
+
+    def pwl(self, t1, t2, unit="n"):
+        pts = [(0.0, 0.0)] + [(t1 + t, f) for t, f in self.edges["rise"]] + [(t2 + t, 1 - f) for t, f in self.edges["fall"]]
+        return " ".join(f"{t:.6f}{unit} {f * self.vdd:.6g}" for t, f in pts)
+
+    def meter_times(self, t1, t2):
+        """The input's 20 % and 80 % on each edge: where the pin capacitance's charge is read."""
+        return (t1 + self.at("rise", 0.2), t1 + self.at("rise", 0.8), t2 + self.at("fall", 0.2), t2 + self.at("fall", 0.8))
+
+
+class Job:
+    """One cell at one corner: its arcs, the settled levels of outputs short of a rail, the input shape."""
+
+    def __init__(self, cell, corner, arc_list):
+        self.cell, self.corner, self.arc_list = cell, corner, arc_list
+        self.vdd = CORNERS[corner][1]
+        self.folder = cell.folder / corner
+        self.shape = predriver_shape(corner, self.folder)
+        self.levels = None
+
+    def wave(self, slew):
+        return Wave(self.shape, slew, self.vdd)
+
+
+def timing_circuit(job, points, all_outputs=False):
     """The points [(arc index, load pF)] as separate instances of the cell, each with its own supply
     and related input source VA<k> (its waveform is set by each run, timing_run), and a charge meter
     on each of its three sources (charge_meter)."""
-    lines, vdd = header(corner, pex_netlist(lab))
+    lines, vdd = header(job.corner, job.cell.netlist)
+    placeholder = job.wave(SLEWS[0]).pwl(0.05, 1.0)  # each run alters it (as many points)
     for k, (a, c) in enumerate(points):
-        p, o, side, sense = arc_list[a]
-        lines += drive(k, g, ports, p, o, side, vdd, 0.05, 1.0, 0.1, c)
+        p, o, side, sense = job.arc_list[a]
+        lines += drive(k, job.cell, p, o, side, vdd, placeholder, c, all_outputs)
         lines += charge_meter(f"qd{k}", f"VDD{k}") + charge_meter(f"qs{k}", f"VSS{k}") + charge_meter(f"qa{k}", f"VA{k}")
     return lines
 
@@ -243,21 +377,23 @@ def charge_meter(node, source):
     return [f"F{node} 0 {node} {source} 1", f"C{node} {node} 0 1p", f"R{node} {node} 0 10G"]
 
 
-def timing_run(arc_list, points, vdd, t1, t2, ramp, tend, tstep, levels=None):
+def timing_run(job, points, wave, t1, t2, tend, tstep):
     """One transient run over the instances of timing_circuit: the related input rises at t1 and falls at
-    t2 over `ramp` (the full ramp: the 20-80 % slew / 0.6). Delays at 50 % of VDD; transitions between
-    20 % and 80 % of VDD, or, for an arc whose output settles short of a rail (levels[a] = (low, high):
-    pass-gate outputs), between 20 % and 80 % of its own swing. Returns (alter lines, tran, meas lines)."""
+    t2 (`wave`). Delays at 50 % of VDD; transitions between 20 % and 80 % of VDD, or, for an arc whose
+    output settles short of a rail (job.levels[a] = (low, high): pass-gate outputs), between 20 % and
+    80 % of its own swing. Returns (alter lines, tran, meas lines)."""
+    vdd, levels = job.vdd, job.levels
     half = vdd / 2
-    wave = "[ " + pwl(vdd, t1, t2, ramp).replace("n", "e-9") + " ]"
+    text = "[ " + wave.pwl(t1, t2, unit="e-9") + " ]"
+    qa_times = wave.meter_times(t1, t2)
     alters, meas = [], []
     for k, (a, c) in enumerate(points):
-        p, o, side, sense = arc_list[a]
+        p, o, side, sense = job.arc_list[a]
         v0, v1 = levels[a] if levels and levels[a] else (0.0, vdd)
         lo, hi = v0 + 0.2 * (v1 - v0), v0 + 0.8 * (v1 - v0)
         on, inn = f"{o.lower()}{k}", f"{p.lower()}{k}"
         e1, e2 = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
-        alters.append(f"alter @va{k}[pwl] = {wave}")
+        alters.append(f"alter @va{k}[pwl] = {text}")
         # the second edge's crossings are counted from its start (td): an output that glitches
         # across a threshold during the first edge (fatg_x1's CO mux) must not be taken for it
         td = f"td={t2:.5f}n"
@@ -266,16 +402,15 @@ def timing_run(arc_list, points, vdd, t1, t2, ramp, tend, tstep, levels=None):
                  f".meas tran s1_{k} trig v({on}) val={lo if e1 == 'rise' else hi} {e1}=1 targ v({on}) val={hi if e1 == 'rise' else lo} {e1}=1",
                  f".meas tran s2_{k} trig v({on}) val={lo if e2 == 'rise' else hi} {td} {e2}=1 targ v({on}) val={hi if e2 == 'rise' else lo} {td} {e2}=1"]
         # the charge meters (charge_meter, pC) of VDD<k> and VSS<k> at the start of each input edge
-        # and at the end of the run, and of VA<k> at 20 % and 80 % of each of its ramps
-        for q, times in (("qd", (t1, t2, tend)), ("qs", (t1, t2, tend)),
-                         ("qa", (t1 + 0.2 * ramp, t1 + 0.8 * ramp, t2 + 0.2 * ramp, t2 + 0.8 * ramp))):
+        # and at the end of the run, and of VA<k> at 20 % and 80 % of each of its edges
+        for q, times in (("qd", (t1, t2, tend)), ("qs", (t1, t2, tend)), ("qa", qa_times)):
             meas += [f".meas tran {q}{i}_{k} find v({q}{k}) at={t:.5f}n" for i, t in enumerate(times, 1)]
     # the run goes 1 ps past tend, so that the meters' last reading falls inside it
     return alters, f".tran {tstep * 1000:.2f}p {tend + 0.001:.5f}n", meas
 
 
 MEASURES = ("d1", "d2", "s1", "s2", "qd1", "qd2", "qd3", "qs1", "qs2", "qs3", "qa1", "qa2", "qa3", "qa4")
-# A window lets the output settle for SETTLE x (delay + 20-80 % transition) after the input's ramp,
+# A window lets the output settle for SETTLE x (delay + 20-80 % transition) after the input's edge,
 # as the probe measured that sum at the point's load: for an RC-like edge, delay + transition is
 # about 2.1 time constants, so 2 x that is 4 time constants (98 % settled) before the next edge.
 # Shorter windows were measured to bias the second edge (fatg_x1, 0.3 pF: a 2.7 ns window put the
@@ -283,11 +418,11 @@ MEASURES = ("d1", "d2", "s1", "s2", "qd1", "qd2", "qd3", "qs1", "qs2", "qs3", "q
 SETTLE = 2.0
 
 
-def window(ramp, settle):
-    """(t1, t2, tend): the input rises at t1, falls at t2; each edge gets its ramp and `settle` ns."""
+def window(rise_len, settle, fall_len=None):
+    """(t1, t2, tend): the input rises at t1, falls at t2; each edge gets its length and `settle` ns."""
     t1 = 0.05
-    t2 = t1 + ramp + settle
-    return t1, t2, t2 + ramp + settle
+    t2 = t1 + rise_len + settle
+    return t1, t2, t2 + (rise_len if fall_len is None else fall_len) + settle
 
 
 def sharpness(v, floor):
@@ -300,7 +435,7 @@ def sharpness(v, floor):
 PROBE_STEP = 0.003  # ns: the time step of the probe at the smallest load (its figure for a 6.4 ps edge: 4 % long)
 
 
-def probe(lab, g, ports, corner, arc_list, levels):
+def probe(job):
     """Every arc at the fastest slew and the largest load, in a long window at a coarse step: per arc,
     delay + 20-80 % transition (of the slower edge) and the faster edge's transition. Then every arc at
     the fastest slew and the smallest load, in a window sized from the first run (as a table deck's:
@@ -308,34 +443,33 @@ def probe(lab, g, ports, corner, arc_list, levels):
     to a deck's loads (the span in proportion to the load, the transition interpolated between the two
     loads) they size its window and its first time step. Returns per arc (span, faster transition at
     the largest load, at the smallest load), ns."""
-    vdd = CORNERS[corner][1]
-    ramp = SLEWS[0] / 0.6
-    n = len(arc_list)
-    folder = BUILD / "char" / lab / corner
+    wave = job.wave(SLEWS[0])
+    n = len(job.arc_list)
+    lab = job.cell.label
     points = [(a, LOADS[-1]) for a in range(n)]
-    circuit = timing_circuit(lab, g, ports, corner, arc_list, points)
-    for settle in ((20.0 if corner == "slow" else 12.0), 60.0):
-        t1, t2, tend = window(ramp, settle)
-        m = run_sweep(circuit, [timing_run(arc_list, points, vdd, t1, t2, ramp, tend, 0.05, levels)], folder, "probe")[0]
+    circuit = timing_circuit(job, points)
+    for settle in ((20.0 if job.corner == "slow" else 12.0), 60.0):
+        t1, t2, tend = wave.window(settle)
+        m = run_sweep(circuit, [timing_run(job, points, wave, t1, t2, tend, 0.05)], job.folder, "probe")[0]
         vals = [{q: m.get(f"{q}_{k}") for q in ("d1", "d2", "s1", "s2")} for k in range(n)]
         if all(x is not None for v in vals for x in v.values()):
             break
     else:
-        bad = [arc_list[k][:2] for k, v in enumerate(vals) if any(x is None for x in v.values())]
-        raise SimError(f"{lab} {corner}: {bad[0][0]}->{bad[0][1]} does not settle within {settle:.0f} ns at "
-                       f"{LOADS[-1]} pF (build/char/{lab}/{corner}/probe.sp)")
+        bad = [job.arc_list[k][:2] for k, v in enumerate(vals) if any(x is None for x in v.values())]
+        raise SimError(f"{lab} {job.corner}: {bad[0][0]}->{bad[0][1]} does not settle within {settle:.0f} ns at "
+                       f"{LOADS[-1]} pF ({job.folder}/probe.sp)")
     spans = [max(v["d1"] + v["s1"], v["d2"] + v["s2"]) * 1e9 for v in vals]
     big = [min(v["s1"], v["s2"]) * 1e9 for v in vals]
     points = [(a, LOADS[0]) for a in range(n)]
     span = max(spans) * LOADS[0] / LOADS[-1] + 0.15
     for stretch in (1.0, 6.0):
-        t1, t2, tend = window(ramp, stretch * (SETTLE * span + 0.05))
-        m = run_sweep(timing_circuit(lab, g, ports, corner, arc_list, points),
-                      [timing_run(arc_list, points, vdd, t1, t2, ramp, tend, PROBE_STEP, levels)], folder, "probe_small")[0]
+        t1, t2, tend = wave.window(stretch * (SETTLE * span + 0.05))
+        m = run_sweep(timing_circuit(job, points),
+                      [timing_run(job, points, wave, t1, t2, tend, PROBE_STEP)], job.folder, "probe_small")[0]
         small = [min(m.get(f"s1_{k}") or 0, m.get(f"s2_{k}") or 0) * 1e9 for k in range(n)]
         if all(small):
             return list(zip(spans, big, small))
-    raise SimError(f"{lab} {corner}: an arc does not settle at {LOADS[0]} pF (build/char/{lab}/{corner}/probe_small.sp)")
+    raise SimError(f"{lab} {job.corner}: an arc does not settle at {LOADS[0]} pF ({job.folder}/probe_small.sp)")
 
 
 def sharp_at(sz, load):
@@ -362,11 +496,11 @@ PASSGATE_OPTIONS = ".option chgtol=1e-17 trtol=1"
 WEAK_OPTIONS = ".option chgtol=1e-18 trtol=0.2"
 
 
-def table_options(lab, levels):
+def table_options(job):
     """The .option line of a cell's table decks (TABLE_OPTIONS and after)."""
-    if levels and any(levels):
+    if job.levels and any(job.levels):
         return WEAK_OPTIONS
-    return PASSGATE_OPTIONS if spec(lab).get("kind") == "passgate" else TABLE_OPTIONS
+    return PASSGATE_OPTIONS if job.cell.kind == "passgate" else TABLE_OPTIONS
 
 
 def table_step(sharp, ramp):
@@ -389,15 +523,15 @@ def speed_classes(sizing):
     return [[a for a, s in enumerate(spans) if s <= mid], [a for a, s in enumerate(spans) if s > mid]]
 
 
-def run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, loads, name, tables, result, slews=SLEWS):
+def run_group(job, sizing, cls, loads, name, tables, result, slews=SLEWS, all_outputs=False):
     """The arcs `cls` at the loads of one group, at `slews` (every slew for the Liberty): one ngspice
     process, one run per slew; later passes (decks NAME_1, NAME_2, ...) for what the first left:
     - a run whose time step exceeds STEP_CHECK x the sharpest point it measured (sharpness) again, all
       its points, at STEP_SHARE x that (once per slew);
     - points whose output had not settled in their window (a failed measurement) again in 2.5x and then
       6x the window.
-    At most MAX_PASSES decks."""
-    vdd = CORNERS[corner][1]
+    At most MAX_PASSES decks. all_outputs: every output of the cell carries the load (timing_circuit)."""
+    lab, corner, arc_list = job.cell.label, job.corner, job.arc_list
     # The probe's figures scaled by load: the slowest arc at the group's largest load sets the
     # window (plus 0.15 ns for what does not scale with load), the fastest transition at its
     # smallest load the first step (table_step).
@@ -415,12 +549,11 @@ def run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, loads, name,
         points = sorted({pt for s in active for pt in todo[s]})
         runs = []
         for slew in active:
-            ramp = slew / 0.6
-            t1, t2, tend = window(ramp, STRETCHES[stretch[slew]] * (SETTLE * span + 0.05))
-            runs.append(timing_run(arc_list, points, vdd, t1, t2, ramp, tend, step[slew], levels))
+            wave = job.wave(slew)
+            t1, t2, tend = wave.window(STRETCHES[stretch[slew]] * (SETTLE * span + 0.05))
+            runs.append(timing_run(job, points, wave, t1, t2, tend, step[slew]))
         deck = name if n == 0 else f"{name}_{n}"
-        ms = run_sweep(timing_circuit(lab, g, ports, corner, arc_list, points) + [table_options(lab, levels)], runs,
-                       BUILD / "char" / lab / corner, deck)
+        ms = run_sweep(timing_circuit(job, points, all_outputs) + [table_options(job)], runs, job.folder, deck)
         result["runs"] += 1
         for slew, m in zip(active, ms):
             done, failed = {}, []
@@ -440,7 +573,7 @@ def run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, loads, name,
                 result["refined_runs"] += 1
                 continue
             for (a, c), vals in done.items():
-                tables[a][(slew, c)] = point_figures(vals, c, vdd)
+                tables[a][(slew, c)] = point_figures(vals, c, job.vdd)
             result["retried_points"] += len(failed)
             todo[slew] = failed
             if failed:
@@ -448,10 +581,10 @@ def run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, loads, name,
                 if stretch[slew] == len(STRETCHES):
                     p, o = arc_list[failed[0][0]][:2]
                     raise SimError(f"{lab} {corner}: measurement failed for {p}->{o} slew {slew} load {failed[0][1]} "
-                                   f"even in a {STRETCHES[-1]:g}x window (build/char/{lab}/{corner}/{deck}.sp)")
+                                   f"even in a {STRETCHES[-1]:g}x window ({job.folder}/{deck}.sp)")
     slew = next(s for s in slews if todo[s])
     raise SimError(f"{lab} {corner}: slew {slew} still not measured after {MAX_PASSES} decks "
-                   f"(build/char/{lab}/{corner}/{name}_*.sp)")
+                   f"({job.folder}/{name}_*.sp)")
 
 
 STRETCHES = (1.0, 2.5, 6.0)
@@ -472,7 +605,7 @@ def point_figures(vals, c, vdd):
     return {"d1": vals["d1"] * 1e9, "d2": vals["d2"] * 1e9, "s1": vals["s1"] * 1e9, "s2": vals["s2"] * 1e9,
             "e1": e1, "e2": e2,
             # pin capacitance, the kit's convention: the charge drawn by the input over its own
-            # 20-80 % ramp / the swing in that window (0.6 VDD of a linear ramp)
+            # 20-80 % / the swing in that window (0.6 VDD)
             "crise": (vals["qa1"] - vals["qa2"]) / (0.6 * vdd), "cfall": (vals["qa4"] - vals["qa3"]) / (0.6 * vdd)}
 
 
@@ -482,10 +615,12 @@ def point_figures(vals, c, vdd):
 # and gets the same window and step as in the full run, so it repeats the Liberty's figures up to the
 # solver's rounding.
 SPOT = [(0, [SLEWS[1]]), (2, [SLEWS[3]])]
-# The pin capacitance's table point, where tests/benches calibrated the kit's conventions on its inv_1
-# (slew 0.174 ns, load 0.039 pF): these decks on the kit's own inv_1 netlist give 1.010 x its Liberty's
-# rise_capacitance, 1.021 x its fall_capacitance and 1.016 x its capacitance (docs/liberty.md).
-CAP_SLEW, CAP_LOAD = SLEWS[2], LOADS[2]
+# The pin capacitance's point: a 0.03 ns edge (the predriver's shape), every output loaded with
+# 0.039 pF. The kit does not say how it measures pin capacitance; this point puts its own inv_1, buf_1
+# and xor2_1 at 0.905-1.080 of its Liberty over the three corners (flow/charcal.py; tests/benches found
+# the same point apart), where the interior table point (0.174 ns) gave buf_1 1.35-1.44 (the charge
+# the second stage's Miller capacitance draws while a slow input is still moving) and 0.0186 ns 0.875.
+CAP_SLEW, CAP_LOAD = 0.03, LOADS[2]
 FULL = [(gi, SLEWS) for gi in range(len(LOAD_GROUPS))]
 
 
@@ -496,51 +631,49 @@ def lib_point(t, pos):
             "rise_power": t["e1" if pos else "e2"], "fall_power": t["e2" if pos else "e1"]}
 
 
-def characterize(lab, corner, plan):
+def characterize(cell, corner, plan):
     """Leakage, input capacitance and every arc at the (load group, slews) of `plan`.
     Returns (result dict, arc list, {arc index: {(slew, load): measures}})."""
-    g, ins, outs = cell_info(lab)
-    ports = subckt_ports(pex_netlist(lab), g["name"])
-    rows = truth_table(ROOT / "labs" / lab / "cell.v", g["name"], ins, outs)
-    model, vdd, temp = CORNERS[corner]
-    result = {"cell": g["name"], "corner": corner, "area": g["width"] * g["height"] / 1e6,
+    ins, outs = cell.ins, cell.outs
+    rows = truth_table(cell.verilog, cell.name, ins, outs)
+    vdd = CORNERS[corner][1]
+    result = {"cell": cell.name, "corner": corner, "area": cell.area,
               "inputs": ins, "outputs": outs, "truth": [["".join(map(str, a)), "".join(map(str, b))] for a, b in rows],
               "arcs": [], "leakage": {}, "cap": {}, "runs": 0, "retried_points": 0, "refined_runs": 0}
-    arc_list = arcs(rows, ins, outs)
-    tables = {k: {} for k in range(len(arc_list))}
-    levels = None
-    weak = {o for o in outs if swing_promise(lab, o) is not None}
     start = time.time()
-    if weak:
-        levels = [lv if o in weak else None
-                  for lv, (p, o, side, sense) in zip(output_levels(lab, g, ports, corner, arc_list), arc_list)]
+    job = Job(cell, corner, arcs(rows, ins, outs))
+    result["runs"] += 1  # the predriver
+    arc_list = job.arc_list
+    tables = {k: {} for k in range(len(arc_list))}
+    if cell.weak:
+        job.levels = [lv if o in cell.weak else None
+                      for lv, (p, o, side, sense) in zip(output_levels(job), arc_list)]
         result["runs"] += 1
-        result["levels"] = [None if lv is None else [round(lv[0], 4), round(lv[1], 4)] for lv in levels]
-    sizing = probe(lab, g, ports, corner, arc_list, levels) if arc_list else []
+        result["levels"] = [None if lv is None else [round(lv[0], 4), round(lv[1], 4)] for lv in job.levels]
+    sizing = probe(job) if arc_list else []
     result["runs"] += 2 * bool(arc_list)  # the probe: two decks
     for gi, slews in plan:
         for ci, cls in enumerate(speed_classes(sizing)):
-            run_group(lab, g, ports, corner, arc_list, levels, sizing, cls, LOAD_GROUPS[gi],
-                      f"g{gi}" + (f"c{ci}" if ci else ""), tables, result, slews)
+            run_group(job, sizing, cls, LOAD_GROUPS[gi], f"g{gi}" + (f"c{ci}" if ci else ""), tables, result, slews)
     # Leakage: every input state, DC, one instance each.
-    lines, _ = header(corner, pex_netlist(lab))
+    lines, _ = header(corner, cell.netlist)
     for k, (vec, _res) in enumerate(rows):
         vals = {q: ("vdd%d" % k if vec[j] else "0") for j, q in enumerate(ins)}
-        lines += [f"VDD{k} vdd{k} 0 {vdd}", instance(k, g, ports, vals, f"vdd{k}"),
+        lines += [f"VDD{k} vdd{k} 0 {vdd}", instance(k, cell, vals, f"vdd{k}"),
                   f".meas tran l_{k} avg i(VDD{k}) from=2n to=3n"]
     lines.append(".tran 50p 3n")
-    m = run_deck(lines, BUILD / "char" / lab / corner, "leak")
+    m = run_deck(lines, job.folder, "leak")
     result["runs"] += 1
     for k, (vec, _res) in enumerate(rows):
         state = "".join(map(str, vec))
         result["leakage"][state] = abs(m[f"l_{k}"]) * vdd * 1e12  # pW
-    # Pin capacitance, the kit's convention, at one table point (CAP_SLEW, CAP_LOAD) in a deck of its
-    # own (every arc once, so that the spot run repeats it): on the pin's rising and on its falling
-    # edge, each the largest over the arcs of the pin (every output and side-input state).
+    # Pin capacitance, the kit's convention, at (CAP_SLEW, CAP_LOAD) with every output loaded, in a
+    # deck of its own (every arc once, so that the spot run repeats it): on the pin's rising and on its
+    # falling edge, each the largest over the arcs of the pin (every output and side-input state).
     if arc_list:
         captab = {a: {} for a in range(len(arc_list))}
-        run_group(lab, g, ports, corner, arc_list, levels, sizing, list(range(len(arc_list))), [CAP_LOAD],
-                  "cap", captab, result, [CAP_SLEW])
+        run_group(job, sizing, list(range(len(arc_list))), [CAP_LOAD], "cap", captab, result, [CAP_SLEW],
+                  all_outputs=True)
         for a, (p, o, side, sense) in enumerate(arc_list):
             t = captab[a][(CAP_SLEW, CAP_LOAD)]
             cap = result["cap"].setdefault(p, {"rise": t["crise"], "fall": t["cfall"]})
@@ -550,7 +683,7 @@ def characterize(lab, corner, plan):
 
 
 def do_timing(lab, corner):
-    result, arc_list, tables = characterize(lab, corner, FULL)
+    result, arc_list, tables = characterize(lab_cell(lab), corner, FULL)
     for a, (p, o, side, sense) in enumerate(arc_list):
         t = tables[a]
         arc = {"from": p, "to": o, "when": side, "sense": sense}
@@ -562,27 +695,29 @@ def do_timing(lab, corner):
 
 def do_spot(lab, corner):
     """The spot check's figures: build/char/LAB/spot_CORNER.json, every arc at the SPOT points."""
-    result, arc_list, tables = characterize(lab, corner, SPOT)
+    result, arc_list, tables = characterize(lab_cell(lab), corner, SPOT)
     for a, (p, o, side, sense) in enumerate(arc_list):
         pts = [{"slew": s, "load": c, **lib_point(v, sense == "positive_unate")} for (s, c), v in sorted(tables[a].items())]
         result["arcs"].append({"from": p, "to": o, "when": side, "sense": sense, "points": pts})
     (BUILD / "char" / lab / f"spot_{corner}.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
 
 
-def arc_delays(netlist, cell_name, side, p, o, sense, corner, slew, load, workdir):
-    """Delays (ns) of one arc on one instance: input p rises then falls, other inputs held at `side`.
-    Returns {output edge ('rise'/'fall'): delay, "energy_pj": energy delivered by VDD and by the
-    switching input's source over the full input cycle (rise and fall, load included)}."""
-    g = {"name": cell_name}
-    model, vdd, temp = CORNERS[corner]
-    ports = subckt_ports(netlist, cell_name)
+def arc_delays(netlist, cell_name, side, p, o, sense, corner, slew, load, workdir, shape=None):
+    """Delays (ns) of one arc on one instance: input p rises then falls, other inputs held at `side`,
+    a linear ramp of slew / 0.6 (shape None: the compare report's and the grader's input) or the
+    predriver's edge (predriver_shape: the Liberty's). Returns {output edge ('rise'/'fall'): delay,
+    "energy_pj": energy delivered by VDD and by the switching input's source over the full input cycle
+    (rise and fall, load included)}."""
+    cell = Cell(cell_name, netlist, [], [], None, workdir)
+    vdd = CORNERS[corner][1]
     ramp = slew / 0.6
-    t1, t2, tend = window(ramp, 3.0)
+    wave = Wave(shape, slew, vdd)
+    t1, t2, tend = wave.window(3.0)
     lines, _ = header(corner, netlist)
     vals = {q: ("vdd" if v else "0") for q, v in side.items()}
     e1, e2 = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
-    lines += [f"VDD vdd 0 {vdd}", f"VA {p.lower()}0 0 PWL({pwl(vdd, t1, t2, ramp)})",
-              instance(0, g, ports, vals, "vdd"), f"CL {o.lower()}0 0 {load}p",
+    lines += [f"VDD vdd 0 {vdd}", f"VA {p.lower()}0 0 PWL({wave.pwl(t1, t2)})",
+              instance(0, cell, vals, "vdd"), f"CL {o.lower()}0 0 {load}p",
               f".meas tran d1 trig v({p.lower()}0) val={vdd / 2} rise=1 targ v({o.lower()}0) val={vdd / 2} {e1}=1",
               f".meas tran d2 trig v({p.lower()}0) val={vdd / 2} td={t2:.5f}n fall=1 targ v({o.lower()}0) val={vdd / 2} td={t2:.5f}n {e2}=1",
               f".meas tran q integ i(VDD) from={t1}n to={tend:.5f}n",
@@ -631,8 +766,9 @@ def do_verify(lab, corner, lib_path, slew=0.25, load=0.05, work=None):
     tg = L.sub(pin, "timing")[0]
     p, o, sense, want = tg["attrs"]["related_pin"], pin["name"], tg["attrs"]["timing_sense"], tg["attrs"].get("when")
     side, _ = find_arc(lab, p, o, want, sense)
-    d = arc_delays(pex_netlist(lab), g["name"], side, p, o, sense, corner, slew, load,
-                   Path(work) if work else BUILD / "char" / lab / "verify")
+    folder = Path(work) if work else BUILD / "char" / lab / "verify"
+    d = arc_delays(pex_netlist(lab), g["name"], side, p, o, sense, corner, slew, load, folder,
+                   shape=predriver_shape(corner, folder))
     out = []
     for edge, sim in sorted((k, v) for k, v in d.items() if k in ("rise", "fall")):
         lib_v = L.interp(L.table(L.sub(tg, f"cell_{edge}")[0]), slew, load)

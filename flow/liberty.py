@@ -3,13 +3,13 @@
 The conventions are the kit's (its sg13g2_stdcell Liberty, fitted on its inv_1, buf_1 and xor2_1; the
 header of each written file and docs/liberty.md state them):
 - delays 50 % input to 50 % output; transitions 20-80 % (of an output's own settled swing where it stops
-  short of a rail: pass-gate outputs); 7x7 NLDM tables on the kit's slew and load indices, a linear
-  input ramp of slew / 0.6 at each point;
+  short of a rail: pass-gate outputs); 7x7 NLDM tables on the kit's slew and load indices, the input
+  the kit inv_1's own edge scaled to each slew (flow/char.py predriver_shape);
 - internal_power per output edge: the mean of the energy drawn from VDD and the energy delivered into
   VSS over that edge (charge x VDD, from the start of the input's edge to the start of the next), less
   C_load V^2 / 2. Only the rails count (a held side input counts as the rail it is tied to); what the
   switching input's own source delivers does not (issue 17);
-- pin capacitance: the charge drawn by the input during its own 20-80 % ramp, the output loaded, over
+- pin capacitance: the charge drawn by the input during its own 20-80 %, every output loaded, over
   the swing in that window, at slew CAP_SLEW and load CAP_LOAD (flow/char.py); rise_capacitance on the
   input's rising edge, fall_capacitance on its falling one, each the largest over the pin's arcs
   (outputs and side-input states); capacitance the mean of the two;
@@ -165,11 +165,13 @@ def main(argv):
          "   Conventions (the kit's sg13g2_stdcell Liberty; docs/liberty.md):",
          "   - cell_rise/cell_fall: 50 % of the input to 50 % of the output; rise/fall_transition: 20-80 % of VDD, or of",
          "     a pass-gate output's own settled swing (stated on the pin). Tables on the kit's 7x7 slew x load indices;",
-         "     the input is a linear ramp of slew / 0.6, the load a capacitor to ground.",
+         "     the input is the edge of the kit's sg13g2_inv_1 at this corner (driven by a step into 0.05 pF), scaled so",
+         "     that its 20-80 % lasts the slew (not a linear ramp: flow/char.py predriver_shape); the load a capacitor",
+         "     to ground.",
          "   - internal_power, per output edge (pJ): the mean of the energy drawn from VDD and the energy delivered into",
          "     VSS over the edge (charge x VDD, from the start of the input's edge to the start of the next), less",
          "     C_load VDD^2 / 2. Only the rails count (a side input held at a rail counts as that rail).",
-         f"   - capacitance (pF): the charge drawn by the input during its own 20-80 % ramp, output loaded, over the swing",
+         f"   - capacitance (pF): the charge drawn by the input during its own 20-80 %, every output loaded, over the swing",
          f"     in that window, at slew {fmt(CAP_SLEW)} ns and load {fmt(CAP_LOAD)} pF; rise_capacitance on the input's rising edge,",
          "     fall_capacitance on its falling edge, each the largest over the pin's arcs (outputs, side-input states);",
          "     capacitance the mean of the two.",

@@ -151,14 +151,15 @@ def test_block_and_bench_rows_follow_their_verdicts(fake):
     assert unmet_keys(fake, "tapcell")                         # taps not from tapcell: unmet
 
     b = fake / "build/benches/figures.json"
-    t = target("lib-pincap")
+    t = target("chain-sta")
+    assert t["measure"] == "bench_ratio"
     bench, name = t["benches"][0], t["ratios"][0]
-    key = ("lib-pincap", f"{bench} {name}")
+    key = ("chain-sta", f"{bench} {name}")
     for r, met in ((t["lo"], True), (t["hi"], True), (t["hi"] + 0.001, False), (t["lo"] - 0.001, False)):
         edit_json(b, lambda d: d["figures"][bench]["ratio"].update({name: r}))
-        assert (key in unmet_keys(fake, "lib-pincap")) != met, r
+        assert (key in unmet_keys(fake, "chain-sta")) != met, r
     edit_json(b, lambda d: d["figures"].pop(bench))
-    assert key not in rows(fake, "lib-pincap") and unmet_keys(fake, "lib-pincap")
+    assert key not in rows(fake, "chain-sta") and ("chain-sta", bench) in unmet_keys(fake, "chain-sta")
 
 
 def test_view_and_lef_rows_move_both_ways(fake):

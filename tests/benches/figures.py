@@ -1,17 +1,18 @@
 #!/usr/bin/env python3
-"""Independent benches: hand-written ngspice decks (tests/benches/*.sp) and OpenSTA runs that measure
-Swarl's figures against the Liberty, calibrated on the kit's own sg13g2_inv_1.
+"""Independent benches: the 16-bit ripple of swarl_fatg_x1, a hand-written ngspice deck
+(tests/benches/chain.sp) on the extracted cells against OpenSTA on the Liberty, per corner; and the
+helpers the Liberty benches (libbench.py, libdriver.py, judge.py, reports_bench.py) share: ngspice
+set-up, port checks, the kit inv_1's driver edge (run_shape, edge_wave), PWL text.
 
     figures.py OUT.json [--work DIR] [--jobs N] [--only NAME,...]
 
-NAME is one of: calib, inv_x1, xor3tg_x1, ripple (default: all). Each bench runs in its own folder
-under DIR (default build/benches/). Nothing here comes from flow/char.py, flow/spice.py or
-flow/liberty.py: only flow/libparse.py is used, to read Liberty tables. tests/benches/README.md
-states the conventions.
+NAME is one of: ripple (default: all). Each bench runs in its own folder under DIR (default
+build/benches/). Nothing here comes from flow/char.py, flow/spice.py or flow/liberty.py: only
+flow/libparse.py is used, to read Liberty tables. The single-cell checks of every Liberty entry,
+calibrated on the kit's cells, are the Liberty benches' (tests/benches/README.md).
 """
 import argparse
 import json
-import math
 import os
 import re
 import resource
@@ -31,21 +32,19 @@ import libparse  # noqa: E402  (the Liberty reader; allowed)
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 KIT_SPICE = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-KIT_LIB = KIT / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
 PEX = ROOT / "build" / "pex"
 # corner: (model section, VDD, temperature C, Swarl Liberty)
 CORNERS = {"typ": ("mos_tt", 1.20, 25, ROOT / "lib" / "swarl_typ.lib"),
            "slow": ("mos_ss", 1.08, 125, ROOT / "lib" / "swarl_slow.lib")}
-# The table point of every single-cell figure: 0-based indices into the 7x7 grid
-# (slew 0.174 ns, load 0.039 pF in the kit's and Swarl's tables).
-SLEW_I, LOAD_I = 2, 2
+# The ripple's input slew: this 0-based index into the index_1 (slew) axis of swarl_inv_x1's A -> Y
+# tables in the corner's Liberty (0.174 ns in the 7x7 grid).
+SLEW_I = 2
 # Port orders the hand-written decks assume; checked against each .subckt line.
 PORTS = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"],
          "swarl_inv_x1": ["A", "Y", "VDD", "VSS"],
-         "swarl_xor3tg_x1": ["A", "B", "C", "Y", "VDD", "VSS"],
          "swarl_fatg_x1": ["A", "B", "C", "S", "CO", "VDD", "VSS"]}
-BENCHES = ("calib", "inv_x1", "xor3tg_x1", "ripple")
+BENCHES = ("ripple",)
 _print_lock = threading.Lock()
 
 
@@ -116,28 +115,11 @@ def pin(cellg, name):
     return next(p for p in libparse.sub(cellg, "pin") if p["name"] == name)
 
 
-def lib_point(path, cell, out, rel, when=None):
-    """The Liberty's tables of arc rel -> out (optionally the `when` one) at (SLEW_I, LOAD_I):
-    ({table name: value}, slew ns, load pF). Energies stay in the Liberty's pJ here."""
-    c = liberty_cell(path, cell)
-    o = pin(c, out)
-    tg = next(t for t in libparse.sub(o, "timing")
-              if t["attrs"]["related_pin"] == rel and (when is None or t["attrs"].get("when") == when))
-    vals, slew, load = {}, None, None
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        i1, i2, v = libparse.table(libparse.sub(tg, kind)[0])
-        vals[kind], slew, load = v[SLEW_I][LOAD_I], i1[SLEW_I], i2[LOAD_I]
-    ip = [g for g in libparse.sub(o, "internal_power") if g["attrs"]["related_pin"] == rel
-          and (when is None or g["attrs"].get("when") in (None, when))]
-    if ip:
-        for kind in ("rise_power", "fall_power"):
-            vals[kind] = libparse.table(libparse.sub(ip[0], kind)[0])[2][SLEW_I][LOAD_I]
-    return vals, slew, load
-
-
-def lib_caps(path, cell, name):
-    a = pin(liberty_cell(path, cell), name)["attrs"]
-    return {k: float(a[k]) for k in ("capacitance", "rise_capacitance", "fall_capacitance") if k in a}
+def lib_slew(path, cell, out, rel):
+    """The slew (ns) at SLEW_I of the cell_rise table of arc rel -> out in the Liberty at path."""
+    o = pin(liberty_cell(path, cell), out)
+    tg = next(t for t in libparse.sub(o, "timing") if t["attrs"]["related_pin"] == rel)
+    return libparse.table(libparse.sub(tg, "cell_rise")[0])[0][SLEW_I]
 
 
 # ---------------------------------------------------------------------------------------------
@@ -206,146 +188,7 @@ def pwl_text(points):
 
 
 # ---------------------------------------------------------------------------------------------
-# the edge bench (tests/benches/edge.sp)
-
-def run_edge(name, work, cell, netlist, corner, pins, inp, outp, sense, slew, load, wave, shapes, settle=3.0):
-    """One instance of `cell`, input `inp` up then down, `pins` {port: node} for the held inputs,
-    output `outp` with `load` pF. sense: +1 output follows the input, -1 inverts.
-    Returns the measured table values (ns, fJ, fF) named as the Liberty names them."""
-    model, vdd, temp, _ = CORNERS[corner]
-    ports = check_ports(netlist, cell)
-    nodes = []
-    for p in ports:
-        q = p.upper()
-        nodes.append({"VDD": "vdd", "VSS": "vss", inp: "in", outp: "out"}.get(q) or pins[q])
-    e1, e2 = ("rise", "fall") if sense > 0 else ("fall", "rise")
-    lo, hi = 0.2 * vdd, 0.8 * vdd
-    for attempt in range(3):  # a window that does not let the output settle is tried again, 3x longer
-        t1 = 0.1
-        w1, a1, b1, end1 = edge_wave(wave, shapes, slew, vdd, t1, True)
-        t2 = end1 + settle
-        w2, a2, b2, end2 = edge_wave(wave, shapes, slew, vdd, t2, False)
-        tend = end2 + settle
-        fields = dict(
-            what=f"{name}: {cell} {inp}->{outp} {wave} input, slew {slew} ns (20-80 %), load {load} pF, {corner}",
-            model=model, netlist=netlist, temp=temp, vdd=vdd, ports=" ".join(nodes), cell=cell, load=load,
-            wave="0 0 " + pwl_text(w1 + w2), t1=fmt(t1), t2=fmt(t2), tend=fmt(tend), tlast=fmt(tend - 0.001),
-            half=fmt(vdd / 2), e1=e1, e2=e2,
-            s1a=fmt(lo if e1 == "rise" else hi), s1b=fmt(hi if e1 == "rise" else lo),
-            s2a=fmt(lo if e2 == "rise" else hi), s2b=fmt(hi if e2 == "rise" else lo),
-            t1a=fmt(a1), t1b=fmt(b1), t2a=fmt(a2), t2b=fmt(b2), tstep=1, tmax=2)
-        deck = Template((HERE / "edge.sp").read_text()).substitute(fields)
-        m = ngspice(deck, work / name / wave, f"edge_{attempt}" if attempt else "edge")
-        want1, want2 = (vdd, 0.0) if sense > 0 else (0.0, vdd)
-        need = ("d1", "d2", "s1", "s2", "pd1", "pv1", "pd2", "pv2", "qa1", "qa2", "vl1", "vh1", "vl2", "vh2", "vo1", "vo2")
-        if all(k in m for k in need) and abs(m["vo1"] - want1) < 0.02 * vdd and abs(m["vo2"] - want2) < 0.02 * vdd:
-            break
-        settle *= 3
-    else:
-        raise BenchError(f"{name}: output did not settle or a measure failed ({work / name})")
-    c = load * 1e-12
-    half_cv2 = c * vdd * vdd / 2
-    # the kit's convention: mean of the energy drawn from VDD and delivered into VSS over the edge, less C V^2 / 2
-    en1 = (vdd * -m["pd1"] + vdd * m["pv1"]) / 2 - half_cv2
-    en2 = (vdd * -m["pd2"] + vdd * m["pv2"]) / 2 - half_cv2
-    # the kit's pin capacitance: input charge over its own 20-80 % ramp / the swing over that window
-    cap1 = -m["qa1"] / (m["vh1"] - m["vl1"])
-    cap2 = -m["qa2"] / (m["vh2"] - m["vl2"])
-    out = {f"cell_{e1}": m["d1"] * 1e9, f"cell_{e2}": m["d2"] * 1e9,
-           f"{e1}_transition": m["s1"] * 1e9, f"{e2}_transition": m["s2"] * 1e9,
-           f"{e1}_power": en1 * 1e15, f"{e2}_power": en2 * 1e15,
-           "rise_capacitance": cap1 * 1e15, "fall_capacitance": cap2 * 1e15}
-    out["capacitance"] = (out["rise_capacitance"] + out["fall_capacitance"]) / 2
-    return out
-
-
-UNITS = {"cell_rise": "ns", "cell_fall": "ns", "rise_transition": "ns", "fall_transition": "ns",
-         "rise_power": "fJ", "fall_power": "fJ", "cycle_power": "fJ",
-         "capacitance": "fF", "rise_capacitance": "fF", "fall_capacitance": "fF"}
-
-
-def compare(measured, liberty):
-    keys = [k for k in measured if k in liberty]
-    return ({k: round(measured[k], 6) for k in keys}, {k: round(liberty[k], 6) for k in keys},
-            {k: round(measured[k] / liberty[k], 4) if liberty[k] else None for k in keys})
-
-
-def lib_in_units(vals):
-    """Liberty values in ns / fJ (the tables' pJ x 1000)."""
-    return {k: (v * 1e3 if k.endswith("_power") else v) for k, v in vals.items()}
-
-
-def caps_in_ff(caps):
-    return {k: v * 1e3 for k, v in caps.items()}
-
-
-# ---------------------------------------------------------------------------------------------
-# figures
-
-def fig_calib(work, shapes, pool):
-    vals, slew, load = lib_point(KIT_LIB, "sg13g2_inv_1", "Y", "A")
-    lib = dict(lib_in_units(vals), **caps_in_ff(lib_caps(KIT_LIB, "sg13g2_inv_1", "A")))
-    runs = {w: pool.submit(run_edge, "calib", work, "sg13g2_inv_1", KIT_SPICE, "typ", {}, "A", "Y", -1,
-                           slew, load, w, shapes) for w in ("driver", "linear")}
-    meas = {w: f.result() for w, f in runs.items()}
-    m, lb, r = compare(meas["driver"], lib)
-    lm, _, lr = compare(meas["linear"], lib)
-    return {"what": "the kit's sg13g2_inv_1 (schematic) on this bench, kit convention, against the kit's own Liberty "
-                    "(calibration; the 'driver' input waveform reproduces the kit, a linear ramp does not)",
-            "cell": "sg13g2_inv_1", "corner": "typ", "ratio_of": "measured / liberty", "liberty": lb, "measured": m, "ratio": r,
-            "point": {"slew_index": SLEW_I, "load_index": LOAD_I, "slew_ns": slew, "load_pf": load,
-                      "waveform": "driver", "liberty_file": str(KIT_LIB)},
-            "units": {k: UNITS[k] for k in m},
-            "linear_ramp": {"what": "the same bench with a linear ramp of slew / 0.6", "measured": lm, "ratio": lr}}
-
-
-def fig_inv_x1(work, shapes, pool):
-    lib_path = CORNERS["typ"][3]
-    vals, slew, load = lib_point(lib_path, "swarl_inv_x1", "Y", "A")
-    caps = caps_in_ff(lib_caps(lib_path, "swarl_inv_x1", "A"))
-    netlist = PEX / "inv_x1.spice"
-    runs = {w: pool.submit(run_edge, "inv_x1", work, "swarl_inv_x1", netlist, "typ", {}, "A", "Y", -1,
-                           slew, load, w, shapes) for w in ("driver", "linear")}
-    res = {}
-    for w, f in runs.items():
-        x = f.result()
-        res[w] = {k: x[k] for k in ("rise_power", "fall_power", "rise_capacitance", "fall_capacitance")}
-        res[w]["cycle_power"] = x["rise_power"] + x["fall_power"]
-        # the single Liberty 'capacitance' against the measured mean of both edges
-        res[w]["capacitance"] = x["capacitance"]
-    lib = {"rise_power": vals["rise_power"] * 1e3, "fall_power": vals["fall_power"] * 1e3,
-           "cycle_power": (vals["rise_power"] + vals["fall_power"]) * 1e3, **caps}
-    m, lb, r = compare(res["driver"], lib)
-    lm, _, lr = compare(res["linear"], lib)
-    return {"what": "swarl_inv_x1 (extracted) internal energy per edge and pin A capacitance in the kit's convention "
-                    "against lib/swarl_typ.lib (capacitance: the mean of both edges)",
-            "cell": "swarl_inv_x1", "corner": "typ", "ratio_of": "measured / liberty", "measured": m, "liberty": lb, "ratio": r,
-            "point": {"slew_index": SLEW_I, "load_index": LOAD_I, "slew_ns": slew, "load_pf": load,
-                      "waveform": "driver", "liberty_file": str(lib_path)},
-            "units": {k: UNITS[k] for k in m},
-            "linear_ramp": {"what": "the same bench with a linear ramp of slew / 0.6", "measured": lm, "ratio": lr}}
-
-
-def fig_xor3tg(work, shapes, pool):
-    lib_path = CORNERS["typ"][3]
-    # Y = A ^ B ^ C (labs/xor3tg_x1/cell.v): with B = C = 1, Y = A, a positive-unate arc
-    vals, slew, load = lib_point(lib_path, "swarl_xor3tg_x1", "Y", "A", when="B&C")
-    caps = caps_in_ff(lib_caps(lib_path, "swarl_xor3tg_x1", "A"))
-    netlist = PEX / "xor3tg_x1.spice"
-    runs = {w: pool.submit(run_edge, "xor3tg_x1", work, "swarl_xor3tg_x1", netlist, "typ", {"B": "vdd", "C": "vdd"},
-                           "A", "Y", +1, slew, load, w, shapes) for w in ("driver", "linear")}
-    res = {w: {k: f.result()[k] for k in ("fall_capacitance", "rise_capacitance")} for w, f in runs.items()}
-    lib = {k: caps[k] for k in ("fall_capacitance", "rise_capacitance")}
-    m, lb, r = compare(res["driver"], lib)
-    lm, _, lr = compare(res["linear"], lib)
-    return {"what": "swarl_xor3tg_x1 pin A capacitance with B = C = 1 (Y = A), kit convention, on a falling and on a "
-                    "rising edge of A, against lib/swarl_typ.lib's fall_capacitance / rise_capacitance",
-            "cell": "swarl_xor3tg_x1", "corner": "typ", "ratio_of": "measured / liberty", "measured": m, "liberty": lb, "ratio": r,
-            "point": {"slew_index": SLEW_I, "load_index": LOAD_I, "slew_ns": slew, "load_pf": load,
-                      "side_inputs": {"B": 1, "C": 1}, "waveform": "driver", "liberty_file": str(lib_path)},
-            "units": {k: UNITS[k] for k in m},
-            "linear_ramp": {"what": "the same bench with a linear ramp of slew / 0.6", "measured": lm, "ratio": lr}}
-
+# the ripple (tests/benches/chain.sp, ripple.tcl)
 
 RIPPLE_BITS = 16
 # settling window per edge (ns); a run whose c16 has not settled within 2 % of its rail is repeated
@@ -424,7 +267,7 @@ def run_ripple_sta(work, corner, slew):
 
 def fig_ripple(work, corner, pool):
     lib_path = CORNERS[corner][3]
-    _, slew, _ = lib_point(lib_path, "swarl_inv_x1", "Y", "A")
+    slew = lib_slew(lib_path, "swarl_inv_x1", "Y", "A")
     spice = pool.submit(run_ripple_spice, work, corner, slew)
     sta = run_ripple_sta(work, corner, slew)
     ng = spice.result()
@@ -459,7 +302,7 @@ def main(argv=None):
     unknown = set(only) - set(BENCHES)
     if unknown:
         ap.error(f"unknown bench {sorted(unknown)}; choose from {', '.join(BENCHES)}")
-    need = {"inv_x1": ["inv_x1"], "xor3tg_x1": ["xor3tg_x1"], "ripple": ["inv_x1", "fatg_x1"]}
+    need = {"ripple": ["inv_x1", "fatg_x1"]}
     missing = sorted({str(PEX / f"{lab}.spice") for b in only for lab in need.get(b, [])
                       if not (PEX / f"{lab}.spice").exists()})
     if missing:
@@ -480,18 +323,9 @@ def main(argv=None):
             say(f"{name}: done in {time.time() - t:.1f} s")
             return r
 
-        if "ripple" in only:  # the long runs first
+        if "ripple" in only:
             for corner in ("typ", "slow"):
                 todo[f"fatg_x1_ripple16_{corner}"] = outer.submit(timed, f"ripple {corner}", fig_ripple, work, corner, pool)
-        shapes = None
-        if {"calib", "inv_x1", "xor3tg_x1"} & set(only):
-            shapes = pool.submit(timed, "shape", run_shape, work).result()
-        if "calib" in only:
-            todo["calib_kit_inv_1_typ"] = outer.submit(timed, "calib", fig_calib, work, shapes, pool)
-        if "inv_x1" in only:
-            todo["inv_x1_power_cap_typ"] = outer.submit(timed, "inv_x1", fig_inv_x1, work, shapes, pool)
-        if "xor3tg_x1" in only:
-            todo["xor3tg_x1_A_cap_typ"] = outer.submit(timed, "xor3tg_x1", fig_xor3tg, work, shapes, pool)
         for k, f in todo.items():
             figures[k] = f.result()
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -781,8 +781,9 @@ def report(doc, lib_texts=None, report_texts=None):
          "  long they were held; the benches hold each level until it moves less than 1 % of VDD per tenth of the",
          "  window, which is not the characterizer's or compare.md's hold (xor3pg_x1's fall delay: 44.7 ps here, 51 in",
          "  compare.md).",
-         "- A swap of rise and fall capacitances is harmless on the kit (1-4 % apart) and on today's Swarl Liberty",
-         "  (equal); tests/test_liberty_benches.py shows it caught on a copy that carries the bench's own values.",
+         "- A swap of rise and fall capacitances is harmless on the kit (its two figures are 1-4 % apart) and on",
+         "  Swarl's static cells; it is caught where the two edges differ (pass-gate and transmission-gate inputs,",
+         "  table below), and tests/test_liberty_benches.py shows it caught on a copy carrying the bench's values.",
          ""]
     verdict_rows = {}
     for corner in ("typ", "slow", "fast"):

@@ -88,11 +88,12 @@ tenth of that). One ngspice process per load group holds every arc and load as s
 and runs all seven slews (`.control` with `alter`), so the circuit is read once. Energies are per
 output edge in the kit's convention (the mean of VDD's and VSS's energy, less C V^2/2), pin
 capacitances per input edge, max_capacitance per output from its own tables: `docs/liberty.md`
-states every entry and its conditions. Against runs at 4x finer steps every delay and transition is
-within 1 % (inv_x4, xor2_x1, xor3pg_x1, xor3tg_x1, xnorxor7t_x1, fatg_x1); xor2_x1 against a fixed
-1 ps step: delays 0.18 %, transitions 0.38 %, energies 0.83 %. The inputs are linear ramps, where
-the kit's tables imply a driver-shaped edge (tests/benches): that difference is a row of the unmet
-list. `reports/char.md` lists the runs and times per cell.
+states every entry and its conditions. The input is not a linear ramp but the kit's own inv_1 edge
+scaled to each slew, as the kit's tables imply: the same decks run on the kit's inv_1, buf_1 and
+xor2_1 (`flow/charcal.py`, `tests/test_charcal.py`) repeat the kit's Liberty within 2.3 % on every
+delay and transition at all three corners, and its pin capacitances within 0.905-1.080. Against runs
+at 4x finer steps every delay is within 0.11 %, every transition within 0.33 %, every energy within
+0.01 fJ (inv_x4, xor2_x1 at typ, every table point). `reports/char.md` lists the runs and times per cell.
 
 ## Running the engine by hand
 

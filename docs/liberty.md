@@ -14,7 +14,7 @@ again with decks of its own.
 |---|---|
 | corners | typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C), fast (mos_ff, 1.32 V, -40 C) |
 | tables | 7 x 7 on the kit's indices: slew 0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074 ns, load 0.001 0.0234 0.039 0.0648 0.108 0.18 0.3 pF |
-| input | a linear ramp of slew / 0.6 (its 20-80 % lasts the slew); the other inputs held at the instance's rails |
+| input | the edge of a driving gate, not a linear ramp: the kit's sg13g2_inv_1 (schematic netlist) at the corner, its input stepped, its output into 0.05 pF; each of its edges from where it leaves its old rail to 99.9 %, scaled so that its 20-80 % lasts the slew (`char.predriver_shape`; 0-20 % then takes 0.26-0.29 of the slew, 80-100 % 2.1-2.7 of it); a rising input takes its rising edge; the other inputs held at the instance's rails |
 | load | a capacitor from the output to ground |
 | delay | 50 % of the input to 50 % of the output |
 | transition | 20-80 % of VDD; for an output that settles short of a rail (pass-gate outputs, `swing:` in check.spec) 20-80 % of its own settled swing, stated on the pin |
@@ -30,7 +30,7 @@ the simulator integrates it as it integrates the circuit), not from an `.meas in
 |---|---|---|
 | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | the input rises, the output settles (2 x delay + transition of the arc at that load, from a probe run), the input falls, the output settles again | every table point |
 | `internal_power` `rise_power` / `fall_power` (pJ) | per output edge: the mean of the energy drawn from VDD and the energy delivered into VSS (charge x VDD), from the start of the input's edge to the start of the next (or the end of the run), less C_load VDD^2 / 2 | every table point |
-| `capacitance`, `rise_capacitance`, `fall_capacitance` (pF) | the charge the input draws during its own 20-80 % ramp, the output loaded, over the swing in that window (0.6 VDD); `rise_` on the input's rising edge, `fall_` on its falling edge, each the largest over the pin's arcs (every output and side-input state); `capacitance` the mean of the two | slew 0.174 ns, load 0.039 pF, a deck of its own (every arc once) |
+| `capacitance`, `rise_capacitance`, `fall_capacitance` (pF) | the charge the input draws during its own 20-80 %, every output loaded, over the swing in that window (0.6 VDD); `rise_` on the input's rising edge, `fall_` on its falling edge, each the largest over the pin's arcs (every output and side-input state); `capacitance` the mean of the two | a 0.03 ns edge, 0.039 pF on every output, a deck of its own (every arc once) |
 | `max_capacitance` (pF, per output) | the largest load at which every transition table of the output stays within `default_max_transition` (2.5074 ns, the kit's) at every slew: the first crossing along the load axis, linear between the two loads; past the last load, linear from the last two, never beyond 4 x 0.3 pF; a slew at which the output is already over the limit at 1 fF (a transmission-gate output following a 2.5074 ns input: 2.51 ns) sets no bound (at their max_capacitance, fatg_x1 S and CO and xor3tg_x1 Y reach 2.66-2.99 ns at that slew); rounded down to 0.1 fF; a tie cell's output (no tables) has none, as the kit's | from the tables |
 | `leakage_power` per input state, `cell_leakage_power` (pW) | the DC current drawn from VDD x VDD, each input state; the cell's figure their mean | DC |
 
@@ -45,12 +45,24 @@ energy can be negative where the input, not VDD, charges the load (swarl_xor3pg_
 A = B = 1 at 0.174 ns, 0.18 pF: -71 fJ rising, -121 fJ falling). Each such cell says so in the Liberty; issue 17
 deals with the input's energy.
 
-The pin-capacitance point is where `tests/benches` calibrated the kit's conventions on its own
-inv_1. The characterizer's decks (a linear ramp) on the kit's inv_1 netlist at that point give
-1.010 x its Liberty's rise_capacitance (2.95 / 2.92 fF), 1.021 x fall_capacitance (2.88 / 2.82 fF),
-1.016 x capacitance, and 1.069 x rise_power, 1.003 x fall_power. (Their delays come out 9-12 % short
-of the kit's there: the kit's tables were made with a driver-shaped input, not a linear ramp;
-tests/benches/README.md.)
+## The characterizer on the kit's own cells
+
+`flow/charcal.py CORNER` runs these same decks (the predriver edge, the windows, the charge meters, the
+pin-capacitance deck) on the kit's sg13g2_inv_1, buf_1 and xor2_1 (schematic netlists) at 0.0234 and
+0.039 pF with 0.0966 and 0.174 ns, and at 0.18 and 0.3 pF with 2.5074 ns, and compares every figure
+with the kit's Liberty; `tests/test_charcal.py` runs it at the three corners. What it found, and what
+set the conventions above:
+
+| entry | ratio to the kit, all three cells and corners | tolerance |
+|---|---|---|
+| cell_rise, cell_fall, rise/fall_transition | 0.977-1.019 (a linear ramp of slew / 0.6: inv_1 0.88-0.94) | 3 % |
+| rise_power, fall_power | 0.94-1.19, or within 0.002 C V^2 where the figure is small (inv_1 at slow, 2.5074 ns: 1.50, 0.6 fJ of 350 fJ); the kit's rows are rough by 5-7 % from load to load | 20 % or 0.002 C V^2 |
+| rise/fall_capacitance, capacitance | 0.905-1.080 at a 0.03 ns edge; 0.875-1.04 at 0.0186 ns; buf_1 1.35-1.44 at 0.174 ns | 10 % |
+| leakage_power | 0.93-0.995 | 15 % |
+
+The kit does not say how it measures pin capacitance: the 0.03 ns edge is where its three cells come out
+closest over the three corners, as tests/benches found on its own. At a slow edge a buffer's input
+also draws the Miller charge of its first stage's output, which the kit's figures leave out.
 
 ## Time step and accuracy
 
@@ -62,26 +74,21 @@ a point sharper than 8 times its step is run again at a tenth of that point (onc
 charge tolerance is lowered to 1e-16 C (pass-gate cells 1e-17 C with trtol 1; cells with an output
 short of a rail 1e-18 C with trtol 0.2), so that the error on small internal nodes is controlled.
 
-The committed tables checked against the same cells run with every step 4 times finer (typ unless
-stated; every table point):
+The tables (with the predriver edge) checked against the same cells run with every step, the probe's
+included, 4 times finer (typ; every table point; the largest difference):
 
 | cell | delays | transitions | internal energy | pin capacitance |
 |---|---|---|---|---|
-| inv_x4 | 0.38 % | 0.41 % | 0.012 fJ; 0.20 % | 0.01 % |
-| inv_x4, fast | 0.42 % | 0.28 % | 0.022 fJ; 0.30 % | 0.01 % |
-| xor2_x1 | 0.17 % | 0.35 % | 0.057 fJ; 0.78 % | 0.06 % |
-| xor2_x1, slow | 0.17 % | 0.34 % | 0.024 fJ; 0.39 % | 0.34 % |
-| xor3pg_x1 | 0.35 % | 0.75 % | 0.072 fJ; 0.14 % | 0.03 % |
-| xor3tg_x1 | 0.84 % (0.10 ps of an 11.5 ps delay) | 0.45 % | 0.073 fJ; 0.54 % | 0.12 % |
-| xnorxor7t_x1 | 0.72 % (0.06 ps of 8.5 ps) | 0.37 % | 0.015 fJ; 0.14 % | 0.05 % |
-| fatg_x1 | 0.25 % | 0.41 % | 0.076 fJ; 0.57 % | 0.05 % |
+| inv_x4 | 0.05 % | 0.22 % | 0.004 fJ | 0.00 % |
+| xor2_x1 | 0.11 % | 0.33 % | 0.009 fJ | 0.00 % |
+| xor3pg_x1 | 0.17 % | 0.18 % | 0.006 fJ | 0.00 % |
+| xor3tg_x1 | 0.17 % | 0.38 % | 0.038 fJ | 0.00 % |
 
-(Internal energy: the worst difference, and the worst relative one where the figure is over 5 fJ;
-an internal energy is a few % of C V^2 / 2, 216 fJ at 0.3 pF, so a figure near zero moves by a
-larger share of itself.) The 4x-finer runs agree with runs 16 times finer than the former step
-rule within 0.17 % on delays and transitions (inv_x4, xor2_x1, xor3pg_x1). Against runs at a fixed
-1 ps step, xor2_x1's delays are within 0.18 %, its transitions within 0.38 %, its energies within
-0.83 % (all 784 points).
+The input's PWL points are breakpoints at which ngspice takes a fine step anyway, so the shaped edge
+is followed more closely than the linear ramp's two corners were. With the linear ramp the same check
+gave up to 0.84 % on delays (xor3tg_x1: 0.10 ps of an 11.5 ps delay), 0.75 % on transitions
+(xor3pg_x1) and 0.076 fJ on energies (fatg_x1); the 4x-finer runs then agreed with runs 16 times finer
+than the former step rule within 0.17 % on delays and transitions.
 
 The former rule (a fifth of a transition scaled in proportion to the load, never under 4 ps, the
 default solver tolerances) was 9.4 % off at inv_x4's fastest point (fall transition 7.15 ps against

@@ -10,7 +10,7 @@ read as it stands now. Points: *interior* (index 2, 2), *corner* (largest slew a
 kit's convention (mean of VDD's and VSS's energy over the edge less C V^2 / 2), capacitances the input's
 charge over its own 20-80 % with a 0.03 ns edge, all outputs loaded (worst side-input state; the
 interior-point figure is in liberty.json beside it), leakage VDD x the current drawn from VDD.
-Run: 219.4 s wall, 275.0 s CPU in ngspice and Icarus, 2 jobs.
+Run: 56.4 s wall, 348.0 s CPU in ngspice and Icarus, 8 jobs.
 
 Tolerances: cell_rise 0.05, cell_fall 0.05, rise_transition 0.05, fall_transition 0.05, rise_power 0.15, leakage 0.15, rise_capacitance 0.1, fall_capacitance 0.1, capacitance 0.1 (power: or 0.002 x C V^2), max_capacitance: transition <= default_max_transition x 1.05 and >= 0.25 of it unless at 4 x the largest load; timing_sense, arcs, function: exact. Why each is what it is: `tests/benches/judge.py`.
 
@@ -25,8 +25,9 @@ Notes:
   long they were held; the benches hold each level until it moves less than 1 % of VDD per tenth of the
   window, which is not the characterizer's or compare.md's hold (xor3pg_x1's fall delay: 44.7 ps here, 51 in
   compare.md).
-- A swap of rise and fall capacitances is harmless on the kit (1-4 % apart) and on today's Swarl Liberty
-  (equal); tests/test_liberty_benches.py shows it caught on a copy that carries the bench's own values.
+- A swap of rise and fall capacitances is harmless on the kit (its two figures are 1-4 % apart) and on
+  Swarl's static cells; it is caught where the two edges differ (pass-gate and transmission-gate inputs,
+  table below), and tests/test_liberty_benches.py shows it caught on a copy carrying the bench's values.
 
 ## typ
 
@@ -81,250 +82,250 @@ Notes:
 
 | cell | entry | rows | ratio range (driver) | ratio range (linear ramp) | worst | tol | pass |
 |---|---|---|---|---|---|---|---|
-| swarl_buf_x1 | cell_rise | 3 | 0.996-1.009 | 1.000-1.004 | A->Y interior: 0.2507 / 0.2485 | 0.05 | pass |
-| swarl_buf_x1 | cell_fall | 3 | 0.996-1.011 | 0.999-1.006 | A->Y interior: 0.2182 / 0.2158 | 0.05 | pass |
-| swarl_buf_x1 | rise_transition | 3 | 1.000-1.003 | 1.000-1.001 | A->Y interior: 0.2251 / 0.2244 | 0.05 | pass |
-| swarl_buf_x1 | fall_transition | 3 | 1.000-1.007 | 1.000-1.002 | A->Y interior: 0.1487 / 0.1476 | 0.05 | pass |
-| swarl_buf_x1 | rise_power | 3 | 0.971-1.002 | - | A->Y corner: 12.14 / 12.5 | 0.15 + 0.002 CV² | pass |
-| swarl_buf_x1 | fall_power | 3 | 0.977-1.001 | - | A->Y corner: 12.45 / 12.74 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x1 | cell_rise | 3 | 0.999-1.004 | 0.991-1.005 | A->Y between: 0.4823 / 0.4803 | 0.05 | pass |
+| swarl_buf_x1 | cell_fall | 3 | 1.000-1.005 | 0.989-1.006 | A->Y between: 0.3996 / 0.3975 | 0.05 | pass |
+| swarl_buf_x1 | rise_transition | 3 | 1.001-1.001 | 0.999-1.000 | A->Y between: 0.4851 / 0.4847 | 0.05 | pass |
+| swarl_buf_x1 | fall_transition | 3 | 1.001-1.003 | 0.995-1.002 | A->Y between: 0.3175 / 0.3166 | 0.05 | pass |
+| swarl_buf_x1 | rise_power | 3 | 1.002-1.006 | - | A->Y corner: 12.14 / 12.06 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x1 | fall_power | 3 | 0.998-1.003 | - | A->Y interior: 6.009 / 5.989 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x1 | leakage | 3 | 1.000-1.000 | - | when A (1 states): 94.25 / 94.27 | 0.15 | pass |
-| swarl_buf_x1 | rise_capacitance | 1 | 0.699-0.699 | - | A (worst of 1 side-input states): 2.736 / 3.917 | 0.1 | **FAIL** 1 |
-| swarl_buf_x1 | fall_capacitance | 1 | 0.730-0.730 | - | A (worst of 1 side-input states): 2.637 / 3.613 | 0.1 | **FAIL** 1 |
-| swarl_buf_x1 | capacitance | 1 | 0.713-0.713 | - | A (worst of 1 side-input states): 2.686 / 3.765 | 0.1 | **FAIL** 1 |
+| swarl_buf_x1 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.736 / 2.734 | 0.1 | pass |
+| swarl_buf_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.637 / 2.635 | 0.1 | pass |
+| swarl_buf_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.686 / 2.684 | 0.1 | pass |
 | swarl_buf_x1 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_buf_x1 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 0.4565 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.5065 ns) | 0.25-1.05 | pass |
-| swarl_buf_x2 | cell_rise | 3 | 0.994-1.025 | 1.000-1.008 | A->Y interior: 0.1944 / 0.1897 | 0.05 | pass |
-| swarl_buf_x2 | cell_fall | 3 | 0.995-1.027 | 0.999-1.009 | A->Y interior: 0.1906 / 0.1855 | 0.05 | pass |
-| swarl_buf_x2 | rise_transition | 3 | 1.002-1.007 | 1.001-1.002 | A->Y interior: 0.1181 / 0.1172 | 0.05 | pass |
-| swarl_buf_x2 | fall_transition | 3 | 1.003-1.022 | 1.001-1.002 | A->Y interior: 0.08384 / 0.08202 | 0.05 | pass |
-| swarl_buf_x2 | rise_power | 3 | 0.980-1.002 | - | A->Y corner: 14.87 / 15.17 | 0.15 + 0.002 CV² | pass |
-| swarl_buf_x2 | fall_power | 3 | 0.981-0.997 | - | A->Y corner: 15.04 / 15.34 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x1 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 0.4565 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.5059 ns) | 0.25-1.05 | pass |
+| swarl_buf_x2 | cell_rise | 3 | 1.000-1.007 | 0.976-1.007 | A->Y between: 0.3502 / 0.3477 | 0.05 | pass |
+| swarl_buf_x2 | cell_fall | 3 | 0.999-1.009 | 0.974-1.004 | A->Y between: 0.3263 / 0.3235 | 0.05 | pass |
+| swarl_buf_x2 | rise_transition | 3 | 1.001-1.002 | 0.995-1.000 | A->Y between: 0.2492 / 0.2488 | 0.05 | pass |
+| swarl_buf_x2 | fall_transition | 3 | 1.000-1.003 | 0.983-1.002 | A->Y interior: 0.08384 / 0.08361 | 0.05 | pass |
+| swarl_buf_x2 | rise_power | 3 | 1.000-1.009 | - | A->Y corner: 14.87 / 14.74 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x2 | fall_power | 3 | 0.998-1.000 | - | A->Y interior: 8.906 / 8.922 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x2 | leakage | 3 | 1.000-1.000 | - | when A (1 states): 125.4 / 125.4 | 0.15 | pass |
-| swarl_buf_x2 | rise_capacitance | 1 | 0.767-0.767 | - | A (worst of 1 side-input states): 2.712 / 3.535 | 0.1 | **FAIL** 1 |
-| swarl_buf_x2 | fall_capacitance | 1 | 0.800-0.800 | - | A (worst of 1 side-input states): 2.645 / 3.306 | 0.1 | **FAIL** 1 |
-| swarl_buf_x2 | capacitance | 1 | 0.783-0.783 | - | A (worst of 1 side-input states): 2.679 / 3.42 | 0.1 | **FAIL** 1 |
+| swarl_buf_x2 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.712 / 2.71 | 0.1 | pass |
+| swarl_buf_x2 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.645 / 2.643 | 0.1 | pass |
+| swarl_buf_x2 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.679 / 2.677 | 0.1 | pass |
 | swarl_buf_x2 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x2 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x2 | function | 1 | - | - | - | exact | pass |
-| swarl_buf_x2 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 0.9114 pF, slew 2.5074 ns, 1.002 of 2.5074 (the Liberty's own tables: 2.4949 ns) | 0.25-1.05 | pass |
-| swarl_buf_x4 | cell_rise | 3 | 0.991-1.028 | 1.000-1.011 | A->Y interior: 0.1546 / 0.1504 | 0.05 | pass |
-| swarl_buf_x4 | cell_fall | 3 | 0.994-1.027 | 0.999-1.012 | A->Y interior: 0.1613 / 0.157 | 0.05 | pass |
-| swarl_buf_x4 | rise_transition | 3 | 1.005-1.017 | 1.002-1.005 | A->Y interior: 0.06638 / 0.06526 | 0.05 | pass |
-| swarl_buf_x4 | fall_transition | 3 | 1.010-1.041 | 1.002-1.014 | A->Y interior: 0.05356 / 0.05143 | 0.05 | pass |
-| swarl_buf_x4 | rise_power | 3 | 0.978-1.001 | - | A->Y corner: 29.17 / 29.82 | 0.15 + 0.002 CV² | pass |
-| swarl_buf_x4 | fall_power | 3 | 0.980-0.997 | - | A->Y corner: 29.48 / 30.07 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x2 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 0.9116 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.4983 ns) | 0.25-1.05 | pass |
+| swarl_buf_x4 | cell_rise | 3 | 1.000-1.011 | 0.973-1.009 | A->Y between: 0.2652 / 0.2624 | 0.05 | pass |
+| swarl_buf_x4 | cell_fall | 3 | 0.999-1.011 | 0.975-1.007 | A->Y between: 0.2664 / 0.2635 | 0.05 | pass |
+| swarl_buf_x4 | rise_transition | 3 | 1.002-1.004 | 0.987-1.004 | A->Y corner: 0.4358 / 0.4339 | 0.05 | pass |
+| swarl_buf_x4 | fall_transition | 3 | 1.002-1.014 | 0.979-1.014 | A->Y corner: 0.3123 / 0.3081 | 0.05 | pass |
+| swarl_buf_x4 | rise_power | 3 | 1.000-1.008 | - | A->Y corner: 29.17 / 28.95 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x4 | fall_power | 3 | 0.997-1.000 | - | A->Y between: 18.22 / 18.27 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 314.8 / 314.8 | 0.15 | pass |
-| swarl_buf_x4 | rise_capacitance | 1 | 0.766-0.766 | - | A (worst of 1 side-input states): 5.097 / 6.656 | 0.1 | **FAIL** 1 |
-| swarl_buf_x4 | fall_capacitance | 1 | 0.798-0.798 | - | A (worst of 1 side-input states): 4.962 / 6.221 | 0.1 | **FAIL** 1 |
-| swarl_buf_x4 | capacitance | 1 | 0.781-0.781 | - | A (worst of 1 side-input states): 5.029 / 6.439 | 0.1 | **FAIL** 1 |
+| swarl_buf_x4 | rise_capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 5.097 / 5.094 | 0.1 | pass |
+| swarl_buf_x4 | fall_capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 4.962 / 4.959 | 0.1 | pass |
+| swarl_buf_x4 | capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 5.029 / 5.027 | 0.1 | pass |
 | swarl_buf_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | function | 1 | - | - | - | exact | pass |
-| swarl_buf_x4 | max_capacitance | 1 | 0.67-0.67 of the limit | - | Y: at the characterizer's cap: 1.67 ns at 1.2 pF, slew 2.5074 ns, 0.665 of 2.5074 (the Liberty's own tables: 1.6166 ns) | 0.25-1.05 | pass |
-| swarl_fatg_x1 | cell_rise | 54 | 0.995-1.149 | 0.998-1.022 | A->S when !B&!C interior: 0.5668 / 0.5233 | 0.05 | **FAIL** 32 |
-| swarl_fatg_x1 | cell_fall | 54 | 0.998-1.150 | 0.993-1.024 | A->S when !B&C interior: 0.4502 / 0.4171 | 0.05 | **FAIL** 30 |
-| swarl_fatg_x1 | rise_transition | 54 | 0.947-1.282 | 0.987-1.029 | A->S when !B&!C corner: 3.684 / 3.391 | 0.05 | **FAIL** 23 |
-| swarl_fatg_x1 | fall_transition | 54 | 0.936-1.213 | 0.953-1.016 | A->S when !B&!C between: 0.3542 / 0.3785 | 0.05 | **FAIL** 28 |
-| swarl_fatg_x1 | rise_power | 54 | 0.842-1.047 | - | C->S when !A&B corner: 3.136 / 3.723 | 0.15 + 0.002 CV² | pass |
-| swarl_fatg_x1 | fall_power | 54 | 0.884-1.743 | - | B->S when !A&!C interior: -0.8173 / -0.469 | 0.15 + 0.002 CV² | **FAIL** 1 |
+| swarl_buf_x4 | max_capacitance | 1 | 0.67-0.67 of the limit | - | Y: at the characterizer's cap: 1.67 ns at 1.2 pF, slew 2.5074 ns, 0.665 of 2.5074 (the Liberty's own tables: 1.6209 ns) | 0.25-1.05 | pass |
+| swarl_fatg_x1 | cell_rise | 54 | 0.999-1.018 | 0.871-1.005 | C->S when !A&!B between: 0.3861 / 0.3794 | 0.05 | pass |
+| swarl_fatg_x1 | cell_fall | 54 | 0.999-1.020 | 0.872-1.002 | C->S when !A&!B between: 0.3672 / 0.3599 | 0.05 | pass |
+| swarl_fatg_x1 | rise_transition | 54 | 0.994-1.028 | 0.783-1.057 | A->S when B&!C interior: 0.4902 / 0.4767 | 0.05 | pass |
+| swarl_fatg_x1 | fall_transition | 54 | 0.961-1.017 | 0.827-1.060 | A->S when !B&!C between: 0.3542 / 0.3686 | 0.05 | pass |
+| swarl_fatg_x1 | rise_power | 54 | 0.827-1.063 | - | C->S when !A&B corner: 3.136 / 3.793 | 0.15 + 0.002 CV² | pass |
+| swarl_fatg_x1 | fall_power | 54 | 0.959-1.040 | - | A->S when !B&!C between: 7.342 / 7.659 | 0.15 + 0.002 CV² | pass |
 | swarl_fatg_x1 | leakage | 9 | 1.000-1.000 | - | when !A&!B&C (1 states): 236 / 236 | 0.15 | pass |
-| swarl_fatg_x1 | rise_capacitance | 3 | 0.516-0.766 | - | A (worst of 4 side-input states): 16.56 / 32.06 | 0.1 | **FAIL** 3 |
-| swarl_fatg_x1 | fall_capacitance | 3 | 0.400-0.517 | - | A (worst of 4 side-input states): 13.83 / 26.77 | 0.1 | **FAIL** 3 |
-| swarl_fatg_x1 | capacitance | 3 | 0.487-0.529 | - | A (worst of 4 side-input states): 15.2 / 29.42 | 0.1 | **FAIL** 3 |
+| swarl_fatg_x1 | rise_capacitance | 3 | 1.000-1.000 | - | B (worst of 4 side-input states): 7.629 / 7.627 | 0.1 | pass |
+| swarl_fatg_x1 | fall_capacitance | 3 | 1.000-1.001 | - | B (worst of 4 side-input states): 7.335 / 7.327 | 0.1 | pass |
+| swarl_fatg_x1 | capacitance | 3 | 1.000-1.001 | - | B (worst of 4 side-input states): 7.482 / 7.477 | 0.1 | pass |
 | swarl_fatg_x1 | timing_sense | 18 | - | - | - | exact | pass |
 | swarl_fatg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_fatg_x1 | function | 2 | - | - | - | exact | pass |
-| swarl_fatg_x1 | max_capacitance | 2 | 1.25-1.29 of the limit | - | S: over the limit: 3.25 ns at 0.1874 pF, slew 2.5074 ns, 1.294 of 2.5074 (the Liberty's own tables: 2.9921 ns) | 0.25-1.05 | **FAIL** 2 |
-| swarl_ha_x1 | cell_rise | 18 | 0.996-1.033 | 1.000-1.005 | B->CO interior: 0.3199 / 0.3097 | 0.05 | pass |
-| swarl_ha_x1 | cell_fall | 18 | 0.996-1.034 | 1.000-1.008 | B->S when A interior: 0.3095 / 0.2994 | 0.05 | pass |
-| swarl_ha_x1 | rise_transition | 18 | 1.000-1.024 | 1.000-1.023 | A->S when B interior: 0.2308 / 0.2255 | 0.05 | pass |
-| swarl_ha_x1 | fall_transition | 18 | 1.000-1.008 | 0.999-1.005 | B->CO interior: 0.1521 / 0.1509 | 0.05 | pass |
-| swarl_ha_x1 | rise_power | 18 | 0.966-1.010 | - | B->CO corner: 20.17 / 20.88 | 0.15 + 0.002 CV² | pass |
-| swarl_ha_x1 | fall_power | 18 | 0.983-1.011 | - | B->S when A corner: 21.52 / 21.89 | 0.15 + 0.002 CV² | pass |
+| swarl_fatg_x1 | max_capacitance | 2 | 1.19-1.21 of the limit | - | S: over the limit: 3.03 ns at 0.1317 pF, slew 2.5074 ns, 1.207 of 2.5074 (the Liberty's own tables: 2.9644 ns) | 0.25-1.05 | **FAIL** 2 |
+| swarl_ha_x1 | cell_rise | 18 | 1.000-1.005 | 0.968-1.004 | A->S when !B between: 0.5299 / 0.5272 | 0.05 | pass |
+| swarl_ha_x1 | cell_fall | 18 | 1.000-1.007 | 0.968-1.006 | A->CO between: 0.4811 / 0.4779 | 0.05 | pass |
+| swarl_ha_x1 | rise_transition | 18 | 1.000-1.023 | 0.997-1.023 | A->S when B interior: 0.2308 / 0.2255 | 0.05 | pass |
+| swarl_ha_x1 | fall_transition | 18 | 1.000-1.004 | 0.994-1.005 | B->S when A between: 0.3154 / 0.3139 | 0.05 | pass |
+| swarl_ha_x1 | rise_power | 18 | 0.998-1.014 | - | B->S when !A corner: 11.29 / 11.14 | 0.15 + 0.002 CV² | pass |
+| swarl_ha_x1 | fall_power | 18 | 0.997-1.011 | - | A->S when !B interior: 6.669 / 6.595 | 0.15 + 0.002 CV² | pass |
 | swarl_ha_x1 | leakage | 5 | 0.999-1.000 | - | when !A&!B (1 states): 218.3 / 218.5 | 0.15 | pass |
-| swarl_ha_x1 | rise_capacitance | 2 | 0.893-0.901 | - | A (worst of 2 side-input states): 5.606 / 6.278 | 0.1 | **FAIL** 1 |
-| swarl_ha_x1 | fall_capacitance | 2 | 0.840-0.890 | - | A (worst of 2 side-input states): 5.209 / 6.199 | 0.1 | **FAIL** 2 |
-| swarl_ha_x1 | capacitance | 2 | 0.867-0.895 | - | A (worst of 2 side-input states): 5.408 / 6.238 | 0.1 | **FAIL** 2 |
+| swarl_ha_x1 | rise_capacitance | 2 | 1.001-1.001 | - | B (worst of 2 side-input states): 5.033 / 5.029 | 0.1 | pass |
+| swarl_ha_x1 | fall_capacitance | 2 | 1.001-1.004 | - | B (worst of 2 side-input states): 5.097 / 5.079 | 0.1 | pass |
+| swarl_ha_x1 | capacitance | 2 | 1.001-1.002 | - | B (worst of 2 side-input states): 5.065 / 5.054 | 0.1 | pass |
 | swarl_ha_x1 | timing_sense | 6 | - | - | - | exact | pass |
 | swarl_ha_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_ha_x1 | function | 2 | - | - | - | exact | pass |
-| swarl_ha_x1 | max_capacitance | 2 | 1.00-1.00 of the limit | - | S: within the limit: 2.51 ns at 0.4563 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.5068 ns) | 0.25-1.05 | pass |
-| swarl_inv_x1 | cell_rise | 3 | 1.084-1.095 | 1.000-1.000 | A->Y interior: 0.2567 / 0.2356 | 0.05 | **FAIL** 3 |
-| swarl_inv_x1 | cell_fall | 3 | 1.088-1.133 | 0.999-1.003 | A->Y interior: 0.2152 / 0.1899 | 0.05 | **FAIL** 3 |
-| swarl_inv_x1 | rise_transition | 3 | 1.064-1.136 | 0.985-1.001 | A->Y interior: 0.2366 / 0.2224 | 0.05 | **FAIL** 3 |
-| swarl_inv_x1 | fall_transition | 3 | 1.162-1.226 | 0.978-1.001 | A->Y interior: 0.1701 / 0.1463 | 0.05 | **FAIL** 3 |
-| swarl_inv_x1 | rise_power | 3 | 0.975-1.018 | - | A->Y corner: 2.629 / 2.696 | 0.15 + 0.002 CV² | pass |
-| swarl_inv_x1 | fall_power | 3 | 0.965-1.014 | - | A->Y corner: 2.606 / 2.7 | 0.15 + 0.002 CV² | pass |
+| swarl_ha_x1 | max_capacitance | 2 | 1.00-1.00 of the limit | - | CO: within the limit: 2.51 ns at 0.4561 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.507 ns) | 0.25-1.05 | pass |
+| swarl_inv_x1 | cell_rise | 3 | 1.000-1.010 | 0.918-0.923 | A->Y between: 0.6034 / 0.5976 | 0.05 | pass |
+| swarl_inv_x1 | cell_fall | 3 | 1.000-1.014 | 0.882-0.919 | A->Y between: 0.5124 / 0.5052 | 0.05 | pass |
+| swarl_inv_x1 | rise_transition | 3 | 0.995-1.001 | 0.882-0.941 | A->Y between: 0.5359 / 0.5389 | 0.05 | pass |
+| swarl_inv_x1 | fall_transition | 3 | 1.001-1.002 | 0.818-0.862 | A->Y corner: 1.58 / 1.577 | 0.05 | pass |
+| swarl_inv_x1 | rise_power | 3 | 0.982-1.008 | - | A->Y between: 1.757 / 1.788 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x1 | fall_power | 3 | 0.989-1.000 | - | A->Y corner: 2.606 / 2.634 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x1 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 31.16 / 31.15 | 0.15 | pass |
-| swarl_inv_x1 | rise_capacitance | 1 | 0.952-0.952 | - | A (worst of 1 side-input states): 2.484 / 2.611 | 0.1 | pass |
-| swarl_inv_x1 | fall_capacitance | 1 | 0.963-0.963 | - | A (worst of 1 side-input states): 2.466 / 2.559 | 0.1 | pass |
-| swarl_inv_x1 | capacitance | 1 | 0.957-0.957 | - | A (worst of 1 side-input states): 2.475 / 2.585 | 0.1 | pass |
+| swarl_inv_x1 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.484 / 2.482 | 0.1 | pass |
+| swarl_inv_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.466 / 2.464 | 0.1 | pass |
+| swarl_inv_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.475 / 2.473 | 0.1 | pass |
 | swarl_inv_x1 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_inv_x1 | max_capacitance | 1 | 1.13-1.13 of the limit | - | Y: over the limit: 2.84 ns at 0.457 pF, slew 2.5074 ns, 1.132 of 2.5074 (the Liberty's own tables: 2.4464 ns) | 0.25-1.05 | **FAIL** 1 |
-| swarl_inv_x2 | cell_rise | 3 | 1.036-1.084 | 1.000-1.015 | A->Y interior: 0.1739 / 0.1605 | 0.05 | **FAIL** 2 |
-| swarl_inv_x2 | cell_fall | 3 | 1.039-1.090 | 0.999-1.022 | A->Y interior: 0.1502 / 0.1378 | 0.05 | **FAIL** 2 |
-| swarl_inv_x2 | rise_transition | 3 | 1.125-1.137 | 0.981-1.003 | A->Y interior: 0.1399 / 0.123 | 0.05 | **FAIL** 3 |
-| swarl_inv_x2 | fall_transition | 3 | 1.137-1.230 | 0.989-1.005 | A->Y interior: 0.108 / 0.08776 | 0.05 | **FAIL** 3 |
-| swarl_inv_x2 | rise_power | 3 | 0.962-1.014 | - | A->Y corner: 6.088 / 6.331 | 0.15 + 0.002 CV² | pass |
-| swarl_inv_x2 | fall_power | 3 | 0.947-1.025 | - | A->Y corner: 5.786 / 6.11 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x1 | max_capacitance | 1 | 1.02-1.02 of the limit | - | Y: within the limit: 2.55 ns at 0.401 pF, slew 2.5074 ns, 1.017 of 2.5074 (the Liberty's own tables: 2.5072 ns) | 0.25-1.05 | pass |
+| swarl_inv_x2 | cell_rise | 3 | 1.000-1.017 | 0.923-0.964 | A->Y between: 0.4105 / 0.4038 | 0.05 | pass |
+| swarl_inv_x2 | cell_fall | 3 | 0.999-1.018 | 0.918-0.961 | A->Y between: 0.3566 / 0.3503 | 0.05 | pass |
+| swarl_inv_x2 | rise_transition | 3 | 1.002-1.004 | 0.874-0.896 | A->Y corner: 1.327 / 1.321 | 0.05 | pass |
+| swarl_inv_x2 | fall_transition | 3 | 1.001-1.009 | 0.819-0.883 | A->Y between: 0.2599 / 0.2576 | 0.05 | pass |
+| swarl_inv_x2 | rise_power | 3 | 0.983-1.006 | - | A->Y between: 3.048 / 3.099 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x2 | fall_power | 3 | 0.979-1.007 | - | A->Y between: 3.055 / 3.119 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x2 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 62.31 / 62.31 | 0.15 | pass |
-| swarl_inv_x2 | rise_capacitance | 1 | 0.910-0.910 | - | A (worst of 1 side-input states): 4.839 / 5.315 | 0.1 | pass |
-| swarl_inv_x2 | fall_capacitance | 1 | 0.929-0.929 | - | A (worst of 1 side-input states): 4.782 / 5.149 | 0.1 | pass |
-| swarl_inv_x2 | capacitance | 1 | 0.919-0.919 | - | A (worst of 1 side-input states): 4.81 / 5.232 | 0.1 | pass |
+| swarl_inv_x2 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.839 / 4.835 | 0.1 | pass |
+| swarl_inv_x2 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.782 / 4.778 | 0.1 | pass |
+| swarl_inv_x2 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.81 / 4.807 | 0.1 | pass |
 | swarl_inv_x2 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x2 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x2 | function | 1 | - | - | - | exact | pass |
-| swarl_inv_x2 | max_capacitance | 1 | 1.12-1.12 of the limit | - | Y: over the limit: 2.81 ns at 0.9122 pF, slew 2.5074 ns, 1.121 of 2.5074 (the Liberty's own tables: 2.3299 ns) | 0.25-1.05 | **FAIL** 1 |
-| swarl_inv_x4 | cell_rise | 3 | 1.012-1.050 | 0.999-1.023 | A->Y between: 0.2889 / 0.275 | 0.05 | **FAIL** 1 |
-| swarl_inv_x4 | cell_fall | 3 | 1.011-1.052 | 0.998-1.023 | A->Y between: 0.2571 / 0.2443 | 0.05 | **FAIL** 1 |
-| swarl_inv_x4 | rise_transition | 3 | 1.055-1.132 | 1.002-1.019 | A->Y interior: 0.09351 / 0.08263 | 0.05 | **FAIL** 3 |
-| swarl_inv_x4 | fall_transition | 3 | 1.063-1.152 | 1.004-1.020 | A->Y interior: 0.07682 / 0.06669 | 0.05 | **FAIL** 3 |
-| swarl_inv_x4 | rise_power | 3 | 0.954-0.998 | - | A->Y corner: 15.32 / 16.05 | 0.15 + 0.002 CV² | pass |
-| swarl_inv_x4 | fall_power | 3 | 0.936-1.010 | - | A->Y corner: 14.34 / 15.32 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x2 | max_capacitance | 1 | 0.98-0.98 of the limit | - | Y: within the limit: 2.46 ns at 0.7671 pF, slew 2.5074 ns, 0.981 of 2.5074 (the Liberty's own tables: 2.5074 ns) | 0.25-1.05 | pass |
+| swarl_inv_x4 | cell_rise | 3 | 1.000-1.020 | 0.961-0.994 | A->Y between: 0.2889 / 0.2832 | 0.05 | pass |
+| swarl_inv_x4 | cell_fall | 3 | 0.998-1.020 | 0.956-0.991 | A->Y between: 0.2571 / 0.2522 | 0.05 | pass |
+| swarl_inv_x4 | rise_transition | 3 | 1.002-1.016 | 0.887-0.957 | A->Y between: 0.225 / 0.2215 | 0.05 | pass |
+| swarl_inv_x4 | fall_transition | 3 | 1.002-1.016 | 0.874-0.946 | A->Y between: 0.1879 / 0.185 | 0.05 | pass |
+| swarl_inv_x4 | rise_power | 3 | 0.979-1.002 | - | A->Y between: 6.212 / 6.346 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x4 | fall_power | 3 | 0.982-0.999 | - | A->Y between: 6.067 / 6.18 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x4 | leakage | 3 | 0.999-1.000 | - | when A (1 states): 252.4 / 252.6 | 0.15 | pass |
-| swarl_inv_x4 | rise_capacitance | 1 | 0.852-0.852 | - | A (worst of 1 side-input states): 9.702 / 11.39 | 0.1 | **FAIL** 1 |
-| swarl_inv_x4 | fall_capacitance | 1 | 0.877-0.877 | - | A (worst of 1 side-input states): 9.566 / 10.91 | 0.1 | **FAIL** 1 |
-| swarl_inv_x4 | capacitance | 1 | 0.864-0.864 | - | A (worst of 1 side-input states): 9.634 / 11.15 | 0.1 | **FAIL** 1 |
+| swarl_inv_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 9.702 / 9.696 | 0.1 | pass |
+| swarl_inv_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 9.566 / 9.559 | 0.1 | pass |
+| swarl_inv_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 9.634 / 9.628 | 0.1 | pass |
 | swarl_inv_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | function | 1 | - | - | - | exact | pass |
-| swarl_inv_x4 | max_capacitance | 1 | 0.81-0.81 of the limit | - | Y: at the characterizer's cap: 2.04 ns at 1.2 pF, slew 2.5074 ns, 0.814 of 2.5074 (the Liberty's own tables: 2.1202 ns) | 0.25-1.05 | pass |
-| swarl_maj_x1 | cell_rise | 18 | 0.996-1.030 | 1.000-1.005 | B->CO when A&!CI interior: 0.3089 / 0.2999 | 0.05 | pass |
-| swarl_maj_x1 | cell_fall | 18 | 0.997-1.035 | 1.000-1.009 | B->CO when !A&CI interior: 0.3059 / 0.2955 | 0.05 | pass |
-| swarl_maj_x1 | rise_transition | 18 | 1.000-1.008 | 1.000-1.003 | B->CO when !A&CI interior: 0.2278 / 0.226 | 0.05 | pass |
-| swarl_maj_x1 | fall_transition | 18 | 1.001-1.013 | 0.999-1.004 | B->CO when A&!CI interior: 0.1581 / 0.1562 | 0.05 | pass |
-| swarl_maj_x1 | rise_power | 18 | 0.979-1.017 | - | CI->CO when !A&B corner: 12.98 / 13.26 | 0.15 + 0.002 CV² | pass |
-| swarl_maj_x1 | fall_power | 18 | 0.980-1.012 | - | B->CO when A&!CI corner: 12.53 / 12.79 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x4 | max_capacitance | 1 | 0.81-0.81 of the limit | - | Y: at the characterizer's cap: 2.04 ns at 1.2 pF, slew 2.5074 ns, 0.814 of 2.5074 (the Liberty's own tables: 2.3799 ns) | 0.25-1.05 | pass |
+| swarl_maj_x1 | cell_rise | 18 | 1.000-1.005 | 0.971-1.004 | A->CO when !B&CI between: 0.5558 / 0.5531 | 0.05 | pass |
+| swarl_maj_x1 | cell_fall | 18 | 1.000-1.007 | 0.966-1.005 | B->CO when A&!CI between: 0.4864 / 0.4829 | 0.05 | pass |
+| swarl_maj_x1 | rise_transition | 18 | 1.000-1.004 | 0.997-1.002 | A->CO when !B&CI interior: 0.2275 / 0.2265 | 0.05 | pass |
+| swarl_maj_x1 | fall_transition | 18 | 0.999-1.004 | 0.989-1.004 | CI->CO when !A&B corner: 1.083 / 1.078 | 0.05 | pass |
+| swarl_maj_x1 | rise_power | 18 | 1.000-1.011 | - | B->CO when A&!CI corner: 12.47 / 12.34 | 0.15 + 0.002 CV² | pass |
+| swarl_maj_x1 | fall_power | 18 | 0.998-1.010 | - | A->CO when !B&CI interior: 8.622 / 8.533 | 0.15 + 0.002 CV² | pass |
 | swarl_maj_x1 | leakage | 9 | 0.999-1.000 | - | when A&B&CI (1 states): 161.9 / 162.1 | 0.15 | pass |
-| swarl_maj_x1 | rise_capacitance | 3 | 0.771-0.915 | - | B (worst of 4 side-input states): 5.026 / 5.77 | 0.1 | **FAIL** 2 |
-| swarl_maj_x1 | fall_capacitance | 3 | 0.823-0.939 | - | CI (worst of 4 side-input states): 2.516 / 3.058 | 0.1 | **FAIL** 1 |
-| swarl_maj_x1 | capacitance | 3 | 0.795-0.927 | - | B (worst of 4 side-input states): 4.993 / 5.629 | 0.1 | **FAIL** 2 |
+| swarl_maj_x1 | rise_capacitance | 3 | 1.001-1.001 | - | B (worst of 4 side-input states): 5.026 / 5.022 | 0.1 | pass |
+| swarl_maj_x1 | fall_capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 5.247 / 5.237 | 0.1 | pass |
+| swarl_maj_x1 | capacitance | 3 | 1.001-1.001 | - | A (worst of 4 side-input states): 5.343 / 5.336 | 0.1 | pass |
 | swarl_maj_x1 | timing_sense | 6 | - | - | - | exact | pass |
 | swarl_maj_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_maj_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_maj_x1 | max_capacitance | 1 | 1.00-1.00 of the limit | - | CO: within the limit: 2.51 ns at 0.4557 pF, slew 2.5074 ns, 1.002 of 2.5074 (the Liberty's own tables: 2.5073 ns) | 0.25-1.05 | pass |
-| swarl_mfa_x1 | cell_rise | 54 | 0.997-1.046 | 0.999-1.010 | B->CO when A&!CI interior: 0.3502 / 0.3349 | 0.05 | pass |
-| swarl_mfa_x1 | cell_fall | 54 | 0.996-1.042 | 0.998-1.009 | B->CO when !A&CI interior: 0.3705 / 0.3556 | 0.05 | pass |
-| swarl_mfa_x1 | rise_transition | 54 | 1.000-1.033 | 1.003-1.044 | A->S when B&!CI interior: 0.2345 / 0.2269 | 0.05 | pass |
-| swarl_mfa_x1 | fall_transition | 54 | 0.999-1.014 | 0.998-1.019 | B->CO when A&!CI interior: 0.1712 / 0.1689 | 0.05 | pass |
-| swarl_mfa_x1 | rise_power | 54 | 0.984-1.016 | - | A->S when !B&!CI corner: 11.68 / 11.87 | 0.15 + 0.002 CV² | pass |
-| swarl_mfa_x1 | fall_power | 54 | 0.978-1.017 | - | CI->S when A&B corner: 10.8 / 11.05 | 0.15 + 0.002 CV² | pass |
+| swarl_maj_x1 | max_capacitance | 1 | 1.00-1.00 of the limit | - | CO: within the limit: 2.51 ns at 0.4557 pF, slew 2.5074 ns, 1.002 of 2.5074 (the Liberty's own tables: 2.5069 ns) | 0.25-1.05 | pass |
+| swarl_mfa_x1 | cell_rise | 54 | 1.000-1.005 | 0.956-1.013 | CI->S when A&!B between: 0.7319 / 0.728 | 0.05 | pass |
+| swarl_mfa_x1 | cell_fall | 54 | 0.999-1.008 | 0.958-1.009 | CI->S when A&B between: 0.4938 / 0.49 | 0.05 | pass |
+| swarl_mfa_x1 | rise_transition | 54 | 1.000-1.033 | 0.999-1.044 | A->S when B&!CI interior: 0.2345 / 0.227 | 0.05 | pass |
+| swarl_mfa_x1 | fall_transition | 54 | 0.999-1.008 | 0.992-1.019 | A->S when !B&!CI interior: 0.1661 / 0.1648 | 0.05 | pass |
+| swarl_mfa_x1 | rise_power | 54 | 0.999-1.012 | - | B->S when A&CI corner: 14.28 / 14.11 | 0.15 + 0.002 CV² | pass |
+| swarl_mfa_x1 | fall_power | 54 | 0.998-1.014 | - | A->CO when !B&CI corner: 23.51 / 23.17 | 0.15 + 0.002 CV² | pass |
 | swarl_mfa_x1 | leakage | 9 | 1.000-1.000 | - | when A&!B&CI (1 states): 383.3 / 383.3 | 0.15 | pass |
-| swarl_mfa_x1 | rise_capacitance | 3 | 0.882-0.956 | - | CI (worst of 4 side-input states): 7.84 / 8.887 | 0.1 | **FAIL** 1 |
-| swarl_mfa_x1 | fall_capacitance | 3 | 0.871-0.969 | - | CI (worst of 4 side-input states): 7.67 / 8.805 | 0.1 | **FAIL** 1 |
-| swarl_mfa_x1 | capacitance | 3 | 0.877-0.962 | - | CI (worst of 4 side-input states): 7.755 / 8.846 | 0.1 | **FAIL** 1 |
+| swarl_mfa_x1 | rise_capacitance | 3 | 1.000-1.001 | - | CI (worst of 4 side-input states): 7.84 / 7.835 | 0.1 | pass |
+| swarl_mfa_x1 | fall_capacitance | 3 | 0.999-1.002 | - | B (worst of 4 side-input states): 9.843 / 9.825 | 0.1 | pass |
+| swarl_mfa_x1 | capacitance | 3 | 1.000-1.001 | - | B (worst of 4 side-input states): 10.02 / 10.01 | 0.1 | pass |
 | swarl_mfa_x1 | timing_sense | 18 | - | - | - | exact | pass |
 | swarl_mfa_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_mfa_x1 | function | 2 | - | - | - | exact | pass |
-| swarl_mfa_x1 | max_capacitance | 2 | 1.00-1.00 of the limit | - | CO: within the limit: 2.51 ns at 0.4557 pF, slew 2.5074 ns, 1.002 of 2.5074 (the Liberty's own tables: 2.5074 ns) | 0.25-1.05 | pass |
+| swarl_mfa_x1 | max_capacitance | 2 | 1.00-1.00 of the limit | - | CO: within the limit: 2.51 ns at 0.4558 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.5072 ns) | 0.25-1.05 | pass |
 | swarl_tiehi | leakage | 2 | 1.000-1.000 | - | when (any) (1 states): 12.84 / 12.84 | 0.15 | pass |
 | swarl_tiehi | arcs | 1 | - | - | - | exact | pass |
 | swarl_tiehi | function | 1 | - | - | - | exact | pass |
 | swarl_tielo | leakage | 2 | 1.000-1.000 | - | when (any) (1 states): 17.2 / 17.2 | 0.15 | pass |
 | swarl_tielo | arcs | 1 | - | - | - | exact | pass |
 | swarl_tielo | function | 1 | - | - | - | exact | pass |
-| swarl_xnor2_x1 | cell_rise | 12 | 0.994-1.071 | 0.998-1.004 | B->Y when !A corner: 3.571 / 3.334 | 0.05 | **FAIL** 2 |
-| swarl_xnor2_x1 | cell_fall | 12 | 0.997-1.074 | 0.999-1.004 | A->Y when !B interior: 0.3133 / 0.295 | 0.05 | **FAIL** 6 |
-| swarl_xnor2_x1 | rise_transition | 12 | 1.000-1.054 | 0.998-1.002 | B->Y when !A corner: 3.506 / 3.327 | 0.05 | **FAIL** 1 |
-| swarl_xnor2_x1 | fall_transition | 12 | 0.999-1.092 | 0.992-1.010 | A->Y when !B corner: 2.226 / 2.039 | 0.05 | **FAIL** 2 |
-| swarl_xnor2_x1 | rise_power | 12 | 0.976-1.023 | - | B->Y when A corner: 13.61 / 13.95 | 0.15 + 0.002 CV² | pass |
-| swarl_xnor2_x1 | fall_power | 12 | 0.982-1.013 | - | A->Y when B corner: 13.03 / 13.27 | 0.15 + 0.002 CV² | pass |
+| swarl_xnor2_x1 | cell_rise | 12 | 1.000-1.004 | 0.934-1.004 | A->Y when B between: 0.5313 / 0.5289 | 0.05 | pass |
+| swarl_xnor2_x1 | cell_fall | 12 | 1.000-1.006 | 0.932-1.003 | B->Y when !A between: 0.6828 / 0.6788 | 0.05 | pass |
+| swarl_xnor2_x1 | rise_transition | 12 | 0.995-1.002 | 0.951-1.000 | B->Y when !A between: 1.005 / 1.01 | 0.05 | pass |
+| swarl_xnor2_x1 | fall_transition | 12 | 0.997-1.011 | 0.918-1.010 | A->Y when B interior: 0.279 / 0.276 | 0.05 | pass |
+| swarl_xnor2_x1 | rise_power | 12 | 0.996-1.016 | - | A->Y when !B interior: 3.961 / 3.898 | 0.15 + 0.002 CV² | pass |
+| swarl_xnor2_x1 | fall_power | 12 | 1.000-1.013 | - | B->Y when !A corner: 4.591 / 4.533 | 0.15 + 0.002 CV² | pass |
 | swarl_xnor2_x1 | leakage | 5 | 1.000-1.000 | - | when !A&!B (1 states): 92.05 / 92.04 | 0.15 | pass |
-| swarl_xnor2_x1 | rise_capacitance | 2 | 0.909-0.925 | - | A (worst of 2 side-input states): 5.484 / 6.031 | 0.1 | pass |
-| swarl_xnor2_x1 | fall_capacitance | 2 | 0.825-0.921 | - | B (worst of 2 side-input states): 5.355 / 6.49 | 0.1 | **FAIL** 1 |
-| swarl_xnor2_x1 | capacitance | 2 | 0.871-0.915 | - | B (worst of 2 side-input states): 5.206 / 5.98 | 0.1 | **FAIL** 1 |
+| swarl_xnor2_x1 | rise_capacitance | 2 | 1.001-1.001 | - | B (worst of 2 side-input states): 5.058 / 5.055 | 0.1 | pass |
+| swarl_xnor2_x1 | fall_capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 5.322 / 5.315 | 0.1 | pass |
+| swarl_xnor2_x1 | capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 5.403 / 5.398 | 0.1 | pass |
 | swarl_xnor2_x1 | timing_sense | 4 | - | - | - | exact | pass |
 | swarl_xnor2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnor2_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xnor2_x1 | max_capacitance | 1 | 1.05-1.05 of the limit | - | Y: over the limit: 2.64 ns at 0.2186 pF, slew 2.5074 ns, 1.051 of 2.5074 (the Liberty's own tables: 2.5069 ns) | 0.25-1.05 | **FAIL** 1 |
-| swarl_xnorxor7t_x1 | cell_rise | 24 | 0.996-1.223 | 0.985-1.007 | A->X when B interior: 0.2804 / 0.2569 | 0.05 | **FAIL** 16 |
-| swarl_xnorxor7t_x1 | cell_fall | 24 | 0.998-1.134 | 1.000-1.040 | A->X when B corner: 5.008 / 4.73 | 0.05 | **FAIL** 14 |
-| swarl_xnorxor7t_x1 | rise_transition | 24 | 0.922-1.135 | 0.841-1.003 | A->X when B corner: 2.007 / 1.769 | 0.05 | **FAIL** 9 |
-| swarl_xnorxor7t_x1 | fall_transition | 24 | 0.999-1.283 | 0.947-1.009 | A->X when B corner: 5.456 / 5.189 | 0.05 | **FAIL** 13 |
-| swarl_xnorxor7t_x1 | rise_power | 24 | -3.763-1.033 | - | A->XN when B interior: 3.025 / -0.804 | 0.15 + 0.002 CV² | **FAIL** 6 |
-| swarl_xnorxor7t_x1 | fall_power | 24 | 0.976-1.200 | - | B->X when A interior: 10.45 / 8.708 | 0.15 + 0.002 CV² | **FAIL** 2 |
+| swarl_xnor2_x1 | max_capacitance | 1 | 0.97-0.97 of the limit | - | Y: within the limit: 2.43 ns at 0.1994 pF, slew 2.5074 ns, 0.969 of 2.5074 (the Liberty's own tables: 2.5074 ns) | 0.25-1.05 | pass |
+| swarl_xnorxor7t_x1 | cell_rise | 24 | 0.998-1.009 | 0.805-1.005 | B->X when A between: 0.6219 / 0.6164 | 0.05 | pass |
+| swarl_xnorxor7t_x1 | cell_fall | 24 | 1.000-1.034 | 0.882-1.009 | B->XN when A interior: 0.1109 / 0.1073 | 0.05 | pass |
+| swarl_xnorxor7t_x1 | rise_transition | 24 | 0.862-1.003 | 0.786-1.001 | A->XN when B interior: 0.5164 / 0.5987 | 0.05 | **FAIL** 6 |
+| swarl_xnorxor7t_x1 | fall_transition | 24 | 0.962-1.005 | 0.715-1.003 | B->XN when A interior: 0.1584 / 0.1647 | 0.05 | pass |
+| swarl_xnorxor7t_x1 | rise_power | 24 | 0.002-14.975 | - | A->XN when B interior: 3.025 / 0.202 | 0.15 + 0.002 CV² | **FAIL** 4 |
+| swarl_xnorxor7t_x1 | fall_power | 24 | 0.996-1.113 | - | B->X when A interior: 10.45 / 9.388 | 0.15 + 0.002 CV² | pass |
 | swarl_xnorxor7t_x1 | leakage | 5 | 1.000-1.000 | - | when A&!B (1 states): 130.6 / 130.6 | 0.15 | pass |
-| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 0.486-0.496 | - | A (worst of 2 side-input states): 11.47 / 23.59 | 0.1 | **FAIL** 2 |
-| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 0.560-0.611 | - | A (worst of 2 side-input states): 5.33 / 9.517 | 0.1 | **FAIL** 2 |
-| swarl_xnorxor7t_x1 | capacitance | 2 | 0.507-0.527 | - | A (worst of 2 side-input states): 8.398 / 16.55 | 0.1 | **FAIL** 2 |
+| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 1.000-1.000 | - | A (worst of 2 side-input states): 11.47 / 11.46 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 1.002-1.004 | - | B (worst of 2 side-input states): 4.706 / 4.688 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | capacitance | 2 | 1.001-1.001 | - | B (worst of 2 side-input states): 7.456 / 7.446 | 0.1 | pass |
 | swarl_xnorxor7t_x1 | timing_sense | 8 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | function | 2 | - | - | - | exact | pass |
-| swarl_xnorxor7t_x1 | max_capacitance | 2 | 0.94-1.19 of the limit | - | XN: over the limit: 2.98 ns at 0.0414 pF, slew 2.5074 ns, 1.19 of 2.5074 (the Liberty's own tables: 2.5069 ns) | 0.25-1.05 | **FAIL** 1 |
-| swarl_xnorxor_x1 | cell_rise | 24 | 0.997-1.043 | 0.999-1.006 | B->X when A corner: 3.379 / 3.239 | 0.05 | pass |
-| swarl_xnorxor_x1 | cell_fall | 24 | 0.996-1.105 | 0.995-1.006 | A->X when B interior: 0.3263 / 0.3074 | 0.05 | **FAIL** 10 |
-| swarl_xnorxor_x1 | rise_transition | 24 | 1.001-1.032 | 0.994-1.004 | B->X when A corner: 3.49 / 3.384 | 0.05 | pass |
-| swarl_xnorxor_x1 | fall_transition | 24 | 1.001-1.143 | 0.991-1.012 | A->X when B corner: 2.234 / 2.044 | 0.05 | **FAIL** 5 |
-| swarl_xnorxor_x1 | rise_power | 24 | 0.982-1.010 | - | B->X when !A corner: 27.09 / 27.6 | 0.15 + 0.002 CV² | pass |
-| swarl_xnorxor_x1 | fall_power | 24 | 0.977-1.068 | - | B->X when A corner: 15.89 / 14.88 | 0.15 + 0.002 CV² | pass |
+| swarl_xnorxor7t_x1 | max_capacitance | 2 | 0.84-1.23 of the limit | - | XN: over the limit: 3.08 ns at 0.0544 pF, slew 2.5074 ns, 1.23 of 2.5074 (the Liberty's own tables: 2.5072 ns) | 0.25-1.05 | **FAIL** 1 |
+| swarl_xnorxor_x1 | cell_rise | 24 | 1.000-1.008 | 0.959-1.004 | B->XN when !A between: 0.4798 / 0.4759 | 0.05 | pass |
+| swarl_xnorxor_x1 | cell_fall | 24 | 1.000-1.007 | 0.905-1.004 | B->X when A between: 0.7274 / 0.7222 | 0.05 | pass |
+| swarl_xnorxor_x1 | rise_transition | 24 | 1.000-1.004 | 0.969-1.006 | A->X when !B between: 1.033 / 1.029 | 0.05 | pass |
+| swarl_xnorxor_x1 | fall_transition | 24 | 0.996-1.013 | 0.878-1.010 | A->XN when B interior: 0.2793 / 0.2758 | 0.05 | pass |
+| swarl_xnorxor_x1 | rise_power | 24 | 0.972-1.011 | - | A->X when B corner: 20.14 / 20.71 | 0.15 + 0.002 CV² | pass |
+| swarl_xnorxor_x1 | fall_power | 24 | 0.997-1.009 | - | B->XN when A interior: 9.72 / 9.635 | 0.15 + 0.002 CV² | pass |
 | swarl_xnorxor_x1 | leakage | 5 | 1.000-1.000 | - | when !A&B (1 states): 279.7 / 279.7 | 0.15 | pass |
-| swarl_xnorxor_x1 | rise_capacitance | 2 | 0.879-0.936 | - | B (worst of 2 side-input states): 8.061 / 9.171 | 0.1 | **FAIL** 1 |
-| swarl_xnorxor_x1 | fall_capacitance | 2 | 0.901-0.907 | - | A (worst of 2 side-input states): 7.921 / 8.793 | 0.1 | pass |
-| swarl_xnorxor_x1 | capacitance | 2 | 0.892-0.918 | - | B (worst of 2 side-input states): 7.784 / 8.723 | 0.1 | **FAIL** 1 |
+| swarl_xnorxor_x1 | rise_capacitance | 2 | 1.000-1.001 | - | A (worst of 2 side-input states): 8.087 / 8.082 | 0.1 | pass |
+| swarl_xnorxor_x1 | fall_capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 7.921 / 7.911 | 0.1 | pass |
+| swarl_xnorxor_x1 | capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 8.004 / 7.996 | 0.1 | pass |
 | swarl_xnorxor_x1 | timing_sense | 8 | - | - | - | exact | pass |
 | swarl_xnorxor_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnorxor_x1 | function | 2 | - | - | - | exact | pass |
-| swarl_xnorxor_x1 | max_capacitance | 2 | 1.04-1.08 of the limit | - | XN: over the limit: 2.72 ns at 0.3842 pF, slew 2.5074 ns, 1.085 of 2.5074 (the Liberty's own tables: 2.5068 ns) | 0.25-1.05 | **FAIL** 1 |
-| swarl_xor2_x1 | cell_rise | 12 | 0.998-1.044 | 1.000-1.003 | A->Y when B corner: 3.351 / 3.211 | 0.05 | pass |
-| swarl_xor2_x1 | cell_fall | 12 | 0.996-1.105 | 0.999-1.007 | A->Y when B interior: 0.3088 / 0.2903 | 0.05 | **FAIL** 6 |
-| swarl_xor2_x1 | rise_transition | 12 | 0.999-1.033 | 1.000-1.002 | A->Y when B corner: 3.438 / 3.327 | 0.05 | pass |
-| swarl_xor2_x1 | fall_transition | 12 | 1.001-1.144 | 0.990-1.003 | A->Y when B corner: 2.205 / 2.016 | 0.05 | **FAIL** 3 |
-| swarl_xor2_x1 | rise_power | 12 | 0.877-1.013 | - | B->Y when A corner: 3.617 / 4.126 | 0.15 + 0.002 CV² | pass |
-| swarl_xor2_x1 | fall_power | 12 | 0.978-1.015 | - | B->Y when !A corner: 13.91 / 14.22 | 0.15 + 0.002 CV² | pass |
+| swarl_xnorxor_x1 | max_capacitance | 2 | 1.00-1.01 of the limit | - | XN: within the limit: 2.52 ns at 0.3527 pF, slew 2.5074 ns, 1.007 of 2.5074 (the Liberty's own tables: 2.5071 ns) | 0.25-1.05 | pass |
+| swarl_xor2_x1 | cell_rise | 12 | 1.000-1.002 | 0.959-1.002 | A->Y when !B between: 0.8785 / 0.8763 | 0.05 | pass |
+| swarl_xor2_x1 | cell_fall | 12 | 0.999-1.008 | 0.905-1.003 | B->Y when A between: 0.708 / 0.7026 | 0.05 | pass |
+| swarl_xor2_x1 | rise_transition | 12 | 0.997-1.002 | 0.970-1.004 | B->Y when A between: 0.9913 / 0.9939 | 0.05 | pass |
+| swarl_xor2_x1 | fall_transition | 12 | 0.998-1.003 | 0.878-1.004 | B->Y when !A corner: 1.086 / 1.082 | 0.05 | pass |
+| swarl_xor2_x1 | rise_power | 12 | 0.862-1.008 | - | B->Y when A corner: 3.617 / 4.199 | 0.15 + 0.002 CV² | pass |
+| swarl_xor2_x1 | fall_power | 12 | 0.998-1.012 | - | A->Y when B corner: 4.637 / 4.581 | 0.15 + 0.002 CV² | pass |
 | swarl_xor2_x1 | leakage | 5 | 1.000-1.000 | - | when A&!B (1 states): 138.5 / 138.5 | 0.15 | pass |
-| swarl_xor2_x1 | rise_capacitance | 2 | 0.836-0.912 | - | B (worst of 2 side-input states): 5.43 / 6.499 | 0.1 | **FAIL** 1 |
-| swarl_xor2_x1 | fall_capacitance | 2 | 0.922-0.939 | - | A (worst of 2 side-input states): 5.285 / 5.731 | 0.1 | pass |
-| swarl_xor2_x1 | capacitance | 2 | 0.881-0.917 | - | B (worst of 2 side-input states): 5.157 / 5.851 | 0.1 | **FAIL** 1 |
+| swarl_xor2_x1 | rise_capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 5.472 / 5.469 | 0.1 | pass |
+| swarl_xor2_x1 | fall_capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 5.285 / 5.279 | 0.1 | pass |
+| swarl_xor2_x1 | capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 5.379 / 5.374 | 0.1 | pass |
 | swarl_xor2_x1 | timing_sense | 4 | - | - | - | exact | pass |
 | swarl_xor2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor2_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xor2_x1 | max_capacitance | 1 | 1.04-1.04 of the limit | - | Y: within the limit: 2.6 ns at 0.2201 pF, slew 2.5074 ns, 1.038 of 2.5074 (the Liberty's own tables: 2.5069 ns) | 0.25-1.05 | pass |
-| swarl_xor3_x1 | cell_rise | 36 | 0.998-1.043 | 1.000-1.005 | C->Y when !A&B corner: 3.348 / 3.209 | 0.05 | pass |
-| swarl_xor3_x1 | cell_fall | 36 | 0.996-1.105 | 0.999-1.007 | C->Y when !A&B interior: 0.3195 / 0.293 | 0.05 | **FAIL** 6 |
-| swarl_xor3_x1 | rise_transition | 36 | 1.000-1.032 | 1.000-1.028 | C->Y when !A&B corner: 3.44 / 3.333 | 0.05 | pass |
-| swarl_xor3_x1 | fall_transition | 36 | 1.000-1.141 | 0.991-1.014 | C->Y when !A&B corner: 2.372 / 2.079 | 0.05 | **FAIL** 4 |
-| swarl_xor3_x1 | rise_power | 36 | 0.870-1.012 | - | C->Y when A&!B corner: 3.528 / 4.057 | 0.15 + 0.002 CV² | pass |
-| swarl_xor3_x1 | fall_power | 36 | 0.978-1.017 | - | C->Y when !A&!B corner: 13 / 13.29 | 0.15 + 0.002 CV² | pass |
+| swarl_xor2_x1 | max_capacitance | 1 | 0.99-0.99 of the limit | - | Y: within the limit: 2.49 ns at 0.2093 pF, slew 2.5074 ns, 0.992 of 2.5074 (the Liberty's own tables: 2.5069 ns) | 0.25-1.05 | pass |
+| swarl_xor3_x1 | cell_rise | 36 | 1.000-1.006 | 0.959-1.002 | A->Y when B&!C interior: 0.5729 / 0.5697 | 0.05 | pass |
+| swarl_xor3_x1 | cell_fall | 36 | 1.000-1.007 | 0.905-1.005 | C->Y when !A&B between: 0.7187 / 0.7135 | 0.05 | pass |
+| swarl_xor3_x1 | rise_transition | 36 | 1.000-1.028 | 0.971-1.028 | A->Y when !B&!C interior: 0.47 / 0.4571 | 0.05 | pass |
+| swarl_xor3_x1 | fall_transition | 36 | 0.997-1.012 | 0.880-1.013 | A->Y when B&C interior: 0.289 / 0.2856 | 0.05 | pass |
+| swarl_xor3_x1 | rise_power | 36 | 0.858-1.005 | - | C->Y when A&!B corner: 3.528 / 4.114 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3_x1 | fall_power | 36 | 0.997-1.010 | - | C->Y when !A&B interior: 3.476 / 3.44 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3_x1 | leakage | 9 | 1.000-1.000 | - | when !A&B&C (1 states): 301.4 / 301.5 | 0.15 | pass |
-| swarl_xor3_x1 | rise_capacitance | 3 | 0.828-0.886 | - | A (worst of 4 side-input states): 5.518 / 6.228 | 0.1 | **FAIL** 3 |
-| swarl_xor3_x1 | fall_capacitance | 3 | 0.901-0.929 | - | A (worst of 4 side-input states): 5.296 / 5.877 | 0.1 | pass |
-| swarl_xor3_x1 | capacitance | 3 | 0.873-0.893 | - | A (worst of 4 side-input states): 5.407 / 6.052 | 0.1 | **FAIL** 3 |
+| swarl_xor3_x1 | rise_capacitance | 3 | 1.001-1.001 | - | A (worst of 4 side-input states): 5.518 / 5.514 | 0.1 | pass |
+| swarl_xor3_x1 | fall_capacitance | 3 | 1.001-1.001 | - | A (worst of 4 side-input states): 5.296 / 5.289 | 0.1 | pass |
+| swarl_xor3_x1 | capacitance | 3 | 1.001-1.001 | - | A (worst of 4 side-input states): 5.407 / 5.401 | 0.1 | pass |
 | swarl_xor3_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xor3_x1 | max_capacitance | 1 | 1.04-1.04 of the limit | - | Y: within the limit: 2.6 ns at 0.2203 pF, slew 2.5074 ns, 1.037 of 2.5074 (the Liberty's own tables: 2.5066 ns) | 0.25-1.05 | pass |
-| swarl_xor3pg_x1 | cell_rise | 36 | 0.808-1.167 | 0.985-1.008 | C->Y when !A&!B interior: 0.5145 / 0.4756 | 0.05 | **FAIL** 8 |
-| swarl_xor3pg_x1 | cell_fall | 36 | 0.977-1.217 | 0.928-1.042 | A->Y when !B&C interior: 0.3267 / 0.307 | 0.05 | **FAIL** 21 |
-| swarl_xor3pg_x1 | rise_transition | 36 | 0.621-1.054 | 0.670-1.025 | A->Y when !B&C interior: 0.5867 / 0.6424 | 0.05 | **FAIL** 19 |
-| swarl_xor3pg_x1 | fall_transition | 36 | 0.988-1.496 | 0.942-1.372 | A->Y when !B&C interior: 0.2722 / 0.2019 | 0.05 | **FAIL** 22 |
-| swarl_xor3pg_x1 | rise_power | 36 | 0.852-1.065 | - | A->Y when B&!C corner: 5.004 / 5.874 | 0.15 + 0.002 CV² | pass |
-| swarl_xor3pg_x1 | fall_power | 36 | 0.968-1.206 | - | A->Y when B&!C interior: 7.481 / 6.252 | 0.15 + 0.002 CV² | **FAIL** 3 |
+| swarl_xor3_x1 | max_capacitance | 1 | 0.99-0.99 of the limit | - | Y: within the limit: 2.49 ns at 0.2096 pF, slew 2.5074 ns, 0.991 of 2.5074 (the Liberty's own tables: 2.5074 ns) | 0.25-1.05 | pass |
+| swarl_xor3pg_x1 | cell_rise | 36 | 0.952-1.004 | 0.857-1.232 | C->Y when A&B between: 1.978 / 2.077 | 0.05 | pass |
+| swarl_xor3pg_x1 | cell_fall | 36 | 0.914-1.031 | 0.775-1.004 | A->Y when B&C interior: 0.1298 / 0.1377 | 0.05 | **FAIL** 6 |
+| swarl_xor3pg_x1 | rise_transition | 36 | 0.632-1.025 | 0.682-1.025 | A->Y when !B&C interior: 0.5867 / 0.6465 | 0.05 | **FAIL** 17 |
+| swarl_xor3pg_x1 | fall_transition | 36 | 0.967-1.430 | 0.714-1.315 | A->Y when !B&C interior: 0.2722 / 0.2029 | 0.05 | **FAIL** 6 |
+| swarl_xor3pg_x1 | rise_power | 36 | 0.880-1.050 | - | A->Y when B&!C corner: 5.004 / 5.686 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3pg_x1 | fall_power | 36 | 0.997-1.107 | - | A->Y when B&!C interior: 7.481 / 6.759 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3pg_x1 | leakage | 9 | 0.753-1.000 | - | when A&B&C (1 states): 0.01386 / 0.0184 | 0.15 | pass |
-| swarl_xor3pg_x1 | rise_capacitance | 3 | 0.415-0.502 | - | A (worst of 4 side-input states): 7.745 / 17.71 | 0.1 | **FAIL** 3 |
-| swarl_xor3pg_x1 | fall_capacitance | 3 | 0.505-0.630 | - | A (worst of 4 side-input states): 3.792 / 6.093 | 0.1 | **FAIL** 3 |
-| swarl_xor3pg_x1 | capacitance | 3 | 0.466-0.503 | - | A (worst of 4 side-input states): 5.769 / 11.9 | 0.1 | **FAIL** 3 |
+| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.000-1.000 | - | A (worst of 4 side-input states): 7.745 / 7.743 | 0.1 | pass |
+| swarl_xor3pg_x1 | fall_capacitance | 3 | 0.998-1.001 | - | A (worst of 4 side-input states): 3.792 / 3.799 | 0.1 | pass |
+| swarl_xor3pg_x1 | capacitance | 3 | 1.000-1.000 | - | A (worst of 4 side-input states): 5.769 / 5.771 | 0.1 | pass |
 | swarl_xor3pg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xor3pg_x1 | max_capacitance | 1 | 1.15-1.15 of the limit | - | Y: over the limit: 2.88 ns at 0.0549 pF, slew 2.5074 ns, 1.148 of 2.5074 (the Liberty's own tables: 2.5058 ns) | 0.25-1.05 | **FAIL** 1 |
-| swarl_xor3tg_x1 | cell_rise | 36 | 0.998-1.140 | 0.998-1.022 | B->Y when !A&C corner: 3.048 / 2.83 | 0.05 | **FAIL** 15 |
-| swarl_xor3tg_x1 | cell_fall | 36 | 0.996-1.131 | 0.999-1.025 | A->Y when !B&C interior: 0.3438 / 0.3235 | 0.05 | **FAIL** 24 |
-| swarl_xor3tg_x1 | rise_transition | 36 | 0.924-1.115 | 0.986-1.017 | A->Y when B&C corner: 1.888 / 2.043 | 0.05 | **FAIL** 12 |
-| swarl_xor3tg_x1 | fall_transition | 36 | 0.998-1.187 | 0.979-1.003 | A->Y when !B&C corner: 2.219 / 2.037 | 0.05 | **FAIL** 18 |
-| swarl_xor3tg_x1 | rise_power | 36 | 0.819-1.215 | - | A->Y when B&C between: 1.11 / 0.9143 | 0.15 + 0.002 CV² | pass |
-| swarl_xor3tg_x1 | fall_power | 36 | 0.972-1.010 | - | A->Y when !B&C corner: 23.71 / 24.39 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3pg_x1 | max_capacitance | 1 | 1.21-1.21 of the limit | - | Y: over the limit: 3.03 ns at 0.0662 pF, slew 2.5074 ns, 1.209 of 2.5074 (the Liberty's own tables: 2.5059 ns) | 0.25-1.05 | **FAIL** 1 |
+| swarl_xor3tg_x1 | cell_rise | 36 | 0.998-1.018 | 0.877-1.002 | C->Y when A&B between: 0.3846 / 0.3779 | 0.05 | pass |
+| swarl_xor3tg_x1 | cell_fall | 36 | 0.998-1.021 | 0.884-1.004 | C->Y when A&B between: 0.3652 / 0.3579 | 0.05 | pass |
+| swarl_xor3tg_x1 | rise_transition | 36 | 0.981-1.014 | 0.895-1.081 | A->Y when B&C between: 0.5649 / 0.5759 | 0.05 | pass |
+| swarl_xor3tg_x1 | fall_transition | 36 | 0.992-1.007 | 0.835-1.002 | B->Y when A&C between: 0.6181 / 0.6234 | 0.05 | pass |
+| swarl_xor3tg_x1 | rise_power | 36 | 0.698-1.021 | - | A->Y when B&C between: 1.11 / 1.592 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3tg_x1 | fall_power | 36 | 0.995-1.006 | - | B->Y when !A&!C corner: 17.94 / 17.84 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3tg_x1 | leakage | 9 | 1.000-1.000 | - | when A&B&!C (1 states): 220.6 / 220.6 | 0.15 | pass |
-| swarl_xor3tg_x1 | rise_capacitance | 3 | 0.448-0.512 | - | A (worst of 4 side-input states): 9.498 / 20.88 | 0.1 | **FAIL** 3 |
-| swarl_xor3tg_x1 | fall_capacitance | 3 | 0.437-0.711 | - | A (worst of 4 side-input states): 5.696 / 10.24 | 0.1 | **FAIL** 3 |
-| swarl_xor3tg_x1 | capacitance | 3 | 0.476-0.536 | - | A (worst of 4 side-input states): 7.597 / 15.56 | 0.1 | **FAIL** 3 |
+| swarl_xor3tg_x1 | rise_capacitance | 3 | 1.000-1.000 | - | A (worst of 4 side-input states): 9.498 / 9.496 | 0.1 | pass |
+| swarl_xor3tg_x1 | fall_capacitance | 3 | 1.000-1.000 | - | B (worst of 4 side-input states): 7.457 / 7.453 | 0.1 | pass |
+| swarl_xor3tg_x1 | capacitance | 3 | 1.000-1.000 | - | B (worst of 4 side-input states): 8.423 / 8.42 | 0.1 | pass |
 | swarl_xor3tg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xor3tg_x1 | max_capacitance | 1 | 1.27-1.27 of the limit | - | Y: over the limit: 3.18 ns at 0.1838 pF, slew 2.5074 ns, 1.269 of 2.5074 (the Liberty's own tables: 2.9808 ns) | 0.25-1.05 | **FAIL** 1 |
+| swarl_xor3tg_x1 | max_capacitance | 1 | 1.19-1.19 of the limit | - | Y: over the limit: 2.99 ns at 0.1311 pF, slew 2.5074 ns, 1.192 of 2.5074 (the Liberty's own tables: 2.9583 ns) | 0.25-1.05 | **FAIL** 1 |
 
 ## slow
 
@@ -379,96 +380,96 @@ Notes:
 
 | cell | entry | rows | ratio range (driver) | ratio range (linear ramp) | worst | tol | pass |
 |---|---|---|---|---|---|---|---|
-| swarl_buf_x4 | cell_rise | 3 | 0.995-1.054 | 1.000-1.009 | A->Y interior: 0.2183 / 0.2072 | 0.05 | **FAIL** 1 |
-| swarl_buf_x4 | cell_fall | 3 | 0.997-1.051 | 1.000-1.012 | A->Y interior: 0.2247 / 0.2138 | 0.05 | **FAIL** 1 |
-| swarl_buf_x4 | rise_transition | 3 | 1.005-1.022 | 1.002-1.004 | A->Y interior: 0.1011 / 0.09897 | 0.05 | pass |
-| swarl_buf_x4 | fall_transition | 3 | 1.006-1.033 | 1.001-1.006 | A->Y interior: 0.08194 / 0.07931 | 0.05 | pass |
-| swarl_buf_x4 | rise_power | 3 | 0.993-1.001 | - | A->Y corner: 17.86 / 17.99 | 0.15 + 0.002 CV² | pass |
-| swarl_buf_x4 | fall_power | 3 | 0.995-0.999 | - | A->Y corner: 17.81 / 17.91 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x4 | cell_rise | 3 | 1.000-1.010 | 0.952-1.006 | A->Y between: 0.3796 / 0.376 | 0.05 | pass |
+| swarl_buf_x4 | cell_fall | 3 | 0.999-1.011 | 0.955-1.002 | A->Y between: 0.3783 / 0.3741 | 0.05 | pass |
+| swarl_buf_x4 | rise_transition | 3 | 1.004-1.006 | 0.987-1.003 | A->Y interior: 0.1011 / 0.1005 | 0.05 | pass |
+| swarl_buf_x4 | fall_transition | 3 | 1.005-1.006 | 0.975-1.004 | A->Y interior: 0.08194 / 0.08141 | 0.05 | pass |
+| swarl_buf_x4 | rise_power | 3 | 1.000-1.009 | - | A->Y corner: 17.86 / 17.7 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x4 | fall_power | 3 | 1.000-1.005 | - | A->Y corner: 17.81 / 17.72 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 1612 / 1612 | 0.15 | pass |
-| swarl_buf_x4 | rise_capacitance | 1 | 0.826-0.826 | - | A (worst of 1 side-input states): 4.607 / 5.578 | 0.1 | **FAIL** 1 |
-| swarl_buf_x4 | fall_capacitance | 1 | 0.854-0.854 | - | A (worst of 1 side-input states): 4.525 / 5.298 | 0.1 | **FAIL** 1 |
-| swarl_buf_x4 | capacitance | 1 | 0.840-0.840 | - | A (worst of 1 side-input states): 4.566 / 5.438 | 0.1 | **FAIL** 1 |
+| swarl_buf_x4 | rise_capacitance | 1 | 1.002-1.002 | - | A (worst of 1 side-input states): 4.607 / 4.599 | 0.1 | pass |
+| swarl_buf_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.525 / 4.519 | 0.1 | pass |
+| swarl_buf_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.566 / 4.559 | 0.1 | pass |
 | swarl_buf_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | function | 1 | - | - | - | exact | pass |
-| swarl_buf_x4 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 1.1773 pF, slew 2.5074 ns, 1.002 of 2.5074 (the Liberty's own tables: 2.4692 ns) | 0.25-1.05 | pass |
-| swarl_inv_x1 | cell_rise | 3 | 1.077-1.103 | 1.000-1.000 | A->Y interior: 0.3543 / 0.3288 | 0.05 | **FAIL** 3 |
-| swarl_inv_x1 | cell_fall | 3 | 1.129-1.141 | 1.000-1.000 | A->Y interior: 0.3 / 0.2657 | 0.05 | **FAIL** 3 |
-| swarl_inv_x1 | rise_transition | 3 | 1.033-1.097 | 0.998-1.006 | A->Y corner: 2.817 / 2.567 | 0.05 | **FAIL** 1 |
-| swarl_inv_x1 | fall_transition | 3 | 1.075-1.204 | 0.990-1.004 | A->Y interior: 0.2552 / 0.2374 | 0.05 | **FAIL** 3 |
-| swarl_inv_x1 | rise_power | 3 | 0.768-1.010 | - | A->Y corner: 1.185 / 1.542 | 0.15 + 0.002 CV² | pass |
-| swarl_inv_x1 | fall_power | 3 | 1.006-1.011 | - | A->Y interior: 1.438 / 1.422 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x4 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 1.178 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.4719 ns) | 0.25-1.05 | pass |
+| swarl_inv_x1 | cell_rise | 3 | 1.006-1.010 | 0.912-0.934 | A->Y between: 0.8192 / 0.8107 | 0.05 | pass |
+| swarl_inv_x1 | cell_fall | 3 | 1.006-1.016 | 0.882-0.892 | A->Y between: 0.7046 / 0.6939 | 0.05 | pass |
+| swarl_inv_x1 | rise_transition | 3 | 1.002-1.014 | 0.919-0.988 | A->Y interior: 0.3538 / 0.3489 | 0.05 | pass |
+| swarl_inv_x1 | fall_transition | 3 | 1.002-1.011 | 0.843-0.935 | A->Y corner: 2.209 / 2.185 | 0.05 | pass |
+| swarl_inv_x1 | rise_power | 3 | 0.742-1.000 | - | A->Y corner: 1.185 / 1.597 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x1 | fall_power | 3 | 1.000-1.004 | - | A->Y corner: 1.663 / 1.657 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x1 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 108.3 / 108.3 | 0.15 | pass |
-| swarl_inv_x1 | rise_capacitance | 1 | 0.972-0.972 | - | A (worst of 1 side-input states): 2.331 / 2.399 | 0.1 | pass |
-| swarl_inv_x1 | fall_capacitance | 1 | 0.979-0.979 | - | A (worst of 1 side-input states): 2.315 / 2.365 | 0.1 | pass |
-| swarl_inv_x1 | capacitance | 1 | 0.975-0.975 | - | A (worst of 1 side-input states): 2.323 / 2.382 | 0.1 | pass |
+| swarl_inv_x1 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.331 / 2.328 | 0.1 | pass |
+| swarl_inv_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.315 / 2.312 | 0.1 | pass |
+| swarl_inv_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.323 / 2.32 | 0.1 | pass |
 | swarl_inv_x1 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_inv_x1 | max_capacitance | 1 | 1.10-1.10 of the limit | - | Y: over the limit: 2.75 ns at 0.2919 pF, slew 2.5074 ns, 1.096 of 2.5074 (the Liberty's own tables: 2.5068 ns) | 0.25-1.05 | **FAIL** 1 |
-| swarl_inv_x4 | cell_rise | 3 | 1.032-1.084 | 0.999-1.018 | A->Y interior: 0.1662 / 0.1534 | 0.05 | **FAIL** 2 |
-| swarl_inv_x4 | cell_fall | 3 | 1.036-1.091 | 0.998-1.022 | A->Y interior: 0.1497 / 0.1371 | 0.05 | **FAIL** 2 |
-| swarl_inv_x4 | rise_transition | 3 | 1.116-1.168 | 0.982-1.008 | A->Y interior: 0.1211 / 0.1037 | 0.05 | **FAIL** 3 |
-| swarl_inv_x4 | fall_transition | 3 | 1.136-1.251 | 0.995-1.005 | A->Y interior: 0.101 / 0.08073 | 0.05 | **FAIL** 3 |
-| swarl_inv_x4 | rise_power | 3 | 0.975-1.016 | - | A->Y corner: 6.696 / 6.868 | 0.15 + 0.002 CV² | pass |
-| swarl_inv_x4 | fall_power | 3 | 0.974-1.020 | - | A->Y corner: 6.898 / 7.085 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x1 | max_capacitance | 1 | 0.99-0.99 of the limit | - | Y: within the limit: 2.49 ns at 0.2609 pF, slew 2.5074 ns, 0.992 of 2.5074 (the Liberty's own tables: 2.5069 ns) | 0.25-1.05 | pass |
+| swarl_inv_x4 | cell_rise | 3 | 1.001-1.021 | 0.927-0.969 | A->Y between: 0.385 / 0.3771 | 0.05 | pass |
+| swarl_inv_x4 | cell_fall | 3 | 1.001-1.022 | 0.920-0.964 | A->Y between: 0.3474 / 0.3401 | 0.05 | pass |
+| swarl_inv_x4 | rise_transition | 3 | 1.010-1.012 | 0.868-0.912 | A->Y interior: 0.1211 / 0.1197 | 0.05 | pass |
+| swarl_inv_x4 | fall_transition | 3 | 1.009-1.016 | 0.810-0.893 | A->Y between: 0.2426 / 0.2387 | 0.05 | pass |
+| swarl_inv_x4 | rise_power | 3 | 0.992-1.007 | - | A->Y between: 4.375 / 4.409 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x4 | fall_power | 3 | 0.989-1.002 | - | A->Y between: 4.402 / 4.453 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x4 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 432.9 / 432.9 | 0.15 | pass |
-| swarl_inv_x4 | rise_capacitance | 1 | 0.904-0.904 | - | A (worst of 1 side-input states): 8.955 / 9.91 | 0.1 | pass |
-| swarl_inv_x4 | fall_capacitance | 1 | 0.920-0.920 | - | A (worst of 1 side-input states): 8.856 / 9.622 | 0.1 | pass |
-| swarl_inv_x4 | capacitance | 1 | 0.912-0.912 | - | A (worst of 1 side-input states): 8.906 / 9.766 | 0.1 | pass |
+| swarl_inv_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 8.955 / 8.943 | 0.1 | pass |
+| swarl_inv_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 8.856 / 8.847 | 0.1 | pass |
+| swarl_inv_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 8.906 / 8.895 | 0.1 | pass |
 | swarl_inv_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | function | 1 | - | - | - | exact | pass |
-| swarl_inv_x4 | max_capacitance | 1 | 1.11-1.11 of the limit | - | Y: over the limit: 2.79 ns at 1.1799 pF, slew 2.5074 ns, 1.112 of 2.5074 (the Liberty's own tables: 2.3614 ns) | 0.25-1.05 | **FAIL** 1 |
+| swarl_inv_x4 | max_capacitance | 1 | 0.96-0.96 of the limit | - | Y: within the limit: 2.42 ns at 0.9776 pF, slew 2.5074 ns, 0.964 of 2.5074 (the Liberty's own tables: 2.5072 ns) | 0.25-1.05 | pass |
 | swarl_tiehi | leakage | 2 | 0.999-0.999 | - | when (any) (1 states): 4.332 / 4.335 | 0.15 | pass |
 | swarl_tiehi | arcs | 1 | - | - | - | exact | pass |
 | swarl_tiehi | function | 1 | - | - | - | exact | pass |
 | swarl_tielo | leakage | 2 | 0.998-0.998 | - | when (any) (1 states): 3.429 / 3.434 | 0.15 | pass |
 | swarl_tielo | arcs | 1 | - | - | - | exact | pass |
 | swarl_tielo | function | 1 | - | - | - | exact | pass |
-| swarl_xnorxor7t_x1 | cell_rise | 24 | 0.997-1.136 | 0.986-1.027 | A->X when B interior: 0.3942 / 0.3603 | 0.05 | **FAIL** 13 |
-| swarl_xnorxor7t_x1 | cell_fall | 24 | 0.998-1.143 | 0.998-1.047 | A->XN when !B interior: 0.2608 / 0.2332 | 0.05 | **FAIL** 12 |
-| swarl_xnorxor7t_x1 | rise_transition | 24 | 1.000-1.131 | 0.986-1.036 | A->X when B corner: 2.794 / 2.557 | 0.05 | **FAIL** 7 |
-| swarl_xnorxor7t_x1 | fall_transition | 24 | 1.000-1.272 | 0.988-1.015 | A->XN when !B interior: 0.2761 / 0.2529 | 0.05 | **FAIL** 12 |
-| swarl_xnorxor7t_x1 | rise_power | 24 | -1.258-1.029 | - | A->XN when B interior: 1.506 / -1.197 | 0.15 + 0.002 CV² | **FAIL** 4 |
-| swarl_xnorxor7t_x1 | fall_power | 24 | 0.989-1.807 | - | A->X when B interior: 14.06 / 8.892 | 0.15 + 0.002 CV² | **FAIL** 2 |
+| swarl_xnorxor7t_x1 | cell_rise | 24 | 0.998-1.029 | 0.878-1.003 | B->X when A interior: 0.3822 / 0.3716 | 0.05 | pass |
+| swarl_xnorxor7t_x1 | cell_fall | 24 | 1.000-1.056 | 0.882-1.002 | B->XN when A interior: 0.1345 / 0.1274 | 0.05 | **FAIL** 1 |
+| swarl_xnorxor7t_x1 | rise_transition | 24 | 0.997-1.036 | 0.917-1.009 | A->X when B interior: 0.3622 / 0.3495 | 0.05 | pass |
+| swarl_xnorxor7t_x1 | fall_transition | 24 | 1.000-1.016 | 0.798-1.011 | A->XN when B corner: 1.79 / 1.763 | 0.05 | pass |
+| swarl_xnorxor7t_x1 | rise_power | 24 | -1.711-1.032 | - | A->XN when B interior: 1.506 / -0.88 | 0.15 + 0.002 CV² | **FAIL** 4 |
+| swarl_xnorxor7t_x1 | fall_power | 24 | 0.999-1.729 | - | A->X when B interior: 14.06 / 9.177 | 0.15 + 0.002 CV² | **FAIL** 2 |
 | swarl_xnorxor7t_x1 | leakage | 5 | 1.000-1.000 | - | when !A&!B (1 states): 673.9 / 673.9 | 0.15 | pass |
-| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 0.457-0.466 | - | A (worst of 2 side-input states): 8.754 / 19.16 | 0.1 | **FAIL** 2 |
-| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 0.670-0.734 | - | A (worst of 2 side-input states): 4.67 / 6.966 | 0.1 | **FAIL** 2 |
-| swarl_xnorxor7t_x1 | capacitance | 2 | 0.514-0.535 | - | A (worst of 2 side-input states): 6.712 / 13.06 | 0.1 | **FAIL** 2 |
+| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 8.754 / 8.742 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 1.008-1.012 | - | B (worst of 2 side-input states): 4.303 / 4.252 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | capacitance | 2 | 1.004-1.005 | - | B (worst of 2 side-input states): 6.135 / 6.105 | 0.1 | pass |
 | swarl_xnorxor7t_x1 | timing_sense | 8 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | function | 2 | - | - | - | exact | pass |
-| swarl_xnorxor7t_x1 | max_capacitance | 2 | 0.89-1.80 of the limit | - | XN: over the limit: 4.52 ns at 0.0274 pF, slew 2.5074 ns, 1.804 of 2.5074 (the Liberty's own tables: 2.5062 ns) | 0.25-1.05 | **FAIL** 1 |
-| swarl_xor3pg_x1 | cell_rise | 36 | 0.991-1.115 | 0.990-1.081 | C->Y when !A&!B corner: 7.64 / 7.019 | 0.05 | **FAIL** 5 |
-| swarl_xor3pg_x1 | cell_fall | 36 | 0.927-1.141 | 0.832-1.048 | A->Y when !B&C interior: 0.4905 / 0.4642 | 0.05 | **FAIL** 20 |
-| swarl_xor3pg_x1 | rise_transition | 36 | 1.001-1.250 | 1.000-1.107 | C->Y when !A&!B interior: 0.8581 / 0.8137 | 0.05 | **FAIL** 5 |
-| swarl_xor3pg_x1 | fall_transition | 36 | 1.002-1.452 | 0.990-1.382 | A->Y when !B&C interior: 0.4432 / 0.32 | 0.05 | **FAIL** 15 |
-| swarl_xor3pg_x1 | rise_power | 36 | 0.896-1.054 | - | C->Y when A&!B corner: 1.628 / 1.816 | 0.15 + 0.002 CV² | pass |
-| swarl_xor3pg_x1 | fall_power | 36 | 0.984-1.179 | - | A->Y when B&!C interior: 5.627 / 4.771 | 0.15 + 0.002 CV² | **FAIL** 1 |
+| swarl_xnorxor7t_x1 | max_capacitance | 2 | 0.79-1.83 of the limit | - | XN: over the limit: 4.59 ns at 0.0351 pF, slew 2.5074 ns, 1.83 of 2.5074 (the Liberty's own tables: 2.5054 ns) | 0.25-1.05 | **FAIL** 1 |
+| swarl_xor3pg_x1 | cell_rise | 36 | 0.990-1.138 | 0.923-1.103 | C->Y when A&B between: 6.212 / 5.459 | 0.05 | **FAIL** 1 |
+| swarl_xor3pg_x1 | cell_fall | 36 | 0.850-1.051 | 0.709-1.002 | A->Y when B&C interior: 0.1505 / 0.1661 | 0.05 | **FAIL** 10 |
+| swarl_xor3pg_x1 | rise_transition | 36 | 1.000-1.110 | 0.912-1.145 | C->Y when A&B interior: 0.7415 / 0.6683 | 0.05 | **FAIL** 3 |
+| swarl_xor3pg_x1 | fall_transition | 36 | 1.000-1.437 | 0.794-1.379 | A->Y when !B&C interior: 0.4432 / 0.32 | 0.05 | **FAIL** 6 |
+| swarl_xor3pg_x1 | rise_power | 36 | 0.894-1.048 | - | C->Y when A&!B corner: 1.628 / 1.82 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3pg_x1 | fall_power | 36 | 0.995-1.133 | - | A->Y when B&!C interior: 5.627 / 4.966 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3pg_x1 | leakage | 9 | 1.000-1.005 | - | when A&B&C (1 states): 3.252 / 3.237 | 0.15 | pass |
-| swarl_xor3pg_x1 | rise_capacitance | 3 | 0.413-0.452 | - | A (worst of 4 side-input states): 6.042 / 13.85 | 0.1 | **FAIL** 3 |
-| swarl_xor3pg_x1 | fall_capacitance | 3 | 0.684-0.716 | - | A (worst of 4 side-input states): 3.365 / 4.877 | 0.1 | **FAIL** 3 |
-| swarl_xor3pg_x1 | capacitance | 3 | 0.487-0.502 | - | A (worst of 4 side-input states): 4.703 / 9.362 | 0.1 | **FAIL** 3 |
+| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.001-1.001 | - | C (worst of 4 side-input states): 7.596 / 7.586 | 0.1 | pass |
+| swarl_xor3pg_x1 | fall_capacitance | 3 | 1.000-1.001 | - | B (worst of 4 side-input states): 3.033 / 3.029 | 0.1 | pass |
+| swarl_xor3pg_x1 | capacitance | 3 | 1.000-1.001 | - | C (worst of 4 side-input states): 5.263 / 5.257 | 0.1 | pass |
 | swarl_xor3pg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xor3pg_x1 | max_capacitance | 1 | 1.76-1.76 of the limit | - | Y: over the limit: 4.41 ns at 0.0364 pF, slew 2.5074 ns, 1.759 of 2.5074 (the Liberty's own tables: 2.5064 ns) | 0.25-1.05 | **FAIL** 1 |
-| swarl_xor3tg_x1 | cell_rise | 36 | 0.999-1.189 | 0.991-1.003 | B->Y when !A&C corner: 4.143 / 3.866 | 0.05 | **FAIL** 12 |
-| swarl_xor3tg_x1 | cell_fall | 36 | 0.997-1.134 | 0.999-1.006 | A->Y when !B&C interior: 0.5164 / 0.4898 | 0.05 | **FAIL** 27 |
-| swarl_xor3tg_x1 | rise_transition | 36 | 0.962-1.125 | 0.974-1.026 | B->Y when A&C interior: 0.4556 / 0.4229 | 0.05 | **FAIL** 7 |
-| swarl_xor3tg_x1 | fall_transition | 36 | 0.999-1.208 | 0.970-1.011 | A->Y when B&C corner: 3.41 / 3.245 | 0.05 | **FAIL** 13 |
-| swarl_xor3tg_x1 | rise_power | 36 | 0.887-1.102 | - | A->Y when B&C corner: -18.52 / -20.88 | 0.15 + 0.002 CV² | pass |
-| swarl_xor3tg_x1 | fall_power | 36 | 0.990-1.032 | - | C->Y when !A&B corner: 2.384 / 2.311 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3pg_x1 | max_capacitance | 1 | 1.79-1.79 of the limit | - | Y: over the limit: 4.48 ns at 0.04 pF, slew 2.5074 ns, 1.786 of 2.5074 (the Liberty's own tables: 2.5063 ns) | 0.25-1.05 | **FAIL** 1 |
+| swarl_xor3tg_x1 | cell_rise | 36 | 1.000-1.019 | 0.848-1.001 | C->Y when A&B between: 0.5462 / 0.5358 | 0.05 | pass |
+| swarl_xor3tg_x1 | cell_fall | 36 | 0.999-1.020 | 0.889-1.001 | C->Y when A&B between: 0.5032 / 0.4935 | 0.05 | pass |
+| swarl_xor3tg_x1 | rise_transition | 36 | 0.978-1.030 | 0.895-1.036 | C->Y when !A&B interior: 0.7289 / 0.7074 | 0.05 | pass |
+| swarl_xor3tg_x1 | fall_transition | 36 | 0.988-1.012 | 0.837-1.006 | B->Y when A&C interior: 0.454 / 0.4485 | 0.05 | pass |
+| swarl_xor3tg_x1 | rise_power | 36 | 0.909-1.021 | - | C->Y when A&!B corner: 2.103 / 2.313 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3tg_x1 | fall_power | 36 | 0.999-1.024 | - | C->Y when !A&B corner: 2.384 / 2.327 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3tg_x1 | leakage | 9 | 1.000-1.000 | - | when !A&!B&!C (1 states): 1475 / 1475 | 0.15 | pass |
-| swarl_xor3tg_x1 | rise_capacitance | 3 | 0.461-0.484 | - | A (worst of 4 side-input states): 7.622 / 16.33 | 0.1 | **FAIL** 3 |
-| swarl_xor3tg_x1 | fall_capacitance | 3 | 0.460-0.732 | - | A (worst of 4 side-input states): 5.06 / 7.63 | 0.1 | **FAIL** 3 |
-| swarl_xor3tg_x1 | capacitance | 3 | 0.472-0.557 | - | A (worst of 4 side-input states): 6.341 / 11.98 | 0.1 | **FAIL** 3 |
+| swarl_xor3tg_x1 | rise_capacitance | 3 | 1.002-1.002 | - | B (worst of 4 side-input states): 7.531 / 7.515 | 0.1 | pass |
+| swarl_xor3tg_x1 | fall_capacitance | 3 | 1.002-1.002 | - | A (worst of 4 side-input states): 5.06 / 5.048 | 0.1 | pass |
+| swarl_xor3tg_x1 | capacitance | 3 | 1.002-1.002 | - | A (worst of 4 side-input states): 6.341 / 6.328 | 0.1 | pass |
 | swarl_xor3tg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xor3tg_x1 | max_capacitance | 1 | 0.55-0.55 of the limit | - | Y: within the limit: 1.37 ns at 0.0622 pF, slew 2.5074 ns, 0.545 of 2.5074 (the Liberty's own tables: 2.7878 ns) | 0.25-1.05 | pass |
+| swarl_xor3tg_x1 | max_capacitance | 1 | 0.50-0.50 of the limit | - | Y: within the limit: 1.25 ns at 0.055 pF, slew 2.5074 ns, 0.498 of 2.5074 (the Liberty's own tables: 2.7994 ns) | 0.25-1.05 | pass |
 
 ## fast
 
@@ -523,96 +524,96 @@ Notes:
 
 | cell | entry | rows | ratio range (driver) | ratio range (linear ramp) | worst | tol | pass |
 |---|---|---|---|---|---|---|---|
-| swarl_buf_x4 | cell_rise | 3 | 0.992-1.012 | 1.001-1.011 | A->Y interior: 0.1109 / 0.1096 | 0.05 | pass |
-| swarl_buf_x4 | cell_fall | 3 | 0.993-1.011 | 1.000-1.011 | A->Y interior: 0.1157 / 0.1145 | 0.05 | pass |
-| swarl_buf_x4 | rise_transition | 3 | 1.007-1.021 | 1.003-1.010 | A->Y interior: 0.04519 / 0.04425 | 0.05 | pass |
-| swarl_buf_x4 | fall_transition | 3 | 1.014-1.029 | 1.007-1.021 | A->Y interior: 0.03899 / 0.03788 | 0.05 | pass |
-| swarl_buf_x4 | rise_power | 3 | 0.965-0.997 | - | A->Y corner: 62.56 / 64.82 | 0.15 + 0.002 CV² | pass |
-| swarl_buf_x4 | fall_power | 3 | 0.978-0.995 | - | A->Y corner: 63.87 / 65.31 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x4 | cell_rise | 3 | 1.000-1.011 | 0.989-1.015 | A->Y between: 0.1854 / 0.1834 | 0.05 | pass |
+| swarl_buf_x4 | cell_fall | 3 | 0.999-1.011 | 0.989-1.013 | A->Y between: 0.1877 / 0.1856 | 0.05 | pass |
+| swarl_buf_x4 | rise_transition | 3 | 1.004-1.011 | 0.995-1.012 | A->Y corner: 0.2947 / 0.2914 | 0.05 | pass |
+| swarl_buf_x4 | fall_transition | 3 | 1.010-1.020 | 0.988-1.023 | A->Y corner: 0.2302 / 0.2256 | 0.05 | pass |
+| swarl_buf_x4 | rise_power | 3 | 1.000-1.007 | - | A->Y corner: 62.56 / 62.13 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x4 | fall_power | 3 | 1.000-1.015 | - | A->Y corner: 63.87 / 62.95 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 618 / 618 | 0.15 | pass |
-| swarl_buf_x4 | rise_capacitance | 1 | 0.729-0.729 | - | A (worst of 1 side-input states): 5.75 / 7.885 | 0.1 | **FAIL** 1 |
-| swarl_buf_x4 | fall_capacitance | 1 | 0.748-0.748 | - | A (worst of 1 side-input states): 5.555 / 7.425 | 0.1 | **FAIL** 1 |
-| swarl_buf_x4 | capacitance | 1 | 0.738-0.738 | - | A (worst of 1 side-input states): 5.653 / 7.655 | 0.1 | **FAIL** 1 |
+| swarl_buf_x4 | rise_capacitance | 1 | 0.999-0.999 | - | A (worst of 1 side-input states): 5.75 / 5.756 | 0.1 | pass |
+| swarl_buf_x4 | fall_capacitance | 1 | 0.997-0.997 | - | A (worst of 1 side-input states): 5.555 / 5.571 | 0.1 | pass |
+| swarl_buf_x4 | capacitance | 1 | 0.998-0.998 | - | A (worst of 1 side-input states): 5.653 / 5.664 | 0.1 | pass |
 | swarl_buf_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | function | 1 | - | - | - | exact | pass |
-| swarl_buf_x4 | max_capacitance | 1 | 0.43-0.43 of the limit | - | Y: at the characterizer's cap: 1.09 ns at 1.2 pF, slew 2.5074 ns, 0.433 of 2.5074 (the Liberty's own tables: 1.034 ns) | 0.25-1.05 | pass |
-| swarl_inv_x1 | cell_rise | 3 | 1.040-1.083 | 1.000-1.010 | A->Y interior: 0.1872 / 0.1729 | 0.05 | **FAIL** 2 |
-| swarl_inv_x1 | cell_fall | 3 | 1.043-1.097 | 0.999-1.018 | A->Y interior: 0.1631 / 0.1488 | 0.05 | **FAIL** 2 |
-| swarl_inv_x1 | rise_transition | 3 | 1.104-1.121 | 0.985-1.004 | A->Y interior: 0.1659 / 0.1497 | 0.05 | **FAIL** 3 |
-| swarl_inv_x1 | fall_transition | 3 | 1.143-1.188 | 0.983-1.004 | A->Y interior: 0.1303 / 0.1097 | 0.05 | **FAIL** 3 |
-| swarl_inv_x1 | rise_power | 3 | 0.955-1.003 | - | A->Y corner: 7.965 / 8.343 | 0.15 + 0.002 CV² | pass |
-| swarl_inv_x1 | fall_power | 3 | 0.935-1.009 | - | A->Y corner: 6.9 / 7.378 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x4 | max_capacitance | 1 | 0.43-0.43 of the limit | - | Y: at the characterizer's cap: 1.09 ns at 1.2 pF, slew 2.5074 ns, 0.433 of 2.5074 (the Liberty's own tables: 1.0377 ns) | 0.25-1.05 | pass |
+| swarl_inv_x1 | cell_rise | 3 | 0.990-1.006 | 0.914-0.955 | A->Y interior: 0.1872 / 0.1891 | 0.05 | pass |
+| swarl_inv_x1 | cell_fall | 3 | 0.997-1.015 | 0.909-0.956 | A->Y between: 0.3889 / 0.3833 | 0.05 | pass |
+| swarl_inv_x1 | rise_transition | 3 | 0.986-0.989 | 0.880-0.891 | A->Y between: 0.3863 / 0.3917 | 0.05 | pass |
+| swarl_inv_x1 | fall_transition | 3 | 0.996-1.001 | 0.841-0.875 | A->Y interior: 0.1303 / 0.1308 | 0.05 | pass |
+| swarl_inv_x1 | rise_power | 3 | 0.980-1.018 | - | A->Y between: 2.767 / 2.822 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x1 | fall_power | 3 | 0.973-0.999 | - | A->Y between: 2.617 / 2.689 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x1 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 54.46 / 54.46 | 0.15 | pass |
-| swarl_inv_x1 | rise_capacitance | 1 | 0.921-0.921 | - | A (worst of 1 side-input states): 2.665 / 2.892 | 0.1 | pass |
-| swarl_inv_x1 | fall_capacitance | 1 | 0.937-0.937 | - | A (worst of 1 side-input states): 2.646 / 2.823 | 0.1 | pass |
-| swarl_inv_x1 | capacitance | 1 | 0.929-0.929 | - | A (worst of 1 side-input states): 2.655 / 2.858 | 0.1 | pass |
+| swarl_inv_x1 | rise_capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 2.665 / 2.664 | 0.1 | pass |
+| swarl_inv_x1 | fall_capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 2.646 / 2.646 | 0.1 | pass |
+| swarl_inv_x1 | capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 2.655 / 2.655 | 0.1 | pass |
 | swarl_inv_x1 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_inv_x1 | max_capacitance | 1 | 1.13-1.13 of the limit | - | Y: over the limit: 2.83 ns at 0.7113 pF, slew 2.5074 ns, 1.131 of 2.5074 (the Liberty's own tables: 2.3729 ns) | 0.25-1.05 | **FAIL** 1 |
-| swarl_inv_x4 | cell_rise | 3 | 1.000-1.032 | 0.999-1.023 | A->Y between: 0.2077 / 0.2014 | 0.05 | pass |
-| swarl_inv_x4 | cell_fall | 3 | 0.998-1.032 | 0.999-1.023 | A->Y between: 0.1898 / 0.184 | 0.05 | pass |
-| swarl_inv_x4 | rise_transition | 3 | 1.020-1.059 | 1.002-1.023 | A->Y interior: 0.07406 / 0.06995 | 0.05 | **FAIL** 2 |
-| swarl_inv_x4 | fall_transition | 3 | 1.024-1.072 | 1.004-1.024 | A->Y interior: 0.06351 / 0.05925 | 0.05 | **FAIL** 2 |
-| swarl_inv_x4 | rise_power | 3 | 0.944-0.984 | - | A->Y between: 13.14 / 13.93 | 0.15 + 0.002 CV² | pass |
-| swarl_inv_x4 | fall_power | 3 | 0.928-0.986 | - | A->Y between: 11.81 / 12.72 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x1 | max_capacitance | 1 | 0.98-0.98 of the limit | - | Y: within the limit: 2.46 ns at 0.5927 pF, slew 2.5074 ns, 0.981 of 2.5074 (the Liberty's own tables: 2.5074 ns) | 0.25-1.05 | pass |
+| swarl_inv_x4 | cell_rise | 3 | 0.997-1.019 | 0.981-1.011 | A->Y between: 0.2077 / 0.2038 | 0.05 | pass |
+| swarl_inv_x4 | cell_fall | 3 | 0.999-1.020 | 0.981-1.012 | A->Y between: 0.1898 / 0.186 | 0.05 | pass |
+| swarl_inv_x4 | rise_transition | 3 | 0.994-1.011 | 0.941-0.984 | A->Y between: 0.1779 / 0.176 | 0.05 | pass |
+| swarl_inv_x4 | fall_transition | 3 | 1.000-1.018 | 0.937-0.988 | A->Y between: 0.1552 / 0.1524 | 0.05 | pass |
+| swarl_inv_x4 | rise_power | 3 | 0.987-1.017 | - | A->Y corner: 53.6 / 52.73 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x4 | fall_power | 3 | 0.971-1.005 | - | A->Y between: 11.81 / 12.16 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x4 | leakage | 3 | 1.000-1.000 | - | when A (1 states): 509 / 509 | 0.15 | pass |
-| swarl_inv_x4 | rise_capacitance | 1 | 0.791-0.791 | - | A (worst of 1 side-input states): 10.66 / 13.47 | 0.1 | **FAIL** 1 |
-| swarl_inv_x4 | fall_capacitance | 1 | 0.816-0.816 | - | A (worst of 1 side-input states): 10.49 / 12.85 | 0.1 | **FAIL** 1 |
-| swarl_inv_x4 | capacitance | 1 | 0.803-0.803 | - | A (worst of 1 side-input states): 10.57 / 13.16 | 0.1 | **FAIL** 1 |
+| swarl_inv_x4 | rise_capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 10.66 / 10.66 | 0.1 | pass |
+| swarl_inv_x4 | fall_capacitance | 1 | 0.999-0.999 | - | A (worst of 1 side-input states): 10.49 / 10.5 | 0.1 | pass |
+| swarl_inv_x4 | capacitance | 1 | 0.999-0.999 | - | A (worst of 1 side-input states): 10.57 / 10.58 | 0.1 | pass |
 | swarl_inv_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | function | 1 | - | - | - | exact | pass |
-| swarl_inv_x4 | max_capacitance | 1 | 0.61-0.61 of the limit | - | Y: at the characterizer's cap: 1.54 ns at 1.2 pF, slew 2.5074 ns, 0.614 of 2.5074 (the Liberty's own tables: 1.8107 ns) | 0.25-1.05 | pass |
+| swarl_inv_x4 | max_capacitance | 1 | 0.61-0.61 of the limit | - | Y: at the characterizer's cap: 1.54 ns at 1.2 pF, slew 2.5074 ns, 0.614 of 2.5074 (the Liberty's own tables: 1.9196 ns) | 0.25-1.05 | pass |
 | swarl_tiehi | leakage | 2 | 1.000-1.000 | - | when (any) (1 states): 35.22 / 35.23 | 0.15 | pass |
 | swarl_tiehi | arcs | 1 | - | - | - | exact | pass |
 | swarl_tiehi | function | 1 | - | - | - | exact | pass |
 | swarl_tielo | leakage | 2 | 1.000-1.000 | - | when (any) (1 states): 66.36 / 66.37 | 0.15 | pass |
 | swarl_tielo | arcs | 1 | - | - | - | exact | pass |
 | swarl_tielo | function | 1 | - | - | - | exact | pass |
-| swarl_xnorxor7t_x1 | cell_rise | 24 | 0.995-1.215 | 0.988-1.011 | A->X when B interior: 0.2067 / 0.1895 | 0.05 | **FAIL** 13 |
-| swarl_xnorxor7t_x1 | cell_fall | 24 | 0.997-1.110 | 0.998-1.072 | A->X when B interior: 0.4968 / 0.4675 | 0.05 | **FAIL** 14 |
-| swarl_xnorxor7t_x1 | rise_transition | 24 | 0.929-1.120 | 0.817-1.004 | A->X when B interior: 0.1615 / 0.1472 | 0.05 | **FAIL** 10 |
-| swarl_xnorxor7t_x1 | fall_transition | 24 | 0.998-1.188 | 0.899-1.005 | A->X when B corner: 2.942 / 2.745 | 0.05 | **FAIL** 15 |
-| swarl_xnorxor7t_x1 | rise_power | 24 | -8.554-9.336 | - | A->XN when B interior: 15.65 / 2.837 | 0.15 + 0.002 CV² | **FAIL** 6 |
-| swarl_xnorxor7t_x1 | fall_power | 24 | 0.965-1.430 | - | A->X when B interior: 22.49 / 17.06 | 0.15 + 0.002 CV² | **FAIL** 6 |
+| swarl_xnorxor7t_x1 | cell_rise | 24 | 0.992-1.020 | 0.821-1.007 | B->XN when A between: 0.6706 / 0.6575 | 0.05 | pass |
+| swarl_xnorxor7t_x1 | cell_fall | 24 | 0.997-1.049 | 0.900-1.022 | B->XN when A between: 0.2563 / 0.2444 | 0.05 | pass |
+| swarl_xnorxor7t_x1 | rise_transition | 24 | 0.848-1.004 | 0.746-1.003 | A->XN when B interior: 0.4255 / 0.5007 | 0.05 | **FAIL** 6 |
+| swarl_xnorxor7t_x1 | fall_transition | 24 | 0.912-1.005 | 0.692-1.006 | A->XN when B interior: 0.1292 / 0.1412 | 0.05 | **FAIL** 6 |
+| swarl_xnorxor7t_x1 | rise_power | 24 | 0.939-5.282 | - | A->XN when B interior: 15.65 / 6.3 | 0.15 + 0.002 CV² | **FAIL** 6 |
+| swarl_xnorxor7t_x1 | fall_power | 24 | 0.993-1.253 | - | A->X when B interior: 22.49 / 18.87 | 0.15 + 0.002 CV² | **FAIL** 2 |
 | swarl_xnorxor7t_x1 | leakage | 5 | 1.000-1.000 | - | when !A&!B (1 states): 290.6 / 290.6 | 0.15 | pass |
-| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 0.526-0.529 | - | A (worst of 2 side-input states): 14.46 / 27.32 | 0.1 | **FAIL** 2 |
-| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 0.487-0.507 | - | A (worst of 2 side-input states): 6.438 / 13.22 | 0.1 | **FAIL** 2 |
-| swarl_xnorxor7t_x1 | capacitance | 2 | 0.516-0.520 | - | A (worst of 2 side-input states): 10.45 / 20.27 | 0.1 | **FAIL** 2 |
+| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 0.999-0.999 | - | A (worst of 2 side-input states): 14.46 / 14.48 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 0.996-1.002 | - | A (worst of 2 side-input states): 6.438 / 6.466 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | capacitance | 2 | 0.998-1.000 | - | A (worst of 2 side-input states): 10.45 / 10.47 | 0.1 | pass |
 | swarl_xnorxor7t_x1 | timing_sense | 8 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | function | 2 | - | - | - | exact | pass |
-| swarl_xnorxor7t_x1 | max_capacitance | 2 | 0.96-1.06 of the limit | - | X: over the limit: 2.65 ns at 0.2665 pF, slew 2.5074 ns, 1.056 of 2.5074 (the Liberty's own tables: 2.5074 ns) | 0.25-1.05 | **FAIL** 1 |
-| swarl_xor3pg_x1 | cell_rise | 36 | 0.683-1.157 | 0.738-1.006 | A->Y when B&C corner: 5.076 / 4.676 | 0.05 | **FAIL** 14 |
-| swarl_xor3pg_x1 | cell_fall | 36 | 0.996-1.250 | 0.996-1.059 | A->Y when !B&C interior: 0.2392 / 0.2257 | 0.05 | **FAIL** 24 |
-| swarl_xor3pg_x1 | rise_transition | 36 | 0.653-1.086 | 0.670-1.004 | A->Y when !B&C interior: 0.4022 / 0.444 | 0.05 | **FAIL** 19 |
-| swarl_xor3pg_x1 | fall_transition | 36 | 0.984-1.491 | 0.905-1.369 | A->Y when !B&C interior: 0.1963 / 0.1503 | 0.05 | **FAIL** 25 |
-| swarl_xor3pg_x1 | rise_power | 36 | 0.879-1.060 | - | B->Y when A&!C corner: 9.411 / 10.71 | 0.15 + 0.002 CV² | pass |
-| swarl_xor3pg_x1 | fall_power | 36 | 0.957-1.318 | - | A->Y when B&!C interior: 12.77 / 9.706 | 0.15 + 0.002 CV² | **FAIL** 6 |
+| swarl_xnorxor7t_x1 | max_capacitance | 2 | 0.97-1.02 of the limit | - | X: within the limit: 2.44 ns at 0.2433 pF, slew 2.5074 ns, 0.974 of 2.5074 (the Liberty's own tables: 2.5067 ns) | 0.25-1.05 | pass |
+| swarl_xor3pg_x1 | cell_rise | 36 | 0.660-1.007 | 0.713-1.028 | C->Y when A&B between: 0.503 / 0.7616 | 0.05 | **FAIL** 1 |
+| swarl_xor3pg_x1 | cell_fall | 36 | 0.973-1.133 | 0.790-1.013 | C->Y when A&B between: 0.6419 / 0.5667 | 0.05 | **FAIL** 1 |
+| swarl_xor3pg_x1 | rise_transition | 36 | 0.658-1.002 | 0.675-1.017 | A->Y when !B&C interior: 0.4022 / 0.4505 | 0.05 | **FAIL** 17 |
+| swarl_xor3pg_x1 | fall_transition | 36 | 0.918-1.375 | 0.695-1.262 | A->Y when !B&C interior: 0.1963 / 0.153 | 0.05 | **FAIL** 15 |
+| swarl_xor3pg_x1 | rise_power | 36 | 0.916-1.043 | - | A->Y when !B&C interior: -6.046 / -6.603 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3pg_x1 | fall_power | 36 | 0.965-1.163 | - | A->Y when B&!C interior: 12.77 / 10.98 | 0.15 + 0.002 CV² | **FAIL** 1 |
 | swarl_xor3pg_x1 | leakage | 9 | -0.068-1.000 | - | when A&B&C (1 states): -0.001759 / 0.02574 | 0.15 | pass |
-| swarl_xor3pg_x1 | rise_capacitance | 3 | 0.427-0.551 | - | A (worst of 4 side-input states): 9.587 / 21.35 | 0.1 | **FAIL** 3 |
-| swarl_xor3pg_x1 | fall_capacitance | 3 | 0.393-0.568 | - | A (worst of 4 side-input states): 4.496 / 7.918 | 0.1 | **FAIL** 3 |
-| swarl_xor3pg_x1 | capacitance | 3 | 0.458-0.506 | - | A (worst of 4 side-input states): 7.041 / 14.63 | 0.1 | **FAIL** 3 |
+| swarl_xor3pg_x1 | rise_capacitance | 3 | 0.999-1.000 | - | C (worst of 4 side-input states): 12.51 / 12.52 | 0.1 | pass |
+| swarl_xor3pg_x1 | fall_capacitance | 3 | 0.992-0.992 | - | C (worst of 4 side-input states): 3.561 / 3.59 | 0.1 | pass |
+| swarl_xor3pg_x1 | capacitance | 3 | 0.997-0.997 | - | A (worst of 4 side-input states): 7.041 / 7.062 | 0.1 | pass |
 | swarl_xor3pg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xor3pg_x1 | max_capacitance | 1 | 1.01-1.01 of the limit | - | Y: within the limit: 2.54 ns at 0.0718 pF, slew 2.5074 ns, 1.014 of 2.5074 (the Liberty's own tables: 2.5065 ns) | 0.25-1.05 | pass |
-| swarl_xor3tg_x1 | cell_rise | 36 | 0.999-1.097 | 0.997-1.031 | B->Y when !A&C interior: 0.3348 / 0.3179 | 0.05 | **FAIL** 14 |
-| swarl_xor3tg_x1 | cell_fall | 36 | 0.995-1.118 | 0.999-1.032 | A->Y when !B&C interior: 0.2514 / 0.2374 | 0.05 | **FAIL** 21 |
-| swarl_xor3tg_x1 | rise_transition | 36 | 0.905-1.116 | 0.983-1.004 | A->Y when B&C corner: 1.478 / 1.634 | 0.05 | **FAIL** 12 |
-| swarl_xor3tg_x1 | fall_transition | 36 | 0.998-1.213 | 0.984-1.004 | A->Y when !B&C corner: 1.669 / 1.535 | 0.05 | **FAIL** 22 |
-| swarl_xor3tg_x1 | rise_power | 36 | 0.926-1.044 | - | A->Y when B&C corner: -30.63 / -33.07 | 0.15 + 0.002 CV² | pass |
-| swarl_xor3tg_x1 | fall_power | 36 | 0.957-1.012 | - | A->Y when B&!C corner: 44.3 / 46.31 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3pg_x1 | max_capacitance | 1 | 1.07-1.07 of the limit | - | Y: over the limit: 2.69 ns at 0.0859 pF, slew 2.5074 ns, 1.072 of 2.5074 (the Liberty's own tables: 2.506 ns) | 0.25-1.05 | **FAIL** 1 |
+| swarl_xor3tg_x1 | cell_rise | 36 | 0.991-1.019 | 0.908-1.004 | C->Y when A&B between: 0.2639 / 0.2589 | 0.05 | pass |
+| swarl_xor3tg_x1 | cell_fall | 36 | 0.985-1.019 | 0.887-1.007 | C->Y when A&B between: 0.2622 / 0.2574 | 0.05 | pass |
+| swarl_xor3tg_x1 | rise_transition | 36 | 0.987-1.006 | 0.894-1.111 | C->Y when !A&B between: 0.6632 / 0.6722 | 0.05 | pass |
+| swarl_xor3tg_x1 | fall_transition | 36 | 0.976-1.004 | 0.806-1.003 | A->Y when B&C corner: 1.797 / 1.842 | 0.05 | pass |
+| swarl_xor3tg_x1 | rise_power | 36 | 0.586-1.024 | - | A->Y when B&C between: 1.096 / 1.871 | 0.15 + 0.002 CV² | **FAIL** 1 |
+| swarl_xor3tg_x1 | fall_power | 36 | 0.988-1.011 | - | C->Y when !A&B between: 3.555 / 3.599 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3tg_x1 | leakage | 9 | 1.000-1.000 | - | when !A&!B&!C (1 states): 376.7 / 376.7 | 0.15 | pass |
-| swarl_xor3tg_x1 | rise_capacitance | 3 | 0.445-0.531 | - | A (worst of 4 side-input states): 11.65 / 23.79 | 0.1 | **FAIL** 3 |
-| swarl_xor3tg_x1 | fall_capacitance | 3 | 0.439-0.664 | - | A (worst of 4 side-input states): 6.747 / 14.3 | 0.1 | **FAIL** 3 |
-| swarl_xor3tg_x1 | capacitance | 3 | 0.483-0.518 | - | A (worst of 4 side-input states): 9.197 / 19.04 | 0.1 | **FAIL** 3 |
+| swarl_xor3tg_x1 | rise_capacitance | 3 | 0.998-0.999 | - | C (worst of 4 side-input states): 15.18 / 15.21 | 0.1 | pass |
+| swarl_xor3tg_x1 | fall_capacitance | 3 | 0.991-0.995 | - | A (worst of 4 side-input states): 6.747 / 6.808 | 0.1 | pass |
+| swarl_xor3tg_x1 | capacitance | 3 | 0.996-0.997 | - | A (worst of 4 side-input states): 9.197 / 9.232 | 0.1 | pass |
 | swarl_xor3tg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xor3tg_x1 | max_capacitance | 1 | 1.25-1.25 of the limit | - | Y: over the limit: 3.13 ns at 0.3099 pF, slew 2.5074 ns, 1.249 of 2.5074 (the Liberty's own tables: 2.9333 ns) | 0.25-1.05 | **FAIL** 1 |
+| swarl_xor3tg_x1 | max_capacitance | 1 | 1.17-1.17 of the limit | - | Y: over the limit: 2.93 ns at 0.2092 pF, slew 2.5074 ns, 1.168 of 2.5074 (the Liberty's own tables: 2.8992 ns) | 0.25-1.05 | **FAIL** 1 |
 
 ## Swarl delays and transitions: driver-shaped input against a linear ramp
 
@@ -621,18 +622,18 @@ input waveform: the waveform whose ratios sit at 1 is the one the Liberty was ch
 
 | corner | entry | rows | median Liberty/driver | median Liberty/linear | rows within tol: driver | linear |
 |---|---|---|---|---|---|---|
-| typ | cell_rise | 342 | 0.978 | 1.000 | 263 | 342 |
-| typ | cell_fall | 342 | 0.974 | 1.000 | 219 | 339 |
-| typ | rise_transition | 342 | 0.996 | 0.999 | 269 | 318 |
-| typ | fall_transition | 342 | 0.991 | 0.999 | 238 | 332 |
-| slow | cell_rise | 105 | 0.965 | 1.000 | 69 | 104 |
-| slow | cell_fall | 105 | 0.941 | 1.000 | 40 | 96 |
-| slow | rise_transition | 105 | 0.977 | 0.999 | 82 | 102 |
-| slow | fall_transition | 105 | 0.967 | 0.998 | 59 | 99 |
-| fast | cell_rise | 105 | 0.961 | 1.000 | 62 | 104 |
-| fast | cell_fall | 105 | 0.944 | 1.000 | 44 | 98 |
-| fast | rise_transition | 105 | 0.984 | 1.000 | 59 | 82 |
-| fast | fall_transition | 105 | 0.920 | 0.999 | 38 | 86 |
+| typ | cell_rise | 342 | 1.000 | 1.021 | 342 | 268 |
+| typ | cell_fall | 342 | 1.000 | 1.024 | 336 | 230 |
+| typ | rise_transition | 342 | 0.999 | 1.000 | 319 | 274 |
+| typ | fall_transition | 342 | 0.999 | 1.003 | 336 | 237 |
+| slow | cell_rise | 105 | 0.997 | 1.032 | 104 | 73 |
+| slow | cell_fall | 105 | 0.995 | 1.057 | 94 | 46 |
+| slow | rise_transition | 105 | 0.995 | 1.001 | 102 | 85 |
+| slow | fall_transition | 105 | 0.994 | 1.013 | 99 | 64 |
+| fast | cell_rise | 105 | 1.002 | 1.043 | 104 | 62 |
+| fast | cell_fall | 105 | 1.001 | 1.045 | 104 | 59 |
+| fast | rise_transition | 105 | 1.006 | 1.063 | 82 | 46 |
+| fast | fall_transition | 105 | 1.002 | 1.074 | 84 | 37 |
 
 ## Damaged copies of the Liberty (same measured figures, no re-simulation)
 
@@ -641,21 +642,21 @@ Each damage applied to the whole file; *caught* counts the rows of its entry typ
 
 | damage | Swarl typ: failing rows | of | new failures (rows that passed before) | kit typ: failing rows | of |
 |---|---|---|---|---|---|
-| cell_rise x2 | 342 | 342 | 263 | 24 | 24 |
-| cell_fall x2 | 342 | 342 | 219 | 24 | 24 |
-| rise_transition x2 | 342 | 342 | 269 | 24 | 24 |
-| fall_transition x2 | 342 | 342 | 238 | 24 | 24 |
-| rise_power x2 | 342 | 342 | 336 | 24 | 24 |
-| fall_power x2 | 341 | 342 | 336 | 24 | 24 |
+| cell_rise x2 | 342 | 342 | 342 | 24 | 24 |
+| cell_fall x2 | 342 | 342 | 336 | 24 | 24 |
+| rise_transition x2 | 342 | 342 | 319 | 24 | 24 |
+| fall_transition x2 | 342 | 342 | 336 | 24 | 24 |
+| rise_power x2 | 342 | 342 | 338 | 24 | 24 |
+| fall_power x2 | 342 | 342 | 342 | 24 | 24 |
 | leakage x2 | 100 | 101 | 100 | 11 | 11 |
-| rise_capacitance x2 | 34 | 34 | 10 | 4 | 4 |
-| fall_capacitance x2 | 34 | 34 | 14 | 4 | 4 |
-| delay tables rise/fall swapped | 640 | 684 | 439 | 48 | 48 |
-| transition tables rise/fall swapped | 677 | 684 | 504 | 48 | 48 |
-| power tables rise/fall swapped | 165 | 684 | 153 | 10 | 48 |
-| capacitances rise/fall swapped | 47 | 68 | 13 | 0 | 8 |
+| rise_capacitance x2 | 34 | 34 | 34 | 4 | 4 |
+| fall_capacitance x2 | 34 | 34 | 34 | 4 | 4 |
+| delay tables rise/fall swapped | 610 | 684 | 604 | 48 | 48 |
+| transition tables rise/fall swapped | 681 | 684 | 652 | 48 | 48 |
+| power tables rise/fall swapped | 163 | 684 | 159 | 10 | 48 |
+| capacitances rise/fall swapped | 25 | 68 | 25 | 0 | 8 |
 | timing_sense flipped | 114 | 114 | 114 | 6 | 8 |
-| max_capacitance 0.001 pF | 18 | 22 | 13 | 3 | 3 |
+| max_capacitance 0.001 pF | 18 | 22 | 17 | 3 | 3 |
 
 ## Reported figures re-measured
 
