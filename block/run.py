@@ -2,11 +2,13 @@
 """run.py [--build DIR] [--netlist V] [--nvec N] [--partial]: the whole block flow, stage by stage,
 with wall times. Writes DIR/summary.md (and .json); exit 1 if any check fails.
 
-Stages: prep (views) -> netlist (fresh?) -> sim (Icarus, netlist vs golden) -> liberty (the
-committed lib/swarl_{typ,slow}.lib hold every cell of the netlist) -> pnr (OpenROAD: floorplan,
-taps, PDN, placement, fill, routing, RCX) -> rows (tap policy) -> gds (DEF + cell GDS) -> drc (kit
-deck) -> lvs (kit deck in deep mode vs cells' schematics, body pins tied to the rails) -> lvs_flat
-(the same in flat mode) -> sta typ/slow.
+Stages: spec (block/constraints.toml: each STA corner's Liberty, SDC and RC rules) -> prep (views)
+-> netlist (fresh?) -> sim (Icarus, netlist vs golden) -> liberty (the committed
+lib/swarl_{typ,slow,fast}.lib hold every cell of the netlist) -> pnr (OpenROAD: floorplan, taps, PDN,
+placement, fill, routing, RCX with the spec's rules) -> rows (tap policy) -> gds (DEF + cell GDS) ->
+drc (kit deck) -> lvs (kit deck in deep mode vs cells' schematics, body pins tied to the rails) ->
+lvs_flat (the same in flat mode) -> sta typ/slow/fast (OpenSTA, each corner with its pair from the
+spec; what each used is recorded in summary.json under "sta").
 
 The tap pitch is tap.pitch of tech/swarl7t.tech; OpenROAD's tapcell places the taps in its
 checkerboard (pnr.tcl), and the block GDS holds the cells as they are. A tool run that dies (exit 2: DRC, LVS) is run once more; such
@@ -15,9 +17,10 @@ re-runs are listed in summary.json ("reruns") and printed.
 Environment overrides (the block's size and shape, not what is checked): CORE_W, CORE_H (um;
 default from the cells' area at UTIL=0.5), PLACE_DENSITY, STRAP_PITCH, PYTHON (a Python with
 klayout and docopt: .venv), SWARL_LEF + SWARL_MODELS (+ SWARL_CDL, SWARL_GDS: a cell GDS folder):
-a library other than lib/ and build/gds, e.g. a scratch build of cells (the Liberty is still
-lib/swarl_{typ,slow}.lib and must hold every cell of the netlist)."""
+a library other than lib/ and build/gds, e.g. a scratch build of cells (the Liberty is still the
+spec's lib/swarl_<corner>.lib and must hold every cell of the netlist)."""
 import argparse
+import hashlib
 import json
 import math
 import os
@@ -25,6 +28,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -33,7 +37,52 @@ from cells import ROOT, default_views, read_lef, tap_pitch  # noqa: E402
 sys.path.insert(0, str(HERE.parent / "flow"))
 import kit  # noqa: E402  (flow/kit.py)
 
-FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+SPEC = HERE / "constraints.toml"
+
+
+class SpecError(Exception):
+    """block/constraints.toml cannot be used as it stands (one line)."""
+
+
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def load_spec(path=SPEC):
+    """The spec's STA corners: {corner: {liberty, sdc, rcx_rules, rc_scale, voltage, temperature,
+    process}}, paths absolute (rc_rules inside the kit folder, through flow/kit.py). A rule file that
+    is not there stops the flow (no fall-back); so do corners that one SPEF cannot serve (different
+    rule sets or an rc_scale other than 1.0: the flow extracts once and reads the SPEF as written)."""
+    path = Path(path)
+    try:
+        spec = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise SpecError(f"{path}: {e}")
+    corners = spec.get("corner") or {}
+    if "typ" not in corners:
+        raise SpecError(f"{path}: no [corner.typ] section (placement and routing read the typ corner)")
+    out = {}
+    for c, d in corners.items():
+        miss = [k for k in ("liberty", "sdc", "rc_rules", "rc_scale", "voltage", "temperature", "process") if k not in d]
+        if miss:
+            raise SpecError(f"{path}: [corner.{c}] lacks {', '.join(miss)}")
+        try:
+            rules = kit.path(d["rc_rules"])
+        except kit.KitError as e:
+            raise SpecError(f"{path}: [corner.{c}] rc_rules: {e}")
+        if not rules.is_file():
+            raise SpecError(f"{path}: [corner.{c}] rc_rules {rules} not found (no fall-back)")
+        out[c] = {"liberty": str(ROOT / d["liberty"]), "sdc": str(ROOT / d["sdc"]), "rcx_rules": str(rules),
+                  "rc_scale": float(d["rc_scale"]), "voltage": d["voltage"], "temperature": d["temperature"],
+                  "process": d["process"]}
+        if not Path(out[c]["sdc"]).is_file():
+            raise SpecError(f"{path}: [corner.{c}] sdc {out[c]['sdc']} not found")
+    rules = {v["rcx_rules"] for v in out.values()}
+    scales = {v["rc_scale"] for v in out.values()}
+    if len(rules) > 1 or scales != {1.0}:
+        raise SpecError(f"{path}: corners need different parasitics (rules {sorted(rules)}, rc_scale "
+                        f"{sorted(scales)}): this flow extracts one SPEF and reads it unscaled")
+    return out
 
 
 def main():
@@ -48,6 +97,20 @@ def main():
     B.mkdir(parents=True, exist_ok=True)
     py = os.environ.get("PYTHON") or str(ROOT / ".venv/bin/python")
     results, reruns, t_total = [], [], time.time()
+    t = time.time()
+    try:
+        spec_sha = sha256(SPEC)  # of the file read here (summary.json "constraints")
+        corners = load_spec()
+        note = ("spec: " + "; ".join(f"{c} {Path(v['liberty']).name} + {Path(v['rcx_rules']).name} x{v['rc_scale']:g}"
+                                     f" + {Path(v['sdc']).name}" for c, v in corners.items()))
+        good = True
+    except (OSError, SpecError) as e:
+        corners, note, good, spec_sha = {}, f"ERROR {e}", False, None
+    results.append({"stage": "spec", "ok": good, "seconds": round(time.time() - t, 2), "log": "", "note": note})
+    print(f"{'ok  ' if good else 'FAIL'} {'spec':14s} {time.time() - t:7.2f} s  {note}", flush=True)
+    if not good:
+        finish(B, results, reruns, t_total)
+        sys.exit(1)
 
     def stage(name, cmd, log, env=None, ok=None, critical=True, retry_rc=None):
         t = time.time()
@@ -99,8 +162,8 @@ def main():
     cells = re.findall(r"^\s*(swarl_\w+)\s+\S+\s*\(", netlist.read_text(), re.M)
     # Liberty: the committed lib/swarl_<corner>.lib, which must hold every cell of the netlist
     t, libs, lacks = time.time(), {}, []
-    for c in ("typ", "slow"):
-        lib = ROOT / f"lib/swarl_{c}.lib"
+    for c, pair in corners.items():
+        lib = Path(pair["liberty"])
         have = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", lib.read_text(), re.M)) if lib.exists() else set()
         lack = sorted(set(cells) - have)
         libs[c] = str(lib)
@@ -118,11 +181,13 @@ def main():
         sys.exit(1)
     area = sum(macros[c]["size"][0] * macros[c]["size"][1] for c in cells if c in macros)
     side = max(20.0, math.sqrt(area / float(os.environ.get("UTIL", 0.5))))
+    # placement and routing read the typ corner's Liberty and SDC (nothing there is timing-driven);
+    # OpenRCX extracts with the spec's rule set (one for every corner: load_spec)
     env = {"BLOCK_BUILD": str(B), "TECH_LEF": str(B / "tech.lef"), "CELL_LEF": str(lef), "LIB": libs["typ"],
-           "NETLIST": str(netlist), "SDC": str(HERE / "block.sdc"),
+           "NETLIST": str(netlist), "SDC": corners["typ"]["sdc"],
            "CORE_W": os.environ.get("CORE_W", f"{side:.2f}"), "CORE_H": os.environ.get("CORE_H", f"{side:.2f}"),
            "TAP_PITCH": f"{tap_pitch():g}",
-           "RCX_RULES": f"{FLOW_HOME}/platforms/{kit.NAME}/IHP_rcx_patterns.rules"}
+           "RCX_RULES": corners["typ"]["rcx_rules"]}
     print(f"     {len(cells)} cells, {area:.1f} um2, core about {env['CORE_W']} x {env['CORE_H']} um")
     stage("pnr", ["openroad", "-no_init", "-exit", HERE / "pnr.tcl"], "pnr.log", env=env,
           ok=lambda o: "Complete detail routing" in o and (B / "swarl_block.def").exists()
@@ -154,16 +219,26 @@ def main():
     stage("lvs_flat", [py, ROOT / "flow/lvs.py", "--gds", B / "swarl_block_lvs.gds", "--cdl", B / "swarl_block.cdl",
                        "--top", "swarl_block", "--run-dir", B / "lvs_flat", "--json", B / "lvs_flat.json"],
           "lvs_flat.log", critical=False, retry_rc=2)
-    for c in ("typ", "slow"):
+    # STA at every corner of the spec, each with its pair: its Liberty, its SDC, and the SPEF that
+    # OpenRCX wrote with the spec's rules (unscaled: rc_scale 1.0). Negative slack and limit
+    # violations are figures (the unmet list's block-slack rows), not a failed stage; the stage
+    # fails when STA could not say (no WORST or LIMITS line, an error).
+    sta = {}
+    for c, pair in corners.items():
+        sta[c] = {"liberty": pair["liberty"], "sdc": pair["sdc"], "sdc_sha256": sha256(pair["sdc"]),
+                  "spef": str(B / "swarl_block.spef"), "rcx_rules": env["RCX_RULES"], "rc_scale": pair["rc_scale"],
+                  "process": pair["process"], "voltage": pair["voltage"], "temperature": pair["temperature"]}
         stage(f"sta_{c}", ["sta", "-no_init", "-exit", HERE / "sta.tcl"], f"sta_{c}.log", critical=False,
-              env={"LIB": libs[c], "NETLIST": str(netlist), "SDC": str(HERE / "block.sdc"),
-                   "SPEF": str(B / "swarl_block.spef"), "CORNER": c},
-              ok=lambda o: "WORST" in o and "NO constrained" not in o and "Error" not in o)
-    finish(B, results, reruns, t_total, libs, env)
+              env={"LIB": pair["liberty"], "NETLIST": str(netlist), "SDC": pair["sdc"],
+                   "SPEF": sta[c]["spef"], "CORNER": c},
+              ok=lambda o, c=c: re.search(rf"^WORST {c}: longest path", o, re.M) is not None
+              and re.search(rf"^LIMITS {c}: max_transition \d+ violations", o, re.M) is not None
+              and "Error" not in o)
+    finish(B, results, reruns, t_total, libs, env, sta, spec_sha)
     sys.exit(0 if all(r["ok"] for r in results) else 1)
 
 
-def finish(B, results, reruns, t0, libs=None, env=None):
+def finish(B, results, reruns, t0, libs=None, env=None, sta=None, spec_sha=None):
     total = time.time() - t0
     pnr = {}
     if (B / "pnr_times.txt").exists():
@@ -172,13 +247,19 @@ def finish(B, results, reruns, t0, libs=None, env=None):
             pnr[k] = float(v)
     data = {"results": results, "total_seconds": round(total, 2), "pnr_stages": pnr, "reruns": reruns,
             "liberty": libs, "core": env and {"w": env["CORE_W"], "h": env["CORE_H"]},
-            "openroad_env": env}
+            "openroad_env": env,
+            # what each STA corner used, and the spec it was read from (tests/test_constraints.py)
+            "sta": sta, "constraints": {"spec": str(SPEC), "sha256": spec_sha}}
     (B / "summary.json").write_text(json.dumps(data, indent=1))
     md = ["# swarl_block flow summary", "", "| stage | ok | wall s | note |", "|---|---|---|---|"]
     md += [f"| {r['stage']} | {'yes' if r['ok'] else 'NO'} | {r['seconds']:.2f} | {r['note']} |" for r in results]
     md += ["", f"total {total:.1f} s", "", "OpenROAD stages (s): " + ", ".join(f"{k} {v:.2f}" for k, v in pnr.items())]
     if libs:
-        md.append(f"Liberty: typ {libs['typ']}, slow {libs['slow']}")
+        md.append("Liberty: " + ", ".join(f"{c} {v}" for c, v in libs.items()))
+    if sta:
+        md.append("STA pairs (block/constraints.toml): " + "; ".join(
+            f"{c}: {Path(v['liberty']).name}, {Path(v['sdc']).name}, SPEF from {Path(v['rcx_rules']).name} x{v['rc_scale']:g}"
+            for c, v in sta.items()))
     md.append("Tool re-runs (a run that died, run once more): " + (", ".join(reruns) or "none"))
     (B / "summary.md").write_text("\n".join(md) + "\n")
     print("re-runs: " + (", ".join(reruns) or "none"))

@@ -188,6 +188,7 @@ def main(argv):
          "  slew_lower_threshold_pct_rise : 20;", "  slew_lower_threshold_pct_fall : 20;",
          "  slew_upper_threshold_pct_rise : 80;", "  slew_upper_threshold_pct_fall : 80;",
          "  slew_derate_from_library : 1;", f"  default_max_transition : {fmt(MAX_TRANSITION)};",
+         "  default_fanout_load : 1;",
          f"  nom_process : 1;", f"  nom_temperature : {temp};", f"  nom_voltage : {vdd};",
          f"  operating_conditions ({name}) {{", "    process : 1;", f"    temperature : {temp};", f"    voltage : {vdd};", "  }",
          f"  default_operating_conditions : {name};",

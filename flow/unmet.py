@@ -12,7 +12,8 @@ How each kind of target (`measure` in targets.toml) is measured:
                   summed, over two cores
   test_time       reports/ci_time.md (pinned to two cores) and, with two cores or fewer, this run's
                   own clock since build/test/started
-  block_slack     build/block/summary.json and the sta_<corner>.log WORST line, per corner
+  block_slack     build/block/summary.json and the sta_<corner>.log WORST and LIMITS lines (block/sta.tcl):
+                  the worst slack, and the max_transition/_capacitance/_fanout violations, per corner
   block_lvs_deep  build/block/lvs.json: the block's LVS ran in deep mode and matched, pins bound
   block_tapcell   build/block/pnr.log and drc.json: tapcell placed the taps, the kit's DRC is clean
   lef_antenna     lib/swarl.lef: antenna data on every signal pin
@@ -179,12 +180,23 @@ def m_block_slack(t, ctx, classes):
             log = ctx.root / log
         if not log.exists() and (ctx.build / "block" / log.name).exists():
             log = ctx.build / "block" / log.name
-        m = re.search(r"WORST \w+: longest path ([-0-9.]+) ns \(slack ([-0-9.]+) ns", log.read_text()) if log.exists() else None
+        text = log.read_text() if log.exists() else ""
+        m = re.search(r"WORST \w+: longest path ([-0-9.]+) ns \(slack ([-0-9.]+) ns", text)
         if not m:
             out.append(missing(f"block {c}", f"no WORST line in {log.name}"))
+        else:
+            slack = float(m.group(2))
+            out.append(row(f"block {c}", f"slack {slack:+.3f} ns (longest path {float(m.group(1)):.3f} ns)",
+                           slack >= t["min"]))
+        # the design limits of the SDC (block/sta.tcl's LIMITS line): every violation is unmet
+        m = re.search(r"LIMITS \w+: max_transition (\d+) violations, max_capacitance (\d+) violations, "
+                      r"max_fanout (\d+) violations", text)
+        if not m:
+            out.append(missing(f"block {c} limits", f"no LIMITS line in {log.name}"))
             continue
-        slack = float(m.group(2))
-        out.append(row(f"block {c}", f"slack {slack:+.3f} ns (longest path {float(m.group(1)):.3f} ns)", slack >= t["min"]))
+        slew, cap, fo = (int(g) for g in m.groups())
+        out.append(row(f"block {c} limits", f"{slew} max_transition, {cap} max_capacitance, "
+                       f"{fo} max_fanout violations", slew + cap + fo == 0))
     return out
 
 

@@ -11,16 +11,30 @@ LVS-matched GDS and reports its timing. Everything is written under `build/block
 | `swarl_block.v` | the block: 8-bit ripple adder, 4-bit incrementer, XOR3 parity tree, majority, XNOR/XOR compare, tie outputs (GENERATED: `make block-netlist`) |
 | `golden.v`, `tb.v` | hand-written behavioural model and the Icarus testbench (16 corners + 20,000 random vectors) |
 | `prep.py` | run-time inputs under `build/block/`: the kit's tech LEF copy, `lib/swarl.{lef,v}` stand-ins while `make views` has not made them; checks the library's roles and models |
-| `pnr.tcl`, `block.sdc` | OpenROAD: floorplan, taps (OpenROAD's `tapcell` with its checkerboard, `-distance` half of `tap.pitch` of `tech/swarl7t.tech`), PDN (Metal1 follow-pins + Metal4 straps), placement, fill, global + detailed routing (fixed `-or_seed`), OpenRCX |
+| `constraints.toml` | the written spec of the block's constraints (issue 13), each figure with its source: clock period per corner, input/output delays, driving cell, output load, derates, max transition/capacitance/fanout, and the corner pairs (Liberty, voltage and temperature, SDC, OpenRCX rule set and its scale) |
+| `block.sdc` | the SDC, written by hand to match `constraints.toml` (one file for all corners: one period); `tests/test_constraints.py` names any value that differs |
+| `pnr.tcl` | OpenROAD: floorplan, taps (OpenROAD's `tapcell` with its checkerboard, `-distance` half of `tap.pitch` of `tech/swarl7t.tech`), PDN (Metal1 follow-pins + Metal4 straps), placement, fill, global + detailed routing (fixed `-or_seed`), OpenRCX |
 | `floorplan.tcl`, `place.tcl` | parts of `pnr.tcl` (sourced): read, floorplan on `Swarl7tSite`, tracks, pins; global + detailed placement, mirroring, fill |
 | `antenna.tcl` | OpenROAD's `check_antennas` on the routed block, with the cells' antenna data from `lib/swarl.lef` |
 | `check_def.py` | row rules from the DEF: only Swarl cells, taps start and end each row, taps <= `tap.pitch` (36 um) apart, rows filled |
 | `def2gds.py` | DEF + LEF read by KLayout, every macro replaced by its cell from `build/gds`, each from the file whose top cell it is (our def2stream) |
 | `netlist2cdl.py` | the block netlist expanded over `labs/*/cell.cdl` for LVS, each cell's body pins (VPB, VNB) tied to VDD and VSS |
-| `sta.tcl` | OpenSTA, post-route (SPEF), worst path at typ and slow |
+| `sta.tcl` | OpenSTA, post-route (SPEF), at each corner of the spec: worst path against the SDC's clock (`WORST` line), max transition/capacitance/fanout checks and their violation counts (`LIMITS` line) |
 | `run.py` | all stages in order, wall times, `summary.md`; tool re-runs listed (`reruns`) |
 
-Liberty: always the committed `lib/swarl_typ.lib` and `lib/swarl_slow.lib`; when either lacks a
+Constraints and corners: `constraints.toml` (read by `run.py`'s first stage, `spec`). STA runs at
+typ, slow and fast (`sta_typ`, `sta_slow`, `sta_fast`), each with the spec's pair: its committed
+Liberty `lib/swarl_<corner>.lib`, its SDC, and the SPEF that OpenRCX extracted with the spec's rule
+set, the kit's `libs.tech/librelane/openrcx/IHP_rcx_patterns.rules` (the "nom" set the kit's own flow
+pairs with every corner), unscaled. A rule file that is not there stops the flow with one line (no
+fall-back); so does a spec whose corners would need different SPEFs. What each corner used is
+recorded in `summary.json` (`sta`, with the spec's and the SDC's sha256). A negative slack or a
+limit violation does not fail the stage: it is a row of the unmet list (`block-slack`, one slack
+row and one limits row per corner). OpenSTA counts fanout only through the Liberty's `fanout_load`
+(or `default_fanout_load`), which Swarl's Liberty does not state (the kit's states
+`default_fanout_load : 1`): its own `max_fanout` check sees 0 everywhere, so `sta.tcl` also counts
+the loads of every net, as OpenSTA would with the kit's fanout_load of 1 (`tests/test_constraints.py`
+compares the two). When a Liberty lacks a
 cell of the netlist, the `liberty` stage fails and the flow stops (there is no stand-in Liberty).
 The tap pitch is `tap.pitch` of `tech/swarl7t.tech`; no switch changes what is checked (what the
 environment still sets is the block's size and shape: `CORE_W`, `CORE_H`, `UTIL`, `PLACE_DENSITY`,
