@@ -42,11 +42,11 @@ def main():
         covered, pos = 0, x0
         for x, m in inrow:
             if x != pos:
-                errors.append(f"{name}: {'gap' if x > pos else 'overlap'} at x={pos / unit:.2f}")
+                errors.append(f"{name}: {'gap' if x > pos else 'overlap'} at x={pos / unit:.3f}")
             pos = x + width(m)
             covered += width(m)
         if pos != x1:
-            errors.append(f"{name}: cells end at {pos / unit:.2f}, row at {x1 / unit:.2f}")
+            errors.append(f"{name}: cells end at {pos / unit:.3f}, row at {x1 / unit:.3f}")
         if inrow[0][1] != a.tap or inrow[-1][1] != a.tap:
             errors.append(f"{name}: starts with {inrow[0][1]}, ends with {inrow[-1][1]} (want {a.tap})")
         taps = [x + width(m) / 2 for x, m in inrow if m == a.tap]
@@ -54,10 +54,10 @@ def main():
         if gaps:
             worst = max(worst, max(gaps))
         if gaps and max(gaps) > a.pitch + 1e-9:
-            errors.append(f"{name}: taps {max(gaps):.2f} um apart (> {a.pitch})")
+            errors.append(f"{name}: taps {max(gaps):.3f} um apart (> {a.pitch})")
     ntap = sum(1 for _, m, _, _ in comps if m == a.tap)
     print(f"check_def: {len(rows)} rows, {len(comps)} components, {ntap} taps, widest tap gap "
-          f"{worst:.2f} um (<= {a.pitch}), " + ("OK" if not errors else f"{len(errors)} problems"))
+          f"{worst:.3f} um (<= {a.pitch}), " + ("OK" if not errors else f"{len(errors)} problems"))
     for e in errors:
         print("check_def: " + e)
     return 1 if errors else 0

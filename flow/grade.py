@@ -1,14 +1,19 @@
-"""grade.py LAB STUDENT.gds [--json OUT] [--work DIR]     grade one submission
-   grade.py LAB FOLDER --class OUT.csv [--jobs N]          grade every *.gds in FOLDER: one DRC run for
-                                                           all of them, LVS and delay N in parallel
+"""grade.py LAB STUDENT.gds [--json OUT] [--work DIR] [--spec FILE]   grade one submission
+   grade.py LAB FOLDER --class OUT.csv [--jobs N] [--spec FILE]        grade every *.gds in FOLDER: one DRC
+                                                                       run for all of them, LVS and delay
+                                                                       N in parallel
 
-Four checks, each against the lab's labs/LAB/check.spec:
+Five checks, each against the lab's labs/LAB/check.spec:
   1. the kit's DRC (run_drc.py --no_density, main and extra rules) on the cell standing between two taps
   2. the kit's LVS against the lab's hand-written schematic (its tied view: the body pins VPB, VNB
      on VDD, VSS, as the taps tie them), with pin names bound
-  3. the cell's area (its prBoundary) against area_max_um2
+  3. the cell's area (its prBoundary) against area_max_um2, and no kit cell copied: the cell must not
+     equal a sg13g2_stdcell cell in Activ, GatPoly and Metal1, moved, turned, mirrored or renamed
+     (flow/nocopy.py)
   4. one post-layout delay arc (klayout-pex 2.5D RC, ngspice at the stated corner, slew and load)
      against delay_max_ns
+--spec FILE takes the limits (and every other key above) from FILE, a check.spec copy, instead of
+labs/LAB/check.spec; the lab's schematic and truth table stay those of labs/LAB.
 Prints a short report, writes the same as JSON (beside the GDS as NAME.grade.json unless --json),
 and exits 0 on a pass, 1 on a fail, 2 when the input cannot be graded. It never writes into the
 student's folder except that report.
@@ -33,9 +38,16 @@ from drc import ToolError as DrcError  # noqa: E402
 from drc import run_drc  # noqa: E402
 from lvs import ToolError as LvsError  # noqa: E402
 from lvs import BODY, run_lvs, tied_cdl  # noqa: E402
+from geo import read_geo  # noqa: E402
+import nocopy  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TAP = ROOT / "build/geo/tap.geo"
+# the row's site (tech/swarl7t.tech row.site_width), nm
+SITE_NM = next(int(l.split()[1]) for l in (ROOT / "tech/swarl7t.tech").read_text().splitlines()
+               if l.split()[:1] == ["row.site_width"])
+# cell names the grader gives the cells it builds around the student's
+RESERVED = {"swarl_grade", "swarl_batch"}
 PIN_TEXT, PIN_LAYERS = (8, 25), {(8, 0), (8, 2)}
 
 
@@ -51,6 +63,24 @@ def pins_of(cdl, name):
         if len(w) > 1 and w[0].upper() == ".SUBCKT" and w[1] == name:
             return [p for p in w[2:] if p not in BODY]
     raise Reject(f"{cdl}: no .SUBCKT {name}")
+
+
+def spec_file(path):
+    """A check.spec copy (--spec), read as char.spec reads labs/LAB/check.spec."""
+    p = Path(path)
+    if not p.is_file():
+        raise Reject(f"{path}: no such check.spec file")
+    try:
+        text = p.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        raise Reject(f"{path}: not a readable check.spec file ({e})") from None
+    out = {}
+    for line in text.splitlines():
+        line = line.split("#")[0]
+        if ":" in line:
+            k, v = line.split(":", 1)
+            out.setdefault(k.strip(), v.strip())
+    return out
 
 
 def load(lab, path, s):
@@ -78,10 +108,27 @@ def load(lab, path, s):
     top = tops[0]
     if top.name != want:
         raise Reject(f"{path}: the top cell is {top.name}, expected {want}")
+    reserved = (RESERVED | {read_geo(TAP)["name"]}) - {want}
+    taken = sorted(c.name for c in ly.each_cell() if c.name in reserved or c.name.startswith("swarl_batch_"))
+    if taken:
+        raise Reject(f"{path}: cell name {taken[0]} is the grader's own; rename that subcell")
     bbox = top.dbbox()
     limit = float(s["area_max_um2"])
-    if bbox.width() * bbox.height() > 4 * limit:
+    # in nm2, integers: 4 x the limit itself passes (in um2 floats 4 x 5.6448 came out above itself)
+    if top.bbox().width() * top.bbox().height() * round(ly.dbu * 1000) ** 2 > round(4 * limit * 1e6):
         raise Reject(f"{path}: the cell is far too large ({bbox.width():.2f} x {bbox.height():.2f} um, limit {limit} um2)")
+    # A drawn prBoundary is the cell's area and where the taps go: one row, y 0 to the taps' height.
+    pr = db.Region(top.begin_shapes_rec(ly.layer(189, 4)))
+    row = read_geo(TAP)["height"]
+    if not pr.is_empty() and (pr.bbox().bottom, pr.bbox().top) != (0, row):
+        raise Reject(f"{path}: the prBoundary (189/4) spans y {pr.bbox().bottom / 1000:.3f} to {pr.bbox().top / 1000:.3f} um; "
+                     f"a cell is one row: y 0 to {row / 1000:.3f} um, as the taps it stands between")
+    # and a whole number of sites from x 0: the placer puts cells on sites, so a boundary trimmed by a
+    # grid step would claim less area than the cell takes in a row
+    site = SITE_NM
+    if not pr.is_empty() and (pr.bbox().left != 0 or pr.bbox().width() % site):
+        raise Reject(f"{path}: the prBoundary (189/4) spans x {pr.bbox().left / 1000:.3f} to {pr.bbox().right / 1000:.3f} um; "
+                     f"a cell starts at x 0 and is a whole number of sites ({site / 1000:.2f} um) wide")
     # Pin labels: each schematic pin by name on Metal1 text (8/25), sitting on Metal1.
     m1 = db.Region()
     for l in PIN_LAYERS:
@@ -93,7 +140,7 @@ def load(lab, path, s):
         while not it.at_end():
             sh = it.shape()
             if sh.is_text():
-                pt = it.trans() * sh.text.trans.disp
+                pt = it.trans() * sh.text.trans.disp.to_p()  # a point: the instance's offset applies
                 key = (info.layer, info.datatype)
                 (found if key == PIN_TEXT else elsewhere).setdefault(sh.text.string, []).append(pt)
             it.next()
@@ -143,14 +190,21 @@ def with_taps(ly, top, out, flat_name=None):
     return holder
 
 
-def prepare(lab, path, work):
+def prepare(lab, path, work, spec_path=None):
     """Everything before the kit's tools: read and check the file, write the cell between taps
-    (work/drc.gds, hierarchical, for DRC) and flat (work/flat.gds, for LVS and extraction)."""
-    s = spec(lab)
+    (work/drc.gds, hierarchical, for DRC) and flat (work/flat.gds, for LVS and extraction). The limits
+    come from labs/LAB/check.spec, or from spec_path (a copy) when given."""
+    s = spec(lab) if spec_path is None else spec_file(spec_path)
+    src = f"labs/{lab}/check.spec" if spec_path is None else str(spec_path)
     need = ["cell", "area_max_um2"] + (["delay_max_ns", "delay_slew_ns", "delay_load_pf"] if "delay_arc" in s else [])
     for k in need:
         if k not in s:
-            raise Reject(f"labs/{lab}/check.spec has no {k}")
+            raise Reject(f"{src} has no {k}")
+    for k in need[1:]:
+        try:
+            float(s[k])
+        except ValueError:
+            raise Reject(f"{src}: {k} is '{s[k]}', not a number") from None
     ly, top = load(lab, path, s)
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -180,6 +234,11 @@ def finish(job, drc_r, lvs_r=None):
         "violations": [{"rule": v["rule"], "description": v["description"], "count": v["count"],
                         "where_um": [[round(b[0], 3), round(b[1], 3)] for b in v["where"][:5]]} for v in drc_r["violations"]]}
     report["checks"]["lvs"] = {"pass": lvs_r["match"] and lvs_r["pin_binding_ok"], "problems": lvs_r["problems"]}
+    # no kit cell copied: the submitted cell equal to a sg13g2_stdcell cell (moved, turned, mirrored or
+    # renamed) in Activ, GatPoly and Metal1 fails (flow/nocopy.py)
+    same, best = nocopy.find([job["path"]])
+    report["checks"]["copy"] = {"pass": not same, "copies": same,
+                                "closest": f"{best[2]} ({best[3]}): XOR area {best[0] / 1e6:.6f} um2" if best else ""}
     limit = float(s["area_max_um2"])
     report["checks"]["area"] = {"pass": job["area"] <= limit + 1e-9, "um2": round(job["area"], 4), "limit_um2": limit}
     # Delay: only meaningful when the layout is the circuit.
@@ -205,9 +264,9 @@ def finish(job, drc_r, lvs_r=None):
     return report
 
 
-def grade(lab, path, work):
+def grade(lab, path, work, spec_path=None):
     """One submission: DRC and LVS side by side, then area and the delay arc."""
-    job = prepare(lab, path, work)
+    job = prepare(lab, path, work, spec_path)
     s = job["spec"]
     with cf.ThreadPoolExecutor(2) as ex:
         drc_f = ex.submit(run_drc, str(job["work"] / "drc.gds"), "swarl_grade", str(job["work"] / "drc"))
@@ -266,7 +325,7 @@ def _finish_one(job, drc_r):
         return None, f"tool error: {e}"
 
 
-def grade_batch(items, jobs=None, work=None):
+def grade_batch(items, jobs=None, work=None, spec_path=None):
     """Many submissions [(lab, path)]: checks without tools for each, one DRC run for all (batch_drc),
     then LVS, area and delay for each in `jobs` parallel processes. Returns [(report, exit code)]
     in the order given, as grade_one would (code 2 with a one-line reason when a file is rejected)."""
@@ -276,7 +335,7 @@ def grade_batch(items, jobs=None, work=None):
     try:
         for k, (lab, path) in enumerate(items):
             try:
-                ready.append((k, prepare(lab, path, base / str(k))))
+                ready.append((k, prepare(lab, path, base / str(k), spec_path)))
             except Reject as e:
                 out[k] = ({"lab": lab, "file": str(path), "pass": False, "rejected": str(e)}, 2)
         if ready:
@@ -306,6 +365,9 @@ def text_report(r):
     l = c["lvs"]
     L.append(f"  LVS   {'pass' if l['pass'] else 'FAIL'}" + ("" if l["pass"] else ":"))
     L += [f"        {p}" for p in l["problems"]]
+    k = c["copy"]
+    L.append(f"  copy  {'pass' if k['pass'] else 'FAIL'}: " + ("; ".join(k["copies"]) if k["copies"] else
+                                                                  f"no kit cell copied (closest {k['closest']})"))
     a = c["area"]
     L.append(f"  area  {'pass' if a['pass'] else 'FAIL'}: {a['um2']} um2 (limit {a['limit_um2']})")
     t = c["delay"]
@@ -317,11 +379,11 @@ def text_report(r):
     return "\n".join(L)
 
 
-def grade_one(lab, path, json_out=None, keep=None):
+def grade_one(lab, path, json_out=None, keep=None, spec_path=None):
     work = Path(keep) if keep else Path(tempfile.mkdtemp(prefix="swarl_grade_"))
     work.mkdir(parents=True, exist_ok=True)
     try:
-        r = grade(lab, path, work)
+        r = grade(lab, path, work, spec_path)
         code = 0 if r["pass"] else 1
     except Reject as e:
         r, code = {"lab": lab, "file": str(path), "pass": False, "rejected": str(e)}, 2
@@ -344,9 +406,13 @@ def main(argv):
     ap.add_argument("--work", help="keep the work files here")
     ap.add_argument("--class", dest="klass", help="grade every *.gds in the folder; write this CSV")
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--spec", help="take the limits from this check.spec copy instead of labs/LAB/check.spec")
     a = ap.parse_args(argv[1:])
     if not (ROOT / "labs" / a.lab / "check.spec").exists():
         print(f"grade: no lab {a.lab} (labs/{a.lab}/check.spec)", file=sys.stderr)
+        return 2
+    if a.spec and not Path(a.spec).is_file():
+        print(f"grade: no check.spec file {a.spec}", file=sys.stderr)
         return 2
     if a.klass:
         files = sorted(Path(a.gds).glob("*.gds"))
@@ -355,19 +421,19 @@ def main(argv):
             return 2
         rows = []
         print(f"grading {len(files)} files: one DRC run for all, then LVS and delay on {a.jobs} cores", flush=True)
-        for f, (r, code) in zip(files, grade_batch([(a.lab, f) for f in files], a.jobs)):
+        for f, (r, code) in zip(files, grade_batch([(a.lab, f) for f in files], a.jobs, spec_path=a.spec)):
             print(f"{f.name}: {'PASS' if r['pass'] else r.get('rejected') or 'FAIL'}", flush=True)
             c = r.get("checks", {})
             rows.append([f.name, "pass" if r["pass"] else "fail",
                          c.get("drc", {}).get("pass", ""), c.get("lvs", {}).get("pass", ""),
-                         c.get("area", {}).get("um2", ""), c.get("delay", {}).get("rise_ns", ""),
+                         c.get("copy", {}).get("pass", ""), c.get("area", {}).get("um2", ""), c.get("delay", {}).get("rise_ns", ""),
                          c.get("delay", {}).get("fall_ns", ""), r.get("rejected", "")])
         with open(a.klass, "w", newline="") as f:
             w = csv.writer(f)
-            w.writerow(["file", "grade", "drc", "lvs", "area_um2", "delay_rise_ns", "delay_fall_ns", "rejected"])
+            w.writerow(["file", "grade", "drc", "lvs", "copy", "area_um2", "delay_rise_ns", "delay_fall_ns", "rejected"])
             w.writerows(sorted(rows))
         return 0 if all(r[1] == "pass" for r in rows) else 1
-    r, code = grade_one(a.lab, a.gds, a.json, a.work)
+    r, code = grade_one(a.lab, a.gds, a.json, a.work, a.spec)
     print(f"{a.gds}: cannot grade: {r['rejected']}" if "rejected" in r else text_report(r))
     return code
 

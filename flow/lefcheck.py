@@ -1,7 +1,9 @@
 """lefcheck.py LIB.lef GDS...: every LEF pin port must equal the GDS pin shapes (Metal1 pin 8/2) of
-the net whose label (8/25) sits on them, every MACRO SIZE the cell's prBoundary (189/4), and the
-MACRO's Metal2 obstruction (OBS LAYER Metal2) exactly the cell's Metal2 (10/0): a cell's own Metal2
-blocks the block's router, so none of it may be missing from the LEF."""
+the net whose label (8/25) sits on them, every MACRO SIZE the cell's prBoundary (189/4), the MACRO's
+Metal1 obstruction (OBS LAYER Metal1) exactly the cell's Metal1 (8/0) that is not a pin shape (8/2),
+and its Metal2 obstruction (OBS LAYER Metal2) exactly the cell's Metal2 (10/0): a cell's own Metal1
+and Metal2 block the block's router, so none of it may be missing from the LEF (and none added).
+Every comparison is an XOR of merged regions in nm (the 5 nm grid): no tolerance."""
 import re
 import sys
 
@@ -69,12 +71,14 @@ def main(argv):
             if m["size"] != (bbox.width(), bbox.height()):
                 print(f"{cell.name}: LEF SIZE {m['size']} but prBoundary {bbox.width()} x {bbox.height()}")
                 bad += 1
+            # the obstructions: Metal1 that is not a pin shape, and all of Metal2
+            m1 = (db.Region(cell.begin_shapes_rec(ly.layer(8, 0))) - db.Region(cell.begin_shapes_rec(ly.layer(8, 2)))).merged()
             m2 = db.Region(cell.begin_shapes_rec(ly.layer(10, 0))).merged()
-            lef_m2 = m["obs"].get("Metal2", db.Region()).merged()
-            if not (m2 ^ lef_m2).is_empty():
-                d = m2 ^ lef_m2
-                print(f"{cell.name}: LEF OBS Metal2 differs from the GDS Metal2 by {d.area() / 1e6:.4f} um2 at {d.bbox()}")
-                bad += 1
+            for layer, gds, what in (("Metal1", m1, "GDS Metal1 minus its pin shapes"), ("Metal2", m2, "GDS Metal2")):
+                d = gds ^ m["obs"].get(layer, db.Region()).merged()
+                if not d.is_empty():
+                    print(f"{cell.name}: LEF OBS {layer} differs from the {what} by {d.area() / 1e6:.4f} um2 at {d.bbox()}")
+                    bad += 1
             gp = gds_pins(cell, ly)
             every = db.Region(cell.shapes(ly.layer(8, 2))).merged()
             lef_all = db.Region()

@@ -123,7 +123,10 @@ def cell(lab, corner):
         mine = [a for a in d["arcs"] if a["to"] == o]
         L += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{function(ins, d["truth"], oi)}";']
         if mine:  # from the output's own tables (a tie cell has none, and, as the kit's, no figure)
-            cmax = max_capacitance([a[k] for a in mine for k in ("rise_transition", "fall_transition")])
+            # from the tables as this file states them (6 digits), so that a reader of the file finds
+            # the same figure (tests/test_views.py recomputes it)
+            cmax = max_capacitance([[[float(fmt(v)) for v in row] for row in a[k]]
+                                    for a in mine for k in ("rise_transition", "fall_transition")])
             L.append(f"      max_capacitance : {fmt(cmax)};")
         lv = [d["levels"][i] for i, a in enumerate(d["arcs"]) if a["to"] == o and d.get("levels") and d["levels"][i]]
         if lv:

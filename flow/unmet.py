@@ -27,6 +27,9 @@ How each kind of target (`measure` in targets.toml) is measured:
   lab_built       labs/<glob>, the Liberty, and the tests of this run that name the lab
   cdl_view        lib/swarl.cdl against labs/*/cell.cdl
   tests           build/test/junit.xml: the named test files ran and passed
+  thresholds      tests/thresholds/*.toml (flow/thresholds.py): every threshold has a case one step past
+                  each side that fails and one at the limit that passes, and each ran and passed in
+                  build/test/junit.xml
 Exit: 0 (list printed), 1 with --release while a row is left, 2 on a bad targets file.
 """
 import argparse
@@ -80,7 +83,8 @@ class Ctx:
                 path = "/".join(mod[:k + 1]) + ".py"
                 kids = {c.tag for c in tc}
                 outcome = ("failed" if kids & {"failure", "error"} else "skipped" if "skipped" in kids else "passed")
-                res[(path, tc.get("name", ""))] = outcome
+                # pytest-xdist's --dist loadgroup appends "@group" to the names of grouped tests
+                res[(path, re.sub(r"@[\w-]+$", "", tc.get("name", "")))] = outcome
             self._junit = res
         return self._junit
 
@@ -276,7 +280,7 @@ def m_abc(t, ctx, classes):
             net = Path(tmp) / "mapped.v"
             # Yosys's abc is known to hang where TERM is unset and TMPDIR is long: a short TMPDIR here.
             p = subprocess.run(["yosys", "-q", "-p", f"read_verilog {v}; synth -top {top}; "
-                                f"abc -liberty {lib}; opt_clean; write_verilog -noattr {net}"],
+                                f"abc -liberty {lib}; opt_clean; write_verilog -noexpr -noattr {net}"],
                                capture_output=True, text=True, cwd=tmp,
                                env={**os.environ, "TMPDIR": tmp, "TERM": os.environ.get("TERM") or "xterm"})
             if p.returncode != 0:
@@ -285,7 +289,7 @@ def m_abc(t, ctx, classes):
                 out.append(row(f"abc {top}", f"yosys exit {p.returncode}: {msg[:140]}", False))
                 continue
             text = net.read_text()
-            cells = re.findall(r"^\s*(\\?\S+)\s+\S+\s*\(", text, re.M)
+            cells = re.findall(r"^[ \t]*(\\?\S+)[ \t]+\S+[ \t]*\(", text, re.M)
             cells = [c for c in cells if c not in ("module", "input", "output", "wire", "assign")]
             other = sorted({c for c in cells if not c.startswith("swarl_")})
             used = sorted({c for c in cells if c.startswith("swarl_")})
@@ -486,6 +490,34 @@ def m_tests(t, ctx, classes):
             continue
         bad = sorted(k[1] for k, v in mine.items() if v != "passed")
         out.append(row(path, f"{len(mine) - len(bad)} of {len(mine)} passed", not bad))
+    return out
+
+
+def m_thresholds(t, ctx, classes):
+    """One row per registered threshold: met when it has a failing case one step past and a passing
+    case at the limit, and every case it lists ran and passed in this run."""
+    import thresholds
+    try:
+        entries = thresholds.load(ctx.root)
+    except thresholds.RegisterError as e:
+        return [missing("tests/thresholds", str(e))]
+    j = ctx.junit()
+    out = []
+    for e in entries:
+        short = thresholds.gaps(e)
+        cases = e["fails"] + e["passes"]
+        if j is None:
+            bad = ["no test results: build/test/junit.xml"]
+        else:
+            bad = []
+            for node in cases:
+                path, name = node.split("::", 1)
+                got = j.get((path, name))
+                if got != "passed":
+                    bad.append(f"{node} {'did not run' if got is None else got}")
+        figure = "; ".join(short + bad[:2] + ([f"and {len(bad) - 2} more"] if len(bad) > 2 else [])) \
+            or f"{len(e['fails'])} failing and {len(e['passes'])} at-limit cases passed"
+        out.append(row(e["id"], f"{e['what']} ({e['limit']}): {figure}", not short and not bad))
     return out
 
 

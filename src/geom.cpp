@@ -7,6 +7,7 @@
 #include <map>
 #include <numeric>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 
 namespace swarl {
@@ -186,6 +187,87 @@ std::vector<Violation> check_enclosure(const CellGeom& c, L cut, L metal, long s
                                " not enclosed by " + layer_name(metal), b});
   }
   return out;
+}
+
+std::vector<Violation> quick_check(const CellGeom& c, const Tech& t, bool metal2) {
+  auto v = check_layer(c, L::Metal1, t.v("rule.M1_b"), double(t.v("rule.M1_d")), "M1.b", "M1.d");
+  auto vp = check_layer(c, L::GatPoly, t.v("rule.Gat_b"), double(t.v("rule.Gat_e")), "Gat.b", "Gat.e");
+  v.insert(v.end(), vp.begin(), vp.end());
+  auto vc = check_cont(c, t.v("rule.Cnt_a"), t.v("rule.Cnt_b"), "Cnt.a", "Cnt.b");
+  v.insert(v.end(), vc.begin(), vc.end());
+  if (metal2) {  // Via1 and Metal2 (a cell without them has nothing to check here)
+    for (auto& x : check_layer(c, L::Metal2, t.v("rule.M2_b"), double(t.v("rule.M2_d")), "M2.b", "M2.d")) v.push_back(x);
+    for (auto& x : check_cut(c, L::Via1, t.v("rule.V1_a"), t.v("rule.V1_b"), "V1.a", "V1.b")) v.push_back(x);
+    for (auto& x : check_enclosure(c, L::Via1, L::Metal1, t.v("rule.V1_c"), t.v("rule.V1_c1"), "V1.c/V1.c1")) v.push_back(x);
+    for (auto& x : check_enclosure(c, L::Via1, L::Metal2, t.v("rule.M2_c"), t.v("rule.M2_c1"), "M2.c/M2.c1")) v.push_back(x);
+    for (auto& s : c.shapes)
+      if (s.layer == L::Metal2 && std::min(s.b.w(), s.b.h()) < t.v("rule.M2_a"))
+        v.push_back({"M2.a", "Metal2 of net " + c.nets[s.net] + " narrower than M2.a", s.b});
+  }
+  return v;
+}
+
+CellGeom read_geom(const Tech& t, const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error(path + ": cannot open the geometry file");
+  std::map<std::pair<int, int>, L> by_gds;  // every layer write_geom writes (M2Keep never is)
+  for (int i = 0; i < int(L::Count); ++i) {
+    L l = L(i);
+    if (l == L::M2Keep) continue;
+    Layer g = t.layer(layer_name(l));
+    by_gds[{g.layer, g.datatype}] = l;
+  }
+  const Layer txt = t.layer("Metal1_txt");
+  CellGeom c;
+  std::map<std::string, int> net_id;
+  std::string line;
+  int n = 0;
+  bool have_cell = false;
+  while (std::getline(in, line)) {
+    ++n;
+    std::istringstream ss(line);
+    std::string w;
+    if (!(ss >> w) || w[0] == '#') continue;
+    auto bad = [&](const std::string& why) {
+      return std::runtime_error(path + ":" + std::to_string(n) + ": " + why + ": " + line);
+    };
+    if (w == "cell") {
+      if (!(ss >> c.name >> c.width >> c.height)) throw bad("bad cell line");
+      have_cell = true;
+    } else if (w == "transistors") {
+      if (!(ss >> c.transistors)) throw bad("bad transistors line");
+    } else if (w == "pin") {
+      std::string dir, name;
+      if (!(ss >> dir >> name) || (dir != "input" && dir != "output")) throw bad("bad pin line");
+      (dir == "input" ? c.inputs : c.outputs).push_back(name);
+    } else if (w == "rect") {
+      int gl = 0, gd = 0;
+      Box b;
+      std::string net;
+      if (!(ss >> gl >> gd >> b.x0 >> b.y0 >> b.x1 >> b.y1 >> net)) throw bad("bad rect line");
+      if (b.x1 <= b.x0 || b.y1 <= b.y0) throw bad("empty or inverted rect");
+      auto it = by_gds.find({gl, gd});
+      if (it == by_gds.end()) throw bad("a layer the engine does not draw");
+      int id = -1;
+      if (net != "-") {
+        auto [j, fresh] = net_id.emplace(net, int(c.nets.size()));
+        if (fresh) c.nets.push_back(net);
+        id = j->second;
+      }
+      c.shapes.push_back({it->second, b, id});
+    } else if (w == "text") {
+      int gl = 0, gd = 0;
+      Label l;
+      if (!(ss >> gl >> gd >> l.x >> l.y >> l.text) || gl != txt.layer || gd != txt.datatype) throw bad("bad text line");
+      c.labels.push_back(l);
+    } else {
+      throw bad("unknown statement '" + w + "'");
+    }
+    std::string more;
+    if (ss >> more) throw bad("more fields than expected");
+  }
+  if (!have_cell) throw std::runtime_error(path + ": no cell line");
+  return c;
 }
 
 void write_geom(const CellGeom& c, const Tech& t, const std::string& path) {

@@ -48,6 +48,9 @@ struct CellGeom {
 
 // Writes the plain-text geometry that flow/write_gds.py turns into GDS.
 void write_geom(const CellGeom& c, const Tech& t, const std::string& path);
+// Reads it back (swarl --quick-check): every rect on a layer the engine draws, with its net ("-": none),
+// the pins, the Metal1 labels and the transistor count. Throws std::runtime_error naming file:line.
+CellGeom read_geom(const Tech& t, const std::string& path);
 
 // Spacing problem between shapes of one layer (the engine's own quick check).
 struct Violation {
@@ -68,6 +71,11 @@ std::vector<Violation> check_cut(const CellGeom& c, L cut, long size, long space
 // `endcap` on the other two (either way round), as the kit's V1.c/V1.c1 and M2.c/M2.c1 say.
 std::vector<Violation> check_enclosure(const CellGeom& c, L cut, L metal, long side, long endcap,
                                        const std::string& rule);
+// The engine's quick checks before a cell is written (src/main.cpp), also run on a .geo read back by
+// `swarl --quick-check`: Metal1 (M1.b, M1.d), GatPoly (Gat.b, Gat.e), Cont (Cnt.a, Cnt.b), and with
+// `metal2` (a stick that asks for Metal2) Metal2 (M2.b, M2.d, M2.a), Via1 (V1.a, V1.b) and the Via1
+// enclosures by Metal1 (V1.c/V1.c1) and Metal2 (M2.c/M2.c1).
+std::vector<Violation> quick_check(const CellGeom& c, const Tech& t, bool metal2);
 double union_area(const std::vector<Box>& boxes);  // nm^2
 // Groups of boxes joined by overlap or a shared edge (a corner alone does not join).
 std::vector<std::vector<int>> components(const std::vector<Box>& boxes);

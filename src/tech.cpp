@@ -126,6 +126,14 @@ std::vector<std::string> Tech::validate() const {
   need(nah >= cnt + 2 * v("rule.Cnt_c"), "NWell-tie Activ cannot hold a Cont (Cnt.c)");
   need(band - v("rule.pSD_d1") - nah - v("row.nwell_y0") >= v("rule.NW_e"), "NWell does not enclose the NWell tie (NW.e)");
   need(ny1 - ny0 >= v("rule.Act_a") && py1 - py0 >= v("rule.Act_a"), "Activ narrower than Act.a");
+  // Latch-up (docs/row.md, tap policy): logic cells carry no ties, so taps at most tap.pitch apart must
+  // leave no Activ farther than LU.a (P+ Activ in NWell to an NWell tie) or LU.b (N+ Activ in PWell to a
+  // substrate tie). The farthest point is half a pitch from a tap; counting the whole tap width on top
+  // holds whether the pitch is read centre to centre (block/check_def.py) or between the taps' edges
+  // (OpenROAD's tapcell -distance), the tie Activ sitting NW.e inside the tap. In doubled nm: no halving.
+  const long tp = v("tap.pitch") + 2 * v("tap.width");
+  need(tp <= 2 * v("rule.LU_a"), "tap.pitch/2 + tap.width beyond LU.a: P+ Activ farther than LU.a from an NWell tie");
+  need(tp <= 2 * v("rule.LU_b"), "tap.pitch/2 + tap.width beyond LU.b: N+ Activ farther than LU.b from a substrate tie");
   // Via1 and Metal2 inside a cell (only for sticks that ask for Metal2): straps on the site's Metal2
   // tracks, a Via1 landing of the kit's Via1 size on a Metal1 level.
   const long v1 = v("rule.V1_a");

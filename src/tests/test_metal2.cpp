@@ -2,7 +2,8 @@
 // kit's rules (the engine's quick checks), half of M2.b inside the cell's left and right edges and clear of the rails;
 // the geometry connects every net; then damaged copies must be caught: the Via1 removed (an open
 // net), a strap cut short at its Via1 (M2.c/M2.c1), a Via1 landing shrunk (V1.c/V1.c1), a second
-// Via1 too close (V1.b), a strap narrower than M2.a and a piece below M2.d.
+// Via1 too close (V1.b), a strap narrower than M2.a and a piece below M2.d. The cell written to a .geo
+// and read back (read_geom, as swarl --quick-check does) is the same geometry.
 #include <iostream>
 
 #include "cell.hpp"
@@ -27,7 +28,7 @@ int main(int argc, char** argv) {
   Stick st = parse_stick(argv[2]);
   CellGeom c = build_cell(st, t);
   const long H = t.v("row.height"), rail2 = t.v("row.rail_width") / 2;
-  const long v1 = t.v("rule.V1_a"), m2b = t.v("rule.M2_b");
+  const long m2b = t.v("rule.M2_b");
   int vias = 0, m2 = 0;
   bool clear_of_rails = true, inside = true;
   for (auto& s : c.shapes) {
@@ -40,21 +41,28 @@ int main(int argc, char** argv) {
   expect(vias >= 2 && m2 >= 1, "the cell uses Via1 (" + std::to_string(vias) + ") and Metal2 (" + std::to_string(m2) + " shapes)");
   expect(inside, "every Metal2 shape keeps half of M2.b inside the cell's left and right edges");
   expect(clear_of_rails, "Metal2 keeps M2.b from a rail-wide pad on either rail");
-  auto quick = [&](const CellGeom& g) {
-    auto v = check_layer(g, L::Metal2, m2b, double(t.v("rule.M2_d")), "M2.b", "M2.d");
-    for (auto& x : check_cut(g, L::Via1, v1, t.v("rule.V1_b"), "V1.a", "V1.b")) v.push_back(x);
-    for (auto& x : check_enclosure(g, L::Via1, L::Metal1, t.v("rule.V1_c"), t.v("rule.V1_c1"), "V1.c")) v.push_back(x);
-    for (auto& x : check_enclosure(g, L::Via1, L::Metal2, t.v("rule.M2_c"), t.v("rule.M2_c1"), "M2.c")) v.push_back(x);
-    for (auto& s : g.shapes)
-      if (s.layer == L::Metal2 && std::min(s.b.w(), s.b.h()) < t.v("rule.M2_a")) v.push_back({"M2.a", "narrow", s.b});
-    return v;
-  };
+  // The quick checks main.cpp runs before it writes a cell with Metal2 (the one function, src/geom.cpp).
+  auto quick = [&](const CellGeom& g) { return quick_check(g, t, true); };
   auto q = quick(c);
   std::string why;
   for (auto& x : q) why += " " + x.rule + ":" + x.what;
   expect(q.empty(), "the built cell passes the Via1/Metal2 quick checks" + why);
   auto p = check_connectivity(st, t, c);
   expect(p.empty(), "every net is one piece through Metal1, Via1 and Metal2");
+  // Written and read back (swarl --quick-check reads a .geo): the same shapes on the same layers and nets.
+  write_geom(c, t, "metal2_roundtrip.geo");
+  CellGeom back = read_geom(t, "metal2_roundtrip.geo");
+  bool same = back.name == c.name && back.width == c.width && back.height == c.height &&
+              back.transistors == c.transistors && back.inputs == c.inputs && back.outputs == c.outputs &&
+              back.shapes.size() == c.shapes.size() && back.labels.size() == c.labels.size();
+  for (size_t i = 0; same && i < c.shapes.size(); ++i) {
+    const Shape &a = c.shapes[i], &b = back.shapes[i];
+    auto net = [](const CellGeom& g, int n) { return n < 0 ? std::string("-") : g.nets[n]; };
+    same = a.layer == b.layer && a.b.x0 == b.b.x0 && a.b.y0 == b.b.y0 && a.b.x1 == b.b.x1 && a.b.y1 == b.b.y1 &&
+           net(c, a.net) == net(back, b.net);
+  }
+  expect(same, "the cell written to a .geo and read back is the same geometry");
+  expect(quick(back).empty(), "read back, it passes the same quick checks");
 
   // Damage 1: without its Via1s the net on Metal2 falls apart.
   std::string m2net;
@@ -81,7 +89,7 @@ int main(int argc, char** argv) {
       s.b.y0 = std::max(s.b.y0, via->b.y0 - 20);
       s.b.y1 = std::min(s.b.y1, via->b.y1 + 20);
     }
-  expect(has(quick(d), "M2.c"), "a strap cut back to 0.02 past its Via1 is caught (M2.c/M2.c1)");
+  expect(has(quick(d), "M2.c/M2.c1"), "a strap cut back to 0.02 past its Via1 is caught (M2.c/M2.c1)");
 
   // Damage 3: the Via1's Metal1 landings shrunk to the via plus 0.005.
   d = c;
@@ -93,7 +101,7 @@ int main(int argc, char** argv) {
   }
   d.shapes = keep;
   d.shapes.push_back({L::Metal1, {via->b.x0 - 5, via->b.y0 - 5, via->b.x1 + 5, via->b.y1 + 5}, via->net});
-  expect(has(quick(d), "V1.c"), "a Via1 whose Metal1 landing encloses it by 0.005 only is caught (V1.c/V1.c1)");
+  expect(has(quick(d), "V1.c/V1.c1"), "a Via1 whose Metal1 landing encloses it by 0.005 only is caught (V1.c/V1.c1)");
 
   // Damage 4: a second Via1 0.2 above the first (closer than V1.b), and one of the wrong size.
   d = c;

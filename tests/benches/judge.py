@@ -397,8 +397,9 @@ def judge_cell(doc, cell, corner, libtext_cells, lib_text):
                         ok=m is not None and abs(m - lv) <= TOL_LEAK * abs(lv) + TOL_LEAK_ABS_PW, units="pW"))
     if "cell_leakage_power" in lc["attrs"] and meas_states:
         m = sum(pw for _, pw in meas_states) / len(meas_states)
-        rows.append(row(corner, cell, "leakage", "cell_leakage_power (mean of the states)", m,
-                        float(lc["attrs"]["cell_leakage_power"]), TOL_LEAK, units="pW"))
+        lv = float(lc["attrs"]["cell_leakage_power"])
+        rows.append(row(corner, cell, "leakage", "cell_leakage_power (mean of the states)", m, lv, TOL_LEAK,
+                        ok=abs(m - lv) <= TOL_LEAK * abs(lv) + TOL_LEAK_ABS_PW, units="pW"))
     return rows
 
 

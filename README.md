@@ -48,6 +48,14 @@ of reports/compare.md, swing.md and area.md: `tests/benches/`, `reports/benches.
 labs and the checks still to be built.
 `tests/test_unmet.py` fakes figures met and unmet, and removes them, and watches the list follow.
 
+Every threshold that decides a pass in `make test` or in the grader (DRC rule kinds per layer, LVS,
+the engine's row rules and quick checks, the grader's limits and input checks, swing, the Liberty spot
+tolerances, LEF, pin access, the copy check, taps, the block's stages, constraints and limits, the
+benches' tolerances, every aim of the unmet list) is registered in `tests/thresholds/<area>.toml` with
+a case one step past it on each side that must fail and one at the limit that must pass; the table is
+in `tests/README.md`. A threshold without both cases, or whose cases did not run and pass, is a row of
+the list (target `limits-covered`).
+
 ## Where things are
 
 | path | what |
@@ -57,10 +65,10 @@ labs and the checks still to be built.
 | `labs/<lab>/` | one folder per lab: `cell.stick`, `cell.cdl` (hand-written schematic), `cell.v`, `check.spec`, `README.md` (the student handout). `docs/labs.md` says what each file holds |
 | `flow/` | the glue: `geo2gds.py` (GDS through klayout.db), `assemble.py` (cells between taps, mirrored arrays), `drc.py`/`lvs.py` (the kit's decks, with pin names bound), `pex.py` (klayout-pex extraction), `char.py` (functional check, NLDM characterization), `spice.py` (ngspice decks), `liberty.py`, `lef.py`, `grade.py`, reports |
 | `lib/` | committed views: `swarl.lef`, `swarl_{typ,slow,fast}.lib`, `swarl.v`, `swarl.cdl` |
-| `block/` | the OpenROAD block that uses every cell |
+| `block/` | the OpenROAD block that uses every cell; `block/constraints.toml` is the written spec of its constraints (clock per corner, I/O delays, driving cell, load, derates, limits, and each corner's Liberty + RC rules + voltage and temperature), `block.sdc` follows it |
 | `reports/` | generated: `area.md`, `swing.md`, `compare.md`, `char.md`, `ci_time.md` |
 | `flow/lvs_deep.py`, `flow/abut.py` | every cell between taps in the kit's deep LVS; the batched all-pairs abutment layouts |
-| `tests/` | what `make test` runs; `tests/cases/` holds the inputs the project wrote; `tests/benches/` the independent SPICE benches |
+| `tests/` | what `make test` runs (`tests/README.md`); `tests/cases/` holds the inputs the project wrote; `tests/benches/` the independent SPICE benches; `tests/thresholds/` the register of every threshold and its cases |
 | `targets.toml` | every aim, measured by `flow/unmet.py` into the list of what is not met |
 | `docs/` | `stick.md` (the stick language), `row.md`, `labs.md`, `references/` (the papers, copied unchanged) |
 | `build/` | everything made: `build/gds/<lab>.gds`, pictures `build/png/<lab>.png` and `<lab>.stick.png`, the abutment array `build/png/array.png`, extraction `build/pex/`, simulation `build/char/` |

@@ -61,7 +61,8 @@ every pin landing that way).
 Logic cells carry no taps. The tap cell `swarl_tap` (0.96 wide) has a P+ substrate tie just above VSS
 and an N+ NWell tie below VDD. Every row starts and ends with a tap cell, and taps repeat every
 `tap.pitch` = 36 µm or closer (centre to centre): no Activ is then farther than 18 µm + 0.96 µm from a
-tie, inside LU.a / LU.b (20 µm). The kit's DRC checks LU.a/LU.b itself: a lone tapless cell fails
+tie, inside LU.a / LU.b (20 µm); the engine refuses a tech file whose `tap.pitch`/2 + `tap.width`
+exceeds either (Tech::validate). The kit's DRC checks LU.a/LU.b itself: a lone tapless cell fails
 them, a cell between two taps passes.
 
 A tap may stand anywhere a placer puts it: beside, above or below any cell, at any site offset

@@ -10,7 +10,7 @@ read as it stands now. Points: *interior* (index 2, 2), *corner* (largest slew a
 kit's convention (mean of VDD's and VSS's energy over the edge less C V^2 / 2), capacitances the input's
 charge over its own 20-80 % with a 0.03 ns edge, all outputs loaded (worst side-input state; the
 interior-point figure is in liberty.json beside it), leakage VDD x the current drawn from VDD.
-Run: 56.4 s wall, 348.0 s CPU in ngspice and Icarus, 8 jobs.
+Run: 248.1 s wall, 434.5 s CPU in ngspice and Icarus, 2 jobs.
 
 Tolerances: cell_rise 0.05, cell_fall 0.05, rise_transition 0.05, fall_transition 0.05, rise_power 0.15, leakage 0.15, rise_capacitance 0.1, fall_capacitance 0.1, capacitance 0.1 (power: or 0.002 x C V^2), max_capacitance: transition <= default_max_transition x 1.05 and >= 0.25 of it unless at 4 x the largest load; timing_sense, arcs, function: exact. Why each is what it is: `tests/benches/judge.py`.
 
@@ -82,250 +82,250 @@ Notes:
 
 | cell | entry | rows | ratio range (driver) | ratio range (linear ramp) | worst | tol | pass |
 |---|---|---|---|---|---|---|---|
-| swarl_buf_x1 | cell_rise | 3 | 0.999-1.004 | 0.991-1.005 | A->Y between: 0.4823 / 0.4803 | 0.05 | pass |
-| swarl_buf_x1 | cell_fall | 3 | 1.000-1.005 | 0.989-1.006 | A->Y between: 0.3996 / 0.3975 | 0.05 | pass |
+| swarl_buf_x1 | cell_rise | 3 | 0.998-1.002 | 0.990-1.004 | A->Y between: 0.4823 / 0.4811 | 0.05 | pass |
+| swarl_buf_x1 | cell_fall | 3 | 0.998-1.004 | 0.988-1.004 | A->Y between: 0.3996 / 0.3981 | 0.05 | pass |
 | swarl_buf_x1 | rise_transition | 3 | 1.001-1.001 | 0.999-1.000 | A->Y between: 0.4851 / 0.4847 | 0.05 | pass |
-| swarl_buf_x1 | fall_transition | 3 | 1.001-1.003 | 0.995-1.002 | A->Y between: 0.3175 / 0.3166 | 0.05 | pass |
-| swarl_buf_x1 | rise_power | 3 | 1.002-1.006 | - | A->Y corner: 12.14 / 12.06 | 0.15 + 0.002 CV² | pass |
-| swarl_buf_x1 | fall_power | 3 | 0.998-1.003 | - | A->Y interior: 6.009 / 5.989 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x1 | fall_transition | 3 | 1.001-1.002 | 0.995-1.002 | A->Y between: 0.3175 / 0.3167 | 0.05 | pass |
+| swarl_buf_x1 | rise_power | 3 | 1.001-1.005 | - | A->Y corner: 12.14 / 12.08 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x1 | fall_power | 3 | 0.998-1.003 | - | A->Y interior: 6.009 / 5.99 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x1 | leakage | 3 | 1.000-1.000 | - | when A (1 states): 94.25 / 94.27 | 0.15 | pass |
-| swarl_buf_x1 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.736 / 2.734 | 0.1 | pass |
-| swarl_buf_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.637 / 2.635 | 0.1 | pass |
-| swarl_buf_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.686 / 2.684 | 0.1 | pass |
+| swarl_buf_x1 | rise_capacitance | 1 | 1.002-1.002 | - | A (worst of 1 side-input states): 2.736 / 2.731 | 0.1 | pass |
+| swarl_buf_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.637 / 2.634 | 0.1 | pass |
+| swarl_buf_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.686 / 2.683 | 0.1 | pass |
 | swarl_buf_x1 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_buf_x1 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 0.4565 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.5059 ns) | 0.25-1.05 | pass |
-| swarl_buf_x2 | cell_rise | 3 | 1.000-1.007 | 0.976-1.007 | A->Y between: 0.3502 / 0.3477 | 0.05 | pass |
-| swarl_buf_x2 | cell_fall | 3 | 0.999-1.009 | 0.974-1.004 | A->Y between: 0.3263 / 0.3235 | 0.05 | pass |
+| swarl_buf_x1 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 0.4564 pF, slew 2.5074 ns, 1.002 of 2.5074 (the Liberty's own tables: 2.5054 ns) | 0.25-1.05 | pass |
+| swarl_buf_x2 | cell_rise | 3 | 0.998-1.005 | 0.974-1.004 | A->Y between: 0.3502 / 0.3485 | 0.05 | pass |
+| swarl_buf_x2 | cell_fall | 3 | 0.998-1.007 | 0.973-1.003 | A->Y between: 0.3263 / 0.324 | 0.05 | pass |
 | swarl_buf_x2 | rise_transition | 3 | 1.001-1.002 | 0.995-1.000 | A->Y between: 0.2492 / 0.2488 | 0.05 | pass |
-| swarl_buf_x2 | fall_transition | 3 | 1.000-1.003 | 0.983-1.002 | A->Y interior: 0.08384 / 0.08361 | 0.05 | pass |
-| swarl_buf_x2 | rise_power | 3 | 1.000-1.009 | - | A->Y corner: 14.87 / 14.74 | 0.15 + 0.002 CV² | pass |
-| swarl_buf_x2 | fall_power | 3 | 0.998-1.000 | - | A->Y interior: 8.906 / 8.922 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x2 | fall_transition | 3 | 0.999-1.003 | 0.983-1.002 | A->Y interior: 0.08384 / 0.0836 | 0.05 | pass |
+| swarl_buf_x2 | rise_power | 3 | 1.000-1.008 | - | A->Y corner: 14.87 / 14.76 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x2 | fall_power | 3 | 0.998-0.999 | - | A->Y between: 9.504 / 9.522 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x2 | leakage | 3 | 1.000-1.000 | - | when A (1 states): 125.4 / 125.4 | 0.15 | pass |
-| swarl_buf_x2 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.712 / 2.71 | 0.1 | pass |
+| swarl_buf_x2 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.712 / 2.708 | 0.1 | pass |
 | swarl_buf_x2 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.645 / 2.643 | 0.1 | pass |
-| swarl_buf_x2 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.679 / 2.677 | 0.1 | pass |
+| swarl_buf_x2 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.679 / 2.675 | 0.1 | pass |
 | swarl_buf_x2 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x2 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x2 | function | 1 | - | - | - | exact | pass |
-| swarl_buf_x2 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 0.9116 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.4983 ns) | 0.25-1.05 | pass |
-| swarl_buf_x4 | cell_rise | 3 | 1.000-1.011 | 0.973-1.009 | A->Y between: 0.2652 / 0.2624 | 0.05 | pass |
-| swarl_buf_x4 | cell_fall | 3 | 0.999-1.011 | 0.975-1.007 | A->Y between: 0.2664 / 0.2635 | 0.05 | pass |
-| swarl_buf_x4 | rise_transition | 3 | 1.002-1.004 | 0.987-1.004 | A->Y corner: 0.4358 / 0.4339 | 0.05 | pass |
-| swarl_buf_x4 | fall_transition | 3 | 1.002-1.014 | 0.979-1.014 | A->Y corner: 0.3123 / 0.3081 | 0.05 | pass |
-| swarl_buf_x4 | rise_power | 3 | 1.000-1.008 | - | A->Y corner: 29.17 / 28.95 | 0.15 + 0.002 CV² | pass |
-| swarl_buf_x4 | fall_power | 3 | 0.997-1.000 | - | A->Y between: 18.22 / 18.27 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x2 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 0.9117 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.499 ns) | 0.25-1.05 | pass |
+| swarl_buf_x4 | cell_rise | 3 | 0.997-1.008 | 0.971-1.005 | A->Y between: 0.2652 / 0.2631 | 0.05 | pass |
+| swarl_buf_x4 | cell_fall | 3 | 0.997-1.009 | 0.973-1.005 | A->Y between: 0.2664 / 0.2639 | 0.05 | pass |
+| swarl_buf_x4 | rise_transition | 3 | 1.002-1.004 | 0.987-1.004 | A->Y between: 0.134 / 0.1334 | 0.05 | pass |
+| swarl_buf_x4 | fall_transition | 3 | 1.002-1.013 | 0.978-1.014 | A->Y corner: 0.3123 / 0.3082 | 0.05 | pass |
+| swarl_buf_x4 | rise_power | 3 | 0.999-1.006 | - | A->Y corner: 29.17 / 28.99 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x4 | fall_power | 3 | 0.997-0.999 | - | A->Y between: 18.22 / 18.27 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 314.8 / 314.8 | 0.15 | pass |
-| swarl_buf_x4 | rise_capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 5.097 / 5.094 | 0.1 | pass |
-| swarl_buf_x4 | fall_capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 4.962 / 4.959 | 0.1 | pass |
-| swarl_buf_x4 | capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 5.029 / 5.027 | 0.1 | pass |
+| swarl_buf_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 5.097 / 5.09 | 0.1 | pass |
+| swarl_buf_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.962 / 4.957 | 0.1 | pass |
+| swarl_buf_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 5.029 / 5.023 | 0.1 | pass |
 | swarl_buf_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | function | 1 | - | - | - | exact | pass |
-| swarl_buf_x4 | max_capacitance | 1 | 0.67-0.67 of the limit | - | Y: at the characterizer's cap: 1.67 ns at 1.2 pF, slew 2.5074 ns, 0.665 of 2.5074 (the Liberty's own tables: 1.6209 ns) | 0.25-1.05 | pass |
-| swarl_fatg_x1 | cell_rise | 54 | 0.999-1.018 | 0.871-1.005 | C->S when !A&!B between: 0.3861 / 0.3794 | 0.05 | pass |
-| swarl_fatg_x1 | cell_fall | 54 | 0.999-1.020 | 0.872-1.002 | C->S when !A&!B between: 0.3672 / 0.3599 | 0.05 | pass |
-| swarl_fatg_x1 | rise_transition | 54 | 0.994-1.028 | 0.783-1.057 | A->S when B&!C interior: 0.4902 / 0.4767 | 0.05 | pass |
-| swarl_fatg_x1 | fall_transition | 54 | 0.961-1.017 | 0.827-1.060 | A->S when !B&!C between: 0.3542 / 0.3686 | 0.05 | pass |
-| swarl_fatg_x1 | rise_power | 54 | 0.827-1.063 | - | C->S when !A&B corner: 3.136 / 3.793 | 0.15 + 0.002 CV² | pass |
-| swarl_fatg_x1 | fall_power | 54 | 0.959-1.040 | - | A->S when !B&!C between: 7.342 / 7.659 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x4 | max_capacitance | 1 | 0.67-0.67 of the limit | - | Y: at the characterizer's cap: 1.67 ns at 1.2 pF, slew 2.5074 ns, 0.665 of 2.5074 (the Liberty's own tables: 1.6223 ns) | 0.25-1.05 | pass |
+| swarl_fatg_x1 | cell_rise | 54 | 0.996-1.015 | 0.868-1.003 | C->S when !A&!B between: 0.3861 / 0.3804 | 0.05 | pass |
+| swarl_fatg_x1 | cell_fall | 54 | 0.997-1.018 | 0.870-1.001 | C->S when !A&!B between: 0.3672 / 0.3606 | 0.05 | pass |
+| swarl_fatg_x1 | rise_transition | 54 | 0.992-1.028 | 0.781-1.056 | A->S when B&!C interior: 0.4902 / 0.4767 | 0.05 | pass |
+| swarl_fatg_x1 | fall_transition | 54 | 0.961-1.017 | 0.825-1.060 | A->S when !B&!C between: 0.3542 / 0.3687 | 0.05 | pass |
+| swarl_fatg_x1 | rise_power | 54 | 0.826-1.062 | - | C->S when !A&B corner: 3.136 / 3.797 | 0.15 + 0.002 CV² | pass |
+| swarl_fatg_x1 | fall_power | 54 | 0.958-1.040 | - | A->S when !B&!C between: 7.342 / 7.661 | 0.15 + 0.002 CV² | pass |
 | swarl_fatg_x1 | leakage | 9 | 1.000-1.000 | - | when !A&!B&C (1 states): 236 / 236 | 0.15 | pass |
-| swarl_fatg_x1 | rise_capacitance | 3 | 1.000-1.000 | - | B (worst of 4 side-input states): 7.629 / 7.627 | 0.1 | pass |
-| swarl_fatg_x1 | fall_capacitance | 3 | 1.000-1.001 | - | B (worst of 4 side-input states): 7.335 / 7.327 | 0.1 | pass |
-| swarl_fatg_x1 | capacitance | 3 | 1.000-1.001 | - | B (worst of 4 side-input states): 7.482 / 7.477 | 0.1 | pass |
+| swarl_fatg_x1 | rise_capacitance | 3 | 1.001-1.001 | - | A (worst of 4 side-input states): 16.56 / 16.53 | 0.1 | pass |
+| swarl_fatg_x1 | fall_capacitance | 3 | 1.001-1.002 | - | B (worst of 4 side-input states): 7.335 / 7.324 | 0.1 | pass |
+| swarl_fatg_x1 | capacitance | 3 | 1.001-1.001 | - | B (worst of 4 side-input states): 7.482 / 7.472 | 0.1 | pass |
 | swarl_fatg_x1 | timing_sense | 18 | - | - | - | exact | pass |
 | swarl_fatg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_fatg_x1 | function | 2 | - | - | - | exact | pass |
-| swarl_fatg_x1 | max_capacitance | 2 | 1.19-1.21 of the limit | - | S: over the limit: 3.03 ns at 0.1317 pF, slew 2.5074 ns, 1.207 of 2.5074 (the Liberty's own tables: 2.9644 ns) | 0.25-1.05 | **FAIL** 2 |
-| swarl_ha_x1 | cell_rise | 18 | 1.000-1.005 | 0.968-1.004 | A->S when !B between: 0.5299 / 0.5272 | 0.05 | pass |
-| swarl_ha_x1 | cell_fall | 18 | 1.000-1.007 | 0.968-1.006 | A->CO between: 0.4811 / 0.4779 | 0.05 | pass |
-| swarl_ha_x1 | rise_transition | 18 | 1.000-1.023 | 0.997-1.023 | A->S when B interior: 0.2308 / 0.2255 | 0.05 | pass |
-| swarl_ha_x1 | fall_transition | 18 | 1.000-1.004 | 0.994-1.005 | B->S when A between: 0.3154 / 0.3139 | 0.05 | pass |
-| swarl_ha_x1 | rise_power | 18 | 0.998-1.014 | - | B->S when !A corner: 11.29 / 11.14 | 0.15 + 0.002 CV² | pass |
-| swarl_ha_x1 | fall_power | 18 | 0.997-1.011 | - | A->S when !B interior: 6.669 / 6.595 | 0.15 + 0.002 CV² | pass |
+| swarl_fatg_x1 | max_capacitance | 2 | 1.19-1.20 of the limit | - | S: over the limit: 3.02 ns at 0.1299 pF, slew 2.5074 ns, 1.204 of 2.5074 (the Liberty's own tables: 2.9624 ns) | 0.25-1.05 | **FAIL** 2 |
+| swarl_ha_x1 | cell_rise | 18 | 0.999-1.004 | 0.967-1.003 | A->S when B between: 0.6313 / 0.6288 | 0.05 | pass |
+| swarl_ha_x1 | cell_fall | 18 | 0.999-1.005 | 0.966-1.004 | A->CO between: 0.4811 / 0.4785 | 0.05 | pass |
+| swarl_ha_x1 | rise_transition | 18 | 1.000-1.024 | 0.997-1.023 | A->S when B interior: 0.2308 / 0.2255 | 0.05 | pass |
+| swarl_ha_x1 | fall_transition | 18 | 0.999-1.004 | 0.994-1.005 | B->S when A between: 0.3154 / 0.3139 | 0.05 | pass |
+| swarl_ha_x1 | rise_power | 18 | 0.997-1.012 | - | B->S when !A corner: 11.29 / 11.15 | 0.15 + 0.002 CV² | pass |
+| swarl_ha_x1 | fall_power | 18 | 0.995-1.011 | - | A->S when !B interior: 6.669 / 6.595 | 0.15 + 0.002 CV² | pass |
 | swarl_ha_x1 | leakage | 5 | 0.999-1.000 | - | when !A&!B (1 states): 218.3 / 218.5 | 0.15 | pass |
-| swarl_ha_x1 | rise_capacitance | 2 | 1.001-1.001 | - | B (worst of 2 side-input states): 5.033 / 5.029 | 0.1 | pass |
-| swarl_ha_x1 | fall_capacitance | 2 | 1.001-1.004 | - | B (worst of 2 side-input states): 5.097 / 5.079 | 0.1 | pass |
-| swarl_ha_x1 | capacitance | 2 | 1.001-1.002 | - | B (worst of 2 side-input states): 5.065 / 5.054 | 0.1 | pass |
+| swarl_ha_x1 | rise_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 5.606 / 5.597 | 0.1 | pass |
+| swarl_ha_x1 | fall_capacitance | 2 | 1.001-1.004 | - | B (worst of 2 side-input states): 5.097 / 5.076 | 0.1 | pass |
+| swarl_ha_x1 | capacitance | 2 | 1.001-1.003 | - | B (worst of 2 side-input states): 5.065 / 5.052 | 0.1 | pass |
 | swarl_ha_x1 | timing_sense | 6 | - | - | - | exact | pass |
 | swarl_ha_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_ha_x1 | function | 2 | - | - | - | exact | pass |
-| swarl_ha_x1 | max_capacitance | 2 | 1.00-1.00 of the limit | - | CO: within the limit: 2.51 ns at 0.4561 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.507 ns) | 0.25-1.05 | pass |
-| swarl_inv_x1 | cell_rise | 3 | 1.000-1.010 | 0.918-0.923 | A->Y between: 0.6034 / 0.5976 | 0.05 | pass |
-| swarl_inv_x1 | cell_fall | 3 | 1.000-1.014 | 0.882-0.919 | A->Y between: 0.5124 / 0.5052 | 0.05 | pass |
-| swarl_inv_x1 | rise_transition | 3 | 0.995-1.001 | 0.882-0.941 | A->Y between: 0.5359 / 0.5389 | 0.05 | pass |
-| swarl_inv_x1 | fall_transition | 3 | 1.001-1.002 | 0.818-0.862 | A->Y corner: 1.58 / 1.577 | 0.05 | pass |
-| swarl_inv_x1 | rise_power | 3 | 0.982-1.008 | - | A->Y between: 1.757 / 1.788 | 0.15 + 0.002 CV² | pass |
-| swarl_inv_x1 | fall_power | 3 | 0.989-1.000 | - | A->Y corner: 2.606 / 2.634 | 0.15 + 0.002 CV² | pass |
+| swarl_ha_x1 | max_capacitance | 2 | 1.00-1.00 of the limit | - | S: within the limit: 2.51 ns at 0.4563 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.5071 ns) | 0.25-1.05 | pass |
+| swarl_inv_x1 | cell_rise | 3 | 0.999-1.008 | 0.916-0.921 | A->Y between: 0.6034 / 0.5987 | 0.05 | pass |
+| swarl_inv_x1 | cell_fall | 3 | 0.998-1.012 | 0.880-0.916 | A->Y between: 0.5124 / 0.5064 | 0.05 | pass |
+| swarl_inv_x1 | rise_transition | 3 | 0.994-1.000 | 0.881-0.940 | A->Y between: 0.5359 / 0.5394 | 0.05 | pass |
+| swarl_inv_x1 | fall_transition | 3 | 0.999-1.002 | 0.818-0.861 | A->Y corner: 1.58 / 1.577 | 0.05 | pass |
+| swarl_inv_x1 | rise_power | 3 | 0.982-1.008 | - | A->Y corner: 2.629 / 2.678 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x1 | fall_power | 3 | 0.987-1.000 | - | A->Y corner: 2.606 / 2.64 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x1 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 31.16 / 31.15 | 0.15 | pass |
-| swarl_inv_x1 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.484 / 2.482 | 0.1 | pass |
-| swarl_inv_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.466 / 2.464 | 0.1 | pass |
-| swarl_inv_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.475 / 2.473 | 0.1 | pass |
+| swarl_inv_x1 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.484 / 2.481 | 0.1 | pass |
+| swarl_inv_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.466 / 2.463 | 0.1 | pass |
+| swarl_inv_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.475 / 2.472 | 0.1 | pass |
 | swarl_inv_x1 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_inv_x1 | max_capacitance | 1 | 1.02-1.02 of the limit | - | Y: within the limit: 2.55 ns at 0.401 pF, slew 2.5074 ns, 1.017 of 2.5074 (the Liberty's own tables: 2.5072 ns) | 0.25-1.05 | pass |
-| swarl_inv_x2 | cell_rise | 3 | 1.000-1.017 | 0.923-0.964 | A->Y between: 0.4105 / 0.4038 | 0.05 | pass |
-| swarl_inv_x2 | cell_fall | 3 | 0.999-1.018 | 0.918-0.961 | A->Y between: 0.3566 / 0.3503 | 0.05 | pass |
-| swarl_inv_x2 | rise_transition | 3 | 1.002-1.004 | 0.874-0.896 | A->Y corner: 1.327 / 1.321 | 0.05 | pass |
-| swarl_inv_x2 | fall_transition | 3 | 1.001-1.009 | 0.819-0.883 | A->Y between: 0.2599 / 0.2576 | 0.05 | pass |
-| swarl_inv_x2 | rise_power | 3 | 0.983-1.006 | - | A->Y between: 3.048 / 3.099 | 0.15 + 0.002 CV² | pass |
-| swarl_inv_x2 | fall_power | 3 | 0.979-1.007 | - | A->Y between: 3.055 / 3.119 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x1 | max_capacitance | 1 | 1.02-1.02 of the limit | - | Y: within the limit: 2.55 ns at 0.4002 pF, slew 2.5074 ns, 1.016 of 2.5074 (the Liberty's own tables: 2.5072 ns) | 0.25-1.05 | pass |
+| swarl_inv_x2 | cell_rise | 3 | 0.998-1.015 | 0.921-0.963 | A->Y between: 0.4105 / 0.4046 | 0.05 | pass |
+| swarl_inv_x2 | cell_fall | 3 | 0.996-1.015 | 0.915-0.957 | A->Y between: 0.3566 / 0.3514 | 0.05 | pass |
+| swarl_inv_x2 | rise_transition | 3 | 1.000-1.003 | 0.873-0.895 | A->Y corner: 1.327 / 1.323 | 0.05 | pass |
+| swarl_inv_x2 | fall_transition | 3 | 1.000-1.007 | 0.819-0.881 | A->Y between: 0.2599 / 0.258 | 0.05 | pass |
+| swarl_inv_x2 | rise_power | 3 | 0.983-1.006 | - | A->Y between: 3.048 / 3.101 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x2 | fall_power | 3 | 0.979-1.007 | - | A->Y between: 3.055 / 3.122 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x2 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 62.31 / 62.31 | 0.15 | pass |
-| swarl_inv_x2 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.839 / 4.835 | 0.1 | pass |
-| swarl_inv_x2 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.782 / 4.778 | 0.1 | pass |
-| swarl_inv_x2 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.81 / 4.807 | 0.1 | pass |
+| swarl_inv_x2 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.839 / 4.833 | 0.1 | pass |
+| swarl_inv_x2 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.782 / 4.777 | 0.1 | pass |
+| swarl_inv_x2 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.81 / 4.805 | 0.1 | pass |
 | swarl_inv_x2 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x2 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x2 | function | 1 | - | - | - | exact | pass |
-| swarl_inv_x2 | max_capacitance | 1 | 0.98-0.98 of the limit | - | Y: within the limit: 2.46 ns at 0.7671 pF, slew 2.5074 ns, 0.981 of 2.5074 (the Liberty's own tables: 2.5074 ns) | 0.25-1.05 | pass |
-| swarl_inv_x4 | cell_rise | 3 | 1.000-1.020 | 0.961-0.994 | A->Y between: 0.2889 / 0.2832 | 0.05 | pass |
-| swarl_inv_x4 | cell_fall | 3 | 0.998-1.020 | 0.956-0.991 | A->Y between: 0.2571 / 0.2522 | 0.05 | pass |
-| swarl_inv_x4 | rise_transition | 3 | 1.002-1.016 | 0.887-0.957 | A->Y between: 0.225 / 0.2215 | 0.05 | pass |
-| swarl_inv_x4 | fall_transition | 3 | 1.002-1.016 | 0.874-0.946 | A->Y between: 0.1879 / 0.185 | 0.05 | pass |
-| swarl_inv_x4 | rise_power | 3 | 0.979-1.002 | - | A->Y between: 6.212 / 6.346 | 0.15 + 0.002 CV² | pass |
-| swarl_inv_x4 | fall_power | 3 | 0.982-0.999 | - | A->Y between: 6.067 / 6.18 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x2 | max_capacitance | 1 | 0.98-0.98 of the limit | - | Y: within the limit: 2.45 ns at 0.7649 pF, slew 2.5074 ns, 0.979 of 2.5074 (the Liberty's own tables: 2.5072 ns) | 0.25-1.05 | pass |
+| swarl_inv_x4 | cell_rise | 3 | 0.997-1.018 | 0.960-0.992 | A->Y between: 0.2889 / 0.2838 | 0.05 | pass |
+| swarl_inv_x4 | cell_fall | 3 | 0.995-1.016 | 0.953-0.987 | A->Y between: 0.2571 / 0.2531 | 0.05 | pass |
+| swarl_inv_x4 | rise_transition | 3 | 1.000-1.014 | 0.886-0.955 | A->Y between: 0.225 / 0.2218 | 0.05 | pass |
+| swarl_inv_x4 | fall_transition | 3 | 0.997-1.014 | 0.872-0.942 | A->Y between: 0.1879 / 0.1854 | 0.05 | pass |
+| swarl_inv_x4 | rise_power | 3 | 0.978-1.000 | - | A->Y between: 6.212 / 6.35 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x4 | fall_power | 3 | 0.981-0.999 | - | A->Y between: 6.067 / 6.186 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x4 | leakage | 3 | 0.999-1.000 | - | when A (1 states): 252.4 / 252.6 | 0.15 | pass |
-| swarl_inv_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 9.702 / 9.696 | 0.1 | pass |
-| swarl_inv_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 9.566 / 9.559 | 0.1 | pass |
-| swarl_inv_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 9.634 / 9.628 | 0.1 | pass |
+| swarl_inv_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 9.702 / 9.691 | 0.1 | pass |
+| swarl_inv_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 9.566 / 9.556 | 0.1 | pass |
+| swarl_inv_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 9.634 / 9.624 | 0.1 | pass |
 | swarl_inv_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | function | 1 | - | - | - | exact | pass |
-| swarl_inv_x4 | max_capacitance | 1 | 0.81-0.81 of the limit | - | Y: at the characterizer's cap: 2.04 ns at 1.2 pF, slew 2.5074 ns, 0.814 of 2.5074 (the Liberty's own tables: 2.3799 ns) | 0.25-1.05 | pass |
-| swarl_maj_x1 | cell_rise | 18 | 1.000-1.005 | 0.971-1.004 | A->CO when !B&CI between: 0.5558 / 0.5531 | 0.05 | pass |
-| swarl_maj_x1 | cell_fall | 18 | 1.000-1.007 | 0.966-1.005 | B->CO when A&!CI between: 0.4864 / 0.4829 | 0.05 | pass |
+| swarl_inv_x4 | max_capacitance | 1 | 0.81-0.81 of the limit | - | Y: at the characterizer's cap: 2.04 ns at 1.2 pF, slew 2.5074 ns, 0.814 of 2.5074 (the Liberty's own tables: 2.3751 ns) | 0.25-1.05 | pass |
+| swarl_maj_x1 | cell_rise | 18 | 0.999-1.004 | 0.970-1.003 | A->CO when !B&CI between: 0.5558 / 0.5538 | 0.05 | pass |
+| swarl_maj_x1 | cell_fall | 18 | 0.999-1.006 | 0.965-1.004 | B->CO when A&!CI between: 0.4864 / 0.4834 | 0.05 | pass |
 | swarl_maj_x1 | rise_transition | 18 | 1.000-1.004 | 0.997-1.002 | A->CO when !B&CI interior: 0.2275 / 0.2265 | 0.05 | pass |
 | swarl_maj_x1 | fall_transition | 18 | 0.999-1.004 | 0.989-1.004 | CI->CO when !A&B corner: 1.083 / 1.078 | 0.05 | pass |
-| swarl_maj_x1 | rise_power | 18 | 1.000-1.011 | - | B->CO when A&!CI corner: 12.47 / 12.34 | 0.15 + 0.002 CV² | pass |
+| swarl_maj_x1 | rise_power | 18 | 0.999-1.009 | - | B->CO when A&!CI interior: 7.734 / 7.663 | 0.15 + 0.002 CV² | pass |
 | swarl_maj_x1 | fall_power | 18 | 0.998-1.010 | - | A->CO when !B&CI interior: 8.622 / 8.533 | 0.15 + 0.002 CV² | pass |
 | swarl_maj_x1 | leakage | 9 | 0.999-1.000 | - | when A&B&CI (1 states): 161.9 / 162.1 | 0.15 | pass |
-| swarl_maj_x1 | rise_capacitance | 3 | 1.001-1.001 | - | B (worst of 4 side-input states): 5.026 / 5.022 | 0.1 | pass |
-| swarl_maj_x1 | fall_capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 5.247 / 5.237 | 0.1 | pass |
-| swarl_maj_x1 | capacitance | 3 | 1.001-1.001 | - | A (worst of 4 side-input states): 5.343 / 5.336 | 0.1 | pass |
+| swarl_maj_x1 | rise_capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 5.438 / 5.429 | 0.1 | pass |
+| swarl_maj_x1 | fall_capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 5.247 / 5.235 | 0.1 | pass |
+| swarl_maj_x1 | capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 5.343 / 5.332 | 0.1 | pass |
 | swarl_maj_x1 | timing_sense | 6 | - | - | - | exact | pass |
 | swarl_maj_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_maj_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_maj_x1 | max_capacitance | 1 | 1.00-1.00 of the limit | - | CO: within the limit: 2.51 ns at 0.4557 pF, slew 2.5074 ns, 1.002 of 2.5074 (the Liberty's own tables: 2.5069 ns) | 0.25-1.05 | pass |
-| swarl_mfa_x1 | cell_rise | 54 | 1.000-1.005 | 0.956-1.013 | CI->S when A&!B between: 0.7319 / 0.728 | 0.05 | pass |
-| swarl_mfa_x1 | cell_fall | 54 | 0.999-1.008 | 0.958-1.009 | CI->S when A&B between: 0.4938 / 0.49 | 0.05 | pass |
-| swarl_mfa_x1 | rise_transition | 54 | 1.000-1.033 | 0.999-1.044 | A->S when B&!CI interior: 0.2345 / 0.227 | 0.05 | pass |
-| swarl_mfa_x1 | fall_transition | 54 | 0.999-1.008 | 0.992-1.019 | A->S when !B&!CI interior: 0.1661 / 0.1648 | 0.05 | pass |
-| swarl_mfa_x1 | rise_power | 54 | 0.999-1.012 | - | B->S when A&CI corner: 14.28 / 14.11 | 0.15 + 0.002 CV² | pass |
-| swarl_mfa_x1 | fall_power | 54 | 0.998-1.014 | - | A->CO when !B&CI corner: 23.51 / 23.17 | 0.15 + 0.002 CV² | pass |
+| swarl_maj_x1 | max_capacitance | 1 | 1.00-1.00 of the limit | - | CO: within the limit: 2.51 ns at 0.4558 pF, slew 2.5074 ns, 1.002 of 2.5074 (the Liberty's own tables: 2.5073 ns) | 0.25-1.05 | pass |
+| swarl_mfa_x1 | cell_rise | 54 | 0.999-1.005 | 0.955-1.012 | CI->S when A&!B between: 0.7319 / 0.7285 | 0.05 | pass |
+| swarl_mfa_x1 | cell_fall | 54 | 0.998-1.007 | 0.958-1.007 | CI->S when A&B between: 0.4938 / 0.4904 | 0.05 | pass |
+| swarl_mfa_x1 | rise_transition | 54 | 1.000-1.033 | 0.998-1.044 | A->S when B&!CI interior: 0.2345 / 0.2269 | 0.05 | pass |
+| swarl_mfa_x1 | fall_transition | 54 | 0.999-1.008 | 0.992-1.019 | A->S when !B&!CI interior: 0.1661 / 0.1649 | 0.05 | pass |
+| swarl_mfa_x1 | rise_power | 54 | 0.999-1.012 | - | A->S when !B&CI corner: 24.45 / 24.17 | 0.15 + 0.002 CV² | pass |
+| swarl_mfa_x1 | fall_power | 54 | 0.997-1.014 | - | A->S when !B&!CI interior: 10.47 / 10.32 | 0.15 + 0.002 CV² | pass |
 | swarl_mfa_x1 | leakage | 9 | 1.000-1.000 | - | when A&!B&CI (1 states): 383.3 / 383.3 | 0.15 | pass |
-| swarl_mfa_x1 | rise_capacitance | 3 | 1.000-1.001 | - | CI (worst of 4 side-input states): 7.84 / 7.835 | 0.1 | pass |
-| swarl_mfa_x1 | fall_capacitance | 3 | 0.999-1.002 | - | B (worst of 4 side-input states): 9.843 / 9.825 | 0.1 | pass |
-| swarl_mfa_x1 | capacitance | 3 | 1.000-1.001 | - | B (worst of 4 side-input states): 10.02 / 10.01 | 0.1 | pass |
+| swarl_mfa_x1 | rise_capacitance | 3 | 1.001-1.001 | - | A (worst of 4 side-input states): 10.58 / 10.57 | 0.1 | pass |
+| swarl_mfa_x1 | fall_capacitance | 3 | 0.999-1.002 | - | B (worst of 4 side-input states): 9.843 / 9.82 | 0.1 | pass |
+| swarl_mfa_x1 | capacitance | 3 | 1.000-1.002 | - | B (worst of 4 side-input states): 10.02 / 9.999 | 0.1 | pass |
 | swarl_mfa_x1 | timing_sense | 18 | - | - | - | exact | pass |
 | swarl_mfa_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_mfa_x1 | function | 2 | - | - | - | exact | pass |
-| swarl_mfa_x1 | max_capacitance | 2 | 1.00-1.00 of the limit | - | CO: within the limit: 2.51 ns at 0.4558 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.5072 ns) | 0.25-1.05 | pass |
+| swarl_mfa_x1 | max_capacitance | 2 | 1.00-1.00 of the limit | - | S: within the limit: 2.51 ns at 0.4548 pF, slew 2.5074 ns, 1.002 of 2.5074 (the Liberty's own tables: 2.507 ns) | 0.25-1.05 | pass |
 | swarl_tiehi | leakage | 2 | 1.000-1.000 | - | when (any) (1 states): 12.84 / 12.84 | 0.15 | pass |
 | swarl_tiehi | arcs | 1 | - | - | - | exact | pass |
 | swarl_tiehi | function | 1 | - | - | - | exact | pass |
 | swarl_tielo | leakage | 2 | 1.000-1.000 | - | when (any) (1 states): 17.2 / 17.2 | 0.15 | pass |
 | swarl_tielo | arcs | 1 | - | - | - | exact | pass |
 | swarl_tielo | function | 1 | - | - | - | exact | pass |
-| swarl_xnor2_x1 | cell_rise | 12 | 1.000-1.004 | 0.934-1.004 | A->Y when B between: 0.5313 / 0.5289 | 0.05 | pass |
-| swarl_xnor2_x1 | cell_fall | 12 | 1.000-1.006 | 0.932-1.003 | B->Y when !A between: 0.6828 / 0.6788 | 0.05 | pass |
-| swarl_xnor2_x1 | rise_transition | 12 | 0.995-1.002 | 0.951-1.000 | B->Y when !A between: 1.005 / 1.01 | 0.05 | pass |
-| swarl_xnor2_x1 | fall_transition | 12 | 0.997-1.011 | 0.918-1.010 | A->Y when B interior: 0.279 / 0.276 | 0.05 | pass |
-| swarl_xnor2_x1 | rise_power | 12 | 0.996-1.016 | - | A->Y when !B interior: 3.961 / 3.898 | 0.15 + 0.002 CV² | pass |
-| swarl_xnor2_x1 | fall_power | 12 | 1.000-1.013 | - | B->Y when !A corner: 4.591 / 4.533 | 0.15 + 0.002 CV² | pass |
+| swarl_xnor2_x1 | cell_rise | 12 | 0.999-1.003 | 0.932-1.003 | B->Y when A between: 0.5272 / 0.5258 | 0.05 | pass |
+| swarl_xnor2_x1 | cell_fall | 12 | 0.998-1.004 | 0.929-1.002 | B->Y when !A between: 0.6828 / 0.68 | 0.05 | pass |
+| swarl_xnor2_x1 | rise_transition | 12 | 0.995-1.002 | 0.950-1.000 | B->Y when !A between: 1.005 / 1.011 | 0.05 | pass |
+| swarl_xnor2_x1 | fall_transition | 12 | 0.996-1.010 | 0.917-1.009 | A->Y when B interior: 0.279 / 0.2761 | 0.05 | pass |
+| swarl_xnor2_x1 | rise_power | 12 | 0.995-1.016 | - | A->Y when !B interior: 3.961 / 3.898 | 0.15 + 0.002 CV² | pass |
+| swarl_xnor2_x1 | fall_power | 12 | 1.000-1.012 | - | B->Y when !A corner: 4.591 / 4.538 | 0.15 + 0.002 CV² | pass |
 | swarl_xnor2_x1 | leakage | 5 | 1.000-1.000 | - | when !A&!B (1 states): 92.05 / 92.04 | 0.15 | pass |
-| swarl_xnor2_x1 | rise_capacitance | 2 | 1.001-1.001 | - | B (worst of 2 side-input states): 5.058 / 5.055 | 0.1 | pass |
-| swarl_xnor2_x1 | fall_capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 5.322 / 5.315 | 0.1 | pass |
-| swarl_xnor2_x1 | capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 5.403 / 5.398 | 0.1 | pass |
+| swarl_xnor2_x1 | rise_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 5.484 / 5.476 | 0.1 | pass |
+| swarl_xnor2_x1 | fall_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 5.322 / 5.312 | 0.1 | pass |
+| swarl_xnor2_x1 | capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 5.403 / 5.394 | 0.1 | pass |
 | swarl_xnor2_x1 | timing_sense | 4 | - | - | - | exact | pass |
 | swarl_xnor2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnor2_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xnor2_x1 | max_capacitance | 1 | 0.97-0.97 of the limit | - | Y: within the limit: 2.43 ns at 0.1994 pF, slew 2.5074 ns, 0.969 of 2.5074 (the Liberty's own tables: 2.5074 ns) | 0.25-1.05 | pass |
-| swarl_xnorxor7t_x1 | cell_rise | 24 | 0.998-1.009 | 0.805-1.005 | B->X when A between: 0.6219 / 0.6164 | 0.05 | pass |
-| swarl_xnorxor7t_x1 | cell_fall | 24 | 1.000-1.034 | 0.882-1.009 | B->XN when A interior: 0.1109 / 0.1073 | 0.05 | pass |
-| swarl_xnorxor7t_x1 | rise_transition | 24 | 0.862-1.003 | 0.786-1.001 | A->XN when B interior: 0.5164 / 0.5987 | 0.05 | **FAIL** 6 |
-| swarl_xnorxor7t_x1 | fall_transition | 24 | 0.962-1.005 | 0.715-1.003 | B->XN when A interior: 0.1584 / 0.1647 | 0.05 | pass |
-| swarl_xnorxor7t_x1 | rise_power | 24 | 0.002-14.975 | - | A->XN when B interior: 3.025 / 0.202 | 0.15 + 0.002 CV² | **FAIL** 4 |
+| swarl_xnor2_x1 | max_capacitance | 1 | 0.97-0.97 of the limit | - | Y: within the limit: 2.43 ns at 0.1991 pF, slew 2.5074 ns, 0.968 of 2.5074 (the Liberty's own tables: 2.5067 ns) | 0.25-1.05 | pass |
+| swarl_xnorxor7t_x1 | cell_rise | 24 | 0.997-1.007 | 0.803-1.003 | B->X when A between: 0.6219 / 0.6175 | 0.05 | pass |
+| swarl_xnorxor7t_x1 | cell_fall | 24 | 0.997-1.032 | 0.880-1.008 | B->XN when A interior: 0.1109 / 0.1075 | 0.05 | pass |
+| swarl_xnorxor7t_x1 | rise_transition | 24 | 0.861-1.002 | 0.785-1.001 | A->XN when B interior: 0.5164 / 0.5991 | 0.05 | **FAIL** 6 |
+| swarl_xnorxor7t_x1 | fall_transition | 24 | 0.960-1.005 | 0.713-1.003 | B->XN when A interior: 0.1584 / 0.165 | 0.05 | pass |
+| swarl_xnorxor7t_x1 | rise_power | 24 | 0.002-15.755 | - | A->XN when B interior: 3.025 / 0.192 | 0.15 + 0.002 CV² | **FAIL** 4 |
 | swarl_xnorxor7t_x1 | fall_power | 24 | 0.996-1.113 | - | B->X when A interior: 10.45 / 9.388 | 0.15 + 0.002 CV² | pass |
 | swarl_xnorxor7t_x1 | leakage | 5 | 1.000-1.000 | - | when A&!B (1 states): 130.6 / 130.6 | 0.15 | pass |
-| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 1.000-1.000 | - | A (worst of 2 side-input states): 11.47 / 11.46 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 1.002-1.004 | - | B (worst of 2 side-input states): 4.706 / 4.688 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | capacitance | 2 | 1.001-1.001 | - | B (worst of 2 side-input states): 7.456 / 7.446 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 1.000-1.001 | - | A (worst of 2 side-input states): 11.47 / 11.46 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 1.004-1.005 | - | B (worst of 2 side-input states): 4.706 / 4.683 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | capacitance | 2 | 1.002-1.002 | - | B (worst of 2 side-input states): 7.456 / 7.442 | 0.1 | pass |
 | swarl_xnorxor7t_x1 | timing_sense | 8 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | function | 2 | - | - | - | exact | pass |
-| swarl_xnorxor7t_x1 | max_capacitance | 2 | 0.84-1.23 of the limit | - | XN: over the limit: 3.08 ns at 0.0544 pF, slew 2.5074 ns, 1.23 of 2.5074 (the Liberty's own tables: 2.5072 ns) | 0.25-1.05 | **FAIL** 1 |
-| swarl_xnorxor_x1 | cell_rise | 24 | 1.000-1.008 | 0.959-1.004 | B->XN when !A between: 0.4798 / 0.4759 | 0.05 | pass |
-| swarl_xnorxor_x1 | cell_fall | 24 | 1.000-1.007 | 0.905-1.004 | B->X when A between: 0.7274 / 0.7222 | 0.05 | pass |
-| swarl_xnorxor_x1 | rise_transition | 24 | 1.000-1.004 | 0.969-1.006 | A->X when !B between: 1.033 / 1.029 | 0.05 | pass |
-| swarl_xnorxor_x1 | fall_transition | 24 | 0.996-1.013 | 0.878-1.010 | A->XN when B interior: 0.2793 / 0.2758 | 0.05 | pass |
-| swarl_xnorxor_x1 | rise_power | 24 | 0.972-1.011 | - | A->X when B corner: 20.14 / 20.71 | 0.15 + 0.002 CV² | pass |
+| swarl_xnorxor7t_x1 | max_capacitance | 2 | 0.84-1.23 of the limit | - | XN: over the limit: 3.08 ns at 0.0542 pF, slew 2.5074 ns, 1.229 of 2.5074 (the Liberty's own tables: 2.5065 ns) | 0.25-1.05 | **FAIL** 1 |
+| swarl_xnorxor_x1 | cell_rise | 24 | 0.999-1.006 | 0.958-1.003 | B->XN when !A between: 0.4798 / 0.4768 | 0.05 | pass |
+| swarl_xnorxor_x1 | cell_fall | 24 | 0.998-1.005 | 0.903-1.002 | B->X when A between: 0.7274 / 0.7237 | 0.05 | pass |
+| swarl_xnorxor_x1 | rise_transition | 24 | 0.999-1.004 | 0.969-1.006 | A->X when !B between: 1.033 / 1.029 | 0.05 | pass |
+| swarl_xnorxor_x1 | fall_transition | 24 | 0.995-1.013 | 0.877-1.010 | A->XN when B interior: 0.2793 / 0.2758 | 0.05 | pass |
+| swarl_xnorxor_x1 | rise_power | 24 | 0.972-1.010 | - | A->X when B corner: 20.14 / 20.72 | 0.15 + 0.002 CV² | pass |
 | swarl_xnorxor_x1 | fall_power | 24 | 0.997-1.009 | - | B->XN when A interior: 9.72 / 9.635 | 0.15 + 0.002 CV² | pass |
 | swarl_xnorxor_x1 | leakage | 5 | 1.000-1.000 | - | when !A&B (1 states): 279.7 / 279.7 | 0.15 | pass |
-| swarl_xnorxor_x1 | rise_capacitance | 2 | 1.000-1.001 | - | A (worst of 2 side-input states): 8.087 / 8.082 | 0.1 | pass |
-| swarl_xnorxor_x1 | fall_capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 7.921 / 7.911 | 0.1 | pass |
-| swarl_xnorxor_x1 | capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 8.004 / 7.996 | 0.1 | pass |
+| swarl_xnorxor_x1 | rise_capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 8.087 / 8.075 | 0.1 | pass |
+| swarl_xnorxor_x1 | fall_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 7.921 / 7.907 | 0.1 | pass |
+| swarl_xnorxor_x1 | capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 8.004 / 7.991 | 0.1 | pass |
 | swarl_xnorxor_x1 | timing_sense | 8 | - | - | - | exact | pass |
 | swarl_xnorxor_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnorxor_x1 | function | 2 | - | - | - | exact | pass |
-| swarl_xnorxor_x1 | max_capacitance | 2 | 1.00-1.01 of the limit | - | XN: within the limit: 2.52 ns at 0.3527 pF, slew 2.5074 ns, 1.007 of 2.5074 (the Liberty's own tables: 2.5071 ns) | 0.25-1.05 | pass |
-| swarl_xor2_x1 | cell_rise | 12 | 1.000-1.002 | 0.959-1.002 | A->Y when !B between: 0.8785 / 0.8763 | 0.05 | pass |
-| swarl_xor2_x1 | cell_fall | 12 | 0.999-1.008 | 0.905-1.003 | B->Y when A between: 0.708 / 0.7026 | 0.05 | pass |
-| swarl_xor2_x1 | rise_transition | 12 | 0.997-1.002 | 0.970-1.004 | B->Y when A between: 0.9913 / 0.9939 | 0.05 | pass |
-| swarl_xor2_x1 | fall_transition | 12 | 0.998-1.003 | 0.878-1.004 | B->Y when !A corner: 1.086 / 1.082 | 0.05 | pass |
-| swarl_xor2_x1 | rise_power | 12 | 0.862-1.008 | - | B->Y when A corner: 3.617 / 4.199 | 0.15 + 0.002 CV² | pass |
-| swarl_xor2_x1 | fall_power | 12 | 0.998-1.012 | - | A->Y when B corner: 4.637 / 4.581 | 0.15 + 0.002 CV² | pass |
+| swarl_xnorxor_x1 | max_capacitance | 2 | 1.00-1.01 of the limit | - | XN: within the limit: 2.52 ns at 0.3524 pF, slew 2.5074 ns, 1.006 of 2.5074 (the Liberty's own tables: 2.5071 ns) | 0.25-1.05 | pass |
+| swarl_xor2_x1 | cell_rise | 12 | 0.999-1.002 | 0.958-1.001 | A->Y when !B between: 0.8785 / 0.877 | 0.05 | pass |
+| swarl_xor2_x1 | cell_fall | 12 | 0.998-1.006 | 0.903-1.002 | B->Y when A between: 0.708 / 0.704 | 0.05 | pass |
+| swarl_xor2_x1 | rise_transition | 12 | 0.997-1.002 | 0.970-1.004 | B->Y when A between: 0.9913 / 0.9942 | 0.05 | pass |
+| swarl_xor2_x1 | fall_transition | 12 | 0.997-1.003 | 0.877-1.003 | B->Y when A between: 0.634 / 0.6362 | 0.05 | pass |
+| swarl_xor2_x1 | rise_power | 12 | 0.861-1.008 | - | B->Y when A corner: 3.617 / 4.201 | 0.15 + 0.002 CV² | pass |
+| swarl_xor2_x1 | fall_power | 12 | 0.998-1.011 | - | A->Y when B corner: 4.637 / 4.586 | 0.15 + 0.002 CV² | pass |
 | swarl_xor2_x1 | leakage | 5 | 1.000-1.000 | - | when A&!B (1 states): 138.5 / 138.5 | 0.15 | pass |
-| swarl_xor2_x1 | rise_capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 5.472 / 5.469 | 0.1 | pass |
-| swarl_xor2_x1 | fall_capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 5.285 / 5.279 | 0.1 | pass |
-| swarl_xor2_x1 | capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 5.379 / 5.374 | 0.1 | pass |
+| swarl_xor2_x1 | rise_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 5.472 / 5.463 | 0.1 | pass |
+| swarl_xor2_x1 | fall_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 5.285 / 5.277 | 0.1 | pass |
+| swarl_xor2_x1 | capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 5.379 / 5.37 | 0.1 | pass |
 | swarl_xor2_x1 | timing_sense | 4 | - | - | - | exact | pass |
 | swarl_xor2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor2_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xor2_x1 | max_capacitance | 1 | 0.99-0.99 of the limit | - | Y: within the limit: 2.49 ns at 0.2093 pF, slew 2.5074 ns, 0.992 of 2.5074 (the Liberty's own tables: 2.5069 ns) | 0.25-1.05 | pass |
-| swarl_xor3_x1 | cell_rise | 36 | 1.000-1.006 | 0.959-1.002 | A->Y when B&!C interior: 0.5729 / 0.5697 | 0.05 | pass |
-| swarl_xor3_x1 | cell_fall | 36 | 1.000-1.007 | 0.905-1.005 | C->Y when !A&B between: 0.7187 / 0.7135 | 0.05 | pass |
+| swarl_xor2_x1 | max_capacitance | 1 | 0.99-0.99 of the limit | - | Y: within the limit: 2.49 ns at 0.2092 pF, slew 2.5074 ns, 0.992 of 2.5074 (the Liberty's own tables: 2.5074 ns) | 0.25-1.05 | pass |
+| swarl_xor3_x1 | cell_rise | 36 | 0.999-1.005 | 0.958-1.002 | A->Y when B&!C interior: 0.5729 / 0.57 | 0.05 | pass |
+| swarl_xor3_x1 | cell_fall | 36 | 0.998-1.005 | 0.903-1.004 | C->Y when !A&B between: 0.7187 / 0.7149 | 0.05 | pass |
 | swarl_xor3_x1 | rise_transition | 36 | 1.000-1.028 | 0.971-1.028 | A->Y when !B&!C interior: 0.47 / 0.4571 | 0.05 | pass |
-| swarl_xor3_x1 | fall_transition | 36 | 0.997-1.012 | 0.880-1.013 | A->Y when B&C interior: 0.289 / 0.2856 | 0.05 | pass |
-| swarl_xor3_x1 | rise_power | 36 | 0.858-1.005 | - | C->Y when A&!B corner: 3.528 / 4.114 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3_x1 | fall_transition | 36 | 0.996-1.012 | 0.879-1.013 | A->Y when B&C interior: 0.289 / 0.2856 | 0.05 | pass |
+| swarl_xor3_x1 | rise_power | 36 | 0.857-1.005 | - | C->Y when A&!B corner: 3.528 / 4.116 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3_x1 | fall_power | 36 | 0.997-1.010 | - | C->Y when !A&B interior: 3.476 / 3.44 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3_x1 | leakage | 9 | 1.000-1.000 | - | when !A&B&C (1 states): 301.4 / 301.5 | 0.15 | pass |
-| swarl_xor3_x1 | rise_capacitance | 3 | 1.001-1.001 | - | A (worst of 4 side-input states): 5.518 / 5.514 | 0.1 | pass |
-| swarl_xor3_x1 | fall_capacitance | 3 | 1.001-1.001 | - | A (worst of 4 side-input states): 5.296 / 5.289 | 0.1 | pass |
-| swarl_xor3_x1 | capacitance | 3 | 1.001-1.001 | - | A (worst of 4 side-input states): 5.407 / 5.401 | 0.1 | pass |
+| swarl_xor3_x1 | rise_capacitance | 3 | 1.002-1.002 | - | A (worst of 4 side-input states): 5.518 / 5.509 | 0.1 | pass |
+| swarl_xor3_x1 | fall_capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 5.296 / 5.287 | 0.1 | pass |
+| swarl_xor3_x1 | capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 5.407 / 5.398 | 0.1 | pass |
 | swarl_xor3_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xor3_x1 | max_capacitance | 1 | 0.99-0.99 of the limit | - | Y: within the limit: 2.49 ns at 0.2096 pF, slew 2.5074 ns, 0.991 of 2.5074 (the Liberty's own tables: 2.5074 ns) | 0.25-1.05 | pass |
-| swarl_xor3pg_x1 | cell_rise | 36 | 0.952-1.004 | 0.857-1.232 | C->Y when A&B between: 1.978 / 2.077 | 0.05 | pass |
-| swarl_xor3pg_x1 | cell_fall | 36 | 0.914-1.031 | 0.775-1.004 | A->Y when B&C interior: 0.1298 / 0.1377 | 0.05 | **FAIL** 6 |
-| swarl_xor3pg_x1 | rise_transition | 36 | 0.632-1.025 | 0.682-1.025 | A->Y when !B&C interior: 0.5867 / 0.6465 | 0.05 | **FAIL** 17 |
-| swarl_xor3pg_x1 | fall_transition | 36 | 0.967-1.430 | 0.714-1.315 | A->Y when !B&C interior: 0.2722 / 0.2029 | 0.05 | **FAIL** 6 |
-| swarl_xor3pg_x1 | rise_power | 36 | 0.880-1.050 | - | A->Y when B&!C corner: 5.004 / 5.686 | 0.15 + 0.002 CV² | pass |
-| swarl_xor3pg_x1 | fall_power | 36 | 0.997-1.107 | - | A->Y when B&!C interior: 7.481 / 6.759 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3_x1 | max_capacitance | 1 | 0.99-0.99 of the limit | - | Y: within the limit: 2.48 ns at 0.2094 pF, slew 2.5074 ns, 0.991 of 2.5074 (the Liberty's own tables: 2.5068 ns) | 0.25-1.05 | pass |
+| swarl_xor3pg_x1 | cell_rise | 36 | 0.954-1.008 | 0.856-1.243 | C->Y when A&B between: 1.978 / 2.072 | 0.05 | pass |
+| swarl_xor3pg_x1 | cell_fall | 36 | 0.912-1.029 | 0.772-1.002 | A->Y when B&C interior: 0.1298 / 0.1379 | 0.05 | **FAIL** 6 |
+| swarl_xor3pg_x1 | rise_transition | 36 | 0.634-1.025 | 0.684-1.025 | A->Y when !B&C interior: 0.5867 / 0.6466 | 0.05 | **FAIL** 17 |
+| swarl_xor3pg_x1 | fall_transition | 36 | 0.965-1.429 | 0.713-1.315 | A->Y when !B&C interior: 0.2722 / 0.2029 | 0.05 | **FAIL** 6 |
+| swarl_xor3pg_x1 | rise_power | 36 | 0.880-1.049 | - | A->Y when B&!C corner: 5.004 / 5.688 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3pg_x1 | fall_power | 36 | 0.997-1.107 | - | A->Y when B&!C interior: 7.481 / 6.76 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3pg_x1 | leakage | 9 | 0.753-1.000 | - | when A&B&C (1 states): 0.01386 / 0.0184 | 0.15 | pass |
-| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.000-1.000 | - | A (worst of 4 side-input states): 7.745 / 7.743 | 0.1 | pass |
-| swarl_xor3pg_x1 | fall_capacitance | 3 | 0.998-1.001 | - | A (worst of 4 side-input states): 3.792 / 3.799 | 0.1 | pass |
-| swarl_xor3pg_x1 | capacitance | 3 | 1.000-1.000 | - | A (worst of 4 side-input states): 5.769 / 5.771 | 0.1 | pass |
+| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.000-1.000 | - | A (worst of 4 side-input states): 7.745 / 7.742 | 0.1 | pass |
+| swarl_xor3pg_x1 | fall_capacitance | 3 | 1.000-1.001 | - | C (worst of 4 side-input states): 3.035 / 3.032 | 0.1 | pass |
+| swarl_xor3pg_x1 | capacitance | 3 | 1.000-1.001 | - | C (worst of 4 side-input states): 6.571 / 6.567 | 0.1 | pass |
 | swarl_xor3pg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xor3pg_x1 | max_capacitance | 1 | 1.21-1.21 of the limit | - | Y: over the limit: 3.03 ns at 0.0662 pF, slew 2.5074 ns, 1.209 of 2.5074 (the Liberty's own tables: 2.5059 ns) | 0.25-1.05 | **FAIL** 1 |
-| swarl_xor3tg_x1 | cell_rise | 36 | 0.998-1.018 | 0.877-1.002 | C->Y when A&B between: 0.3846 / 0.3779 | 0.05 | pass |
-| swarl_xor3tg_x1 | cell_fall | 36 | 0.998-1.021 | 0.884-1.004 | C->Y when A&B between: 0.3652 / 0.3579 | 0.05 | pass |
-| swarl_xor3tg_x1 | rise_transition | 36 | 0.981-1.014 | 0.895-1.081 | A->Y when B&C between: 0.5649 / 0.5759 | 0.05 | pass |
-| swarl_xor3tg_x1 | fall_transition | 36 | 0.992-1.007 | 0.835-1.002 | B->Y when A&C between: 0.6181 / 0.6234 | 0.05 | pass |
-| swarl_xor3tg_x1 | rise_power | 36 | 0.698-1.021 | - | A->Y when B&C between: 1.11 / 1.592 | 0.15 + 0.002 CV² | pass |
-| swarl_xor3tg_x1 | fall_power | 36 | 0.995-1.006 | - | B->Y when !A&!C corner: 17.94 / 17.84 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3pg_x1 | max_capacitance | 1 | 1.21-1.21 of the limit | - | Y: over the limit: 3.03 ns at 0.0661 pF, slew 2.5074 ns, 1.208 of 2.5074 (the Liberty's own tables: 2.5058 ns) | 0.25-1.05 | **FAIL** 1 |
+| swarl_xor3tg_x1 | cell_rise | 36 | 0.995-1.015 | 0.875-1.001 | C->Y when A&B between: 0.3846 / 0.3789 | 0.05 | pass |
+| swarl_xor3tg_x1 | cell_fall | 36 | 0.996-1.019 | 0.882-1.002 | C->Y when A&B between: 0.3652 / 0.3586 | 0.05 | pass |
+| swarl_xor3tg_x1 | rise_transition | 36 | 0.980-1.014 | 0.893-1.080 | A->Y when B&C between: 0.5649 / 0.5763 | 0.05 | pass |
+| swarl_xor3tg_x1 | fall_transition | 36 | 0.991-1.007 | 0.834-1.002 | C->Y when !A&!B between: 0.5849 / 0.5906 | 0.05 | pass |
+| swarl_xor3tg_x1 | rise_power | 36 | 0.700-1.021 | - | A->Y when B&C between: 1.11 / 1.588 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3tg_x1 | fall_power | 36 | 0.995-1.005 | - | B->Y when !A&!C corner: 17.94 / 17.84 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3tg_x1 | leakage | 9 | 1.000-1.000 | - | when A&B&!C (1 states): 220.6 / 220.6 | 0.15 | pass |
-| swarl_xor3tg_x1 | rise_capacitance | 3 | 1.000-1.000 | - | A (worst of 4 side-input states): 9.498 / 9.496 | 0.1 | pass |
-| swarl_xor3tg_x1 | fall_capacitance | 3 | 1.000-1.000 | - | B (worst of 4 side-input states): 7.457 / 7.453 | 0.1 | pass |
-| swarl_xor3tg_x1 | capacitance | 3 | 1.000-1.000 | - | B (worst of 4 side-input states): 8.423 / 8.42 | 0.1 | pass |
+| swarl_xor3tg_x1 | rise_capacitance | 3 | 1.001-1.001 | - | B (worst of 4 side-input states): 9.39 / 9.381 | 0.1 | pass |
+| swarl_xor3tg_x1 | fall_capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 5.696 / 5.688 | 0.1 | pass |
+| swarl_xor3tg_x1 | capacitance | 3 | 1.001-1.001 | - | B (worst of 4 side-input states): 8.423 / 8.414 | 0.1 | pass |
 | swarl_xor3tg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xor3tg_x1 | max_capacitance | 1 | 1.19-1.19 of the limit | - | Y: over the limit: 2.99 ns at 0.1311 pF, slew 2.5074 ns, 1.192 of 2.5074 (the Liberty's own tables: 2.9583 ns) | 0.25-1.05 | **FAIL** 1 |
+| swarl_xor3tg_x1 | max_capacitance | 1 | 1.19-1.19 of the limit | - | Y: over the limit: 2.98 ns at 0.1293 pF, slew 2.5074 ns, 1.189 of 2.5074 (the Liberty's own tables: 2.9562 ns) | 0.25-1.05 | **FAIL** 1 |
 
 ## slow
 
@@ -380,96 +380,96 @@ Notes:
 
 | cell | entry | rows | ratio range (driver) | ratio range (linear ramp) | worst | tol | pass |
 |---|---|---|---|---|---|---|---|
-| swarl_buf_x4 | cell_rise | 3 | 1.000-1.010 | 0.952-1.006 | A->Y between: 0.3796 / 0.376 | 0.05 | pass |
-| swarl_buf_x4 | cell_fall | 3 | 0.999-1.011 | 0.955-1.002 | A->Y between: 0.3783 / 0.3741 | 0.05 | pass |
+| swarl_buf_x4 | cell_rise | 3 | 0.998-1.007 | 0.950-1.004 | A->Y between: 0.3796 / 0.3769 | 0.05 | pass |
+| swarl_buf_x4 | cell_fall | 3 | 0.998-1.010 | 0.954-1.001 | A->Y between: 0.3783 / 0.3747 | 0.05 | pass |
 | swarl_buf_x4 | rise_transition | 3 | 1.004-1.006 | 0.987-1.003 | A->Y interior: 0.1011 / 0.1005 | 0.05 | pass |
-| swarl_buf_x4 | fall_transition | 3 | 1.005-1.006 | 0.975-1.004 | A->Y interior: 0.08194 / 0.08141 | 0.05 | pass |
-| swarl_buf_x4 | rise_power | 3 | 1.000-1.009 | - | A->Y corner: 17.86 / 17.7 | 0.15 + 0.002 CV² | pass |
-| swarl_buf_x4 | fall_power | 3 | 1.000-1.005 | - | A->Y corner: 17.81 / 17.72 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x4 | fall_transition | 3 | 1.004-1.006 | 0.975-1.003 | A->Y interior: 0.08194 / 0.08144 | 0.05 | pass |
+| swarl_buf_x4 | rise_power | 3 | 1.000-1.008 | - | A->Y corner: 17.86 / 17.71 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x4 | fall_power | 3 | 0.999-1.004 | - | A->Y corner: 17.81 / 17.73 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 1612 / 1612 | 0.15 | pass |
-| swarl_buf_x4 | rise_capacitance | 1 | 1.002-1.002 | - | A (worst of 1 side-input states): 4.607 / 4.599 | 0.1 | pass |
-| swarl_buf_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.525 / 4.519 | 0.1 | pass |
-| swarl_buf_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.566 / 4.559 | 0.1 | pass |
+| swarl_buf_x4 | rise_capacitance | 1 | 1.002-1.002 | - | A (worst of 1 side-input states): 4.607 / 4.596 | 0.1 | pass |
+| swarl_buf_x4 | fall_capacitance | 1 | 1.002-1.002 | - | A (worst of 1 side-input states): 4.525 / 4.518 | 0.1 | pass |
+| swarl_buf_x4 | capacitance | 1 | 1.002-1.002 | - | A (worst of 1 side-input states): 4.566 / 4.557 | 0.1 | pass |
 | swarl_buf_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | function | 1 | - | - | - | exact | pass |
-| swarl_buf_x4 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 1.178 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.4719 ns) | 0.25-1.05 | pass |
-| swarl_inv_x1 | cell_rise | 3 | 1.006-1.010 | 0.912-0.934 | A->Y between: 0.8192 / 0.8107 | 0.05 | pass |
-| swarl_inv_x1 | cell_fall | 3 | 1.006-1.016 | 0.882-0.892 | A->Y between: 0.7046 / 0.6939 | 0.05 | pass |
-| swarl_inv_x1 | rise_transition | 3 | 1.002-1.014 | 0.919-0.988 | A->Y interior: 0.3538 / 0.3489 | 0.05 | pass |
-| swarl_inv_x1 | fall_transition | 3 | 1.002-1.011 | 0.843-0.935 | A->Y corner: 2.209 / 2.185 | 0.05 | pass |
-| swarl_inv_x1 | rise_power | 3 | 0.742-1.000 | - | A->Y corner: 1.185 / 1.597 | 0.15 + 0.002 CV² | pass |
-| swarl_inv_x1 | fall_power | 3 | 1.000-1.004 | - | A->Y corner: 1.663 / 1.657 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x4 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 1.1771 pF, slew 2.5074 ns, 1.002 of 2.5074 (the Liberty's own tables: 2.469 ns) | 0.25-1.05 | pass |
+| swarl_inv_x1 | cell_rise | 3 | 1.004-1.009 | 0.911-0.932 | A->Y between: 0.8192 / 0.8119 | 0.05 | pass |
+| swarl_inv_x1 | cell_fall | 3 | 1.004-1.013 | 0.881-0.890 | A->Y between: 0.7046 / 0.6954 | 0.05 | pass |
+| swarl_inv_x1 | rise_transition | 3 | 1.002-1.014 | 0.918-0.988 | A->Y interior: 0.3538 / 0.3489 | 0.05 | pass |
+| swarl_inv_x1 | fall_transition | 3 | 1.000-1.009 | 0.841-0.934 | A->Y corner: 2.209 / 2.189 | 0.05 | pass |
+| swarl_inv_x1 | rise_power | 3 | 0.742-1.000 | - | A->Y corner: 1.185 / 1.598 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x1 | fall_power | 3 | 1.000-1.003 | - | A->Y corner: 1.663 / 1.659 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x1 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 108.3 / 108.3 | 0.15 | pass |
-| swarl_inv_x1 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.331 / 2.328 | 0.1 | pass |
+| swarl_inv_x1 | rise_capacitance | 1 | 1.002-1.002 | - | A (worst of 1 side-input states): 2.331 / 2.328 | 0.1 | pass |
 | swarl_inv_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.315 / 2.312 | 0.1 | pass |
 | swarl_inv_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.323 / 2.32 | 0.1 | pass |
 | swarl_inv_x1 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_inv_x1 | max_capacitance | 1 | 0.99-0.99 of the limit | - | Y: within the limit: 2.49 ns at 0.2609 pF, slew 2.5074 ns, 0.992 of 2.5074 (the Liberty's own tables: 2.5069 ns) | 0.25-1.05 | pass |
-| swarl_inv_x4 | cell_rise | 3 | 1.001-1.021 | 0.927-0.969 | A->Y between: 0.385 / 0.3771 | 0.05 | pass |
-| swarl_inv_x4 | cell_fall | 3 | 1.001-1.022 | 0.920-0.964 | A->Y between: 0.3474 / 0.3401 | 0.05 | pass |
-| swarl_inv_x4 | rise_transition | 3 | 1.010-1.012 | 0.868-0.912 | A->Y interior: 0.1211 / 0.1197 | 0.05 | pass |
-| swarl_inv_x4 | fall_transition | 3 | 1.009-1.016 | 0.810-0.893 | A->Y between: 0.2426 / 0.2387 | 0.05 | pass |
-| swarl_inv_x4 | rise_power | 3 | 0.992-1.007 | - | A->Y between: 4.375 / 4.409 | 0.15 + 0.002 CV² | pass |
-| swarl_inv_x4 | fall_power | 3 | 0.989-1.002 | - | A->Y between: 4.402 / 4.453 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x1 | max_capacitance | 1 | 0.99-0.99 of the limit | - | Y: within the limit: 2.48 ns at 0.2605 pF, slew 2.5074 ns, 0.991 of 2.5074 (the Liberty's own tables: 2.5072 ns) | 0.25-1.05 | pass |
+| swarl_inv_x4 | cell_rise | 3 | 0.999-1.019 | 0.926-0.967 | A->Y between: 0.385 / 0.3778 | 0.05 | pass |
+| swarl_inv_x4 | cell_fall | 3 | 0.997-1.018 | 0.918-0.961 | A->Y between: 0.3474 / 0.3411 | 0.05 | pass |
+| swarl_inv_x4 | rise_transition | 3 | 1.008-1.010 | 0.867-0.911 | A->Y between: 0.2838 / 0.2809 | 0.05 | pass |
+| swarl_inv_x4 | fall_transition | 3 | 1.008-1.015 | 0.810-0.892 | A->Y between: 0.2426 / 0.239 | 0.05 | pass |
+| swarl_inv_x4 | rise_power | 3 | 0.992-1.007 | - | A->Y between: 4.375 / 4.41 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x4 | fall_power | 3 | 0.988-1.002 | - | A->Y between: 4.402 / 4.455 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x4 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 432.9 / 432.9 | 0.15 | pass |
-| swarl_inv_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 8.955 / 8.943 | 0.1 | pass |
-| swarl_inv_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 8.856 / 8.847 | 0.1 | pass |
-| swarl_inv_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 8.906 / 8.895 | 0.1 | pass |
+| swarl_inv_x4 | rise_capacitance | 1 | 1.002-1.002 | - | A (worst of 1 side-input states): 8.955 / 8.939 | 0.1 | pass |
+| swarl_inv_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 8.856 / 8.845 | 0.1 | pass |
+| swarl_inv_x4 | capacitance | 1 | 1.002-1.002 | - | A (worst of 1 side-input states): 8.906 / 8.892 | 0.1 | pass |
 | swarl_inv_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | function | 1 | - | - | - | exact | pass |
-| swarl_inv_x4 | max_capacitance | 1 | 0.96-0.96 of the limit | - | Y: within the limit: 2.42 ns at 0.9776 pF, slew 2.5074 ns, 0.964 of 2.5074 (the Liberty's own tables: 2.5072 ns) | 0.25-1.05 | pass |
+| swarl_inv_x4 | max_capacitance | 1 | 0.96-0.96 of the limit | - | Y: within the limit: 2.41 ns at 0.9752 pF, slew 2.5074 ns, 0.962 of 2.5074 (the Liberty's own tables: 2.5074 ns) | 0.25-1.05 | pass |
 | swarl_tiehi | leakage | 2 | 0.999-0.999 | - | when (any) (1 states): 4.332 / 4.335 | 0.15 | pass |
 | swarl_tiehi | arcs | 1 | - | - | - | exact | pass |
 | swarl_tiehi | function | 1 | - | - | - | exact | pass |
 | swarl_tielo | leakage | 2 | 0.998-0.998 | - | when (any) (1 states): 3.429 / 3.434 | 0.15 | pass |
 | swarl_tielo | arcs | 1 | - | - | - | exact | pass |
 | swarl_tielo | function | 1 | - | - | - | exact | pass |
-| swarl_xnorxor7t_x1 | cell_rise | 24 | 0.998-1.029 | 0.878-1.003 | B->X when A interior: 0.3822 / 0.3716 | 0.05 | pass |
-| swarl_xnorxor7t_x1 | cell_fall | 24 | 1.000-1.056 | 0.882-1.002 | B->XN when A interior: 0.1345 / 0.1274 | 0.05 | **FAIL** 1 |
-| swarl_xnorxor7t_x1 | rise_transition | 24 | 0.997-1.036 | 0.917-1.009 | A->X when B interior: 0.3622 / 0.3495 | 0.05 | pass |
-| swarl_xnorxor7t_x1 | fall_transition | 24 | 1.000-1.016 | 0.798-1.011 | A->XN when B corner: 1.79 / 1.763 | 0.05 | pass |
-| swarl_xnorxor7t_x1 | rise_power | 24 | -1.711-1.032 | - | A->XN when B interior: 1.506 / -0.88 | 0.15 + 0.002 CV² | **FAIL** 4 |
+| swarl_xnorxor7t_x1 | cell_rise | 24 | 0.997-1.027 | 0.877-1.002 | B->X when A interior: 0.3822 / 0.3721 | 0.05 | pass |
+| swarl_xnorxor7t_x1 | cell_fall | 24 | 0.999-1.054 | 0.880-1.002 | B->XN when A interior: 0.1345 / 0.1276 | 0.05 | **FAIL** 1 |
+| swarl_xnorxor7t_x1 | rise_transition | 24 | 0.997-1.036 | 0.915-1.009 | A->X when B interior: 0.3622 / 0.3495 | 0.05 | pass |
+| swarl_xnorxor7t_x1 | fall_transition | 24 | 0.999-1.012 | 0.795-1.011 | A->XN when B corner: 1.79 / 1.768 | 0.05 | pass |
+| swarl_xnorxor7t_x1 | rise_power | 24 | -1.700-1.032 | - | A->XN when B interior: 1.506 / -0.886 | 0.15 + 0.002 CV² | **FAIL** 4 |
 | swarl_xnorxor7t_x1 | fall_power | 24 | 0.999-1.729 | - | A->X when B interior: 14.06 / 9.177 | 0.15 + 0.002 CV² | **FAIL** 2 |
 | swarl_xnorxor7t_x1 | leakage | 5 | 1.000-1.000 | - | when !A&!B (1 states): 673.9 / 673.9 | 0.15 | pass |
-| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 8.754 / 8.742 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 1.008-1.012 | - | B (worst of 2 side-input states): 4.303 / 4.252 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | capacitance | 2 | 1.004-1.005 | - | B (worst of 2 side-input states): 6.135 / 6.105 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 8.754 / 8.739 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 1.009-1.013 | - | B (worst of 2 side-input states): 4.303 / 4.248 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | capacitance | 2 | 1.004-1.005 | - | B (worst of 2 side-input states): 6.135 / 6.103 | 0.1 | pass |
 | swarl_xnorxor7t_x1 | timing_sense | 8 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | function | 2 | - | - | - | exact | pass |
-| swarl_xnorxor7t_x1 | max_capacitance | 2 | 0.79-1.83 of the limit | - | XN: over the limit: 4.59 ns at 0.0351 pF, slew 2.5074 ns, 1.83 of 2.5074 (the Liberty's own tables: 2.5054 ns) | 0.25-1.05 | **FAIL** 1 |
-| swarl_xor3pg_x1 | cell_rise | 36 | 0.990-1.138 | 0.923-1.103 | C->Y when A&B between: 6.212 / 5.459 | 0.05 | **FAIL** 1 |
-| swarl_xor3pg_x1 | cell_fall | 36 | 0.850-1.051 | 0.709-1.002 | A->Y when B&C interior: 0.1505 / 0.1661 | 0.05 | **FAIL** 10 |
-| swarl_xor3pg_x1 | rise_transition | 36 | 1.000-1.110 | 0.912-1.145 | C->Y when A&B interior: 0.7415 / 0.6683 | 0.05 | **FAIL** 3 |
-| swarl_xor3pg_x1 | fall_transition | 36 | 1.000-1.437 | 0.794-1.379 | A->Y when !B&C interior: 0.4432 / 0.32 | 0.05 | **FAIL** 6 |
+| swarl_xnorxor7t_x1 | max_capacitance | 2 | 0.79-1.83 of the limit | - | XN: over the limit: 4.59 ns at 0.035 pF, slew 2.5074 ns, 1.829 of 2.5074 (the Liberty's own tables: 2.5054 ns) | 0.25-1.05 | **FAIL** 1 |
+| swarl_xor3pg_x1 | cell_rise | 36 | 0.990-1.139 | 0.922-1.104 | C->Y when A&B between: 6.212 / 5.456 | 0.05 | **FAIL** 1 |
+| swarl_xor3pg_x1 | cell_fall | 36 | 0.848-1.049 | 0.708-1.001 | A->Y when B&C interior: 0.1505 / 0.1664 | 0.05 | **FAIL** 9 |
+| swarl_xor3pg_x1 | rise_transition | 36 | 1.000-1.114 | 0.914-1.150 | C->Y when A&B interior: 0.7415 / 0.6656 | 0.05 | **FAIL** 3 |
+| swarl_xor3pg_x1 | fall_transition | 36 | 1.000-1.436 | 0.792-1.380 | A->Y when !B&C interior: 0.4432 / 0.3201 | 0.05 | **FAIL** 6 |
 | swarl_xor3pg_x1 | rise_power | 36 | 0.894-1.048 | - | C->Y when A&!B corner: 1.628 / 1.82 | 0.15 + 0.002 CV² | pass |
-| swarl_xor3pg_x1 | fall_power | 36 | 0.995-1.133 | - | A->Y when B&!C interior: 5.627 / 4.966 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3pg_x1 | fall_power | 36 | 0.995-1.133 | - | A->Y when B&!C interior: 5.627 / 4.965 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3pg_x1 | leakage | 9 | 1.000-1.005 | - | when A&B&C (1 states): 3.252 / 3.237 | 0.15 | pass |
-| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.001-1.001 | - | C (worst of 4 side-input states): 7.596 / 7.586 | 0.1 | pass |
-| swarl_xor3pg_x1 | fall_capacitance | 3 | 1.000-1.001 | - | B (worst of 4 side-input states): 3.033 / 3.029 | 0.1 | pass |
-| swarl_xor3pg_x1 | capacitance | 3 | 1.000-1.001 | - | C (worst of 4 side-input states): 5.263 / 5.257 | 0.1 | pass |
+| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.001-1.002 | - | C (worst of 4 side-input states): 7.596 / 7.582 | 0.1 | pass |
+| swarl_xor3pg_x1 | fall_capacitance | 3 | 1.001-1.001 | - | B (worst of 4 side-input states): 3.033 / 3.029 | 0.1 | pass |
+| swarl_xor3pg_x1 | capacitance | 3 | 1.001-1.002 | - | C (worst of 4 side-input states): 5.263 / 5.254 | 0.1 | pass |
 | swarl_xor3pg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xor3pg_x1 | max_capacitance | 1 | 1.79-1.79 of the limit | - | Y: over the limit: 4.48 ns at 0.04 pF, slew 2.5074 ns, 1.786 of 2.5074 (the Liberty's own tables: 2.5063 ns) | 0.25-1.05 | **FAIL** 1 |
-| swarl_xor3tg_x1 | cell_rise | 36 | 1.000-1.019 | 0.848-1.001 | C->Y when A&B between: 0.5462 / 0.5358 | 0.05 | pass |
-| swarl_xor3tg_x1 | cell_fall | 36 | 0.999-1.020 | 0.889-1.001 | C->Y when A&B between: 0.5032 / 0.4935 | 0.05 | pass |
-| swarl_xor3tg_x1 | rise_transition | 36 | 0.978-1.030 | 0.895-1.036 | C->Y when !A&B interior: 0.7289 / 0.7074 | 0.05 | pass |
-| swarl_xor3tg_x1 | fall_transition | 36 | 0.988-1.012 | 0.837-1.006 | B->Y when A&C interior: 0.454 / 0.4485 | 0.05 | pass |
-| swarl_xor3tg_x1 | rise_power | 36 | 0.909-1.021 | - | C->Y when A&!B corner: 2.103 / 2.313 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3pg_x1 | max_capacitance | 1 | 1.79-1.79 of the limit | - | Y: over the limit: 4.48 ns at 0.0399 pF, slew 2.5074 ns, 1.786 of 2.5074 (the Liberty's own tables: 2.5054 ns) | 0.25-1.05 | **FAIL** 1 |
+| swarl_xor3tg_x1 | cell_rise | 36 | 0.999-1.017 | 0.847-1.000 | C->Y when A&B between: 0.5462 / 0.537 | 0.05 | pass |
+| swarl_xor3tg_x1 | cell_fall | 36 | 0.997-1.018 | 0.887-1.000 | C->Y when A&B between: 0.5032 / 0.4943 | 0.05 | pass |
+| swarl_xor3tg_x1 | rise_transition | 36 | 0.978-1.031 | 0.893-1.036 | C->Y when !A&B interior: 0.7289 / 0.7072 | 0.05 | pass |
+| swarl_xor3tg_x1 | fall_transition | 36 | 0.986-1.012 | 0.835-1.006 | C->Y when A&B between: 0.7033 / 0.7133 | 0.05 | pass |
+| swarl_xor3tg_x1 | rise_power | 36 | 0.909-1.020 | - | C->Y when A&!B corner: 2.103 / 2.313 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3tg_x1 | fall_power | 36 | 0.999-1.024 | - | C->Y when !A&B corner: 2.384 / 2.327 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3tg_x1 | leakage | 9 | 1.000-1.000 | - | when !A&!B&!C (1 states): 1475 / 1475 | 0.15 | pass |
-| swarl_xor3tg_x1 | rise_capacitance | 3 | 1.002-1.002 | - | B (worst of 4 side-input states): 7.531 / 7.515 | 0.1 | pass |
-| swarl_xor3tg_x1 | fall_capacitance | 3 | 1.002-1.002 | - | A (worst of 4 side-input states): 5.06 / 5.048 | 0.1 | pass |
-| swarl_xor3tg_x1 | capacitance | 3 | 1.002-1.002 | - | A (worst of 4 side-input states): 6.341 / 6.328 | 0.1 | pass |
+| swarl_xor3tg_x1 | rise_capacitance | 3 | 1.002-1.003 | - | C (worst of 4 side-input states): 9.638 / 9.613 | 0.1 | pass |
+| swarl_xor3tg_x1 | fall_capacitance | 3 | 1.002-1.003 | - | A (worst of 4 side-input states): 5.06 / 5.046 | 0.1 | pass |
+| swarl_xor3tg_x1 | capacitance | 3 | 1.002-1.002 | - | C (worst of 4 side-input states): 8.928 / 8.907 | 0.1 | pass |
 | swarl_xor3tg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xor3tg_x1 | max_capacitance | 1 | 0.50-0.50 of the limit | - | Y: within the limit: 1.25 ns at 0.055 pF, slew 2.5074 ns, 0.498 of 2.5074 (the Liberty's own tables: 2.7994 ns) | 0.25-1.05 | pass |
+| swarl_xor3tg_x1 | max_capacitance | 1 | 0.49-0.49 of the limit | - | Y: within the limit: 1.24 ns at 0.0543 pF, slew 2.5074 ns, 0.493 of 2.5074 (the Liberty's own tables: 2.7987 ns) | 0.25-1.05 | pass |
 
 ## fast
 
@@ -524,96 +524,96 @@ Notes:
 
 | cell | entry | rows | ratio range (driver) | ratio range (linear ramp) | worst | tol | pass |
 |---|---|---|---|---|---|---|---|
-| swarl_buf_x4 | cell_rise | 3 | 1.000-1.011 | 0.989-1.015 | A->Y between: 0.1854 / 0.1834 | 0.05 | pass |
-| swarl_buf_x4 | cell_fall | 3 | 0.999-1.011 | 0.989-1.013 | A->Y between: 0.1877 / 0.1856 | 0.05 | pass |
-| swarl_buf_x4 | rise_transition | 3 | 1.004-1.011 | 0.995-1.012 | A->Y corner: 0.2947 / 0.2914 | 0.05 | pass |
-| swarl_buf_x4 | fall_transition | 3 | 1.010-1.020 | 0.988-1.023 | A->Y corner: 0.2302 / 0.2256 | 0.05 | pass |
-| swarl_buf_x4 | rise_power | 3 | 1.000-1.007 | - | A->Y corner: 62.56 / 62.13 | 0.15 + 0.002 CV² | pass |
-| swarl_buf_x4 | fall_power | 3 | 1.000-1.015 | - | A->Y corner: 63.87 / 62.95 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x4 | cell_rise | 3 | 0.997-1.008 | 0.986-1.012 | A->Y between: 0.1854 / 0.184 | 0.05 | pass |
+| swarl_buf_x4 | cell_fall | 3 | 0.996-1.009 | 0.986-1.010 | A->Y between: 0.1877 / 0.186 | 0.05 | pass |
+| swarl_buf_x4 | rise_transition | 3 | 1.004-1.012 | 0.994-1.012 | A->Y corner: 0.2947 / 0.2914 | 0.05 | pass |
+| swarl_buf_x4 | fall_transition | 3 | 1.009-1.020 | 0.988-1.024 | A->Y corner: 0.2302 / 0.2255 | 0.05 | pass |
+| swarl_buf_x4 | rise_power | 3 | 0.999-1.004 | - | A->Y corner: 62.56 / 62.3 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x4 | fall_power | 3 | 0.999-1.013 | - | A->Y corner: 63.87 / 63.05 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 618 / 618 | 0.15 | pass |
-| swarl_buf_x4 | rise_capacitance | 1 | 0.999-0.999 | - | A (worst of 1 side-input states): 5.75 / 5.756 | 0.1 | pass |
-| swarl_buf_x4 | fall_capacitance | 1 | 0.997-0.997 | - | A (worst of 1 side-input states): 5.555 / 5.571 | 0.1 | pass |
-| swarl_buf_x4 | capacitance | 1 | 0.998-0.998 | - | A (worst of 1 side-input states): 5.653 / 5.664 | 0.1 | pass |
+| swarl_buf_x4 | rise_capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 5.75 / 5.75 | 0.1 | pass |
+| swarl_buf_x4 | fall_capacitance | 1 | 0.998-0.998 | - | A (worst of 1 side-input states): 5.555 / 5.567 | 0.1 | pass |
+| swarl_buf_x4 | capacitance | 1 | 0.999-0.999 | - | A (worst of 1 side-input states): 5.653 / 5.658 | 0.1 | pass |
 | swarl_buf_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | function | 1 | - | - | - | exact | pass |
-| swarl_buf_x4 | max_capacitance | 1 | 0.43-0.43 of the limit | - | Y: at the characterizer's cap: 1.09 ns at 1.2 pF, slew 2.5074 ns, 0.433 of 2.5074 (the Liberty's own tables: 1.0377 ns) | 0.25-1.05 | pass |
-| swarl_inv_x1 | cell_rise | 3 | 0.990-1.006 | 0.914-0.955 | A->Y interior: 0.1872 / 0.1891 | 0.05 | pass |
-| swarl_inv_x1 | cell_fall | 3 | 0.997-1.015 | 0.909-0.956 | A->Y between: 0.3889 / 0.3833 | 0.05 | pass |
-| swarl_inv_x1 | rise_transition | 3 | 0.986-0.989 | 0.880-0.891 | A->Y between: 0.3863 / 0.3917 | 0.05 | pass |
-| swarl_inv_x1 | fall_transition | 3 | 0.996-1.001 | 0.841-0.875 | A->Y interior: 0.1303 / 0.1308 | 0.05 | pass |
-| swarl_inv_x1 | rise_power | 3 | 0.980-1.018 | - | A->Y between: 2.767 / 2.822 | 0.15 + 0.002 CV² | pass |
-| swarl_inv_x1 | fall_power | 3 | 0.973-0.999 | - | A->Y between: 2.617 / 2.689 | 0.15 + 0.002 CV² | pass |
+| swarl_buf_x4 | max_capacitance | 1 | 0.43-0.43 of the limit | - | Y: at the characterizer's cap: 1.09 ns at 1.2 pF, slew 2.5074 ns, 0.433 of 2.5074 (the Liberty's own tables: 1.0372 ns) | 0.25-1.05 | pass |
+| swarl_inv_x1 | cell_rise | 3 | 0.988-1.004 | 0.913-0.953 | A->Y interior: 0.1872 / 0.1895 | 0.05 | pass |
+| swarl_inv_x1 | cell_fall | 3 | 0.994-1.012 | 0.907-0.952 | A->Y between: 0.3889 / 0.3844 | 0.05 | pass |
+| swarl_inv_x1 | rise_transition | 3 | 0.985-0.987 | 0.879-0.890 | A->Y between: 0.3863 / 0.3922 | 0.05 | pass |
+| swarl_inv_x1 | fall_transition | 3 | 0.995-0.999 | 0.841-0.873 | A->Y interior: 0.1303 / 0.131 | 0.05 | pass |
+| swarl_inv_x1 | rise_power | 3 | 0.979-1.016 | - | A->Y between: 2.767 / 2.826 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x1 | fall_power | 3 | 0.972-0.998 | - | A->Y between: 2.617 / 2.693 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x1 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 54.46 / 54.46 | 0.15 | pass |
-| swarl_inv_x1 | rise_capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 2.665 / 2.664 | 0.1 | pass |
-| swarl_inv_x1 | fall_capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 2.646 / 2.646 | 0.1 | pass |
-| swarl_inv_x1 | capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 2.655 / 2.655 | 0.1 | pass |
+| swarl_inv_x1 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.665 / 2.663 | 0.1 | pass |
+| swarl_inv_x1 | fall_capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 2.646 / 2.645 | 0.1 | pass |
+| swarl_inv_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.655 / 2.654 | 0.1 | pass |
 | swarl_inv_x1 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_inv_x1 | max_capacitance | 1 | 0.98-0.98 of the limit | - | Y: within the limit: 2.46 ns at 0.5927 pF, slew 2.5074 ns, 0.981 of 2.5074 (the Liberty's own tables: 2.5074 ns) | 0.25-1.05 | pass |
-| swarl_inv_x4 | cell_rise | 3 | 0.997-1.019 | 0.981-1.011 | A->Y between: 0.2077 / 0.2038 | 0.05 | pass |
-| swarl_inv_x4 | cell_fall | 3 | 0.999-1.020 | 0.981-1.012 | A->Y between: 0.1898 / 0.186 | 0.05 | pass |
-| swarl_inv_x4 | rise_transition | 3 | 0.994-1.011 | 0.941-0.984 | A->Y between: 0.1779 / 0.176 | 0.05 | pass |
-| swarl_inv_x4 | fall_transition | 3 | 1.000-1.018 | 0.937-0.988 | A->Y between: 0.1552 / 0.1524 | 0.05 | pass |
-| swarl_inv_x4 | rise_power | 3 | 0.987-1.017 | - | A->Y corner: 53.6 / 52.73 | 0.15 + 0.002 CV² | pass |
-| swarl_inv_x4 | fall_power | 3 | 0.971-1.005 | - | A->Y between: 11.81 / 12.16 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x1 | max_capacitance | 1 | 0.98-0.98 of the limit | - | Y: within the limit: 2.45 ns at 0.5912 pF, slew 2.5074 ns, 0.979 of 2.5074 (the Liberty's own tables: 2.5074 ns) | 0.25-1.05 | pass |
+| swarl_inv_x4 | cell_rise | 3 | 0.993-1.016 | 0.978-1.008 | A->Y between: 0.2077 / 0.2044 | 0.05 | pass |
+| swarl_inv_x4 | cell_fall | 3 | 0.994-1.016 | 0.977-1.007 | A->Y between: 0.1898 / 0.1868 | 0.05 | pass |
+| swarl_inv_x4 | rise_transition | 3 | 0.993-1.009 | 0.940-0.982 | A->Y between: 0.1779 / 0.1764 | 0.05 | pass |
+| swarl_inv_x4 | fall_transition | 3 | 0.998-1.015 | 0.935-0.985 | A->Y between: 0.1552 / 0.1529 | 0.05 | pass |
+| swarl_inv_x4 | rise_power | 3 | 0.985-1.014 | - | A->Y between: 13.14 / 13.34 | 0.15 + 0.002 CV² | pass |
+| swarl_inv_x4 | fall_power | 3 | 0.968-1.001 | - | A->Y between: 11.81 / 12.2 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x4 | leakage | 3 | 1.000-1.000 | - | when A (1 states): 509 / 509 | 0.15 | pass |
 | swarl_inv_x4 | rise_capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 10.66 / 10.66 | 0.1 | pass |
 | swarl_inv_x4 | fall_capacitance | 1 | 0.999-0.999 | - | A (worst of 1 side-input states): 10.49 / 10.5 | 0.1 | pass |
-| swarl_inv_x4 | capacitance | 1 | 0.999-0.999 | - | A (worst of 1 side-input states): 10.57 / 10.58 | 0.1 | pass |
+| swarl_inv_x4 | capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 10.57 / 10.58 | 0.1 | pass |
 | swarl_inv_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | function | 1 | - | - | - | exact | pass |
-| swarl_inv_x4 | max_capacitance | 1 | 0.61-0.61 of the limit | - | Y: at the characterizer's cap: 1.54 ns at 1.2 pF, slew 2.5074 ns, 0.614 of 2.5074 (the Liberty's own tables: 1.9196 ns) | 0.25-1.05 | pass |
+| swarl_inv_x4 | max_capacitance | 1 | 0.61-0.61 of the limit | - | Y: at the characterizer's cap: 1.54 ns at 1.2 pF, slew 2.5074 ns, 0.614 of 2.5074 (the Liberty's own tables: 1.9315 ns) | 0.25-1.05 | pass |
 | swarl_tiehi | leakage | 2 | 1.000-1.000 | - | when (any) (1 states): 35.22 / 35.23 | 0.15 | pass |
 | swarl_tiehi | arcs | 1 | - | - | - | exact | pass |
 | swarl_tiehi | function | 1 | - | - | - | exact | pass |
 | swarl_tielo | leakage | 2 | 1.000-1.000 | - | when (any) (1 states): 66.36 / 66.37 | 0.15 | pass |
 | swarl_tielo | arcs | 1 | - | - | - | exact | pass |
 | swarl_tielo | function | 1 | - | - | - | exact | pass |
-| swarl_xnorxor7t_x1 | cell_rise | 24 | 0.992-1.020 | 0.821-1.007 | B->XN when A between: 0.6706 / 0.6575 | 0.05 | pass |
-| swarl_xnorxor7t_x1 | cell_fall | 24 | 0.997-1.049 | 0.900-1.022 | B->XN when A between: 0.2563 / 0.2444 | 0.05 | pass |
-| swarl_xnorxor7t_x1 | rise_transition | 24 | 0.848-1.004 | 0.746-1.003 | A->XN when B interior: 0.4255 / 0.5007 | 0.05 | **FAIL** 6 |
-| swarl_xnorxor7t_x1 | fall_transition | 24 | 0.912-1.005 | 0.692-1.006 | A->XN when B interior: 0.1292 / 0.1412 | 0.05 | **FAIL** 6 |
-| swarl_xnorxor7t_x1 | rise_power | 24 | 0.939-5.282 | - | A->XN when B interior: 15.65 / 6.3 | 0.15 + 0.002 CV² | **FAIL** 6 |
-| swarl_xnorxor7t_x1 | fall_power | 24 | 0.993-1.253 | - | A->X when B interior: 22.49 / 18.87 | 0.15 + 0.002 CV² | **FAIL** 2 |
+| swarl_xnorxor7t_x1 | cell_rise | 24 | 0.991-1.018 | 0.819-1.006 | B->XN when A between: 0.6706 / 0.659 | 0.05 | pass |
+| swarl_xnorxor7t_x1 | cell_fall | 24 | 0.994-1.045 | 0.898-1.019 | B->XN when A between: 0.2563 / 0.2452 | 0.05 | pass |
+| swarl_xnorxor7t_x1 | rise_transition | 24 | 0.847-1.003 | 0.745-1.003 | A->XN when B interior: 0.4255 / 0.5015 | 0.05 | **FAIL** 6 |
+| swarl_xnorxor7t_x1 | fall_transition | 24 | 0.910-1.005 | 0.691-1.005 | A->XN when B interior: 0.1292 / 0.1415 | 0.05 | **FAIL** 6 |
+| swarl_xnorxor7t_x1 | rise_power | 24 | 0.937-5.294 | - | A->XN when B interior: 15.65 / 6.298 | 0.15 + 0.002 CV² | **FAIL** 6 |
+| swarl_xnorxor7t_x1 | fall_power | 24 | 0.992-1.253 | - | A->X when B interior: 22.49 / 18.87 | 0.15 + 0.002 CV² | **FAIL** 2 |
 | swarl_xnorxor7t_x1 | leakage | 5 | 1.000-1.000 | - | when !A&!B (1 states): 290.6 / 290.6 | 0.15 | pass |
-| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 0.999-0.999 | - | A (worst of 2 side-input states): 14.46 / 14.48 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 0.996-1.002 | - | A (worst of 2 side-input states): 6.438 / 6.466 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | capacitance | 2 | 0.998-1.000 | - | A (worst of 2 side-input states): 10.45 / 10.47 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 0.999-1.000 | - | A (worst of 2 side-input states): 14.46 / 14.47 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 0.998-1.004 | - | B (worst of 2 side-input states): 5.456 / 5.432 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | capacitance | 2 | 0.999-1.001 | - | A (worst of 2 side-input states): 10.45 / 10.46 | 0.1 | pass |
 | swarl_xnorxor7t_x1 | timing_sense | 8 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | function | 2 | - | - | - | exact | pass |
-| swarl_xnorxor7t_x1 | max_capacitance | 2 | 0.97-1.02 of the limit | - | X: within the limit: 2.44 ns at 0.2433 pF, slew 2.5074 ns, 0.974 of 2.5074 (the Liberty's own tables: 2.5067 ns) | 0.25-1.05 | pass |
-| swarl_xor3pg_x1 | cell_rise | 36 | 0.660-1.007 | 0.713-1.028 | C->Y when A&B between: 0.503 / 0.7616 | 0.05 | **FAIL** 1 |
-| swarl_xor3pg_x1 | cell_fall | 36 | 0.973-1.133 | 0.790-1.013 | C->Y when A&B between: 0.6419 / 0.5667 | 0.05 | **FAIL** 1 |
-| swarl_xor3pg_x1 | rise_transition | 36 | 0.658-1.002 | 0.675-1.017 | A->Y when !B&C interior: 0.4022 / 0.4505 | 0.05 | **FAIL** 17 |
-| swarl_xor3pg_x1 | fall_transition | 36 | 0.918-1.375 | 0.695-1.262 | A->Y when !B&C interior: 0.1963 / 0.153 | 0.05 | **FAIL** 15 |
+| swarl_xnorxor7t_x1 | max_capacitance | 2 | 0.97-1.02 of the limit | - | X: within the limit: 2.44 ns at 0.2432 pF, slew 2.5074 ns, 0.974 of 2.5074 (the Liberty's own tables: 2.5073 ns) | 0.25-1.05 | pass |
+| swarl_xor3pg_x1 | cell_rise | 36 | 0.661-1.006 | 0.714-1.029 | C->Y when A&B between: 0.503 / 0.7611 | 0.05 | **FAIL** 1 |
+| swarl_xor3pg_x1 | cell_fall | 36 | 0.970-1.130 | 0.788-1.009 | C->Y when A&B between: 0.6419 / 0.5682 | 0.05 | **FAIL** 1 |
+| swarl_xor3pg_x1 | rise_transition | 36 | 0.658-1.002 | 0.675-1.016 | A->Y when !B&C interior: 0.4022 / 0.4506 | 0.05 | **FAIL** 17 |
+| swarl_xor3pg_x1 | fall_transition | 36 | 0.916-1.373 | 0.692-1.261 | A->Y when !B&C interior: 0.1963 / 0.1531 | 0.05 | **FAIL** 15 |
 | swarl_xor3pg_x1 | rise_power | 36 | 0.916-1.043 | - | A->Y when !B&C interior: -6.046 / -6.603 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3pg_x1 | fall_power | 36 | 0.965-1.163 | - | A->Y when B&!C interior: 12.77 / 10.98 | 0.15 + 0.002 CV² | **FAIL** 1 |
 | swarl_xor3pg_x1 | leakage | 9 | -0.068-1.000 | - | when A&B&C (1 states): -0.001759 / 0.02574 | 0.15 | pass |
-| swarl_xor3pg_x1 | rise_capacitance | 3 | 0.999-1.000 | - | C (worst of 4 side-input states): 12.51 / 12.52 | 0.1 | pass |
-| swarl_xor3pg_x1 | fall_capacitance | 3 | 0.992-0.992 | - | C (worst of 4 side-input states): 3.561 / 3.59 | 0.1 | pass |
-| swarl_xor3pg_x1 | capacitance | 3 | 0.997-0.997 | - | A (worst of 4 side-input states): 7.041 / 7.062 | 0.1 | pass |
+| swarl_xor3pg_x1 | rise_capacitance | 3 | 0.999-1.000 | - | C (worst of 4 side-input states): 12.51 / 12.51 | 0.1 | pass |
+| swarl_xor3pg_x1 | fall_capacitance | 3 | 0.994-0.995 | - | C (worst of 4 side-input states): 3.561 / 3.581 | 0.1 | pass |
+| swarl_xor3pg_x1 | capacitance | 3 | 0.998-0.998 | - | A (worst of 4 side-input states): 7.041 / 7.056 | 0.1 | pass |
 | swarl_xor3pg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xor3pg_x1 | max_capacitance | 1 | 1.07-1.07 of the limit | - | Y: over the limit: 2.69 ns at 0.0859 pF, slew 2.5074 ns, 1.072 of 2.5074 (the Liberty's own tables: 2.506 ns) | 0.25-1.05 | **FAIL** 1 |
-| swarl_xor3tg_x1 | cell_rise | 36 | 0.991-1.019 | 0.908-1.004 | C->Y when A&B between: 0.2639 / 0.2589 | 0.05 | pass |
-| swarl_xor3tg_x1 | cell_fall | 36 | 0.985-1.019 | 0.887-1.007 | C->Y when A&B between: 0.2622 / 0.2574 | 0.05 | pass |
-| swarl_xor3tg_x1 | rise_transition | 36 | 0.987-1.006 | 0.894-1.111 | C->Y when !A&B between: 0.6632 / 0.6722 | 0.05 | pass |
-| swarl_xor3tg_x1 | fall_transition | 36 | 0.976-1.004 | 0.806-1.003 | A->Y when B&C corner: 1.797 / 1.842 | 0.05 | pass |
-| swarl_xor3tg_x1 | rise_power | 36 | 0.586-1.024 | - | A->Y when B&C between: 1.096 / 1.871 | 0.15 + 0.002 CV² | **FAIL** 1 |
-| swarl_xor3tg_x1 | fall_power | 36 | 0.988-1.011 | - | C->Y when !A&B between: 3.555 / 3.599 | 0.15 + 0.002 CV² | pass |
+| swarl_xor3pg_x1 | max_capacitance | 1 | 1.07-1.07 of the limit | - | Y: over the limit: 2.69 ns at 0.0858 pF, slew 2.5074 ns, 1.071 of 2.5074 (the Liberty's own tables: 2.5064 ns) | 0.25-1.05 | **FAIL** 1 |
+| swarl_xor3tg_x1 | cell_rise | 36 | 0.990-1.016 | 0.907-1.003 | C->Y when A&B between: 0.2639 / 0.2598 | 0.05 | pass |
+| swarl_xor3tg_x1 | cell_fall | 36 | 0.983-1.016 | 0.885-1.004 | B->Y when A&C interior: 0.2736 / 0.2783 | 0.05 | pass |
+| swarl_xor3tg_x1 | rise_transition | 36 | 0.986-1.006 | 0.892-1.109 | C->Y when !A&B between: 0.6632 / 0.6726 | 0.05 | pass |
+| swarl_xor3tg_x1 | fall_transition | 36 | 0.973-1.004 | 0.804-1.002 | A->Y when B&C corner: 1.797 / 1.847 | 0.05 | pass |
+| swarl_xor3tg_x1 | rise_power | 36 | 0.584-1.025 | - | A->Y when B&C between: 1.096 / 1.876 | 0.15 + 0.002 CV² | **FAIL** 1 |
+| swarl_xor3tg_x1 | fall_power | 36 | 0.987-1.009 | - | C->Y when !A&B between: 3.555 / 3.603 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3tg_x1 | leakage | 9 | 1.000-1.000 | - | when !A&!B&!C (1 states): 376.7 / 376.7 | 0.15 | pass |
-| swarl_xor3tg_x1 | rise_capacitance | 3 | 0.998-0.999 | - | C (worst of 4 side-input states): 15.18 / 15.21 | 0.1 | pass |
-| swarl_xor3tg_x1 | fall_capacitance | 3 | 0.991-0.995 | - | A (worst of 4 side-input states): 6.747 / 6.808 | 0.1 | pass |
-| swarl_xor3tg_x1 | capacitance | 3 | 0.996-0.997 | - | A (worst of 4 side-input states): 9.197 / 9.232 | 0.1 | pass |
+| swarl_xor3tg_x1 | rise_capacitance | 3 | 0.999-1.000 | - | C (worst of 4 side-input states): 15.18 / 15.19 | 0.1 | pass |
+| swarl_xor3tg_x1 | fall_capacitance | 3 | 0.993-0.996 | - | A (worst of 4 side-input states): 6.747 / 6.794 | 0.1 | pass |
+| swarl_xor3tg_x1 | capacitance | 3 | 0.997-0.998 | - | A (worst of 4 side-input states): 9.197 / 9.223 | 0.1 | pass |
 | swarl_xor3tg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | function | 1 | - | - | - | exact | pass |
-| swarl_xor3tg_x1 | max_capacitance | 1 | 1.17-1.17 of the limit | - | Y: over the limit: 2.93 ns at 0.2092 pF, slew 2.5074 ns, 1.168 of 2.5074 (the Liberty's own tables: 2.8992 ns) | 0.25-1.05 | **FAIL** 1 |
+| swarl_xor3tg_x1 | max_capacitance | 1 | 1.17-1.17 of the limit | - | Y: over the limit: 2.92 ns at 0.2062 pF, slew 2.5074 ns, 1.165 of 2.5074 (the Liberty's own tables: 2.8973 ns) | 0.25-1.05 | **FAIL** 1 |
 
 ## Swarl delays and transitions: driver-shaped input against a linear ramp
 
@@ -622,18 +622,18 @@ input waveform: the waveform whose ratios sit at 1 is the one the Liberty was ch
 
 | corner | entry | rows | median Liberty/driver | median Liberty/linear | rows within tol: driver | linear |
 |---|---|---|---|---|---|---|
-| typ | cell_rise | 342 | 1.000 | 1.021 | 342 | 268 |
-| typ | cell_fall | 342 | 1.000 | 1.024 | 336 | 230 |
-| typ | rise_transition | 342 | 0.999 | 1.000 | 319 | 274 |
-| typ | fall_transition | 342 | 0.999 | 1.003 | 336 | 237 |
-| slow | cell_rise | 105 | 0.997 | 1.032 | 104 | 73 |
-| slow | cell_fall | 105 | 0.995 | 1.057 | 94 | 46 |
+| typ | cell_rise | 342 | 1.001 | 1.022 | 342 | 266 |
+| typ | cell_fall | 342 | 1.001 | 1.025 | 336 | 229 |
+| typ | rise_transition | 342 | 0.999 | 1.000 | 319 | 272 |
+| typ | fall_transition | 342 | 0.999 | 1.004 | 336 | 237 |
+| slow | cell_rise | 105 | 0.997 | 1.033 | 104 | 73 |
+| slow | cell_fall | 105 | 0.996 | 1.059 | 95 | 45 |
 | slow | rise_transition | 105 | 0.995 | 1.001 | 102 | 85 |
-| slow | fall_transition | 105 | 0.994 | 1.013 | 99 | 64 |
-| fast | cell_rise | 105 | 1.002 | 1.043 | 104 | 62 |
-| fast | cell_fall | 105 | 1.001 | 1.045 | 104 | 59 |
-| fast | rise_transition | 105 | 1.006 | 1.063 | 82 | 46 |
-| fast | fall_transition | 105 | 1.002 | 1.074 | 84 | 37 |
+| slow | fall_transition | 105 | 0.995 | 1.013 | 99 | 64 |
+| fast | cell_rise | 105 | 1.004 | 1.044 | 104 | 61 |
+| fast | cell_fall | 105 | 1.003 | 1.047 | 104 | 56 |
+| fast | rise_transition | 105 | 1.007 | 1.064 | 82 | 46 |
+| fast | fall_transition | 105 | 1.002 | 1.075 | 84 | 37 |
 
 ## Damaged copies of the Liberty (same measured figures, no re-simulation)
 
@@ -651,10 +651,10 @@ Each damage applied to the whole file; *caught* counts the rows of its entry typ
 | leakage x2 | 100 | 101 | 100 | 11 | 11 |
 | rise_capacitance x2 | 34 | 34 | 34 | 4 | 4 |
 | fall_capacitance x2 | 34 | 34 | 34 | 4 | 4 |
-| delay tables rise/fall swapped | 610 | 684 | 604 | 48 | 48 |
-| transition tables rise/fall swapped | 681 | 684 | 652 | 48 | 48 |
+| delay tables rise/fall swapped | 606 | 684 | 600 | 48 | 48 |
+| transition tables rise/fall swapped | 680 | 684 | 651 | 48 | 48 |
 | power tables rise/fall swapped | 163 | 684 | 159 | 10 | 48 |
-| capacitances rise/fall swapped | 25 | 68 | 25 | 0 | 8 |
+| capacitances rise/fall swapped | 24 | 68 | 24 | 0 | 8 |
 | timing_sense flipped | 114 | 114 | 114 | 6 | 8 |
 | max_capacitance 0.001 pF | 18 | 22 | 17 | 3 | 3 |
 
