@@ -4,6 +4,9 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
+# the test's own parallel tools (the grader's batch, the benches) size themselves by it, not by the
+# machine's core count (under taskset that overcommits the cores given)
+export JOBS
 JOBS       ?= $(shell nproc)
 # Parallel by default: `make` and `make test` (as CI calls them, without -j) run JOBS jobs at once;
 # an explicit -jN on the command line wins.

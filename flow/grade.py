@@ -233,7 +233,8 @@ def finish(job, drc_r, lvs_r=None):
         "pass": drc_r["clean"],
         "violations": [{"rule": v["rule"], "description": v["description"], "count": v["count"],
                         "where_um": [[round(b[0], 3), round(b[1], 3)] for b in v["where"][:5]]} for v in drc_r["violations"]]}
-    report["checks"]["lvs"] = {"pass": lvs_r["match"] and lvs_r["pin_binding_ok"], "problems": lvs_r["problems"]}
+    report["checks"]["lvs"] = {"pass": lvs_r["match"] and lvs_r["pin_binding_ok"], "problems": lvs_r["problems"],
+                               "tied": bool(lvs_r.get("tied"))}  # flat mode compares the tied view (body pins on the rails)
     # no kit cell copied: the submitted cell equal to a sg13g2_stdcell cell (moved, turned, mirrored or
     # renamed) in Activ, GatPoly and Metal1 fails (flow/nocopy.py)
     same, best = nocopy.find([job["path"]])
@@ -341,7 +342,7 @@ def grade_batch(items, jobs=None, work=None, spec_path=None):
         if ready:
             drc = batch_drc([j for _, j in ready], base)
             # spawned workers: forking a process that runs threads (KLayout's) can deadlock the child
-            with cf.ProcessPoolExecutor(max(1, jobs or os.cpu_count()), mp_context=mp.get_context("spawn")) as ex:
+            with cf.ProcessPoolExecutor(max(1, jobs or len(os.sched_getaffinity(0))), mp_context=mp.get_context("spawn")) as ex:
                 futs = {ex.submit(_finish_one, j, d): (k, j) for (k, j), d in zip(ready, drc)}
                 for fu in cf.as_completed(futs):
                     k, j = futs[fu]
@@ -405,7 +406,7 @@ def main(argv):
     ap.add_argument("--json")
     ap.add_argument("--work", help="keep the work files here")
     ap.add_argument("--class", dest="klass", help="grade every *.gds in the folder; write this CSV")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))  # the cores this process may use
     ap.add_argument("--spec", help="take the limits from this check.spec copy instead of labs/LAB/check.spec")
     a = ap.parse_args(argv[1:])
     if not (ROOT / "labs" / a.lab / "check.spec").exists():

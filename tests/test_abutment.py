@@ -18,8 +18,8 @@ Covered, each at least once (test_covering_is_complete checks it on the layouts 
   * facing across a shared rail: every ordered pair (a in the lower row, b in the upper row) of
     all library cells, every orientation pair the rows allow (R0 or MY below MX or R180 across
     VDD; MX or R180 below R0 or MY across VSS), at every site offset at which a and b overlap in x
-    or touch at a corner (-width(b) .. +width(a)), on both rails: 66,134 combinations (with
-    today's 24 cells), in mirrored stacks of rows R0 / MX / R0 ... that repeat tap-led patterns
+    or touch at a corner (-width(b) .. +width(a)), on both rails, each combination built as itself
+    or as its exact mirror image (EQUIV below), in mirrored stacks of rows R0 / MX / R0 ... that repeat tap-led patterns
     of coprime periods (flow/abut.py says how), every row tapped at both ends and at least every
     tap.pitch (LU.a / LU.b are checked by the deck as in any placement).
 Not covered:
@@ -29,8 +29,7 @@ Not covered:
     other than those the patterns happen to make; rows two apart (2.94 um: nothing reaches);
   * routing above the cells (only the cells' own layers are placed) and the density rules
     (--no_density, as everywhere in the project).
-Time: two layouts of about 225,000 um2 each, about 150 s of DRC each, run side by side
-(pytest -n 2); the self-test about 10 s.
+Time: two layouts, one DRC run each, run side by side (pytest -n 2); the self-test about 10 s.
 """
 import pytest
 from abut import (Library, beside_needed, build, covered, culprits, damaged, facing_needed, attribute,
@@ -39,7 +38,12 @@ from conftest import BUILD, LABS
 from drc import run_drc
 
 N_LAYOUTS = 2  # one DRC run each; two cores run them side by side
-EQUIV = "none"  # every combination built as itself (flow/abut.py: x and xy build mirror images instead)
+# Facing pairs: each combination or its exact mirror image (flow/abut.py --equiv xy: about the rail, and
+# about a vertical axis). The kit's rules are widths, spaces, enclosures, extensions and areas on a 5 nm
+# grid, which a mirror image keeps (Manhattan shapes on a mirrored site grid stay on the grid), so the
+# deck finds in the mirror image exactly what it finds in the combination; a quarter of the facing rows
+# is built (0.4 of the area of building every combination literally), the beside rows are as before.
+EQUIV = "xy"
 
 
 @pytest.fixture(scope="session")

@@ -143,9 +143,14 @@ def spacing_cut(lab, work):
     return gds
 
 
+# The DRC damage on three labs (a static cell, a cell with Metal1 and Metal2, a tie cell): the grader's
+# DRC is the kit's deck on the cell between taps whatever the lab, and tests/test_drc_rules.py takes
+# every rule kind one step past on its own; a spacing cut on every lab cost an LVS and an extraction
+# per lab and tried no other path.
+SPACING_LABS = [l for l in ("xor2_x1", "mfa_x1", "tiehi") if l in GRADED]
 DAMAGES = {
     "reference": (GRADED, copy_of),
-    "spacing": (GRADED, spacing_cut),
+    "spacing": (SPACING_LABS, spacing_cut),
     # only the labs where an inner net has a contact on GatPoly (xnorxor7t_x1's have none):
     # parametrized where the damage applies, never skipped
     "contact": ([l for l in GRADED if inner_nets(l) and gate_contact(l)], removed_contact),
@@ -164,7 +169,7 @@ def graded(tmp_path_factory):
             path = make(lab, work)
             items.append((lab, path))
             keys.append((kind, lab, path))
-    for (kind, lab, path), (r, code) in zip(keys, grade_batch(items, int(os.environ.get("JOBS", os.cpu_count())))):
+    for (kind, lab, path), (r, code) in zip(keys, grade_batch(items, int(os.environ.get("JOBS", len(os.sched_getaffinity(0)))))):
         assert "rejected" not in r or code == 2
         out[(kind, lab)] = (r, code, path.parent)
     return out
@@ -179,13 +184,16 @@ def verdict(graded, kind, lab):
 @pytest.mark.xdist_group("grader")
 @pytest.mark.parametrize("lab", GRADED)
 def test_reference_passes(lab, graded):
+    """The reference passes every check: among them the kit's flat LVS of the cell between two taps
+    against its tied view (body pins on the rails), pins bound (the per-lab LVS of the library)."""
     r, code, folder = verdict(graded, "reference", lab)
     assert code == 0 and r["pass"], text_report(r)
+    assert r["checks"]["lvs"]["tied"], "flat mode compares the cell's tied view"
     assert sorted(f.name for f in folder.iterdir()) == [f"{lab}.gds"], "the grader wrote into the student's folder"
 
 
 @pytest.mark.xdist_group("grader")
-@pytest.mark.parametrize("lab", GRADED)
+@pytest.mark.parametrize("lab", SPACING_LABS)
 def test_spacing_cut_fails_drc(lab, graded):
     r, code, _ = verdict(graded, "spacing", lab)
     out = text_report(r)

@@ -1,7 +1,7 @@
 """Issue 13: every LVS verdict fails one defect (or one 5 nm grid step) past a sound cell, and the
 sound cell passes.
 
-The kit's deck through flow/lvs.py in flat mode, as tests/test_signoff.py::test_lvs_cell checks every
+The kit's deck through flow/lvs.py in flat mode, as the grader (tests/test_grader.py::test_reference_passes) checks every
 cell: the cell between two taps, flattened by flow/assemble.py flat, against the tied view of
 labs/<lab>/cell.cdl. The copies are made from xor2_x1's .geo (the engine's geometry, from which
 build/gds/xor2_x1.gds is written) and from its schematic; each is one LVS run, two at a time in one

@@ -41,16 +41,8 @@ def test_drc_lvs_abutment_array(work):
     assert r["match"], r["problems"]
 
 
-@pytest.mark.parametrize("lab", LOGIC)
-def test_lvs_cell(lab, work):
-    cdl = ROOT / "labs" / lab / "cell.cdl"
-    top = cell_name(lab)
-    gds = work / f"{lab}.gds"
-    # the tapless cell between two taps, flattened (its bulks reach the rails through the taps)
-    assert py("assemble.py", "flat", gds, geo(lab), "--tap", TAP).returncode == 0
-    r = run_lvs(str(gds), str(cdl), top, str(work / "lvs"))
-    assert r["tied"], "flat mode compares the cell's tied view"
-    assert r["match"] and r["pin_binding_ok"], r["problems"]
+# The flat LVS of every logic cell between two taps (tied view, pins bound) is the grader's LVS of
+# its reference: tests/test_grader.py::test_reference_passes.
 
 
 def test_schematics_have_body_pins_and_tied_views(work):

@@ -295,7 +295,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("out", type=Path)
     ap.add_argument("--work", type=Path, default=ROOT / "build" / "benches")
-    ap.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
+    ap.add_argument("--jobs", type=int, default=min(4, len(os.sched_getaffinity(0))))
     ap.add_argument("--only", default=",".join(BENCHES))
     a = ap.parse_args(argv)
     only = [x for x in a.only.split(",") if x]

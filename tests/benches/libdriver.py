@@ -56,7 +56,7 @@ def main(argv=None):
     ap.add_argument("--work", type=Path, default=ROOT / "build" / "benches" / "liberty")
     ap.add_argument("--no-report", action="store_true", help="write OUT.json only")
     ap.add_argument("--judge-only", action="store_true", help="no simulation: judge OUT.json again, write the report")
-    ap.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
+    ap.add_argument("--jobs", type=int, default=min(4, len(os.sched_getaffinity(0))))
     a = ap.parse_args(argv)
     work = a.work.resolve()
     if a.judge_only:

@@ -137,7 +137,7 @@ run and pass.
 | drc.gate-array | the mirrored-row array of every logic cell with taps and fill: the kit's DRC finds nothing (DRC-G2) | tests/test_signoff.py::test_drc_lvs_abutment_array (flow/drc.py:run_drc) | 0 markers | upper | 1 marker | `tests/test_signoff.py::test_drc_catches_metal1_spacing` | `tests/test_signoff.py::test_drc_lvs_abutment_array` | the same run_drc verdict as drc.gate-strips; no damaged array is built: the failing case is the damaged strip and the one-step cases of the drc.<rule> entries |
 | drc.gate-abutment | every ordered pair of cells beside and facing at every offset: no marker attributed (DRC-G3) | tests/test_abutment.py::test_abutment_drc (flow/abut.py:attribute on run_drc's markers) | 0 markers | upper | 1 marker | `tests/test_abutment.py::test_attribution_names_the_pair` | `tests/test_abutment.py::test_abutment_drc[0]`<br>`tests/test_abutment.py::test_abutment_drc[1]` | test_attribution_names_the_pair: two placements one grid step off (Act.b 0.205, Gat.b 0.175) come back as exactly those pairs; the cells abut at exactly Act.b and Gat.b |
 | drc.gate-metal2 | a cell with Via1 and Metal2 (tests/cases/stick/good_metal2_xor3.stick) between taps and in an array: the kit's DRC finds nothing (DRC-G4) | tests/test_metal2.py::test_metal2_cell_passes_kit_drc_and_lvs, ::test_metal2_cell_in_abutment_array (flow/drc.py:run_drc) | 0 markers | upper | 1 marker | `tests/test_signoff.py::test_drc_catches_metal1_spacing`<br>`tests/test_drc_rules.py::test_one_step_past_fails[V1.a-larger]`<br>`tests/test_drc_rules.py::test_one_step_past_fails[V1.b-space]`<br>`tests/test_drc_rules.py::test_one_step_past_fails[V1.c-Metal1-enclosure]`<br>`tests/test_drc_rules.py::test_one_step_past_fails[M2.a-width]`<br>`tests/test_drc_rules.py::test_one_step_past_fails[M2.c-enclosure]` | `tests/test_metal2.py::test_metal2_cell_passes_kit_drc_and_lvs`<br>`tests/test_metal2.py::test_metal2_cell_in_abutment_array` | the Via1/Metal2 one-step cases damage swarl_mfa_x1 (built with Via1 and Metal2 like the test cell) through the same run_drc; the test cell itself is not damaged |
-| drc.gate-grader | a student's cell between two taps: the grader's DRC check passes only with no marker (DRC-G5) | flow/grade.py:finish (checks.drc.pass = run_drc's clean; batch: grade.py:batch_drc) | 0 markers | upper | 1 marker | `tests/test_grader.py::test_spacing_cut_fails_drc[xor2_x1]`<br>`tests/test_grader.py::test_spacing_cut_fails_drc[mfa_x1]`<br>`tests/test_grader.py::test_single_file_grade_equals_batch` | `tests/test_grader.py::test_reference_passes[xor2_x1]`<br>`tests/test_grader.py::test_reference_passes[mfa_x1]` | far: the grader's damage grows Metal1 to 0.10 um from a neighbour (M1.b 0.18, 80 nm past), in every GRADED lab (test_spacing_cut_fails_drc[lab]); a marker count of one is what fails the verdict, and the drc.<rule> entries show the deck marking each rule one grid step past. Every reference cell passes (test_reference_passes[lab]). |
+| drc.gate-grader | a student's cell between two taps: the grader's DRC check passes only with no marker (DRC-G5) | flow/grade.py:finish (checks.drc.pass = run_drc's clean; batch: grade.py:batch_drc) | 0 markers | upper | 1 marker | `tests/test_grader.py::test_spacing_cut_fails_drc[xor2_x1]`<br>`tests/test_grader.py::test_spacing_cut_fails_drc[mfa_x1]`<br>`tests/test_grader.py::test_single_file_grade_equals_batch` | `tests/test_grader.py::test_reference_passes[xor2_x1]`<br>`tests/test_grader.py::test_reference_passes[mfa_x1]` | far: the grader's damage grows Metal1 to 0.10 um from a neighbour (M1.b 0.18, 80 nm past), in three labs (test_spacing_cut_fails_drc[lab]: xor2_x1, mfa_x1, tiehi); a marker count of one is what fails the verdict, and the drc.<rule> entries show the deck marking each rule one grid step past. Every reference cell passes (test_reference_passes[lab]). |
 | drc.kit-name | the deck is the ihp-sg13g2 kit's; another kit name is refused in one line | flow/drc.py:_deck (flow/kit.py) | ihp-sg13g2 | rule | another name (nokit) | `tests/test_signoff.py::test_wrong_kit_name_is_one_line[drc]` | `tests/test_signoff.py::test_drc_cells_between_taps` |  |
 | drc.Act.a | Activ width (kit rule Act.a) | kit DRC deck, main rules (rule_decks/feol, beol), run by flow/drc.py:run_drc | 0.15 um | lower | 5 nm | `tests/test_drc_rules.py::test_one_step_past_fails[Act.a-width]` | `tests/test_drc_rules.py::test_at_the_limit_passes[Act.a-width]` | built cells draw no Activ narrower than 0.34 um: the case adds a 0.15 um Activ finger to the tap's NWell tie (clean) and narrows it to 0.145 |
 | drc.Act.b | Activ space or notch (kit rule Act.b) | kit DRC deck, main rules (rule_decks/feol, beol), run by flow/drc.py:run_drc | 0.21 um | lower | 5 nm | `tests/test_drc_rules.py::test_one_step_past_fails[Act.b-space]`<br>`tests/test_abutment.py::test_attribution_names_the_pair` | `tests/test_drc_rules.py::test_at_the_limit_passes[Act.b-space]` | drawn at 0.21 inside swarl_xor2_x1 (between its Activ regions) and between abutted cells |
@@ -313,7 +313,7 @@ run and pass.
 | grader.area | cell area (prBoundary 189/4, else the bounding box) not above area_max_um2 (GR-area) | flow/grade.py:prepare (measures) and finish (area <= limit + 1e-9) | area_max_um2 of labs/LAB/check.spec (inv_x1: 5.6448 um2, its reference area) | upper | 1 in the last digit of area_max_um2 (0.0001 um2); 5 nm of bounding-box width (no prBoundary); one site (0.48 um) of prBoundary width (a prBoundary 5 nm wider is rejected before: grader.prboundary_x) | `tests/test_grader_limits.py::test_area_one_step_over_fails[limit-one-digit-under]`<br>`tests/test_grader_limits.py::test_area_one_step_over_fails[prboundary-one-site-wider]`<br>`tests/test_grader_limits.py::test_area_one_step_over_fails[no-prboundary-bbox-one-step-wider]` | `tests/test_grader_limits.py::test_area_at_the_limit_passes[reference]`<br>`tests/test_grader_limits.py::test_area_at_the_limit_passes[no-prboundary-bbox-at-the-limit]`<br>`tests/test_grader.py::test_reference_passes[inv_x1]` | inv_x1's reference (1.92 x 2.94 um) against a check.spec copy stating 5.6447, and its prBoundary one site wider (2.40 x 2.94 = 7.056 um2) against 5.6448: area FAIL; without a prBoundary, every shape cut to the reference's prBoundary box (bounding box 1.92 x 2.94 um: passes) and one Metal1 shape 5 nm further right (1.925 x 2.94 = 5.6595 um2: FAIL). The reference at 5.6448 passes (in full, DRC and LVS run, in test_reference_passes). The area cases hand finish() a clean DRC and an LVS not run: they read only the area row |
 | grader.delay | worst of rise and fall of the graded arc, post-layout, not above delay_max_ns (GR-delay) | flow/grade.py:finish (max(rise, fall) <= delay_max_ns) | delay_max_ns of labs/LAB/check.spec, stated to 0.001 ns (inv_x1: 0.107 ns at typ, slew 0.1 ns, load 0.01 pF) | upper | 0.001 ns (the last digit delay_max_ns is stated in) | `tests/test_grader_limits.py::test_delay_one_digit_under_the_measured_fails` | `tests/test_grader_limits.py::test_delay_at_or_one_digit_over_the_measured_passes[measured]`<br>`tests/test_grader_limits.py::test_delay_at_or_one_digit_over_the_measured_passes[one-digit-over]` | inv_x1's reference measured once (LVS, klayout-pex, ngspice: worst 0.0931 ns); check.spec copies with delay_max_ns 0.093 (fails), the measured value itself and 0.094 (pass), each judged by finish() on that one measurement |
 | grader.delay-skip | no delay without an LVS match (a fail); a lab with no delay_arc (tie cells) passes the delay row (GR-delayskip) | flow/grade.py:finish | LVS match and pin binding before the delay is measured | rule | LVS not matched | `tests/test_grader_limits.py::test_delay_not_measured_when_lvs_fails` | `tests/test_grader_limits.py::test_tie_cell_grades_no_delay`<br>`tests/test_grader.py::test_reference_passes[inv_x1]` |  |
-| grader.pass | the verdict: every check (DRC, LVS, copy, area, delay) passes, exit 0, else exit 1 (GR-pass) | flow/grade.py:finish (all checks pass) and grade_one | all five rows pass | rule | one row failing | `tests/test_grader.py::test_spacing_cut_fails_drc[inv_x1]`<br>`tests/test_grader_limits.py::test_area_one_step_over_fails[limit-one-digit-under]` | `tests/test_grader.py::test_reference_passes[inv_x1]` |  |
+| grader.pass | the verdict: every check (DRC, LVS, copy, area, delay) passes, exit 0, else exit 1 (GR-pass) | flow/grade.py:finish (all checks pass) and grade_one | all five rows pass | rule | one row failing | `tests/test_grader.py::test_spacing_cut_fails_drc[xor2_x1]`<br>`tests/test_grader_limits.py::test_area_one_step_over_fails[limit-one-digit-under]` | `tests/test_grader.py::test_reference_passes[inv_x1]` |  |
 | grader.copy | no kit cell copied: the submitted cell does not equal a sg13g2_stdcell cell in Activ, GatPoly and Metal1, moved, turned, mirrored or renamed (copy row of the report) | flow/grade.py:finish (nocopy.find on the submission: any equal cell fails) | XOR area above 0 with every kit cell | rule | a copy (XOR area 0) against one edge of it moved 5 nm | `tests/test_grader_limits.py::test_kit_cell_fails_the_copy_row` | `tests/test_grader.py::test_reference_passes[inv_x1]` | the kit's sg13g2_inv_1 renamed to the lab's cell fails the copy row through grade.py's own prepare/finish; the reference passes every row. One edge 5 nm off a kit cell is not a copy: views.copy.* (flow/nocopy.py's rule is exact equality) |
 | grader.far | bounding box of the submitted cell at most 4 x area_max_um2, else rejected as far too large (GR-far) | flow/grade.py:load (top.bbox() width x height in integer nm2 > round(4 * area_max_um2 * 1e6)) | 4 x area_max_um2 (inv_x1: 22.5792 um2 = 22579200 nm2) | upper | 5 nm of bounding-box width | `tests/test_grader_limits.py::test_bad_input_rejected_in_one_line[bbox-one-step-over-4x]` | `tests/test_grader_limits.py::test_load_accepts_at_the_limit[bbox-at-4x]` | a Metal1 square at the far corner makes the bounding box 3.84 x 5.88 um from the reference's corner (-0.075, -0.15) um: exactly 4 x 5.6448 um2, accepted; 5 nm wider (3.845 x 5.88 um) rejected. Before issue 13 load() compared floats in um2 and rejected the box at the limit too (3.84 * 5.88 came out as 22.579200000000004) |
 | grader.dbu | database unit of the GDS is the kit's 0.001 um (GR-dbu) | flow/grade.py:load (abs(dbu - 0.001) > 1e-12: rejected) | 0.001 um (1 nm), within 1e-12 | upper, lower | 0.001 um upward (the last digit it is stated in); 0.0005 um downward (0.000 is no unit) | `tests/test_grader_limits.py::test_bad_input_rejected_in_one_line[dbu-0.002]`<br>`tests/test_grader_limits.py::test_bad_input_rejected_in_one_line[dbu-0.0005]` | `tests/test_grader_limits.py::test_load_accepts_at_the_limit[reference]` |  |
@@ -336,7 +336,7 @@ run and pass.
 
 | id | what | where | limit | sides | one step | fails one step past | passes at the limit | note |
 |---|---|---|---|---|---|---|---|---|
-| lvs.cell | a cell between two taps, flat, against its schematic's tied view: the circuits match (no open, no short, no device missing or extra) | flow/lvs.py:run_lvs (kit deck sg13g2.lvs, flat mode); tests/test_signoff.py::test_lvs_cell | match: no circuit-pair problem | rule | one defect: a Metal1 wire cut, a Metal1 bar between two nets, one transistor removed, one contact removed | `tests/test_lvs_cases.py::test_metal1_cut_is_an_open_of_that_net`<br>`tests/test_lvs_cases.py::test_metal1_bar_is_a_short_of_both_nets`<br>`tests/test_lvs_cases.py::test_transistor_removed_from_layout_is_named`<br>`tests/test_signoff.py::test_lvs_catches_missing_contact` | `tests/test_lvs_cases.py::test_as_built_copy_matches`<br>`tests/test_signoff.py::test_lvs_cell[xor2_x1]` | Each failing case must also name the defect: the open names net Y split in 2, the short names both nets, the removed NMOS is the one schematic device without a layout partner. |
+| lvs.cell | a cell between two taps, flat, against its schematic's tied view: the circuits match (no open, no short, no device missing or extra) | flow/lvs.py:run_lvs (kit deck sg13g2.lvs, flat mode); tests/test_grader.py::test_reference_passes (every lab: the grader LVS of its reference) | match: no circuit-pair problem | rule | one defect: a Metal1 wire cut, a Metal1 bar between two nets, one transistor removed, one contact removed | `tests/test_lvs_cases.py::test_metal1_cut_is_an_open_of_that_net`<br>`tests/test_lvs_cases.py::test_metal1_bar_is_a_short_of_both_nets`<br>`tests/test_lvs_cases.py::test_transistor_removed_from_layout_is_named`<br>`tests/test_signoff.py::test_lvs_catches_missing_contact` | `tests/test_lvs_cases.py::test_as_built_copy_matches`<br>`tests/test_grader.py::test_reference_passes[xor2_x1]` | Each failing case must also name the defect: the open names net Y split in 2, the short names both nets, the removed NMOS is the one schematic device without a layout partner. |
 | lvs.bind | every pin label sits on the schematic net of its own name (the deck pairs nets by topology and would match a swap) | flow/lvs.py:run_lvs (pin-binding loop after a match) | exact: label == paired schematic net | rule | two pin labels exchanged | `tests/test_lvs_cases.py::test_swapped_pin_labels_fail`<br>`tests/test_signoff.py::test_deep_lvs_binds_pin_labels_inside_cells` | `tests/test_lvs_cases.py::test_as_built_copy_matches` | xor2_x1 A and B exchanged (flat): match true, pin_binding_ok false, both labels named; inv_x1 A and Y exchanged (deep). |
 | lvs.params.W | MOS width W, layout against schematic | kit deck sg13g2.lvs (rule_decks/custom_reader.lvs: a plain DeviceClassMOS4Transistor, no tolerance set: KLayout compares W exactly), through flow/lvs.py:run_lvs | equal (0 nm difference) | exact | 5 nm | `tests/test_lvs_cases.py::test_layout_width_one_step_off_is_named[narrower]`<br>`tests/test_lvs_cases.py::test_layout_width_one_step_off_is_named[wider]`<br>`tests/test_lvs_cases.py::test_schematic_parameter_one_step_off_is_named[MP0]`<br>`tests/test_lvs_cases.py::test_schematic_parameter_one_step_off_is_named[MN0]` | `tests/test_lvs_cases.py::test_as_built_copy_matches` | Layout: one PMOS Activ notched 5 nm (0.815 vs 0.82 um), one NMOS Activ grown 5 nm (0.645 vs 0.64 um), each named at its position. Schematic copy: MP0 w 825n, MN0 w 635n. W is the length of the gate's edges on source and drain: Activ grown 5 nm under the gate alone leaves W and changes L (0.131). |
 | lvs.params.L | MOS length L, layout against schematic | kit deck sg13g2.lvs (no MOS tolerance: KLayout compares L exactly), through flow/lvs.py:run_lvs | equal (0 nm difference) | exact | 5 nm | `tests/test_lvs_cases.py::test_schematic_parameter_one_step_off_is_named[MP1]`<br>`tests/test_lvs_cases.py::test_schematic_parameter_one_step_off_is_named[MN1]` | `tests/test_lvs_cases.py::test_as_built_copy_matches` | A schematic copy with MP1 l 135n and MN1 l 125n; each named with both figures. |
