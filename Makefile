@@ -4,10 +4,11 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
-# the test's own parallel tools (the grader's batch, the benches) size themselves by it, not by the
-# machine's core count (under taskset that overcommits the cores given)
-export JOBS
 JOBS       ?= $(shell nproc)
+# the test's own parallel tools (the grader's batch, the benches) size themselves by it, not by the
+# machine's core count (under taskset that overcommits the cores given); exported after it is set
+# (an `export` before would define it empty, and `?=` would then keep it empty)
+export JOBS
 # Parallel by default: `make` and `make test` (as CI calls them, without -j) run JOBS jobs at once;
 # an explicit -jN on the command line wins.
 ifeq ($(filter -j%,$(MAKEFLAGS)),)
