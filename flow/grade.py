@@ -233,8 +233,11 @@ def finish(job, drc_r, lvs_r=None):
         "pass": drc_r["clean"],
         "violations": [{"rule": v["rule"], "description": v["description"], "count": v["count"],
                         "where_um": [[round(b[0], 3), round(b[1], 3)] for b in v["where"][:5]]} for v in drc_r["violations"]]}
+    # the schematic compared is the tied view: its .SUBCKT has no body pins (VPB, VNB on the rails)
+    head = next((l.split() for l in Path(cdl).read_text().replace("\n+", " ").splitlines()
+                 if l.split()[:2] == [".SUBCKT", s["cell"]]), [])
     report["checks"]["lvs"] = {"pass": lvs_r["match"] and lvs_r["pin_binding_ok"], "problems": lvs_r["problems"],
-                               "tied": bool(lvs_r.get("tied"))}  # flat mode compares the tied view (body pins on the rails)
+                               "tied": bool(head) and not set(head[2:]) & set(BODY)}
     # no kit cell copied: the submitted cell equal to a sg13g2_stdcell cell (moved, turned, mirrored or
     # renamed) in Activ, GatPoly and Metal1 fails (flow/nocopy.py)
     same, best = nocopy.find([job["path"]])
