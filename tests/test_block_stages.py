@@ -181,10 +181,11 @@ def router_log(violations):
     return text[:last.start(1)] + str(violations) + text[last.end(1):]
 
 
-def netlist_one_gate_changed(out):
-    """A copy of the netlist with its first swarl_xor2_x1 instance made a swarl_xnor2_x1 (same pins)."""
+def netlist_first_xor2_as(cell, out):
+    """A copy of the netlist with its first swarl_xor2_x1 instance made a `cell` (same pins):
+    swarl_xnor2_x1 changes one gate's function, a name no Liberty holds stops the liberty stage."""
     text = NETLIST.read_text()
-    new = re.sub(r"^(\s*)swarl_xor2_x1 ", r"\1swarl_xnor2_x1 ", text, count=1, flags=re.M)
+    new = re.sub(r"^(\s*)swarl_xor2_x1 ", rf"\g<1>{cell} ", text, count=1, flags=re.M)
     assert new != text
     out.write_text(new)
     return out
@@ -216,15 +217,6 @@ def sim(work, golden):
     p = run(["sh", "-c", f"iverilog -g2012 -o {vvp} {ROOT}/block/tb.v {golden} {NETLIST} {MODELS}"
                          f" && vvp -n {vvp} +NVEC=20000"])
     return p.stdout + p.stderr
-
-
-def netlist_cell_not_in_liberty(out):
-    """A copy of the netlist with its first swarl_xor2_x1 instance of a cell no Liberty holds."""
-    text = NETLIST.read_text()
-    new = re.sub(r"^(\s*)swarl_xor2_x1 ", r"\1swarl_xor2_x9 ", text, count=1, flags=re.M)
-    assert new != text
-    out.write_text(new)
-    return out
 
 
 def models_one_cell_inverted(out):
@@ -275,11 +267,11 @@ def runs(tmp_path_factory):
         "sound": lambda: flow(work / "sound", router_log(0), env={"FAKE_SPEF": str(BLOCK / "swarl_block.spef")}),
         "pnr_1": lambda: flow(work / "pnr_1", router_log(1)),
         # one gate changed (netlist, sim); no SPEF left by the router (sta)
-        "gate": lambda: flow(work / "gate", router_log(0), netlist_one_gate_changed(work / "netlist/gate.v")),
+        "gate": lambda: flow(work / "gate", router_log(0), netlist_first_xor2_as("swarl_xnor2_x1", work / "netlist/gate.v")),
         "views": lambda: flow(work / "views", router_log(0), env={
             "SWARL_LEF": str(lef_without_one_gate_area(work / "antenna.lef")), "SWARL_MODELS": str(MODELS),
             "SWARL_GDS": str(gds_dir_without("inv_x1", work / "gds"))}),
-        "liberty": lambda: flow(work / "liberty", router_log(0), netlist_cell_not_in_liberty(work / "netlist/lib.v")),
+        "liberty": lambda: flow(work / "liberty", router_log(0), netlist_first_xor2_as("swarl_xor2_x9", work / "netlist/lib.v")),
         "prep": lambda: flow(work / "prep", router_log(0), env={
             "SWARL_LEF": str(LEF), "SWARL_MODELS": str(models_one_cell_inverted(work / "models.v"))}),
         "golden": lambda: sim(work / "sim", ROOT / "block/golden.v"),
