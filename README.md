@@ -100,8 +100,8 @@ states every entry and its conditions. The input is not a linear ramp but the ki
 scaled to each slew, as the kit's tables imply: the same decks run on the kit's inv_1, buf_1 and
 xor2_1 (`flow/charcal.py`, `tests/test_charcal.py`) repeat the kit's Liberty within 2.3 % on every
 delay and transition at all three corners, and its pin capacitances within 0.905-1.080. Against runs
-at 4x finer steps every delay is within 0.11 %, every transition within 0.33 %, every energy within
-0.01 fJ (inv_x4, xor2_x1 at typ, every table point). `reports/char.md` lists the runs and times per cell.
+at 4x finer steps every delay is within 0.21 %, every transition within 0.47 %, every energy within
+0.04 fJ (inv_x4, xor2_x1, xor3pg_x1, xor3tg_x1 at typ, every table point). `reports/char.md` lists the runs and times per cell.
 
 ## Running the engine by hand
 

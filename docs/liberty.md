@@ -74,15 +74,15 @@ a point sharper than 8 times its step is run again at a tenth of that point (onc
 charge tolerance is lowered to 1e-16 C (pass-gate cells 1e-17 C with trtol 1; cells with an output
 short of a rail 1e-18 C with trtol 0.2), so that the error on small internal nodes is controlled.
 
-The tables (with the predriver edge) checked against the same cells run with every step, the probe's
-included, 4 times finer (typ; every table point; the largest difference):
+The tables (with the predriver edge, 20 levels) checked against the same cells run with every step,
+the probe's included, 4 times finer (typ; every table point; the largest difference):
 
 | cell | delays | transitions | internal energy | pin capacitance |
 |---|---|---|---|---|
-| inv_x4 | 0.05 % | 0.22 % | 0.004 fJ | 0.00 % |
-| xor2_x1 | 0.11 % | 0.33 % | 0.009 fJ | 0.00 % |
-| xor3pg_x1 | 0.17 % | 0.18 % | 0.006 fJ | 0.00 % |
-| xor3tg_x1 | 0.17 % | 0.38 % | 0.038 fJ | 0.00 % |
+| inv_x4 | 0.06 % | 0.23 % | 0.005 fJ | 0.00 % |
+| xor2_x1 | 0.21 % | 0.36 % | 0.017 fJ | 0.00 % |
+| xor3pg_x1 | 0.20 % | 0.19 % | 0.012 fJ | 0.00 % |
+| xor3tg_x1 | 0.18 % | 0.47 % | 0.040 fJ | 0.00 % |
 
 The input's PWL points are breakpoints at which ngspice takes a fine step anyway, so the shaped edge
 is followed more closely than the linear ramp's two corners were. With the linear ramp the same check
