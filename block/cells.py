@@ -2,8 +2,9 @@
 truth table from the cells' Verilog models (simulated with Icarus) or, for a cell without a
 model, from its hand-written schematic (labs/*/cell.cdl, switch-level evaluation).
 
-Nothing here knows a cell by name: roles (inverter, XOR3, full adder, ...) are recognised from
-the truth tables, so new cells and renamed pins are picked up from the views themselves."""
+Nothing here knows a cell by name: roles (inverter, XOR3, full adder, AOI21, MUX2, ...) are
+recognised from the truth tables, which pin plays which input of the role as well, so new cells and
+renamed or reordered pins are picked up from the views themselves."""
 import itertools
 import os
 import re
@@ -187,37 +188,69 @@ def _table(n, f):
     return sum(int(bool(f(*[(k >> i) & 1 for i in range(n)]))) << k for k in range(1 << n))
 
 
-ROLE_TABLES = {  # role -> (number of inputs, {output role: function}); all symmetric in the inputs
-    "tiehi": (0, {"Y": lambda: 1}),
-    "tielo": (0, {"Y": lambda: 0}),
-    "buf": (1, {"Y": lambda a: a}),
-    "inv": (1, {"Y": lambda a: 1 - a}),
-    "xor2": (2, {"Y": lambda a, b: a ^ b}),
-    "xnor2": (2, {"Y": lambda a, b: 1 - (a ^ b)}),
-    "xnorxor": (2, {"X": lambda a, b: a ^ b, "XN": lambda a, b: 1 - (a ^ b)}),
-    "ha": (2, {"S": lambda a, b: a ^ b, "C": lambda a, b: a & b}),
-    "xor3": (3, {"Y": lambda a, b, c: a ^ b ^ c}),
-    "maj": (3, {"Y": lambda a, b, c: (a & b) | (b & c) | (a & c)}),
-    "fa": (3, {"S": lambda a, b, c: a ^ b ^ c, "CO": lambda a, b, c: (a & b) | (b & c) | (a & c)}),
+# role -> (its input names, {output role: function of the inputs, in that order}). A cell plays a role
+# when its outputs' tables equal the role's under some assignment of the cell's input pins to the
+# role's inputs (classify tries them all), so a role need not be symmetric in its inputs: aoi21 says
+# which input is the OR's (b), mux2 which is the select (s).
+ROLE_TABLES = {
+    "tiehi": ((), {"Y": lambda: 1}),
+    "tielo": ((), {"Y": lambda: 0}),
+    "buf": (("a",), {"Y": lambda a: a}),
+    "inv": (("a",), {"Y": lambda a: 1 - a}),
+    "nand2": (("a", "b"), {"Y": lambda a, b: 1 - (a & b)}),
+    "nor2": (("a", "b"), {"Y": lambda a, b: 1 - (a | b)}),
+    "and2": (("a", "b"), {"Y": lambda a, b: a & b}),
+    "or2": (("a", "b"), {"Y": lambda a, b: a | b}),
+    "xor2": (("a", "b"), {"Y": lambda a, b: a ^ b}),
+    "xnor2": (("a", "b"), {"Y": lambda a, b: 1 - (a ^ b)}),
+    "xnorxor": (("a", "b"), {"X": lambda a, b: a ^ b, "XN": lambda a, b: 1 - (a ^ b)}),
+    "ha": (("a", "b"), {"S": lambda a, b: a ^ b, "C": lambda a, b: a & b}),
+    "xor3": (("a", "b", "c"), {"Y": lambda a, b, c: a ^ b ^ c}),
+    "maj": (("a", "b", "c"), {"Y": lambda a, b, c: (a & b) | (b & c) | (a & c)}),
+    "fa": (("a", "b", "c"), {"S": lambda a, b, c: a ^ b ^ c, "CO": lambda a, b, c: (a & b) | (b & c) | (a & c)}),
+    "aoi21": (("a1", "a2", "b"), {"Y": lambda a1, a2, b: 1 - ((a1 & a2) | b)}),
+    "oai21": (("a1", "a2", "b"), {"Y": lambda a1, a2, b: 1 - ((a1 | a2) & b)}),
+    "mux2": (("a0", "a1", "s"), {"Y": lambda a0, a1, s: a1 if s else a0}),
 }
-ROLE_TABLES = {r: (n, {o: _table(n, f) for o, f in outs.items()}) for r, (n, outs) in ROLE_TABLES.items()}
+ROLE_TABLES = {r: (ins, {o: _table(len(ins), f) for o, f in outs.items()}) for r, (ins, outs) in ROLE_TABLES.items()}
+
+
+def _permuted(table, n, perm):
+    """The role's table read on the cell's pins: role input j is cell pin perm[j] (bit perm[j] of
+    the cell's input vector)."""
+    out = 0
+    for k in range(1 << n):
+        kr = sum(((k >> perm[j]) & 1) << j for j in range(n))
+        out |= ((table >> kr) & 1) << k
+    return out
+
+
+def symmetric(role):
+    """The role's outputs do not change under any permutation of its inputs."""
+    ins, want = ROLE_TABLES[role]
+    n = len(ins)
+    return all(_permuted(t, n, perm) == t for t in want.values() for perm in itertools.permutations(range(n)))
 
 
 def classify(ins, table):
-    """(role, {output role: pin}) for a cell whose outputs' tables are given, or (None, {})."""
-    for role, (n, want) in ROLE_TABLES.items():
+    """(role, {output role: pin}, {role input: pin}) for a cell with input pins ins whose outputs'
+    tables are given, or (None, {}, {}). Every assignment of the pins to the role's inputs is tried
+    (the first that fits wins: for a symmetric role, the pins in their order)."""
+    for role, (names, want) in ROLE_TABLES.items():
+        n = len(names)
         if n != len(ins) or len(want) != len(table):
             continue
-        pins, free = {}, dict(table)
-        for orole, t in want.items():
-            hit = [p for p, pt in free.items() if pt == t]
-            if not hit:
-                break
-            pins[orole] = hit[0]
-            del free[hit[0]]
-        else:
-            return role, pins
-    return None, {}
+        for perm in itertools.permutations(range(n)):
+            pins, free = {}, dict(table)
+            for orole, t in want.items():
+                hit = [p for p, pt in free.items() if pt == _permuted(t, n, perm)]
+                if not hit:
+                    break
+                pins[orole] = hit[0]
+                del free[hit[0]]
+            else:
+                return role, pins, {names[j]: ins[perm[j]] for j in range(n)}
+    return None, {}, {}
 
 
 class Library:
@@ -234,11 +267,11 @@ class Library:
         for c, t in cdl_tables.items():
             if c not in self.tables:
                 self.tables[c], self.source[c] = t, "schematic"
-        self.roles = {}
+        self.roles, self.inputs = {}, {}  # {cell: (role, {output role: pin})}, {cell: {role input: pin}}
         for c, t in self.tables.items():
-            role, pins = classify(self.io[c][0], t)
+            role, pins, inputs = classify(self.io[c][0], t)
             if role:
-                self.roles[c] = (role, pins)
+                self.roles[c], self.inputs[c] = (role, pins), inputs
         self.taps = [c for c, m in self.macros.items() if "WELLTAP" in m["class"]]
         self.fills = sorted((c for c, m in self.macros.items() if "SPACER" in m["class"] and not self.io[c][1]),
                             key=lambda c: -self.macros[c]["size"][0])
@@ -269,7 +302,7 @@ if __name__ == "__main__":
     for c in sorted(lib.macros):
         r = lib.roles.get(c)
         print(f"{c:24s} {lib.macros[c]['class']:18s} {lib.source.get(c, '-'):9s} "
-              f"{r[0] if r else '-':8s} {r[1] if r else ''}")
+              f"{r[0] if r else '-':8s} {r[1] if r else ''} {lib.inputs.get(c, '')}")
     for p in lib.problems:
         print("schematic not evaluated:", p)
     if lib.disagree:

@@ -15,12 +15,18 @@ block/golden.v:
   eqn             = ~(a[3:0] ^ b[3:0])                (XNOR2)
   bx, bxn         = (b ^ c)[7:4] and its inverse     (XOR/XNOR pairs)
   zero, one       = 0, 1                              (tie cells)
+  nd, nr          = ~(a & c)[5:4], ~(a | c)[7:6]      (NAND2, NOR2)
+  an, orr         = b[5] & c[4], b[6] | c[5]          (AND2, OR2)
+  ao, oa          = ~((a[4] & b[7]) | c[6]), ~((a[5] | b[4]) & c[7])   (AOI21, OAI21)
+  mx              = c[7:4] ? b[7:4] : a[7:4]          (MUX2, bit by bit)
+A role that is not symmetric in its inputs (aoi21, oai21, mux2) is given its input nets by the role's
+input names ({"a1": .., "a2": .., "b": ..}); cells.py found which pin of each cell plays which.
 """
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cells import ROOT, Library, default_views  # noqa: E402
+from cells import ROLE_TABLES, ROOT, Library, default_views, symmetric  # noqa: E402
 
 N = 8
 
@@ -43,11 +49,20 @@ class Netlist:
         return cells[t % len(cells)]
 
     def place(self, c, ins, outs):
-        """Instantiate cell c: ins a list of nets (any order: every role is symmetric), outs
-        {output role: net}."""
+        """Instantiate cell c: ins {role input: net} (cells.ROLE_TABLES names them), or a list of
+        nets in any order for a role symmetric in its inputs; outs {output role: net}. Each net goes
+        to the pin that plays its role input in this cell (cells.Library.inputs)."""
         role, pins = self.lib.roles[c]
+        names = ROLE_TABLES[role][0]
+        if not isinstance(ins, dict):
+            if not symmetric(role):
+                raise SystemExit(f"gen_netlist: {role} is not symmetric: name its inputs {names}")
+            ins = dict(zip(names, ins))
+        if set(ins) != set(names):
+            raise SystemExit(f"gen_netlist: {role} takes inputs {names}, given {sorted(ins)}")
         in_pins = self.lib.io[c][0]
-        conn = list(zip(in_pins, ins))
+        by_pin = {self.lib.inputs[c][r]: n for r, n in ins.items()}
+        conn = [(p, by_pin[p]) for p in in_pins]
         conn += [(pins[r], n) for r, n in outs.items()]
         self.insts.append((c, f"u{len(self.insts)}", conn))
 
@@ -97,6 +112,9 @@ class Netlist:
         elif role == "ha":
             self.gate("xor2", ins, {"Y": outs["S"]})
             self.gate("maj", ins + [self.gate("tielo", [])["Y"]], {"Y": outs["C"]})
+        elif role in ("and2", "nand2", "or2", "nor2"):  # the other polarity and an inverter
+            other = {"and2": "nand2", "nand2": "and2", "or2": "nor2", "nor2": "or2"}[role]
+            self.gate("inv", [self.gate(other, ins)["Y"]], {"Y": outs["Y"]})
         elif role == "buf":
             self.gate("inv", [self.gate("inv", ins)["Y"]], {"Y": outs["Y"]})
         elif role in ("tiehi", "tielo"):
@@ -148,14 +166,25 @@ def build(lib, partial=False):
         g.gate("tielo", [], {"Y": "zero"})
         g.gate("tiehi", [], {"Y": "one"})
 
-    for section in (adder, incrementer, parity, majority, compare, constants):
-        mark = (len(g.insts), g.k, dict(g.turn))
+    def logic():  # simple and complex gates, the mux by bit; asymmetric roles by input name
+        for i in range(2):
+            g.gate("nand2", [a[4 + i], c[4 + i]], {"Y": f"nd[{i}]"})
+            g.gate("nor2", [a[6 + i], c[6 + i]], {"Y": f"nr[{i}]"})
+        g.gate("and2", [b[5], c[4]], {"Y": "an"})
+        g.gate("or2", [b[6], c[5]], {"Y": "orr"})
+        g.gate("aoi21", {"a1": a[4], "a2": b[7], "b": c[6]}, {"Y": "ao"})
+        g.gate("oai21", {"a1": a[5], "a2": b[4], "b": c[7]}, {"Y": "oa"})
+        for i in range(4):
+            g.gate("mux2", {"a0": a[4 + i], "a1": b[4 + i], "s": c[4 + i]}, {"Y": f"mx[{i}]"})
+
+    for section in (adder, incrementer, parity, majority, compare, constants, logic):
+        mark = (len(g.insts), g.k, dict(g.turn), len(g.notes))
         try:
             section()
         except SystemExit as exc:
             if not partial:
                 raise
-            g.insts, g.k, g.turn = g.insts[:mark[0]], mark[1], mark[2]
+            g.insts, g.k, g.turn, g.notes = g.insts[:mark[0]], mark[1], mark[2], g.notes[:mark[3]]
             g.busy.clear()
             g.notes.append(f"PARTIAL: section {section.__name__} left out ({exc})")
     return g
@@ -165,11 +194,13 @@ PORTS = [("input", N, "a"), ("input", N, "b"), ("input", N, "c"), ("input", 1, "
          ("output", N, "s"), ("output", 1, "co"), ("output", 4, "inc"), ("output", 1, "inc_co"),
          ("output", 1, "par"), ("output", 1, "parn"), ("output", 4, "m"), ("output", 4, "mn"),
          ("output", 4, "eqn"), ("output", 4, "bx"), ("output", 4, "bxn"),
-         ("output", 1, "zero"), ("output", 1, "one")]
+         ("output", 1, "zero"), ("output", 1, "one"),
+         ("output", 2, "nd"), ("output", 2, "nr"), ("output", 1, "an"), ("output", 1, "orr"),
+         ("output", 1, "ao"), ("output", 1, "oa"), ("output", 4, "mx")]
 
 
 def verilog(g):
-    lines = ["// swarl_block: adder-and-parity datapath in Swarl cells.",
+    lines = ["// swarl_block: adder-and-parity datapath and a few logic gates in Swarl cells.",
              "// GENERATED by block/gen_netlist.py from the library views; do not edit. Function: block/golden.v",
              f"module swarl_block ({', '.join(p for _, _, p in PORTS)});"]
     for d, w, p in PORTS:

@@ -8,6 +8,7 @@ Family paragraphs come from flow/compare_notes.md. --json writes the same figure
 cell, for flow/unmet.py (the targets list).
 """
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -57,17 +58,24 @@ def kit_liberty_delay(lab, p, o, side):
     rev = {v: k for k, v in conn.items()}
     lib = L.cells(L.parse((KIT / "lib/sg13g2_stdcell_typ_1p20V_25C.lib").read_text()))[cell]
     want = {(rev[q] if v else "!" + rev[q]) for q, v in side.items() if q in rev}
+    plain = None  # a timing group without `when`: the kit's default arc, used only where no `when` matches
     for pin in L.sub(lib, "pin"):
         if pin["name"] != rev[o]:
             continue
         for t in L.sub(pin, "timing"):
             if t["attrs"].get("related_pin") != rev[p]:
                 continue
-            when = set(t["attrs"].get("when", "").replace(" ", "").split("&")) - {""}
-            if when and when != want:
-                continue
-            return {e: L.interp(L.table(L.sub(t, f"cell_{e}")[0]), SLEW, LOAD) for e in ("rise", "fall")}
-    return None
+            # the kit writes both "A0&!A1" and "(A0 * !A1)"
+            when = set(re.sub(r"[\s()]", "", t["attrs"].get("when", "")).replace("*", "&").split("&")) - {""}
+            if not when:
+                plain = plain or t
+            elif when == want:
+                return delays(t)
+    return delays(plain) if plain else None
+
+
+def delays(t):
+    return {e: L.interp(L.table(L.sub(t, f"cell_{e}")[0]), SLEW, LOAD) for e in ("rise", "fall")}
 
 
 def main(argv):

@@ -17,7 +17,8 @@ How each kind of target (`measure` in targets.toml) is measured:
   block_lvs_deep  build/block/lvs.json: the block's LVS ran in deep mode and matched, pins bound
   block_tapcell   build/block/pnr.log and drc.json: tapcell placed the taps, the kit's DRC is clean
   lef_antenna     lib/swarl.lef: antenna data on every signal pin
-  abc             Yosys's plain script on tests/cases/synth/*.v with lib/swarl_typ.lib
+  abc             build/test/junit.xml: tests/test_synth.py's case of each tests/cases/synth/*.v module
+                  (Yosys's plain script with lib/swarl_typ.lib, Swarl cells only, equal to the RTL)
   swing           build/char/<lab>/func.json: worst high and low at the slow corner
   bench_ratio     build/benches/figures.json (tests/benches): Liberty / bench ratios
   liberty_maxcap  lib/swarl_<corner>.lib: the transition at each output's max_capacitance
@@ -269,32 +270,34 @@ def m_lef_antenna(t, ctx, classes):
 
 
 def m_abc(t, ctx, classes):
-    cases = sorted(ctx.p("tests/cases/synth").glob("*.v"))
-    lib = ctx.p("lib/swarl_typ.lib")
-    if not cases:
+    """One row per tests/cases/synth/*.v module: its case of tests/test_synth.py (Yosys's plain script with
+    lib/swarl_typ.lib, Swarl cells only, Icarus equal to the RTL) ran and passed in this run, with the first
+    line of its failure; and one row for the file's checks of its own checker. Nothing is run here."""
+    path, case = "tests/test_synth.py", "test_abc_maps_onto_swarl_and_equals_rtl"
+    tops = sorted(v.stem for v in ctx.p("tests/cases/synth").glob("*.v"))
+    if not tops:
         return [missing("abc", "no RTL in tests/cases/synth")]
+    j = ctx.junit()
+    if j is None:
+        return [missing("abc", "no test results: build/test/junit.xml")]
+    why = {}  # the first line of each failing case's message, from the same junit.xml
+    for tc in ET.parse(ctx.build / "test" / "junit.xml").getroot().iter("testcase"):
+        if tc.get("classname", "").endswith("test_synth"):
+            bad = next((c for c in tc if c.tag in ("failure", "error")), None)
+            if bad is not None:
+                msg = (bad.get("message") or bad.text or "").strip().splitlines()
+                why[re.sub(r"@[\w-]+$", "", tc.get("name", ""))] = re.sub(r"^\w+Error: ", "", msg[0] if msg else "")
     out = []
-    for v in cases:
-        top = v.stem
-        with tempfile.TemporaryDirectory(dir="/tmp") as tmp:
-            net = Path(tmp) / "mapped.v"
-            # Yosys's abc is known to hang where TERM is unset and TMPDIR is long: a short TMPDIR here.
-            p = subprocess.run(["yosys", "-q", "-p", f"read_verilog {v}; synth -top {top}; "
-                                f"abc -liberty {lib}; opt_clean; write_verilog -noexpr -noattr {net}"],
-                               capture_output=True, text=True, cwd=tmp,
-                               env={**os.environ, "TMPDIR": tmp, "TERM": os.environ.get("TERM") or "xterm"})
-            if p.returncode != 0:
-                msg = next((l.strip() for l in (p.stdout + p.stderr).splitlines()
-                            if re.search(r"Assertion|ERROR|cannot|Could not", l)), f"exit {p.returncode}")
-                out.append(row(f"abc {top}", f"yosys exit {p.returncode}: {msg[:140]}", False))
-                continue
-            text = net.read_text()
-            cells = re.findall(r"^[ \t]*(\\?\S+)[ \t]+\S+[ \t]*\(", text, re.M)
-            cells = [c for c in cells if c not in ("module", "input", "output", "wire", "assign")]
-            other = sorted({c for c in cells if not c.startswith("swarl_")})
-            used = sorted({c for c in cells if c.startswith("swarl_")})
-            out.append(row(f"abc {top}", (f"mapped onto {len(used)} Swarl cell types" if not other else
-                                         f"left unmapped: {', '.join(other[:5])}"), not other and used))
+    for top in tops:
+        name = f"{case}[{top}]"
+        got = j.get((path, name))
+        fig = ("mapped onto Swarl cells only, equal to the RTL" if got == "passed" else
+               f"not run ({path})" if got is None else f"{got}: {why.get(name, '')}"[:200])
+        out.append(row(f"abc {top}", fig, got == "passed"))
+    rest = {k[1]: v for k, v in j.items() if k[0] == path and not k[1].startswith(case + "[")}
+    bad = sorted(k for k, v in rest.items() if v != "passed")
+    out.append(row(f"{path} checker", f"{len(rest) - len(bad)} of {len(rest)} checks of the checker passed"
+                   + (f" (not: {', '.join(bad[:3])})" if bad else ""), rest and not bad))
     return out
 
 

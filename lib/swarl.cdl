@@ -1,5 +1,41 @@
 * Swarl CDL view: the hand-written schematic of every cell, concatenated from labs/*/cell.cdl by make
 *
+* labs/and2_x1/cell.cdl
+* swarl_and2_x1: Y = A.B. Hand-written reference schematic.
+* Static CMOS, 6 transistors: n1 = NAND(A,B) (pull-down n1 - A - t - B - VSS); Y = !n1.
+* Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_and2_x1 A B Y VDD VSS VPB VNB
+*.PININFO A:I B:I Y:O VDD:B VSS:B VPB:B VNB:B
+* NAND2
+MP0 n1 A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1 n1 B VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 n1 A t   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 t  B VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+* output inverter
+MP2 Y n1 VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN2 Y n1 VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+.ENDS
+*
+* labs/aoi21_x1/cell.cdl
+* swarl_aoi21_x1: Y = !((A1 & A2) | B1). Hand-written reference schematic.
+* Static CMOS AOI21, 6 transistors: the pull-down is B1 beside the stack A1-A2, the pull-up its dual.
+* Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_aoi21_x1 A1 A2 B1 Y VDD VSS VPB VNB
+*.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B VPB:B VNB:B
+* pull-up: (A1 || A2) from VDD to x, then B1 from x to Y
+MP0 x  A1 VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1 x  A2 VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP2 Y  B1 x   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+* pull-down: B1 alone, and the stack Y - A1 - n - A2 - VSS
+MN0 Y  B1 VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 Y  A1 n   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN2 n  A2 VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+.ENDS
+*
 * labs/buf_x1/cell.cdl
 * swarl_buf_x1: Y = A, inverter (1 finger) driving inverter (1 finger). Hand-written reference schematic.
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
@@ -237,6 +273,100 @@ MP12 CO cn VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 MN12 CO cn VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 MP13 S  sn VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
 MN13 S  sn VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+.ENDS
+*
+* labs/mux2_x1/cell.cdl
+* swarl_mux2_x1: Y = S ? A1 : A0. Hand-written reference schematic.
+* Static CMOS, 12 transistors: Sb = !S (inverter), m = !(A0.Sb + A1.S) (AOI22), Y = !m (inverter).
+* Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_mux2_x1 A0 A1 S Y VDD VSS VPB VNB
+*.PININFO A0:I A1:I S:I Y:O VDD:B VSS:B VPB:B VNB:B
+* select inverter
+MP0 Sb S  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 Sb S  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+* AOI22 pull-up: (A1 || S) from VDD to x, then (A0 || Sb) from x to m
+MP1 m  A0 x   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP2 m  Sb x   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP3 x  A1 VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP4 x  S  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+* AOI22 pull-down: the stacks m - A0 - c - Sb - VSS and m - A1 - d - S - VSS
+MN1 m  A0 c   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN2 c  Sb VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN3 m  A1 d   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN4 d  S  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+* output inverter
+MP5 Y  m  VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN5 Y  m  VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+.ENDS
+*
+* labs/nand2_x1/cell.cdl
+* swarl_nand2_x1: Y = !(A.B). Hand-written reference schematic.
+* Static CMOS, 4 transistors: two PMOS in parallel, two NMOS in series (Y - A - t - B - VSS).
+* Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_nand2_x1 A B Y VDD VSS VPB VNB
+*.PININFO A:I B:I Y:O VDD:B VSS:B VPB:B VNB:B
+* pull-up: A || B
+MP0 Y A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1 Y B VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+* pull-down: Y - A - t - B - VSS
+MN0 Y A t   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 t B VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+.ENDS
+*
+* labs/nor2_x1/cell.cdl
+* swarl_nor2_x1: Y = !(A + B). Hand-written reference schematic.
+* Static CMOS, 4 transistors: two PMOS in series (Y - B - t - A - VDD), two NMOS in parallel.
+* Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_nor2_x1 A B Y VDD VSS VPB VNB
+*.PININFO A:I B:I Y:O VDD:B VSS:B VPB:B VNB:B
+* pull-up: Y - B - t - A - VDD
+MP0 t A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1 Y B t   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+* pull-down: A || B
+MN0 Y A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 Y B VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+.ENDS
+*
+* labs/oai21_x1/cell.cdl
+* swarl_oai21_x1: Y = !((A1 | A2) & B1). Hand-written reference schematic.
+* Static CMOS OAI21, 6 transistors: the pull-up is B1 beside the stack A1-A2, the pull-down its dual.
+* Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_oai21_x1 A1 A2 B1 Y VDD VSS VPB VNB
+*.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B VPB:B VNB:B
+* pull-up: B1 alone, and the stack VDD - A1 - p - A2 - Y
+MP0 p  A1 VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1 Y  A2 p   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP2 Y  B1 VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+* pull-down: (A1 || A2) from VSS to n, then B1 from n to Y
+MN0 n  A1 VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 n  A2 VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN2 Y  B1 n   VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+.ENDS
+*
+* labs/or2_x1/cell.cdl
+* swarl_or2_x1: Y = A + B. Hand-written reference schematic.
+* Static CMOS, 6 transistors: n1 = NOR(A,B) (pull-up VDD - A - t - B - n1); Y = !n1.
+* Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_or2_x1 A B Y VDD VSS VPB VNB
+*.PININFO A:I B:I Y:O VDD:B VSS:B VPB:B VNB:B
+* NOR2
+MP0 t  A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1 n1 B t   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN0 n1 A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 n1 B VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+* output inverter
+MP2 Y n1 VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MN2 Y n1 VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 .ENDS
 *
 * labs/tiehi/cell.cdl

@@ -1,5 +1,21 @@
 // Swarl behavioural models, one module per cell; concatenated from labs/*/cell.v by make
 
+// labs/and2_x1/cell.v
+// swarl_and2_x1: two-input AND, drive x1
+module swarl_and2_x1 (A, B, Y);
+  input A, B;
+  output Y;
+  assign Y = A & B;
+endmodule
+
+// labs/aoi21_x1/cell.v
+// swarl_aoi21_x1: AND-OR-invert, Y = !((A1 & A2) | B1)
+module swarl_aoi21_x1 (A1, A2, B1, Y);
+  input A1, A2, B1;
+  output Y;
+  assign Y = ~((A1 & A2) | B1);
+endmodule
+
 // labs/buf_x1/cell.v
 // swarl_buf_x1: non-inverting buffer, drive x1
 module swarl_buf_x1 (A, Y);
@@ -106,6 +122,46 @@ module swarl_mfa_x1 (A, B, CI, S, CO);
   assign sn = ~((A & B & CI) | (cn & (A | B | CI)));  // cn (not the carry) gates the sum stage
   assign CO = ~cn;
   assign S  = ~sn;
+endmodule
+
+// labs/mux2_x1/cell.v
+// swarl_mux2_x1: two-input multiplexer, Y = S ? A1 : A0
+module swarl_mux2_x1 (A0, A1, S, Y);
+  input A0, A1, S;
+  output Y;
+  assign Y = S ? A1 : A0;
+endmodule
+
+// labs/nand2_x1/cell.v
+// swarl_nand2_x1: two-input NAND, drive x1
+module swarl_nand2_x1 (A, B, Y);
+  input A, B;
+  output Y;
+  assign Y = ~(A & B);
+endmodule
+
+// labs/nor2_x1/cell.v
+// swarl_nor2_x1: two-input NOR, drive x1
+module swarl_nor2_x1 (A, B, Y);
+  input A, B;
+  output Y;
+  assign Y = ~(A | B);
+endmodule
+
+// labs/oai21_x1/cell.v
+// swarl_oai21_x1: OR-AND-invert, Y = !((A1 | A2) & B1)
+module swarl_oai21_x1 (A1, A2, B1, Y);
+  input A1, A2, B1;
+  output Y;
+  assign Y = ~((A1 | A2) & B1);
+endmodule
+
+// labs/or2_x1/cell.v
+// swarl_or2_x1: two-input OR, drive x1
+module swarl_or2_x1 (A, B, Y);
+  input A, B;
+  output Y;
+  assign Y = A | B;
 endmodule
 
 // labs/tap/cell.v

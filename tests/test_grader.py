@@ -113,10 +113,22 @@ def cut_net(lab):
 
 
 def cut_inner_node(lab, work):
-    """The inner net's Metal1 wires (0.16 um wide) removed, its contact pads kept: the net falls apart."""
+    """The inner net's Metal1 wires removed, its contact pads kept: the net falls apart. A wire is a
+    Metal1 rect of the net that holds none of the net's contacts or vias whole (the engine draws a
+    route as short overlapping steps, so a length alone does not tell a wire from a pad), or a
+    0.16 um-wide one longer than a pad (0.26 um)."""
     net = cut_net(lab)
-    wire = lambda f: f[1:3] == ["8", "0"] and f[7] == net and 160 in (int(f[5]) - int(f[3]), int(f[6]) - int(f[4])) \
-        and max(int(f[5]) - int(f[3]), int(f[6]) - int(f[4])) > 260
+    geo = (BUILD / "geo" / f"{lab}.geo").read_text().splitlines()
+    cuts = [tuple(int(v) for v in l.split()[3:7]) for l in geo
+            if l.split()[:3] in (["rect", "6", "0"], ["rect", "19", "0"]) and l.split()[7] == net]
+    holds = lambda r: any(r[0] <= c[0] and r[1] <= c[1] and c[2] <= r[2] and c[3] <= r[3] for c in cuts)
+
+    def wire(f):
+        if f[1:3] != ["8", "0"] or f[7] != net:
+            return False
+        r = tuple(int(v) for v in f[3:7])
+        w, h = r[2] - r[0], r[3] - r[1]
+        return not holds(r) or (160 in (w, h) and max(w, h) > 260)
     return geo_damage(lab, work, lambda f: not wire(f))
 
 

@@ -15,7 +15,7 @@ from conftest import BUILD, ROOT, run
 import unmet
 
 TARGETS = unmet.load_targets(ROOT / "targets.toml")
-JUNIT_KINDS = {"tests", "lab_built"}  # measured from this run's pytest results, written after pytest
+JUNIT_KINDS = {"tests", "lab_built", "abc"}  # measured from this run's pytest results, written after pytest
 
 
 def target(tid):
@@ -202,6 +202,35 @@ def test_junit_rows_move_both_ways(fake):
     assert key in unmet_keys(fake, "check-constraints")
     j.unlink()
     assert key in unmet_keys(fake, "check-constraints")
+
+
+def test_abc_rows_move_both_ways(fake):
+    """abc-maps goes only through tests/test_synth.py: a row per tests/cases/synth module, off when its case
+    passed, on when it failed (with the failure's first line) or did not run; the checker's own checks too."""
+    j = fake / "build/test/junit.xml"
+    j.parent.mkdir(parents=True, exist_ok=True)
+    tops = sorted(v.stem for v in (ROOT / "tests/cases/synth").glob("*.v"))
+    case = "test_abc_maps_onto_swarl_and_equals_rtl"
+
+    def junit(failing=(), checker_fails=False, skip=()):
+        body = "".join(f'<testcase classname="tests.test_synth" name="{case}[{t}]">'
+                       + (f'<failure message="AssertionError: {t}: yosys exit 1: Assertion SCL_INFINITY"/>'
+                          if t in failing else "") + "</testcase>" for t in tops if t not in skip)
+        body += ('<testcase classname="tests.test_synth" name="test_checker_fails_on_one_gate_swapped[add4]">'
+                 + ("<failure/>" if checker_fails else "") + "</testcase>")
+        j.write_text(f'<testsuites><testsuite name="pytest">{body}</testsuite></testsuites>')
+    junit()
+    assert not unmet_keys(fake, "abc-maps")
+    junit(failing=[tops[0]])
+    got = rows(fake, "abc-maps")
+    assert unmet_keys(fake, "abc-maps") == {("abc-maps", f"abc {tops[0]}")}
+    assert "SCL_INFINITY" in got[("abc-maps", f"abc {tops[0]}")]["figure"]
+    junit(skip=[tops[-1]])
+    assert unmet_keys(fake, "abc-maps") == {("abc-maps", f"abc {tops[-1]}")}
+    junit(checker_fails=True)
+    assert unmet_keys(fake, "abc-maps") == {("abc-maps", "tests/test_synth.py checker")}
+    j.unlink()
+    assert unmet_keys(fake, "abc-maps")
 
 
 def test_release_refuses_while_a_row_is_left(fake, tmp_path):

@@ -38,10 +38,13 @@ import reports_bench as R  # noqa: E402
 ROOT = F.ROOT
 LOGIC = sorted(p.parent.name for p in (ROOT / "labs").glob("*/cell.cdl"))
 ALL_LABS = sorted(p.parent.name for p in (ROOT / "labs").glob("*/cell.stick"))
-# the cells also measured at slow and fast (8 of the 19 logic cells): an inverter, the x4 inverter and
-# buffer, the pass-gate cells (xor3pg_x1; xnorxor7t_x1, also a multi-output cell, with a pass output and
-# a restored one), a transmission-gate cell (xor3tg_x1) and the tie cells (leakage only)
-SLOW_FAST = ["inv_x1", "inv_x4", "buf_x4", "xor3pg_x1", "xor3tg_x1", "xnorxor7t_x1", "tiehi", "tielo"]
+# the cells also measured at slow and fast (10 of the 26 logic cells; tests/test_liberty_benches.py wants a
+# third): an inverter, the x4 inverter and buffer, the pass-gate cells (xor3pg_x1; xnorxor7t_x1, also a
+# multi-output cell, with a pass output and a restored one), a transmission-gate cell (xor3tg_x1), the tie
+# cells (leakage only), the NOR2 (two PMOS in series, the slowest stack of the row's gates) and the MUX2
+# (three inputs, two stages)
+SLOW_FAST = ["inv_x1", "inv_x4", "buf_x4", "xor3pg_x1", "xor3tg_x1", "xnorxor7t_x1", "tiehi", "tielo",
+             "nor2_x1", "mux2_x1"]
 CALIB = ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_xor2_1"]
 
 

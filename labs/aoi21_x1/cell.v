@@ -1,0 +1,6 @@
+// swarl_aoi21_x1: AND-OR-invert, Y = !((A1 & A2) | B1)
+module swarl_aoi21_x1 (A1, A2, B1, Y);
+  input A1, A2, B1;
+  output Y;
+  assign Y = ~((A1 & A2) | B1);
+endmodule

@@ -1,0 +1,14 @@
+* swarl_nor2_x1: Y = !(A + B). Hand-written reference schematic.
+* Static CMOS, 4 transistors: two PMOS in series (Y - B - t - A - VDD), two NMOS in parallel.
+* Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
+* VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
+* ties them to VDD and VSS (a block connects VPB to VDD and VNB to VSS).
+.SUBCKT swarl_nor2_x1 A B Y VDD VSS VPB VNB
+*.PININFO A:I B:I Y:O VDD:B VSS:B VPB:B VNB:B
+* pull-up: Y - B - t - A - VDD
+MP0 t A VDD VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+MP1 Y B t   VPB sg13_lv_pmos m=1 w=820.00n l=130.00n ng=1
+* pull-down: A || B
+MN0 Y A VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN1 Y B VSS VNB sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+.ENDS

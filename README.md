@@ -141,7 +141,21 @@ XNOR-XOR pair, half adder, majority, two-level static XOR3; the pass-gate cells:
 XNOR-XOR and 8-transistor XOR3, whose pass outputs stop near VDD - Vtn (`reports/swing.md`; each lab
 states the swing it promises, `swing:` in check.spec, and their Liberty transitions are 20-80 % of
 each output's own settled swing, stated on the pin); the transmission-gate cells: 12-transistor
-XOR3 and 16-transistor full adder (rail to rail); the static 28-transistor mirror full adder. Measured figures are in `reports/`.
+XOR3 and 16-transistor full adder (rail to rail); the static 28-transistor mirror full adder; the row's
+basic gates (issue 14): NAND2, NOR2, AND2, OR2, AOI21, OAI21 and MUX2 (an inverted select, an AOI22 and
+an output inverter). Measured figures are in `reports/`.
+
+With those gates a standard synthesis script maps onto the library as it comes:
+
+    yosys -p "read_verilog alu4.v; synth -top alu4; abc -liberty lib/swarl_typ.lib; opt_clean; write_verilog -noexpr -noattr out.v"
+
+`tests/test_synth.py` runs exactly that on each module of `tests/cases/synth/`, checks that every
+instance is a Swarl cell of the Liberty, and has Icarus compare the mapped netlist (with `lib/swarl.v`)
+with the RTL: every vector up to 12 input bits, else 2,000 random ones of a fixed seed. Where a new gate
+misses the aims (0.80 of the kit's area at 1.10 of its delay) it is a row of the unmet list:
+AND2, OR2, AOI21 and OAI21 need a sixth site for two Metal2 tracks per pin (0.93 of the kit's area),
+and the NOR2's and AOI21's series PMOS on the row's 0.82 um Activ are slower than the kit's
+(`reports/compare.md`).
 
 The 28-transistor mirror full adder (`labs/mfa_x1`, 8.16 x 2.94 um = 23.99 um2, 0.51 of the kit's
 two XOR2 and a MUX2) is the first cell with Metal2 inside: it does not route in one Metal1 layer on

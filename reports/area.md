@@ -8,6 +8,8 @@ smallest combination of kit cells computing the same function (named in each lab
 
 | cell | W µm | H µm | area µm² | T | M2 tracks per pin | kit | kit area µm² | kit T | ratio |
 |---|---|---|---|---|---|---|---|---|---|
+| swarl_and2_x1 | 2.88 | 2.94 | 8.47 | 6 | A:2 B:2 Y:2 | sg13g2_and2_1 | 9.07 | 6 | 0.93 |
+| swarl_aoi21_x1 | 2.88 | 2.94 | 8.47 | 6 | A1:2 A2:2 B1:3 Y:2 | sg13g2_a21oi_1 | 9.07 | 6 | 0.93 |
 | swarl_buf_x1 | 2.40 | 2.94 | 7.06 | 4 | A:2 Y:2 | sg13g2_buf_1 | 7.26 | 4 | 0.97 |
 | swarl_buf_x2 | 2.40 | 2.94 | 7.06 | 6 | A:2 Y:2 | sg13g2_buf_2 | 9.07 | 4 | 0.78 |
 | swarl_buf_x4 | 3.84 | 2.94 | 11.29 | 12 | A:2 Y:4 | sg13g2_buf_4 | 14.52 | 4 | 0.78 |
@@ -22,6 +24,11 @@ smallest combination of kit cells computing the same function (named in each lab
 | swarl_inv_x4 | 2.88 | 2.94 | 8.47 | 8 | A:4 Y:5 | sg13g2_inv_4 | 10.89 | 2 | 0.78 |
 | swarl_maj_x1 | 4.32 | 2.94 | 12.70 | 12 | A:3 B:4 CI:2 CO:2 | sg13g2_nand2_1 + sg13g2_nand2_1 + sg13g2_o21ai_1 | 23.59 | 14 | 0.54 |
 | swarl_mfa_x1 | 8.16 | 2.94 | 23.99 | 28 | A:2 B:3 CI:3 S:2 CO:2 | sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_mux2_1 | 47.17 | 32 | 0.51 |
+| swarl_mux2_x1 | 4.80 | 2.94 | 14.11 | 12 | A0:2 A1:2 S:2 Y:2 | sg13g2_mux2_1 | 18.14 | 12 | 0.78 |
+| swarl_nand2_x1 | 1.92 | 2.94 | 5.64 | 4 | A:2 B:2 Y:3 | sg13g2_nand2_1 | 7.26 | 4 | 0.78 |
+| swarl_nor2_x1 | 1.92 | 2.94 | 5.64 | 4 | A:2 B:2 Y:3 | sg13g2_nor2_1 | 7.26 | 4 | 0.78 |
+| swarl_oai21_x1 | 2.88 | 2.94 | 8.47 | 6 | A1:2 A2:2 B1:2 Y:4 | sg13g2_o21ai_1 | 9.07 | 6 | 0.93 |
+| swarl_or2_x1 | 2.88 | 2.94 | 8.47 | 6 | A:3 B:2 Y:2 | sg13g2_or2_1 | 9.07 | 6 | 0.93 |
 | swarl_tap | 0.96 | 2.94 | 2.82 | 0 | - | - | 0.00 | - | - |
 | swarl_tiehi | 1.44 | 2.94 | 4.23 | 2 | Y:2 | sg13g2_tiehi | 7.26 | 4 | 0.58 |
 | swarl_tielo | 1.44 | 2.94 | 4.23 | 2 | Y:2 | sg13g2_tielo | 7.26 | 4 | 0.58 |

@@ -10,7 +10,7 @@ read as it stands now. Points: *interior* (index 2, 2), *corner* (largest slew a
 kit's convention (mean of VDD's and VSS's energy over the edge less C V^2 / 2), capacitances the input's
 charge over its own 20-80 % with a 0.03 ns edge, all outputs loaded (worst side-input state; the
 interior-point figure is in liberty.json beside it), leakage VDD x the current drawn from VDD.
-Run: 248.1 s wall, 434.5 s CPU in ngspice and Icarus, 2 jobs.
+Run: 254.4 s wall, 495.1 s CPU in ngspice and Icarus, 2 jobs.
 
 Tolerances: cell_rise 0.05, cell_fall 0.05, rise_transition 0.05, fall_transition 0.05, rise_power 0.15, leakage 0.15, rise_capacitance 0.1, fall_capacitance 0.1, capacitance 0.1 (power: or 0.002 x C V^2), max_capacitance: transition <= default_max_transition x 1.05 and >= 0.25 of it unless at 4 x the largest load; timing_sense, arcs, function: exact. Why each is what it is: `tests/benches/judge.py`.
 
@@ -82,6 +82,34 @@ Notes:
 
 | cell | entry | rows | ratio range (driver) | ratio range (linear ramp) | worst | tol | pass |
 |---|---|---|---|---|---|---|---|
+| swarl_and2_x1 | cell_rise | 6 | 0.999-1.003 | 0.983-1.003 | B->Y between: 0.5208 / 0.5194 | 0.05 | pass |
+| swarl_and2_x1 | cell_fall | 6 | 0.998-1.005 | 0.982-1.004 | B->Y between: 0.4235 / 0.4215 | 0.05 | pass |
+| swarl_and2_x1 | rise_transition | 6 | 1.000-1.001 | 0.997-1.001 | B->Y interior: 0.2267 / 0.2264 | 0.05 | pass |
+| swarl_and2_x1 | fall_transition | 6 | 1.001-1.002 | 0.995-1.001 | A->Y between: 0.3173 / 0.3165 | 0.05 | pass |
+| swarl_and2_x1 | rise_power | 6 | 1.000-1.004 | - | B->Y corner: 12.42 / 12.36 | 0.15 + 0.002 CV² | pass |
+| swarl_and2_x1 | fall_power | 6 | 0.996-1.001 | - | A->Y between: 6.487 / 6.514 | 0.15 + 0.002 CV² | pass |
+| swarl_and2_x1 | leakage | 5 | 0.999-1.000 | - | when A&!B (1 states): 92.31 / 92.37 | 0.15 | pass |
+| swarl_and2_x1 | rise_capacitance | 2 | 1.001-1.002 | - | B (worst of 2 side-input states): 2.851 / 2.846 | 0.1 | pass |
+| swarl_and2_x1 | fall_capacitance | 2 | 1.001-1.007 | - | B (worst of 2 side-input states): 2.608 / 2.591 | 0.1 | pass |
+| swarl_and2_x1 | capacitance | 2 | 1.001-1.004 | - | B (worst of 2 side-input states): 2.73 / 2.719 | 0.1 | pass |
+| swarl_and2_x1 | timing_sense | 2 | - | - | - | exact | pass |
+| swarl_and2_x1 | arcs | 1 | - | - | - | exact | pass |
+| swarl_and2_x1 | function | 1 | - | - | - | exact | pass |
+| swarl_and2_x1 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 0.4559 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.506 ns) | 0.25-1.05 | pass |
+| swarl_aoi21_x1 | cell_rise | 15 | 0.999-1.004 | 0.921-0.974 | B1->Y when !A1&!A2 between: 0.7683 / 0.7655 | 0.05 | pass |
+| swarl_aoi21_x1 | cell_fall | 15 | 0.998-1.012 | 0.880-0.938 | B1->Y when !A1&!A2 between: 0.5142 / 0.5083 | 0.05 | pass |
+| swarl_aoi21_x1 | rise_transition | 15 | 0.994-1.012 | 0.920-1.008 | A1->Y interior: 0.4576 / 0.4522 | 0.05 | pass |
+| swarl_aoi21_x1 | fall_transition | 15 | 0.995-1.001 | 0.818-0.970 | A1->Y between: 0.6299 / 0.633 | 0.05 | pass |
+| swarl_aoi21_x1 | rise_power | 15 | 0.784-1.008 | - | B1->Y when !A1&A2 corner: 2.39 / 3.049 | 0.15 + 0.002 CV² | pass |
+| swarl_aoi21_x1 | fall_power | 15 | 0.988-1.011 | - | B1->Y when !A1&!A2 corner: 2.798 / 2.833 | 0.15 + 0.002 CV² | pass |
+| swarl_aoi21_x1 | leakage | 9 | 1.000-1.000 | - | when A1&!A2&!B1 (1 states): 60.36 / 60.36 | 0.15 | pass |
+| swarl_aoi21_x1 | rise_capacitance | 3 | 1.001-1.085 | - | A1 (worst of 4 side-input states): 2.672 / 2.462 | 0.1 | pass |
+| swarl_aoi21_x1 | fall_capacitance | 3 | 1.001-1.002 | - | A1 (worst of 4 side-input states): 2.67 / 2.665 | 0.1 | pass |
+| swarl_aoi21_x1 | capacitance | 3 | 1.001-1.042 | - | A1 (worst of 4 side-input states): 2.671 / 2.564 | 0.1 | pass |
+| swarl_aoi21_x1 | timing_sense | 5 | - | - | - | exact | pass |
+| swarl_aoi21_x1 | arcs | 1 | - | - | - | exact | pass |
+| swarl_aoi21_x1 | function | 1 | - | - | - | exact | pass |
+| swarl_aoi21_x1 | max_capacitance | 1 | 0.97-0.97 of the limit | - | Y: within the limit: 2.43 ns at 0.1989 pF, slew 2.5074 ns, 0.969 of 2.5074 (the Liberty's own tables: 2.5066 ns) | 0.25-1.05 | pass |
 | swarl_buf_x1 | cell_rise | 3 | 0.998-1.002 | 0.990-1.004 | A->Y between: 0.4823 / 0.4811 | 0.05 | pass |
 | swarl_buf_x1 | cell_fall | 3 | 0.998-1.004 | 0.988-1.004 | A->Y between: 0.3996 / 0.3981 | 0.05 | pass |
 | swarl_buf_x1 | rise_transition | 3 | 1.001-1.001 | 0.999-1.000 | A->Y between: 0.4851 / 0.4847 | 0.05 | pass |
@@ -130,7 +158,7 @@ Notes:
 | swarl_fatg_x1 | fall_transition | 54 | 0.961-1.017 | 0.825-1.060 | A->S when !B&!C between: 0.3542 / 0.3687 | 0.05 | pass |
 | swarl_fatg_x1 | rise_power | 54 | 0.826-1.062 | - | C->S when !A&B corner: 3.136 / 3.797 | 0.15 + 0.002 CV² | pass |
 | swarl_fatg_x1 | fall_power | 54 | 0.958-1.040 | - | A->S when !B&!C between: 7.342 / 7.661 | 0.15 + 0.002 CV² | pass |
-| swarl_fatg_x1 | leakage | 9 | 1.000-1.000 | - | when !A&!B&C (1 states): 236 / 236 | 0.15 | pass |
+| swarl_fatg_x1 | leakage | 9 | 1.000-1.000 | - | when !A&!B&!C (1 states): 157.1 / 157.1 | 0.15 | pass |
 | swarl_fatg_x1 | rise_capacitance | 3 | 1.001-1.001 | - | A (worst of 4 side-input states): 16.56 / 16.53 | 0.1 | pass |
 | swarl_fatg_x1 | fall_capacitance | 3 | 1.001-1.002 | - | B (worst of 4 side-input states): 7.335 / 7.324 | 0.1 | pass |
 | swarl_fatg_x1 | capacitance | 3 | 1.001-1.001 | - | B (worst of 4 side-input states): 7.482 / 7.472 | 0.1 | pass |
@@ -172,7 +200,7 @@ Notes:
 | swarl_inv_x2 | fall_transition | 3 | 1.000-1.007 | 0.819-0.881 | A->Y between: 0.2599 / 0.258 | 0.05 | pass |
 | swarl_inv_x2 | rise_power | 3 | 0.983-1.006 | - | A->Y between: 3.048 / 3.101 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x2 | fall_power | 3 | 0.979-1.007 | - | A->Y between: 3.055 / 3.122 | 0.15 + 0.002 CV² | pass |
-| swarl_inv_x2 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 62.31 / 62.31 | 0.15 | pass |
+| swarl_inv_x2 | leakage | 3 | 1.000-1.000 | - | when A (1 states): 126.2 / 126.2 | 0.15 | pass |
 | swarl_inv_x2 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.839 / 4.833 | 0.1 | pass |
 | swarl_inv_x2 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.782 / 4.777 | 0.1 | pass |
 | swarl_inv_x2 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.81 / 4.805 | 0.1 | pass |
@@ -214,7 +242,7 @@ Notes:
 | swarl_mfa_x1 | fall_transition | 54 | 0.999-1.008 | 0.992-1.019 | A->S when !B&!CI interior: 0.1661 / 0.1649 | 0.05 | pass |
 | swarl_mfa_x1 | rise_power | 54 | 0.999-1.012 | - | A->S when !B&CI corner: 24.45 / 24.17 | 0.15 + 0.002 CV² | pass |
 | swarl_mfa_x1 | fall_power | 54 | 0.997-1.014 | - | A->S when !B&!CI interior: 10.47 / 10.32 | 0.15 + 0.002 CV² | pass |
-| swarl_mfa_x1 | leakage | 9 | 1.000-1.000 | - | when A&!B&CI (1 states): 383.3 / 383.3 | 0.15 | pass |
+| swarl_mfa_x1 | leakage | 9 | 1.000-1.000 | - | when A&B&CI (1 states): 425.7 / 425.8 | 0.15 | pass |
 | swarl_mfa_x1 | rise_capacitance | 3 | 1.001-1.001 | - | A (worst of 4 side-input states): 10.58 / 10.57 | 0.1 | pass |
 | swarl_mfa_x1 | fall_capacitance | 3 | 0.999-1.002 | - | B (worst of 4 side-input states): 9.843 / 9.82 | 0.1 | pass |
 | swarl_mfa_x1 | capacitance | 3 | 1.000-1.002 | - | B (worst of 4 side-input states): 10.02 / 9.999 | 0.1 | pass |
@@ -222,6 +250,76 @@ Notes:
 | swarl_mfa_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_mfa_x1 | function | 2 | - | - | - | exact | pass |
 | swarl_mfa_x1 | max_capacitance | 2 | 1.00-1.00 of the limit | - | S: within the limit: 2.51 ns at 0.4548 pF, slew 2.5074 ns, 1.002 of 2.5074 (the Liberty's own tables: 2.507 ns) | 0.25-1.05 | pass |
+| swarl_mux2_x1 | cell_rise | 18 | 0.999-1.004 | 0.967-1.003 | A1->Y when A0&S between: 0.5764 / 0.5742 | 0.05 | pass |
+| swarl_mux2_x1 | cell_fall | 18 | 0.997-1.007 | 0.968-1.004 | A1->Y when !A0&S between: 0.4705 / 0.4674 | 0.05 | pass |
+| swarl_mux2_x1 | rise_transition | 18 | 1.000-1.002 | 0.997-1.002 | A0->Y when A1&!S corner: 1.66 / 1.656 | 0.05 | pass |
+| swarl_mux2_x1 | fall_transition | 18 | 0.999-1.004 | 0.993-1.004 | A0->Y when A1&!S corner: 1.087 / 1.083 | 0.05 | pass |
+| swarl_mux2_x1 | rise_power | 18 | 0.999-1.009 | - | A1->Y when !A0&S corner: 11.97 / 11.86 | 0.15 + 0.002 CV² | pass |
+| swarl_mux2_x1 | fall_power | 18 | 0.997-1.008 | - | A1->Y when A0&S interior: 8.171 / 8.107 | 0.15 + 0.002 CV² | pass |
+| swarl_mux2_x1 | leakage | 9 | 1.000-1.000 | - | when !A0&A1&S (1 states): 206.5 / 206.4 | 0.15 | pass |
+| swarl_mux2_x1 | rise_capacitance | 3 | 1.001-1.035 | - | A1 (worst of 4 side-input states): 2.607 / 2.518 | 0.1 | pass |
+| swarl_mux2_x1 | fall_capacitance | 3 | 1.001-1.002 | - | S (worst of 4 side-input states): 5.165 / 5.152 | 0.1 | pass |
+| swarl_mux2_x1 | capacitance | 3 | 1.001-1.018 | - | A1 (worst of 4 side-input states): 2.639 / 2.593 | 0.1 | pass |
+| swarl_mux2_x1 | timing_sense | 6 | - | - | - | exact | pass |
+| swarl_mux2_x1 | arcs | 1 | - | - | - | exact | pass |
+| swarl_mux2_x1 | function | 1 | - | - | - | exact | pass |
+| swarl_mux2_x1 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 0.4558 pF, slew 2.5074 ns, 1.002 of 2.5074 (the Liberty's own tables: 2.5072 ns) | 0.25-1.05 | pass |
+| swarl_nand2_x1 | cell_rise | 6 | 0.999-1.008 | 0.917-0.921 | A->Y between: 0.6065 / 0.6018 | 0.05 | pass |
+| swarl_nand2_x1 | cell_fall | 6 | 0.998-1.006 | 0.903-0.937 | A->Y between: 0.695 / 0.6908 | 0.05 | pass |
+| swarl_nand2_x1 | rise_transition | 6 | 0.993-1.000 | 0.881-0.944 | A->Y between: 0.5381 / 0.5422 | 0.05 | pass |
+| swarl_nand2_x1 | fall_transition | 6 | 0.996-1.002 | 0.877-0.968 | A->Y between: 0.6227 / 0.6252 | 0.05 | pass |
+| swarl_nand2_x1 | rise_power | 6 | 0.984-1.015 | - | A->Y corner: 2.818 / 2.863 | 0.15 + 0.002 CV² | pass |
+| swarl_nand2_x1 | fall_power | 6 | 0.995-1.001 | - | A->Y between: 2.442 / 2.455 | 0.15 + 0.002 CV² | pass |
+| swarl_nand2_x1 | leakage | 5 | 0.998-1.000 | - | when A&!B (1 states): 29.18 / 29.23 | 0.15 | pass |
+| swarl_nand2_x1 | rise_capacitance | 2 | 1.001-1.002 | - | B (worst of 2 side-input states): 2.875 / 2.869 | 0.1 | pass |
+| swarl_nand2_x1 | fall_capacitance | 2 | 1.001-1.026 | - | B (worst of 2 side-input states): 2.595 / 2.529 | 0.1 | pass |
+| swarl_nand2_x1 | capacitance | 2 | 1.001-1.013 | - | B (worst of 2 side-input states): 2.735 / 2.699 | 0.1 | pass |
+| swarl_nand2_x1 | timing_sense | 2 | - | - | - | exact | pass |
+| swarl_nand2_x1 | arcs | 1 | - | - | - | exact | pass |
+| swarl_nand2_x1 | function | 1 | - | - | - | exact | pass |
+| swarl_nand2_x1 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.52 ns at 0.3337 pF, slew 2.5074 ns, 1.005 of 2.5074 (the Liberty's own tables: 2.507 ns) | 0.25-1.05 | pass |
+| swarl_nor2_x1 | cell_rise | 6 | 0.999-1.001 | 0.932-0.972 | B->Y corner: 3.551 / 3.556 | 0.05 | pass |
+| swarl_nor2_x1 | cell_fall | 6 | 0.998-1.012 | 0.880-0.916 | B->Y between: 0.5147 / 0.5088 | 0.05 | pass |
+| swarl_nor2_x1 | rise_transition | 6 | 1.000-1.017 | 0.949-1.015 | A->Y interior: 0.4608 / 0.4531 | 0.05 | pass |
+| swarl_nor2_x1 | fall_transition | 6 | 0.999-1.002 | 0.817-0.865 | A->Y corner: 1.585 / 1.583 | 0.05 | pass |
+| swarl_nor2_x1 | rise_power | 6 | 0.793-1.004 | - | B->Y corner: 2.529 / 3.188 | 0.15 + 0.002 CV² | pass |
+| swarl_nor2_x1 | fall_power | 6 | 0.989-1.005 | - | B->Y corner: 2.782 / 2.814 | 0.15 + 0.002 CV² | pass |
+| swarl_nor2_x1 | leakage | 5 | 1.000-1.000 | - | when A&!B (1 states): 56.1 / 56.08 | 0.15 | pass |
+| swarl_nor2_x1 | rise_capacitance | 2 | 1.001-1.016 | - | A (worst of 2 side-input states): 2.597 / 2.557 | 0.1 | pass |
+| swarl_nor2_x1 | fall_capacitance | 2 | 1.001-1.003 | - | A (worst of 2 side-input states): 2.734 / 2.726 | 0.1 | pass |
+| swarl_nor2_x1 | capacitance | 2 | 1.001-1.009 | - | A (worst of 2 side-input states): 2.665 / 2.642 | 0.1 | pass |
+| swarl_nor2_x1 | timing_sense | 2 | - | - | - | exact | pass |
+| swarl_nor2_x1 | arcs | 1 | - | - | - | exact | pass |
+| swarl_nor2_x1 | function | 1 | - | - | - | exact | pass |
+| swarl_nor2_x1 | max_capacitance | 1 | 0.97-0.97 of the limit | - | Y: within the limit: 2.42 ns at 0.2009 pF, slew 2.5074 ns, 0.967 of 2.5074 (the Liberty's own tables: 2.5071 ns) | 0.25-1.05 | pass |
+| swarl_oai21_x1 | cell_rise | 15 | 0.999-1.008 | 0.917-0.973 | B1->Y when !A1&A2 between: 0.6069 / 0.6021 | 0.05 | pass |
+| swarl_oai21_x1 | cell_fall | 15 | 0.998-1.009 | 0.893-0.940 | B1->Y when A1&A2 between: 0.6031 / 0.5978 | 0.05 | pass |
+| swarl_oai21_x1 | rise_transition | 15 | 0.993-1.011 | 0.881-1.005 | A2->Y interior: 0.4745 / 0.4692 | 0.05 | pass |
+| swarl_oai21_x1 | fall_transition | 15 | 0.996-1.001 | 0.844-0.972 | A2->Y between: 0.603 / 0.6057 | 0.05 | pass |
+| swarl_oai21_x1 | rise_power | 15 | 0.811-1.015 | - | A2->Y corner: 2.728 / 3.365 | 0.15 + 0.002 CV² | pass |
+| swarl_oai21_x1 | fall_power | 15 | 0.995-1.008 | - | B1->Y when A1&!A2 interior: 2.734 / 2.711 | 0.15 + 0.002 CV² | pass |
+| swarl_oai21_x1 | leakage | 9 | 0.998-1.000 | - | when A1&A2&!B1 (1 states): 71.28 / 71.44 | 0.15 | pass |
+| swarl_oai21_x1 | rise_capacitance | 3 | 1.001-1.002 | - | A1 (worst of 4 side-input states): 2.764 / 2.759 | 0.1 | pass |
+| swarl_oai21_x1 | fall_capacitance | 3 | 1.001-1.078 | - | A2 (worst of 4 side-input states): 2.613 / 2.424 | 0.1 | pass |
+| swarl_oai21_x1 | capacitance | 3 | 1.001-1.037 | - | A2 (worst of 4 side-input states): 2.716 / 2.619 | 0.1 | pass |
+| swarl_oai21_x1 | timing_sense | 5 | - | - | - | exact | pass |
+| swarl_oai21_x1 | arcs | 1 | - | - | - | exact | pass |
+| swarl_oai21_x1 | function | 1 | - | - | - | exact | pass |
+| swarl_oai21_x1 | max_capacitance | 1 | 0.97-0.97 of the limit | - | Y: within the limit: 2.43 ns at 0.1995 pF, slew 2.5074 ns, 0.97 of 2.5074 (the Liberty's own tables: 2.5071 ns) | 0.25-1.05 | pass |
+| swarl_or2_x1 | cell_rise | 6 | 0.998-1.003 | 0.984-1.003 | A->Y between: 0.5053 / 0.5038 | 0.05 | pass |
+| swarl_or2_x1 | cell_fall | 6 | 0.998-1.005 | 0.978-1.004 | A->Y between: 0.455 / 0.4528 | 0.05 | pass |
+| swarl_or2_x1 | rise_transition | 6 | 1.000-1.002 | 0.999-1.001 | B->Y interior: 0.2248 / 0.2244 | 0.05 | pass |
+| swarl_or2_x1 | fall_transition | 6 | 1.000-1.003 | 0.993-1.002 | A->Y interior: 0.1541 / 0.1536 | 0.05 | pass |
+| swarl_or2_x1 | rise_power | 6 | 1.001-1.007 | - | A->Y corner: 11.64 / 11.56 | 0.15 + 0.002 CV² | pass |
+| swarl_or2_x1 | fall_power | 6 | 0.998-1.002 | - | B->Y interior: 6.509 / 6.524 | 0.15 + 0.002 CV² | pass |
+| swarl_or2_x1 | leakage | 5 | 1.000-1.000 | - | when !A&B (1 states): 109.3 / 109.3 | 0.15 | pass |
+| swarl_or2_x1 | rise_capacitance | 2 | 1.001-1.002 | - | B (worst of 2 side-input states): 2.686 / 2.682 | 0.1 | pass |
+| swarl_or2_x1 | fall_capacitance | 2 | 1.001-1.003 | - | A (worst of 2 side-input states): 2.823 / 2.814 | 0.1 | pass |
+| swarl_or2_x1 | capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 2.8 / 2.793 | 0.1 | pass |
+| swarl_or2_x1 | timing_sense | 2 | - | - | - | exact | pass |
+| swarl_or2_x1 | arcs | 1 | - | - | - | exact | pass |
+| swarl_or2_x1 | function | 1 | - | - | - | exact | pass |
+| swarl_or2_x1 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 0.4564 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.5069 ns) | 0.25-1.05 | pass |
 | swarl_tiehi | leakage | 2 | 1.000-1.000 | - | when (any) (1 states): 12.84 / 12.84 | 0.15 | pass |
 | swarl_tiehi | arcs | 1 | - | - | - | exact | pass |
 | swarl_tiehi | function | 1 | - | - | - | exact | pass |
@@ -422,10 +520,38 @@ Notes:
 | swarl_inv_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | function | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | max_capacitance | 1 | 0.96-0.96 of the limit | - | Y: within the limit: 2.41 ns at 0.9752 pF, slew 2.5074 ns, 0.962 of 2.5074 (the Liberty's own tables: 2.5074 ns) | 0.25-1.05 | pass |
+| swarl_mux2_x1 | cell_rise | 18 | 0.999-1.004 | 0.960-1.002 | A1->Y when !A0&S between: 0.8438 / 0.8403 | 0.05 | pass |
+| swarl_mux2_x1 | cell_fall | 18 | 0.998-1.008 | 0.966-1.001 | A1->Y when !A0&S between: 0.7191 / 0.7135 | 0.05 | pass |
+| swarl_mux2_x1 | rise_transition | 18 | 1.000-1.034 | 0.999-1.022 | A1->Y when A0&S interior: 0.3631 / 0.3511 | 0.05 | pass |
+| swarl_mux2_x1 | fall_transition | 18 | 0.999-1.011 | 0.996-1.011 | S->Y when !A0&A1 interior: 0.2581 / 0.2552 | 0.05 | pass |
+| swarl_mux2_x1 | rise_power | 18 | 1.000-1.013 | - | A1->Y when !A0&S interior: 5.755 / 5.68 | 0.15 + 0.002 CV² | pass |
+| swarl_mux2_x1 | fall_power | 18 | 0.999-1.014 | - | A0->Y when A1&!S corner: 7.6 / 7.498 | 0.15 + 0.002 CV² | pass |
+| swarl_mux2_x1 | leakage | 9 | 1.000-1.000 | - | when !A0&A1&!S (1 states): 667.2 / 667.3 | 0.15 | pass |
+| swarl_mux2_x1 | rise_capacitance | 3 | 1.002-1.030 | - | A1 (worst of 4 side-input states): 2.413 / 2.343 | 0.1 | pass |
+| swarl_mux2_x1 | fall_capacitance | 3 | 1.002-1.014 | - | A1 (worst of 4 side-input states): 2.479 / 2.444 | 0.1 | pass |
+| swarl_mux2_x1 | capacitance | 3 | 1.002-1.022 | - | A1 (worst of 4 side-input states): 2.446 / 2.393 | 0.1 | pass |
+| swarl_mux2_x1 | timing_sense | 6 | - | - | - | exact | pass |
+| swarl_mux2_x1 | arcs | 1 | - | - | - | exact | pass |
+| swarl_mux2_x1 | function | 1 | - | - | - | exact | pass |
+| swarl_mux2_x1 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 0.2946 pF, slew 2.5074 ns, 1.001 of 2.5074 (the Liberty's own tables: 2.5067 ns) | 0.25-1.05 | pass |
+| swarl_nor2_x1 | cell_rise | 6 | 1.002-1.005 | 0.947-0.984 | A->Y interior: 0.6182 / 0.615 | 0.05 | pass |
+| swarl_nor2_x1 | cell_fall | 6 | 1.004-1.013 | 0.880-0.892 | B->Y between: 0.708 / 0.6988 | 0.05 | pass |
+| swarl_nor2_x1 | rise_transition | 6 | 1.003-1.029 | 0.987-1.025 | A->Y interior: 0.7201 / 0.6998 | 0.05 | pass |
+| swarl_nor2_x1 | fall_transition | 6 | 1.001-1.009 | 0.841-0.939 | A->Y corner: 2.217 / 2.198 | 0.05 | pass |
+| swarl_nor2_x1 | rise_power | 6 | 0.869-1.014 | - | B->Y corner: 1.827 / 2.101 | 0.15 + 0.002 CV² | pass |
+| swarl_nor2_x1 | fall_power | 6 | 1.001-1.010 | - | A->Y interior: 1.741 / 1.723 | 0.15 + 0.002 CV² | pass |
+| swarl_nor2_x1 | leakage | 5 | 1.000-1.000 | - | when A&B (1 states): 183.4 / 183.4 | 0.15 | pass |
+| swarl_nor2_x1 | rise_capacitance | 2 | 1.002-1.009 | - | A (worst of 2 side-input states): 2.428 / 2.407 | 0.1 | pass |
+| swarl_nor2_x1 | fall_capacitance | 2 | 1.001-1.003 | - | A (worst of 2 side-input states): 2.456 / 2.449 | 0.1 | pass |
+| swarl_nor2_x1 | capacitance | 2 | 1.002-1.006 | - | A (worst of 2 side-input states): 2.442 / 2.428 | 0.1 | pass |
+| swarl_nor2_x1 | timing_sense | 2 | - | - | - | exact | pass |
+| swarl_nor2_x1 | arcs | 1 | - | - | - | exact | pass |
+| swarl_nor2_x1 | function | 1 | - | - | - | exact | pass |
+| swarl_nor2_x1 | max_capacitance | 1 | 0.98-0.98 of the limit | - | Y: within the limit: 2.45 ns at 0.1297 pF, slew 2.5074 ns, 0.978 of 2.5074 (the Liberty's own tables: 2.5066 ns) | 0.25-1.05 | pass |
 | swarl_tiehi | leakage | 2 | 0.999-0.999 | - | when (any) (1 states): 4.332 / 4.335 | 0.15 | pass |
 | swarl_tiehi | arcs | 1 | - | - | - | exact | pass |
 | swarl_tiehi | function | 1 | - | - | - | exact | pass |
-| swarl_tielo | leakage | 2 | 0.998-0.998 | - | when (any) (1 states): 3.429 / 3.434 | 0.15 | pass |
+| swarl_tielo | leakage | 2 | 0.999-0.999 | - | when (any) (1 states): 3.43 / 3.434 | 0.15 | pass |
 | swarl_tielo | arcs | 1 | - | - | - | exact | pass |
 | swarl_tielo | function | 1 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | cell_rise | 24 | 0.997-1.027 | 0.877-1.002 | B->X when A interior: 0.3822 / 0.3721 | 0.05 | pass |
@@ -566,7 +692,35 @@ Notes:
 | swarl_inv_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | function | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | max_capacitance | 1 | 0.61-0.61 of the limit | - | Y: at the characterizer's cap: 1.54 ns at 1.2 pF, slew 2.5074 ns, 0.614 of 2.5074 (the Liberty's own tables: 1.9315 ns) | 0.25-1.05 | pass |
-| swarl_tiehi | leakage | 2 | 1.000-1.000 | - | when (any) (1 states): 35.22 / 35.23 | 0.15 | pass |
+| swarl_mux2_x1 | cell_rise | 18 | 0.998-1.004 | 0.979-1.005 | A1->Y when A0&S between: 0.3939 / 0.3925 | 0.05 | pass |
+| swarl_mux2_x1 | cell_fall | 18 | 0.997-1.004 | 0.982-1.005 | A1->Y when !A0&S between: 0.3192 / 0.3179 | 0.05 | pass |
+| swarl_mux2_x1 | rise_transition | 18 | 1.000-1.005 | 0.996-1.005 | A1->Y when !A0&S corner: 1.075 / 1.07 | 0.05 | pass |
+| swarl_mux2_x1 | fall_transition | 18 | 0.999-1.006 | 0.992-1.006 | A1->Y when !A0&S corner: 0.7559 / 0.7515 | 0.05 | pass |
+| swarl_mux2_x1 | rise_power | 18 | 0.998-1.008 | - | S->Y when A0&!A1 corner: 36.71 / 36.41 | 0.15 + 0.002 CV² | pass |
+| swarl_mux2_x1 | fall_power | 18 | 0.994-1.010 | - | A0->Y when A1&!S corner: 25.87 / 25.61 | 0.15 + 0.002 CV² | pass |
+| swarl_mux2_x1 | leakage | 9 | 1.000-1.000 | - | when !A0&A1&!S (1 states): 389.5 / 389.6 | 0.15 | pass |
+| swarl_mux2_x1 | rise_capacitance | 3 | 1.000-1.030 | - | A1 (worst of 4 side-input states): 2.819 / 2.737 | 0.1 | pass |
+| swarl_mux2_x1 | fall_capacitance | 3 | 0.998-1.006 | - | S (worst of 4 side-input states): 5.96 / 5.926 | 0.1 | pass |
+| swarl_mux2_x1 | capacitance | 3 | 0.999-1.014 | - | A1 (worst of 4 side-input states): 2.898 / 2.857 | 0.1 | pass |
+| swarl_mux2_x1 | timing_sense | 6 | - | - | - | exact | pass |
+| swarl_mux2_x1 | arcs | 1 | - | - | - | exact | pass |
+| swarl_mux2_x1 | function | 1 | - | - | - | exact | pass |
+| swarl_mux2_x1 | max_capacitance | 1 | 1.00-1.00 of the limit | - | Y: within the limit: 2.51 ns at 0.7102 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.5058 ns) | 0.25-1.05 | pass |
+| swarl_nor2_x1 | cell_rise | 6 | 0.990-0.998 | 0.930-0.961 | B->Y interior: 0.2866 / 0.2896 | 0.05 | pass |
+| swarl_nor2_x1 | cell_fall | 6 | 0.994-1.012 | 0.903-0.952 | B->Y between: 0.3906 / 0.386 | 0.05 | pass |
+| swarl_nor2_x1 | rise_transition | 6 | 0.986-0.999 | 0.913-0.979 | B->Y between: 0.657 / 0.6661 | 0.05 | pass |
+| swarl_nor2_x1 | fall_transition | 6 | 0.995-1.000 | 0.840-0.874 | B->Y interior: 0.1312 / 0.1319 | 0.05 | pass |
+| swarl_nor2_x1 | rise_power | 6 | 0.981-1.002 | - | B->Y between: 3.428 / 3.493 | 0.15 + 0.002 CV² | pass |
+| swarl_nor2_x1 | fall_power | 6 | 0.980-1.004 | - | B->Y between: 2.902 / 2.963 | 0.15 + 0.002 CV² | pass |
+| swarl_nor2_x1 | leakage | 5 | 0.999-1.000 | - | when !A&B (1 states): 175.1 / 175.2 | 0.15 | pass |
+| swarl_nor2_x1 | rise_capacitance | 2 | 1.001-1.021 | - | A (worst of 2 side-input states): 2.791 / 2.734 | 0.1 | pass |
+| swarl_nor2_x1 | fall_capacitance | 2 | 1.000-1.002 | - | A (worst of 2 side-input states): 3.046 / 3.039 | 0.1 | pass |
+| swarl_nor2_x1 | capacitance | 2 | 1.000-1.011 | - | A (worst of 2 side-input states): 2.918 / 2.886 | 0.1 | pass |
+| swarl_nor2_x1 | timing_sense | 2 | - | - | - | exact | pass |
+| swarl_nor2_x1 | arcs | 1 | - | - | - | exact | pass |
+| swarl_nor2_x1 | function | 1 | - | - | - | exact | pass |
+| swarl_nor2_x1 | max_capacitance | 1 | 0.99-0.99 of the limit | - | Y: within the limit: 2.49 ns at 0.3118 pF, slew 2.5074 ns, 0.992 of 2.5074 (the Liberty's own tables: 2.5072 ns) | 0.25-1.05 | pass |
+| swarl_tiehi | leakage | 2 | 1.000-1.000 | - | when (any) (1 states): 35.23 / 35.23 | 0.15 | pass |
 | swarl_tiehi | arcs | 1 | - | - | - | exact | pass |
 | swarl_tiehi | function | 1 | - | - | - | exact | pass |
 | swarl_tielo | leakage | 2 | 1.000-1.000 | - | when (any) (1 states): 66.36 / 66.37 | 0.15 | pass |
@@ -592,7 +746,7 @@ Notes:
 | swarl_xor3pg_x1 | fall_transition | 36 | 0.916-1.373 | 0.692-1.261 | A->Y when !B&C interior: 0.1963 / 0.1531 | 0.05 | **FAIL** 15 |
 | swarl_xor3pg_x1 | rise_power | 36 | 0.916-1.043 | - | A->Y when !B&C interior: -6.046 / -6.603 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3pg_x1 | fall_power | 36 | 0.965-1.163 | - | A->Y when B&!C interior: 12.77 / 10.98 | 0.15 + 0.002 CV² | **FAIL** 1 |
-| swarl_xor3pg_x1 | leakage | 9 | -0.068-1.000 | - | when A&B&C (1 states): -0.001759 / 0.02574 | 0.15 | pass |
+| swarl_xor3pg_x1 | leakage | 9 | -0.091-1.000 | - | when A&B&C (1 states): -0.002345 / 0.02574 | 0.15 | pass |
 | swarl_xor3pg_x1 | rise_capacitance | 3 | 0.999-1.000 | - | C (worst of 4 side-input states): 12.51 / 12.51 | 0.1 | pass |
 | swarl_xor3pg_x1 | fall_capacitance | 3 | 0.994-0.995 | - | C (worst of 4 side-input states): 3.561 / 3.581 | 0.1 | pass |
 | swarl_xor3pg_x1 | capacitance | 3 | 0.998-0.998 | - | A (worst of 4 side-input states): 7.041 / 7.056 | 0.1 | pass |
@@ -622,18 +776,18 @@ input waveform: the waveform whose ratios sit at 1 is the one the Liberty was ch
 
 | corner | entry | rows | median Liberty/driver | median Liberty/linear | rows within tol: driver | linear |
 |---|---|---|---|---|---|---|
-| typ | cell_rise | 342 | 1.001 | 1.022 | 342 | 266 |
-| typ | cell_fall | 342 | 1.001 | 1.025 | 336 | 229 |
-| typ | rise_transition | 342 | 0.999 | 1.000 | 319 | 272 |
-| typ | fall_transition | 342 | 0.999 | 1.004 | 336 | 237 |
-| slow | cell_rise | 105 | 0.997 | 1.033 | 104 | 73 |
-| slow | cell_fall | 105 | 0.996 | 1.059 | 95 | 45 |
-| slow | rise_transition | 105 | 0.995 | 1.001 | 102 | 85 |
-| slow | fall_transition | 105 | 0.995 | 1.013 | 99 | 64 |
-| fast | cell_rise | 105 | 1.004 | 1.044 | 104 | 61 |
-| fast | cell_fall | 105 | 1.003 | 1.047 | 104 | 56 |
-| fast | rise_transition | 105 | 1.007 | 1.064 | 82 | 46 |
-| fast | fall_transition | 105 | 1.002 | 1.075 | 84 | 37 |
+| typ | cell_rise | 414 | 1.001 | 1.025 | 414 | 312 |
+| typ | cell_fall | 414 | 1.001 | 1.027 | 408 | 259 |
+| typ | rise_transition | 414 | 0.999 | 1.001 | 391 | 324 |
+| typ | fall_transition | 414 | 0.999 | 1.005 | 408 | 274 |
+| slow | cell_rise | 129 | 0.997 | 1.030 | 128 | 96 |
+| slow | cell_fall | 129 | 0.996 | 1.054 | 119 | 63 |
+| slow | rise_transition | 129 | 0.996 | 1.000 | 126 | 109 |
+| slow | fall_transition | 129 | 0.995 | 1.006 | 123 | 82 |
+| fast | cell_rise | 129 | 1.003 | 1.040 | 128 | 82 |
+| fast | cell_fall | 129 | 1.002 | 1.036 | 128 | 76 |
+| fast | rise_transition | 129 | 1.006 | 1.039 | 106 | 67 |
+| fast | fall_transition | 129 | 1.002 | 1.060 | 108 | 55 |
 
 ## Damaged copies of the Liberty (same measured figures, no re-simulation)
 
@@ -642,21 +796,21 @@ Each damage applied to the whole file; *caught* counts the rows of its entry typ
 
 | damage | Swarl typ: failing rows | of | new failures (rows that passed before) | kit typ: failing rows | of |
 |---|---|---|---|---|---|
-| cell_rise x2 | 342 | 342 | 342 | 24 | 24 |
-| cell_fall x2 | 342 | 342 | 336 | 24 | 24 |
-| rise_transition x2 | 342 | 342 | 319 | 24 | 24 |
-| fall_transition x2 | 342 | 342 | 336 | 24 | 24 |
-| rise_power x2 | 342 | 342 | 338 | 24 | 24 |
-| fall_power x2 | 342 | 342 | 342 | 24 | 24 |
-| leakage x2 | 100 | 101 | 100 | 11 | 11 |
-| rise_capacitance x2 | 34 | 34 | 34 | 4 | 4 |
-| fall_capacitance x2 | 34 | 34 | 34 | 4 | 4 |
-| delay tables rise/fall swapped | 606 | 684 | 600 | 48 | 48 |
-| transition tables rise/fall swapped | 680 | 684 | 651 | 48 | 48 |
-| power tables rise/fall swapped | 163 | 684 | 159 | 10 | 48 |
-| capacitances rise/fall swapped | 24 | 68 | 24 | 0 | 8 |
-| timing_sense flipped | 114 | 114 | 114 | 6 | 8 |
-| max_capacitance 0.001 pF | 18 | 22 | 17 | 3 | 3 |
+| cell_rise x2 | 414 | 414 | 414 | 24 | 24 |
+| cell_fall x2 | 414 | 414 | 408 | 24 | 24 |
+| rise_transition x2 | 414 | 414 | 391 | 24 | 24 |
+| fall_transition x2 | 414 | 414 | 408 | 24 | 24 |
+| rise_power x2 | 414 | 414 | 410 | 24 | 24 |
+| fall_power x2 | 414 | 414 | 414 | 24 | 24 |
+| leakage x2 | 147 | 148 | 147 | 11 | 11 |
+| rise_capacitance x2 | 51 | 51 | 51 | 4 | 4 |
+| fall_capacitance x2 | 51 | 51 | 51 | 4 | 4 |
+| delay tables rise/fall swapped | 735 | 828 | 729 | 48 | 48 |
+| transition tables rise/fall swapped | 824 | 828 | 795 | 48 | 48 |
+| power tables rise/fall swapped | 199 | 828 | 195 | 10 | 48 |
+| capacitances rise/fall swapped | 29 | 102 | 29 | 0 | 8 |
+| timing_sense flipped | 138 | 138 | 138 | 6 | 8 |
+| max_capacitance 0.001 pF | 25 | 29 | 24 | 3 | 3 |
 
 ## Reported figures re-measured
 
@@ -664,9 +818,9 @@ compare.md against the bench variant `linear/others_open`; swing.md by the walk 
 
 | report | rows checked | failing | failing rows |
 |---|---|---|---|
-| compare.md | 170 | 2 | swarl_xor3pg_x1 delay ps: 99 / 51 vs 96.6 / 44.7; swarl_xor3pg_x1 energy fJ: 4.7 vs 4.396 |
-| swing.md | 70 | 0 |  |
-| area.md | 166 | 0 |  |
+| compare.md | 240 | 2 | swarl_xor3pg_x1 delay ps: 99 / 51 vs 96.6 / 44.7; swarl_xor3pg_x1 energy fJ: 4.7 vs 4.396 |
+| swing.md | 91 | 0 |  |
+| area.md | 215 | 0 |  |
 
 ### compare.md: which conditions reproduce it
 
@@ -675,5 +829,5 @@ tolerance, per bench variant:
 
 | variant | rows within tolerance | of |
 |---|---|---|
-| linear/others_open | 117 | 119 |
+| linear/others_open | 166 | 168 |
 

@@ -11,6 +11,8 @@ cores, so they add up to more than the library's wall time).
 
 | cell | arcs | typ decks / refined / retried / s | slow decks / refined / retried / s | fast decks / refined / retried / s |
 |---|---|---|---|---|
+| swarl_and2_x1 | 2 | 10 / 1 / 0 / 14 | 9 / 0 / 0 / 11 | 10 / 2 / 0 / 14 |
+| swarl_aoi21_x1 | 5 | 10 / 1 / 0 / 38 | 10 / 1 / 0 / 31 | 11 / 2 / 0 / 45 |
 | swarl_buf_x1 | 1 | 10 / 1 / 0 / 6 | 9 / 0 / 0 / 6 | 10 / 2 / 0 / 7 |
 | swarl_buf_x2 | 1 | 10 / 1 / 0 / 7 | 9 / 0 / 0 / 8 | 10 / 1 / 0 / 10 |
 | swarl_buf_x4 | 1 | 10 / 1 / 0 / 16 | 9 / 0 / 0 / 13 | 11 / 2 / 0 / 22 |
@@ -21,6 +23,11 @@ cores, so they add up to more than the library's wall time).
 | swarl_inv_x4 | 1 | 9 / 0 / 0 / 10 | 9 / 0 / 0 / 10 | 10 / 1 / 0 / 13 |
 | swarl_maj_x1 | 6 | 10 / 1 / 0 / 68 | 9 / 0 / 0 / 46 | 10 / 2 / 0 / 66 |
 | swarl_mfa_x1 | 18 | 10 / 2 / 0 / 1644 | 10 / 1 / 0 / 1479 | 11 / 4 / 0 / 1913 |
+| swarl_mux2_x1 | 6 | 10 / 2 / 0 / 110 | 10 / 2 / 0 / 89 | 11 / 4 / 0 / 153 |
+| swarl_nand2_x1 | 2 | 12 / 5 / 0 / 9 | 11 / 2 / 0 / 7 | 11 / 3 / 0 / 10 |
+| swarl_nor2_x1 | 2 | 10 / 1 / 0 / 12 | 10 / 1 / 0 / 10 | 11 / 2 / 0 / 14 |
+| swarl_oai21_x1 | 5 | 15 / 2 / 0 / 30 | 14 / 1 / 0 / 25 | 16 / 4 / 0 / 32 |
+| swarl_or2_x1 | 2 | 10 / 1 / 0 / 15 | 9 / 0 / 0 / 9 | 10 / 2 / 0 / 16 |
 | swarl_tiehi | 0 | 2 / 0 / 0 / 0 | 2 / 0 / 0 / 0 | 2 / 0 / 0 / 0 |
 | swarl_tielo | 0 | 2 / 0 / 0 / 0 | 2 / 0 / 0 / 0 | 2 / 0 / 0 / 0 |
 | swarl_xnor2_x1 | 4 | 15 / 3 / 0 / 29 | 9 / 0 / 0 / 33 | 11 / 2 / 0 / 42 |
@@ -31,4 +38,4 @@ cores, so they add up to more than the library's wall time).
 | swarl_xor3pg_x1 | 12 | 23 / 23 / 0 / 312 | 23 / 24 / 2 / 352 | 23 / 21 / 0 / 289 |
 | swarl_xor3tg_x1 | 12 | 20 / 12 / 0 / 229 | 19 / 13 / 0 / 234 | 20 / 14 / 0 / 280 |
 
-Library: 661 ngspice decks, 242 refined runs, 4 retried points, 13624 s summed over jobs.
+Library: 891 ngspice decks, 281 refined runs, 4 retried points, 14319 s summed over jobs.

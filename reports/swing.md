@@ -21,6 +21,8 @@ every sample fell on the right side of VDD/2.
 
 | cell | output | worst high V | worst low V | logic | verdict |
 |---|---|---|---|---|---|
+| swarl_and2_x1 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
+| swarl_aoi21_x1 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_buf_x1 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_buf_x2 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_buf_x4 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
@@ -32,6 +34,11 @@ every sample fell on the right side of VDD/2.
 | swarl_maj_x1 | CO | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_mfa_x1 | CO | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_mfa_x1 | S | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
+| swarl_mux2_x1 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
+| swarl_nand2_x1 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
+| swarl_nor2_x1 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
+| swarl_oai21_x1 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
+| swarl_or2_x1 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_tiehi | Y | 1.076 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_tielo | Y | 1.080 | 0.002 | yes | rail to rail (within 10 % of each rail) |
 | swarl_xnor2_x1 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |

@@ -17,7 +17,7 @@ run and pass.
 
 <!-- thresholds table: written by flow/thresholds.py --write; checked by tests/test_thresholds.py -->
 
-381 thresholds in 9 areas; 315 with a failing case one step past and a passing case at the limit, 66 short of one (each a row of the unmet list).
+381 thresholds in 9 areas; 316 with a failing case one step past and a passing case at the limit, 65 short of one (each a row of the unmet list).
 
 ### benches (tests/thresholds/benches.toml)
 
@@ -365,7 +365,7 @@ run and pass.
 | unmet.lvs-deep | targets.toml lvs-deep: the block's LVS in deep mode, matched, pins bound | flow/unmet.py:m_block_lvs_deep | deep and match and pins bound | rule | one of the three | `tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[lvs-deep-flat]`<br>`tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[lvs-deep-nomatch]`<br>`tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[lvs-deep-pins]` | `tests/test_judge_limits.py::test_rule_aim_without_defect_is_met[lvs-deep]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
 | unmet.tapcell | targets.toml tapcell: tapcell inserted the taps and the kit's DRC is clean | flow/unmet.py:m_block_tapcell | taps > 0 and 0 markers | lower, upper | 0 taps; one marker | `tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[tapcell-none]`<br>`tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[tapcell-marker]` | `tests/test_judge_limits.py::test_rule_aim_without_defect_is_met[tapcell]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
 | unmet.antenna | targets.toml antenna: ANTENNAGATEAREA on every signal input, ANTENNADIFFAREA on every output (lib/swarl.lef) | flow/unmet.py:m_lef_antenna | 0 pins without | upper | one pin | `tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[antenna-gate]`<br>`tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[antenna-diff]` | `tests/test_judge_limits.py::test_rule_aim_without_defect_is_met[antenna]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
-| unmet.abc-maps | targets.toml abc-maps: Yosys synth + abc maps each tests/cases/synth module onto Swarl cells only | flow/unmet.py:m_abc | 0 foreign cells, ≥ 1 Swarl cell | upper | one foreign cell | **none** | **none** | no honest case yet: m_abc's cell pattern r'^\s*(\\?\S+)\s+\S+\s*\(' crosses line ends (\s), so the pin lines of any mapped netlist ('.A(c),') count as foreign cells and the row can never be met; and write_verilog without -noexpr writes an unmapped flip-flop as an always block, which the pattern would not see. Fixes in flow/unmet.py (not this file's to change): [ \t] for \s in the pattern, and write_verilog -noexpr -noattr |
+| unmet.abc-maps | targets.toml abc-maps: Yosys's plain synth + abc -liberty maps each tests/cases/synth module onto Swarl cells only, and Icarus finds the mapped netlist equal to the RTL | tests/test_synth.py:check (synth, netlist_problems, equivalence); flow/unmet.py:m_abc reads its cases from build/test/junit.xml | yosys exit 0, 0 foreign cells (every instance a cell of the Liberty named swarl_*, no logic outside cells), ≥ 1 Swarl cell, 0 mismatching vectors | upper | one foreign cell, one assign or always block of logic, or one gate swapped (a mismatching vector) | `tests/test_synth.py::test_checker_fails_on_one_foreign_cell[sg13g2_nand2_1]`<br>`tests/test_synth.py::test_checker_fails_on_one_foreign_cell[$_NAND_]`<br>`tests/test_synth.py::test_checker_fails_on_one_foreign_cell[swarl_nand3_x1]`<br>`tests/test_synth.py::test_checker_fails_on_one_foreign_cell[kit_nand2]`<br>`tests/test_synth.py::test_checker_fails_on_logic_outside_cells[assign-logic]`<br>`tests/test_synth.py::test_checker_fails_on_logic_outside_cells[always]`<br>`tests/test_synth.py::test_checker_fails_on_logic_outside_cells[reg]`<br>`tests/test_synth.py::test_checker_fails_on_a_netlist_without_cells`<br>`tests/test_synth.py::test_checker_fails_without_and_class_gates`<br>`tests/test_synth.py::test_checker_fails_on_one_gate_swapped[add4]`<br>`tests/test_synth.py::test_checker_fails_on_one_gate_swapped[alu4]`<br>`tests/test_synth.py::test_checker_fails_on_one_gate_swapped[cmp8]`<br>`tests/test_synth.py::test_checker_fails_on_one_gate_swapped[mux_and]`<br>`tests/test_synth.py::test_checker_fails_on_one_gate_swapped[parity8]`<br>`tests/test_unmet.py::test_abc_rows_move_both_ways` | `tests/test_synth.py::test_checker_passes_on_scratch_library[add4]`<br>`tests/test_synth.py::test_checker_passes_on_scratch_library[alu4]`<br>`tests/test_synth.py::test_checker_passes_on_scratch_library[cmp8]`<br>`tests/test_synth.py::test_checker_passes_on_scratch_library[mux_and]`<br>`tests/test_synth.py::test_checker_passes_on_scratch_library[parity8]` | the checker's cases run on a scratch Liberty written by the test (hand-made swarl_nand2_x1 ... cells carrying swarl_inv_x1's tables, hand-written models): at the limit every module maps and simulates equal; one step past, one instance replaced by a kit cell, a Yosys gate, an absent swarl_ name or a non-Swarl Liberty cell, logic left outside cells, no cell, a library without an AND-class gate, or a gate swapped for its complement (or a same-pin cell) at an output. The committed Liberty's own cases (test_abc_maps_onto_swarl_and_equals_rtl) are the abc-maps row itself, not listed here |
 | unmet.swing-restored | targets.toml swing-restored: xor3pg_x1's settled high and low at slow | flow/unmet.py:m_swing (band) | high ≥ 0.90 VDD, low ≤ 0.10 VDD | lower, upper | 1 mV (the list states the levels in mV) | `tests/test_judge_limits.py::test_swing_one_step_past_is_unmet[high]`<br>`tests/test_judge_limits.py::test_swing_one_step_past_is_unmet[low]`<br>`tests/test_unmet.py::test_swing_row_moves_both_ways` | `tests/test_judge_limits.py::test_swing_at_the_limit_is_met[high]`<br>`tests/test_judge_limits.py::test_swing_at_the_limit_is_met[low]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
 | unmet.chain-sta | targets.toml chain-sta: STA / ngspice delay of the 16-bit fatg_x1 ripple | flow/unmet.py:m_bench_ratio (lo <= r <= hi) | 0.95 to 1.25 | lower, upper | 0.001 (the list states thousandths) | `tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo]`<br>`tests/test_unmet.py::test_block_and_bench_rows_follow_their_verdicts` | `tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
 | unmet.lib-maxcap | targets.toml lib-maxcap: the Liberty's own transition at each output's max_capacitance and largest slew | flow/unmet.py:m_liberty_maxcap (tr > limit) | ≤ max_transition (default_max_transition) | upper | 0.1 ps (the Liberty's last digit) | `tests/test_judge_limits.py::test_lib_maxcap_one_step_past_is_unmet`<br>`tests/test_judge_limits.py::test_lib_maxcap_without_max_capacitance_is_unmet` | `tests/test_judge_limits.py::test_lib_maxcap_at_the_limit_is_met` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); a synthetic Liberty at each corner |
