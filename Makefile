@@ -29,7 +29,7 @@ LOGIC      := $(sort $(patsubst labs/%/cell.cdl,%,$(wildcard labs/*/cell.cdl)))
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: cells pictures $(B)/png/array.png reports/area.md views char
+all: cells pictures $(B)/png/array.png reports/area.md views char blocks
 
 # Both venvs come from Debian's Python (3.13, with venv: apt python3-venv); nothing depends on a home
 # folder. klayout-pex declares Requires-Python >= 3.12.
@@ -136,7 +136,13 @@ $(B)/char/%/spot_$(1).json: $(B)/pex/%.spice labs/%/cell.v flow/char.py flow/spi
 	$(PY) flow/char.py spot $$* $(1)
 endef
 $(foreach c,$(CORNERS),$(eval $(call corner_rule,$(c))))
-SPOT := $(foreach l,$(HEAVY),$(CORNERS:%=$(B)/char/$(l)/spot_%.json))
+# The spot runs: every cell at typ; at slow and fast the cells of SPOT_EVERY_CORNER (an inverter, the
+# static XOR2, the two-stage MUX2). Every corner's Liberty also states the layout it was made from, which
+# tests/test_views.py holds to the cells as they are (flow/liberty.py stamp_problems): a Liberty left
+# behind by a changed cell is found at every corner without simulating it again.
+SPOT_EVERY_CORNER := inv_x1 xor2_x1 mux2_x1
+SPOT := $(foreach l,$(HEAVY),$(B)/char/$(l)/spot_typ.json) \
+        $(foreach l,$(filter $(SPOT_EVERY_CORNER),$(HEAVY)),$(B)/char/$(l)/spot_slow.json $(B)/char/$(l)/spot_fast.json)
 spot: $(PEX)
 	@$(MAKE) --no-print-directory spot-ordered
 spot-ordered: $(SPOT)
@@ -186,6 +192,7 @@ checks: tools | $(VENV)/.ok
 test: checks | $(VENV)/.ok
 	@$(MAKE) --no-print-directory unit && echo "== unit tests at $$(date +%T)"
 	@$(MAKE) --no-print-directory block && echo "== block at $$(date +%T)"
+	@$(MAKE) --no-print-directory blocks-test && echo "== RTL block ($(BLOCK_TEST_DESIGN), Swarl and kit) at $$(date +%T)"
 	@rc=0; $(PY) -m pytest -q tests -n $(JOBS) --dist loadgroup -p no:cacheprovider --durations=12 \
 	  --junitxml=$(B)/test/junit.xml || rc=$$?; echo "== pytest at $$(date +%T)"; \
 	  $(PY) flow/unmet.py --json $(B)/test/unmet.json || rc=$$?; exit $$rc

@@ -14,7 +14,7 @@
 # output ANTENNADIFFAREA, and check_antennas reported every such input as a checked gate.
 
 set B $::env(BLOCK_BUILD)
-read_db $B/swarl_block.odb
+read_db $B/[expr {[info exists ::env(TOP)] ? $::env(TOP) : "swarl_block"}].odb
 set block [ord::get_db_block]
 
 # ---------------------------------------------------------------- antenna data: the LEF and the routed cells

@@ -1,6 +1,6 @@
 # Placement of the block's cells between the taps already placed: global placement (pins placed
-# again once the cells have positions), detailed placement, mirroring, fill. Sourced by pnr.tcl
-# and tapcell_probe.tcl after floorplan.tcl and their taps. Environment: PLACE_DENSITY (0.65).
+# again once the cells have positions), detailed placement, mirroring, fill (the library's FILL_CELLS).
+# Sourced by pnr.tcl after floorplan.tcl and the taps. Environment: PLACE_DENSITY (0.65).
 # No step here draws random numbers (OpenROAD's global and detailed placement are deterministic;
 # improve_placement, the one placer command with a -random_seed, is not used).
 set_routing_layers -signal Metal2-Metal5
@@ -12,6 +12,6 @@ detailed_placement
 optimize_mirroring
 check_placement -verbose
 stage detailed_placement
-filler_placement {swarl_fill_x8 swarl_fill_x4 swarl_fill_x2 swarl_fill_x1}
+filler_placement $FILL_CELLS
 check_placement -verbose
 stage fill

@@ -1,13 +1,22 @@
 #!/usr/bin/env python3
-"""run.py [--build DIR] [--netlist V] [--nvec N] [--partial]: the whole block flow, stage by stage,
-with wall times. Writes DIR/summary.md (and .json); exit 1 if any check fails.
+"""run.py [--build DIR] [--netlist V] [--nvec N] [--partial] [--top T --rtl RTL.v] [--lib swarl|kit]:
+the whole block flow, stage by stage, with wall times. Writes DIR/summary.md (and .json); exit 1 if any
+check fails.
+
+Two kinds of block: swarl_block (the default: block/swarl_block.v, generated to use every cell, checked
+against block/golden.v), and an RTL block (issue 15: --top T --rtl block/rtl/T.v --netlist the netlist
+block/synth.py made of it), checked against its RTL by block/equiv.py before and after placement and
+routing. --lib kit runs an RTL block of the kit's sg13g2_stdcell through the same scripts and
+constraints ([library.kit] of block/constraints.toml, block/lib_kit.tcl) for reports/blocks.md: place,
+route, RC and STA only (the kit's block is the yardstick, not a product: no DRC, LVS or tap check).
 
 Stages: spec (block/constraints.toml: each STA corner's Liberty, SDC and RC rules) -> prep (views)
--> netlist (fresh?) -> sim (Icarus, netlist vs golden) -> liberty (the committed
+-> netlist (fresh?) -> sim (Icarus, netlist vs golden; an RTL block: vs its RTL) -> liberty (the committed
 lib/swarl_{typ,slow,fast}.lib hold every cell of the netlist) -> pnr (OpenROAD: floorplan, taps, PDN,
 placement, fill, routing, RCX with the spec's rules) -> rows (tap policy) -> gds (DEF + cell GDS) ->
 drc (kit deck) -> lvs (kit deck in deep mode vs cells' schematics, body pins tied to the rails) ->
-lvs_flat (the same in flat mode) -> sta typ/slow/fast (OpenSTA, each corner with its pair from the
+lvs_flat (the same in flat mode; swarl_block only) -> sim_routed (an RTL block: the routed netlist vs
+its RTL) -> sta typ/slow/fast (OpenSTA, each corner with its pair from the
 spec; what each used is recorded in summary.json under "sta").
 
 The tap pitch is tap.pitch of tech/swarl7t.tech; OpenROAD's tapcell places the taps in its
@@ -38,6 +47,8 @@ sys.path.insert(0, str(HERE.parent / "flow"))
 import kit  # noqa: E402  (flow/kit.py)
 
 SPEC = HERE / "constraints.toml"
+LIBS = ("swarl", "kit")
+KIT_CELLS = "libs.ref/sg13g2_stdcell"  # inside the kit folder: lef/, verilog/ (flow/kit.py finds it)
 
 
 class SpecError(Exception):
@@ -48,7 +59,7 @@ def sha256(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def load_spec(path=SPEC):
+def load_spec(path=SPEC, lib="swarl"):
     """The spec's STA corners: {corner: {liberty, sdc, rcx_rules, rc_scale, voltage, temperature,
     process}}, paths absolute (rc_rules inside the kit folder, through flow/kit.py). A rule file that
     is not there stops the flow (no fall-back); so do corners that one SPEF cannot serve (different
@@ -59,6 +70,18 @@ def load_spec(path=SPEC):
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise SpecError(f"{path}: {e}")
     corners = spec.get("corner") or {}
+    if lib not in LIBS:
+        raise SpecError(f"library '{lib}' unknown: one of {', '.join(LIBS)}")
+    if lib == "kit":
+        k = (spec.get("library") or {}).get("kit")
+        if not k or "sdc" not in k or not isinstance(k.get("liberty"), dict):
+            raise SpecError(f"{path}: no [library.kit] with sdc and [library.kit.liberty]")
+        try:
+            corners = {c: {**d, "sdc": k["sdc"], "liberty": str(kit.path(k["liberty"][c]))} for c, d in corners.items()}
+        except KeyError as e:
+            raise SpecError(f"{path}: [library.kit.liberty] lacks corner {e}")
+        except kit.KitError as e:
+            raise SpecError(f"{path}: [library.kit.liberty]: {e}")
     if "typ" not in corners:
         raise SpecError(f"{path}: no [corner.typ] section (placement and routing read the typ corner)")
     out = {}
@@ -92,7 +115,19 @@ def main():
     ap.add_argument("--nvec", type=int, default=20000)
     ap.add_argument("--partial", action="store_true",
                     help="development only: generate a partial netlist into BUILD and run on it")
+    ap.add_argument("--top", default="swarl_block", help="the design's module (an RTL block: with --rtl)")
+    ap.add_argument("--rtl", help="an RTL block: its RTL, against which --netlist (block/synth.py's) is checked")
+    ap.add_argument("--lib", default="swarl", choices=LIBS, help="the cells' library (kit: an RTL block only)")
+    ap.add_argument("--seed", type=int, default=15, help="an RTL block: block/equiv.py's random vectors")
     a = ap.parse_args()
+    if a.rtl is None and (a.top != "swarl_block" or a.lib != "swarl"):
+        ap.error("--top other than swarl_block and --lib kit need --rtl (an RTL block)")
+    if a.rtl is not None and a.netlist == str(HERE / "swarl_block.v"):
+        ap.error("an RTL block needs --netlist: the netlist block/synth.py made of it")
+    for f in [a.netlist] + ([a.rtl] if a.rtl else []):
+        if not Path(f).is_file():
+            ap.error(f"{f}: no such file")
+    top, swarl = a.top, a.lib == "swarl"
     B = Path(a.build)
     B.mkdir(parents=True, exist_ok=True)
     py = os.environ.get("PYTHON") or str(ROOT / ".venv/bin/python")
@@ -100,7 +135,7 @@ def main():
     t = time.time()
     try:
         spec_sha = sha256(SPEC)  # of the file read here (summary.json "constraints")
-        corners = load_spec()
+        corners = load_spec(lib=a.lib)
         note = ("spec: " + "; ".join(f"{c} {Path(v['liberty']).name} + {Path(v['rcx_rules']).name} x{v['rc_scale']:g}"
                                      f" + {Path(v['sdc']).name}" for c, v in corners.items()))
         good = True
@@ -128,7 +163,7 @@ def main():
         dt = time.time() - t
         lines = [l for l in out.splitlines() if l.strip()]
         note = next((l for l in reversed(lines) if re.match(
-            r"(prep|gen_netlist|PASS|FAIL|check_def|def2gds|netlist2cdl|DRC|LVS|WORST|STAGE total|\[ERROR|Error|error)", l)), "")
+            r"(prep|gen_netlist|equiv|EQUAL|DIFFER|PASS|FAIL|check_def|def2gds|netlist2cdl|DRC|LVS|WORST|STAGE total|\[ERROR|Error|error)", l)), "")
         if not good and not note and lines:
             note = lines[-1][:200]
         results.append({"stage": name, "ok": good, "seconds": round(dt, 2), "log": str(B / log),
@@ -139,11 +174,20 @@ def main():
             sys.exit(1)
         return out
 
-    stage("prep", [sys.executable, HERE / "prep.py", B], "prep.log")
-    lef, models, cdls = default_views(B)
+    if swarl:
+        stage("prep", [sys.executable, HERE / "prep.py", B], "prep.log")
+        lef, models, cdls = default_views(B)
+    else:  # the kit's views where they lie; the tech LEF copied as prep.py copies it
+        stage("prep", ["cp", kit.path(f"{KIT_CELLS}/lef/sg13g2_tech.lef"), B / "tech.lef"], "prep.log")
+        lef, models, cdls = (kit.path(f"{KIT_CELLS}/lef/sg13g2_stdcell.lef"),
+                             kit.path(f"{KIT_CELLS}/verilog/sg13g2_stdcell.v"), [])
     gds_dir = Path(os.environ.get("SWARL_GDS", ROOT / "build/gds"))
     netlist = Path(a.netlist)
-    if a.partial:
+    equiv = [sys.executable, HERE / "equiv.py", Path(a.rtl or "").resolve(), top]
+    if a.rtl:
+        stage("sim", equiv + [netlist.resolve(), models, "--work", B / "equiv", "--seed", a.seed], "sim.log",
+              critical=False)
+    elif a.partial:
         netlist = B / "partial.v"
         stage("netlist", [sys.executable, HERE / "gen_netlist.py", netlist, B, "--partial"], "netlist.log",
               critical=False)
@@ -159,18 +203,20 @@ def main():
 
     # core size from the cells' area
     macros, _ = read_lef(lef)
-    cells = re.findall(r"^\s*(swarl_\w+)\s+\S+\s*\(", netlist.read_text(), re.M)
-    # Liberty: the committed lib/swarl_<corner>.lib, which must hold every cell of the netlist
+    cells = [c for c in re.findall(r"^\s*(\w+)\s+\S+\s*\(", netlist.read_text(), re.M)
+             if c not in ("module", "input", "output", "inout", "wire", "assign")]
+    # Liberty: the committed lib/swarl_<corner>.lib (or the kit's), which must hold every cell of the netlist
     t, libs, lacks = time.time(), {}, []
     for c, pair in corners.items():
         lib = Path(pair["liberty"])
         have = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", lib.read_text(), re.M)) if lib.exists() else set()
         lack = sorted(set(cells) - have)
         libs[c] = str(lib)
+        name = lib.relative_to(ROOT) if lib.is_relative_to(ROOT) else lib
         if not lib.exists():
-            lacks.append(f"{lib.relative_to(ROOT)} missing")
+            lacks.append(f"{name} missing")
         elif lack:
-            lacks.append(f"{lib.relative_to(ROOT)} lacks {', '.join(lack)}")
+            lacks.append(f"{name} lacks {', '.join(lack)}")
     note = "ERROR " + "; ".join(lacks) if lacks else \
         f"liberty: {', '.join(libs.values())} hold all {len(set(cells))} cells of the netlist"
     results.append({"stage": "liberty", "ok": not lacks, "seconds": round(time.time() - t, 2), "log": "",
@@ -181,44 +227,36 @@ def main():
         sys.exit(1)
     area = sum(macros[c]["size"][0] * macros[c]["size"][1] for c in cells if c in macros)
     side = max(20.0, math.sqrt(area / float(os.environ.get("UTIL", 0.5))))
+    design = {"top": top, "lib": a.lib, "rtl": a.rtl and str(Path(a.rtl).resolve()), "netlist": str(netlist.resolve()),
+              "cells": len(cells), "cell_area_um2": round(area, 4)}
     # placement and routing read the typ corner's Liberty and SDC (nothing there is timing-driven);
     # OpenRCX extracts with the spec's rule set (one for every corner: load_spec)
     env = {"BLOCK_BUILD": str(B), "TECH_LEF": str(B / "tech.lef"), "CELL_LEF": str(lef), "LIB": libs["typ"],
-           "NETLIST": str(netlist), "SDC": corners["typ"]["sdc"],
+           "NETLIST": str(netlist), "SDC": corners["typ"]["sdc"], "TOP": top,
+           "LIB_TCL": str(HERE / f"lib_{a.lib}.tcl"),
            "CORE_W": os.environ.get("CORE_W", f"{side:.2f}"), "CORE_H": os.environ.get("CORE_H", f"{side:.2f}"),
            "TAP_PITCH": f"{tap_pitch():g}",
            "RCX_RULES": corners["typ"]["rcx_rules"]}
     print(f"     {len(cells)} cells, {area:.1f} um2, core about {env['CORE_W']} x {env['CORE_H']} um")
     stage("pnr", ["openroad", "-no_init", "-exit", HERE / "pnr.tcl"], "pnr.log", env=env,
-          ok=lambda o: "Complete detail routing" in o and (B / "swarl_block.def").exists()
+          ok=lambda o: "Complete detail routing" in o and (B / f"{top}.def").exists()
           and re.findall(r"Number of violations = (\d+)", o)[-1:] == ["0"])
+    m = re.search(r"^CORE \S+: ([\d.]+) x ([\d.]+) um, ([\d.]+) um2", (B / "pnr.log").read_text(), re.M)
+    design["core_um2"] = float(m.group(3)) if m else None
     # OpenROAD's check_antennas on the routed .odb; ok only when it checked every input (a LEF without
-    # antenna data gives "0 violations" having checked nothing) and found no violation (block/antenna.tcl)
-    stage("antenna", ["openroad", "-no_init", "-exit", HERE / "antenna.tcl"], "antenna.log", critical=False,
-          env={"BLOCK_BUILD": str(B), "CELL_LEF": str(lef)},
-          ok=lambda o: re.search(r"^PASS antenna: ", o, re.M) is not None
-          and re.findall(r"Found (\d+) (?:net|pin) violations", o) == ["0", "0"])
-    stage("rows", [sys.executable, HERE / "check_def.py", B / "swarl_block.def", lef,
-                   "--pitch", env["TAP_PITCH"]], "rows.log", critical=False)
-    stage("gds", [py, HERE / "def2gds.py", B / "swarl_block.gds", B / "swarl_block.def", B / "tech.lef", lef,
-                  gds_dir, "--lvs-copy", B / "swarl_block_lvs.gds"], "gds.log")
-    stage("drc", [py, ROOT / "flow/drc.py", "--gds", B / "swarl_block.gds", "--top", "swarl_block",
-                  "--run-dir", B / "drc", "--json", B / "drc.json"], "drc.log", critical=False,
-          retry_rc=2)  # the deck's KLayout has been seen to die (signal 11) once; the rerun was fine
-    stage("cdl", [sys.executable, HERE / "netlist2cdl.py", B / "swarl_block.cdl", netlist,
-                  *cdls], "cdl.log", critical=False)
-    # LVS in the deck's deep (hierarchical) mode, as for large blocks: every cell a circuit of its own,
-    # its NWell and substrate its body pins (VPB, VNB), which swarl_block.cdl ties to VDD and VSS at
-    # every instance. On the GDS that DRC read: in deep mode the cells' own pin labels name the nets
-    # of each cell's circuit only, and flow/lvs.py binds them there.
-    stage("lvs", [py, ROOT / "flow/lvs.py", "--gds", B / "swarl_block.gds", "--cdl", B / "swarl_block.cdl",
-                  "--top", "swarl_block", "--run-dir", B / "lvs", "--json", B / "lvs.json", "--mode", "deep"],
-          "lvs.log", critical=False, retry_rc=2)
-    # and flat (the deck flattens: on the copy without the cells' pin labels, which would name the
-    # block's nets after cell pins)
-    stage("lvs_flat", [py, ROOT / "flow/lvs.py", "--gds", B / "swarl_block_lvs.gds", "--cdl", B / "swarl_block.cdl",
-                       "--top", "swarl_block", "--run-dir", B / "lvs_flat", "--json", B / "lvs_flat.json"],
-          "lvs_flat.log", critical=False, retry_rc=2)
+    # antenna data gives "0 violations" having checked nothing) and found no violation (block/antenna.tcl).
+    # Swarl's blocks only, as the rest of the sign-off: antenna.tcl reads Swarl's LEF.
+    if swarl:
+        stage("antenna", ["openroad", "-no_init", "-exit", HERE / "antenna.tcl"], "antenna.log", critical=False,
+              env={"BLOCK_BUILD": str(B), "CELL_LEF": str(lef), "TOP": top},
+              ok=lambda o: re.search(r"^PASS antenna: ", o, re.M) is not None
+              and re.findall(r"Found (\d+) (?:net|pin) violations", o) == ["0", "0"])
+    if swarl:
+        signoff(stage, B, top, netlist, lef, gds_dir, cdls, py, env, flat=a.rtl is None)
+    if a.rtl:
+        # the routed netlist (OpenROAD's write_verilog: taps and fill included, whose models are empty)
+        stage("sim_routed", equiv + [(B / f"{top}.v").resolve(), models, "--work", B / "equiv_routed",
+                                     "--seed", a.seed], "sim_routed.log", critical=False)
     # STA at every corner of the spec, each with its pair: its Liberty, its SDC, and the SPEF that
     # OpenRCX wrote with the spec's rules (unscaled: rc_scale 1.0). Negative slack and limit
     # violations are figures (the unmet list's block-slack rows), not a failed stage; the stage
@@ -226,19 +264,47 @@ def main():
     sta = {}
     for c, pair in corners.items():
         sta[c] = {"liberty": pair["liberty"], "sdc": pair["sdc"], "sdc_sha256": sha256(pair["sdc"]),
-                  "spef": str(B / "swarl_block.spef"), "rcx_rules": env["RCX_RULES"], "rc_scale": pair["rc_scale"],
+                  "spef": str(B / f"{top}.spef"), "rcx_rules": env["RCX_RULES"], "rc_scale": pair["rc_scale"],
                   "process": pair["process"], "voltage": pair["voltage"], "temperature": pair["temperature"]}
         stage(f"sta_{c}", ["sta", "-no_init", "-exit", HERE / "sta.tcl"], f"sta_{c}.log", critical=False,
               env={"LIB": pair["liberty"], "NETLIST": str(netlist), "SDC": pair["sdc"],
-                   "SPEF": sta[c]["spef"], "CORNER": c},
+                   "SPEF": sta[c]["spef"], "CORNER": c, "TOP": top},
               ok=lambda o, c=c: re.search(rf"^WORST {c}: longest path", o, re.M) is not None
               and re.search(rf"^LIMITS {c}: max_transition \d+ violations", o, re.M) is not None
               and "Error" not in o)
-    finish(B, results, reruns, t_total, libs, env, sta, spec_sha)
+    finish(B, results, reruns, t_total, libs, env, sta, spec_sha, design)
     sys.exit(0 if all(r["ok"] for r in results) else 1)
 
 
-def finish(B, results, reruns, t0, libs=None, env=None, sta=None, spec_sha=None):
+def signoff(stage, B, top, netlist, lef, gds_dir, cdls, py, env, flat):
+    """The sign-off of a block of Swarl cells: tap policy, GDS of the real cells, the kit's DRC, the
+    schematic, the kit's LVS in deep mode (and, flat, in flat mode: swarl_block)."""
+    stage("rows", [sys.executable, HERE / "check_def.py", B / f"{top}.def", lef,
+                   "--pitch", env["TAP_PITCH"]], "rows.log", critical=False)
+    stage("gds", [py, HERE / "def2gds.py", B / f"{top}.gds", B / f"{top}.def", B / "tech.lef", lef,
+                  gds_dir, "--lvs-copy", B / f"{top}_lvs.gds", "--top", top], "gds.log")
+    stage("drc", [py, ROOT / "flow/drc.py", "--gds", B / f"{top}.gds", "--top", top,
+                  "--run-dir", B / "drc", "--json", B / "drc.json"], "drc.log", critical=False,
+          retry_rc=2)  # the deck's KLayout has been seen to die (signal 11) once; the rerun was fine
+    stage("cdl", [sys.executable, HERE / "netlist2cdl.py", B / f"{top}.cdl", netlist,
+                  *cdls, "--top", top], "cdl.log", critical=False)
+    # LVS in the deck's deep (hierarchical) mode, as for large blocks: every cell a circuit of its own,
+    # its NWell and substrate its body pins (VPB, VNB), which swarl_block.cdl ties to VDD and VSS at
+    # every instance. On the GDS that DRC read: in deep mode the cells' own pin labels name the nets
+    # of each cell's circuit only, and flow/lvs.py binds them there.
+    stage("lvs", [py, ROOT / "flow/lvs.py", "--gds", B / f"{top}.gds", "--cdl", B / f"{top}.cdl",
+                  "--top", top, "--run-dir", B / "lvs", "--json", B / "lvs.json", "--mode", "deep"],
+          "lvs.log", critical=False, retry_rc=2)
+    if not flat:
+        return
+    # and flat (the deck flattens: on the copy without the cells' pin labels, which would name the
+    # block's nets after cell pins)
+    stage("lvs_flat", [py, ROOT / "flow/lvs.py", "--gds", B / f"{top}_lvs.gds", "--cdl", B / f"{top}.cdl",
+                       "--top", top, "--run-dir", B / "lvs_flat", "--json", B / "lvs_flat.json"],
+          "lvs_flat.log", critical=False, retry_rc=2)
+
+
+def finish(B, results, reruns, t0, libs=None, env=None, sta=None, spec_sha=None, design=None):
     total = time.time() - t0
     pnr = {}
     if (B / "pnr_times.txt").exists():
@@ -249,9 +315,12 @@ def finish(B, results, reruns, t0, libs=None, env=None, sta=None, spec_sha=None)
             "liberty": libs, "core": env and {"w": env["CORE_W"], "h": env["CORE_H"]},
             "openroad_env": env,
             # what each STA corner used, and the spec it was read from (tests/test_constraints.py)
-            "sta": sta, "constraints": {"spec": str(SPEC), "sha256": spec_sha}}
+            "sta": sta, "constraints": {"spec": str(SPEC), "sha256": spec_sha},
+            # the design, its library, cells and areas (reports/blocks.md)
+            "design": design}
     (B / "summary.json").write_text(json.dumps(data, indent=1))
-    md = ["# swarl_block flow summary", "", "| stage | ok | wall s | note |", "|---|---|---|---|"]
+    top = (design or {}).get("top", "swarl_block")
+    md = [f"# {top} flow summary" + (f" ({design['lib']})" if design else ""), "", "| stage | ok | wall s | note |", "|---|---|---|---|"]
     md += [f"| {r['stage']} | {'yes' if r['ok'] else 'NO'} | {r['seconds']:.2f} | {r['note']} |" for r in results]
     md += ["", f"total {total:.1f} s", "", "OpenROAD stages (s): " + ", ".join(f"{k} {v:.2f}" for k, v in pnr.items())]
     if libs:

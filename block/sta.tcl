@@ -8,7 +8,7 @@
 #   LIMITS <corner>: max_transition N violations, max_capacitance N violations, max_fanout N violations (...)
 read_liberty $::env(LIB)
 read_verilog $::env(NETLIST)
-link_design swarl_block
+link_design [expr {[info exists ::env(TOP)] ? $::env(TOP) : "swarl_block"}]
 read_sdc $::env(SDC)
 if {[info exists ::env(SPEF)] && $::env(SPEF) ne ""} {
   read_spef $::env(SPEF)

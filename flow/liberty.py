@@ -19,8 +19,17 @@ header of each written file and docs/liberty.md state them):
   at the smallest load already (it follows its input) sets no bound (max_capacitance below);
 - leakage per input state: the DC current from VDD x VDD; cell_leakage_power their mean.
 Cells without devices (tap, fill) are listed with their area only.
+
+Each characterized cell states what it was made from: a comment `made from:` with the sha256 (first 16
+hex digits) of its layout (build/geo/LAB.geo, and the tap cell's, between which it was extracted), its
+schematic and its Verilog model. `make` writes a Liberty only from timing runs newer than the extraction
+of those files (the Makefile's rules), so the stamp names the layout the tables were simulated on;
+tests/test_views.py holds every corner's stamps to the files as they are (stamp_problems), which finds a
+Liberty left behind by a changed cell at every corner without simulating it again.
 """
+import hashlib
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -36,6 +45,32 @@ MAX_LOAD_FACTOR = 4       # max_capacitance never beyond 4x the largest table lo
 
 def fmt(v):
     return f"{v:.6g}"
+
+
+def made_from(lab, root=ROOT):
+    """The files a cell's tables come from, each with the first 16 hex digits of its sha256."""
+    files = [f"build/geo/{lab}.geo", "build/geo/tap.geo", f"labs/{lab}/cell.cdl", f"labs/{lab}/cell.v"]
+    return ", ".join(f"{f} {hashlib.sha256((Path(root) / f).read_bytes()).hexdigest()[:16]}" for f in files)
+
+
+def stamp_problems(lib_text, labs, root=ROOT):
+    """Cells of labs (those with devices) whose `made from:` stamp in lib_text is missing or names other
+    files than build/geo, labs/ hold now; [] when every stamp is current."""
+    stamps = {}
+    for m in re.finditer(r"^  cell \((\w+)\) \{$", lib_text, re.M):
+        end = lib_text.find("\n  cell (", m.end())
+        body = lib_text[m.end():end if end > 0 else len(lib_text)]
+        got = re.search(r"/\* made from: (.*?) \*/", body)
+        stamps[m.group(1)] = got.group(1) if got else None
+    out = []
+    for lab in labs:
+        g = cell_info(lab)[0]
+        if g["transistors"] == 0:
+            continue
+        want, have = made_from(lab, root), stamps.get(g["name"], "no cell")
+        if have != want:
+            out.append(f"{g['name']}: made from {have or 'nothing stated'}, the files are now {want}")
+    return out
 
 
 def max_capacitance(tables, loads=LOADS, limit=MAX_TRANSITION):
@@ -104,7 +139,7 @@ def cell(lab, corner):
                 "    cell_leakage_power : 0;", "  }"]
     d = json.loads(path.read_text())
     leak = d["leakage"]
-    L = [f"  cell ({g['name']}) {{", f"    area : {fmt(area)};",
+    L = [f"  cell ({g['name']}) {{", f"    /* made from: {made_from(lab)} */", f"    area : {fmt(area)};",
          f"    cell_leakage_power : {fmt(sum(leak.values()) / len(leak))};"]
     for state, pw in sorted(leak.items()):
         w = "&".join(p if b == "1" else "!" + p for p, b in zip(ins, state))

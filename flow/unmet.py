@@ -28,6 +28,10 @@ How each kind of target (`measure` in targets.toml) is measured:
   lab_built       labs/<glob>, the Liberty, and the tests of this run that name the lab
   cdl_view        lib/swarl.cdl against labs/*/cell.cdl
   tests           build/test/junit.xml: the named test files ran and passed
+  blocks          reports/blocks.json (block/blocks_report.py, written by `make blocks`; tests/test_blocks.py
+                  re-runs one design in `make test` and holds it to the committed figures): field "built"
+                  (every design of block/rtl/ with both scripts on both libraries, the Swarl block signed
+                  off and the kit's run complete), or a ratio Swarl / kit ("cell_area", "delay" per corner)
   thresholds      tests/thresholds/*.toml (flow/thresholds.py): every threshold has a case one step past
                   each side that fails and one at the limit that passes, and each ran and passed in
                   build/test/junit.xml
@@ -493,6 +497,39 @@ def m_tests(t, ctx, classes):
             continue
         bad = sorted(k[1] for k, v in mine.items() if v != "passed")
         out.append(row(path, f"{len(mine) - len(bad)} of {len(mine)} passed", not bad))
+    return out
+
+
+def m_blocks(t, ctx, classes):
+    f = ctx.p("reports/blocks.json")
+    designs = sorted(p.stem for p in ctx.p("block/rtl").glob("*.v") if not p.stem.endswith("_map")) \
+        if ctx.p("block/rtl").is_dir() else []
+    if not designs:
+        return [missing("RTL blocks", "no design in block/rtl")]
+    if not f.exists():
+        return [missing("RTL blocks", "reports/blocks.json not written: make blocks")]
+    figs, out, field = json.loads(f.read_text())["designs"], [], t["field"]
+    for d in designs:
+        for script in t.get("scripts", ["plain", "arith"]):
+            r = figs.get(d, {}).get(script, {})
+            subject = f"{d} ({script})"
+            sw, k, q = r.get("swarl"), r.get("kit"), r.get("ratio")
+            if field == "built":
+                why = ("no Swarl run" if not sw else "no kit run" if not k else
+                       f"Swarl block failed {', '.join(sw['failed'])}" if not sw["stages_ok"] else
+                       f"kit block failed {', '.join(k['failed'])}" if not k["stages_ok"] else "")
+                out.append(row(subject, why or "signed off (Swarl) and timed (both)", not why))
+            elif not q:
+                out.append(missing(subject, "no Swarl and kit pair in reports/blocks.json"))
+            elif field == "delay":
+                for c, v in q["delay"].items():
+                    out.append(row(f"{subject} {c}", "delay Swarl / kit " + ("-" if v is None else f"{v:.2f}")
+                                   + (f" ({sw['delay_ns'][c]:.3f} / {k['delay_ns'][c]:.3f} ns)" if v is not None else ""),
+                                   v is not None and v <= t["max"]))
+            else:
+                v = q[field]
+                out.append(row(subject, f"{field} Swarl / kit " + ("-" if v is None else f"{v:.2f}"),
+                               v is not None and v <= t["max"]))
     return out
 
 

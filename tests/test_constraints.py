@@ -228,6 +228,52 @@ def test_sdc_matches_spec(corner):
     assert not diff, f"{sdc.relative_to(ROOT)} against {SPEC_FILE.relative_to(ROOT)} [{corner}]: " + "; ".join(diff)
 
 
+def kit_spec(spec):
+    """The spec as it stands for a block of the kit's library: [library.kit]'s driving cell and pin."""
+    k = spec["library"]["kit"]
+    return {**spec, "io": {**spec["io"], "driving_cell": k["driving_cell"], "driving_pin": k["driving_pin"]}}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_kit_sdc_matches_spec(corner):
+    """block/block_kit.sdc (the kit's blocks of reports/blocks.md) holds the spec's values, its
+    driving cell [library.kit]'s; one step past: Swarl's driving cell in it is named."""
+    sdc = ROOT / SPEC["library"]["kit"]["sdc"]
+    text = sdc.read_text()
+    diff = differences(text, kit_spec(SPEC), corner)
+    assert not diff, f"{sdc.relative_to(ROOT)} against [library.kit] [{corner}]: " + "; ".join(diff)
+    swapped = text.replace("-lib_cell sg13g2_buf_4 -pin X", f"-lib_cell {SPEC['io']['driving_cell']} -pin X")
+    assert swapped != text
+    assert [d for d in differences(swapped, kit_spec(SPEC), corner) if d.startswith("io.driving_cell")]
+
+
+def kit_liberty_problems(spec):
+    """Corners whose [library.kit.liberty] file is not at the corner's voltage and temperature."""
+    out = []
+    for corner in CORNERS:
+        c = spec["corner"][corner]
+        lib = kit.path(spec["library"]["kit"]["liberty"][corner])
+        head = lib.read_text()[:20000]
+        volt = float(re.search(r"nom_voltage\s*:\s*([\d.]+)", head).group(1))
+        temp = float(re.search(r"nom_temperature\s*:\s*(-?[\d.]+)", head).group(1))
+        if (volt, temp) != (c["voltage"], c["temperature"]):
+            out.append(f"{corner}: {lib.name} is {volt} V {temp} C, the corner {c['voltage']} V {c['temperature']} C")
+    return out
+
+
+def test_kit_liberty_is_each_corners_operating_point():
+    """[library.kit.liberty] names, per corner, a kit Liberty at the corner's voltage and temperature."""
+    assert kit_liberty_problems(SPEC) == []
+
+
+def test_kit_liberty_of_another_corner_is_named():
+    """One step past: the slow corner's kit Liberty named for typ."""
+    spec = {**SPEC, "library": {"kit": {**SPEC["library"]["kit"], "liberty": {
+        **SPEC["library"]["kit"]["liberty"], "typ": SPEC["library"]["kit"]["liberty"]["slow"]}}}}
+    got = kit_liberty_problems(spec)
+    assert len(got) == 1 and got[0].startswith("typ:"), got
+
+
 def test_spec_states_every_corner_and_value():
     assert CORNERS == ["fast", "slow", "typ"], CORNERS
     for c in CORNERS:

@@ -160,14 +160,24 @@ def spacing_cut(lab, work):
 # every rule kind one step past on its own; a spacing cut on every lab cost an LVS and an extraction
 # per lab and tried no other path.
 SPACING_LABS = [l for l in ("xor2_x1", "mfa_x1", "tiehi") if l in GRADED]
+# The LVS damages (a contact removed, an inner net cut, two input labels swapped) on one lab of each
+# kind of circuit the library holds, where the damage applies: a two-stage gate (and2_x1), complex
+# gates (aoi21_x1, mux2_x1), a single-stage gate (nor2_x1), a buffer (buf_x1), the static XOR2
+# (xor2_x1), a two-output cell (ha_x1), a cell with Metal2 (mfa_x1), pass-gate cells (xor3pg_x1,
+# xnorxor7t_x1), a transmission-gate cell (xor3tg_x1) and a tie cell (tielo). The grader's LVS is the
+# kit's deck with the lab's schematic whatever the lab; every damage on every lab (57 copies) cost an
+# LVS run each, about 3 minutes of `make test` on two cores, and tried no other path.
+LVS_DAMAGE_LABS = [l for l in ("and2_x1", "aoi21_x1", "mux2_x1", "nor2_x1", "buf_x1", "xor2_x1", "ha_x1",
+                               "mfa_x1", "xor3pg_x1", "xnorxor7t_x1", "xor3tg_x1", "tielo") if l in GRADED]
 DAMAGES = {
     "reference": (GRADED, copy_of),
     "spacing": (SPACING_LABS, spacing_cut),
     # only the labs where an inner net has a contact on GatPoly (xnorxor7t_x1's have none):
     # parametrized where the damage applies, never skipped
-    "contact": ([l for l in GRADED if inner_nets(l) and gate_contact(l)], removed_contact),
-    "cut": ([l for l in GRADED if inner_nets(l)], cut_inner_node),
-    "swap": ([l for l in GRADED if len(inputs(l)) >= 2 and spec(l).get("symmetric", "no") != "yes"], swapped_inputs),
+    "contact": ([l for l in LVS_DAMAGE_LABS if inner_nets(l) and gate_contact(l)], removed_contact),
+    "cut": ([l for l in LVS_DAMAGE_LABS if inner_nets(l)], cut_inner_node),
+    "swap": ([l for l in LVS_DAMAGE_LABS if len(inputs(l)) >= 2 and spec(l).get("symmetric", "no") != "yes"],
+             swapped_inputs),
 }
 
 

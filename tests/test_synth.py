@@ -6,24 +6,28 @@ maps each small RTL module of tests/cases/synth/*.v onto Swarl cells only (every
 lib/swarl_typ.lib named swarl_*: no Yosys gate $_*_, no other name, no logic left in an assign or an
 always block), and Icarus finds the mapped netlist (with the models of lib/swarl.v) equal to the RTL on
 every output: exhaustively where the inputs are at most 12 bits, else on 2000 random vectors of a fixed
-seed plus all-0 and all-1. targets.toml's abc-maps row goes only through test_abc_maps_onto_swarl_and_equals_rtl.
+seed plus all-0 and all-1 (block/equiv.py with these figures; its netlist reader and block/synth.py's
+netlist_problems serve here too). targets.toml's abc-maps row goes only through
+test_abc_maps_onto_swarl_and_equals_rtl.
 
 The checker is tried on its own on a scratch Liberty written here (tmp_path): hand-made cells swarl_nand2_x1,
 swarl_aoi21_x1 ... whose groups copy swarl_inv_x1's pins and tables under each input, with hand-written
 models. It must pass there, and fail on a library without a two-input AND-class gate, on a netlist with a
 foreign cell, and on a mapped netlist with one gate swapped.
 """
-import os
-import random
 import re
-import shutil
-import tempfile
+import sys
 from pathlib import Path
 
 import pytest
-from conftest import ROOT, run
+from conftest import ROOT
 
 import libparse as L
+
+sys.path.insert(0, str(ROOT / "block"))
+import equiv  # noqa: E402  (block/equiv.py: the Icarus check and the netlist reader)
+from equiv import instances, modules  # noqa: E402
+from synth import netlist_problems, yosys, yosys_failure  # noqa: E402  (block/synth.py)
 
 CASES_DIR = ROOT / "tests" / "cases" / "synth"
 CASES = sorted(p.stem for p in CASES_DIR.glob("*.v"))
@@ -38,18 +42,11 @@ EXHAUSTIVE_BITS = 12
 
 # ---------------------------------------------------------------- the flow and its checks
 def synth(rtl, top, lib, out):
-    """Run the plain script; '' when Yosys exited 0 and wrote OUT, else why not (one line)."""
-    # Yosys's abc is known to hang where TERM is unset and TMPDIR is long: a short TMPDIR of its own.
-    tmp = tempfile.mkdtemp(prefix="abc", dir="/tmp")
-    try:
-        p = run(["yosys", "-q", "-p", SCRIPT.format(rtl=rtl, top=top, lib=lib, out=out)], cwd=tmp,
-                env={**os.environ, "TMPDIR": tmp, "TERM": os.environ.get("TERM") or "xterm"})
-    finally:
-        shutil.rmtree(tmp, ignore_errors=True)
-    if p.returncode != 0:
-        lines = (p.stdout + p.stderr).splitlines()
-        why = next((l.strip() for l in lines if re.search(r"Assertion|ERROR", l)), lines[-1] if lines else "")
-        return f"yosys exit {p.returncode}: {why[:200]}"
+    """Run the plain script; '' when Yosys exited 0 and wrote OUT, else why not (one line). Yosys runs as
+    block/synth.py runs it (a short TMPDIR of its own and TERM set: its abc is known to hang without)."""
+    rc, output, _ = yosys([SCRIPT.format(rtl=rtl, top=top, lib=lib, out=out)])
+    if rc != 0:
+        return yosys_failure(rc, output)
     if not Path(out).exists():
         return "yosys exit 0 but wrote no netlist"
     return ""
@@ -59,180 +56,12 @@ def liberty_cells(lib):
     return set(L.cells(L.parse(Path(lib).read_text())))
 
 
-VTOKEN = re.compile(r"\s*(?:(/\*.*?\*/|//[^\n]*)|(\\\S+)|([A-Za-z_][\w$]*)|(\d*'[sS]?[bodhBODH][0-9a-fA-FxXzZ_?]+)"
-                    r"|(\d+)|(\S))", re.S)
-DECL = {"input", "output", "inout", "wire"}
-BEHAVIOUR = {"reg", "always", "always_ff", "always_comb", "initial", "function", "task", "generate",
-             "parameter", "localparam", "defparam", "integer", "specify"}
-LOGIC_OPS = set("~&|^?+-!<>*/%")
-
-
-def vtokens(text):
-    """Tokens of a Verilog netlist: identifiers (escaped ones without their backslash), constants, numbers and
-    single punctuation; comments dropped."""
-    out, pos = [], 0
-    while pos < len(text):
-        m = VTOKEN.match(text, pos)
-        if not m or m.end() == pos:
-            break
-        pos = m.end()
-        if m.group(1):
-            continue
-        out.append(m.group(2)[1:] if m.group(2) else m.group(0).strip())
-    return out
-
-
-def modules(text):
-    """{name: [statement tokens]} of a netlist written by Yosys; a statement ends at ';' or `endmodule`."""
-    mods, name, stmt = {}, None, []
-    for t in vtokens(text):
-        if t == "endmodule":
-            if stmt:
-                mods.setdefault(name, []).append(stmt)
-            name, stmt = None, []
-        elif t == ";":
-            if name is None and stmt[:1] == ["module"]:
-                name = stmt[1]
-                mods[name] = []
-            elif stmt:
-                mods.setdefault(name, []).append(stmt)
-            stmt = []
-        else:
-            stmt.append(t)
-    if stmt:
-        mods.setdefault(name, []).append(stmt)
-    return mods
-
-
-def instances(stmts):
-    """[(cell type, instance name, statement index)] of a module's cell instances: every statement that is
-    neither a declaration, an assign nor behavioural code. A statement not of the shape
-    TYPE [#(...)] NAME ( ... ) gets the name None."""
-    out = []
-    for k, s in enumerate(stmts):
-        if s[0] in DECL | BEHAVIOUR | {"assign"}:
-            continue
-        j = 1
-        if s[1:2] == ["#"]:  # a parameter list: skip its parentheses
-            depth, j = 0, 2
-            while j < len(s):
-                depth += {"(": 1, ")": -1}.get(s[j], 0)
-                j += 1
-                if depth == 0:
-                    break
-        ok = j + 1 < len(s) and re.fullmatch(r"[^()\[\].,;]+", s[j]) and s[j + 1] == "(" and s[-1] == ")"
-        out.append((s[0], s[j] if ok else None, k))
-    return out
-
-
-def netlist_problems(text, top, cells):
-    """What makes a mapped netlist not 'Swarl cells only': [] when every instance is a cell of the Liberty
-    (cells) named swarl_*, there is at least one, and nothing is left as logic outside cells."""
-    mods = modules(text)
-    if list(mods) != [top]:
-        return [f"netlist holds modules {sorted(map(str, mods))}, not just {top}"]
-    stmts = mods[top]
-    bad = []
-    for s in stmts:
-        if s[0] in BEHAVIOUR:
-            bad.append(f"behavioural code left: {' '.join(s[:6])} ...")
-        elif s[0] == "assign" and LOGIC_OPS & set(s):
-            bad.append(f"logic left in an assign: {' '.join(s)}")
-    inst = instances(stmts)
-    for typ, name, k in inst:
-        if name is None:
-            bad.append(f"cannot read as a cell instance: {' '.join(stmts[k][:6])} ...")
-        elif typ not in cells:
-            bad.append(f"{name}: cell {typ} is not in the Liberty")
-        elif not typ.startswith("swarl_"):
-            bad.append(f"{name}: cell {typ} is not a Swarl cell")
-    if not inst:
-        bad.append("no cell instance at all")
-    return bad
-
-
-def ports(text, top):
-    """[(direction, name, width)] of the mapped module, in declaration order."""
-    out = []
-    for s in modules(text).get(top, []):
-        if s[0] in ("input", "output", "inout"):
-            w = 1
-            if s[1] == "[":
-                w = abs(int(s[2]) - int(s[4])) + 1
-            out.append((s[0], s[-1], w))
-    return out
-
-
-def vectors(nbits, seed=SEED):
-    """Every input vector where nbits <= 12, else all-0, all-1 and 2000 random ones of a fixed seed."""
-    if nbits <= EXHAUSTIVE_BITS:
-        return list(range(1 << nbits))
-    rnd = random.Random(seed)
-    return [0, (1 << nbits) - 1] + [rnd.getrandbits(nbits) for _ in range(RANDOM_VECTORS)]
-
-
 def equivalence(rtl, top, netlist, models, work):
-    """'' when Icarus finds the mapped netlist equal to the RTL on every output of every vector, else why not."""
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    text = Path(netlist).read_text()
-    pp = ports(text, top)
-    ins = [(n, w) for d, n, w in pp if d == "input"]
-    outs = [(n, w) for d, n, w in pp if d == "output"]
-    if not ins or not outs:
-        return f"no inputs or outputs read from the netlist ({pp})"
-    mapped = work / "mapped.v"
-    renamed, n = re.subn(rf"^(\s*module\s+)\\?{re.escape(top)}(?=[\s(])", rf"\g<1>{top}__mapped", text, flags=re.M)
-    if n != 1:
-        return "cannot find the mapped module to rename"
-    mapped.write_text(renamed)
-    nbits = sum(w for _, w in ins)
-    vec = vectors(nbits)
-    (work / "vectors.hex").write_text("".join(f"{v:x}\n" for v in vec))
-    lo, conn = 0, []
-    for name, w in ins:
-        conn.append(f".{name}(v[{lo + w - 1}:{lo}])")
-        lo += w
-    decl = "".join(f"  wire [{w - 1}:0] r_{n}, m_{n};\n" for n, w in outs)
-    rc = ", ".join(conn + [f".{n}(r_{n})" for n, _ in outs])
-    mc = ", ".join(conn + [f".{n}(m_{n})" for n, _ in outs])
-    cmp = "".join(f'      if (r_{n} !== m_{n}) begin miss = 1; if (bad < 5) $display("MISMATCH vector %h: {n} '
-                  f'rtl %b mapped %b", v, r_{n}, m_{n}); end\n' for n, _ in outs)
-    tb = work / "tb.v"
-    tb.write_text(f"""`timescale 1ns/1ps
-module tb;
-  reg [{nbits - 1}:0] v;
-  reg [{nbits - 1}:0] mem [0:{len(vec) - 1}];
-  integer i, bad, miss;
-{decl}  {top} rtl ({rc});
-  {top}__mapped net ({mc});
-  initial begin
-    $readmemh("{work / 'vectors.hex'}", mem);
-    bad = 0;
-    for (i = 0; i < {len(vec)}; i = i + 1) begin
-      v = mem[i];
-      #1;
-      miss = 0;
-{cmp}      bad = bad + miss;
-    end
-    $display("CHECKED %0d vectors, %0d mismatching", i, bad);
-    $finish;
-  end
-endmodule
-""")
-    p = run(["iverilog", "-o", work / "sim", tb, rtl, mapped, *models])
-    if p.returncode != 0:
-        return f"iverilog: {(p.stdout + p.stderr).strip()[:300]}"
-    p = run(["vvp", "-n", work / "sim"], cwd=work)
-    m = re.search(r"CHECKED (\d+) vectors, (\d+) mismatching", p.stdout)
-    if p.returncode != 0 or not m:
-        return f"vvp exit {p.returncode}: {(p.stdout + p.stderr).strip()[:300]}"
-    if int(m.group(1)) != len(vec):
-        return f"simulated {m.group(1)} of {len(vec)} vectors"
-    if m.group(2) != "0":
-        first = [l for l in p.stdout.splitlines() if l.startswith("MISMATCH")][:3]
-        return f"{m.group(2)} of {len(vec)} vectors differ: " + "; ".join(first)
-    return ""
+    """'' when Icarus finds the mapped netlist equal to the RTL on every output of every vector, else why not:
+    block/equiv.py with this test's figures (exhaustive up to 12 input bits, else 2000 random vectors of seed
+    14 plus all-0 and all-1)."""
+    return equiv.equivalence(rtl, top, netlist, models, work, seed=SEED, n=RANDOM_VECTORS,
+                             exhaustive_bits=EXHAUSTIVE_BITS)
 
 
 def check(top, lib, models, work, rtl=None):

@@ -54,6 +54,7 @@ def fake(tmp_path):
         r["log"] = str(root / "build/block" / (r["log"].split("/")[-1]))
     (root / "build/block/summary.json").write_text(json.dumps(s))
     shutil.copy(ROOT / "targets.toml", root / "targets.toml")
+    shutil.copytree(ROOT / "block/rtl", root / "block/rtl")  # the designs the blocks measure lists
     return root
 
 
@@ -231,6 +232,167 @@ def test_abc_rows_move_both_ways(fake):
     assert unmet_keys(fake, "abc-maps") == {("abc-maps", "tests/test_synth.py checker")}
     j.unlink()
     assert unmet_keys(fake, "abc-maps")
+
+
+# ---------------------------------------------------------------- RTL blocks (issue 15): reports/blocks.json
+BLOCK_CORNERS = ("typ", "slow", "fast")
+BLOCK_SCRIPTS = ("plain", "arith")
+KIT_AREA, KIT_DELAY = 100.0, 1.0  # the fake kit run's cell area (um2) and delay (ns) at every corner
+
+
+def rtl_designs(root):
+    """The designs of a root's block/rtl, as flow/unmet.py lists them (the techmap *_map.v is none)."""
+    return sorted(p.stem for p in (root / "block/rtl").glob("*.v") if not p.stem.endswith("_map"))
+
+
+def block_run(area, delays, failed=()):
+    """One library's figures of one design x script, shaped as block/blocks_report.py one() writes them."""
+    signoff = {k: k not in failed for k in ("sim", "drc", "lvs", "sim_routed")}
+    return {"cells": 100, "cell_types": 10, "cell_area_um2": area, "core_um2": 4 * area,
+            "delay_ns": dict(delays), "stages_ok": not failed, "failed": sorted(failed), "signoff": signoff,
+            "fa_cells": 0}
+
+
+def pair_ratio(sw, kit):
+    """The ratio entry as blocks_report.figures() computes it (Swarl / kit, 4 decimals)."""
+    q = lambda a, b: round(a / b, 4)
+    return {"cell_area": q(sw["cell_area_um2"], kit["cell_area_um2"]), "core": q(sw["core_um2"], kit["core_um2"]),
+            "delay": {c: q(sw["delay_ns"][c], kit["delay_ns"][c]) for c in BLOCK_CORNERS}}
+
+
+@pytest.fixture
+def blocks(fake):
+    """The fake root with a reports/blocks.json of every design of its block/rtl, both scripts, both
+    libraries, every stage passed, Swarl at 0.70 of the kit's cell area and equal to its delay: all met."""
+    designs = rtl_designs(fake)
+    assert designs, "no design in block/rtl"
+    figs = {}
+    for d in designs:
+        for s in BLOCK_SCRIPTS:
+            sw = block_run(0.70 * KIT_AREA, {c: KIT_DELAY for c in BLOCK_CORNERS})
+            kit = block_run(KIT_AREA, {c: KIT_DELAY for c in BLOCK_CORNERS})
+            figs.setdefault(d, {})[s] = {"swarl": sw, "kit": kit, "ratio": pair_ratio(sw, kit)}
+    f = fake / "reports/blocks.json"
+    f.write_text(json.dumps({"about": "tests/test_unmet.py: fake figures", "designs": figs}))
+    return fake, f, designs
+
+
+def set_swarl(f, design, script, area=None, corner=None, delay=None, failed=None):
+    """reports/blocks.json with one Swarl run's area, one corner's delay or its failed stages changed, and
+    its ratios recomputed as the report does."""
+    def fn(d):
+        r = d["designs"][design][script]
+        sw = r["swarl"]
+        if area is not None:
+            sw["cell_area_um2"] = area
+        if delay is not None:
+            sw["delay_ns"][corner] = delay
+        if failed is not None:
+            sw.update(stages_ok=not failed, failed=sorted(failed))
+            sw["signoff"].update({k: False for k in failed if k in sw["signoff"]})
+        r["ratio"] = pair_ratio(sw, r["kit"])
+    edit_json(f, fn)
+
+
+# (target, what is set, the value at the aim, one step past it: 0.0001, the report's last decimal)
+BLOCK_AIMS = {"blocks-area": (0.80, 0.8001), "blocks-delay": (1.10, 1.1001)}
+
+
+def block_aim(blocks, tid, value):
+    """Set the first design's arith run to this ratio (area, or the slow corner's delay only); the rows
+    of the target and the subject of the changed one."""
+    root, f, designs = blocks
+    d = designs[0]
+    if tid == "blocks-area":
+        set_swarl(f, d, "arith", area=value * KIT_AREA)
+        subject = f"{d} (arith)"
+    else:
+        set_swarl(f, d, "arith", corner="slow", delay=value * KIT_DELAY)
+        subject = f"{d} (arith) slow"
+    got = json.loads(f.read_text())["designs"][d]["arith"]["ratio"]
+    assert (got["cell_area"] if tid == "blocks-area" else got["delay"]["slow"]) == value
+    return rows(root, tid), subject
+
+
+@pytest.mark.parametrize("tid", BLOCK_AIMS)
+def test_blocks_ratio_at_the_aim_is_met(blocks, tid):
+    """blocks-area 0.80, blocks-delay 1.10 at one corner: no row; every design x script (x corner) has its
+    figure from the report."""
+    got, subject = block_aim(blocks, tid, BLOCK_AIMS[tid][0])
+    n = len(blocks[2]) * len(BLOCK_SCRIPTS) * (len(BLOCK_CORNERS) if tid == "blocks-delay" else 1)
+    assert len(got) == n and (tid, subject) in got, sorted(got)
+    assert not [k for k, r in got.items() if not r["met"]], got
+
+
+@pytest.mark.parametrize("tid", BLOCK_AIMS)
+def test_blocks_ratio_one_step_past_is_unmet(blocks, tid):
+    """0.8001 of the kit's cell area, or 1.1001 of its delay at the slow corner only: that row alone is on
+    (the other corners of the same run stay off)."""
+    got, subject = block_aim(blocks, tid, BLOCK_AIMS[tid][1])
+    assert {k for k, r in got.items() if not r["met"]} == {(tid, subject)}, sorted(got)
+    if tid == "blocks-delay":
+        d = subject.split()[0]
+        assert got[(tid, f"{d} (arith) typ")]["met"] and got[(tid, f"{d} (arith) fast")]["met"]
+
+
+def test_blocks_built_row_off_when_both_runs_passed(blocks):
+    root, _f, designs = blocks
+    got = rows(root, "blocks-built")
+    assert set(got) == {("blocks-built", f"{d} ({s})") for d in designs for s in BLOCK_SCRIPTS}
+    assert all(r["met"] and r["figure"].startswith("signed off") for r in got.values()), got
+
+
+def kit_gone(f, d):
+    """The kit's run of d (arith) missing: no kit figures and so no ratio (blocks_report.figures())."""
+    edit_json(f, lambda x: [x["designs"][d]["arith"].pop(k) for k in ("kit", "ratio")])
+
+
+BUILT_PAST = {
+    "swarl-failed": (lambda f, d, root: set_swarl(f, d, "arith", failed=["sim_routed"]),
+                     "arith", "Swarl block failed sim_routed"),
+    "kit-failed": (lambda f, d, root: edit_json(f, lambda x: x["designs"][d]["arith"]["kit"].update(
+        stages_ok=False, failed=["pnr"])), "arith", "kit block failed pnr"),
+    "kit-missing": (lambda f, d, root: kit_gone(f, d), "arith", "no kit run"),
+    "design-absent": (lambda f, d, root: (root / "block/rtl/zz_extra.v").write_text(
+        "// a design of block/rtl that make blocks has not run\nmodule zz_extra (a, y);\n  input a;\n"
+        "  output y;\n  assign y = a;\nendmodule\n"), None, "no Swarl run"),
+}
+
+
+@pytest.mark.parametrize("case", BUILT_PAST)
+def test_blocks_built_row_names_what_is_missing(blocks, case):
+    """One run failed a stage (named), the kit's run missing, or a design of block/rtl absent from the
+    report: that design's row is on, no other."""
+    root, f, designs = blocks
+    change, script, why = BUILT_PAST[case]
+    change(f, designs[0], root)
+    subjects = [f"{designs[0]} ({script})"] if script else [f"zz_extra ({s})" for s in BLOCK_SCRIPTS]
+    got = rows(root, "blocks-built")
+    assert {k for k, r in got.items() if not r["met"]} == {("blocks-built", s) for s in subjects}, sorted(got)
+    for s in subjects:
+        assert got[("blocks-built", s)]["figure"] == why
+    if case in ("kit-missing", "design-absent"):  # no pair: the ratios' rows are no figure, never met
+        for tid in ("blocks-area", "blocks-delay"):
+            r = rows(root, tid)
+            off = {k for k, v in r.items() if not v["met"]}
+            assert off == {(tid, s) for s in subjects}, (tid, sorted(off))
+            assert all(r[(tid, s)]["figure"].startswith("no figure") for s in subjects)
+
+
+def test_blocks_rows_without_the_report_are_no_figure(blocks):
+    """reports/blocks.json not written (make blocks not run), or block/rtl empty: one 'no figure' row per
+    target, never met by absence."""
+    root, f, _designs = blocks
+    ids = ("blocks-built", "blocks-area", "blocks-delay")
+    f.unlink()
+    got = rows(root, *ids)
+    assert set(got) == {(t, "RTL blocks") for t in ids}, sorted(got)
+    assert all(not r["met"] and "no figure" in r["figure"] and "reports/blocks.json" in r["figure"]
+               for r in got.values()), got
+    shutil.rmtree(root / "block/rtl")
+    got = rows(root, *ids)
+    assert set(got) == {(t, "RTL blocks") for t in ids}
+    assert all(not r["met"] and "no design in block/rtl" in r["figure"] for r in got.values()), got
 
 
 def test_release_refuses_while_a_row_is_left(fake, tmp_path):

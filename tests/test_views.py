@@ -2,6 +2,7 @@
 (checked against a fresh simulation between grid points and by OpenSTA), the LEF against the GDS."""
 import json
 import re
+import shutil
 import subprocess
 
 import pytest
@@ -95,13 +96,60 @@ def test_committed_views_equal_regenerated():
     assert p.returncode == 0 and p.stdout.strip() == "", "regenerated views differ from the committed ones:\n" + p.stdout
 
 
+SPOT_EVERY_CORNER = re.search(r"^SPOT_EVERY_CORNER\s*:=\s*(.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
+
+
+def spot_labs(corner):
+    """The cells `make spot` simulates at a corner: every one at typ, SPOT_EVERY_CORNER (Makefile) at slow and fast."""
+    return list(CHAR) if corner == "typ" else [l for l in CHAR if l in SPOT_EVERY_CORNER]
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_liberty_repeats_the_spot_runs(corner):
-    """Every cell's arcs re-simulated at two points of each table (`make spot`), its leakage and pin
-    capacitances: the committed Liberty must hold the same figures (libspot.TOL)."""
-    p = py("libspot.py", corner, ROOT / f"lib/swarl_{corner}.lib", *CHAR)
+    """The cells' arcs re-simulated at two points of each table (`make spot`: every cell at typ, three at
+    slow and fast), their leakage and pin capacitances: the committed Liberty must hold the same figures
+    (libspot.TOL)."""
+    labs = spot_labs(corner)
+    assert len(labs) >= (len(CHAR) if corner == "typ" else 3)
+    p = py("libspot.py", corner, ROOT / f"lib/swarl_{corner}.lib", *labs)
     assert p.returncode == 0, p.stdout + p.stderr
-    assert p.stdout.count(": ok") == len(CHAR), p.stdout
+    assert p.stdout.count(": ok") == len(labs), p.stdout
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_made_from_the_cells_as_they_are(corner):
+    """Every characterized cell of each corner's Liberty states the layout, schematic and model it was made
+    from (sha256), and they are the files of this build: a Liberty left behind by a changed cell fails at
+    every corner, simulated or not."""
+    from liberty import stamp_problems
+    text = (ROOT / f"lib/swarl_{corner}.lib").read_text()
+    assert text.count("/* made from: ") == len(CHAR)
+    assert stamp_problems(text, CHAR) == []
+
+
+@pytest.mark.parametrize("damage", ["layout", "schematic", "stamp-removed"])
+def test_stale_liberty_is_found(damage, tmp_path):
+    """One step past: the build as it is with one cell's layout (one byte of its .geo) or schematic changed,
+    or the Liberty with one cell's stamp removed: stamp_problems names that cell and no other."""
+    from liberty import stamp_problems
+    lab = next(l for l in CHAR if "xor2" in l)
+    text = (ROOT / "lib/swarl_slow.lib").read_text()
+    root = tmp_path / "root"
+    for f in [f"build/geo/{l}.geo" for l in CHAR] + ["build/geo/tap.geo"] + \
+             [f"labs/{l}/{n}" for l in CHAR for n in ("cell.cdl", "cell.v")]:
+        (root / f).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / f, root / f)
+    assert stamp_problems(text, CHAR, root) == []
+    if damage == "layout":
+        g = root / f"build/geo/{lab}.geo"
+        g.write_text(g.read_text() + "\n")
+    elif damage == "schematic":
+        c = root / f"labs/{lab}/cell.cdl"
+        c.write_text(c.read_text().replace("\n", "\n* changed\n", 1))
+    else:
+        text = re.sub(rf"(cell \(swarl_{lab}\) \{{\n)\s*/\* made from: .*? \*/\n", r"\1", text)
+    got = stamp_problems(text, CHAR, root)
+    assert len(got) == 1 and got[0].startswith(f"swarl_{lab}:"), got
 
 
 def _damaged(text, name, key, fn):

@@ -10,10 +10,12 @@ in a real OpenROAD block.
 
 ## Two commands on a fresh machine
 
-    make        # engine, every cell (GDS + pictures), LEF, Liberty (3 corners), Verilog, CDL, reports
+    make        # engine, every cell (GDS + pictures), LEF, Liberty (3 corners), Verilog, CDL, reports,
+                # the RTL blocks on Swarl and on the kit's cells (reports/blocks.md)
     make test   # unit tests, the kit's DRC and LVS on every cell alone and abutted, extraction and
                 # simulation checks, the Liberty against fresh spot simulations, independent benches,
-                # the grader against damaged copies, the block; then the list of what is not met
+                # the grader against damaged copies, the block, one RTL block on both libraries;
+                # then the list of what is not met
 
 What a fresh machine needs first (CI does it in `.ci/run`, as root, before `make test`):
 `bash flow/deps.sh install` runs `apt-get update` and installs the Debian packages in
@@ -27,9 +29,11 @@ line naming the first one missing. `make` puts what the Python side imports into
 Both commands run JOBS jobs at once without being asked (`-j$(nproc)` is the Makefile's default;
 `make -j1` or `JOBS=2` overrides). `make test` builds everything `make` does except the full
 characterization: the committed Liberty stands, and `make spot` re-runs the same ngspice decks at two
-points of every table (about a tenth of the work) for `tests/test_views.py` to check that the Liberty
-repeats them (`flow/libspot.py`: 1 % on delays and transitions, a floor of 0.2 % of C V² on internal
-energies, 2 % on leakage). Re-simulating the same deck on another machine is not bit-identical (the
+points of every table (every cell at typ, three cells at slow and fast) for `tests/test_views.py` to
+check that the Liberty repeats them (`flow/libspot.py`: 1 % on delays and transitions, a floor of 0.2 %
+of C V² on internal energies, 2 % on leakage). Every cell of every corner's Liberty also states the
+layout, schematic and model it was made from (sha256), which the test holds to the files of the build:
+a Liberty left behind by a changed cell fails at every corner without being simulated again. Re-simulating the same deck on another machine is not bit-identical (the
 CPU and its maths library round differently), so the Liberty is compared by value, not by text; the
 LEF, Verilog, CDL, reports and block netlist still must come out byte-identical.
 
@@ -66,7 +70,7 @@ the list (target `limits-covered`).
 | `flow/` | the glue: `geo2gds.py` (GDS through klayout.db), `assemble.py` (cells between taps, mirrored arrays), `drc.py`/`lvs.py` (the kit's decks, with pin names bound), `pex.py` (klayout-pex extraction), `char.py` (functional check, NLDM characterization), `spice.py` (ngspice decks), `liberty.py`, `lef.py`, `grade.py`, reports |
 | `lib/` | committed views: `swarl.lef`, `swarl_{typ,slow,fast}.lib`, `swarl.v`, `swarl.cdl` |
 | `block/` | the OpenROAD block that uses every cell; `block/constraints.toml` is the written spec of its constraints (clock per corner, I/O delays, driving cell, load, derates, limits, and each corner's Liberty + RC rules + voltage and temperature), `block.sdc` follows it |
-| `reports/` | generated: `area.md`, `swing.md`, `compare.md`, `char.md`, `ci_time.md` |
+| `reports/` | generated: `area.md`, `swing.md`, `compare.md`, `char.md`, `blocks.md` (+ `blocks.json`), `ci_time.md` |
 | `flow/lvs_deep.py`, `flow/abut.py` | every cell between taps in the kit's deep LVS; the batched all-pairs abutment layouts |
 | `tests/` | what `make test` runs (`tests/README.md`); `tests/cases/` holds the inputs the project wrote; `tests/benches/` the independent SPICE benches; `tests/thresholds/` the register of every threshold and its cases |
 | `targets.toml` | every aim, measured by `flow/unmet.py` into the list of what is not met |
@@ -156,6 +160,16 @@ misses the aims (0.80 of the kit's area at 1.10 of its delay) it is a row of the
 AND2, OR2, AOI21 and OAI21 need a sixth site for two Metal2 tracks per pin (0.93 of the kit's area),
 and the NOR2's and AOI21's series PMOS on the row's 0.82 um Activ are slower than the kit's
 (`reports/compare.md`).
+
+RTL blocks beside the kit (issue 15; `block/README.md`): `make blocks` synthesizes a 12-bit
+adder-subtractor, a 16-bit comparator, a 6x6 multiplier and an 8-bit ALU (`block/rtl/`) with Yosys's
+plain script and an adder-aware one onto Swarl and onto the kit's sg13g2_stdcell, places and routes
+both with the same OpenROAD scripts and constraints, signs the Swarl blocks off (Icarus against the
+RTL before and after routing, the kit's DRC and deep LVS) and times both with OpenRCX and OpenSTA at
+three corners: `reports/blocks.md`. The multiplier and the adder-subtractor take 0.59-0.70 of the
+kit's cell area; the comparator and the ALU about the same as the kit's; worst-path delays are 0.97-1.51
+of the kit's (the row's narrower transistors; misses are rows of the unmet list). `make test` runs the
+multiplier end to end on both libraries.
 
 The 28-transistor mirror full adder (`labs/mfa_x1`, 8.16 x 2.94 um = 23.99 um2, 0.51 of the kit's
 two XOR2 and a MUX2) is the first cell with Metal2 inside: it does not route in one Metal1 layer on

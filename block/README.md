@@ -20,7 +20,13 @@ LVS-matched GDS and reports its timing. Everything is written under `build/block
 | `def2gds.py` | DEF + LEF read by KLayout, every macro replaced by its cell from `build/gds`, each from the file whose top cell it is (our def2stream) |
 | `netlist2cdl.py` | the block netlist expanded over `labs/*/cell.cdl` for LVS, each cell's body pins (VPB, VNB) tied to VDD and VSS |
 | `sta.tcl` | OpenSTA, post-route (SPEF), at each corner of the spec: worst path against the SDC's clock (`WORST` line), max transition/capacitance/fanout checks and their violation counts (`LIMITS` line) |
-| `run.py` | all stages in order, wall times, `summary.md`; tool re-runs listed (`reruns`) |
+| `run.py` | all stages in order, wall times, `summary.md`; tool re-runs listed (`reruns`). `--top T --rtl RTL.v --netlist N.v [--lib kit]`: an RTL block (below) |
+| `lib_swarl.tcl`, `lib_kit.tcl` | what the scripts need to know of a library: site, row height, rail width, tracks, taps, fill. The same floorplan, PDN, placement and routing scripts run on both |
+| `rtl/` | the RTL blocks (issue 15), written by hand: `addsub12` (12-bit adder-subtractor with overflow), `cmp16` (16-bit magnitude comparator), `mul6` (6x6 multiplier), `alu8` (8-bit ALU: add, sub, and, or, xor); `swarl_fa_map.v` is the techmap of Yosys's `$fa` onto swarl_mfa_x1 / swarl_ha_x1 |
+| `synth.py` | Yosys onto one library: `plain` (`synth; abc -liberty`) or `arith` (`extract_fa`, the adders onto the library's full and half adders, then abc); both end with the same back-end preparation (`setundef`, `splitnets`, `hilomap` to tie cells, `insbuf`) so that the netlist holds only cells |
+| `equiv.py` | Icarus: a netlist against its RTL, every output, exhaustive up to 16 input bits, else all-0, all-1, 2,000 random vectors of a fixed seed and 2,000 near-equal ones (two buses of one width agreeing above a random bit) |
+| `blocks.py`, `blocks_report.py` | every design x library x script through `synth.py` and `run.py` in parallel (`make blocks`), then `reports/blocks.md` and `reports/blocks.json` |
+| `block_kit.sdc` | `block.sdc` with the kit's driving cell ([library.kit] of `constraints.toml`) |
 
 Constraints and corners: `constraints.toml` (read by `run.py`'s first stage, `spec`). STA runs at
 typ, slow and fast (`sta_typ`, `sta_slow`, `sta_fast`), each with the spec's pair: its committed
@@ -56,3 +62,20 @@ Taps: OpenROAD's `tapcell` as it comes (its checkerboard puts a tap above or bel
 offset); the tap cell is drawn for that (docs/row.md, tap policy), and `tests/test_abutment.py` puts
 every cell beside and across a rail from every other under the kit's DRC. `check_antennas`
 (`antenna.tcl`) reads the antenna data that `flow/lef.py` computes from each cell's layout.
+
+## RTL blocks beside the kit (issue 15)
+
+`make blocks` (part of `make`) takes each design of `rtl/` through Yosys with both scripts onto Swarl
+and onto the kit's sg13g2_stdcell, then through `run.py` with the same scripts and constraints:
+an RTL block's `sim` stage is `equiv.py` on the synthesized netlist, `sim_routed` the same on
+OpenROAD's routed netlist; a Swarl block then goes through the whole sign-off (tap policy,
+antennas, the kit's DRC with `--no_density`, the kit's LVS in deep mode with pins bound) and every
+block through OpenRCX and OpenSTA at typ, slow and fast. The kit's block is the yardstick: it is
+placed, routed, extracted and timed, not signed off (its cells carry no tap; the kit's flow places
+none either). Both are floorplanned at the same utilisation (0.5 of the core), so the core areas
+follow the cell areas. `reports/blocks.md` has cells, cell area, core area and the worst path delay
+per corner of each, and the ratios Swarl / kit, whose aims (area 0.80, delay 1.10) are rows of the
+unmet list when missed. A picture of each routed Swarl block: `build/blocks/<design>/swarl_<script>/<design>.png`.
+
+`make test` runs one design end to end (`make blocks-test`: `BLOCK_TEST_DESIGN` with the arith script,
+on both libraries); `tests/test_blocks.py` holds it to the committed `reports/blocks.json`.

@@ -102,7 +102,8 @@ a time on the same cores, took 5 min 34 s, 1990 s and 32 min CPU (reports/char.m
 
 ## What make test checks
 
-`char.py spot` re-runs, for every cell and corner, the probes, the leakage deck, the pin
+`char.py spot` re-runs, for every cell at typ and for the cells of the Makefile's SPOT_EVERY_CORNER
+(inv_x1, xor2_x1, mux2_x1) at slow and fast, the probes, the leakage deck, the pin
 capacitance deck and two (load group, slew) cells of the grid (1 fF at 0.0966 ns; 0.0648 and 0.108
 pF at 0.3294 ns) with the same instances, windows and steps as the full run, and `flow/libspot.py`
 compares them with the Liberty: delays and transitions within 1 % and 0.5 ps, internal energies within
@@ -110,3 +111,11 @@ compares them with the Liberty: delays and transitions within 1 % and 0.5 ps, in
 capacitance, rise_capacitance and fall_capacitance within 1 % and 0.01 fF. `tests/test_views.py`
 damages each of these in a copy of the Liberty and requires the check to name it, and recomputes
 every output's max_capacitance from the Liberty's own tables.
+
+The other cells' slow and fast tables are not simulated again in `make test` (that was two thirds of
+`make spot`, about 13 minutes of CPU with 26 cells): each cell of each Liberty carries a comment
+`made from:` with the sha256 of its layout (build/geo), the tap's, its schematic and its model, and
+`tests/test_views.py` holds every stamp of every corner to the files of the build (flow/liberty.py
+stamp_problems). `make` writes a Liberty only from timing runs newer than the extraction of those files,
+so a cell changed without a new characterization fails there at every corner; the typ spot runs show
+that the decks still give the tables, and tests/benches re-measures slow and fast independently.

@@ -17,7 +17,7 @@ run and pass.
 
 <!-- thresholds table: written by flow/thresholds.py --write; checked by tests/test_thresholds.py -->
 
-381 thresholds in 9 areas; 316 with a failing case one step past and a passing case at the limit, 65 short of one (each a row of the unmet list).
+395 thresholds in 9 areas; 330 with a failing case one step past and a passing case at the limit, 65 short of one (each a row of the unmet list).
 
 ### benches (tests/thresholds/benches.toml)
 
@@ -98,6 +98,16 @@ run and pass.
 | block.stages | the flow ran its sign-off stages (sim, pnr, rows, gds, drc, lvs, lvs_flat, sta*) and every stage passed | tests/test_block.py::test_signoff_stages_ran, ::test_every_stage_passed (build/block/summary.json) | exact | rule | one stage missing or failed | **none** | `tests/test_block.py::test_signoff_stages_ran`<br>`tests/test_block.py::test_every_stage_passed` | The checks read the real summary inside the tests; each stage's own verdict has its failing case above. |
 | block.libpath | the block read lib/swarl_{typ,slow}.lib, not a placeholder | tests/test_block.py::test_block_uses_our_liberty_not_the_placeholder | exact | rule | another Liberty path | **none** | `tests/test_block.py::test_block_uses_our_liberty_not_the_placeholder` | Reads build/block/summary.json inside the test; no damaged summary is given to it. |
 | block.cells | the netlist uses every logic macro of the LEF | tests/test_block.py::test_netlist_uses_every_cell | 0 macros unused | upper | 1 macro | **none** | `tests/test_block.py::test_netlist_uses_every_cell` | Reads block/swarl_block.v and lib/swarl.lef inside the test; no damaged copy is given to it. |
+| block.rtl.equiv | vectors on which an RTL block's mapped netlist (either library, either script; and the Swarl block's routed netlist) differs from its RTL on any output: every input combination up to 16 input bits, else all-0, all-1, 2000 random (seed 15) and 2000 near-equal ones | block/equiv.py:compare (exit 1, 'K of N vectors differ'); block/run.py stages sim and sim_routed | 0 mismatching vectors | upper | 1 vector: the first full adder's S and CO exchanged, one gate made its complement, or a comparator wrong only on equal operands whose low nibble is 5 | `tests/test_rtl_synth.py::test_equiv_fails_on_full_adder_outputs_exchanged[addsub12]`<br>`tests/test_rtl_synth.py::test_equiv_fails_on_full_adder_outputs_exchanged[mul6]`<br>`tests/test_rtl_synth.py::test_equiv_fails_on_one_gate_complemented[addsub12-swarl]`<br>`tests/test_rtl_synth.py::test_equiv_fails_on_one_gate_complemented[addsub12-kit]`<br>`tests/test_rtl_synth.py::test_equiv_fails_on_one_gate_complemented[alu8-swarl]`<br>`tests/test_rtl_synth.py::test_equiv_fails_on_one_gate_complemented[alu8-kit]`<br>`tests/test_rtl_synth.py::test_near_equal_vectors_find_an_equal_only_fault`<br>`tests/test_blocks.py::test_routed_netlist_with_one_cell_changed_differs_from_rtl` | `tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-kit-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-kit-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-kit-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-kit-arith]` | One step past: equiv.py exits 1 (MISMATCH) on the changed netlists. test_near_equal_vectors_find_an_equal_only_fault also shows that the random vectors alone miss the fault and that the fault-free comparator is equal; test_routed_netlist_with_one_cell_changed_differs_from_rtl also finds the routed netlist as it is equal (both listed one step past only: a node is on one side). |
+| block.rtl.library_only | an RTL block's mapped netlist is of one library only: every instance a cell of that library's Liberty named with its prefix (swarl_ or sg13g2_), at least one, no logic left outside cells and no assign left | block/synth.py:netlist_problems, assigns (synthesize raises SynthError) | 0 cells of another library, 0 assigns | upper | one instance made the other library's xor2; one assign added | `tests/test_rtl_synth.py::test_library_check_fails_on_one_cell_of_the_other_library[swarl-sg13g2_xor2_1]`<br>`tests/test_rtl_synth.py::test_library_check_fails_on_one_cell_of_the_other_library[kit-swarl_xor2_x1]`<br>`tests/test_rtl_synth.py::test_assign_left_is_seen` | `tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-kit-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-kit-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-kit-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-kit-arith]`<br>`tests/test_rtl_synth.py::test_constants_get_tie_cells_and_pass_throughs_buffers[swarl]`<br>`tests/test_rtl_synth.py::test_constants_get_tie_cells_and_pass_throughs_buffers[kit]` | The tie and buffer cases: constant outputs become the library's tie cells and pass-through outputs its buffer, so no assign is left. |
+| block.rtl.adder_cells | the arith script on Swarl puts full or half adder cells (swarl_mfa_x1, swarl_ha_x1) into addsub12 and mul6 | tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl (block/synth.py arith script, block/rtl/swarl_fa_map.v) | ≥ 1 adder cell | lower | 0 adder cells | `tests/test_rtl_synth.py::test_adder_check_fails_on_the_plain_script` | `tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-swarl-arith]` | One step past: addsub12 from the plain script holds 0 adder cells (abc builds its adders from majority and XOR3 cells), which the count adder_cells() the main case uses gives as 0. |
+| block.rtl.area_sum | block/synth.py's cell_area_um2 is the Liberty area of every instance of the netlist | tests/test_rtl_synth.py::test_area_sums_every_instance (block/synth.py:synthesize stats) | within 0.001 µm² | upper, lower | 0.001 µm² | `tests/test_rtl_synth.py::test_area_sum_one_instance_off_differs[one-instance-more]`<br>`tests/test_rtl_synth.py::test_area_sum_one_instance_off_differs[one-instance-less]` | `tests/test_rtl_synth.py::test_area_sums_every_instance` | mul6, Swarl, arith: the stats' sum against the netlist's instances within 0.001 um2; one instance (the smallest cell) more or less differs by far more. |
+| block.rtl.bad_input | block/synth.py and block/equiv.py refuse what they cannot run: a missing RTL file, an unknown library, script or corner, Yosys's own error, the netlist's cell models not given | block/synth.py main (SynthError), block/equiv.py main (EquivError) | exit 2, one line on stderr, no output file | rule | one argument wrong | `tests/test_rtl_synth.py::test_synth_refuses_bad_input_in_one_line[no-rtl]`<br>`tests/test_rtl_synth.py::test_synth_refuses_bad_input_in_one_line[nokit]`<br>`tests/test_rtl_synth.py::test_synth_refuses_bad_input_in_one_line[script]`<br>`tests/test_rtl_synth.py::test_synth_refuses_bad_input_in_one_line[corner]`<br>`tests/test_rtl_synth.py::test_synth_refuses_bad_input_in_one_line[yosys]`<br>`tests/test_rtl_synth.py::test_equiv_cannot_run_without_the_netlists_models` | `tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-kit-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-kit-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-kit-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-kit-arith]` | At the limit: the same commands with every argument right exit 0 (the mapping cases). |
+| block.rtl.signoff | the RTL block make test runs (BLOCK_TEST_DESIGN of block/Makefile.inc, its script): Swarl ran its 15 stages and the kit its 9 (no more, no fewer), every one passed; the Swarl block's LVS deep, matched, pins bound; DRC clean; Icarus EQUAL before and after routing | tests/test_blocks.py (build/blocks/<design>/<lib>_<script>/summary.json, lvs.json, drc.json, sim.log, sim_routed.log; block/run.py's stage verdicts) | exact | rule | one stage missing or failed; the routed netlist one cell changed | `tests/test_blocks.py::test_routed_netlist_with_one_cell_changed_differs_from_rtl` | `tests/test_blocks.py::test_block_ran_every_stage_and_passed[swarl-stages0]`<br>`tests/test_blocks.py::test_block_ran_every_stage_and_passed[kit-stages1]`<br>`tests/test_blocks.py::test_swarl_block_signoff_is_the_kits_decks_in_deep_mode` | The checks read the real run inside the tests; no damaged summary is given to them. The stages' own verdicts have their failing cases in block.* and lvs.* (the same block/run.py stages on swarl_block); sim_routed's one step past is the routed netlist with one cell changed (also in block.rtl.equiv). |
+| block.rtl.report_repeat | the block make test runs against the committed reports/blocks.json, each library: cells, cell types, cell area, core area, FA/HA cells and stages_ok equal; each corner's delay within 2 % | block/blocks_report.py:differences (delay_rel 0.02) | equal counts, areas and sign-off; \|delay / committed - 1\| ≤ 2 % | upper, lower, exact | one cell; 0.001 µm² of core; delay x1.0201 (typ, upper) or x0.9799 (slow, lower); stages_ok false | `tests/test_blocks.py::test_report_comparison_fails_one_step_past[cells-<lambda>]`<br>`tests/test_blocks.py::test_report_comparison_fails_one_step_past[core_um2-<lambda>]`<br>`tests/test_blocks.py::test_report_comparison_fails_one_step_past[delay typ-<lambda>]`<br>`tests/test_blocks.py::test_report_comparison_fails_one_step_past[delay slow-<lambda>]`<br>`tests/test_blocks.py::test_report_comparison_fails_one_step_past[stages_ok-<lambda>]` | `tests/test_blocks.py::test_blocks_repeat_the_committed_report` | Each one-step-past case first checks a copy of the committed figures at the limit (typ x1.02, slow and fast x0.98): no difference; one step past names only the changed field. test_blocks_repeat_the_committed_report is this run's figures against the report. |
+| block.rtl.report_complete | reports/blocks.json holds every design of block/rtl with both scripts, both libraries and their ratios; reports/blocks.md states each row (cells Swarl / kit, the area ratio) | tests/test_blocks.py::test_report_states_every_design_with_both_libraries_and_scripts | every design x script x library; cell_area ratio = Swarl / kit within 0.0001 | rule | one design, script or library missing | `tests/test_blocks.py::test_report_missing_a_part_is_named[design]`<br>`tests/test_blocks.py::test_report_missing_a_part_is_named[script]`<br>`tests/test_blocks.py::test_report_missing_a_part_is_named[kit]`<br>`tests/test_blocks.py::test_report_missing_a_part_is_named[ratio]`<br>`tests/test_blocks.py::test_report_missing_a_part_is_named[md-row]` | `tests/test_blocks.py::test_report_states_every_design_with_both_libraries_and_scripts` | report_problems() on the committed report (at the limit) and on copies with one design, one script, one library's run or reports/blocks.md's row removed, or the area ratio 0.0002 off: each is named. |
+| block.kit_sdc | block/block_kit.sdc (the kit's blocks) holds block/constraints.toml's values at each corner, with [library.kit]'s driving cell and pin | tests/test_constraints.py:differences against kit_spec(SPEC) | exact | exact, rule | Swarl's driving cell (swarl_buf_x4) in place of sg13g2_buf_4 | `tests/test_constraints.py::test_kit_sdc_matches_spec[fast]`<br>`tests/test_constraints.py::test_kit_sdc_matches_spec[slow]` | `tests/test_constraints.py::test_kit_sdc_matches_spec[typ]` | Each corner's case holds both: the committed SDC against the spec at that corner (at the limit: no difference) and a copy with Swarl's driving cell, named as io.driving_cell (one step past). A node is listed on one side only: typ at the limit, fast and slow one step past. The numbers are compared by the same differences() whose one-step cases run on block/block.sdc (test_sdc_value_moved_by_one_step_is_named). |
+| block.kit_liberty | [library.kit.liberty] names, per corner, a kit Liberty whose nom_voltage and nom_temperature are the corner's | tests/test_constraints.py::test_kit_liberty_is_each_corners_operating_point | exact | exact | another corner's Liberty named (e.g. the slow one, 1.08 V and 125 C, for typ) | `tests/test_constraints.py::test_kit_liberty_of_another_corner_is_named` | `tests/test_constraints.py::test_kit_liberty_is_each_corners_operating_point` | kit_liberty_problems() on the spec (at the limit) and on a copy that names the slow corner's kit Liberty for typ (one step past): typ is named. |
 
 ### char (tests/thresholds/char.toml)
 
@@ -366,6 +376,9 @@ run and pass.
 | unmet.tapcell | targets.toml tapcell: tapcell inserted the taps and the kit's DRC is clean | flow/unmet.py:m_block_tapcell | taps > 0 and 0 markers | lower, upper | 0 taps; one marker | `tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[tapcell-none]`<br>`tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[tapcell-marker]` | `tests/test_judge_limits.py::test_rule_aim_without_defect_is_met[tapcell]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
 | unmet.antenna | targets.toml antenna: ANTENNAGATEAREA on every signal input, ANTENNADIFFAREA on every output (lib/swarl.lef) | flow/unmet.py:m_lef_antenna | 0 pins without | upper | one pin | `tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[antenna-gate]`<br>`tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[antenna-diff]` | `tests/test_judge_limits.py::test_rule_aim_without_defect_is_met[antenna]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
 | unmet.abc-maps | targets.toml abc-maps: Yosys's plain synth + abc -liberty maps each tests/cases/synth module onto Swarl cells only, and Icarus finds the mapped netlist equal to the RTL | tests/test_synth.py:check (synth, netlist_problems, equivalence); flow/unmet.py:m_abc reads its cases from build/test/junit.xml | yosys exit 0, 0 foreign cells (every instance a cell of the Liberty named swarl_*, no logic outside cells), ≥ 1 Swarl cell, 0 mismatching vectors | upper | one foreign cell, one assign or always block of logic, or one gate swapped (a mismatching vector) | `tests/test_synth.py::test_checker_fails_on_one_foreign_cell[sg13g2_nand2_1]`<br>`tests/test_synth.py::test_checker_fails_on_one_foreign_cell[$_NAND_]`<br>`tests/test_synth.py::test_checker_fails_on_one_foreign_cell[swarl_nand3_x1]`<br>`tests/test_synth.py::test_checker_fails_on_one_foreign_cell[kit_nand2]`<br>`tests/test_synth.py::test_checker_fails_on_logic_outside_cells[assign-logic]`<br>`tests/test_synth.py::test_checker_fails_on_logic_outside_cells[always]`<br>`tests/test_synth.py::test_checker_fails_on_logic_outside_cells[reg]`<br>`tests/test_synth.py::test_checker_fails_on_a_netlist_without_cells`<br>`tests/test_synth.py::test_checker_fails_without_and_class_gates`<br>`tests/test_synth.py::test_checker_fails_on_one_gate_swapped[add4]`<br>`tests/test_synth.py::test_checker_fails_on_one_gate_swapped[alu4]`<br>`tests/test_synth.py::test_checker_fails_on_one_gate_swapped[cmp8]`<br>`tests/test_synth.py::test_checker_fails_on_one_gate_swapped[mux_and]`<br>`tests/test_synth.py::test_checker_fails_on_one_gate_swapped[parity8]`<br>`tests/test_unmet.py::test_abc_rows_move_both_ways` | `tests/test_synth.py::test_checker_passes_on_scratch_library[add4]`<br>`tests/test_synth.py::test_checker_passes_on_scratch_library[alu4]`<br>`tests/test_synth.py::test_checker_passes_on_scratch_library[cmp8]`<br>`tests/test_synth.py::test_checker_passes_on_scratch_library[mux_and]`<br>`tests/test_synth.py::test_checker_passes_on_scratch_library[parity8]` | the checker's cases run on a scratch Liberty written by the test (hand-made swarl_nand2_x1 ... cells carrying swarl_inv_x1's tables, hand-written models): at the limit every module maps and simulates equal; one step past, one instance replaced by a kit cell, a Yosys gate, an absent swarl_ name or a non-Swarl Liberty cell, logic left outside cells, no cell, a library without an AND-class gate, or a gate swapped for its complement (or a same-pin cell) at an output. The committed Liberty's own cases (test_abc_maps_onto_swarl_and_equals_rtl) are the abc-maps row itself, not listed here |
+| unmet.blocks-built | targets.toml blocks-built: each design of block/rtl x script (plain, arith) has a Swarl and a kit run in reports/blocks.json, and every stage of both passed | flow/unmet.py:m_blocks (field built) | both runs present, stages_ok on both | rule | one stage failed (Swarl or kit); the kit's run missing; a design of block/rtl absent from the report | `tests/test_unmet.py::test_blocks_built_row_names_what_is_missing[swarl-failed]`<br>`tests/test_unmet.py::test_blocks_built_row_names_what_is_missing[kit-failed]`<br>`tests/test_unmet.py::test_blocks_built_row_names_what_is_missing[kit-missing]`<br>`tests/test_unmet.py::test_blocks_built_row_names_what_is_missing[design-absent]` | `tests/test_unmet.py::test_blocks_built_row_off_when_both_runs_passed` | on the fake root of tests/test_unmet.py: block/rtl copied, reports/blocks.json written by the test (every design, both scripts and libraries, every stage passed); one step past, only the changed design's row is on, naming the failed stage |
+| unmet.blocks-area | targets.toml blocks-area: cell area of each RTL block on Swarl / on the kit (reports/blocks.json ratio.cell_area) | flow/unmet.py:m_blocks (v <= max) | ≤ 0.80 | upper | 0.0001 (the report's ratios have 4 decimals) | `tests/test_unmet.py::test_blocks_ratio_one_step_past_is_unmet[blocks-area]` | `tests/test_unmet.py::test_blocks_ratio_at_the_aim_is_met[blocks-area]` | on the fake root of tests/test_unmet.py (reports/blocks.json written by the test): one design's arith run at 0.80 / 0.8001 |
+| unmet.blocks-delay | targets.toml blocks-delay: worst path delay of each routed RTL block on Swarl / on the kit, per corner (reports/blocks.json ratio.delay) | flow/unmet.py:m_blocks (v <= max, one row per corner) | ≤ 1.10 at each corner | upper | 0.0001 (the report's ratios have 4 decimals) | `tests/test_unmet.py::test_blocks_ratio_one_step_past_is_unmet[blocks-delay]` | `tests/test_unmet.py::test_blocks_ratio_at_the_aim_is_met[blocks-delay]` | on the fake root of tests/test_unmet.py (reports/blocks.json written by the test): one design's arith run at the slow corner only, 1.10 / 1.1001; only that corner's row is on |
 | unmet.swing-restored | targets.toml swing-restored: xor3pg_x1's settled high and low at slow | flow/unmet.py:m_swing (band) | high ≥ 0.90 VDD, low ≤ 0.10 VDD | lower, upper | 1 mV (the list states the levels in mV) | `tests/test_judge_limits.py::test_swing_one_step_past_is_unmet[high]`<br>`tests/test_judge_limits.py::test_swing_one_step_past_is_unmet[low]`<br>`tests/test_unmet.py::test_swing_row_moves_both_ways` | `tests/test_judge_limits.py::test_swing_at_the_limit_is_met[high]`<br>`tests/test_judge_limits.py::test_swing_at_the_limit_is_met[low]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
 | unmet.chain-sta | targets.toml chain-sta: STA / ngspice delay of the 16-bit fatg_x1 ripple | flow/unmet.py:m_bench_ratio (lo <= r <= hi) | 0.95 to 1.25 | lower, upper | 0.001 (the list states thousandths) | `tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo]`<br>`tests/test_unmet.py::test_block_and_bench_rows_follow_their_verdicts` | `tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
 | unmet.lib-maxcap | targets.toml lib-maxcap: the Liberty's own transition at each output's max_capacitance and largest slew | flow/unmet.py:m_liberty_maxcap (tr > limit) | ≤ max_transition (default_max_transition) | upper | 0.1 ps (the Liberty's last digit) | `tests/test_judge_limits.py::test_lib_maxcap_one_step_past_is_unmet`<br>`tests/test_judge_limits.py::test_lib_maxcap_without_max_capacitance_is_unmet` | `tests/test_judge_limits.py::test_lib_maxcap_at_the_limit_is_met` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); a synthetic Liberty at each corner |
@@ -381,7 +394,7 @@ run and pass.
 | unmet.check-blocks | targets.toml check-blocks: tests/test_blocks.py ran and every test of it passed (build/test/junit.xml) | flow/unmet.py:m_tests | 0 failed, ≥ 1 ran | upper | one failed test | `tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[check-blocks-one-failed]` | `tests/test_judge_limits.py::test_rule_aim_without_defect_is_met[check-blocks-all-passed]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); a junit.xml written here |
 | unmet.check-chains | targets.toml check-chains: tests/test_chains.py ran and every test of it passed (build/test/junit.xml) | flow/unmet.py:m_tests | 0 failed, ≥ 1 ran | upper | one failed test | `tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[check-chains-one-failed]` | `tests/test_judge_limits.py::test_rule_aim_without_defect_is_met[check-chains-all-passed]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); a junit.xml written here |
 | unmet.limits-covered | targets.toml limits-covered: every registered threshold has both cases and they ran and passed | flow/unmet.py:m_thresholds | 0 entries short | upper | one entry without a case; one case failed | `tests/test_thresholds.py::test_unmet_row_for_a_threshold_without_cases` | `tests/test_thresholds.py::test_unmet_rows_follow_the_cases` |  |
-| unmet.missing | a target whose figure cannot be read is a row (never met by absence) | flow/unmet.py:measure | rule | rule | the source file removed | `tests/test_judge_limits.py::test_missing_figure_is_unmet`<br>`tests/test_unmet.py::test_compare_rows_move_both_ways` | `tests/test_judge_limits.py::test_char_time_at_the_limit_is_met` |  |
+| unmet.missing | a target whose figure cannot be read is a row (never met by absence) | flow/unmet.py:measure | rule | rule | the source file removed | `tests/test_judge_limits.py::test_missing_figure_is_unmet`<br>`tests/test_unmet.py::test_compare_rows_move_both_ways`<br>`tests/test_unmet.py::test_blocks_rows_without_the_report_are_no_figure` | `tests/test_judge_limits.py::test_char_time_at_the_limit_is_met` |  |
 | unmet.release | --release exits 1 while a row is left | flow/unmet.py:main | 0 rows | upper | one row | `tests/test_unmet.py::test_release_refuses_while_a_row_is_left` | `tests/test_judge_limits.py::test_release_goes_ahead_when_every_row_is_met` |  |
 | unmet.targets-file | targets.toml: ids unique and present, what/measure/aim/source in each target (else exit 2) | flow/unmet.py:load_targets | exact | rule | one field missing | `tests/test_unmet.py::test_bad_targets_file_is_one_line` | `tests/test_unmet.py::test_targets_file_names_every_field_and_a_known_measure` |  |
 | unmet.ci.limit-120 | CI's wall-time limit for `make test` on 2 cores | the CI service (stated in reports/ci_time.md, flow/ci_time.sh); not in the repository's code | 120 min | upper | 1 s | **none** | **none** | no code in the repository decides it: the CI service stops the job. The 30-minute aim (unmet.test-time) is checked one second past and at the limit, well inside it |
@@ -415,6 +428,7 @@ run and pass.
 | views.spot.fall_capacitance | Liberty fall_capacitance against the spot run (xor2_x1, typ) | flow/libspot.py:compare, off() with TOL["cap"]; tests/test_views.py:test_liberty_repeats_the_spot_runs | \|sim - lib\| <= 1 % of \|lib\| + 0.00001 pF | upper, lower | one unit of the Liberty's 6th significant digit (liberty.fmt) | `tests/test_view_limits.py::test_spot_figure_one_digit_past_its_tolerance_fails[fall_capacitance-up]`<br>`tests/test_view_limits.py::test_spot_figure_one_digit_past_its_tolerance_fails[fall_capacitance-down]` | `tests/test_view_limits.py::test_spot_figure_just_inside_its_tolerance_passes[fall_capacitance]` | Today: pin A: sim 0.005278889 pF; 0.00534231 / 0.00521673 pass, 0.00534232 / 0.00521672 fail. The edges are computed exactly (Fraction) from TOL and the spot JSON; the exact edge is not a 6-digit figure, so at the limit means the last 6-digit figure inside |
 | views.spot.structure | the Liberty holds what the spot run compares: the cell, one timing and one internal_power group per arc, each table, a leakage_power per state, each pin capacitance | flow/libspot.py:compare | present, once | rule | one piece removed or doubled | `tests/test_view_limits.py::test_spot_structure_missing_piece_is_named[leakage_state_removed]`<br>`tests/test_view_limits.py::test_spot_structure_missing_piece_is_named[rise_capacitance_removed]`<br>`tests/test_view_limits.py::test_spot_structure_missing_piece_is_named[cell_fall_table_removed]`<br>`tests/test_view_limits.py::test_spot_structure_missing_piece_is_named[cell_renamed]`<br>`tests/test_view_limits.py::test_spot_structure_duplicate_group_is_named` | `tests/test_views.py::test_liberty_repeats_the_spot_runs[typ]` |  |
 | views.spot.run | libspot.py exits 0 and prints one ': ok' per cell | flow/libspot.py:main; tests/test_views.py:test_liberty_repeats_the_spot_runs | exit 0; ': ok' count == cells | exact | one figure one digit past its tolerance | `tests/test_view_limits.py::test_spot_main_counts_ok_cells[past-fails]` | `tests/test_view_limits.py::test_spot_main_counts_ok_cells[inside-ok]`<br>`tests/test_views.py::test_liberty_repeats_the_spot_runs[typ]`<br>`tests/test_views.py::test_liberty_repeats_the_spot_runs[slow]`<br>`tests/test_views.py::test_liberty_repeats_the_spot_runs[fast]` | a copy holding xor2_x1 alone with cell_rise at the last 6-digit figure inside (exit 0, one ok) and one digit past (exit 1, no ok) |
+| views.liberty_stamp | every characterized cell of each corner's Liberty states (sha256) the layout, tap, schematic and model it was made from, and they are this build's files | flow/liberty.py:made_from, stamp_problems; tests/test_views.py:test_liberty_made_from_the_cells_as_they_are | exact (16 hex digits of each sha256) | exact | one byte of one cell's layout or schematic, or one cell's stamp removed | `tests/test_views.py::test_stale_liberty_is_found[layout]`<br>`tests/test_views.py::test_stale_liberty_is_found[schematic]`<br>`tests/test_views.py::test_stale_liberty_is_found[stamp-removed]` | `tests/test_views.py::test_liberty_made_from_the_cells_as_they_are[typ]`<br>`tests/test_views.py::test_liberty_made_from_the_cells_as_they_are[slow]`<br>`tests/test_views.py::test_liberty_made_from_the_cells_as_they_are[fast]` | The spot runs simulate every cell at typ and three cells (Makefile SPOT_EVERY_CORNER) at slow and fast; the stamps find a Liberty left behind by a changed cell at every corner. Each damage is made on a copy of the build's files under tmp_path: the named cell, and no other, is reported. |
 | views.verify.ratio | one arc re-simulated between grid points (slew 0.25 ns, load 0.05 pF) against the Liberty's interpolated cell_rise / cell_fall | flow/char.py:main verify (round(abs(r - 1), 3) <= 0.10: the ratio as printed), do_verify; tests/test_views.py:test_one_arc_matches_its_table | simulated / table within 1 +- 0.10 | upper, lower | 0.001 of the ratio (printed with 3 decimals) | `tests/test_view_limits.py::test_verify_ratio_one_step_past_ten_percent_fails[rise-1.101]`<br>`tests/test_view_limits.py::test_verify_ratio_one_step_past_ten_percent_fails[rise-0.899]`<br>`tests/test_view_limits.py::test_verify_ratio_one_step_past_ten_percent_fails[fall-1.101]`<br>`tests/test_view_limits.py::test_verify_ratio_one_step_past_ten_percent_fails[fall-0.899]`<br>`tests/test_view_limits.py::test_verify_ratio_stated_exactly[1.101-fails]`<br>`tests/test_view_limits.py::test_verify_ratio_stated_exactly[0.899-fails]` | `tests/test_view_limits.py::test_verify_ratio_at_ten_percent_passes[rise_hi-fall_lo]`<br>`tests/test_view_limits.py::test_verify_ratio_at_ten_percent_passes[rise_lo-fall_hi]`<br>`tests/test_view_limits.py::test_verify_ratio_stated_exactly[1.100-passes]`<br>`tests/test_view_limits.py::test_verify_ratio_stated_exactly[0.900-passes]` | inv_x1 at typ: the arc simulated once (char.arc_delays, the real deck), then char.main verify on Liberty copies whose cell_rise / cell_fall tables are scaled (6 digits) to put the ratio at 1.100 / 0.900 (within 6e-6: pass) or 1.101 / 0.899 (fail); and char.main verify on a ratio that is exactly the float 1.1 / 0.9 (pass: abs(1.1 - 1) is 0.10000000000000009 in binary, the check rounds it to the 3 printed digits) or 1.101 / 0.899 (fail), do_verify replaced by its row |
 | views.maxcap.equal | each output's max_capacitance equals liberty.max_capacitance of its own transition tables | tests/test_views.py:test_max_capacitance_from_own_tables (pytest.approx abs 1e-6) | \|written - recomputed\| <= 1e-6 pF | upper, lower | 0.0001 pF (the written figure's last digit, 0.1 fF) | `tests/test_view_limits.py::test_max_capacitance_moved_by_its_last_digit_fails[up]`<br>`tests/test_view_limits.py::test_max_capacitance_moved_by_its_last_digit_fails[down]` | `tests/test_view_limits.py::test_max_capacitance_unmoved_copy_passes`<br>`tests/test_views.py::test_max_capacitance_from_own_tables[typ]` | swarl_inv_x1/Y's figure moved by +-0.0001 pF in a typ Liberty copy (test_views' ROOT pointed at it). The tolerance (1e-6) is finer than the written digit (1e-4), so the only figure within it is the recomputed one |
 | views.maxcap.transition | every transition table interpolated at max_capacitance stays within default_max_transition | tests/test_views.py:test_max_capacitance_from_own_tables | <= 2.5074 ns x (1 + 1e-6) | upper | - | **none** | `tests/test_views.py::test_max_capacitance_from_own_tables[typ]` | not reachable on its own: the figure is the rounded-down first crossing of the same tables at the same limit (liberty.max_capacitance), so any table or limit change that moves the interpolated transition also moves the recomputed figure, and the equality (views.maxcap.equal, asserted first) fails first |
