@@ -2,7 +2,7 @@
 """blocks.py [--build DIR] [--designs D,...] [--libs swarl,kit] [--scripts plain,arith] [--jobs N]
 [--report OUT.md]: the RTL blocks of block/rtl/ (issue 15), each synthesized by block/synth.py with each
 script onto each library, then placed, routed, signed off (Swarl) and timed by block/run.py under
-DIR/<design>/<lib>_<script>/ (summary.json, synth.json; a Swarl block's picture: <design>.png). With --report, writes reports/blocks.md (and
+DIR/<design>/<lib>_<script>/ (summary.json, synth.json; a picture of the routed block: <design>.png). With --report, writes reports/blocks.md (and
 its figures beside it, OUT.json) from every run found under DIR (block/blocks_report.py).
 
 Each run is one process with one thread (OpenROAD, OpenSTA, KLayout and Icarus as run.py calls them);
@@ -19,6 +19,9 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "flow"))
+import kit  # noqa: E402  (flow/kit.py)
+from run import KIT_CELLS  # noqa: E402  (block/run.py)
 RTL = HERE / "rtl"
 LIBS = ("swarl", "kit")
 SCRIPTS = ("plain", "arith")
@@ -50,12 +53,19 @@ def run_one(build, design, lib, script, seed):
         s = json.loads((out / "summary.json").read_text()) if (out / "summary.json").exists() else {}
         bad = [r["stage"] for r in s.get("results", []) if not r["ok"]]
         return False, f"stage {', '.join(bad) or '?'} ({out / 'flow.log'})", time.time() - t
-    if lib == "swarl":  # a picture of the routed block (the GDS of the real cells) for a person to look at
-        with open(out / "picture.log", "w") as log:
+    # a picture of the routed block (the GDS of the real cells) for a person to look at; the kit's block
+    # has no GDS stage (it is not signed off): its DEF with the kit's cell layouts, for the picture only
+    with open(out / "picture.log", "w") as log:
+        if lib == "kit":
+            cells = kit.path(f"{KIT_CELLS}/lef/sg13g2_stdcell.lef")
+            p = subprocess.run([py, HERE / "def2gds.py", out / f"{design}.gds", out / f"{design}.def", out / "tech.lef",
+                                cells, kit.path(f"{KIT_CELLS}/gds"), "--top", design],
+                               stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
+        if lib != "kit" or p.returncode == 0:
             p = subprocess.run([py, ROOT / "flow/picture.py", out / f"{design}.gds", out / f"{design}.png"],
                                stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
-        if p.returncode != 0:
-            return False, f"picture ({out / 'picture.log'})", time.time() - t
+    if p.returncode != 0:
+        return False, f"picture ({out / 'picture.log'})", time.time() - t
     return True, str(out), time.time() - t
 
 

@@ -75,7 +75,8 @@ placed, routed, extracted and timed, not signed off (its cells carry no tap; the
 none either). Both are floorplanned at the same utilisation (0.5 of the core), so the core areas
 follow the cell areas. `reports/blocks.md` has cells, cell area, core area and the worst path delay
 per corner of each, and the ratios Swarl / kit, whose aims (area 0.80, delay 1.10) are rows of the
-unmet list when missed. A picture of each routed Swarl block: `build/blocks/<design>/swarl_<script>/<design>.png`.
+unmet list when missed. A picture of each routed block: `build/blocks/<design>/<lib>_<script>/<design>.png`
+(the kit's drawn from its DEF with the kit's own cell layouts, by `def2gds.py`, for the picture only).
 
 `make test` runs one design end to end (`make blocks-test`: `BLOCK_TEST_DESIGN` with the arith script,
 on both libraries); `tests/test_blocks.py` holds it to the committed `reports/blocks.json`.
