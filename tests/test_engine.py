@@ -5,10 +5,11 @@ from conftest import ENGINE, ROOT, TECH, geo, py, run
 
 
 def test_same_stick_same_gds(work):
-    for i in (1, 2):
-        assert run([ENGINE, "--tech", TECH, ROOT / "labs/xor2_x1/cell.stick", "-o", work / f"{i}.geo"]).returncode == 0
-        assert py("geo2gds.py", work / f"{i}.gds", work / f"{i}.geo").returncode == 0
-    assert filecmp.cmp(work / "1.gds", work / "2.gds", shallow=False)
+    """The stick routed again gives the very .geo and GDS that `make` made of it earlier in the run."""
+    assert run([ENGINE, "--tech", TECH, ROOT / "labs/xor2_x1/cell.stick", "-o", work / "1.geo"]).returncode == 0
+    assert py("geo2gds.py", work / "1.gds", work / "1.geo").returncode == 0
+    assert filecmp.cmp(work / "1.geo", geo("xor2_x1"), shallow=False)
+    assert filecmp.cmp(work / "1.gds", ROOT / "build/gds/xor2_x1.gds", shallow=False)
 
 
 def test_bad_stick_is_a_clear_error(work):
@@ -37,7 +38,8 @@ def test_unroutable_cell_names_its_nets(work):
     s.write_text("cell knot\ninput A B C D\noutput Y\n"
                  "p: Y A VDD B Y C VDD D Y A Y B Y\n"
                  "n: Y D VSS C Y B VSS A Y D Y C Y\n")
-    p = run([ENGINE, "--tech", TECH, s, "-o", work / "k.geo"])
+    # 20 router rounds (of the default 150): the message is the same, the knot fails sooner
+    p = run([ENGINE, "--tech", TECH, s, "-o", work / "k.geo", "--rounds", "20"])
     assert p.returncode == 1 and "cannot route cell knot: unroutable net(s):" in p.stderr, p.stderr
 
 
