@@ -211,6 +211,12 @@ ROLE_TABLES = {
     "aoi21": (("a1", "a2", "b"), {"Y": lambda a1, a2, b: 1 - ((a1 & a2) | b)}),
     "oai21": (("a1", "a2", "b"), {"Y": lambda a1, a2, b: 1 - ((a1 | a2) & b)}),
     "mux2": (("a0", "a1", "s"), {"Y": lambda a0, a1, s: a1 if s else a0}),
+    # the 4:2 compressor: x1 + x2 + x3 + x4 + ci = S + 2 (C + CO), CO = maj(x1, x2, x3) independent of ci,
+    # C = ci where x1 ^ x2 ^ x3 ^ x4, else x4
+    "cmp42": (("x1", "x2", "x3", "x4", "ci"), {
+        "S": lambda x1, x2, x3, x4, ci: x1 ^ x2 ^ x3 ^ x4 ^ ci,
+        "C": lambda x1, x2, x3, x4, ci: ci if x1 ^ x2 ^ x3 ^ x4 else x4,
+        "CO": lambda x1, x2, x3, x4, ci: (x1 & x2) | (x2 & x3) | (x1 & x3)}),
 }
 ROLE_TABLES = {r: (ins, {o: _table(len(ins), f) for o, f in outs.items()}) for r, (ins, outs) in ROLE_TABLES.items()}
 

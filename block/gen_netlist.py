@@ -19,6 +19,8 @@ block/golden.v:
   an, orr         = b[5] & c[4], b[6] | c[5]          (AND2, OR2)
   ao, oa          = ~((a[4] & b[7]) | c[6]), ~((a[5] | b[4]) & c[7])   (AOI21, OAI21)
   mx              = c[7:4] ? b[7:4] : a[7:4]          (MUX2, bit by bit)
+  cs, cc, cco     = a 4:2 compressor of a[0], b[0], c[0], a[1] and ci (two full adders where the
+                    library has no compressor cell)
 A role that is not symmetric in its inputs (aoi21, oai21, mux2) is given its input nets by the role's
 input names ({"a1": .., "a2": .., "b": ..}); cells.py found which pin of each cell plays which.
 """
@@ -69,7 +71,7 @@ class Netlist:
     def gate(self, role, ins, outs=None):
         """Build `role` on ins; returns {output role: net} (outs may name some output nets)."""
         outs = dict(outs or {})
-        want = {"fa": ("S", "CO"), "ha": ("S", "C"), "xnorxor": ("X", "XN")}.get(role, ("Y",))
+        want = {"fa": ("S", "CO"), "ha": ("S", "C"), "xnorxor": ("X", "XN"), "cmp42": ("S", "C", "CO")}.get(role, ("Y",))
         for r in want:
             outs.setdefault(r, self.net(role))
         c = self.cell(role)
@@ -112,6 +114,9 @@ class Netlist:
         elif role == "ha":
             self.gate("xor2", ins, {"Y": outs["S"]})
             self.gate("maj", ins + [self.gate("tielo", [])["Y"]], {"Y": outs["C"]})
+        elif role == "cmp42":  # two full adders: the first's carry is CO (no ci in it), the second's C
+            f1 = self.gate("fa", [ins["x1"], ins["x2"], ins["x3"]], {"CO": outs["CO"]})
+            self.gate("fa", [f1["S"], ins["x4"], ins["ci"]], {"S": outs["S"], "CO": outs["C"]})
         elif role in ("and2", "nand2", "or2", "nor2"):  # the other polarity and an inverter
             other = {"and2": "nand2", "nand2": "and2", "or2": "nor2", "nor2": "or2"}[role]
             self.gate("inv", [self.gate(other, ins)["Y"]], {"Y": outs["Y"]})
@@ -177,7 +182,11 @@ def build(lib, partial=False):
         for i in range(4):
             g.gate("mux2", {"a0": a[4 + i], "a1": b[4 + i], "s": c[4 + i]}, {"Y": f"mx[{i}]"})
 
-    for section in (adder, incrementer, parity, majority, compare, constants, logic):
+    def compressor():  # a 4:2 compressor (role cmp42: inputs by name, outputs S, C, CO)
+        g.gate("cmp42", {"x1": a[0], "x2": b[0], "x3": c[0], "x4": a[1], "ci": "ci"},
+               {"S": "cs", "C": "cc", "CO": "cco"})
+
+    for section in (adder, incrementer, parity, majority, compare, constants, logic, compressor):
         mark = (len(g.insts), g.k, dict(g.turn), len(g.notes))
         try:
             section()
@@ -196,7 +205,8 @@ PORTS = [("input", N, "a"), ("input", N, "b"), ("input", N, "c"), ("input", 1, "
          ("output", 4, "eqn"), ("output", 4, "bx"), ("output", 4, "bxn"),
          ("output", 1, "zero"), ("output", 1, "one"),
          ("output", 2, "nd"), ("output", 2, "nr"), ("output", 1, "an"), ("output", 1, "orr"),
-         ("output", 1, "ao"), ("output", 1, "oa"), ("output", 4, "mx")]
+         ("output", 1, "ao"), ("output", 1, "oa"), ("output", 4, "mx"),
+         ("output", 1, "cs"), ("output", 1, "cc"), ("output", 1, "cco")]
 
 
 def verilog(g):

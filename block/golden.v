@@ -1,7 +1,7 @@
 // swarl_block_golden: behavioural model of the block (hand-written; the reference for
 // block/tb.v). The netlist block/swarl_block.v must compute the same function.
 module swarl_block_golden (a, b, c, ci, s, co, inc, inc_co, par, parn, m, mn, eqn, bx, bxn, zero, one,
-                           nd, nr, an, orr, ao, oa, mx);
+                           nd, nr, an, orr, ao, oa, mx, cs, cc, cco);
   input  [7:0] a, b, c;
   input        ci;
   output [7:0] s;
@@ -14,6 +14,7 @@ module swarl_block_golden (a, b, c, ci, s, co, inc, inc_co, par, parn, m, mn, eq
   output [1:0] nd, nr;
   output       an, orr, ao, oa;
   output [3:0] mx;
+  output       cs, cc, cco;
   wire   [7:0] maj = (a & b) | (b & c) | (a & c);
   assign {co, s}       = a + b + ci;
   assign {inc_co, inc} = c[3:0] + 4'd1;
@@ -34,4 +35,9 @@ module swarl_block_golden (a, b, c, ci, s, co, inc, inc_co, par, parn, m, mn, eq
   assign ao   = ~((a[4] & b[7]) | c[6]);
   assign oa   = ~((a[5] | b[4]) & c[7]);
   assign mx   = (c[7:4] & b[7:4]) | (~c[7:4] & a[7:4]);
+  // 4:2 compressor of a[0], b[0], c[0], a[1] and ci: a[0]+b[0]+c[0]+a[1]+ci = cs + 2 (cc + cco)
+  wire   t4   = a[0] ^ b[0] ^ c[0] ^ a[1];
+  assign cs   = t4 ^ ci;
+  assign cc   = t4 ? ci : a[1];
+  assign cco  = maj[0];
 endmodule
