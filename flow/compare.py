@@ -48,6 +48,36 @@ def kit_wrapper(lab, ins, outs, work):
     return path, name
 
 
+def own_wrapper(lab, ins, outs, work):
+    """A subckt own_LAB with the lab's pins, built from check.spec's `own_wiring` ('swarl_cell pin=net ...;
+    ...', our pin = net) out of our own cells' extracted netlists (build/pex): the lab beside a combination
+    of the library's cells (the 4:2 compressor beside two mirror adders in series)."""
+    wiring = spec(lab)["own_wiring"]
+    name = f"own_{lab}"
+    lines, seen = [], set()
+    body = [f".subckt {name} {' '.join(ins + outs)} VDD VSS"]
+    for k, part in enumerate(x.strip() for x in wiring.split(";") if x.strip()):
+        w = part.split()
+        cell, conn = w[0], dict(c.split("=") for c in w[1:])
+        net = pex_netlist(cell.removeprefix("swarl_"))
+        if not net.exists():
+            raise ValueError(f"labs/{lab}/check.spec own_wiring: no extracted netlist {net} for {cell}")
+        head = next(l.split() for l in net.read_text().splitlines() if l.upper().startswith(".SUBCKT"))
+        ports = head[2:]
+        conn.update({"VDD": "VDD", "VSS": "VSS"})
+        missing = [q for q in ports if q not in conn]
+        if missing:
+            raise ValueError(f"labs/{lab}/check.spec own_wiring: {cell} pins {missing} not connected")
+        if net not in seen:
+            lines.append(f".include {net}")
+            seen.add(net)
+        body.append(f"X{k} {' '.join(conn[q] for q in ports)} {head[1]}")
+    work.mkdir(parents=True, exist_ok=True)
+    path = work / f"{name}.spice"
+    path.write_text("\n".join(lines + body + [".ends"]) + "\n")
+    return path, name
+
+
 def kit_liberty_delay(lab, p, o, side):
     """For a single-cell kit counterpart: the kit Liberty's delay (rise, fall) at the bench point."""
     parts = [x.strip() for x in spec(lab)["kit_wiring"].split(";") if x.strip()]
@@ -87,7 +117,7 @@ def main(argv):
         del argv[k:k + 2]
     out, labs = Path(argv[1]), argv[2:]
     size, _count = kit_cells()
-    rows, figures = [], {}
+    rows, figures, owns = [], {}, []
     for lab in sorted(labs):
         s = spec(lab)
         if "delay_arc" not in s or "kit_wiring" not in s:
@@ -111,7 +141,20 @@ def main(argv):
                     f"{dm / dk:.2f} | {ours['energy_pj'] * 1000:.1f} | {kit['energy_pj'] * 1000:.1f} | "
                     f"{ours['energy_pj'] / kit['energy_pj']:.2f} | {check} |")
         print(rows[-1], flush=True)
-        figures[lab] = {"cell": g["name"], "arc": f"{p}->{o}", "when": when or "", "kit": kit_names,
+        own = {}
+        if "own_wiring" in s:  # beside a combination of our own cells (own_wiring): the same arc, same bench
+            opath, oname = own_wrapper(lab, ins, outs, work)
+            od = arc_delays(opath, oname, side, p, o, sense, "typ", SLEW, LOAD, work / "own")
+            names = [x.split()[0] for x in s["own_wiring"].split(";") if x.strip()]
+            oarea = sum(cell_info(c.removeprefix("swarl_"))[0]["width"] * cell_info(c.removeprefix("swarl_"))[0]["height"]
+                        for c in names) / 1e6
+            own = {"own": " + ".join(names), "own_area_um2": round(oarea, 4), "own_area_ratio": round(area / oarea, 4),
+                   "own_delay_ps": [round(od["rise"] * 1e3, 2), round(od["fall"] * 1e3, 2)],
+                   "own_delay_ratio": round(dm / max(od["rise"], od["fall"]), 4)}
+            owns.append(f"| {g['name']} | {p}→{o} {when or ''} | {own['own']} | {area:.2f} / {oarea:.2f} | "
+                        f"{own['own_area_ratio']:.2f} | {ours['rise'] * 1000:.0f} / {ours['fall'] * 1000:.0f} | "
+                        f"{od['rise'] * 1000:.0f} / {od['fall'] * 1000:.0f} | {own['own_delay_ratio']:.2f} |")
+        figures[lab] = {**own, "cell": g["name"], "arc": f"{p}->{o}", "when": when or "", "kit": kit_names,
                         "area_um2": round(area, 4), "kit_area_um2": round(kit_area, 4),
                         "area_ratio": round(area / kit_area, 4),
                         "delay_ps": [round(ours["rise"] * 1e3, 2), round(ours["fall"] * 1e3, 2)],
@@ -130,7 +173,13 @@ def main(argv):
             "(single kit cells only; rise / fall). Ratios are ours / kit's.", "",
             "| cell | arc | area µm² | kit | kit area µm² | area ratio | delay ps | kit delay ps | delay ratio | "
             "energy fJ | kit energy fJ | energy ratio | kit sim / Liberty |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"] + rows + ["", notes]
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"] + rows
+    if owns:
+        text += ["", "Beside the library's own cells (check.spec `own_wiring`: the same arc on the same bench, our",
+                 "extracted netlists wired as stated; ratios are the cell's / the combination's):", "",
+                 "| cell | arc | combination | area µm² cell / combination | area ratio | delay ps | combination delay ps "
+                 "| delay ratio |", "|---|---|---|---|---|---|---|---|"] + owns
+    text += ["", notes]
     out.write_text("\n".join(text) + "\n")
     if fig_path:
         fig_path.parent.mkdir(parents=True, exist_ok=True)

@@ -127,10 +127,17 @@ def m_compare(t, ctx, classes):
     out, f = [], t["field"]
     for lab in labs:
         if lab not in cells:
-            out.append(missing(f"swarl_{lab}", "not in build/compare/figures.json"))
+            if not ctx.p(f"labs/{lab}/check.spec").exists():  # a cell of the brief not built yet
+                out.append(row(f"swarl_{lab}", f"not built (no labs/{lab}/check.spec)", False))
+            else:
+                out.append(missing(f"swarl_{lab}", "not in build/compare/figures.json"))
+            continue
+        if f not in cells[lab]:
+            out.append(missing(cells[lab]["cell"], f"no {f} in build/compare/figures.json (check.spec own_wiring?)"))
             continue
         v = cells[lab][f]
-        out.append(row(cells[lab]["cell"], f"{f} {v:.2f} (beside {cells[lab]['kit']})", v <= t["max"]))
+        beside = cells[lab]["own"] if f.startswith("own_") else cells[lab]["kit"]
+        out.append(row(cells[lab]["cell"], f"{f} {v:.2f} (beside {beside})", v <= t["max"]))
     return out
 
 

@@ -3,6 +3,7 @@ whose `when` holds in that state, not the kit's default group without `when`. Th
 conditions two ways ("A0&!A1" in leakage groups, "(A0 * !A1)" in timing groups); sg13g2_mux2_1's S -> X has
 one group per state and a default non_unate one whose delay is 20 % lower at the bench point."""
 import compare as C
+import pytest
 import libparse as L
 
 
@@ -27,3 +28,27 @@ def test_single_arc_cell_takes_its_only_group():
     groups = kit_groups("sg13g2_nand2_1", "Y", "B")
     assert list(groups) == [""]
     assert C.kit_liberty_delay("nand2_x1", "B", "Y", {"A": 1}) == groups[""]
+
+
+def test_own_wiring_builds_the_combination_from_our_netlists(tmp_path, monkeypatch):
+    """check.spec's own_wiring (a cell beside a combination of the library's own cells, as the 4:2
+    compressor beside two mirror adders): two swarl_xor2_x1 in series as an XOR3 give the XOR3's arc,
+    slower than one XOR2's; an unknown pin or cell is named."""
+    from char import arc_delays, cell_info, find_arc, pex_netlist
+    wiring = "swarl_xor2_x1 A=A B=B Y=k; swarl_xor2_x1 A=k B=C Y=Y"
+    monkeypatch.setattr(C, "spec", lambda lab: {"own_wiring": wiring})
+    path, name = C.own_wrapper("xor3_x1", ["A", "B", "C"], ["Y"], tmp_path)
+    text = path.read_text()
+    assert text.count(".include") == 1 and text.count(" swarl_xor2_x1") == 2, text
+    side, sense = find_arc("xor3_x1", "A", "Y", "!B&!C")
+    two = arc_delays(path, name, side, "A", "Y", sense, "typ", C.SLEW, C.LOAD, tmp_path / "two")
+    g = cell_info("xor2_x1")[0]
+    s1, e1 = find_arc("xor2_x1", "A", "Y", "!B")
+    one = arc_delays(pex_netlist("xor2_x1"), g["name"], s1, "A", "Y", e1, "typ", C.SLEW, C.LOAD, tmp_path / "one")
+    assert max(two["rise"], two["fall"]) > 1.3 * max(one["rise"], one["fall"]), (two, one)
+    monkeypatch.setattr(C, "spec", lambda lab: {"own_wiring": "swarl_xor2_x1 A=A Y=Y"})
+    with pytest.raises(ValueError, match=r"pins \['B'\] not connected"):
+        C.own_wrapper("xor3_x1", ["A", "B", "C"], ["Y"], tmp_path / "bad")
+    monkeypatch.setattr(C, "spec", lambda lab: {"own_wiring": "swarl_nope_x1 A=A"})
+    with pytest.raises(ValueError, match="no extracted netlist"):
+        C.own_wrapper("xor3_x1", ["A", "B", "C"], ["Y"], tmp_path / "bad2")

@@ -101,6 +101,32 @@ def test_compare_rows_move_both_ways(fake):
     assert len(gone) == 1 and not list(gone.values())[0]["met"]
 
 
+CMP42 = [("cmp42-area", "own_area_ratio", 1.00, 1.0001), ("cmp42-delay", "own_delay_ratio", 0.9999, 1.00)]
+CMP42_BASE = {"cell": "swarl_cmp42_x1", "kit": "k", "own": "swarl_mfa_x1 + swarl_mfa_x1"}
+
+
+@pytest.mark.parametrize("tid, field, at, past", CMP42, ids=[c[0] for c in CMP42])
+def test_compressor_at_the_aim_is_met(fake, tid, field, at, past):
+    """The 4:2 compressor beside two swarl_mfa_x1 (check.spec own_wiring): not built while the lab is
+    missing; with its figure at the aim, met."""
+    key = (tid, "swarl_cmp42_x1")
+    got = rows(fake, tid)
+    assert key in got and not got[key]["met"] and "not built" in got[key]["figure"]
+    edit_json(fake / "build/compare/figures.json", lambda d: d["cells"].update(cmp42_x1={**CMP42_BASE, field: at}))
+    assert key not in unmet_keys(fake, tid)
+
+
+@pytest.mark.parametrize("tid, field, at, past", CMP42, ids=[c[0] for c in CMP42])
+def test_compressor_one_step_past_is_unmet(fake, tid, field, at, past):
+    """One step past the aim, a row; without the field, 'no figure'."""
+    key = (tid, "swarl_cmp42_x1")
+    f = fake / "build/compare/figures.json"
+    edit_json(f, lambda d: d["cells"].update(cmp42_x1={**CMP42_BASE, field: past}))
+    assert key in unmet_keys(fake, tid)
+    edit_json(f, lambda d: d["cells"].update(cmp42_x1=CMP42_BASE))
+    assert rows(fake, tid)[key]["figure"].startswith("no figure")
+
+
 def test_swing_row_moves_both_ways(fake):
     f = fake / "build/char/xor3pg_x1/func.json"
     d = json.loads(f.read_text())["corners"]["slow"]

@@ -17,7 +17,7 @@ run and pass.
 
 <!-- thresholds table: written by flow/thresholds.py --write; checked by tests/test_thresholds.py -->
 
-395 thresholds in 9 areas; 330 with a failing case one step past and a passing case at the limit, 65 short of one (each a row of the unmet list).
+397 thresholds in 9 areas; 332 with a failing case one step past and a passing case at the limit, 65 short of one (each a row of the unmet list).
 
 ### benches (tests/thresholds/benches.toml)
 
@@ -401,6 +401,8 @@ run and pass.
 | unmet.ci.tools | the tools make and make test need are on PATH (the first missing stops the run, exit 1) | flow/deps.sh check | every tool present | rule | one tool missing | `tests/test_judge_limits.py::test_deps_check_one_tool_missing_fails` | `tests/test_judge_limits.py::test_deps_check_every_tool_present_passes` | PATH narrowed to links of every tool but yosys |
 | unmet.ci.python | Debian's /usr/bin/python3 is at least 3.12 with venv and ensurepip | flow/deps.sh check | ≥ 3.12 | lower | one minor version | **none** | **none** | an absolute path: a case needs another interpreter installed there; none |
 | unmet.ci.klayout | KLayout version the kit's DRC accepts | the kit's run_drc.py (check_klayout_version) | ≥ 0.29.11 | lower | one patch version | **none** | **none** | the kit's own check on the installed KLayout; no case |
+| unmet.cmp42-area | targets.toml cmp42-area: area of swarl_cmp42_x1 / two swarl_mfa_x1 (build/compare/figures.json own_area_ratio) | flow/unmet.py:m_compare (v <= max) | ≤ 1.00 | upper | 0.0001 (the figures' ratios have 4 decimals) | `tests/test_unmet.py::test_compressor_one_step_past_is_unmet[cmp42-area]` | `tests/test_unmet.py::test_compressor_at_the_aim_is_met[cmp42-area]` | on the fake root of tests/test_unmet.py: a cmp42_x1 entry written into figures.json at 1.00 / 1.0001; before it, the row says not built |
+| unmet.cmp42-delay | targets.toml cmp42-delay: X1 -> S delay of swarl_cmp42_x1 / two swarl_mfa_x1 in series (own_delay_ratio) | flow/unmet.py:m_compare (v <= max) | ≤ 0.9999 (below 1) | upper | 0.0001 | `tests/test_unmet.py::test_compressor_one_step_past_is_unmet[cmp42-delay]` | `tests/test_unmet.py::test_compressor_at_the_aim_is_met[cmp42-delay]` | on the fake root of tests/test_unmet.py: 0.9999 / 1.00 |
 
 ### views (tests/thresholds/views.toml)
 
