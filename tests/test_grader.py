@@ -164,11 +164,12 @@ SPACING_LABS = [l for l in ("xor2_x1", "mfa_x1", "tiehi") if l in GRADED]
 # kind of circuit the library holds, where the damage applies: a two-stage gate (and2_x1), complex
 # gates (aoi21_x1, mux2_x1), a single-stage gate (nor2_x1), a buffer (buf_x1), the static XOR2
 # (xor2_x1), a two-output cell (ha_x1), a cell with Metal2 (mfa_x1), pass-gate cells (xor3pg_x1,
-# xnorxor7t_x1), a transmission-gate cell (xor3tg_x1) and a tie cell (tielo). The grader's LVS is the
+# xnorxor7t_x1), a transmission-gate cell (xor3tg_x1), a tie cell (tielo) and the 4:2 compressor. The grader's LVS is the
 # kit's deck with the lab's schematic whatever the lab; every damage on every lab (57 copies) cost an
 # LVS run each, about 3 minutes of `make test` on two cores, and tried no other path.
 LVS_DAMAGE_LABS = [l for l in ("and2_x1", "aoi21_x1", "mux2_x1", "nor2_x1", "buf_x1", "xor2_x1", "ha_x1",
-                               "mfa_x1", "xor3pg_x1", "xnorxor7t_x1", "xor3tg_x1", "tielo") if l in GRADED]
+                               "mfa_x1", "xor3pg_x1", "xnorxor7t_x1", "xor3tg_x1", "tielo", "cmp42_x1")
+                   if l in GRADED]  # cmp42_x1: issue 16 asks for its cut inner node, once the lab exists
 DAMAGES = {
     "reference": (GRADED, copy_of),
     "spacing": (SPACING_LABS, spacing_cut),
