@@ -177,8 +177,8 @@ def main(argv):
     if owns:
         text += ["", "Beside the library's own cells (check.spec `own_wiring`: the same arc on the same bench, our",
                  "extracted netlists wired as stated; ratios are the cell's / the combination's):", "",
-                 "| cell | arc | combination | area µm² cell / combination | area ratio | delay ps | combination delay ps "
-                 "| delay ratio |", "|---|---|---|---|---|---|---|---|"] + owns
+                 "| own cells: cell | arc | combination | area µm² cell / combination | area ratio | delay ps "
+                 "| combination delay ps | delay ratio |", "|---|---|---|---|---|---|---|---|"] + owns
     text += ["", notes]
     out.write_text("\n".join(text) + "\n")
     if fig_path:
