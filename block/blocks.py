@@ -21,15 +21,9 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "flow"))
 import kit  # noqa: E402  (flow/kit.py)
-from run import KIT_CELLS  # noqa: E402  (block/run.py)
+from synth import KIT_CELLS, LIBS, SCRIPTS, designs  # noqa: E402  (block/synth.py)
+
 RTL = HERE / "rtl"
-LIBS = ("swarl", "kit")
-SCRIPTS = ("plain", "arith")
-
-
-def designs():
-    """The designs of block/rtl/: every <name>.v but the techmap files (*_map.v)."""
-    return sorted(p.stem for p in RTL.glob("*.v") if not p.stem.endswith("_map"))
 
 
 def run_one(build, design, lib, script, seed):

@@ -47,8 +47,8 @@ sys.path.insert(0, str(HERE.parent / "flow"))
 import kit  # noqa: E402  (flow/kit.py)
 
 SPEC = HERE / "constraints.toml"
-LIBS = ("swarl", "kit")
-KIT_CELLS = "libs.ref/sg13g2_stdcell"  # inside the kit folder: lef/, verilog/ (flow/kit.py finds it)
+from equiv import instances, modules  # noqa: E402  (block/equiv.py: the netlist reader)
+from synth import KIT_CELLS, LIBS  # noqa: E402  (block/synth.py: the libraries a block is made of)
 
 
 class SpecError(Exception):
@@ -203,8 +203,7 @@ def main():
 
     # core size from the cells' area
     macros, _ = read_lef(lef)
-    cells = [c for c in re.findall(r"^\s*(\w+)\s+\S+\s*\(", netlist.read_text(), re.M)
-             if c not in ("module", "input", "output", "inout", "wire", "assign")]
+    cells = [c for c, _, _ in instances(modules(netlist.read_text()).get(top, []))]
     # Liberty: the committed lib/swarl_<corner>.lib (or the kit's), which must hold every cell of the netlist
     t, libs, lacks = time.time(), {}, []
     for c, pair in corners.items():
