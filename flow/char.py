@@ -464,41 +464,45 @@ def sharpness(v, floor):
 PROBE_STEP = 0.003  # ns: the time step of the probe at the smallest load (its figure for a 6.4 ps edge: 4 % long)
 
 
-def probe(job):
-    """Every arc at the fastest slew and the largest load, in a long window at a coarse step: per arc,
+def probe(job, subset=None, folder=None):
+    """Every arc (of `subset`, arc indices; default all) at the fastest slew and the largest load, in a
+    long window at a coarse step: per arc,
     delay + 20-80 % transition (of the slower edge) and the faster edge's transition. Then every arc at
     the fastest slew and the smallest load, in a window sized from the first run (as a table deck's:
     SETTLE x the span scaled to the load) at PROBE_STEP, for the faster edge's transition there. Scaled
     to a deck's loads (the span in proportion to the load, the transition interpolated between the two
-    loads) they size its window and its first time step. Returns per arc (span, faster transition at
-    the largest load, at the smallest load), ns."""
+    loads) they size its window and its first time step. Returns per arc of the subset (span, faster
+    transition at the largest load, at the smallest load), ns. Its decks go to `folder` (default the
+    job's folder)."""
     wave = job.wave(SLEWS[0])
-    n = len(job.arc_list)
+    subset = list(range(len(job.arc_list))) if subset is None else list(subset)
+    folder = Path(folder) if folder else job.folder
+    n = len(subset)
     lab = job.cell.label
-    points = [(a, LOADS[-1]) for a in range(n)]
+    points = [(a, LOADS[-1]) for a in subset]
     circuit = timing_circuit(job, points)
     for settle in ((20.0 if job.corner == "slow" else 12.0), 60.0):
         t1, t2, tend = wave.window(settle)
-        m = run_sweep(circuit, [timing_run(job, points, wave, t1, t2, tend, 0.05)], job.folder, "probe")[0]
+        m = run_sweep(circuit, [timing_run(job, points, wave, t1, t2, tend, 0.05)], folder, "probe")[0]
         vals = [{q: m.get(f"{q}_{k}") for q in ("d1", "d2", "s1", "s2")} for k in range(n)]
         if all(x is not None for v in vals for x in v.values()):
             break
     else:
-        bad = [job.arc_list[k][:2] for k, v in enumerate(vals) if any(x is None for x in v.values())]
+        bad = [job.arc_list[subset[k]][:2] for k, v in enumerate(vals) if any(x is None for x in v.values())]
         raise SimError(f"{lab} {job.corner}: {bad[0][0]}->{bad[0][1]} does not settle within {settle:.0f} ns at "
-                       f"{LOADS[-1]} pF ({job.folder}/probe.sp)")
+                       f"{LOADS[-1]} pF ({folder}/probe.sp)")
     spans = [max(v["d1"] + v["s1"], v["d2"] + v["s2"]) * 1e9 for v in vals]
     big = [min(v["s1"], v["s2"]) * 1e9 for v in vals]
-    points = [(a, LOADS[0]) for a in range(n)]
+    points = [(a, LOADS[0]) for a in subset]
     span = max(spans) * LOADS[0] / LOADS[-1] + 0.15
     for stretch in (1.0, 6.0):
         t1, t2, tend = wave.window(stretch * (SETTLE * span + 0.05))
         m = run_sweep(timing_circuit(job, points),
-                      [timing_run(job, points, wave, t1, t2, tend, PROBE_STEP)], job.folder, "probe_small")[0]
+                      [timing_run(job, points, wave, t1, t2, tend, PROBE_STEP)], folder, "probe_small")[0]
         small = [min(m.get(f"s1_{k}") or 0, m.get(f"s2_{k}") or 0) * 1e9 for k in range(n)]
         if all(small):
             return list(zip(spans, big, small))
-    raise SimError(f"{lab} {job.corner}: an arc does not settle at {LOADS[0]} pF ({job.folder}/probe_small.sp)")
+    raise SimError(f"{lab} {job.corner}: an arc does not settle at {LOADS[0]} pF ({folder}/probe_small.sp)")
 
 
 def sharp_at(sz, load):
@@ -552,15 +556,17 @@ def speed_classes(sizing):
     return [[a for a, s in enumerate(spans) if s <= mid], [a for a, s in enumerate(spans) if s > mid]]
 
 
-def run_group(job, sizing, cls, loads, name, tables, result, slews=SLEWS, all_outputs=False):
+def run_group(job, sizing, cls, loads, name, tables, result, slews=SLEWS, all_outputs=False, folder=None):
     """The arcs `cls` at the loads of one group, at `slews` (every slew for the Liberty): one ngspice
     process, one run per slew; later passes (decks NAME_1, NAME_2, ...) for what the first left:
     - a run whose time step exceeds STEP_CHECK x the sharpest point it measured (sharpness) again, all
       its points, at STEP_SHARE x that (once per slew);
     - points whose output had not settled in their window (a failed measurement) again in 2.5x and then
       6x the window.
-    At most MAX_PASSES decks. all_outputs: every output of the cell carries the load (timing_circuit)."""
+    At most MAX_PASSES decks. all_outputs: every output of the cell carries the load (timing_circuit).
+    The decks go to `folder` (default the job's folder)."""
     lab, corner, arc_list = job.cell.label, job.corner, job.arc_list
+    folder = Path(folder) if folder else job.folder
     # The probe's figures scaled by load: the slowest arc at the group's largest load sets the
     # window (plus 0.15 ns for what does not scale with load), the fastest transition at its
     # smallest load the first step (table_step).
@@ -582,7 +588,7 @@ def run_group(job, sizing, cls, loads, name, tables, result, slews=SLEWS, all_ou
             t1, t2, tend = wave.window(STRETCHES[stretch[slew]] * (SETTLE * span + 0.05))
             runs.append(timing_run(job, points, wave, t1, t2, tend, step[slew]))
         deck = name if n == 0 else f"{name}_{n}"
-        ms = run_sweep(timing_circuit(job, points, all_outputs) + [table_options(job)], runs, job.folder, deck)
+        ms = run_sweep(timing_circuit(job, points, all_outputs) + [table_options(job)], runs, folder, deck)
         result["runs"] += 1
         for slew, m in zip(active, ms):
             done, failed = {}, []
@@ -610,10 +616,10 @@ def run_group(job, sizing, cls, loads, name, tables, result, slews=SLEWS, all_ou
                 if stretch[slew] == len(STRETCHES):
                     p, o = arc_list[failed[0][0]][:2]
                     raise SimError(f"{lab} {corner}: measurement failed for {p}->{o} slew {slew} load {failed[0][1]} "
-                                   f"even in a {STRETCHES[-1]:g}x window ({job.folder}/{deck}.sp)")
+                                   f"even in a {STRETCHES[-1]:g}x window ({folder}/{deck}.sp)")
     slew = next(s for s in slews if todo[s])
     raise SimError(f"{lab} {corner}: slew {slew} still not measured after {MAX_PASSES} decks "
-                   f"({job.folder}/{name}_*.sp)")
+                   f"({folder}/{name}_*.sp)")
 
 
 STRETCHES = (1.0, 2.5, 6.0)
@@ -660,6 +666,59 @@ def lib_point(t, pos):
             "rise_power": t["e1" if pos else "e2"], "fall_power": t["e2" if pos else "e1"]}
 
 
+# Arcs per deck at most. A cell with more arcs (the 4:2 compressor has 144) gets each deck's arcs
+# (the probe's, a speed class's) in chunks: the arcs of one output together (alike in speed: a deck's
+# window is set by its slowest arc, its step by its sharpest), ARC_CHUNK consecutive ones at most,
+# each chunk a deck of its own. No cell before it had more than 18 arcs, so their decks are the same
+# as with one deck. The decks of one cell and corner are independent ngspice runs (each in a run
+# folder of its own); char_workers() of them run at once, one thread each.
+ARC_CHUNK = 18
+
+
+def chunks(idx, size=ARC_CHUNK):
+    """The list `idx` in as few consecutive pieces of at most `size` as will do, of sizes that differ
+    by one at most (80 arcs: five of 16, not four of 18 and one of 8)."""
+    idx = list(idx)
+    k = -(-len(idx) // size)
+    return [idx[len(idx) * i // k:len(idx) * (i + 1) // k] for i in range(k)]
+
+
+def deck_chunks(job, idx):
+    """The arcs `idx` (indices into job.arc_list) as decks: one deck when they are at most ARC_CHUNK,
+    else chunks() of each output's arcs, outputs in the cell's order."""
+    idx = list(idx)
+    if len(idx) <= ARC_CHUNK:
+        return [idx] if idx else []
+    return [c for o in job.cell.outs for c in chunks([a for a in idx if job.arc_list[a][1] == o])]
+
+
+def char_workers():
+    """How many ngspice runs one characterization starts at once: CHAR_JOBS if set (a whole number of
+    at least 1), else the cores this process may use (its CPU affinity, as under taskset)."""
+    v = os.environ.get("CHAR_JOBS", "").strip()
+    if not v:
+        return max(1, len(os.sched_getaffinity(0)))
+    if not v.isdigit() or int(v) < 1:
+        raise SimError(f"CHAR_JOBS='{v}' is not a whole number of at least 1")
+    return int(v)
+
+
+def in_parallel(tasks):
+    """Call every task (a function of no arguments), char_workers() at a time; their results in order.
+    A task that raises stops the rest from starting and its error is raised."""
+    if len(tasks) <= 1:
+        return [f() for f in tasks]
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(min(char_workers(), len(tasks))) as ex:
+        futures = [ex.submit(f) for f in tasks]
+        try:
+            return [f.result() for f in futures]
+        except BaseException:
+            for f in futures:
+                f.cancel()
+            raise
+
+
 def characterize(cell, corner, plan):
     """Leakage, input capacitance and every arc at the (load group, slews) of `plan`.
     Returns (result dict, arc list, {arc index: {(slew, load): measures}})."""
@@ -679,34 +738,63 @@ def characterize(cell, corner, plan):
                       for lv, (p, o, side, sense) in zip(output_levels(job), arc_list)]
         result["runs"] += 1
         result["levels"] = [None if lv is None else [round(lv[0], 4), round(lv[1], 4)] for lv in job.levels]
-    sizing = probe(job) if arc_list else []
-    result["runs"] += 2 * bool(arc_list)  # the probe: two decks
+    # The probe: two decks per chunk of arcs (one chunk, in the job's folder, for up to ARC_CHUNK arcs).
+    pieces = deck_chunks(job, range(len(arc_list)))
+    parts = in_parallel([lambda s=s, j=j: probe(job, s, job.folder if len(pieces) == 1 else job.folder / f"probe{j}")
+                         for j, s in enumerate(pieces)])
+    sizing = [None] * len(arc_list)  # per arc, in the arc list's order (a chunk may take arcs out of order)
+    for s, part in zip(pieces, parts):
+        for a, x in zip(s, part):
+            sizing[a] = x
+    result["runs"] += 2 * len(pieces)
+    # The table decks and the pin capacitance's decks (at (CAP_SLEW, CAP_LOAD) with every output
+    # loaded, every arc once, so that the spot run repeats them), each in a run folder of its own.
+    decks = []  # (arcs, loads, name, slews, all_outputs)
     for gi, slews in plan:
         for ci, cls in enumerate(speed_classes(sizing)):
-            run_group(job, sizing, cls, LOAD_GROUPS[gi], f"g{gi}" + (f"c{ci}" if ci else ""), tables, result, slews)
-    # Leakage: every input state, DC, one instance each.
-    lines, _ = header(corner, cell.netlist)
-    for k, (vec, _res) in enumerate(rows):
-        vals = {q: ("vdd%d" % k if vec[j] else "0") for j, q in enumerate(ins)}
-        lines += [f"VDD{k} vdd{k} 0 {vdd}", instance(k, cell, vals, f"vdd{k}"),
-                  f".meas tran l_{k} avg i(VDD{k}) from=2n to=3n"]
-    lines.append(".tran 50p 3n")
-    m = run_deck(lines, job.folder, "leak")
+            part = deck_chunks(job, cls)
+            for k, arcs_k in enumerate(part):
+                decks.append((arcs_k, LOAD_GROUPS[gi], f"g{gi}" + (f"c{ci}" if ci else "") + (f"k{k}" if len(part) > 1 else ""),
+                              slews, False))
+    part = deck_chunks(job, range(len(arc_list)))
+    for k, arcs_k in enumerate(part):
+        decks.append((arcs_k, [CAP_LOAD], "cap" + (f"k{k}" if len(part) > 1 else ""), [CAP_SLEW], True))
+
+    def one_deck(d):
+        arcs_k, loads, name, slews, all_outputs = d
+        tab, counts = {a: {} for a in arcs_k}, {"runs": 0, "retried_points": 0, "refined_runs": 0}
+        run_group(job, sizing, arcs_k, loads, name, tab, counts, slews, all_outputs=all_outputs, folder=job.folder / name)
+        return tab, counts
+
+    def leakage():  # every input state, DC, one instance each (the job's own folder)
+        lines, _ = header(corner, cell.netlist)
+        for k, (vec, _res) in enumerate(rows):
+            vals = {q: ("vdd%d" % k if vec[j] else "0") for j, q in enumerate(ins)}
+            lines += [f"VDD{k} vdd{k} 0 {vdd}", instance(k, cell, vals, f"vdd{k}"),
+                      f".meas tran l_{k} avg i(VDD{k}) from=2n to=3n"]
+        lines.append(".tran 50p 3n")
+        return run_deck(lines, job.folder, "leak")
+
+    done = in_parallel([leakage] + [lambda d=d: one_deck(d) for d in decks])
+    m = done[0]
     result["runs"] += 1
     for k, (vec, _res) in enumerate(rows):
         state = "".join(map(str, vec))
+        if m.get(f"l_{k}") is None:
+            raise SimError(f"{cell.label} {corner}: no leakage for inputs {state} ({job.folder}/leak.sp)")
         result["leakage"][state] = abs(m[f"l_{k}"]) * vdd * 1e12  # pW
-    # Pin capacitance, the kit's convention, at (CAP_SLEW, CAP_LOAD) with every output loaded, in a
-    # deck of its own (every arc once, so that the spot run repeats it): on the pin's rising and on its
-    # falling edge, each the largest over the arcs of the pin (every output and side-input state).
-    if arc_list:
-        captab = {a: {} for a in range(len(arc_list))}
-        run_group(job, sizing, list(range(len(arc_list))), [CAP_LOAD], "cap", captab, result, [CAP_SLEW],
-                  all_outputs=True)
-        for a, (p, o, side, sense) in enumerate(arc_list):
-            t = captab[a][(CAP_SLEW, CAP_LOAD)]
-            cap = result["cap"].setdefault(p, {"rise": t["crise"], "fall": t["cfall"]})
-            cap["rise"], cap["fall"] = max(cap["rise"], t["crise"]), max(cap["fall"], t["cfall"])
+    captab = {a: {} for a in range(len(arc_list))}
+    for (arcs_k, loads, name, slews, all_outputs), (tab, counts) in zip(decks, done[1:]):
+        for key in counts:
+            result[key] += counts[key]
+        for a, pts in tab.items():
+            (captab if all_outputs else tables)[a].update(pts)
+    # Pin capacitance, the kit's convention: on the pin's rising and on its falling edge, each the
+    # largest over the arcs of the pin (every output and side-input state).
+    for a, (p, o, side, sense) in enumerate(arc_list):
+        t = captab[a][(CAP_SLEW, CAP_LOAD)]
+        cap = result["cap"].setdefault(p, {"rise": t["crise"], "fall": t["cfall"]})
+        cap["rise"], cap["fall"] = max(cap["rise"], t["crise"]), max(cap["fall"], t["cfall"])
     result["seconds"] = round(time.time() - start, 1)
     return result, arc_list, tables
 

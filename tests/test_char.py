@@ -122,3 +122,70 @@ def test_max_capacitance_rule():
     assert max_capacitance([[[2.1, 2.2, 2.3], [1.0, 3.0, 5.0]]], loads, 2.0) == pytest.approx(0.15)
     # rounded down to 0.1 fF: the table at the figure stays within the limit
     assert max_capacitance([[[1.0, 3.0003, 5.0]]], loads, 2.0) == pytest.approx(0.1499)
+
+
+def test_chunks_split_evenly_and_keep_every_arc():
+    """A deck holds at most ARC_CHUNK arcs; a longer list is cut into as few pieces as will do, of
+    sizes one apart at most, every arc once and in order."""
+    from char import ARC_CHUNK, chunks
+    assert chunks([]) == []
+    for n, sizes in ((1, [1]), (ARC_CHUNK, [ARC_CHUNK]), (ARC_CHUNK + 1, [9, 10]), (80, [16] * 5), (144, [18] * 8)):
+        got = chunks(range(n))
+        assert [len(c) for c in got] == sizes and sum(got, []) == list(range(n)), n
+
+
+def test_deck_chunks_group_by_output_only_past_the_limit():
+    """Up to ARC_CHUNK arcs stay one deck in their own order (every cell before the 4:2 compressor,
+    whose decks must not change); past it, each output's arcs make decks of their own."""
+    from types import SimpleNamespace
+    from char import ARC_CHUNK, deck_chunks
+    few = [("A", o, {}, "positive_unate") for o in ("Y", "Z") * 9]
+    job = SimpleNamespace(arc_list=few, cell=SimpleNamespace(outs=["Y", "Z"]))
+    assert deck_chunks(job, range(len(few))) == [list(range(len(few)))]
+    many = few + [("B", "Y", {}, "positive_unate")] * 2
+    job.arc_list = many
+    got = deck_chunks(job, range(len(many)))
+    assert sum(len(c) for c in got) == len(many) and all(len(c) <= ARC_CHUNK for c in got)
+    assert [{many[a][1] for a in c} for c in got] == [{"Y"}, {"Z"}]
+
+
+def test_char_workers_reads_char_jobs(monkeypatch):
+    """CHAR_JOBS sets the ngspice runs of one characterization; anything but a whole number >= 1 is
+    refused with a line naming it, never taken as 1 or as the core count."""
+    import os
+    from char import char_workers
+    monkeypatch.delenv("CHAR_JOBS", raising=False)
+    assert char_workers() == len(os.sched_getaffinity(0))
+    monkeypatch.setenv("CHAR_JOBS", "3")
+    assert char_workers() == 3
+    for bad in ("0", "-2", "two", "1.5"):
+        monkeypatch.setenv("CHAR_JOBS", bad)
+        with pytest.raises(SimError, match="CHAR_JOBS"):
+            char_workers()
+
+
+def test_in_parallel_keeps_order_and_raises(monkeypatch):
+    """Results come back in the tasks' order whatever finishes first; a task's error is raised."""
+    import time
+    from char import in_parallel
+    monkeypatch.setenv("CHAR_JOBS", "3")
+    assert in_parallel([lambda i=i: (time.sleep(0.02 * (3 - i)), i)[1] for i in range(4)]) == [0, 1, 2, 3]
+
+    def bad():
+        raise SimError("deck g1 failed")
+    with pytest.raises(SimError, match="deck g1 failed"):
+        in_parallel([lambda: 1, bad, lambda: 3])
+
+
+def test_parallel_decks_give_the_serial_figures(work, monkeypatch):
+    """The kit's xor2_1 (schematic netlist) at the spot plan: decks run one at a time and four at
+    once give the same figures to the last digit (each deck is the same circuit in a folder of its own)."""
+    from char import SPOT, characterize, kit_cell
+    got = []
+    for jobs in ("1", "4"):
+        monkeypatch.setenv("CHAR_JOBS", jobs)
+        result, arc_list, tables = characterize(kit_cell("sg13g2_xor2_1", work / f"j{jobs}"), "typ", SPOT)
+        result.pop("seconds")
+        got.append((result, arc_list, tables))
+    assert got[0] == got[1]
+    assert len(got[0][1]) == 4 and all(len(t) == 3 for t in got[0][2].values())  # g0: 1 load, g2: 2 loads
