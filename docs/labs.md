@@ -32,6 +32,9 @@ delay_max_ns: 0.123
 kit: sg13g2_xor2_1             # nearest kit cell, or the smallest combination (names joined by +)
 kit_wiring: sg13g2_xor2_1 A=A B=B X=Y   # how that combination computes our pins (kit pin=our net; ';' between cells)
 inner_net: n1                  # the inner node the grader's tests cut (default: the inner net with most Metal1)
+own_wiring: swarl_mfa_x1 A=X2 B=X3 CI=X1 S=s1 CO=CO; swarl_mfa_x1 A=X4 B=CI CI=s1 S=S CO=C
+                               # optional: the same function in the library's own cells (their pin=our net),
+                               # measured on the same arc and bench beside the cell (reports/compare.md)
 ```
 
 ## The handout (README.md)

@@ -100,6 +100,19 @@ wall, 4235 s summed over the 57 cell-corner jobs, 70 min CPU; the former rule's 
 a time on the same cores, took 5 min 34 s, 1990 s and 32 min CPU (reports/char.md had said 1886 s).
 `make spot` takes 410-470 s CPU against 207 s, about a tenth of the full run either way.
 
+## Decks of a cell, run in parallel
+
+One cell at one corner is a set of independent ngspice runs: the probes, one deck per (load group,
+speed class) of the table, the pin-capacitance deck and the leakage deck. `char.py` runs them
+`CHAR_JOBS` at a time (default: the cores the process may use; one thread per ngspice run, each in a
+run folder of its own under `build/char/LAB/CORNER/`), so that a large cell is not one long serial
+job. A deck holds at most 18 arcs (`ARC_CHUNK`): a cell with more (the 4:2 compressor, 144 arcs) has
+each of its probe, table and capacitance decks cut into chunks, one output's arcs together, of as
+few pieces as will do and of sizes one apart (80 sum arcs: five decks of 16). No cell before it has
+more than 18 arcs, so their decks, windows and steps are what they were, and their figures are the
+same to the last digit (tests/test_char.py runs the kit's xor2_1 one deck at a time and four at
+once and compares).
+
 ## What make test checks
 
 `char.py spot` re-runs, for every cell at typ and for the cells of the Makefile's SPOT_EVERY_CORNER
