@@ -178,8 +178,12 @@ free past a column of contacts), so a stick may name nets on a `metal2` line, an
 router uses Metal2 as a second layer of its grid, along x and y, with the kit's Via1 (docs/stick.md,
 docs/row.md). Every Metal2 wire closes the Metal2 tracks it crosses to the pins, so the adder gives
 Metal2 to two nets only (CI and cn); its column order came out of a search of about 2,300 orders and
-`metal2` sets, and routes only just (the handout says how). Still to come: the 4:2 compressor and
-the routed ripple-carry adder.
+`metal2` sets, and routes only just (the handout says how).
+
+The 4:2 compressor (issue 16) is built, DRC and LVS clean and graded, but not characterized:
+`docs/pending/cmp42_x1/` holds the lab (two mirror adders in series, 56 transistors, 33 sites,
+46.57 um2) with what was run on it and what its 144 arcs cost to characterize (PARKED.md); it joins
+`labs/` with its Liberty. Still to come: the routed ripple-carry adder.
 Pin access (issue 3): every signal pin is on Metal1 and reaches at least two Metal2 tracks of the
 site pitch, counted by `flow/pinaccess.py` (a Via1 Metal1 patch, V1.a + 2 V1.c1 by V1.a + 2 V1.c,
 centred on a track x = k * 0.48 um strictly inside the cell and on the pin's Metal1, keeping M1.b from

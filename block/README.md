@@ -8,7 +8,7 @@ LVS-matched GDS and reports its timing. Everything is written under `build/block
 |---|---|
 | `cells.py` | the library as the flow sees it: macros and pins from the LEF, each output's truth table from the Verilog models (Icarus) or, for a cell without a model, from its schematic (switch-level); roles (inv, nand2, xor3, fa, aoi21, mux2, ...) recognised from the tables, each role with named inputs (`ROLE_TABLES`): a cell's table is matched under every assignment of its input pins to the role's inputs, so for a role that is not symmetric (aoi21 `a1 a2 b`, oai21 `a1 a2 b`, mux2 `a0 a1 s`) the match also says which pin plays which input (`Library.inputs`) |
 | `gen_netlist.py` | writes `swarl_block.v`: each role's cells used in turn (so every cell appears), a role with no cell built from others (AND2 from NAND2 and an inverter, ...; "no cell for X" where there is no way); pins from the LEF, each net to the pin that plays its role input (asymmetric roles are given their nets by input name) |
-| `swarl_block.v` | the block: 8-bit ripple adder, 4-bit incrementer, XOR3 parity tree, majority, XNOR/XOR compare, tie outputs, and a logic section: NAND2, NOR2, AND2, OR2, AOI21, OAI21 and a 4-bit MUX2 on the high bits (outputs `nd`, `nr`, `an`, `orr`, `ao`, `oa`, `mx`), and a 4:2 compressor (`cs`, `cc`, `cco`: role cmp42, one swarl_cmp42_x1; two full adders in a library without a compressor cell) (GENERATED: `make block-netlist`) |
+| `swarl_block.v` | the block: 8-bit ripple adder, 4-bit incrementer, XOR3 parity tree, majority, XNOR/XOR compare, tie outputs, and a logic section: NAND2, NOR2, AND2, OR2, AOI21, OAI21 and a 4-bit MUX2 on the high bits (outputs `nd`, `nr`, `an`, `orr`, `ao`, `oa`, `mx`), and a 4:2 compressor (`cs`, `cc`, `cco`: role cmp42; two full adders while the library has no compressor cell) (GENERATED: `make block-netlist`) |
 | `golden.v`, `tb.v` | hand-written behavioural model and the Icarus testbench (16 corners + 20,000 random vectors) |
 | `prep.py` | run-time inputs under `build/block/`: the kit's tech LEF copy, `lib/swarl.{lef,v}` stand-ins while `make views` has not made them; checks the library's roles and models |
 | `constraints.toml` | the written spec of the block's constraints (issue 13), each figure with its source: clock period per corner, input/output delays, driving cell, output load, derates, max transition/capacitance/fanout, and the corner pairs (Liberty, voltage and temperature, SDC, OpenRCX rule set and its scale) |
