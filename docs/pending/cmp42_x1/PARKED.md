@@ -23,8 +23,13 @@ What was run on it (2026-12-18, from labs/cmp42_x1 at commit 4d56b3f, the same f
   `test_signoff.py` (11 passed), `test_abutment.py` (4 passed: every neighbour, both rails, every
   offset) and `make block-netlist` (60 instances of 27 cells, the compressor one cell).
 
-Not run: `make block`, the grader's damaged copies (tests/test_grader.py was stopped to give the
-characterization the cores), the Liberty, its spot runs and benches.
+- The grader on tests/test_grader.py's damaged copies of it (its copy_of, cut_inner_node,
+  removed_contact, swapped_inputs through grade.py's grade_batch, with labs/cmp42_x1 a link to this
+  folder for the run): the reference passes; the cut of s1 fails (LVS names S1, split into 4 pieces;
+  DRC M1.d), a removed contact and two swapped input labels fail LVS.
+
+Not run: `make block` with the compressor cell, the Liberty, its spot runs and benches, and
+tests/test_grader.py as a whole with it (it was stopped to give the characterization the cores).
 
 ## What the characterization costs
 
