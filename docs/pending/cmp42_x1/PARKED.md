@@ -31,6 +31,17 @@ What was run on it (2026-12-18, from labs/cmp42_x1 at commit 4d56b3f, the same f
 Not run: `make block` with the compressor cell, the Liberty, its spot runs and benches, and
 tests/test_grader.py as a whole with it (it was stopped to give the characterization the cores).
 
+## The typ corner, done
+
+`char/typ.json` is `char.py timing cmp42_x1 typ`'s output for these files (the same Cell as
+`char.lab_cell` makes: the extracted netlist of this stick and schematic, this cell.v, kind static,
+rail swing), written without indentation: 144 arcs, 82 ngspice runs (17 refined, 44 points retried
+in a longer window), 3563 s wall with CHAR_JOBS=6 on six cores shared with a clean-clone CI run and
+the slow corner. X1 -> S (X2=1, X3=0, X4=1, CI=0) at 0.0966 ns and 1 fF: 0.533 ns rise, 0.537 ns
+fall; pin capacitances 7.6-10.5 fF; leakage 691-851 pW. To use it when the lab lands: build the
+extraction (`make build/pex/cmp42_x1.spice`), then copy it to `build/char/cmp42_x1/typ.json` and
+touch it, so that make takes it as newer than the netlist and the model; slow and fast still run.
+
 ## What the characterization costs
 
 144 arcs (S: every input in each of its 16 side states, 80; C: 40; CO: 24), eight times mfa_x1's 18,
