@@ -156,9 +156,10 @@ def test_char_workers_reads_char_jobs(monkeypatch):
     from char import char_workers
     monkeypatch.delenv("CHAR_JOBS", raising=False)
     assert char_workers() == len(os.sched_getaffinity(0))
-    monkeypatch.setenv("CHAR_JOBS", "3")
-    assert char_workers() == 3
-    for bad in ("0", "-2", "two", "1.5"):
+    for good in ("1", "3"):  # 1: the limit, passes
+        monkeypatch.setenv("CHAR_JOBS", good)
+        assert char_workers() == int(good)
+    for bad in ("0", "-2", "two", "1.5"):  # 0: one step past it, refused
         monkeypatch.setenv("CHAR_JOBS", bad)
         with pytest.raises(SimError, match="CHAR_JOBS"):
             char_workers()
