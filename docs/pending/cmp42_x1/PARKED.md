@@ -31,7 +31,7 @@ What was run on it (2026-12-18, from labs/cmp42_x1 at commit 4d56b3f, the same f
 Not run: `make block` with the compressor cell, the Liberty, its spot runs and benches, and
 tests/test_grader.py as a whole with it (it was stopped to give the characterization the cores).
 
-## The typ corner, done
+## The typ and slow corners, done
 
 `char/typ.json` is `char.py timing cmp42_x1 typ`'s output for these files (the same Cell as
 `char.lab_cell` makes: the extracted netlist of this stick and schematic, this cell.v, kind static,
@@ -40,7 +40,13 @@ in a longer window), 3563 s wall with CHAR_JOBS=6 on six cores shared with a cle
 the slow corner. X1 -> S (X2=1, X3=0, X4=1, CI=0) at 0.0966 ns and 1 fF: 0.533 ns rise, 0.537 ns
 fall; pin capacitances 7.6-10.5 fF; leakage 691-851 pW. To use it when the lab lands: build the
 extraction (`make build/pex/cmp42_x1.spice`), then copy it to `build/char/cmp42_x1/typ.json` and
-touch it, so that make takes it as newer than the netlist and the model; slow and fast still run.
+touch it, so that make takes it as newer than the netlist and the model.
+
+`char/slow.json` is the same at slow: 79 runs (10 refined, 148 points retried in a longer window),
+4079 s wall with CHAR_JOBS=8 on eight cores (the first 35 minutes shared with the typ corner). X1 -> S
+at 0.0966 ns and 1 fF: 0.819 ns rise, 0.823 ns fall; pin capacitances 7.1-9.6 fF; leakage 2204-3627
+pW. Copy it to `build/char/cmp42_x1/slow.json` the same way. The fast corner is still to run
+(`make build/char/cmp42_x1/fast.json`), then `make`.
 
 ## What the characterization costs
 
