@@ -35,4 +35,5 @@ Late in the same session a search of this form did route one order (`notes/cmp42
 inverter behind a spacer column at the left edge, the CI inverter between two breaks, FA2 in mfa_x1's
 order, FA1 in mfa_x1's order reversed on FA2's last VDD with two spacer columns, the CO inverter at the
 right edge; `metal2 X1 cn1 sn1 C nx4 nci` (C routes without Metal2). 35 sites (16.80 um, 49.39 um2),
-two Metal2 tracks or more per pin. Its DRC, LVS, function and delay were not run.
+two Metal2 tracks or more per pin; the kit's DRC between taps is clean and its LVS matches
+`notes/cmp42_54t.cdl` with pins bound. Its function, delay and characterization were not run.
