@@ -76,8 +76,10 @@ inverts both outputs (maj(!a, !b, !c) = !maj(a, b, c), and the same for the sum)
 FA1's inverted sum sn1 as it is, if X4 and CI are inverted too (two inverters off the critical
 path, since X4 and CI arrive with X1): FA2's stages then give the true C and S themselves, with no
 output inverters. That is 54 transistors and four stages from X1 to S instead of six, at the
-price of outputs driven through two and three transistors in series. Its column orders did not
-route in 31 to 34 sites (`notes/NOTES.md`); it is a good exercise for a second attempt.
+price of outputs driven through two and three transistors in series. One column order of it routes
+at 35 sites with two Metal2 tracks per pin, DRC clean and LVS-matched (`notes/cmp42_54t.stick`,
+`notes/NOTES.md`); none did within the 33 of this lab's reference. It is a good exercise for a
+second attempt.
 
 ## Sizing
 
