@@ -37,3 +37,9 @@ order, FA1 in mfa_x1's order reversed on FA2's last VDD with two spacer columns,
 right edge; `metal2 X1 cn1 sn1 C nx4 nci` (C routes without Metal2). 35 sites (16.80 um, 49.39 um2),
 two Metal2 tracks or more per pin; the kit's DRC between taps is clean and its LVS matches
 `notes/cmp42_54t.cdl` with pins bound. Its function, delay and characterization were not run.
+
+The helper that found it also graded it, in a private copy of the tree with its own stage-by-stage cell.v
+(same schematic, nets renamed x -> p): DRC pass, LVS pass, X1 -> S rise 0.490 ns, fall 0.482 ns at typ,
+0.1 ns, 10 fF (the 56T reference: 0.565 / 0.567 ns). Not repeated on main. Two 34-site variants of it, each
+with one spacer column removed, were never run to the end (`notes/cmp42_54t_34sites_N3.stick`, `_N4.stick`);
+other 34-site orders routed with one to six pins on a single Metal2 track.
