@@ -200,7 +200,7 @@ def euler_circuit(nodes, succ, start):
 
 def beside_sequence(lib):
     """Every oriented cell (lab, flip) beside every other in one sequence (both flips even for a
-    symmetric cell: the circuit is the brief's 48 x 48)."""
+    symmetric cell: the circuit is the 48 x 48 of the library)."""
     nodes = [(l, f) for l in lib.labs for f in (0, 1)]
     return euler_circuit(nodes, {n: nodes for n in nodes}, ("tap", 0))
 

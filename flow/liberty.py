@@ -149,7 +149,7 @@ def cell(lab, corner):
                  "internal_power counts the rails only (VDD, VSS, and the side inputs held at them): the charge the "
                  "switching input's source moves into or out of the output is in no table (its pin capacitance holds "
                  "only what the input draws during its own 20-80 % ramp), so an edge's figure can be negative where "
-                 "the input, not VDD, charges the load (issue 17) */")
+                 "the input, not VDD, charges the load (docs/liberty.md) */")
     for p in ins:
         c, cr, cf = pin_caps(d["cap"].get(p, {"rise": 0.0, "fall": 0.0}))
         L += [f"    pin ({p}) {{", "      direction : input;", f"      capacitance : {fmt(c)};",

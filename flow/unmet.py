@@ -127,7 +127,7 @@ def m_compare(t, ctx, classes):
     out, f = [], t["field"]
     for lab in labs:
         if lab not in cells:
-            if not ctx.p(f"labs/{lab}/check.spec").exists():  # a cell of the brief not built yet
+            if not ctx.p(f"labs/{lab}/check.spec").exists():  # a cell of the specification not built yet
                 out.append(row(f"swarl_{lab}", f"not built (no labs/{lab}/check.spec)", False))
             else:
                 out.append(missing(f"swarl_{lab}", "not in build/compare/figures.json"))

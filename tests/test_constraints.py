@@ -309,7 +309,7 @@ def numeric_variants(text):
     return out
 
 
-# the brief's own examples, one step past the stated digit
+# the written constraints' own values (block/constraints.toml), one step past the stated digit
 EXPLICIT = [("create_clock -name vclk -period 2.0", "create_clock -name vclk -period 2.001"),
             ("set_input_delay 0.4 ", "set_input_delay 0.401 "), ("set_input_delay 0.4 ", "set_input_delay 0.399 "),
             ("set_output_delay 0.4 ", "set_output_delay 0.401 "), ("set_output_delay 0.4 ", "set_output_delay 0.399 "),

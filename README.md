@@ -39,9 +39,9 @@ LEF, Verilog, CDL, reports and block netlist still must come out byte-identical.
 
 ## What is not met yet: one list
 
-`targets.toml` holds every aim of the brief and its issues: what is measured, the aim, and where the
+`targets.toml` holds every aim of the project's specification: what is measured, the aim, and where the
 figure comes from (never the figure itself). `flow/unmet.py` measures each target on the build and
-prints a row for every figure that misses its aim, every part of the brief not built and every
+prints a row for every figure that misses its aim, every part of the specification not built and every
 figure it cannot find; `make test` ends with that list and its count (`== Unmet: N rows`), and
 `make release` (all of `make test`, then the list) refuses with exit 1 while it holds a row. A row
 leaves only when a check of `make test` shows the figure met: cell areas, delays and energies beside

@@ -49,7 +49,7 @@ series order). Hints: the NAND and the inverter can share a rail diffusion, so t
 diffusion break; keep `n1` next to the inverter's gate. Reference solution (hide it from yourself):
 `p: VDD A n1 B VDD n1 Y` / `n: n1 A t B VSS n1 Y`, 2.88 µm wide: the columns fit in 2.40 µm, but
 there none of the four break-free column orders (with or without Metal2 for any net) gives A, B and
-Y two Metal2 tracks each (issue 3), so the engine adds a site. Nearest kit cell: `sg13g2_and2_1`,
+Y two Metal2 tracks each (the pin-access rule: two Metal2 tracks per pin), so the engine adds a site. Nearest kit cell: `sg13g2_and2_1`,
 2.40 x 3.78 = 9.07 µm²; this cell is 2.88 x 2.94 = 8.47 µm² (0.93x).
 
 ## Grading

@@ -40,7 +40,7 @@ break is needed.
 Write `cell.stick` for `swarl_buf_x1`: place the two stages so that An (a diffusion
 of stage 1 and the gate of stage 2) reaches its gates without crossing A or Y
 in Metal1. Reference solution: `p: An A VDD An Y` / `n: An A VSS An Y`, 2.40 µm wide: the columns fit in
-1.92 µm, but there An walls A and Y off their second Metal2 track (issue 3), so the engine adds a
+1.92 µm, but there An walls A and Y off their second Metal2 track (the pin-access rule: two Metal2 tracks per pin), so the engine adds a
 site. Nearest kit cell: `sg13g2_buf_1`, 1.92 x 3.78 = 7.26 µm²; this cell is 2.40 x 2.94 = 7.06 µm² (0.97x).
 
 ## Grading

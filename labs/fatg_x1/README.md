@@ -8,8 +8,8 @@ swing on both outputs.
 
 ## The circuit
 
-docs/references/003 (Kumar & Ravinder, "Two Transistor XOR Gate Based Single
-Bit-Full Adder Design") builds a full adder from two XOR gates and a
+Kumar & Ravinder, "Two Transistor XOR Gate Based Single Bit-Full Adder Design for Embedded
+Applications", section 3 (Proposed Design), builds a full adder from two XOR gates and a
 transmission-gate 2:1 multiplexer for the carry (its Figures 8 and 9): the
 first XOR makes `x = A ^ B`, the second `S = x ^ C`, and the multiplexer,
 steered by x, gives the carry. Its XOR is a 2-transistor gate, which does not

@@ -4,7 +4,7 @@ S = A ⊕ B, CO = A · B, static CMOS, 14 transistors.
 
 ## Circuit
 
-docs/references/003 (Kumar & Ravinder) builds adders from a 2-transistor XOR and
+Kumar & Ravinder, "Two Transistor XOR Gate Based Single Bit-Full Adder Design for Embedded Applications", section 3 (Proposed Design), builds adders from a 2-transistor XOR and
 transmission-gate multiplexers. Its 2T XOR does not swing rail to rail (a PMOS
 passes a weak 0, an NMOS a weak 1), and its figures are missing from the text, so
 this lab uses the static form and keeps the paper as the counter-example: count

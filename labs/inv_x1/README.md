@@ -38,7 +38,7 @@ Transistors: 2.
 Write `cell.stick` (P row, N row, gate nets) for `swarl_inv_x1` so that it routes,
 is DRC clean and matches `cell.cdl`. Reference solution (hide it from yourself):
 `p: VDD A Y` / `n: VSS A Y`, 1.92 µm wide: the columns fit in 1.44 µm, but there A and Y cannot
-both reach two Metal2 tracks (issue 3: Y's Metal1 from the N to the P diffusion walls A off the
+both reach two Metal2 tracks (the pin-access rule; Y's Metal1 from the N to the P diffusion walls A off the
 second track), so the engine adds a site. Nearest kit cell: `sg13g2_inv_1`, 1.44 x 3.78 = 5.44 µm²;
 this cell is 1.92 x 2.94 = 5.64 µm² (1.04x).
 

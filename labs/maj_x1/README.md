@@ -5,7 +5,7 @@ the carry-out of a full adder.
 
 ## Circuit
 
-Paper `docs/references/003_*.txt` (Kumar & Ravinder) writes the carry as
+Kumar & Ravinder, "Two Transistor XOR Gate Based Single Bit-Full Adder Design for Embedded Applications", section 3 (Proposed Design), writes the carry as
 Cout = A·B + Cin·(A ⊕ B) and builds it from a 2-transistor XOR and a
 transmission-gate multiplexer; its XOR does not swing rail to rail, which is why
 this lab uses the static form instead. The static form is the textbook

@@ -8,7 +8,8 @@ the cell (`metal2` line, docs/stick.md).
 
 ## The circuit
 
-docs/references/004 compares its hybrid adder against the "conventional" CMOS
+The paper that opens "In this paper, a Systematic cell Design" (its section II, Literature review)
+compares its hybrid adder against the "conventional" CMOS
 full adder, which is this circuit; its figure is not in the text, so this is the
 textbook form (the mirror adder):
 

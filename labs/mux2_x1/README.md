@@ -4,7 +4,7 @@
 Y = S ? A1 : A0 (Y = A0 when S = 0, A1 when S = 1). The pin names are the kit's (`sg13g2_mux2_1`:
 A0, A1, S), the output is Y as in every Swarl cell.
 
-Paper `docs/references/003_*.txt` (Kumar & Ravinder) builds its full adder's carry from a
+Kumar & Ravinder, "Two Transistor XOR Gate Based Single Bit-Full Adder Design for Embedded Applications", section 3 (Proposed Design), builds its full adder's carry from a
 transmission-gate 2:1 multiplexer: two gates, cheap, but the output is the selected input's own
 node passed through a switch: it is not restored, the input has to drive the load through the
 switch, and a chain of such stages slows down quadratically. The library keeps pass-gate outputs

@@ -2,7 +2,7 @@
 
 Y = !(A ⊕ B) as a static CMOS gate of 10 transistors. It is the **dual** of
 `labs/xor2_x1` (NOR2 + AOI21): swap NMOS and PMOS networks and you get
-NAND2 + OAI21. docs/references/002 surveys the XOR/XNOR family (3T, 4T, 6T, 8T
+NAND2 + OAI21. "A SURVEY ON DIFFERENT ARCHITECTURE FOR XOR GATE", section II, surveys the XOR/XNOR family (3T, 4T, 6T, 8T
 pass-transistor rivals); this is the static form they are compared with.
 
 ## Circuit

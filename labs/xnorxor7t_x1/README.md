@@ -6,7 +6,7 @@ Expect a smaller cell whose XN output does **not** swing rail to rail.
 
 ## Circuit
 
-docs/references/001 (Sharma & Mehra) proposes a 7-transistor XNOR-XOR: a CMOS
+Sharma & Mehra, "Area & Power Efficient Design of XNOR-XOR Logic Using 65nm Technology", section III (XNOR-XOR schematic), proposes a 7-transistor XNOR-XOR: a CMOS
 inverter driving pass gates that give XNOR, and an output inverter that gives
 XOR. The paper's figures (its Fig. 5 schematic) are missing from the text, so
 this lab uses this 7-transistor form of that idea (the classic "inverter

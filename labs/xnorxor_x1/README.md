@@ -6,8 +6,8 @@ pair that the 7-transistor rival (`labs/xnorxor7t_x1`) is measured against.
 
 ## Circuit
 
-docs/references/001 (Sharma & Mehra, "Area & Power Efficient Design of
-XNOR-XOR Logic Using 65nm Technology") takes a 16-transistor complementary
+Sharma & Mehra, "Area & Power Efficient Design of XNOR-XOR Logic Using 65nm Technology"
+(section III, XNOR-XOR schematic) takes a 16-transistor complementary
 CMOS XNOR-XOR pair (its Figure 2, 8 PMOS and 8 NMOS) as the existing design and
 compares its 7-transistor proposal against it. The paper's figures are missing
 from its text, so this lab uses the textbook static form with that count: a

@@ -1,7 +1,7 @@
 # Lab: static XOR2 (`swarl_xor2_x1`)
 
 ## The circuit
-Y = A ⊕ B as a static CMOS gate of 10 transistors (docs/references/002 surveys the XOR family; this
+Y = A ⊕ B as a static CMOS gate of 10 transistors ("A SURVEY ON DIFFERENT ARCHITECTURE FOR XOR GATE", section II, surveys the XOR family; this
 is the static form it compares the 3T/4T/6T/8T rivals with):
 
 ```

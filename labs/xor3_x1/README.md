@@ -4,8 +4,8 @@ Cell `swarl_xor3_x1`, inputs `A B C`, output `Y = A ^ B ^ C`, 20 transistors.
 
 ## The circuit
 
-Paper 000 (`docs/references/000_737585e82dc78806.txt`, Kommu and Daisy Rani,
-"The Design of Low-Power High-Speed Two-Level Three input XOR gate") takes the
+Kommu and Daisy Rani, "The Design of Low-Power High-Speed Two-Level Three input XOR gate",
+section III (Design of three input Exclusive-OR gate), takes the
 static two-level gate as its reference: a first two-input XOR of A and B, then a
 second one of that result with C (its eq. 3, `Y = (A xnor B) xnor C`, is the same
 function). The paper's schematic figures are missing from its text, so this lab

@@ -6,7 +6,7 @@ Kind: **pass-gate**; the output high level is only `VDD - Vtn` for some inputs
 
 ## The circuit
 
-Paper 000 (`docs/references/000_737585e82dc78806.txt`, Kommu and Daisy Rani)
+Kommu and Daisy Rani, "The Design of Low-Power High-Speed Two-Level Three input XOR gate", section III,
 builds the three-input XOR from two two-input XNORs, `Y = (A xnor B) xnor C`
 (its eq. 3), each one the 4-transistor "method 1" XNOR of its Table II:
 a series PMOS pair from VDD that gives a strong high when both inputs are low,

@@ -7,8 +7,8 @@ a powered inverter, so the lab promises **rail-to-rail** swing.
 
 ## The circuit
 
-Paper 000 (`docs/references/000_737585e82dc78806.txt`, Kommu and Daisy Rani,
-"The Design of Low-Power High-Speed Two-Level Three input XOR gate") builds
+Kommu and Daisy Rani, "The Design of Low-Power High-Speed Two-Level Three input XOR gate",
+section III (Design of three input Exclusive-OR gate), builds
 the three-input XOR from two two-input XNORs, `Y = (A xnor B) xnor C` (its
 eq. 3). Its "method 1" (Pass_gate, 8 transistors) is `labs/xor3pg_x1`; its
 "method 2" (Modified_Pass_gate) replaces the NMOS pass devices by transmission
