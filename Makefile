@@ -25,11 +25,15 @@ GDS        := $(LABS:%=$(B)/gds/%.gds)
 PNG        := $(LABS:%=$(B)/png/%.png)
 LOGIC      := $(sort $(patsubst labs/%/cell.cdl,%,$(wildcard labs/*/cell.cdl)))
 
-.PHONY: FORCE all engine cells pictures views char char-ordered spot spot-ordered checks test unit grade clean venv tools benches release
+.PHONY: FORCE all engine cells pictures views char char-ordered spot spot-ordered spot-all checks test unit grade clean venv tools benches release
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: cells pictures $(B)/png/array.png reports/area.md views char blocks
+# The RTL blocks read the Liberty: they run after the characterization, in a make of their own. As a
+# prerequisite beside `char` they made this make start the corner jobs that char's own sub-make was
+# running, the same job twice at once in one run folder.
+all: cells pictures $(B)/png/array.png reports/area.md views char
+	@$(MAKE) --no-print-directory blocks
 
 # Both venvs come from Debian's Python (3.13, with venv: apt python3-venv); nothing depends on a home
 # folder. klayout-pex declares Requires-Python >= 3.12.
@@ -141,11 +145,19 @@ $(foreach c,$(CORNERS),$(eval $(call corner_rule,$(c))))
 # tests/test_views.py holds to the cells as they are (flow/liberty.py stamp_problems): a Liberty left
 # behind by a changed cell is found at every corner without simulating it again.
 SPOT_EVERY_CORNER := inv_x1 xor2_x1 mux2_x1
-SPOT := $(foreach l,$(HEAVY),$(B)/char/$(l)/spot_typ.json) \
+# Cells whose spot run does not fit make test's time (targets.toml test-time): the 4:2 compressor's 144
+# arcs took 1312 s of CPU at typ, every other cell's spot runs together 249 s (`bash flow/ci_time.sh`
+# pinned to two cores, 2026-12-18, on this tree with the compressor still in SPOT). make test leaves them out, and the list (flow/unmet.py, target spot-every-cell) has a row for each: its Liberty
+# is then held to the layout by its `made from:` stamps and to independent simulation by the Liberty
+# benches (tests/benches), not to a repeat of its own decks. `make spot-all` runs them as well.
+SPOT_NOT_IN_TEST := cmp42_x1
+SPOT := $(foreach l,$(filter-out $(SPOT_NOT_IN_TEST),$(HEAVY)),$(B)/char/$(l)/spot_typ.json) \
         $(foreach l,$(filter $(SPOT_EVERY_CORNER),$(HEAVY)),$(B)/char/$(l)/spot_slow.json $(B)/char/$(l)/spot_fast.json)
 spot: $(PEX)
 	@$(MAKE) --no-print-directory spot-ordered
 spot-ordered: $(SPOT)
+spot-all: $(PEX)
+	@$(MAKE) --no-print-directory spot-ordered $(SPOT_NOT_IN_TEST:%=$(B)/char/%/spot_typ.json)
 reports/swing.md: $(FUNC) flow/swing_report.py
 	$(PY) flow/swing_report.py $@ $(CHAR)
 reports/char.md: $(TIMING) flow/char_report.py

@@ -36,7 +36,6 @@ module swarl_block (a, b, c, ci, s, co, inc, inc_co, par, parn, m, mn, eqn, bx, 
   wire fa_12;
   wire fa_14;
   wire fa_16;
-  wire fa_79;
   wire ha_20;
   wire ha_22;
   wire ha_24;
@@ -113,6 +112,5 @@ module swarl_block (a, b, c, ci, s, co, inc, inc_co, par, parn, m, mn, eqn, bx, 
   swarl_mux2_x1 u56 (.A0(a[5]), .A1(b[5]), .S(c[5]), .Y(mx[1]));
   swarl_mux2_x1 u57 (.A0(a[6]), .A1(b[6]), .S(c[6]), .Y(mx[2]));
   swarl_mux2_x1 u58 (.A0(a[7]), .A1(b[7]), .S(c[7]), .Y(mx[3]));
-  swarl_fatg_x1 u59 (.A(a[0]), .B(b[0]), .C(c[0]), .CO(cco), .S(fa_79));
-  swarl_mfa_x1 u60 (.A(fa_79), .B(a[1]), .CI(ci), .S(cs), .CO(cc));
+  swarl_cmp42_x1 u59 (.X1(a[0]), .X2(b[0]), .X3(c[0]), .X4(a[1]), .CI(ci), .S(cs), .C(cc), .CO(cco));
 endmodule

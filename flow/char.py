@@ -15,6 +15,7 @@ in docs/liberty.md and in the Liberty's header (flow/liberty.py).
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -719,6 +720,14 @@ def in_parallel(tasks):
             raise
 
 
+def cpu_used():
+    """CPU seconds (user + system) of this process and of its children that have ended (every
+    ngspice run is waited for): with CHAR_JOBS decks at once the wall time of a characterization
+    is no longer its cost on a given number of cores; this is."""
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
 def characterize(cell, corner, plan):
     """Leakage, input capacitance and every arc at the (load group, slews) of `plan`.
     Returns (result dict, arc list, {arc index: {(slew, load): measures}})."""
@@ -728,7 +737,7 @@ def characterize(cell, corner, plan):
     result = {"cell": cell.name, "corner": corner, "area": cell.area,
               "inputs": ins, "outputs": outs, "truth": [["".join(map(str, a)), "".join(map(str, b))] for a, b in rows],
               "arcs": [], "leakage": {}, "cap": {}, "runs": 0, "retried_points": 0, "refined_runs": 0}
-    start = time.time()
+    start, cpu0 = time.time(), cpu_used()
     job = Job(cell, corner, arcs(rows, ins, outs))
     result["runs"] += 1  # the predriver
     arc_list = job.arc_list
@@ -756,9 +765,8 @@ def characterize(cell, corner, plan):
             for k, arcs_k in enumerate(part):
                 decks.append((arcs_k, LOAD_GROUPS[gi], f"g{gi}" + (f"c{ci}" if ci else "") + (f"k{k}" if len(part) > 1 else ""),
                               slews, False))
-    part = deck_chunks(job, range(len(arc_list)))
-    for k, arcs_k in enumerate(part):
-        decks.append((arcs_k, [CAP_LOAD], "cap" + (f"k{k}" if len(part) > 1 else ""), [CAP_SLEW], True))
+    for k, arcs_k in enumerate(pieces):  # the probe's chunks: every arc once
+        decks.append((arcs_k, [CAP_LOAD], "cap" + (f"k{k}" if len(pieces) > 1 else ""), [CAP_SLEW], True))
 
     def one_deck(d):
         arcs_k, loads, name, slews, all_outputs = d
@@ -796,6 +804,7 @@ def characterize(cell, corner, plan):
         cap = result["cap"].setdefault(p, {"rise": t["crise"], "fall": t["cfall"]})
         cap["rise"], cap["fall"] = max(cap["rise"], t["crise"]), max(cap["fall"], t["cfall"])
     result["seconds"] = round(time.time() - start, 1)
+    result["cpu_seconds"] = round(cpu_used() - cpu0, 1)
     return result, arc_list, tables
 
 

@@ -8,8 +8,8 @@ misses its aim, every part that is not built and every figure that cannot be fou
 
 How each kind of target (`measure` in targets.toml) is measured:
   compare         build/compare/figures.json (flow/compare.py): one field per cell of a class
-  char_time       reports/char.md: seconds of every corner job of the last full characterization,
-                  summed, over two cores
+  char_time       reports/char.md: CPU seconds of every corner job of the last full characterization,
+                  summed, over two cores (a report with a job of wall time only is no figure)
   test_time       reports/ci_time.md (pinned to two cores) and, with two cores or fewer, this run's
                   own clock since build/test/started
   block_slack     build/block/summary.json and the sta_<corner>.log WORST and LIMITS lines (block/sta.tcl):
@@ -26,6 +26,8 @@ How each kind of target (`measure` in targets.toml) is measured:
                   independent benches (tests/benches/judge.py): failing comparisons per entry type
   report_bench    the same figures against reports/compare.md, swing.md, area.md
   lab_built       labs/<glob>, the Liberty, and the tests of this run that name the lab
+  spot_cells      lib/swarl_typ.lib, labs/*/cell.cdl and build/char/<lab>/spot_typ.json: every cell with a
+                  schematic re-simulated at typ by this run of make test (written after build/test/started)
   cdl_view        lib/swarl.cdl against labs/*/cell.cdl
   tests           build/test/junit.xml: the named test files ran and passed
   blocks          reports/blocks.json (block/blocks_report.py, written by `make blocks`; tests/test_blocks.py
@@ -145,11 +147,16 @@ def m_char_time(t, ctx, classes):
     f = ctx.p("reports/char.md")
     if not f.exists():
         return [missing("characterization", "reports/char.md missing")]
-    m = re.search(r"Library: .*?(\d+) s summed over jobs", f.read_text())
+    text = f.read_text()
+    m = re.search(r"Library: .*?(\d+) s of CPU summed over jobs\.", text)
     if not m:
-        return [missing("characterization", "reports/char.md has no 'Library: ... s summed over jobs' line")]
+        w = re.search(r"Library: .*?(\d+) s summed over jobs, no CPU figure: (.*)", text)
+        if w:  # jobs written before char.py recorded CPU time: their wall time is no CPU figure
+            return [row("characterization", f"no CPU figure: {w.group(2)} ({w.group(1)} s of wall time summed; "
+                                            "reports/char.md)", False)]
+        return [missing("characterization", "reports/char.md has no 'Library: ... s of CPU summed over jobs.' line")]
     minutes = int(m.group(1)) / 2 / 60
-    return [row("characterization", f"{minutes:.1f} min on two cores ({m.group(1)} s of corner jobs / 2)",
+    return [row("characterization", f"{minutes:.1f} min on two cores ({m.group(1)} s of CPU of the corner jobs / 2)",
                 minutes <= t["max"])]
 
 
@@ -476,6 +483,34 @@ def m_lab_built(t, ctx, classes):
             out.append(row(name, f"{len(tn) - len(bad)} of {len(tn)} tests passed" + (f" (not: {', '.join(bad[:3])})" if bad else ""),
                            not bad))
     return out
+
+
+def m_spot_cells(t, ctx, classes):
+    """One row per cell of the committed typ Liberty: met when this run of make test re-simulated it
+    (build/char/<lab>/spot_typ.json written after build/test/started)."""
+    lib, start = ctx.p("lib/swarl_typ.lib"), ctx.build / "test" / "started"
+    if not lib.exists():
+        return [missing("spot", "lib/swarl_typ.lib missing")]
+    if not start.exists():
+        return [missing("spot", "build/test/started missing: not a run of make test")]
+    t0 = float(start.read_text().split()[0])
+    cells = re.findall(r"^  cell \((\w+)\) \{$", lib.read_text(), re.M)
+    out = []
+    for name in cells:
+        lab = name.removeprefix("swarl_")
+        if not ctx.p(f"labs/{lab}/cell.cdl").exists():
+            continue  # no schematic: tap and fill, nothing to simulate
+        f = ctx.build / "char" / lab / "spot_typ.json"
+        if not f.exists():
+            out.append(row(name, "not re-simulated by make test's spot run at typ (Makefile SPOT_NOT_IN_TEST)"
+                           if re.search(rf"^SPOT_NOT_IN_TEST\s*:=.*\b{lab}\b", ctx.p("Makefile").read_text()
+                                        if ctx.p("Makefile").exists() else "", re.M)
+                           else "no build/char/" + lab + "/spot_typ.json", False))
+        elif f.stat().st_mtime < t0:
+            out.append(row(name, f"build/char/{lab}/spot_typ.json is older than this run", False))
+        else:
+            out.append(row(name, "re-simulated at typ by this run", True))
+    return out or [missing("spot", "lib/swarl_typ.lib lists no cell with a schematic")]
 
 
 def m_cdl_view(t, ctx, classes):

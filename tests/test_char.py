@@ -3,6 +3,8 @@ gives what separate decks give, reports a measurement it could not make as missi
 trigger), the window and speed-class rules do what flow/char.py says, the charge meter reads the
 charge a source moved, internal energy follows the kit's convention, and max_capacitance comes out
 of an output's tables as flow/liberty.py says."""
+import sys
+
 import pytest
 from char import SETTLE, speed_classes, window
 from spice import SimError, run_deck, run_sweep
@@ -187,6 +189,22 @@ def test_parallel_decks_give_the_serial_figures(work, monkeypatch):
         monkeypatch.setenv("CHAR_JOBS", jobs)
         result, arc_list, tables = characterize(kit_cell("sg13g2_xor2_1", work / f"j{jobs}"), "typ", SPOT)
         result.pop("seconds")
+        assert result.pop("cpu_seconds") > 0
         got.append((result, arc_list, tables))
     assert got[0] == got[1]
     assert len(got[0][1]) == 4 and all(len(t) == 3 for t in got[0][2].values())  # g0: 1 load, g2: 2 loads
+
+
+def test_cpu_used_counts_the_ngspice_runs():
+    """char.cpu_used() counts the CPU of children that have ended (the decks' ngspice runs), not the
+    wall clock: a child that burns about 0.4 s of CPU adds at least 0.3 s; one that sleeps 0.4 s adds
+    less than 0.2 s."""
+    import subprocess
+    from char import cpu_used
+    t0 = cpu_used()
+    subprocess.run([sys.executable, "-c", "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.4: pass"], check=True)
+    burnt = cpu_used() - t0
+    t1 = cpu_used()
+    subprocess.run([sys.executable, "-c", "import time; time.sleep(0.4)"], check=True)
+    slept = cpu_used() - t1
+    assert burnt >= 0.3 and slept < 0.2, (burnt, slept)

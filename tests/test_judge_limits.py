@@ -589,11 +589,17 @@ def test_compare_aim_at_the_limit_is_met(tid, tmp_path):
     assert compare_met(tmp_path, tid, 0.0) is True
 
 
-# -- char-time: at most 10.0 min on two cores (reports/char.md states whole seconds, summed over jobs)
-def char_time_met(tmp_path, seconds):
-    write(tmp_path, "reports/char.md", f"# x\n\nLibrary: 663 ngspice decks, 4 retried points, {seconds} s summed "
-                                       "over jobs.\n")
+# -- char-time: at most 10.0 min on two cores (reports/char.md states whole CPU seconds, summed over jobs)
+def char_time_met(tmp_path, seconds, cpu=True):
+    tail = " s of CPU summed over jobs.\n" if cpu else " s summed over jobs, no CPU figure: 1 of 75 corner jobs recorded wall time only.\n"
+    write(tmp_path, "reports/char.md", f"# x\n\nLibrary: 663 ngspice decks, 4 retried points, {seconds}{tail}")
     return measured(tmp_path, "char-time")["characterization"]
+
+
+def test_char_time_of_wall_time_is_no_figure(tmp_path):
+    """A corner job that recorded only its wall time (its decks ran at once): the sum is no CPU figure
+    and never met, even far under the limit."""
+    assert char_time_met(tmp_path, 60, cpu=False) is False
 
 
 def test_char_time_one_step_past_is_unmet(tmp_path):
@@ -1008,3 +1014,58 @@ def test_deps_check_one_tool_missing_fails(tmp_path):
 def test_deps_check_every_tool_present_passes(tmp_path):
     p = deps_check(tmp_path, None)
     assert p.returncode == 0, p.stderr
+
+
+def test_inputs_out_of_sorted_order_are_judged_on_their_figures():
+    """A cell whose inputs are not in sorted order (the 4:2 compressor's X1 X2 X3 X4 CI) is judged on
+    its measured figures: with side states keyed as tuples in two different orders, every arc of such a
+    cell came out 'not measured'. The same cell with its inputs in sorted order judges alike."""
+    xor3 = lambda e: e["A"] ^ e["B"] ^ e["C"]
+    for inputs in (("C", "A", "B"), ("A", "B", "C")):  # A's side state: (C, B) in input order, (B, C) sorted
+        doc, text = synthetic((inputs, xor3, "A^B^C"))
+        rows = J.judge_liberty(doc, CORNER, text, ["syn_x1"])
+        timing = [r for r in rows if r["entry"] in J.TIMING]
+        assert timing and all(r["ok"] for r in rows), (inputs, [r for r in rows if not r["ok"]][:3])
+
+
+# -- spot-every-cell: each cell of the typ Liberty with a schematic re-simulated by this run's spot
+def spot_rows(tmp_path, spot_age=None, started=True, skip=""):
+    """Two cells in a fake build; a_x1's spot file `spot_age` seconds after the run's start (None:
+    absent), b_x1's written after it. Returns {subject: met}."""
+    import os
+    import time as _t
+    write(tmp_path, "lib/swarl_typ.lib", "library (x) {\n  cell (swarl_a_x1) {\n  }\n  cell (swarl_b_x1) {\n  }\n"
+                                         "  cell (swarl_tap) {\n  }\n}\n")
+    write(tmp_path, "Makefile", f"SPOT_NOT_IN_TEST := {skip}\n")
+    for lab in ("a_x1", "b_x1"):
+        write(tmp_path, f"labs/{lab}/cell.cdl", ".subckt x\n.ends\n")
+    t0 = int(_t.time()) - 100
+    if started:
+        write(tmp_path, "build/test/started", f"{t0:.0f}\n")
+    write(tmp_path, "build/char/b_x1/spot_typ.json", "{}\n")
+    if spot_age is not None:
+        f = write(tmp_path, "build/char/a_x1/spot_typ.json", "{}\n")
+        os.utime(f, (t0 + spot_age, t0 + spot_age))
+    return measured(tmp_path, "spot-every-cell")
+
+
+def test_spot_every_cell_met_when_this_run_simulated_each(tmp_path):
+    assert spot_rows(tmp_path, spot_age=1) == {"swarl_a_x1": True, "swarl_b_x1": True}
+
+
+def test_spot_of_a_cell_left_out_is_unmet(tmp_path):
+    """One cell without a spot run of its own (SPOT_NOT_IN_TEST), the other met: one row unmet."""
+    assert spot_rows(tmp_path, spot_age=None, skip="a_x1") == {"swarl_a_x1": False, "swarl_b_x1": True}
+
+
+def test_spot_older_than_the_run_is_unmet(tmp_path):
+    """A spot file left by an earlier run (two seconds before this run's start) counts for nothing."""
+    assert spot_rows(tmp_path, spot_age=-2) == {"swarl_a_x1": False, "swarl_b_x1": True}
+
+
+def test_spot_without_a_run_start_is_no_figure(tmp_path):
+    assert spot_rows(tmp_path, spot_age=1, started=False) == {"spot": False}
+
+
+def test_spot_written_at_the_run_start_is_met(tmp_path):
+    assert spot_rows(tmp_path, spot_age=0) == {"swarl_a_x1": True, "swarl_b_x1": True}

@@ -151,6 +151,52 @@ def test_swarl_liberty_is_judged_on_every_entry(doc, corner):
     assert entries >= set(J.ENTRY_TYPES), f"entry types not judged: {set(J.ENTRY_TYPES) - entries}"
 
 
+def test_plan_of_a_cell_of_many_arcs(doc):
+    """judge.planned_points: a cell of at most FULL_ARCS arcs is benched at every point on every arc
+    with both waveforms; the 4:2 compressor (144 arcs) on every arc at the corner point with the
+    driver's edge and on every third arc of each (input, output) pair at all three points with both."""
+    for cell, c in doc["cells"].items():
+        sens = J.sensitized(c)
+        ranks = J.plan_ranks(c["inputs"], [(o, r, dict(st)) for o, r, st in sens])
+        for corner, cm in c["corners"].items():
+            got = {(it["out"], it["rel"], frozenset(it["side"].items()), it["point"], it["wave"])
+                   for it in cm["instances"] if it["role"] == "timing"}
+            want = {(o, r, st, p, w) for (o, r, st), k in ranks.items()
+                    for p in J.planned_points(len(sens), k) for w in J.planned_waves(len(sens), k)}
+            assert got == want, f"{cell} {corner}: {len(got - want)} extra, {len(want - got)} missing instances"
+            if len(sens) <= J.FULL_ARCS:
+                assert len(got) == 6 * len(sens), cell
+    c = doc["cells"]["swarl_cmp42_x1"]
+    sens = J.sensitized(c)
+    ranks = J.plan_ranks(c["inputs"], [(o, r, dict(st)) for o, r, st in sens])
+    assert len(sens) == 144
+    full = {}
+    for (o, r, _st), k in ranks.items():
+        full.setdefault((o, r), []).append(len(J.planned_points(144, k)) == 3)
+    # every (input, output) pair: its first, fourth, seventh ... arc at all three points
+    assert all(sum(v) == (len(v) + 2) // 3 for v in full.values()), full
+    assert sum(map(sum, full.values())) == 54  # S: 5 inputs x 6 of 16 arcs; C: 5 x 3 of 8; CO: 3 x 3 of 8
+
+
+def test_a_planned_point_left_out_fails(doc):
+    """The judge skips only the points the fixed plan leaves out: the compressor's judgement holds no
+    'not measured' row as measured, and one with a planned instance removed (X1->S interior, side state
+    0) fails there."""
+    import copy
+    cell = "swarl_cmp42_x1"
+    text = J.SWARL_LIBS["typ"].read_text()
+    rows = J.judge_liberty(doc, "typ", text, [cell])
+    assert not [r for r in rows if "not measured" in r.get("note", "")]
+    d = copy.deepcopy(doc)
+    insts = d["cells"][cell]["corners"]["typ"]["instances"]
+    gone = [it for it in insts if it["role"] == "timing" and it["rel"] == "X1" and it["point"] == "interior"
+            and not any(it["side"].values()) and it["wave"] == "driver"]
+    assert len(gone) == 1
+    insts.remove(gone[0])
+    bad = [r for r in J.judge_liberty(d, "typ", text, [cell]) if not r["ok"] and "not measured" in r.get("note", "")]
+    assert bad and all(r["what"].startswith("X1->S") and r["what"].endswith("interior") for r in bad), bad
+
+
 def test_unmet_list_follows_the_benches(tmp_path):
     """flow/unmet.py's lib-benches rows: one per corner and entry type, unmet exactly where a
     comparison is off; a Liberty copy with one table doubled turns a met row unmet."""

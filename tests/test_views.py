@@ -97,11 +97,15 @@ def test_committed_views_equal_regenerated():
 
 
 SPOT_EVERY_CORNER = re.search(r"^SPOT_EVERY_CORNER\s*:=\s*(.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
+SPOT_NOT_IN_TEST = re.search(r"^SPOT_NOT_IN_TEST\s*:=\s*(.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
 
 
 def spot_labs(corner):
-    """The cells `make spot` simulates at a corner: every one at typ, SPOT_EVERY_CORNER (Makefile) at slow and fast."""
-    return list(CHAR) if corner == "typ" else [l for l in CHAR if l in SPOT_EVERY_CORNER]
+    """The cells `make spot` simulates at a corner: every one at typ but SPOT_NOT_IN_TEST (each a row of
+    the list: targets.toml spot-every-cell), SPOT_EVERY_CORNER (Makefile) at slow and fast."""
+    if corner == "typ":
+        return [l for l in CHAR if l not in SPOT_NOT_IN_TEST]
+    return [l for l in CHAR if l in SPOT_EVERY_CORNER]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -110,7 +114,7 @@ def test_liberty_repeats_the_spot_runs(corner):
     slow and fast), their leakage and pin capacitances: the committed Liberty must hold the same figures
     (libspot.TOL)."""
     labs = spot_labs(corner)
-    assert len(labs) >= (len(CHAR) if corner == "typ" else 3)
+    assert len(labs) >= (len(CHAR) - len(SPOT_NOT_IN_TEST) if corner == "typ" else 3)
     p = py("libspot.py", corner, ROOT / f"lib/swarl_{corner}.lib", *labs)
     assert p.returncode == 0, p.stdout + p.stderr
     assert p.stdout.count(": ok") == len(labs), p.stdout

@@ -1,5 +1,6 @@
 * swarl_fatg_x1: S = A xor B xor C, CO = A.B + C.(A xor B). Hand-written reference schematic.
-* Transmission-gate full adder (docs/references/003: XOR gates and a transmission-gate multiplexer
+* Transmission-gate full adder ("Two Transistor XOR Gate Based Single Bit-Full Adder Design for
+* Embedded Applications", section 3: XOR gates and a transmission-gate multiplexer
 * for the carry; its figures are missing from the text, and its 2T XOR does not swing rail to rail,
 * so this cell uses the full-swing 6T transmission-gate XOR), 16 transistors:
 *   An = !A; x = A xor B = A ? !B : B           6T (inverter, transmission gate, inverter on B

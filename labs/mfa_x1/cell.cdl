@@ -1,5 +1,6 @@
 * swarl_mfa_x1: S = A xor B xor CI, CO = A.B + CI.(A + B). Hand-written reference schematic.
-* The 28-transistor mirror full adder (textbook form; docs/references/004 compares its hybrid
+* The 28-transistor mirror full adder (textbook form; the paper that opens "In this paper, a Systematic cell
+* Design", section II, compares its hybrid
 * adder against this "conventional" CMOS adder, whose figure is not in its text):
 *   carry stage, 10T:  cn = !(A.B + CI.(A + B))
 *     P: VDD -A- x1, VDD -B- x1, x1 -CI- cn (parallel A, B then CI);  VDD -A- x2 -B- cn (series)

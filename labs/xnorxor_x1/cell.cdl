@@ -1,5 +1,6 @@
 * swarl_xnorxor_x1: X = A xor B, XN = !(A xor B). Hand-written reference schematic.
-* The complementary static XNOR-XOR pair of docs/references/001 (16 transistors, 8 PMOS + 8 NMOS;
+* The complementary static XNOR-XOR pair of "Area & Power Efficient Design of XNOR-XOR Logic Using
+* 65nm Technology", section III (16 transistors, 8 PMOS + 8 NMOS;
 * the paper's Figure 2 is missing from the text, so this is the static form used here):
 *   n1 = NOR2(A, B)                        4T
 *   X  = AOI21(A, B, n1) = !(A.B + n1)     6T   = A xor B

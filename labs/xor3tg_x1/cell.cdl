@@ -1,5 +1,6 @@
 * swarl_xor3tg_x1: Y = A xor B xor C. Hand-written reference schematic.
-* Transmission-gate three-input XOR of docs/references/000 (Modified_Pass_gate, method 2, 12
+* Transmission-gate three-input XOR of "The Design of Low-Power High-Speed Two-Level Three
+* input XOR gate", section III (Modified_Pass_gate, method 2, 12
 * transistors): two 6-transistor transmission-gate XNOR stages, Y = (A xnor B) xnor C. The paper's
 * figures are missing from its text; each stage here is the classic 6T form: an inverter makes the
 * complement of the control input K, a transmission gate passes the propagate input P when K = 1,

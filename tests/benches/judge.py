@@ -31,6 +31,41 @@ CAPS = ("rise_capacitance", "fall_capacitance")
 ENTRY_TYPES = TIMING + POWER + ("leakage",) + CAPS + ("capacitance", "timing_sense", "arcs", "function",
                                                       "max_capacitance")
 
+POINTS = ("interior", "corner", "between")
+# A cell of more than FULL_ARCS timing arcs (the 4:2 compressor: 144, every input in each of its side
+# states) is benched on a fixed part of them, so that `make test` keeps to its time (targets.toml
+# test-time): every arc at the corner point (where the max_capacitance check takes the worst of them),
+# with the driver's edge, and every third arc of each (input, output) pair (its arcs in binary order of
+# the other inputs: the first, fourth, seventh ...) at all three points with both input waveforms, as
+# every arc of a smaller cell. Every timing group is then judged at the corner point and about a third
+# of each pair's at all three; what the plan holds is measured and judged in full (a planned point
+# that is missing fails). FULL_ARCS: the most arcs of any cell before it (mfa_x1, fatg_x1: 18).
+FULL_ARCS = 18
+
+
+def plan_ranks(inputs, arcs):
+    """{(out, rel, frozenset(side.items())): rank}: each arc's place among the arcs of its (input,
+    output) pair, side states in binary order of the other inputs (in `inputs` order). arcs: (out,
+    rel, side {other input: 0/1})."""
+    by = {}
+    for out, rel, side in arcs:
+        key = int("".join(str(side[p]) for p in inputs if p != rel) or "0", 2)
+        by.setdefault((out, rel), []).append((key, frozenset(side.items())))
+    return {(o, r, st): k for (o, r), lst in by.items() for k, (_key, st) in enumerate(sorted(lst))}
+
+
+def planned_points(n_arcs, rank):
+    """The table points at which the bench measures an arc of rank `rank` (plan_ranks) of a cell with
+    n_arcs timing arcs."""
+    return POINTS if n_arcs <= FULL_ARCS or rank % 3 == 0 else ("corner",)
+
+
+def planned_waves(n_arcs, rank, waves=("driver", "linear")):
+    """The input waveforms of those points: both, but the driver's edge alone where the plan takes
+    the corner point only."""
+    return waves if len(planned_points(n_arcs, rank)) == len(POINTS) else waves[:1]
+
+
 # ---------------------------------------------------------------------------------------------
 # Tolerances, from the calibration (kit inv_1, buf_1, xor2_1, schematic netlists, driver-shaped
 # input, against the kit's own Liberty, at typ, slow and fast; every ratio is in reports/benches.md).
@@ -166,10 +201,13 @@ def sensitized(cellm):
 
 
 def inst_index(cellm, corner):
-    """{(out, rel, side tuple, point, wave): res} of the timing instances; plus the max_capacitance ones."""
+    """{(out, rel, frozenset of the side state's (input, value) pairs, point, wave): res} of the timing
+    instances; plus the max_capacitance ones. The side state is a set, not a tuple: the truth table's
+    states (sensitized, covered_states) list the other inputs in the cell's input order, which is not
+    their sorted order for every cell (the 4:2 compressor's X1 X2 X3 X4 CI)."""
     idx, maxcap, caps = {}, [], []
     for it in cellm["corners"][corner]["instances"]:
-        side = tuple(sorted(it["side"].items()))
+        side = frozenset(it["side"].items())
         if it["role"] == "timing":
             idx[(it["out"], it["rel"], side, it["point"], it["wave"])] = it
         elif it["role"] == "maxcap":
@@ -272,6 +310,7 @@ def judge_cell(doc, cell, corner, libtext_cells, lib_text):
     pts = {k: tuple(v) for k, v in cm["points"].items()}
     idx, maxcap, capinst = inst_index(cellm, corner)
     sens = sensitized(cellm)
+    ranks = plan_ranks(cellm["inputs"], [(o, r, dict(st)) for o, r, st in sens])
     pins = {p["name"]: p for p in libparse.sub(lc, "pin")}
     truth = truth_rows(cellm)
     covered_arcs = set()
@@ -315,11 +354,13 @@ def judge_cell(doc, cell, corner, libtext_cells, lib_text):
                     lv = interp(tg, kind, slew, load)
                     cands = []
                     for s in live:
-                        it = idx.get((o, rel, s, pname, "driver"))
-                        lin = idx.get((o, rel, s, pname, "linear"))
+                        it = idx.get((o, rel, frozenset(s), pname, "driver"))
+                        lin = idx.get((o, rel, frozenset(s), pname, "linear"))
                         if it and it["res"] and kind in it["res"]:
                             cands.append((it["res"][kind], lin["res"].get(kind) if lin and lin["res"] else None, s))
                     if not cands:
+                        if not any(pname in planned_points(len(sens), ranks[(o, rel, frozenset(s))]) for s in live):
+                            continue  # a point the fixed plan of a cell of many arcs leaves out (planned_points)
                         rows.append(row(corner, cell, kind, f"{label} {pname}", None, lv, TOL[kind], ok=False,
                                         note="not measured (the edge does not exist in the model)"))
                         continue
@@ -342,8 +383,9 @@ def judge_cell(doc, cell, corner, libtext_cells, lib_text):
                     continue
                 for pname, (slew, load) in pts.items():
                     lv = interp(ip, kind, slew, load) * 1e3  # pJ -> fJ
-                    cands = [idx[(o, rel, s, pname, "driver")]["res"][kind] for s in live
-                             if idx.get((o, rel, s, pname, "driver")) and idx[(o, rel, s, pname, "driver")]["res"]]
+                    cands = [idx[(o, rel, frozenset(s), pname, "driver")]["res"][kind] for s in live
+                             if idx.get((o, rel, frozenset(s), pname, "driver"))
+                             and idx[(o, rel, frozenset(s), pname, "driver")]["res"]]
                     if not cands:
                         continue
                     tol_abs = TOL_POWER_REL * abs(lv) + TOL_POWER_CV2 * load * 1e-12 * vdd * vdd * 1e15
@@ -751,6 +793,19 @@ def ratio_range(rows, key="ratio"):
     return (min(v), max(v)) if v else None
 
 
+def sampled_lines(doc):
+    """The report's statement of the cells benched on a fixed part of their arcs (planned_points)."""
+    out = []
+    for cell, c in sorted(doc["cells"].items()):
+        sens = sensitized(c)
+        if len(sens) > FULL_ARCS:
+            ranks = plan_ranks(c["inputs"], [(o, r, dict(st)) for o, r, st in sens])
+            full = sum(len(planned_points(len(sens), k)) == len(POINTS) for k in ranks.values())
+            out.append(f"{cell} has {len(sens)} arcs, more than {FULL_ARCS}: it is benched on a fixed part of them "
+                       f"(judge.py planned_points), every arc at the corner point and {full} at all three points.")
+    return out + ([""] if out else [])
+
+
 def report(doc, lib_texts=None, report_texts=None):
     lib_texts = lib_texts or {c: SWARL_LIBS[c].read_text() for c in SWARL_LIBS}
     report_texts = report_texts or {n: (ROOT / "reports" / n).read_text() for n in ("compare.md", "swing.md", "area.md")}
@@ -766,7 +821,7 @@ def report(doc, lib_texts=None, report_texts=None):
          "charge over its own 20-80 % with a 0.03 ns edge, all outputs loaded (worst side-input state; the",
          "interior-point figure is in liberty.json beside it), leakage VDD x the current drawn from VDD.",
          f"Run: {doc['run']['wall_s']} s wall, {doc['run']['child_cpu_s']} s CPU in ngspice and Icarus, "
-         f"{doc['run']['jobs']} jobs.", "",
+         f"{doc['run']['jobs']} jobs.", ""] + sampled_lines(doc) + [
          "Tolerances: " + ", ".join(f"{k} {v:g}" for k, v in TOL.items() if k not in ("fall_power",)) +
          f" (power: or {TOL_POWER_CV2:g} x C V^2), max_capacitance: transition <= default_max_transition x "
          f"{1 + TOL_TIMING:g} and >= {MAXCAP_FLOOR:g} of it unless at 4 x the largest load; timing_sense, "

@@ -15,6 +15,7 @@ from pathlib import Path
 from string import Template
 
 import figures as F  # the bench helpers beside this file (waveforms, ngspice set-up)
+from judge import plan_ranks, planned_points, planned_waves  # the fixed part of a cell of many arcs that the judge expects
 
 HERE = F.HERE
 ROOT = F.ROOT
@@ -213,9 +214,13 @@ def plan(tt, slews, loads, waves_timing=("driver", "linear")):
     arcs, quiet = arcs_of(tt)
     pts = points(slews, loads)
     insts = []
+    ranks = plan_ranks(tt["inputs"], [(out, rel, side) for out, rel, side, _sense in arcs])
     for out, rel, side, sense in arcs:
         for pname, (slew, load) in pts.items():
-            for w in waves_timing:
+            rank = ranks[(out, rel, frozenset(side.items()))]
+            if pname not in planned_points(len(arcs), rank):
+                continue  # a cell of many arcs: the fixed part judge.planned_points names
+            for w in planned_waves(len(arcs), rank, waves_timing):
                 insts.append(Inst("arc", "timing", out, rel, side, sense, pname, w, slew, load))
     # pin capacitance: every input in every side-input state, all outputs loaded (CAP_SLEW)
     for rel in tt["inputs"]:

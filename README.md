@@ -29,7 +29,9 @@ line naming the first one missing. `make` puts what the Python side imports into
 Both commands run JOBS jobs at once without being asked (`-j$(nproc)` is the Makefile's default;
 `make -j1` or `JOBS=2` overrides). `make test` builds everything `make` does except the full
 characterization: the committed Liberty stands, and `make spot` re-runs the same ngspice decks at two
-points of every table (every cell at typ, three cells at slow and fast) for `tests/test_views.py` to
+points of every table (every cell at typ but the 4:2 compressor, whose 144 arcs would take more CPU than
+all the other spot runs and the benches together: `SPOT_NOT_IN_TEST` in the Makefile, a row of the list
+until make test has the time; three cells at slow and fast) for `tests/test_views.py` to
 check that the Liberty repeats them (`flow/libspot.py`: 1 % on delays and transitions, a floor of 0.2 %
 of C V² on internal energies, 2 % on leakage). Every cell of every corner's Liberty also states the
 layout, schematic and model it was made from (sha256), which the test holds to the files of the build:
@@ -180,10 +182,14 @@ docs/row.md). Every Metal2 wire closes the Metal2 tracks it crosses to the pins,
 Metal2 to two nets only (CI and cn); its column order came out of a search of about 2,300 orders and
 `metal2` sets, and routes only just (the handout says how).
 
-The 4:2 compressor (issue 16) is built, DRC and LVS clean and graded, but not characterized:
-`docs/pending/cmp42_x1/` holds the lab (two mirror adders in series, 56 transistors, 33 sites,
-46.57 um2) with what was run on it and what its 144 arcs cost to characterize (PARKED.md); it joins
-`labs/` with its Liberty. Still to come: the routed ripple-carry adder.
+The 4:2 compressor (`labs/cmp42_x1`: two mirror adders in series, FA1's sum into FA2's fast input,
+56 transistors, 15.84 x 2.94 um = 46.57 um2, 33 sites, 0.97 of two swarl_mfa_x1) goes through every
+step of the other cells. Its 144 timing arcs (every input in each of its 16 side states for S) make it
+the costliest cell to characterize by far: about eight times mfa_x1's arcs on a netlist twice as
+large (labs/cmp42_x1/notes/NOTES.md). Its X1 -> S delay equals two swarl_mfa_x1 in series (1.00, a
+row of the list: the aim is below); the handout gives a 54-transistor form with four stages on that
+path instead of six, which routes at 35 sites. Still to come: the routed ripple-carry adder.
+
 Pin access (issue 3): every signal pin is on Metal1 and reaches at least two Metal2 tracks of the
 site pitch, counted by `flow/pinaccess.py` (a Via1 Metal1 patch, V1.a + 2 V1.c1 by V1.a + 2 V1.c,
 centred on a track x = k * 0.48 um strictly inside the cell and on the pin's Metal1, keeping M1.b from
@@ -196,5 +202,8 @@ sticks only (`reports/area.md` lists the tracks per pin and the area ratios).
 
 Time: `make test` (what CI runs) on a clean clone pinned to two cores: see `reports/ci_time.md`,
 written by `flow/ci_time.sh`, which runs exactly `.ci/run`. The full characterization that `make`
-adds took 12 min on six cores (`reports/char.md` sums its jobs' seconds); on two cores that is about
-three times the 10 minutes issue 4 aims at (a row of the unmet list).
+adds is far over the 10 minutes on two cores that targets.toml aims at (char-time, a row of the list):
+`reports/char.md` sums the CPU seconds of its corner jobs, which flow/char.py records (a job written
+before it did so has wall time only, and the sum is then no figure). The compressor's three corners
+took about an hour each on eight cores (labs/cmp42_x1/notes/NOTES.md): on a machine of two cores,
+`make` from nothing runs for many hours; `make test` does not characterize in full.

@@ -115,7 +115,9 @@ once and compares).
 
 ## What make test checks
 
-`char.py spot` re-runs, for every cell at typ and for the cells of the Makefile's SPOT_EVERY_CORNER
+`char.py spot` re-runs, for every cell at typ but those of the Makefile's SPOT_NOT_IN_TEST (the 4:2
+compressor: its spot run alone took five times the CPU of all the others; each such cell is a row of
+the list, target spot-every-cell, and `make spot-all` runs it) and for the cells of SPOT_EVERY_CORNER
 (inv_x1, xor2_x1, mux2_x1) at slow and fast, the probes, the leakage deck, the pin
 capacitance deck and two (load group, slew) cells of the grid (1 fF at 0.0966 ns; 0.0648 and 0.108
 pF at 0.3294 ns) with the same instances, windows and steps as the full run, and `flow/libspot.py`

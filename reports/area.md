@@ -13,6 +13,7 @@ smallest combination of kit cells computing the same function (named in each lab
 | swarl_buf_x1 | 2.40 | 2.94 | 7.06 | 4 | A:2 Y:2 | sg13g2_buf_1 | 7.26 | 4 | 0.97 |
 | swarl_buf_x2 | 2.40 | 2.94 | 7.06 | 6 | A:2 Y:2 | sg13g2_buf_2 | 9.07 | 4 | 0.78 |
 | swarl_buf_x4 | 3.84 | 2.94 | 11.29 | 12 | A:2 Y:4 | sg13g2_buf_4 | 14.52 | 4 | 0.78 |
+| swarl_cmp42_x1 | 15.84 | 2.94 | 46.57 | 56 | X1:2 X2:2 X3:2 X4:3 CI:2 S:2 C:2 CO:2 | sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_mux2_1 + sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_mux2_1 | 94.35 | 64 | 0.49 |
 | swarl_fatg_x1 | 10.08 | 2.94 | 29.64 | 16 | A:8 B:2 C:2 S:2 CO:5 | sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_mux2_1 | 47.17 | 32 | 0.63 |
 | swarl_fill_x1 | 0.48 | 2.94 | 1.41 | 0 | - | sg13g2_fill_1 | 1.81 | - | 0.78 |
 | swarl_fill_x2 | 0.96 | 2.94 | 2.82 | 0 | - | sg13g2_fill_2 | 3.63 | - | 0.78 |

@@ -6,36 +6,38 @@ and at the smallest load) size each deck's window and time step; pass-gate cells
 output levels, every cell a deck for its pin capacitances (docs/liberty.md) and one leakage deck. A slew
 whose run measured a point sharper than its time step was sized for is run again at a finer step
 (refined runs); a point whose output had not settled in its window is re-simulated in a longer one
-(retried points). Seconds are wall time of that cell's corner job as `make -j` ran it (jobs share the
-cores, so they add up to more than the library's wall time).
+(retried points). Seconds are CPU seconds of that cell's corner job (its ngspice runs and its own
+process; a job runs CHAR_JOBS decks at once, so its wall time is less); (w): a job that recorded
+only its wall time.
 
 | cell | arcs | typ decks / refined / retried / s | slow decks / refined / retried / s | fast decks / refined / retried / s |
 |---|---|---|---|---|
-| swarl_and2_x1 | 2 | 10 / 1 / 0 / 14 | 9 / 0 / 0 / 11 | 10 / 2 / 0 / 14 |
-| swarl_aoi21_x1 | 5 | 10 / 1 / 0 / 38 | 10 / 1 / 0 / 31 | 11 / 2 / 0 / 45 |
-| swarl_buf_x1 | 1 | 10 / 1 / 0 / 6 | 9 / 0 / 0 / 6 | 10 / 2 / 0 / 7 |
-| swarl_buf_x2 | 1 | 10 / 1 / 0 / 7 | 9 / 0 / 0 / 8 | 10 / 1 / 0 / 10 |
-| swarl_buf_x4 | 1 | 10 / 1 / 0 / 16 | 9 / 0 / 0 / 13 | 11 / 2 / 0 / 22 |
-| swarl_fatg_x1 | 18 | 19 / 10 / 0 / 1175 | 20 / 13 / 0 / 1063 | 20 / 12 / 0 / 1233 |
-| swarl_ha_x1 | 6 | 10 / 3 / 0 / 100 | 10 / 2 / 0 / 72 | 11 / 4 / 0 / 122 |
-| swarl_inv_x1 | 1 | 10 / 1 / 0 / 5 | 10 / 1 / 0 / 4 | 10 / 1 / 0 / 4 |
-| swarl_inv_x2 | 1 | 10 / 1 / 0 / 6 | 10 / 1 / 0 / 6 | 11 / 2 / 0 / 6 |
-| swarl_inv_x4 | 1 | 9 / 0 / 0 / 10 | 9 / 0 / 0 / 10 | 10 / 1 / 0 / 13 |
-| swarl_maj_x1 | 6 | 10 / 1 / 0 / 68 | 9 / 0 / 0 / 46 | 10 / 2 / 0 / 66 |
-| swarl_mfa_x1 | 18 | 10 / 2 / 0 / 1644 | 10 / 1 / 0 / 1479 | 11 / 4 / 0 / 1913 |
-| swarl_mux2_x1 | 6 | 10 / 2 / 0 / 110 | 10 / 2 / 0 / 89 | 11 / 4 / 0 / 153 |
-| swarl_nand2_x1 | 2 | 12 / 5 / 0 / 9 | 11 / 2 / 0 / 7 | 11 / 3 / 0 / 10 |
-| swarl_nor2_x1 | 2 | 10 / 1 / 0 / 12 | 10 / 1 / 0 / 10 | 11 / 2 / 0 / 14 |
-| swarl_oai21_x1 | 5 | 15 / 2 / 0 / 30 | 14 / 1 / 0 / 25 | 16 / 4 / 0 / 32 |
-| swarl_or2_x1 | 2 | 10 / 1 / 0 / 15 | 9 / 0 / 0 / 9 | 10 / 2 / 0 / 16 |
-| swarl_tiehi | 0 | 2 / 0 / 0 / 0 | 2 / 0 / 0 / 0 | 2 / 0 / 0 / 0 |
-| swarl_tielo | 0 | 2 / 0 / 0 / 0 | 2 / 0 / 0 / 0 | 2 / 0 / 0 / 0 |
-| swarl_xnor2_x1 | 4 | 15 / 3 / 0 / 29 | 9 / 0 / 0 / 33 | 11 / 2 / 0 / 42 |
-| swarl_xnorxor7t_x1 | 8 | 22 / 16 / 0 / 166 | 22 / 17 / 2 / 172 | 22 / 15 / 0 / 157 |
-| swarl_xnorxor_x1 | 8 | 14 / 1 / 0 / 106 | 9 / 0 / 0 / 108 | 10 / 2 / 0 / 171 |
-| swarl_xor2_x1 | 4 | 10 / 1 / 0 / 47 | 9 / 0 / 0 / 34 | 10 / 1 / 0 / 47 |
-| swarl_xor3_x1 | 12 | 10 / 2 / 0 / 567 | 10 / 1 / 0 / 460 | 11 / 4 / 0 / 652 |
-| swarl_xor3pg_x1 | 12 | 23 / 23 / 0 / 312 | 23 / 24 / 2 / 352 | 23 / 21 / 0 / 289 |
-| swarl_xor3tg_x1 | 12 | 20 / 12 / 0 / 229 | 19 / 13 / 0 / 234 | 20 / 14 / 0 / 280 |
+| swarl_and2_x1 | 2 | 10 / 1 / 0 / 15 (w) | 9 / 0 / 0 / 6 (w) | 10 / 2 / 0 / 22 (w) |
+| swarl_aoi21_x1 | 5 | 10 / 1 / 0 / 31 (w) | 10 / 1 / 0 / 39 (w) | 11 / 2 / 0 / 44 (w) |
+| swarl_buf_x1 | 1 | 10 / 1 / 0 / 5 (w) | 9 / 0 / 0 / 3 (w) | 10 / 2 / 0 / 6 (w) |
+| swarl_buf_x2 | 1 | 10 / 1 / 0 / 7 (w) | 9 / 0 / 0 / 4 (w) | 10 / 1 / 0 / 9 (w) |
+| swarl_buf_x4 | 1 | 10 / 1 / 0 / 13 (w) | 9 / 0 / 0 / 8 (w) | 11 / 2 / 0 / 22 (w) |
+| swarl_cmp42_x1 | 144 | 82 / 17 / 44 / 3563 (w) | 79 / 10 / 148 / 4079 (w) | 89 / 31 / 0 / 5707 (w) |
+| swarl_fatg_x1 | 18 | 19 / 10 / 0 / 437 (w) | 20 / 13 / 0 / 352 (w) | 20 / 12 / 0 / 377 (w) |
+| swarl_ha_x1 | 6 | 10 / 3 / 0 / 132 (w) | 10 / 2 / 0 / 139 (w) | 11 / 4 / 0 / 194 (w) |
+| swarl_inv_x1 | 1 | 10 / 1 / 0 / 4 (w) | 10 / 1 / 0 / 2 (w) | 10 / 1 / 0 / 4 (w) |
+| swarl_inv_x2 | 1 | 10 / 1 / 0 / 5 (w) | 10 / 1 / 0 / 4 (w) | 11 / 2 / 0 / 6 (w) |
+| swarl_inv_x4 | 1 | 9 / 0 / 0 / 11 (w) | 9 / 0 / 0 / 6 (w) | 10 / 1 / 0 / 12 (w) |
+| swarl_maj_x1 | 6 | 10 / 1 / 0 / 70 (w) | 9 / 0 / 0 / 51 (w) | 10 / 2 / 0 / 79 (w) |
+| swarl_mfa_x1 | 18 | 10 / 2 / 0 / 1020 (w) | 10 / 1 / 0 / 771 (w) | 11 / 4 / 0 / 1396 (w) |
+| swarl_mux2_x1 | 6 | 10 / 2 / 0 / 97 (w) | 10 / 2 / 0 / 85 (w) | 11 / 4 / 0 / 152 (w) |
+| swarl_nand2_x1 | 2 | 12 / 5 / 0 / 7 (w) | 11 / 2 / 0 / 5 (w) | 11 / 3 / 0 / 12 (w) |
+| swarl_nor2_x1 | 2 | 10 / 1 / 0 / 8 (w) | 10 / 1 / 0 / 6 (w) | 11 / 2 / 0 / 12 (w) |
+| swarl_oai21_x1 | 5 | 15 / 2 / 0 / 14 (w) | 14 / 1 / 0 / 18 (w) | 16 / 4 / 0 / 24 (w) |
+| swarl_or2_x1 | 2 | 10 / 1 / 0 / 13 (w) | 9 / 0 / 0 / 7 (w) | 10 / 2 / 0 / 20 (w) |
+| swarl_tiehi | 0 | 2 / 0 / 0 / 0 (w) | 2 / 0 / 0 / 0 (w) | 2 / 0 / 0 / 0 (w) |
+| swarl_tielo | 0 | 2 / 0 / 0 / 0 (w) | 2 / 0 / 0 / 0 (w) | 2 / 0 / 0 / 0 (w) |
+| swarl_xnor2_x1 | 4 | 15 / 3 / 0 / 27 (w) | 9 / 0 / 0 / 37 (w) | 11 / 2 / 0 / 56 (w) |
+| swarl_xnorxor7t_x1 | 8 | 22 / 16 / 0 / 107 (w) | 22 / 17 / 2 / 118 (w) | 22 / 15 / 0 / 105 (w) |
+| swarl_xnorxor_x1 | 8 | 14 / 1 / 0 / 79 (w) | 9 / 0 / 0 / 185 (w) | 10 / 2 / 0 / 232 (w) |
+| swarl_xor2_x1 | 4 | 10 / 1 / 0 / 49 (w) | 9 / 0 / 0 / 34 (w) | 10 / 1 / 0 / 71 (w) |
+| swarl_xor3_x1 | 12 | 10 / 2 / 0 / 438 (w) | 10 / 1 / 0 / 329 (w) | 11 / 4 / 0 / 564 (w) |
+| swarl_xor3pg_x1 | 12 | 23 / 23 / 0 / 272 (w) | 23 / 24 / 2 / 339 (w) | 23 / 21 / 0 / 208 (w) |
+| swarl_xor3tg_x1 | 12 | 20 / 12 / 0 / 170 (w) | 19 / 13 / 0 / 308 (w) | 20 / 14 / 0 / 331 (w) |
 
-Library: 891 ngspice decks, 281 refined runs, 4 retried points, 14319 s summed over jobs.
+Library: 1141 ngspice decks, 339 refined runs, 196 retried points, 23199 s summed over jobs, no CPU figure: 81 of 81 corner jobs recorded wall time only.

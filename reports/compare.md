@@ -15,6 +15,7 @@ as each lab's `kit_wiring`; *kit sim / Liberty* checks that bench against the ki
 | swarl_buf_x1 | A→Y  | 7.06 | sg13g2_buf_1 | 7.26 | 0.97 | 117 / 116 | 106 / 106 | 1.10 | 26.9 | 26.2 | 1.02 | 0.96 / 0.97 |
 | swarl_buf_x2 | A→Y  | 7.06 | sg13g2_buf_2 | 9.07 | 0.78 | 108 / 116 | 99 / 104 | 1.12 | 32.5 | 32.6 | 1.00 | 0.92 / 0.93 |
 | swarl_buf_x4 | A→Y  | 11.29 | sg13g2_buf_4 | 14.52 | 0.78 | 96 / 105 | 105 / 96 | 1.00 | 48.9 | 46.1 | 1.06 | 0.87 / 0.90 |
+| swarl_cmp42_x1 | X1→S !CI&X2&!X3&X4 | 46.57 | sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_mux2_1 + sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_mux2_1 | 94.35 | 0.49 | 565 / 567 | 536 / 532 | 1.06 | 102.6 | 155.7 | 0.66 | - |
 | swarl_fatg_x1 | C→S !A&!B | 29.64 | sg13g2_xor2_1 + sg13g2_xor2_1 + sg13g2_mux2_1 | 47.17 | 0.63 | 55 / 59 | 156 / 135 | 0.38 | 7.9 | 29.8 | 0.27 | - |
 | swarl_ha_x1 | A→S !B | 15.52 | sg13g2_xor2_1 + sg13g2_and2_1 | 23.59 | 0.66 | 148 / 171 | 159 / 142 | 1.08 | 29.7 | 31.2 | 0.95 | - |
 | swarl_inv_x1 | A→Y  | 5.64 | sg13g2_inv_1 | 5.44 | 1.04 | 93 / 80 | 80 / 74 | 1.17 | 18.7 | 18.8 | 0.99 | 1.05 / 1.03 |
@@ -34,6 +35,13 @@ as each lab's `kit_wiring`; *kit sim / Liberty* checks that bench against the ki
 | swarl_xor3_x1 | A→Y !B&!C | 21.17 | sg13g2_xor2_1 + sg13g2_xor2_1 | 29.03 | 0.73 | 326 / 294 | 284 / 250 | 1.15 | 53.7 | 54.5 | 0.98 | - |
 | swarl_xor3pg_x1 | C→Y !A&!B | 11.29 | sg13g2_xor2_1 + sg13g2_xor2_1 | 29.03 | 0.39 | 99 / 51 | 156 / 135 | 0.63 | 4.7 | 29.2 | 0.16 | - |
 | swarl_xor3tg_x1 | C→Y !A&!B | 19.76 | sg13g2_xor2_1 + sg13g2_xor2_1 | 29.03 | 0.68 | 52 / 58 | 156 / 135 | 0.37 | 7.3 | 29.2 | 0.25 | - |
+
+Beside the library's own cells (check.spec `own_wiring`: the same arc on the same bench, our
+extracted netlists wired as stated; ratios are the cell's / the combination's):
+
+| own cells: cell | arc | combination | area µm² cell / combination | area ratio | delay ps | combination delay ps | delay ratio |
+|---|---|---|---|---|---|---|---|
+| swarl_cmp42_x1 | X1→S !CI&X2&!X3&X4 | swarl_mfa_x1 + swarl_mfa_x1 | 46.57 / 47.98 | 0.97 | 565 / 567 | 563 / 564 | 1.00 |
 
 ## Why the numbers are what they are
 

@@ -26,6 +26,9 @@ every sample fell on the right side of VDD/2.
 | swarl_buf_x1 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_buf_x2 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_buf_x4 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
+| swarl_cmp42_x1 | C | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
+| swarl_cmp42_x1 | CO | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
+| swarl_cmp42_x1 | S | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_ha_x1 | CO | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_ha_x1 | S | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |
 | swarl_inv_x1 | Y | 1.080 | 0.000 | yes | rail to rail (within 10 % of each rail) |

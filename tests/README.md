@@ -17,7 +17,7 @@ run and pass.
 
 <!-- thresholds table: written by flow/thresholds.py --write; checked by tests/test_thresholds.py -->
 
-397 thresholds in 9 areas; 332 with a failing case one step past and a passing case at the limit, 65 short of one (each a row of the unmet list).
+398 thresholds in 9 areas; 333 with a failing case one step past and a passing case at the limit, 65 short of one (each a row of the unmet list).
 
 ### benches (tests/thresholds/benches.toml)
 
@@ -367,7 +367,8 @@ run and pass.
 | unmet.delay-arith | targets.toml delay-arith: delay_ratio of each arithmetic cell beside its kit reference | flow/unmet.py:m_compare (v <= max) | ≤ 1.10 | upper | 0.01 (the list states the figure in hundredths) | `tests/test_judge_limits.py::test_compare_aim_one_step_past_is_unmet[delay-arith]` | `tests/test_judge_limits.py::test_compare_aim_at_the_limit_is_met[delay-arith]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
 | unmet.energy-arith | targets.toml energy-arith: energy_ratio of each arithmetic cell beside its kit reference | flow/unmet.py:m_compare (v <= max) | ≤ 1.00 | upper | 0.01 (the list states the figure in hundredths) | `tests/test_judge_limits.py::test_compare_aim_one_step_past_is_unmet[energy-arith]` | `tests/test_judge_limits.py::test_compare_aim_at_the_limit_is_met[energy-arith]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
 | unmet.area-row | targets.toml area-row: area_ratio of each row cell beside its kit reference | flow/unmet.py:m_compare (v <= max) | ≤ 1.00 | upper | 0.01 (the list states the figure in hundredths) | `tests/test_judge_limits.py::test_compare_aim_one_step_past_is_unmet[area-row]`<br>`tests/test_unmet.py::test_compare_rows_move_both_ways` | `tests/test_judge_limits.py::test_compare_aim_at_the_limit_is_met[area-row]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
-| unmet.char-time | targets.toml char-time: full characterization, minutes on two cores (reports/char.md) | flow/unmet.py:m_char_time | ≤ 10.0 min (seconds summed over jobs / 2) | upper | 1 s of the summed seconds | `tests/test_judge_limits.py::test_char_time_one_step_past_is_unmet` | `tests/test_judge_limits.py::test_char_time_at_the_limit_is_met` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
+| unmet.spot-every-cell | targets.toml spot-every-cell: each cell of lib/swarl_typ.lib with a schematic re-simulated by this run's spot (build/char/<lab>/spot_typ.json) | flow/unmet.py:m_spot_cells | spot file written at or after build/test/started | lower, rule | 2 s before the run's start; the file absent (a cell of SPOT_NOT_IN_TEST); no start stamp | `tests/test_judge_limits.py::test_spot_older_than_the_run_is_unmet`<br>`tests/test_judge_limits.py::test_spot_of_a_cell_left_out_is_unmet`<br>`tests/test_judge_limits.py::test_spot_without_a_run_start_is_no_figure` | `tests/test_judge_limits.py::test_spot_written_at_the_run_start_is_met`<br>`tests/test_judge_limits.py::test_spot_every_cell_met_when_this_run_simulated_each` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
+| unmet.char-time | targets.toml char-time: full characterization, minutes on two cores (reports/char.md) | flow/unmet.py:m_char_time | ≤ 10.0 min (CPU seconds summed over jobs / 2) | upper | 1 s of the summed seconds | `tests/test_judge_limits.py::test_char_time_one_step_past_is_unmet`<br>`tests/test_judge_limits.py::test_char_time_of_wall_time_is_no_figure` | `tests/test_judge_limits.py::test_char_time_at_the_limit_is_met` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
 | unmet.test-time | targets.toml test-time: make test, minutes on two cores (reports/ci_time.md; and this run's clock on a machine of two cores) | flow/unmet.py:m_test_time | ≤ 30.0 min | upper | 1 s | `tests/test_judge_limits.py::test_test_time_one_step_past_is_unmet[report]`<br>`tests/test_judge_limits.py::test_test_time_one_step_past_is_unmet[clock]` | `tests/test_judge_limits.py::test_test_time_at_the_limit_is_met[report]`<br>`tests/test_judge_limits.py::test_test_time_at_the_limit_is_met[clock]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); the clock case fakes two cores and the time |
 | unmet.test-time.run | targets.toml test-time: the timed run is of two cores and exited 0 | flow/unmet.py:m_test_time | cores == 2 and exit code 0 | exact | one core; exit code 2 | `tests/test_judge_limits.py::test_test_time_one_step_past_is_unmet[exit-code]`<br>`tests/test_judge_limits.py::test_test_time_one_step_past_is_unmet[cores]` | `tests/test_judge_limits.py::test_test_time_at_the_limit_is_met[report]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
 | unmet.block-slack | targets.toml block-slack: the routed block's worst slack per corner (sta_<corner>.log WORST) | flow/unmet.py:m_block_slack (slack >= min) | ≥ 0.0 ns | lower | 1 ps (the log states ns to 3 decimals) | `tests/test_judge_limits.py::test_block_slack_one_step_past_is_unmet[typ]`<br>`tests/test_judge_limits.py::test_block_slack_one_step_past_is_unmet[slow]`<br>`tests/test_judge_limits.py::test_block_slack_one_step_past_is_unmet[fast]`<br>`tests/test_unmet.py::test_block_slack_row_moves_both_ways` | `tests/test_judge_limits.py::test_block_slack_at_the_limit_is_met[typ]`<br>`tests/test_judge_limits.py::test_block_slack_at_the_limit_is_met[slow]`<br>`tests/test_judge_limits.py::test_block_slack_at_the_limit_is_met[fast]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
