@@ -115,6 +115,9 @@ def main(argv):
         k = argv.index("--json")
         fig_path = Path(argv[k + 1])
         del argv[k:k + 2]
+    if len(argv) < 3 or any(a.startswith("-") for a in argv[1:]):
+        print("usage: compare.py OUT.md LAB... [--json FIGURES.json]", file=sys.stderr)
+        return 2
     out, labs = Path(argv[1]), argv[2:]
     size, _count = kit_cells()
     rows, figures, owns = [], {}, []

@@ -52,3 +52,14 @@ def test_own_wiring_builds_the_combination_from_our_netlists(tmp_path, monkeypat
     monkeypatch.setattr(C, "spec", lambda lab: {"own_wiring": "swarl_nope_x1 A=A"})
     with pytest.raises(ValueError, match="no extracted netlist"):
         C.own_wrapper("xor3_x1", ["A", "B", "C"], ["Y"], tmp_path / "bad2")
+
+
+@pytest.mark.parametrize("args", [["--help"], [], ["reports/x.md"], ["-o", "x.md", "xor2_x1"]])
+def test_bad_command_line_gets_one_line(args, tmp_path, monkeypatch, capsys):
+    """compare.py OUT.md LAB...: an option it does not know or a missing lab stops with exit 2 and one
+    usage line, and writes no file (before, `--help` was taken for the report's path)."""
+    monkeypatch.chdir(tmp_path)
+    assert C.main(["compare.py", *args]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and err[0].startswith("usage: compare.py"), err
+    assert not list(tmp_path.iterdir())
