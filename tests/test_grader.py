@@ -169,7 +169,7 @@ SPACING_LABS = [l for l in ("xor2_x1", "mfa_x1", "tiehi") if l in GRADED]
 # LVS run each, about 3 minutes of `make test` on two cores, and tried no other path.
 LVS_DAMAGE_LABS = [l for l in ("and2_x1", "aoi21_x1", "mux2_x1", "nor2_x1", "buf_x1", "xor2_x1", "ha_x1",
                                "mfa_x1", "xor3pg_x1", "xnorxor7t_x1", "xor3tg_x1", "tielo", "cmp42_x1")
-                   if l in GRADED]  # cmp42_x1: issue 16 asks for its cut inner node, once the lab exists
+                   if l in GRADED]  # cmp42_x1: the compressor's inner net s1 between its adders (check.spec inner_net)
 DAMAGES = {
     "reference": (GRADED, copy_of),
     "spacing": (SPACING_LABS, spacing_cut),

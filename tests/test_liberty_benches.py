@@ -154,7 +154,8 @@ def test_swarl_liberty_is_judged_on_every_entry(doc, corner):
 def test_plan_of_a_cell_of_many_arcs(doc):
     """judge.planned_points: a cell of at most FULL_ARCS arcs is benched at every point on every arc
     with both waveforms; the 4:2 compressor (144 arcs) on every arc at the corner point with the
-    driver's edge and on every third arc of each (input, output) pair at all three points with both."""
+    driver's edge and on every third arc of each (input, output) pair at all three points with it, the
+    linear ramp beside it at the interior point."""
     for cell, c in doc["cells"].items():
         sens = J.sensitized(c)
         ranks = J.plan_ranks(c["inputs"], [(o, r, dict(st)) for o, r, st in sens])
@@ -162,7 +163,7 @@ def test_plan_of_a_cell_of_many_arcs(doc):
             got = {(it["out"], it["rel"], frozenset(it["side"].items()), it["point"], it["wave"])
                    for it in cm["instances"] if it["role"] == "timing"}
             want = {(o, r, st, p, w) for (o, r, st), k in ranks.items()
-                    for p in J.planned_points(len(sens), k) for w in J.planned_waves(len(sens), k)}
+                    for p in J.planned_points(len(sens), k) for w in J.planned_waves(len(sens), k, p)}
             assert got == want, f"{cell} {corner}: {len(got - want)} extra, {len(want - got)} missing instances"
             if len(sens) <= J.FULL_ARCS:
                 assert len(got) == 6 * len(sens), cell

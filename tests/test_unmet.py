@@ -107,12 +107,14 @@ CMP42_BASE = {"cell": "swarl_cmp42_x1", "kit": "k", "own": "swarl_mfa_x1 + swarl
 
 @pytest.mark.parametrize("tid, field, at, past", CMP42, ids=[c[0] for c in CMP42])
 def test_compressor_at_the_aim_is_met(fake, tid, field, at, past):
-    """The 4:2 compressor beside two swarl_mfa_x1 (check.spec own_wiring): not built while the lab is
-    missing; with its figure at the aim, met."""
+    """The 4:2 compressor beside two swarl_mfa_x1 (check.spec own_wiring): a row with no figure while the
+    build has none of it (here: taken out of a copy; the lab is there); with its figure at the aim, met."""
     key = (tid, "swarl_cmp42_x1")
+    f = fake / "build/compare/figures.json"
+    edit_json(f, lambda d: d["cells"].pop("cmp42_x1", None))
     got = rows(fake, tid)
-    assert key in got and not got[key]["met"] and "not built" in got[key]["figure"]
-    edit_json(fake / "build/compare/figures.json", lambda d: d["cells"].update(cmp42_x1={**CMP42_BASE, field: at}))
+    assert key in got and not got[key]["met"] and got[key]["figure"].startswith("no figure"), got.get(key)
+    edit_json(f, lambda d: d["cells"].update(cmp42_x1={**CMP42_BASE, field: at}))
     assert key not in unmet_keys(fake, tid)
 
 

@@ -36,8 +36,8 @@ POINTS = ("interior", "corner", "between")
 # states) is benched on a fixed part of them, so that `make test` keeps to its time (targets.toml
 # test-time): every arc at the corner point (where the max_capacitance check takes the worst of them),
 # with the driver's edge, and every third arc of each (input, output) pair (its arcs in binary order of
-# the other inputs: the first, fourth, seventh ...) at all three points with both input waveforms, as
-# every arc of a smaller cell. Every timing group is then judged at the corner point and about a third
+# the other inputs: the first, fourth, seventh ...) at all three points with the driver's edge, and the
+# linear ramp beside it at the interior point (every arc of a smaller cell: both edges at all three). Every timing group is then judged at the corner point and about a third
 # of each pair's at all three; what the plan holds is measured and judged in full (a planned point
 # that is missing fails). FULL_ARCS: the most arcs of any cell before it (mfa_x1, fatg_x1: 18).
 FULL_ARCS = 18
@@ -60,10 +60,13 @@ def planned_points(n_arcs, rank):
     return POINTS if n_arcs <= FULL_ARCS or rank % 3 == 0 else ("corner",)
 
 
-def planned_waves(n_arcs, rank, waves=("driver", "linear")):
-    """The input waveforms of those points: both, but the driver's edge alone where the plan takes
-    the corner point only."""
-    return waves if len(planned_points(n_arcs, rank)) == len(POINTS) else waves[:1]
+def planned_waves(n_arcs, rank, point, waves=("driver", "linear")):
+    """The input waveforms at `point`: both for a cell of at most FULL_ARCS arcs; for a larger one the
+    driver's edge (the one judged) alone, and the linear ramp (recorded beside it) as well at the
+    interior point of the arcs measured at all three."""
+    if n_arcs <= FULL_ARCS or (point == "interior" and len(planned_points(n_arcs, rank)) == len(POINTS)):
+        return waves
+    return waves[:1]
 
 
 # ---------------------------------------------------------------------------------------------

@@ -220,7 +220,7 @@ def plan(tt, slews, loads, waves_timing=("driver", "linear")):
             rank = ranks[(out, rel, frozenset(side.items()))]
             if pname not in planned_points(len(arcs), rank):
                 continue  # a cell of many arcs: the fixed part judge.planned_points names
-            for w in planned_waves(len(arcs), rank, waves_timing):
+            for w in planned_waves(len(arcs), rank, pname, waves_timing):
                 insts.append(Inst("arc", "timing", out, rel, side, sense, pname, w, slew, load))
     # pin capacitance: every input in every side-input state, all outputs loaded (CAP_SLEW)
     for rel in tt["inputs"]:

@@ -9,8 +9,8 @@ Measures (never reads a Swarl Liberty value to decide what to simulate; only its
     (interior, corner, between grid points), with the kit inv_1's own edge ('driver', the waveform
     the kit's tables imply) and with a linear ramp of slew / 0.6 (a cell of more than 18 arcs, the
     4:2 compressor: every arc at the corner point with the driver's edge, every third arc of each
-    input and output at all three with both: judge.planned_points); delays, transitions, internal
-    energy per edge (kit convention), the input's charge per edge (pin capacitance) in every
+    input and output at all three, the linear ramp at the interior one: judge.planned_points); delays,
+    transitions, internal energy per edge (kit convention), the input's charge per edge (pin capacitance) in every
     side-input state; the output transition at the largest slew and the smallest, largest and 4x
     largest load (max_capacitance); leakage in every input state;
   - the kit's sg13g2_inv_1, buf_1 and xor2_1 (schematic netlists) the same way at typ, slow and fast

@@ -65,8 +65,9 @@ re-simulation). What is simulated follows from the Verilog model (Icarus walks e
   the driver edge (the comparison) and a linear ramp of slew / 0.6 (recorded beside it). A cell of more
   than 18 arcs (the 4:2 compressor's 144; no cell before it had more than 18) is benched on a fixed part,
   to keep make test within its time: every arc at the corner point with the driver edge, and every third
-  arc of each (input, output) pair, in binary order of the other inputs, at all three points with both
-  edges (`judge.planned_points`); a planned point that is missing fails, the report names the cell.
+  arc of each (input, output) pair, in binary order of the other inputs, at all three points with the
+  driver edge and at the interior point with the linear ramp too (`judge.planned_points`,
+  `planned_waves`); a planned point that is missing fails, the report names the cell.
 - Delays 50 %-50 % of VDD; transitions 20-80 % of the swing the output settled to (the rail; VDD - Vtn
   for a pass-gate high, which creeps up by some mV per decade of time, so its swing and transition depend
   on how long it was held: the windows are in libbench.py).

@@ -76,7 +76,8 @@ output's arcs together (docs/liberty.md), CHAR_JOBS decks at once.
   far over its 30 minutes. make test now leaves the compressor's spot run out (Makefile
   SPOT_NOT_IN_TEST, a row of the list) and benches it on a fixed part of its arcs (every arc at the
   corner point, every third arc of each input and output at all three: tests/benches/judge.py
-  planned_points: 494 instances before the max_capacitance ones, against 944).
+  planned_points, the linear ramp at the interior point only: 386 instances before the max_capacitance
+  ones, against 944).
 - Measured before the full runs: the spot plan at typ (`char.py spot`'s decks) of a stand-in made of
   two extracted mfa_x1 netlists took 1157 s of CPU (mfa_x1's own: 60 s), its ten probe chunks about
   half of it (the small-load probe's first window is too short for a six-stage path and runs again 6x
