@@ -205,5 +205,5 @@ written by `flow/ci_time.sh`, which runs exactly `.ci/run`. The full characteriz
 adds is far over the 10 minutes on two cores that targets.toml aims at (char-time, a row of the list):
 `reports/char.md` sums the CPU seconds of its corner jobs, which flow/char.py records (a job written
 before it did so has wall time only, and the sum is then no figure). The compressor's three corners
-took about an hour each on eight cores (labs/cmp42_x1/notes/NOTES.md): on a machine of two cores,
+took 1.0 to 1.6 hours of wall time each on six to eight shared cores (labs/cmp42_x1/notes/NOTES.md): on a machine of two cores,
 `make` from nothing runs for many hours; `make test` does not characterize in full.
