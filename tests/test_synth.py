@@ -92,7 +92,7 @@ def test_abc_maps_onto_swarl_and_equals_rtl(top, tmp_path):
 
 # ---------------------------------------------------------------- the checker on a scratch Liberty
 # Cells of the scratch library: name, inputs, Liberty function, Verilog expression of the model, area in
-# inverters. Functions are the issue's; the tables are swarl_inv_x1's, copied under each input.
+# inverters. Functions are those of tests/cases/synth; the tables are swarl_inv_x1's, copied under each input.
 FAKE = [
     ("swarl_inv_x1", ["A"], "!A", "~A", 1),
     ("swarl_buf_x1", ["A"], "A", "A", 2),

@@ -1,5 +1,5 @@
 * swarl_xor3pg_x1: Y = A xor B xor C. Hand-written reference schematic.
-* Pass-gate form, 8 transistors (paper 000, method 1): two 4T XNORs.
+* Pass-gate form, 8 transistors ("The Design of Low-Power High-Speed Two-Level Three input XOR gate", section III, method 1): two 4T XNORs.
 *   x1 = A xnor B ; Y = x1 xnor C = A xor B xor C.
 * Every device uses the full Activ of the 7-track row: Wn = 0.64u, Wp = 0.82u, L = 0.13u.
 * VPB, VNB: the PMOS bulks (NWell) and the NMOS bulks (substrate). The cell has no taps: swarl_tap
