@@ -177,13 +177,14 @@ unit: $(ENGINE)
 tools:
 	@bash flow/deps.sh check
 
-# Independent benches (tests/benches: hand-written decks, nothing from the characterizer) whose
-# figures feed the unmet list (targets.toml) and tests/test_benches.py. They read the committed
-# Liberty, which is no prerequisite here (its rule is the full characterization): the benches run
-# again on every make test (about 10 s).
+# Independent benches (tests/benches: decks written apart from the characterizer) whose figures feed
+# the unmet list (targets.toml chain-sta) and tests/test_chains.py: every cell the Liberty times as an
+# 8-stage chain, ngspice against OpenSTA, typ and slow, and the kit's cells beside them. They read the
+# committed Liberty, which is no prerequisite here (its rule is the full characterization): the
+# benches run again on every make test (about 3.5 min on two cores) and write reports/chains.md.
 benches: $(B)/benches/figures.json
 $(B)/benches/figures.json: $(PEX) $(wildcard tests/benches/*) FORCE | $(VENV)/.ok
-	$(PY) tests/benches/figures.py $@ --jobs 2
+	$(PY) tests/benches/figures.py $@ --jobs 2 --report reports/chains.md
 
 # The independent Liberty benches (issue 12): every entry type of every logic cell against the
 # committed Liberty, calibrated on the kit's cells; build/benches/liberty.json and reports/benches.md.

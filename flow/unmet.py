@@ -356,6 +356,41 @@ def m_bench_ratio(t, ctx, classes):
     return out
 
 
+def m_chain_ratio(t, ctx, classes):
+    """Every cell of `liberty` (a cell with a timing group) at each of `corners`: its chain figure in
+    build/benches/figures.json (tests/benches/chains.py, named <lab>_chain<N>_<corner>) gives each of
+    `ratios` (STA / ngspice per edge) within lo..hi. A cell without a figure, or an edge the chain did not
+    carry (the figure's `faults`), is a row."""
+    fig = ctx.json("build/benches/figures.json")
+    if fig is None:
+        return [missing(t["id"], "build/benches/figures.json missing: make benches")]
+    lib = ctx.p(t["liberty"])
+    if not lib.exists():
+        return [missing(t["liberty"], "missing")]
+    cells = sorted(n for n, c in L.cells(L.parse(lib.read_text())).items()
+                   if any(L.sub(p, "timing") for p in L.sub(c, "pin")))
+    if not cells:
+        return [missing(t["liberty"], "no cell with a timing arc")]
+    figs = fig.get("figures", {})
+    out = []
+    for cell in cells:
+        lab = cell[len("swarl_"):] if cell.startswith("swarl_") else cell
+        for corner in t["corners"]:
+            names = [k for k in figs if re.fullmatch(re.escape(lab) + r"_chain\d+_" + re.escape(corner), k)]
+            if len(names) != 1:
+                out.append(missing(f"{cell} {corner}", f"{len(names)} chain figures in build/benches/figures.json"))
+                continue
+            b = figs[names[0]]
+            for name in t["ratios"]:
+                r = b.get("ratio", {}).get(name)
+                if r is None:
+                    why = b.get("faults", {}).get(name, "the bench measured nothing")
+                    out.append(row(f"{cell} {corner} {name}", f"no ratio: {why}", False))
+                    continue
+                out.append(row(f"{cell} {corner} {name}", f"STA / ngspice {r:.3f}", t["lo"] <= r <= t["hi"]))
+    return out
+
+
 def m_liberty_maxcap(t, ctx, classes):
     out = []
     for c in t["corners"]:

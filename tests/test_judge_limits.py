@@ -717,27 +717,73 @@ def test_swing_at_the_limit_is_met(side, tmp_path):
     assert swing(tmp_path, *SWING_AT[side]) is True
 
 
-# -- chain-sta: STA / ngspice within lo..hi (figures.json; the list states thousandths)
-def chain(tmp_path, r):
+# -- chain-sta: STA / ngspice within lo..hi per cell, corner and edge (figures.json; the list states
+# thousandths). Two cells of a fake Liberty, both corners and edges at 1.0 but one item: that item
+# alone decides.
+CHAIN_LIB = """library (fake) {
+  cell (swarl_aa_x1) { pin (A) { direction : input; } pin (Y) { direction : output; function : "A";
+    timing () { related_pin : "A"; } } }
+  cell (swarl_bb_x1) { pin (A) { direction : input; } pin (Y) { direction : output; function : "!A";
+    timing () { related_pin : "A"; } } }
+  cell (swarl_tie) { pin (Y) { direction : output; function : "1"; } }
+}
+"""
+
+
+def chain_rows(tmp_path, cell="swarl_bb_x1", corner="slow", edge=None, r=1.0, drop=None):
     t = target("chain-sta")
-    figs = {b: {"ratio_of": "STA / ngspice", "ratio": {n: 1.0 for n in t["ratios"]}} for b in t["benches"]}
-    figs[t["benches"][0]]["ratio"][t["ratios"][0]] = r
+    edge = edge or t["ratios"][-1]
+    write(tmp_path, t["liberty"], CHAIN_LIB)
+    figs = {}
+    for c in ("aa_x1", "bb_x1"):
+        for k in t["corners"]:
+            figs[f"{c}_chain8_{k}"] = {"ratio": {e: 1.0 for e in t["ratios"]}, "faults": {}}
+    figs[f"{cell[6:]}_chain8_{corner}"]["ratio"][edge] = r
+    if drop:
+        figs.pop(drop)
     write(tmp_path, "build/benches/figures.json", json.dumps({"figures": figs}))
-    return measured(tmp_path, "chain-sta")[f"{t['benches'][0]} {t['ratios'][0]}"]
+    return measured(tmp_path, "chain-sta")
+
+
+def chain(tmp_path, r, corner="slow", edge=None):
+    edge = edge or target("chain-sta")["ratios"][-1]
+    got = chain_rows(tmp_path, corner=corner, edge=edge, r=r)
+    others = {k: v for k, v in got.items() if k != f"swarl_bb_x1 {corner} {edge}"}
+    assert len(got) == 8 and all(others.values()), got      # every other item met, the tie cell not judged
+    return got[f"swarl_bb_x1 {corner} {edge}"]
 
 
 CHAIN = {"hi": (target("chain-sta")["hi"], 0.001), "lo": (target("chain-sta")["lo"], -0.001)}
+CHAIN_ITEMS = [(side, corner, edge) for side in CHAIN for corner in target("chain-sta")["corners"]
+               for edge in target("chain-sta")["ratios"]]
 
 
-@pytest.mark.parametrize("side", CHAIN)
-def test_chain_ratio_one_step_past_is_unmet(side, tmp_path):
+@pytest.mark.parametrize("side, corner, edge", CHAIN_ITEMS, ids=["-".join(x) for x in CHAIN_ITEMS])
+def test_chain_ratio_one_step_past_is_unmet(side, corner, edge, tmp_path):
     limit, step = CHAIN[side]
-    assert chain(tmp_path, round(limit + step, 3)) is False
+    assert chain(tmp_path, round(limit + step, 3), corner, edge) is False
 
 
-@pytest.mark.parametrize("side", CHAIN)
-def test_chain_ratio_at_the_limit_is_met(side, tmp_path):
-    assert chain(tmp_path, CHAIN[side][0]) is True
+@pytest.mark.parametrize("side, corner, edge", CHAIN_ITEMS, ids=["-".join(x) for x in CHAIN_ITEMS])
+def test_chain_ratio_at_the_limit_is_met(side, corner, edge, tmp_path):
+    assert chain(tmp_path, CHAIN[side][0], corner, edge) is True
+
+
+def test_chain_without_a_figure_or_with_a_fault_is_unmet(tmp_path):
+    got = chain_rows(tmp_path, drop="aa_x1_chain8_typ")
+    assert got.pop("swarl_aa_x1 typ") is False and all(got.values()), got
+    t = target("chain-sta")
+    write(tmp_path, t["liberty"], CHAIN_LIB)
+    figs = json.loads((tmp_path / "build/benches/figures.json").read_text())["figures"]
+    figs["aa_x1_chain8_typ"] = {"ratio": {t["ratios"][0]: 1.0}, "faults": {t["ratios"][1]: "c3 does not rise"}}
+    write(tmp_path, "build/benches/figures.json", json.dumps({"figures": figs}))
+    got = measured(tmp_path, "chain-sta")
+    assert got.pop(f"swarl_aa_x1 typ {t['ratios'][1]}") is False and all(got.values()), got
+    (tmp_path / "build/benches/figures.json").unlink()
+    assert list(measured(tmp_path, "chain-sta").values()) == [False]
+    write(tmp_path, "build/benches/figures.json", json.dumps({"figures": figs}))
+    (tmp_path / t["liberty"]).unlink()
+    assert list(measured(tmp_path, "chain-sta").values()) == [False]
 
 
 # -- lib-maxcap: the transition at max_capacitance and the largest slew at most max_transition (the

@@ -181,14 +181,14 @@ def test_block_and_bench_rows_follow_their_verdicts(fake):
 
     b = fake / "build/benches/figures.json"
     t = target("chain-sta")
-    assert t["measure"] == "bench_ratio"
-    bench, name = t["benches"][0], t["ratios"][0]
-    key = ("chain-sta", f"{bench} {name}")
+    assert t["measure"] == "chain_ratio"
+    bench, name = "inv_x1_chain8_typ", t["ratios"][0]
+    key = ("chain-sta", f"swarl_inv_x1 typ {name}")
     for r, met in ((t["lo"], True), (t["hi"], True), (t["hi"] + 0.001, False), (t["lo"] - 0.001, False)):
         edit_json(b, lambda d: d["figures"][bench]["ratio"].update({name: r}))
         assert (key in unmet_keys(fake, "chain-sta")) != met, r
     edit_json(b, lambda d: d["figures"].pop(bench))
-    assert key not in rows(fake, "chain-sta") and ("chain-sta", bench) in unmet_keys(fake, "chain-sta")
+    assert key not in rows(fake, "chain-sta") and ("chain-sta", "swarl_inv_x1 typ") in unmet_keys(fake, "chain-sta")
 
 
 def test_view_and_lef_rows_move_both_ways(fake):

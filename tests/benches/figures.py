@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Independent benches: the 16-bit ripple of swarl_fatg_x1, a hand-written ngspice deck
-(tests/benches/chain.sp) on the extracted cells against OpenSTA on the Liberty, per corner; and the
-helpers the Liberty benches (libbench.py, libdriver.py, judge.py, reports_bench.py) share: ngspice
-set-up, port checks, the kit inv_1's driver edge (run_shape, edge_wave), PWL text.
+"""Independent benches: the chain bench (chains.py: every cell the Liberty times as an N-stage chain
+in its natural use, ngspice on the extracted netlists against OpenSTA on the Liberty, typ and slow,
+and the kit's cells beside them); and the helpers the Liberty benches (libbench.py, libdriver.py,
+judge.py, reports_bench.py) share: ngspice set-up, port checks, the kit inv_1's driver edge
+(run_shape, edge_wave), PWL text.
 
-    figures.py OUT.json [--work DIR] [--jobs N] [--only NAME,...]
+    figures.py OUT.json [--work DIR] [--jobs N] [--only NAME,...] [--report MD] [--spec TOML] [--cells A,B]
 
-NAME is one of: ripple (default: all). Each bench runs in its own folder under DIR (default
+NAME is one of: chains (default: all). Each chain runs in its own folder under DIR (default
 build/benches/). Nothing here comes from flow/char.py, flow/spice.py or flow/liberty.py: only
 flow/libparse.py is used, to read Liberty tables. The single-cell checks of every Liberty entry,
 calibrated on the kit's cells, are the Liberty benches' (tests/benches/README.md).
@@ -24,6 +25,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
+if __name__ == "__main__":  # chains.py imports this module as `figures`: one module, one BenchError
+    sys.modules.setdefault("figures", sys.modules[__name__])
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT / "flow"))
@@ -44,7 +47,7 @@ SLEW_I = 2
 PORTS = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"],
          "swarl_inv_x1": ["A", "Y", "VDD", "VSS"],
          "swarl_fatg_x1": ["A", "B", "C", "S", "CO", "VDD", "VSS"]}
-BENCHES = ("ripple",)
+BENCHES = ("chains",)
 _print_lock = threading.Lock()
 
 
@@ -188,108 +191,6 @@ def pwl_text(points):
 
 
 # ---------------------------------------------------------------------------------------------
-# the ripple (tests/benches/chain.sp, ripple.tcl)
-
-RIPPLE_BITS = 16
-# settling window per edge (ns); a run whose c16 has not settled within 2 % of its rail is repeated
-# with twice the window, at most twice
-RIPPLE_SETTLE = {"typ": 25.0, "slow": 50.0}
-
-
-def run_ripple_spice(work, corner, slew):
-    model, vdd, temp, _ = CORNERS[corner]
-    inv, fa = PEX / "inv_x1.spice", PEX / "fatg_x1.spice"
-    check_ports(inv, "swarl_inv_x1")
-    check_ports(fa, "swarl_fatg_x1")
-    ramp = slew / 0.6
-    settle = RIPPLE_SETTLE[corner]
-    for attempt in range(3):
-        t1 = 0.1
-        t2 = t1 + ramp + settle
-        tend = t2 + ramp + settle
-        fields = dict(what=f"ripple {RIPPLE_BITS} x swarl_fatg_x1, {corner}, input slew {slew} ns", model=model,
-                      inv_netlist=inv, fa_netlist=fa, temp=temp, vdd=vdd, t1=fmt(t1), t1r=fmt(t1 + ramp),
-                      t2=fmt(t2), t2r=fmt(t2 + ramp), tend=fmt(tend), tlast=fmt(tend - 0.001),
-                      half=fmt(vdd / 2), v20=fmt(0.2 * vdd), v80=fmt(0.8 * vdd), tstep=5, tmax=50)
-        deck = Template((HERE / "chain.sp").read_text()).substitute(fields)
-        m = ngspice(deck, work / f"ripple_{corner}", f"chain_{attempt}" if attempt else "chain")
-        need = ("dfall", "drise", "tc0fall", "tc16fall", "tc0rise", "tc16rise", "vlow", "vhigh")
-        if all(k in m for k in need) and m["vlow"] < 0.02 * vdd and m["vhigh"] > 0.98 * vdd:
-            return {"ci0_co15_fall": m["dfall"] * 1e9, "ci0_co15_rise": m["drise"] * 1e9,
-                    "ci0_fall_transition": m["tc0fall"] * 1e9, "co15_fall_transition": m["tc16fall"] * 1e9,
-                    "ci0_rise_transition": m["tc0rise"] * 1e9, "co15_rise_transition": m["tc16rise"] * 1e9}
-        settle *= 2
-    raise BenchError(f"ripple {corner}: CO15 did not settle in the window ({work / f'ripple_{corner}'})")
-
-
-def ripple_verilog():
-    n = RIPPLE_BITS
-    lines = ["// tests/benches/figures.py: the ripple bench's instances, as chain.sp holds them",
-             "module ripple (in, one, zero, out);", "  input in, one, zero;", "  output out;",
-             "  wire " + ", ".join(f"c{i}" for i in range(n + 1)) + ";",
-             "  wire " + ", ".join(f"s{i}" for i in range(n)) + ";",
-             "  swarl_inv_x1 drv (.A(in), .Y(c0));"]
-    lines += [f"  swarl_fatg_x1 fa{i} (.A(one), .B(zero), .C(c{i}), .S(s{i}), .CO(c{i + 1}));" for i in range(n)]
-    lines += [f"  swarl_inv_x1 ld (.A(c{n}), .Y(out));", "endmodule", ""]
-    return "\n".join(lines)
-
-
-def run_ripple_sta(work, corner, slew):
-    """OpenSTA on the same instances: input transition = slew, A = 1 and B = 0 by case analysis, no
-    parasitics. Returns the CI0 -> CO15 delays (arrival at fa15/CO less arrival at drv/Y) and slews."""
-    folder = work / f"ripple_{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "ripple.v").write_text(ripple_verilog())
-    tcl = Template((HERE / "ripple.tcl").read_text()).substitute(liberty=CORNERS[corner][3], verilog="ripple.v",
-                                                                  slew=slew)
-    (folder / "ripple.tcl").write_text(tcl)
-    p = subprocess.run(["sta", "-no_init", "-exit", "ripple.tcl"], cwd=folder, capture_output=True, text=True)
-    (folder / "sta.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0:
-        raise BenchError(f"sta failed in {folder}: {p.stderr.strip()[:200]}")
-    out = {}
-    reports = p.stdout.split("Startpoint:")[1:]
-    if len(reports) != 2:
-        raise BenchError(f"sta: expected 2 path reports in {folder / 'sta.log'}, got {len(reports)}")
-    for rep, edge in zip(reports, ("fall", "rise")):  # input rising: c0 and c16 fall
-        rows = {}
-        for m in re.finditer(r"^\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([v^])\s+(\S+)\s+\(", rep, re.M):
-            rows[m.group(5)] = (float(m.group(1)), float(m.group(3)), m.group(4))
-        c0, c16 = rows.get("drv/Y"), rows.get(f"fa{RIPPLE_BITS - 1}/CO")
-        mark = "v" if edge == "fall" else "^"
-        if not c0 or not c16 or c0[2] != mark or c16[2] != mark:
-            raise BenchError(f"sta: no {edge} path through drv/Y and fa{RIPPLE_BITS - 1}/CO in {folder / 'sta.log'}")
-        out[f"ci0_co15_{edge}"] = c16[1] - c0[1]
-        out[f"ci0_{edge}_transition"] = c0[0]
-        out[f"co15_{edge}_transition"] = c16[0]
-    return out
-
-
-def fig_ripple(work, corner, pool):
-    lib_path = CORNERS[corner][3]
-    slew = lib_slew(lib_path, "swarl_inv_x1", "Y", "A")
-    spice = pool.submit(run_ripple_spice, work, corner, slew)
-    sta = run_ripple_sta(work, corner, slew)
-    ng = spice.result()
-    keys = ["ci0_co15_rise", "ci0_co15_fall"]
-    extra = [k for k in ng if k not in keys]
-    return {"what": f"CI0 -> CO15 delay (50 %-50 %) of a {RIPPLE_BITS}-bit swarl_fatg_x1 ripple in propagate "
-                    f"(A = 1, B = 0), ngspice on the extracted netlists against OpenSTA on {lib_path.name} "
-                    "(ratio = STA / ngspice)",
-            "cell": "swarl_fatg_x1", "corner": corner, "ratio_of": "liberty / measured (STA / ngspice)",
-            "measured": {k: round(ng[k], 6) for k in keys}, "liberty": {k: round(sta[k], 6) for k in keys},
-            "ratio": {k: round(sta[k] / ng[k], 4) for k in keys},
-            "point": {"input_slew_ns": slew, "input_waveform": "linear ramp of slew / 0.6 into swarl_inv_x1 (XDRV)",
-                      "co15_load": "one swarl_inv_x1 input (extracted instance XLD; STA: its Liberty pin capacitance)",
-                      "sum_outputs": "open", "parasitics": "none in STA (cells abut); extracted cells in ngspice",
-                      "liberty_file": str(lib_path)},
-            "units": {k: "ns" for k in keys},
-            "transitions": {"what": "20-80 % transitions at CI0 and CO15 (ns): ngspice, STA",
-                            "measured": {k: round(ng[k], 6) for k in extra},
-                            "liberty": {k: round(sta[k], 6) for k in extra}}}
-
-
-# ---------------------------------------------------------------------------------------------
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
@@ -297,12 +198,22 @@ def main(argv=None):
     ap.add_argument("--work", type=Path, default=ROOT / "build" / "benches")
     ap.add_argument("--jobs", type=int, default=min(4, len(os.sched_getaffinity(0))))
     ap.add_argument("--only", default=",".join(BENCHES))
+    ap.add_argument("--report", type=Path, help="write the chains' report (markdown) here as well")
+    ap.add_argument("--spec", type=Path, default=HERE / "chains.toml", help="the chains (default tests/benches/chains.toml)")
+    ap.add_argument("--cells", help="run only the chains of these cells (comma-separated names of the spec)")
     a = ap.parse_args(argv)
     only = [x for x in a.only.split(",") if x]
     unknown = set(only) - set(BENCHES)
     if unknown:
         ap.error(f"unknown bench {sorted(unknown)}; choose from {', '.join(BENCHES)}")
-    need = {"ripple": ["inv_x1", "fatg_x1"]}
+    import chains
+    try:
+        spec_chains = chains.load_spec(a.spec)[1]
+    except BenchError as e:
+        print(f"figures.py: {e}", file=sys.stderr)
+        return 1
+    cells = [x for x in a.cells.split(",") if x] if a.cells else None
+    need = {"chains": ["inv_x1"] + [chains.lab_of(c["cell"]) for c in spec_chains if cells is None or c["cell"] in cells]}
     missing = sorted({str(PEX / f"{lab}.spice") for b in only for lab in need.get(b, [])
                       if not (PEX / f"{lab}.spice").exists()})
     if missing:
@@ -323,9 +234,8 @@ def main(argv=None):
             say(f"{name}: done in {time.time() - t:.1f} s")
             return r
 
-        if "ripple" in only:
-            for corner in ("typ", "slow"):
-                todo[f"fatg_x1_ripple16_{corner}"] = outer.submit(timed, f"ripple {corner}", fig_ripple, work, corner, pool)
+        if "chains" in only:
+            todo.update(chains.chain_figures(work, pool, outer, timed=timed, spec=a.spec, cells=cells))
         for k, f in todo.items():
             figures[k] = f.result()
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -337,9 +247,13 @@ def main(argv=None):
     a.out.parent.mkdir(parents=True, exist_ok=True)
     a.out.write_text(json.dumps(doc, indent=1) + "\n")
     for k, f in sorted(figures.items()):
-        say(f"{k}: " + ", ".join(f"{q} {f['measured'][q]:.4g}/{f['liberty'][q]:.4g}={f['ratio'][q]}"
-                                 for q in f["ratio"]))
+        say(f"{k}: " + ", ".join([f"{q} {f['liberty'][q]:.4g}/{f['measured'][q]:.4g}={f['ratio'][q]}"
+                                  for q in f["ratio"]] + [f"{q}: {w}" for q, w in f.get("faults", {}).items()]))
     say(f"wrote {a.out} ({wall:.1f} s wall, {cpu:.1f} s CPU in ngspice/sta)")
+    if a.report:
+        a.report.parent.mkdir(parents=True, exist_ok=True)
+        a.report.write_text(chains.report(doc, a.spec))
+        say(f"wrote {a.report}")
     return 0
 
 

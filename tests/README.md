@@ -17,7 +17,7 @@ run and pass.
 
 <!-- thresholds table: written by flow/thresholds.py --write; checked by tests/test_thresholds.py -->
 
-398 thresholds in 9 areas; 333 with a failing case one step past and a passing case at the limit, 65 short of one (each a row of the unmet list).
+400 thresholds in 9 areas; 336 with a failing case one step past and a passing case at the limit, 64 short of one (each a row of the unmet list).
 
 ### benches (tests/thresholds/benches.toml)
 
@@ -62,8 +62,9 @@ run and pass.
 | benches.settle.load | the max_capacitance and pin-capacitance instances: the level's motion over the last tenth of the window | tests/benches/libbench.py:settled (roles maxcap, cap) | < 0.01 × VDD | upper | 0.1 % of the limit | `tests/test_judge_limits.py::test_settle_one_step_past_not_settled[maxcap-motion]`<br>`tests/test_judge_limits.py::test_settle_one_step_past_not_settled[cap-motion]` | `tests/test_judge_limits.py::test_settle_one_step_inside_settled[maxcap-motion]`<br>`tests/test_judge_limits.py::test_settle_one_step_inside_settled[cap-motion]` | tests/benches/libbench.py:settled, a pure function; the bound is strict (<), so the at-limit case is one step inside; an instance that never settles is retried and then stops `make liberty-benches` (BenchError) |
 | benches.settle.retries | windows tried again three times longer before a BenchError | tests/benches/libbench.py (RETRIES) | 2 retries | upper | one retry | **none** | **none** | decided inside a simulation run (run_instances): a case needs an instance that settles only on the third retry; none |
 | benches.direction | each measured output goes to the side the Verilog model says (else the instance has no result) | tests/benches/libbench.py (levels against VDD / 2) | VDD / 2 | rule | one wrong side | **none** | **none** | decided on ngspice's measurements inside the bench run; no case without a simulation |
-| benches.ripple.settle | the ripple bench's CO15 settled: low below 2 % VDD, high above 98 % VDD (window doubled, then BenchError) | tests/benches/figures.py (ripple) | < 0.02 VDD and > 0.98 VDD | upper, lower | 0.1 % of VDD | **none** | **none** | decided inside the ngspice loop of the ripple bench; no case without a simulation |
-| benches.ripple.figures | the ripple figures: finite and positive, ratio = Liberty / measured, slow slower than typ | tests/test_benches.py::test_driver_gives_every_figure | ratio rel 1e-3 (abs 1e-4); > 0; slow > typ | rule | - | **none** | **none** | checked on the driver's own run only; no damaged figures |
+| benches.chains.settle | the chain bench's last stage settled: it moved at most 0.5 % of VDD over the window's last tenth (window doubled at most twice, then BenchError) | tests/benches/chains.py:settled (STILL) | 0.005 VDD | upper | 0.1 mV | `tests/test_chains.py::test_one_edge_moving_just_past_the_limit_asks_for_a_longer_window[fall]`<br>`tests/test_chains.py::test_one_edge_moving_just_past_the_limit_asks_for_a_longer_window[rise]`<br>`tests/test_chains.py::test_an_edge_that_did_not_carry_is_a_fault_not_settled` | `tests/test_chains.py::test_one_edge_moving_at_the_limit_is_settled[fall]`<br>`tests/test_chains.py::test_one_edge_moving_at_the_limit_is_settled[rise]` | on drawn edge figures; the windows of the build's run are in each figure's point.window_ns |
+| benches.chains.spec | the chain bench's spec: a chain for every cell the Liberty times, even stages, held values 0 or 1, every input chained or held, the output follows the input | tests/benches/chains.py:load_spec, check_chain, chain_figures | every timed cell; the output follows the input | rule | one damage | `tests/test_chains.py::test_damaged_spec_stops_the_bench[a cell left out]`<br>`tests/test_chains.py::test_damaged_spec_stops_the_bench[odd stages]`<br>`tests/test_chains.py::test_a_chain_that_cannot_carry_stops_the_bench[swarl_nand2_x1-{ B = 0 }-does not follow A]` | `tests/test_chains.py::test_every_timed_cell_has_both_corners`<br>`tests/test_chains.py::test_driver_runs_a_chosen_chain` | damaged copies of tests/benches/chains.toml, run through figures.py |
+| benches.chains.figures | the chain figures: finite and positive, ratio = Liberty / measured, stage delays summing to the chain's, slow slower than typ, cN settled on the edge's side | tests/test_chains.py::test_figures_are_whole_and_consistent | ratio rel 1e-3 (abs 1e-4); > 0; slow > typ | rule | - | **none** | **none** | checked on the build's own run only; no damaged figures |
 | benches.calibration | the kit's inv_1, buf_1, xor2_1 against the kit's Liberty: no comparison off (the tolerances above) | tests/test_liberty_benches.py::test_calibration_reproduces_kit_liberty | 0 comparisons off | upper | one damage | `tests/test_liberty_benches.py::test_damaged_kit_liberty_fails[timing_sense flipped]` | `tests/test_liberty_benches.py::test_calibration_reproduces_kit_liberty[typ]`<br>`tests/test_liberty_benches.py::test_calibration_reproduces_kit_liberty[slow]`<br>`tests/test_liberty_benches.py::test_calibration_reproduces_kit_liberty[fast]` | the failing case is a damaged copy of the kit's Liberty judged by the same judge_liberty; the passing runs have no row off (0, the limit) |
 | benches.calibration.maxcap_excuse | a kit max_capacitance row over the limit is accepted when the bench is within TOL_TIMING of the kit's own tables there and those are over the limit | tests/test_liberty_benches.py::test_calibration_reproduces_kit_liberty | \|bench / tables − 1\| ≤ 0.05 | upper, lower | 0.001 | **none** | **none** | decided in the test on the measured kit figures (slow xor2_1); no case |
 | benches.rise_fall_told_apart | interior kit rows whose measurement lies beyond the tolerance from the other edge's table | tests/test_liberty_benches.py::test_calibration_tells_rise_from_fall | ≥ half of the rows | lower | one row | **none** | **none** | a property of the measured kit figures; no case |
@@ -381,7 +382,7 @@ run and pass.
 | unmet.blocks-area | targets.toml blocks-area: cell area of each RTL block on Swarl / on the kit (reports/blocks.json ratio.cell_area) | flow/unmet.py:m_blocks (v <= max) | ≤ 0.80 | upper | 0.0001 (the report's ratios have 4 decimals) | `tests/test_unmet.py::test_blocks_ratio_one_step_past_is_unmet[blocks-area]` | `tests/test_unmet.py::test_blocks_ratio_at_the_aim_is_met[blocks-area]` | on the fake root of tests/test_unmet.py (reports/blocks.json written by the test): one design's arith run at 0.80 / 0.8001 |
 | unmet.blocks-delay | targets.toml blocks-delay: worst path delay of each routed RTL block on Swarl / on the kit, per corner (reports/blocks.json ratio.delay) | flow/unmet.py:m_blocks (v <= max, one row per corner) | ≤ 1.10 at each corner | upper | 0.0001 (the report's ratios have 4 decimals) | `tests/test_unmet.py::test_blocks_ratio_one_step_past_is_unmet[blocks-delay]` | `tests/test_unmet.py::test_blocks_ratio_at_the_aim_is_met[blocks-delay]` | on the fake root of tests/test_unmet.py (reports/blocks.json written by the test): one design's arith run at the slow corner only, 1.10 / 1.1001; only that corner's row is on |
 | unmet.swing-restored | targets.toml swing-restored: xor3pg_x1's settled high and low at slow | flow/unmet.py:m_swing (band) | high ≥ 0.90 VDD, low ≤ 0.10 VDD | lower, upper | 1 mV (the list states the levels in mV) | `tests/test_judge_limits.py::test_swing_one_step_past_is_unmet[high]`<br>`tests/test_judge_limits.py::test_swing_one_step_past_is_unmet[low]`<br>`tests/test_unmet.py::test_swing_row_moves_both_ways` | `tests/test_judge_limits.py::test_swing_at_the_limit_is_met[high]`<br>`tests/test_judge_limits.py::test_swing_at_the_limit_is_met[low]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
-| unmet.chain-sta | targets.toml chain-sta: STA / ngspice delay of the 16-bit fatg_x1 ripple | flow/unmet.py:m_bench_ratio (lo <= r <= hi) | 0.95 to 1.25 | lower, upper | 0.001 (the list states thousandths) | `tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo]`<br>`tests/test_unmet.py::test_block_and_bench_rows_follow_their_verdicts` | `tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
+| unmet.chain-sta | targets.toml chain-sta: STA / ngspice delay of each cell's 8-stage chain, per corner and edge (a missing figure or a fault is a row) | flow/unmet.py:m_chain_ratio (lo <= r <= hi) | 0.95 to 1.25 | lower, upper | 0.001 (the list states thousandths) | `tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi-typ-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi-typ-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi-slow-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi-slow-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo-typ-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo-typ-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo-slow-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo-slow-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_without_a_figure_or_with_a_fault_is_unmet`<br>`tests/test_unmet.py::test_block_and_bench_rows_follow_their_verdicts` | `tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi-typ-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi-typ-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi-slow-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi-slow-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo-typ-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo-typ-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo-slow-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo-slow-c0_cn_fall]` | on a fake build folder holding only the files the measure reads: two cells of a fake Liberty, each corner and edge the single item off (tests/test_judge_limits.py) |
 | unmet.lib-maxcap | targets.toml lib-maxcap: the Liberty's own transition at each output's max_capacitance and largest slew | flow/unmet.py:m_liberty_maxcap (tr > limit) | ≤ max_transition (default_max_transition) | upper | 0.1 ps (the Liberty's last digit) | `tests/test_judge_limits.py::test_lib_maxcap_one_step_past_is_unmet`<br>`tests/test_judge_limits.py::test_lib_maxcap_without_max_capacitance_is_unmet` | `tests/test_judge_limits.py::test_lib_maxcap_at_the_limit_is_met` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); a synthetic Liberty at each corner |
 | unmet.lib-benches | targets.toml lib-benches: comparisons off per corner and entry type (tests/benches/judge.py) | flow/unmet.py:m_liberty_bench | 0 comparisons off | upper | one comparison one step past its tolerance | `tests/test_judge_limits.py::test_lib_benches_one_comparison_one_step_past_is_unmet`<br>`tests/test_liberty_benches.py::test_unmet_list_follows_the_benches` | `tests/test_judge_limits.py::test_lib_benches_at_the_limit_is_met` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); the judge's synthetic cell with one cell_rise at 1.051 / at 1.05 |
 | unmet.report-benches | targets.toml report-benches: report figures that differ from the bench | flow/unmet.py:m_report_bench | 0 figures off | upper | one figure one step past its tolerance | `tests/test_judge_limits.py::test_report_benches_one_figure_one_step_past_is_unmet` | `tests/test_judge_limits.py::test_report_benches_at_the_limit_is_met` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); the judge's synthetic reports with one area 0.007 µm² off / 0.006 |
@@ -393,6 +394,7 @@ run and pass.
 | unmet.check-limits | targets.toml check-limits: tests/test_thresholds.py ran and every test of it passed (build/test/junit.xml) | flow/unmet.py:m_tests | 0 failed, ≥ 1 ran | upper | one failed test | `tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[check-limits-one-failed]` | `tests/test_judge_limits.py::test_rule_aim_without_defect_is_met[check-limits-all-passed]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); a junit.xml written here |
 | unmet.check-constraints | targets.toml check-constraints: tests/test_constraints.py ran and every test of it passed (build/test/junit.xml) | flow/unmet.py:m_tests | 0 failed, ≥ 1 ran | upper | one failed test | `tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[check-constraints-one-failed]`<br>`tests/test_unmet.py::test_junit_rows_move_both_ways` | `tests/test_judge_limits.py::test_rule_aim_without_defect_is_met[check-constraints-all-passed]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); a junit.xml written here |
 | unmet.check-blocks | targets.toml check-blocks: tests/test_blocks.py ran and every test of it passed (build/test/junit.xml) | flow/unmet.py:m_tests | 0 failed, ≥ 1 ran | upper | one failed test | `tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[check-blocks-one-failed]` | `tests/test_judge_limits.py::test_rule_aim_without_defect_is_met[check-blocks-all-passed]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); a junit.xml written here |
+| unmet.check-cycle-energy | targets.toml check-cycle-energy: tests/test_cycle_energy.py ran and every test of it passed (build/test/junit.xml) | flow/unmet.py:m_tests | 0 failed, ≥ 1 ran | upper | one failed test | `tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[check-cycle-energy-one-failed]` | `tests/test_judge_limits.py::test_rule_aim_without_defect_is_met[check-cycle-energy-all-passed]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); a junit.xml written here |
 | unmet.check-chains | targets.toml check-chains: tests/test_chains.py ran and every test of it passed (build/test/junit.xml) | flow/unmet.py:m_tests | 0 failed, ≥ 1 ran | upper | one failed test | `tests/test_judge_limits.py::test_rule_aim_one_defect_is_unmet[check-chains-one-failed]` | `tests/test_judge_limits.py::test_rule_aim_without_defect_is_met[check-chains-all-passed]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); a junit.xml written here |
 | unmet.limits-covered | targets.toml limits-covered: every registered threshold has both cases and they ran and passed | flow/unmet.py:m_thresholds | 0 entries short | upper | one entry without a case; one case failed | `tests/test_thresholds.py::test_unmet_row_for_a_threshold_without_cases` | `tests/test_thresholds.py::test_unmet_rows_follow_the_cases` |  |
 | unmet.missing | a target whose figure cannot be read is a row (never met by absence) | flow/unmet.py:measure | rule | rule | the source file removed | `tests/test_judge_limits.py::test_missing_figure_is_unmet`<br>`tests/test_unmet.py::test_compare_rows_move_both_ways`<br>`tests/test_unmet.py::test_blocks_rows_without_the_report_are_no_figure` | `tests/test_judge_limits.py::test_char_time_at_the_limit_is_met` |  |

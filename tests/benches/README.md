@@ -1,29 +1,42 @@
 # Independent benches
 
-`.venv/bin/python tests/benches/figures.py OUT.json [--work DIR] [--jobs N] [--only ripple]`
-runs the ripple bench (`chain.sp`, `ripple.tcl`; `string.Template` fields) in `build/benches/ripple_<corner>/`
-and writes one JSON (`make benches`: `build/benches/figures.json`). It shares no code with `flow/char.py`,
-`spice.py` or `liberty.py` (only `flow/libparse.py` reads the Liberty). ngspice: the kit's `.spiceinit` beside
-each deck, `PDK=ihp-sg13g2`, one thread, `.option seed=1`; a window that did not settle is retried by count (at
-most twice), never by time. Each figure holds `what`, `cell`, `corner`, `point`, `measured`, `liberty`, `ratio`
-(`ratio_of` says which way), `units`. `figures.py` also holds the helpers the Liberty benches below share
-(ngspice set-up, port checks, the driver edge of `shape.sp`, PWL text).
+`.venv/bin/python tests/benches/figures.py OUT.json [--work DIR] [--jobs N] [--report MD] [--spec TOML] [--cells A,B]`
+runs the chain bench (`chains.py`, `chains.toml`) in `build/benches/<library>_<cell>_<corner>/` and writes one
+JSON (`make benches`: `build/benches/figures.json` and `reports/chains.md`). It shares no code with
+`flow/char.py`, `spice.py` or `liberty.py` (only `flow/libparse.py` reads the Liberty). ngspice: the kit's
+`.spiceinit` beside each deck, `PDK=ihp-sg13g2`, one thread, `.option seed=1`. Each figure holds `what`, `cell`,
+`corner`, `point`, `measured`, `liberty`, `ratio` (`ratio_of` says which way), `faults`, `units`. `figures.py`
+also holds the helpers the Liberty benches below share (ngspice set-up, port checks, the driver edge of
+`shape.sp`, PWL text).
 
-| figure | bench | what |
-|---|---|---|
-| `fatg_x1_ripple16_{typ,slow}` | chain + ripple.tcl | CI0 -> CO15 (50-50 %, both edges) of 16 `swarl_fatg_x1` in propagate (A = 1, B = 0), ngspice vs OpenSTA |
+## The chain bench (issue 17)
 
-The single-cell checks of the Liberty (delays, transitions, energies, pin capacitances of every cell, and the
-calibration on the kit's inv_1, buf_1 and xor2_1) are the Liberty benches' (next section).
+Every cell the Liberty times (a cell with a `timing` group in `lib/swarl_typ.lib`) as an 8-stage chain in
+its natural use, written in `chains.toml`: which input carries the chain, which output feeds the next
+stage, the value each other input holds. A timed cell without a chain, a chain whose inputs are not the
+cell's, or whose output does not follow its input at the held values, stops the bench with one line.
 
-- Ripple: input slew = index 2 of the slew axis of `swarl_inv_x1`'s tables in the corner's Liberty (0.174 ns).
-  A linear ramp (slew / 0.6) into an extracted `swarl_inv_x1` drives CI0; CO15 is loaded by one extracted
-  `swarl_inv_x1` input, the sums are open. STA: `ripple.v` of the same instances, `set_case_analysis` for A and B,
-  `set_input_transition` = the slew, no SPEF; the delay is arrival(fa15/CO) - arrival(drv/Y).
-  `ratio` = STA / ngspice; `transitions` adds the CI0 and CO15 slews (20-80 %) of both.
+| figure | what |
+|---|---|
+| `<lab>_chain8_{typ,slow}` | c0 -> c8 of 8 x `swarl_<lab>`: ngspice on `build/pex/*.spice` against OpenSTA on `lib/swarl_<corner>.lib` |
+| `kit_<cell>_chain8_{typ,slow}` | the same of the kit's cells (schematic netlists) against the kit's Liberty: what the method reads on a library in use (no aim) |
 
-`tests/test_benches.py` checks that the driver gives both ripple figures as finite numbers with the ratios
-they state; it never asserts Swarl's figures are good: they feed the list of unmet figures (`chain-sta`).
+- Instances (the deck and `chain.v` hold the same): `drv`, the library's smallest inverter, driven by a linear
+  ramp of slew / 0.6 (slew: index 2 of its table's slew axis, 0.174 ns); stages `st0`..`st7`, `st<i>`'s chained
+  input on `c<i>`, its output on `c<i+1>`; each held input from its own inverter (`hold<i>_<pin>`, input at
+  the opposite rail; STA: `set_case_analysis` on the rails' ports); other outputs open; `ld`, one inverter
+  input, on `c8`. No wire parasitics in STA (the cells abut); ngspice has the extracted cells.
+- Measured: c0 -> c8 delay from the last VDD / 2 crossing of c0 to the last of c8 in the edge's direction
+  (a non-monotonic stage is read at its final crossing), per-stage delays, 20-80 % transitions of c0 and c8
+  (of the swing between the window's first and last levels), c8's level at the window's end. `fall`: the
+  input rises and c0 falls. STA: arrival at `st7/<out>` less arrival at `drv/<out>`, both reports.
+- Windows: after each edge, twice STA's chain delay + 1 ns, doubled (at most twice) while c8 moved more than
+  0.5 % of VDD over the window's last tenth or an edge did not carry (`settled`); an edge that never carries
+  is recorded in `faults` (a row of the unmet list), a window that never settles stops the bench.
+- Solver: `tran 1p ... 5p` with `reltol=1e-4`, KLU. A 20 ps ceiling put the inverter chain's delay 1.5 % long
+  and its transitions 17 % long against a 1 ps ceiling; 5 ps is within 0.15 %.
+- `ratio` = STA / ngspice; the aim (targets.toml `chain-sta`) is 0.95-1.25. `tests/test_chains.py` checks the
+  bench (coverage, whole figures, damaged specs, drawn waves); it never judges Swarl's figures.
 
 Conventions the Liberty benches take from the kit (fitted on its inv_1):
 - Delays 50 %-50 %, transitions 20-80 %.
