@@ -181,7 +181,7 @@ tools:
 # the unmet list (targets.toml chain-sta) and tests/test_chains.py: every cell the Liberty times as an
 # 8-stage chain, ngspice against OpenSTA, typ and slow, and the kit's cells beside them. They read the
 # committed Liberty, which is no prerequisite here (its rule is the full characterization): the
-# benches run again on every make test (about 3.5 min on two cores) and write reports/chains.md.
+# benches run again on every make test (about 2 min on two cores) and write reports/chains.md.
 benches: $(B)/benches/figures.json
 $(B)/benches/figures.json: $(PEX) $(wildcard tests/benches/*) FORCE | $(VENV)/.ok
 	$(PY) tests/benches/figures.py $@ --jobs 2 --report reports/chains.md

@@ -273,6 +273,7 @@ class Library:
         for c, t in cdl_tables.items():
             if c not in self.tables:
                 self.tables[c], self.source[c] = t, "schematic"
+        self.dont_use = set()  # cells the Liberty marks dont_use (set by the caller: liberty_dont_use)
         self.roles, self.inputs = {}, {}  # {cell: (role, {output role: pin})}, {cell: {role input: pin}}
         for c, t in self.tables.items():
             role, pins, inputs = classify(self.io[c][0], t)
@@ -283,7 +284,22 @@ class Library:
                             key=lambda c: -self.macros[c]["size"][0])
 
     def cells_of(self, role):
-        return sorted(c for c, (r, _) in self.roles.items() if r == role)
+        return sorted(c for c, (r, _) in self.roles.items() if r == role and c not in self.dont_use)
+
+
+def liberty_dont_use(text):
+    """Names of the cells a Liberty's text marks `dont_use : true`."""
+    out, depth, cell = set(), 0, None
+    for line in text.splitlines():
+        m = re.match(r"\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", line)
+        if m and depth == 1:
+            cell = m.group(1)
+        if cell and depth >= 2 and re.match(r"\s*dont_use\s*:\s*true\s*;", line):
+            out.add(cell)
+        depth += line.count("{") - line.count("}")
+        if depth <= 1:
+            cell = None
+    return out
 
 
 def default_views(build):

@@ -28,7 +28,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cells import ROLE_TABLES, ROOT, Library, default_views, symmetric  # noqa: E402
+from cells import ROLE_TABLES, ROOT, Library, default_views, liberty_dont_use, symmetric  # noqa: E402
 
 N = 8
 
@@ -231,13 +231,18 @@ def main(argv):
     out = Path(argv[1] if len(argv) > 1 else ROOT / "block/swarl_block.v")
     bdir = Path(argv[2] if len(argv) > 2 else ROOT / "build/block")
     lib = Library(*default_views(bdir))
+    liberty = ROOT / "lib/swarl_typ.lib"
+    if liberty.exists():  # cells the Liberty marks dont_use stay out of the block
+        lib.dont_use = liberty_dont_use(liberty.read_text())
     g = build(lib, partial)
     out.write_text(verilog(g))
     used = {c for c, _, _ in g.insts}
-    logic = sorted(c for c in lib.macros if lib.io[c][1])
+    logic = sorted(c for c in lib.macros if lib.io[c][1] and c not in lib.dont_use)
     print(f"gen_netlist: {out}: {len(g.insts)} instances of {len(used)} cells")
     for n in sorted(set(g.notes)):
         print("gen_netlist: note: " + n)
+    if lib.dont_use:
+        print("gen_netlist: left out (dont_use in lib/swarl_typ.lib): " + ", ".join(sorted(lib.dont_use)))
     unused = [c for c in logic if c not in used]
     if unused:
         print("gen_netlist: WARNING cells not used: " + ", ".join(unused))

@@ -42,7 +42,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
-from cells import ROOT, default_views, read_lef, tap_pitch  # noqa: E402
+from cells import ROOT, default_views, liberty_dont_use, read_lef, tap_pitch  # noqa: E402
 sys.path.insert(0, str(HERE.parent / "flow"))
 import kit  # noqa: E402  (flow/kit.py)
 
@@ -105,6 +105,22 @@ def load_spec(path=SPEC, lib="swarl"):
     if len(rules) > 1 or scales != {1.0}:
         raise SpecError(f"{path}: corners need different parasitics (rules {sorted(rules)}, rc_scale "
                         f"{sorted(scales)}): this flow extracts one SPEF and reads it unscaled")
+    return out
+
+
+def liberty_problems(cells, text, name):
+    """What keeps a netlist of `cells` from one Liberty (its text, None when the file is missing): cells
+    it lacks, and cells it marks dont_use (a cell the tables cannot model honestly: blocks leave it out)."""
+    if text is None:
+        return [f"{name} missing"]
+    have = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", text, re.M))
+    out = []
+    lack = sorted(set(cells) - have)
+    if lack:
+        out.append(f"{name} lacks {', '.join(lack)}")
+    banned = sorted(set(cells) & liberty_dont_use(text))
+    if banned:
+        out.append(f"{name} marks dont_use {', '.join(banned)}")
     return out
 
 
@@ -208,16 +224,11 @@ def main():
     t, libs, lacks = time.time(), {}, []
     for c, pair in corners.items():
         lib = Path(pair["liberty"])
-        have = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", lib.read_text(), re.M)) if lib.exists() else set()
-        lack = sorted(set(cells) - have)
         libs[c] = str(lib)
         name = lib.relative_to(ROOT) if lib.is_relative_to(ROOT) else lib
-        if not lib.exists():
-            lacks.append(f"{name} missing")
-        elif lack:
-            lacks.append(f"{name} lacks {', '.join(lack)}")
+        lacks += liberty_problems(cells, lib.read_text() if lib.exists() else None, name)
     note = "ERROR " + "; ".join(lacks) if lacks else \
-        f"liberty: {', '.join(libs.values())} hold all {len(set(cells))} cells of the netlist"
+        f"liberty: {', '.join(libs.values())} hold all {len(set(cells))} cells of the netlist, none dont_use"
     results.append({"stage": "liberty", "ok": not lacks, "seconds": round(time.time() - t, 2), "log": "",
                     "note": note})
     print(f"{'ok  ' if not lacks else 'FAIL'} {'liberty':14s} {time.time() - t:7.2f} s  {note}", flush=True)

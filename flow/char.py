@@ -4,7 +4,9 @@
     char.py func LAB       every input vector and every single-input transition at typ and slow
     char.py timing LAB C   delay, transition, internal energy, pin capacitance, leakage at corner C
     char.py spot LAB C     the same at two points of each table (SPOT) and the pin capacitance's own
-                           deck, for the test of the Liberty
+                           decks, for the test of the Liberty
+    char.py caps LAB C     the pin capacitances alone (their decks, the probe that sizes them, leakage),
+                           written into build/char/LAB/C.json beside its tables
     char.py verify LAB C LIB [WORK]   one arc re-simulated between grid points against the Liberty's
                            tables, its decks in WORK (default build/char/LAB/verify; tests give each their own)
 Results are JSON under build/char/LAB/. The expected outputs come from the cell's Verilog model
@@ -170,6 +172,40 @@ def instance(k, cell, values, vdd_node, vss_node="0"):
     return f"X{k} {' '.join(nodes)} {cell.name}"
 
 
+def settled_levels(lab, cell, corner, rows):
+    """The level every output settles to after a long wait, per input vector: a DC operating point (one
+    instance per vector, its inputs tied to the rails, outputs unloaded but for the tie cells' 1 MOhm).
+    A pass transistor's weak high creeps up for microseconds after an edge (xor3pg_x1 Y at slow: 0.59 V
+    at 1 ns, 0.90 V at 1 us); the DC point is where it ends. Returns ({output: {"high": lowest settled
+    high, "low": highest settled low}}, [per vector and output])."""
+    ins, outs = cell.ins, cell.outs
+    lines, vdd = header(corner, pex_netlist(lab))
+    lines.append(f"VDD vdd 0 {vdd}")
+    for k, (vec, res) in enumerate(rows):
+        lines.append(instance(k, cell, {p: ("vdd" if b else "0") for p, b in zip(ins, vec)}, "vdd"))
+        for oi, o in enumerate(outs):
+            if not ins:
+                lines.append(f"RL{o}{k} {o.lower()}{k} {'0' if res[oi] else 'vdd'} 1Meg")
+            lines.append(f".meas dc s_{o.lower()}_{k} find v({o.lower()}{k}) at=0.5")
+    # the operating point, read off a two-point sweep of a source that touches nothing (ngspice's .meas
+    # reads a sweep, and a one-point sweep has no interval to read in)
+    lines += ["VDUMMY dummy 0 0", "RDUMMY dummy 0 1", ".dc VDUMMY 0 1 1"]
+    m = run_deck(lines, BUILD / "char" / lab / "func", f"settled_{corner}")
+    worst = {o: {"high": vdd, "low": 0.0} for o in outs}
+    checks = []
+    for k, (vec, res) in enumerate(rows):
+        for oi, o in enumerate(outs):
+            v = m.get(f"s_{o.lower()}_{k}")
+            if v is None:
+                raise SimError(f"{lab} {corner}: no settled level for {o} at inputs {vec}")
+            if res[oi]:
+                worst[o]["high"] = min(worst[o]["high"], v)
+            else:
+                worst[o]["low"] = max(worst[o]["low"], v)
+            checks.append({"inputs": "".join(map(str, vec)), "output": o, "expect": res[oi], "volts": round(v, 4)})
+    return {o: {k: round(v, 4) for k, v in w.items()} for o, w in worst.items()}, checks
+
+
 def do_func(lab):
     """Exhaustive functional check on the extracted netlist at typ and slow: 2 fF on every output
     (tie cells also 1 MOhm to the opposite rail, a stated DC load)."""
@@ -213,9 +249,11 @@ def do_func(lab):
                 checks.append({"inputs": "".join(map(str, vec)), "output": o, "expect": want, "volts": round(v, 4)})
         ok_logic = all((c["volts"] > vdd / 2) == bool(c["expect"]) for c in checks)
         ok_swing = all(w["high"] >= 0.9 * vdd and w["low"] <= 0.1 * vdd for w in worst.values())
+        settled, settled_checks = settled_levels(lab, cell, corner, rows)
         result["corners"][corner] = {"vdd": vdd, "logic_ok": ok_logic, "swing_ok": ok_swing,
                                      "worst": {o: {k: round(v, 4) for k, v in w.items()} for o, w in worst.items()},
-                                     "vectors": len(tour), "checks": checks}
+                                     "vectors": len(tour), "checks": checks, "vector_ns": step,
+                                     "settled": settled, "settled_checks": settled_checks}
     out = BUILD / "char" / lab / "func.json"
     out.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
 
@@ -432,14 +470,16 @@ def timing_run(job, points, wave, t1, t2, tend, tstep):
                  f".meas tran s1_{k} trig v({on}) val={lo if e1 == 'rise' else hi} {e1}=1 targ v({on}) val={hi if e1 == 'rise' else lo} {e1}=1",
                  f".meas tran s2_{k} trig v({on}) val={lo if e2 == 'rise' else hi} {td} {e2}=1 targ v({on}) val={hi if e2 == 'rise' else lo} {td} {e2}=1"]
         # the charge meters (charge_meter, pC) of VDD<k> and VSS<k> at the start of each input edge
-        # and at the end of the run, and of VA<k> at 20 % and 80 % of each of its edges
-        for q, times in (("qd", (t1, t2, tend)), ("qs", (t1, t2, tend)), ("qa", qa_times)):
+        # and at the end of the run, and of VA<k> at 20 % and 80 % of each of its edges (qa1-qa4) and
+        # at the start of each edge and the end of the run (qa5-qa7)
+        for q, times in (("qd", (t1, t2, tend)), ("qs", (t1, t2, tend)), ("qa", qa_times + (t1, t2, tend))):
             meas += [f".meas tran {q}{i}_{k} find v({q}{k}) at={t:.5f}n" for i, t in enumerate(times, 1)]
     # the run goes 1 ps past tend, so that the meters' last reading falls inside it
     return alters, f".tran {tstep * 1000:.2f}p {tend + 0.001:.5f}n", meas
 
 
-MEASURES = ("d1", "d2", "s1", "s2", "qd1", "qd2", "qd3", "qs1", "qs2", "qs3", "qa1", "qa2", "qa3", "qa4")
+MEASURES = ("d1", "d2", "s1", "s2", "qd1", "qd2", "qd3", "qs1", "qs2", "qs3", "qa1", "qa2", "qa3", "qa4", "qa5", "qa6",
+            "qa7")
 # A window lets the output settle for SETTLE x (delay + 20-80 % transition) after the input's edge,
 # as the probe measured that sum at the point's load: for an RC-like edge, delay + transition is
 # about 2.1 time constants, so 2 x that is 4 time constants (98 % settled) before the next edge.
@@ -630,7 +670,8 @@ MAX_PASSES = 4  # the first, one with a finer step, two with longer windows
 def point_figures(vals, c, vdd):
     """One point's figures from its measures (s, V, pC): delays d1, d2 and transitions s1, s2 (ns) of
     the output's first and second edge, internal energies e1, e2 (pJ), pin capacitance on the input's
-    rising and falling edge crise, cfall (pF)."""
+    rising and falling edge over its 20-80 % (crise, cfall) and over the whole edge (crise_full,
+    cfall_full) (pF)."""
     # internal energy of each edge, the kit's convention: the mean of the energy drawn from VDD and
     # the energy delivered into VSS (each charge x VDD) over the edge, less C V^2 / 2 (what the load
     # takes on a rise and gives back on a fall). The meters read pC: a charge drawn from VDD lowers
@@ -642,7 +683,10 @@ def point_figures(vals, c, vdd):
             "e1": e1, "e2": e2,
             # pin capacitance, the kit's convention: the charge drawn by the input over its own
             # 20-80 % / the swing in that window (0.6 VDD)
-            "crise": (vals["qa1"] - vals["qa2"]) / (0.6 * vdd), "cfall": (vals["qa4"] - vals["qa3"]) / (0.6 * vdd)}
+            "crise": (vals["qa1"] - vals["qa2"]) / (0.6 * vdd), "cfall": (vals["qa4"] - vals["qa3"]) / (0.6 * vdd),
+            # the Liberty's (CAP_FULL): the charge drawn over the whole edge, from its start until the
+            # next edge starts (the outputs settled), / VDD
+            "crise_full": (vals["qa5"] - vals["qa6"]) / vdd, "cfall_full": (vals["qa7"] - vals["qa6"]) / vdd}
 
 
 # The spot check (`char.py spot`, run by `make test`): the same decks as the Liberty's, restricted to
@@ -657,6 +701,16 @@ SPOT = [(0, [SLEWS[1]]), (2, [SLEWS[3]])]
 # the same point apart), where the interior table point (0.174 ns) gave buf_1 1.35-1.44 (the charge
 # the second stage's Miller capacitance draws while a slow input is still moving) and 0.0186 ns 0.875.
 CAP_SLEW, CAP_LOAD = 0.03, LOADS[2]
+# The Liberty's pin capacitance (issue 17): the charge the input draws over its whole edge, from the
+# edge's start until the next one (every output settled), / VDD, at CAP_SLEW with every output loaded
+# with the smallest table load. The kit's convention above (20-80 % at 0.039 pF) leaves out the charge
+# the input's gate-drain capacitance takes while the cell's own output swings the other way (Miller),
+# which a gate in a chain draws: with it, an 8-stage chain of inv_x1 came out of OpenSTA 6-7 % faster
+# than ngspice (tests/benches/chains.py; the kit's inv_1 in its own Liberty 1-2 %); the whole edge at
+# a small load counts it (inv_x1: 3.36 fF against 2.47-2.66 fF over 20-80 % at 0.039-0.001 pF, and
+# 3.36 fF at either load). The kit's convention is still measured (result "cap_kit": flow/charcal.py
+# checks char.py's meters on the kit's cells with it).
+CAP_FULL_LOAD = LOADS[0]
 FULL = [(gi, SLEWS) for gi in range(len(LOAD_GROUPS))]
 
 
@@ -765,8 +819,9 @@ def characterize(cell, corner, plan):
             for k, arcs_k in enumerate(part):
                 decks.append((arcs_k, LOAD_GROUPS[gi], f"g{gi}" + (f"c{ci}" if ci else "") + (f"k{k}" if len(part) > 1 else ""),
                               slews, False))
-    for k, arcs_k in enumerate(pieces):  # the probe's chunks: every arc once
+    for k, arcs_k in enumerate(pieces):  # the probe's chunks: every arc once, at both capacitance points
         decks.append((arcs_k, [CAP_LOAD], "cap" + (f"k{k}" if len(pieces) > 1 else ""), [CAP_SLEW], True))
+        decks.append((arcs_k, [CAP_FULL_LOAD], "capf" + (f"k{k}" if len(pieces) > 1 else ""), [CAP_SLEW], True))
 
     def one_deck(d):
         arcs_k, loads, name, slews, all_outputs = d
@@ -797,12 +852,15 @@ def characterize(cell, corner, plan):
             result[key] += counts[key]
         for a, pts in tab.items():
             (captab if all_outputs else tables)[a].update(pts)
-    # Pin capacitance, the kit's convention: on the pin's rising and on its falling edge, each the
-    # largest over the arcs of the pin (every output and side-input state).
-    for a, (p, o, side, sense) in enumerate(arc_list):
-        t = captab[a][(CAP_SLEW, CAP_LOAD)]
-        cap = result["cap"].setdefault(p, {"rise": t["crise"], "fall": t["cfall"]})
-        cap["rise"], cap["fall"] = max(cap["rise"], t["crise"]), max(cap["fall"], t["cfall"])
+    # Pin capacitance on the pin's rising and on its falling edge, each the largest over the arcs of
+    # the pin (every output and side-input state): the Liberty's ("cap": the whole edge at
+    # CAP_FULL_LOAD) and the kit's convention ("cap_kit": 20-80 % at CAP_LOAD).
+    result["cap_kit"] = {}
+    for key, load, r, f in (("cap", CAP_FULL_LOAD, "crise_full", "cfall_full"), ("cap_kit", CAP_LOAD, "crise", "cfall")):
+        for a, (p, o, side, sense) in enumerate(arc_list):
+            t = captab[a][(CAP_SLEW, load)]
+            cap = result[key].setdefault(p, {"rise": t[r], "fall": t[f]})
+            cap["rise"], cap["fall"] = max(cap["rise"], t[r]), max(cap["fall"], t[f])
     result["seconds"] = round(time.time() - start, 1)
     result["cpu_seconds"] = round(cpu_used() - cpu0, 1)
     return result, arc_list, tables
@@ -817,6 +875,22 @@ def do_timing(lab, corner):
             arc[key] = [[round(lib_point(t[(s, c)], sense == "positive_unate")[key], 6) for c in LOADS] for s in SLEWS]
         result["arcs"].append(arc)
     (BUILD / "char" / lab / f"{corner}.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+
+
+def do_caps(lab, corner):
+    """The pin capacitances alone, written into the corner's table JSON (build/char/LAB/CORNER.json, made
+    by `char.py timing`): "cap" and "cap_kit" replaced, "caps_run" records this run's runs and
+    seconds. A full `char.py timing` run gives the same figures from the same decks."""
+    path = BUILD / "char" / lab / f"{corner}.json"
+    if not path.exists():
+        raise SimError(f"{path}: no tables to add the capacitances to (char.py timing {lab} {corner})")
+    result, _arc_list, _tables = characterize(lab_cell(lab), corner, [])
+    d = json.loads(path.read_text())
+    if d.get("truth") != result["truth"] or d.get("inputs") != result["inputs"]:
+        raise SimError(f"{path}: its truth table or inputs differ from the cell's now: run char.py timing {lab} {corner}")
+    d["cap"], d["cap_kit"] = result["cap"], result["cap_kit"]
+    d["caps_run"] = {k: result[k] for k in ("runs", "seconds", "cpu_seconds")}
+    path.write_text(json.dumps(d, indent=1, sort_keys=True) + "\n")
 
 
 def do_spot(lab, corner):
@@ -919,6 +993,8 @@ def main(argv):
             do_timing(argv[2], argv[3])
         elif len(argv) >= 4 and argv[1] == "spot":
             do_spot(argv[2], argv[3])
+        elif len(argv) >= 4 and argv[1] == "caps":
+            do_caps(argv[2], argv[3])
         else:
             print(__doc__, file=sys.stderr)
             return 2

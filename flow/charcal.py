@@ -31,7 +31,8 @@ CALIB_PLAN = [(1, [SLEWS[1], SLEWS[2]]), (3, [SLEWS[6]])]
 #   A -> X when B, rise_power runs 4.38, 4.21, 3.99, 4.27 fJ over 0.0648-0.3 pF (down 5 %, then up 7 %),
 #   and inv_1 at typ gives 1.93 fJ rising against 2.27 fJ falling at 1.263 ns, 0.18 pF (18 % apart on
 #   a symmetric gate); the characterizer's rows are smooth;
-# - pin capacitances 10 %: the kit does not state how it measures them; at CAP_SLEW (0.03 ns) the kit's
+# - pin capacitances 10 %, in the kit's convention (char.py's "cap_kit"; Swarl's Liberty states the
+#   whole edge, CAP_FULL_LOAD): the kit does not state how it measures them; at CAP_SLEW (0.03 ns) the kit's
 #   three cells come out at 0.905-1.080 of its figures over the three corners, at 0.0186 ns 0.875-1.04,
 #   at 0.174 ns up to 1.44 (buf_1, the second stage's Miller charge);
 # - leakage 15 %: 0.93-0.99 here (the kit's netlist has no parasitics).
@@ -71,7 +72,7 @@ def compare_cell(result, arc_list, tables, libcell, vdd):
                 sub = L.sub(grp, entry) if grp else []
                 if sub:
                     rows.append((entry, where, value, L.interp(L.table(sub[0]), slew, load), load * vdd * vdd))
-    for p, c in result["cap"].items():
+    for p, c in result["cap_kit"].items():  # the kit's convention (the Liberty's own is the whole edge)
         attrs = pins[p]["attrs"]
         for entry, value in (("rise_capacitance", c["rise"]), ("fall_capacitance", c["fall"]),
                              ("capacitance", (c["rise"] + c["fall"]) / 2)):

@@ -9,16 +9,19 @@ header of each written file and docs/liberty.md state them):
   VSS over that edge (charge x VDD, from the start of the input's edge to the start of the next), less
   C_load V^2 / 2. Only the rails count (a held side input counts as the rail it is tied to); what the
   switching input's own source delivers does not (issue 17);
-- pin capacitance: the charge drawn by the input during its own 20-80 %, every output loaded, over
-  the swing in that window, at slew CAP_SLEW and load CAP_LOAD (flow/char.py); rise_capacitance on the
-  input's rising edge, fall_capacitance on its falling one, each the largest over the pin's arcs
-  (outputs and side-input states); capacitance the mean of the two;
+- pin capacitance: the charge drawn by the input over its whole edge (from the edge's start until the
+  next edge, the outputs settled) / VDD, every output loaded with CAP_FULL_LOAD, at slew CAP_SLEW
+  (flow/char.py: not the kit's 20-80 %, which leaves out the Miller charge a gate draws in a chain);
+  rise_capacitance on the input's rising edge, fall_capacitance on its falling one, each the largest
+  over the pin's arcs (outputs and side-input states); capacitance the mean of the two;
 - max_capacitance per output: the largest load at which each of its transition tables stays within
   default_max_transition at every slew, interpolated on the load axis, extrapolated past the last load
   from the last two but never beyond 4x the last load; a slew at which the output is over the limit
   at the smallest load already (it follows its input) sets no bound (max_capacitance below);
 - leakage per input state: the DC current from VDD x VDD; cell_leakage_power their mean.
-Cells without devices (tap, fill) are listed with their area only.
+Cells without devices (tap, fill) are listed with their area only. A cell whose check.spec gives
+`dont_use: REASON` (one the tables cannot model honestly: issue 17) is marked dont_use, the reason in a
+comment beside it; it keeps its tables, and synthesis and the blocks leave it out.
 
 Each characterized cell states what it was made from: a comment `made from:` with the sha256 (first 16
 hex digits) of its layout (build/geo/LAB.geo, and the tap cell's, between which it was extracted), its
@@ -33,7 +36,7 @@ import re
 import sys
 from pathlib import Path
 
-from char import CAP_LOAD, CAP_SLEW, LOADS, SLEWS, cell_info, spec
+from char import CAP_FULL_LOAD, CAP_SLEW, LOADS, SLEWS, cell_info, spec
 from spice import CORNERS, LIB_NAMES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -141,6 +144,9 @@ def cell(lab, corner):
     leak = d["leakage"]
     L = [f"  cell ({g['name']}) {{", f"    /* made from: {made_from(lab)} */", f"    area : {fmt(area)};",
          f"    cell_leakage_power : {fmt(sum(leak.values()) / len(leak))};"]
+    why = spec(lab).get("dont_use")
+    if why:  # labs/LAB/check.spec: a cell the tables cannot model honestly stays out of synthesis
+        L[2:2] = ["    dont_use : true;", f"    /* dont_use: {why.replace('*/', '* /')} */"]
     for state, pw in sorted(leak.items()):
         w = "&".join(p if b == "1" else "!" + p for p, b in zip(ins, state))
         L += ["    leakage_power () {", f"      value : {fmt(pw)};"] + ([f'      when : "{w}";'] if w else []) + ["    }"]
@@ -148,7 +154,8 @@ def cell(lab, corner):
         L.append("    /* pass-gate cell: an output is partly charged and discharged from an input through pass devices. "
                  "internal_power counts the rails only (VDD, VSS, and the side inputs held at them): the charge the "
                  "switching input's source moves into or out of the output is in no table (its pin capacitance holds "
-                 "only what the input draws during its own 20-80 % ramp), so an edge's figure can be negative where "
+                 "what the input draws over its edge at a 1 fF load, not what it moves into the load), so an edge's "
+                 "figure can be negative where "
                  "the input, not VDD, charges the load (docs/liberty.md) */")
     for p in ins:
         c, cr, cf = pin_caps(d["cap"].get(p, {"rise": 0.0, "fall": 0.0}))
@@ -209,10 +216,11 @@ def main(argv):
          "   - internal_power, per output edge (pJ): the mean of the energy drawn from VDD and the energy delivered into",
          "     VSS over the edge (charge x VDD, from the start of the input's edge to the start of the next), less",
          "     C_load VDD^2 / 2. Only the rails count (a side input held at a rail counts as that rail).",
-         f"   - capacitance (pF): the charge drawn by the input during its own 20-80 %, every output loaded, over the swing",
-         f"     in that window, at slew {fmt(CAP_SLEW)} ns and load {fmt(CAP_LOAD)} pF; rise_capacitance on the input's rising edge,",
-         "     fall_capacitance on its falling edge, each the largest over the pin's arcs (outputs, side-input states);",
-         "     capacitance the mean of the two.",
+         "   - capacitance (pF): the charge drawn by the input over its whole edge (from its start until the next edge,",
+         f"     the outputs settled) / VDD, at slew {fmt(CAP_SLEW)} ns, every output loaded with {fmt(CAP_FULL_LOAD)} pF (not the kit's",
+         "     20-80 %, which leaves out the charge the input's gate-drain capacitance takes while the cell's output swings:",
+         "     a gate in a chain draws it); rise_capacitance on the input's rising edge, fall_capacitance on its falling",
+         "     edge, each the largest over the pin's arcs (outputs, side-input states); capacitance the mean of the two.",
          f"   - max_capacitance per output: the largest load at which its transitions stay within {fmt(MAX_TRANSITION)} ns",
          "     (default_max_transition) at every slew, interpolated on the load axis (past the last load, linearly from",
          f"     the last two), at most {MAX_LOAD_FACTOR} x the last table load; a slew at which the output is over the limit",

@@ -3,7 +3,7 @@
 `char.py spot LAB CORNER` re-runs the characterization decks of a cell at two points of every table
 (char.SPOT) and writes build/char/LAB/spot_CORNER.json. This compares those figures with the
 Liberty's table entries at the same grid points, its leakage, and each input's capacitance,
-rise_capacitance and fall_capacitance (char.CAP_SLEW, char.CAP_LOAD). The Liberty must repeat them
+rise_capacitance and fall_capacitance (char.CAP_SLEW, char.CAP_FULL_LOAD). The Liberty must repeat them
 within TOL: the tables are within 1 % of runs at a 4x finer time step (flow/char.py), and a re-run
 on another machine differs in the solver's rounding only (different CPUs and libm give different
 last bits; the figures are not bit-identical across machines).
@@ -21,7 +21,7 @@ from liberty import cond, pin_caps
 # VDD and delivered into VSS less what the load takes (C V^2 / 2): a small difference of two large
 # figures, so its absolute floor is a share of C V^2 at that point (load_share), not of the difference.
 # Pin capacitances (capacitance, rise_capacitance, fall_capacitance) come from a deck of their own at
-# char.CAP_SLEW, char.CAP_LOAD, which the spot run repeats.
+# char.CAP_SLEW, char.CAP_FULL_LOAD (the whole edge), which the spot run repeats.
 TOL = {"delay": (0.01, 0.0005),      # ns: 1 %, and 0.5 ps
        "power": (0.01, 0.00002),     # pJ: 1 %, and 0.02 fJ
        "load_share": 0.002,          # 0.2 % of C V^2 at the point

@@ -20,7 +20,7 @@ How each kind of target (`measure` in targets.toml) is measured:
   abc             build/test/junit.xml: tests/test_synth.py's case of each tests/cases/synth/*.v module
                   (Yosys's plain script with lib/swarl_typ.lib, Swarl cells only, equal to the RTL)
   swing           build/char/<lab>/func.json: worst high and low at the slow corner
-  bench_ratio     build/benches/figures.json (tests/benches): Liberty / bench ratios
+  chain_ratio     build/benches/figures.json (tests/benches/chains.py): STA / ngspice of every cell's chain
   liberty_maxcap  lib/swarl_<corner>.lib: the transition at each output's max_capacitance
   liberty_bench   build/benches/liberty.json judged against lib/swarl_<corner>.lib by the
                   independent benches (tests/benches/judge.py): failing comparisons per entry type
@@ -332,27 +332,6 @@ def m_swing(t, ctx, classes):
             ok = w["high"] >= (1 - band) * vdd and w["low"] <= band * vdd
             out.append(row(f"{d['cell']} {o}", f"high {w['high']:.3f} V ({w['high'] / vdd:.0%} of VDD), "
                            f"low {w['low']:.3f} V at slow", ok))
-    return out
-
-
-def m_bench_ratio(t, ctx, classes):
-    """Each of `ratios` of each figure in `benches` (build/benches/figures.json: figures.NAME.ratio,
-    the ratio that figure states in ratio_of) within lo..hi."""
-    fig = ctx.json("build/benches/figures.json")
-    if fig is None:
-        return [missing(t["id"], "build/benches/figures.json missing: make benches")]
-    out = []
-    for bench in t["benches"]:
-        b = fig.get("figures", {}).get(bench)
-        if b is None:
-            out.append(missing(bench, "bench not in build/benches/figures.json"))
-            continue
-        for name in t["ratios"]:
-            r = b.get("ratio", {}).get(name)
-            if r is None:
-                out.append(missing(f"{bench} {name}", "the bench measured nothing"))
-                continue
-            out.append(row(f"{bench} {name}", f"{b.get('ratio_of', 'ratio')} {r:.3f}", t["lo"] <= r <= t["hi"]))
     return out
 
 

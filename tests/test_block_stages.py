@@ -385,6 +385,38 @@ def test_cell_not_in_liberty_fails_liberty(runs):
     assert not r["liberty"]["ok"] and "lacks swarl_xor2_x9" in r["liberty"]["note"] and list(r)[-1] == "liberty", r
 
 
+def liberty_with_dont_use(cell):
+    """lib/swarl_typ.lib's text with `cell` marked dont_use (a test copy; the Liberty is not changed)."""
+    text = (ROOT / "lib/swarl_typ.lib").read_text()
+    m = re.search(r"^  cell \(" + re.escape(cell) + r"\) \{\n", text, re.M)
+    assert m, cell
+    return text[:m.end()] + "    dont_use : true;\n" + text[m.end():]
+
+
+def test_liberty_stage_refuses_a_dont_use_cell():
+    """block/run.py's liberty stage: a netlist of cells the Liberty holds passes; the same Liberty with one
+    of them marked dont_use fails naming that one cell only; a missing Liberty fails."""
+    import run as R
+    cells = ["swarl_inv_x1", "swarl_xor2_x1", "swarl_mfa_x1", "swarl_xor2_x1"]
+    text = (ROOT / "lib/swarl_typ.lib").read_text()
+    banned = R.liberty_dont_use(text)
+    assert not set(cells) & banned
+    assert R.liberty_problems(cells, text, "lib") == []
+    assert R.liberty_problems(cells, liberty_with_dont_use("swarl_xor2_x1"), "lib") == ["lib marks dont_use swarl_xor2_x1"]
+    assert R.liberty_problems(cells + ["swarl_nope_x1"], text, "lib") == ["lib lacks swarl_nope_x1"]
+    assert R.liberty_problems(cells, None, "lib") == ["lib missing"]
+
+
+def test_committed_block_uses_no_dont_use_cell():
+    """block/swarl_block.v (make block-netlist) against the Liberty the block flow reads."""
+    import run as R
+    from equiv import instances, modules
+    used = {c for c, _, _ in instances(modules((ROOT / "block/swarl_block.v").read_text()).get("swarl_block", []))}
+    assert used, "no instances read"
+    for corner in ("typ", "slow", "fast"):
+        assert R.liberty_problems(sorted(used), (ROOT / f"lib/swarl_{corner}.lib").read_text(), corner) == []
+
+
 def test_model_disagreeing_with_schematic_fails_prep(runs):
     r = runs[0]["prep"]
     assert not r["prep"]["ok"] and list(r)[-1] == "prep", r

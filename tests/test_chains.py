@@ -43,8 +43,10 @@ def test_every_timed_cell_has_both_corners(figures):
     n, chains, kits = C.load_spec()
     timed = C.timed_cells(F.CORNERS["typ"][3])
     assert len(timed) >= 20 and timed == sorted(c["cell"] for c in chains)
-    want = {f"{C.lab_of(c)}_chain{n}_{k}" for c in timed for k in ("typ", "slow")}
-    want |= {f"kit_{c['cell']}_chain{n}_{k}" for c in kits for k in ("typ", "slow")}
+    stages = {c["cell"]: c["stages"] for c in chains + kits}
+    want = {f"{C.lab_of(c)}_chain{stages[c]}_{k}" for c in timed for k in ("typ", "slow")}
+    want |= {f"kit_{c['cell']}_chain{c['stages']}_{k}" for c in kits for k in ("typ", "slow")}
+    assert {c["stages"] for c in chains + kits} <= {n, 4}
     assert sorted(set(figures)) == sorted(want)
 
 
@@ -92,7 +94,7 @@ def test_settled_levels_reach_the_right_side(figures):
 
 def test_driver_runs_a_chosen_chain(tmp_path):
     spec = tmp_path / "two.toml"
-    spec.write_text(re.sub(r"^stages = \d+", "stages = 2", SPEC.read_text(), flags=re.M))
+    spec.write_text(re.sub(r"^stages = \d+", "stages = 2", SPEC.read_text(), count=1, flags=re.M))
     p = driver(tmp_path, "--spec", spec, "--cells", "swarl_nand2_x1,sg13g2_nand2_1", "--jobs", "2",
                "--report", tmp_path / "r.md")
     assert p.returncode == 0, p.stdout[-1500:] + p.stderr[-1500:]
@@ -111,7 +113,8 @@ def test_driver_runs_a_chosen_chain(tmp_path):
 DAMAGE = {
     "a cell left out": (lambda s: s.replace('cell = "swarl_xor3tg_x1"', 'cell = "swarl_xor3tg_x1_gone"'),
                         "no chain for swarl_xor3tg_x1"),
-    "odd stages": (lambda s: re.sub(r"^stages = \d+", "stages = 7", s, flags=re.M), "stages must be an even"),
+    "odd stages": (lambda s: re.sub(r"^stages = \d+", "stages = 7", s, count=1, flags=re.M), "stages must be an even"),
+    "a chain's own stages odd": (lambda s: s.replace("stages = 4", "stages = 3"), "stages must be an even"),
     "a held value of 2": (lambda s: s.replace("side = { B = 1 }", "side = { B = 2 }", 1), "side values must be 0 or 1"),
     "not TOML": (lambda s: s + "\n[[chain]\n", "chains.toml"),
     "a chain twice": (lambda s: s + '\n[[chain]]\ncell = "swarl_inv_x1"\ninput = "A"\noutput = "Y"\nuse = "x"\n',

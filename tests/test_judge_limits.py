@@ -104,7 +104,7 @@ def synthetic(cell=INV, meas=None, lib=None, name="syn_x1"):
              "wave": "driver", "slew": POINT[0], "load": POINT[1], "others": {}, "res": dict(res)}
             for (o, rel, side), s in sens.items()]
     for p in inputs:
-        inst.append({"role": "cap", "out": "Y", "rel": p, "side": {}, "sense": None, "point": "cap",
+        inst.append({"role": J.cap_role(name), "out": "Y", "rel": p, "side": {}, "sense": None, "point": "cap",
                      "wave": "driver", "slew": 0.03, "load": POINT[1], "others": {},
                      "res": {k: meas[k] for k in J.CAPS}})
     t = meas.get("maxcap_t", 0.5 * MT)
@@ -371,7 +371,8 @@ def report_doc(rise_ns=1.0, energy_fj=100.0):
     return {"area": {CELL: {"lab": "syn_x1", "w_um": 1.44, "h_um": 2.94, "area_um2": 1.44 * 2.94, "t": 4,
                             "kit": ["sg13g2_inv_1"], "kit_area_um2": 5.4432, "kit_t": 2}},
             "swing": {CELL: {"cell": CELL, "corner": "slow", "vdd": 1.08,
-                             "outputs": {"Y": {"worst_high": 1.05, "worst_low": 0.02, "logic": True}}}},
+                             "outputs": {"Y": {"worst_high": 1.05, "worst_low": 0.02, "logic": True,
+                                               "settled_high": 1.07, "settled_low": 0.01}}}},
             "compare": {CELL: {"lab": "syn_x1", "rel": "A", "out": "Y", "side": {}, "kit": ["sg13g2_inv_1"],
                                "kit_wiring": "sg13g2_inv_1 A=A Y=Y", "slew_ns": 0.1, "load_pf": 0.01,
                                "swarl": {VARIANT: {"res": res(1.0)}}, "kit_bench": {VARIANT: {"res": res(0.8)}}}}}
@@ -385,7 +386,7 @@ def report_rows(doc):
     r = repr
     return {"area.md": [CELL, r(a["w_um"]), r(a["h_um"]), r(a["area_um2"]), str(a["t"]), "A:2 Y:2", "sg13g2_inv_1",
                         r(a["kit_area_um2"]), str(a["kit_t"]), r(a["area_um2"] / a["kit_area_um2"])],
-            "swing.md": [CELL, "Y", r(1.05), r(0.02), "yes", "rail to rail"],
+            "swing.md": [CELL, "Y", r(1.05), r(0.02), r(1.07), r(0.01), "yes", "rail to rail"],
             "compare.md": [CELL, "A→Y", r(a["area_um2"]), "sg13g2_inv_1", r(a["kit_area_um2"]),
                            r(a["area_um2"] / a["kit_area_um2"]), f"{f['ours_rise_ps']!r} / {f['ours_fall_ps']!r}",
                            f"{f['kit_rise_ps']!r} / {f['kit_fall_ps']!r}", r(f["delay_ratio"]),
@@ -395,7 +396,7 @@ def report_rows(doc):
 
 HEADERS = {"area.md": "| cell | W µm | H µm | area µm² | T | M2 tracks per pin | kit | kit area µm² | kit T | "
                       "ratio |",
-           "swing.md": "| cell | output | worst high V | worst low V | logic | verdict |",
+           "swing.md": "| cell | output | worst high V | worst low V | settled high V | settled low V | logic | verdict |",
            "compare.md": "| cell | arc | area µm² | kit | kit area µm² | area ratio | delay ps | kit delay ps | "
                          "delay ratio | energy fJ | kit energy fJ | energy ratio | kit sim / Liberty |"}
 
@@ -430,6 +431,8 @@ REPORT = {
     "kit-sim": ("compare.md", 12, "kit sim / Liberty", REPORT_TOL["kit_sim_lib"], 0, {}),
     "level-high": ("swing.md", 2, "Y worst high V", REPORT_TOL["level_v"], 0, {}),
     "level-low": ("swing.md", 3, "Y worst low V", REPORT_TOL["level_v"], 0, {}),
+    "settled-high": ("swing.md", 4, "Y settled high V", REPORT_TOL["level_v"], 0, {}),
+    "settled-low": ("swing.md", 5, "Y settled low V", REPORT_TOL["level_v"], 0, {}),
 }
 
 
@@ -472,7 +475,7 @@ def test_report_figure_at_the_limit_passes(key, side):
 
 # exact report columns: transistor counts and the logic verdict; one off fails, the same passes
 REPORT_EXACT = {"T": ("area.md", 4, "T", "5"), "kit-T": ("area.md", 8, "kit T", "3"),
-                "logic": ("swing.md", 4, "Y logic", "no")}
+                "logic": ("swing.md", 6, "Y logic", "no")}
 
 
 @pytest.mark.parametrize("key", REPORT_EXACT)

@@ -224,3 +224,37 @@ def test_tap_and_fill_keep_the_rails_apart(work):
     ly.write(str(work / "short.gds"))
     p = py("railcheck.py", work / "short.gds")
     assert p.returncode == 1 and "SHORTED" in p.stdout
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_dont_use_follows_check_spec(corner):
+    """Each logic cell whose check.spec gives `dont_use: REASON` is marked dont_use in the corner's Liberty
+    with the reason beside it, and keeps its tables; no other logic cell is marked."""
+    import sys
+    sys.path.insert(0, str(ROOT / "block"))
+    from cells import liberty_dont_use
+    text = (ROOT / f"lib/swarl_{corner}.lib").read_text()
+    marked = liberty_dont_use(text)
+    for lab in LOGIC:
+        cell = f"swarl_{lab}"
+        why = spec(lab).get("dont_use")
+        body = re.search(r"^  cell \(" + cell + r"\) \{\n(.*?)^  \}\n", text, re.M | re.S)
+        assert body, f"{cell} not in lib/swarl_{corner}.lib"
+        if why:
+            assert cell in marked and f"/* dont_use: {why} */" in body.group(1), cell
+            assert "timing ()" in body.group(1), f"{cell}: dont_use but its tables are gone"
+        else:
+            assert cell not in marked, f"{cell} marked dont_use without a reason in its check.spec"
+
+
+def test_dont_use_reader_finds_one_marked_cell():
+    """block/cells.py liberty_dont_use on a copy with one more cell marked (and one without): exactly it."""
+    import sys
+    sys.path.insert(0, str(ROOT / "block"))
+    from cells import liberty_dont_use
+    text = (ROOT / "lib/swarl_typ.lib").read_text()
+    before = liberty_dont_use(text)
+    assert "swarl_nand2_x1" not in before
+    m = re.search(r"^  cell \(swarl_nand2_x1\) \{\n", text, re.M)
+    assert liberty_dont_use(text[:m.end()] + "    dont_use : true;\n" + text[m.end():]) == before | {"swarl_nand2_x1"}
+    assert liberty_dont_use(text[:m.end()] + "    dont_use : false;\n" + text[m.end():]) == before

@@ -15,9 +15,12 @@ meas tran ${k}_d2 trig v(${gin}) val=${half} td=${t2}n fall=1 targ v(${out}) val
 meas tran ${k}_s1 trig v(${out}) val=$$&${k}_a1 td=${t1}n ${e1}=1 targ v(${out}) val=$$&${k}_b1 td=${t1}n ${e1}=1
 meas tran ${k}_s2 trig v(${out}) val=$$&${k}_a2 td=${t2}n ${e2}=1 targ v(${out}) val=$$&${k}_b2 td=${t2}n ${e2}=1
 * charge drawn from VDD and delivered into VSS over each edge's window; the input's charge over its own 20-80 %
+* (qa) and over each edge's whole window (qf)
 meas tran ${k}_pd1 integ i(VD${k}) from=${t1}n to=${t2}n
 meas tran ${k}_pv1 integ i(VS${k}) from=${t1}n to=${t2}n
 meas tran ${k}_pd2 integ i(VD${k}) from=${t2}n to=${t3}n
 meas tran ${k}_pv2 integ i(VS${k}) from=${t2}n to=${t3}n
 meas tran ${k}_qa1 integ i(VI${k}) from=${i1a}n to=${i1b}n
 meas tran ${k}_qa2 integ i(VI${k}) from=${i2a}n to=${i2b}n
+meas tran ${k}_qf1 integ i(VI${k}) from=${t1}n to=${t2}n
+meas tran ${k}_qf2 integ i(VI${k}) from=${t2}n to=${t3}n

@@ -26,9 +26,9 @@ LIBRARIES = {
               "netlist": lambda cell: F.PEX / f"{lab_of(cell)}.spice", "key": "chain"},
     "kit": {"driver": "sg13g2_inv_1", "liberty": KIT_LIBS, "netlist": lambda cell: F.KIT_SPICE, "key": "kit"},
 }
-# the window after each input edge (ns): twice OpenSTA's chain delay (the larger edge) and 1 ns, doubled
+# the window after each input edge (ns): 1.5 x OpenSTA's chain delay (the larger edge) and 0.3 ns, doubled
 # (at most twice) while the last stage has not crossed VDD / 2 or still moves at the window's end
-SETTLE_STA, SETTLE_ADD = 2.0, 1.0
+SETTLE_STA, SETTLE_ADD = 1.5, 0.3
 # the last stage has settled when it moved less than this share of VDD over the last tenth of the window
 STILL = 0.005
 # solver steps (ps): a 5 ps ceiling puts the inverter chain within 0.15 % of a 1 ps one (20 ps: 1.5 %
@@ -59,6 +59,9 @@ def load_spec(path=SPEC):
             raise F.BenchError(f"{path}: {c['cell']} has two chains")
         seen.add(c["cell"])
         c.setdefault("side", {})
+        c.setdefault("stages", n)
+        if not isinstance(c["stages"], int) or c["stages"] < 2 or c["stages"] % 2:
+            raise F.BenchError(f"{path}: {c['cell']}: stages must be an even integer >= 2, not {c['stages']!r}")
         bad = {k: v for k, v in c["side"].items() if v not in (0, 1) or isinstance(v, bool)}
         if bad:
             raise F.BenchError(f"{path}: {c['cell']}: side values must be 0 or 1: {bad}")
@@ -397,14 +400,14 @@ def chain_figures(work, pool, outer, corners=("typ", "slow"), timed=None, spec=S
             raise F.BenchError(f"{Path(spec).name}: chains of cells {lib_path.name} does not time: {', '.join(extra)}")
     todo = {}
     for corner in corners:
-        for key, group, name_of in (("swarl", chains, lambda c: f"{lab_of(c['cell'])}_chain{n}_{corner}"),
-                                    ("kit", kits, lambda c: f"kit_{c['cell']}_chain{n}_{corner}")):
+        for key, group, name_of in (("swarl", chains, lambda c: f"{lab_of(c['cell'])}_chain{c['stages']}_{corner}"),
+                                    ("kit", kits, lambda c: f"kit_{c['cell']}_chain{c['stages']}_{corner}")):
             lib = LIBRARIES[key]
             for c in group:
                 if cells is not None and c["cell"] not in cells:
                     continue
                 label = f"{'kit ' if key == 'kit' else ''}chain {lab_of(c['cell'])} {corner}"
-                args = (figure, work, c, n, corner, pool, lib)
+                args = (figure, work, c, c["stages"], corner, pool, lib)
                 todo[name_of(c)] = outer.submit(timed, label, *args) if timed else outer.submit(*args)
     return todo
 
@@ -417,7 +420,7 @@ def report(doc, spec=SPEC):
     L = ["# Chains: OpenSTA against ngspice, every cell in its natural use",
          "",
          f"Written by `tests/benches/figures.py --report` (the chain bench, tests/benches/chains.py) from "
-         f"{n}-stage chains (tests/benches/{Path(spec).name}): ngspice on the extracted netlists, OpenSTA on "
+         f"{n}-stage chains, or the chain's own `stages` (tests/benches/{Path(spec).name}): ngspice on the extracted netlists, OpenSTA on "
          "lib/swarl_{typ,slow}.lib with the same instances, each held input driven by its own inverter, "
          "the chain driven by a linear ramp into the library's inverter and loaded by one inverter. "
          "Ratio = STA / ngspice of the c0 -> cN delay (50 %-50 %, last crossings); the aim (targets.toml "
@@ -425,8 +428,8 @@ def report(doc, spec=SPEC):
          "",
          f"Run: {run.get('wall_s', '?')} s wall, {run.get('child_cpu_s', '?')} s CPU, {run.get('jobs', '?')} jobs.",
          "",
-         "| cell | use | corner | STA/ngspice fall | STA/ngspice rise | ngspice fall, rise (ns) | STA fall, rise (ns) | cN settles (V) |",
-         "|---|---|---|---|---|---|---|---|"]
+         "| cell | use | stages | corner | STA/ngspice fall | STA/ngspice rise | ngspice fall, rise (ns) | STA fall, rise (ns) | cN settles (V) |",
+         "|---|---|---|---|---|---|---|---|---|"]
 
     def rows(group, name_of):
         out = []
@@ -434,7 +437,7 @@ def report(doc, spec=SPEC):
             for corner in ("typ", "slow"):
                 f = figs.get(name_of(c, corner))
                 if f is None:
-                    out.append(f"| {c['cell']} | {c['use']} | {corner} | not run | | | | |")
+                    out.append(f"| {c['cell']} | {c['use']} | {c['stages']} | {corner} | not run | | | | |")
                     continue
                 def r(e):
                     k = f"c0_cn_{e}"
@@ -447,22 +450,22 @@ def report(doc, spec=SPEC):
                 s = ", ".join(f"{f['liberty'].get(f'c0_cn_{e}', float('nan')):.3f}" for e in ("fall", "rise"))
                 lv = ", ".join(f"{f['levels'][e].get('settled_v', float('nan')) + 0.0:.3f}".replace("-0.000", "0.000")
                                for e in ("fall", "rise"))
-                out.append(f"| {c['cell']} | {c['use']} | {corner} | {r('fall')} | {r('rise')} | {m} | {s} | {lv} |")
+                out.append(f"| {c['cell']} | {c['use']} | {c['stages']} | {corner} | {r('fall')} | {r('rise')} | {m} | {s} | {lv} |")
         return out
-    L += rows(chains, lambda c, corner: f"{lab_of(c['cell'])}_chain{n}_{corner}")
+    L += rows(chains, lambda c, corner: f"{lab_of(c['cell'])}_chain{c['stages']}_{corner}")
     L += ["", "## The kit's cells in the same bench (calibration of the method)", "",
           "The kit's schematic netlists (no layout parasitics) against the kit's own Liberty: what the bench "
           "reads on a library that is in use. No aim is set on them.", "",
-          "| cell | use | corner | STA/ngspice fall | STA/ngspice rise | ngspice fall, rise (ns) | STA fall, rise (ns) | cN settles (V) |",
-          "|---|---|---|---|---|---|---|---|"]
-    L += rows(kits, lambda c, corner: f"kit_{c['cell']}_chain{n}_{corner}")
+          "| cell | use | stages | corner | STA/ngspice fall | STA/ngspice rise | ngspice fall, rise (ns) | STA fall, rise (ns) | cN settles (V) |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    L += rows(kits, lambda c, corner: f"kit_{c['cell']}_chain{c['stages']}_{corner}")
     L += ["", "Per-stage delays (ngspice, ps) show where a chain departs from the tables: a pass or "
           "transmission gate's stages grow towards the chain's middle (the RC of the gates in series), "
           "a restored stage stays the same.", "",
           "| cell | corner | edge | stage delays (ps) |", "|---|---|---|---|"]
     for c in chains:
         for corner in ("typ", "slow"):
-            f = figs.get(f"{lab_of(c['cell'])}_chain{n}_{corner}")
+            f = figs.get(f"{lab_of(c['cell'])}_chain{c['stages']}_{corner}")
             for e in ("fall", "rise"):
                 if f and e in f.get("stage_ns", {}):
                     L.append(f"| {c['cell']} | {corner} | {e} | " + " ".join(f"{x * 1000:.0f}" for x in f["stage_ns"][e]) + " |")

@@ -93,11 +93,14 @@ TOL_POWER_CV2 = 0.002
 # state and corner); a factor of 2 is far outside.
 TOL_LEAK = 0.15
 TOL_LEAK_ABS_PW = 0.5  # a floor for states that leak next to nothing (xor3pg_x1 A&B&C: 0.02 pW)
-# Pin capacitance: 10 %. Measured with a 0.03 ns (20-80 %) input edge, all outputs loaded with the
-# interior load, worst side-input state (libbench.CAP_SLEW says why that edge): the calibration gives
-# 0.91-1.08 over inv_1, buf_1 and xor2_1 at the three corners; a factor of 2 is far outside. The kit's
-# rise and fall capacitances differ by 1-4 %, within it: a swap there is harmless and not caught;
-# Swarl's pass-gate inputs differ by 2x per edge, where a swap fails.
+# Pin capacitance: 10 %. The kit's cells: a 0.03 ns (20-80 %) input edge, all outputs loaded with the
+# interior load, the input's charge over its 20-80 % (libbench.CAP_SLEW says why that edge): the
+# calibration gives 0.91-1.08 over inv_1, buf_1 and xor2_1 at the three corners; a factor of 2 is far
+# outside. Swarl's cells are held to their Liberty's own convention (cap_role "capf": the charge over
+# the whole edge, outputs at the smallest table load), measured in the same decks. The kit's rise and
+# fall capacitances differ by 1-4 %, within it: a swap there is harmless and not caught; over a whole
+# edge Swarl's CMOS inputs take in and give back the same charge (rise = fall), where a swap is
+# harmless too; its pass-gate inputs with a DC path differ per edge, where a swap fails.
 TOL_CAP = 0.10
 # max_capacitance: at the pin's max_capacitance and the largest table slew, the output transition
 # (driver input, worst arc and edge of the pin; piecewise linear between the measured loads: the
@@ -203,7 +206,14 @@ def sensitized(cellm):
     return out
 
 
-def inst_index(cellm, corner):
+def cap_role(cell):
+    """The pin-capacitance instances a cell's Liberty is held to: the kit's cells to the kit's convention
+    ("cap": 20-80 % at the interior load), Swarl's to its Liberty's (the header; "capf": the whole edge
+    at the smallest table load)."""
+    return "cap" if cell.startswith("sg13g2_") else "capf"
+
+
+def inst_index(cellm, corner, cell):
     """{(out, rel, frozenset of the side state's (input, value) pairs, point, wave): res} of the timing
     instances; plus the max_capacitance ones. The side state is a set, not a tuple: the truth table's
     states (sensitized, covered_states) list the other inputs in the cell's input order, which is not
@@ -215,7 +225,7 @@ def inst_index(cellm, corner):
             idx[(it["out"], it["rel"], side, it["point"], it["wave"])] = it
         elif it["role"] == "maxcap":
             maxcap.append(it)
-        elif it["role"] == "cap" and it["res"]:
+        elif it["role"] == cap_role(cell) and it["res"]:
             caps.append(it)
     return idx, maxcap, caps
 
@@ -311,7 +321,7 @@ def judge_cell(doc, cell, corner, libtext_cells, lib_text):
         return [row(corner, cell, "arcs", "cell missing from the Liberty", None, None, 0, ok=False)]
     vdd = VDD[corner]
     pts = {k: tuple(v) for k, v in cm["points"].items()}
-    idx, maxcap, capinst = inst_index(cellm, corner)
+    idx, maxcap, capinst = inst_index(cellm, corner, cell)
     sens = sensitized(cellm)
     ranks = plan_ranks(cellm["inputs"], [(o, r, dict(st)) for o, r, st in sens])
     pins = {p["name"]: p for p in libparse.sub(lc, "pin")}
@@ -595,7 +605,8 @@ def num(s):
 # - compare.md energies: 4 % or 0.3 fJ (the report rounds to 0.1 fJ); energy ratio 0.04.
 # - compare.md 'kit sim / Liberty': 0.02 (two digits, and the bench's own calibration).
 # - swing.md levels: 15 mV (the levels at the end of 2 ns vectors; a pass-gate high still creeps
-#   up by a few mV per ns there, and the walk's order of vectors is the bench's own); 'logic' exact.
+#   up by a few mV per ns there, and the walk's order of vectors is the bench's own; the settled levels
+#   are DC points, from the bench's own deck); 'logic' exact.
 TOL_REPORT = {"area": 0.006, "w": 0.006, "h": 0.006, "ratio": 0.006, "delay_rel": 0.03, "delay_abs_ps": 2.0,
               "delay_ratio": 0.03, "energy_rel": 0.04, "energy_abs_fj": 0.3, "energy_ratio": 0.04,
               "kit_sim_lib": 0.02, "level_v": 0.015}
@@ -711,13 +722,19 @@ def judge_swing(doc, text):
                 rows.append({"report": "swing.md", "cell": cell, "column": f"{o} row", "reported": None,
                              "measured": None, "ok": False})
                 continue
-            for col, rep, meas in (("worst high V", r[2], m["worst_high"]), ("worst low V", r[3], m["worst_low"])):
+            if len(r) < 8 or "settled_high" not in m:
+                rows.append({"report": "swing.md", "cell": cell, "column": f"{o} settled levels", "reported": None,
+                             "measured": None, "ok": False})
+                continue
+            for col, rep, meas in (("worst high V", r[2], m["worst_high"]), ("worst low V", r[3], m["worst_low"]),
+                                   ("settled high V", r[4], m["settled_high"]),
+                                   ("settled low V", r[5], m["settled_low"])):
                 if meas is None:  # the model never gives this level (a tie cell): nothing to check
                     continue
                 rows.append({"report": "swing.md", "cell": cell, "column": f"{o} {col}", "reported": rep,
                              "measured": round(meas, 4), "ok": close(meas, num(rep), TOL_REPORT["level_v"])})
-            rows.append({"report": "swing.md", "cell": cell, "column": f"{o} logic", "reported": r[4],
-                         "measured": "yes" if m["logic"] else "no", "ok": r[4] == ("yes" if m["logic"] else "no")})
+            rows.append({"report": "swing.md", "cell": cell, "column": f"{o} logic", "reported": r[6],
+                         "measured": "yes" if m["logic"] else "no", "ok": r[6] == ("yes" if m["logic"] else "no")})
     for cell, s in doc["swing"].items():
         for o in s["outputs"]:
             if (cell, o) not in seen:
@@ -820,9 +837,11 @@ def report(doc, lib_texts=None, report_texts=None):
          "input (the waveform the kit's tables imply) and again with a linear ramp of slew / 0.6; the Liberty is",
          "read as it stands now. Points: *interior* (index 2, 2), *corner* (largest slew and load), *between*",
          "(half-way between indices 3 and 4 on both axes, the Liberty interpolated bilinearly). Energies in the",
-         "kit's convention (mean of VDD's and VSS's energy over the edge less C V^2 / 2), capacitances the input's",
-         "charge over its own 20-80 % with a 0.03 ns edge, all outputs loaded (worst side-input state; the",
-         "interior-point figure is in liberty.json beside it), leakage VDD x the current drawn from VDD.",
+         "kit's convention (mean of VDD's and VSS's energy over the edge less C V^2 / 2), capacitances with a",
+         "0.03 ns edge, worst side-input state: the kit's cells the input's charge over its own 20-80 %, all outputs",
+         "at the interior load (the kit's convention), Swarl's over the whole edge / VDD, all outputs at the smallest",
+         "table load (its Liberty's; the interior-point figure is in liberty.json beside it), leakage VDD x the",
+         "current drawn from VDD.",
          f"Run: {doc['run']['wall_s']} s wall, {doc['run']['child_cpu_s']} s CPU in ngspice and Icarus, "
          f"{doc['run']['jobs']} jobs.", ""] + sampled_lines(doc) + [
          "Tolerances: " + ", ".join(f"{k} {v:g}" for k, v in TOL.items() if k not in ("fall_power",)) +

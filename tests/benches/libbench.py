@@ -48,6 +48,10 @@ RETRIES = 2
 # 30-70 %; worst or mean of the side-input states): 0.91-1.08 over inv_1, buf_1, xor2_1 at typ, slow,
 # fast, both edges, worst state (reports/benches.md). The interior-point figure is kept beside it.
 CAP_SLEW = 0.03
+# Swarl's Liberty states another pin capacitance (its header; flow/char.py CAP_FULL): the charge the input
+# draws over its whole edge, from the edge's start to the next edge's, / VDD, every output loaded with the
+# smallest table load, at CAP_SLEW. Role "capf" measures that one (on every cell; the judge holds Swarl's
+# cells to it and the kit's to "cap", the kit's convention above).
 RELTOL = os.environ.get("BENCH_RELTOL", "1e-4")
 TSTEP_PS = float(os.environ.get("BENCH_TSTEP_PS", 1000))
 
@@ -232,6 +236,9 @@ def plan(tt, slews, loads, waves_timing=("driver", "linear")):
             it = Inst("arc", "cap", out, rel, side, sense, "cap", "driver", CAP_SLEW, pts["interior"][1])
             it.others = {o: pts["interior"][1] for o in tt["outputs"] if o != out}
             insts.append(it)
+            it = Inst("arc", "capf", out, rel, side, sense, "capf", "driver", CAP_SLEW, loads[0])
+            it.others = {o: loads[0] for o in tt["outputs"] if o != out}
+            insts.append(it)
     return insts
 
 
@@ -373,7 +380,9 @@ def run_deck(folder, name, cell, netlist, corner, insts, shapes, stretch=1.0, cy
             extra="\n".join(f"CL{k}_{o} o{k}_{o} 0 {F.fmt(c)}p" for o, c in sorted(it.others.items()))))
         if it.sense == 0:  # no output moves: only the input charge is measured
             meas_txt.append(f"meas tran {k}_qa1 integ i(VI{k}) from={F.fmt(s['i1a'])}n to={F.fmt(s['i1b'])}n\n"
-                            f"meas tran {k}_qa2 integ i(VI{k}) from={F.fmt(s['i2a'])}n to={F.fmt(s['i2b'])}n")
+                            f"meas tran {k}_qa2 integ i(VI{k}) from={F.fmt(s['i2a'])}n to={F.fmt(s['i2b'])}n\n"
+                            f"meas tran {k}_qf1 integ i(VI{k}) from={F.fmt(s['t1'])}n to={F.fmt(s['t2'])}n\n"
+                            f"meas tran {k}_qf2 integ i(VI{k}) from={F.fmt(s['t2'])}n to={F.fmt(s['t3'])}n")
             continue
         meas_txt.append(tpl("arc_meas.sp").substitute(
             k=k, out=out, gin=f"g{g}", half=F.fmt(vdd / 2), e1=e1, e2=e2,
@@ -391,13 +400,14 @@ def run_deck(folder, name, cell, netlist, corner, insts, shapes, stretch=1.0, cy
     for n, it in enumerate(insts):
         k = f"k{n}"
         it.res = None
+        qa1, qa2, scale = ("qf1", "qf2", vdd) if it.role == "capf" else ("qa1", "qa2", 0.6 * vdd)
         if it.sense == 0:
-            if f"{k}_qa1" in m and f"{k}_qa2" in m:
-                it.res = {"rise_capacitance": m[f"{k}_qa1"] / (0.6 * vdd) * 1e15,
-                          "fall_capacitance": -m[f"{k}_qa2"] / (0.6 * vdd) * 1e15}
+            if f"{k}_{qa1}" in m and f"{k}_{qa2}" in m:
+                it.res = {"rise_capacitance": m[f"{k}_{qa1}"] / scale * 1e15,
+                          "fall_capacitance": -m[f"{k}_{qa2}"] / scale * 1e15}
             continue
         need = [f"{k}_{x}" for x in ("l0", "l1", "m1", "l2", "m2", "d1", "d2", "s1", "s2", "pd1", "pv1", "pd2",
-                                     "pv2", "qa1", "qa2")]
+                                     "pv2", "qa1", "qa2", "qf1", "qf2")]
         if not all(x in m for x in need):
             continue
         l0, l1, m1, l2, m2 = (m[f"{k}_{x}"] for x in ("l0", "l1", "m1", "l2", "m2"))
@@ -414,8 +424,8 @@ def run_deck(folder, name, cell, netlist, corner, insts, shapes, stretch=1.0, cy
         it.res = {f"cell_{e1}": m[f"{k}_d1"] * 1e9, f"cell_{e2}": m[f"{k}_d2"] * 1e9,
                   f"{e1}_transition": m[f"{k}_s1"] * 1e9, f"{e2}_transition": m[f"{k}_s2"] * 1e9,
                   f"{e1}_power": en1 * 1e15, f"{e2}_power": en2 * 1e15,
-                  "rise_capacitance": m[f"{k}_qa1"] / (0.6 * vdd) * 1e15,
-                  "fall_capacitance": -m[f"{k}_qa2"] / (0.6 * vdd) * 1e15,
+                  "rise_capacitance": m[f"{k}_{qa1}"] / scale * 1e15,
+                  "fall_capacitance": -m[f"{k}_{qa2}"] / scale * 1e15,
                   "levels": [round(l0, 4), round(l1, 4), round(l2, 4)],
                   "vdd_energy": [vdd * m[f"{k}_pd1"] * 1e15, vdd * m[f"{k}_pd2"] * 1e15],
                   "vss_energy": [vdd * m[f"{k}_pv1"] * 1e15, vdd * m[f"{k}_pv2"] * 1e15]}
@@ -431,7 +441,7 @@ def settled(v_end, v_before, vdd, role):
     """Whether an output level at the end of a window (v_end; v_before a tenth of the window earlier)
     has settled (see RAIL_SETTLE, WEAK_SETTLE; 1 % for the max_capacitance loads and the pin-capacitance
     instances, which use no output energy)."""
-    if role in ("maxcap", "cap"):
+    if role in ("maxcap", "cap", "capf"):
         return abs(v_end - v_before) < 0.01 * vdd
     rail = vdd if v_end > vdd / 2 else 0.0
     if abs(v_end - rail) < 0.1 * vdd:

@@ -173,6 +173,37 @@ def run_walk(folder, lab, tt, netlist):
                 lo = v if lo is None else max(lo, v)
             logic &= (v > vdd / 2) == bool(want)
         res[o] = {"worst_high": hi, "worst_low": lo, "logic": logic, "vectors": len(walk)}
+    # where each output ends after an unbounded wait: one instance per input vector, DC (no output load),
+    # read off a two-point sweep of a source that touches nothing
+    vecs = sorted(tt["rows"])
+    lines = [f"* Swarl bench 'walk', settled levels: {cell} at {corner}, DC, one instance per input vector",
+             f".lib cornerMOSlv.lib {model}", f".include {netlist}", f".temp {temp}",
+             ".option reltol=1e-4 abstol=1e-14 seed=1", f"VDD vdd 0 {vdd}", "VSS vss 0 0", "VDUMMY dummy 0 0",
+             "RDUMMY dummy 0 1"]
+    for k, vec in enumerate(vecs):
+        nodes = []
+        for p in F.subckt_ports(netlist, cell):
+            q = p.upper()
+            nodes.append({"VDD": "vdd", "VSS": "vss"}.get(q) or
+                         (("vdd" if vec[ins.index(q)] else "vss") if q in ins else f"out{k}_{q}"))
+        lines.append(f"X{k} {' '.join(nodes)} {cell}")
+        if not ins:  # a tie cell: the walk's DC load, as its capacitor is none
+            lines += [f"RL{k}_{o} out{k}_{o} {'vss' if tt['rows'][vec][o] else 'vdd'} 1Meg" for o in outs]
+    lines += [".dc VDUMMY 0 1 1", ".control", "run"]
+    lines += [f"meas dc s{o.lower()}_{k} find v(out{k}_{o}) at=0.5" for k in range(len(vecs)) for o in outs]
+    lines += [".endc", ".end", ""]
+    m = B.ngspice_meas("\n".join(lines), folder, f"settled_{lab}")
+    for o in outs:
+        hi, lo = None, None
+        for k, vec in enumerate(vecs):
+            key = f"s{o.lower()}_{k}"
+            if key not in m:
+                raise B.BenchError(f"walk {lab}: no settled level for {o} at vector {vec} ({folder})")
+            if tt["rows"][vec][o]:
+                hi = m[key] if hi is None else min(hi, m[key])
+            else:
+                lo = m[key] if lo is None else max(lo, m[key])
+        res[o].update(settled_high=hi, settled_low=lo)
     return {"cell": cell, "corner": corner, "vdd": vdd, "outputs": res}
 
 

@@ -7,10 +7,14 @@ Each figure is measured on the extracted netlist (kit: schematic) with the kit i
 input (the waveform the kit's tables imply) and again with a linear ramp of slew / 0.6; the Liberty is
 read as it stands now. Points: *interior* (index 2, 2), *corner* (largest slew and load), *between*
 (half-way between indices 3 and 4 on both axes, the Liberty interpolated bilinearly). Energies in the
-kit's convention (mean of VDD's and VSS's energy over the edge less C V^2 / 2), capacitances the input's
-charge over its own 20-80 % with a 0.03 ns edge, all outputs loaded (worst side-input state; the
-interior-point figure is in liberty.json beside it), leakage VDD x the current drawn from VDD.
-Run: 254.4 s wall, 495.1 s CPU in ngspice and Icarus, 2 jobs.
+kit's convention (mean of VDD's and VSS's energy over the edge less C V^2 / 2), capacitances with a
+0.03 ns edge, worst side-input state: the kit's cells the input's charge over its own 20-80 %, all outputs
+at the interior load (the kit's convention), Swarl's over the whole edge / VDD, all outputs at the smallest
+table load (its Liberty's; the interior-point figure is in liberty.json beside it), leakage VDD x the
+current drawn from VDD.
+Run: 219.2 s wall, 1022.0 s CPU in ngspice and Icarus, 6 jobs.
+
+swarl_cmp42_x1 has 144 arcs, more than 18: it is benched on a fixed part of them (judge.py planned_points), every arc at the corner point and 54 at all three points.
 
 Tolerances: cell_rise 0.05, cell_fall 0.05, rise_transition 0.05, fall_transition 0.05, rise_power 0.15, leakage 0.15, rise_capacitance 0.1, fall_capacitance 0.1, capacitance 0.1 (power: or 0.002 x C V^2), max_capacitance: transition <= default_max_transition x 1.05 and >= 0.25 of it unless at 4 x the largest load; timing_sense, arcs, function: exact. Why each is what it is: `tests/benches/judge.py`.
 
@@ -88,10 +92,10 @@ Notes:
 | swarl_and2_x1 | fall_transition | 6 | 1.001-1.002 | 0.995-1.001 | A->Y between: 0.3173 / 0.3165 | 0.05 | pass |
 | swarl_and2_x1 | rise_power | 6 | 1.000-1.004 | - | B->Y corner: 12.42 / 12.36 | 0.15 + 0.002 CV² | pass |
 | swarl_and2_x1 | fall_power | 6 | 0.996-1.001 | - | A->Y between: 6.487 / 6.514 | 0.15 + 0.002 CV² | pass |
-| swarl_and2_x1 | leakage | 5 | 0.999-1.000 | - | when A&!B (1 states): 92.31 / 92.37 | 0.15 | pass |
-| swarl_and2_x1 | rise_capacitance | 2 | 1.001-1.002 | - | B (worst of 2 side-input states): 2.851 / 2.846 | 0.1 | pass |
-| swarl_and2_x1 | fall_capacitance | 2 | 1.001-1.007 | - | B (worst of 2 side-input states): 2.608 / 2.591 | 0.1 | pass |
-| swarl_and2_x1 | capacitance | 2 | 1.001-1.004 | - | B (worst of 2 side-input states): 2.73 / 2.719 | 0.1 | pass |
+| swarl_and2_x1 | leakage | 5 | 0.999-1.000 | - | when A&!B (1 states): 92.3 / 92.37 | 0.15 | pass |
+| swarl_and2_x1 | rise_capacitance | 2 | 1.001-1.002 | - | B (worst of 2 side-input states): 3.444 / 3.439 | 0.1 | pass |
+| swarl_and2_x1 | fall_capacitance | 2 | 1.001-1.016 | - | B (worst of 2 side-input states): 3.417 / 3.362 | 0.1 | pass |
+| swarl_and2_x1 | capacitance | 2 | 1.001-1.009 | - | B (worst of 2 side-input states): 3.43 / 3.4 | 0.1 | pass |
 | swarl_and2_x1 | timing_sense | 2 | - | - | - | exact | pass |
 | swarl_and2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_and2_x1 | function | 1 | - | - | - | exact | pass |
@@ -102,10 +106,10 @@ Notes:
 | swarl_aoi21_x1 | fall_transition | 15 | 0.995-1.001 | 0.818-0.970 | A1->Y between: 0.6299 / 0.633 | 0.05 | pass |
 | swarl_aoi21_x1 | rise_power | 15 | 0.784-1.008 | - | B1->Y when !A1&A2 corner: 2.39 / 3.049 | 0.15 + 0.002 CV² | pass |
 | swarl_aoi21_x1 | fall_power | 15 | 0.988-1.011 | - | B1->Y when !A1&!A2 corner: 2.798 / 2.833 | 0.15 + 0.002 CV² | pass |
-| swarl_aoi21_x1 | leakage | 9 | 1.000-1.000 | - | when A1&!A2&!B1 (1 states): 60.36 / 60.36 | 0.15 | pass |
-| swarl_aoi21_x1 | rise_capacitance | 3 | 1.001-1.085 | - | A1 (worst of 4 side-input states): 2.672 / 2.462 | 0.1 | pass |
-| swarl_aoi21_x1 | fall_capacitance | 3 | 1.001-1.002 | - | A1 (worst of 4 side-input states): 2.67 / 2.665 | 0.1 | pass |
-| swarl_aoi21_x1 | capacitance | 3 | 1.001-1.042 | - | A1 (worst of 4 side-input states): 2.671 / 2.564 | 0.1 | pass |
+| swarl_aoi21_x1 | leakage | 9 | 1.000-1.000 | - | when !A1&A2&B1 (1 states): 98.22 / 98.22 | 0.15 | pass |
+| swarl_aoi21_x1 | rise_capacitance | 3 | 1.001-1.009 | - | A1 (worst of 4 side-input states): 3.271 / 3.244 | 0.1 | pass |
+| swarl_aoi21_x1 | fall_capacitance | 3 | 1.002-1.015 | - | A2 (worst of 4 side-input states): 3.289 / 3.241 | 0.1 | pass |
+| swarl_aoi21_x1 | capacitance | 3 | 1.002-1.012 | - | A2 (worst of 4 side-input states): 3.317 / 3.279 | 0.1 | pass |
 | swarl_aoi21_x1 | timing_sense | 5 | - | - | - | exact | pass |
 | swarl_aoi21_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_aoi21_x1 | function | 1 | - | - | - | exact | pass |
@@ -116,10 +120,10 @@ Notes:
 | swarl_buf_x1 | fall_transition | 3 | 1.001-1.002 | 0.995-1.002 | A->Y between: 0.3175 / 0.3167 | 0.05 | pass |
 | swarl_buf_x1 | rise_power | 3 | 1.001-1.005 | - | A->Y corner: 12.14 / 12.08 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x1 | fall_power | 3 | 0.998-1.003 | - | A->Y interior: 6.009 / 5.99 | 0.15 + 0.002 CV² | pass |
-| swarl_buf_x1 | leakage | 3 | 1.000-1.000 | - | when A (1 states): 94.25 / 94.27 | 0.15 | pass |
-| swarl_buf_x1 | rise_capacitance | 1 | 1.002-1.002 | - | A (worst of 1 side-input states): 2.736 / 2.731 | 0.1 | pass |
-| swarl_buf_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.637 / 2.634 | 0.1 | pass |
-| swarl_buf_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.686 / 2.683 | 0.1 | pass |
+| swarl_buf_x1 | leakage | 3 | 1.000-1.000 | - | when A (1 states): 94.24 / 94.27 | 0.15 | pass |
+| swarl_buf_x1 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.576 / 3.571 | 0.1 | pass |
+| swarl_buf_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.575 / 3.571 | 0.1 | pass |
+| swarl_buf_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.576 / 3.571 | 0.1 | pass |
 | swarl_buf_x1 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x1 | function | 1 | - | - | - | exact | pass |
@@ -131,9 +135,9 @@ Notes:
 | swarl_buf_x2 | rise_power | 3 | 1.000-1.008 | - | A->Y corner: 14.87 / 14.76 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x2 | fall_power | 3 | 0.998-0.999 | - | A->Y between: 9.504 / 9.522 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x2 | leakage | 3 | 1.000-1.000 | - | when A (1 states): 125.4 / 125.4 | 0.15 | pass |
-| swarl_buf_x2 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.712 / 2.708 | 0.1 | pass |
-| swarl_buf_x2 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.645 / 2.643 | 0.1 | pass |
-| swarl_buf_x2 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.679 / 2.675 | 0.1 | pass |
+| swarl_buf_x2 | rise_capacitance | 1 | 1.010-1.010 | - | A (worst of 1 side-input states): 3.514 / 3.479 | 0.1 | pass |
+| swarl_buf_x2 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.484 / 3.479 | 0.1 | pass |
+| swarl_buf_x2 | capacitance | 1 | 1.006-1.006 | - | A (worst of 1 side-input states): 3.499 / 3.479 | 0.1 | pass |
 | swarl_buf_x2 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x2 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x2 | function | 1 | - | - | - | exact | pass |
@@ -145,23 +149,37 @@ Notes:
 | swarl_buf_x4 | rise_power | 3 | 0.999-1.006 | - | A->Y corner: 29.17 / 28.99 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | fall_power | 3 | 0.997-0.999 | - | A->Y between: 18.22 / 18.27 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 314.8 / 314.8 | 0.15 | pass |
-| swarl_buf_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 5.097 / 5.09 | 0.1 | pass |
-| swarl_buf_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.962 / 4.957 | 0.1 | pass |
-| swarl_buf_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 5.029 / 5.023 | 0.1 | pass |
+| swarl_buf_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.609 / 6.602 | 0.1 | pass |
+| swarl_buf_x4 | fall_capacitance | 1 | 1.006-1.006 | - | A (worst of 1 side-input states): 6.639 / 6.601 | 0.1 | pass |
+| swarl_buf_x4 | capacitance | 1 | 1.003-1.003 | - | A (worst of 1 side-input states): 6.624 / 6.602 | 0.1 | pass |
 | swarl_buf_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | function | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | max_capacitance | 1 | 0.67-0.67 of the limit | - | Y: at the characterizer's cap: 1.67 ns at 1.2 pF, slew 2.5074 ns, 0.665 of 2.5074 (the Liberty's own tables: 1.6223 ns) | 0.25-1.05 | pass |
+| swarl_cmp42_x1 | cell_rise | 252 | 0.998-1.004 | 0.954-0.990 | X4->S when !CI&!X1&!X2&!X3 between: 0.5764 / 0.5743 | 0.05 | pass |
+| swarl_cmp42_x1 | cell_fall | 252 | 0.998-1.006 | 0.958-0.994 | X1->CO when !CI&X2&!X3&X4 between: 0.589 / 0.5854 | 0.05 | pass |
+| swarl_cmp42_x1 | rise_transition | 252 | 0.999-1.037 | 0.995-1.038 | X2->S when !CI&!X1&X3&X4 interior: 0.2359 / 0.2274 | 0.05 | pass |
+| swarl_cmp42_x1 | fall_transition | 252 | 0.998-1.017 | 0.993-1.015 | X1->S when !CI&X2&X3&!X4 interior: 0.1675 / 0.1647 | 0.05 | pass |
+| swarl_cmp42_x1 | rise_power | 252 | 1.000-1.012 | - | X4->S when CI&X1&!X2&!X3 corner: 13.77 / 13.6 | 0.15 + 0.002 CV² | pass |
+| swarl_cmp42_x1 | fall_power | 252 | 0.996-1.015 | - | X4->C when !CI&!X1&X2&!X3 corner: 23.54 / 23.19 | 0.15 + 0.002 CV² | pass |
+| swarl_cmp42_x1 | leakage | 33 | 1.000-1.000 | - | when !X1&!X2&!X3&!X4&!CI (1 states): 691.3 / 691.4 | 0.15 | pass |
+| swarl_cmp42_x1 | rise_capacitance | 5 | 1.000-1.002 | - | X4 (worst of 16 side-input states): 10.8 / 10.78 | 0.1 | pass |
+| swarl_cmp42_x1 | fall_capacitance | 5 | 1.000-1.003 | - | X4 (worst of 16 side-input states): 10.55 / 10.52 | 0.1 | pass |
+| swarl_cmp42_x1 | capacitance | 5 | 1.000-1.003 | - | X4 (worst of 16 side-input states): 10.68 / 10.65 | 0.1 | pass |
+| swarl_cmp42_x1 | timing_sense | 144 | - | - | - | exact | pass |
+| swarl_cmp42_x1 | arcs | 1 | - | - | - | exact | pass |
+| swarl_cmp42_x1 | function | 3 | - | - | - | exact | pass |
+| swarl_cmp42_x1 | max_capacitance | 3 | 1.00-1.00 of the limit | - | CO: within the limit: 2.51 ns at 0.456 pF, slew 2.5074 ns, 1.003 of 2.5074 (the Liberty's own tables: 2.5073 ns) | 0.25-1.05 | pass |
 | swarl_fatg_x1 | cell_rise | 54 | 0.996-1.015 | 0.868-1.003 | C->S when !A&!B between: 0.3861 / 0.3804 | 0.05 | pass |
 | swarl_fatg_x1 | cell_fall | 54 | 0.997-1.018 | 0.870-1.001 | C->S when !A&!B between: 0.3672 / 0.3606 | 0.05 | pass |
 | swarl_fatg_x1 | rise_transition | 54 | 0.992-1.028 | 0.781-1.056 | A->S when B&!C interior: 0.4902 / 0.4767 | 0.05 | pass |
 | swarl_fatg_x1 | fall_transition | 54 | 0.961-1.017 | 0.825-1.060 | A->S when !B&!C between: 0.3542 / 0.3687 | 0.05 | pass |
 | swarl_fatg_x1 | rise_power | 54 | 0.826-1.062 | - | C->S when !A&B corner: 3.136 / 3.797 | 0.15 + 0.002 CV² | pass |
 | swarl_fatg_x1 | fall_power | 54 | 0.958-1.040 | - | A->S when !B&!C between: 7.342 / 7.661 | 0.15 + 0.002 CV² | pass |
-| swarl_fatg_x1 | leakage | 9 | 1.000-1.000 | - | when !A&!B&!C (1 states): 157.1 / 157.1 | 0.15 | pass |
-| swarl_fatg_x1 | rise_capacitance | 3 | 1.001-1.001 | - | A (worst of 4 side-input states): 16.56 / 16.53 | 0.1 | pass |
-| swarl_fatg_x1 | fall_capacitance | 3 | 1.001-1.002 | - | B (worst of 4 side-input states): 7.335 / 7.324 | 0.1 | pass |
-| swarl_fatg_x1 | capacitance | 3 | 1.001-1.001 | - | B (worst of 4 side-input states): 7.482 / 7.472 | 0.1 | pass |
+| swarl_fatg_x1 | leakage | 9 | 1.000-1.000 | - | when A&!B&C (1 states): 355.6 / 355.6 | 0.15 | pass |
+| swarl_fatg_x1 | rise_capacitance | 3 | 1.001-1.001 | - | B (worst of 4 side-input states): 18.88 / 18.86 | 0.1 | pass |
+| swarl_fatg_x1 | fall_capacitance | 3 | 1.000-1.001 | - | A (worst of 4 side-input states): 17.21 / 17.19 | 0.1 | pass |
+| swarl_fatg_x1 | capacitance | 3 | 1.001-1.001 | - | C (worst of 4 side-input states): 11.62 / 11.61 | 0.1 | pass |
 | swarl_fatg_x1 | timing_sense | 18 | - | - | - | exact | pass |
 | swarl_fatg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_fatg_x1 | function | 2 | - | - | - | exact | pass |
@@ -173,9 +191,9 @@ Notes:
 | swarl_ha_x1 | rise_power | 18 | 0.997-1.012 | - | B->S when !A corner: 11.29 / 11.15 | 0.15 + 0.002 CV² | pass |
 | swarl_ha_x1 | fall_power | 18 | 0.995-1.011 | - | A->S when !B interior: 6.669 / 6.595 | 0.15 + 0.002 CV² | pass |
 | swarl_ha_x1 | leakage | 5 | 0.999-1.000 | - | when !A&!B (1 states): 218.3 / 218.5 | 0.15 | pass |
-| swarl_ha_x1 | rise_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 5.606 / 5.597 | 0.1 | pass |
-| swarl_ha_x1 | fall_capacitance | 2 | 1.001-1.004 | - | B (worst of 2 side-input states): 5.097 / 5.076 | 0.1 | pass |
-| swarl_ha_x1 | capacitance | 2 | 1.001-1.003 | - | B (worst of 2 side-input states): 5.065 / 5.052 | 0.1 | pass |
+| swarl_ha_x1 | rise_capacitance | 2 | 1.002-1.004 | - | B (worst of 2 side-input states): 6.03 / 6.006 | 0.1 | pass |
+| swarl_ha_x1 | fall_capacitance | 2 | 1.004-1.009 | - | A (worst of 2 side-input states): 5.975 / 5.921 | 0.1 | pass |
+| swarl_ha_x1 | capacitance | 2 | 1.004-1.005 | - | A (worst of 2 side-input states): 6.051 / 6.018 | 0.1 | pass |
 | swarl_ha_x1 | timing_sense | 6 | - | - | - | exact | pass |
 | swarl_ha_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_ha_x1 | function | 2 | - | - | - | exact | pass |
@@ -187,9 +205,9 @@ Notes:
 | swarl_inv_x1 | rise_power | 3 | 0.982-1.008 | - | A->Y corner: 2.629 / 2.678 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x1 | fall_power | 3 | 0.987-1.000 | - | A->Y corner: 2.606 / 2.64 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x1 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 31.16 / 31.15 | 0.15 | pass |
-| swarl_inv_x1 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.484 / 2.481 | 0.1 | pass |
-| swarl_inv_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.466 / 2.463 | 0.1 | pass |
-| swarl_inv_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.475 / 2.472 | 0.1 | pass |
+| swarl_inv_x1 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.363 / 3.358 | 0.1 | pass |
+| swarl_inv_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.362 / 3.358 | 0.1 | pass |
+| swarl_inv_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.363 / 3.358 | 0.1 | pass |
 | swarl_inv_x1 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | function | 1 | - | - | - | exact | pass |
@@ -201,9 +219,9 @@ Notes:
 | swarl_inv_x2 | rise_power | 3 | 0.983-1.006 | - | A->Y between: 3.048 / 3.101 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x2 | fall_power | 3 | 0.979-1.007 | - | A->Y between: 3.055 / 3.122 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x2 | leakage | 3 | 1.000-1.000 | - | when A (1 states): 126.2 / 126.2 | 0.15 | pass |
-| swarl_inv_x2 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.839 / 4.833 | 0.1 | pass |
-| swarl_inv_x2 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.782 / 4.777 | 0.1 | pass |
-| swarl_inv_x2 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 4.81 / 4.805 | 0.1 | pass |
+| swarl_inv_x2 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.515 / 6.505 | 0.1 | pass |
+| swarl_inv_x2 | fall_capacitance | 1 | 1.008-1.008 | - | A (worst of 1 side-input states): 6.558 / 6.505 | 0.1 | pass |
+| swarl_inv_x2 | capacitance | 1 | 1.005-1.005 | - | A (worst of 1 side-input states): 6.536 / 6.505 | 0.1 | pass |
 | swarl_inv_x2 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x2 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x2 | function | 1 | - | - | - | exact | pass |
@@ -215,9 +233,9 @@ Notes:
 | swarl_inv_x4 | rise_power | 3 | 0.978-1.000 | - | A->Y between: 6.212 / 6.35 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x4 | fall_power | 3 | 0.981-0.999 | - | A->Y between: 6.067 / 6.186 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x4 | leakage | 3 | 0.999-1.000 | - | when A (1 states): 252.4 / 252.6 | 0.15 | pass |
-| swarl_inv_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 9.702 / 9.691 | 0.1 | pass |
-| swarl_inv_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 9.566 / 9.556 | 0.1 | pass |
-| swarl_inv_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 9.634 / 9.624 | 0.1 | pass |
+| swarl_inv_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 12.92 / 12.91 | 0.1 | pass |
+| swarl_inv_x4 | fall_capacitance | 1 | 0.995-0.995 | - | A (worst of 1 side-input states): 12.85 / 12.91 | 0.1 | pass |
+| swarl_inv_x4 | capacitance | 1 | 0.998-0.998 | - | A (worst of 1 side-input states): 12.88 / 12.91 | 0.1 | pass |
 | swarl_inv_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | function | 1 | - | - | - | exact | pass |
@@ -229,9 +247,9 @@ Notes:
 | swarl_maj_x1 | rise_power | 18 | 0.999-1.009 | - | B->CO when A&!CI interior: 7.734 / 7.663 | 0.15 + 0.002 CV² | pass |
 | swarl_maj_x1 | fall_power | 18 | 0.998-1.010 | - | A->CO when !B&CI interior: 8.622 / 8.533 | 0.15 + 0.002 CV² | pass |
 | swarl_maj_x1 | leakage | 9 | 0.999-1.000 | - | when A&B&CI (1 states): 161.9 / 162.1 | 0.15 | pass |
-| swarl_maj_x1 | rise_capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 5.438 / 5.429 | 0.1 | pass |
-| swarl_maj_x1 | fall_capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 5.247 / 5.235 | 0.1 | pass |
-| swarl_maj_x1 | capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 5.343 / 5.332 | 0.1 | pass |
+| swarl_maj_x1 | rise_capacitance | 3 | 1.001-1.005 | - | A (worst of 4 side-input states): 5.859 / 5.827 | 0.1 | pass |
+| swarl_maj_x1 | fall_capacitance | 3 | 1.001-1.014 | - | A (worst of 4 side-input states): 5.707 / 5.63 | 0.1 | pass |
+| swarl_maj_x1 | capacitance | 3 | 1.001-1.010 | - | A (worst of 4 side-input states): 5.783 / 5.728 | 0.1 | pass |
 | swarl_maj_x1 | timing_sense | 6 | - | - | - | exact | pass |
 | swarl_maj_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_maj_x1 | function | 1 | - | - | - | exact | pass |
@@ -242,10 +260,10 @@ Notes:
 | swarl_mfa_x1 | fall_transition | 54 | 0.999-1.008 | 0.992-1.019 | A->S when !B&!CI interior: 0.1661 / 0.1649 | 0.05 | pass |
 | swarl_mfa_x1 | rise_power | 54 | 0.999-1.012 | - | A->S when !B&CI corner: 24.45 / 24.17 | 0.15 + 0.002 CV² | pass |
 | swarl_mfa_x1 | fall_power | 54 | 0.997-1.014 | - | A->S when !B&!CI interior: 10.47 / 10.32 | 0.15 + 0.002 CV² | pass |
-| swarl_mfa_x1 | leakage | 9 | 1.000-1.000 | - | when A&B&CI (1 states): 425.7 / 425.8 | 0.15 | pass |
-| swarl_mfa_x1 | rise_capacitance | 3 | 1.001-1.001 | - | A (worst of 4 side-input states): 10.58 / 10.57 | 0.1 | pass |
-| swarl_mfa_x1 | fall_capacitance | 3 | 0.999-1.002 | - | B (worst of 4 side-input states): 9.843 / 9.82 | 0.1 | pass |
-| swarl_mfa_x1 | capacitance | 3 | 1.000-1.002 | - | B (worst of 4 side-input states): 10.02 / 9.999 | 0.1 | pass |
+| swarl_mfa_x1 | leakage | 9 | 1.000-1.000 | - | when !A&!B&CI (1 states): 392.7 / 392.6 | 0.15 | pass |
+| swarl_mfa_x1 | rise_capacitance | 3 | 1.000-1.002 | - | A (worst of 4 side-input states): 10.88 / 10.85 | 0.1 | pass |
+| swarl_mfa_x1 | fall_capacitance | 3 | 1.002-1.003 | - | CI (worst of 4 side-input states): 9.422 / 9.391 | 0.1 | pass |
+| swarl_mfa_x1 | capacitance | 3 | 1.001-1.003 | - | A (worst of 4 side-input states): 10.75 / 10.72 | 0.1 | pass |
 | swarl_mfa_x1 | timing_sense | 18 | - | - | - | exact | pass |
 | swarl_mfa_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_mfa_x1 | function | 2 | - | - | - | exact | pass |
@@ -256,10 +274,10 @@ Notes:
 | swarl_mux2_x1 | fall_transition | 18 | 0.999-1.004 | 0.993-1.004 | A0->Y when A1&!S corner: 1.087 / 1.083 | 0.05 | pass |
 | swarl_mux2_x1 | rise_power | 18 | 0.999-1.009 | - | A1->Y when !A0&S corner: 11.97 / 11.86 | 0.15 + 0.002 CV² | pass |
 | swarl_mux2_x1 | fall_power | 18 | 0.997-1.008 | - | A1->Y when A0&S interior: 8.171 / 8.107 | 0.15 + 0.002 CV² | pass |
-| swarl_mux2_x1 | leakage | 9 | 1.000-1.000 | - | when !A0&A1&S (1 states): 206.5 / 206.4 | 0.15 | pass |
-| swarl_mux2_x1 | rise_capacitance | 3 | 1.001-1.035 | - | A1 (worst of 4 side-input states): 2.607 / 2.518 | 0.1 | pass |
-| swarl_mux2_x1 | fall_capacitance | 3 | 1.001-1.002 | - | S (worst of 4 side-input states): 5.165 / 5.152 | 0.1 | pass |
-| swarl_mux2_x1 | capacitance | 3 | 1.001-1.018 | - | A1 (worst of 4 side-input states): 2.639 / 2.593 | 0.1 | pass |
+| swarl_mux2_x1 | leakage | 9 | 1.000-1.000 | - | when A0&A1&!S (1 states): 223.5 / 223.6 | 0.15 | pass |
+| swarl_mux2_x1 | rise_capacitance | 3 | 1.001-1.008 | - | A1 (worst of 4 side-input states): 3.465 / 3.438 | 0.1 | pass |
+| swarl_mux2_x1 | fall_capacitance | 3 | 1.003-1.009 | - | S (worst of 4 side-input states): 6.534 / 6.476 | 0.1 | pass |
+| swarl_mux2_x1 | capacitance | 3 | 1.002-1.008 | - | A1 (worst of 4 side-input states): 3.465 / 3.438 | 0.1 | pass |
 | swarl_mux2_x1 | timing_sense | 6 | - | - | - | exact | pass |
 | swarl_mux2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_mux2_x1 | function | 1 | - | - | - | exact | pass |
@@ -271,9 +289,9 @@ Notes:
 | swarl_nand2_x1 | rise_power | 6 | 0.984-1.015 | - | A->Y corner: 2.818 / 2.863 | 0.15 + 0.002 CV² | pass |
 | swarl_nand2_x1 | fall_power | 6 | 0.995-1.001 | - | A->Y between: 2.442 / 2.455 | 0.15 + 0.002 CV² | pass |
 | swarl_nand2_x1 | leakage | 5 | 0.998-1.000 | - | when A&!B (1 states): 29.18 / 29.23 | 0.15 | pass |
-| swarl_nand2_x1 | rise_capacitance | 2 | 1.001-1.002 | - | B (worst of 2 side-input states): 2.875 / 2.869 | 0.1 | pass |
-| swarl_nand2_x1 | fall_capacitance | 2 | 1.001-1.026 | - | B (worst of 2 side-input states): 2.595 / 2.529 | 0.1 | pass |
-| swarl_nand2_x1 | capacitance | 2 | 1.001-1.013 | - | B (worst of 2 side-input states): 2.735 / 2.699 | 0.1 | pass |
+| swarl_nand2_x1 | rise_capacitance | 2 | 1.001-1.002 | - | B (worst of 2 side-input states): 3.383 / 3.377 | 0.1 | pass |
+| swarl_nand2_x1 | fall_capacitance | 2 | 1.001-1.008 | - | B (worst of 2 side-input states): 3.326 / 3.301 | 0.1 | pass |
+| swarl_nand2_x1 | capacitance | 2 | 1.001-1.005 | - | B (worst of 2 side-input states): 3.354 / 3.339 | 0.1 | pass |
 | swarl_nand2_x1 | timing_sense | 2 | - | - | - | exact | pass |
 | swarl_nand2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_nand2_x1 | function | 1 | - | - | - | exact | pass |
@@ -284,10 +302,10 @@ Notes:
 | swarl_nor2_x1 | fall_transition | 6 | 0.999-1.002 | 0.817-0.865 | A->Y corner: 1.585 / 1.583 | 0.05 | pass |
 | swarl_nor2_x1 | rise_power | 6 | 0.793-1.004 | - | B->Y corner: 2.529 / 3.188 | 0.15 + 0.002 CV² | pass |
 | swarl_nor2_x1 | fall_power | 6 | 0.989-1.005 | - | B->Y corner: 2.782 / 2.814 | 0.15 + 0.002 CV² | pass |
-| swarl_nor2_x1 | leakage | 5 | 1.000-1.000 | - | when A&!B (1 states): 56.1 / 56.08 | 0.15 | pass |
-| swarl_nor2_x1 | rise_capacitance | 2 | 1.001-1.016 | - | A (worst of 2 side-input states): 2.597 / 2.557 | 0.1 | pass |
-| swarl_nor2_x1 | fall_capacitance | 2 | 1.001-1.003 | - | A (worst of 2 side-input states): 2.734 / 2.726 | 0.1 | pass |
-| swarl_nor2_x1 | capacitance | 2 | 1.001-1.009 | - | A (worst of 2 side-input states): 2.665 / 2.642 | 0.1 | pass |
+| swarl_nor2_x1 | leakage | 5 | 1.000-1.001 | - | when A&B (1 states): 52.15 / 52.11 | 0.15 | pass |
+| swarl_nor2_x1 | rise_capacitance | 2 | 1.001-1.008 | - | A (worst of 2 side-input states): 3.362 / 3.336 | 0.1 | pass |
+| swarl_nor2_x1 | fall_capacitance | 2 | 1.001-1.007 | - | A (worst of 2 side-input states): 3.361 / 3.336 | 0.1 | pass |
+| swarl_nor2_x1 | capacitance | 2 | 1.001-1.008 | - | A (worst of 2 side-input states): 3.361 / 3.336 | 0.1 | pass |
 | swarl_nor2_x1 | timing_sense | 2 | - | - | - | exact | pass |
 | swarl_nor2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_nor2_x1 | function | 1 | - | - | - | exact | pass |
@@ -298,10 +316,10 @@ Notes:
 | swarl_oai21_x1 | fall_transition | 15 | 0.996-1.001 | 0.844-0.972 | A2->Y between: 0.603 / 0.6057 | 0.05 | pass |
 | swarl_oai21_x1 | rise_power | 15 | 0.811-1.015 | - | A2->Y corner: 2.728 / 3.365 | 0.15 + 0.002 CV² | pass |
 | swarl_oai21_x1 | fall_power | 15 | 0.995-1.008 | - | B1->Y when A1&!A2 interior: 2.734 / 2.711 | 0.15 + 0.002 CV² | pass |
-| swarl_oai21_x1 | leakage | 9 | 0.998-1.000 | - | when A1&A2&!B1 (1 states): 71.28 / 71.44 | 0.15 | pass |
-| swarl_oai21_x1 | rise_capacitance | 3 | 1.001-1.002 | - | A1 (worst of 4 side-input states): 2.764 / 2.759 | 0.1 | pass |
-| swarl_oai21_x1 | fall_capacitance | 3 | 1.001-1.078 | - | A2 (worst of 4 side-input states): 2.613 / 2.424 | 0.1 | pass |
-| swarl_oai21_x1 | capacitance | 3 | 1.001-1.037 | - | A2 (worst of 4 side-input states): 2.716 / 2.619 | 0.1 | pass |
+| swarl_oai21_x1 | leakage | 9 | 0.998-1.000 | - | when A1&A2&!B1 (1 states): 71.27 / 71.44 | 0.15 | pass |
+| swarl_oai21_x1 | rise_capacitance | 3 | 1.001-1.008 | - | A1 (worst of 4 side-input states): 3.226 / 3.2 | 0.1 | pass |
+| swarl_oai21_x1 | fall_capacitance | 3 | 1.001-1.016 | - | A1 (worst of 4 side-input states): 3.169 / 3.12 | 0.1 | pass |
+| swarl_oai21_x1 | capacitance | 3 | 1.001-1.012 | - | A1 (worst of 4 side-input states): 3.197 / 3.16 | 0.1 | pass |
 | swarl_oai21_x1 | timing_sense | 5 | - | - | - | exact | pass |
 | swarl_oai21_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_oai21_x1 | function | 1 | - | - | - | exact | pass |
@@ -312,10 +330,10 @@ Notes:
 | swarl_or2_x1 | fall_transition | 6 | 1.000-1.003 | 0.993-1.002 | A->Y interior: 0.1541 / 0.1536 | 0.05 | pass |
 | swarl_or2_x1 | rise_power | 6 | 1.001-1.007 | - | A->Y corner: 11.64 / 11.56 | 0.15 + 0.002 CV² | pass |
 | swarl_or2_x1 | fall_power | 6 | 0.998-1.002 | - | B->Y interior: 6.509 / 6.524 | 0.15 + 0.002 CV² | pass |
-| swarl_or2_x1 | leakage | 5 | 1.000-1.000 | - | when !A&B (1 states): 109.3 / 109.3 | 0.15 | pass |
-| swarl_or2_x1 | rise_capacitance | 2 | 1.001-1.002 | - | B (worst of 2 side-input states): 2.686 / 2.682 | 0.1 | pass |
-| swarl_or2_x1 | fall_capacitance | 2 | 1.001-1.003 | - | A (worst of 2 side-input states): 2.823 / 2.814 | 0.1 | pass |
-| swarl_or2_x1 | capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 2.8 / 2.793 | 0.1 | pass |
+| swarl_or2_x1 | leakage | 5 | 1.000-1.000 | - | when !A&!B (1 states): 125.4 / 125.4 | 0.15 | pass |
+| swarl_or2_x1 | rise_capacitance | 2 | 1.001-1.008 | - | A (worst of 2 side-input states): 3.557 / 3.53 | 0.1 | pass |
+| swarl_or2_x1 | fall_capacitance | 2 | 1.001-1.007 | - | A (worst of 2 side-input states): 3.557 / 3.53 | 0.1 | pass |
+| swarl_or2_x1 | capacitance | 2 | 1.001-1.007 | - | A (worst of 2 side-input states): 3.557 / 3.53 | 0.1 | pass |
 | swarl_or2_x1 | timing_sense | 2 | - | - | - | exact | pass |
 | swarl_or2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_or2_x1 | function | 1 | - | - | - | exact | pass |
@@ -333,9 +351,9 @@ Notes:
 | swarl_xnor2_x1 | rise_power | 12 | 0.995-1.016 | - | A->Y when !B interior: 3.961 / 3.898 | 0.15 + 0.002 CV² | pass |
 | swarl_xnor2_x1 | fall_power | 12 | 1.000-1.012 | - | B->Y when !A corner: 4.591 / 4.538 | 0.15 + 0.002 CV² | pass |
 | swarl_xnor2_x1 | leakage | 5 | 1.000-1.000 | - | when !A&!B (1 states): 92.05 / 92.04 | 0.15 | pass |
-| swarl_xnor2_x1 | rise_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 5.484 / 5.476 | 0.1 | pass |
-| swarl_xnor2_x1 | fall_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 5.322 / 5.312 | 0.1 | pass |
-| swarl_xnor2_x1 | capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 5.403 / 5.394 | 0.1 | pass |
+| swarl_xnor2_x1 | rise_capacitance | 2 | 0.997-1.005 | - | A (worst of 2 side-input states): 5.944 / 5.917 | 0.1 | pass |
+| swarl_xnor2_x1 | fall_capacitance | 2 | 1.005-1.008 | - | A (worst of 2 side-input states): 5.888 / 5.84 | 0.1 | pass |
+| swarl_xnor2_x1 | capacitance | 2 | 1.001-1.006 | - | A (worst of 2 side-input states): 5.916 / 5.878 | 0.1 | pass |
 | swarl_xnor2_x1 | timing_sense | 4 | - | - | - | exact | pass |
 | swarl_xnor2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnor2_x1 | function | 1 | - | - | - | exact | pass |
@@ -347,9 +365,9 @@ Notes:
 | swarl_xnorxor7t_x1 | rise_power | 24 | 0.002-15.755 | - | A->XN when B interior: 3.025 / 0.192 | 0.15 + 0.002 CV² | **FAIL** 4 |
 | swarl_xnorxor7t_x1 | fall_power | 24 | 0.996-1.113 | - | B->X when A interior: 10.45 / 9.388 | 0.15 + 0.002 CV² | pass |
 | swarl_xnorxor7t_x1 | leakage | 5 | 1.000-1.000 | - | when A&!B (1 states): 130.6 / 130.6 | 0.15 | pass |
-| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 1.000-1.001 | - | A (worst of 2 side-input states): 11.47 / 11.46 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 1.004-1.005 | - | B (worst of 2 side-input states): 4.706 / 4.683 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | capacitance | 2 | 1.002-1.002 | - | B (worst of 2 side-input states): 7.456 / 7.442 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 1.001-1.032 | - | A (worst of 2 side-input states): 8.831 / 8.555 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 1.061-1.073 | - | B (worst of 2 side-input states): 7.245 / 6.752 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | capacitance | 2 | 1.039-1.048 | - | A (worst of 2 side-input states): 9.558 / 9.125 | 0.1 | pass |
 | swarl_xnorxor7t_x1 | timing_sense | 8 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | function | 2 | - | - | - | exact | pass |
@@ -361,9 +379,9 @@ Notes:
 | swarl_xnorxor_x1 | rise_power | 24 | 0.972-1.010 | - | A->X when B corner: 20.14 / 20.72 | 0.15 + 0.002 CV² | pass |
 | swarl_xnorxor_x1 | fall_power | 24 | 0.997-1.009 | - | B->XN when A interior: 9.72 / 9.635 | 0.15 + 0.002 CV² | pass |
 | swarl_xnorxor_x1 | leakage | 5 | 1.000-1.000 | - | when !A&B (1 states): 279.7 / 279.7 | 0.15 | pass |
-| swarl_xnorxor_x1 | rise_capacitance | 2 | 1.001-1.001 | - | A (worst of 2 side-input states): 8.087 / 8.075 | 0.1 | pass |
-| swarl_xnorxor_x1 | fall_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 7.921 / 7.907 | 0.1 | pass |
-| swarl_xnorxor_x1 | capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 8.004 / 7.991 | 0.1 | pass |
+| swarl_xnorxor_x1 | rise_capacitance | 2 | 0.998-1.007 | - | A (worst of 2 side-input states): 8.662 / 8.602 | 0.1 | pass |
+| swarl_xnorxor_x1 | fall_capacitance | 2 | 1.001-1.008 | - | A (worst of 2 side-input states): 8.665 / 8.593 | 0.1 | pass |
+| swarl_xnorxor_x1 | capacitance | 2 | 1.000-1.008 | - | A (worst of 2 side-input states): 8.664 / 8.598 | 0.1 | pass |
 | swarl_xnorxor_x1 | timing_sense | 8 | - | - | - | exact | pass |
 | swarl_xnorxor_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnorxor_x1 | function | 2 | - | - | - | exact | pass |
@@ -375,9 +393,9 @@ Notes:
 | swarl_xor2_x1 | rise_power | 12 | 0.861-1.008 | - | B->Y when A corner: 3.617 / 4.201 | 0.15 + 0.002 CV² | pass |
 | swarl_xor2_x1 | fall_power | 12 | 0.998-1.011 | - | A->Y when B corner: 4.637 / 4.586 | 0.15 + 0.002 CV² | pass |
 | swarl_xor2_x1 | leakage | 5 | 1.000-1.000 | - | when A&!B (1 states): 138.5 / 138.5 | 0.15 | pass |
-| swarl_xor2_x1 | rise_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 5.472 / 5.463 | 0.1 | pass |
-| swarl_xor2_x1 | fall_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 5.285 / 5.277 | 0.1 | pass |
-| swarl_xor2_x1 | capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 5.379 / 5.37 | 0.1 | pass |
+| swarl_xor2_x1 | rise_capacitance | 2 | 1.006-1.010 | - | A (worst of 2 side-input states): 5.879 / 5.823 | 0.1 | pass |
+| swarl_xor2_x1 | fall_capacitance | 2 | 1.006-1.013 | - | A (worst of 2 side-input states): 5.822 / 5.745 | 0.1 | pass |
+| swarl_xor2_x1 | capacitance | 2 | 1.006-1.012 | - | A (worst of 2 side-input states): 5.851 / 5.784 | 0.1 | pass |
 | swarl_xor2_x1 | timing_sense | 4 | - | - | - | exact | pass |
 | swarl_xor2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor2_x1 | function | 1 | - | - | - | exact | pass |
@@ -389,9 +407,9 @@ Notes:
 | swarl_xor3_x1 | rise_power | 36 | 0.857-1.005 | - | C->Y when A&!B corner: 3.528 / 4.116 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3_x1 | fall_power | 36 | 0.997-1.010 | - | C->Y when !A&B interior: 3.476 / 3.44 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3_x1 | leakage | 9 | 1.000-1.000 | - | when !A&B&C (1 states): 301.4 / 301.5 | 0.15 | pass |
-| swarl_xor3_x1 | rise_capacitance | 3 | 1.002-1.002 | - | A (worst of 4 side-input states): 5.518 / 5.509 | 0.1 | pass |
-| swarl_xor3_x1 | fall_capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 5.296 / 5.287 | 0.1 | pass |
-| swarl_xor3_x1 | capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 5.407 / 5.398 | 0.1 | pass |
+| swarl_xor3_x1 | rise_capacitance | 3 | 1.005-1.007 | - | B (worst of 4 side-input states): 5.459 / 5.422 | 0.1 | pass |
+| swarl_xor3_x1 | fall_capacitance | 3 | 1.006-1.007 | - | B (worst of 4 side-input states): 5.459 / 5.421 | 0.1 | pass |
+| swarl_xor3_x1 | capacitance | 3 | 1.006-1.007 | - | B (worst of 4 side-input states): 5.459 / 5.422 | 0.1 | pass |
 | swarl_xor3_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3_x1 | function | 1 | - | - | - | exact | pass |
@@ -402,10 +420,10 @@ Notes:
 | swarl_xor3pg_x1 | fall_transition | 36 | 0.965-1.429 | 0.713-1.315 | A->Y when !B&C interior: 0.2722 / 0.2029 | 0.05 | **FAIL** 6 |
 | swarl_xor3pg_x1 | rise_power | 36 | 0.880-1.049 | - | A->Y when B&!C corner: 5.004 / 5.688 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3pg_x1 | fall_power | 36 | 0.997-1.107 | - | A->Y when B&!C interior: 7.481 / 6.76 | 0.15 + 0.002 CV² | pass |
-| swarl_xor3pg_x1 | leakage | 9 | 0.753-1.000 | - | when A&B&C (1 states): 0.01386 / 0.0184 | 0.15 | pass |
-| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.000-1.000 | - | A (worst of 4 side-input states): 7.745 / 7.742 | 0.1 | pass |
-| swarl_xor3pg_x1 | fall_capacitance | 3 | 1.000-1.001 | - | C (worst of 4 side-input states): 3.035 / 3.032 | 0.1 | pass |
-| swarl_xor3pg_x1 | capacitance | 3 | 1.000-1.001 | - | C (worst of 4 side-input states): 6.571 / 6.567 | 0.1 | pass |
+| swarl_xor3pg_x1 | leakage | 9 | 0.866-1.000 | - | when A&B&C (1 states): 0.01593 / 0.0184 | 0.15 | pass |
+| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.001-1.034 | - | B (worst of 4 side-input states): 5.695 / 5.51 | 0.1 | pass |
+| swarl_xor3pg_x1 | fall_capacitance | 3 | 1.001-1.066 | - | B (worst of 4 side-input states): 6.796 / 6.376 | 0.1 | pass |
+| swarl_xor3pg_x1 | capacitance | 3 | 1.001-1.051 | - | B (worst of 4 side-input states): 6.245 / 5.943 | 0.1 | pass |
 | swarl_xor3pg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | function | 1 | - | - | - | exact | pass |
@@ -417,9 +435,9 @@ Notes:
 | swarl_xor3tg_x1 | rise_power | 36 | 0.700-1.021 | - | A->Y when B&C between: 1.11 / 1.588 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3tg_x1 | fall_power | 36 | 0.995-1.005 | - | B->Y when !A&!C corner: 17.94 / 17.84 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3tg_x1 | leakage | 9 | 1.000-1.000 | - | when A&B&!C (1 states): 220.6 / 220.6 | 0.15 | pass |
-| swarl_xor3tg_x1 | rise_capacitance | 3 | 1.001-1.001 | - | B (worst of 4 side-input states): 9.39 / 9.381 | 0.1 | pass |
-| swarl_xor3tg_x1 | fall_capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 5.696 / 5.688 | 0.1 | pass |
-| swarl_xor3tg_x1 | capacitance | 3 | 1.001-1.001 | - | B (worst of 4 side-input states): 8.423 / 8.414 | 0.1 | pass |
+| swarl_xor3tg_x1 | rise_capacitance | 3 | 1.001-1.002 | - | C (worst of 4 side-input states): 6.394 / 6.384 | 0.1 | pass |
+| swarl_xor3tg_x1 | fall_capacitance | 3 | 0.999-1.013 | - | C (worst of 4 side-input states): 6.47 / 6.384 | 0.1 | pass |
+| swarl_xor3tg_x1 | capacitance | 3 | 1.000-1.008 | - | C (worst of 4 side-input states): 6.432 / 6.384 | 0.1 | pass |
 | swarl_xor3tg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | function | 1 | - | - | - | exact | pass |
@@ -485,9 +503,9 @@ Notes:
 | swarl_buf_x4 | rise_power | 3 | 1.000-1.008 | - | A->Y corner: 17.86 / 17.71 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | fall_power | 3 | 0.999-1.004 | - | A->Y corner: 17.81 / 17.73 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 1612 / 1612 | 0.15 | pass |
-| swarl_buf_x4 | rise_capacitance | 1 | 1.002-1.002 | - | A (worst of 1 side-input states): 4.607 / 4.596 | 0.1 | pass |
-| swarl_buf_x4 | fall_capacitance | 1 | 1.002-1.002 | - | A (worst of 1 side-input states): 4.525 / 4.518 | 0.1 | pass |
-| swarl_buf_x4 | capacitance | 1 | 1.002-1.002 | - | A (worst of 1 side-input states): 4.566 / 4.557 | 0.1 | pass |
+| swarl_buf_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.305 / 6.298 | 0.1 | pass |
+| swarl_buf_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.303 / 6.297 | 0.1 | pass |
+| swarl_buf_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.304 / 6.297 | 0.1 | pass |
 | swarl_buf_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | function | 1 | - | - | - | exact | pass |
@@ -499,9 +517,9 @@ Notes:
 | swarl_inv_x1 | rise_power | 3 | 0.742-1.000 | - | A->Y corner: 1.185 / 1.598 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x1 | fall_power | 3 | 1.000-1.003 | - | A->Y corner: 1.663 / 1.659 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x1 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 108.3 / 108.3 | 0.15 | pass |
-| swarl_inv_x1 | rise_capacitance | 1 | 1.002-1.002 | - | A (worst of 1 side-input states): 2.331 / 2.328 | 0.1 | pass |
-| swarl_inv_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.315 / 2.312 | 0.1 | pass |
-| swarl_inv_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.323 / 2.32 | 0.1 | pass |
+| swarl_inv_x1 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.211 / 3.206 | 0.1 | pass |
+| swarl_inv_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.21 / 3.206 | 0.1 | pass |
+| swarl_inv_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.21 / 3.206 | 0.1 | pass |
 | swarl_inv_x1 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | function | 1 | - | - | - | exact | pass |
@@ -513,9 +531,9 @@ Notes:
 | swarl_inv_x4 | rise_power | 3 | 0.992-1.007 | - | A->Y between: 4.375 / 4.41 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x4 | fall_power | 3 | 0.988-1.002 | - | A->Y between: 4.402 / 4.455 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x4 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 432.9 / 432.9 | 0.15 | pass |
-| swarl_inv_x4 | rise_capacitance | 1 | 1.002-1.002 | - | A (worst of 1 side-input states): 8.955 / 8.939 | 0.1 | pass |
-| swarl_inv_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 8.856 / 8.845 | 0.1 | pass |
-| swarl_inv_x4 | capacitance | 1 | 1.002-1.002 | - | A (worst of 1 side-input states): 8.906 / 8.892 | 0.1 | pass |
+| swarl_inv_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 12.31 / 12.3 | 0.1 | pass |
+| swarl_inv_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 12.31 / 12.3 | 0.1 | pass |
+| swarl_inv_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 12.31 / 12.3 | 0.1 | pass |
 | swarl_inv_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | function | 1 | - | - | - | exact | pass |
@@ -527,9 +545,9 @@ Notes:
 | swarl_mux2_x1 | rise_power | 18 | 1.000-1.013 | - | A1->Y when !A0&S interior: 5.755 / 5.68 | 0.15 + 0.002 CV² | pass |
 | swarl_mux2_x1 | fall_power | 18 | 0.999-1.014 | - | A0->Y when A1&!S corner: 7.6 / 7.498 | 0.15 + 0.002 CV² | pass |
 | swarl_mux2_x1 | leakage | 9 | 1.000-1.000 | - | when !A0&A1&!S (1 states): 667.2 / 667.3 | 0.15 | pass |
-| swarl_mux2_x1 | rise_capacitance | 3 | 1.002-1.030 | - | A1 (worst of 4 side-input states): 2.413 / 2.343 | 0.1 | pass |
-| swarl_mux2_x1 | fall_capacitance | 3 | 1.002-1.014 | - | A1 (worst of 4 side-input states): 2.479 / 2.444 | 0.1 | pass |
-| swarl_mux2_x1 | capacitance | 3 | 1.002-1.022 | - | A1 (worst of 4 side-input states): 2.446 / 2.393 | 0.1 | pass |
+| swarl_mux2_x1 | rise_capacitance | 3 | 1.001-1.013 | - | A1 (worst of 4 side-input states): 3.319 / 3.277 | 0.1 | pass |
+| swarl_mux2_x1 | fall_capacitance | 3 | 1.005-1.014 | - | S (worst of 4 side-input states): 6.239 / 6.152 | 0.1 | pass |
+| swarl_mux2_x1 | capacitance | 3 | 1.003-1.013 | - | A1 (worst of 4 side-input states): 3.319 / 3.277 | 0.1 | pass |
 | swarl_mux2_x1 | timing_sense | 6 | - | - | - | exact | pass |
 | swarl_mux2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_mux2_x1 | function | 1 | - | - | - | exact | pass |
@@ -541,9 +559,9 @@ Notes:
 | swarl_nor2_x1 | rise_power | 6 | 0.869-1.014 | - | B->Y corner: 1.827 / 2.101 | 0.15 + 0.002 CV² | pass |
 | swarl_nor2_x1 | fall_power | 6 | 1.001-1.010 | - | A->Y interior: 1.741 / 1.723 | 0.15 + 0.002 CV² | pass |
 | swarl_nor2_x1 | leakage | 5 | 1.000-1.000 | - | when A&B (1 states): 183.4 / 183.4 | 0.15 | pass |
-| swarl_nor2_x1 | rise_capacitance | 2 | 1.002-1.009 | - | A (worst of 2 side-input states): 2.428 / 2.407 | 0.1 | pass |
-| swarl_nor2_x1 | fall_capacitance | 2 | 1.001-1.003 | - | A (worst of 2 side-input states): 2.456 / 2.449 | 0.1 | pass |
-| swarl_nor2_x1 | capacitance | 2 | 1.002-1.006 | - | A (worst of 2 side-input states): 2.442 / 2.428 | 0.1 | pass |
+| swarl_nor2_x1 | rise_capacitance | 2 | 1.001-1.012 | - | A (worst of 2 side-input states): 3.216 / 3.178 | 0.1 | pass |
+| swarl_nor2_x1 | fall_capacitance | 2 | 0.999-1.010 | - | B (worst of 2 side-input states): 3.238 / 3.205 | 0.1 | pass |
+| swarl_nor2_x1 | capacitance | 2 | 1.005-1.006 | - | B (worst of 2 side-input states): 3.224 / 3.205 | 0.1 | pass |
 | swarl_nor2_x1 | timing_sense | 2 | - | - | - | exact | pass |
 | swarl_nor2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_nor2_x1 | function | 1 | - | - | - | exact | pass |
@@ -561,9 +579,9 @@ Notes:
 | swarl_xnorxor7t_x1 | rise_power | 24 | -1.700-1.032 | - | A->XN when B interior: 1.506 / -0.886 | 0.15 + 0.002 CV² | **FAIL** 4 |
 | swarl_xnorxor7t_x1 | fall_power | 24 | 0.999-1.729 | - | A->X when B interior: 14.06 / 9.177 | 0.15 + 0.002 CV² | **FAIL** 2 |
 | swarl_xnorxor7t_x1 | leakage | 5 | 1.000-1.000 | - | when !A&!B (1 states): 673.9 / 673.9 | 0.15 | pass |
-| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 8.754 / 8.739 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 1.009-1.013 | - | B (worst of 2 side-input states): 4.303 / 4.248 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | capacitance | 2 | 1.004-1.005 | - | B (worst of 2 side-input states): 6.135 / 6.103 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 1.001-1.030 | - | A (worst of 2 side-input states): 8.393 / 8.152 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 1.052-1.064 | - | B (worst of 2 side-input states): 7.189 / 6.757 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | capacitance | 2 | 1.035-1.042 | - | A (worst of 2 side-input states): 9.236 / 8.868 | 0.1 | pass |
 | swarl_xnorxor7t_x1 | timing_sense | 8 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | function | 2 | - | - | - | exact | pass |
@@ -575,9 +593,9 @@ Notes:
 | swarl_xor3pg_x1 | rise_power | 36 | 0.894-1.048 | - | C->Y when A&!B corner: 1.628 / 1.82 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3pg_x1 | fall_power | 36 | 0.995-1.133 | - | A->Y when B&!C interior: 5.627 / 4.965 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3pg_x1 | leakage | 9 | 1.000-1.005 | - | when A&B&C (1 states): 3.252 / 3.237 | 0.15 | pass |
-| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.001-1.002 | - | C (worst of 4 side-input states): 7.596 / 7.582 | 0.1 | pass |
-| swarl_xor3pg_x1 | fall_capacitance | 3 | 1.001-1.001 | - | B (worst of 4 side-input states): 3.033 / 3.029 | 0.1 | pass |
-| swarl_xor3pg_x1 | capacitance | 3 | 1.001-1.002 | - | C (worst of 4 side-input states): 5.263 / 5.254 | 0.1 | pass |
+| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.002-1.048 | - | B (worst of 4 side-input states): 5.371 / 5.126 | 0.1 | pass |
+| swarl_xor3pg_x1 | fall_capacitance | 3 | 1.005-1.104 | - | B (worst of 4 side-input states): 6.837 / 6.191 | 0.1 | **FAIL** 1 |
+| swarl_xor3pg_x1 | capacitance | 3 | 1.003-1.079 | - | B (worst of 4 side-input states): 6.104 / 5.658 | 0.1 | pass |
 | swarl_xor3pg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | function | 1 | - | - | - | exact | pass |
@@ -589,9 +607,9 @@ Notes:
 | swarl_xor3tg_x1 | rise_power | 36 | 0.909-1.020 | - | C->Y when A&!B corner: 2.103 / 2.313 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3tg_x1 | fall_power | 36 | 0.999-1.024 | - | C->Y when !A&B corner: 2.384 / 2.327 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3tg_x1 | leakage | 9 | 1.000-1.000 | - | when !A&!B&!C (1 states): 1475 / 1475 | 0.15 | pass |
-| swarl_xor3tg_x1 | rise_capacitance | 3 | 1.002-1.003 | - | C (worst of 4 side-input states): 9.638 / 9.613 | 0.1 | pass |
-| swarl_xor3tg_x1 | fall_capacitance | 3 | 1.002-1.003 | - | A (worst of 4 side-input states): 5.06 / 5.046 | 0.1 | pass |
-| swarl_xor3tg_x1 | capacitance | 3 | 1.002-1.002 | - | C (worst of 4 side-input states): 8.928 / 8.907 | 0.1 | pass |
+| swarl_xor3tg_x1 | rise_capacitance | 3 | 1.001-1.008 | - | A (worst of 4 side-input states): 7.968 / 7.907 | 0.1 | pass |
+| swarl_xor3tg_x1 | fall_capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 19.8 / 19.75 | 0.1 | pass |
+| swarl_xor3tg_x1 | capacitance | 3 | 1.001-1.004 | - | A (worst of 4 side-input states): 13.88 / 13.83 | 0.1 | pass |
 | swarl_xor3tg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | function | 1 | - | - | - | exact | pass |
@@ -657,9 +675,9 @@ Notes:
 | swarl_buf_x4 | rise_power | 3 | 0.999-1.004 | - | A->Y corner: 62.56 / 62.3 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | fall_power | 3 | 0.999-1.013 | - | A->Y corner: 63.87 / 63.05 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 618 / 618 | 0.15 | pass |
-| swarl_buf_x4 | rise_capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 5.75 / 5.75 | 0.1 | pass |
-| swarl_buf_x4 | fall_capacitance | 1 | 0.998-0.998 | - | A (worst of 1 side-input states): 5.555 / 5.567 | 0.1 | pass |
-| swarl_buf_x4 | capacitance | 1 | 0.999-0.999 | - | A (worst of 1 side-input states): 5.653 / 5.658 | 0.1 | pass |
+| swarl_buf_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.935 / 6.929 | 0.1 | pass |
+| swarl_buf_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.936 / 6.929 | 0.1 | pass |
+| swarl_buf_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.936 / 6.929 | 0.1 | pass |
 | swarl_buf_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | function | 1 | - | - | - | exact | pass |
@@ -671,9 +689,9 @@ Notes:
 | swarl_inv_x1 | rise_power | 3 | 0.979-1.016 | - | A->Y between: 2.767 / 2.826 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x1 | fall_power | 3 | 0.972-0.998 | - | A->Y between: 2.617 / 2.693 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x1 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 54.46 / 54.46 | 0.15 | pass |
-| swarl_inv_x1 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.665 / 2.663 | 0.1 | pass |
-| swarl_inv_x1 | fall_capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 2.646 / 2.645 | 0.1 | pass |
-| swarl_inv_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 2.655 / 2.654 | 0.1 | pass |
+| swarl_inv_x1 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.526 / 3.522 | 0.1 | pass |
+| swarl_inv_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.527 / 3.522 | 0.1 | pass |
+| swarl_inv_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.527 / 3.522 | 0.1 | pass |
 | swarl_inv_x1 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | function | 1 | - | - | - | exact | pass |
@@ -685,9 +703,9 @@ Notes:
 | swarl_inv_x4 | rise_power | 3 | 0.985-1.014 | - | A->Y between: 13.14 / 13.34 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x4 | fall_power | 3 | 0.968-1.001 | - | A->Y between: 11.81 / 12.2 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x4 | leakage | 3 | 1.000-1.000 | - | when A (1 states): 509 / 509 | 0.15 | pass |
-| swarl_inv_x4 | rise_capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 10.66 / 10.66 | 0.1 | pass |
-| swarl_inv_x4 | fall_capacitance | 1 | 0.999-0.999 | - | A (worst of 1 side-input states): 10.49 / 10.5 | 0.1 | pass |
-| swarl_inv_x4 | capacitance | 1 | 1.000-1.000 | - | A (worst of 1 side-input states): 10.57 / 10.58 | 0.1 | pass |
+| swarl_inv_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 13.58 / 13.56 | 0.1 | pass |
+| swarl_inv_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 13.58 / 13.56 | 0.1 | pass |
+| swarl_inv_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 13.58 / 13.56 | 0.1 | pass |
 | swarl_inv_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | function | 1 | - | - | - | exact | pass |
@@ -699,9 +717,9 @@ Notes:
 | swarl_mux2_x1 | rise_power | 18 | 0.998-1.008 | - | S->Y when A0&!A1 corner: 36.71 / 36.41 | 0.15 + 0.002 CV² | pass |
 | swarl_mux2_x1 | fall_power | 18 | 0.994-1.010 | - | A0->Y when A1&!S corner: 25.87 / 25.61 | 0.15 + 0.002 CV² | pass |
 | swarl_mux2_x1 | leakage | 9 | 1.000-1.000 | - | when !A0&A1&!S (1 states): 389.5 / 389.6 | 0.15 | pass |
-| swarl_mux2_x1 | rise_capacitance | 3 | 1.000-1.030 | - | A1 (worst of 4 side-input states): 2.819 / 2.737 | 0.1 | pass |
-| swarl_mux2_x1 | fall_capacitance | 3 | 0.998-1.006 | - | S (worst of 4 side-input states): 5.96 / 5.926 | 0.1 | pass |
-| swarl_mux2_x1 | capacitance | 3 | 0.999-1.014 | - | A1 (worst of 4 side-input states): 2.898 / 2.857 | 0.1 | pass |
+| swarl_mux2_x1 | rise_capacitance | 3 | 1.001-1.006 | - | A1 (worst of 4 side-input states): 3.635 / 3.614 | 0.1 | pass |
+| swarl_mux2_x1 | fall_capacitance | 3 | 1.002-1.006 | - | S (worst of 4 side-input states): 6.874 / 6.832 | 0.1 | pass |
+| swarl_mux2_x1 | capacitance | 3 | 1.002-1.006 | - | A1 (worst of 4 side-input states): 3.635 / 3.614 | 0.1 | pass |
 | swarl_mux2_x1 | timing_sense | 6 | - | - | - | exact | pass |
 | swarl_mux2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_mux2_x1 | function | 1 | - | - | - | exact | pass |
@@ -713,9 +731,9 @@ Notes:
 | swarl_nor2_x1 | rise_power | 6 | 0.981-1.002 | - | B->Y between: 3.428 / 3.493 | 0.15 + 0.002 CV² | pass |
 | swarl_nor2_x1 | fall_power | 6 | 0.980-1.004 | - | B->Y between: 2.902 / 2.963 | 0.15 + 0.002 CV² | pass |
 | swarl_nor2_x1 | leakage | 5 | 0.999-1.000 | - | when !A&B (1 states): 175.1 / 175.2 | 0.15 | pass |
-| swarl_nor2_x1 | rise_capacitance | 2 | 1.001-1.021 | - | A (worst of 2 side-input states): 2.791 / 2.734 | 0.1 | pass |
-| swarl_nor2_x1 | fall_capacitance | 2 | 1.000-1.002 | - | A (worst of 2 side-input states): 3.046 / 3.039 | 0.1 | pass |
-| swarl_nor2_x1 | capacitance | 2 | 1.000-1.011 | - | A (worst of 2 side-input states): 2.918 / 2.886 | 0.1 | pass |
+| swarl_nor2_x1 | rise_capacitance | 2 | 1.001-1.006 | - | A (worst of 2 side-input states): 3.531 / 3.511 | 0.1 | pass |
+| swarl_nor2_x1 | fall_capacitance | 2 | 1.001-1.006 | - | A (worst of 2 side-input states): 3.53 / 3.511 | 0.1 | pass |
+| swarl_nor2_x1 | capacitance | 2 | 1.001-1.006 | - | A (worst of 2 side-input states): 3.531 / 3.511 | 0.1 | pass |
 | swarl_nor2_x1 | timing_sense | 2 | - | - | - | exact | pass |
 | swarl_nor2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_nor2_x1 | function | 1 | - | - | - | exact | pass |
@@ -733,9 +751,9 @@ Notes:
 | swarl_xnorxor7t_x1 | rise_power | 24 | 0.937-5.294 | - | A->XN when B interior: 15.65 / 6.298 | 0.15 + 0.002 CV² | **FAIL** 6 |
 | swarl_xnorxor7t_x1 | fall_power | 24 | 0.992-1.253 | - | A->X when B interior: 22.49 / 18.87 | 0.15 + 0.002 CV² | **FAIL** 2 |
 | swarl_xnorxor7t_x1 | leakage | 5 | 1.000-1.000 | - | when !A&!B (1 states): 290.6 / 290.6 | 0.15 | pass |
-| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 0.999-1.000 | - | A (worst of 2 side-input states): 14.46 / 14.47 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 0.998-1.004 | - | B (worst of 2 side-input states): 5.456 / 5.432 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | capacitance | 2 | 0.999-1.001 | - | A (worst of 2 side-input states): 10.45 / 10.46 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 1.001-1.019 | - | A (worst of 2 side-input states): 9.382 / 9.211 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 1.036-1.044 | - | B (worst of 2 side-input states): 7.506 / 7.189 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | capacitance | 2 | 1.024-1.028 | - | A (worst of 2 side-input states): 10.05 / 9.778 | 0.1 | pass |
 | swarl_xnorxor7t_x1 | timing_sense | 8 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | function | 2 | - | - | - | exact | pass |
@@ -747,9 +765,9 @@ Notes:
 | swarl_xor3pg_x1 | rise_power | 36 | 0.916-1.043 | - | A->Y when !B&C interior: -6.046 / -6.603 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3pg_x1 | fall_power | 36 | 0.965-1.163 | - | A->Y when B&!C interior: 12.77 / 10.98 | 0.15 + 0.002 CV² | **FAIL** 1 |
 | swarl_xor3pg_x1 | leakage | 9 | -0.091-1.000 | - | when A&B&C (1 states): -0.002345 / 0.02574 | 0.15 | pass |
-| swarl_xor3pg_x1 | rise_capacitance | 3 | 0.999-1.000 | - | C (worst of 4 side-input states): 12.51 / 12.51 | 0.1 | pass |
-| swarl_xor3pg_x1 | fall_capacitance | 3 | 0.994-0.995 | - | C (worst of 4 side-input states): 3.561 / 3.581 | 0.1 | pass |
-| swarl_xor3pg_x1 | capacitance | 3 | 0.998-0.998 | - | A (worst of 4 side-input states): 7.041 / 7.056 | 0.1 | pass |
+| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.001-1.024 | - | B (worst of 4 side-input states): 6.086 / 5.945 | 0.1 | pass |
+| swarl_xor3pg_x1 | fall_capacitance | 3 | 1.001-1.049 | - | B (worst of 4 side-input states): 7.041 / 6.711 | 0.1 | pass |
+| swarl_xor3pg_x1 | capacitance | 3 | 1.001-1.037 | - | B (worst of 4 side-input states): 6.563 / 6.328 | 0.1 | pass |
 | swarl_xor3pg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | function | 1 | - | - | - | exact | pass |
@@ -761,9 +779,9 @@ Notes:
 | swarl_xor3tg_x1 | rise_power | 36 | 0.584-1.025 | - | A->Y when B&C between: 1.096 / 1.876 | 0.15 + 0.002 CV² | **FAIL** 1 |
 | swarl_xor3tg_x1 | fall_power | 36 | 0.987-1.009 | - | C->Y when !A&B between: 3.555 / 3.603 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3tg_x1 | leakage | 9 | 1.000-1.000 | - | when !A&!B&!C (1 states): 376.7 / 376.7 | 0.15 | pass |
-| swarl_xor3tg_x1 | rise_capacitance | 3 | 0.999-1.000 | - | C (worst of 4 side-input states): 15.18 / 15.19 | 0.1 | pass |
-| swarl_xor3tg_x1 | fall_capacitance | 3 | 0.993-0.996 | - | A (worst of 4 side-input states): 6.747 / 6.794 | 0.1 | pass |
-| swarl_xor3tg_x1 | capacitance | 3 | 0.997-0.998 | - | A (worst of 4 side-input states): 9.197 / 9.223 | 0.1 | pass |
+| swarl_xor3tg_x1 | rise_capacitance | 3 | 1.001-1.002 | - | C (worst of 4 side-input states): 6.379 / 6.369 | 0.1 | pass |
+| swarl_xor3tg_x1 | fall_capacitance | 3 | 1.000-1.002 | - | C (worst of 4 side-input states): 6.378 / 6.369 | 0.1 | pass |
+| swarl_xor3tg_x1 | capacitance | 3 | 1.000-1.002 | - | C (worst of 4 side-input states): 6.378 / 6.369 | 0.1 | pass |
 | swarl_xor3tg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | function | 1 | - | - | - | exact | pass |
@@ -776,10 +794,10 @@ input waveform: the waveform whose ratios sit at 1 is the one the Liberty was ch
 
 | corner | entry | rows | median Liberty/driver | median Liberty/linear | rows within tol: driver | linear |
 |---|---|---|---|---|---|---|
-| typ | cell_rise | 414 | 1.001 | 1.025 | 414 | 312 |
-| typ | cell_fall | 414 | 1.001 | 1.027 | 408 | 259 |
-| typ | rise_transition | 414 | 0.999 | 1.001 | 391 | 324 |
-| typ | fall_transition | 414 | 0.999 | 1.005 | 408 | 274 |
+| typ | cell_rise | 468 | 1.001 | 1.025 | 468 | 366 |
+| typ | cell_fall | 468 | 1.001 | 1.023 | 462 | 313 |
+| typ | rise_transition | 468 | 0.999 | 1.000 | 445 | 378 |
+| typ | fall_transition | 468 | 0.999 | 1.003 | 462 | 328 |
 | slow | cell_rise | 129 | 0.997 | 1.030 | 128 | 96 |
 | slow | cell_fall | 129 | 0.996 | 1.054 | 119 | 63 |
 | slow | rise_transition | 129 | 0.996 | 1.000 | 126 | 109 |
@@ -796,21 +814,21 @@ Each damage applied to the whole file; *caught* counts the rows of its entry typ
 
 | damage | Swarl typ: failing rows | of | new failures (rows that passed before) | kit typ: failing rows | of |
 |---|---|---|---|---|---|
-| cell_rise x2 | 414 | 414 | 414 | 24 | 24 |
-| cell_fall x2 | 414 | 414 | 408 | 24 | 24 |
-| rise_transition x2 | 414 | 414 | 391 | 24 | 24 |
-| fall_transition x2 | 414 | 414 | 408 | 24 | 24 |
-| rise_power x2 | 414 | 414 | 410 | 24 | 24 |
-| fall_power x2 | 414 | 414 | 414 | 24 | 24 |
-| leakage x2 | 147 | 148 | 147 | 11 | 11 |
-| rise_capacitance x2 | 51 | 51 | 51 | 4 | 4 |
-| fall_capacitance x2 | 51 | 51 | 51 | 4 | 4 |
-| delay tables rise/fall swapped | 735 | 828 | 729 | 48 | 48 |
-| transition tables rise/fall swapped | 824 | 828 | 795 | 48 | 48 |
-| power tables rise/fall swapped | 199 | 828 | 195 | 10 | 48 |
-| capacitances rise/fall swapped | 29 | 102 | 29 | 0 | 8 |
-| timing_sense flipped | 138 | 138 | 138 | 6 | 8 |
-| max_capacitance 0.001 pF | 25 | 29 | 24 | 3 | 3 |
+| cell_rise x2 | 666 | 666 | 666 | 24 | 24 |
+| cell_fall x2 | 666 | 666 | 660 | 24 | 24 |
+| rise_transition x2 | 666 | 666 | 643 | 24 | 24 |
+| fall_transition x2 | 666 | 666 | 660 | 24 | 24 |
+| rise_power x2 | 666 | 666 | 662 | 24 | 24 |
+| fall_power x2 | 666 | 666 | 666 | 24 | 24 |
+| leakage x2 | 180 | 181 | 180 | 11 | 11 |
+| rise_capacitance x2 | 56 | 56 | 56 | 4 | 4 |
+| fall_capacitance x2 | 56 | 56 | 56 | 4 | 4 |
+| delay tables rise/fall swapped | 1152 | 1332 | 1146 | 48 | 48 |
+| transition tables rise/fall swapped | 1328 | 1332 | 1299 | 48 | 48 |
+| power tables rise/fall swapped | 279 | 1332 | 275 | 10 | 48 |
+| capacitances rise/fall swapped | 13 | 112 | 13 | 0 | 8 |
+| timing_sense flipped | 282 | 282 | 282 | 6 | 8 |
+| max_capacitance 0.001 pF | 28 | 32 | 27 | 3 | 3 |
 
 ## Reported figures re-measured
 
@@ -818,9 +836,9 @@ compare.md against the bench variant `linear/others_open`; swing.md by the walk 
 
 | report | rows checked | failing | failing rows |
 |---|---|---|---|
-| compare.md | 240 | 2 | swarl_xor3pg_x1 delay ps: 99 / 51 vs 96.6 / 44.7; swarl_xor3pg_x1 energy fJ: 4.7 vs 4.396 |
-| swing.md | 91 | 0 |  |
-| area.md | 215 | 0 |  |
+| compare.md | 250 | 2 | swarl_xor3pg_x1 delay ps: 99 / 51 vs 96.6 / 44.7; swarl_xor3pg_x1 energy fJ: 4.7 vs 4.396 |
+| swing.md | 166 | 0 |  |
+| area.md | 222 | 0 |  |
 
 ### compare.md: which conditions reproduce it
 
@@ -829,5 +847,5 @@ tolerance, per bench variant:
 
 | variant | rows within tolerance | of |
 |---|---|---|
-| linear/others_open | 166 | 168 |
+| linear/others_open | 173 | 175 |
 

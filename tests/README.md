@@ -54,7 +54,7 @@ run and pass.
 | benches.report.energy_rel | compare.md energies, large energies | tests/benches/judge.py:judge_compare close(m, r, 0.3 fJ, 4 %) | \|bench − report\| ≤ max(0.3 fJ, 4 % of the report) | upper, lower | 0.001 of the report | `tests/test_judge_limits.py::test_report_figure_one_step_past_fails[energy-rel-upper]`<br>`tests/test_judge_limits.py::test_report_figure_one_step_past_fails[energy-rel-lower]`<br>`tests/test_judge_limits.py::test_report_figure_one_step_past_fails[kit-energy-rel-upper]`<br>`tests/test_judge_limits.py::test_report_figure_one_step_past_fails[kit-energy-rel-lower]` | `tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[energy-rel-upper]`<br>`tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[energy-rel-lower]`<br>`tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[kit-energy-rel-upper]`<br>`tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[kit-energy-rel-lower]` | a synthetic area.md, swing.md and compare.md row stating exactly what a synthetic bench measured (kit cell sg13g2_inv_1, judged against the kit's typ Liberty), one figure moved; at the limit = 1e-9 inside |
 | benches.report.energy_ratio | compare.md energy ratio | tests/benches/judge.py:judge_compare (TOL_REPORT energy_ratio) | \|bench − report\| ≤ 0.04 | upper, lower | 0.001 | `tests/test_judge_limits.py::test_report_figure_one_step_past_fails[energy-ratio-upper]`<br>`tests/test_judge_limits.py::test_report_figure_one_step_past_fails[energy-ratio-lower]` | `tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[energy-ratio-upper]`<br>`tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[energy-ratio-lower]` | a synthetic area.md, swing.md and compare.md row stating exactly what a synthetic bench measured (kit cell sg13g2_inv_1, judged against the kit's typ Liberty), one figure moved; at the limit = 1e-9 inside |
 | benches.report.kit_sim | compare.md 'kit sim / Liberty' | tests/benches/judge.py:judge_compare (TOL_REPORT kit_sim_lib) | \|bench − report\| ≤ 0.02 | upper, lower | 0.001 | `tests/test_judge_limits.py::test_report_figure_one_step_past_fails[kit-sim-upper]`<br>`tests/test_judge_limits.py::test_report_figure_one_step_past_fails[kit-sim-lower]` | `tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[kit-sim-upper]`<br>`tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[kit-sim-lower]` | a synthetic area.md, swing.md and compare.md row stating exactly what a synthetic bench measured (kit cell sg13g2_inv_1, judged against the kit's typ Liberty), one figure moved; at the limit = 1e-9 inside |
-| benches.report.level | swing.md worst high and low levels | tests/benches/judge.py:judge_swing (TOL_REPORT level_v) | \|bench − report\| ≤ 0.015 V | upper, lower | 0.001 V | `tests/test_judge_limits.py::test_report_figure_one_step_past_fails[level-high-upper]`<br>`tests/test_judge_limits.py::test_report_figure_one_step_past_fails[level-high-lower]`<br>`tests/test_judge_limits.py::test_report_figure_one_step_past_fails[level-low-upper]`<br>`tests/test_judge_limits.py::test_report_figure_one_step_past_fails[level-low-lower]` | `tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[level-high-upper]`<br>`tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[level-high-lower]`<br>`tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[level-low-upper]`<br>`tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[level-low-lower]` | a synthetic area.md, swing.md and compare.md row stating exactly what a synthetic bench measured (kit cell sg13g2_inv_1, judged against the kit's typ Liberty), one figure moved; at the limit = 1e-9 inside |
+| benches.report.level | swing.md worst high and low levels (after 2 ns) and settled levels (DC) | tests/benches/judge.py:judge_swing (TOL_REPORT level_v) | \|bench − report\| ≤ 0.015 V | upper, lower | 0.001 V | `tests/test_judge_limits.py::test_report_figure_one_step_past_fails[level-high-upper]`<br>`tests/test_judge_limits.py::test_report_figure_one_step_past_fails[level-high-lower]`<br>`tests/test_judge_limits.py::test_report_figure_one_step_past_fails[level-low-upper]`<br>`tests/test_judge_limits.py::test_report_figure_one_step_past_fails[level-low-lower]`<br>`tests/test_judge_limits.py::test_report_figure_one_step_past_fails[settled-high-upper]`<br>`tests/test_judge_limits.py::test_report_figure_one_step_past_fails[settled-high-lower]`<br>`tests/test_judge_limits.py::test_report_figure_one_step_past_fails[settled-low-upper]`<br>`tests/test_judge_limits.py::test_report_figure_one_step_past_fails[settled-low-lower]` | `tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[level-high-upper]`<br>`tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[level-high-lower]`<br>`tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[level-low-upper]`<br>`tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[level-low-lower]`<br>`tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[settled-high-upper]`<br>`tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[settled-high-lower]`<br>`tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[settled-low-upper]`<br>`tests/test_judge_limits.py::test_report_figure_at_the_limit_passes[settled-low-lower]` | a synthetic area.md, swing.md and compare.md row stating exactly what a synthetic bench measured (kit cell sg13g2_inv_1, judged against the kit's typ Liberty), one figure moved; at the limit = 1e-9 inside |
 | benches.report.T | area.md transistor counts (cell and kit) | tests/benches/judge.py:judge_area | exact | exact | one transistor | `tests/test_judge_limits.py::test_report_exact_column_one_off_fails[T]`<br>`tests/test_judge_limits.py::test_report_exact_column_one_off_fails[kit-T]` | `tests/test_judge_limits.py::test_report_exact_column_matching_passes[T]`<br>`tests/test_judge_limits.py::test_report_exact_column_matching_passes[kit-T]` | a synthetic area.md, swing.md and compare.md row stating exactly what a synthetic bench measured (kit cell sg13g2_inv_1, judged against the kit's typ Liberty), one figure moved; at the limit = 1e-9 inside |
 | benches.report.logic | swing.md logic column against the walk bench | tests/benches/judge.py:judge_swing | exact | exact | yes/no | `tests/test_judge_limits.py::test_report_exact_column_one_off_fails[logic]` | `tests/test_judge_limits.py::test_report_exact_column_matching_passes[logic]` | a synthetic area.md, swing.md and compare.md row stating exactly what a synthetic bench measured (kit cell sg13g2_inv_1, judged against the kit's typ Liberty), one figure moved; at the limit = 1e-9 inside |
 | benches.settle.rail | a level near a rail: its distance from the rail, or its motion over the last tenth of the window | tests/benches/libbench.py:settled (RAIL_SETTLE) | < 5e-4 × VDD | upper | 0.1 % of the limit | `tests/test_judge_limits.py::test_settle_one_step_past_not_settled[rail-distance]`<br>`tests/test_judge_limits.py::test_settle_one_step_past_not_settled[rail-motion]` | `tests/test_judge_limits.py::test_settle_one_step_inside_settled[rail-distance]`<br>`tests/test_judge_limits.py::test_settle_one_step_inside_settled[rail-motion]` | tests/benches/libbench.py:settled, a pure function; the bound is strict (<), so the at-limit case is one step inside; an instance that never settles is retried and then stops `make liberty-benches` (BenchError) |
@@ -382,7 +382,7 @@ run and pass.
 | unmet.blocks-area | targets.toml blocks-area: cell area of each RTL block on Swarl / on the kit (reports/blocks.json ratio.cell_area) | flow/unmet.py:m_blocks (v <= max) | ≤ 0.80 | upper | 0.0001 (the report's ratios have 4 decimals) | `tests/test_unmet.py::test_blocks_ratio_one_step_past_is_unmet[blocks-area]` | `tests/test_unmet.py::test_blocks_ratio_at_the_aim_is_met[blocks-area]` | on the fake root of tests/test_unmet.py (reports/blocks.json written by the test): one design's arith run at 0.80 / 0.8001 |
 | unmet.blocks-delay | targets.toml blocks-delay: worst path delay of each routed RTL block on Swarl / on the kit, per corner (reports/blocks.json ratio.delay) | flow/unmet.py:m_blocks (v <= max, one row per corner) | ≤ 1.10 at each corner | upper | 0.0001 (the report's ratios have 4 decimals) | `tests/test_unmet.py::test_blocks_ratio_one_step_past_is_unmet[blocks-delay]` | `tests/test_unmet.py::test_blocks_ratio_at_the_aim_is_met[blocks-delay]` | on the fake root of tests/test_unmet.py (reports/blocks.json written by the test): one design's arith run at the slow corner only, 1.10 / 1.1001; only that corner's row is on |
 | unmet.swing-restored | targets.toml swing-restored: xor3pg_x1's settled high and low at slow | flow/unmet.py:m_swing (band) | high ≥ 0.90 VDD, low ≤ 0.10 VDD | lower, upper | 1 mV (the list states the levels in mV) | `tests/test_judge_limits.py::test_swing_one_step_past_is_unmet[high]`<br>`tests/test_judge_limits.py::test_swing_one_step_past_is_unmet[low]`<br>`tests/test_unmet.py::test_swing_row_moves_both_ways` | `tests/test_judge_limits.py::test_swing_at_the_limit_is_met[high]`<br>`tests/test_judge_limits.py::test_swing_at_the_limit_is_met[low]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
-| unmet.chain-sta | targets.toml chain-sta: STA / ngspice delay of each cell's 8-stage chain, per corner and edge (a missing figure or a fault is a row) | flow/unmet.py:m_chain_ratio (lo <= r <= hi) | 0.95 to 1.25 | lower, upper | 0.001 (the list states thousandths) | `tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi-typ-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi-typ-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi-slow-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi-slow-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo-typ-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo-typ-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo-slow-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo-slow-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_without_a_figure_or_with_a_fault_is_unmet`<br>`tests/test_unmet.py::test_block_and_bench_rows_follow_their_verdicts` | `tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi-typ-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi-typ-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi-slow-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi-slow-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo-typ-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo-typ-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo-slow-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo-slow-c0_cn_fall]` | on a fake build folder holding only the files the measure reads: two cells of a fake Liberty, each corner and edge the single item off (tests/test_judge_limits.py) |
+| unmet.chain-sta | targets.toml chain-sta: STA / ngspice delay of each cell's chain (8 stages, or its own), per corner and edge (a missing figure or a fault is a row) | flow/unmet.py:m_chain_ratio (lo <= r <= hi) | 0.95 to 1.25 | lower, upper | 0.001 (the list states thousandths) | `tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi-typ-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi-typ-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi-slow-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi-slow-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo-typ-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo-typ-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo-slow-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo-slow-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_without_a_figure_or_with_a_fault_is_unmet`<br>`tests/test_unmet.py::test_block_and_bench_rows_follow_their_verdicts` | `tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi-typ-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi-typ-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi-slow-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi-slow-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo-typ-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo-typ-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo-slow-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo-slow-c0_cn_fall]` | on a fake build folder holding only the files the measure reads: two cells of a fake Liberty, each corner and edge the single item off (tests/test_judge_limits.py) |
 | unmet.lib-maxcap | targets.toml lib-maxcap: the Liberty's own transition at each output's max_capacitance and largest slew | flow/unmet.py:m_liberty_maxcap (tr > limit) | ≤ max_transition (default_max_transition) | upper | 0.1 ps (the Liberty's last digit) | `tests/test_judge_limits.py::test_lib_maxcap_one_step_past_is_unmet`<br>`tests/test_judge_limits.py::test_lib_maxcap_without_max_capacitance_is_unmet` | `tests/test_judge_limits.py::test_lib_maxcap_at_the_limit_is_met` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); a synthetic Liberty at each corner |
 | unmet.lib-benches | targets.toml lib-benches: comparisons off per corner and entry type (tests/benches/judge.py) | flow/unmet.py:m_liberty_bench | 0 comparisons off | upper | one comparison one step past its tolerance | `tests/test_judge_limits.py::test_lib_benches_one_comparison_one_step_past_is_unmet`<br>`tests/test_liberty_benches.py::test_unmet_list_follows_the_benches` | `tests/test_judge_limits.py::test_lib_benches_at_the_limit_is_met` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); the judge's synthetic cell with one cell_rise at 1.051 / at 1.05 |
 | unmet.report-benches | targets.toml report-benches: report figures that differ from the bench | flow/unmet.py:m_report_bench | 0 figures off | upper | one figure one step past its tolerance | `tests/test_judge_limits.py::test_report_benches_one_figure_one_step_past_is_unmet` | `tests/test_judge_limits.py::test_report_benches_at_the_limit_is_met` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); the judge's synthetic reports with one area 0.007 µm² off / 0.006 |

@@ -11,15 +11,15 @@ also holds the helpers the Liberty benches below share (ngspice set-up, port che
 
 ## The chain bench (issue 17)
 
-Every cell the Liberty times (a cell with a `timing` group in `lib/swarl_typ.lib`) as an 8-stage chain in
-its natural use, written in `chains.toml`: which input carries the chain, which output feeds the next
+Every cell the Liberty times (a cell with a `timing` group in `lib/swarl_typ.lib`) as an 8-stage chain (or
+the chain's own `stages`: the 4:2 compressor's tree has 4 levels) in its natural use, written in `chains.toml`: which input carries the chain, which output feeds the next
 stage, the value each other input holds. A timed cell without a chain, a chain whose inputs are not the
 cell's, or whose output does not follow its input at the held values, stops the bench with one line.
 
 | figure | what |
 |---|---|
-| `<lab>_chain8_{typ,slow}` | c0 -> c8 of 8 x `swarl_<lab>`: ngspice on `build/pex/*.spice` against OpenSTA on `lib/swarl_<corner>.lib` |
-| `kit_<cell>_chain8_{typ,slow}` | the same of the kit's cells (schematic netlists) against the kit's Liberty: what the method reads on a library in use (no aim) |
+| `<lab>_chain<N>_{typ,slow}` | c0 -> cN of N x `swarl_<lab>`: ngspice on `build/pex/*.spice` against OpenSTA on `lib/swarl_<corner>.lib` |
+| `kit_<cell>_chain<N>_{typ,slow}` | the same of the kit's cells (schematic netlists) against the kit's Liberty: what the method reads on a library in use (no aim) |
 
 - Instances (the deck and `chain.v` hold the same): `drv`, the library's smallest inverter, driven by a linear
   ramp of slew / 0.6 (slew: index 2 of its table's slew axis, 0.174 ns); stages `st0`..`st7`, `st<i>`'s chained
@@ -30,7 +30,7 @@ cell's, or whose output does not follow its input at the held values, stops the 
   (a non-monotonic stage is read at its final crossing), per-stage delays, 20-80 % transitions of c0 and c8
   (of the swing between the window's first and last levels), c8's level at the window's end. `fall`: the
   input rises and c0 falls. STA: arrival at `st7/<out>` less arrival at `drv/<out>`, both reports.
-- Windows: after each edge, twice STA's chain delay + 1 ns, doubled (at most twice) while c8 moved more than
+- Windows: after each edge, 1.5 x STA's chain delay + 0.3 ns, doubled (at most twice) while c8 moved more than
   0.5 % of VDD over the window's last tenth or an edge did not carry (`settled`); an edge that never carries
   is recorded in `faults` (a row of the unmet list), a window that never settles stops the bench.
 - Solver: `tran 1p ... 5p` with `reltol=1e-4`, KLU. A 20 ps ceiling put the inverter chain's delay 1.5 % long
@@ -89,7 +89,11 @@ re-simulation). What is simulated follows from the Verilog model (Icarus walks e
 - Pin capacitance: the input's charge over its own 20-80 % / 0.6 VDD, every side-input state, all
   outputs loaded with the interior load, worst state, per edge, with a 0.03 ns edge (`CAP_SLEW`): the
   interior-point edge (0.174 ns) does not reproduce the kit (buf_1 1.19-1.43), the 0.03 ns edge gives
-  0.91-1.08 over the three kit cells and corners. The interior-point figure is kept beside it.
+  0.91-1.08 over the three kit cells and corners. The interior-point figure is kept beside it. That is
+  the kit's convention and what the kit's cells are held to; Swarl's Liberty states another (its header,
+  issue 17): the input's charge over its whole edge, from the edge's start to the next one's, / VDD,
+  all outputs at the smallest table load (role `capf`, the same decks; `judge.cap_role`), which counts the
+  Miller charge a gate draws in a chain (tests/benches/chains.py).
 - Leakage: one DC point per input state, VDD x the current drawn from VDD (held-high inputs included),
   against each `leakage_power` group (mean over the states its `when` covers) and `cell_leakage_power`.
 - max_capacitance: at the largest slew the output transition is measured at the largest table load (all
