@@ -19,7 +19,7 @@ How each kind of target (`measure` in targets.toml) is measured:
   lef_antenna     lib/swarl.lef: antenna data on every signal pin
   abc             build/test/junit.xml: tests/test_synth.py's case of each tests/cases/synth/*.v module
                   (Yosys's plain script with lib/swarl_typ.lib, Swarl cells only, equal to the RTL)
-  swing           build/char/<lab>/func.json: worst high and low at the slow corner
+  swing           build/char/<lab>/func.json: worst high and low at the slow corner, after 2 ns and settled
   chain_ratio     build/benches/figures.json (tests/benches/chains.py): STA / ngspice of every cell's chain
   liberty_maxcap  lib/swarl_<corner>.lib: the transition at each output's max_capacitance
   liberty_bench   build/benches/liberty.json judged against lib/swarl_<corner>.lib by the
@@ -328,10 +328,19 @@ def m_swing(t, ctx, classes):
             continue
         c = d["corners"]["slow"]
         vdd, band = c["vdd"], t["band"]
+        if "settled" not in c:
+            out.append(missing(f"{d['cell']}", f"no settled levels in build/char/{lab}/func.json (char.py func)"))
+            continue
+        # both terms: the level at the end of each 2 ns vector and where it settles (DC); a weak level
+        # that reaches the rail only by leakage, microseconds later, is not restored
         for o, w in sorted(c["worst"].items()):
-            ok = w["high"] >= (1 - band) * vdd and w["low"] <= band * vdd
-            out.append(row(f"{d['cell']} {o}", f"high {w['high']:.3f} V ({w['high'] / vdd:.0%} of VDD), "
-                           f"low {w['low']:.3f} V at slow", ok))
+            st = c["settled"].get(o)
+            if st is None:
+                out.append(missing(f"{d['cell']} {o}", "no settled level"))
+                continue
+            ok = all(x["high"] >= (1 - band) * vdd and x["low"] <= band * vdd for x in (w, st))
+            out.append(row(f"{d['cell']} {o}", f"after 2 ns: high {w['high']:.3f} V ({w['high'] / vdd:.0%} of VDD), "
+                           f"low {w['low']:.3f} V; settled: high {st['high']:.3f} V, low {st['low']:.3f} V at slow", ok))
     return out
 
 

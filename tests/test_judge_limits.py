@@ -695,12 +695,16 @@ def test_block_limits_none_is_met(tmp_path):
     assert all(got[f"block {c} limits"] for c in BLOCK_CORNERS)
 
 
-# -- swing-restored: high at least 0.90 VDD, low at most 0.10 VDD at slow (the list states mV)
-def swing(tmp_path, high, low):
+# -- swing-restored: high at least 0.90 VDD, low at most 0.10 VDD at slow (the list states mV), both
+# after 2 ns (worst) and settled (DC): each term one step past alone fails, the other at the rail
+def swing(tmp_path, high, low, term="worst"):
     vdd = 1.08
-    worst = {"Y": {"high": high(vdd), "low": low(vdd)}}
+    moved = {"Y": {"high": high(vdd), "low": low(vdd)}}
+    rail = {"Y": {"high": vdd, "low": 0.0}}
+    corner = {"vdd": vdd, "worst": moved if term == "worst" else rail,
+              "settled": moved if term == "settled" else rail}
     write(tmp_path, "build/char/xor3pg_x1/func.json", json.dumps(
-        {"cell": "swarl_xor3pg_x1", "corners": {"slow": {"vdd": vdd, "worst": worst}}}))
+        {"cell": "swarl_xor3pg_x1", "corners": {"slow": corner}}))
     return measured(tmp_path, "swing-restored")["swarl_xor3pg_x1 Y"]
 
 
@@ -708,16 +712,25 @@ BAND = target("swing-restored")["band"]
 SWING_PAST = {"high": (lambda v: (1 - BAND) * v - 0.001, lambda v: 0.0),
               "low": (lambda v: v, lambda v: BAND * v + 0.001)}
 SWING_AT = {"high": (lambda v: (1 - BAND) * v, lambda v: 0.0), "low": (lambda v: v, lambda v: BAND * v)}
+TERMS = ["worst", "settled"]
 
 
+@pytest.mark.parametrize("term", TERMS)
 @pytest.mark.parametrize("side", SWING_PAST)
-def test_swing_one_step_past_is_unmet(side, tmp_path):
-    assert swing(tmp_path, *SWING_PAST[side]) is False
+def test_swing_one_step_past_is_unmet(side, term, tmp_path):
+    assert swing(tmp_path, *SWING_PAST[side], term) is False
 
 
+@pytest.mark.parametrize("term", TERMS)
 @pytest.mark.parametrize("side", SWING_AT)
-def test_swing_at_the_limit_is_met(side, tmp_path):
-    assert swing(tmp_path, *SWING_AT[side]) is True
+def test_swing_at_the_limit_is_met(side, term, tmp_path):
+    assert swing(tmp_path, *SWING_AT[side], term) is True
+
+
+def test_swing_without_settled_levels_is_unmet(tmp_path):
+    write(tmp_path, "build/char/xor3pg_x1/func.json", json.dumps(
+        {"cell": "swarl_xor3pg_x1", "corners": {"slow": {"vdd": 1.08, "worst": {"Y": {"high": 1.08, "low": 0.0}}}}}))
+    assert list(measured(tmp_path, "swing-restored").values()) == [False]
 
 
 # -- chain-sta: STA / ngspice within lo..hi per cell, corner and edge (figures.json; the list states

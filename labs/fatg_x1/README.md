@@ -85,6 +85,17 @@ a threshold short of a rail (unlike the paper's 2T XOR). The lab promises
 `swing: rail` (`check.spec`); the measured levels are in `reports/swing.md`
 (after `make`). Do not take the promise as a measurement.
 
+## What the cell promises (and why the library does not offer it)
+
+- Logic: `S = A ^ B ^ C`, `CO = maj(A, B, C)` on every input vector, after extraction, at typ and slow.
+- Levels: rail to rail (`swing: rail`), at the end of a 2 ns vector and settled (DC): `reports/swing.md`.
+- Not promised: timing a ripple from its tables. The carry passes through a transmission gate per
+  bit, so a ripple is an RC line: each bit's delay grows with the gates beyond it, which a table
+  measured on one cell cannot see. In an 8-bit ripple OpenSTA reads about half of what ngspice
+  measures (`reports/chains.md`), and the energy the inputs deliver into S and CO is in no table.
+  The Liberty marks the cell `dont_use` with that reason (`check.spec` `dont_use:`): it keeps its
+  tables and views, and synthesis and the blocks leave it out.
+
 ## Sizing
 
 Every transistor uses the full Activ of the 7-track row: Wn = 0.64 µm,

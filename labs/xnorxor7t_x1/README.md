@@ -38,6 +38,16 @@ is 0.77 V at typ (1.2 V) and 0.66 V at the slow corner (1.08 V, 125 °C); X swin
 rail to rail. The output inverter sees a weak high and draws some static current
 in that state: the price of the saved transistors.
 
+## What the cell promises (and why the library does not offer it)
+
+- Logic: `X = A ^ B`, `XN = !(A ^ B)` on every input vector, after extraction, at typ and slow.
+- Levels: X rail to rail; XN's high at least 55 % of VDD at the end of a 2 ns vector at the slow
+  corner (`check.spec` `swing`), and where it settles (DC) in `reports/swing.md`.
+- Not promised: static power while XN holds its weak high (it draws current its leakage tables do not
+  state), nor a chain timed from its tables (`reports/chains.md`). The Liberty marks the cell
+  `dont_use` with that reason (`check.spec` `dont_use:`): it keeps its tables and views, and synthesis
+  and the blocks leave it out.
+
 ## Sizing
 
 Every transistor uses the full Activ of the row: Wn = 0.64 µm, Wp = 0.82 µm,

@@ -55,6 +55,18 @@ of 8 transistors. The lab promises `swing: 55 %` (`check.spec`): every high
 at least 55 % of VDD and every low at most 45 %, measured at the slow corner
 (see `reports/swing.md`).
 
+## What the cell promises (and why the library does not offer it)
+
+- Logic: `Y = A ^ B ^ C` on every input vector, after extraction, at typ and slow.
+- Levels: lows within 10 % of VSS; highs at least 55 % of VDD at the end of a 2 ns vector at the
+  slow corner (the `swing` promise above). Left alone, a weak high keeps creeping up by leakage for
+  microseconds; `reports/swing.md` gives both the 2 ns level and where it settles (DC).
+- Not promised: a fall delay that a table can hold. The weak high's level, and with it the next
+  falling edge's delay, depend on how long the output was high. In a parity chain OpenSTA reads the
+  tables well above ngspice (`reports/chains.md`), and the energy the inputs deliver into Y is in no
+  table. The Liberty marks the cell `dont_use` with that reason (`check.spec` `dont_use:`): it keeps
+  its tables and views, and synthesis and the blocks leave it out.
+
 ## Sizing
 
 Every transistor uses the full Activ of the 7-track row: Wn = 0.64 µm,

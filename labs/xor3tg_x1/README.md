@@ -80,6 +80,15 @@ that drives; so no output should stop at VDD − Vtn as in `labs/xor3pg_x1`.
 The lab promises `swing: rail` (`check.spec`). The measured levels are in
 `reports/swing.md` (after `make`); do not take the promise as a measurement.
 
+## What the cell promises (and why the library does not offer it)
+
+- Logic: `Y = A ^ B ^ C` on every input vector, after extraction, at typ and slow.
+- Levels: rail to rail (`swing: rail`), at the end of a 2 ns vector and settled (DC): `reports/swing.md`.
+- Not promised: power from the tables. Y is charged from the inputs through transmission gates, so
+  the energy the inputs deliver is in no table, and a parity chain of it leaves its tables
+  (`reports/chains.md`). The Liberty marks the cell `dont_use` with that reason (`check.spec`
+  `dont_use:`): it keeps its tables and views, and synthesis and the blocks leave it out.
+
 ## Sizing
 
 Every transistor uses the full Activ of the 7-track row: Wn = 0.64 µm,
