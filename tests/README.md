@@ -381,7 +381,7 @@ run and pass.
 | unmet.blocks-built | targets.toml blocks-built: each design of block/rtl x script (plain, arith) has a Swarl and a kit run in reports/blocks.json, and every stage of both passed | flow/unmet.py:m_blocks (field built) | both runs present, stages_ok on both | rule | one stage failed (Swarl or kit); the kit's run missing; a design of block/rtl absent from the report | `tests/test_unmet.py::test_blocks_built_row_names_what_is_missing[swarl-failed]`<br>`tests/test_unmet.py::test_blocks_built_row_names_what_is_missing[kit-failed]`<br>`tests/test_unmet.py::test_blocks_built_row_names_what_is_missing[kit-missing]`<br>`tests/test_unmet.py::test_blocks_built_row_names_what_is_missing[design-absent]` | `tests/test_unmet.py::test_blocks_built_row_off_when_both_runs_passed` | on the fake root of tests/test_unmet.py: block/rtl copied, reports/blocks.json written by the test (every design, both scripts and libraries, every stage passed); one step past, only the changed design's row is on, naming the failed stage |
 | unmet.blocks-area | targets.toml blocks-area: cell area of each RTL block on Swarl / on the kit (reports/blocks.json ratio.cell_area) | flow/unmet.py:m_blocks (v <= max) | ≤ 0.80 | upper | 0.0001 (the report's ratios have 4 decimals) | `tests/test_unmet.py::test_blocks_ratio_one_step_past_is_unmet[blocks-area]` | `tests/test_unmet.py::test_blocks_ratio_at_the_aim_is_met[blocks-area]` | on the fake root of tests/test_unmet.py (reports/blocks.json written by the test): one design's arith run at 0.80 / 0.8001 |
 | unmet.blocks-delay | targets.toml blocks-delay: worst path delay of each routed RTL block on Swarl / on the kit, per corner (reports/blocks.json ratio.delay) | flow/unmet.py:m_blocks (v <= max, one row per corner) | ≤ 1.10 at each corner | upper | 0.0001 (the report's ratios have 4 decimals) | `tests/test_unmet.py::test_blocks_ratio_one_step_past_is_unmet[blocks-delay]` | `tests/test_unmet.py::test_blocks_ratio_at_the_aim_is_met[blocks-delay]` | on the fake root of tests/test_unmet.py (reports/blocks.json written by the test): one design's arith run at the slow corner only, 1.10 / 1.1001; only that corner's row is on |
-| unmet.swing-restored | targets.toml swing-restored: xor3pg_x1's settled high and low at slow | flow/unmet.py:m_swing (band) | high ≥ 0.90 VDD, low ≤ 0.10 VDD | lower, upper | 1 mV (the list states the levels in mV) | `tests/test_judge_limits.py::test_swing_one_step_past_is_unmet[high-worst]`<br>`tests/test_judge_limits.py::test_swing_one_step_past_is_unmet[high-settled]`<br>`tests/test_judge_limits.py::test_swing_one_step_past_is_unmet[low-worst]`<br>`tests/test_judge_limits.py::test_swing_one_step_past_is_unmet[low-settled]`<br>`tests/test_judge_limits.py::test_swing_without_settled_levels_is_unmet`<br>`tests/test_unmet.py::test_swing_row_moves_both_ways` | `tests/test_judge_limits.py::test_swing_at_the_limit_is_met[high-worst]`<br>`tests/test_judge_limits.py::test_swing_at_the_limit_is_met[high-settled]`<br>`tests/test_judge_limits.py::test_swing_at_the_limit_is_met[low-worst]`<br>`tests/test_judge_limits.py::test_swing_at_the_limit_is_met[low-settled]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
+| unmet.swing-restored | targets.toml swing-restored: xor3pg_x1's high and low at slow, after 2 ns and settled (DC) | flow/unmet.py:m_swing (band) | high ≥ 0.90 VDD, low ≤ 0.10 VDD | lower, upper | 1 mV (the list states the levels in mV) | `tests/test_judge_limits.py::test_swing_one_step_past_is_unmet[high-worst]`<br>`tests/test_judge_limits.py::test_swing_one_step_past_is_unmet[high-settled]`<br>`tests/test_judge_limits.py::test_swing_one_step_past_is_unmet[low-worst]`<br>`tests/test_judge_limits.py::test_swing_one_step_past_is_unmet[low-settled]`<br>`tests/test_judge_limits.py::test_swing_without_settled_levels_is_unmet`<br>`tests/test_unmet.py::test_swing_row_moves_both_ways` | `tests/test_judge_limits.py::test_swing_at_the_limit_is_met[high-worst]`<br>`tests/test_judge_limits.py::test_swing_at_the_limit_is_met[high-settled]`<br>`tests/test_judge_limits.py::test_swing_at_the_limit_is_met[low-worst]`<br>`tests/test_judge_limits.py::test_swing_at_the_limit_is_met[low-settled]` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py) |
 | unmet.chain-sta | targets.toml chain-sta: STA / ngspice delay of each cell's chain (8 stages, or its own), per corner and edge (a missing figure or a fault is a row) | flow/unmet.py:m_chain_ratio (lo <= r <= hi) | 0.95 to 1.25 | lower, upper | 0.001 (the list states thousandths) | `tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi-typ-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi-typ-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi-slow-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[hi-slow-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo-typ-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo-typ-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo-slow-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_one_step_past_is_unmet[lo-slow-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_without_a_figure_or_with_a_fault_is_unmet`<br>`tests/test_unmet.py::test_block_and_bench_rows_follow_their_verdicts` | `tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi-typ-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi-typ-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi-slow-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[hi-slow-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo-typ-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo-typ-c0_cn_fall]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo-slow-c0_cn_rise]`<br>`tests/test_judge_limits.py::test_chain_ratio_at_the_limit_is_met[lo-slow-c0_cn_fall]` | on a fake build folder holding only the files the measure reads: two cells of a fake Liberty, each corner and edge the single item off (tests/test_judge_limits.py) |
 | unmet.lib-maxcap | targets.toml lib-maxcap: the Liberty's own transition at each output's max_capacitance and largest slew | flow/unmet.py:m_liberty_maxcap (tr > limit) | ≤ max_transition (default_max_transition) | upper | 0.1 ps (the Liberty's last digit) | `tests/test_judge_limits.py::test_lib_maxcap_one_step_past_is_unmet`<br>`tests/test_judge_limits.py::test_lib_maxcap_without_max_capacitance_is_unmet` | `tests/test_judge_limits.py::test_lib_maxcap_at_the_limit_is_met` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); a synthetic Liberty at each corner |
 | unmet.lib-benches | targets.toml lib-benches: comparisons off per corner and entry type (tests/benches/judge.py) | flow/unmet.py:m_liberty_bench | 0 comparisons off | upper | one comparison one step past its tolerance | `tests/test_judge_limits.py::test_lib_benches_one_comparison_one_step_past_is_unmet`<br>`tests/test_liberty_benches.py::test_unmet_list_follows_the_benches` | `tests/test_judge_limits.py::test_lib_benches_at_the_limit_is_met` | on a fake build folder holding only the files the measure reads (tests/test_judge_limits.py); the judge's synthetic cell with one cell_rise at 1.051 / at 1.05 |
