@@ -706,9 +706,10 @@ CAP_SLEW, CAP_LOAD = 0.03, LOADS[2]
 # with the smallest table load. The kit's convention above (20-80 % at 0.039 pF) leaves out the charge
 # the input's gate-drain capacitance takes while the cell's own output swings the other way (Miller),
 # which a gate in a chain draws: with it, an 8-stage chain of inv_x1 came out of OpenSTA 6-7 % faster
-# than ngspice (tests/benches/chains.py; the kit's inv_1 in its own Liberty 1-2 %); the whole edge at
-# a small load counts it (inv_x1: 3.36 fF against 2.47-2.66 fF over 20-80 % at 0.039-0.001 pF, and
-# 3.36 fF at either load). The kit's convention is still measured (result "cap_kit": flow/charcal.py
+# than ngspice (tests/benches/chains.py at d0a7d0a, `make benches`; the kit's inv_1 in its own Liberty
+# 1-2 %); the whole edge at a small load counts it (inv_x1 at typ: 3.36 fF, `char.py caps inv_x1 typ`,
+# against 2.48 fF over 20-80 % at 0.039 pF; a hand deck gave 2.66 fF over 20-80 % at 0.001 pF and
+# 3.36 fF over the whole edge at either load). The kit's convention is still measured (result "cap_kit": flow/charcal.py
 # checks char.py's meters on the kit's cells with it).
 CAP_FULL_LOAD = LOADS[0]
 FULL = [(gi, SLEWS) for gi in range(len(LOAD_GROUPS))]
