@@ -35,6 +35,9 @@ inner_net: n1                  # the inner node the grader's tests cut (default:
 own_wiring: swarl_mfa_x1 A=X2 B=X3 CI=X1 S=s1 CO=CO; swarl_mfa_x1 A=X4 B=CI CI=s1 S=S CO=C
                                # optional: the same function in the library's own cells (their pin=our net),
                                # measured on the same arc and bench beside the cell (reports/compare.md)
+dont_use: REASON               # optional: the Liberty marks the cell dont_use with REASON beside it (a cell
+                               # its tables cannot model honestly: reports/chains.md); it keeps its lab, its
+                               # tables and views, and synthesis and the blocks leave it out. No '#' in REASON.
 ```
 
 ## The handout (README.md)
@@ -44,4 +47,6 @@ reference paper from docs/references where there is one; where the paper's figur
 missing from its text, the textbook form, and say so), the truth table, the sizing and
 why (every transistor uses the full N or P Activ of the row: Wn = 0.64 µm, Wp = 0.82 µm,
 L = 0.13 µm; wider drive = more columns), what the student must do, how it is graded,
-and the commands to build and check their own attempt.
+and the commands to build and check their own attempt. A pass-gate or transmission-gate lab
+also says what the cell promises: its levels at the end of a 2 ns vector and where they settle
+(reports/swing.md), and why the library does or does not offer it (its chain, reports/chains.md).
