@@ -48,12 +48,20 @@ def test_block_uses_our_liberty_not_the_placeholder():
 
 
 def test_netlist_uses_every_cell():
+    """Every logic cell of the LEF but those lib/swarl_typ.lib marks dont_use is in the block, and none
+    of those is."""
+    import sys
+    sys.path.insert(0, str(ROOT / "block"))
+    from cells import liberty_dont_use
     netlist = (ROOT / "block/swarl_block.v").read_text()
     lef = (ROOT / "lib/swarl.lef").read_text()
+    banned = liberty_dont_use((ROOT / "lib/swarl_typ.lib").read_text())
     macros = [l.split()[1] for l in lef.splitlines() if l.startswith("MACRO ")]
     logic = [m for m in macros if "tap" not in m and "fill" not in m]
-    missing = [m for m in logic if f"{m} " not in netlist]
+    missing = [m for m in logic if m not in banned and f"{m} " not in netlist]
     assert not missing, missing
+    used = [m for m in banned if f"{m} " in netlist]
+    assert not used, used
 
 
 # ---------------------------------------------------------------- the 4:2 compressor's role (issue 16)

@@ -95,18 +95,23 @@ def test_charge_meter_reads_the_charge(work):
 def test_internal_energy_convention():
     """An output falling then rising on 0.1 pF at 1.2 V, with 1 fC of short-circuit charge on each edge
     through both rails: each edge's internal energy is the mean of the VDD and VSS energies less
-    C V^2 / 2, 1.2 fJ on both edges; the input's charge over its 20-80 % ramp, over 0.6 VDD, is its
-    capacitance on each edge."""
+    C V^2 / 2, 1.2 fJ on both edges; the input's charge over its 20-80 % ramp, over 0.6 VDD, is the kit's
+    capacitance on each edge, and over the whole edge, over VDD, the Liberty's."""
     from char import point_figures
     c, vdd, sc, load_q = 0.1, 1.2, 0.001, 0.12  # pF, V, pC, pC
     vals = {"d1": 1e-10, "d2": 1e-10, "s1": 1e-10, "s2": 1e-10,
             # meters (pC): VDD gives sc on the fall, sc + C V on the rise; VSS takes sc + C V, then sc
             "qd1": 0.0, "qd2": -sc, "qd3": -sc - (sc + load_q),
             "qs1": 0.0, "qs2": sc + load_q, "qs3": sc + load_q + sc,
-            "qa1": 0.0, "qa2": -0.0018, "qa3": -0.003, "qa4": -0.0012}
+            "qa1": 0.0, "qa2": -0.0018, "qa3": -0.003, "qa4": -0.0012,
+            # the input's meter at the start of each edge and at the end: 3.0 fC in over the whole rise
+            # (the 20-80 % window saw 1.8 of it), 2.4 fC back over the whole fall
+            "qa5": 0.0003, "qa6": -0.0027, "qa7": -0.0003}
     f = point_figures(vals, c, vdd)
     assert f["e1"] == pytest.approx(sc * vdd) and f["e2"] == pytest.approx(sc * vdd)
     assert f["crise"] == pytest.approx(0.0018 / (0.6 * vdd)) and f["cfall"] == pytest.approx(0.0018 / (0.6 * vdd))
+    # the Liberty's capacitance: the whole edge's charge over VDD, each edge its own (rise 2.5 fF, fall 2.0 fF)
+    assert f["crise_full"] == pytest.approx(0.003 / vdd) and f["cfall_full"] == pytest.approx(0.0024 / vdd)
 
 
 def test_max_capacitance_rule():

@@ -95,7 +95,7 @@ def test_every_cell_and_corner_measured(doc):
                 assert not bad, f"{cell} {corner}: non-finite {bad}"
             roles = {it["role"] for it in cm["instances"]}
             if c["outputs"] and any(it["sense"] for it in cm["instances"]):
-                assert {"timing", "cap", "maxcap"} <= roles, f"{cell} {corner}: roles {roles}"
+                assert {"timing", J.cap_role(cell), "maxcap"} <= roles, f"{cell} {corner}: roles {roles}"
             waves = {it["wave"] for it in cm["instances"] if it["role"] == "timing"}
             assert waves in (set(), {"driver", "linear"}), f"{cell} {corner}: waveforms {waves}"
         for corner in c["corners"]:

@@ -50,8 +50,8 @@ RETRIES = 2
 CAP_SLEW = 0.03
 # Swarl's Liberty states another pin capacitance (its header; flow/char.py CAP_FULL): the charge the input
 # draws over its whole edge, from the edge's start to the next edge's, / VDD, every output loaded with the
-# smallest table load, at CAP_SLEW. Role "capf" measures that one (on every cell; the judge holds Swarl's
-# cells to it and the kit's to "cap", the kit's convention above).
+# smallest table load, at CAP_SLEW. Role "capf" measures that one on Swarl's cells, role "cap" the kit's
+# convention above on the kit's (judge.cap_role; each cell only the one its Liberty is held to).
 RELTOL = os.environ.get("BENCH_RELTOL", "1e-4")
 TSTEP_PS = float(os.environ.get("BENCH_TSTEP_PS", 1000))
 
@@ -212,9 +212,10 @@ class Inst:
                 self.wave, self.slew, self.load, tuple(sorted((self.state or {}).items())))
 
 
-def plan(tt, slews, loads, waves_timing=("driver", "linear")):
+def plan(tt, slews, loads, waves_timing=("driver", "linear"), cap_role="capf"):
     """Every switching instance one cell needs at one corner, but the max_capacitance ones (those
-    follow from the corner point's results: maxcap_insts)."""
+    follow from the corner point's results: maxcap_insts). cap_role: the pin-capacitance instances the
+    cell's Liberty is held to (judge.cap_role: "cap" the kit's convention, "capf" Swarl's)."""
     arcs, quiet = arcs_of(tt)
     pts = points(slews, loads)
     insts = []
@@ -233,11 +234,9 @@ def plan(tt, slews, loads, waves_timing=("driver", "linear")):
             side = dict(zip(others, vals))
             moving = [(o, s) for o, r, sd, s in arcs if r == rel and sd == side]
             out, sense = moving[0] if moving else (tt["outputs"][0], 0)
-            it = Inst("arc", "cap", out, rel, side, sense, "cap", "driver", CAP_SLEW, pts["interior"][1])
-            it.others = {o: pts["interior"][1] for o in tt["outputs"] if o != out}
-            insts.append(it)
-            it = Inst("arc", "capf", out, rel, side, sense, "capf", "driver", CAP_SLEW, loads[0])
-            it.others = {o: loads[0] for o in tt["outputs"] if o != out}
+            load = pts["interior"][1] if cap_role == "cap" else loads[0]
+            it = Inst("arc", cap_role, out, rel, side, sense, cap_role, "driver", CAP_SLEW, load)
+            it.others = {o: load for o in tt["outputs"] if o != out}
             insts.append(it)
     return insts
 

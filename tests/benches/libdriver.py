@@ -36,6 +36,7 @@ sys.path.insert(0, str(HERE))
 import figures as F  # noqa: E402
 import libbench as B  # noqa: E402
 import reports_bench as R  # noqa: E402
+import judge as J  # noqa: E402  (cap_role: which pin-capacitance convention a cell is held to)
 
 ROOT = F.ROOT
 LOGIC = sorted(p.parent.name for p in (ROOT / "labs").glob("*/cell.cdl"))
@@ -116,7 +117,7 @@ def main(argv=None):
         for cell, lab, corner, netlist, lib in jobs:
             tt = tts[cell]
             slews, loads = B.grid(lib)
-            insts = B.plan(tt, slews, loads)
+            insts = B.plan(tt, slews, loads, cap_role=J.cap_role(cell))
             plans[(cell, corner)] = (tt, slews, loads, insts, lab, netlist, lib)
             ndev = R.device_count(Path(netlist).read_text(), cell) or 1
             work_items.append((len(insts) * ndev, cell, corner))
