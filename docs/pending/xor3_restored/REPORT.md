@@ -85,3 +85,11 @@ graded arc): c_r1 131/179 ps against the lab's 104/41 ps.
 - The switch model is a filter, not a proof: its thresholds are fixed and it approximates fights by two strengths.
 - Not run: inverter-driven typ/fast for lab, a42, b_keep, c_r3; delays for a42, b_keep (Y never toggles); `invmin` only
   for c_r1/c_r2 at slow; no Monte Carlo, no sf/fs corners. For about a minute three ngspice ran at once, over the two allowed.
+
+## What building c_r1 as a lab needs first (session 6, 2026-12-18)
+- The engine draws every transistor at the row's full Activ width (docs/stick.md, *Devices*: Wn 0.64 um,
+  Wp 0.82 um, L 0.13 um). c_r1's three weak devices (0.15 um) cannot be drawn, so the stick format and the
+  engine need a per-column width or length first, with its DRC and LVS cases.
+- c_r1 draws 23-67 uA in four vectors at slow. As a library cell its Liberty would have to state that
+  static power, or it would be `dont_use` like the other pass-gate cells (check.spec `dont_use:`). As a lab
+  it is the restored 8T form the brief asks for.
