@@ -50,8 +50,9 @@ leaves only when a check of `make test` shows the figure met: cell areas, delays
 the kit (reports/compare.md), characterization and CI time, the block's slack per corner, the
 block's deep LVS and its tapcell-placed taps under the kit's DRC, LEF antenna data, Yosys/ABC on `tests/cases/synth/`, the restored
 XOR3's swing, the independent benches (every Liberty entry type of every logic cell, and every figure
-of reports/compare.md, swing.md and area.md: `tests/benches/`, `reports/benches.md`), the phase-2
-labs and the checks still to be built.
+of reports/compare.md, swing.md and area.md: `tests/benches/`, `reports/benches.md`), every timed
+cell's chain in its natural use timed by OpenSTA against ngspice (`tests/benches/chains.py`,
+`reports/chains.md`), the phase-2 labs and the checks still to be built.
 `tests/test_unmet.py` fakes figures met and unmet, and removes them, and watches the list follow.
 
 Every threshold that decides a pass in `make test` or in the grader (DRC rule kinds per layer, LVS,
@@ -189,6 +190,13 @@ the costliest cell to characterize by far: about eight times mfa_x1's arcs on a 
 large (labs/cmp42_x1/notes/NOTES.md). Its X1 -> S delay equals two swarl_mfa_x1 in series (1.00, a
 row of the list: the aim is below); the handout gives a 54-transistor form with four stages on that
 path instead of six, which routes at 35 sites. Still to come: the routed ripple-carry adder.
+
+Pass-gate and transmission-gate cells (issue 17): fatg_x1, xor3pg_x1, xor3tg_x1 and xnorxor7t_x1 stay
+labs with their tables and views, but the Liberty marks them `dont_use` (the reason in their check.spec,
+written beside the mark): a chain of them leaves their tables (reports/chains.md), or their inputs
+deliver energy that no table holds, or a weak high holds static current. Synthesis and the blocks leave
+them out, and block/run.py fails a netlist that holds one. The Liberty's pin capacitance is the charge
+over the input's whole edge (docs/liberty.md), so a gate's chain times within 0.95-1.25 of ngspice.
 
 Pin access (issue 3): every signal pin is on Metal1 and reaches at least two Metal2 tracks of the
 site pitch, counted by `flow/pinaccess.py` (a Via1 Metal1 patch, V1.a + 2 V1.c1 by V1.a + 2 V1.c,
