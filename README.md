@@ -196,7 +196,7 @@ labs with their tables and views, but the Liberty marks them `dont_use` (the rea
 written beside the mark): a chain of them leaves their tables (reports/chains.md), or their inputs
 deliver energy that no table holds, or a weak high holds static current. Synthesis and the blocks leave
 them out, and block/run.py fails a netlist that holds one. The Liberty's pin capacitance is the charge
-over the input's whole edge (docs/liberty.md), so a gate's chain times within 0.95-1.25 of ngspice.
+over the input's whole edge (docs/liberty.md), which a gate draws in a chain (reports/chains.md).
 
 Pin access (issue 3): every signal pin is on Metal1 and reaches at least two Metal2 tracks of the
 site pitch, counted by `flow/pinaccess.py` (a Via1 Metal1 patch, V1.a + 2 V1.c1 by V1.a + 2 V1.c,
