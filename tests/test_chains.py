@@ -50,23 +50,65 @@ def test_every_timed_cell_has_both_corners(figures):
     assert sorted(set(figures)) == sorted(want)
 
 
+def figure_problems(name, f):
+    """What is wrong with one chain figure: missing parts, non-finite or non-positive delays, a ratio that
+    is not STA / ngspice (rel 1e-3, abs 1e-4), stage delays that do not add up to the chain's."""
+    out = []
+    if not f.get("ratio_of", "").startswith("liberty"):
+        out.append("ratio_of")
+    if set(f.get("liberty", {})) != set(EDGES):
+        out.append("liberty edges")
+    m, faults = set(f.get("measured", {})), set(f.get("faults", {}))
+    if m | faults != set(EDGES) or m & faults:
+        out.append("measured edges")
+    if set(f.get("ratio", {})) != m:
+        out.append("ratio edges")
+    for k, v in f.get("measured", {}).items():
+        s = f["liberty"].get(k)
+        if not (finite(v) and v > 0 and finite(s) and s > 0):
+            out.append(f"{k} not finite and positive")
+            continue
+        r = f["ratio"].get(k)
+        if r is None or abs(r - s / v) > 1e-3 * abs(s / v) + 1e-4:
+            out.append(f"{k} ratio")
+        edge = k.rsplit("_", 1)[1]
+        stages = f["stage_ns"].get(edge, [])
+        if len(stages) != f["point"]["stages"] or abs(sum(stages) - v) > 2e-5 * f["point"]["stages"]:
+            out.append(f"{k} stages")
+    tr = f.get("transitions", {"measured": {}, "liberty": {}})
+    if not set(tr["measured"]) <= set(tr["liberty"]) or not all(
+            finite(x) and x > 0 for part in ("measured", "liberty") for x in tr[part].values()):
+        out.append("transitions")
+    return out
+
+
 def test_figures_are_whole_and_consistent(figures):
-    for name, f in figures.items():
-        assert f["ratio_of"].startswith("liberty"), name
-        assert set(f["liberty"]) == set(EDGES), name
-        assert set(f["measured"]) | set(f["faults"]) == set(EDGES) and not set(f["measured"]) & set(f["faults"]), name
-        assert set(f["ratio"]) == set(f["measured"]), name
-        for k, v in f["measured"].items():
-            s = f["liberty"][k]
-            assert finite(v) and v > 0 and finite(s) and s > 0, (name, k, v, s)
-            assert f["ratio"][k] == pytest.approx(s / v, rel=1e-3, abs=1e-4), (name, k)
-            edge = k.rsplit("_", 1)[1]
-            # the per-stage delays add up to the chain's (each from the last crossing of its node)
-            assert sum(f["stage_ns"][edge]) == pytest.approx(v, abs=2e-5 * f["point"]["stages"]), (name, k)
-            assert len(f["stage_ns"][edge]) == f["point"]["stages"], name
-        tr = f["transitions"]
-        assert set(tr["measured"]) <= set(tr["liberty"]), name
-        assert all(finite(x) and x > 0 for part in ("measured", "liberty") for x in tr[part].values()), name
+    bad = {name: p for name, f in figures.items() if (p := figure_problems(name, f))}
+    assert not bad, bad
+
+
+FIGURE_DAMAGE = {
+    "ratio inverted": (lambda f: f["ratio"].update({k: round(1 / v, 4) for k, v in f["ratio"].items()}), "ratio"),
+    "ratio 0.2 % off": (lambda f: f["ratio"].update({EDGES[0]: f["ratio"][EDGES[0]] * 1.002}), "ratio"),
+    "a delay negative": (lambda f: f["measured"].update({EDGES[1]: -f["measured"][EDGES[1]]}), "positive"),
+    "an edge gone": (lambda f: (f["measured"].pop(EDGES[0]), f["ratio"].pop(EDGES[0])), "measured edges"),
+    "a stage dropped": (lambda f: f["stage_ns"]["fall"].pop(), "stages"),
+    "a transition zero": (lambda f: f["transitions"]["measured"].update({"c0_transition_fall": 0.0}), "transitions"),
+}
+
+
+@pytest.mark.parametrize("damage", FIGURE_DAMAGE)
+def test_a_damaged_figure_is_found(damage, figures):
+    """One of the build's own figures (an inverter chain at typ), damaged in a copy: exactly the damage is
+    named; the same figure undamaged has no problem (the check at its limit)."""
+    import copy
+    name = next(k for k in figures if k.startswith("inv_x1_chain") and k.endswith("_typ"))
+    assert figure_problems(name, figures[name]) == []
+    f = copy.deepcopy(figures[name])
+    fn, words = FIGURE_DAMAGE[damage]
+    fn(f)
+    got = figure_problems(name, f)
+    assert got and all(words in p for p in got), got
 
 
 def test_slow_is_slower_than_typ_on_both_sides(figures):

@@ -17,7 +17,7 @@ run and pass.
 
 <!-- thresholds table: written by flow/thresholds.py --write; checked by tests/test_thresholds.py -->
 
-400 thresholds in 9 areas; 336 with a failing case one step past and a passing case at the limit, 64 short of one (each a row of the unmet list).
+400 thresholds in 9 areas; 337 with a failing case one step past and a passing case at the limit, 63 short of one (each a row of the unmet list).
 
 ### benches (tests/thresholds/benches.toml)
 
@@ -64,7 +64,7 @@ run and pass.
 | benches.direction | each measured output goes to the side the Verilog model says (else the instance has no result) | tests/benches/libbench.py (levels against VDD / 2) | VDD / 2 | rule | one wrong side | **none** | **none** | decided on ngspice's measurements inside the bench run; no case without a simulation |
 | benches.chains.settle | the chain bench's last stage settled: it moved at most 0.5 % of VDD over the window's last tenth (window doubled at most twice, then BenchError) | tests/benches/chains.py:settled (STILL) | 0.005 VDD | upper | 0.1 mV | `tests/test_chains.py::test_one_edge_moving_just_past_the_limit_asks_for_a_longer_window[fall]`<br>`tests/test_chains.py::test_one_edge_moving_just_past_the_limit_asks_for_a_longer_window[rise]`<br>`tests/test_chains.py::test_an_edge_that_did_not_carry_is_a_fault_not_settled` | `tests/test_chains.py::test_one_edge_moving_at_the_limit_is_settled[fall]`<br>`tests/test_chains.py::test_one_edge_moving_at_the_limit_is_settled[rise]` | on drawn edge figures; the windows of the build's run are in each figure's point.window_ns |
 | benches.chains.spec | the chain bench's spec: a chain for every cell the Liberty times, even stages, held values 0 or 1, every input chained or held, the output follows the input | tests/benches/chains.py:load_spec, check_chain, chain_figures | every timed cell; the output follows the input | rule | one damage | `tests/test_chains.py::test_damaged_spec_stops_the_bench[a cell left out]`<br>`tests/test_chains.py::test_damaged_spec_stops_the_bench[odd stages]`<br>`tests/test_chains.py::test_a_chain_that_cannot_carry_stops_the_bench[swarl_nand2_x1-{ B = 0 }-does not follow A]` | `tests/test_chains.py::test_every_timed_cell_has_both_corners`<br>`tests/test_chains.py::test_driver_runs_a_chosen_chain` | damaged copies of tests/benches/chains.toml, run through figures.py |
-| benches.chains.figures | the chain figures: finite and positive, ratio = Liberty / measured, stage delays summing to the chain's, slow slower than typ, cN settled on the edge's side | tests/test_chains.py::test_figures_are_whole_and_consistent | ratio rel 1e-3 (abs 1e-4); > 0; slow > typ | rule | - | **none** | **none** | checked on the build's own run only; no damaged figures |
+| benches.chains.figures | the chain figures: finite and positive, ratio = Liberty / measured, stage delays summing to the chain's, both edges either measured or a fault, transitions positive | tests/test_chains.py:figure_problems | ratio rel 1e-3 (abs 1e-4); > 0; stages sum within 2e-5 ns per stage | rule | one damage | `tests/test_chains.py::test_a_damaged_figure_is_found[ratio inverted]`<br>`tests/test_chains.py::test_a_damaged_figure_is_found[ratio 0.2 % off]`<br>`tests/test_chains.py::test_a_damaged_figure_is_found[a delay negative]`<br>`tests/test_chains.py::test_a_damaged_figure_is_found[an edge gone]`<br>`tests/test_chains.py::test_a_damaged_figure_is_found[a stage dropped]`<br>`tests/test_chains.py::test_a_damaged_figure_is_found[a transition zero]` | `tests/test_chains.py::test_figures_are_whole_and_consistent` | damaged copies of the build's own inverter-chain figure at typ; the same figure undamaged has no problem |
 | benches.calibration | the kit's inv_1, buf_1, xor2_1 against the kit's Liberty: no comparison off (the tolerances above) | tests/test_liberty_benches.py::test_calibration_reproduces_kit_liberty | 0 comparisons off | upper | one damage | `tests/test_liberty_benches.py::test_damaged_kit_liberty_fails[timing_sense flipped]` | `tests/test_liberty_benches.py::test_calibration_reproduces_kit_liberty[typ]`<br>`tests/test_liberty_benches.py::test_calibration_reproduces_kit_liberty[slow]`<br>`tests/test_liberty_benches.py::test_calibration_reproduces_kit_liberty[fast]` | the failing case is a damaged copy of the kit's Liberty judged by the same judge_liberty; the passing runs have no row off (0, the limit) |
 | benches.calibration.maxcap_excuse | a kit max_capacitance row over the limit is accepted when the bench is within TOL_TIMING of the kit's own tables there and those are over the limit | tests/test_liberty_benches.py::test_calibration_reproduces_kit_liberty | \|bench / tables − 1\| ≤ 0.05 | upper, lower | 0.001 | **none** | **none** | decided in the test on the measured kit figures (slow xor2_1); no case |
 | benches.rise_fall_told_apart | interior kit rows whose measurement lies beyond the tolerance from the other edge's table | tests/test_liberty_benches.py::test_calibration_tells_rise_from_fall | ≥ half of the rows | lower | one row | **none** | **none** | a property of the measured kit figures; no case |
