@@ -98,7 +98,7 @@ run and pass.
 | block.slack | worst slack of the block at each STA corner (unmet list only: make test does not fail on it) | flow/unmet.py:m_block_slack (slack >= min, targets.toml block-slack) | 0.000 ns | lower | 0.001 ns | `tests/test_constraints.py::test_unmet_rows_follow_slack_and_limits` | `tests/test_unmet.py::test_block_slack_row_moves_both_ways` | Both tests hold both cases (-0.001 ns unmet, 0.000 ns met; fast and typ corners); one is listed on each side. |
 | block.stages | the flow ran its sign-off stages (sim, pnr, rows, gds, drc, lvs, lvs_flat, sta*) and every stage passed | tests/test_block.py::test_signoff_stages_ran, ::test_every_stage_passed (build/block/summary.json) | exact | rule | one stage missing or failed | **none** | `tests/test_block.py::test_signoff_stages_ran`<br>`tests/test_block.py::test_every_stage_passed` | The checks read the real summary inside the tests; each stage's own verdict has its failing case above. |
 | block.libpath | the block read lib/swarl_{typ,slow}.lib, not a placeholder | tests/test_block.py::test_block_uses_our_liberty_not_the_placeholder | exact | rule | another Liberty path | **none** | `tests/test_block.py::test_block_uses_our_liberty_not_the_placeholder` | Reads build/block/summary.json inside the test; no damaged summary is given to it. |
-| block.cells | the netlist uses every logic macro of the LEF | tests/test_block.py::test_netlist_uses_every_cell | 0 macros unused | upper | 1 macro | **none** | `tests/test_block.py::test_netlist_uses_every_cell` | Reads block/swarl_block.v and lib/swarl.lef inside the test; no damaged copy is given to it. |
+| block.cells | the netlist uses every logic macro of the LEF but those lib/swarl_typ.lib marks dont_use, and none of those | tests/test_block.py::test_netlist_uses_every_cell | 0 macros unused, 0 dont_use cells used | upper | 1 macro | **none** | `tests/test_block.py::test_netlist_uses_every_cell` | Reads block/swarl_block.v and lib/swarl.lef inside the test; no damaged copy is given to it. |
 | block.rtl.equiv | vectors on which an RTL block's mapped netlist (either library, either script; and the Swarl block's routed netlist) differs from its RTL on any output: every input combination up to 16 input bits, else all-0, all-1, 2000 random (seed 15) and 2000 near-equal ones | block/equiv.py:compare (exit 1, 'K of N vectors differ'); block/run.py stages sim and sim_routed | 0 mismatching vectors | upper | 1 vector: the first full adder's S and CO exchanged, one gate made its complement, or a comparator wrong only on equal operands whose low nibble is 5 | `tests/test_rtl_synth.py::test_equiv_fails_on_full_adder_outputs_exchanged[addsub12]`<br>`tests/test_rtl_synth.py::test_equiv_fails_on_full_adder_outputs_exchanged[mul6]`<br>`tests/test_rtl_synth.py::test_equiv_fails_on_one_gate_complemented[addsub12-swarl]`<br>`tests/test_rtl_synth.py::test_equiv_fails_on_one_gate_complemented[addsub12-kit]`<br>`tests/test_rtl_synth.py::test_equiv_fails_on_one_gate_complemented[alu8-swarl]`<br>`tests/test_rtl_synth.py::test_equiv_fails_on_one_gate_complemented[alu8-kit]`<br>`tests/test_rtl_synth.py::test_near_equal_vectors_find_an_equal_only_fault`<br>`tests/test_blocks.py::test_routed_netlist_with_one_cell_changed_differs_from_rtl` | `tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-kit-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-kit-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-kit-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-kit-arith]` | One step past: equiv.py exits 1 (MISMATCH) on the changed netlists. test_near_equal_vectors_find_an_equal_only_fault also shows that the random vectors alone miss the fault and that the fault-free comparator is equal; test_routed_netlist_with_one_cell_changed_differs_from_rtl also finds the routed netlist as it is equal (both listed one step past only: a node is on one side). |
 | block.rtl.library_only | an RTL block's mapped netlist is of one library only: every instance a cell of that library's Liberty named with its prefix (swarl_ or sg13g2_), at least one, no logic left outside cells and no assign left | block/synth.py:netlist_problems, assigns (synthesize raises SynthError) | 0 cells of another library, 0 assigns | upper | one instance made the other library's xor2; one assign added | `tests/test_rtl_synth.py::test_library_check_fails_on_one_cell_of_the_other_library[swarl-sg13g2_xor2_1]`<br>`tests/test_rtl_synth.py::test_library_check_fails_on_one_cell_of_the_other_library[kit-swarl_xor2_x1]`<br>`tests/test_rtl_synth.py::test_assign_left_is_seen` | `tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-kit-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[alu8-kit-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[cmp16-kit-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-swarl-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-kit-plain]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-kit-arith]`<br>`tests/test_rtl_synth.py::test_constants_get_tie_cells_and_pass_throughs_buffers[swarl]`<br>`tests/test_rtl_synth.py::test_constants_get_tie_cells_and_pass_throughs_buffers[kit]` | The tie and buffer cases: constant outputs become the library's tie cells and pass-through outputs its buffer, so no assign is left. |
 | block.rtl.adder_cells | the arith script on Swarl puts full or half adder cells (swarl_mfa_x1, swarl_ha_x1) into addsub12 and mul6 | tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl (block/synth.py arith script, block/rtl/swarl_fa_map.v) | ≥ 1 adder cell | lower | 0 adder cells | `tests/test_rtl_synth.py::test_adder_check_fails_on_the_plain_script` | `tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[addsub12-swarl-arith]`<br>`tests/test_rtl_synth.py::test_block_maps_onto_one_library_and_equals_rtl[mul6-swarl-arith]` | One step past: addsub12 from the plain script holds 0 adder cells (abc builds its adders from majority and XOR3 cells), which the count adder_cells() the main case uses gives as 0. |
