@@ -12,7 +12,7 @@ kit's convention (mean of VDD's and VSS's energy over the edge less C V^2 / 2), 
 at the interior load (the kit's convention), Swarl's over the whole edge / VDD, all outputs at the smallest
 table load (its Liberty's; the interior-point figure is in liberty.json beside it), leakage VDD x the
 current drawn from VDD.
-Run: 219.2 s wall, 1022.0 s CPU in ngspice and Icarus, 6 jobs.
+Run: 475.9 s wall, 864.2 s CPU in ngspice and Icarus, 2 jobs.
 
 swarl_cmp42_x1 has 144 arcs, more than 18: it is benched on a fixed part of them (judge.py planned_points), every arc at the corner point and 54 at all three points.
 
@@ -94,8 +94,8 @@ Notes:
 | swarl_and2_x1 | fall_power | 6 | 0.996-1.001 | - | A->Y between: 6.487 / 6.514 | 0.15 + 0.002 CV² | pass |
 | swarl_and2_x1 | leakage | 5 | 0.999-1.000 | - | when A&!B (1 states): 92.3 / 92.37 | 0.15 | pass |
 | swarl_and2_x1 | rise_capacitance | 2 | 1.001-1.002 | - | B (worst of 2 side-input states): 3.444 / 3.439 | 0.1 | pass |
-| swarl_and2_x1 | fall_capacitance | 2 | 1.001-1.016 | - | B (worst of 2 side-input states): 3.417 / 3.362 | 0.1 | pass |
-| swarl_and2_x1 | capacitance | 2 | 1.001-1.009 | - | B (worst of 2 side-input states): 3.43 / 3.4 | 0.1 | pass |
+| swarl_and2_x1 | fall_capacitance | 2 | 1.001-1.003 | - | B (worst of 2 side-input states): 3.373 / 3.362 | 0.1 | pass |
+| swarl_and2_x1 | capacitance | 2 | 1.001-1.002 | - | B (worst of 2 side-input states): 3.408 / 3.4 | 0.1 | pass |
 | swarl_and2_x1 | timing_sense | 2 | - | - | - | exact | pass |
 | swarl_and2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_and2_x1 | function | 1 | - | - | - | exact | pass |
@@ -107,9 +107,9 @@ Notes:
 | swarl_aoi21_x1 | rise_power | 15 | 0.784-1.008 | - | B1->Y when !A1&A2 corner: 2.39 / 3.049 | 0.15 + 0.002 CV² | pass |
 | swarl_aoi21_x1 | fall_power | 15 | 0.988-1.011 | - | B1->Y when !A1&!A2 corner: 2.798 / 2.833 | 0.15 + 0.002 CV² | pass |
 | swarl_aoi21_x1 | leakage | 9 | 1.000-1.000 | - | when !A1&A2&B1 (1 states): 98.22 / 98.22 | 0.15 | pass |
-| swarl_aoi21_x1 | rise_capacitance | 3 | 1.001-1.009 | - | A1 (worst of 4 side-input states): 3.271 / 3.244 | 0.1 | pass |
-| swarl_aoi21_x1 | fall_capacitance | 3 | 1.002-1.015 | - | A2 (worst of 4 side-input states): 3.289 / 3.241 | 0.1 | pass |
-| swarl_aoi21_x1 | capacitance | 3 | 1.002-1.012 | - | A2 (worst of 4 side-input states): 3.317 / 3.279 | 0.1 | pass |
+| swarl_aoi21_x1 | rise_capacitance | 3 | 1.001-1.003 | - | A1 (worst of 4 side-input states): 3.253 / 3.244 | 0.1 | pass |
+| swarl_aoi21_x1 | fall_capacitance | 3 | 1.001-1.004 | - | A2 (worst of 4 side-input states): 3.255 / 3.241 | 0.1 | pass |
+| swarl_aoi21_x1 | capacitance | 3 | 1.001-1.004 | - | A2 (worst of 4 side-input states): 3.291 / 3.279 | 0.1 | pass |
 | swarl_aoi21_x1 | timing_sense | 5 | - | - | - | exact | pass |
 | swarl_aoi21_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_aoi21_x1 | function | 1 | - | - | - | exact | pass |
@@ -122,7 +122,7 @@ Notes:
 | swarl_buf_x1 | fall_power | 3 | 0.998-1.003 | - | A->Y interior: 6.009 / 5.99 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x1 | leakage | 3 | 1.000-1.000 | - | when A (1 states): 94.24 / 94.27 | 0.15 | pass |
 | swarl_buf_x1 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.576 / 3.571 | 0.1 | pass |
-| swarl_buf_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.575 / 3.571 | 0.1 | pass |
+| swarl_buf_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.576 / 3.571 | 0.1 | pass |
 | swarl_buf_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.576 / 3.571 | 0.1 | pass |
 | swarl_buf_x1 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x1 | arcs | 1 | - | - | - | exact | pass |
@@ -135,9 +135,9 @@ Notes:
 | swarl_buf_x2 | rise_power | 3 | 1.000-1.008 | - | A->Y corner: 14.87 / 14.76 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x2 | fall_power | 3 | 0.998-0.999 | - | A->Y between: 9.504 / 9.522 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x2 | leakage | 3 | 1.000-1.000 | - | when A (1 states): 125.4 / 125.4 | 0.15 | pass |
-| swarl_buf_x2 | rise_capacitance | 1 | 1.010-1.010 | - | A (worst of 1 side-input states): 3.514 / 3.479 | 0.1 | pass |
+| swarl_buf_x2 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.484 / 3.479 | 0.1 | pass |
 | swarl_buf_x2 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.484 / 3.479 | 0.1 | pass |
-| swarl_buf_x2 | capacitance | 1 | 1.006-1.006 | - | A (worst of 1 side-input states): 3.499 / 3.479 | 0.1 | pass |
+| swarl_buf_x2 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.484 / 3.479 | 0.1 | pass |
 | swarl_buf_x2 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x2 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x2 | function | 1 | - | - | - | exact | pass |
@@ -149,9 +149,9 @@ Notes:
 | swarl_buf_x4 | rise_power | 3 | 0.999-1.006 | - | A->Y corner: 29.17 / 28.99 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | fall_power | 3 | 0.997-0.999 | - | A->Y between: 18.22 / 18.27 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 314.8 / 314.8 | 0.15 | pass |
-| swarl_buf_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.609 / 6.602 | 0.1 | pass |
-| swarl_buf_x4 | fall_capacitance | 1 | 1.006-1.006 | - | A (worst of 1 side-input states): 6.639 / 6.601 | 0.1 | pass |
-| swarl_buf_x4 | capacitance | 1 | 1.003-1.003 | - | A (worst of 1 side-input states): 6.624 / 6.602 | 0.1 | pass |
+| swarl_buf_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.61 / 6.602 | 0.1 | pass |
+| swarl_buf_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.61 / 6.601 | 0.1 | pass |
+| swarl_buf_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.61 / 6.602 | 0.1 | pass |
 | swarl_buf_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | function | 1 | - | - | - | exact | pass |
@@ -177,9 +177,9 @@ Notes:
 | swarl_fatg_x1 | rise_power | 54 | 0.826-1.062 | - | C->S when !A&B corner: 3.136 / 3.797 | 0.15 + 0.002 CV² | pass |
 | swarl_fatg_x1 | fall_power | 54 | 0.958-1.040 | - | A->S when !B&!C between: 7.342 / 7.661 | 0.15 + 0.002 CV² | pass |
 | swarl_fatg_x1 | leakage | 9 | 1.000-1.000 | - | when A&!B&C (1 states): 355.6 / 355.6 | 0.15 | pass |
-| swarl_fatg_x1 | rise_capacitance | 3 | 1.001-1.001 | - | B (worst of 4 side-input states): 18.88 / 18.86 | 0.1 | pass |
-| swarl_fatg_x1 | fall_capacitance | 3 | 1.000-1.001 | - | A (worst of 4 side-input states): 17.21 / 17.19 | 0.1 | pass |
-| swarl_fatg_x1 | capacitance | 3 | 1.001-1.001 | - | C (worst of 4 side-input states): 11.62 / 11.61 | 0.1 | pass |
+| swarl_fatg_x1 | rise_capacitance | 3 | 1.001-1.001 | - | C (worst of 4 side-input states): 11.62 / 11.61 | 0.1 | pass |
+| swarl_fatg_x1 | fall_capacitance | 3 | 1.000-1.001 | - | C (worst of 4 side-input states): 11.62 / 11.61 | 0.1 | pass |
+| swarl_fatg_x1 | capacitance | 3 | 1.000-1.001 | - | C (worst of 4 side-input states): 11.62 / 11.61 | 0.1 | pass |
 | swarl_fatg_x1 | timing_sense | 18 | - | - | - | exact | pass |
 | swarl_fatg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_fatg_x1 | function | 2 | - | - | - | exact | pass |
@@ -191,9 +191,9 @@ Notes:
 | swarl_ha_x1 | rise_power | 18 | 0.997-1.012 | - | B->S when !A corner: 11.29 / 11.15 | 0.15 + 0.002 CV² | pass |
 | swarl_ha_x1 | fall_power | 18 | 0.995-1.011 | - | A->S when !B interior: 6.669 / 6.595 | 0.15 + 0.002 CV² | pass |
 | swarl_ha_x1 | leakage | 5 | 0.999-1.000 | - | when !A&!B (1 states): 218.3 / 218.5 | 0.15 | pass |
-| swarl_ha_x1 | rise_capacitance | 2 | 1.002-1.004 | - | B (worst of 2 side-input states): 6.03 / 6.006 | 0.1 | pass |
-| swarl_ha_x1 | fall_capacitance | 2 | 1.004-1.009 | - | A (worst of 2 side-input states): 5.975 / 5.921 | 0.1 | pass |
-| swarl_ha_x1 | capacitance | 2 | 1.004-1.005 | - | A (worst of 2 side-input states): 6.051 / 6.018 | 0.1 | pass |
+| swarl_ha_x1 | rise_capacitance | 2 | 1.002-1.002 | - | B (worst of 2 side-input states): 6.017 / 6.006 | 0.1 | pass |
+| swarl_ha_x1 | fall_capacitance | 2 | 1.002-1.003 | - | A (worst of 2 side-input states): 5.94 / 5.921 | 0.1 | pass |
+| swarl_ha_x1 | capacitance | 2 | 1.002-1.002 | - | A (worst of 2 side-input states): 6.033 / 6.018 | 0.1 | pass |
 | swarl_ha_x1 | timing_sense | 6 | - | - | - | exact | pass |
 | swarl_ha_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_ha_x1 | function | 2 | - | - | - | exact | pass |
@@ -219,9 +219,9 @@ Notes:
 | swarl_inv_x2 | rise_power | 3 | 0.983-1.006 | - | A->Y between: 3.048 / 3.101 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x2 | fall_power | 3 | 0.979-1.007 | - | A->Y between: 3.055 / 3.122 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x2 | leakage | 3 | 1.000-1.000 | - | when A (1 states): 126.2 / 126.2 | 0.15 | pass |
-| swarl_inv_x2 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.515 / 6.505 | 0.1 | pass |
-| swarl_inv_x2 | fall_capacitance | 1 | 1.008-1.008 | - | A (worst of 1 side-input states): 6.558 / 6.505 | 0.1 | pass |
-| swarl_inv_x2 | capacitance | 1 | 1.005-1.005 | - | A (worst of 1 side-input states): 6.536 / 6.505 | 0.1 | pass |
+| swarl_inv_x2 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.514 / 6.505 | 0.1 | pass |
+| swarl_inv_x2 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.514 / 6.505 | 0.1 | pass |
+| swarl_inv_x2 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.514 / 6.505 | 0.1 | pass |
 | swarl_inv_x2 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x2 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x2 | function | 1 | - | - | - | exact | pass |
@@ -234,8 +234,8 @@ Notes:
 | swarl_inv_x4 | fall_power | 3 | 0.981-0.999 | - | A->Y between: 6.067 / 6.186 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x4 | leakage | 3 | 0.999-1.000 | - | when A (1 states): 252.4 / 252.6 | 0.15 | pass |
 | swarl_inv_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 12.92 / 12.91 | 0.1 | pass |
-| swarl_inv_x4 | fall_capacitance | 1 | 0.995-0.995 | - | A (worst of 1 side-input states): 12.85 / 12.91 | 0.1 | pass |
-| swarl_inv_x4 | capacitance | 1 | 0.998-0.998 | - | A (worst of 1 side-input states): 12.88 / 12.91 | 0.1 | pass |
+| swarl_inv_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 12.92 / 12.91 | 0.1 | pass |
+| swarl_inv_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 12.92 / 12.91 | 0.1 | pass |
 | swarl_inv_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_inv_x4 | function | 1 | - | - | - | exact | pass |
@@ -247,9 +247,9 @@ Notes:
 | swarl_maj_x1 | rise_power | 18 | 0.999-1.009 | - | B->CO when A&!CI interior: 7.734 / 7.663 | 0.15 + 0.002 CV² | pass |
 | swarl_maj_x1 | fall_power | 18 | 0.998-1.010 | - | A->CO when !B&CI interior: 8.622 / 8.533 | 0.15 + 0.002 CV² | pass |
 | swarl_maj_x1 | leakage | 9 | 0.999-1.000 | - | when A&B&CI (1 states): 161.9 / 162.1 | 0.15 | pass |
-| swarl_maj_x1 | rise_capacitance | 3 | 1.001-1.005 | - | A (worst of 4 side-input states): 5.859 / 5.827 | 0.1 | pass |
-| swarl_maj_x1 | fall_capacitance | 3 | 1.001-1.014 | - | A (worst of 4 side-input states): 5.707 / 5.63 | 0.1 | pass |
-| swarl_maj_x1 | capacitance | 3 | 1.001-1.010 | - | A (worst of 4 side-input states): 5.783 / 5.728 | 0.1 | pass |
+| swarl_maj_x1 | rise_capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 5.842 / 5.827 | 0.1 | pass |
+| swarl_maj_x1 | fall_capacitance | 3 | 1.001-1.004 | - | A (worst of 4 side-input states): 5.654 / 5.63 | 0.1 | pass |
+| swarl_maj_x1 | capacitance | 3 | 1.001-1.003 | - | A (worst of 4 side-input states): 5.748 / 5.728 | 0.1 | pass |
 | swarl_maj_x1 | timing_sense | 6 | - | - | - | exact | pass |
 | swarl_maj_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_maj_x1 | function | 1 | - | - | - | exact | pass |
@@ -275,9 +275,9 @@ Notes:
 | swarl_mux2_x1 | rise_power | 18 | 0.999-1.009 | - | A1->Y when !A0&S corner: 11.97 / 11.86 | 0.15 + 0.002 CV² | pass |
 | swarl_mux2_x1 | fall_power | 18 | 0.997-1.008 | - | A1->Y when A0&S interior: 8.171 / 8.107 | 0.15 + 0.002 CV² | pass |
 | swarl_mux2_x1 | leakage | 9 | 1.000-1.000 | - | when A0&A1&!S (1 states): 223.5 / 223.6 | 0.15 | pass |
-| swarl_mux2_x1 | rise_capacitance | 3 | 1.001-1.008 | - | A1 (worst of 4 side-input states): 3.465 / 3.438 | 0.1 | pass |
-| swarl_mux2_x1 | fall_capacitance | 3 | 1.003-1.009 | - | S (worst of 4 side-input states): 6.534 / 6.476 | 0.1 | pass |
-| swarl_mux2_x1 | capacitance | 3 | 1.002-1.008 | - | A1 (worst of 4 side-input states): 3.465 / 3.438 | 0.1 | pass |
+| swarl_mux2_x1 | rise_capacitance | 3 | 1.001-1.003 | - | A1 (worst of 4 side-input states): 3.447 / 3.438 | 0.1 | pass |
+| swarl_mux2_x1 | fall_capacitance | 3 | 1.002-1.003 | - | S (worst of 4 side-input states): 6.496 / 6.476 | 0.1 | pass |
+| swarl_mux2_x1 | capacitance | 3 | 1.002-1.003 | - | A1 (worst of 4 side-input states): 3.447 / 3.438 | 0.1 | pass |
 | swarl_mux2_x1 | timing_sense | 6 | - | - | - | exact | pass |
 | swarl_mux2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_mux2_x1 | function | 1 | - | - | - | exact | pass |
@@ -290,8 +290,8 @@ Notes:
 | swarl_nand2_x1 | fall_power | 6 | 0.995-1.001 | - | A->Y between: 2.442 / 2.455 | 0.15 + 0.002 CV² | pass |
 | swarl_nand2_x1 | leakage | 5 | 0.998-1.000 | - | when A&!B (1 states): 29.18 / 29.23 | 0.15 | pass |
 | swarl_nand2_x1 | rise_capacitance | 2 | 1.001-1.002 | - | B (worst of 2 side-input states): 3.383 / 3.377 | 0.1 | pass |
-| swarl_nand2_x1 | fall_capacitance | 2 | 1.001-1.008 | - | B (worst of 2 side-input states): 3.326 / 3.301 | 0.1 | pass |
-| swarl_nand2_x1 | capacitance | 2 | 1.001-1.005 | - | B (worst of 2 side-input states): 3.354 / 3.339 | 0.1 | pass |
+| swarl_nand2_x1 | fall_capacitance | 2 | 1.001-1.003 | - | B (worst of 2 side-input states): 3.311 / 3.301 | 0.1 | pass |
+| swarl_nand2_x1 | capacitance | 2 | 1.001-1.002 | - | B (worst of 2 side-input states): 3.347 / 3.339 | 0.1 | pass |
 | swarl_nand2_x1 | timing_sense | 2 | - | - | - | exact | pass |
 | swarl_nand2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_nand2_x1 | function | 1 | - | - | - | exact | pass |
@@ -303,9 +303,9 @@ Notes:
 | swarl_nor2_x1 | rise_power | 6 | 0.793-1.004 | - | B->Y corner: 2.529 / 3.188 | 0.15 + 0.002 CV² | pass |
 | swarl_nor2_x1 | fall_power | 6 | 0.989-1.005 | - | B->Y corner: 2.782 / 2.814 | 0.15 + 0.002 CV² | pass |
 | swarl_nor2_x1 | leakage | 5 | 1.000-1.001 | - | when A&B (1 states): 52.15 / 52.11 | 0.15 | pass |
-| swarl_nor2_x1 | rise_capacitance | 2 | 1.001-1.008 | - | A (worst of 2 side-input states): 3.362 / 3.336 | 0.1 | pass |
-| swarl_nor2_x1 | fall_capacitance | 2 | 1.001-1.007 | - | A (worst of 2 side-input states): 3.361 / 3.336 | 0.1 | pass |
-| swarl_nor2_x1 | capacitance | 2 | 1.001-1.008 | - | A (worst of 2 side-input states): 3.361 / 3.336 | 0.1 | pass |
+| swarl_nor2_x1 | rise_capacitance | 2 | 1.001-1.003 | - | A (worst of 2 side-input states): 3.345 / 3.336 | 0.1 | pass |
+| swarl_nor2_x1 | fall_capacitance | 2 | 1.001-1.003 | - | A (worst of 2 side-input states): 3.345 / 3.336 | 0.1 | pass |
+| swarl_nor2_x1 | capacitance | 2 | 1.001-1.003 | - | A (worst of 2 side-input states): 3.345 / 3.336 | 0.1 | pass |
 | swarl_nor2_x1 | timing_sense | 2 | - | - | - | exact | pass |
 | swarl_nor2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_nor2_x1 | function | 1 | - | - | - | exact | pass |
@@ -317,9 +317,9 @@ Notes:
 | swarl_oai21_x1 | rise_power | 15 | 0.811-1.015 | - | A2->Y corner: 2.728 / 3.365 | 0.15 + 0.002 CV² | pass |
 | swarl_oai21_x1 | fall_power | 15 | 0.995-1.008 | - | B1->Y when A1&!A2 interior: 2.734 / 2.711 | 0.15 + 0.002 CV² | pass |
 | swarl_oai21_x1 | leakage | 9 | 0.998-1.000 | - | when A1&A2&!B1 (1 states): 71.27 / 71.44 | 0.15 | pass |
-| swarl_oai21_x1 | rise_capacitance | 3 | 1.001-1.008 | - | A1 (worst of 4 side-input states): 3.226 / 3.2 | 0.1 | pass |
-| swarl_oai21_x1 | fall_capacitance | 3 | 1.001-1.016 | - | A1 (worst of 4 side-input states): 3.169 / 3.12 | 0.1 | pass |
-| swarl_oai21_x1 | capacitance | 3 | 1.001-1.012 | - | A1 (worst of 4 side-input states): 3.197 / 3.16 | 0.1 | pass |
+| swarl_oai21_x1 | rise_capacitance | 3 | 1.001-1.003 | - | A1 (worst of 4 side-input states): 3.209 / 3.2 | 0.1 | pass |
+| swarl_oai21_x1 | fall_capacitance | 3 | 1.001-1.004 | - | A1 (worst of 4 side-input states): 3.134 / 3.12 | 0.1 | pass |
+| swarl_oai21_x1 | capacitance | 3 | 1.001-1.004 | - | A1 (worst of 4 side-input states): 3.172 / 3.16 | 0.1 | pass |
 | swarl_oai21_x1 | timing_sense | 5 | - | - | - | exact | pass |
 | swarl_oai21_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_oai21_x1 | function | 1 | - | - | - | exact | pass |
@@ -331,9 +331,9 @@ Notes:
 | swarl_or2_x1 | rise_power | 6 | 1.001-1.007 | - | A->Y corner: 11.64 / 11.56 | 0.15 + 0.002 CV² | pass |
 | swarl_or2_x1 | fall_power | 6 | 0.998-1.002 | - | B->Y interior: 6.509 / 6.524 | 0.15 + 0.002 CV² | pass |
 | swarl_or2_x1 | leakage | 5 | 1.000-1.000 | - | when !A&!B (1 states): 125.4 / 125.4 | 0.15 | pass |
-| swarl_or2_x1 | rise_capacitance | 2 | 1.001-1.008 | - | A (worst of 2 side-input states): 3.557 / 3.53 | 0.1 | pass |
-| swarl_or2_x1 | fall_capacitance | 2 | 1.001-1.007 | - | A (worst of 2 side-input states): 3.557 / 3.53 | 0.1 | pass |
-| swarl_or2_x1 | capacitance | 2 | 1.001-1.007 | - | A (worst of 2 side-input states): 3.557 / 3.53 | 0.1 | pass |
+| swarl_or2_x1 | rise_capacitance | 2 | 1.001-1.003 | - | A (worst of 2 side-input states): 3.54 / 3.53 | 0.1 | pass |
+| swarl_or2_x1 | fall_capacitance | 2 | 1.001-1.003 | - | A (worst of 2 side-input states): 3.54 / 3.53 | 0.1 | pass |
+| swarl_or2_x1 | capacitance | 2 | 1.001-1.003 | - | A (worst of 2 side-input states): 3.54 / 3.53 | 0.1 | pass |
 | swarl_or2_x1 | timing_sense | 2 | - | - | - | exact | pass |
 | swarl_or2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_or2_x1 | function | 1 | - | - | - | exact | pass |
@@ -351,9 +351,9 @@ Notes:
 | swarl_xnor2_x1 | rise_power | 12 | 0.995-1.016 | - | A->Y when !B interior: 3.961 / 3.898 | 0.15 + 0.002 CV² | pass |
 | swarl_xnor2_x1 | fall_power | 12 | 1.000-1.012 | - | B->Y when !A corner: 4.591 / 4.538 | 0.15 + 0.002 CV² | pass |
 | swarl_xnor2_x1 | leakage | 5 | 1.000-1.000 | - | when !A&!B (1 states): 92.05 / 92.04 | 0.15 | pass |
-| swarl_xnor2_x1 | rise_capacitance | 2 | 0.997-1.005 | - | A (worst of 2 side-input states): 5.944 / 5.917 | 0.1 | pass |
-| swarl_xnor2_x1 | fall_capacitance | 2 | 1.005-1.008 | - | A (worst of 2 side-input states): 5.888 / 5.84 | 0.1 | pass |
-| swarl_xnor2_x1 | capacitance | 2 | 1.001-1.006 | - | A (worst of 2 side-input states): 5.916 / 5.878 | 0.1 | pass |
+| swarl_xnor2_x1 | rise_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 5.928 / 5.917 | 0.1 | pass |
+| swarl_xnor2_x1 | fall_capacitance | 2 | 1.002-1.003 | - | A (worst of 2 side-input states): 5.856 / 5.84 | 0.1 | pass |
+| swarl_xnor2_x1 | capacitance | 2 | 1.002-1.002 | - | A (worst of 2 side-input states): 5.892 / 5.878 | 0.1 | pass |
 | swarl_xnor2_x1 | timing_sense | 4 | - | - | - | exact | pass |
 | swarl_xnor2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnor2_x1 | function | 1 | - | - | - | exact | pass |
@@ -365,9 +365,9 @@ Notes:
 | swarl_xnorxor7t_x1 | rise_power | 24 | 0.002-15.755 | - | A->XN when B interior: 3.025 / 0.192 | 0.15 + 0.002 CV² | **FAIL** 4 |
 | swarl_xnorxor7t_x1 | fall_power | 24 | 0.996-1.113 | - | B->X when A interior: 10.45 / 9.388 | 0.15 + 0.002 CV² | pass |
 | swarl_xnorxor7t_x1 | leakage | 5 | 1.000-1.000 | - | when A&!B (1 states): 130.6 / 130.6 | 0.15 | pass |
-| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 1.001-1.032 | - | A (worst of 2 side-input states): 8.831 / 8.555 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 1.061-1.073 | - | B (worst of 2 side-input states): 7.245 / 6.752 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | capacitance | 2 | 1.039-1.048 | - | A (worst of 2 side-input states): 9.558 / 9.125 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 1.001-1.008 | - | A (worst of 2 side-input states): 8.627 / 8.555 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 1.015-1.018 | - | B (worst of 2 side-input states): 6.873 / 6.752 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | capacitance | 2 | 1.010-1.012 | - | A (worst of 2 side-input states): 9.236 / 9.125 | 0.1 | pass |
 | swarl_xnorxor7t_x1 | timing_sense | 8 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | function | 2 | - | - | - | exact | pass |
@@ -379,9 +379,9 @@ Notes:
 | swarl_xnorxor_x1 | rise_power | 24 | 0.972-1.010 | - | A->X when B corner: 20.14 / 20.72 | 0.15 + 0.002 CV² | pass |
 | swarl_xnorxor_x1 | fall_power | 24 | 0.997-1.009 | - | B->XN when A interior: 9.72 / 9.635 | 0.15 + 0.002 CV² | pass |
 | swarl_xnorxor_x1 | leakage | 5 | 1.000-1.000 | - | when !A&B (1 states): 279.7 / 279.7 | 0.15 | pass |
-| swarl_xnorxor_x1 | rise_capacitance | 2 | 0.998-1.007 | - | A (worst of 2 side-input states): 8.662 / 8.602 | 0.1 | pass |
-| swarl_xnorxor_x1 | fall_capacitance | 2 | 1.001-1.008 | - | A (worst of 2 side-input states): 8.665 / 8.593 | 0.1 | pass |
-| swarl_xnorxor_x1 | capacitance | 2 | 1.000-1.008 | - | A (worst of 2 side-input states): 8.664 / 8.598 | 0.1 | pass |
+| swarl_xnorxor_x1 | rise_capacitance | 2 | 1.001-1.003 | - | A (worst of 2 side-input states): 8.625 / 8.602 | 0.1 | pass |
+| swarl_xnorxor_x1 | fall_capacitance | 2 | 1.001-1.003 | - | A (worst of 2 side-input states): 8.62 / 8.593 | 0.1 | pass |
+| swarl_xnorxor_x1 | capacitance | 2 | 1.001-1.003 | - | A (worst of 2 side-input states): 8.622 / 8.598 | 0.1 | pass |
 | swarl_xnorxor_x1 | timing_sense | 8 | - | - | - | exact | pass |
 | swarl_xnorxor_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnorxor_x1 | function | 2 | - | - | - | exact | pass |
@@ -393,9 +393,9 @@ Notes:
 | swarl_xor2_x1 | rise_power | 12 | 0.861-1.008 | - | B->Y when A corner: 3.617 / 4.201 | 0.15 + 0.002 CV² | pass |
 | swarl_xor2_x1 | fall_power | 12 | 0.998-1.011 | - | A->Y when B corner: 4.637 / 4.586 | 0.15 + 0.002 CV² | pass |
 | swarl_xor2_x1 | leakage | 5 | 1.000-1.000 | - | when A&!B (1 states): 138.5 / 138.5 | 0.15 | pass |
-| swarl_xor2_x1 | rise_capacitance | 2 | 1.006-1.010 | - | A (worst of 2 side-input states): 5.879 / 5.823 | 0.1 | pass |
-| swarl_xor2_x1 | fall_capacitance | 2 | 1.006-1.013 | - | A (worst of 2 side-input states): 5.822 / 5.745 | 0.1 | pass |
-| swarl_xor2_x1 | capacitance | 2 | 1.006-1.012 | - | A (worst of 2 side-input states): 5.851 / 5.784 | 0.1 | pass |
+| swarl_xor2_x1 | rise_capacitance | 2 | 1.002-1.003 | - | A (worst of 2 side-input states): 5.84 / 5.823 | 0.1 | pass |
+| swarl_xor2_x1 | fall_capacitance | 2 | 1.002-1.004 | - | A (worst of 2 side-input states): 5.768 / 5.745 | 0.1 | pass |
+| swarl_xor2_x1 | capacitance | 2 | 1.002-1.003 | - | A (worst of 2 side-input states): 5.804 / 5.784 | 0.1 | pass |
 | swarl_xor2_x1 | timing_sense | 4 | - | - | - | exact | pass |
 | swarl_xor2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor2_x1 | function | 1 | - | - | - | exact | pass |
@@ -407,9 +407,9 @@ Notes:
 | swarl_xor3_x1 | rise_power | 36 | 0.857-1.005 | - | C->Y when A&!B corner: 3.528 / 4.116 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3_x1 | fall_power | 36 | 0.997-1.010 | - | C->Y when !A&B interior: 3.476 / 3.44 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3_x1 | leakage | 9 | 1.000-1.000 | - | when !A&B&C (1 states): 301.4 / 301.5 | 0.15 | pass |
-| swarl_xor3_x1 | rise_capacitance | 3 | 1.005-1.007 | - | B (worst of 4 side-input states): 5.459 / 5.422 | 0.1 | pass |
-| swarl_xor3_x1 | fall_capacitance | 3 | 1.006-1.007 | - | B (worst of 4 side-input states): 5.459 / 5.421 | 0.1 | pass |
-| swarl_xor3_x1 | capacitance | 3 | 1.006-1.007 | - | B (worst of 4 side-input states): 5.459 / 5.422 | 0.1 | pass |
+| swarl_xor3_x1 | rise_capacitance | 3 | 1.002-1.003 | - | B (worst of 4 side-input states): 5.436 / 5.422 | 0.1 | pass |
+| swarl_xor3_x1 | fall_capacitance | 3 | 1.002-1.003 | - | B (worst of 4 side-input states): 5.436 / 5.421 | 0.1 | pass |
+| swarl_xor3_x1 | capacitance | 3 | 1.002-1.003 | - | B (worst of 4 side-input states): 5.436 / 5.422 | 0.1 | pass |
 | swarl_xor3_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3_x1 | function | 1 | - | - | - | exact | pass |
@@ -421,9 +421,9 @@ Notes:
 | swarl_xor3pg_x1 | rise_power | 36 | 0.880-1.049 | - | A->Y when B&!C corner: 5.004 / 5.688 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3pg_x1 | fall_power | 36 | 0.997-1.107 | - | A->Y when B&!C interior: 7.481 / 6.76 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3pg_x1 | leakage | 9 | 0.866-1.000 | - | when A&B&C (1 states): 0.01593 / 0.0184 | 0.15 | pass |
-| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.001-1.034 | - | B (worst of 4 side-input states): 5.695 / 5.51 | 0.1 | pass |
-| swarl_xor3pg_x1 | fall_capacitance | 3 | 1.001-1.066 | - | B (worst of 4 side-input states): 6.796 / 6.376 | 0.1 | pass |
-| swarl_xor3pg_x1 | capacitance | 3 | 1.001-1.051 | - | B (worst of 4 side-input states): 6.245 / 5.943 | 0.1 | pass |
+| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.001-1.005 | - | B (worst of 4 side-input states): 5.536 / 5.51 | 0.1 | pass |
+| swarl_xor3pg_x1 | fall_capacitance | 3 | 1.001-1.009 | - | B (worst of 4 side-input states): 6.431 / 6.376 | 0.1 | pass |
+| swarl_xor3pg_x1 | capacitance | 3 | 1.001-1.007 | - | B (worst of 4 side-input states): 5.984 / 5.943 | 0.1 | pass |
 | swarl_xor3pg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | function | 1 | - | - | - | exact | pass |
@@ -436,8 +436,8 @@ Notes:
 | swarl_xor3tg_x1 | fall_power | 36 | 0.995-1.005 | - | B->Y when !A&!C corner: 17.94 / 17.84 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3tg_x1 | leakage | 9 | 1.000-1.000 | - | when A&B&!C (1 states): 220.6 / 220.6 | 0.15 | pass |
 | swarl_xor3tg_x1 | rise_capacitance | 3 | 1.001-1.002 | - | C (worst of 4 side-input states): 6.394 / 6.384 | 0.1 | pass |
-| swarl_xor3tg_x1 | fall_capacitance | 3 | 0.999-1.013 | - | C (worst of 4 side-input states): 6.47 / 6.384 | 0.1 | pass |
-| swarl_xor3tg_x1 | capacitance | 3 | 1.000-1.008 | - | C (worst of 4 side-input states): 6.432 / 6.384 | 0.1 | pass |
+| swarl_xor3tg_x1 | fall_capacitance | 3 | 1.000-1.002 | - | C (worst of 4 side-input states): 6.394 / 6.384 | 0.1 | pass |
+| swarl_xor3tg_x1 | capacitance | 3 | 1.001-1.002 | - | C (worst of 4 side-input states): 6.394 / 6.384 | 0.1 | pass |
 | swarl_xor3tg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | function | 1 | - | - | - | exact | pass |
@@ -504,8 +504,8 @@ Notes:
 | swarl_buf_x4 | fall_power | 3 | 0.999-1.004 | - | A->Y corner: 17.81 / 17.73 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 1612 / 1612 | 0.15 | pass |
 | swarl_buf_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.305 / 6.298 | 0.1 | pass |
-| swarl_buf_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.303 / 6.297 | 0.1 | pass |
-| swarl_buf_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.304 / 6.297 | 0.1 | pass |
+| swarl_buf_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.305 / 6.297 | 0.1 | pass |
+| swarl_buf_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.305 / 6.297 | 0.1 | pass |
 | swarl_buf_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | function | 1 | - | - | - | exact | pass |
@@ -518,7 +518,7 @@ Notes:
 | swarl_inv_x1 | fall_power | 3 | 1.000-1.003 | - | A->Y corner: 1.663 / 1.659 | 0.15 + 0.002 CV² | pass |
 | swarl_inv_x1 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 108.3 / 108.3 | 0.15 | pass |
 | swarl_inv_x1 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.211 / 3.206 | 0.1 | pass |
-| swarl_inv_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.21 / 3.206 | 0.1 | pass |
+| swarl_inv_x1 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.209 / 3.206 | 0.1 | pass |
 | swarl_inv_x1 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 3.21 / 3.206 | 0.1 | pass |
 | swarl_inv_x1 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_inv_x1 | arcs | 1 | - | - | - | exact | pass |
@@ -545,9 +545,9 @@ Notes:
 | swarl_mux2_x1 | rise_power | 18 | 1.000-1.013 | - | A1->Y when !A0&S interior: 5.755 / 5.68 | 0.15 + 0.002 CV² | pass |
 | swarl_mux2_x1 | fall_power | 18 | 0.999-1.014 | - | A0->Y when A1&!S corner: 7.6 / 7.498 | 0.15 + 0.002 CV² | pass |
 | swarl_mux2_x1 | leakage | 9 | 1.000-1.000 | - | when !A0&A1&!S (1 states): 667.2 / 667.3 | 0.15 | pass |
-| swarl_mux2_x1 | rise_capacitance | 3 | 1.001-1.013 | - | A1 (worst of 4 side-input states): 3.319 / 3.277 | 0.1 | pass |
-| swarl_mux2_x1 | fall_capacitance | 3 | 1.005-1.014 | - | S (worst of 4 side-input states): 6.239 / 6.152 | 0.1 | pass |
-| swarl_mux2_x1 | capacitance | 3 | 1.003-1.013 | - | A1 (worst of 4 side-input states): 3.319 / 3.277 | 0.1 | pass |
+| swarl_mux2_x1 | rise_capacitance | 3 | 1.001-1.006 | - | A1 (worst of 4 side-input states): 3.296 / 3.277 | 0.1 | pass |
+| swarl_mux2_x1 | fall_capacitance | 3 | 1.003-1.006 | - | S (worst of 4 side-input states): 6.191 / 6.152 | 0.1 | pass |
+| swarl_mux2_x1 | capacitance | 3 | 1.002-1.006 | - | A1 (worst of 4 side-input states): 3.296 / 3.277 | 0.1 | pass |
 | swarl_mux2_x1 | timing_sense | 6 | - | - | - | exact | pass |
 | swarl_mux2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_mux2_x1 | function | 1 | - | - | - | exact | pass |
@@ -559,9 +559,9 @@ Notes:
 | swarl_nor2_x1 | rise_power | 6 | 0.869-1.014 | - | B->Y corner: 1.827 / 2.101 | 0.15 + 0.002 CV² | pass |
 | swarl_nor2_x1 | fall_power | 6 | 1.001-1.010 | - | A->Y interior: 1.741 / 1.723 | 0.15 + 0.002 CV² | pass |
 | swarl_nor2_x1 | leakage | 5 | 1.000-1.000 | - | when A&B (1 states): 183.4 / 183.4 | 0.15 | pass |
-| swarl_nor2_x1 | rise_capacitance | 2 | 1.001-1.012 | - | A (worst of 2 side-input states): 3.216 / 3.178 | 0.1 | pass |
-| swarl_nor2_x1 | fall_capacitance | 2 | 0.999-1.010 | - | B (worst of 2 side-input states): 3.238 / 3.205 | 0.1 | pass |
-| swarl_nor2_x1 | capacitance | 2 | 1.005-1.006 | - | B (worst of 2 side-input states): 3.224 / 3.205 | 0.1 | pass |
+| swarl_nor2_x1 | rise_capacitance | 2 | 1.001-1.005 | - | A (worst of 2 side-input states): 3.194 / 3.178 | 0.1 | pass |
+| swarl_nor2_x1 | fall_capacitance | 2 | 1.001-1.005 | - | A (worst of 2 side-input states): 3.194 / 3.178 | 0.1 | pass |
+| swarl_nor2_x1 | capacitance | 2 | 1.001-1.005 | - | A (worst of 2 side-input states): 3.194 / 3.178 | 0.1 | pass |
 | swarl_nor2_x1 | timing_sense | 2 | - | - | - | exact | pass |
 | swarl_nor2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_nor2_x1 | function | 1 | - | - | - | exact | pass |
@@ -579,9 +579,9 @@ Notes:
 | swarl_xnorxor7t_x1 | rise_power | 24 | -1.700-1.032 | - | A->XN when B interior: 1.506 / -0.886 | 0.15 + 0.002 CV² | **FAIL** 4 |
 | swarl_xnorxor7t_x1 | fall_power | 24 | 0.999-1.729 | - | A->X when B interior: 14.06 / 9.177 | 0.15 + 0.002 CV² | **FAIL** 2 |
 | swarl_xnorxor7t_x1 | leakage | 5 | 1.000-1.000 | - | when !A&!B (1 states): 673.9 / 673.9 | 0.15 | pass |
-| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 1.001-1.030 | - | A (worst of 2 side-input states): 8.393 / 8.152 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 1.052-1.064 | - | B (worst of 2 side-input states): 7.189 / 6.757 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | capacitance | 2 | 1.035-1.042 | - | A (worst of 2 side-input states): 9.236 / 8.868 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 0.997-1.001 | - | A (worst of 2 side-input states): 8.126 / 8.152 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 0.992-0.993 | - | B (worst of 2 side-input states): 6.704 / 6.757 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | capacitance | 2 | 0.995-0.996 | - | A (worst of 2 side-input states): 8.822 / 8.868 | 0.1 | pass |
 | swarl_xnorxor7t_x1 | timing_sense | 8 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | function | 2 | - | - | - | exact | pass |
@@ -593,9 +593,9 @@ Notes:
 | swarl_xor3pg_x1 | rise_power | 36 | 0.894-1.048 | - | C->Y when A&!B corner: 1.628 / 1.82 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3pg_x1 | fall_power | 36 | 0.995-1.133 | - | A->Y when B&!C interior: 5.627 / 4.965 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3pg_x1 | leakage | 9 | 1.000-1.005 | - | when A&B&C (1 states): 3.252 / 3.237 | 0.15 | pass |
-| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.002-1.048 | - | B (worst of 4 side-input states): 5.371 / 5.126 | 0.1 | pass |
-| swarl_xor3pg_x1 | fall_capacitance | 3 | 1.005-1.104 | - | B (worst of 4 side-input states): 6.837 / 6.191 | 0.1 | **FAIL** 1 |
-| swarl_xor3pg_x1 | capacitance | 3 | 1.003-1.079 | - | B (worst of 4 side-input states): 6.104 / 5.658 | 0.1 | pass |
+| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.001-1.015 | - | B (worst of 4 side-input states): 5.201 / 5.126 | 0.1 | pass |
+| swarl_xor3pg_x1 | fall_capacitance | 3 | 1.001-1.026 | - | B (worst of 4 side-input states): 6.351 / 6.191 | 0.1 | pass |
+| swarl_xor3pg_x1 | capacitance | 3 | 1.001-1.021 | - | B (worst of 4 side-input states): 5.776 / 5.658 | 0.1 | pass |
 | swarl_xor3pg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | function | 1 | - | - | - | exact | pass |
@@ -607,9 +607,9 @@ Notes:
 | swarl_xor3tg_x1 | rise_power | 36 | 0.909-1.020 | - | C->Y when A&!B corner: 2.103 / 2.313 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3tg_x1 | fall_power | 36 | 0.999-1.024 | - | C->Y when !A&B corner: 2.384 / 2.327 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3tg_x1 | leakage | 9 | 1.000-1.000 | - | when !A&!B&!C (1 states): 1475 / 1475 | 0.15 | pass |
-| swarl_xor3tg_x1 | rise_capacitance | 3 | 1.001-1.008 | - | A (worst of 4 side-input states): 7.968 / 7.907 | 0.1 | pass |
-| swarl_xor3tg_x1 | fall_capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 19.8 / 19.75 | 0.1 | pass |
-| swarl_xor3tg_x1 | capacitance | 3 | 1.001-1.004 | - | A (worst of 4 side-input states): 13.88 / 13.83 | 0.1 | pass |
+| swarl_xor3tg_x1 | rise_capacitance | 3 | 1.001-1.002 | - | A (worst of 4 side-input states): 7.921 / 7.907 | 0.1 | pass |
+| swarl_xor3tg_x1 | fall_capacitance | 3 | 1.001-1.001 | - | C (worst of 4 side-input states): 6.484 / 6.475 | 0.1 | pass |
+| swarl_xor3tg_x1 | capacitance | 3 | 1.001-1.002 | - | C (worst of 4 side-input states): 6.485 / 6.475 | 0.1 | pass |
 | swarl_xor3tg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3tg_x1 | function | 1 | - | - | - | exact | pass |
@@ -675,9 +675,9 @@ Notes:
 | swarl_buf_x4 | rise_power | 3 | 0.999-1.004 | - | A->Y corner: 62.56 / 62.3 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | fall_power | 3 | 0.999-1.013 | - | A->Y corner: 63.87 / 63.05 | 0.15 + 0.002 CV² | pass |
 | swarl_buf_x4 | leakage | 3 | 1.000-1.000 | - | when !A (1 states): 618 / 618 | 0.15 | pass |
-| swarl_buf_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.935 / 6.929 | 0.1 | pass |
+| swarl_buf_x4 | rise_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.937 / 6.929 | 0.1 | pass |
 | swarl_buf_x4 | fall_capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.936 / 6.929 | 0.1 | pass |
-| swarl_buf_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.936 / 6.929 | 0.1 | pass |
+| swarl_buf_x4 | capacitance | 1 | 1.001-1.001 | - | A (worst of 1 side-input states): 6.937 / 6.929 | 0.1 | pass |
 | swarl_buf_x4 | timing_sense | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | arcs | 1 | - | - | - | exact | pass |
 | swarl_buf_x4 | function | 1 | - | - | - | exact | pass |
@@ -717,9 +717,9 @@ Notes:
 | swarl_mux2_x1 | rise_power | 18 | 0.998-1.008 | - | S->Y when A0&!A1 corner: 36.71 / 36.41 | 0.15 + 0.002 CV² | pass |
 | swarl_mux2_x1 | fall_power | 18 | 0.994-1.010 | - | A0->Y when A1&!S corner: 25.87 / 25.61 | 0.15 + 0.002 CV² | pass |
 | swarl_mux2_x1 | leakage | 9 | 1.000-1.000 | - | when !A0&A1&!S (1 states): 389.5 / 389.6 | 0.15 | pass |
-| swarl_mux2_x1 | rise_capacitance | 3 | 1.001-1.006 | - | A1 (worst of 4 side-input states): 3.635 / 3.614 | 0.1 | pass |
-| swarl_mux2_x1 | fall_capacitance | 3 | 1.002-1.006 | - | S (worst of 4 side-input states): 6.874 / 6.832 | 0.1 | pass |
-| swarl_mux2_x1 | capacitance | 3 | 1.002-1.006 | - | A1 (worst of 4 side-input states): 3.635 / 3.614 | 0.1 | pass |
+| swarl_mux2_x1 | rise_capacitance | 3 | 1.001-1.002 | - | A1 (worst of 4 side-input states): 3.621 / 3.614 | 0.1 | pass |
+| swarl_mux2_x1 | fall_capacitance | 3 | 1.001-1.002 | - | A1 (worst of 4 side-input states): 3.621 / 3.614 | 0.1 | pass |
+| swarl_mux2_x1 | capacitance | 3 | 1.001-1.002 | - | A1 (worst of 4 side-input states): 3.621 / 3.614 | 0.1 | pass |
 | swarl_mux2_x1 | timing_sense | 6 | - | - | - | exact | pass |
 | swarl_mux2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_mux2_x1 | function | 1 | - | - | - | exact | pass |
@@ -731,9 +731,9 @@ Notes:
 | swarl_nor2_x1 | rise_power | 6 | 0.981-1.002 | - | B->Y between: 3.428 / 3.493 | 0.15 + 0.002 CV² | pass |
 | swarl_nor2_x1 | fall_power | 6 | 0.980-1.004 | - | B->Y between: 2.902 / 2.963 | 0.15 + 0.002 CV² | pass |
 | swarl_nor2_x1 | leakage | 5 | 0.999-1.000 | - | when !A&B (1 states): 175.1 / 175.2 | 0.15 | pass |
-| swarl_nor2_x1 | rise_capacitance | 2 | 1.001-1.006 | - | A (worst of 2 side-input states): 3.531 / 3.511 | 0.1 | pass |
-| swarl_nor2_x1 | fall_capacitance | 2 | 1.001-1.006 | - | A (worst of 2 side-input states): 3.53 / 3.511 | 0.1 | pass |
-| swarl_nor2_x1 | capacitance | 2 | 1.001-1.006 | - | A (worst of 2 side-input states): 3.531 / 3.511 | 0.1 | pass |
+| swarl_nor2_x1 | rise_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 3.518 / 3.511 | 0.1 | pass |
+| swarl_nor2_x1 | fall_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 3.518 / 3.511 | 0.1 | pass |
+| swarl_nor2_x1 | capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 3.518 / 3.511 | 0.1 | pass |
 | swarl_nor2_x1 | timing_sense | 2 | - | - | - | exact | pass |
 | swarl_nor2_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_nor2_x1 | function | 1 | - | - | - | exact | pass |
@@ -751,9 +751,9 @@ Notes:
 | swarl_xnorxor7t_x1 | rise_power | 24 | 0.937-5.294 | - | A->XN when B interior: 15.65 / 6.298 | 0.15 + 0.002 CV² | **FAIL** 6 |
 | swarl_xnorxor7t_x1 | fall_power | 24 | 0.992-1.253 | - | A->X when B interior: 22.49 / 18.87 | 0.15 + 0.002 CV² | **FAIL** 2 |
 | swarl_xnorxor7t_x1 | leakage | 5 | 1.000-1.000 | - | when !A&!B (1 states): 290.6 / 290.6 | 0.15 | pass |
-| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 1.001-1.019 | - | A (worst of 2 side-input states): 9.382 / 9.211 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 1.036-1.044 | - | B (worst of 2 side-input states): 7.506 / 7.189 | 0.1 | pass |
-| swarl_xnorxor7t_x1 | capacitance | 2 | 1.024-1.028 | - | A (worst of 2 side-input states): 10.05 / 9.778 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | rise_capacitance | 2 | 1.001-1.002 | - | A (worst of 2 side-input states): 9.234 / 9.211 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | fall_capacitance | 2 | 1.005-1.006 | - | B (worst of 2 side-input states): 7.235 / 7.189 | 0.1 | pass |
+| swarl_xnorxor7t_x1 | capacitance | 2 | 1.004-1.004 | - | A (worst of 2 side-input states): 9.817 / 9.778 | 0.1 | pass |
 | swarl_xnorxor7t_x1 | timing_sense | 8 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xnorxor7t_x1 | function | 2 | - | - | - | exact | pass |
@@ -765,9 +765,9 @@ Notes:
 | swarl_xor3pg_x1 | rise_power | 36 | 0.916-1.043 | - | A->Y when !B&C interior: -6.046 / -6.603 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3pg_x1 | fall_power | 36 | 0.965-1.163 | - | A->Y when B&!C interior: 12.77 / 10.98 | 0.15 + 0.002 CV² | **FAIL** 1 |
 | swarl_xor3pg_x1 | leakage | 9 | -0.091-1.000 | - | when A&B&C (1 states): -0.002345 / 0.02574 | 0.15 | pass |
-| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.001-1.024 | - | B (worst of 4 side-input states): 6.086 / 5.945 | 0.1 | pass |
-| swarl_xor3pg_x1 | fall_capacitance | 3 | 1.001-1.049 | - | B (worst of 4 side-input states): 7.041 / 6.711 | 0.1 | pass |
-| swarl_xor3pg_x1 | capacitance | 3 | 1.001-1.037 | - | B (worst of 4 side-input states): 6.563 / 6.328 | 0.1 | pass |
+| swarl_xor3pg_x1 | rise_capacitance | 3 | 1.001-1.001 | - | A (worst of 4 side-input states): 6.918 / 6.908 | 0.1 | pass |
+| swarl_xor3pg_x1 | fall_capacitance | 3 | 1.001-1.004 | - | B (worst of 4 side-input states): 6.737 / 6.711 | 0.1 | pass |
+| swarl_xor3pg_x1 | capacitance | 3 | 1.001-1.003 | - | B (worst of 4 side-input states): 6.346 / 6.328 | 0.1 | pass |
 | swarl_xor3pg_x1 | timing_sense | 12 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | arcs | 1 | - | - | - | exact | pass |
 | swarl_xor3pg_x1 | function | 1 | - | - | - | exact | pass |
@@ -779,7 +779,7 @@ Notes:
 | swarl_xor3tg_x1 | rise_power | 36 | 0.584-1.025 | - | A->Y when B&C between: 1.096 / 1.876 | 0.15 + 0.002 CV² | **FAIL** 1 |
 | swarl_xor3tg_x1 | fall_power | 36 | 0.987-1.009 | - | C->Y when !A&B between: 3.555 / 3.603 | 0.15 + 0.002 CV² | pass |
 | swarl_xor3tg_x1 | leakage | 9 | 1.000-1.000 | - | when !A&!B&!C (1 states): 376.7 / 376.7 | 0.15 | pass |
-| swarl_xor3tg_x1 | rise_capacitance | 3 | 1.001-1.002 | - | C (worst of 4 side-input states): 6.379 / 6.369 | 0.1 | pass |
+| swarl_xor3tg_x1 | rise_capacitance | 3 | 1.001-1.002 | - | C (worst of 4 side-input states): 6.378 / 6.369 | 0.1 | pass |
 | swarl_xor3tg_x1 | fall_capacitance | 3 | 1.000-1.002 | - | C (worst of 4 side-input states): 6.378 / 6.369 | 0.1 | pass |
 | swarl_xor3tg_x1 | capacitance | 3 | 1.000-1.002 | - | C (worst of 4 side-input states): 6.378 / 6.369 | 0.1 | pass |
 | swarl_xor3tg_x1 | timing_sense | 12 | - | - | - | exact | pass |
@@ -826,7 +826,7 @@ Each damage applied to the whole file; *caught* counts the rows of its entry typ
 | delay tables rise/fall swapped | 1152 | 1332 | 1146 | 48 | 48 |
 | transition tables rise/fall swapped | 1328 | 1332 | 1299 | 48 | 48 |
 | power tables rise/fall swapped | 279 | 1332 | 275 | 10 | 48 |
-| capacitances rise/fall swapped | 13 | 112 | 13 | 0 | 8 |
+| capacitances rise/fall swapped | 15 | 112 | 15 | 0 | 8 |
 | timing_sense flipped | 282 | 282 | 282 | 6 | 8 |
 | max_capacitance 0.001 pF | 28 | 32 | 27 | 3 | 3 |
 

@@ -2,7 +2,7 @@
 
 Written by `tests/benches/figures.py --report` (the chain bench, tests/benches/chains.py) from 8-stage chains, or the chain's own `stages` (tests/benches/chains.toml): ngspice on the extracted netlists, OpenSTA on lib/swarl_{typ,slow}.lib with the same instances, each held input driven by its own inverter, the chain driven by a linear ramp into the library's inverter and loaded by one inverter. Ratio = STA / ngspice of the c0 -> cN delay (50 %-50 %, last crossings); the aim (targets.toml chain-sta) is 0.95-1.25, never optimistic. `fall`: the input rises and c0 falls.
 
-Run: 115.5 s wall, 228.2 s CPU, 2 jobs.
+Run: 128.9 s wall, 216.7 s CPU, 2 jobs.
 
 | cell | use | stages | corner | STA/ngspice fall | STA/ngspice rise | ngspice fall, rise (ns) | STA fall, rise (ns) | cN settles (V) |
 |---|---|---|---|---|---|---|---|---|
