@@ -92,4 +92,4 @@ graded arc): c_r1 131/179 ps against the lab's 104/41 ps.
   engine need a per-column width or length first, with its DRC and LVS cases.
 - c_r1 draws 23-67 uA in four vectors at slow. As a library cell its Liberty would have to state that
   static power, or it would be `dont_use` like the other pass-gate cells (check.spec `dont_use:`). As a lab
-  it is the restored 8T form the brief asks for.
+  it is the restored 8T form of the lab set (targets.toml swing-restored: within 10 % of each rail at slow).
