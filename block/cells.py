@@ -288,18 +288,12 @@ class Library:
 
 
 def liberty_dont_use(text):
-    """Names of the cells a Liberty's text marks `dont_use : true`."""
-    out, depth, cell = set(), 0, None
-    for line in text.splitlines():
-        m = re.match(r"\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", line)
-        if m and depth == 1:
-            cell = m.group(1)
-        if cell and depth >= 2 and re.match(r"\s*dont_use\s*:\s*true\s*;", line):
-            out.add(cell)
-        depth += line.count("{") - line.count("}")
-        if depth <= 1:
-            cell = None
-    return out
+    """Names of the cells a Liberty's text marks `dont_use : true` (flow/libparse.py reads it)."""
+    import sys
+    sys.path.insert(0, str(ROOT / "flow"))
+    import libparse
+    return {name for name, cell in libparse.cells(libparse.parse(text)).items()
+            if str(cell["attrs"].get("dont_use", "")).strip('"').lower() == "true"}
 
 
 def default_views(build):

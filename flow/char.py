@@ -709,8 +709,8 @@ CAP_SLEW, CAP_LOAD = 0.03, LOADS[2]
 # than ngspice (tests/benches/chains.py at d0a7d0a, `make benches`; the kit's inv_1 in its own Liberty
 # 1-2 %); the whole edge at a small load counts it (inv_x1 at typ: 3.36 fF, `char.py caps inv_x1 typ`,
 # against 2.48 fF over 20-80 % at 0.039 pF; a hand deck gave 2.66 fF over 20-80 % at 0.001 pF and
-# 3.36 fF over the whole edge at either load). The kit's convention is still measured (result "cap_kit": flow/charcal.py
-# checks char.py's meters on the kit's cells with it).
+# 3.36 fF over the whole edge at either load). The kit's convention is measured where it is compared
+# (characterize(kit_caps=True), result "cap_kit": flow/charcal.py on the kit's cells).
 CAP_FULL_LOAD = LOADS[0]
 FULL = [(gi, SLEWS) for gi in range(len(LOAD_GROUPS))]
 
@@ -783,8 +783,9 @@ def cpu_used():
     return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
-def characterize(cell, corner, plan):
-    """Leakage, input capacitance and every arc at the (load group, slews) of `plan`.
+def characterize(cell, corner, plan, kit_caps=False):
+    """Leakage, input capacitance and every arc at the (load group, slews) of `plan`; with kit_caps, the
+    pin capacitance in the kit's convention as well (result "cap_kit": flow/charcal.py, on the kit's cells).
     Returns (result dict, arc list, {arc index: {(slew, load): measures}})."""
     ins, outs = cell.ins, cell.outs
     rows = truth_table(cell.verilog, cell.name, ins, outs)
@@ -820,9 +821,10 @@ def characterize(cell, corner, plan):
             for k, arcs_k in enumerate(part):
                 decks.append((arcs_k, LOAD_GROUPS[gi], f"g{gi}" + (f"c{ci}" if ci else "") + (f"k{k}" if len(part) > 1 else ""),
                               slews, False))
-    for k, arcs_k in enumerate(pieces):  # the probe's chunks: every arc once, at both capacitance points
-        decks.append((arcs_k, [CAP_LOAD], "cap" + (f"k{k}" if len(pieces) > 1 else ""), [CAP_SLEW], True))
+    for k, arcs_k in enumerate(pieces):  # the probe's chunks: every arc once, at the capacitance point(s)
         decks.append((arcs_k, [CAP_FULL_LOAD], "capf" + (f"k{k}" if len(pieces) > 1 else ""), [CAP_SLEW], True))
+        if kit_caps:
+            decks.append((arcs_k, [CAP_LOAD], "cap" + (f"k{k}" if len(pieces) > 1 else ""), [CAP_SLEW], True))
 
     def one_deck(d):
         arcs_k, loads, name, slews, all_outputs = d
@@ -855,9 +857,12 @@ def characterize(cell, corner, plan):
             (captab if all_outputs else tables)[a].update(pts)
     # Pin capacitance on the pin's rising and on its falling edge, each the largest over the arcs of
     # the pin (every output and side-input state): the Liberty's ("cap": the whole edge at
-    # CAP_FULL_LOAD) and the kit's convention ("cap_kit": 20-80 % at CAP_LOAD).
-    result["cap_kit"] = {}
-    for key, load, r, f in (("cap", CAP_FULL_LOAD, "crise_full", "cfall_full"), ("cap_kit", CAP_LOAD, "crise", "cfall")):
+    # CAP_FULL_LOAD) and, with kit_caps, the kit's convention ("cap_kit": 20-80 % at CAP_LOAD).
+    kinds = [("cap", CAP_FULL_LOAD, "crise_full", "cfall_full")]
+    if kit_caps:
+        result["cap_kit"] = {}
+        kinds.append(("cap_kit", CAP_LOAD, "crise", "cfall"))
+    for key, load, r, f in kinds:
         for a, (p, o, side, sense) in enumerate(arc_list):
             t = captab[a][(CAP_SLEW, load)]
             cap = result[key].setdefault(p, {"rise": t[r], "fall": t[f]})
@@ -880,8 +885,8 @@ def do_timing(lab, corner):
 
 def do_caps(lab, corner):
     """The pin capacitances alone, written into the corner's table JSON (build/char/LAB/CORNER.json, made
-    by `char.py timing`): "cap" and "cap_kit" replaced, "caps_run" records this run's runs and
-    seconds. A full `char.py timing` run gives the same figures from the same decks."""
+    by `char.py timing`): "cap" replaced, "caps_run" records this run's runs and seconds. A full
+    `char.py timing` run gives the same figures from the same decks."""
     path = BUILD / "char" / lab / f"{corner}.json"
     if not path.exists():
         raise SimError(f"{path}: no tables to add the capacitances to (char.py timing {lab} {corner})")
@@ -889,7 +894,8 @@ def do_caps(lab, corner):
     d = json.loads(path.read_text())
     if d.get("truth") != result["truth"] or d.get("inputs") != result["inputs"]:
         raise SimError(f"{path}: its truth table or inputs differ from the cell's now: run char.py timing {lab} {corner}")
-    d["cap"], d["cap_kit"] = result["cap"], result["cap_kit"]
+    d["cap"] = result["cap"]
+    d.pop("cap_kit", None)  # written by an earlier char.py; the Liberty never read it
     d["caps_run"] = {k: result[k] for k in ("runs", "seconds", "cpu_seconds")}
     path.write_text(json.dumps(d, indent=1, sort_keys=True) + "\n")
 

@@ -111,7 +111,7 @@ def main(argv):
             return 2
         try:
             cell = kit_cell(name, out.parent / name)
-            result, arc_list, tables = characterize(cell, corner, CALIB_PLAN)
+            result, arc_list, tables = characterize(cell, corner, CALIB_PLAN, kit_caps=True)
         except SimError as e:
             print(f"charcal: {e}", file=sys.stderr)
             return 1

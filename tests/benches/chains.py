@@ -7,17 +7,15 @@ The deck and the STA netlist are written here from the chain's spec; nothing com
 characterizer (flow/char.py, spice.py, liberty.py). Ports are connected by name from each extracted
 .subckt line and checked against the Liberty's pins.
 """
-import math
 import re
 import subprocess
 import tomllib
 from pathlib import Path
 
 import figures as F
+from judge import KIT_LIBS, expr_eval  # the kit's Liberty files; the Liberty function evaluator
 
 SPEC = F.HERE / "chains.toml"
-KIT_LIBS = {c: F.KIT / f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{n}.lib"
-            for c, n in (("typ", "typ_1p20V_25C"), ("slow", "slow_1p08V_125C"))}
 # the two libraries chained: Swarl's cells extracted (build/pex), the kit's from its schematic netlist
 # (no layout parasitics: what the kit's Liberty was made from is not on this machine); each chain is
 # driven and loaded by its own library's smallest inverter
@@ -73,20 +71,11 @@ def lab_of(cell):
 
 
 def eval_function(expr, values):
-    """A Liberty function (! & | ^ ( ) 0 1 and pin names) at the given pin values."""
-    toks = re.findall(r"[A-Za-z_][A-Za-z_0-9]*|[!&|^()01*+]|\S", expr)
-    py = []
-    for t in toks:
-        if t in values:
-            py.append(str(int(values[t])))
-        elif t in ("0", "1", "(", ")"):
-            py.append(t)
-        else:
-            op = {"!": " not ", "&": " and ", "*": " and ", "|": " or ", "+": " or ", "^": " != "}.get(t)
-            if op is None:
-                raise F.BenchError(f"function {expr!r}: unknown token {t!r}")
-            py.append(op)
-    return bool(eval("".join(py), {"__builtins__": {}}))  # noqa: S307 (tokens checked above)
+    """A Liberty function at the given pin values (judge.expr_eval); a function it cannot read stops the bench."""
+    try:
+        return bool(expr_eval(expr, values))
+    except (KeyError, ValueError, IndexError) as e:
+        raise F.BenchError(f"function {expr!r}: {e}")
 
 
 def check_chain(c, lib_path):
@@ -111,8 +100,7 @@ def check_chain(c, lib_path):
 
 def timed_cells(lib_path):
     """Cells of the Liberty at lib_path with at least one timing group, sorted."""
-    F.liberty_cell(lib_path, LIBRARIES["swarl"]["driver"])  # parses and caches the file
-    return sorted(name for name, cellg in F._libs[lib_path].items()
+    return sorted(name for name, cellg in F.liberty_cells(lib_path).items()
                   if any(F.libparse.sub(p, "timing") for p in F.libparse.sub(cellg, "pin")))
 
 
@@ -131,10 +119,8 @@ def chain_instances(c, n, lib_path, driver):
     the held inputs' inverters, the stages, the load. Nets: in, c0..cN, h<i>_<pin>, one, zero."""
     cellg = F.liberty_cell(lib_path, c["cell"])
     outs = [p["name"] for p in F.libparse.sub(cellg, "pin") if p["attrs"].get("direction") == "output"]
-    dp = [p["name"] for p in F.libparse.sub(F.liberty_cell(lib_path, driver), "pin")]
-    d_in = next(p for p in dp if F.pin(F.liberty_cell(lib_path, driver), p)["attrs"].get("direction") == "input")
-    d_out = next(p for p in dp if F.pin(F.liberty_cell(lib_path, driver), p)["attrs"].get("direction") == "output")
-    inv = lambda a, y: {d_in: a, d_out: y}  # noqa: E731
+    dirs = {p["attrs"].get("direction"): p["name"] for p in F.libparse.sub(F.liberty_cell(lib_path, driver), "pin")}
+    inv = lambda a, y: {dirs["input"]: a, dirs["output"]: y}  # noqa: E731
     inst = [("drv", driver, inv("in", "c0"))]
     for i in range(n):
         nets = {c["input"]: f"c{i}", c["output"]: f"c{i + 1}"}

@@ -40,13 +40,11 @@ PEX = ROOT / "build" / "pex"
 # corner: (model section, VDD, temperature C, Swarl Liberty)
 CORNERS = {"typ": ("mos_tt", 1.20, 25, ROOT / "lib" / "swarl_typ.lib"),
            "slow": ("mos_ss", 1.08, 125, ROOT / "lib" / "swarl_slow.lib")}
-# The ripple's input slew: this 0-based index into the index_1 (slew) axis of swarl_inv_x1's A -> Y
-# tables in the corner's Liberty (0.174 ns in the 7x7 grid).
+# The chains' input slew: this 0-based index into the index_1 (slew) axis of the driving inverter's
+# tables in the corner's Liberty (0.174 ns in the 7x7 grid; chains.driver_slew).
 SLEW_I = 2
-# Port orders the hand-written decks assume; checked against each .subckt line.
-PORTS = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"],
-         "swarl_inv_x1": ["A", "Y", "VDD", "VSS"],
-         "swarl_fatg_x1": ["A", "B", "C", "S", "CO", "VDD", "VSS"]}
+# Port orders the hand-written decks assume (shape.sp); checked against each .subckt line.
+PORTS = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]}
 BENCHES = ("chains",)
 _print_lock = threading.Lock()
 
@@ -108,21 +106,15 @@ def fmt(x):
 _libs = {}
 
 
-def liberty_cell(path, cell):
+def liberty_cells(path):
+    """{cell name: group} of the Liberty at path (parsed once)."""
     if path not in _libs:
         _libs[path] = libparse.cells(libparse.parse(Path(path).read_text()))
-    return _libs[path][cell]
+    return _libs[path]
 
 
-def pin(cellg, name):
-    return next(p for p in libparse.sub(cellg, "pin") if p["name"] == name)
-
-
-def lib_slew(path, cell, out, rel):
-    """The slew (ns) at SLEW_I of the cell_rise table of arc rel -> out in the Liberty at path."""
-    o = pin(liberty_cell(path, cell), out)
-    tg = next(t for t in libparse.sub(o, "timing") if t["attrs"]["related_pin"] == rel)
-    return libparse.table(libparse.sub(tg, "cell_rise")[0])[0][SLEW_I]
+def liberty_cell(path, cell):
+    return liberty_cells(path)[cell]
 
 
 # ---------------------------------------------------------------------------------------------

@@ -30,7 +30,7 @@ the simulator integrates it as it integrates the circuit), not from an `.meas in
 |---|---|---|
 | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | the input rises, the output settles (2 x delay + transition of the arc at that load, from a probe run), the input falls, the output settles again | every table point |
 | `internal_power` `rise_power` / `fall_power` (pJ) | per output edge: the mean of the energy drawn from VDD and the energy delivered into VSS (charge x VDD), from the start of the input's edge to the start of the next (or the end of the run), less C_load VDD^2 / 2 | every table point |
-| `capacitance`, `rise_capacitance`, `fall_capacitance` (pF) | the charge the input draws over its whole edge, from the edge's start until the next edge starts (every output settled), over VDD; `rise_` on the input's rising edge, `fall_` on its falling edge, each the largest over the pin's arcs (every output and side-input state); `capacitance` the mean of the two. Not the kit's convention (the charge over the input's own 20-80 %, at 0.039 pF, which char.py still measures as `cap_kit` for flow/charcal.py): that leaves out the charge the input's gate-drain capacitance takes while the cell's output swings the other way, which a gate draws in a chain; with it an 8-stage chain of inv_x1 came out of OpenSTA 6-7 % faster than ngspice (tests/benches/chains.py at d0a7d0a, `make benches`; issue 17). Over a whole cycle what flows in flows out again, so the two edges agree unless a DC path holds the input | a 0.03 ns edge, 0.001 pF on every output, a deck of its own (every arc once) |
+| `capacitance`, `rise_capacitance`, `fall_capacitance` (pF) | the charge the input draws over its whole edge, from the edge's start until the next edge starts (every output settled), over VDD; `rise_` on the input's rising edge, `fall_` on its falling edge, each the largest over the pin's arcs (every output and side-input state); `capacitance` the mean of the two. Not the kit's convention (the charge over the input's own 20-80 %, at 0.039 pF, which char.py measures as `cap_kit` where flow/charcal.py compares the kit's own cells): that leaves out the charge the input's gate-drain capacitance takes while the cell's output swings the other way, which a gate draws in a chain; with it an 8-stage chain of inv_x1 came out of OpenSTA 6-7 % faster than ngspice (tests/benches/chains.py at d0a7d0a, `make benches`; issue 17). Over a whole cycle what flows in flows out again, so the two edges agree unless a DC path holds the input | a 0.03 ns edge, 0.001 pF on every output, a deck of its own (every arc once) |
 | `max_capacitance` (pF, per output) | the largest load at which every transition table of the output stays within `default_max_transition` (2.5074 ns, the kit's) at every slew: the first crossing along the load axis, linear between the two loads; past the last load, linear from the last two, never beyond 4 x 0.3 pF; a slew at which the output is already over the limit at 1 fF (a transmission-gate output following a 2.5074 ns input: 2.51 ns) sets no bound (at their max_capacitance, fatg_x1 S and CO and xor3tg_x1 Y reach 2.66-2.99 ns at that slew); rounded down to 0.1 fF; a tie cell's output (no tables) has none, as the kit's | from the tables |
 | `leakage_power` per input state, `cell_leakage_power` (pW) | the DC current drawn from VDD x VDD, each input state; the cell's figure their mean | DC |
 
